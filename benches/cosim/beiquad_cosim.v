@@ -1,0 +1,126 @@
+`timescale 1ns / 1ps
+
+module beiquad_cosim (
+  input  logic [14:0] analog_in,
+  output logic [8:0]  port_out,
+  output logic [25:0] code_out,
+  output logic [31:0] trim_out
+);
+
+  logic       clk_in;
+  logic       ck_ref8;
+  logic       samp_q;
+  logic       det_q;
+  logic       rst_n_in;
+  logic [3:0] preset_band;
+  logic [5:0] preset_dac;
+
+  assign {clk_in, ck_ref8, samp_q, det_q, rst_n_in, preset_band, preset_dac} = analog_in;
+
+  // preload host
+  logic       done = 1'b0;
+  logic       handed_back = 1'b0;
+  logic       fast = 1'b0;
+  logic       host_rst_n = 1'b0;
+  logic       req = 1'b0;
+  logic       we = 1'b0;
+  logic [3:0] addr = '0;
+  logic [7:0] wdata = '0;
+
+  logic       clk;
+  logic       rst_n;
+
+  assign clk   = handed_back ? clk_in : fast;
+  assign rst_n = done ? rst_n_in : host_rst_n;
+
+  // logic
+  logic [3:0]  band;
+  logic [5:0]  dac;
+  logic [15:0] tu;
+  logic [15:0] td;
+  logic [3:0]  off;
+  logic [2:0]  det_sel;
+  logic        det_swap;
+  logic [2:0]  samp_sel;
+  logic        lock;
+  logic        ready;
+  logic        cal_fail;
+  logic        rail;
+  logic        reg_ack;
+  logic [7:0]  reg_rdata;
+
+  beiquad_logic logic_core (
+    .clk      (clk),
+    .ck_ref8  (ck_ref8),
+    .rst_n    (rst_n),
+    .samp_q   (samp_q),
+    .det_q    (det_q),
+    .band     (band),
+    .dac      (dac),
+    .tu       (tu),
+    .td       (td),
+    .off      (off),
+    .det_sel  (det_sel),
+    .det_swap (det_swap),
+    .samp_sel (samp_sel),
+    .lock     (lock),
+    .ready    (ready),
+    .cal_fail (cal_fail),
+    .rail     (rail),
+    .reg_req  (req),
+    .reg_we   (we),
+    .reg_addr (addr),
+    .reg_wdata(wdata),
+    .reg_ack  (reg_ack),
+    .reg_rdata(reg_rdata)
+  );
+
+  // outputs hold the time-zero codes until the preload is done
+  assign port_out = done ? {reg_ack, reg_rdata} : '0;
+  assign code_out = done ? {1'b1, lock, ready, cal_fail, rail, band, dac, off, det_sel, det_swap, samp_sel}
+                         : {5'b00000, preset_band, preset_dac, 4'd8, 3'd0, 1'b0, 3'd0};
+  assign trim_out = done ? {tu, td} : {8{4'd8}};
+
+  // preload and host clock, 0.2 ns period, stopped at done
+  initial
+    while (!done) begin
+      #0.1 fast = ~fast;
+    end
+
+  task automatic write_register(input logic [3:0] address, input logic [7:0] data);
+    @(negedge fast);
+    addr  = address;
+    wdata = data;
+    we    = 1'b1;
+    req   = 1'b1;
+    while (!reg_ack) @(negedge fast);
+    req = 1'b0;
+    while (reg_ack) @(negedge fast);
+  endtask
+
+  // The acquisition entry is written only after four clocks from the analog
+  // deck. The logic's first window starts on that write, and a counter sample
+  // still in flight from the fast clock would make it count short, which costs
+  // a whole window before lock.
+  initial begin
+    repeat (3) @(negedge fast);
+    host_rst_n = 1'b1;
+    repeat (3) @(negedge fast);
+    write_register(4'h2, {4'b0000, preset_band});
+    write_register(4'h3, {2'b00, preset_dac});
+    handed_back = 1'b1;
+    repeat (4) @(posedge clk_in);
+
+    // entry: outputs pass through from the acknowledge on, and the logic
+    // drops ack by itself once req falls
+    @(negedge fast);
+    addr  = 4'h4;
+    wdata = 8'h01;
+    we    = 1'b1;
+    req   = 1'b1;
+    while (!reg_ack) @(negedge fast);
+    req  = 1'b0;
+    done = 1'b1;
+  end
+
+endmodule

@@ -1,0 +1,122 @@
+Measurement code
+================
+
+``benches/measure.py`` turns ngspice raw files into the figures the benches print.
+It is product code and is imported by the other bench scripts (``from measure import ...``
+with ``benches/`` on the path). Every function raises ``MeasureError`` on input it cannot
+read, and the command line exits non-zero on it, so a broken run never yields a figure.
+
+Raw files
+---------
+
+``read_raw(path)`` reads one plot of an ngspice raw file, binary (``set filetype=binary``)
+or ASCII, real or complex. A file holding several plots must be read with ``plot=N`` or
+through ``read_raw_plots``. The file is refused when it is missing or empty, when a header
+count or the variable table is malformed, when fewer data bytes or value fields are present
+than the header promises, when unreadable bytes follow the data, when any value is not
+finite, or when time runs backwards.
+
+Vectors are looked up by ``Raw.find``. A node may be given as ``ph0`` or ``v(ph0)`` and is
+matched case-insensitively against voltage vectors stored either way. A vector below a
+subcircuit path (``v(xip.xbuf.ph0)``) is taken only when no top-level node has that name
+and only one path ends in it. Two different paths are an error, and currents are never
+matched. The command line reports on stderr every node it read from a path.
+
+Edges, codes and phase
+----------------------
+
+Crossing times are linearly interpolated between samples. A differential pair is judged
+on the difference crossing zero. Buses are passed MSB first and sampled at the given times
+against vdd/2.
+
+The phase of a divide-by-two is taken at every rising output edge against the rising input
+edges. Each input cycle counts 180 output degrees, a positive phase means the output edge
+follows the input edge, and the series is unwrapped by counting input edges, so a missing
+or extra output cycle appears as a step of 360 degrees. Output edges before the first or
+after the last input edge are dropped.
+
+A cycle slip is a move of the unwrapped phase by 180 output degrees or more away from its
+lock state, which then follows the slip. A slow drift therefore counts one slip for each
+input cycle it gains or loses, while a wander of less than 180 degrees about one state
+counts none. Over the final window the state starts at the window's first phase. Over the
+whole run it starts at the lock state (final phase modulo 180 degrees) nearest to the first
+phase, because a start more than 90 degrees from a state belongs to the neighbouring one.
+
+Runts
+-----
+
+A pulse runs from a rising to a falling crossing of 10 % of vdd, and its width is taken at
+vdd/2 from the first rise to the last fall inside it. A pulse is a runt when its width is
+under half the nominal high time or its peak stays under 90 % of vdd. For the gated clock
+the nominal high time is that of sclk, half the forwarded clock period. Pulses cut by the
+start or end of the record are not counted.
+
+Loop verdict
+------------
+
+``python3 benches/measure.py loop RAW --fin HZ --vdd V --preset-dac N --centre-dac M``
+reads ``inp``, ``inn``, ``ph0``, ``ckg``, ``lock`` and ``dac5`` to ``dac0``. ``--direction up``
+or ``down`` can replace ``--centre-dac`` when the bench knows only which way the DAC must go.
+The forwarded clock measured from ``inp`` and ``inn`` must lie within 2 % of ``--fin``, and
+``ph0``, ``ckg`` and ``lock`` must stay below 1.25 times ``--vdd``, otherwise the run is refused.
+
+``loop.locked`` is 1 when all of these hold over the last 100 output cycles (101 rising
+edges of ``ph0``):
+
+- no cycle slip,
+- output phase against the input under 10 degrees peak to peak,
+- lock flag above vdd/2 at every sample of the window,
+- final DAC code moved from the preset towards the centre code.
+
+A record with fewer than 101 output edges gives 0.
+
+.. list-table:: Printed figures
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``locked``
+     - verdict above
+   * - ``slips``
+     - cycle slips in the last 100 output cycles
+   * - ``slips_total``
+     - cycle slips over the whole record
+   * - ``phase_pp_deg``
+     - output phase peak to peak in the last 100 output cycles
+   * - ``dac_start``
+     - DAC code at the first output edge
+   * - ``dac_end``
+     - DAC code at the last sample
+   * - ``lock_time_ns``
+     - first time the lock flag exceeds vdd/2, from the start of the record
+   * - ``runts``
+     - runts of ``ckg`` over the whole record
+   * - ``phase_start_deg``
+     - mean phase of the first 4 output cycles less the mean of the last 100, folded into
+       -90 to 90 degrees
+
+Figures that cannot be formed (no lock flag, too few output edges) print as ``nan``, and
+the verdict is then 0. A DAC start code that differs from ``--preset-dac`` is reported on
+stderr.
+
+Tests
+-----
+
+``tests/test_measure.py`` runs in a few seconds. Raw files come from the decks in
+``tests/cases`` (``pulse.cir`` for the reader, ``loop_ideal.cir`` for the command line on an
+ideal divider with known phase, lock time, codes and one runt) and from a writer in
+``tests/conftest.py`` that builds loop records with a chosen phase history. Raw files are
+ignored by git, so the decks are kept and rerun rather than their output.
+
+Failures met
+------------
+
+Counting slips from the first phase of the run missed a real slip. When acquisition started
+30 degrees from lock and the phase then stepped by one input cycle, its distance from the
+first phase stayed under 180 degrees. The whole-run count now starts from the final lock
+state nearest to the first phase.
+
+The written test records first placed each falling output edge one input period after the
+rising one. A slip that shortened a cycle then collapsed the low phase and removed an edge.
+The writer now puts each falling edge halfway between two rising edges, as a real divider
+does.
