@@ -173,7 +173,7 @@ def lock_state(raw, vdd):
     steady = float(last.max() - last.min())
     window = (t >= outputs[-(WINDOW + 1)]) & (t <= outputs[-1])
     power = float(np.mean(-raw["i(vring)"][window]) * vdd)
-    return steady < STEADY_DEG, steady, power
+    return steady < STEADY_DEG, float(np.mean(last) % 180.0), power
 
 
 def lock_run(setup, name, band, dac, fin):
@@ -232,8 +232,7 @@ def main():
     with ThreadPoolExecutor(jobs) as pool:
         states = dict(pool.map(start, first))
     if not states["centre"][0]:
-        raise BenchError(f"no lock at twice f0 ({fin_centre / 1e6:.1f} MHz), "
-                         f"phase moves {states['centre'][1]:.1f} deg")
+        raise BenchError(f"no lock at twice f0 ({fin_centre / 1e6:.1f} MHz)")
     for side in ("below", "above"):
         if states[side][0]:
             print(f"warning: still locked {BRACKET * 100:.0f} % {side} the centre", file=sys.stderr)
@@ -262,7 +261,9 @@ def main():
     print(f"lock_range_b8_d32_pct = {(fin_high - fin_low) / 4.0 / centre['f0'] * 100.0:.3f}")
     print(f"lock_centre_offset_pct = {((fin_high + fin_low) / 4.0 / centre['f0'] - 1) * 100.0:.3f}")
 
-    locked, steady, power = states["power"]
+    print(f"lock_phase_b8_d32_deg = {states['centre'][1]:.2f}")
+
+    locked, _, power = states["power"]
     print(f"ring_power_band = {power_band}")
     print(f"ring_power_locked = {int(locked)}")
     print(f"ring_power_mw = {power * 1e3:.3f}")

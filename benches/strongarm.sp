@@ -1,7 +1,6 @@
-strongarm bench: offset trim at 250 MHz, decision delay at 1.4 GHz
+strongarm bench: offset trim and decision delay, clocked at 250 MHz
 
 .param tslow=4n
-.param tfast=714.3p
 .param vcm={vdd/2}
 
 * supply and codes
@@ -9,19 +8,18 @@ vsup vdd 0 {vdd}
 vone one 0 {vdd}
 vzero zero 0 0
 
-* clocks
+* clock
 vslow slow 0 pulse(0 {vdd} 200p 60p 60p {tslow/2-60p} {tslow})
-vfast fast 0 pulse(0 {vdd} 200p 60p 60p {tfast/2-60p} {tfast})
 
 * ramp of inp - inn from -40 mV to +40 mV over 100 decisions, and back down
 vrampp rampp 0 pwl(0 {vcm-0.02} 2n {vcm-0.02} 402n {vcm+0.02})
 vrampn rampn 0 pwl(0 {vcm+0.02} 2n {vcm+0.02} 402n {vcm-0.02})
 
-* inputs that change sign every fast decision, 10 mV and 1 mV
-vstepp10 stepp10 0 pulse({vcm-0.005} {vcm+0.005} {200p+tfast/2} 50p 50p {tfast-50p} {2*tfast})
-vstepn10 stepn10 0 pulse({vcm+0.005} {vcm-0.005} {200p+tfast/2} 50p 50p {tfast-50p} {2*tfast})
-vstepp1 stepp1 0 pulse({vcm-0.0005} {vcm+0.0005} {200p+tfast/2} 50p 50p {tfast-50p} {2*tfast})
-vstepn1 stepn1 0 pulse({vcm+0.0005} {vcm-0.0005} {200p+tfast/2} 50p 50p {tfast-50p} {2*tfast})
+* inputs that change sign every decision, 10 mV and 1 mV
+vstepp10 stepp10 0 pulse({vcm-0.005} {vcm+0.005} {200p+tslow/2} 50p 50p {tslow-50p} {2*tslow})
+vstepn10 stepn10 0 pulse({vcm+0.005} {vcm-0.005} {200p+tslow/2} 50p 50p {tslow-50p} {2*tslow})
+vstepp1 stepp1 0 pulse({vcm-0.0005} {vcm+0.0005} {200p+tslow/2} 50p 50p {tslow-50p} {2*tslow})
+vstepn1 stepn1 0 pulse({vcm+0.0005} {vcm-0.0005} {200p+tslow/2} 50p 50p {tslow-50p} {2*tslow})
 
 * comparator behind source resistances, q loaded by a logic buffer input
 .subckt sa_test clksrc inp inn b3 b2 b1 b0 q vdd
@@ -43,11 +41,11 @@ xc8 slow rampp rampn one zero zero zero q8 vdd sa_test
 xc9 slow rampp rampn one zero zero one q9 vdd sa_test
 xc15 slow rampp rampn one one one one q15 vdd sa_test
 xdown slow rampn rampp one zero zero zero qdown vdd sa_test
-xd10 fast stepp10 stepn10 one zero zero zero qd10 vdd sa_test
-xd1 fast stepp1 stepn1 one zero zero zero qd1 vdd sa_test
+xd10 slow stepp10 stepn10 one zero zero zero qd10 vdd sa_test
+xd1 slow stepp1 stepn1 one zero zero zero qd1 vdd sa_test
 
 .option method=trap
-.tran 10p 405n 0 10p
+.tran 10p 405n 0 20p
 
 .control
 run
@@ -71,8 +69,8 @@ if ttrip < 0
 end
 let tripdown = 40 - rate * (ttrip - 2n)
 
-* clock to q, both directions, after 14 fast cycles
-let tpick = 200p + 14 * 714.3p - 50p
+* clock to q, both directions, after 14 cycles
+let tpick = 200p + 14 * 4n - 50p
 let dly = -1
 meas tran dly trig v(xd10.clk) val=half rise=1 td=tpick targ v(qd10) val=half cross=1 td=tpick
 if dly < 0

@@ -11,7 +11,7 @@ low. The output stage node s is dynamic during the low half of ck, which sets a 
 A chain fed with 200 MHz at ss and 125 C still divides by eight, so the third cell holds s for 10 ns. The
 stacked PMOS pair of the input stage is 1.5 um against a 0.6 um NMOS to keep the load on s small. s
 drives a small inverter whose output feeds q (n 1.0 / p 2.0) directly and qb through one more small
-inverter, so qb lags q by one small inverter delay (about 20 ps).
+inverter, so qb lags q by one small inverter delay (25 to 30 ps).
 
 Three cells in a chain make each divide-by-eight. The reference chain runs from sclk and gives
 ck_ref8, the logic chain runs from ph0 and gives clk. There is no reset and no initial condition. From
@@ -30,7 +30,7 @@ nor the logic depends on it.
      - CMOS clock, toggles on its rising edge
    * - q, qb
      - out
-     - ck divided by two, qb about 20 ps after q
+     - ck divided by two, qb 25 to 30 ps after q
    * - vdd, vss
      - supply
      -
