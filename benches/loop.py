@@ -21,7 +21,7 @@ STEP_PS = 14.0
 PRESET_OFFSET = 4
 PHASE_ERROR_DEG = 30.0
 SEARCH_NS = 45.0
-PHASE_RUN_NS = 80.0
+PHASE_RUN_NS = 200.0
 BAND_STEP = 0.066
 
 PHASES = ("ph0", "ph90", "ph180", "ph270")
@@ -203,6 +203,16 @@ def locked_phase(fin, vdd, band, dac, delay, work):
     return float(phase[0]), float(np.mean(settled))
 
 
+def input_delay(start_deg, settled_deg, fin, error_deg=PHASE_ERROR_DEG):
+    """Delay of the forwarded clock that puts the ring's first edges error_deg after its locked phase.
+
+    Phases are output degrees of the output edge after the input edge, from a run whose input starts at 0.
+    Delaying the input by one input period moves the output phase by -180 degrees, an equivalent lock state.
+    """
+    error = wrap(start_deg - settled_deg)
+    return ((error - error_deg) / 180.0 / fin) % (1.0 / fin)
+
+
 # closed loop
 
 def cosim_lines(band, dac):
@@ -230,7 +240,7 @@ def cosim_lines(band, dac):
              "anot d_done d_not_done gate_not"]
 
     # d_cosim drives zeros at the operating point, so codes take their start values until done
-    start = dict(preset) | {name: 0 for name in codes[10:]} | {name: int(name.endswith("_3")) for name in trims}
+    start = dict(preset) | {name: int(name == "off3") for name in codes[10:]} | {name: int(name.endswith("_3")) for name in trims}
     for name in codes + trims:
         if name in preset:
             lines.append(f"ahp_{name} [p_{name} d_not_done] h1_{name} gate_and")
@@ -288,11 +298,8 @@ def main():
     print(f"search_f0_mhz = {f_band:.2f}")
     print(f"search_dac_gain_mhz = {gain:.3f}")
 
-    # input delay that puts the ring's start 30 output degrees off its locked phase
     start, settled = locked_phase(fin, vdd, band, centre, 0.0, work)
-    error = wrap(start - settled)
-    shift = (error - PHASE_ERROR_DEG) / 180.0 / fin
-    delay = shift % (1.0 / fin)
+    delay = input_delay(start, settled, fin)
     print(f"input_delay_ps = {delay * 1e12:.1f}")
 
     raw = closed_loop(fin, vdd, band, preset, delay, work)

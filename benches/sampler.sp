@@ -63,6 +63,10 @@ let high = 0.8 * v(vdd)[0]
 let start = 4.5n
 let cycles = 24
 let stop = start + cycles * 1428.6p
+let last = length(time) - 1
+let prev = length(time) - 2
+let later = time[1,$&last]
+let window = (later ge start) * (later le stop)
 let failures = 0
 let index = 0
 let offsets = vector(8)
@@ -78,65 +82,42 @@ foreach node xs1.xsamp.ckg xs2.xsamp.ckg xs3.xsamp.ckg xs4.xsamp.ckg xs5.xsamp.c
   let offset = offsets[index]
   let index = index + 1
 
-* ckg pulses over 24 output cycles after the first three, and their widths at half supply
-  let pulses = 0
+* rising crossings of ckg over 24 output cycles after the first three
+  let wave = v($node)
+  let above_half = wave gt half
+  let above_low = wave gt low
+  let above_high = wave gt high
+  let rises_half = ((above_half[1,$&last] - above_half[0,$&prev]) gt 0.5) * window
+  let rises_low = ((above_low[1,$&last] - above_low[0,$&prev]) gt 0.5) * window
+  let rises_high = ((above_high[1,$&last] - above_high[0,$&prev]) gt 0.5) * window
+  let pulses = mean(rises_half) * length(rises_half)
+  let crossings_low = mean(rises_low) * length(rises_low)
+  let crossings_high = mean(rises_high) * length(rises_high)
+
+* widths at half supply, and the lag of the first pulse after the intended edge modulo one output cycle
   let width_min = 1
-  let k = 1
-  let go = 1
-  while go > 0
-    let tr = -1
-    let tf = -1
-    meas tran tr when v($node)=half rise=$&k from=$&start to=$&stop
-    if tr < 0
-      let go = 0
-    else
+  let lag = -1
+  if pulses > 0
+    let k = 1
+    while k <= pulses
+      let tr = -1
+      let tf = -1
+      meas tran tr when v($node)=half rise=$&k from=$&start
       meas tran tf when v($node)=half fall=1 from=$&tr
       if tf < 0
-        let go = 0
-      else
-        let pulses = pulses + 1
-        let width = tf - tr
-        if width < width_min
-          let width_min = width
-        end
-        let k = k + 1
+        let failures = failures + 1
       end
-    end
-  end
-
-* runts are excursions past 20 % of the supply that never reach 80 %
-  let crossings_low = 0
-  let k = 1
-  let go = 1
-  while go > 0
-    let tr = -1
-    meas tran tr when v($node)=low rise=$&k from=$&start to=$&stop
-    if tr < 0
-      let go = 0
-    else
-      let crossings_low = crossings_low + 1
+      let width = tf - tr
+      if width < width_min
+        let width_min = width
+      end
+      if k = 1
+        let lag = tr - 200p
+        let lag = lag - 1428.6p * floor(lag / 1428.6p)
+      end
       let k = k + 1
     end
   end
-  let crossings_high = 0
-  let k = 1
-  let go = 1
-  while go > 0
-    let tr = -1
-    meas tran tr when v($node)=high rise=$&k from=$&start to=$&stop
-    if tr < 0
-      let go = 0
-    else
-      let crossings_high = crossings_high + 1
-      let k = k + 1
-    end
-  end
-
-* which sclk edge fires: ckg rise after the intended edge, modulo one output cycle
-  let first = -1
-  meas tran first when v($node)=half rise=1 from=$&start to=$&stop
-  let lag = first - 200p
-  let lag = lag - 1428.6p * floor(lag / 1428.6p)
 
 * decisions at the end of each input sign, 1 when q is high
   let qpos = -1

@@ -11,9 +11,9 @@ vzero zero 0 0
 * clock
 vslow slow 0 pulse(0 {vdd} 200p 60p 60p {tslow/2-60p} {tslow})
 
-* ramp of inp - inn from -40 mV to +40 mV over 100 decisions, and back down
-vrampp rampp 0 pwl(0 {vcm-0.02} 2n {vcm-0.02} 402n {vcm+0.02})
-vrampn rampn 0 pwl(0 {vcm+0.02} 2n {vcm+0.02} 402n {vcm-0.02})
+* ramp of inp - inn from -50 mV to +50 mV over 125 decisions, and back down
+vrampp rampp 0 pwl(0 {vcm-0.025} 2n {vcm-0.025} 502n {vcm+0.025})
+vrampn rampn 0 pwl(0 {vcm+0.025} 2n {vcm+0.025} 502n {vcm-0.025})
 
 * inputs that change sign every decision, 10 mV and 1 mV
 vstepp10 stepp10 0 pulse({vcm-0.005} {vcm+0.005} {200p+tslow/2} 50p 50p {tslow-50p} {2*tslow})
@@ -45,12 +45,12 @@ xd10 slow stepp10 stepn10 one zero zero zero qd10 vdd sa_test
 xd1 slow stepp1 stepn1 one zero zero zero qd1 vdd sa_test
 
 .option method=trap
-.tran 10p 405n 0 20p
+.tran 10p 505n 0 20p
 
 .control
 run
 let half = 0.5 * v(vdd)[0]
-let rate = 80 / 400n
+let rate = 100 / 500n
 let failures = 0
 
 * trip points where q first turns, in mV of inp - inn
@@ -60,14 +60,14 @@ foreach code 0 7 8 9 15
   if ttrip < 0
     let failures = failures + 1
   end
-  let trip$code = rate * (ttrip - 2n) - 40
+  let trip$code = rate * (ttrip - 2n) - 50
 end
 let ttrip = -1
 meas tran ttrip when v(qdown)=half fall=1 from=3n
 if ttrip < 0
   let failures = failures + 1
 end
-let tripdown = 40 - rate * (ttrip - 2n)
+let tripdown = 50 - rate * (ttrip - 2n)
 
 * clock to q, both directions, after 14 cycles
 let tpick = 200p + 14 * 4n - 50p

@@ -19,8 +19,8 @@ xbuf3 o2n ph270 tu3_3 tu3_2 tu3_1 tu3_0 td3_3 td3_2 td3_1 td3_0 vdd vss phase_bu
 
 * sign of detuning
 * The pair and the gate are fixed until the samp_sel mux exists. In lock at tt the o1p, o1n crossing
-* lies at the middle of the locking range on the sclk edge a quarter period after ph90 rises.
-xsamp sclk ph90 o1p o1n off3 off2 off1 off0 samp_q vdd vss sampler
+* lies about 5 deg from the middle of the locking range, at the sclk edge a quarter period after ph0 rises.
+xsamp sclk ph0 o1p o1n off3 off2 off1 off0 samp_q vdd vss sampler
 
 * duty and quadrature detector
 xdet ph0 ph90 ph180 ph270 det_sel2 det_sel1 det_sel0 det_swap clk det_q vdd vss quad_det

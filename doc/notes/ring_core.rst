@@ -16,7 +16,7 @@ stages stays under 1 and the ring cannot settle with one stage high and the othe
 
 The tail reference is built once. A band current of 12 fingers of W=1 L=1 from vbn, plus 1, 2, 4 and 8
 switched fingers for the band code, flows through a PMOS diode whose half copy feeds the tail diode
-(W=5, L=0.5). Each tail holds 9 copies of that diode and a 6-bit DAC of 0.46 um fingers switched onto
+(W=5, L=0.5). Each tail holds 9 copies of that diode and a 6-bit DAC of 0.48 um fingers switched onto
 the tail. The DAC therefore scales with the band current and keeps the same percentage in every band.
 The band code also switches binary MIM capacitors (6, 12, 24 and 48 fF) from each output to ground
 through NMOS switches, in while their bit is low, next to a fixed 40 fF. Raising the band removes
@@ -71,19 +71,92 @@ resolves 0.4 % of the input frequency. The one-sided locking range is a quarter 
 span, in output terms, over f0. The power run locks at 1.4 GHz in the band whose f0 at DAC 32 lies
 nearest 700 MHz. The bench runs four simulations at once (``RING_JOBS`` lowers that).
 
-.. list-table:: Results at tt, 27 C, 1.8 V (schematic)
+.. list-table:: Printed figures
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``f0_bB_dD_mhz``
+     - free-running frequency at band B (0, 8, 15) and DAC D (0, 32, 63)
+   * - ``dac_gain_b8_pct``
+     - f0 change from DAC 28 to 36 over 8 codes, in % of f0 at DAC 32, band 8
+   * - ``band_ratio_d32``
+     - f0 at band 15 over band 0, DAC 32
+   * - ``swing_b8_d32_v``, ``high_b8_d32_v``, ``low_b8_d32_v``, ``mean_b8_d32_v``
+     - o1p levels, band 8, DAC 32
+   * - ``quad_b8_d32_deg``
+     - delay from the o1p to the o2p differential crossing, in degrees
+   * - ``free_power_b8_d32_mw``
+     - ring supply power, free-running at band 8, DAC 32
+   * - ``lock_fin_low_mhz``, ``lock_fin_high_mhz``
+     - lowest and highest locked input, band 8, DAC 32
+   * - ``lock_range_b8_d32_pct``, ``lock_range_b8_d32_mhz``
+     - one-sided locking range in % of f0 and in MHz of input
+   * - ``lock_centre_offset_pct``
+     - middle of the locked span, in output terms, against f0
+   * - ``lock_phase_b8_d32_deg``
+     - output phase against the input at twice f0, folded into 0 to 180 degrees
+   * - ``ring_power_band``, ``ring_power_locked``, ``ring_power_mw``
+     - band of the 1.4 GHz run, its lock verdict and the ring supply power
+
+.. list-table:: Results at tt, 27 C, 1.8 V (schematic, benches/ring.py)
    :header-rows: 1
 
    * - Figure
      - Value
-   * - f0 at band 0 / 8 / 15, DAC 32
-     - 301 / 587 / 876 MHz (see the bench output)
+   * - f0 at band 0, DAC 0 / 32 / 63
+     - 295.5 / 341.6 / 383.5 MHz
+   * - f0 at band 8, DAC 0 / 32 / 63
+     - 511.4 / 589.5 / 659.2 MHz
+   * - f0 at band 15, DAC 0 / 32 / 63
+     - 784.7 / 897.9 / 989.2 MHz
+   * - band 15 over band 0 at DAC 32
+     - 2.63
+   * - DAC gain near code 32, band 8
+     - 0.398 % per LSB
+   * - locked input, band 8, DAC 32
+     - 1063.9 to 1289.5 MHz
    * - one-sided locking range, band 8, DAC 32
-     - 8.75 % of f0
+     - 9.57 % of f0, 112.8 MHz of input
+   * - lock centre against f0
+     - -0.2 %
    * - output high / low / mean, band 8, DAC 32
-     - 1.79 / 0.24 / 1.06 V
-   * - ring supply power, locked at 1.4 GHz
-     - 2.4 mW
+     - 1.79 / 0.22 / 1.05 V
+   * - o2p after o1p
+     - 89.98 degrees
+   * - ring supply power, locked at 1.4 GHz in band 11, DAC 32
+     - 2.59 mW
+
+700 MHz lies at band 11 near DAC 28 (710 MHz at DAC 32). Every band from 0 to 15 starts from the DC
+operating point at DAC 0, 32 and 63, and the bands step by 5.0 to 8.5 % at DAC 32. The smallest step
+(5.0 %) is the carry from band 7 to band 8. Bisected with 1.25 % resolution, the one-sided locking
+range is 10.6 % of f0 at band 0 and 8.1 % at band 15.
+
+.. list-table:: Corner check, schematic, kit corner headers made by hand
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1.71 V, 125 C, res and cap high
+     - ff, 1.89 V, -40 C, res and cap low
+   * - f0 at band 0, DAC 0 / 32
+     - 264.2 / 303.7 MHz
+     - 335.6 / 390.5 MHz
+   * - f0 at band 8, DAC 0 / 32
+     - 443.0 / 501.5 MHz
+     - 586.2 / 676.8 MHz
+   * - f0 at band 15, DAC 32 / 63
+     - 741.6 / 789.3 MHz
+     - 1029.3 / 1154.8 MHz
+   * - one-sided locking range, band 8, DAC 32
+     - 7.5 % (centre +1.3 %)
+     - 10.6 % (centre -0.6 %)
+   * - output low / mean, band 8, DAC 32
+     - 0.16 / 0.94 V
+     - 0.34 / 1.18 V
+
+The ring starts at every code tried at both corners (bands 0, 8 and 15). At ss and band 15 the DAC adds
+only 6.4 % from code 32 to 63, because the stage no longer speeds up in proportion to its current.
+This is open. Tails with 8 um fingers in place of 5 um gave 6.6 %, so tail headroom is not the cause.
 
 Failures met
 ------------

@@ -4,7 +4,7 @@ sampler and strongarm
 strongarm
 ---------
 
-The comparator is a StrongARM latch with a clocked tail (4 um), an nfet pair (2.8 um), cross-coupled nfets
+The comparator is a StrongARM latch with a clocked tail (4 um), an nfet pair (3 um), cross-coupled nfets
 and pfets (2 um) and pfet precharge on the outputs (1.2 um) and on the pair drains (0.8 um). Each output
 drives a small inverter and a second inverter, and these set and reset a NAND latch that holds q and qb
 between decisions. q is high when inp is above inn.
@@ -13,23 +13,26 @@ The offset trim adds switched copies of the pair, each a 0.42 um unit with its o
 as many units as the code, gated by inn, and the x1 side gets 16 less the code, gated by inp. Code 8 is
 therefore balanced, and a higher code moves the trip point towards positive inp - inn.
 
+The bench clocks the comparator at 250 MHz, ramps inp - inn by 0.8 mV a decision with the inputs at vdd/2
+behind 1 kohm, and takes the offset as the trip point between the rising and the falling ramp.
+
 =================================== ===========
 Figure at tt, benches/strongarm.sp  Value
 =================================== ===========
-offset at code 8                    0.0 mV
+offset at code 8                    -0.4 mV
 hysteresis                          1.1 mV (one ramp step)
-offset at code 0 / 15               -33.9 / +29.3 mV
-mean step                           4.2 mV
-step 7 to 8 / 8 to 9                4.0 / 3.2 mV
-clock to q, 10 mV input             396 ps
-clock to q, 1 mV input              460 ps
+offset at code 0 / 15               -37.5 / +32.9 mV
+mean step                           4.7 mV
+step 7 to 8 / 8 to 9                4.0 / 4.8 mV
+clock to q, 10 mV input             412 ps
+clock to q, 1 mV input              476 ps
 clock capacitance                   13 fF
-input capacitance, clock low / high 9.9 / 16.4 fF
+input capacitance, clock low / high 10.0 / 16.7 fF
 =================================== ===========
 
 Note that the pair runs with little overdrive at a 0.9 V input common mode, because the kit nfet threshold at
-L = 0.15 um is about 0.7 V. Decisions on the ring outputs in the sampler are faster, since one input is well
-above the midpoint when the clock rises.
+L = 0.15 um is about 0.7 V. Decisions on the ring outputs in the sampler should be faster, since one input is
+well above the midpoint when the clock rises, but this has not been measured yet.
 
 sampler
 -------
@@ -43,6 +46,10 @@ same lead as its rising edge has on the sampled edge. With 50 ps of lead the lat
 edge but catches the falling one, and ckg stays low. With 20 ps it misses both, and ckg fires on the
 unsampled edge one sclk period late. No runt was seen at any lead. The plan's lead of 45 to 110 degrees (178 to 436 ps at 700 MHz) is well clear of
 this window.
+
+The table is from benches/sampler.sp at tt, with sclk at 1.4 GHz and the gate at 700 MHz, both with 60 ps
+edges behind 50 ohm, and inp - inn at +20 mV and then -20 mV behind 1 kohm. An ungated comparator on the
+same inputs decides 1 and 0.
 
 ======== =============== ============ ============= ====== ========================
 Lead     Pulses a cycle  Min width    Lag from edge Runts  Decision, +20 / -20 mV
