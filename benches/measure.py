@@ -380,7 +380,7 @@ def loop_figures(raw, fin, vdd, preset_dac, centre_dac=None, direction=None,
     notes = []
 
     t = raw.time
-    inp, inn, ph0, gated, lock = (raw.find(name) for name in ("inp", "inn", "ph0", "ckg", "lock"))
+    inp, inn, ph0, gated, lock = (raw.find(name) for name in ("ckin_p", "ckin_n", "ph0", "ckg", "lock"))
     dac = [raw.find(f"dac{bit}") for bit in range(5, -1, -1)]
     for name in ("ph0", "ckg", "lock"):
         if np.max(raw.find(name)) > 1.25 * vdd:

@@ -13,6 +13,10 @@ stay at their reset values (band 8, DAC 32, every trim 8, offset 8), the stubbed
 each, and after lock the sequencer passes straight through centring and trim to tracking. No
 cal_fail comes from a band search, and the WIDTH register reads 0.
 
+The band search and refinement, when built, hold both injection gates at their bias level and decide
+by counts alone. With injection on, the ring locks in any band within its locking range of the input,
+the counts agree, and an untrimmed sampler would choose the band.
+
 Ports
 -----
 

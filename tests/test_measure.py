@@ -425,13 +425,13 @@ def write_loop(path, phase, lock_steps=((150e-9, 1),), dac_steps=((0.0, 28), (20
 
     out_falls = np.append((out_rises[:-1] + out_rises[1:]) / 2, out_rises[-1] + TIN)
     waves = {
-        "inp": square(in_rises, in_rises + TIN / 2, grid),
+        "ckin_p": square(in_rises, in_rises + TIN / 2, grid),
         "ph0": square(out_rises, out_falls, grid),
         "ckg": square(gate_rises, gate_rises + gate_widths, grid),
     }
     times = np.unique(np.concatenate([wave[0] for wave in waves.values()]))
     columns = {name: np.interp(times, *wave) for name, wave in waves.items()}
-    columns["inn"] = VDD - columns["inp"]
+    columns["ckin_n"] = VDD - columns["ckin_p"]
 
     def steps(changes):
         value = np.zeros(len(times))
@@ -444,7 +444,7 @@ def write_loop(path, phase, lock_steps=((150e-9, 1),), dac_steps=((0.0, 28), (20
     for bit in range(6):
         columns[f"dac{bit}"] = VDD * ((code >> bit) & 1)
     names = names or {}
-    order = ["inp", "inn", "ph0", "ckg", "lock"] + [f"dac{bit}" for bit in range(5, -1, -1)]
+    order = ["ckin_p", "ckin_n", "ph0", "ckg", "lock"] + [f"dac{bit}" for bit in range(5, -1, -1)]
     write_raw(path, ["time"] + [names.get(name, f"v({name})") for name in order],
               [times] + [columns[name] for name in order])
     return path
@@ -600,7 +600,7 @@ def test_cli_on_ngspice_run(loop_run):
 
 def test_ngspice_run_phase_is_45_degrees(loop_run):
     raw = read_raw(loop_run / "loop.raw")
-    edges = differential_edges(raw.time, raw.find("inp"), raw.find("inn"))
+    edges = differential_edges(raw.time, raw.find("ckin_p"), raw.find("ckin_n"))
     assert edges[0] == pytest.approx(125e-12, abs=1e-15)
     _, phase = output_phase(crossings(raw.time, raw.find("ph0"), VDD / 2), edges)
     assert np.allclose(phase, 45.0, atol=1e-6)

@@ -3,8 +3,8 @@ ideal divide-by-two waveforms for the loop measurement tests
 .param tr=50p
 
 * forwarded clock, crossing at 125 ps
-vinp inp 0 pulse(0 1.8 100p {tr} {tr} {tin/2-tr} {tin})
-vinn inn 0 pulse(1.8 0 100p {tr} {tr} {tin/2-tr} {tin})
+vinp ckin_p 0 pulse(0 1.8 100p {tr} {tr} {tin/2-tr} {tin})
+vinn ckin_n 0 pulse(1.8 0 100p {tr} {tr} {tin/2-tr} {tin})
 
 * output a quarter input cycle late, so 45 output degrees
 .subckt divider out
@@ -37,6 +37,6 @@ vband0 band0 0 0
 set num_threads=1
 run
 set filetype=binary
-write loop.raw v(inp) v(inn) v(xdivider.ph0) v(ckg) v(lock) v(dac5) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0) v(band3) v(band2) v(band1) v(band0)
+write loop.raw v(ckin_p) v(ckin_n) v(xdivider.ph0) v(ckg) v(lock) v(dac5) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0) v(band3) v(band2) v(band1) v(band0)
 .endc
 .end

@@ -1,0 +1,70 @@
+#!/usr/bin/env python3
+"""Writes the datasheet plots from the runs of `make ring` and `make loop` (tt) in build/signoff."""
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from measure import crossings, decode_bus, differential_edges, output_phase, read_raw  # noqa: E402
+
+OUT = Path(__file__).resolve().parent
+RING_LOG = ROOT / "build/signoff/beiquad.sim.ring/spec/ring/tt/command.log"
+LOOP_DIR = ROOT / "build/signoff/beiquad.sim.loop/spec/loop"
+STAMP = {"Software": "doc/plots/make_plots.py", "Description": "generated from the tt runs of the ring and loop benches"}
+
+
+def figures(path):
+    values = dict(re.findall(r"(?m)^(\w+) = (\S+)$", path.read_text()))
+    if not values:
+        raise SystemExit(f"no figures in {path}")
+    return values
+
+
+def tuning():
+    values = figures(RING_LOG)
+    fig, axes = plt.subplots(figsize=(4.5, 3.2), dpi=110)
+    for band in (0, 8, 15):
+        codes = [0, 32, 63]
+        axes.plot(codes, [float(values[f"f0_b{band}_d{code}_mhz"]) for code in codes], "o-", label=f"band {band}")
+    axes.axhspan(500, 700, color="0.9", label="output range")
+    axes.set_xlabel("DAC code")
+    axes.set_ylabel("f0 (MHz)")
+    axes.set_title("ring f0, schematic, tt", fontsize=9)
+    axes.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(OUT / "tuning_tt.png", metadata=STAMP)
+
+
+def lock_transient():
+    runs = sorted(LOOP_DIR.glob("tt*/loop/run.raw"))
+    if not runs:
+        raise SystemExit(f"no loop run under {LOOP_DIR}")
+    raw = read_raw(runs[0])
+    t, vdd = raw.time, float(np.max(raw.find("lock")))
+    inputs = differential_edges(t, raw.find("ckin_p"), raw.find("ckin_n"))
+    times, phase = output_phase(crossings(t, raw.find("ph0"), vdd / 2), inputs)
+    dac = decode_bus(t, [raw.find(f"dac{bit}") for bit in range(5, -1, -1)], times, vdd)
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4), dpi=110, sharex=True)
+    top.plot(times * 1e6, phase, lw=0.8)
+    top.set_ylabel("ph0 after input (deg)")
+    top.set_title("closed loop, schematic, tt, 1.4 GHz", fontsize=9)
+    bottom.step(times * 1e6, dac, where="post", label="DAC code")
+    lock = np.interp(times, t, raw.find("lock")) > vdd / 2
+    bottom.fill_between(times * 1e6, dac.min() - 1, dac.max() + 1, where=lock, color="0.85", label="lock flag")
+    bottom.set_xlabel("time (us)")
+    bottom.set_ylabel("DAC code")
+    bottom.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(OUT / "lock_tt.png", metadata=STAMP)
+
+
+if __name__ == "__main__":
+    tuning()
+    lock_transient()
