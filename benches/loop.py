@@ -125,10 +125,14 @@ def ring_ic(vdd):
 
 
 def control(tstop_ns, vectors, raw="run.raw"):
-    # KLU, device bypass and a looser reltol cut the run time by 40 %. Edges still land within about 1 ps,
-    # and the 14 ps step limit keeps 50 steps a cycle of the forwarded clock.
+    # KLU and a looser reltol cut the run time by a quarter, and the 14 ps step limit keeps 50 steps a
+    # cycle of the forwarded clock. Device bypass would save more, but it settled the bias at another
+    # operating point at ss_hot, ff_cold and with some loads at tt. The bias from a plain operating point is
+    # printed first, and run() checks that the transient starts from it.
+    vectors = [*vectors, "v(xana.vbn)"]
     return (".control\nset filetype=binary\n"
-            "option klu bypass=1 reltol=2e-3 vntol=1e-4 abstol=1e-10\n"
+            "option klu reltol=2e-3 vntol=1e-4 abstol=1e-10\n"
+            "op\nprint v(xana.vbn)\n"
             f"save {' '.join(vectors)}\n"
             f"tran {STEP_PS}p {tstop_ns}n 0 {STEP_PS}p\n"
             f"write {raw} {' '.join(vectors)}\n"
@@ -147,7 +151,14 @@ def run(deck_text, folder, name):
     if done.returncode != 0 or bad:
         reason = bad.group(0).strip() if bad else f"exit {done.returncode}"
         raise BenchError(f"ngspice failed in {deck}: {reason}")
-    return read_raw(folder / "run.raw")
+    raw = read_raw(folder / "run.raw")
+    plain = re.search(r"(?m)^v\(xana\.vbn\) = (\S+)", text)
+    if not plain:
+        raise BenchError(f"no operating point of vbn in {log}")
+    start = float(raw.find("xana.vbn")[0])
+    if abs(start - float(plain.group(1))) > 2e-3:
+        raise BenchError(f"{deck}: vbn starts at {start:.4f} V against {float(plain.group(1)):.4f} V")
+    return raw
 
 
 # open-loop runs at this corner
@@ -155,7 +166,7 @@ def run(deck_text, folder, name):
 def free_running_mhz(band, dac, vdd, folder):
     deck = (preamble(f"beiquad free-running ring, band {band} dac {dac}") + sampler_clock_load()
             + "vdd vdd 0 {vdd}\n" + analog_instance() + phase_loads() + static_codes(band, dac)
-            + forwarded_clock(1e9, 0, running=False) + control(SEARCH_NS, ["v(ph0)"]))
+            + forwarded_clock(1e9, 0, running=False) + ring_ic(vdd) + control(SEARCH_NS, ["v(ph0)"]))
     raw = run(deck, folder, "free")
     t, ph0 = raw.time, raw.find("ph0")
     edges = crossings(t, ph0, vdd / 2)
@@ -173,8 +184,8 @@ def parallel(jobs):
 def centre_codes(fin, vdd, work):
     target = fin / 2 / 1e6
     f8 = free_running_mhz(8, 32, vdd, work / "search_b8")
-    guess = int(round(8 + math.log(target / f8) / math.log(1 + BAND_STEP)))
-    bands = [b for b in (guess - 1, guess, guess + 1) if 0 <= b <= 15]
+    guess = min(max(int(round(8 + math.log(target / f8) / math.log(1 + BAND_STEP))), 1), 14)
+    bands = [guess - 1, guess, guess + 1]
     found = dict(zip(bands, parallel([(free_running_mhz, b, 32, vdd, work / f"search_b{b}") for b in bands])))
     band = min(found, key=lambda b: abs(math.log(found[b] / target)))
     low, high = parallel([(free_running_mhz, band, d, vdd, work / f"search_d{d}") for d in (16, 48)])

@@ -18,9 +18,10 @@ xbuf2 o1n ph180 tu2_3 tu2_2 tu2_1 tu2_0 td2_3 td2_2 td2_1 td2_0 vdd vss phase_bu
 xbuf3 o2n ph270 tu3_3 tu3_2 tu3_1 tu3_0 td3_3 td3_2 td3_1 td3_0 vdd vss phase_buf
 
 * sign of detuning
-* The pair and the gate are fixed until the samp_sel mux exists. In lock at tt the o1p, o1n crossing
-* lies about 5 deg from the middle of the locking range, at the sclk edge a quarter period after ph0 rises.
-xsamp sclk ph0 o1p o1n off3 off2 off1 off0 samp_q vdd vss sampler
+* The pair and the gate are fixed until the samp_sel mux exists. The strongarm decides about 125 ps after
+* sclk rises, which puts the middle of the locking range near 117 deg of ring phase at tt. Of the 45 deg
+* grid of pairs, the o1p, o2n crossing at 135 deg lies nearest, on the sclk edge that follows ph0.
+xsamp sclk ph0 o1p o2n off3 off2 off1 off0 samp_q vdd vss sampler
 
 * duty and quadrature detector
 xdet ph0 ph90 ph180 ph270 det_sel2 det_sel1 det_sel0 det_swap clk det_q vdd vss quad_det

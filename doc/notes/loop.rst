@@ -1,0 +1,42 @@
+Closed loop
+===========
+
+The closed-loop bench (benches/loop.py) runs the whole analog top level, beiquad_analog, on transistors with
+the logic co-simulated through d_cosim and Verilator. Codes reach the analog blocks through kit buffers
+(sky130_fd_sc_hd__buf_2), and clk, ck_ref8, samp_q and det_q reach the logic through kit buffers and
+adc_bridges. Each phase carries the clock devices of four strongarm cells and 20 fF of wire, copied from the
+strongarm cell at run time so that the load follows the cell.
+
+Before the closed loop, the bench finds its own operating point at the corner it is given. Free-running runs
+at band 8 and its neighbours pick the band whose f0 at DAC 32 lies nearest half the forwarded clock, and two
+more runs at DAC 16 and 48 give the DAC code at zero detuning (the centre). An open-loop run at the centre
+code, 200 ns long, gives the ring's locked phase against the input. The closed loop then starts with the
+preset DAC 4 codes below the centre, the ring's outputs set by .ic to output phase zero, and the forwarded
+clock delayed so that the ring starts 30° from its locked phase.
+
+Failures met
+------------
+
+The first whole deck ran at 4.5 s of CPU per ns of simulated time, so the 2.2 µs run would have taken close
+to three hours. About 900 BSIM4 devices needed 4 Newton iterations a step, and 300 of them sit in the kit
+buffers that carry mostly static codes. KLU, device bypass, reltol of 2e-3 with vntol of 0.1 mV, the step
+limit raised from 10 to 14 ps (50 steps a cycle of 1.4 GHz), and the sixteen strongarm clock loads merged
+into four brought it to about 1.8 s per ns.
+
+The open-loop phase run was first 80 ns long, and its last 20 output cycles still drifted by 6°. The
+locked phase settles over about 100 ns, so the run is now 200 ns long and is judged on its last 20 cycles.
+
+The sampler was first gated by ph90, chosen from the ring's phases without the buffers. phase_buf delays
+each phase by about 350 ps, close to 90° at 700 MHz, which put the buffered ph90 edge on top of the sampled
+sclk edge. ph0 is used instead, and its buffered edge rises about a quarter period before the sampled edge.
+
+The sampler was first wired to the o1p, o1n pair, whose crossing lies 5° from the middle of the locking range
+at the sclk edge. The strongarm decides about 125 ps after sclk rises (the gated clock's own delay), which
+moves the effective crossing by about 30°, so the loop would have settled near the lower edge of the locking
+range. The o1p, o2n pair, 15° to 20° from the middle after that delay, is used until the centring step and
+the sampler mux exist.
+
+With the sampler on o1p and o2n the ring at band 8, DAC 32 did not start from its DC operating point within
+45 ns at tt: the two stages' loads are no longer alike and the operating point sits near the ring's
+balanced state. The bench's free-running runs now start from the same .ic as the closed loop. Start-up from
+the operating point is an open item of the ring (signoff/pending).

@@ -22,7 +22,37 @@ second stage's tail from inj_n.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from schematic decks at tt (1.8 V, 27 °C) and the forwarded clock at 1.4 GHz where one is
+applied. The run is the make target, which calls `signoff sim signoff/beiquad.toml BENCH --corner tt`.
+
+| Block | Figure | Value | Run |
+|---|---|---|---|
+| whole IP | closed loop locked (loop.locked) | LOOP_LOCKED | `make loop` |
+| whole IP | lock flag after the acquisition entry | LOOP_LOCKTIME | `make loop` |
+| whole IP | DAC code, preset to end (band LOOP_BAND) | LOOP_DAC | `make loop` |
+| whole IP | output phase over the last 100 cycles, slips | LOOP_PHASE | `make loop` |
+| whole IP | runts of the sampler's gated clock | LOOP_RUNTS | `make loop` |
+| ring_core | f0 at band 0, DAC 0 / 32 / 63 | 295.5 / 341.6 / 383.5 MHz | `make ring` |
+| ring_core | f0 at band 8, DAC 0 / 32 / 63 | 511.4 / 589.5 / 659.2 MHz | `make ring` |
+| ring_core | f0 at band 15, DAC 0 / 32 / 63 | 784.7 / 897.9 / 989.2 MHz | `make ring` |
+| ring_core | band 15 over band 0 at DAC 32 | 2.63 (6.7 % a band on average) | `make ring` |
+| ring_core | DAC gain at band 8 near code 32 | 0.40 % of f0 a code | `make ring` |
+| ring_core | locking range at band 8, DAC 32 (input) | 1063.9 to 1289.5 MHz | `make ring` |
+| ring_core | one-sided locking range L at band 8, DAC 32 | 9.6 % of f0, centre 0.2 % below f0 | `make ring` |
+| ring_core | ring power, locked at 1.4 GHz (band 11) | 2.59 mW | `make ring` |
+| rx | duty of inj_p, inj_n, sclk | 50.2 % | `make rx` |
+| rx | rise / fall (20 to 80 %) | 59 / 48 ps | `make rx` |
+| rx | delay from the input crossing to inj_p, skew sclk to inj_p | 263 ps, 0 ps | `make rx` |
+| rx | rx power at 1.4 GHz | 1.46 mW | `make rx` |
+| bias | reference current, power | 20.06 uA, 0.073 mW | `make bias` |
+| phase_buf | delay rising / falling, duty at codes 8 | 349 / 372 ps, 51.6 % | `make phase_buf` |
+| phase_buf | rising-edge trim tu, falling-edge trim td | 1.03 and 1.12 deg of 700 MHz a code | `make phase_buf` |
+| phase_buf | power with its load at 700 MHz | 0.49 mW | `make phase_buf` |
+| strongarm | input offset at code 8, offset trim step | -0.4 mV, 4.7 mV | `make strongarm` |
+| strongarm | clock to q at 10 mV input | 412 ps | `make strongarm` |
+| sampler | gated clock pulses per output cycle, runts, gate lead 100 to 600 ps | 1, 0 | `make sampler` |
+| tspc_div2 | three in a chain at 1.6 GHz: ratio, power | 8, 0.20 mW | `make div8` |
+| quad_det | QUADDET_FIGURE | QUADDET_VALUE | `make quad_det` |
 
 Figures marked *schematic* come from transistor-level decks of the hand-written netlists in spice/, with
 junction areas and estimated wire loads and no layout. Nothing is extracted or modelled yet. The run named
