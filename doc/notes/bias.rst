@@ -90,3 +90,8 @@ and width loss make it about 1 kohm per um of length.
 The PMOS reference diode needs 1.27 V of source-gate voltage at 20 uA, so vbp sits near 0.5 V and
 the second NMOS keeps only 0.3 to 0.35 V of drain-source voltage at 1.71 V. That leaves no room
 for cascodes in the core.
+
+Started from the false operating point that device bypass gave at ss_hot (vbn 0.574 V), the start-up
+branch stays released, since its sense NMOS already turns off at about 0.57 V on vbn, and the core climbs
+to 0.776 V over about 270 ns. From zero with the supply ramped it settles in 155 ns at ss_hot. A later
+release of the kick would make start-up less dependent on where it begins.

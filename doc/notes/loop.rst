@@ -19,10 +19,17 @@ Failures met
 
 The first whole deck ran at 4.5 s of CPU per ns of simulated time, so the 2.2 µs run would have taken close
 to three hours. About 900 BSIM4 devices needed 4 Newton iterations a step, and 300 of them sit in the kit
-buffers that carry mostly static codes. KLU, device bypass, reltol of 2e-3 with vntol of 0.1 mV, the step
-limit raised from 10 to 14 ps (50 steps a cycle of 1.4 GHz), and the sixteen strongarm clock loads merged
-into four brought it to about 1.8 s per ns.
+buffers that carry mostly static codes. KLU, reltol of 2e-3 with vntol of 0.1 mV, the step limit raised
+from 10 to 14 ps (50 steps a cycle of 1.4 GHz), and the sixteen strongarm clock loads merged into four
+brought it to about 2.2 s per ns.
 
+Device bypass (``option bypass=1``) saved another 15 %, but it made the DC operating point unreliable. At
+ss_hot the gmin stepping ended at a point that is no solution of the bias cell (vbn 0.574 V against 0.776 V,
+with the enable's inverter output at 0.77 V although en was high). The bias then needed about 270 ns to
+recover, and the ring ran at 250 MHz in band 15 where it runs at 760 MHz from a correct start. The same
+happened at ff_cold, and at tt with the sampler on o1p and o2n, where the ring did not start within 45 ns.
+Bypass is off, and every run prints vbn from a plain operating point and fails when the transient starts
+more than 2 mV away from it.
 The open-loop phase run was first 80 ns long, and its last 20 output cycles still drifted by 6°. The
 locked phase settles over about 100 ns, so the run is now 200 ns long and is judged on its last 20 cycles.
 
@@ -35,8 +42,3 @@ at the sclk edge. The strongarm decides about 125 ps after sclk rises (the gated
 moves the effective crossing by about 30°, so the loop would have settled near the lower edge of the locking
 range. The o1p, o2n pair, 15° to 20° from the middle after that delay, is used until the centring step and
 the sampler mux exist.
-
-With the sampler on o1p and o2n the ring at band 8, DAC 32 did not start from its DC operating point within
-45 ns at tt: the two stages' loads are no longer alike and the operating point sits near the ring's
-balanced state. The bench's free-running runs now start from the same .ic as the closed loop. Start-up from
-the operating point is an open item of the ring (signoff/pending).

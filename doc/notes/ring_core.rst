@@ -189,3 +189,10 @@ the quadrature by well under a degree.
 
 res_high_po is about 325 ohm per square in this kit, not 2 kohm, so the first injection bias
 resistors came out at 9 kohm instead of 50 kohm and the divider drew 56 uA. The lengths were scaled up.
+
+In the whole analog deck at ss_hot the ring first ran at 250 MHz in band 15, DAC 32, with its outputs
+swinging only from 0.63 to 1.71 V, and band 0, DAC 0 did not oscillate. The ring was not the cause: with
+device bypass on, ngspice settled the bias cell at a false operating point (vbn 0.574 V), and the tails were
+starved until the bias recovered some 270 ns later. From a correct operating point the deck gives 760 MHz
+at ss_hot in band 15, DAC 32 and 387 MHz at ff_cold in band 0, DAC 32, so bands 0 and 15 at DAC 32 reach
+500 and 700 MHz at both corners. The benches run without bypass.
