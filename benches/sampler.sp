@@ -78,6 +78,9 @@ let offsets[4] = -178
 let offsets[5] = -100
 let offsets[6] = -50
 let offsets[7] = -20
+* gate leads of 600 to 100 ps, from inside the previous sclk pulse to just before the sampled edge
+let window_runts = 0
+let window_misses = 0
 foreach node xs1.xsamp.ckg xs2.xsamp.ckg xs3.xsamp.ckg xs4.xsamp.ckg xs5.xsamp.ckg xs6.xsamp.ckg xs7.xsamp.ckg xs8.xsamp.ckg
   let offset = offsets[index]
   let index = index + 1
@@ -133,6 +136,12 @@ foreach node xs1.xsamp.ckg xs2.xsamp.ckg xs3.xsamp.ckg xs4.xsamp.ckg xs5.xsamp.c
 
   let per_cycle = pulses / cycles
   let runts = crossings_low - crossings_high
+  if index <= 6
+    let window_runts = window_runts + runts
+    if per_cycle <> 1
+      let window_misses = window_misses + 1
+    end
+  end
   let width_ps = 1e12 * width_min
   let decision_pos = qpos gt half
   let decision_neg = qneg gt half
@@ -163,6 +172,8 @@ let decision_ref_pos = qpos gt half
 let decision_ref_neg = qneg gt half
 echo "decision_ref_pos = $&decision_ref_pos"
 echo "decision_ref_neg = $&decision_ref_neg"
+echo "gate_window_runts = $&window_runts"
+echo "gate_window_misses = $&window_misses"
 echo "measure_failures = $&failures"
 if failures > 0
   quit 1

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the datasheet plots from the runs of `make ring` and `make loop` (tt) in build/signoff."""
+"""Writes the datasheet plots from the tt runs of `make ring` and `make loop` (or `make signoff`) in build/signoff."""
 import re
 import sys
 from pathlib import Path
@@ -16,7 +16,7 @@ from measure import crossings, decode_bus, differential_edges, output_phase, rea
 
 OUT = Path(__file__).resolve().parent
 RING_LOG = ROOT / "build/signoff/beiquad.sim.ring/spec/ring/tt/command.log"
-LOOP_DIR = ROOT / "build/signoff/beiquad.sim.loop/spec/loop"
+LOOP_DIRS = [ROOT / "build/signoff/beiquad.sim.loop/spec/loop", ROOT / "build/signoff/beiquad/spec/loop"]
 STAMP = {"Software": "doc/plots/make_plots.py", "Description": "generated from the tt runs of the ring and loop benches"}
 
 
@@ -43,9 +43,9 @@ def tuning():
 
 
 def lock_transient():
-    runs = sorted(LOOP_DIR.glob("tt*/loop/run.raw"))
+    runs = [run for folder in LOOP_DIRS for run in sorted(folder.glob("tt*/loop/run.raw"))]
     if not runs:
-        raise SystemExit(f"no loop run under {LOOP_DIR}")
+        raise SystemExit(f"no loop run at tt under {LOOP_DIRS[0]} or {LOOP_DIRS[1]}")
     raw = read_raw(runs[0])
     t, vdd = raw.time, float(np.max(raw.find("lock")))
     inputs = differential_edges(t, raw.find("ckin_p"), raw.find("ckin_n"))
