@@ -1,6 +1,6 @@
 CONFIG := signoff/beiquad.toml
 CORNER ?= tt
-BLOCKS := ring rx bias phase_buf strongarm sampler quad_det div8
+BLOCKS := ring endbands rx bias phase_buf strongarm sampler quad_det div8
 
 .PHONY: all deps cosim test loop loop-behavioural blocks $(BLOCKS) signoff plots clean
 
@@ -22,7 +22,7 @@ loop: deps cosim
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 loop-behavioural: cosim
-	cd build && ngspice -b ../benches/loop_behavioural.sp
+	ngspice -b benches/loop_behavioural.sp
 
 $(BLOCKS):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

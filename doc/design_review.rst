@@ -26,21 +26,24 @@ First review
      - high
      - Centring after lock parks the DAC midway between the two lock edges found by counting, then a 4-bit sampler
        offset trim is set there. inj_p, inj_n and sclk come from identical buffers with equal loads.
-     - Ring bench printing the crossing at each corner, the model's drift rows and a logic bench case for centring.
-       To come: centring and the model are not built (pending). The identical rx buffers are built.
+     - Ring bench printing the locked phase at band 8 (lock_phase_b8_d32_deg, tt only so far), the model's
+       drift rows and a logic bench case for centring. Pending: centring, the corners and the model. The rx's
+       three identical buffers are built and show 0 ps skew between sclk and inj_p at tt (rx bench).
    * - 2
      - The DAC span counted the temperature drift once, so a ramp across the range after locking at one end rails
        the DAC near 85 °C and forces a new band.
      - high
      - Span of ±13 % from code 32, LSB 0.41 % and at most L/16, L at least 6.6 %, drift held to 6 % by the bias.
-     - Lockmap span and drift per band, model rows drift_lock and drift_detune. Pending. The ring bench prints the
-       DAC gain at band 8 (schematic, tt).
+     - Lockmap span and drift per band, model rows drift_lock and drift_detune. Pending. The ring bench gives
+       0.40 % a code and a span of -13.2 % to +11.8 % from code 32 at band 8 (schematic, tt), and L of 9.6 %.
    * - 3
      - Lock confirmation over two 64-clock windows did not fit the loop run, so loop.locked was 0 at every corner.
      - high
      - Free-running counter with 32-clock windows, confirmation during acquisition, loop bench entered at acquisition
        and run for 2.2 µs.
-     - Loop bench, row loop_lock_typical at tt. The other corners are run and printed (pending).
+     - Loop bench, rows loop_lock_typical and loop_lock, entered at acquisition and run for 2.2 µs. Pending:
+       the loop holds lock without slips, but the sampler's crossing lies far from the middle of the
+       locking range, so the DAC walks away from its preset (first attempt, design notes of the closed loop).
    * - 4
      - An input between two band centres locks in both bands, both count 128, and the residue can be a full step.
      - medium
@@ -70,8 +73,8 @@ First review
      - medium
      - Superseded by case 4 of the second review: the gate passes through a latch that is transparent only while
        sclk is low.
-     - Sampler bench (gate phase swept through the sclk pulse) and the loop bench's runt count, which must be 0.
-       Met at tt.
+     - Rows sampler_gate_runts and sampler_gate_pulses (sampler bench, gate leads of 600 to 100 ps) at every
+       corner, and the loop bench's runt count, 0 at tt in the first attempt. Met.
 
 Second review
 -------------
@@ -91,25 +94,30 @@ Second review
      - high
      - Band step raised to about 6.6 %, so that bands 0 and 15 at DAC 32 reach 500 and 700 MHz at every corner.
        The highest clk frequency rises to match.
-     - Ring bench (band step at tt) and two ring runs at the end bands at ss_hot and ff_cold. Lockmap rows pending.
+     - Rows endband_high and endband_low (end-band bench) at every corner: band 15 at DAC 32 gives 920, 759 and
+       1055 MHz and band 0 at DAC 32 gives 346, 308 and 396 MHz at tt, ss_hot and ff_cold. Met. Lockmap rows
+       pending. The highest f0 seen, band 15 at DAC 63 at ff_cold, is about 1.14 GHz, so clk stays under
+       175 MHz.
    * - 2
      - The untrimmed sampler chooses the band during the search, since injection stays on and the ring locks in any
        band within L, so the band centre can sit 7.4 % from the input and the DAC rails during drift.
      - high
      - An enable holds both injection gates at their bias level during band search and refinement, which then decide
        by counts alone. The drift figures also run at clocks midway between band centres.
-     - Logic bench case and model drift rows at midway clocks. To come with the band search and the model (pending).
+     - Logic bench case and model drift rows at midway clocks. To come with the band search and the model
+       (pending as injection_hold). The rule is in the logic reference.
    * - 3
      - Duty and delay trim share the same 4-bit codes, so a phase with both budgeted errors needs 13.2° on one edge
        against 7 or 8 codes of 1°.
      - medium
      - Five bits for tu and td at the same step, the two errors budgeted as a sum on each edge, and the extra
        decision counted in the trim time.
-     - Trim rows over mismatch. Pending: phase_buf still has 4-bit trims.
+     - Trim rows over mismatch. Pending as trim_code_range: phase_buf still has 4-bit trims.
    * - 4
      - The sampler gate may rise up to 110° before the sampled edge, so it overlaps the previous sclk pulse by 20°
        and the StrongARM can decide at the gate's own edge, with a fixed sign.
      - medium
      - The gate passes through a latch that is transparent only while sclk is low, so it cannot change during an
        sclk pulse.
-     - Sampler bench and the loop bench's runt count.
+     - Rows sampler_gate_runts and sampler_gate_pulses at every corner, with gate leads from inside the previous
+       sclk pulse (600 to 436 ps) to 100 ps. Met.

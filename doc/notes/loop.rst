@@ -42,3 +42,35 @@ at the sclk edge. The strongarm decides about 125 ps after sclk rises (the gated
 moves the effective crossing by about 30°, so the loop would have settled near the lower edge of the locking
 range. The o1p, o2n pair, 15° to 20° from the middle after that delay, is used until the centring step and
 the sampler mux exist.
+
+Attempts at loop_lock_typical
+-----------------------------
+
+The row is not met yet. Each attempt is a closed-loop run at tt, 1.4 GHz, entered at acquisition 4 DAC
+codes below the centre that the bench finds by itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Sampler wiring
+     - Run
+     - Outcome
+   * - 1
+     - o1p, o2n gated by ph0
+     - the loop deck of benches/loop.py cut to 1.1 µs (band 11, centre DAC 26, preset 22); the 2.2 µs run is
+       part of every ``signoff run``
+     - no slip, output phase 2.7° peak to peak over the last 100 cycles, no runt, but the DAC walked down one
+       code per update from 22 to 11 and no lock flag rose, so loop.locked is 0
+
+Open-loop runs at band 11 with the forwarded clock at 1.4 GHz and the DAC held at 6, 12, 18, 24, 30, 36 and 42
+show why. The sampler on o1p and o2n read a fast ring at every code, and samplers added on o1p, o1n and on
+o1p, o2p agree at the codes where the ring holds a steady phase (30 and up). The sampled phase there lies
+between 135° and 180° of the ring, about 60° to 95° after the sclk edge, while the plan assumed a sampling
+instant at the sclk edge. The gated clock's own delay is 125 ps (31°), and the strongarm, whose input pair
+sits near its threshold at the ring's common mode, integrates for a further 100 to 250 ps. Below code 30 the
+open-loop decisions also change from cycle to cycle. The fix needs the parts that the plan gives this job:
+the samp_sel mux to pick the pair nearest the measured sampling instant, and the centring step with an
+offset trim that covers about 25° of phase. A mV offset trim of ±35 mV moves the crossing by under 3° on
+the ring's steep edges, so the trim must act on time (for example the gated clock's delay) or on a
+differential pair of much smaller swing.

@@ -22,16 +22,18 @@ second stage's tail from inj_n.
 
 ## Results
 
-All figures are from schematic decks at tt (1.8 V, 27 °C) and the forwarded clock at 1.4 GHz where one is
-applied. The run is the make target, which calls `signoff sim signoff/beiquad.toml BENCH --corner tt`.
+All figures are from schematic decks at tt (1.8 V, 27 °C) unless a corner is named, with the forwarded clock
+at 1.4 GHz where one is applied. The run is the make target, which calls `signoff sim signoff/beiquad.toml BENCH --corner tt`. The
+closed-loop figures come from the loop bench's deck with its run cut from 2.2 to 1.1 µs, run once outside CI
+at tt, and the row loop_lock_typical is not met yet (signoff/pending).
 
 | Block | Figure | Value | Run |
 |---|---|---|---|
-| whole IP | closed loop locked (loop.locked) | LOOP_LOCKED | `make loop` |
-| whole IP | lock flag after the acquisition entry | LOOP_LOCKTIME | `make loop` |
-| whole IP | DAC code, preset to end (band LOOP_BAND) | LOOP_DAC | `make loop` |
-| whole IP | output phase over the last 100 cycles, slips | LOOP_PHASE | `make loop` |
-| whole IP | runts of the sampler's gated clock | LOOP_RUNTS | `make loop` |
+| whole IP | closed loop locked (loop.locked), first attempt, 1.1 µs run | 0: the DAC walks away from its preset (row pending) | loop deck cut to 1.1 µs |
+| whole IP | lock flag after the acquisition entry | not raised within 1.1 µs | loop deck cut to 1.1 µs |
+| whole IP | DAC code, preset to end (band 11, centre 26) | 22 to 11 | loop deck cut to 1.1 µs |
+| whole IP | output phase over the last 100 cycles, slips | 2.7° peak to peak, 0 | loop deck cut to 1.1 µs |
+| whole IP | runts of the sampler's gated clock | 0 | loop deck cut to 1.1 µs |
 | ring_core | f0 at band 0, DAC 0 / 32 / 63 | 295.5 / 341.6 / 383.5 MHz | `make ring` |
 | ring_core | f0 at band 8, DAC 0 / 32 / 63 | 511.4 / 589.5 / 659.2 MHz | `make ring` |
 | ring_core | f0 at band 15, DAC 0 / 32 / 63 | 784.7 / 897.9 / 989.2 MHz | `make ring` |
@@ -52,7 +54,9 @@ applied. The run is the make target, which calls `signoff sim signoff/beiquad.to
 | strongarm | clock to q at 10 mV input | 412 ps | `make strongarm` |
 | sampler | gated clock pulses per output cycle, runts, gate lead 100 to 600 ps | 1, 0 | `make sampler` |
 | tspc_div2 | three in a chain at 1.6 GHz: ratio, power | 8, 0.20 mW | `make div8` |
-| quad_det | QUADDET_FIGURE | QUADDET_VALUE | `make quad_det` |
+| ring_core | f0 at band 15, DAC 32 at tt / ss_hot / ff_cold (row endband_high, at least 700) | 920 / 759 / 1055 MHz | `make endbands` |
+| ring_core | f0 at band 0, DAC 32 at tt / ss_hot / ff_cold (row endband_low, at most 500) | 346 / 308 / 396 MHz | `make endbands` |
+| quad_det | XOR and XNOR averages at 90° spacing, decision at 89.1° and 91.0° in both swap states | 0.835 and 0.835 V, correct | `make quad_det` |
 
 Figures marked *schematic* come from transistor-level decks of the hand-written netlists in spice/, with
 junction areas and estimated wire loads and no layout. Nothing is extracted or modelled yet. The run named
@@ -72,11 +76,11 @@ On a fresh machine with the tools below, two commands do all the set-up:
 
 | command | what it does |
 |---|---|
-| `make loop` | builds the co-simulated logic and runs the closed loop on transistors at tt (about 25 minutes) |
+| `make loop` | builds the co-simulated logic and runs the closed loop on transistors at tt (about 95 minutes of one core) |
 | `make test` | installs the Python packages and runs the tests of the measurement code |
 
-`make ring`, `make rx` and the other block names run one block bench at tt (`CORNER=ss_hot` for another
-corner), `make loop-behavioural` closes the loop around behavioural stand-ins in under a second, and
+`make ring`, `make endbands`, `make rx` and the other block names run one block bench at tt (`CORNER=ss_hot`
+for another corner), `make loop-behavioural` closes the loop around behavioural stand-ins in under a second, and
 `make signoff` runs the whole sign-off. CI runs `.ci/run`, which installs its packages, builds from source,
 runs the tests and then `signoff run` on every configuration in signoff/.
 
