@@ -66,10 +66,11 @@ codes below the centre that the bench finds by itself.
 Open-loop runs at band 11 with the forwarded clock at 1.4 GHz and the DAC held at 6, 12, 18, 24, 30, 36 and 42
 show why. The sampler on o1p and o2n read a fast ring at every code, and samplers added on o1p, o1n and on
 o1p, o2p agree at the codes where the ring holds a steady phase (30 and up). The sampled phase there lies
-between 135° and 180° of the ring, about 60° to 95° after the sclk edge, while the plan assumed a sampling
-instant at the sclk edge. The gated clock's own delay is 125 ps (31°), and the strongarm, whose input pair
-sits near its threshold at the ring's common mode, integrates for a further 100 to 250 ps. Below code 30 the
-open-loop decisions also change from cycle to cycle. The fix needs the parts that the plan gives this job:
+between 135° and 180° of the ring, about 60° to 95° after the sclk edge, while the design assumed a sampling
+instant at the sclk edge. The gated clock's own delay is 125 ps (31°), which leaves 100 to 250 ps to the strongarm's
+own sampling instant. That is plausible for a strongarm whose clock to q is 412 ps at 10 mV, but it was not
+measured on its own. Below code 30 the
+open-loop decisions also change from cycle to cycle. The fix needs parts not built yet:
 the samp_sel mux to pick the pair nearest the measured sampling instant, and the centring step with an
 offset trim that covers about 25° of phase. A mV offset trim of ±35 mV moves the crossing by under 3° on
 the ring's steep edges, so the trim must act on time (for example the gated clock's delay) or on a

@@ -44,7 +44,7 @@ sclk falls. ckg drives the strongarm clock.
 The gate is a square wave at half the sclk rate, so its falling edge races the unsampled sclk edge with the
 same lead as its rising edge has on the sampled edge. With 50 ps of lead the latch misses the rising gate
 edge but catches the falling one, and ckg stays low. With 20 ps it misses both, and ckg fires on the
-unsampled edge one sclk period late. No runt was seen at any lead. The plan's lead of 45 to 110 degrees (178 to 436 ps at 700 MHz) is well clear of
+unsampled edge one sclk period late. No runt was seen at any lead. A lead of 45 to 110 degrees (178 to 436 ps at 700 MHz) is well clear of
 this window.
 
 The table is from benches/sampler.sp at tt, with sclk at 1.4 GHz and the gate at 700 MHz, both with 60 ps
