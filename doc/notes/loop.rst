@@ -62,6 +62,12 @@ codes below the centre that the bench finds by itself.
        part of every ``signoff run``
      - no slip, output phase 2.7° peak to peak over the last 100 cycles, no runt, but the DAC walked down one
        code per update from 22 to 11 and no lock flag rose, so loop.locked is 0
+   * - 2
+     - o2p, o2n gated by ph0, with two more inverters (about 80 ps) on the sampler's sclk input, in a scratch
+       copy of the netlists only
+     - the same 1.1 µs deck, started 31.8° from the locked phase
+     - no slip, 2.7° peak to peak, no runt; the DAC now rose from 22 through the centre and was still rising at
+       33 when the run ended, with no lock flag, so loop.locked is 0 and the crossing lies above the centre
 
 Open-loop runs at band 11 with the forwarded clock at 1.4 GHz and the DAC held at 6, 12, 18, 24, 30, 36 and 42
 show why. The sampler on o1p and o2n read a fast ring at every code, and samplers added on o1p, o1n and on

@@ -84,6 +84,9 @@ for another corner), `make loop-behavioural` closes the loop around behavioural 
 `make signoff` runs the whole sign-off. CI runs `.ci/run`, which installs its packages, builds from source,
 runs the tests and then `signoff run` on every configuration in signoff/.
 
+A whole run of `.ci/run` takes about 100 minutes on this machine's 8 cores, almost all of it the closed loop at
+the three corners side by side (about 2.4 s of CPU per ns of simulated time), inside CI's 120-minute limit.
+
 | tool | used for |
 |---|---|
 | signoff | sign-off, and `signoff sim` for single benches |
