@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Writes the datasheet plots from the tt runs of `make ring` and `make loop` (or `make signoff`) in build/signoff."""
+"""Writes the datasheet plots from the tt runs of `make ring` and `make loop` (or `make signoff`) in build/signoff,
+or from the closed-loop raw file given as the argument."""
 import re
 import sys
 from pathlib import Path
@@ -42,19 +43,19 @@ def tuning():
     fig.savefig(OUT / "tuning_tt.png", metadata=STAMP)
 
 
-def lock_transient():
-    runs = [run for folder in LOOP_DIRS for run in sorted(folder.glob("tt*/loop/run.raw"))]
+def lock_transient(path=None):
+    runs = [Path(path)] if path else [run for folder in LOOP_DIRS for run in sorted(folder.glob("tt*/loop/run.raw"))]
     if not runs:
         raise SystemExit(f"no loop run at tt under {LOOP_DIRS[0]} or {LOOP_DIRS[1]}")
     raw = read_raw(runs[0])
-    t, vdd = raw.time, float(np.max(raw.find("lock")))
+    t, vdd = raw.time, float(np.max(raw.find("ph0")))
     inputs = differential_edges(t, raw.find("ckin_p"), raw.find("ckin_n"))
     times, phase = output_phase(crossings(t, raw.find("ph0"), vdd / 2), inputs)
     dac = decode_bus(t, [raw.find(f"dac{bit}") for bit in range(5, -1, -1)], times, vdd)
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4), dpi=110, sharex=True)
     top.plot(times * 1e6, phase, lw=0.8)
     top.set_ylabel("ph0 after input (deg)")
-    top.set_title("closed loop, schematic, tt, 1.4 GHz", fontsize=9)
+    top.set_title(f"closed loop, schematic, tt, 1.4 GHz, {t[-1] * 1e6:.1f} us run", fontsize=9)
     bottom.step(times * 1e6, dac, where="post", label="DAC code")
     lock = np.interp(times, t, raw.find("lock")) > vdd / 2
     bottom.fill_between(times * 1e6, dac.min() - 1, dac.max() + 1, where=lock, color="0.85", label="lock flag")
@@ -67,4 +68,4 @@ def lock_transient():
 
 if __name__ == "__main__":
     tuning()
-    lock_transient()
+    lock_transient(sys.argv[1] if len(sys.argv) > 1 else None)

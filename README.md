@@ -62,6 +62,11 @@ Figures marked *schematic* come from transistor-level decks of the hand-written 
 junction areas and estimated wire loads and no layout. Nothing is extracted or modelled yet. The run named
 beside each figure reproduces it.
 
+doc/plots/tuning_tt.png shows the ring's f0 against the DAC code for bands 0, 8 and 15 (ring bench), and
+doc/plots/lock_tt.png the first closed-loop attempt: the ring pulls into lock within 50 ns of the start while
+the DAC walks away from the centre. Both are written by doc/plots/make_plots.py (`make plots`), which takes
+the raw file of a loop run as an optional argument.
+
 ## Sign-off
 
 Sign-off is the `signoff` command, which this project needs installed but does not contain. It reads
