@@ -74,7 +74,8 @@ First review
      - Superseded by case 4 of the second review: the gate passes through a latch that is transparent only while
        sclk is low.
      - Rows sampler_gate_runts and sampler_gate_pulses (sampler bench, gate leads of 600 to 100 ps) at every
-       corner, and the loop bench's runt count, 0 at tt in the first attempt. Met.
+       corner (met). The loop bench counted no runt in its 1.1 µs run at tt but 79 in the 2.2 µs run, once the
+       DAC had run to 0 and the gate's timing had moved; not yet explained (pending with loop_lock_typical).
 
 Second review
 -------------
@@ -120,4 +121,4 @@ Second review
      - The gate passes through a latch that is transparent only while sclk is low, so it cannot change during an
        sclk pulse.
      - Rows sampler_gate_runts and sampler_gate_pulses at every corner, with gate leads from inside the previous
-       sclk pulse (600 to 436 ps) to 100 ps. Met.
+       sclk pulse (600 to 436 ps) to 100 ps. Met. The closed loop's runt count is not yet 0 (see finding 8).

@@ -31,9 +31,9 @@ at tt, and the row loop_lock_typical is not met yet (signoff/pending).
 |---|---|---|---|
 | whole IP | closed loop locked (loop.locked), first attempt, 1.1 µs run | 0: the DAC walks away from its preset (row pending) | loop deck cut to 1.1 µs |
 | whole IP | lock flag after the acquisition entry | not raised within 1.1 µs | loop deck cut to 1.1 µs |
-| whole IP | DAC code, preset to end (band 11, centre 26) | 22 to 11 | loop deck cut to 1.1 µs |
+| whole IP | DAC code, preset to end (band 11, centre 26) | 22 to 11 in 1.1 µs, 22 to 0 in 2.2 µs | loop deck cut to 1.1 µs, and `signoff run` |
 | whole IP | output phase over the last 100 cycles, slips | 2.7° peak to peak, 0 | loop deck cut to 1.1 µs |
-| whole IP | runts of the sampler's gated clock | 0 | loop deck cut to 1.1 µs |
+| whole IP | runts of the sampler's gated clock | 0 in the 1.1 µs run; 79 in the 2.2 µs run of `signoff run`, where the DAC ran to 0 | loop deck cut to 1.1 µs, and `signoff run` |
 | ring_core | f0 at band 0, DAC 0 / 32 / 63 | 295.5 / 341.6 / 383.5 MHz | `make ring` |
 | ring_core | f0 at band 8, DAC 0 / 32 / 63 | 511.4 / 589.5 / 659.2 MHz | `make ring` |
 | ring_core | f0 at band 15, DAC 0 / 32 / 63 | 784.7 / 897.9 / 989.2 MHz | `make ring` |
