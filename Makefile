@@ -1,8 +1,10 @@
 CONFIG := signoff/beiquad.toml
+DESIGN := benches/design.toml
 CORNER ?= tt
-BLOCKS := ring endbands rx bias phase_buf strongarm sampler quad_det div8
+BLOCKS := ring rx bias phase_buf strongarm quad_det div8
+ROWS := endbands sampler
 
-.PHONY: all deps cosim test loop loop-behavioural blocks $(BLOCKS) signoff plots clean
+.PHONY: all deps cosim test logic loop loop-open loop-behavioural blocks $(BLOCKS) $(ROWS) signoff plots clean
 
 all: cosim test
 
@@ -14,18 +16,33 @@ build/cosim/beiquad_cosim.so: benches/cosim/beiquad_cosim.v benches/cosim/build.
 
 cosim: build/cosim/beiquad_cosim.so
 
+# measurement code, then the logic bench in Icarus and Verilator
 test: deps
-	python3 -m pytest -q tests
+	@status=0; python3 -m pytest -q tests || status=$$?; \
+	if [ $$status -eq 5 ]; then echo "make test: pytest collected no tests" >&2; fi; \
+	[ $$status -eq 0 ]
+	sh tb/run.sh
+
+logic:
+	sh tb/run.sh
 
 # closed loop on transistors at one corner (the main job)
 loop: deps cosim
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
+# band, centre and sampler phase index only, without the closed loop
+loop-open: deps
+	BEIQUAD_LOOP_OPEN_ONLY=1 signoff sim $(CONFIG) loop --corner $(CORNER)
+
 loop-behavioural: cosim
 	ngspice -b benches/loop_behavioural.sp
 
-$(BLOCKS):
+$(ROWS):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# block benches that feed no row
+$(BLOCKS):
+	signoff sim $(DESIGN) $@ --corner $(CORNER)
 
 blocks: $(BLOCKS)
 

@@ -3,6 +3,7 @@ import concurrent.futures
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -10,22 +11,37 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, crossings, differential_edges, output_phase, read_raw, wrap  # noqa: E402
+from measure import (MeasureError, crossings, differential_edges, output_phase, phase_transitions,  # noqa: E402
+                     pick_phase_index, read_raw, window_decisions, wrap)
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 COSIM = ROOT / "build/cosim/beiquad_cosim.so"
 
-RUN_NS = 2200.0
-STEP_PS = 14.0
+RUN_NS = 1300.0
+STEPS_PER_CYCLE = 50
 PRESET_OFFSET = 4
 PHASE_ERROR_DEG = 30.0
-SEARCH_NS = 45.0
-PHASE_RUN_NS = 200.0
+SEARCH_NS = 24.0
 BAND_STEP = 0.066
 
+# sampler phase index, in output cycles and DAC codes
+PHASE_COUNT = 64
+SWEEP_SETTLE_NS = 50.0
+SWEEP_CYCLES = 2.25
+BRACKET_SETTLE_NS = 40.0
+BRACKET_DAC_SETTLE_NS = 8.0
+BRACKET_CYCLES = 3.0
+BRACKET_OFFSETS = (0, 1, 3, 6, -1, -3, -6)
+PHASE_SETTLED_CYCLES = 40
+
+OPEN_LOOP_BLOCKS = ("bias", "rx", "ring_core", "phase_buf", "sampler")
 PHASES = ("ph0", "ph90", "ph180", "ph270")
 TRIM_BITS = [f"{name}{phase}_{bit}" for phase in range(4) for name in ("tu", "td") for bit in range(3, -1, -1)]
+BAND_BITS = [f"band{b}" for b in range(3, -1, -1)]
+DAC_BITS = [f"dac{b}" for b in range(5, -1, -1)]
+DETECTOR_BITS = [f"det_sel{b}" for b in range(2, -1, -1)] + ["det_swap"]
+PHASE_BITS = ["samp_quad1", "samp_quad0"] + [f"samp_code{b}" for b in range(3, -1, -1)]
 
 
 class BenchError(RuntimeError):
@@ -53,11 +69,62 @@ def bits(value, width):
 
 # deck pieces
 
-def preamble(title):
+def preamble(title, top_text):
     header = Path(env("SIGNOFF_HEADER")).read_text()
     cells = Path(env("SIGNOFF_NETLIST")).read_text()
-    top = (ROOT / "spice/beiquad_analog.sp").read_text()
-    return "\n".join([title, header, cells, top, ".param vdd_run={vdd}", ""])
+    return "\n".join([title, header, cells, top_text, ".param vdd_run={vdd}", ""])
+
+
+def analog_top():
+    return (ROOT / "spice/beiquad_analog.sp").read_text()
+
+
+def subckt_lines(text, name):
+    """Ports and body lines of one subcircuit, continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    start = next((i for i, line in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{name}\s", line)), None)
+    if start is None:
+        raise BenchError(f"no subcircuit {name}")
+    end = next((i for i in range(start, len(lines)) if lines[i].lower().startswith(".ends")), None)
+    if end is None:
+        raise BenchError(f"subcircuit {name} has no .ends")
+    return lines[start].split()[2:], lines[start + 1:end]
+
+
+def open_loop_top(text):
+    """beiquad_analog cut to the blocks of the open-loop runs, as subcircuit beiquad_open, and its ports."""
+    ports, body = subckt_lines(text, "beiquad_analog")
+    kept = []
+    nets = set()
+    for line in body:
+        words = line.split("$")[0].split()
+        if words and words[0].lower().startswith("x") and words[-1] in OPEN_LOOP_BLOCKS:
+            kept.append(line)
+            nets.update(words[1:-1])
+    for block, wanted in (("bias", 1), ("rx", 1), ("ring_core", 1), ("phase_buf", 4), ("sampler", 1)):
+        found = sum(1 for line in kept if line.split()[-1] == block)
+        if found != wanted:
+            raise BenchError(f"beiquad_analog holds {found} {block}, the open-loop deck expects {wanted}")
+    for line in body:
+        words = line.split("$")[0].split()
+        if len(words) >= 4 and words[0].lower().startswith("c") and {words[1], words[2]} <= nets | {"vss"}:
+            kept.append(line)
+    used = [port for port in ports if port in nets]
+    return ".subckt beiquad_open " + " ".join(used) + "\n" + "\n".join(kept) + "\n.ends beiquad_open\n", used
+
+
+def sampler_select(text):
+    """The output phase that clocks the sampler's decision latch in beiquad_analog."""
+    _, body = subckt_lines(text, "beiquad_analog")
+    found = [line.split()[2] for line in body if line.split() and line.split()[-1] == "sampler"]
+    if len(found) != 1 or found[0] not in PHASES:
+        raise BenchError(f"beiquad_analog clocks its sampler's decisions from {found}, not one output phase")
+    return found[0]
 
 
 def forwarded_clock(fin, delay, running=True):
@@ -101,21 +168,57 @@ def sampler_clock_load(copies=4):
     return "\n".join(lines + [".ends sampler_clock_load", ""])
 
 
-def analog_instance():
-    ports = (["ckin_p", "ckin_n"] + [f"band{b}" for b in range(3, -1, -1)] + [f"dac{b}" for b in range(5, -1, -1)]
-             + TRIM_BITS + [f"off{b}" for b in range(3, -1, -1)] + [f"det_sel{b}" for b in range(2, -1, -1)]
-             + ["det_swap"] + list(PHASES) + ["clk", "ck_ref8", "samp_q", "det_q", "vdd", "0"])
-    return "xana " + " ".join(ports) + " beiquad_analog\n"
+def analog_ports():
+    return (["ckin_p", "ckin_n"] + BAND_BITS + DAC_BITS + TRIM_BITS + DETECTOR_BITS + PHASE_BITS
+            + list(PHASES) + ["clk", "ck_ref8", "samp_q", "det_q", "vdd", "vss"])
 
 
-def static_codes(band, dac):
-    # bench levels for the code inputs of an open-loop run
-    levels = {f"band{b}": v for b, v in zip(range(3, -1, -1), bits(band, 4))}
-    levels |= {f"dac{b}": v for b, v in zip(range(5, -1, -1), bits(dac, 6))}
-    levels |= {name: v for name, v in zip(TRIM_BITS, bits(8, 4) * 8)}
-    levels |= {f"off{b}": v for b, v in zip(range(3, -1, -1), bits(8, 4))}
-    levels |= {f"det_sel{b}": 0 for b in range(3)} | {"det_swap": 0}
-    return "".join(f"vc_{name} {name} 0 {'{vdd}' if level else '0'}\n" for name, level in levels.items())
+def analog_instance(text):
+    ports, _ = subckt_lines(text, "beiquad_analog")
+    if ports != analog_ports():
+        raise BenchError("the ports of beiquad_analog differ from the bench's: " + " ".join(ports))
+    return "xana " + " ".join(analog_ports()[:-1] + ["0"]) + " beiquad_analog\n"
+
+
+def open_instance(ports):
+    return "xana " + " ".join("0" if port == "vss" else port for port in ports) + " beiquad_open\n"
+
+
+def code_levels(band, dac, phase_index):
+    levels = dict(zip(BAND_BITS, bits(band, 4))) | dict(zip(DAC_BITS, bits(dac, 6)))
+    levels |= dict(zip(TRIM_BITS, bits(8, 4) * 8)) | dict.fromkeys(DETECTOR_BITS, 0)
+    levels |= dict(zip(PHASE_BITS, bits(phase_index, 6)))
+    return levels
+
+
+def stepped_sources(names, schedule, width, vdd, edge=50e-12):
+    """A source on each bit of a code that follows schedule [(time, code), ...], codes MSB first."""
+    lines = []
+    for position, name in enumerate(names):
+        points = []
+        level = None
+        for when, code in schedule:
+            value = bits(code, width)[position] * vdd
+            if level is None:
+                points.append((0.0, value))
+            elif value != level:
+                points += [(when, level), (when + edge, value)]
+            level = value
+        text = " ".join(f"{when:.6e} {value:g}" for when, value in points)
+        lines.append(f"vc_{name} {name} 0 pwl({text})")
+    return "\n".join(lines) + "\n"
+
+
+def open_loop_deck(title, ports, fin, vdd, band, dac_schedule, phase_schedule, delay=0.0, running=True):
+    top, _ = open_loop_top(analog_top())
+    static = {name: level for name, level in code_levels(band, 0, 0).items()
+              if name in ports and name not in DAC_BITS + PHASE_BITS}
+    return (preamble(title, top) + sampler_clock_load() + kit_cell("sky130_fd_sc_hd__buf_2")
+            + "vdd vdd 0 {vdd}\n" + open_instance(ports) + phase_loads()
+            + "xbq samp_q 0 0 vdd vdd samp_qb sky130_fd_sc_hd__buf_2\ncbq samp_qb 0 2f\n"
+            + "".join(f"vc_{name} {name} 0 {vdd * level:g}\n" for name, level in static.items())
+            + stepped_sources(DAC_BITS, dac_schedule, 6, vdd) + stepped_sources(PHASE_BITS, phase_schedule, 6, vdd)
+            + forwarded_clock(fin, delay, running) + ring_ic(vdd))
 
 
 def ring_ic(vdd):
@@ -124,17 +227,22 @@ def ring_ic(vdd):
     return f".ic v(xana.o1p)={mid:.3f} v(xana.o1n)={mid:.3f} v(xana.o2p)={low:.3f} v(xana.o2n)={high:.3f}\n"
 
 
-def control(tstop_ns, vectors, raw="run.raw"):
-    # KLU and a looser reltol cut the run time by a quarter, and the 14 ps step limit keeps 50 steps a
-    # cycle of the forwarded clock. Device bypass would save more, but it settled the bias at another
-    # operating point at ss_hot, ff_cold and with some loads at tt. The bias from a plain operating point is
-    # printed first, and run() checks that the transient starts from it.
+def step_ps(fin):
+    return math.floor(1e13 / (STEPS_PER_CYCLE * fin)) / 10
+
+
+def control(tstop_ns, vectors, fin, raw="run.raw", stop=None):
+    # KLU and a looser reltol cut the run time by a quarter. Device bypass would save more, but it settled
+    # the bias at another operating point at ss_hot, ff_cold and with some loads at tt. The bias from a
+    # plain operating point is printed first, and run() checks that the transient starts from it.
     vectors = [*vectors, "v(xana.vbn)"]
-    return (".control\nset filetype=binary\n"
-            "option klu reltol=2e-3 vntol=1e-4 abstol=1e-10\n"
+    step = step_ps(fin)
+    return (".control\nset num_threads=1\nset filetype=binary\n"
+            "option method=trap klu reltol=2e-3 vntol=1e-4 abstol=1e-10\n"
             "op\nprint v(xana.vbn)\n"
             f"save {' '.join(vectors)}\n"
-            f"tran {STEP_PS}p {tstop_ns}n 0 {STEP_PS}p\n"
+            + (f"stop when {stop}\n" if stop else "")
+            + f"tran {step}p {tstop_ns}n 0 {step}p\n"
             f"write {raw} {' '.join(vectors)}\n"
             ".endc\n.end\n")
 
@@ -161,12 +269,27 @@ def run(deck_text, folder, name):
     return raw
 
 
+def parallel(jobs):
+    # BEIQUAD_LOOP_JOBS lowers the number of decks run side by side on a shared machine
+    workers = int(os.environ.get("BEIQUAD_LOOP_JOBS", "4"))
+    if not 1 <= workers <= 4:
+        raise BenchError(f"BEIQUAD_LOOP_JOBS is {workers}, not 1 to 4")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda job: job[0](*job[1:]), jobs))
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 # open-loop runs at this corner
 
 def free_running_mhz(band, dac, vdd, folder):
-    deck = (preamble(f"beiquad free-running ring, band {band} dac {dac}") + sampler_clock_load()
-            + "vdd vdd 0 {vdd}\n" + analog_instance() + phase_loads() + static_codes(band, dac)
-            + forwarded_clock(1e9, 0, running=False) + ring_ic(vdd) + control(SEARCH_NS, ["v(ph0)"]))
+    _, ports = open_loop_top(analog_top())
+    deck = (open_loop_deck(f"beiquad free-running ring, band {band} dac {dac}", ports, 1e9, vdd, band,
+                           [(0.0, dac)], [(0.0, 0)], running=False)
+            + control(SEARCH_NS, ["v(ph0)"], 1.4e9))
     raw = run(deck, folder, "free")
     t, ph0 = raw.time, raw.find("ph0")
     edges = crossings(t, ph0, vdd / 2)
@@ -176,42 +299,102 @@ def free_running_mhz(band, dac, vdd, folder):
     return 1e-6 / float(np.median(np.diff(edges)))
 
 
-def parallel(jobs):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-        return list(pool.map(lambda job: job[0](*job[1:]), jobs))
-
-
 def centre_codes(fin, vdd, work):
     target = fin / 2 / 1e6
-    f8 = free_running_mhz(8, 32, vdd, work / "search_b8")
-    guess = min(max(int(round(8 + math.log(target / f8) / math.log(1 + BAND_STEP))), 1), 14)
-    bands = [guess - 1, guess, guess + 1]
-    found = dict(zip(bands, parallel([(free_running_mhz, b, 32, vdd, work / f"search_b{b}") for b in bands])))
-    band = min(found, key=lambda b: abs(math.log(found[b] / target)))
+    found = {8: free_running_mhz(8, 32, vdd, work / "search_b8")}
+    guess = min(max(int(round(8 + math.log(target / found[8]) / math.log(1 + BAND_STEP))), 1), 14)
+    bands = [b for b in (guess - 1, guess, guess + 1) if b not in found]
+    found |= dict(zip(bands, parallel([(free_running_mhz, b, 32, vdd, work / f"search_b{b}") for b in bands])))
+    band = min((b for b in (guess - 1, guess, guess + 1)), key=lambda b: abs(math.log(found[b] / target)))
     low, high = parallel([(free_running_mhz, band, d, vdd, work / f"search_d{d}") for d in (16, 48)])
     gain = (high - low) / 32
     if gain <= 0:
         raise BenchError(f"the DAC does not raise f0 at band {band}: {low:.1f} to {high:.1f} MHz")
     dac = int(round(32 + (target - found[band]) / gain))
-    if not PRESET_OFFSET <= dac <= 63 - PRESET_OFFSET:
-        raise BenchError(f"{target:.1f} MHz needs DAC {dac} at band {band}, beyond the preset offset")
+    if not max(PRESET_OFFSET, -min(BRACKET_OFFSETS)) <= dac <= 63 - max(BRACKET_OFFSETS):
+        raise BenchError(f"{target:.1f} MHz needs DAC {dac} at band {band}, too near the end of the DAC")
     return band, dac, found[band], gain
 
 
-def locked_phase(fin, vdd, band, dac, delay, work):
-    deck = (preamble(f"beiquad open-loop lock, band {band} dac {dac}") + sampler_clock_load()
-            + "vdd vdd 0 {vdd}\n" + analog_instance() + phase_loads() + static_codes(band, dac)
-            + forwarded_clock(fin, delay) + ring_ic(vdd) + control(PHASE_RUN_NS, ["v(ph0)", "v(ckin_p)", "v(ckin_n)"]))
-    raw = run(deck, work / "phase", "phase")
+def phase_sweep(fin, vdd, band, dac, work):
+    """Decisions of every phase index at the centre DAC code, and the ring's start and settled phase."""
+    period = 2 / fin
+    dwell = SWEEP_CYCLES * period
+    start = SWEEP_SETTLE_NS * 1e-9
+    windows = [(start + n * dwell, start + (n + 1) * dwell) for n in range(PHASE_COUNT)]
+    schedule = [(0.0, 0)] + [(begin, n) for n, (begin, _) in enumerate(windows)]
+    _, ports = open_loop_top(analog_top())
+    select = sampler_select(analog_top())
+    vectors = sorted({"v(ph0)", f"v({select})", "v(samp_q)", "v(ckin_p)", "v(ckin_n)"})
+    deck = (open_loop_deck(f"beiquad sampler phase sweep, band {band} dac {dac}", ports, fin, vdd, band,
+                           [(0.0, dac)], schedule)
+            + control(windows[-1][1] * 1e9 + 1.0, vectors, fin))
+    raw = run(deck, work / "sweep", "sweep")
     t = raw.time
+    decisions = window_decisions(t, raw.find(select), raw.find("samp_q"), windows, period, vdd)
+
+    inputs = differential_edges(t, raw.find("ckin_p"), raw.find("ckin_n"))
+    _, phase = output_phase(crossings(t, raw.find("ph0"), vdd / 2), inputs)
+    if len(phase) < PHASE_SETTLED_CYCLES + 10:
+        raise BenchError(f"the phase sweep gave {len(phase)} output edges")
+    settled = phase[-PHASE_SETTLED_CYCLES:]
+    if np.ptp(settled) > 5:
+        raise BenchError(f"the ring does not hold lock open loop at band {band} dac {dac}: "
+                         f"{np.ptp(settled):.1f} deg pp")
+    return decisions, float(phase[0]), float(np.mean(settled))
+
+
+def phase_bracket(fin, vdd, band, dac, index, work):
+    """Decisions {dac offset: q} of one phase index, and the ring's phase at each offset.
+
+    The index is held through the whole run, because the sampler's decision after a code change depends on
+    the code before it for longer than a short dwell.
+    """
+    period = 2 / fin
+    dwell = BRACKET_CYCLES * period
+    time = BRACKET_SETTLE_NS * 1e-9
+    dac_schedule = [(0.0, dac + BRACKET_OFFSETS[0])]
+    windows = []
+    for number, offset in enumerate(BRACKET_OFFSETS):
+        if number:
+            dac_schedule.append((time, dac + offset))
+            time += BRACKET_DAC_SETTLE_NS * 1e-9
+        windows.append((time, time + dwell))
+        time += dwell
+    _, ports = open_loop_top(analog_top())
+    select = sampler_select(analog_top())
+    vectors = sorted({"v(ph0)", f"v({select})", "v(samp_q)", "v(ckin_p)", "v(ckin_n)"})
+    deck = (open_loop_deck(f"beiquad sampler phase index {index}, band {band} dac {dac}", ports, fin, vdd, band,
+                           dac_schedule, [(0.0, index)])
+            + control(time * 1e9 + 1.0, vectors, fin))
+    raw = run(deck, work / f"bracket_{index}", "bracket")
+    t = raw.time
+    decisions = window_decisions(t, raw.find(select), raw.find("samp_q"), windows, period, vdd)
     inputs = differential_edges(t, raw.find("ckin_p"), raw.find("ckin_n"))
     times, phase = output_phase(crossings(t, raw.find("ph0"), vdd / 2), inputs)
-    if len(phase) < 30:
-        raise BenchError(f"open-loop run gave {len(phase)} output edges")
-    settled = phase[-20:]
-    if np.ptp(settled) > 5:
-        raise BenchError(f"the ring does not lock open loop at band {band} dac {dac}: {np.ptp(settled):.1f} deg pp")
-    return float(phase[0]), float(np.mean(settled))
+    phases = [float(np.mean(phase[(times >= start) & (times < end)])) for start, end in windows]
+    return dict(zip(BRACKET_OFFSETS, decisions)), dict(zip(BRACKET_OFFSETS, phases))
+
+
+def sampler_phase(fin, vdd, band, dac, work):
+    decisions, start, settled = phase_sweep(fin, vdd, band, dac, work)
+    print("sweep decisions: " + "".join("x" if value is None else str(value) for value in decisions),
+          file=sys.stderr)
+    transitions = phase_transitions(decisions, PHASE_COUNT)
+    indices = [index for span in transitions for index in span]
+    found = parallel([(phase_bracket, fin, vdd, band, dac, index, work) for index in indices])
+    reads = {}
+    offsets = sorted(BRACKET_OFFSETS)
+    for index, (series, phases) in zip(indices, found):
+        reads |= {(offset, index): value for offset, value in series.items()}
+        row = "".join("x" if series[offset] is None else str(series[offset]) for offset in offsets)
+        ring = " ".join(f"{phases[offset]:.1f}" for offset in offsets)
+        print(f"bracket_{index}: reads {row}, ring phase {ring} deg at DAC offsets {offsets}", file=sys.stderr)
+        if series[0] is not None and decisions[index] is not None and series[0] != decisions[index]:
+            print(f"bracket_{index}: reads {series[0]} held at the centre, {decisions[index]} in the sweep",
+                  file=sys.stderr)
+    index, offset, _ = pick_phase_index(reads, transitions)
+    return index, offset, start, settled
 
 
 def input_delay(start_deg, settled_deg, fin, error_deg=PHASE_ERROR_DEG):
@@ -226,19 +409,19 @@ def input_delay(start_deg, settled_deg, fin, error_deg=PHASE_ERROR_DEG):
 
 # closed loop
 
-def cosim_lines(band, dac):
+def cosim_lines(band, dac, phase_index):
     # d_cosim takes the first node of a bracketed list as the vector's MSB
-    codes = ([f"band{b}" for b in range(3, -1, -1)] + [f"dac{b}" for b in range(5, -1, -1)]
-             + [f"off{b}" for b in range(3, -1, -1)] + [f"det_sel{b}" for b in range(2, -1, -1)] + ["det_swap"])
+    moving = BAND_BITS + DAC_BITS + PHASE_BITS
+    codes = BAND_BITS + DAC_BITS + DETECTOR_BITS + PHASE_BITS
     trims = ([f"tu{p}_{b}" for p in range(3, -1, -1) for b in range(3, -1, -1)]
              + [f"td{p}_{b}" for p in range(3, -1, -1) for b in range(3, -1, -1)])
     port_out = ["d_reg_ack"] + [f"d_reg_rdata{b}" for b in range(7, -1, -1)]
-    code_out = (["d_done", "d_lock", "d_ready", "d_cal_fail", "d_rail"] + [f"d_{name}" for name in codes]
-                + [f"d_samp_sel{b}" for b in range(2, -1, -1)])
+    code_out = ["d_done", "d_lock", "d_ready", "d_cal_fail", "d_rail", "d_finish"] + [f"d_{name}" for name in codes]
     trim_out = [f"d_{name}" for name in trims]
-    preset = dict(zip([f"band{b}" for b in range(3, -1, -1)], bits(band, 4)))
-    preset |= dict(zip([f"dac{b}" for b in range(5, -1, -1)], bits(dac, 6)))
-    analog_in = ["d_clk", "d_ck_ref8", "d_samp_q", "d_det_q", "d_rst_n"] + [f"p_{name}" for name in preset]
+    preset = (dict(zip(BAND_BITS, bits(band, 4))) | dict(zip(DAC_BITS, bits(dac, 6)))
+              | dict(zip(PHASE_BITS, bits(phase_index, 6))))
+    preset_inputs = [f"p_{name}" for name in BAND_BITS + DAC_BITS + PHASE_BITS]
+    analog_in = ["d_clk", "d_ck_ref8", "d_samp_q", "d_det_q", "d_rst_n"] + preset_inputs
 
     lines = [".model cosim d_cosim simulation=\"./beiquad_cosim.so\" delay=10p",
              ".model to_analog dac_bridge(out_low=0 out_high={vdd_run} out_undef={vdd_run/2} "
@@ -251,7 +434,7 @@ def cosim_lines(band, dac):
              "anot d_done d_not_done gate_not"]
 
     # d_cosim drives zeros at the operating point, so codes take their start values until done
-    start = dict(preset) | {name: int(name == "off3") for name in codes[10:]} | {name: int(name.endswith("_3")) for name in trims}
+    start = dict(preset) | dict.fromkeys(DETECTOR_BITS, 0) | {name: int(name.endswith("_3")) for name in trims}
     for name in codes + trims:
         if name in preset:
             lines.append(f"ahp_{name} [p_{name} d_not_done] h1_{name} gate_and")
@@ -261,12 +444,17 @@ def cosim_lines(band, dac):
             lines.append(f"aho_{name} [d_{name} d_not_done] h_{name} gate_or")
         else:
             lines.append(f"aho_{name} [d_{name} d_done] h_{name} gate_and")
-        lines.append(f"abr_{name} [h_{name}] [l_{name}] to_analog")
-        lines.append(f"xbf_{name} l_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
+        # lines that the logic holds still go straight from the bridge, since a kit buffer costs as much
+        # simulation time as an analog block
+        if name in moving:
+            lines.append(f"abr_{name} [h_{name}] [l_{name}] to_analog")
+            lines.append(f"xbf_{name} l_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
+        else:
+            lines.append(f"abr_{name} [h_{name}] [{name}] to_analog")
 
     # monitors, bench only
-    lines.append("abr_lock [d_lock] [lock] to_analog")
-    lines.append("abr_done [d_done] [done] to_analog")
+    for name in ("lock", "done", "finish"):
+        lines.append(f"abr_{name} [d_{name}] [{name}] to_analog")
 
     for name in ("clk", "ck_ref8", "samp_q", "det_q"):
         lines.append(f"xbi_{name} {name} 0 0 vdd vdd b_{name} sky130_fd_sc_hd__buf_2")
@@ -279,7 +467,7 @@ def cosim_lines(band, dac):
     return "\n".join(lines) + "\n"
 
 
-def closed_loop(fin, vdd, band, preset, delay, work):
+def closed_loop(fin, vdd, band, preset, phase_index, delay, work):
     if not COSIM.exists():
         raise BenchError(f"{COSIM} is missing: run make cosim first")
     folder = work / "loop"
@@ -287,40 +475,61 @@ def closed_loop(fin, vdd, band, preset, delay, work):
     link = folder / "beiquad_cosim.so"
     link.unlink(missing_ok=True)
     link.symlink_to(COSIM)
-    vectors = ["v(ckin_p)", "v(ckin_n)", "v(ph0)", "v(xana.xsamp.ckg)", "v(lock)", "v(done)"] + \
-              [f"v(dac{b})" for b in range(6)] + [f"v(band{b})" for b in range(4)]
-    deck = (preamble(f"beiquad closed loop, band {band} preset dac {preset}") + sampler_clock_load()
-            + kit_cell("sky130_fd_sc_hd__buf_2")
-            + "vdd vdd 0 {vdd}\n" + analog_instance() + phase_loads() + cosim_lines(band, preset)
-            + forwarded_clock(fin, delay) + ring_ic(vdd) + control(RUN_NS, vectors))
-    run(deck, folder, "loop")
-    return folder / "run.raw"
+    vectors = (["v(ckin_p)", "v(ckin_n)", "v(ph0)", "v(lock)", "v(done)", "v(finish)"]
+               + [f"v(dac{b})" for b in range(6)] + [f"v(band{b})" for b in range(4)])
+    text = analog_top()
+    deck = (preamble(f"beiquad closed loop, band {band} preset dac {preset} phase index {phase_index}", text)
+            + sampler_clock_load() + kit_cell("sky130_fd_sc_hd__buf_2")
+            + "vdd vdd 0 {vdd}\n" + analog_instance(text) + phase_loads() + cosim_lines(band, preset, phase_index)
+            + forwarded_clock(fin, delay) + ring_ic(vdd)
+            + control(RUN_NS, vectors, fin, stop=f"v(finish) > {vdd / 2:.3f}"))
+    raw = run(deck, folder, "loop")
+    finish = raw.find("finish")
+    return folder / "run.raw", float(raw.time[-1]), bool(finish[-1] > vdd / 2)
 
 
 def main():
     fin = float(os.environ.get("SIGNOFF_FIN", "1.4e9"))
     vdd = float(env("SIGNOFF_VDD"))
     work = Path(env("SIGNOFF_DIR"))
+    open_only = os.environ.get("BEIQUAD_LOOP_OPEN_ONLY", "") == "1"
 
+    # open loop: band, centre DAC code and sampler phase index at this corner
+    cpu_start = cpu_seconds()
     band, centre, f_band, gain = centre_codes(fin, vdd, work)
-    preset = centre - PRESET_OFFSET
     print(f"search_band = {band}")
     print(f"search_centre_dac = {centre}")
     print(f"search_f0_mhz = {f_band:.2f}")
     print(f"search_dac_gain_mhz = {gain:.3f}")
-
-    start, settled = locked_phase(fin, vdd, band, centre, 0.0, work)
+    phase_index, flip_offset, start, settled = sampler_phase(fin, vdd, band, centre, work)
     delay = input_delay(start, settled, fin)
+    cpu_open = cpu_seconds() - cpu_start
+    print(f"phase_index = {phase_index}")
+    print(f"phase_flip_dac_offset = {flip_offset:.1f}")
     print(f"input_delay_ps = {delay * 1e12:.1f}")
+    print(f"cpu_open_loop_s = {cpu_open:.1f}")
+    sys.stdout.flush()
 
-    raw = closed_loop(fin, vdd, band, preset, delay, work)
+    # BEIQUAD_LOOP_OPEN_ONLY=1 ends the bench here, for trying the open-loop part alone; no locked figure
+    # is printed, so the loop rows fail
+    if open_only:
+        return
+
+    preset = centre - PRESET_OFFSET
+    cpu_start = cpu_seconds()
+    raw, end, finished = closed_loop(fin, vdd, band, preset, phase_index, delay, work)
+    cpu_closed = cpu_seconds() - cpu_start
     done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "loop", str(raw), "--fin", str(fin),
-                           "--vdd", str(vdd), "--preset-dac", str(preset), "--centre-dac", str(centre)],
+                           "--vdd", str(vdd), "--preset-dac", str(preset), "--centre-dac", str(centre),
+                           "--gated", "none"],
                           capture_output=True, text=True)
     sys.stderr.write(done.stderr)
     if done.returncode != 0:
         raise BenchError("measure.py could not read the closed-loop run")
     sys.stdout.write(done.stdout)
+    print(f"run_ns = {end * 1e9:.1f}")
+    print(f"finished = {int(finished)}")
+    print(f"cpu_closed_loop_s = {cpu_closed:.1f}")
 
 
 if __name__ == "__main__":

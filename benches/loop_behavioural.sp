@@ -8,6 +8,7 @@ beiquad behavioural closed loop around the co-simulated logic
 .param dac_centre=32.4
 .param preset_band=8
 .param preset_dac=28
+.param preset_phase=8
 .param theta0_deg=-30
 
 * divide-by-two adler ring, theta is the ring phase less half the input phase
@@ -17,7 +18,8 @@ bth 0 theta i={2*pi*fring*(1 + dac_gain*(v(dac_value) - dac_centre)) - pi*fin - 
 
 bclk clk_sine 0 v=sin((pi*fin*time + v(theta))/8)
 vref ref_level 0 pulse(0 1 0 50p 50p {4/fin - 50p} {8/fin})
-blag lag_level 0 v=sin(2*v(theta)) < 0 ? 1 : 0
+* the sampler reads 1 while the ring runs ahead of its locked phase
+bfast fast_level 0 v=sin(2*v(theta)) > 0 ? 1 : 0
 
 * static inputs
 vrst rst_level 0 1
@@ -32,22 +34,28 @@ vpd3 pd3 0 {floor(preset_dac/8) - 2*floor(preset_dac/16)}
 vpd2 pd2 0 {floor(preset_dac/4) - 2*floor(preset_dac/8)}
 vpd1 pd1 0 {floor(preset_dac/2) - 2*floor(preset_dac/4)}
 vpd0 pd0 0 {preset_dac - 2*floor(preset_dac/2)}
+vpp5 pp5 0 {floor(preset_phase/32) - 2*floor(preset_phase/64)}
+vpp4 pp4 0 {floor(preset_phase/16) - 2*floor(preset_phase/32)}
+vpp3 pp3 0 {floor(preset_phase/8) - 2*floor(preset_phase/16)}
+vpp2 pp2 0 {floor(preset_phase/4) - 2*floor(preset_phase/8)}
+vpp1 pp1 0 {floor(preset_phase/2) - 2*floor(preset_phase/4)}
+vpp0 pp0 0 {preset_phase - 2*floor(preset_phase/2)}
 
 aclk [clk_sine] [clk] sine_bridge
-aref [ref_level lag_level rst_level det_level pb3 pb2 pb1 pb0 pd5 pd4 pd3 pd2 pd1 pd0]
-+ [ck_ref8 lag rst_n det_q db3 db2 db1 db0 dd5 dd4 dd3 dd2 dd1 dd0] level_bridge
+aref [ref_level fast_level rst_level det_level pb3 pb2 pb1 pb0 pd5 pd4 pd3 pd2 pd1 pd0 pp5 pp4 pp3 pp2 pp1 pp0]
++ [ck_ref8 fast rst_n det_q db3 db2 db1 db0 dd5 dd4 dd3 dd2 dd1 dd0 dp5 dp4 dp3 dp2 dp1 dp0] level_bridge
 .model sine_bridge adc_bridge in_low=-1e-3 in_high=1e-3 rise_delay=1p fall_delay=1p
 .model level_bridge adc_bridge in_low=0.4 in_high=0.6 rise_delay=1p fall_delay=1p
 
 * sampler read at sclk/8
-asamp lag ck_ref8 null null samp_q null sampler
+asamp fast ck_ref8 null null samp_q null sampler
 .model sampler d_dff clk_delay=1p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p
 
 * logic
-alogic [clk ck_ref8 samp_q det_q rst_n db3 db2 db1 db0 dd5 dd4 dd3 dd2 dd1 dd0]
+alogic [clk ck_ref8 samp_q det_q rst_n db3 db2 db1 db0 dd5 dd4 dd3 dd2 dd1 dd0 dp5 dp4 dp3 dp2 dp1 dp0]
 + [ack rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0
-+  done lock ready cal_fail rail lb3 lb2 lb1 lb0 ld5 ld4 ld3 ld2 ld1 ld0
-+  off3 off2 off1 off0 ds2 ds1 ds0 swap ss2 ss1 ss0
++  done lock ready cal_fail rail finish lb3 lb2 lb1 lb0 ld5 ld4 ld3 ld2 ld1 ld0
++  ds2 ds1 ds0 swap sq1 sq0 sc3 sc2 sc1 sc0
 +  tu15 tu14 tu13 tu12 tu11 tu10 tu9 tu8 tu7 tu6 tu5 tu4 tu3 tu2 tu1 tu0
 +  td15 td14 td13 td12 td11 td10 td9 td8 td7 td6 td5 td4 td3 td2 td1 td0] beiquad
 .model beiquad d_cosim simulation="build/cosim/beiquad_cosim.so" delay=10p
@@ -75,8 +83,8 @@ xhd2 dd2 ld2 done not_done dac2 hold
 xhd1 dd1 ld1 done not_done dac1 hold
 xhd0 dd0 ld0 done not_done dac0 hold
 
-aout [dac5 dac4 dac3 dac2 dac1 dac0 band3 band2 band1 band0 lock ready done cal_fail rail]
-+ [va5 va4 va3 va2 va1 va0 vb3 vb2 vb1 vb0 lock_level ready_level done_level fail_level rail_level] out_bridge
+aout [dac5 dac4 dac3 dac2 dac1 dac0 band3 band2 band1 band0 lock ready done cal_fail rail finish]
++ [va5 va4 va3 va2 va1 va0 vb3 vb2 vb1 vb0 lock_level ready_level done_level fail_level rail_level finish_level] out_bridge
 .model out_bridge dac_bridge out_low=0 out_high=1 t_rise=20p t_fall=20p
 
 bdac dac_value 0 v=32*v(va5) + 16*v(va4) + 8*v(va3) + 4*v(va2) + 2*v(va1) + v(va0)

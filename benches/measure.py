@@ -368,7 +368,8 @@ LOOP_PP_LIMIT = 10.0
 
 
 def loop_figures(raw, fin, vdd, preset_dac, centre_dac=None, direction=None,
-                 window=LOOP_WINDOW, start_cycles=LOOP_START_CYCLES):
+                 window=LOOP_WINDOW, start_cycles=LOOP_START_CYCLES, gated="ckg"):
+    """Closed-loop figures; gated names the sampler's gated clock for the runt count, None for none."""
     if fin <= 0 or vdd <= 0:
         raise MeasureError("fin and vdd must be positive")
     if direction is None:
@@ -380,9 +381,9 @@ def loop_figures(raw, fin, vdd, preset_dac, centre_dac=None, direction=None,
     notes = []
 
     t = raw.time
-    inp, inn, ph0, gated, lock = (raw.find(name) for name in ("ckin_p", "ckin_n", "ph0", "ckg", "lock"))
+    inp, inn, ph0, lock = (raw.find(name) for name in ("ckin_p", "ckin_n", "ph0", "lock"))
     dac = [raw.find(f"dac{bit}") for bit in range(5, -1, -1)]
-    for name in ("ph0", "ckg", "lock"):
+    for name in ("ph0", "lock") + ((gated,) if gated else ()):
         if np.max(raw.find(name)) > 1.25 * vdd:
             raise MeasureError(f"{name} swings far above vdd = {vdd}, check --vdd")
 
@@ -421,7 +422,7 @@ def loop_figures(raw, fin, vdd, preset_dac, centre_dac=None, direction=None,
     else:
         lock_held = False
 
-    runt_count = len(runts(t, gated, vdd, 0.5 / fin))
+    runt_count = len(runts(t, raw.find(gated), vdd, 0.5 / fin)) if gated else None
     locked = int(enough and slips == 0 and phase_pp < LOOP_PP_LIMIT and lock_held and moved)
     figures = {
         "locked": locked,
@@ -434,7 +435,122 @@ def loop_figures(raw, fin, vdd, preset_dac, centre_dac=None, direction=None,
         "runts": runt_count,
         "phase_start_deg": phase_start,
     }
+    if runt_count is None:
+        del figures["runts"]
     return figures, notes
+
+
+# sampler phase index
+
+def window_decisions(t, sel, q, windows, period, vdd, settle=1.25):
+    """Decision of each window (start, end), read from q half a period after each rising sel edge.
+
+    Edges less than settle periods after the window's start are skipped. A window reads 1 or 0 when
+    every read agrees and lies outside the middle 60 % of vdd, and None otherwise.
+    """
+    t, sel = _check_waveform(t, sel)
+    q = _check_waveform(t, q)[1]
+    if period <= 0 or vdd <= 0:
+        raise MeasureError("period and vdd must be positive")
+    edges = crossings(t, sel, vdd / 2)
+    decisions = []
+    for start, end in windows:
+        if not start < end:
+            raise MeasureError(f"window ({start}, {end}) is empty")
+        chosen = edges[(edges >= start + settle * period) & (edges < end)]
+        chosen = chosen[chosen + period / 2 <= t[-1]]
+        if len(chosen) == 0:
+            raise MeasureError(f"no sel edge to read in the window from {start * 1e9:.3f} ns")
+        levels = np.interp(chosen + period / 2, t, q)
+        if np.all(levels > 0.8 * vdd):
+            decisions.append(1)
+        elif np.all(levels < 0.2 * vdd):
+            decisions.append(0)
+        else:
+            decisions.append(None)
+    return decisions
+
+
+def phase_transitions(decisions, count=64):
+    """The two transitions of one sweep over every phase index, wrapping at the end.
+
+    Returns (rising, falling): each the indices, in increasing order modulo the count, from the last
+    index of the old value to the first of the new, with any unresolved index between.
+    """
+    if len(decisions) != count:
+        raise MeasureError(f"a sweep holds {len(decisions)} decisions, not {count}")
+    if any(value not in (0, 1, None) for value in decisions):
+        raise MeasureError("a sweep holds a decision other than 0, 1 or unresolved")
+    known = [index for index, value in enumerate(decisions) if value is not None]
+    if not any(decisions[index] == 0 for index in known) or not any(decisions[index] == 1 for index in known):
+        raise MeasureError("the sweep reads one value at every index, so the crossing was not found")
+
+    found = {0: [], 1: []}
+    for position, index in enumerate(known):
+        following = known[(position + 1) % len(known)]
+        if decisions[following] == decisions[index]:
+            gap = (following - index) % count
+            if gap > 1:
+                raise MeasureError(f"unresolved decision between equal decisions after index {index}")
+            continue
+        span = [(index + step) % count for step in range((following - index) % count + 1)]
+        if len(span) > 4:
+            raise MeasureError(f"{len(span) - 2} unresolved decisions in a row after index {index}")
+        found[decisions[following]].append(span)
+    if len(found[0]) != 1 or len(found[1]) != 1:
+        raise MeasureError(f"the sweep changes {len(found[0]) + len(found[1])} times, not twice")
+    return found[1][0], found[0][0]
+
+
+def _flip(series):
+    """Direction and DAC offset of one index's flip from its reads {offset: decision}."""
+    known = sorted((offset, value) for offset, value in series.items() if value is not None)
+    if not known:
+        raise MeasureError("an index has no resolved read")
+    values = [value for _, value in known]
+    changes = sum(1 for first, second in zip(values, values[1:]) if first != second)
+    if changes > 1:
+        raise MeasureError(f"reads {values} change more than once over the DAC offsets")
+    if changes == 0:
+        return 0, (-math.inf if values[0] == 1 else math.inf)
+    step = next(position for position in range(len(values) - 1) if values[position] != values[position + 1])
+    middle = (known[step][0] + known[step + 1][0]) / 2
+    return (1 if values[0] == 0 else -1), middle
+
+
+def pick_phase_index(reads, transitions):
+    """Phase index whose flip lies nearest the centre DAC code, on the transition where a faster ring reads 1.
+
+    reads maps (dac_offset, index) to 1, 0 or None, with offsets in DAC codes from the centre (a positive
+    offset is a faster ring) and offset 0 among them. transitions are index lists as phase_transitions
+    gives them. Returns the index, the offset of its flip and which transition (0 or 1) it lies on.
+    """
+    offsets = sorted({offset for offset, _ in reads})
+    if 0 not in offsets or offsets[0] >= 0 or offsets[-1] <= 0:
+        raise MeasureError(f"reads at DAC offsets {offsets} do not bracket the centre")
+    kinds = []
+    flips = []
+    for indices in transitions:
+        found = {}
+        for index in indices:
+            series = {offset: reads[(offset, index)] for offset in offsets if (offset, index) in reads}
+            if 0 not in series or series[0] is None:
+                raise MeasureError(f"index {index} has no resolved read at the centre")
+            found[index] = (series[0],) + _flip(series)
+        directions = {direction for _, direction, _ in found.values() if direction}
+        if len(directions) > 1:
+            raise MeasureError(f"indices {indices} flip both ways as the DAC moves")
+        kinds.append(directions.pop() if directions else 0)
+        flips.append(found)
+    negative = [number for number, kind in enumerate(kinds) if kind == 1]
+    if len(negative) != 1 or kinds.count(-1) > 1:
+        raise MeasureError(f"transitions flip {kinds} as the ring speeds up, not one from 0 to 1")
+
+    number = negative[0]
+    index, (_, _, offset) = min(flips[number].items(), key=lambda item: (abs(item[1][2]), -item[1][0]))
+    if math.isinf(offset):
+        raise MeasureError("no index of the transition flips within the DAC offsets")
+    return index, offset, number
 
 
 def _format(value):
@@ -454,13 +570,15 @@ def main(argv=None):
     towards = loop.add_mutually_exclusive_group(required=True)
     towards.add_argument("--centre-dac", type=int, help="DAC code at zero detuning")
     towards.add_argument("--direction", choices=("up", "down"), help="DAC direction towards zero detuning")
+    loop.add_argument("--gated", default="ckg", help="sampler's gated clock for the runt count, 'none' for none")
     arguments = parser.parse_args(argv)
 
     try:
         raw = read_raw(arguments.raw)
         direction = None if arguments.direction is None else (1 if arguments.direction == "up" else -1)
+        gated = None if arguments.gated.lower() == "none" else arguments.gated
         figures, notes = loop_figures(raw, arguments.fin, arguments.vdd, arguments.preset_dac,
-                                      centre_dac=arguments.centre_dac, direction=direction)
+                                      centre_dac=arguments.centre_dac, direction=direction, gated=gated)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

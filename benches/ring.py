@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, differential_edges, output_phase, read_raw  # noqa: E402
+from measure import MeasureError, crossings, differential_edges, output_phase, read_raw  # noqa: E402
 
 BANDS = (0, 8, 15)
 DACS = (0, 32, 63)
@@ -21,6 +21,7 @@ STEADY_DEG = 10.0
 BRACKET = 0.25
 BISECTIONS = 6
 POWER_FIN = 1.4e9
+NODES = ("o1p", "o2p", "o1n", "o2n")
 
 
 class BenchError(RuntimeError):
@@ -91,7 +92,7 @@ def deck(header, netlist, band, dac, fin, tstop, tmax):
         "xring inj_p inj_n band3 band2 band1 band0 dac5 dac4 dac3 dac2 dac1 dac0 vbn "
         "o1p o1n o2p o2n vring 0 ring_core",
         "",
-        "* phase buffer input and wire on every output, and on sclk",
+        "* phase buffer input and wire on every output; sclk's wire is in rx",
         ".subckt ring_load in vdd vss",
         "xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
@@ -101,7 +102,11 @@ def deck(header, netlist, band, dac, fin, tstop, tmax):
         "xl1n o1n vdd 0 ring_load",
         "xl2p o2p vdd 0 ring_load",
         "xl2n o2n vdd 0 ring_load",
-        "xls sclk vdd 0 ring_load",
+        "xlsp sclkb sclk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xlsn sclkb sclk 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "",
+        "* the netlist is symmetric, so a small differential kick on stage 1 starts the ring",
+        ".ic v(o1p)={0.55*vdd} v(o1n)={0.45*vdd} v(o2p)={0.5*vdd} v(o2n)={0.5*vdd}",
         "",
         ".options method=trap",
         f".tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}",
@@ -134,6 +139,14 @@ def simulate(setup, name, band, dac, fin, tstop, tmax):
     return read_raw(raw)
 
 
+def time_average(t, v, start, stop):
+    """Mean of v over start to stop, weighted by time, since the simulator's steps are not even."""
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2 or stop <= start:
+        raise BenchError(f"no samples from {start:.4g} to {stop:.4g} s")
+    return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
 def output_edges(raw):
     return differential_edges(raw.time, raw.find("o1p"), raw.find("o1n"))
 
@@ -146,20 +159,50 @@ def free_running(raw, vdd):
         raise BenchError(f"ring does not oscillate ({len(edges)} edges after {SETTLE_NS:.0f} ns)")
     f0 = (len(edges) - 1) / (edges[-1] - edges[0])
     window = (t >= edges[0]) & (t <= edges[-1])
-    o1p = raw.find("o1p")[window]
+    o1p = raw.find("o1p")
     quadrature = differential_edges(t, raw.find("o2p"), raw.find("o2n"))
     later = np.searchsorted(quadrature, edges[:-1])
     inside = later < len(quadrature)
     delay = quadrature[later[inside]] - edges[:-1][inside]
     figures = {
         "f0": f0,
-        "high": float(o1p.max()),
-        "low": float(o1p.min()),
-        "mean": float(o1p.mean()),
+        "high": float(o1p[window].max()),
+        "low": float(o1p[window].min()),
+        "mean": time_average(t, o1p, edges[0], edges[-1]),
         "quad": float(np.mean(delay) * f0 * 360.0),
-        "power": float(np.mean(-raw["i(vring)"][window]) * vdd),
+        "power": time_average(t, -raw["i(vring)"], edges[0], edges[-1]) * vdd,
     }
     return figures
+
+
+def node_spacing(raw):
+    """Mean delay in degrees from each ring node's rising crossing of its own mean to the next node's.
+
+    The mean is taken over whole cycles of the o1p, o1n pair after the settling time.
+    """
+    t = raw.time
+    cycles = output_edges(raw)
+    cycles = cycles[cycles > SETTLE_NS * 1e-9]
+    if len(cycles) < 8:
+        raise BenchError(f"ring does not oscillate ({len(cycles)} edges after {SETTLE_NS:.0f} ns)")
+    settled = t >= cycles[0]
+    edges = {}
+    for node in NODES:
+        v = raw.find(node)
+        level = time_average(t, v, cycles[0], cycles[-1])
+        edges[node] = crossings(t[settled], v[settled], level)
+        if len(edges[node]) < 8:
+            raise BenchError(f"{node} has {len(edges[node])} rising edges after {SETTLE_NS:.0f} ns")
+    reference = edges[NODES[0]]
+    period = (reference[-1] - reference[0]) / (len(reference) - 1)
+    spacing = {}
+    for index, node in enumerate(NODES):
+        following = NODES[(index + 1) % len(NODES)]
+        later = np.searchsorted(edges[following], edges[node][:-1])
+        inside = later < len(edges[following])
+        delay = edges[following][later[inside]] - edges[node][:-1][inside]
+        spacing[(node, following)] = float(np.mean(delay) / period * 360.0)
+    return spacing
 
 
 def lock_state(raw, vdd):
@@ -171,8 +214,7 @@ def lock_state(raw, vdd):
         raise BenchError(f"only {len(phase)} output edges in a lock run")
     last = phase[-(WINDOW + 1):]
     steady = float(last.max() - last.min())
-    window = (t >= outputs[-(WINDOW + 1)]) & (t <= outputs[-1])
-    power = float(np.mean(-raw["i(vring)"][window]) * vdd)
+    power = time_average(t, -raw["i(vring)"], outputs[-(WINDOW + 1)], outputs[-1]) * vdd
     return steady < STEADY_DEG, float(np.mean(last) % 180.0), power
 
 
@@ -194,7 +236,10 @@ def main():
     def free(case):
         band, dac = case
         raw = simulate(setup, f"b{band}_d{dac}", band, dac, 0.0, FREE_RUN_NS * 1e-9, 10e-12)
-        return case, free_running(raw, vdd)
+        figures = free_running(raw, vdd)
+        if case == (8, 32):
+            figures["spacing"] = node_spacing(raw)
+        return case, figures
 
     with ThreadPoolExecutor(jobs) as pool:
         table = dict(pool.map(free, cases))
@@ -213,6 +258,10 @@ def main():
     print(f"mean_b8_d32_v = {centre['mean']:.3f}")
     print(f"quad_b8_d32_deg = {centre['quad']:.2f}")
     print(f"free_power_b8_d32_mw = {centre['power'] * 1e3:.3f}")
+    for (node, following), degrees in centre["spacing"].items():
+        print(f"spacing_{node}_{following}_deg = {degrees:.2f}")
+    worst = max(abs(degrees - 90.0) for degrees in centre["spacing"].values())
+    print(f"spacing_error_deg = {worst:.2f}")
 
     # band nearest to POWER_FIN / 2 at dac 32, by geometric steps
     step = (table[(15, 32)]["f0"] / table[(0, 32)]["f0"]) ** (1.0 / 15.0)

@@ -11,19 +11,45 @@ vckn srcn 0 pulse(0 0.6 {0.5/fin} {tedge} {tedge} {0.5/fin-tedge} {1/fin})
 rsp srcp ckin_p 50
 rsn srcn ckin_n 50
 
+* pad and esd on each input
+.subckt pad io vdd vss
+xcpad io vss sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
+xdn vss io sky130_fd_pr__diode_pw2nd_05v5 area=60 perim=64
+xdp io vdd sky130_fd_pr__diode_pd2nw_05v5 area=60 perim=64
+.ends pad
+xpadp ckin_p vdd 0 pad
+xpadn ckin_n vdd 0 pad
+
 * bias on its own supply
+vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 xbias vddb 0 vbn vbp vddb bias
 
 vddr vddr 0 {vdd}
 xdut ckin_p ckin_n inj_p inj_n sclk vbn vddr 0 rx
 
-* next-stage stand-ins, one injection gate each
-cli inj_p 0 15f
-cln inj_n 0 15f
-cls sclk 0 15f
+* injection input of the ring on inj_p and inj_n, tail and source held at their levels in the ring
+vinj vinj 0 {0.56*vdd}
+vtail tail 0 0.35
+vsi si 0 0.18
+.subckt inj_load in vinj tail si vss
+xc in g sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xr g vinj vss sky130_fd_pr__res_high_po w=0.35 l=40
+xm tail g si vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+.ends inj_load
+xlip inj_p vinj tail si 0 inj_load
+xlin inj_n vinj tail si 0 inj_load
+
+* sampler clock input on sclk: a delay chain's first inverter and two 3 um pfet gates, and the
+* reference divider's first stage
+xsn sclkb sclk 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xsp sclkb sclk vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsg1 vdd sclk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsg2 vdd sclk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdiv sclk r2 r2b vdd 0 tspc_div2
 
 .control
+set num_threads=1
 let period = 1/fin
 let tstop = 70*period
 let tmax = period/200

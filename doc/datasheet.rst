@@ -6,9 +6,9 @@ differential ring and delivers four phases at 500 to 700 MHz. It runs from one 1
 -40 to 125 °C on SKY130.
 
 Every figure below names the run that made it and whether it is schematic, extracted or model. This
-version has only schematic figures at the typical corner (tt, 1.8 V, 27 °C). Locking range per band and
-corner, trim results, drift tracking and the jitter estimate are not measured yet; signoff/pending lists
-each of them with its reason.
+version has only schematic figures, most of them at the typical corner (tt, 1.8 V, 27 °C). Locking range
+per band and corner, trim results, drift tracking and the jitter estimate are not measured yet, and
+signoff/pending lists each of them with its reason.
 
 Operating conditions
 --------------------
@@ -45,9 +45,9 @@ Analog ports
    * - tu/td[3:0] for each phase
      - in
      - rising and falling edge trims of each phase buffer, code 8 at the centre
-   * - off[3:0]
+   * - samp_quad[1:0], samp_code[3:0]
      - in
-     - sampler offset trim, code 8 at the centre
+     - sampler phase, the quadrant and the angle within it
    * - det_sel[2:0], det_swap
      - in
      - detector pair and comparator swap
@@ -66,8 +66,9 @@ The logic's ports and registers are in the logic reference.
 Results
 -------
 
-Figures are schematic: hand-written netlists with junction areas and estimated wire loads, no layout. The
-run is the make target, which calls ``signoff sim signoff/beiquad.toml BENCH --corner CORNER``.
+Schematic figures come from hand-written netlists with junction areas and estimated wire loads, and no
+layout. The run is the make target at the corner given, which calls ``signoff sim`` on the bench of that
+name, with the bench's own parameters named in the figure.
 
 .. list-table::
    :header-rows: 1
@@ -76,70 +77,112 @@ run is the make target, which calls ``signoff sim signoff/beiquad.toml BENCH --c
      - Value
      - Corner
      - Run
-   * - Closed loop locked from 4 DAC codes below the centre, 1.4 GHz (not met yet)
-     - 0, the DAC walks from 22 to 11 away from the centre at 26
+     - Kind
+   * - Closed loop locked from 4 DAC codes below the centre, 1.4 GHz
+     - not yet run with the rebuilt sampler
      - tt
-     - loop deck cut to 1.1 µs
-   * - Output phase over the last 100 output cycles, peak to peak, slips
-     - 2.7°, 0
-     - tt
-     - loop deck cut to 1.1 µs
+     - ``make loop``
+     - schematic
    * - Ring f0, band 0 at DAC 0 / 32 / 63
-     - 295.5 / 341.6 / 383.5 MHz
+     - 295.7 / 341.8 / 383.8 MHz
      - tt
      - ``make ring``
+     - schematic
    * - Ring f0, band 8 at DAC 0 / 32 / 63
-     - 511.4 / 589.5 / 659.2 MHz
+     - 512.2 / 590.5 / 660.6 MHz
      - tt
      - ``make ring``
+     - schematic
    * - Ring f0, band 15 at DAC 0 / 32 / 63
-     - 784.7 / 897.9 / 989.2 MHz
+     - 786.5 / 900.4 / 992.5 MHz
      - tt
      - ``make ring``
-   * - Ring f0, band 15 at DAC 32
-     - 920 / 759 / 1055 MHz
+     - schematic
+   * - Ring f0, band 15 at DAC 32, with the top level's loads on the ring
+     - 884.7 / 726.4 / 1020.7 MHz
      - tt / ss_hot / ff_cold
      - ``make endbands``
-   * - Ring f0, band 0 at DAC 32
-     - 346 / 308 / 396 MHz
+     - schematic
+   * - Ring f0, band 0 at DAC 32, with the top level's loads on the ring
+     - 337.8 / 299.2 / 387.7 MHz
      - tt / ss_hot / ff_cold
      - ``make endbands``
+     - schematic
    * - DAC gain at band 8 near code 32
-     - 0.40 % of f0 a code, -13.2 % to +11.8 % over the span
+     - 0.40 % of f0 a code, -13.3 % to +11.9 % over the span
      - tt
      - ``make ring``
+     - schematic
+   * - Spacing of the ring nodes, o1p to o2p to o1n to o2n, band 8, DAC 32
+     - 90.01 / 89.98 / 89.99 / 90.01° (at most 0.02° from 90°)
+     - tt
+     - ``make ring``
+     - schematic
    * - Locking range, band 8 at DAC 32
-     - 1063.9 to 1289.5 MHz of input, L = 9.6 % of f0
+     - 1065.7 to 1291.7 MHz of input, L = 9.6 % of f0
      - tt
      - ``make ring``
-   * - Ring power, locked at 1.4 GHz (band 11)
-     - 2.59 mW
+     - schematic
+   * - Ring power, locked at 1.4 GHz (band 11, DAC 32)
+     - 2.54 mW
      - tt
      - ``make ring``
-   * - rx power at 1.4 GHz
-     - 1.46 mW
-     - tt
+     - schematic
+   * - rx duty of inj_p and inj_n / sclk at 1.4 GHz
+     - 51.2 / 49.8 %, 53.1 / 51.6 %, 49.8 / 48.4 %
+     - tt, ss_hot, ff_cold
      - ``make rx``
+     - schematic
+   * - rx delay from the input crossing to inj_p at 1.4 GHz
+     - 253 / 302 / 191 ps
+     - tt / ss_hot / ff_cold
+     - ``make rx``
+     - schematic
+   * - sclk after inj_p, rising edge, at 1.4 GHz
+     - 12.2 / 14.6 / 11.2 ps
+     - tt / ss_hot / ff_cold
+     - ``make rx``
+     - schematic
+   * - rx power at 1.4 GHz
+     - 1.45 / 1.33 / 1.61 mW
+     - tt / ss_hot / ff_cold
+     - ``make rx``
+     - schematic
    * - bias power
      - 0.073 mW
      - tt
      - ``make bias``
+     - schematic
    * - phase_buf power with its load at 700 MHz, each
      - 0.49 mW
      - tt
      - ``make phase_buf``
+     - schematic
    * - three dividers in a chain at 1.6 GHz
      - 0.20 mW
      - tt
      - ``make div8``
-   * - Sampler gated-clock runts, gate leads 600 to 100 ps
-     - 0
-     - tt, ss_hot, ff_cold
-     - ``make sampler``
+     - schematic
+   * - strongarm offset at code 8, trim step, at the logic clock (87.5 MHz)
+     - -0.40 mV, 4.27 mV a code
+     - tt
+     - ``make strongarm``
+     - schematic
+   * - strongarm clock to q at 10 mV, at the logic clock (87.5 MHz)
+     - 432 ps
+     - tt
+     - ``make strongarm``
+     - schematic
+   * - strongarm clock load at 700 MHz, charge per rising edge over vdd
+     - 12.2 fF
+     - tt
+     - ``make strongarm``
+     - schematic
 
-The end-band figures at tt come from the end-band bench, whose ring carries four phase buffers and the
-sampler's input pair. The ring bench loads each output with an inverter and 10 fF, which is why its band 15
-figure at DAC 32 is lower.
+The end-band bench loads every ring node with a phase buffer, a track-and-hold input and 6 fF of wire,
+as the top level does. The ring bench loads each node with an inverter and 10 fF, which is why its band 15
+figure at DAC 32 is higher.
 
-Not measured yet: locking range per band and corner, trim before and after, drift tracking, the jitter
-estimate, and total power from the power bench.
+Not measured yet: the sampler's crossings and decisions, locking range per band and corner, trim before and
+after, drift tracking, the jitter estimate, total power from the power bench, and every block at the
+temperature extremes of each corner.

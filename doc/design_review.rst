@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed twice before design work, each time by reading the requirements and the plan and working
 concrete cases by hand. The first review found eight faults, which the plan carries fixed. The second found four
-more cases. The table keeps each finding with its failing case, its severity, the fix, and the test or run that
-covers it. Status is *met* where that test or run exists and passes, *pending* where it is listed in
-signoff/pending, and *to come* where it arrives with the part it guards.
+more cases. After the first closed loop on transistors the netlists, benches and waveforms were reviewed again
+(cases 9 to 15), the revised sampler and centring were worked through by hand (cases 16 to 20), and the block
+benches were run at the temperature extremes of each process corner (cases 21 to 23). The tables keep each
+finding with its failing case, its severity, the fix, and the test or run that covers it. Status is *met* where
+that test or run exists and passes, *pending* where it is listed in signoff/pending, and *to come* where it
+arrives with the part it guards.
 
 First review
 ------------
@@ -28,22 +31,25 @@ First review
        offset trim is set there. inj_p, inj_n and sclk come from identical buffers with equal loads.
      - Ring bench printing the locked phase at band 8 (lock_phase_b8_d32_deg, tt only so far), the model's
        drift rows and a logic bench case for centring. Pending: centring, the corners and the model. The rx's
-       three identical buffers are built and show 0 ps skew between sclk and inj_p at tt (rx bench).
+       three identical buffers are built. Loaded with the ring's injection inputs and the sampler's clock input,
+       sclk follows inj_p by 12.2 ps on the rising edge and 2.3 ps on the falling edge at tt (``make rx``,
+       schematic), because the sclk loads are heavier.
    * - 2
      - The DAC span counted the temperature drift once, so a ramp across the range after locking at one end rails
        the DAC near 85 °C and forces a new band.
      - high
      - Span of ±13 % from code 32, LSB 0.41 % and at most L/16, L at least 6.6 %, drift held to 6 % by the bias.
      - Lockmap span and drift per band, model rows drift_lock and drift_detune. Pending. The ring bench gives
-       0.40 % a code and a span of -13.2 % to +11.8 % from code 32 at band 8 (schematic, tt), and L of 9.6 %.
+       0.40 % a code and a span of -13.3 % to +11.9 % from code 32 at band 8 (``make ring``, schematic, tt), and L of 9.6 %.
    * - 3
      - Lock confirmation over two 64-clock windows did not fit the loop run, so loop.locked was 0 at every corner.
      - high
      - Free-running counter with 32-clock windows, confirmation during acquisition, loop bench entered at acquisition
        and run for 2.2 µs.
-     - Loop bench, rows loop_lock_typical and loop_lock, entered at acquisition and run for 2.2 µs. Pending:
-       the loop holds lock without slips, but the sampler's crossing lies far from the middle of the
-       locking range, so the DAC walks away from its preset (first attempt, design notes of the closed loop).
+     - Loop bench, rows loop_lock_typical and loop_lock, entered at acquisition (its run length is revised by
+       case 10). Pending: in the first attempts the loop held lock without slips, but the sampler's crossing lay
+       far from the middle of the locking range, so the DAC walked away from its preset (design notes of the
+       closed loop, and case 9).
    * - 4
      - An input between two band centres locks in both bands, both count 128, and the residue can be a full step.
      - medium
@@ -74,8 +80,9 @@ First review
      - Superseded by case 4 of the second review: the gate passes through a latch that is transparent only while
        sclk is low.
      - Rows sampler_gate_runts and sampler_gate_pulses (sampler bench, gate leads of 600 to 100 ps) at every
-       corner (met). The loop bench counted no runt in its 1.1 µs run at tt but 79 in the 2.2 µs run, once the
-       DAC had run to 0 and the gate's timing had moved; not yet explained (pending with loop_lock_typical).
+       corner, met on the first sampler. The loop bench counted 79 runts in its 2.2 µs run at tt once the DAC
+       had run to 0. The sampler is rebuilt without a gated clock (case 9), so these rows give way to the
+       sampler bench rows of cases 9, 12, 16 and 17 (to come).
 
 Second review
 -------------
@@ -95,10 +102,11 @@ Second review
      - high
      - Band step raised to about 6.6 %, so that bands 0 and 15 at DAC 32 reach 500 and 700 MHz at every corner.
        The highest clk frequency rises to match.
-     - Rows endband_high and endband_low (end-band bench) at every corner: band 15 at DAC 32 gives 920, 759 and
-       1055 MHz and band 0 at DAC 32 gives 346, 308 and 396 MHz at tt, ss_hot and ff_cold. Met. Lockmap rows
-       pending. The highest f0 seen, band 15 at DAC 63 at ff_cold, is about 1.14 GHz, so clk stays under
-       175 MHz.
+     - Rows endband_high and endband_low (``make endbands``, schematic) at every corner. With the symmetric ring,
+       a track-and-hold input and 6 fF of wire on every ring node, band 15 at DAC 32 gives 884.7, 726.4 and 1020.7 MHz and
+       band 0 at DAC 32 gives 337.8, 299.2 and 387.7 MHz at tt, ss_hot and ff_cold. Met at these three corners. The rows at
+       -40 and 125 °C of every corner are pending (case 22), and so are the lockmap rows. The highest f0 seen,
+       band 15 at DAC 63 at ff_cold, is about 1.14 GHz, so clk stays under 175 MHz.
    * - 2
      - The untrimmed sampler chooses the band during the search, since injection stays on and the ring locks in any
        band within L, so the band centre can sit 7.4 % from the input and the DAC rails during drift.
@@ -121,4 +129,177 @@ Second review
      - The gate passes through a latch that is transparent only while sclk is low, so it cannot change during an
        sclk pulse.
      - Rows sampler_gate_runts and sampler_gate_pulses at every corner, with gate leads from inside the previous
-       sclk pulse (600 to 436 ps) to 100 ps. Met. The closed loop's runt count is not yet 0 (see finding 8).
+       sclk pulse (600 to 436 ps) to 100 ps. Met on the first sampler, which case 9 replaces (see finding 8).
+
+Review of the first closed loop
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - 9
+     - In the first transistor loop the sampler decided 60° to 95° of output phase after the sclk edge. About
+       125 ps of that was the gating logic in front of its clock and the rest the comparator's own aperture.
+       Its fixed input pair lay on a 45° grid and an offset step of 4.7 mV moved the crossing by less than 1°,
+       so the loop drove the DAC away from the middle of the locking range (from 22 to 11 and then to 0 at tt).
+     - high
+     - A track-and-hold on all four ring nodes, opened by sclk, feeds a linear weighted sum of the two held
+       pairs set by a phase code, and a StrongARM with most of a cycle decides on it. Centring searches the
+       phase code with the DAC at the middle of the locking range.
+     - Sampler bench: the crossing of every code, the largest step, the decision one LSB from the crossing at
+       1.4 GHz and the crossing drift at -40 and 125 °C; row loop_lock_typical. To come.
+   * - 10
+     - The whole-IP transient ran at 2.2 to 2.4 s of CPU per simulated ns. The 2.2 µs loop took about
+       90 minutes a corner and CI 111 of its 120 minutes, and a 2-core machine could not finish.
+     - high
+     - Code lines that the logic holds still are driven from their bridge without a kit buffer (1.6 to
+       1.75 s/ns), the loop run stops once the lock flag has held 100 output cycles (about 0.9 µs), block
+       benches that feed no row become make targets, and the specification's two runs replace a corner whose
+       closed loop would take over 30 minutes.
+     - The loop bench's CPU time and the CI time, both printed in the README; CI within 45 minutes on
+       8 cores. To come.
+   * - 11
+     - Asymmetries were built into the netlists: one latch NMOS of stage 1 was 10 % wide so that the
+       simulation started, the sampler loaded o1p and o2n only, the top level put 6 fF of wire on one ring pair
+       and 4 fF on the other, and inj_p, inj_n and sclk had their wire load both in rx and at the top level.
+       Each is a quadrature or duty error in the product.
+     - high
+     - The two ring stages are identical and every bench starts the ring with a small differential .ic on
+       stage 1. The four ring nodes carry equal loads, and each wire load sits once, in the block that owns the
+       net (rx for inj_p, inj_n and sclk).
+     - The ring bench prints the spacing of the four ring nodes at tt (``make ring``, band 8, DAC 32,
+       schematic): 90.01°, 89.98°, 89.99° and 90.01°, at most 0.02° from 90°. Met for the ring. The trim bench's figures
+       before trim follow with the trim work (to come).
+   * - 12
+     - The sampler bench drove ideal DC inputs through 1 kΩ with ideal clocks and judged no decision. It read
+       met while the loop failed, and a gate lead of 50 ps gave no pulse and a wrong decision.
+     - high
+     - The sampler bench runs on the ring's own nodes, with clocks from rx and phase_buf, and judges every
+       decision.
+     - The sampler bench rows of case 9. To come.
+   * - 13
+     - Pending reasons claimed that no behavioural loop and no reset test existed while both did, and README
+       figures named a run (the loop deck cut to 1.1 µs) that no target reproduces.
+     - medium
+     - Every reason is kept true, and every figure names a make target or a bench with its parameters and
+       says schematic, extracted or model.
+     - Read at each review. Met for the README and the datasheet, where every figure names its run. The
+       closed-loop and sampler rows of the README are left open until those benches have run.
+   * - 14
+     - The rx bench had no pad or ESD load and gave its three outputs identical ideal loads. The StrongARM's
+       clock to q was measured at 250 MHz while the first sampler gave it 350 ps pulses at 1.4 GHz.
+     - medium
+     - The rx bench has a pad and ESD load and the real next stages as loads, and the comparator is measured at
+       the clock it gets.
+     - ``make rx``: pad MIM and the kit's ESD diodes on each input, the ring's injection input on inj_p and
+       inj_n, the sampler's clock input and a tspc_div2 on sclk. ``make strongarm``: offset, trim step and
+       clock to q at the logic clock (87.5 MHz) and the clock load at 700 MHz. Met for both. The sampler
+       bench's own figures are to come with case 9.
+   * - 15
+     - .ci/run required iverilog and yosys without using them, and the co-simulation build read ngspice's
+       scripts from a fixed path.
+     - low
+     - CI installs and checks what it uses, and the path is found from the installed ngspice.
+     - CI on a fresh clone. To come.
+
+Review of the revised sampler and centring
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - 16
+     - With sixteen unit pairs steered between the ring pairs at the StrongARM's input, every pair switches
+       fully on the ring's ±1.6 V. Codes 0 to 7 then cross at 0° to 7.7°, codes 9 to 16 at 82° to 90°, and code
+       8 gives no sign between 13° and 77°. A middle 45° into a quadrant leaves the loop 0.9 of L or more off.
+     - high
+     - The weighted sum is formed on held values at a swing where it stays linear. On the ring's own tt
+       waveforms a linear sum steps by 3.4° to 7.8°, so weights shaped as tangent steps give at most 6°.
+     - Sampler bench: largest step at most 6° at 500 and 700 MHz. To come.
+   * - 17
+     - Parked at its crossing, the sampler sees 13 to 34 mV one LSB away. The StrongARM needs 412 ps at 10 mV
+       but sclk stays high for only 357 ps at 1.4 GHz, so the latch keeps the previous decision, which was taken
+       180° earlier on the inverted signal.
+     - high
+     - The StrongARM decides on a held value with most of a cycle, and only resolved decisions reach the logic.
+     - Sampler bench: the right decision one LSB (1.2°) from the crossing at 1.4 GHz, with every decision
+       judged. To come.
+   * - 18
+     - The residual detuning came to 0.52 to 0.70 of L. A search on the sign alone keeps the lower of the two
+       bracketing codes, a full 6° step or 0.21 of L, and 113 to 252 ps of latch aperture that drifts by 15 %
+       moves the crossing by 0.15 to 0.33 of L.
+     - high
+     - The sampling instant is the track-and-hold edge, which drifts by at most 10 ps. A last test with the
+       DAC moved by half a phase step keeps the nearer code. The budget is 0.35 of 0.5.
+     - Model row drift_detune with the sampler's measured crossing drift. Pending: no model yet.
+   * - 19
+     - At band 8 the DAC reaches +11.7 % above code 32 at tt, but only +9.1 % and -11.7 % at ss_hot, where its
+       gain falls to 0.34 % a code. With the input 5 % above the band after refinement the upper lock edge lies
+       beyond code 63, centring parks 0.12 of L off, and a cold lock heated by 6 % rails the DAC and changes
+       band while still locked.
+     - high
+     - The DAC reaches at least -14 % and +14 % at every band and corner, and refinement parks the DAC at the
+       code that the last count predicts.
+     - Lockmap prints the reach of every band, and the model's drift rows also run at clocks midway between
+       band centres. Pending: no lockmap bench and no model yet.
+   * - 20
+     - Trim takes 108 decisions once the half-step decisions are counted, each waiting 5 τ with τ up to 72 ns
+       hot, so trim ends near 47 µs against 40.
+     - medium
+     - Waits scale with the step, from 4.2 τ for the MSB down to 1.4 τ. Trim takes 20 µs and ready rises at
+       28.5 µs.
+     - Model row trim_time. Pending: the trim logic and the model are not built yet.
+
+Temperature extremes of each corner
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - 21
+     - The bias current rises from 16.3 µA at -40 °C to 24.4 µA at 125 °C at tt, half as much again, and the
+       ring follows it. At fixed codes f0 rises by 17.5 % at band 15 (806 to 947 MHz) and by 44.6 % at band 0
+       (283 to 409 MHz), against 6 % in the drift budget. The DAC's ±14 % cannot take that up, so a ramp after
+       calibration rails the DAC and forces a new band, and drift_lock fails at every corner.
+     - high
+     - The beta multiplier gets a temperature correction, for example a CTAT current summed with its own, so
+       that f0 at fixed codes stays within 6 % from -40 to 125 °C at bands 0, 8 and 15 at every process corner.
+     - The ring bench prints f0 at -40 and 125 °C at bands 0, 8 and 15, with the project's own row on the
+       drift, and the bias bench prints the spread of the current. Pending: comes with the corner work.
+   * - 22
+     - Since f0 rises with temperature, this ring's extremes are slow and cold, and fast and hot, rather than
+       the locked corners. At ss, 1.71 V, -40 °C band 15 at DAC 32 runs at 624 MHz, under 700, and band 0 under
+       270 MHz. At ff, 1.89 V, 125 °C band 0 at DAC 32 runs at 560 MHz, over 500. The end-band rows hold at the
+       three locked corners and miss at these crossings.
+     - high
+     - Once case 21 is fixed, the end-band rows are also held at -40 and 125 °C at every corner, through the
+       rows' temperatures, so CI covers the crossings.
+     - endband_high and endband_low with at = {temp = [-40, 125]}. Pending: comes with the corner work.
+   * - 23
+     - The drift ramp spans -40 to 125 °C at every process corner, but each block bench ran a corner at one
+       temperature. At ss, 1.71 V, -40 °C the rx gives no clock at 1.4 GHz: its pair swings 0.38 V, the first
+       stage of the self-biased buffer only 0.43 V, and inj_p stays between 1.33 and 1.74 V. phase_buf's
+       untrimmed duty reaches 55.7 % there, while the dividers work at all six points.
+     - high
+     - The rx is redesigned for gain at slow and cold, and every block bench's own rows also hold at -40 and
+       125 °C at every corner.
+     - rx, phase_buf, div8, sampler and end-band rows with at = {temp = [-40, 125]}. Pending: comes with the
+       corner work.

@@ -9,7 +9,7 @@ asynchronously and released through a two-flop synchroniser in each clock domain
 and the register request each pass two flops before use.
 
 Band search, band refinement, centring and trim are stubs in this version. After reset the codes
-stay at their reset values (band 8, DAC 32, every trim 8, offset 8), the stubbed steps take one clock
+stay at their reset values (band 8, DAC 32, every trim 8, offset 8, sampler phase index 8), the stubbed steps take one clock
 each, and after lock the sequencer passes straight through centring and trim to tracking. No
 cal_fail comes from a band search, and the WIDTH register reads 0.
 
@@ -37,7 +37,7 @@ Ports
      - asynchronous reset, active low
    * - samp_q, det_q
      - in
-     - sampler and detector decisions (samp_q = 1 when the ring lags)
+     - sampler and detector decisions (samp_q = 1 when the ring runs ahead of the sampler's crossing)
    * - band[3:0], dac[5:0]
      - out
      - ring codes, reset 8 and 32
@@ -47,9 +47,12 @@ Ports
    * - off[3:0]
      - out
      - sampler offset trim, reset 8
-   * - det_sel[2:0], det_swap, samp_sel[2:0]
+   * - det_sel[2:0], det_swap
      - out
-     - detector and sampler selection, reset 0
+     - detector selection, reset 0
+   * - samp_quad[1:0], samp_code[3:0]
+     - out
+     - sampler phase index 16 samp_quad + samp_code, reset quadrant 0, code 8
    * - lock, ready, cal_fail, rail
      - out
      - status
@@ -95,7 +98,8 @@ Sequencer
      - cal_fail set, waits for start or an acquisition entry
 
 Writing start moves the sequencer to search from any state, and an acquisition entry moves it to
-acquire with the preset band and DAC codes. Both clear lock, ready and cal_fail.
+acquire with the preset band and DAC codes. Both clear lock, ready and cal_fail. The sampler's phase
+comes from the PHASE register in every state, because the phase search is not built yet.
 
 Frequency counter
 -----------------
@@ -113,9 +117,9 @@ after the last restart.
 Integrator
 ----------
 
-The synchronised sampler decisions are summed over eight clocks. More than four ones make an up
-update, fewer than four a down update, and exactly four no update. An up update raises the DAC
-because samp_q = 1 means that the ring lags.
+The synchronised sampler decisions are summed over eight clocks. More than four ones make a down
+update, fewer than four an up update, and exactly four no update. A down update lowers the DAC
+because samp_q = 1 means that the ring runs ahead of the sampler's crossing.
 
 In acquisition each update moves the DAC by one LSB, saturating at 0 and 63. Lock is set at the first
 update whose sign is opposite to the previous update's, once the two latest windows agree. The
@@ -185,7 +189,7 @@ synchronisers because the protocol holds them stable, so they are false paths fo
    * - 0xA
      - SEL
      - rw
-     - 2:0 det_sel, 3 det_swap, 6:4 samp_sel
+     - 2:0 det_sel, 3 det_swap
    * - 0xB
      - WIDTH
      - ro
@@ -198,10 +202,14 @@ synchronisers because the protocol holds them stable, so they are false paths fo
      - FRAC
      - ro
      - tracking fraction, 6 bits
-   * - 0xE, 0xF
+   * - 0xE
+     - PHASE
+     - rw
+     - 5:4 samp_quad, 3:0 samp_code; reset 0x08
+   * - 0xF
      - 
      - ro
-     - read 0
+     - reads 0
 
 Co-simulation
 -------------
@@ -218,20 +226,22 @@ handled wrongly by the shim, so the outputs are split into three vectors.
 
    * - Vector
      - Nodes, first to last
-   * - analog_in[14:0]
-     - clk ck_ref8 samp_q det_q rst_n, preset band 3..0, preset DAC 5..0
+   * - analog_in[20:0]
+     - clk ck_ref8 samp_q det_q rst_n, preset band 3..0, preset DAC 5..0, preset phase index 5..0
    * - port_out[8:0]
      - reg_ack, reg_rdata 7..0
    * - code_out[25:0]
-     - done lock ready cal_fail rail, band 3..0, dac 5..0, off 3..0, det_sel 2..0, det_swap,
-       samp_sel 2..0
+     - done lock ready cal_fail rail finish, band 3..0, dac 5..0, det_sel 2..0, det_swap,
+       samp_quad 1..0, samp_code 3..0
    * - trim_out[31:0]
      - tu 15..0, td 15..0
 
-port_out comes first in the d_cosim output list, then code_out and trim_out. Until done rises the
-wrapper holds its code outputs at the preset band and DAC and at the reset values of every other
-code, and holds the status and port bits at 0. Meanwhile it clocks the logic with its own 0.2 ns
-clock, resets it and writes BAND and DAC through the four-phase port. It then hands the logic clock
+port_out comes first in the d_cosim output list, then code_out and trim_out. off[3:0] is not
+brought out, because no analog block uses it. finish is a testbench output that rises once lock has
+been high for 13 logic clocks (104 output cycles), so a deck can end its run there. Until done rises
+the wrapper holds its code outputs at the preset band, DAC and phase index and at the reset values of
+every other code, and holds the status and port bits at 0. Meanwhile it clocks the logic with its
+own 0.2 ns clock, resets it and writes BAND, DAC and PHASE through the four-phase port. It then hands the logic clock
 back to clk, waits four clk cycles and writes ENTRY. done rises with the acknowledge, about seven
 clk cycles after time zero (74 ns at 87.5 MHz), and from then on the logic's own outputs pass
 through. They equal the presets at that moment. rst_n from the deck is ignored until done and must
@@ -249,11 +259,12 @@ tb/run.sh runs tb/beiquad_logic_tb.sv in Icarus and in Verilator against a stand
 pulled to half the input frequency inside an 8 % locking range. It checks the reset codes with no
 unknown output, lock and ready from reset (144 clocks), a register write and read back, acquisition
 entry from presets 4 LSB off, the tracking gear's rate, loss of lock and recalibration with the input
-12 % off, and cal_fail at the rail with the input beyond the DAC span. Each simulator prints
-``failures = 0``. With the integrator's sign inverted eight checks fail.
+12 % off, and cal_fail at the rail with the input beyond the DAC span, as well as the PHASE register's
+reset value, write and read back. Each simulator prints ``failures = 0``. With the integrator's sign
+inverted nine checks fail.
 
 benches/loop_behavioural.sp closes the loop around the co-simulated logic with a phase-domain
-divide-by-two Adler ring (0.41 % per LSB, L = 8 %), a sampler read at the ck_ref8 rate and ideal
-clocks. Entered in acquisition 4 LSB below the centre with a 30° phase error at 1.4 GHz, it sets lock
+divide-by-two Adler ring (0.41 % per LSB, L = 8 %), a sampler that reads 1 while the ring runs ahead
+of its locked phase, read at the ck_ref8 rate, and ideal clocks. Entered in acquisition 4 LSB below the centre with a 30° phase error at 1.4 GHz, it sets lock
 at 903 ns and ready at 937 ns and ends at DAC 33 (centre 32.4) with the phase held. It runs in about
 one second. With the integrator's sign inverted the DAC runs to 6 and the ring slips.

@@ -11,7 +11,8 @@ module beiquad_logic (
   output logic [3:0]  off,
   output logic [2:0]  det_sel,
   output logic        det_swap,
-  output logic [2:0]  samp_sel,
+  output logic [1:0]  samp_quad,
+  output logic [3:0]  samp_code,
   output logic        lock,
   output logic        ready,
   output logic        cal_fail,
@@ -47,6 +48,7 @@ module beiquad_logic (
   localparam logic [3:0] ADDR_WIDTH  = 4'hB;
   localparam logic [3:0] ADDR_COUNT  = 4'hC;
   localparam logic [3:0] ADDR_FRAC   = 4'hD;
+  localparam logic [3:0] ADDR_PHASE  = 4'hE;
 
   localparam int BIAS_CLOCKS = 64;
   localparam int RAIL_UPDATES = 64;
@@ -155,7 +157,8 @@ module beiquad_logic (
       off           <= 4'd8;
       det_sel       <= '0;
       det_swap      <= 1'b0;
-      samp_sel      <= '0;
+      samp_quad     <= 2'd0;
+      samp_code     <= 4'd8;
     end else if (write) begin
       case (addr)
         ADDR_CTRL: begin
@@ -174,8 +177,8 @@ module beiquad_logic (
         ADDR_SEL: begin
           det_sel  <= wdata[2:0];
           det_swap <= wdata[3];
-          samp_sel <= wdata[6:4];
         end
+        ADDR_PHASE: {samp_quad, samp_code} <= wdata[5:0];
         default: ;
       endcase
     end
@@ -202,10 +205,11 @@ module beiquad_logic (
       ADDR_TD_LOW:  read_value = td_low;
       ADDR_TD_HIGH: read_value = td_high;
       ADDR_OFF:     read_value = {4'b0000, off};
-      ADDR_SEL:     read_value = {1'b0, samp_sel, det_swap, det_sel};
+      ADDR_SEL:     read_value = {4'b0000, det_swap, det_sel};
       ADDR_WIDTH:   read_value = {2'b00, range_width};
       ADDR_COUNT:   read_value = count_byte;
       ADDR_FRAC:    read_value = {2'b00, fraction};
+      ADDR_PHASE:   read_value = {2'b00, samp_quad, samp_code};
       default:      read_value = '0;
     endcase
 
@@ -213,6 +217,7 @@ module beiquad_logic (
   assign range_width = '0;
 
   // bang-bang decisions over eight clocks
+  // samp_q is high while the ring runs ahead of the sampler's crossing, so a majority of ones slows it
   logic [2:0] phase;
   logic [3:0] ones;
   logic [3:0] tally;
@@ -222,8 +227,8 @@ module beiquad_logic (
 
   assign tally     = ones + {3'b000, samp_sync};
   assign update    = phase == 3'd7;
-  assign step_up   = update && tally > 4'd4;
-  assign step_down = update && tally < 4'd4;
+  assign step_up   = update && tally < 4'd4;
+  assign step_down = update && tally > 4'd4;
 
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) begin

@@ -1,7 +1,7 @@
 .subckt beiquad_analog ckin_p ckin_n band3 band2 band1 band0 dac5 dac4 dac3 dac2 dac1 dac0
 + tu0_3 tu0_2 tu0_1 tu0_0 td0_3 td0_2 td0_1 td0_0 tu1_3 tu1_2 tu1_1 tu1_0 td1_3 td1_2 td1_1 td1_0
 + tu2_3 tu2_2 tu2_1 tu2_0 td2_3 td2_2 td2_1 td2_0 tu3_3 tu3_2 tu3_1 tu3_0 td3_3 td3_2 td3_1 td3_0
-+ off3 off2 off1 off0 det_sel2 det_sel1 det_sel0 det_swap
++ det_sel2 det_sel1 det_sel0 det_swap samp_quad1 samp_quad0 samp_code3 samp_code2 samp_code1 samp_code0
 + ph0 ph90 ph180 ph270 clk ck_ref8 samp_q det_q vdd vss
 
 * bias and receiver
@@ -17,11 +17,9 @@ xbuf1 o2p ph90 tu1_3 tu1_2 tu1_1 tu1_0 td1_3 td1_2 td1_1 td1_0 vdd vss phase_buf
 xbuf2 o1n ph180 tu2_3 tu2_2 tu2_1 tu2_0 td2_3 td2_2 td2_1 td2_0 vdd vss phase_buf
 xbuf3 o2n ph270 tu3_3 tu3_2 tu3_1 tu3_0 td3_3 td3_2 td3_1 td3_0 vdd vss phase_buf
 
-* sign of detuning
-* The pair and the gate are fixed until the samp_sel mux exists. The strongarm decides about 125 ps after
-* sclk rises, which puts the middle of the locking range near 117 deg of ring phase at tt. Of the 45 deg
-* grid of pairs, the o1p, o2n crossing at 135 deg lies nearest, on the sclk edge that follows ph0.
-xsamp sclk ph0 o1p o2n off3 off2 off1 off0 samp_q vdd vss sampler
+* sign of detuning, decisions kept on the rising edge of ph180
+xsamp sclk ph180 o1p o1n o2p o2n samp_quad1 samp_quad0 samp_code3 samp_code2 samp_code1 samp_code0 samp_q vdd vss
++ sampler
 
 * duty and quadrature detector
 xdet ph0 ph90 ph180 ph270 det_sel2 det_sel1 det_sel0 det_swap clk det_q vdd vss quad_det
@@ -37,14 +35,11 @@ xdr2 r2 r4 r4b vdd vss tspc_div2
 xdr3 r4 ck_ref8 ck_ref8b vdd vss tspc_div2
 
 * wire loads
-cw_inj_p inj_p vss 10f
-cw_inj_n inj_n vss 10f
-cw_sclk sclk vss 10f
 cw_vbn vbn vss 20f
 cw_o1p o1p vss 6f
 cw_o1n o1n vss 6f
-cw_o2p o2p vss 4f
-cw_o2n o2n vss 4f
+cw_o2p o2p vss 6f
+cw_o2n o2n vss 6f
 cw_clk clk vss 6f
 cw_ck_ref8 ck_ref8 vss 6f
 .ends beiquad_analog

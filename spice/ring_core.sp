@@ -26,14 +26,12 @@ xmbn3 bandb3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xmbp3 bandb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, p/n 2
 
 * stage 1
-* one latch nmos is 10 % wide, so the dc operating point is not balanced and the
-* ring starts in simulation without an initial condition
 xm1pa o1p o2p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt, narrower than the latch
 xm1na o1p o2p t1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input pair
 xm1pb o1n o2n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt, narrower than the latch
 xm1nb o1n o2n t1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input pair
 xm1pc o1p o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt, common-mode gain under 1
-xm1nc o1p o1n t1 vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.3 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ 10 % wide, see above
+xm1nc o1p o1n t1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the input pair
 xm1pd o1n o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt, common-mode gain under 1
 xm1nd o1n o1p t1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the input pair
 

@@ -22,7 +22,8 @@ module beiquad_logic_tb;
   logic [3:0]  off;
   logic [2:0]  det_sel;
   logic        det_swap;
-  logic [2:0]  samp_sel;
+  logic [1:0]  samp_quad;
+  logic [3:0]  samp_code;
   logic        lock;
   logic        ready;
   logic        cal_fail;
@@ -66,10 +67,10 @@ module beiquad_logic_tb;
 
   always #(4.0e9 / fin) ck_ref8 = ~ck_ref8;
 
-  // sampler: sign of the static phase in lock, the beat outside
+  // sampler: 1 while the ring runs fast in lock, the beat outside
   always @(posedge ck_ref8) begin
     if (in_lock())
-      samp_q <= free_running() < fin / 2.0;
+      samp_q <= free_running() > fin / 2.0;
     else begin
       beat_phase = beat_phase + (free_running() - fin / 2.0) * 8.0 / fin;
       beat_phase = beat_phase - $floor(beat_phase);
@@ -127,10 +128,11 @@ module beiquad_logic_tb;
     // reset values, held from time zero while the clocks run
     #50;
     // xor reduction rather than $isunknown, which Icarus 13 gets wrong under !
-    check((^{band, dac, tu, td, off, det_sel, det_swap, samp_sel,
+    check((^{band, dac, tu, td, off, det_sel, det_swap, samp_quad, samp_code,
              lock, ready, cal_fail, rail, reg_ack, reg_rdata}) !== 1'bx, "unknown output in reset");
     check(band == 4'd8 && dac == 6'd32, "band or dac not at reset codes");
     check(tu == 16'h8888 && td == 16'h8888 && off == 4'd8, "trims not at reset codes");
+    check(samp_quad == 2'd0 && samp_code == 4'd8, "sampler phase not at its reset code");
     rst_n = 1'b1;
 
     // start-up from reset into tracking
@@ -146,6 +148,17 @@ module beiquad_logic_tb;
     read_register(4'h5, value);
     check(value == 8'h7A && tu[7:0] == 8'h7A, "tu write and read back");
     write_register(4'h5, 8'h88);
+
+    // sampler phase register
+    read_register(4'hE, value);
+    check(value == 8'h08, "phase register does not read its reset code");
+    write_register(4'hE, 8'hEB);
+    read_register(4'hE, value);
+    check(value == 8'h2B && samp_quad == 2'd2 && samp_code == 4'd11, "phase write and read back");
+    write_register(4'hA, 8'h0D);
+    read_register(4'hA, value);
+    check(value == 8'h0D && det_sel == 3'd5 && det_swap && samp_quad == 2'd2, "sel write disturbs the phase");
+    write_register(4'hA, 8'h00);
 
     // entry from presets, 4 LSB fast
     write_register(4'h2, 8'd5);

@@ -64,29 +64,104 @@ def test_sampler_clock_load_missing_netlist(monkeypatch):
         loop.sampler_clock_load()
 
 
+ANALOG = (Path(__file__).resolve().parent / "cases/analog_top.sp").read_text()
+
+
+def test_analog_instance_follows_the_top():
+    line = loop.analog_instance(ANALOG)
+    words = line.split()
+    assert words[0] == "xana" and words[-1] == "beiquad_analog"
+    assert words[1:-1] == loop.analog_ports()[:-1] + ["0"]
+    assert words.index("samp_quad1") < words.index("samp_code0") < words.index("ph0")
+    assert "off3" not in words
+
+
+def test_analog_instance_rejects_other_ports():
+    with pytest.raises(loop.BenchError):
+        loop.analog_instance(ANALOG.replace("det_swap samp_quad1", "det_swap off3 samp_quad1", 1))
+
+
+def test_open_loop_top_keeps_the_open_loop_blocks():
+    text, ports = loop.open_loop_top(ANALOG)
+    names = [line.split()[0] for line in text.splitlines()[1:-1]]
+    assert names[:8] == ["xbias", "xrx", "xring", "xbuf0", "xbuf1", "xbuf2", "xbuf3", "xsamp"]
+    assert "xdet" not in names and "xdc1" not in names
+    # wire loads of nets the open-loop blocks own, none of the divider's or the logic clock's
+    assert "cw_vbn" in names and "cw_o1p" in names and "cw_c2" not in names and "cw_clk" not in names
+    assert "samp_q" in ports and "samp_code0" in ports and "clk" not in ports and "det_sel2" not in ports
+    assert text.startswith(".subckt beiquad_open " + " ".join(ports) + "\n")
+    assert text.rstrip().endswith(".ends beiquad_open")
+
+
+def test_open_loop_top_needs_every_block():
+    missing = "\n".join(line for line in ANALOG.splitlines() if not line.startswith("xbuf3"))
+    with pytest.raises(loop.BenchError):
+        loop.open_loop_top(missing)
+
+
+def test_stepped_sources_follow_the_schedule():
+    text = loop.stepped_sources(["b1", "b0"], [(0.0, 2), (1e-9, 3), (2e-9, 1)], 2, 1.8, edge=50e-12)
+    lines = dict(line.split(" ", 1) for line in text.splitlines())
+    assert lines["vc_b1"] == "b1 0 pwl(0.000000e+00 1.8 2.000000e-09 1.8 2.050000e-09 0)"
+    assert lines["vc_b0"] == "b0 0 pwl(0.000000e+00 0 1.000000e-09 0 1.050000e-09 1.8)"
+
+
+def test_step_gives_fifty_steps_a_cycle():
+    assert loop.step_ps(1.4e9) == pytest.approx(14.2)
+    assert loop.step_ps(1.0e9) == pytest.approx(20.0)
+    assert 1e12 / 1.4e9 / loop.step_ps(1.4e9) >= 50
+
+
+def test_control_stops_on_finish():
+    text = loop.control(1100.0, ["v(finish)"], 1.4e9, stop="v(finish) > 0.900")
+    lines = text.splitlines()
+    tran = next(number for number, line in enumerate(lines) if line.startswith("tran"))
+    assert lines.index("stop when v(finish) > 0.900") < tran
+    assert "tran 14.2p 1100.0n 0 14.2p" in lines
+    assert any("method=trap" in line for line in lines)
+
+
 def test_cosim_presets_and_vector_order():
-    text = loop.cosim_lines(11, 28)
+    text = loop.cosim_lines(11, 28, 37)
     instance = next(line for line in text.splitlines() if line.startswith("acosim"))
     inputs, outputs = re.findall(r"\[([^\]]*)\]", instance)
-    assert inputs.split()[:5] == ["d_clk", "d_ck_ref8", "d_samp_q", "d_det_q", "d_rst_n"]
-    assert inputs.split()[5:9] == ["p_band3", "p_band2", "p_band1", "p_band0"]
-    assert len(inputs.split()) == 15
-    assert len(outputs.split()) == 9 + 26 + 32
-    assert outputs.split()[9] == "d_done"
+    inputs, outputs = inputs.split(), outputs.split()
+    assert inputs[:5] == ["d_clk", "d_ck_ref8", "d_samp_q", "d_det_q", "d_rst_n"]
+    assert inputs[5:9] == ["p_band3", "p_band2", "p_band1", "p_band0"]
+    assert inputs[15:] == ["p_samp_quad1", "p_samp_quad0", "p_samp_code3", "p_samp_code2", "p_samp_code1",
+                           "p_samp_code0"]
+    assert len(inputs) == 21
+    assert len(outputs) == 9 + 26 + 32
+    assert outputs[9:15] == ["d_done", "d_lock", "d_ready", "d_cal_fail", "d_rail", "d_finish"]
+    assert outputs[15:35][-6:] == ["d_samp_quad1", "d_samp_quad0", "d_samp_code3", "d_samp_code2",
+                                   "d_samp_code1", "d_samp_code0"]
+    assert not any(name.startswith("d_off") for name in outputs)
     levels = dict(re.findall(r"^vpre_(\w+) \S+ 0 (\S+)$", text, re.M))
     assert [levels[f"band{b}"] for b in range(3, -1, -1)] == ["{vdd}", "0", "{vdd}", "{vdd}"]
     assert [levels[f"dac{b}"] for b in range(5, -1, -1)] == ["0", "{vdd}", "{vdd}", "{vdd}", "0", "0"]
+    # 37 is quadrant 2, code 5
+    assert [levels[name] for name in loop.PHASE_BITS] == ["{vdd}", "0", "0", "{vdd}", "0", "{vdd}"]
 
 
 def test_cosim_trims_start_at_eight():
-    text = loop.cosim_lines(8, 32)
+    text = loop.cosim_lines(8, 32, 8)
     # bit 3 of every trim is held high until done, the others low
     assert re.search(r"^aho_tu2_3 \[d_tu2_3 d_not_done\] h_tu2_3 gate_or$", text, re.M)
     assert re.search(r"^aho_td0_1 \[d_td0_1 d_done\] h_td0_1 gate_and$", text, re.M)
-
-
-def test_cosim_offset_starts_at_eight():
-    text = loop.cosim_lines(8, 32)
-    assert re.search(r"^aho_off3 \[d_off3 d_not_done\] h_off3 gate_or$", text, re.M)
-    assert re.search(r"^aho_off0 \[d_off0 d_done\] h_off0 gate_and$", text, re.M)
     assert re.search(r"^aho_det_sel2 \[d_det_sel2 d_done\] h_det_sel2 gate_and$", text, re.M)
+
+
+def test_cosim_held_lines_skip_the_kit_buffer():
+    text = loop.cosim_lines(8, 32, 8)
+    buffered = set(re.findall(r"^xbf_(\w+) ", text, re.M))
+    assert buffered == set(loop.BAND_BITS + loop.DAC_BITS + loop.PHASE_BITS)
+    assert re.search(r"^abr_tu0_3 \[h_tu0_3\] \[tu0_3\] to_analog$", text, re.M)
+    assert re.search(r"^abr_det_swap \[h_det_swap\] \[det_swap\] to_analog$", text, re.M)
+    assert re.search(r"^abr_dac0 \[h_dac0\] \[l_dac0\] to_analog$", text, re.M)
+    assert re.search(r"^abr_finish \[d_finish\] \[finish\] to_analog$", text, re.M)
+
+
+def test_sampler_select_reads_the_top():
+    assert loop.sampler_select(ANALOG) == "ph90"
+    with pytest.raises(loop.BenchError):
+        loop.sampler_select(ANALOG.replace("xsamp sclk ph90", "xsamp sclk clk"))

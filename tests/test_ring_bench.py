@@ -79,3 +79,77 @@ def test_lock_state_missing_input():
                  raw.data[:, keep])
     with pytest.raises(MeasureError):
         ring.lock_state(broken, VDD)
+
+
+def spaced_nodes(t, f0, phases_deg):
+    return {f"v({node})": 1.0 + 0.7 * np.sin(2 * np.pi * f0 * t - np.radians(phase))
+            for node, phase in zip(ring.NODES, phases_deg)}
+
+
+def test_node_spacing_unequal_steps():
+    t = np.arange(0, 60e-9, 2e-12)
+    spacing = ring.node_spacing(record(spaced_nodes(t, 500e6, (0.0, 80.0, 180.0, 265.0)), t))
+    assert spacing[("o1p", "o2p")] == pytest.approx(80.0, abs=0.2)
+    assert spacing[("o2p", "o1n")] == pytest.approx(100.0, abs=0.2)
+    assert spacing[("o1n", "o2n")] == pytest.approx(85.0, abs=0.2)
+    assert spacing[("o2n", "o1p")] == pytest.approx(95.0, abs=0.2)
+
+
+def test_node_spacing_in_the_other_order():
+    t = np.arange(0, 60e-9, 2e-12)
+    spacing = ring.node_spacing(record(spaced_nodes(t, 500e6, (0.0, 100.0, 180.0, 275.0)), t))
+    assert spacing[("o1p", "o2p")] == pytest.approx(100.0, abs=0.2)
+    assert spacing[("o2n", "o1p")] == pytest.approx(85.0, abs=0.2)
+
+
+def test_node_spacing_sees_a_leading_second_stage():
+    t = np.arange(0, 60e-9, 2e-12)
+    spacing = ring.node_spacing(record(spaced_nodes(t, 500e6, (0.0, -90.0, 180.0, 90.0)), t))
+    assert spacing[("o1p", "o2p")] == pytest.approx(270.0, abs=0.2)
+
+
+def test_node_spacing_ignores_each_node_level():
+    t = np.arange(0, 60e-9, 2e-12)
+    columns = spaced_nodes(t, 500e6, (0.0, 90.0, 180.0, 270.0))
+    columns["v(o1n)"] = columns["v(o1n)"] + 0.2
+    spacing = ring.node_spacing(record(columns, t))
+    assert all(value == pytest.approx(90.0, abs=0.2) for value in spacing.values())
+
+
+def test_node_spacing_needs_every_node():
+    t = np.arange(0, 60e-9, 2e-12)
+    columns = spaced_nodes(t, 500e6, (0.0, 90.0, 180.0, 270.0))
+    del columns["v(o2n)"]
+    with pytest.raises(MeasureError):
+        ring.node_spacing(record(columns, t))
+
+
+def test_node_spacing_needs_oscillation():
+    t = np.arange(0, 60e-9, 2e-12)
+    columns = spaced_nodes(t, 500e6, (0.0, 90.0, 180.0, 270.0))
+    columns["v(o2p)"] = np.full_like(t, 0.9)
+    with pytest.raises(ring.BenchError):
+        ring.node_spacing(record(columns, t))
+
+
+def test_time_average_on_uneven_steps():
+    # dense samples on the high half must not pull the mean up
+    t = np.concatenate([np.linspace(0, 1e-9, 1001), np.linspace(1e-9, 2e-9, 101)[1:]])
+    v = 0.9 + 0.9 * np.sin(np.pi * t / 1e-9)
+    assert ring.time_average(t, v, 0.0, 2e-9) == pytest.approx(0.9, abs=0.001)
+
+
+def test_time_average_needs_samples():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ring.BenchError):
+        ring.time_average(t, np.ones_like(t), 2e-9, 3e-9)
+
+
+def test_node_spacing_on_uneven_steps():
+    # steps ten times finer over the first half of every cycle
+    period = 2e-9
+    coarse = np.arange(0, 60e-9, 20e-12)
+    fine = np.concatenate([np.arange(start, start + period / 2, 2e-12) for start in np.arange(0, 60e-9, period)])
+    t = np.unique(np.concatenate([coarse, fine]))
+    spacing = ring.node_spacing(record(spaced_nodes(t, 1 / period, (0.0, 90.0, 180.0, 270.0)), t))
+    assert all(value == pytest.approx(90.0, abs=0.3) for value in spacing.values())

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module beiquad_cosim (
-  input  logic [14:0] analog_in,
+  input  logic [20:0] analog_in,
   output logic [8:0]  port_out,
   output logic [25:0] code_out,
   output logic [31:0] trim_out
@@ -14,8 +14,9 @@ module beiquad_cosim (
   logic       rst_n_in;
   logic [3:0] preset_band;
   logic [5:0] preset_dac;
+  logic [5:0] preset_phase;
 
-  assign {clk_in, ck_ref8, samp_q, det_q, rst_n_in, preset_band, preset_dac} = analog_in;
+  assign {clk_in, ck_ref8, samp_q, det_q, rst_n_in, preset_band, preset_dac, preset_phase} = analog_in;
 
   // preload host
   logic       done = 1'b0;
@@ -41,7 +42,8 @@ module beiquad_cosim (
   logic [3:0]  off;
   logic [2:0]  det_sel;
   logic        det_swap;
-  logic [2:0]  samp_sel;
+  logic [1:0]  samp_quad;
+  logic [3:0]  samp_code;
   logic        lock;
   logic        ready;
   logic        cal_fail;
@@ -62,7 +64,8 @@ module beiquad_cosim (
     .off      (off),
     .det_sel  (det_sel),
     .det_swap (det_swap),
-    .samp_sel (samp_sel),
+    .samp_quad(samp_quad),
+    .samp_code(samp_code),
     .lock     (lock),
     .ready    (ready),
     .cal_fail (cal_fail),
@@ -75,10 +78,23 @@ module beiquad_cosim (
     .reg_rdata(reg_rdata)
   );
 
+  // bench stop, lock held for 13 logic clocks (104 output cycles)
+  logic [3:0] lock_clocks = '0;
+  logic       finish;
+
+  always @(posedge clk_in)
+    if (!done || !lock)
+      lock_clocks <= '0;
+    else if (lock_clocks != 4'd13)
+      lock_clocks <= lock_clocks + 1'b1;
+
+  assign finish = lock_clocks == 4'd13;
+
   // outputs hold the time-zero codes until the preload is done
   assign port_out = done ? {reg_ack, reg_rdata} : '0;
-  assign code_out = done ? {1'b1, lock, ready, cal_fail, rail, band, dac, off, det_sel, det_swap, samp_sel}
-                         : {5'b00000, preset_band, preset_dac, 4'd8, 3'd0, 1'b0, 3'd0};
+  assign code_out = done ? {1'b1, lock, ready, cal_fail, rail, finish, band, dac, det_sel, det_swap,
+                            samp_quad, samp_code}
+                         : {6'b000000, preset_band, preset_dac, 3'd0, 1'b0, preset_phase};
   assign trim_out = done ? {tu, td} : {8{4'd8}};
 
   // preload and host clock, 0.2 ns period, stopped at done
@@ -108,6 +124,7 @@ module beiquad_cosim (
     repeat (3) @(negedge fast);
     write_register(4'h2, {4'b0000, preset_band});
     write_register(4'h3, {2'b00, preset_dac});
+    write_register(4'hE, {2'b00, preset_phase});
     handed_back = 1'b1;
     repeat (4) @(posedge clk_in);
 

@@ -2,8 +2,21 @@
 # builds build/cosim/beiquad_cosim.so; run from anywhere in the repository
 set -e
 root=$(cd "$(dirname "$0")/../.." && pwd)
-stock=/usr/local/share/ngspice/scripts/src
 out="$root/build/cosim"
+
+# ngspice's own scripts, beside the installed binary
+binary=$(command -v ngspice || true)
+if [ -z "$binary" ]; then
+  echo "cosim build: ngspice is not on PATH" >&2
+  exit 1
+fi
+binary=$(readlink -f "$binary")
+stock="$(cd "$(dirname "$binary")/../share/ngspice/scripts/src" 2>/dev/null && pwd || true)"
+if [ -z "$stock" ] || [ ! -f "$stock/verilator_shim.cpp" ] || [ ! -f "$stock/verilator_main.cpp" ] ||
+   [ ! -d "$stock/ngspice" ]; then
+  echo "cosim build: no verilator shim under $(dirname "$binary")/../share/ngspice/scripts/src" >&2
+  exit 1
+fi
 
 rm -rf "$out"
 mkdir -p "$out/src"

@@ -7,7 +7,8 @@ Design
 ring_core is a two-stage differential ring. Each stage is a pair of inverters driven by the other
 stage, with a cross-coupled inverter latch between its two outputs. The NMOS devices of a stage
 return to that stage's own tail node, and the tail current sets the frequency. Stage 1 inverts the
-outputs of stage 2 and stage 2 copies those of stage 1, so o2p follows o1p by a quarter period. The
+outputs of stage 2 and stage 2 copies those of stage 1, so o2p follows o1p by a quarter period. The two
+stages are identical device for device, so the netlist builds in no quadrature or duty error. The
 pull-ups and the latch PMOS are pfet_01v8_lvt at L=0.35, every NMOS in the signal path is at L=0.3.
 
 The latch PMOS (10 um) is wider than the pull-up (6 um). With the NMOS side held by the tail, the
@@ -60,12 +61,19 @@ Bench
 
 ``benches/ring.py`` runs the ring with the real bias and rx. The forwarded clock comes from a
 50 ohm source per side, a 0.6 V open-circuit pulse with 60 ps edges, the two sides in antiphase.
-Each ring output and sclk carries an inverter of 2/1 um at L=0.15 and 10 fF, which stand for the
-phase buffer input and its wire. The ring has its own supply source for the power figure.
+Each ring output carries an inverter of 2/1 um at L=0.15 and 10 fF, which stand for the phase buffer
+input and its wire. sclk carries the same inverter without wire, because rx holds the wire load of
+sclk. The ring has its own supply source for the power figure.
+
+Because the ring is symmetric, its DC operating point is the balanced metastable state. Every bench
+that contains the ring starts it with a small differential initial condition on stage 1
+(``.ic`` o1p at 0.55 vdd, o1n at 0.45 vdd, o2p and o2n at vdd/2), which the operating point holds
+and the transient releases. The closed-loop bench sets all four nodes to its starting phase instead.
 
 Free-running frequencies are taken with the source held at 0 V, from 60 ns runs after the first 20 ns.
-A lock run lasts 120 output cycles. It counts as locked when the output phase (o1p against o1n,
-rising) against the input (ckin_p against ckin_n, rising) moves less than 10 degrees over the last
+Levels and power are averaged over whole cycles and weighted by time, since the simulator's steps
+are finer at the edges. A lock run lasts 120 output cycles. It counts as locked when the output phase
+(o1p against o1n, rising) against the input (ckin_p against ckin_n, rising) moves less than 10 degrees over the last
 30 output cycles. Each edge of the locking range is bisected six times inside 25 % of twice f0, which
 resolves 0.4 % of the input frequency. The one-sided locking range is a quarter of the locked input
 span, in output terms, over f0. The power run locks at 1.4 GHz in the band whose f0 at DAC 32 lies
@@ -86,6 +94,11 @@ nearest 700 MHz. The bench runs four simulations at once (``RING_JOBS`` lowers t
      - o1p levels, band 8, DAC 32
    * - ``quad_b8_d32_deg``
      - delay from the o1p to the o2p differential crossing, in degrees
+   * - ``spacing_o1p_o2p_deg``, ``spacing_o2p_o1n_deg``, ``spacing_o1n_o2n_deg``, ``spacing_o2n_o1p_deg``
+     - delay from the rising crossing of each ring node to that of the next, each node taken at its own
+       mean over whole cycles, free-running at band 8, DAC 32, in degrees
+   * - ``spacing_error_deg``
+     - largest deviation of the four spacings from 90 degrees
    * - ``free_power_b8_d32_mw``
      - ring supply power, free-running at band 8, DAC 32
    * - ``lock_fin_low_mhz``, ``lock_fin_high_mhz``
@@ -99,40 +112,70 @@ nearest 700 MHz. The bench runs four simulations at once (``RING_JOBS`` lowers t
    * - ``ring_power_band``, ``ring_power_locked``, ``ring_power_mw``
      - band of the 1.4 GHz run, its lock verdict and the ring supply power
 
-.. list-table:: Results at tt, 27 C, 1.8 V (schematic, benches/ring.py)
+.. list-table:: Results at tt, 27 C, 1.8 V (schematic, ``make ring``)
    :header-rows: 1
 
    * - Figure
      - Value
    * - f0 at band 0, DAC 0 / 32 / 63
-     - 295.5 / 341.6 / 383.5 MHz
+     - 295.7 / 341.8 / 383.8 MHz
    * - f0 at band 8, DAC 0 / 32 / 63
-     - 511.4 / 589.5 / 659.2 MHz
+     - 512.2 / 590.5 / 660.6 MHz
    * - f0 at band 15, DAC 0 / 32 / 63
-     - 784.7 / 897.9 / 989.2 MHz
+     - 786.5 / 900.4 / 992.5 MHz
    * - band 15 over band 0 at DAC 32
      - 2.63
    * - DAC gain near code 32, band 8
-     - 0.398 % per LSB
+     - 0.400 % per LSB
    * - locked input, band 8, DAC 32
-     - 1063.9 to 1289.5 MHz
+     - 1065.7 to 1291.7 MHz
    * - one-sided locking range, band 8, DAC 32
-     - 9.57 % of f0, 112.8 MHz of input
+     - 9.57 % of f0, 113.0 MHz of input
    * - lock centre against f0
      - -0.2 %
    * - output high / low / mean, band 8, DAC 32
      - 1.79 / 0.22 / 1.05 V
-   * - o2p after o1p
-     - 89.98 degrees
+   * - o2p after o1p, differential crossings
+     - 90.00 degrees
+   * - spacing o1p to o2p, o2p to o1n, o1n to o2n, o2n to o1p
+     - 90.01, 89.98, 89.99, 90.01 degrees
+   * - ring supply power, free-running at band 8, DAC 32
+     - 2.27 mW
    * - ring supply power, locked at 1.4 GHz in band 11, DAC 32
-     - 2.59 mW
+     - 2.54 mW
 
-700 MHz lies at band 11 near DAC 28 (710 MHz at DAC 32). Every band from 0 to 15 starts from the DC
-operating point at DAC 0, 32 and 63, and the bands step by 5.0 to 8.5 % at DAC 32. The smallest step
-(5.0 %) is the carry from band 7 to band 8. Bisected with 1.25 % resolution, the one-sided locking
-range is 10.6 % of f0 at band 0 and 8.1 % at band 15.
+The symmetric ring runs within 0.35 % of the first netlist's f0 at every code in the table, and its locking
+range at band 8 is the same to 0.2 %. Every code in the table starts from the kick. 700 MHz lies at band 11
+near DAC 28 (710 MHz at DAC 32). With the first netlist every band from 0 to 15 started at DAC 0, 32 and 63,
+and the bands stepped by 5.0 to 8.5 % at DAC 32, the smallest step (5.0 %) being the carry from band 7 to
+band 8. Bisected with 1.25 % resolution on that netlist, the one-sided locking range was 10.6 % of f0 at
+band 0 and 8.1 % at band 15.
 
-.. list-table:: Corner check, schematic, kit corner headers made by hand
+The end-band bench (``make endbands``) loads every node as the top level does, with a phase buffer, a
+stand-in for the sampler's track-and-hold input (a CMOS switch held on into 4.5 fF) and 6 fF of wire, and
+starts the ring by the same kick.
+
+.. list-table:: End-band bench, schematic, band 0 and band 15 at DAC 32
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot (ss, 1.71 V, 125 C)
+     - ff_cold (ff, 1.89 V, -40 C)
+   * - f0 at band 15 (row endband_high, at least 700 MHz)
+     - 884.7 MHz
+     - 726.4 MHz
+     - 1020.7 MHz
+   * - f0 at band 0 (row endband_low, at most 500 MHz)
+     - 337.8 MHz
+     - 299.2 MHz
+     - 387.7 MHz
+
+With the first netlist, whose end-band bench loaded only o1p and o2n with the sampler's comparator and put no
+top-level wire on the ring, band 15 gave 920, 759 and 1055 MHz. Equal loads on all four nodes cost 3 to 4 % of
+f0, and band 15 at ss_hot keeps 3.8 % above 700 MHz.
+
+.. list-table:: Corner check of the first netlist, schematic, kit corner headers made by hand
    :header-rows: 1
 
    * - Figure
@@ -184,8 +227,14 @@ The divider now gives 1.01 V, where the range is centred at tt. The offset depen
 current of the injection pair, so it must be checked at the corners.
 
 A balanced ring stayed at its metastable DC point in simulation at band 15, while other codes started
-from rounding noise. One latch NMOS of stage 1 is 10 % wide, so the DC point is unbalanced. This moves
-the quadrature by well under a degree.
+from rounding noise. The first fix made one latch NMOS of stage 1 10 % wide, so that the DC point was
+unbalanced. That put a quadrature and duty error into the product netlist to serve the simulator. The
+stages are identical again, and the benches start the ring by an initial condition on its nodes.
+
+The first spacing figures took each node's mean as the plain average of the simulator's samples. The
+steps are finer on the edges, so the mean was pulled towards the levels near the edges and the four
+spacings of the symmetric ring read 89.4 to 90.8 degrees. A time-weighted mean over whole cycles
+replaced it.
 
 res_high_po is about 325 ohm per square in this kit, not 2 kohm, so the first injection bias
 resistors came out at 9 kohm instead of 50 kohm and the divider drew 56 uA. The lengths were scaled up.

@@ -48,40 +48,57 @@ that the sampler can accept.
 Results
 -------
 
-benches/rx.sp drives the pads from a 0 to 0.6 V pulse behind 50 ohm per side with 60 ps edges, and
-loads each output with 15 fF. The rx power is taken from its own supply.
+benches/rx.sp (``make rx``) drives the pads from a 0 to 0.6 V pulse behind 50 ohm per side with 60 ps
+edges. Each pad carries a 150 fF MIM capacitor for the pad and the kit's ESD diodes
+(sky130_fd_pr__diode_pw2nd_05v5 to vss and sky130_fd_pr__diode_pd2nw_05v5 to vdd, 60 um2 and 64 um of
+perimeter each). The outputs drive their real next stages. inj_p and inj_n each drive a copy of the ring's
+injection input (200 fF MIM, 40 kohm res_high_po to vinj and the W=6 L=0.3 injection NMOS, its drain and
+source held at the mean levels of the ring's tail and injection source at tt, 0.35 and 0.18 V). sclk
+drives the sampler's clock input, stood in for by a minimum inverter and two 3 um PFET gates, and a
+tspc_div2, the first stage of the reference divider. The outputs' wire loads sit in rx itself, so the
+bench adds none. The rx power is taken from its own supply.
 
-.. list-table:: benches/rx.sp at 1.4 GHz
+.. list-table:: benches/rx.sp at 1.4 GHz, schematic
    :header-rows: 1
 
    * - Figure
      - tt
-     - ss, 1.71 V, 125 C
-     - ff, 1.89 V, -40 C
-   * - duty of each output (%)
-     - 50.2
-     - 51.9
-     - 49.0
-   * - 20-80 rise and fall (ps)
-     - 59, 48
-     - 70, 64
-     - 50, 37
-   * - sclk to inj_p skew (ps)
-     - 0
-     - 0
-     - 0
+     - ss_hot (ss, 1.71 V, 125 C)
+     - ff_cold (ff, 1.89 V, -40 C)
+   * - duty of inj_p and inj_n, sclk (%)
+     - 51.2, 49.8
+     - 53.1, 51.6
+     - 49.8, 48.4
+   * - 20-80 rise and fall of inj_p (ps)
+     - 57, 44
+     - 68, 58
+     - 49, 35
+   * - 20-80 rise and fall of sclk (ps)
+     - 64, 49
+     - 76, 67
+     - 52, 40
+   * - sclk after inj_p, rising / falling edge (ps)
+     - 12.2 / 2.3
+     - 14.6 / 2.7
+     - 11.2 / 0.8
    * - ckin crossing to inj_p (ps)
-     - 263
-     - 314
-     - 199
+     - 253
+     - 302
+     - 191
    * - power (mW)
-     - 1.46
-     - 1.35
+     - 1.45
+     - 1.33
      - 1.61
 
-At tt from 0.8 to 1.6 GHz the duty stays within 49.8 to 50.3 %, the edges do not change and the power
-rises from 1.17 to 1.55 mW. The ss and ff columns were run with the kit's corner files by hand. The ff
-fall time is 37 ps, just under the 40 ps aim.
+All three columns come from ``signoff sim`` of the rx bench at that corner. The real loads differ, so the
+three identical buffers no longer give identical outputs. sclk lags inj_p by 11 to 15 ps on its rising
+edge and its duty sits 1.4 to 1.5 points below that of inj_p. Its load, a tspc_div2 clock input and the
+sampler's switches, is heavier than an injection input seen through its 200 fF coupling capacitor. The rising edge of sclk is the sampling instant, so this lag is part of the sampler's crossing
+and tracks over corners to within 3.4 ps. At ss_hot the duty of inj_p and inj_n reaches 53.1 %.
+
+The first bench loaded each output with an ideal 15 fF and gave 50.2 % duty and 0 ps skew at tt, with
+263 ps of delay and 1.46 mW. Neither the rx at the temperature extremes of each corner nor the redesign for
+gain at slow and cold has been run yet.
 
 Design notes
 ------------

@@ -1,92 +1,73 @@
-sampler and strongarm
-=====================
-
-strongarm
----------
-
-The comparator is a StrongARM latch with a clocked tail (4 um), an nfet pair (3 um), cross-coupled nfets
-and pfets (2 um) and pfet precharge on the outputs (1.2 um) and on the pair drains (0.8 um). Each output
-drives a small inverter and a second inverter, and these set and reset a NAND latch that holds q and qb
-between decisions. q is high when inp is above inn.
-
-The offset trim adds switched copies of the pair, each a 0.42 um unit with its own switch. The x2 side gets
-as many units as the code, gated by inn, and the x1 side gets 16 less the code, gated by inp. Code 8 is
-therefore balanced, and a higher code moves the trip point towards positive inp - inn.
-
-The bench clocks the comparator at 250 MHz, ramps inp - inn by 0.8 mV a decision with the inputs at vdd/2
-behind 1 kohm, and takes the offset as the trip point between the rising and the falling ramp.
-
-=================================== ===========
-Figure at tt, benches/strongarm.sp  Value
-=================================== ===========
-offset at code 8                    -0.4 mV
-hysteresis                          1.1 mV (one ramp step)
-offset at code 0 / 15               -37.5 / +32.9 mV
-mean step                           4.7 mV
-step 7 to 8 / 8 to 9                4.0 / 4.8 mV
-clock to q, 10 mV input             412 ps
-clock to q, 1 mV input              476 ps
-clock capacitance                   13 fF
-input capacitance, clock low / high 10.0 / 16.7 fF
-=================================== ===========
-
-Note that the pair runs with little overdrive at a 0.9 V input common mode, because the kit nfet threshold at
-L = 0.15 um is about 0.7 V. Decisions on the ring outputs in the sampler should be faster, since one input is
-well above the midpoint when the clock rises, but this has not been measured yet.
-
 sampler
--------
+=======
 
-The gate passes through a latch that is transparent while sclk is low, and ckg is the NOR of sclkb and the
-inverted held gate, so ckg is sclk and the held gate. A gate edge that lands while sclk is high waits until
-sclk falls. ckg drives the strongarm clock.
+The sampler tells the logic on which side of its crossing the ring's phase lies at the injection edge. It is a
+bottom-plate track-and-hold on the four ring nodes, a StrongARM whose two input pairs are weighted by the
+phase code, and a flip-flop that keeps one decision per output cycle.
 
-The gate is a square wave at half the sclk rate, so its falling edge races the unsampled sclk edge with the
-same lead as its rising edge has on the sampled edge. With 50 ps of lead the latch misses the rising gate
-edge but catches the falling one, and ckg stays low. With 20 ps it misses both, and ckg fires on the
-unsampled edge one sclk period late. No runt was seen at any lead. A lead of 45 to 110 degrees (178 to 436 ps at 700 MHz) is well clear of
-this window.
+Track and hold
+--------------
 
-The table is from benches/sampler.sp at tt, with sclk at 1.4 GHz and the gate at 700 MHz, both with 60 ps
-edges behind 50 ohm, and inp - inn at +20 mV and then -20 mV behind 1 kohm. An ungated comparator on the
-same inputs decides 1 and 0.
+Each ring node drives a 4.5 fF MIM capacitor through a transmission gate. The top plates are reset to vcm, an
+lvt diode reference about 0.5 V under vdd, through pfets whose gates are sclk itself, so the sampling instant
+is the rising edge of sclk and nothing else. sclk comes from the rx buffer that matches the inj_p and inj_n
+buffers. After the instant the transmission gates open and the two bottom plates of each pair are shared.
+Charge on the floating top plates is conserved, so each top plate ends at vcm less about 0.2 of its node's
+excursion from the pair's mean at the instant. The bottom plates may keep following the ring between the
+instant and the gates opening without changing the held value, which is why the slow control edges below do
+not move the crossing.
 
-======== =============== ============ ============= ====== ========================
-Lead     Pulses a cycle  Min width    Lag from edge Runts  Decision, +20 / -20 mV
-======== =============== ============ ============= ====== ========================
-600 ps   1               351 ps       125 ps        0      1 / 0
-500 ps   1               351 ps       125 ps        0      1 / 0
-436 ps   1               351 ps       125 ps        0      1 / 0
-300 ps   1               352 ps       125 ps        0      1 / 0
-178 ps   1               349 ps       125 ps        0      1 / 0
-100 ps   1               347 ps       126 ps        0      1 / 0
-50 ps    0               none         none          0      q stays
-20 ps    1               330 ps       860 ps        0      1 / 0
-======== =============== ============ ============= ====== ========================
+The four nodes see the same capacitor, switch and reset at every code, because the code acts only behind the
+held nodes.
 
-Design failures
----------------
+Weighted sum and quadrant
+-------------------------
 
-The kit's mult parameter is ignored in simulation, because the sky130 subcircuit uses it only in its
-mismatch term. The binary-weighted trim therefore collapsed to four equal units, and code 7 gave a larger
-offset than code 8. Every multiplied device now carries both mult and m.
+quad0 swaps the held pairs through static pfet pass gates, which turns the sampled phase by 90 degrees, and
+quad1 inverts the decision, which turns it by 180 degrees. Within a quadrant, code sets the widths of the two
+input pairs of the StrongARM. Pair a has one fixed unit and binary segments 1, 2, 4 and 8 switched in where
+the code bit is 0, pair b the same segments where the bit is 1, so the weights are 16 - code and code. Every
+unit's gate stays on its held node at every code and only drain switches move, so the held nodes carry the
+same load at every code. The held swing of about 0.3 V differential sits at a gate voltage of 1.3 V, where the
+pairs stay linear. The phase index 16 quad + code steps the crossing round the whole output cycle.
 
-An offset trim by switched capacitance on the pair drains and then on the outputs gave 1.1 to 2.8 mV a step,
-because the pair works with about 0.15 V of overdrive. Units large enough for 4 mV slowed the latch until a
-10 mV input no longer resolved within the 357 ps clock pulse at 1.4 GHz. Switched copies of the pair give
-the step with much less load.
+Timing
+------
 
-Trim units scaled in width (0.42, 0.84, 1.68, 3.36 um) left 9 mV of offset at code 8, because narrow
-devices carry less current for their width and the two sides held different sets of devices. Identical
-0.42 um units fixed it.
+A chain of eleven inverters on sclk, about 30 ps a stage at tt, times everything from the rising edge. The
+transmission gates open from e2 to e11, the pairs are shared from e4 to e7, and the comparator runs from e8
+rising until e8 falls half a period later. The top-plate reset can act only while sclk is low and the gates
+conduct again, which leaves 240 ps at 1.4 GHz at tt and about 140 ps at ss_hot. The comparator's inputs are
+valid from the end of sharing until the gates reconnect, about 140 ps at both corners, which is its
+integration window. The decision of one sclk edge settles about 500 ps after the edge at tt and 730 ps at
+ss_hot, and holds for one input period.
 
-With units on one side only the offset follows the log of the current ratio, and codes 0 and 15 gave -36
-and +8.5 mV. Trimming both sides in opposite directions makes the steps nearly even.
+The flip-flop is clocked by ph180 at the top level. Its rising edge falls about 400 ps into the 714 ps window
+in which the kept decision is stable at 1.4 GHz, tt. ph90, the first choice, rose only 56 ps after the
+decision settled, so a ring running a little late in its locking range would have swapped the kept decision
+for the inverted one of the other sclk edge.
 
-The NAND latch first loaded the outputs directly. Its input capacitance depends on the state it holds, which
-gave 4 mV of hysteresis. The inverters between outputs and latch see the same state at the start of every
-decision, and the hysteresis fell to the resolution of the ramp.
+Failures met
+------------
 
-At 1.4 GHz with 0.6 um precharge devices an output took more than 300 ps to recover from ground, so a new
-decision started from a tilted state. The precharge devices are now 1.2 um on the outputs and 0.8 um on the
-pair drains.
+The first control logic used non-overlapping NOR pairs and a tapped chain of long-channel inverters. A
+sky130 minimum inverter with a fanout of two takes 35 to 45 ps, and the long ones more than 100 ps, so the
+reset window at 1.4 GHz shrank to a few picoseconds and the comparator never precharged. The taps now come from
+a chain of moderate inverters, and each phase is a single nand of two taps.
+
+The top plates were first reset to vdd. Feedthrough from sclk and the ring's common mode lifted the held nodes
+up to 0.4 V above vdd, where the reset pfets conduct backwards and leaked the held charge, and every code gave
+the same decision. The reset goes to vcm now.
+
+With the pair-sharing switches driven by a nand with 1 um devices, the shared bottom plates still differed by
+50 mV when the comparator started, and the comparator itself started 3 ps after sharing did. The sharing
+drivers were sized up and the comparator moved four taps later.
+
+With 1 um reset pfets the held value lagged the ring by R C_h / alpha, about 36 ps, because the ring drives
+about 15 uA through each hold capacitor while the reset holds the top plate. That lag follows the pfets'
+resistance over temperature. The 3 um pfets bring it under 10 ps.
+
+Runs behind these notes were scratch decks at tt and ss_hot with the ring locked at 1.4 GHz in band 11 and the
+phase index stepped through all 64 values. At tt the kept decision was 1 for indices 54 to 63 and 0 to 21 and 0
+for indices 22 to 53, so the two transitions lie 32 indices (180 degrees) apart. The sampler bench measures
+the crossing of every index.

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Writes the datasheet plots from the tt runs of `make ring` and `make loop` (or `make signoff`) in build/signoff,
-or from the closed-loop raw file given as the argument."""
+or from the closed-loop raw file given as the argument. Each title names the run it comes from."""
 import re
 import sys
 from pathlib import Path
@@ -16,8 +16,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 from measure import crossings, decode_bus, differential_edges, output_phase, read_raw  # noqa: E402
 
 OUT = Path(__file__).resolve().parent
-RING_LOG = ROOT / "build/signoff/beiquad.sim.ring/spec/ring/tt/command.log"
-LOOP_DIRS = [ROOT / "build/signoff/beiquad.sim.loop/spec/loop", ROOT / "build/signoff/beiquad/spec/loop"]
+BUILD = ROOT / "build/signoff"
+RING_LOGS = "*.sim.ring/spec/ring/tt/command.log"
+LOOP_RUNS = ("*.sim.loop/spec/loop/tt*/loop/run.raw", "*/spec/loop/tt*/loop/run.raw")
 STAMP = {"Software": "doc/plots/make_plots.py", "Description": "generated from the tt runs of the ring and loop benches"}
 
 
@@ -29,7 +30,10 @@ def figures(path):
 
 
 def tuning():
-    values = figures(RING_LOG)
+    logs = sorted(BUILD.glob(RING_LOGS), key=lambda path: path.stat().st_mtime, reverse=True)
+    if not logs:
+        raise SystemExit(f"no ring run at tt under {BUILD}")
+    values = figures(logs[0])
     fig, axes = plt.subplots(figsize=(4.5, 3.2), dpi=110)
     for band in (0, 8, 15):
         codes = [0, 32, 63]
@@ -37,16 +41,17 @@ def tuning():
     axes.axhspan(500, 700, color="0.9", label="output range")
     axes.set_xlabel("DAC code")
     axes.set_ylabel("f0 (MHz)")
-    axes.set_title("ring f0, schematic, tt", fontsize=9)
+    axes.set_title("ring f0, schematic, tt, make ring", fontsize=9)
     axes.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(OUT / "tuning_tt.png", metadata=STAMP)
 
 
 def lock_transient(path=None):
-    runs = [Path(path)] if path else [run for folder in LOOP_DIRS for run in sorted(folder.glob("tt*/loop/run.raw"))]
+    runs = [Path(path)] if path else [run for pattern in LOOP_RUNS for run in sorted(BUILD.glob(pattern))]
     if not runs:
-        raise SystemExit(f"no loop run at tt under {LOOP_DIRS[0]} or {LOOP_DIRS[1]}")
+        raise SystemExit(f"no loop run at tt under {BUILD}")
+    run_name = runs[0].name if path else "make loop"
     raw = read_raw(runs[0])
     t, vdd = raw.time, float(np.max(raw.find("ph0")))
     inputs = differential_edges(t, raw.find("ckin_p"), raw.find("ckin_n"))
@@ -55,7 +60,7 @@ def lock_transient(path=None):
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4), dpi=110, sharex=True)
     top.plot(times * 1e6, phase, lw=0.8)
     top.set_ylabel("ph0 after input (deg)")
-    top.set_title(f"closed loop, schematic, tt, 1.4 GHz, {t[-1] * 1e6:.1f} us run", fontsize=9)
+    top.set_title(f"closed loop, schematic, tt, 1.4 GHz, {t[-1] * 1e6:.1f} us, {run_name}", fontsize=9)
     bottom.step(times * 1e6, dac, where="post", label="DAC code")
     lock = np.interp(times, t, raw.find("lock")) > vdd / 2
     bottom.fill_between(times * 1e6, dac.min() - 1, dac.max() + 1, where=lock, color="0.85", label="lock flag")

@@ -1,0 +1,177 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+from measure import MeasureError, phase_transitions, pick_phase_index, window_decisions  # noqa: E402
+
+VDD = 1.8
+PERIOD = 1 / 0.7e9
+
+
+def sweep(ones):
+    return [1 if index in ones else 0 for index in range(64)]
+
+
+def reads_from(flips, offsets=(0, 2, 4, -2, -4)):
+    """Reads of each index from its flip: {index: (offset of the flip, +1 for 0 to 1 as the ring speeds up)}."""
+    reads = {}
+    for index, (flip, direction) in flips.items():
+        for offset in offsets:
+            above = offset > flip
+            reads[(offset, index)] = int(above) if direction > 0 else int(not above)
+    return reads
+
+
+# transitions of a sweep
+
+def test_transitions_known_answer():
+    rising, falling = phase_transitions(sweep(range(10, 42)))
+    assert rising == [9, 10]
+    assert falling == [41, 42]
+
+
+def test_transitions_wrap_round():
+    rising, falling = phase_transitions(sweep(set(range(50, 64)) | set(range(0, 12))))
+    assert rising == [49, 50]
+    assert falling == [11, 12]
+
+
+def test_transitions_keep_an_unresolved_index():
+    decisions = sweep(range(10, 42))
+    decisions[10] = None
+    rising, falling = phase_transitions(decisions)
+    assert rising == [9, 10, 11]
+    assert falling == [41, 42]
+
+
+@pytest.mark.parametrize("decisions", [
+    sweep(range(64)),
+    sweep(()),
+    sweep(set(range(10, 20)) | set(range(30, 40))),
+    sweep(range(10, 42))[:-1],
+    [None] * 64,
+    [2] + sweep(range(10, 42))[1:],
+])
+def test_transitions_reject_garbled_sweeps(decisions):
+    with pytest.raises(MeasureError):
+        phase_transitions(decisions)
+
+
+def test_transitions_reject_unresolved_inside_a_run():
+    decisions = sweep(range(10, 42))
+    decisions[25] = None
+    with pytest.raises(MeasureError):
+        phase_transitions(decisions)
+
+
+# pick
+
+def test_pick_known_answer_on_rising():
+    # rising transition turns 0 into 1 as the ring speeds up, falling the other way
+    reads = reads_from({9: (1, 1), 10: (-3, 1), 41: (1, -1), 42: (-3, -1)})
+    assert pick_phase_index(reads, ([9, 10], [41, 42])) == (9, 1.0, 0)
+
+
+def test_pick_known_answer_on_falling():
+    reads = reads_from({9: (-1, -1), 10: (3, -1), 41: (-1, 1), 42: (3, 1)})
+    assert pick_phase_index(reads, ([9, 10], [41, 42])) == (41, -1.0, 1)
+
+
+def test_pick_nearer_of_the_pair_in_both_orders():
+    lower = reads_from({9: (3, 1), 10: (-1, 1), 41: (1, -1), 42: (-3, -1)})
+    upper = reads_from({9: (1, 1), 10: (-3, 1), 41: (1, -1), 42: (-3, -1)})
+    assert pick_phase_index(lower, ([9, 10], [41, 42]))[0] == 10
+    assert pick_phase_index(upper, ([9, 10], [41, 42]))[0] == 9
+
+
+def test_pick_tie_keeps_the_index_reading_one_at_the_centre():
+    reads = reads_from({9: (1, 1), 10: (-1, 1), 41: (1, -1), 42: (-3, -1)})
+    assert pick_phase_index(reads, ([9, 10], [41, 42]))[0] == 10
+
+
+def test_pick_with_an_index_beyond_the_offsets():
+    reads = reads_from({9: (9, 1), 10: (-3, 1), 41: (1, -1), 42: (-3, -1)})
+    assert pick_phase_index(reads, ([9, 10], [41, 42])) == (10, -3.0, 0)
+
+
+def test_pick_fails_when_nothing_flips():
+    reads = reads_from({9: (9, 1), 10: (-9, 1), 41: (9, -1), 42: (-9, -1)})
+    with pytest.raises(MeasureError):
+        pick_phase_index(reads, ([9, 10], [41, 42]))
+
+
+def test_pick_fails_when_both_transitions_speed_up_to_one():
+    reads = reads_from({9: (1, 1), 10: (-3, 1), 41: (-1, 1), 42: (3, 1)})
+    with pytest.raises(MeasureError):
+        pick_phase_index(reads, ([9, 10], [41, 42]))
+
+
+def test_pick_fails_on_reads_that_flip_back():
+    reads = reads_from({9: (1, 1), 10: (-3, 1), 41: (1, -1), 42: (-3, -1)})
+    reads[(4, 9)] = 0
+    with pytest.raises(MeasureError):
+        pick_phase_index(reads, ([9, 10], [41, 42]))
+
+
+def test_pick_fails_on_mixed_directions_in_one_transition():
+    reads = reads_from({9: (1, 1), 10: (-3, -1), 41: (1, -1), 42: (-3, -1)})
+    with pytest.raises(MeasureError):
+        pick_phase_index(reads, ([9, 10], [41, 42]))
+
+
+def test_pick_needs_offsets_on_both_sides():
+    reads = reads_from({9: (1, 1), 10: (-3, 1), 41: (1, -1), 42: (-3, -1)}, offsets=(0, 2, 4))
+    with pytest.raises(MeasureError):
+        pick_phase_index(reads, ([9, 10], [41, 42]))
+
+
+def test_pick_needs_a_centre_read():
+    reads = reads_from({9: (1, 1), 10: (-3, 1), 41: (1, -1), 42: (-3, -1)})
+    reads[(0, 10)] = None
+    with pytest.raises(MeasureError):
+        pick_phase_index(reads, ([9, 10], [41, 42]))
+
+
+# decisions from waveforms
+
+def waves(q_levels, cycles_per_window=3, first_edge=0.3, skew=0.2):
+    """sel with rising edges at (k + first_edge) periods, q changing skew periods after each edge."""
+    windows = len(q_levels)
+    t = np.linspace(0, windows * cycles_per_window * PERIOD, 20000)
+    position = t / PERIOD - first_edge
+    sel = np.where((position % 1.0) < 0.5, VDD, 0.0)
+    sel[position < 0] = 0.0
+    q = np.zeros_like(t)
+    for number, level in enumerate(q_levels):
+        begin = number * cycles_per_window * PERIOD
+        q[t >= begin + (first_edge + skew) * PERIOD] = level
+    ranges = [(n * cycles_per_window * PERIOD, (n + 1) * cycles_per_window * PERIOD) for n in range(windows)]
+    return t, sel, q, ranges
+
+
+def test_window_decisions_known_answer():
+    t, sel, q, ranges = waves([VDD, 0.0, VDD, VDD, 0.0])
+    assert window_decisions(t, sel, q, ranges, PERIOD, VDD) == [1, 0, 1, 1, 0]
+
+
+def test_window_decisions_skip_the_first_edge():
+    # q reads the old value at the first edge of each window only
+    t, sel, q, ranges = waves([VDD, 0.0])
+    late = t >= ranges[1][0] + 1.0 * PERIOD
+    q[(t >= ranges[1][0]) & ~late] = VDD
+    assert window_decisions(t, sel, q, ranges, PERIOD, VDD) == [1, 0]
+
+
+def test_window_decisions_unresolved():
+    t, sel, q, ranges = waves([VDD, 0.5 * VDD])
+    assert window_decisions(t, sel, q, ranges, PERIOD, VDD) == [1, None]
+
+
+def test_window_decisions_need_an_edge():
+    t, sel, q, ranges = waves([VDD, 0.0])
+    with pytest.raises(MeasureError):
+        window_decisions(t, np.zeros_like(sel), q, ranges, PERIOD, VDD)
+

@@ -14,7 +14,7 @@ second stage's tail from inj_n.
                +-- inj_p --> tail 1 --+                 +--> phase_buf x4 --> ph0 ph90 ph180 ph270
  ckin_p/n --> rx                     ring_core (o1p o2p o1n o2n)     |
                +-- inj_n --> tail 2 --+     ^ band dac   |           +--> quad_det --det_q--+
-               +-- sclk --> sampler (pair, gated) ------ | -----samp_q-------------------+  |
+               +-- sclk --> sampler (o1, o2 weighted) -- | -----samp_q-------------------+  |
                +-- sclk --> div8 --ck_ref8--> counter    |                               v  v
                                      ph0 --> div8 --clk-----------------------------> logic
                bias (beta multiplier, res_high_po) --> rx, ring_core, DAC    band dac trim sel <--+
@@ -22,50 +22,49 @@ second stage's tail from inj_n.
 
 ## Results
 
-All figures are from schematic decks at tt (1.8 V, 27 °C) unless a corner is named, with the forwarded clock
-at 1.4 GHz where one is applied. The run is the make target, which calls `signoff sim signoff/beiquad.toml BENCH --corner tt`. The
-closed-loop figures come from the loop bench's deck with its run cut from 2.2 to 1.1 µs, run once outside CI
-at tt, and the row loop_lock_typical is not met yet (signoff/pending).
+Every figure below is *schematic*: a transistor-level deck of the hand-written netlists in spice/, with
+junction areas and estimated wire loads and no layout. Nothing is extracted or modelled yet. Each row names
+the run that reproduces it. A make target calls `signoff sim` on the bench of that name at the corner given
+(`CORNER=tt` unless another is named), and the figure's parameters (band, DAC code, input frequency) are
+those of the bench, given in the row.
 
-| Block | Figure | Value | Run |
-|---|---|---|---|
-| whole IP | closed loop locked (loop.locked), first attempt, 1.1 µs run | 0: the DAC walks away from its preset (row pending) | loop deck cut to 1.1 µs |
-| whole IP | lock flag after the acquisition entry | not raised within 1.1 µs | loop deck cut to 1.1 µs |
-| whole IP | DAC code, preset to end (band 11, centre 26) | 22 to 11 in 1.1 µs, 22 to 0 in 2.2 µs | loop deck cut to 1.1 µs, and `signoff run` |
-| whole IP | output phase over the last 100 cycles, slips | 2.7° peak to peak, 0 | loop deck cut to 1.1 µs |
-| whole IP | runts of the sampler's gated clock | 0 in the 1.1 µs run; 79 in the 2.2 µs run of `signoff run`, where the DAC ran to 0 | loop deck cut to 1.1 µs, and `signoff run` |
-| ring_core | f0 at band 0, DAC 0 / 32 / 63 | 295.5 / 341.6 / 383.5 MHz | `make ring` |
-| ring_core | f0 at band 8, DAC 0 / 32 / 63 | 511.4 / 589.5 / 659.2 MHz | `make ring` |
-| ring_core | f0 at band 15, DAC 0 / 32 / 63 | 784.7 / 897.9 / 989.2 MHz | `make ring` |
-| ring_core | band 15 over band 0 at DAC 32 | 2.63 (6.7 % a band on average) | `make ring` |
-| ring_core | DAC gain at band 8 near code 32 | 0.40 % of f0 a code | `make ring` |
-| ring_core | locking range at band 8, DAC 32 (input) | 1063.9 to 1289.5 MHz | `make ring` |
-| ring_core | one-sided locking range L at band 8, DAC 32 | 9.6 % of f0, centre 0.2 % below f0 | `make ring` |
-| ring_core | ring power, locked at 1.4 GHz (band 11) | 2.59 mW | `make ring` |
-| rx | duty of inj_p, inj_n, sclk | 50.2 % | `make rx` |
-| rx | rise / fall (20 to 80 %) | 59 / 48 ps | `make rx` |
-| rx | delay from the input crossing to inj_p, skew sclk to inj_p | 263 ps, 0 ps | `make rx` |
-| rx | rx power at 1.4 GHz | 1.46 mW | `make rx` |
-| bias | reference current, power | 20.06 uA, 0.073 mW | `make bias` |
-| phase_buf | delay rising / falling, duty at codes 8 | 349 / 372 ps, 51.6 % | `make phase_buf` |
-| phase_buf | rising-edge trim tu, falling-edge trim td | 1.03 and 1.12 deg of 700 MHz a code | `make phase_buf` |
-| phase_buf | power with its load at 700 MHz | 0.49 mW | `make phase_buf` |
-| strongarm | input offset at code 8, offset trim step | -0.4 mV, 4.7 mV | `make strongarm` |
-| strongarm | clock to q at 10 mV input | 412 ps | `make strongarm` |
-| sampler | gated clock pulses per output cycle, runts, gate lead 100 to 600 ps | 1, 0 | `make sampler` |
-| tspc_div2 | three in a chain at 1.6 GHz: ratio, power | 8, 0.20 mW | `make div8` |
-| ring_core | f0 at band 15, DAC 32 at tt / ss_hot / ff_cold (row endband_high, at least 700) | 920 / 759 / 1055 MHz | `make endbands` |
-| ring_core | f0 at band 0, DAC 32 at tt / ss_hot / ff_cold (row endband_low, at most 500) | 346 / 308 / 396 MHz | `make endbands` |
-| quad_det | XOR and XNOR averages at 90° spacing, decision at 89.1° and 91.0° in both swap states | 0.835 and 0.835 V, correct | `make quad_det` |
+| Block | Figure | Value | Run | Kind |
+|---|---|---|---|---|
+| whole IP | closed loop at 1.4 GHz: loop.locked, lock time, DAC code from preset to end, runs and CPU time | *placeholder, filled once the loop bench has run with the rebuilt sampler* | `make loop` | schematic |
+| sampler | crossing of every phase code, largest step, decision one LSB from the crossing | *placeholder, filled once the sampler bench has run* | `make sampler` | schematic |
+| ring_core | f0 at band 0, DAC 0 / 32 / 63 | 295.7 / 341.8 / 383.8 MHz | `make ring`, free-running | schematic |
+| ring_core | f0 at band 8, DAC 0 / 32 / 63 | 512.2 / 590.5 / 660.6 MHz | `make ring`, free-running | schematic |
+| ring_core | f0 at band 15, DAC 0 / 32 / 63 | 786.5 / 900.4 / 992.5 MHz | `make ring`, free-running | schematic |
+| ring_core | band 15 over band 0 at DAC 32 | 2.63 (6.7 % a band on average) | `make ring`, free-running | schematic |
+| ring_core | DAC gain at band 8 near code 32 | 0.40 % of f0 a code | `make ring`, codes 28 and 36 | schematic |
+| ring_core | spacing o1p to o2p to o1n to o2n, band 8, DAC 32 | 90.01 / 89.98 / 89.99 / 90.01° (at most 0.02° from 90°) | `make ring`, free-running | schematic |
+| ring_core | locking range at band 8, DAC 32 (input) | 1065.7 to 1291.7 MHz | `make ring`, bisected to 0.4 % | schematic |
+| ring_core | one-sided locking range L at band 8, DAC 32 | 9.6 % of f0, centre 0.2 % below f0 | `make ring`, bisected to 0.4 % | schematic |
+| ring_core | ring power, locked at 1.4 GHz (band 11, DAC 32) | 2.54 mW | `make ring` | schematic |
+| ring_core | f0 at band 15, DAC 32 at tt / ss_hot / ff_cold (row endband_high, at least 700) | 884.7 / 726.4 / 1020.7 MHz | `make endbands` with CORNER=tt, ss_hot, ff_cold | schematic |
+| ring_core | f0 at band 0, DAC 32 at tt / ss_hot / ff_cold (row endband_low, at most 500) | 337.8 / 299.2 / 387.7 MHz | `make endbands` with CORNER=tt, ss_hot, ff_cold | schematic |
+| rx | duty of inj_p and inj_n / sclk | 51.2 / 49.8 % | `make rx`, 1.4 GHz | schematic |
+| rx | rise / fall (20 to 80 %) of inj_p, of sclk | 57 / 44 ps, 64 / 49 ps | `make rx`, 1.4 GHz | schematic |
+| rx | delay from the input crossing to inj_p; sclk after inj_p, rising / falling | 253 ps; 12.2 / 2.3 ps | `make rx`, 1.4 GHz | schematic |
+| rx | rx power | 1.45 mW | `make rx`, 1.4 GHz | schematic |
+| bias | reference current, power | 20.06 uA, 0.073 mW | `make bias` | schematic |
+| phase_buf | delay rising / falling, duty at codes 8 | 349 / 372 ps, 51.6 % | `make phase_buf`, 700 MHz | schematic |
+| phase_buf | rising-edge trim tu, falling-edge trim td | 1.03 and 1.12 deg of 700 MHz a code | `make phase_buf`, 700 MHz | schematic |
+| phase_buf | power with its load | 0.49 mW | `make phase_buf`, 700 MHz | schematic |
+| strongarm | input offset at code 8, offset trim step | -0.40 mV, 4.27 mV | `make strongarm`, clocked at 87.5 MHz | schematic |
+| strongarm | clock to q at 10 mV / 1 mV input | 432 / 496 ps | `make strongarm`, clocked at 87.5 MHz | schematic |
+| strongarm | clock load, charge per rising edge over vdd | 12.2 fF | `make strongarm`, clocked at 700 MHz | schematic |
+| tspc_div2 | three in a chain: ratio, power | 8, 0.20 mW | `make div8`, 1.6 GHz | schematic |
+| quad_det | XOR and XNOR averages at 90° spacing, decision at 89.1° and 91.0° in both swap states | 0.835 and 0.835 V, correct | `make quad_det`, 700 MHz | schematic |
 
-Figures marked *schematic* come from transistor-level decks of the hand-written netlists in spice/, with
-junction areas and estimated wire loads and no layout. Nothing is extracted or modelled yet. The run named
-beside each figure reproduces it.
+The ring's nodes each carry an inverter and 10 fF in the ring bench, and four phase buffers, a
+track-and-hold input and 6 fF of wire in the end-band bench, which is why band 15 at DAC 32 differs
+between the two. The rx bench loads inj_p and inj_n with the ring's injection input and sclk with the
+sampler's clock input and a divider, behind the pads' MIM and ESD load.
 
-doc/plots/tuning_tt.png shows the ring's f0 against the DAC code for bands 0, 8 and 15 (ring bench), and
-doc/plots/lock_tt.png the first closed-loop attempt: the ring pulls into lock within 50 ns of the start while
-the DAC walks away from the centre. Both are written by doc/plots/make_plots.py (`make plots`), which takes
-the raw file of a loop run as an optional argument.
+doc/plots/tuning_tt.png shows the ring's f0 against the DAC code for bands 0, 8 and 15 (`make ring`, tt).
+`make plots` writes it with doc/plots/make_plots.py, which also draws the closed-loop transient
+(lock_tt.png) from the tt run of `make loop`, or from the raw file of a loop run given as its argument.
 
 ## Sign-off
 
