@@ -60,7 +60,7 @@ def lock_transient(path=None):
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4), dpi=110, sharex=True)
     top.plot(times * 1e6, phase, lw=0.8)
     top.set_ylabel("ph0 after input (deg)")
-    top.set_title(f"closed loop, schematic, tt, 1.4 GHz, {t[-1] * 1e6:.1f} us, {run_name}", fontsize=9)
+    top.set_title(f"closed loop, schematic, tt, 1.4 GHz, {t[-1] * 1e6:.2f} us, {run_name}", fontsize=9)
     bottom.step(times * 1e6, dac, where="post", label="DAC code")
     lock = np.interp(times, t, raw.find("lock")) > vdd / 2
     bottom.fill_between(times * 1e6, dac.min() - 1, dac.max() + 1, where=lock, color="0.85", label="lock flag")
