@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import (MeasureError, crossings, differential_edges, output_phase, phase_transitions,  # noqa: E402
-                     pick_phase_index, read_raw, window_decisions, wrap)
+                     agreed, pick_phase_index, read_raw, window_decisions, window_reads, wrap)
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -69,8 +69,16 @@ def bits(value, width):
 
 # deck pieces
 
+# die temperature of the decks, in place of the corner's own, for benches that run a corner hot and cold
+HEADER_TEMP = None
+
+
 def preamble(title, top_text):
     header = Path(env("SIGNOFF_HEADER")).read_text()
+    if HEADER_TEMP is not None:
+        header, count = re.subn(r"(?im)^\.temp\s+\S+", f".temp {HEADER_TEMP:g}", header)
+        if count != 1:
+            raise BenchError(f"the header holds {count} .temp lines, not one")
     cells = Path(env("SIGNOFF_NETLIST")).read_text()
     return "\n".join([title, header, cells, top_text, ".param vdd_run={vdd}", ""])
 
@@ -344,18 +352,18 @@ def phase_sweep(fin, vdd, band, dac, work):
     return decisions, float(phase[0]), float(np.mean(settled))
 
 
-def phase_bracket(fin, vdd, band, dac, index, work):
-    """Decisions {dac offset: q} of one phase index, and the ring's phase at each offset.
+def phase_bracket(fin, vdd, band, dac, index, work, offsets=BRACKET_OFFSETS, cycles=BRACKET_CYCLES, name=None):
+    """Reads {dac offset: [q, ...]} of one phase index, and the ring's phase at each offset.
 
     The index is held through the whole run, because the sampler's decision after a code change depends on
     the code before it for longer than a short dwell.
     """
     period = 2 / fin
-    dwell = BRACKET_CYCLES * period
+    dwell = cycles * period
     time = BRACKET_SETTLE_NS * 1e-9
-    dac_schedule = [(0.0, dac + BRACKET_OFFSETS[0])]
+    dac_schedule = [(0.0, dac + offsets[0])]
     windows = []
-    for number, offset in enumerate(BRACKET_OFFSETS):
+    for number, offset in enumerate(offsets):
         if number:
             dac_schedule.append((time, dac + offset))
             time += BRACKET_DAC_SETTLE_NS * 1e-9
@@ -367,13 +375,13 @@ def phase_bracket(fin, vdd, band, dac, index, work):
     deck = (open_loop_deck(f"beiquad sampler phase index {index}, band {band} dac {dac}", ports, fin, vdd, band,
                            dac_schedule, [(0.0, index)])
             + control(time * 1e9 + 1.0, vectors, fin))
-    raw = run(deck, work / f"bracket_{index}", "bracket")
+    raw = run(deck, work / (name or f"bracket_{index}"), "bracket")
     t = raw.time
-    decisions = window_decisions(t, raw.find(select), raw.find("samp_q"), windows, period, vdd)
+    reads = window_reads(t, raw.find(select), raw.find("samp_q"), windows, period, vdd)
     inputs = differential_edges(t, raw.find("ckin_p"), raw.find("ckin_n"))
     times, phase = output_phase(crossings(t, raw.find("ph0"), vdd / 2), inputs)
     phases = [float(np.mean(phase[(times >= start) & (times < end)])) for start, end in windows]
-    return dict(zip(BRACKET_OFFSETS, decisions)), dict(zip(BRACKET_OFFSETS, phases))
+    return dict(zip(offsets, reads)), dict(zip(offsets, phases))
 
 
 def sampler_phase(fin, vdd, band, dac, work):
@@ -386,6 +394,7 @@ def sampler_phase(fin, vdd, band, dac, work):
     reads = {}
     offsets = sorted(BRACKET_OFFSETS)
     for index, (series, phases) in zip(indices, found):
+        series = {offset: agreed(values) for offset, values in series.items()}
         reads |= {(offset, index): value for offset, value in series.items()}
         row = "".join("x" if series[offset] is None else str(series[offset]) for offset in offsets)
         ring = " ".join(f"{phases[offset]:.1f}" for offset in offsets)

@@ -442,18 +442,18 @@ def loop_figures(raw, fin, vdd, preset_dac, centre_dac=None, direction=None,
 
 # sampler phase index
 
-def window_decisions(t, sel, q, windows, period, vdd, settle=1.25):
-    """Decision of each window (start, end), read from q half a period after each rising sel edge.
+def window_reads(t, sel, q, windows, period, vdd, settle=1.25):
+    """Every read of q in each window (start, end), half a period after each rising sel edge.
 
-    Edges less than settle periods after the window's start are skipped. A window reads 1 or 0 when
-    every read agrees and lies outside the middle 60 % of vdd, and None otherwise.
+    Edges less than settle periods after the window's start are skipped. A read is 1 above 0.8 vdd, 0 below
+    0.2 vdd and None between.
     """
     t, sel = _check_waveform(t, sel)
     q = _check_waveform(t, q)[1]
     if period <= 0 or vdd <= 0:
         raise MeasureError("period and vdd must be positive")
     edges = crossings(t, sel, vdd / 2)
-    decisions = []
+    reads = []
     for start, end in windows:
         if not start < end:
             raise MeasureError(f"window ({start}, {end}) is empty")
@@ -462,13 +462,20 @@ def window_decisions(t, sel, q, windows, period, vdd, settle=1.25):
         if len(chosen) == 0:
             raise MeasureError(f"no sel edge to read in the window from {start * 1e9:.3f} ns")
         levels = np.interp(chosen + period / 2, t, q)
-        if np.all(levels > 0.8 * vdd):
-            decisions.append(1)
-        elif np.all(levels < 0.2 * vdd):
-            decisions.append(0)
-        else:
-            decisions.append(None)
-    return decisions
+        reads.append([1 if level > 0.8 * vdd else 0 if level < 0.2 * vdd else None for level in levels])
+    return reads
+
+
+def agreed(reads):
+    """1 or 0 when every read of a window agrees, None otherwise."""
+    if not reads:
+        raise MeasureError("a window holds no read")
+    return reads[0] if reads[0] is not None and all(read == reads[0] for read in reads) else None
+
+
+def window_decisions(t, sel, q, windows, period, vdd, settle=1.25):
+    """Decision of each window: 1 or 0 when every read agrees, None otherwise (see window_reads)."""
+    return [agreed(reads) for reads in window_reads(t, sel, q, windows, period, vdd, settle)]
 
 
 def phase_transitions(decisions, count=64):

@@ -78,10 +78,20 @@ name, with the bench's own parameters named in the figure.
      - Corner
      - Run
      - Kind
-   * - Closed loop locked from 4 DAC codes below the centre, 1.4 GHz
-     - not yet run with the rebuilt sampler
+   * - Closed loop locked (loop.locked) from 4 DAC codes below the centre with a 30° phase error, 1.4 GHz
+     - 1: lock flag at 999.6 ns, DAC 28 to 30 (centre 32), 0.22° peak to peak over the last 100 cycles, no slip
      - tt
-     - ``make loop``
+     - ``make loop`` (band 11, phase index 27)
+     - schematic
+   * - Sampler crossings of phase indices 26 and 27 from zero detuning, and the step between them
+     - -4.63° and 3.31°, step 7.94° (tt); step 4.64° (ff_cold)
+     - tt, ff_cold
+     - ``make sampler``, 1.4 GHz
+     - schematic
+   * - Sampler kept reads wrong or unresolved one DAC code either side of those crossings
+     - 0 of 18 (tt), 0 of 19 (ff_cold)
+     - tt, ff_cold
+     - ``make sampler``, 1.4 GHz
      - schematic
    * - Ring f0, band 0 at DAC 0 / 32 / 63
      - 295.7 / 341.8 / 383.8 MHz

@@ -79,10 +79,12 @@ First review
      - medium
      - Superseded by case 4 of the second review: the gate passes through a latch that is transparent only while
        sclk is low.
-     - Rows sampler_gate_runts and sampler_gate_pulses (sampler bench, gate leads of 600 to 100 ps) at every
-       corner, met on the first sampler. The loop bench counted 79 runts in its 2.2 µs run at tt once the DAC
-       had run to 0. The sampler is rebuilt without a gated clock (case 9), so these rows give way to the
-       sampler bench rows of cases 9, 12, 16 and 17 (to come).
+     - Rows sampler_gate_runts and sampler_gate_pulses (gate leads of 600 to 100 ps) were met at every corner
+       on the first sampler. The sampler is rebuilt without a gated clock (case 9). Its decision is kept by a
+       flip-flop on ph180, whose edge falls about 400 ps into the 714 ps in which the kept decision is steady
+       at 1.4 GHz, tt (sampler notes). The sampler bench judges every kept read over 13 DAC codes round the
+       middle of the locking range (row sampler_wrong). The kept decision's timing over every lead the whole
+       locking range presents is pending as sampler_sel_timing.
 
 Second review
 -------------
@@ -128,8 +130,8 @@ Second review
      - medium
      - The gate passes through a latch that is transparent only while sclk is low, so it cannot change during an
        sclk pulse.
-     - Rows sampler_gate_runts and sampler_gate_pulses at every corner, with gate leads from inside the previous
-       sclk pulse (600 to 436 ps) to 100 ps. Met on the first sampler, which case 9 replaces (see finding 8).
+     - Rows sampler_gate_runts and sampler_gate_pulses, met on the first sampler, which case 9 replaces. The
+       gate has left the clock path. See finding 8 of the first review for the rows that replace them.
 
 Review of the first closed loop
 -------------------------------
@@ -152,8 +154,12 @@ Review of the first closed loop
      - A track-and-hold on all four ring nodes, opened by sclk, feeds a linear weighted sum of the two held
        pairs set by a phase code, and a StrongARM with most of a cycle decides on it. Centring searches the
        phase code with the DAC at the middle of the locking range.
-     - Sampler bench: the crossing of every code, the largest step, the decision one LSB from the crossing at
-       1.4 GHz and the crossing drift at -40 and 125 °C; row loop_lock_typical. To come.
+     - Row loop_lock_typical, met at tt (``make loop``: band 11, phase index 27, DAC 28 to 30, lock flag at
+       999.6 ns, 0.22° peak to peak, no slip). Sampler bench rows sampler_step, sampler_wrong, sampler_drift
+       and sampler_sweep at tt, ss_hot and ff_cold. sampler_wrong and sampler_sweep are met at tt and ff_cold,
+       sampler_step is missed at tt (7.94°) and met at ff_cold (4.64°), sampler_drift is not measured, and at
+       ss_hot the bench stops because the kept decisions of one index change twice over the DAC steps. The four
+       rows are pending.
    * - 10
      - The whole-IP transient ran at 2.2 to 2.4 s of CPU per simulated ns. The 2.2 µs loop took about
        90 minutes a corner and CI 111 of its 120 minutes, and a 2-core machine could not finish.
@@ -162,8 +168,8 @@ Review of the first closed loop
        1.75 s/ns), the loop run stops once the lock flag has held 100 output cycles (about 0.9 µs), block
        benches that feed no row become make targets, and the specification's two runs replace a corner whose
        closed loop would take over 30 minutes.
-     - The loop bench's CPU time and the CI time, both printed in the README; CI within 45 minutes on
-       8 cores. To come.
+     - The loop bench prints its CPU time: 364 s of open-loop runs and 1699 s for 1148 ns of closed loop at tt
+       (1.48 s per ns), under 30 minutes of one core. CI_STATUS
    * - 11
      - Asymmetries were built into the netlists: one latch NMOS of stage 1 was 10 % wide so that the
        simulation started, the sampler loaded o1p and o2n only, the top level put 6 fF of wire on one ring pair
@@ -182,7 +188,8 @@ Review of the first closed loop
      - high
      - The sampler bench runs on the ring's own nodes, with clocks from rx and phase_buf, and judges every
        decision.
-     - The sampler bench rows of case 9. To come.
+     - The sampler bench rows of case 9, on the ring's own nodes with sclk from rx and sel from ph180, every
+       kept read of the judged DAC steps counted. Met for wrong decisions at tt (see case 17).
    * - 13
      - Pending reasons claimed that no behavioural loop and no reset test existed while both did, and README
        figures named a run (the loop deck cut to 1.1 µs) that no target reproduces.
@@ -206,7 +213,8 @@ Review of the first closed loop
        scripts from a fixed path.
      - low
      - CI installs and checks what it uses, and the path is found from the installed ngspice.
-     - CI on a fresh clone. To come.
+     - .ci/run installs make and g++, checks ngspice, verilator, iverilog, vvp and signoff, all used, and
+       benches/cosim/build.sh finds the scripts beside the installed ngspice. CI_STATUS
 
 Review of the revised sampler and centring
 ------------------------------------------
@@ -227,15 +235,17 @@ Review of the revised sampler and centring
      - high
      - The weighted sum is formed on held values at a swing where it stays linear. On the ring's own tt
        waveforms a linear sum steps by 3.4° to 7.8°, so weights shaped as tangent steps give at most 6°.
-     - Sampler bench: largest step at most 6° at 500 and 700 MHz. To come.
+     - Row sampler_step on the two indices that bracket the middle of the locking range at 1.4 GHz:
+       7.94° at tt (missed) and 4.64° at ff_cold, pending. The largest step over all 64 indices at 500 and 700 MHz is not measured (pending as
+       sampler_every_code).
    * - 17
      - Parked at its crossing, the sampler sees 13 to 34 mV one LSB away. The StrongARM needs 412 ps at 10 mV
        but sclk stays high for only 357 ps at 1.4 GHz, so the latch keeps the previous decision, which was taken
        180° earlier on the inverted signal.
      - high
      - The StrongARM decides on a held value with most of a cycle, and only resolved decisions reach the logic.
-     - Sampler bench: the right decision one LSB (1.2°) from the crossing at 1.4 GHz, with every decision
-       judged. To come.
+     - Row sampler_wrong: 0 of 18 judged reads at tt and 0 of 19 at ff_cold, one DAC code (about 1.2°)
+       either side of each crossing. Not measured at ss_hot, so pending.
    * - 18
      - The residual detuning came to 0.52 to 0.70 of L. A search on the sign alone keeps the lower of the two
        bracketing codes, a full 6° step or 0.21 of L, and 113 to 252 ps of latch aperture that drifts by 15 %

@@ -71,3 +71,23 @@ Runs behind these notes were scratch decks at tt and ss_hot with the ring locked
 phase index stepped through all 64 values. At tt the kept decision was 1 for indices 54 to 63 and 0 to 21 and 0
 for indices 22 to 53, so the two transitions lie 32 indices (180 degrees) apart. The sampler bench measures
 the crossing of every index.
+
+Open problems
+-------------
+
+The held value is the ring's value about R C ahead of the sclk edge, where R is the top-plate reset's
+resistance and C the held node's whole capacitance, because the ring drives about 15 uA through each hold
+capacitor while the reset holds the top plate. In a scratch deck with ideal quadrature sines on the four ring
+nodes and an ideal sclk, the effective instant came 111, 107 and 88 ps ahead of the sclk edge at -40, 27 and
+125 C. lvt reset pfets of 0.35 um gave 86, 101 and 86 ps but more than double the gate load on sclk, and were
+not taken. The move over temperature is well above the 10 ps that the crossing's drift may take, and the
+sampler bench could not find the crossing at -40 C within 16 DAC codes of the centre. A smaller held-node
+capacitance, a reset that carries the ring's current with less resistance, or an instant set by a
+bottom-plate switch at a fixed voltage are the candidates.
+
+The weights are linear in the code. On the ring's tt waveforms, sampled ideally, a linear sum steps the
+crossing by 4 to 8 degrees across a quadrant, the middle steps largest, and the sampler bench measured 7.94
+degrees between indices 26 and 27 at tt. A search over weights that are linear in the code bits, with free
+unit counts per bit and per pair, gave at best 6.5 degrees on the same waveforms, and adding segments enabled
+by two bits together did not go below that. Steps of at most 6 degrees need weights set code by code, which
+costs a decoder in the sampler.

@@ -30,8 +30,14 @@ those of the bench, given in the row.
 
 | Block | Figure | Value | Run | Kind |
 |---|---|---|---|---|
-| whole IP | closed loop at 1.4 GHz: loop.locked, lock time, DAC code from preset to end, runs and CPU time | *placeholder, filled once the loop bench has run with the rebuilt sampler* | `make loop` | schematic |
-| sampler | crossing of every phase code, largest step, decision one LSB from the crossing | *placeholder, filled once the sampler bench has run* | `make sampler` | schematic |
+| whole IP | closed loop at 1.4 GHz (row loop_lock_typical, at least 1): loop.locked | 1 | `make loop` (band 11, centre DAC 32, preset 28, phase index 27) | schematic |
+| whole IP | lock flag after the acquisition entry; run stopped 13 logic clocks later | 999.6 ns; 1148 ns | `make loop` | schematic |
+| whole IP | DAC code, preset to end; output phase over the last 100 cycles; slips | 28 to 30; 0.22° peak to peak; 0 | `make loop` | schematic |
+| whole IP | CPU time of one core, open-loop runs / closed loop | 364 s / 1699 s (1.48 s per simulated ns) | `make loop` | schematic |
+| sampler | kept decision over the 64 phase indices at the centre code: changes, indices apart (row sampler_sweep, 31 to 33) | 2, 32 | `make sampler`, 1.4 GHz (band 11, DAC 32) | schematic |
+| sampler | crossings of indices 26 and 27 from zero detuning; step between them (row sampler_step, at most 6°) | -4.63° and 3.31°; 7.94° (missed); 4.64° at ff_cold | `make sampler`, 1.4 GHz, tt and `CORNER=ff_cold` | schematic |
+| sampler | wrong or unresolved kept reads one DAC code either side of both crossings (row sampler_wrong, 0) | 0 of 18 at tt, 0 of 19 at ff_cold | `make sampler`, 1.4 GHz | schematic |
+| sampler | crossing drift of index 27 against zero detuning, -40 to 125 °C (row sampler_drift, at most 10 ps) | 53 ps at ff_cold (missed); not measured at tt, where the crossing at -40 °C lies beyond 16 DAC codes | `make sampler`, 1.4 GHz | schematic |
 | ring_core | f0 at band 0, DAC 0 / 32 / 63 | 295.7 / 341.8 / 383.8 MHz | `make ring`, free-running | schematic |
 | ring_core | f0 at band 8, DAC 0 / 32 / 63 | 512.2 / 590.5 / 660.6 MHz | `make ring`, free-running | schematic |
 | ring_core | f0 at band 15, DAC 0 / 32 / 63 | 786.5 / 900.4 / 992.5 MHz | `make ring`, free-running | schematic |
@@ -80,16 +86,17 @@ On a fresh machine with the tools below, two commands do all the set-up:
 
 | command | what it does |
 |---|---|
-| `make loop` | builds the co-simulated logic and runs the closed loop on transistors at tt (about 95 minutes of one core) |
-| `make test` | installs the Python packages and runs the tests of the measurement code |
+| `make loop` | builds the co-simulated logic and runs the closed loop on transistors at tt (about 35 minutes of CPU, 30 minutes on four cores) |
+| `make test` | installs the Python packages, runs the tests of the measurement code, then the logic bench in Icarus and Verilator |
 
-`make ring`, `make endbands`, `make rx` and the other block names run one block bench at tt (`CORNER=ss_hot`
-for another corner), `make loop-behavioural` closes the loop around behavioural stand-ins in under a second, and
-`make signoff` runs the whole sign-off. CI runs `.ci/run`, which installs its packages, builds from source,
-runs the tests and then `signoff run` on every configuration in signoff/.
+`make endbands` and `make sampler` run the benches behind the project's own rows, and `make ring`, `make rx`
+and the other block names run a block bench that feeds no row, through the design-time configuration
+benches/design.toml. Each runs at tt (`CORNER=ss_hot` for another corner). `make loop-open` stops the loop
+bench after its open-loop search, `make loop-behavioural` closes the loop around behavioural stand-ins in
+under a second, and `make signoff` runs the whole sign-off. CI runs `.ci/run`, which installs its packages,
+builds from source, runs `make test` and then `signoff run` on every configuration in signoff/.
 
-A whole run of `.ci/run` takes about 100 minutes on this machine's 8 cores, almost all of it the closed loop at
-the three corners side by side (about 2.4 s of CPU per ns of simulated time), inside CI's 120-minute limit.
+CI_TIMES
 
 | tool | used for |
 |---|---|
@@ -104,8 +111,8 @@ the three corners side by side (about 2.4 s of CPU per ns of simulated time), in
 | folder | contents |
 |---|---|
 | spice/ | one block a file, and beiquad_analog.sp, the analog top level that the benches include |
-| benches/ | block benches, the closed-loop bench, the co-simulation wrapper and the measurement code |
-| rtl/ | the logic in SystemVerilog |
+| benches/ | the benches behind rows, design.toml with the block benches that feed none, the co-simulation wrapper and the measurement code |
+| rtl/, tb/ | the logic in SystemVerilog and its bench |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, logic reference, design notes and plots |
 | tests/ | pytest for the measurement code, with the inputs it writes in tests/cases/ |
