@@ -168,8 +168,9 @@ Review of the first closed loop
        1.75 s/ns), the loop run stops once the lock flag has held 100 output cycles (about 0.9 µs), block
        benches that feed no row become make targets, and the specification's two runs replace a corner whose
        closed loop would take over 30 minutes.
-     - The loop bench prints its CPU time: 364 s of open-loop runs and 1699 s for 1148 ns of closed loop at tt
-       (1.48 s per ns), under 30 minutes of one core. CI_STATUS
+     - The loop bench prints its CPU time. Closed loop: 1699 s for 1148 ns at tt and 1123 s for 1049 ns at
+       ss_hot, under 30 minutes of one core, and 1939 s for 1148 ns at ff_cold, over it (recorded in the loop
+       notes). Open-loop runs: 364 to 474 s. CI_STATUS
    * - 11
      - Asymmetries were built into the netlists: one latch NMOS of stage 1 was 10 % wide so that the
        simulation started, the sampler loaded o1p and o2n only, the top level put 6 fF of wire on one ring pair

@@ -59,9 +59,17 @@ above it. The reduced deck lacks the dividers and the detector, whose loads on s
 the sampling instant and the kept decision's timing a little. The difference is 4° of output phase, less than
 one phase step.
 
+At the other corners the same bench found band 14, centre 39 and phase index 25 at ss_hot, and band 9, centre
+27 and index 27 at ff_cold. At ss_hot the loop moved the DAC from 35 to 40 and locked (flag at 900 ns,
+locked = 1). At ff_cold it held lock with the flag at 999 ns and 0.22° peak to peak, but the DAC ended at its
+preset of 23, so locked = 0: the open-loop bracket put index 27's flip half a code below the centre, and the
+closed loop settles about 4 codes lower, as at tt. Including the dividers and the detector in the open-loop
+deck, or a phase search in the logic that runs on the whole IP, would remove that offset.
+
 CPU time of the run above, on one core: 364 s for the open-loop runs (up to four side by side) and 1699 s
 for the closed loop, 1.48 s per simulated ns. The first run of attempt 3 took 1357 s for 1100 ns (1.23 s per
-ns) on a less loaded machine.
+ns) on a less loaded machine. At ss_hot the closed loop took 1123 s for 1049 ns, and at ff_cold 1939 s for
+1148 ns, over the 30 minutes of one core that the closed loop may take at a corner.
 
 Failures met
 ------------

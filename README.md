@@ -34,6 +34,8 @@ those of the bench, given in the row.
 | whole IP | lock flag after the acquisition entry; run stopped 13 logic clocks later | 999.6 ns; 1148 ns | `make loop` | schematic |
 | whole IP | DAC code, preset to end; output phase over the last 100 cycles; slips | 28 to 30; 0.22° peak to peak; 0 | `make loop` | schematic |
 | whole IP | CPU time of one core, open-loop runs / closed loop | 364 s / 1699 s (1.48 s per simulated ns) | `make loop` | schematic |
+| whole IP | closed loop at ss_hot (row loop_lock, at least 1): locked, DAC preset to end (centre), lock flag | 1, 35 to 40 (39), 900 ns; CPU 404 s / 1123 s | `make loop CORNER=ss_hot` (band 14, phase index 25) | schematic |
+| whole IP | closed loop at ff_cold (row loop_lock): locked, DAC preset to end (centre), lock flag | 0 (missed: the DAC stays at its preset), 23 to 23 (27), 999 ns; CPU 474 s / 1939 s | `make loop CORNER=ff_cold` (band 9, phase index 27) | schematic |
 | sampler | kept decision over the 64 phase indices at the centre code: changes, indices apart (row sampler_sweep, 31 to 33) | 2, 32 | `make sampler`, 1.4 GHz (band 11, DAC 32) | schematic |
 | sampler | crossings of indices 26 and 27 from zero detuning; step between them (row sampler_step, at most 6°) | -4.63° and 3.31°; 7.94° (missed); 4.64° at ff_cold | `make sampler`, 1.4 GHz, tt and `CORNER=ff_cold` | schematic |
 | sampler | wrong or unresolved kept reads one DAC code either side of both crossings (row sampler_wrong, 0) | 0 of 18 at tt, 0 of 19 at ff_cold | `make sampler`, 1.4 GHz | schematic |
