@@ -170,7 +170,8 @@ Review of the first closed loop
        closed loop would take over 30 minutes.
      - The loop bench prints its CPU time. Closed loop: 1699 s for 1148 ns at tt and 1123 s for 1049 ns at
        ss_hot, under 30 minutes of one core, and 1939 s for 1148 ns at ff_cold, over it (recorded in the loop
-       notes). Open-loop runs: 364 to 474 s. CI_STATUS
+       notes). Open-loop runs: 364 to 474 s. A whole .ci/run on a fresh clone took 47 minutes on 8 cores and 164
+       core-minutes of CPU (README), over the 45-minute target, which stays pending as ci_time.
    * - 11
      - Asymmetries were built into the netlists: one latch NMOS of stage 1 was 10 % wide so that the
        simulation started, the sampler loaded o1p and o2n only, the top level put 6 fF of wire on one ring pair
@@ -215,7 +216,8 @@ Review of the first closed loop
      - low
      - CI installs and checks what it uses, and the path is found from the installed ngspice.
      - .ci/run installs make and g++, checks ngspice, verilator, iverilog, vvp and signoff, all used, and
-       benches/cosim/build.sh finds the scripts beside the installed ngspice. CI_STATUS
+       benches/cosim/build.sh finds the scripts beside the installed ngspice. Met: .ci/run passed on a fresh
+       clone with an empty HOME.
 
 Review of the revised sampler and centring
 ------------------------------------------

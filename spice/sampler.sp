@@ -48,7 +48,7 @@ xevalp eval e7 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.
 
 * track and hold, bottom-plate sampling
 * The top plates are reset to vcm through the sclk switches, which open on the sclk edge. The bottom plates
-* then leave the ring and each pair's plates are shared, so the top plates hold minus 0.19 of each node's
+* then leave the ring and each pair's plates are shared, so the top plates hold minus about 0.12 of each node's
 * excursion from its pair's mean, a swing the weighted pairs below take linearly.
 xbt1pn o1p tgn b1p vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 8 ps with the hold capacitor
 xbt1pp o1p tgp b1p vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98

@@ -12,7 +12,7 @@ Each ring node drives a 4.5 fF MIM capacitor through a transmission gate. The to
 lvt diode reference about 0.5 V under vdd, through pfets whose gates are sclk itself, so the sampling instant
 is the rising edge of sclk and nothing else. sclk comes from the rx buffer that matches the inj_p and inj_n
 buffers. After the instant the transmission gates open and the two bottom plates of each pair are shared.
-Charge on the floating top plates is conserved, so each top plate ends at vcm less about 0.2 of its node's
+Charge on the floating top plates is conserved, so each top plate ends at vcm less about 0.12 of its node's
 excursion from the pair's mean at the instant. The bottom plates may keep following the ring between the
 instant and the gates opening without changing the held value, which is why the slow control edges below do
 not move the crossing.

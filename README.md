@@ -98,13 +98,20 @@ bench after its open-loop search, `make loop-behavioural` closes the loop around
 under a second, and `make signoff` runs the whole sign-off. CI runs `.ci/run`, which installs its packages,
 builds from source, runs `make test` and then `signoff run` on every configuration in signoff/.
 
-CI_TIMES
+A whole run of `.ci/run` on a fresh clone took 47 minutes on this machine's 8 cores and 164 core-minutes of
+CPU (163 user, 1 system), ending in `SIGNOFF OPEN`: over the 45-minute target and inside the 200
+core-minutes, so a 2-core machine needs about 85 minutes, inside CI's 120-minute limit. The closed loop at the
+three corners runs side by side and sets the time. In that run the loop bench took 511, 482 and 531 s of CPU
+for its open-loop runs and 1906 s (tt) and 1578 s (ss_hot) for the closed loop, and about 40 minutes at ff_cold,
+where the loop does not lock at its preset; the sampler bench took about 15 minutes a corner and the end-band
+bench under a minute. On a 2-core machine the corners' closed loops are the same work in a different order.
 
 | tool | used for |
 |---|---|
 | signoff | sign-off, and `signoff sim` for single benches |
 | ngspice 45 with XSPICE d_cosim | every analog bench |
-| Verilator 5 with g++ | the logic inside ngspice |
+| Verilator 5 with g++ | the logic inside ngspice, and the logic bench |
+| Icarus Verilog | the logic bench and its check that no output is unknown in reset |
 | Python 3 with NumPy and pytest | bench scripts, measurements and their tests |
 | SKY130 (sky130A under $PDK_ROOT) | devices, and the kit buffers between logic and analog |
 
