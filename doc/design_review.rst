@@ -157,7 +157,8 @@ Review of the first closed loop
      - Row loop_lock_typical, met at tt (``make loop``: band 11, phase index 27, DAC 28 to 30, lock flag at
        999.6 ns, 0.22° peak to peak, no slip). Sampler bench rows sampler_step, sampler_wrong, sampler_drift
        and sampler_sweep at tt, ss_hot and ff_cold. sampler_wrong and sampler_sweep are met at tt and ff_cold,
-       sampler_step is missed at tt (7.94°) and met at ff_cold (4.64°), sampler_drift is not measured, and at
+       sampler_step is missed at tt (7.94°) and met at ff_cold (4.64°), sampler_drift misses at ff_cold (53 ps)
+       and is not measured at tt, and at
        ss_hot the bench stops because the kept decisions of one index change twice over the DAC steps. The four
        rows are pending.
    * - 10
