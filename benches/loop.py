@@ -529,8 +529,7 @@ def main():
     raw, end, finished = closed_loop(fin, vdd, band, preset, phase_index, delay, work)
     cpu_closed = cpu_seconds() - cpu_start
     done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "loop", str(raw), "--fin", str(fin),
-                           "--vdd", str(vdd), "--preset-dac", str(preset), "--centre-dac", str(centre),
-                           "--gated", "none"],
+                           "--vdd", str(vdd), "--preset-dac", str(preset), "--centre-dac", str(centre)],
                           capture_output=True, text=True)
     sys.stderr.write(done.stderr)
     if done.returncode != 0:

@@ -318,40 +318,6 @@ def wrap(angle, period=180.0):
     return (angle + period / 2) % period - period / 2
 
 
-# runt pulses
-
-@dataclass
-class Pulse:
-    start: float
-    width: float
-    peak: float
-
-
-def pulses(t, v, vdd):
-    """Complete pulses above 10 % of vdd, with width at vdd/2 and peak."""
-    t, v = _check_waveform(t, v)
-    low = 0.1 * vdd
-    starts = crossings(t, v, low, rising=True)
-    ends = crossings(t, v, low, rising=False)
-    ends = ends[ends > starts[0]] if len(starts) else ends[:0]
-    rises = crossings(t, v, vdd / 2, rising=True)
-    falls = crossings(t, v, vdd / 2, rising=False)
-    found = []
-    for start, end in zip(starts, ends):
-        peak = float(np.max(v[np.searchsorted(t, start):np.searchsorted(t, end, "right")], initial=low))
-        rise = rises[np.searchsorted(rises, start):np.searchsorted(rises, end, "right")]
-        fall = falls[np.searchsorted(falls, start):np.searchsorted(falls, end, "right")]
-        width = float(fall[-1] - rise[0]) if len(rise) and len(fall) else 0.0
-        found.append(Pulse(float(start), width, peak))
-    return found
-
-
-def runts(t, v, vdd, high_time):
-    """Pulses narrower than half the nominal high time or peaking under 90 % of vdd."""
-    return [pulse for pulse in pulses(t, v, vdd)
-            if pulse.width < 0.5 * high_time or pulse.peak < 0.9 * vdd]
-
-
 def first_high(t, v, vdd):
     t, v = _check_waveform(t, v)
     if v[0] > vdd / 2:
@@ -368,8 +334,7 @@ LOOP_PP_LIMIT = 10.0
 
 
 def loop_figures(raw, fin, vdd, preset_dac, centre_dac=None, direction=None,
-                 window=LOOP_WINDOW, start_cycles=LOOP_START_CYCLES, gated="ckg"):
-    """Closed-loop figures; gated names the sampler's gated clock for the runt count, None for none."""
+                 window=LOOP_WINDOW, start_cycles=LOOP_START_CYCLES):
     if fin <= 0 or vdd <= 0:
         raise MeasureError("fin and vdd must be positive")
     if direction is None:
@@ -383,7 +348,7 @@ def loop_figures(raw, fin, vdd, preset_dac, centre_dac=None, direction=None,
     t = raw.time
     inp, inn, ph0, lock = (raw.find(name) for name in ("ckin_p", "ckin_n", "ph0", "lock"))
     dac = [raw.find(f"dac{bit}") for bit in range(5, -1, -1)]
-    for name in ("ph0", "lock") + ((gated,) if gated else ()):
+    for name in ("ph0", "lock"):
         if np.max(raw.find(name)) > 1.25 * vdd:
             raise MeasureError(f"{name} swings far above vdd = {vdd}, check --vdd")
 
@@ -422,7 +387,6 @@ def loop_figures(raw, fin, vdd, preset_dac, centre_dac=None, direction=None,
     else:
         lock_held = False
 
-    runt_count = len(runts(t, raw.find(gated), vdd, 0.5 / fin)) if gated else None
     locked = int(enough and slips == 0 and phase_pp < LOOP_PP_LIMIT and lock_held and moved)
     figures = {
         "locked": locked,
@@ -432,11 +396,8 @@ def loop_figures(raw, fin, vdd, preset_dac, centre_dac=None, direction=None,
         "dac_start": dac_start,
         "dac_end": dac_end,
         "lock_time_ns": math.nan if lock_time is None else (lock_time - t[0]) * 1e9,
-        "runts": runt_count,
         "phase_start_deg": phase_start,
     }
-    if runt_count is None:
-        del figures["runts"]
     return figures, notes
 
 
@@ -577,15 +538,13 @@ def main(argv=None):
     towards = loop.add_mutually_exclusive_group(required=True)
     towards.add_argument("--centre-dac", type=int, help="DAC code at zero detuning")
     towards.add_argument("--direction", choices=("up", "down"), help="DAC direction towards zero detuning")
-    loop.add_argument("--gated", default="ckg", help="sampler's gated clock for the runt count, 'none' for none")
     arguments = parser.parse_args(argv)
 
     try:
         raw = read_raw(arguments.raw)
         direction = None if arguments.direction is None else (1 if arguments.direction == "up" else -1)
-        gated = None if arguments.gated.lower() == "none" else arguments.gated
         figures, notes = loop_figures(raw, arguments.fin, arguments.vdd, arguments.preset_dac,
-                                      centre_dac=arguments.centre_dac, direction=direction, gated=gated)
+                                      centre_dac=arguments.centre_dac, direction=direction)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -7,8 +7,8 @@ import pytest
 
 from conftest import ROOT, write_raw
 from measure import (MeasureError, crossings, cycle_slips, decode_bus, differential_edges,
-                     first_high, loop_figures, main, output_phase, peak_to_peak, pulses,
-                     read_raw, read_raw_plots, runts, wrap)
+                     first_high, loop_figures, main, output_phase, peak_to_peak,
+                     read_raw, read_raw_plots, wrap)
 
 VDD = 1.8
 FIN = 1.4e9
@@ -339,54 +339,6 @@ def test_wrap(angle, expected):
     assert wrap(angle) == pytest.approx(expected)
 
 
-# runts
-
-def clock(edges, vdd=VDD, rise=30e-12, step=10e-12):
-    """Trapezoid pulses given as (start, width at half swing, peak), on a grid holding every corner."""
-    corners_t = [0.0]
-    corners_v = [0.0]
-    for start, width, peak in edges:
-        corners_t += [start - rise / 2, start + rise / 2, start + width - rise / 2, start + width + rise / 2]
-        corners_v += [0.0, peak, peak, 0.0]
-    end = corners_t[-1] + 1e-9
-    grid = np.union1d(np.arange(0, end, step), corners_t + [end])
-    return grid, np.interp(grid, corners_t + [end], corners_v + [0.0])
-
-
-def test_pulse_width_and_peak():
-    t, v = clock([(1e-9, 357e-12, VDD), (3e-9, 200e-12, 1.2)])
-    found = pulses(t, v, VDD)
-    assert len(found) == 2
-    assert found[0].width == pytest.approx(357e-12, abs=1e-15)
-    assert found[0].peak == pytest.approx(VDD)
-    assert found[1].peak == pytest.approx(1.2)
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_runts_by_width_and_peak(order):
-    high = 0.5 * TIN
-    shapes = [(high, VDD), (0.45 * high, VDD), (0.55 * high, VDD), (high, 0.85 * VDD), (high, 0.95 * VDD)]
-    shapes = shapes[::order]
-    t, v = clock([(1e-9 + 2e-9 * index, width, peak) for index, (width, peak) in enumerate(shapes)])
-    flagged = [round((pulse.start - 1e-9) / 2e-9) for pulse in runts(t, v, VDD, high)]
-    assert flagged == [index for index, (width, peak) in enumerate(shapes)
-                       if width < 0.5 * high or peak < 0.9 * VDD]
-    assert len(flagged) == 2
-
-
-def test_runt_under_half_swing():
-    t, v = clock([(1e-9, 300e-12, VDD), (3e-9, 300e-12, 0.5)])
-    found = runts(t, v, VDD, 300e-12)
-    assert len(found) == 1 and found[0].start == pytest.approx(3e-9, abs=20e-12)
-
-
-def test_pulses_cut_by_the_record_are_ignored():
-    t, v = clock([(1e-9, 300e-12, VDD)])
-    keep = t >= 1.1e-9
-    assert pulses(t[keep], v[keep], VDD) == []
-    assert runts(t[keep], v[keep], VDD, 300e-12) == []
-
-
 def test_first_high():
     t = np.array([0.0, 1.0, 2.0, 3.0])
     assert first_high(t, np.array([0, 0, VDD, VDD]), VDD) == pytest.approx(1.5)
@@ -411,23 +363,17 @@ def square(rises, falls, grid, vdd=VDD, rise=40e-12):
 
 
 def write_loop(path, phase, lock_steps=((150e-9, 1),), dac_steps=((0.0, 28), (200e-9, 32)),
-               gated_runts=(), cycles=300, names=None):
+               cycles=300, names=None):
     """A divide-by-two record: phase(j) in output degrees for output cycle j."""
     start = 0.2e-9
     end = start + 2 * cycles * TIN + 0.5e-9
     grid = np.arange(0, end, TIN / 25)
     in_rises = start + TIN * np.arange(2 * cycles + 1)
     out_rises = np.array([start + 2 * j * TIN + phase(j) / 180 * TIN for j in range(cycles)])
-    gate_rises = start + 8 * TIN * np.arange(cycles // 4) + 0.1 * TIN
-    gate_widths = np.full(len(gate_rises), 0.5 * TIN)
-    for index, width in gated_runts:
-        gate_widths[index] = width
-
     out_falls = np.append((out_rises[:-1] + out_rises[1:]) / 2, out_rises[-1] + TIN)
     waves = {
         "ckin_p": square(in_rises, in_rises + TIN / 2, grid),
         "ph0": square(out_rises, out_falls, grid),
-        "ckg": square(gate_rises, gate_rises + gate_widths, grid),
     }
     times = np.unique(np.concatenate([wave[0] for wave in waves.values()]))
     columns = {name: np.interp(times, *wave) for name, wave in waves.items()}
@@ -444,7 +390,7 @@ def write_loop(path, phase, lock_steps=((150e-9, 1),), dac_steps=((0.0, 28), (20
     for bit in range(6):
         columns[f"dac{bit}"] = VDD * ((code >> bit) & 1)
     names = names or {}
-    order = ["ckin_p", "ckin_n", "ph0", "ckg", "lock"] + [f"dac{bit}" for bit in range(5, -1, -1)]
+    order = ["ckin_p", "ckin_n", "ph0", "lock"] + [f"dac{bit}" for bit in range(5, -1, -1)]
     write_raw(path, ["time"] + [names.get(name, f"v({name})") for name in order],
               [times] + [columns[name] for name in order])
     return path
@@ -470,7 +416,6 @@ def test_loop_locks(tmp_path):
     assert figures["phase_start_deg"] == pytest.approx(start, abs=1e-6)
     assert figures["dac_start"] == 28 and figures["dac_end"] == 32
     assert figures["lock_time_ns"] == pytest.approx(150.0, abs=0.03)
-    assert figures["runts"] == 0
 
 
 @pytest.mark.parametrize("step", [180.0, -180.0])
@@ -547,12 +492,6 @@ def test_loop_dac_needs_a_direction(tmp_path):
         figures_of(path, centre_dac=28)
 
 
-def test_loop_counts_runts(tmp_path):
-    path = write_loop(tmp_path / "loop.raw", settling, gated_runts=((10, 0.2 * TIN), (40, 0.3 * TIN)))
-    figures = figures_of(path)
-    assert figures["runts"] == 1 and figures["locked"] == 1
-
-
 def test_loop_too_short(tmp_path):
     figures = figures_of(write_loop(tmp_path / "loop.raw", settling, cycles=80))
     assert figures["locked"] == 0 and math.isnan(figures["phase_start_deg"])
@@ -587,13 +526,12 @@ def test_cli_on_ngspice_run(loop_run):
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert list(figures)[:1] == ["locked"]
-    assert {"locked", "slips", "phase_pp_deg", "dac_start", "dac_end", "lock_time_ns", "runts",
+    assert {"locked", "slips", "phase_pp_deg", "dac_start", "dac_end", "lock_time_ns",
             "phase_start_deg"} <= set(figures)
     assert figures["locked"] == "1" and figures["slips"] == "0"
     assert float(figures["phase_pp_deg"]) < 0.01
     assert (figures["dac_start"], figures["dac_end"]) == ("28", "32")
     assert float(figures["lock_time_ns"]) == pytest.approx(100.05, abs=1e-3)
-    assert figures["runts"] == "1"
     assert abs(float(figures["phase_start_deg"])) < 0.01
     assert "v(xdivider.ph0)" in result.stderr
 

@@ -42,23 +42,14 @@ counts none. Over the final window the state starts at the window's first phase.
 whole run it starts at the lock state (final phase modulo 180 degrees) nearest to the first
 phase, because a start more than 90 degrees from a state belongs to the neighbouring one.
 
-Runts
------
-
-A pulse runs from a rising to a falling crossing of 10 % of vdd, and its width is taken at
-vdd/2 from the first rise to the last fall inside it. A pulse is a runt when its width is
-under half the nominal high time or its peak stays under 90 % of vdd. For the gated clock
-the nominal high time is that of sclk, half the forwarded clock period. Pulses cut by the
-start or end of the record are not counted.
-
 Loop verdict
 ------------
 
 ``python3 benches/measure.py loop RAW --fin HZ --vdd V --preset-dac N --centre-dac M``
-reads ``inp``, ``inn``, ``ph0``, ``ckg``, ``lock`` and ``dac5`` to ``dac0``. ``--direction up``
+reads ``inp``, ``inn``, ``ph0``, ``lock`` and ``dac5`` to ``dac0``. ``--direction up``
 or ``down`` can replace ``--centre-dac`` when the bench knows only which way the DAC must go.
 The forwarded clock measured from ``inp`` and ``inn`` must lie within 2 % of ``--fin``, and
-``ph0``, ``ckg`` and ``lock`` must stay below 1.25 times ``--vdd``, otherwise the run is refused.
+``ph0`` and ``lock`` must stay below 1.25 times ``--vdd``, otherwise the run is refused.
 
 ``loop.locked`` is 1 when all of these hold over the last 100 output cycles (101 rising
 edges of ``ph0``):
@@ -89,8 +80,6 @@ A record with fewer than 101 output edges gives 0.
      - DAC code at the last sample
    * - ``lock_time_ns``
      - first time the lock flag exceeds vdd/2, from the start of the record
-   * - ``runts``
-     - runts of ``ckg`` over the whole record
    * - ``phase_start_deg``
      - mean phase of the first 4 output cycles less the mean of the last 100, folded into
        -90 to 90 degrees
@@ -104,7 +93,7 @@ Tests
 
 ``tests/test_measure.py`` runs in a few seconds. Raw files come from the decks in
 ``tests/cases`` (``pulse.cir`` for the reader, ``loop_ideal.cir`` for the command line on an
-ideal divider with known phase, lock time, codes and one runt) and from a writer in
+ideal divider with known phase, lock time and codes) and from a writer in
 ``tests/conftest.py`` that builds loop records with a chosen phase history. Raw files are
 ignored by git, so the decks are kept and rerun rather than their output.
 

@@ -13,10 +13,6 @@ r1 ph0 out 1k
 .ends
 xdivider out divider
 
-* gated clock with one runt of 1 V at 300 ns
-vgate ckg runt pulse(0 1.8 {100p+tin/8} 30p 30p 300p {8*tin})
-vrunt runt 0 pwl(0 0 300n 0 300.03n 1.0 300.1n 1.0 300.13n 0)
-
 * lock at 100.05 ns, dac 28 to 32 at 200.05 ns, band 8
 vlock lock 0 pwl(0 0 100n 0 100.1n 1.8)
 vdac5 dac5 0 pwl(0 0 200n 0 200.1n 1.8)
@@ -37,6 +33,6 @@ vband0 band0 0 0
 set num_threads=1
 run
 set filetype=binary
-write loop.raw v(ckin_p) v(ckin_n) v(xdivider.ph0) v(ckg) v(lock) v(dac5) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0) v(band3) v(band2) v(band1) v(band0)
+write loop.raw v(ckin_p) v(ckin_n) v(xdivider.ph0) v(lock) v(dac5) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0) v(band3) v(band2) v(band1) v(band0)
 .endc
 .end
