@@ -60,8 +60,8 @@ def index_crossing(reads, ring, offsets=OFFSETS, widest=WIDEST_GAP_DEG):
 
 
 def sweep(fin, vdd, band, dac, work):
-    """Kept decision of every phase index at the centre code, then of the indices beside each transition with
-    the ring PROBE_OFFSET codes faster and slower, all in one run.
+    """Kept decision of every phase index at the centre code (the loop bench's sweep), then of the indices
+    beside each transition with the ring PROBE_OFFSET codes faster and slower, in one more run.
 
     Returns the transitions and reads {(dac offset, index): value} for pick_phase_index.
     """
@@ -69,35 +69,27 @@ def sweep(fin, vdd, band, dac, work):
     top = loop.analog_top()
     _, ports = loop.open_loop_top(top)
     select = loop.sampler_select(top)
-    start = loop.SWEEP_SETTLE_NS * 1e-9
-    dwell = loop.SWEEP_CYCLES * period
-    windows = [(start + n * dwell, start + (n + 1) * dwell) for n in range(loop.PHASE_COUNT)]
-    schedule = [(0.0, 0)] + [(begin, n) for n, (begin, _) in enumerate(windows)]
-    deck = loop.open_loop_deck(f"beiquad sampler sweep, band {band} dac {dac}", ports, fin, vdd, band,
-                               [(0.0, dac)], schedule)
-    raw = loop.run(deck + loop.control(windows[-1][1] * 1e9 + 1.0, [f"v({select})", "v(samp_q)"], fin),
-                   work / "sweep", "sweep")
-    decisions = window_decisions(raw.time, raw.find(select), raw.find("samp_q"), windows, period, vdd)
+    decisions, _, _ = loop.phase_sweep(fin, vdd, band, dac, work)
     print("sweep decisions: " + "".join("x" if d is None else str(d) for d in decisions), file=sys.stderr)
     transitions = phase_transitions(decisions, loop.PHASE_COUNT)
     reads = {(0, index): value for index, value in enumerate(decisions)}
 
     indices = [index for span in transitions for index in span]
-    time = loop.BRACKET_SETTLE_NS * 1e-9
+    when = loop.BRACKET_SETTLE_NS * 1e-9
     dac_schedule = [(0.0, dac + PROBE_OFFSET)]
     schedule = [(0.0, indices[0])]
     windows = []
     for offset in (PROBE_OFFSET, -PROBE_OFFSET):
         if offset != PROBE_OFFSET:
-            dac_schedule.append((time, dac + offset))
-            time += loop.BRACKET_DAC_SETTLE_NS * 1e-9
+            dac_schedule.append((when, dac + offset))
+            when += loop.BRACKET_DAC_SETTLE_NS * 1e-9
         for index in indices:
-            schedule.append((time, index))
-            windows.append((time, time + PROBE_CYCLES * period))
-            time += PROBE_CYCLES * period
+            schedule.append((when, index))
+            windows.append((when, when + PROBE_CYCLES * period))
+            when += PROBE_CYCLES * period
     deck = loop.open_loop_deck(f"beiquad sampler probe, band {band} dac {dac}", ports, fin, vdd, band,
                                dac_schedule, schedule)
-    raw = loop.run(deck + loop.control(time * 1e9 + 1.0, [f"v({select})", "v(samp_q)"], fin),
+    raw = loop.run(deck + loop.control(when * 1e9 + 1.0, [f"v({select})", "v(samp_q)"], fin),
                    work / "probe", "probe")
     probed = window_decisions(raw.time, raw.find(select), raw.find("samp_q"), windows, period, vdd)
     keys = [(offset, index) for offset in (PROBE_OFFSET, -PROBE_OFFSET) for index in indices]
