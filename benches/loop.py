@@ -26,13 +26,14 @@ SEARCH_NS = 24.0
 BAND_STEP = 0.066
 
 # sampler phase index, in output cycles and DAC codes
-PHASE_COUNT = 64
+PHASE_COUNT = 128
 SWEEP_SETTLE_NS = 50.0
 SWEEP_CYCLES = 2.25
 BRACKET_SETTLE_NS = 40.0
 BRACKET_DAC_SETTLE_NS = 8.0
 BRACKET_CYCLES = 3.0
-BRACKET_OFFSETS = (0, 1, 3, 6, -1, -3, -6)
+# in order, since a jump of several codes can slip the ring where its locking range is narrow
+BRACKET_OFFSETS = (-6, -3, -1, 0, 1, 3, 6)
 PHASE_SETTLED_CYCLES = 40
 
 OPEN_LOOP_BLOCKS = ("bias", "rx", "ring_core", "phase_buf", "sampler")
@@ -41,7 +42,11 @@ TRIM_BITS = [f"{name}{phase}_{bit}" for phase in range(4) for name in ("tu", "td
 BAND_BITS = [f"band{b}" for b in range(3, -1, -1)]
 DAC_BITS = [f"dac{b}" for b in range(5, -1, -1)]
 DETECTOR_BITS = [f"det_sel{b}" for b in range(2, -1, -1)] + ["det_swap"]
-PHASE_BITS = ["samp_quad1", "samp_quad0"] + [f"samp_code{b}" for b in range(3, -1, -1)]
+# a window of a stepped run counts as locked when the ring's phase stays within this, peak to peak
+LOCK_SPREAD_DEG = 5.0
+# the sampler's track-and-hold lets go on the falling edge of sclk
+SAMPLING_RISING = False
+PHASE_BITS = ["samp_quad1", "samp_quad0"] + [f"samp_code{b}" for b in range(4, -1, -1)]
 
 
 class BenchError(RuntimeError):
@@ -114,7 +119,15 @@ def open_loop_top(text):
         if words and words[0].lower().startswith("x") and words[-1] in OPEN_LOOP_BLOCKS:
             kept.append(line)
             nets.update(words[1:-1])
-    for block, wanted in (("bias", 1), ("rx", 1), ("ring_core", 1), ("phase_buf", 4), ("sampler", 1)):
+    # the dividers' first stages, so that sclk and ph0 carry the same clock loads as in the whole IP
+    clocked = set(nets)
+    for line in body:
+        words = line.split("$")[0].split()
+        if words and words[0].lower().startswith("x") and words[-1] == "tspc_div2" and words[1] in clocked:
+            kept.append(line)
+            nets.update(words[1:-1])
+    for block, wanted in (("bias", 1), ("rx", 1), ("ring_core", 1), ("phase_buf", 4), ("sampler", 1),
+                          ("tspc_div2", 2)):
         found = sum(1 for line in kept if line.split()[-1] == block)
         if found != wanted:
             raise BenchError(f"beiquad_analog holds {found} {block}, the open-loop deck expects {wanted}")
@@ -135,11 +148,46 @@ def sampler_select(text):
     return found[0]
 
 
-def forwarded_clock(fin, delay, running=True):
+def clock_edges(schedule, stop):
+    """Rising-edge times of a clock that keeps each frequency of schedule [(time, fin), ...] from its time on.
+
+    Each cycle takes the frequency in force when it starts, so the phase runs on without a jump.
+    """
+    if not schedule or schedule[0][0] != 0.0 or any(b[0] <= a[0] for a, b in zip(schedule, schedule[1:])):
+        raise BenchError("a clock schedule starts at time 0 and its times rise")
+    if any(not f > 0 for _, f in schedule):
+        raise BenchError("a clock schedule holds a frequency that is not positive")
+    starts = [when for when, _ in schedule]
+    edges, when = [], 0.0
+    while when < stop:
+        edges.append(when)
+        when += 1.0 / schedule[np.searchsorted(starts, when, side="right") - 1][1]
+    return edges
+
+
+def stepped_clock(schedule, stop, edge=60e-12, high=0.6):
+    """The forwarded clock's two pwl sources for a frequency schedule, edges and levels as the pulse sources."""
+    edges = clock_edges(schedule, stop)
+    points = [(0.0, 0.0)]
+    for start, end in zip(edges, edges[1:]):
+        middle = (start + end) / 2
+        points += [(start + edge, high), (middle, high), (middle + edge, 0.0), (end, 0.0)]
+    lines = []
+    for name, invert in (("vsp srcp", False), ("vsn srcn", True)):
+        text = [f"{name} 0 pwl("] + [f"+ {when:.6e} {high - level if invert else level:g}" for when, level in points]
+        lines.append("\n".join(text) + ")")
+    return "\n".join(lines) + "\nrsp srcp ckin_p 50\nrsn srcn ckin_n 50\n"
+
+
+def forwarded_clock(fin, delay, running=True, schedule=None, stop=None):
     period = 1.0 / fin
     if not running:
         return ("vsp srcp 0 0\nvsn srcn 0 0\n"
                 "rsp srcp ckin_p 50\nrsn srcn ckin_n 50\n")
+    if schedule is not None:
+        if delay:
+            raise BenchError("a stepped clock starts at time 0")
+        return stepped_clock(schedule, stop)
     width = period / 2 - 60e-12
     return (f"vsp srcp 0 pulse(0 0.6 {delay:.5e} 60p 60p {width:.5e} {period:.5e})\n"
             f"vsn srcn 0 pulse(0.6 0 {delay:.5e} 60p 60p {width:.5e} {period:.5e})\n"
@@ -195,7 +243,7 @@ def open_instance(ports):
 def code_levels(band, dac, phase_index):
     levels = dict(zip(BAND_BITS, bits(band, 4))) | dict(zip(DAC_BITS, bits(dac, 6)))
     levels |= dict(zip(TRIM_BITS, bits(8, 4) * 8)) | dict.fromkeys(DETECTOR_BITS, 0)
-    levels |= dict(zip(PHASE_BITS, bits(phase_index, 6)))
+    levels |= dict(zip(PHASE_BITS, bits(phase_index, len(PHASE_BITS))))
     return levels
 
 
@@ -217,7 +265,8 @@ def stepped_sources(names, schedule, width, vdd, edge=50e-12):
     return "\n".join(lines) + "\n"
 
 
-def open_loop_deck(title, ports, fin, vdd, band, dac_schedule, phase_schedule, delay=0.0, running=True):
+def open_loop_deck(title, ports, fin, vdd, band, dac_schedule, phase_schedule, delay=0.0, running=True,
+                   clock_schedule=None, stop=None):
     top, _ = open_loop_top(analog_top())
     static = {name: level for name, level in code_levels(band, 0, 0).items()
               if name in ports and name not in DAC_BITS + PHASE_BITS}
@@ -225,8 +274,9 @@ def open_loop_deck(title, ports, fin, vdd, band, dac_schedule, phase_schedule, d
             + "vdd vdd 0 {vdd}\n" + open_instance(ports) + phase_loads()
             + "xbq samp_q 0 0 vdd vdd samp_qb sky130_fd_sc_hd__buf_2\ncbq samp_qb 0 2f\n"
             + "".join(f"vc_{name} {name} 0 {vdd * level:g}\n" for name, level in static.items())
-            + stepped_sources(DAC_BITS, dac_schedule, 6, vdd) + stepped_sources(PHASE_BITS, phase_schedule, 6, vdd)
-            + forwarded_clock(fin, delay, running) + ring_ic(vdd))
+            + stepped_sources(DAC_BITS, dac_schedule, 6, vdd)
+            + stepped_sources(PHASE_BITS, phase_schedule, len(PHASE_BITS), vdd)
+            + forwarded_clock(fin, delay, running, clock_schedule, stop) + ring_ic(vdd))
 
 
 def ring_ic(vdd):
@@ -352,11 +402,36 @@ def phase_sweep(fin, vdd, band, dac, work):
     return decisions, float(phase[0]), float(np.mean(settled))
 
 
-def phase_bracket(fin, vdd, band, dac, index, work, offsets=BRACKET_OFFSETS, cycles=BRACKET_CYCLES, name=None):
+def window_phases(output_edges, input_edges, windows, spread=LOCK_SPREAD_DEG):
+    """Mean output phase of the output edges against the input edges within each window (start, end).
+
+    A window whose phase moves by more than spread degrees peak to peak holds no lock, and gives nan.
+    """
+    times, phase = output_phase(output_edges, input_edges)
+    found = []
+    for start, end in windows:
+        inside = phase[(times >= start) & (times < end)]
+        if len(inside) == 0:
+            raise BenchError(f"no output edge in the window from {start * 1e9:.3f} ns")
+        found.append(float(np.mean(inside)) if np.ptp(inside) <= spread else math.nan)
+    return found
+
+
+def ring_against_sclk(raw, windows):
+    """The ring's phase (o1p over o1n) after the sclk edge that opens the sampler's track-and-hold."""
+    t = raw.time
+    ring = differential_edges(t, raw.find("xana.o1p"), raw.find("xana.o1n"))
+    sclk = crossings(t, raw.find("xana.sclk"), float(np.ptp(raw.find("xana.sclk"))) / 2, rising=SAMPLING_RISING)
+    return window_phases(ring, sclk, windows)
+
+
+def phase_bracket(fin, vdd, band, dac, index, work, offsets=BRACKET_OFFSETS, cycles=BRACKET_CYCLES, name=None,
+                  sclk=False):
     """Reads {dac offset: [q, ...]} of one phase index, and the ring's phase at each offset.
 
     The index is held through the whole run, because the sampler's decision after a code change depends on
-    the code before it for longer than a short dwell.
+    the code before it for longer than a short dwell. With sclk, the ring's phase against the sampler's
+    clock edge at each offset comes third.
     """
     period = 2 / fin
     dwell = cycles * period
@@ -371,17 +446,20 @@ def phase_bracket(fin, vdd, band, dac, index, work, offsets=BRACKET_OFFSETS, cyc
         time += dwell
     _, ports = open_loop_top(analog_top())
     select = sampler_select(analog_top())
-    vectors = sorted({"v(ph0)", f"v({select})", "v(samp_q)", "v(ckin_p)", "v(ckin_n)"})
+    vectors = {"v(ph0)", f"v({select})", "v(samp_q)", "v(ckin_p)", "v(ckin_n)"}
+    if sclk:
+        vectors |= {"v(xana.o1p)", "v(xana.o1n)", "v(xana.sclk)"}
     deck = (open_loop_deck(f"beiquad sampler phase index {index}, band {band} dac {dac}", ports, fin, vdd, band,
                            dac_schedule, [(0.0, index)])
-            + control(time * 1e9 + 1.0, vectors, fin))
+            + control(time * 1e9 + 1.0, sorted(vectors), fin))
     raw = run(deck, work / (name or f"bracket_{index}"), "bracket")
     t = raw.time
     reads = window_reads(t, raw.find(select), raw.find("samp_q"), windows, period, vdd)
     inputs = differential_edges(t, raw.find("ckin_p"), raw.find("ckin_n"))
-    times, phase = output_phase(crossings(t, raw.find("ph0"), vdd / 2), inputs)
-    phases = [float(np.mean(phase[(times >= start) & (times < end)])) for start, end in windows]
-    return dict(zip(offsets, reads)), dict(zip(offsets, phases))
+    phases = window_phases(crossings(t, raw.find("ph0"), vdd / 2), inputs, windows)
+    if not sclk:
+        return dict(zip(offsets, reads)), dict(zip(offsets, phases))
+    return dict(zip(offsets, reads)), dict(zip(offsets, phases)), dict(zip(offsets, ring_against_sclk(raw, windows)))
 
 
 def sampler_phase(fin, vdd, band, dac, work):
@@ -394,7 +472,9 @@ def sampler_phase(fin, vdd, band, dac, work):
     reads = {}
     offsets = sorted(BRACKET_OFFSETS)
     for index, (series, phases) in zip(indices, found):
-        series = {offset: agreed(values) for offset, values in series.items()}
+        # a step whose ring holds no lock reads nothing that bears on the crossing
+        series = {offset: agreed(values) if math.isfinite(phases[offset]) else None
+                  for offset, values in series.items()}
         reads |= {(offset, index): value for offset, value in series.items()}
         row = "".join("x" if series[offset] is None else str(series[offset]) for offset in offsets)
         ring = " ".join(f"{phases[offset]:.1f}" for offset in offsets)
@@ -428,7 +508,7 @@ def cosim_lines(band, dac, phase_index):
     code_out = ["d_done", "d_lock", "d_ready", "d_cal_fail", "d_rail", "d_finish"] + [f"d_{name}" for name in codes]
     trim_out = [f"d_{name}" for name in trims]
     preset = (dict(zip(BAND_BITS, bits(band, 4))) | dict(zip(DAC_BITS, bits(dac, 6)))
-              | dict(zip(PHASE_BITS, bits(phase_index, 6))))
+              | dict(zip(PHASE_BITS, bits(phase_index, len(PHASE_BITS)))))
     preset_inputs = [f"p_{name}" for name in BAND_BITS + DAC_BITS + PHASE_BITS]
     analog_in = ["d_clk", "d_ck_ref8", "d_samp_q", "d_det_q", "d_rst_n"] + preset_inputs
 

@@ -45,9 +45,9 @@ Analog ports
    * - tu/td[3:0] for each phase
      - in
      - rising and falling edge trims of each phase buffer, code 8 at the centre
-   * - samp_quad[1:0], samp_code[3:0]
+   * - samp_quad[1:0], samp_code[4:0]
      - in
-     - sampler phase, the quadrant and the angle within it
+     - sampler phase, the quadrant and the angle within it (32 steps of about 2.8°)
    * - det_sel[2:0], det_swap
      - in
      - detector pair and comparator swap
@@ -79,18 +79,29 @@ name, with the bench's own parameters named in the figure.
      - Run
      - Kind
    * - Closed loop locked (loop.locked) from 4 DAC codes below the centre with a 30° phase error, 1.4 GHz
-     - 1: lock flag at 999.6 ns, DAC 28 to 30 (centre 32), 0.22° peak to peak over the last 100 cycles, no slip
+     - 1: lock flag at 908.2 ns, DAC 31 to 34 (centre 35), 0.22° peak to peak over the last 100 cycles, no slip
      - tt
-     - ``make loop`` (band 11, phase index 27)
+     - ``make loop`` (band 11, phase index 32)
      - schematic
-   * - Sampler crossings of phase indices 26 and 27 from zero detuning, and the step between them
-     - -4.63° and 3.31°, step 7.94° (tt); step 4.64° (ff_cold)
-     - tt, ff_cold
+   * - Closed loop locked, as above
+     - 1: lock flag at 907.8 ns, DAC 27 to 32 (centre 31), 0.22° peak to peak, no slip
+     - ff_cold
+     - ``make loop CORNER=ff_cold`` (band 9, phase index 33)
+     - schematic
+   * - Sampler step between the crossings of the two phase indices either side of the middle of the locking
+       range (at most 6°)
+     - 1.65° (tt), 0.75° (ss_hot), 1.88° (ff_cold)
+     - tt, ss_hot, ff_cold
      - ``make sampler``, 1.4 GHz
      - schematic
-   * - Sampler kept reads wrong or unresolved one DAC code either side of those crossings
-     - 0 of 18 (tt), 0 of 19 (ff_cold)
-     - tt, ff_cold
+   * - Sampler kept reads wrong or unresolved at DAC codes 1.2° or more from those crossings
+     - 0 of 106 (tt), 0 of 92 (ss_hot), 0 of 99 (ff_cold)
+     - tt, ss_hot, ff_cold
+     - ``make sampler``, 1.4 GHz
+     - schematic
+   * - Sampler crossing drift from -40 to 125 °C, against the sclk edge / against zero detuning
+     - 11.8 / 9.4 ps (tt, band 14 cold and band 10 hot); 11.4 / 16.5 ps (ff_cold, band 9 and band 4)
+     - ff_cold, tt
      - ``make sampler``, 1.4 GHz
      - schematic
    * - Ring f0, band 0 at DAC 0 / 32 / 63
@@ -193,6 +204,6 @@ The end-band bench loads every ring node with a phase buffer, a track-and-hold i
 as the top level does. The ring bench loads each node with an inverter and 10 fF, which is why its band 15
 figure at DAC 32 is higher.
 
-Not measured yet: the sampler's crossings and decisions, locking range per band and corner, trim before and
-after, drift tracking, the jitter estimate, total power from the power bench, and every block at the
-temperature extremes of each corner.
+Not measured yet: the sampler's crossings of every phase index and at 1.0 GHz, locking range per band and
+corner, trim before and after, drift tracking, the jitter estimate, total power from the power bench, and
+every block at the temperature extremes of each corner.

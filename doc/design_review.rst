@@ -5,10 +5,10 @@ The plan was reviewed twice before design work, each time by reading the require
 concrete cases by hand. The first review found eight faults, which the plan carries fixed. The second found four
 more cases. After the first closed loop on transistors the netlists, benches and waveforms were reviewed again
 (cases 9 to 15), the revised sampler and centring were worked through by hand (cases 16 to 20), and the block
-benches were run at the temperature extremes of each process corner (cases 21 to 23). The tables keep each
-finding with its failing case, its severity, the fix, and the test or run that covers it. Status is *met* where
-that test or run exists and passes, *pending* where it is listed in signoff/pending, and *to come* where it
-arrives with the part it guards.
+benches were run at the temperature extremes of each process corner (cases 21 to 23). The sampler's rework
+gave cases 24 to 27. The tables keep each finding with its failing case, its severity, the fix, and the test
+or run that covers it. Status is *met* where that test or run exists and passes, *pending* where it is listed
+in signoff/pending, and *to come* where it arrives with the part it guards.
 
 First review
 ------------
@@ -239,17 +239,17 @@ Review of the revised sampler and centring
      - high
      - The weighted sum is formed on held values at a swing where it stays linear. On the ring's own tt
        waveforms a linear sum steps by 3.4° to 7.8°, so weights shaped as tangent steps give at most 6°.
-     - Row sampler_step on the two indices that bracket the middle of the locking range at 1.4 GHz:
-       7.94° at tt (missed) and 4.64° at ff_cold, pending. The largest step over all 64 indices at 500 and 700 MHz is not measured (pending as
-       sampler_every_code).
+     - Row sampler_step on the two indices that bracket the middle of the locking range at 1.4 GHz: met
+       after case 24 at tt, ss_hot and ff_cold (1.65°, 0.75° and 1.88°, ``make sampler``). The largest step
+       over all 128 indices at 500 and 700 MHz is not measured (pending as sampler_every_code).
    * - 17
      - Parked at its crossing, the sampler sees 13 to 34 mV one LSB away. The StrongARM needs 412 ps at 10 mV
        but sclk stays high for only 357 ps at 1.4 GHz, so the latch keeps the previous decision, which was taken
        180° earlier on the inverted signal.
      - high
      - The StrongARM decides on a held value with most of a cycle, and only resolved decisions reach the logic.
-     - Row sampler_wrong: 0 of 18 judged reads at tt and 0 of 19 at ff_cold, one DAC code (about 1.2°)
-       either side of each crossing. Not measured at ss_hot, so pending.
+     - Row sampler_wrong, every kept read at DAC codes 1.2° (one LSB) or more from either crossing: 0 of 106
+       at tt, 0 of 92 at ss_hot and 0 of 99 at ff_cold (``make sampler``, 1.4 GHz). Met.
    * - 18
      - The residual detuning came to 0.52 to 0.70 of L. A search on the sign alone keeps the lower of the two
        bracketing codes, a full 6° step or 0.21 of L, and 113 to 252 ps of latch aperture that drifts by 15 %
@@ -317,3 +317,64 @@ Temperature extremes of each corner
        125 °C at every corner.
      - rx, phase_buf, div8, sampler and end-band rows with at = {temp = [-40, 125]}. Pending: comes with the
        corner work.
+
+Found in the sampler work
+-------------------------
+
+The sampler bench, scratch decks built from the loop bench's reduced deck, and the closed loop at tt gave four
+more findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - 24
+     - Sixteen codes a quadrant cannot step by 6° or less. The ring's o1 to o2 spacing of 89.2° to 91.0° over
+       tt, ss_hot, ff_cold and 1.0 GHz sets the mean step at up to 5.69°. Weights shaped code by code reach
+       5.79° to 5.88° at best with real values, integer unit counts up to 20 a pair 6.04°, and the unit
+       mismatch of an 8-unit group is worth about 1°. Linear weights measured 7.94° and 6.94° at tt.
+     - high
+     - A fifth code bit, 128 indices of about 2.8°, with linear weights 32 - code and code.
+     - Row sampler_step at tt, ss_hot and ff_cold. Met at tt, ss_hot and ff_cold: 1.65°, 0.75° and
+       1.88° (``make sampler``, 1.4 GHz). The largest step over all 128 indices is pending
+       (sampler_every_code).
+   * - 25
+     - The track-and-hold's instant lay 148 ps ahead of the sclk edge at -40 °C and 82 ps at 125 °C (tt): its
+       top plates were held at 1.31 V by pfets at low overdrive, and its standard bottom switches reached
+       67 kΩ at -40 °C where the ring crosses. It also kept 9 ps of the previous sample after a 60° phase step,
+       and the closed loop's decisions flipped 2 DAC codes apart rising and falling.
+     - high
+     - Top plates reset to vss by nfets that open on the falling edge of sclk, held nodes precharged to vdd
+       each cycle, lvt bottom switches.
+     - Row sampler_edge_drift at tt, ss_hot and ff_cold, and the loop bench. The instant moves 2.1 ps
+       (tt) and 3.7 ps (ff_cold) from -40 to 125 °C in scratch decks. The row reads 11.8 ps at tt and 11.4 ps
+       at ff_cold (``make sampler``), where the cold and hot runs lock in bands 14 and 10, and 9 and 4,
+       because the bias still drifts (case 21), so the held angle of a fixed code changes with the band.
+       Not measured at ss_hot, where the ring does not reach 700 MHz at -40 °C. Pending. The closed loop at
+       tt now settles 1.5 codes below the open-loop flip, against 3.5 to 4 before, and locks at ff_cold.
+   * - 26
+     - The ring's own phase at zero detuning moves against the sclk edge over temperature, which the drift
+       budget does not count: 10 to 35 ps at ff_cold, 1.4 GHz with hold capacitors of 0.2 to 4.5 fF, whose top
+       plates swing by about 1.45 V each cycle at tap-delayed times, and 96 ps at ss, 1.0 GHz with no sampler
+       at all. The crossing against zero detuning drifts by that much more than the instant does.
+     - high
+     - To come with the model: the ring's centre drift enters the drift budget and the model's drift rows,
+       and the hold capacitors' swing is kept off the ring nodes.
+     - Row sampler_drift (against zero detuning) and the bench's centre_drift_ps: the zero-detuning phase
+       moves 25.0 ps at tt and 28.5 ps at ff_cold, and the row reads 9.4 ps (met) and 16.5 ps (missed).
+       Pending.
+   * - 27
+     - With the clock stopped, sclk rests high and keeps the hold capacitors on the ring, which then runs
+       about 25 MHz slower than when clocked. The loop bench's free-running search put the centre 12 DAC codes
+       off at ss_hot, beyond the locking range, with 4.5 fF capacitors and the larger lvt switches.
+     - high
+     - Hold capacitors of 2.25 fF with switches half as wide, so the instant's rc holds and the pull halves.
+       The search with the injection held and the clock running comes with inj_en.
+     - Sampler and loop benches at ss_hot: band 15, centre 23, 0 of 92 wrong reads, and the closed loop
+       locks (DAC 19 to 22, ``make loop CORNER=ss_hot``). Met. The search with the injection held and the
+       clock running is pending (injection_hold).

@@ -50,9 +50,9 @@ Ports
    * - det_sel[2:0], det_swap
      - out
      - detector selection, reset 0
-   * - samp_quad[1:0], samp_code[3:0]
+   * - samp_quad[1:0], samp_code[4:0]
      - out
-     - sampler phase index 16 samp_quad + samp_code, reset quadrant 0, code 8
+     - sampler phase index 32 samp_quad + samp_code, reset quadrant 0, code 16
    * - lock, ready, cal_fail, rail
      - out
      - status
@@ -205,7 +205,7 @@ synchronisers because the protocol holds them stable, so they are false paths fo
    * - 0xE
      - PHASE
      - rw
-     - 5:4 samp_quad, 3:0 samp_code; reset 0x08
+     - 6:5 samp_quad, 4:0 samp_code; reset 0x10
    * - 0xF
      - 
      - ro
@@ -226,13 +226,13 @@ handled wrongly by the shim, so the outputs are split into three vectors.
 
    * - Vector
      - Nodes, first to last
-   * - analog_in[20:0]
-     - clk ck_ref8 samp_q det_q rst_n, preset band 3..0, preset DAC 5..0, preset phase index 5..0
+   * - analog_in[21:0]
+     - clk ck_ref8 samp_q det_q rst_n, preset band 3..0, preset DAC 5..0, preset phase index 6..0
    * - port_out[8:0]
      - reg_ack, reg_rdata 7..0
-   * - code_out[25:0]
+   * - code_out[26:0]
      - done lock ready cal_fail rail finish, band 3..0, dac 5..0, det_sel 2..0, det_swap,
-       samp_quad 1..0, samp_code 3..0
+       samp_quad 1..0, samp_code 4..0
    * - trim_out[31:0]
      - tu 15..0, td 15..0
 

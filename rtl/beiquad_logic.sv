@@ -12,7 +12,7 @@ module beiquad_logic (
   output logic [2:0]  det_sel,
   output logic        det_swap,
   output logic [1:0]  samp_quad,
-  output logic [3:0]  samp_code,
+  output logic [4:0]  samp_code,
   output logic        lock,
   output logic        ready,
   output logic        cal_fail,
@@ -158,7 +158,7 @@ module beiquad_logic (
       det_sel       <= '0;
       det_swap      <= 1'b0;
       samp_quad     <= 2'd0;
-      samp_code     <= 4'd8;
+      samp_code     <= 5'd16;
     end else if (write) begin
       case (addr)
         ADDR_CTRL: begin
@@ -178,7 +178,7 @@ module beiquad_logic (
           det_sel  <= wdata[2:0];
           det_swap <= wdata[3];
         end
-        ADDR_PHASE: {samp_quad, samp_code} <= wdata[5:0];
+        ADDR_PHASE: {samp_quad, samp_code} <= wdata[6:0];
         default: ;
       endcase
     end
@@ -209,7 +209,7 @@ module beiquad_logic (
       ADDR_WIDTH:   read_value = {2'b00, range_width};
       ADDR_COUNT:   read_value = count_byte;
       ADDR_FRAC:    read_value = {2'b00, fraction};
-      ADDR_PHASE:   read_value = {2'b00, samp_quad, samp_code};
+      ADDR_PHASE:   read_value = {1'b0, samp_quad, samp_code};
       default:      read_value = '0;
     endcase
 

@@ -23,7 +23,7 @@ module beiquad_logic_tb;
   logic [2:0]  det_sel;
   logic        det_swap;
   logic [1:0]  samp_quad;
-  logic [3:0]  samp_code;
+  logic [4:0]  samp_code;
   logic        lock;
   logic        ready;
   logic        cal_fail;
@@ -132,7 +132,7 @@ module beiquad_logic_tb;
              lock, ready, cal_fail, rail, reg_ack, reg_rdata}) !== 1'bx, "unknown output in reset");
     check(band == 4'd8 && dac == 6'd32, "band or dac not at reset codes");
     check(tu == 16'h8888 && td == 16'h8888 && off == 4'd8, "trims not at reset codes");
-    check(samp_quad == 2'd0 && samp_code == 4'd8, "sampler phase not at its reset code");
+    check(samp_quad == 2'd0 && samp_code == 5'd16, "sampler phase not at its reset code");
     rst_n = 1'b1;
 
     // start-up from reset into tracking
@@ -151,13 +151,13 @@ module beiquad_logic_tb;
 
     // sampler phase register
     read_register(4'hE, value);
-    check(value == 8'h08, "phase register does not read its reset code");
+    check(value == 8'h10, "phase register does not read its reset code");
     write_register(4'hE, 8'hEB);
     read_register(4'hE, value);
-    check(value == 8'h2B && samp_quad == 2'd2 && samp_code == 4'd11, "phase write and read back");
+    check(value == 8'h6B && samp_quad == 2'd3 && samp_code == 5'd11, "phase write and read back");
     write_register(4'hA, 8'h0D);
     read_register(4'hA, value);
-    check(value == 8'h0D && det_sel == 3'd5 && det_swap && samp_quad == 2'd2, "sel write disturbs the phase");
+    check(value == 8'h0D && det_sel == 3'd5 && det_swap && samp_quad == 2'd3, "sel write disturbs the phase");
     write_register(4'hA, 8'h00);
 
     // entry from presets, 4 LSB fast

@@ -2,6 +2,7 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -84,10 +85,11 @@ def test_analog_instance_rejects_other_ports():
 def test_open_loop_top_keeps_the_open_loop_blocks():
     text, ports = loop.open_loop_top(ANALOG)
     names = [line.split()[0] for line in text.splitlines()[1:-1]]
-    assert names[:8] == ["xbias", "xrx", "xring", "xbuf0", "xbuf1", "xbuf2", "xbuf3", "xsamp"]
-    assert "xdet" not in names and "xdc1" not in names
-    # wire loads of nets the open-loop blocks own, none of the divider's or the logic clock's
-    assert "cw_vbn" in names and "cw_o1p" in names and "cw_c2" not in names and "cw_clk" not in names
+    assert names[:10] == ["xbias", "xrx", "xring", "xbuf0", "xbuf1", "xbuf2", "xbuf3", "xsamp", "xdc1", "xdr1"]
+    # the first divider stages load ph0 and sclk, the later ones and the detector are left out
+    assert "xdet" not in names and "xdc2" not in names and "xdr2" not in names
+    # wire loads of nets the kept blocks own, the first stage's output among them, not the logic clock's
+    assert "cw_vbn" in names and "cw_o1p" in names and "cw_c2" in names and "cw_clk" not in names
     assert "samp_q" in ports and "samp_code0" in ports and "clk" not in ports and "det_sel2" not in ports
     assert text.startswith(".subckt beiquad_open " + " ".join(ports) + "\n")
     assert text.rstrip().endswith(".ends beiquad_open")
@@ -122,25 +124,25 @@ def test_control_stops_on_finish():
 
 
 def test_cosim_presets_and_vector_order():
-    text = loop.cosim_lines(11, 28, 37)
+    text = loop.cosim_lines(11, 28, 69)
     instance = next(line for line in text.splitlines() if line.startswith("acosim"))
     inputs, outputs = re.findall(r"\[([^\]]*)\]", instance)
     inputs, outputs = inputs.split(), outputs.split()
     assert inputs[:5] == ["d_clk", "d_ck_ref8", "d_samp_q", "d_det_q", "d_rst_n"]
     assert inputs[5:9] == ["p_band3", "p_band2", "p_band1", "p_band0"]
-    assert inputs[15:] == ["p_samp_quad1", "p_samp_quad0", "p_samp_code3", "p_samp_code2", "p_samp_code1",
-                           "p_samp_code0"]
-    assert len(inputs) == 21
-    assert len(outputs) == 9 + 26 + 32
+    assert inputs[15:] == ["p_samp_quad1", "p_samp_quad0", "p_samp_code4", "p_samp_code3", "p_samp_code2",
+                           "p_samp_code1", "p_samp_code0"]
+    assert len(inputs) == 22
+    assert len(outputs) == 9 + 27 + 32
     assert outputs[9:15] == ["d_done", "d_lock", "d_ready", "d_cal_fail", "d_rail", "d_finish"]
-    assert outputs[15:35][-6:] == ["d_samp_quad1", "d_samp_quad0", "d_samp_code3", "d_samp_code2",
-                                   "d_samp_code1", "d_samp_code0"]
+    assert outputs[15:36][-7:] == ["d_samp_quad1", "d_samp_quad0", "d_samp_code4", "d_samp_code3",
+                                   "d_samp_code2", "d_samp_code1", "d_samp_code0"]
     assert not any(name.startswith("d_off") for name in outputs)
     levels = dict(re.findall(r"^vpre_(\w+) \S+ 0 (\S+)$", text, re.M))
     assert [levels[f"band{b}"] for b in range(3, -1, -1)] == ["{vdd}", "0", "{vdd}", "{vdd}"]
     assert [levels[f"dac{b}"] for b in range(5, -1, -1)] == ["0", "{vdd}", "{vdd}", "{vdd}", "0", "0"]
-    # 37 is quadrant 2, code 5
-    assert [levels[name] for name in loop.PHASE_BITS] == ["{vdd}", "0", "0", "{vdd}", "0", "{vdd}"]
+    # 69 is quadrant 2, code 5
+    assert [levels[name] for name in loop.PHASE_BITS] == ["{vdd}", "0", "0", "0", "{vdd}", "0", "{vdd}"]
 
 
 def test_cosim_trims_start_at_eight():
@@ -165,3 +167,48 @@ def test_sampler_select_reads_the_top():
     assert loop.sampler_select(ANALOG) == "ph90"
     with pytest.raises(loop.BenchError):
         loop.sampler_select(ANALOG.replace("xsamp sclk ph90", "xsamp sclk clk"))
+
+
+def test_clock_edges_follow_the_schedule():
+    edges = loop.clock_edges([(0.0, 1.4e9), (5e-9, 1.0e9)], 10e-9)
+    periods = np.diff(edges)
+    assert periods[0] == pytest.approx(1 / 1.4e9)
+    assert periods[-1] == pytest.approx(1e-9)
+    # the cycle that starts after 5 ns is the first one at 1 GHz
+    first = next(n for n, when in enumerate(edges) if when >= 5e-9)
+    assert periods[first - 1] == pytest.approx(1 / 1.4e9)
+    assert periods[first] == pytest.approx(1e-9)
+
+
+def test_clock_edges_reject_bad_schedules():
+    with pytest.raises(loop.BenchError):
+        loop.clock_edges([(1e-9, 1.4e9)], 5e-9)
+    with pytest.raises(loop.BenchError):
+        loop.clock_edges([(0.0, 1.4e9), (0.0, 1.3e9)], 5e-9)
+    with pytest.raises(loop.BenchError):
+        loop.clock_edges([(0.0, 0.0)], 5e-9)
+
+
+def test_stepped_clock_matches_the_pulse_source():
+    text = loop.stepped_clock([(0.0, 1.4e9)], 1.5e-9)
+    points = [tuple(float(v) for v in line[1:].strip(" )").split()) for line in text.split("vsn")[0].splitlines()
+              if line.startswith("+")]
+    # rises in 60 ps, falls at half the period, the negative side is its inverse
+    assert points[1] == pytest.approx((60e-12, 0.6))
+    assert points[2] == pytest.approx((0.5 / 1.4e9, 0.6))
+    assert points[3] == pytest.approx((0.5 / 1.4e9 + 60e-12, 0.0))
+    assert points[4] == pytest.approx((1 / 1.4e9, 0.0))
+    assert "vsn srcn 0 pwl(\n+ 0.000000e+00 0.6" in text
+    assert "rsp srcp ckin_p 50" in text
+
+
+def test_window_phases_mark_unlocked_windows():
+    inputs = np.arange(0, 40) * 1e-9
+    # output edges one per two input periods, 0.25 ns after the input edge, then slipping by 0.1 ns a cycle
+    steady = [2e-9 * n + 0.25e-9 for n in range(10)]
+    slipping = [20e-9 + 2e-9 * n + 0.25e-9 + 0.1e-9 * n for n in range(8)]
+    found = loop.window_phases(np.array(steady + slipping), inputs, [(0.0, 19e-9), (20e-9, 36e-9)])
+    assert found[0] == pytest.approx(45.0)
+    assert np.isnan(found[1])
+    with pytest.raises(loop.BenchError):
+        loop.window_phases(np.array(steady), inputs, [(37e-9, 39e-9)])

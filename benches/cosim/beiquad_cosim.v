@@ -1,9 +1,9 @@
 `timescale 1ns / 1ps
 
 module beiquad_cosim (
-  input  logic [20:0] analog_in,
+  input  logic [21:0] analog_in,
   output logic [8:0]  port_out,
-  output logic [25:0] code_out,
+  output logic [26:0] code_out,
   output logic [31:0] trim_out
 );
 
@@ -14,7 +14,7 @@ module beiquad_cosim (
   logic       rst_n_in;
   logic [3:0] preset_band;
   logic [5:0] preset_dac;
-  logic [5:0] preset_phase;
+  logic [6:0] preset_phase;
 
   assign {clk_in, ck_ref8, samp_q, det_q, rst_n_in, preset_band, preset_dac, preset_phase} = analog_in;
 
@@ -43,7 +43,7 @@ module beiquad_cosim (
   logic [2:0]  det_sel;
   logic        det_swap;
   logic [1:0]  samp_quad;
-  logic [3:0]  samp_code;
+  logic [4:0]  samp_code;
   logic        lock;
   logic        ready;
   logic        cal_fail;
@@ -124,7 +124,7 @@ module beiquad_cosim (
     repeat (3) @(negedge fast);
     write_register(4'h2, {4'b0000, preset_band});
     write_register(4'h3, {2'b00, preset_dac});
-    write_register(4'hE, {2'b00, preset_phase});
+    write_register(4'hE, {1'b0, preset_phase});
     handed_back = 1'b1;
     repeat (4) @(posedge clk_in);
 

@@ -9,12 +9,14 @@ through kit buffers and adc_bridges. Each phase carries the clock devices of fou
 wire, copied from the strongarm cell at run time so that the load follows the cell.
 
 Before the closed loop the bench finds its own operating point at the corner it is given, with nothing typed
-in. Free-running runs of a reduced deck (bias, rx, ring_core, the four phase_buf and the sampler, cut from
-beiquad_analog at run time) pick the band whose f0 at DAC 32 lies nearest half the forwarded clock, and two
-more at DAC 16 and 48 give the centre code, where f0 is half the forwarded clock. At the centre code a sweep
-steps the sampler's phase index through all 64 values and reads the kept decision of each. The two indices on
-either side of each transition are then held one per run while the DAC steps 1, 3 and 6 codes either side of
-the centre, which shows which transition turns 0 into 1 as the ring speeds up. Of its two indices, the one
+in. Free-running runs of a reduced deck (bias, rx, ring_core, the four phase_buf, the sampler and the first
+stage of each divider, cut from beiquad_analog at run time) pick the band whose f0 at DAC 32 lies nearest
+half the forwarded clock, and two more at DAC 16 and 48 give the centre code, where f0 is half the forwarded
+clock. At the centre code a sweep steps the sampler's phase index through all 128 values and reads the kept
+decision of each. The two indices on either side of each transition are then held one per run while the DAC
+steps in order through 6, 3 and 1 codes below the centre, the centre, and 1, 3 and 6 codes above it, which
+shows which transition turns 0 into 1 as the ring speeds up. A step at which the ring's phase moves by more
+than 5° within its window holds no lock and its reads are left out. Of its two indices, the one
 whose flip lies nearer the centre is used. The same sweep gives the ring's locked phase, from which the
 forwarded clock's delay is set so that the ring starts 30° from it.
 
@@ -53,23 +55,33 @@ Each attempt is a closed-loop run at tt, 1.4 GHz.
      - ``make loop`` (band 11, centre DAC 32, preset 28, phase index 27)
      - no slip, output phase 0.22° peak to peak over the last 100 cycles, DAC 28 to 30 with the lock flag at
        999.6 ns, stopped at 1148 ns: locked = 1. The row is met.
+   * - 4
+     - sampler with the reworked track-and-hold and a 5-bit phase code (sampler notes), phase index 32
+     - ``make loop`` (band 11, centre DAC 35, preset 31)
+     - no slip, 0.22° peak to peak, DAC 31 up to 36 and back to 34 with the lock flag at 908.2 ns, stopped
+       at 1056.8 ns: locked = 1. The row is met.
 
-The loop settles about 1.5 codes below the centre, while the open-loop bracket put index 27's flip 2 codes
-above it. The reduced deck lacks the dividers and the detector, whose loads on sclk and on the phases move
-the sampling instant and the kept decision's timing a little. The difference is 4° of output phase, less than
-one phase step.
+In attempt 3 the loop settled about 1.5 codes below the centre, while the open-loop bracket put index 27's
+flip 2 codes above it, 4° of output phase apart. The deck was not the cause. A bracket of index 27 on the
+whole analog top (every block, the detector and all six divider stages, codes from sources) at tt, band 11,
+flipped between DAC 33 and 35 as the reduced deck does, and so did two more runs that locked in the other
+lock state. In the closed loop the DAC went 28, 29, 30, 31, 32 and back down to 29 before the lock flag:
+rising, the decisions flipped between 31 and 32, and falling between 29 and 30. The sampler's decision at a
+given phase depended on the direction from which the phase arrived, by about 2 codes, because its
+track-and-hold kept part of the previous sample. With the reworked track-and-hold of attempt 4 the DAC turns
+at 36 and 33 round a flip at 35.5, and the lock flag rises with the DAC at 34. The reduced deck now carries
+the first divider stage on sclk and on ph0, so that those nets carry the whole IP's clock loads.
 
-At the other corners the same bench found band 14, centre 39 and phase index 25 at ss_hot, and band 9, centre
-27 and index 27 at ff_cold. At ss_hot the loop moved the DAC from 35 to 40 and locked (flag at 900 ns,
-locked = 1). At ff_cold it held lock with the flag at 999 ns and 0.22° peak to peak, but the DAC ended at its
-preset of 23, so locked = 0: the open-loop bracket put index 27's flip half a code below the centre, and the
-closed loop settles about 4 codes lower, as at tt. Including the dividers and the detector in the open-loop
-deck, or a phase search in the logic that runs on the whole IP, would remove that offset.
+At the other corners the same bench, with the sampler of attempt 4, found band 15, centre 23 and phase index 33
+at ss_hot, and band 9, centre 31 and index 33 at ff_cold. At ss_hot the loop moved the DAC from 19 to 22 and
+locked (flag at 900.0 ns, 0.38° peak to peak), and at ff_cold from 27 to 32 (flag at 907.8 ns, 0.22° peak to
+peak), locked = 1 at both. With attempt 3's sampler the loop held lock at ff_cold but its DAC stayed at the
+preset, 4 codes below the open-loop flip.
 
-CPU time of the run above, on one core: 364 s for the open-loop runs (up to four side by side) and 1699 s
-for the closed loop, 1.48 s per simulated ns. The first run of attempt 3 took 1357 s for 1100 ns (1.23 s per
-ns) on a less loaded machine. At ss_hot the closed loop took 1123 s for 1049 ns, and at ff_cold 1939 s for
-1148 ns, over the 30 minutes of one core that the closed loop may take at a corner.
+CPU time of attempt 4 on one core: 450 s for the open-loop runs (up to four side by side) and 1191 s for the
+closed loop at tt, 1.13 s per simulated ns; 386 s and 1022 s at ss_hot; 533 s and 1373 s at ff_cold. Every
+corner's closed loop now fits the 30 minutes of one core that it may take. Attempt 3 took 1699 s at tt,
+1123 s at ss_hot and 1939 s at ff_cold for the closed loop, on a more loaded machine.
 
 Failures met
 ------------
@@ -95,3 +107,8 @@ its own, and the comparator's precharge was strengthened so that a decision no l
 
 In the first run of attempt 3 the lock flag rose at 999.6 ns, after the two 32-clock windows had agreed and the
 DAC had reversed, and the 1.1 µs cap cut the run before the flag had held 100 output cycles.
+
+At ss_hot with the sampler of attempt 4 the bench stopped on index 97, whose reads changed twice over the DAC
+steps. Band 15's locking range there spans only about 3 codes either side of the centre, the bracket stepped
+0, 1, 3, 6, -1, -3, -6, and the jump from 6 codes above the centre to 1 below left the ring out of lock at the
+next read. The steps now run in order, and a step whose ring is not locked gives no read.

@@ -3,91 +3,100 @@ sampler
 
 The sampler tells the logic on which side of its crossing the ring's phase lies at the injection edge. It is a
 bottom-plate track-and-hold on the four ring nodes, a StrongARM whose two input pairs are weighted by the
-phase code, and a flip-flop that keeps one decision per output cycle.
+phase code, and two flip-flops that keep one decision per output cycle.
 
 Track and hold
 --------------
 
-Each ring node drives a 4.5 fF MIM capacitor through a transmission gate. The top plates are reset to vcm, an
-lvt diode reference about 0.5 V under vdd, through pfets whose gates are sclk itself, so the sampling instant
-is the rising edge of sclk and nothing else. sclk comes from the rx buffer that matches the inj_p and inj_n
-buffers. After the instant the transmission gates open and the two bottom plates of each pair are shared.
-Charge on the floating top plates is conserved, so each top plate ends at vcm less about 0.12 of its node's
-excursion from the pair's mean at the instant. The bottom plates may keep following the ring between the
-instant and the gates opening without changing the held value, which is why the slow control edges below do
-not move the crossing.
+Each ring node drives a 2.25 fF MIM capacitor through an lvt transmission gate. While sclk is high the top
+plates sit at vss through nfets gated by sclk, and the bottom plates follow the ring. The falling edge of sclk
+opens those nfets, which is the sampling instant. The nfets see their full gate drive, so their resistance and
+the edge at which they open barely move with temperature. sclk comes from the rx buffer that matches the inj_p
+and inj_n buffers.
 
-The four nodes see the same capacitor, switch and reset at every code, because the code acts only behind the
-held nodes.
+Once the instant has passed, the top plates are joined to the held nodes, which were precharged to vdd, the
+bottom switches open, and the two bottom plates of each pair are shared. Charge on the floating plates is
+conserved, so each held node ends below vdd by its share of the precharge, less the fraction C_h/C of its
+ring node's excursion from the pair's mean at the instant, where C is the held node's whole capacitance. The bottom plates may follow the ring after the instant without changing the held
+value. The four ring nodes see the same switch and capacitor at every code, because the code acts only behind
+the held nodes.
+
+The bottom switches are lvt devices because the ring crosses at 1.1 to 1.3 V. A standard transmission gate
+there has tens of kilohms at -40 °C, and its lag through the hold capacitor moved the instant by tens of
+picoseconds.
 
 Weighted sum and quadrant
 -------------------------
 
-quad0 swaps the held pairs through static pfet pass gates, which turns the sampled phase by 90 degrees, and
-quad1 inverts the decision, which turns it by 180 degrees. Within a quadrant, code sets the widths of the two
-input pairs of the StrongARM. Pair a has one fixed unit and binary segments 1, 2, 4 and 8 switched in where
-the code bit is 0, pair b the same segments where the bit is 1, so the weights are 16 - code and code. Every
-unit's gate stays on its held node at every code and only drain switches move, so the held nodes carry the
-same load at every code. The held swing of about 0.3 V differential sits at a gate voltage of 1.3 V, where the
-pairs stay linear. The phase index 16 quad + code steps the crossing round the whole output cycle.
+quad0 swaps the held pairs through static pfet pass gates, which turns the sampled phase by 90°, and quad1
+inverts the decision, which turns it by 180°. Within a quadrant the 5-bit code sets the widths of the two input
+pairs of the StrongARM. Pair a has one fixed unit and binary segments of 1, 2, 4, 8 and 16 units switched in
+where the code bit is 0, pair b the same segments where the bit is 1, so the weights are 32 - code and code.
+Units are minimum nfets. Every unit's gate stays on its held node at every code and only drain switches move,
+so the held nodes carry the same load at every code. The phase index 32 quad + code steps the crossing round
+the whole output cycle in 128 steps of about 2.8°.
 
 Timing
 ------
 
-A chain of eleven inverters on sclk, about 30 ps a stage at tt, times everything from the rising edge. The
-transmission gates open from e2 to e11, the pairs are shared from e4 to e7, and the comparator runs from e8
-rising until e8 falls half a period later. The top-plate reset can act only while sclk is low and the gates
-conduct again, which leaves 240 ps at 1.4 GHz at tt and about 140 ps at ss_hot. The comparator's inputs are
-valid from the end of sharing until the gates reconnect, about 140 ps at both corners, which is its
-integration window. The decision of one sclk edge settles about 500 ps after the edge at tt and 730 ps at
-ss_hot, and holds for one input period.
-
-The flip-flop is clocked by ph180 at the top level. Its rising edge falls about 400 ps into the 714 ps window
-in which the kept decision is stable at 1.4 GHz, tt. ph90, the first choice, rose only 56 ps after the
-decision settled, so a ring running a little late in its locking range would have swapped the kept decision
-for the inverted one of the other sclk edge.
+A chain of inverters on sclk, about 45 ps a tap at tt, times every step from the falling edge. The held nodes
+are precharged from e2 until the next falling edge, the hold window runs from e1 to e8, the pairs are shared
+from e3 to e6, and the comparator runs from e4 for half a period. The decision settled 400 ps (ff) to 770 ps
+(ss) after its instant at 1.4 GHz in scratch decks with the larger hold capacitors. A flip-flop clocked by e3 after the next instant takes it over, so the
+kept decision changes 170 to 290 ps after that instant at every corner. The output flip-flop is clocked by
+ph180 at the top level, which rises at least 294 ps from that change at 1.4 GHz and 433 ps at 1.0 GHz, over
+the ±180 ps that ph180 moves across the locking range.
 
 Failures met
 ------------
 
-The first control logic used non-overlapping NOR pairs and a tapped chain of long-channel inverters. A
-sky130 minimum inverter with a fanout of two takes 35 to 45 ps, and the long ones more than 100 ps, so the
-reset window at 1.4 GHz shrank to a few picoseconds and the comparator never precharged. The taps now come from
-a chain of moderate inverters, and each phase is a single nand of two taps.
+The first control logic used non-overlapping NOR pairs and a tapped chain of long-channel inverters. The reset
+window at 1.4 GHz shrank to a few picoseconds and the comparator never precharged. The taps come from a chain
+of moderate inverters now, with a fanout near two per tap, and each phase is a single nand of two taps.
 
-The top plates were first reset to vdd. Feedthrough from sclk and the ring's common mode lifted the held nodes
-up to 0.4 V above vdd, where the reset pfets conduct backwards and leaked the held charge, and every code gave
-the same decision. The reset goes to vcm now.
+The top plates were first reset to vdd, and feedthrough lifted the held nodes above vdd, where the reset pfets
+leaked the held charge. They were then reset to a vcm of 1.31 V through pfets gated by sclk's rising edge. At
+that source voltage a pfet has 6 to 8 kΩ·µm and turns off at a gate voltage that moves from 0.33 to 0.66 V over
+temperature. Together with 67 kΩ in the standard bottom switches at -40 °C, the effective instant lay 148 ps
+ahead of the sclk edge at -40 °C and 82 ps ahead at 125 °C (tt, locked ring at zero detuning, scratch decks
+built from the loop bench's reduced deck). The nfet reset to vss on the falling edge and the lvt bottom
+switches replaced them. The instant now moves 2.1 ps from -40 to 125 °C at tt and 3.7 ps at ff_cold (same
+decks).
 
-With the pair-sharing switches driven by a nand with 1 um devices, the shared bottom plates still differed by
-50 mV when the comparator started, and the comparator itself started 3 ps after sharing did. The sharing
-drivers were sized up and the comparator moved four taps later.
+The old reset also left part of the previous sample on the held nodes and charged vcm by an amount that
+depended on the sampled voltages. With the ring's phase stepped by 60° every two samples, the held value
+after a step moved by 9 ps. The precharge of the held nodes to vdd within each cycle took that to under 1 ps.
 
-With 1 um reset pfets the held value lagged the ring by R C_h / alpha, about 36 ps, because the ring drives
-about 15 uA through each hold capacitor while the reset holds the top plate. That lag follows the pfets'
-resistance over temperature. The 3 um pfets bring it under 10 ps.
+A precharge driven by a nand with 0.5 µm pfets stayed on 200 ps past the sclk edge, across the join of the
+top plates, and corrupted the held charge. Releasing the bottom plates before the top plates joined pushed
+the high bottom plates to 2.5 V, and sharing before the join took the top plates 0.5 V under vss. The top
+plates now join first, with the pmos side of the bottom switches still on, and the pairs are shared after.
 
-Runs behind these notes were scratch decks at tt and ss_hot with the ring locked at 1.4 GHz in band 11 and the
-phase index stepped through all 64 values. At tt the kept decision was 1 for indices 54 to 63 and 0 to 21 and 0
-for indices 22 to 53, so the two transitions lie 32 indices (180 degrees) apart. The sampler bench measures
-the crossing of every index.
+With 4.5 fF hold capacitors and lvt switches twice the present width, the ring ran about 25 MHz slower with
+sclk resting high, as it does while the forwarded clock is stopped, than when clocked, because the resting
+state keeps the capacitors on the ring. The loop bench's free-running search then put the centre at DAC 43 in
+band 15 at ss_hot, 8 codes above the top of the locking range, and the ring did not lock. Halving both keeps
+the switches' rc and halves the difference, and the ring locks round the centre that the search finds (19 to
+25 at band 15, scratch decks at ss_hot).
+
+With the instant on the falling edge, the decision settled only 48 to 73 ps before ph180 rose at tt. The
+flip-flop on e3 moved the change half an input period away from ph180.
+
+Sixteen codes a quadrant could not step by 6° or less. Weights 16 - code and code stepped 4° to 8° on the
+ring's waveforms (7.94° measured between indices 26 and 27 at tt, 6.94° with the clock steps of the sampler
+bench). Weights shaped code by code reach 5.79° to 5.88° at best over tt, ss_hot, ff_cold and 1.0 GHz, with
+real values, because the ring's own o1 to o2 spacing of 89.2° to 91.0° already sets the mean step at up to
+5.69°. Integer unit counts up to 20 a pair gave 6.04°. A split by code3 with each half linear in the lower
+bits measured 7.2° on transistors at tt (scratch deck, recorded ring waveforms). A fifth code bit with linear
+weights halves every step instead, for one more segment in each pair and 58 % more gate width on each held
+node.
 
 Open problems
 -------------
 
-The held value is the ring's value about R C ahead of the sclk edge, where R is the top-plate reset's
-resistance and C the held node's whole capacitance, because the ring drives about 15 uA through each hold
-capacitor while the reset holds the top plate. In a scratch deck with ideal quadrature sines on the four ring
-nodes and an ideal sclk, the effective instant came 111, 107 and 88 ps ahead of the sclk edge at -40, 27 and
-125 C. lvt reset pfets of 0.35 um gave 86, 101 and 86 ps but more than double the gate load on sclk, and were
-not taken. The move over temperature is well above the 10 ps that the crossing's drift may take, and the
-sampler bench could not find the crossing at -40 C within 16 DAC codes of the centre. A smaller held-node
-capacitance, a reset that carries the ring's current with less resistance, or an instant set by a
-bottom-plate switch at a fixed voltage are the candidates.
-
-The weights are linear in the code. On the ring's tt waveforms, sampled ideally, a linear sum steps the
-crossing by 4 to 8 degrees across a quadrant, the middle steps largest, and the sampler bench measured 7.94
-degrees between indices 26 and 27 at tt. A search over weights that are linear in the code bits, with free
-unit counts per bit and per pair, gave at best 6.5 degrees on the same waveforms, and adding segments enabled
-by two bits together did not go below that. Steps of at most 6 degrees need weights set code by code, which
-costs a decoder in the sampler.
+The hold capacitors pull the ring. Each cycle their top plates swing from vss to about 1.45 V, and that
+common-mode charge reaches the ring nodes at times set by the taps, which move with temperature. At ff_cold,
+1.4 GHz the ring's phase at zero detuning against the sclk edge moved 10.1, 21.4 and 34.7 ps from -40 to
+125 °C with 0.2, 2.25 and 4.5 fF hold capacitors (scratch decks as above, lvt switches of the larger size). The ring itself, with no sampler
+load, moves 96 ps at ss, 1.0 GHz. The sampler's crossing against zero detuning therefore drifts by more
+than its instant does. Smaller hold capacitors halve the pull and the held swing together.

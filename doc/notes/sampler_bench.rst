@@ -3,26 +3,33 @@ Sampler bench
 
 The sampler bench (``benches/sampler.py``, ``make sampler``) runs the sampler on the ring's own nodes in the
 reduced deck of the loop bench: bias, rx injecting the ring at the row's forwarded clock, ring_core, the four
-phase_buf with the same phase loads, and the sampler, with sclk from rx and sel from ph180 as at the top
-level. The band and the centre DAC code come from short free-running runs at the corner.
+phase_buf with the same phase loads, the sampler, and the first divider stages on sclk and ph0, with sclk
+from rx and sel from ph180 as at the top level. The band and the centre DAC code come from short free-running runs at the corner.
 
-At the centre code a sweep reads the kept decision of all 64 phase indices. The decision must change twice,
+At the centre code a sweep reads the kept decision of all 128 phase indices. The decision must change twice,
 half a turn apart (transition_gap). The two indices on either side of the transition at which a faster ring
 reads 1 are then held, one per run, while the DAC steps from 6 codes below the centre to 6 above, six output
 cycles a step. Each step moves the locked ring about 1.2 degrees against sclk, so the runs present sampling
 phases across about 15 degrees round the middle of the locking range, with the product's own sclk and sel.
-The crossing of an index is the middle of the two steps whose majority reads 0 and 1 (``benches/crossing.py``),
-measured from the sampling phase at zero detuning, which is interpolated at the fractional centre code. The
-bench prints:
+The two steps whose majority reads 0 and 1 bracket the crossing (``benches/crossing.py``). A further run holds
+the lower code of the bracket and lowers the forwarded clock in steps of an eighth of a code's detuning, from
+three steps before the lower code to three past the next, each held as long as a DAC step, which places the
+crossing to about 0.3 degrees. The crossing is measured from the
+sampling phase at zero detuning, which is interpolated at the fractional centre code. The bench prints:
 
 - step_centre_deg, the step between the two crossings,
-- wrong_decisions, every kept read of the two steps either side of each crossing that is not 0 below it and 1
-  above it, unresolved reads included, out of judged_decisions,
+- wrong_decisions, every kept read of the DAC steps 1.2 degrees (one LSB) or more from a crossing that is not
+  0 below it and 1 above it, unresolved reads included, out of judged_decisions,
 - drift_ps, the move of the nearer crossing, against zero detuning, between runs at -40 and 125 C at the
-  corner's process and supply, each with its own band and centre search,
+  corner's process and supply, each with its own band and centre search and the same three runs,
 - cpu_s, its own CPU time.
 
-The crossings of all 64 indices at 1.0 and 1.4 GHz, and from them the largest step over the whole turn and the
+The ring locks in either of two states half an output cycle apart, and which one a run reaches depends on
+small differences of its start. The kept decision is the same in both, because ph180 then clocks the
+flip-flop one sclk edge later, so each run's ring phase is moved into the lock state of the run it is
+compared with.
+
+The crossings of all 128 indices at 1.0 and 1.4 GHz, and from them the largest step over the whole turn and the
 monotonic order, are not measured. A search of the sampling phase index by index was tried, with sclk from a
 second rx fed by a bench clock whose phase a co-simulated controller set, and it was dropped for the two
 reasons below. These figures stay on the pending list.
@@ -44,3 +51,22 @@ ac coupling drifts until sclk toggles by itself about every 4.5 ns. The second r
 
 A search of all 64 crossings to 0.2 degrees at two clocks took about 1,450 s of CPU at one corner before any
 settling that the history above needs, over the bench's budget of 20 minutes.
+
+The first run of clock steps at tt (index 27, band 11, DAC 34) reached the other lock state, 180 degrees from
+the DAC steps of the same index, and the bench read its crossing at -176.9 degrees and 63 wrong decisions of
+117. The ring starts by .ic about 90 degrees from both states, so a 0.1 % change of the first clock period
+decides the state. Ring phases are now moved into the reference run's state before they are compared.
+
+With DAC steps alone the crossing was known to the middle of a 1.2 degree gap, so a step between two
+crossings read up to 1.2 degrees high or low against a limit of 6 degrees and a nominal 5.6. The clock steps
+inside the bracketing code took that to about 0.3 degrees.
+
+At ff_cold the clock steps of index 36 (band 10, DAC 28) read 1 throughout. The DAC run had read 0 at that
+code with the ring at 92.4 degrees, but the first clock step, meant to sit one step short of it, placed the
+ring at 92.1 degrees, already past the crossing. The clock steps now start three steps short of the lower
+code and end three past the next.
+
+At tt, -40 °C the coarse run read 0 at the ring's 147.0 degrees and 1 at 143.3, but the run of single codes
+that followed placed the ring at 146.3 degrees at the same lower code and read 1 at every step. A code's
+phase depends on the codes before it by up to a degree within the settling the bench allows. The run of
+single codes now reaches one code past each end of the coarse bracket.
