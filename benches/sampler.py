@@ -304,8 +304,8 @@ def main():
         loop.HEADER_TEMP = temp
         try:
             found[temp] = crossing_from_centre(fin, vdd, nearest, work / f"temp_{temp:g}")
-        except MeasureError as error:
-            # the other figures stand; drift_ps stays unprinted, so its row fails as not measured
+        except (loop.BenchError, MeasureError) as error:
+            # the other figures stand; the drift figures stay unprinted, so their rows fail as not measured
             print(f"sampler bench: no crossing of index {nearest} at {temp:g} C: {error}", file=sys.stderr)
     loop.HEADER_TEMP = None
     to_ps = output_period * 1e12 / 360

@@ -79,9 +79,9 @@ name, with the bench's own parameters named in the figure.
      - Run
      - Kind
    * - Closed loop locked (loop.locked) from 4 DAC codes below the centre with a 30° phase error, 1.4 GHz
-     - 1: lock flag at 908.2 ns, DAC 31 to 34 (centre 35), 0.22° peak to peak over the last 100 cycles, no slip
+     - 1: lock flag at 999.6 ns, DAC 31 to 33 (centre 35), 0.22° peak to peak over the last 100 cycles, no slip
      - tt
-     - ``make loop`` (band 11, phase index 32)
+     - ``make loop`` (band 11, phase index 31)
      - schematic
    * - Closed loop locked, as above
      - 1: lock flag at 907.8 ns, DAC 27 to 32 (centre 31), 0.22° peak to peak, no slip
@@ -100,7 +100,7 @@ name, with the bench's own parameters named in the figure.
      - ``make sampler``, 1.4 GHz
      - schematic
    * - Sampler crossing drift from -40 to 125 °C, against the sclk edge / against zero detuning
-     - 11.8 / 9.4 ps (tt, band 14 cold and band 10 hot); 11.4 / 16.5 ps (ff_cold, band 9 and band 4)
+     - 11.8 / 9.4 ps (tt, band 14 cold and band 10 hot); 11.4 / 18.1 ps (ff_cold, band 9 and band 4)
      - ff_cold, tt
      - ``make sampler``, 1.4 GHz
      - schematic

@@ -366,7 +366,7 @@ more findings.
      - To come with the model: the ring's centre drift enters the drift budget and the model's drift rows,
        and the hold capacitors' swing is kept off the ring nodes.
      - Row sampler_drift (against zero detuning) and the bench's centre_drift_ps: the zero-detuning phase
-       moves 25.0 ps at tt and 28.5 ps at ff_cold, and the row reads 9.4 ps (met) and 16.5 ps (missed).
+       moves 25.0 ps at tt and 29.9 ps at ff_cold, and the row reads 9.4 ps (met) and 18.1 ps (missed).
        Pending.
    * - 27
      - With the clock stopped, sclk rests high and keeps the hold capacitors on the ring, which then runs

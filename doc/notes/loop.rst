@@ -56,10 +56,11 @@ Each attempt is a closed-loop run at tt, 1.4 GHz.
      - no slip, output phase 0.22° peak to peak over the last 100 cycles, DAC 28 to 30 with the lock flag at
        999.6 ns, stopped at 1148 ns: locked = 1. The row is met.
    * - 4
-     - sampler with the reworked track-and-hold and a 5-bit phase code (sampler notes), phase index 32
-     - ``make loop`` (band 11, centre DAC 35, preset 31)
-     - no slip, 0.22° peak to peak, DAC 31 up to 36 and back to 34 with the lock flag at 908.2 ns, stopped
-       at 1056.8 ns: locked = 1. The row is met.
+     - sampler with the reworked track-and-hold and a 5-bit phase code (sampler notes), phase index 31
+       (flip half a code below the centre)
+     - ``make loop`` (band 11, centre DAC 35, preset 31), in the whole run of ``.ci/run``
+     - no slip, 0.22° peak to peak, DAC 31 up to 34, down to 31 and back to 33 with the lock flag at
+       999.6 ns, stopped at 1148.2 ns: locked = 1. The row is met.
 
 In attempt 3 the loop settled about 1.5 codes below the centre, while the open-loop bracket put index 27's
 flip 2 codes above it, 4° of output phase apart. The deck was not the cause. A bracket of index 27 on the
@@ -69,7 +70,8 @@ lock state. In the closed loop the DAC went 28, 29, 30, 31, 32 and back down to 
 rising, the decisions flipped between 31 and 32, and falling between 29 and 30. The sampler's decision at a
 given phase depended on the direction from which the phase arrived, by about 2 codes, because its
 track-and-hold kept part of the previous sample. With the reworked track-and-hold of attempt 4 the DAC turns
-at 36 and 33 round a flip at 35.5, and the lock flag rises with the DAC at 34. The reduced deck now carries
+at 34 and 31 round a flip that the open-loop bracket puts at 34.5, and the lock flag rises with the DAC at
+33. A run with index 32 (flip at 35.5), before the bracket's steps were put in order, turned at 36 and 33. The reduced deck now carries
 the first divider stage on sclk and on ph0, so that those nets carry the whole IP's clock loads.
 
 At the other corners the same bench, with the sampler of attempt 4, found band 15, centre 23 and phase index 33
@@ -78,8 +80,9 @@ locked (flag at 900.0 ns, 0.38° peak to peak), and at ff_cold from 27 to 32 (fl
 peak), locked = 1 at both. With attempt 3's sampler the loop held lock at ff_cold but its DAC stayed at the
 preset, 4 codes below the open-loop flip.
 
-CPU time of attempt 4 on one core: 450 s for the open-loop runs (up to four side by side) and 1191 s for the
-closed loop at tt, 1.13 s per simulated ns; 386 s and 1022 s at ss_hot; 533 s and 1373 s at ff_cold. Every
+CPU time of attempt 4 on one core, in the whole run of ``.ci/run``: 356 s for the open-loop runs (up to four
+side by side) and 1374 s for the closed loop at tt, 1.20 s per simulated ns; 339 s and 1139 s at ss_hot; 380 s
+and 1530 s at ff_cold. Every
 corner's closed loop now fits the 30 minutes of one core that it may take. Attempt 3 took 1699 s at tt,
 1123 s at ss_hot and 1939 s at ff_cold for the closed loop, on a more loaded machine.
 

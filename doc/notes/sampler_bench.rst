@@ -70,3 +70,8 @@ At tt, -40 °C the coarse run read 0 at the ring's 147.0 degrees and 1 at 143.3,
 that followed placed the ring at 146.3 degrees at the same lower code and read 1 at every step. A code's
 phase depends on the codes before it by up to a degree within the settling the bench allows. The run of
 single codes now reaches one code past each end of the coarse bracket.
+
+At ss_hot, -40 °C the ring needs DAC 80 at band 15 for 700 MHz, so the drift's band search raised a bench
+error that ended the whole bench, and the whole run of ``.ci/run`` counted the step, wrong-decision and sweep
+figures of that corner as not measured. A failed search at either temperature now leaves only the drift
+figures unprinted.

@@ -30,17 +30,17 @@ those of the bench, given in the row.
 
 | Block | Figure | Value | Run | Kind |
 |---|---|---|---|---|
-| whole IP | closed loop at 1.4 GHz (row loop_lock_typical, at least 1): loop.locked | 1 | `make loop` (band 11, centre DAC 35, preset 31, phase index 32) | schematic |
-| whole IP | lock flag after the acquisition entry; run stopped 13 logic clocks later | 908.2 ns; 1056.8 ns | `make loop` | schematic |
-| whole IP | DAC code, preset to end; output phase over the last 100 cycles; slips | 31 to 34; 0.22° peak to peak; 0 | `make loop` | schematic |
-| whole IP | CPU time of one core, open-loop runs / closed loop | 450 s / 1191 s (1.13 s per simulated ns) | `make loop` | schematic |
-| whole IP | closed loop at ss_hot (row loop_lock, at least 1): locked, DAC preset to end (centre), lock flag | 1, 19 to 22 (23), 900.0 ns, 0.38° peak to peak; CPU 386 s / 1022 s | `make loop CORNER=ss_hot` (band 15, phase index 33) | schematic |
-| whole IP | closed loop at ff_cold (row loop_lock): locked, DAC preset to end (centre), lock flag | 1, 27 to 32 (31), 907.8 ns, 0.22° peak to peak; CPU 533 s / 1373 s | `make loop CORNER=ff_cold` (band 9, phase index 33) | schematic |
+| whole IP | closed loop at 1.4 GHz (row loop_lock_typical, at least 1): loop.locked | 1 | `make loop` (band 11, centre DAC 35, preset 31, phase index 31) | schematic |
+| whole IP | lock flag after the acquisition entry; run stopped 13 logic clocks later | 999.6 ns; 1148.2 ns | `make loop` | schematic |
+| whole IP | DAC code, preset to end; output phase over the last 100 cycles; slips | 31 to 33; 0.22° peak to peak; 0 | `make loop` | schematic |
+| whole IP | CPU time of one core, open-loop runs / closed loop | 356 s / 1374 s (1.20 s per simulated ns), in the whole run of `.ci/run` | `make loop` | schematic |
+| whole IP | closed loop at ss_hot (row loop_lock, at least 1): locked, DAC preset to end (centre), lock flag | 1, 19 to 22 (23), 900.0 ns, 0.38° peak to peak; CPU 339 s / 1139 s | `make loop CORNER=ss_hot` (band 15, phase index 33) | schematic |
+| whole IP | closed loop at ff_cold (row loop_lock): locked, DAC preset to end (centre), lock flag | 1, 27 to 32 (31), 907.8 ns, 0.22° peak to peak; CPU 380 s / 1530 s | `make loop CORNER=ff_cold` (band 9, phase index 33) | schematic |
 | sampler | kept decision over the 128 phase indices at the centre code: changes, indices apart (row sampler_sweep, 63 to 65) | 2, 64 at tt, ss_hot and ff_cold | `make sampler`, 1.4 GHz | schematic |
 | sampler | crossings of indices 31 and 32 from zero detuning; step between them (row sampler_step, at most 6°) | -1.60° and 0.05°; 1.65° | `make sampler`, 1.4 GHz (band 11, DAC 35) | schematic |
 | sampler | step between the two crossings at ss_hot / ff_cold (row sampler_step) | 0.75° (indices 33, 34) / 1.88° (32, 33) | `make sampler`, 1.4 GHz, `CORNER=ss_hot` and `CORNER=ff_cold` | schematic |
 | sampler | wrong or unresolved kept reads at DAC codes 1.2° or more from both crossings (row sampler_wrong, 0) | 0 of 106 at tt, 0 of 92 at ss_hot, 0 of 99 at ff_cold | `make sampler`, 1.4 GHz | schematic |
-| sampler | crossing drift from -40 to 125 °C against the sclk edge (row sampler_edge_drift, at most 10 ps) / against zero detuning (row sampler_drift, at most 10 ps) / of the zero-detuning phase itself | 11.4 / 16.5 / 28.5 ps at ff_cold (band 9 cold, band 4 hot), both missed; 11.8 / 9.4 / 25.0 ps at tt (band 14 cold, band 10 hot), the first missed; not measured at ss_hot, where the ring does not reach 700 MHz at -40 °C | `make sampler`, 1.4 GHz | schematic |
+| sampler | crossing drift from -40 to 125 °C against the sclk edge (row sampler_edge_drift, at most 10 ps) / against zero detuning (row sampler_drift, at most 10 ps) / of the zero-detuning phase itself | 11.4 / 18.1 / 29.9 ps at ff_cold (band 9 cold, band 4 hot), both missed; 11.8 / 9.4 / 25.0 ps at tt (band 14 cold, band 10 hot), the first missed; not measured at ss_hot, where the ring does not reach 700 MHz at -40 °C | `make sampler`, 1.4 GHz | schematic |
 | ring_core | f0 at band 0, DAC 0 / 32 / 63 | 295.7 / 341.8 / 383.8 MHz | `make ring`, free-running | schematic |
 | ring_core | f0 at band 8, DAC 0 / 32 / 63 | 512.2 / 590.5 / 660.6 MHz | `make ring`, free-running | schematic |
 | ring_core | f0 at band 15, DAC 0 / 32 / 63 | 786.5 / 900.4 / 992.5 MHz | `make ring`, free-running | schematic |
@@ -89,7 +89,7 @@ On a fresh machine with the tools below, two commands do all the set-up:
 
 | command | what it does |
 |---|---|
-| `make loop` | builds the co-simulated logic and runs the closed loop on transistors at tt (about 35 minutes of CPU, 30 minutes on four cores) |
+| `make loop` | builds the co-simulated logic and runs the closed loop on transistors at tt (about 27 minutes of CPU, 22 minutes on four cores) |
 | `make test` | installs the Python packages, runs the tests of the measurement code, then the logic bench in Icarus and Verilator |
 
 `make endbands` and `make sampler` run the benches behind the project's own rows, and `make ring`, `make rx`
