@@ -154,13 +154,11 @@ Review of the first closed loop
      - A track-and-hold on all four ring nodes, opened by sclk, feeds a linear weighted sum of the two held
        pairs set by a phase code, and a StrongARM with most of a cycle decides on it. Centring searches the
        phase code with the DAC at the middle of the locking range.
-     - Row loop_lock_typical, met at tt (``make loop``: band 11, phase index 27, DAC 28 to 30, lock flag at
-       999.6 ns, 0.22° peak to peak, no slip). Sampler bench rows sampler_step, sampler_wrong, sampler_drift
-       and sampler_sweep at tt, ss_hot and ff_cold. sampler_wrong and sampler_sweep are met at tt and ff_cold,
-       sampler_step is missed at tt (7.94°) and met at ff_cold (4.64°), sampler_drift misses at ff_cold (53 ps)
-       and is not measured at tt, and at
-       ss_hot the bench stops because the kept decisions of one index change twice over the DAC steps. The four
-       rows are pending.
+     - Row loop_lock_typical, met at tt (``make loop``: band 11, phase index 31, DAC 31 to 33, lock flag at
+       999.6 ns, 0.22° peak to peak, no slip), and loop_lock met at ss_hot and ff_cold, in the whole run of
+       ``.ci/run``. Sampler bench rows at tt, ss_hot and ff_cold: sampler_step, sampler_wrong and
+       sampler_sweep are met after cases 24 and 25; sampler_drift and sampler_edge_drift are pending (case 26
+       and the bias of case 21).
    * - 10
      - The whole-IP transient ran at 2.2 to 2.4 s of CPU per simulated ns. The 2.2 µs loop took about
        90 minutes a corner and CI 111 of its 120 minutes, and a 2-core machine could not finish.
@@ -169,10 +167,9 @@ Review of the first closed loop
        1.75 s/ns), the loop run stops once the lock flag has held 100 output cycles (about 0.9 µs), block
        benches that feed no row become make targets, and the specification's two runs replace a corner whose
        closed loop would take over 30 minutes.
-     - The loop bench prints its CPU time. Closed loop: 1699 s for 1148 ns at tt and 1123 s for 1049 ns at
-       ss_hot, under 30 minutes of one core, and 1939 s for 1148 ns at ff_cold, over it (recorded in the loop
-       notes). Open-loop runs: 364 to 474 s. A whole .ci/run on a fresh clone took 47 minutes on 8 cores and 164
-       core-minutes of CPU (README), over the 45-minute target, which stays pending as ci_time.
+     - The loop bench prints its CPU time. In the whole run of ``.ci/run`` the closed loop took 1364 s at tt,
+       1193 s at ss_hot and 1462 s at ff_cold, each under 30 minutes of one core, and the open-loop runs 578
+       to 584 s. That run took 31 minutes 47 s on 8 cores and 185 core-minutes of CPU (README). Met.
    * - 11
      - Asymmetries were built into the netlists: one latch NMOS of stage 1 was 10 % wide so that the
        simulation started, the sampler loaded o1p and o2n only, the top level put 6 fF of wire on one ring pair
