@@ -58,8 +58,8 @@ xshnp share shareb vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.40
 * The bottom switches are lvt because the ring crosses at 1.1 to 1.3 V, where a standard pair reaches tens of
 * kohm at -40 C and its lag through the hold capacitor moves the instant by tens of ps.
 * Switches and hold capacitors are kept small because the ring sees the capacitors grounded only while sclk is
-* high. At 4.5 fF and twice these switches the ring ran about 25 MHz faster in operation than with sclk parked
-* high, which left the injection lock range at ss_hot.
+* high. At 4.5 fF and twice these switches the ring ran about 25 MHz faster clocked than with sclk resting high,
+* so a band search with the clock stopped put the centre outside the locking range at ss_hot.
 xbt1pn o1p tgn b1p vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt, under 4 kohm from vss to vdd, flat over temperature
 xbt1pp o1p tgp b1p vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xbt1nn o1n tgn b1n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -91,7 +91,7 @@ xsh2n b2p share b2n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xsh2p b2p shareb b2n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * quadrant, odd quadrants turn the held pairs by 90 degrees
-* The held nodes sit about 0.4 V under vdd, where pfet switches alone pass them.
+* The held nodes sit a few tenths of a volt under vdd, where pfet switches alone pass them.
 xq0n quad0b quad0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xq0p quad0b quad0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmap0 ap quad0 g1p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 25 ps into the pair gates
