@@ -167,9 +167,9 @@ Review of the first closed loop
        1.75 s/ns), the loop run stops once the lock flag has held 100 output cycles (about 0.9 µs), block
        benches that feed no row become make targets, and the specification's two runs replace a corner whose
        closed loop would take over 30 minutes.
-     - The loop bench prints its CPU time. In the whole run of ``.ci/run`` the closed loop took 1364 s at tt,
-       1193 s at ss_hot and 1462 s at ff_cold, each under 30 minutes of one core, and the open-loop runs 578
-       to 584 s. That run took 31 minutes 47 s on 8 cores and 185 core-minutes of CPU (README). Met.
+     - The loop bench prints its CPU time. In the whole run of ``.ci/run`` the closed loop took 1286 s at tt,
+       1101 s at ss_hot and 1648 s at ff_cold, each under 30 minutes of one core, and the open-loop runs 490
+       to 613 s. That run took 34 minutes 23 s on 8 cores and 180 core-minutes of CPU (README). Met.
    * - 11
      - Asymmetries were built into the netlists: one latch NMOS of stage 1 was 10 % wide so that the
        simulation started, the sampler loaded o1p and o2n only, the top level put 6 fF of wire on one ring pair

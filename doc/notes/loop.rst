@@ -80,9 +80,9 @@ locked (flag at 900.0 ns, 0.38° peak to peak), and at ff_cold from 27 to 32 (fl
 peak), locked = 1 at both. With attempt 3's sampler the loop held lock at ff_cold but its DAC stayed at the
 preset, 4 codes below the open-loop flip.
 
-CPU time of attempt 4 on one core, in the whole run of ``.ci/run``: 584 s for the open-loop runs (up to four
-side by side) and 1364 s for the closed loop at tt, 1.19 s per simulated ns; 578 s and 1193 s at ss_hot; 584 s
-and 1462 s at ff_cold. Every
+CPU time of attempt 4 on one core, in the whole run of ``.ci/run``: 561 s for the open-loop runs (up to four
+side by side) and 1286 s for the closed loop at tt, 1.12 s per simulated ns; 490 s and 1101 s at ss_hot; 613 s
+and 1648 s at ff_cold. Every
 corner's closed loop now fits the 30 minutes of one core that it may take. Attempt 3 took 1699 s at tt,
 1123 s at ss_hot and 1939 s at ff_cold for the closed loop, on a more loaded machine.
 

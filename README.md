@@ -33,9 +33,9 @@ those of the bench, given in the row.
 | whole IP | closed loop at 1.4 GHz (row loop_lock_typical, at least 1): loop.locked | 1 | `make loop` (band 11, centre DAC 35, preset 31, phase index 31) | schematic |
 | whole IP | lock flag after the acquisition entry; run stopped 13 logic clocks later | 999.6 ns; 1148.2 ns | `make loop` | schematic |
 | whole IP | DAC code, preset to end; output phase over the last 100 cycles; slips | 31 to 33; 0.22° peak to peak; 0 | `make loop` | schematic |
-| whole IP | CPU time of one core, open-loop runs / closed loop | 584 s / 1364 s (1.19 s per simulated ns), in the whole run of `.ci/run` | `make loop` | schematic |
-| whole IP | closed loop at ss_hot (row loop_lock, at least 1): locked, DAC preset to end (centre), lock flag | 1, 19 to 22 (23), 900.0 ns, 0.38° peak to peak; CPU 578 s / 1193 s | `make loop CORNER=ss_hot` (band 15, phase index 33) | schematic |
-| whole IP | closed loop at ff_cold (row loop_lock): locked, DAC preset to end (centre), lock flag | 1, 27 to 32 (31), 907.8 ns, 0.22° peak to peak; CPU 584 s / 1462 s | `make loop CORNER=ff_cold` (band 9, phase index 33) | schematic |
+| whole IP | CPU time of one core, open-loop runs / closed loop | 561 s / 1286 s (1.12 s per simulated ns), in the whole run of `.ci/run` | `make loop` | schematic |
+| whole IP | closed loop at ss_hot (row loop_lock, at least 1): locked, DAC preset to end (centre), lock flag | 1, 19 to 22 (23), 900.0 ns, 0.38° peak to peak; CPU 490 s / 1101 s | `make loop CORNER=ss_hot` (band 15, phase index 33) | schematic |
+| whole IP | closed loop at ff_cold (row loop_lock): locked, DAC preset to end (centre), lock flag | 1, 27 to 32 (31), 907.8 ns, 0.22° peak to peak; CPU 613 s / 1648 s | `make loop CORNER=ff_cold` (band 9, phase index 33) | schematic |
 | sampler | kept decision over the 128 phase indices at the centre code: changes, indices apart (row sampler_sweep, 63 to 65) | 2, 64 at tt, ss_hot and ff_cold | `make sampler`, 1.4 GHz | schematic |
 | sampler | crossings of indices 31 and 32 from zero detuning; step between them (row sampler_step, at most 6°) | -1.60° and 0.05°; 1.65° | `make sampler`, 1.4 GHz (band 11, DAC 35) | schematic |
 | sampler | step between the two crossings at ss_hot / ff_cold (row sampler_step) | 0.75° (indices 33, 34) / 1.88° (32, 33) | `make sampler`, 1.4 GHz, `CORNER=ss_hot` and `CORNER=ff_cold` | schematic |
@@ -99,12 +99,12 @@ bench after its open-loop search, `make loop-behavioural` closes the loop around
 under a second, and `make signoff` runs the whole sign-off. CI runs `.ci/run`, which installs its packages,
 builds from source, runs `make test` and then `signoff run` on every configuration in signoff/.
 
-A whole run of `.ci/run` on a fresh clone of the final commit (CI=true, an empty HOME) took 31 minutes 47 s
-on this machine's 8 cores and 185 core-minutes of CPU (183.5 user, 1.2 system), ending in `SIGNOFF OPEN`:
-inside the 45-minute target and the 200 core-minutes, so a 2-core machine needs about 95 minutes, inside CI's
-120-minute limit. In that run the loop bench took 584, 578 and 584 s of CPU for its open-loop runs (tt,
-ss_hot, ff_cold) and 1364, 1193 and 1462 s for the closed loop, the sampler bench 1887, 1219 and 1946 s, and
-the end-band bench under a minute a corner. The closed loop at ff_cold sets the time; the sampler bench runs
+A whole run of `.ci/run` on a fresh clone (CI=true, an empty HOME) took 34 minutes 23 s on this machine's
+8 cores and 180 core-minutes of CPU (178.3 user, 1.2 system), ending in `SIGNOFF OPEN`: inside the 45-minute
+target and the 200 core-minutes, so a 2-core machine needs about 90 minutes, inside CI's 120-minute limit. In
+that run the loop bench took 561, 490 and 613 s of CPU for its open-loop runs (tt, ss_hot, ff_cold) and 1286,
+1101 and 1648 s for the closed loop, the sampler bench 1802, 1147 and 1894 s, and the end-band bench under a
+minute a corner. The figures of a whole run move by a tenth or so with the load of the other benches. The closed loop at ff_cold sets the time; the sampler bench runs
 at a lower priority so that it does not hold the closed loops back. On a 2-core machine the same work runs in
 a different order.
 
