@@ -4,9 +4,10 @@ locking range, the decisions one DAC LSB and more from them, and their drift fro
 
 The ring is locked by rx at the row's forwarded clock in the reduced deck of the loop bench (bias, rx,
 ring_core, the four phase_buf, the sampler and the first divider stages, with the same phase loads), so sclk,
-sel and every load are the product's. The sampling phase is moved against the ring by stepping the DAC, which moves the locked ring
-about 1.2 degrees a code, and within the code where a decision flips by stepping the forwarded clock a
-an eighth of a code's detuning at a time. Every kept decision at least one LSB from a crossing is judged.
+sel and every load are the product's. The sampling phase is moved against the ring by stepping the DAC,
+which moves the locked ring about 1.2 degrees a code, and within the code where a decision flips by stepping
+the forwarded clock an eighth of a code's detuning at a time. Every kept decision at least one LSB from a
+crossing is judged.
 """
 import math
 import os
