@@ -57,5 +57,15 @@ echo "iref_off_na = $&ioff_na"
 echo "iref_en = $&iend"
 echo "start_ramp = $&start_ramp"
 echo "start_en = $&start_en"
+
+* the reference current at -40 and 125 C, at the corner's process and supply (design review case 21)
+dc temp -40 125 165
+let it = -i(edn)*1e6
+let iref_cold = it[0]
+let iref_hot = it[1]
+let iref_drift_pct = (iref_hot/iref_cold - 1)*100
+echo "iref_cold = $&iref_cold"
+echo "iref_hot = $&iref_hot"
+echo "iref_drift_pct = $&iref_drift_pct"
 .endc
 .end

@@ -357,14 +357,20 @@ def free_running_mhz(band, dac, vdd, folder):
     return 1e-6 / float(np.median(np.diff(edges)))
 
 
-def centre_codes(fin, vdd, work):
+def centre_codes(fin, vdd, work, band=None):
+    """Band whose f0 at DAC 32 lies nearest half the forwarded clock, the DAC code that centres it there, f0 at
+    DAC 32 and the DAC's gain in MHz a code. With band given, only the DAC code is searched."""
     target = fin / 2 / 1e6
-    found = {8: free_running_mhz(8, 32, vdd, work / "search_b8")}
-    guess = min(max(int(round(8 + math.log(target / found[8]) / math.log(1 + BAND_STEP))), 1), 14)
-    bands = [b for b in (guess - 1, guess, guess + 1) if b not in found]
-    found |= dict(zip(bands, parallel([(free_running_mhz, b, 32, vdd, work / f"search_b{b}") for b in bands])))
-    band = min((b for b in (guess - 1, guess, guess + 1)), key=lambda b: abs(math.log(found[b] / target)))
-    low, high = parallel([(free_running_mhz, band, d, vdd, work / f"search_d{d}") for d in (16, 48)])
+    if band is None:
+        found = {8: free_running_mhz(8, 32, vdd, work / "search_b8")}
+        guess = min(max(int(round(8 + math.log(target / found[8]) / math.log(1 + BAND_STEP))), 1), 14)
+        bands = [b for b in (guess - 1, guess, guess + 1) if b not in found]
+        found |= dict(zip(bands, parallel([(free_running_mhz, b, 32, vdd, work / f"search_b{b}") for b in bands])))
+        band = min((b for b in (guess - 1, guess, guess + 1)), key=lambda b: abs(math.log(found[b] / target)))
+        low, high = parallel([(free_running_mhz, band, d, vdd, work / f"search_d{d}") for d in (16, 48)])
+    else:
+        centre, low, high = parallel([(free_running_mhz, band, d, vdd, work / f"search_d{d}") for d in (32, 16, 48)])
+        found = {band: centre}
     gain = (high - low) / 32
     if gain <= 0:
         raise BenchError(f"the DAC does not raise f0 at band {band}: {low:.1f} to {high:.1f} MHz")

@@ -139,6 +139,18 @@ def simulate(setup, name, band, dac, fin, tstop, tmax):
     return read_raw(raw)
 
 
+def nearest_band(target, f_band0, f_band15):
+    """Band whose f0 lies nearest target, from bands 0 and 15 at one DAC code.
+
+    The band code switches equal steps of capacitance at one tail current, so the period, 1/f0, is close to
+    linear in the band.
+    """
+    if not 0 < f_band0 < f_band15:
+        raise BenchError(f"band 15 at {f_band15 / 1e6:.1f} MHz is not above band 0 at {f_band0 / 1e6:.1f} MHz")
+    share = (1.0 / target - 1.0 / f_band15) / (1.0 / f_band0 - 1.0 / f_band15)
+    return min(15, max(0, round(15.0 * (1.0 - share))))
+
+
 def time_average(t, v, start, stop):
     """Mean of v over start to stop, weighted by time, since the simulator's steps are not even."""
     inside = (t >= start) & (t <= stop)
@@ -263,10 +275,7 @@ def main():
     worst = max(abs(degrees - 90.0) for degrees in centre["spacing"].values())
     print(f"spacing_error_deg = {worst:.2f}")
 
-    # band nearest to POWER_FIN / 2 at dac 32, by geometric steps
-    step = (table[(15, 32)]["f0"] / table[(0, 32)]["f0"]) ** (1.0 / 15.0)
-    power_band = round(math.log(POWER_FIN / 2.0 / table[(0, 32)]["f0"]) / math.log(step))
-    power_band = min(15, max(0, power_band))
+    power_band = nearest_band(POWER_FIN / 2.0, table[(0, 32)]["f0"], table[(15, 32)]["f0"])
 
     # locking range at band 8, dac 32, by bisection on each edge
     fin_centre = 2.0 * centre["f0"]

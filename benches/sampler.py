@@ -6,7 +6,7 @@ The ring is locked by rx at the row's forwarded clock in the reduced deck of the
 ring_core, the four phase_buf, the sampler and the first divider stages, with the same phase loads), so sclk,
 sel and every load are the product's. The sampling phase is moved against the ring by stepping the DAC,
 which moves the locked ring about 1.2 degrees a code, and within the code where a decision flips by stepping
-the forwarded clock an eighth of a code's detuning at a time. Every kept decision at least one LSB from a
+the forwarded clock a sixth of a code's detuning at a time. Every kept decision at least one LSB from a
 crossing is judged.
 """
 import math
@@ -24,7 +24,9 @@ from measure import (MeasureError, crossings, differential_edges, output_phase, 
                      pick_phase_index, window_decisions, window_reads, wrap)
 
 OFFSETS = tuple(range(-6, 7))
-SUBSTEPS = 8
+SUBSTEPS = 6
+MARGIN = 4
+EXPECT_REACH = 2
 LSB_DEG = 1.2
 COARSE_OFFSETS = tuple(range(-16, 17, 4))
 CYCLES = 6.0
@@ -84,7 +86,7 @@ def judged_reads(reads, ring, crossing, offsets=OFFSETS, nearest=LSB_DEG):
     return found
 
 
-def fine_frequencies(fin, gain_mhz, substeps=SUBSTEPS, margin=SUBSTEPS):
+def fine_frequencies(fin, gain_mhz, substeps=SUBSTEPS, margin=MARGIN):
     """Forwarded clocks that detune the ring by 1/substeps of a DAC code each, from margin steps short of the
     lower code to margin steps past the next code; a lower clock leaves a faster ring.
 
@@ -226,34 +228,56 @@ def coarse_flip(reads):
     return found[0]
 
 
-def crossing_from_centre(fin, vdd, index, work):
+def single_offsets(expect, reach=EXPECT_REACH):
+    """DAC offsets of a run of single codes round an expected lower code of the bracket, always holding the codes
+    either side of the centre, where zero detuning lies."""
+    return tuple(range(min(expect - reach, -1), max(expect + reach + 1, 1) + 1))
+
+
+def crossing_from_centre(fin, vdd, index, work, band=None, expect=None):
     """Crossing of one index at the deck's temperature: from the sampling phase at zero detuning, and against
     the sampler's clock edge, with the sampling phase at zero detuning against that edge, all in degrees.
 
-    A coarse run finds the two DAC codes the crossing lies between, a run of single codes places it between
-    two codes, and a run of clock steps inside that code.
+    With band given, the band stays fixed and only the centre DAC code is searched. With expect, the DAC offset
+    of the lower code that brackets the crossing at another temperature, a run of single codes round it comes
+    first. Where it holds no single flip, or without expect, a coarse run finds the two DAC codes the crossing
+    lies between and a run of single codes places it between two codes. A run of clock steps inside that code
+    follows.
     """
-    band, dac, f_band, gain = loop.centre_codes(fin, vdd, work)
-    if not 1 <= dac + min(COARSE_OFFSETS) <= dac + max(COARSE_OFFSETS) <= 62:
-        raise loop.BenchError(f"the centre code {dac} leaves no room for DAC steps {COARSE_OFFSETS}")
+    band, dac, f_band, gain = loop.centre_codes(fin, vdd, work, band=band)
     exact = 32 + (fin / 2e6 - f_band) / gain - dac
-    reads, coarse, coarse_edge = loop.phase_bracket(fin, vdd, band, dac, index, work, COARSE_OFFSETS, CYCLES,
-                                                    f"coarse_{index}", sclk=True)
-    # a code either side, since a run of single codes can place the ring a degree away from the coarse run
-    low, high = coarse_flip(reads)
-    offsets = tuple(range(low - 1, high + 2))
-    reads, ring, ring_edge = loop.phase_bracket(fin, vdd, band, dac, index, work, offsets, CYCLES, f"fine_{index}",
-                                                sclk=True)
-    ring = {offset: same_state(phase, coarse[low]) for offset, phase in ring.items()}
-    ring_edge = {offset: same_state(phase, coarse_edge[low]) for offset, phase in ring_edge.items()}
-    crossing, gap, below = index_crossing(reads, ring, offsets)
+    found = None
+    if expect is not None:
+        offsets = single_offsets(expect)
+        if not 1 <= dac + offsets[0] <= dac + offsets[-1] <= 62:
+            raise loop.BenchError(f"the centre code {dac} leaves no room for DAC steps {offsets}")
+        reads, ring, ring_edge = loop.phase_bracket(fin, vdd, band, dac, index, work, offsets, CYCLES,
+                                                    f"single_{index}", sclk=True)
+        try:
+            found = offsets, reads, ring, ring_edge, index_crossing(reads, ring, offsets)
+        except MeasureError as error:
+            print(f"sampler bench: index {index}: {error}; a coarse run follows", file=sys.stderr)
+    if found is None:
+        if not 1 <= dac + min(COARSE_OFFSETS) <= dac + max(COARSE_OFFSETS) <= 62:
+            raise loop.BenchError(f"the centre code {dac} leaves no room for DAC steps {COARSE_OFFSETS}")
+        reads, coarse, coarse_edge = loop.phase_bracket(fin, vdd, band, dac, index, work, COARSE_OFFSETS,
+                                                        CYCLES, f"coarse_{index}", sclk=True)
+        # a code either side, since a run of single codes can place the ring a degree away from the coarse run
+        low, high = coarse_flip(reads)
+        offsets = tuple(range(low - 1, high + 2))
+        reads, ring, ring_edge = loop.phase_bracket(fin, vdd, band, dac, index, work, offsets, CYCLES,
+                                                    f"fine_{index}", sclk=True)
+        ring = {offset: same_state(phase, coarse[low]) for offset, phase in ring.items()}
+        ring_edge = {offset: same_state(phase, coarse_edge[low]) for offset, phase in ring_edge.items()}
+        found = offsets, reads, coarse | ring, coarse_edge | ring_edge, index_crossing(reads, ring, offsets)
+    offsets, reads, ring, ring_edge, (crossing, gap, below) = found
     steps = [offset for offset in offsets if math.isfinite(ring[offset]) and math.isfinite(ring_edge[offset])]
     bracket = (crossing, gap, edge_phase(crossing, [float(sampling_phase(ring[o])) for o in steps],
                                          [ring_edge[o] for o in steps]))
     crossing, gap, edge = clock_or_bracket((fin, vdd, band, dac + below, gain, index, ring[below], work,
                                             f"clock_{index}", ring_edge[below]), bracket)
-    centre = centre_phase(coarse | ring, exact)
-    centre_edge = centre_phase(coarse_edge | ring_edge, exact)
+    centre = centre_phase(ring, exact)
+    centre_edge = centre_phase(ring_edge, exact)
     return {"detuned": wrap(crossing - centre, 360), "edge": edge, "centre_edge": centre_edge,
             "gap": gap, "band": band, "dac": dac}
 
@@ -284,8 +308,9 @@ def main():
     placed = loop.parallel([(clock_or_bracket, (fin, vdd, band, dac + below, gain, index, ring[below],
                                                 work / "room", f"clock_{index}"), (crossing, gap))
                             for index, (crossing, gap, below), (_, ring) in zip(pair, coarse, found)])
-    placed_deg, judged, wrong = {}, 0, 0
-    for index, (reads, ring), (crossing, gap) in zip(pair, found, placed):
+    placed_deg, below_of, judged, wrong = {}, {}, 0, 0
+    for index, (reads, ring), (crossing, gap), (_, _, below) in zip(pair, found, placed, coarse):
+        below_of[index] = below
         placed_deg[index] = wrap(crossing - centre_phase(ring, exact), 360)
         near = judged_reads(reads, ring, crossing)
         judged += len(near)
@@ -297,14 +322,16 @@ def main():
     print(f"judged_decisions = {judged}")
     print(f"wrong_decisions = {wrong}")
 
-    # drift of the index nearer the middle, at the corner's process and supply
+    # drift of the index nearer the middle, at the corner's process and supply, with the band and the sampler's
+    # code fixed as after calibration
     nearest = min(pair, key=lambda index: abs(placed_deg[index]))
     print(f"drift_index = {nearest}")
     found = {}
     for temp in (COLD, HOT):
         loop.HEADER_TEMP = temp
         try:
-            found[temp] = crossing_from_centre(fin, vdd, nearest, work / f"temp_{temp:g}")
+            found[temp] = crossing_from_centre(fin, vdd, nearest, work / f"temp_{temp:g}", band=band,
+                                               expect=below_of[nearest])
         except (loop.BenchError, MeasureError) as error:
             # the other figures stand; the drift figures stay unprinted, so their rows fail as not measured
             print(f"sampler bench: no crossing of index {nearest} at {temp:g} C: {error}", file=sys.stderr)

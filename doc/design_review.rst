@@ -291,19 +291,24 @@ Temperature extremes of each corner
        (283 to 409 MHz), against 6 % in the drift budget. The DAC's ±14 % cannot take that up, so a ramp after
        calibration rails the DAC and forces a new band, and drift_lock fails at every corner.
      - high
-     - The beta multiplier gets a temperature correction, for example a CTAT current summed with its own, so
-       that f0 at fixed codes stays within 6 % from -40 to 125 °C at bands 0, 8 and 15 at every process corner.
-     - The ring bench prints f0 at -40 and 125 °C at bands 0, 8 and 15, with the project's own row on the
-       drift, and the bias bench prints the spread of the current. Pending: comes with the corner work.
+     - The bias sums a beta multiplier's current with a gate-source voltage copied onto a resistor, to a
+       slope of +3.5 % at tt. The ring's band code switches capacitance alone, since with the band current
+       switched too the band ends still pulled apart by 12 to 14 % with the corrected bias: the slope follows
+       the tail's current density.
+     - Row ring_drift: the end-band bench (``make endbands``) prints f0 at DAC 32 at -40 and 125 °C at bands 0,
+       8 and 15 and the largest change; the bias bench (``make bias``) prints the current at both ends. Met at
+       tt, ss_hot and ff_cold: 3.30, 3.52 and 5.33 % (schematic); the current rises 3.5, 1.8 and 5.5 %.
    * - 22
      - Since f0 rises with temperature, this ring's extremes are slow and cold, and fast and hot, rather than
        the locked corners. At ss, 1.71 V, -40 °C band 15 at DAC 32 runs at 624 MHz, under 700, and band 0 under
        270 MHz. At ff, 1.89 V, 125 °C band 0 at DAC 32 runs at 560 MHz, over 500. The end-band rows hold at the
        three locked corners and miss at these crossings.
      - high
-     - Once case 21 is fixed, the end-band rows are also held at -40 and 125 °C at every corner, through the
-       rows' temperatures, so CI covers the crossings.
-     - endband_high and endband_low with at = {temp = [-40, 125]}. Pending: comes with the corner work.
+     - Once case 21 is fixed, the end-band rows are also held at -40 and 125 °C at every corner, so CI covers
+       the crossings.
+     - endband_high and endband_low take the slowest band 15 and fastest band 0 of the corner's own
+       temperature, -40 and 125 °C (one bench, ``make endbands``). Met at tt, ss_hot and ff_cold: band 15 at
+       least 903.2, 728.5 and 1113.0 MHz, band 0 at most 363.7, 273.4 and 481.9 MHz (schematic).
    * - 23
      - The drift ramp spans -40 to 125 °C at every process corner, but each block bench ran a corner at one
        temperature. At ss, 1.71 V, -40 °C the rx gives no clock at 1.4 GHz: its pair swings 0.38 V, the first
@@ -312,8 +317,11 @@ Temperature extremes of each corner
      - high
      - The rx is redesigned for gain at slow and cold, and every block bench's own rows also hold at -40 and
        125 °C at every corner.
-     - rx, phase_buf, div8, sampler and end-band rows with at = {temp = [-40, 125]}. Pending: comes with the
-       corner work.
+     - rx, phase_buf, div8, sampler and end-band rows with at = {temp = [-40, 125]}. The end-band and ring
+       drift rows and the sampler's drift now run at both temperatures. With the corrected bias (case 21) the
+       rx at ss, 1.71 V, -40 °C gives a clock again, duty 57.6 % on inj_p and 54.4 % on sclk (``signoff sim
+       benches/design.toml rx --corner ss_hot --at temp=-40``, schematic). Pending: the rx redesign and the
+       other blocks' rows come with the corner work.
 
 Found in the sampler work
 -------------------------

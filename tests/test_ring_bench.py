@@ -153,3 +153,24 @@ def test_node_spacing_on_uneven_steps():
     t = np.unique(np.concatenate([coarse, fine]))
     spacing = ring.node_spacing(record(spaced_nodes(t, 1 / period, (0.0, 90.0, 180.0, 270.0)), t))
     assert all(value == pytest.approx(90.0, abs=0.3) for value in spacing.values())
+
+
+def test_nearest_band_is_linear_in_period():
+    # periods of 1/300 MHz at band 0 and 1/900 MHz at band 15: band 12 lies at 1/(1/900 + 3/15 * (1/300 - 1/900))
+    f12 = 1.0 / (1.0 / 900e6 + 0.2 * (1.0 / 300e6 - 1.0 / 900e6))
+    assert ring.nearest_band(f12, 300e6, 900e6) == 12
+    assert ring.nearest_band(700e6, 357.3e6, 949.9e6) == 12
+    assert ring.nearest_band(300e6, 300e6, 900e6) == 0
+    assert ring.nearest_band(900e6, 300e6, 900e6) == 15
+
+
+def test_nearest_band_stays_within_the_code():
+    assert ring.nearest_band(2e9, 300e6, 900e6) == 15
+    assert ring.nearest_band(100e6, 300e6, 900e6) == 0
+
+
+def test_nearest_band_refuses_swapped_ends():
+    with pytest.raises(ring.BenchError):
+        ring.nearest_band(700e6, 900e6, 300e6)
+    with pytest.raises(ring.BenchError):
+        ring.nearest_band(700e6, 0.0, 900e6)

@@ -175,3 +175,11 @@ def test_clock_or_bracket_falls_back_to_the_dac_steps(monkeypatch, capsys):
     assert "index 37" in capsys.readouterr().err
     monkeypatch.setattr(sampler, "fine_crossing", lambda *args: (211.5, 0.3))
     assert sampler.clock_or_bracket((0, 0, 0, 0, 0, 37), (211.8, 1.2)) == (211.5, 0.3)
+
+
+def test_single_offsets_round_the_expected_code_keep_the_centre():
+    assert sampler.single_offsets(0, reach=2) == (-2, -1, 0, 1, 2, 3)
+    assert sampler.single_offsets(-1, reach=2) == (-3, -2, -1, 0, 1, 2)
+    # far from the centre, the codes either side of it stay in the run for zero detuning
+    assert sampler.single_offsets(4, reach=2) == (-1, 0, 1, 2, 3, 4, 5, 6, 7)
+    assert sampler.single_offsets(-5, reach=1) == (-6, -5, -4, -3, -2, -1, 0, 1)

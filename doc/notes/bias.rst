@@ -4,16 +4,34 @@ bias
 Design
 ------
 
-bias is a beta multiplier whose NMOS reference diode (W=4, L=1) gives vbn and whose PMOS diode
-(W=8, L=1) gives vbp, both at 20 uA at tt. The second NMOS is four copies of the reference diode with
-a 4.4 kohm res_high_po (w=1.41, l=17.9) in its source, and a PMOS copy returns the current to the NMOS
-diode. Every block mirrors from vbn or vbp with its own devices.
+bias gives one reference current on vbn, the gate of an NMOS diode (W=4, L=1), and on vbp, the gate of a
+PMOS diode (W=8, L=1) that carries a copy of it: 22.3 uA at tt. Every block mirrors from vbn or vbp with its
+own devices.
 
-A start-up branch pulls vbp low while the core sits at zero current. A long PMOS trickles 0.5 uA into
-the node kick, which drives an NMOS onto vbp. Once the core conducts, an NMOS on vbn pulls kick to
-ground and the start-up device turns off. With en low the trickle is cut, kick is grounded, vbn is
-clamped to vss and vbp to vdd, so every mirror in the IP is off. Both bias lines carry 0.8 pF of MIM
-decoupling, vbn to vss and vbp to vdd.
+The current is the sum of two parts. A beta multiplier on res_high_po (second NMOS four copies of the core
+diode, 6.2 kohm in its source) runs at 12.4 uA a branch and rises about 45 % from -40 to 125 C, like a PTAT
+source, because its devices sit in moderate inversion and the resistor's temperature coefficient is only
+0.05 %/K. The second part is the gate-source voltage of a wide NMOS diode (W=20, L=1, 3 uA from a quarter copy
+of the core) held across a 42 kohm res_high_po by a PMOS-input amplifier; it falls about 22 % over the range,
+since the diode's voltage falls about 0.6 mV/K and the resistor rises. A PMOS copy of 0.67 of the core current
+and a copy of the second branch are summed in the output diode, so the reference falls about 1.5 % from -40 to
+125 C at tt.
+
+The slope is not zero on purpose. With the current held constant, the ring's f0 at DAC 32 rises with
+temperature at band 0 and falls at band 15 (a scratch run with an ideal 22 uA reference: band 0 +8.1 %, band
+15 -5.8 % from -40 to 125 C at tt), and this slope splits the difference between the two ends (design review
+case 21; the end-band bench prints the drift of each band).
+
+The amplifier's PMOS pair takes inputs near 0.6 V; its tail and the core copies are gated from the core's
+vbp0. A 0.4 pF MIM on the amplifier's output makes its pole dominant over the resistor node's. The branch
+PMOS devices are W=32, L=1 so that the resistor node keeps about 1 V of headroom at 1.71 V and -40 C.
+
+A start-up branch pulls the core's vbp0 low while the core sits at zero current. A long PMOS trickles 0.5 uA
+into the node kick, which drives an NMOS onto vbp0. Once the core conducts, an NMOS on the core diode pulls
+kick to ground and the start-up device turns off. The amplifier needs no start-up of its own: with its
+resistor node at zero it turns the branch fully on. With en low the trickle is cut, kick is grounded, the
+core and vbn are clamped to vss and vbp, vbp0 and the amplifier output to vdd, so every mirror in the IP is
+off. Both bias lines carry 0.8 pF of MIM decoupling, vbn to vss and vbp to vdd.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -23,10 +41,10 @@ decoupling, vbn to vss and vbp to vdd.
      - Function
    * - vbn
      - out
-     - gate of the NMOS reference diode W=4 L=1 at 20 uA
+     - gate of the NMOS reference diode W=4 L=1 at 22.3 uA (tt)
    * - vbp
      - out
-     - gate of the PMOS reference diode W=8 L=1 at 20 uA
+     - gate of the PMOS reference diode W=8 L=1 at the same current
    * - en
      - in
      - high enables the bias
@@ -41,7 +59,7 @@ benches/bias.sp measures the reference current in copies of the two diodes whose
 the gate voltage, loaded with the gates of the rx tail and the ring tails. A second instance is started
 by a 1 us supply ramp and then disabled and enabled again.
 
-.. list-table:: benches/bias.sp
+.. list-table:: benches/bias.sp (``make bias``, schematic)
    :header-rows: 1
 
    * - Figure
@@ -49,35 +67,49 @@ by a 1 us supply ramp and then disabled and enabled again.
      - ss, 1.71 V, 125 C
      - ff, 1.89 V, -40 C
    * - reference current (uA)
-     - 20.06
-     - 20.26
-     - 20.35
+     - 21.95
+     - 19.51
+     - 24.99
+   * - reference current at -40 / 125 C, corner's process and supply (uA)
+     - 21.47 / 22.23
+     - 19.17 / 19.51
+     - 24.99 / 26.37
+   * - change from -40 to 125 C
+     - +3.5 %
+     - +1.8 %
+     - +5.5 %
    * - vbn (V)
-     - 0.781
-     - 0.776
-     - 0.785
+     - 0.791
+     - 0.771
+     - 0.804
    * - vbp (V)
-     - 0.527
-     - 0.538
-     - 0.553
+     - 0.519
+     - 0.548
+     - 0.531
    * - power (mW)
-     - 0.073
-     - 0.070
-     - 0.079
+     - 0.160
+     - 0.141
+     - 0.186
    * - en rising to 90 % current (ns)
-     - 38
-     - 63
-     - 22
+     - 101
+     - 120
+     - 89
 
-At the tt process and 1.8 V the reference current is 16.25 uA at -40 C, 20.06 uA at 27 C and 24.45 uA
-at 125 C. It rises by half across the range, like a PTAT source, because the core devices run in moderate
-inversion and the res_high_po body has a positive temperature coefficient of only 0.05 %/K. At the
-ss_hot and ff_cold corners the resistor corner cancels most of the temperature change. The ring's
-drift budget must be checked against this slope once the ring exists. The current moves by about 1.8 % for
-a 5 % change of supply.
+The spread over process follows the resistor's corner (res_high_po about 13 % high at ss and 14 % low at
+ff), as both parts of the current go as one over a resistance. The ring's end-band rows take that spread
+(ring_core notes). After a 1 us supply ramp the current reaches 90 % at 0.86 to 0.87 us, with the ramp.
 
 Design notes
 ------------
+
+The first bias was the beta multiplier alone, with its own diode as vbn. Its current rose from 16.25 uA at
+-40 C to 24.45 uA at 125 C at tt, half as much again, and the ring's f0 at fixed codes followed it by 17.5 %
+at band 15 and 44.6 % at band 0 (design review case 21). Two corrections failed before the present one. A
+resistor from the core diode to ground, meant to add a CTAT share inside the core, left zero current as the
+only stable state for 200 kohm and less. A self-biased copy of a gate-source voltage onto a resistor, with
+a PMOS diode W=8 L=1 on top, ran out of headroom: that diode needs about 1.3 V at 11 uA, and the loop
+settled with the copying device in triode and the current set by the supply. The amplifier version keeps
+the PMOS branch devices wide.
 
 The first version set the second NMOS with ``mult=4`` and settled at 2.4 uA. In this kit ``mult``
 only scales the mismatch term of the MOSFET subcircuit and never multiplies the device. The device is
@@ -91,7 +123,7 @@ The PMOS reference diode needs 1.27 V of source-gate voltage at 20 uA, so vbp si
 the second NMOS keeps only 0.3 to 0.35 V of drain-source voltage at 1.71 V. That leaves no room
 for cascodes in the core.
 
-Started from the false operating point that device bypass gave at ss_hot (vbn 0.574 V), the start-up
-branch stays released, since its sense NMOS already turns off at about 0.57 V on vbn, and the core climbs
-to 0.776 V over about 270 ns. From zero with the supply ramped it settles in 155 ns at ss_hot. A later
-release of the kick would make start-up less dependent on where it begins.
+With the first bias, started from the false operating point that device bypass gave at ss_hot (vbn 0.574 V),
+the start-up branch stays released, since its sense NMOS already turns off at about 0.57 V on vbn, and the
+core climbs to 0.776 V over about 270 ns. From zero with the supply ramped it settles in 155 ns at ss_hot. A
+later release of the kick would make start-up less dependent on where it begins.

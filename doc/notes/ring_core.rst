@@ -15,21 +15,36 @@ The latch PMOS (10 um) is wider than the pull-up (6 um). With the NMOS side held
 common-mode gain of a stage is about the ratio of the two, so the common-mode loop through both
 stages stays under 1 and the ring cannot settle with one stage high and the other low.
 
-The tail reference is built once. A band current of 12 fingers of W=1 L=1 from vbn, plus 1, 2, 4 and 8
-switched fingers for the band code, flows through a PMOS diode whose half copy feeds the tail diode
-(W=5, L=0.5). Each tail holds 9 copies of that diode and a 6-bit DAC of 0.48 um fingers switched onto
-the tail. The DAC therefore scales with the band current and keeps the same percentage in every band.
-The band code also switches binary MIM capacitors (6, 12, 24 and 48 fF) from each output to ground
-through NMOS switches, in while their bit is low, next to a fixed 40 fF. Raising the band removes
-capacitance and adds current together, so the steps are close to geometric.
+The tail reference is built once. A band current of 31 fingers of W=1 L=1 from vbn (170 uA at tt) flows
+through a PMOS diode whose half copy feeds the tail diode (W=5, L=0.5). Each tail holds 8 copies of that
+diode and a 6-bit DAC of 0.48 um fingers switched onto the tail, so the DAC keeps one percentage of f0. The
+band code switches binary MIM capacitors (20, 40, 81 and 161 fF) from each output to ground through NMOS
+switches, in while their bit is low, next to a fixed 43 fF. The band code moves capacitance alone and the
+tail current is the same in every band, so the steps are even in capacitance: about 4 % a band at band 0
+and 11 % at band 15.
+
+The current is the same in every band because the ring's temperature slope depends on its current density.
+With an ideal constant reference of 22 uA (scratch decks at tt, -40 to 125 C), the first ring, whose band
+code also switched 12 to 27 current fingers, rose 8.1 % at band 0 and fell 5.8 % at band 15; band 0 run at
+the current of band 15 fell 5.8 %, like band 15. At high current density the stage's tail loses headroom
+when hot, which a wider input pair eases: with the input pair at 8, 10 and 12 um (latch NMOS half as wide)
+band 15 fell 8.0, 5.7 and 4.1 % at ff_cold in the end-band bench, with a bias slope of +4.5 %. The pair is
+14 um after the injection changes below. The bias's slope of +3.5 % sets the middle, so f0 at DAC 32 stays within 6 % from -40 to 125 C at bands 0, 8
+and 15 at tt, ss and ff (end-band bench, below).
 
 The forwarded clock is injected at the tails. The stages sit 90 degrees apart, so their tail nodes
 carry second harmonics in antiphase, and the device on the first tail is driven from inj_p and the
-one on the second tail from inj_n. The two devices share one current source of 6 diode copies, so
-injection steers that current between the tails and adds none on average. Each gate is AC-coupled by
-a 200 fF MIM and held at vinj through 40 kohm. vinj comes from a res_high_po divider at 0.56 vdd.
-It sets the resting current of the pair and with it where the locking range sits around f0.
-Injection can later be held off by shorting both gates to vinj.
+one on the second tail from inj_n. The two devices share one current source of 8 diode copies, so
+injection steers that current between the tails and adds none on average; at rest each tail carries half
+of it beside its own 8 copies. Each gate is AC-coupled by a 200 fF MIM and held at vinj through 40 kohm.
+vinj comes from a res_high_po divider at 0.6 vdd. It sets the resting current of the pair and with it
+where the locking range sits around f0. Injection can later be held off by shorting both gates to vinj.
+
+With the band current made constant and the pair widened, the locking range at band 8 fell from 9.6 % to
+7.8 % of f0, because f0 follows the tail current less closely at the higher current density (the DAC gain
+fell from 0.40 to 0.35 % a code with it). Eight copies on the injection source and eight on each tail, in
+place of six and nine, keep the resting tail current and raise the injected share; vinj at 0.6 vdd in place
+of 0.56 vdd brings the range back round f0 (ring bench below).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -48,7 +63,7 @@ Injection can later be held off by shorting both gates to vinj.
      - tracking DAC, higher is faster, code 32 at reset
    * - vbn
      - in
-     - bias reference (NMOS diode W=4 L=1 at 20 uA)
+     - bias reference (NMOS diode W=4 L=1 at 22 uA)
    * - o1p, o2p, o1n, o2n
      - out
      - phases 0, 90, 180 and 270 degrees
@@ -118,62 +133,90 @@ nearest 700 MHz. The bench runs four simulations at once (``RING_JOBS`` lowers t
    * - Figure
      - Value
    * - f0 at band 0, DAC 0 / 32 / 63
-     - 295.7 / 341.8 / 383.8 MHz
+     - 320.5 / 366.1 / 401.7 MHz
    * - f0 at band 8, DAC 0 / 32 / 63
-     - 512.2 / 590.5 / 660.6 MHz
+     - 476.7 / 545.0 / 598.6 MHz
    * - f0 at band 15, DAC 0 / 32 / 63
-     - 786.5 / 900.4 / 992.5 MHz
+     - 829.6 / 947.5 / 1038.7 MHz
    * - band 15 over band 0 at DAC 32
-     - 2.63
+     - 2.59
    * - DAC gain near code 32, band 8
-     - 0.400 % per LSB
+     - 0.354 % per LSB (-12.5 % to +9.8 % over the span)
    * - locked input, band 8, DAC 32
-     - 1065.7 to 1291.7 MHz
+     - 987.8 to 1209.2 MHz
    * - one-sided locking range, band 8, DAC 32
-     - 9.57 % of f0, 113.0 MHz of input
+     - 10.16 % of f0, 110.7 MHz of input
    * - lock centre against f0
-     - -0.2 %
+     - +0.8 %
    * - output high / low / mean, band 8, DAC 32
-     - 1.79 / 0.22 / 1.05 V
+     - 1.76 / 0.14 / 0.95 V
    * - o2p after o1p, differential crossings
      - 90.00 degrees
    * - spacing o1p to o2p, o2p to o1n, o1n to o2n, o2n to o1p
-     - 90.01, 89.98, 89.99, 90.01 degrees
+     - 90.02, 89.98, 89.98, 90.02 degrees
    * - ring supply power, free-running at band 8, DAC 32
-     - 2.27 mW
-   * - ring supply power, locked at 1.4 GHz in band 11, DAC 32
-     - 2.54 mW
+     - 3.39 mW
+   * - ring supply power, locked at 1.4 GHz in band 12, DAC 32
+     - 3.37 mW
 
-The symmetric ring runs within 0.35 % of the first netlist's f0 at every code in the table, and its locking
-range at band 8 is the same to 0.2 %. Every code in the table starts from the kick. 700 MHz lies at band 11
-near DAC 28 (710 MHz at DAC 32). With the first netlist every band from 0 to 15 started at DAC 0, 32 and 63,
-and the bands stepped by 5.0 to 8.5 % at DAC 32, the smallest step (5.0 %) being the carry from band 7 to
-band 8. Bisected with 1.25 % resolution on that netlist, the one-sided locking range was 10.6 % of f0 at
-band 0 and 8.1 % at band 15.
+Every code in the table starts from the kick. 700 MHz lies at band 12 near DAC 30 (705 MHz at DAC 32 in
+the loop bench's reduced deck). The band whose f0 lies nearest a frequency is taken with the period linear
+in the band, as the capacitance steps are even. The DAC reaches -12.5 % and +9.8 % of f0 from code 32, short
+of the 14 % each way that the drift budget asks; that is pending with the corner work.
 
-The end-band bench (``make endbands``) loads every node as the top level does, with a phase buffer, a
-stand-in for the sampler's track-and-hold input (a CMOS switch held on into 4.5 fF) and 6 fF of wire, and
-starts the ring by the same kick.
+The first ring, whose band code also switched current, gave 341.8, 590.5 and 900.4 MHz at bands 0, 8 and 15
+(DAC 32), 0.400 % a code, a locking range of 9.57 % of f0 centred 0.2 % below it, and 2.54 mW locked at
+1.4 GHz in band 11. Bisected with 1.25 % resolution on the netlist before it, the one-sided locking range was
+10.6 % of f0 at band 0 and 8.1 % at band 15.
 
-.. list-table:: End-band bench, schematic, band 0 and band 15 at DAC 32
+The end-band bench (``make endbands``, ``benches/endbands.py``) loads every node as the top level does, with a
+phase buffer, a stand-in for the sampler's track-and-hold input (a CMOS switch held on into 4.5 fF) and 6 fF
+of wire, and starts the ring by the same kick. It runs bands 0, 8 and 15 at DAC 32 for 40 ns and takes f0
+from the rising differential crossings after 12 ns, at the corner's temperature and at -40 and 125 C, at the
+corner's process and supply.
+
+.. list-table:: End-band bench at DAC 32, schematic, f0 at the corner's temperature / -40 C / 125 C (MHz)
    :header-rows: 1
 
    * - Figure
-     - tt
-     - ss_hot (ss, 1.71 V, 125 C)
-     - ff_cold (ff, 1.89 V, -40 C)
-   * - f0 at band 15 (row endband_high, at least 700 MHz)
-     - 884.7 MHz
-     - 726.4 MHz
-     - 1020.7 MHz
-   * - f0 at band 0 (row endband_low, at most 500 MHz)
-     - 337.8 MHz
-     - 299.2 MHz
-     - 387.7 MHz
+     - tt (1.8 V)
+     - ss_hot (ss, 1.71 V)
+     - ff_cold (ff, 1.89 V)
+   * - band 15
+     - 933.7 / 934.0 / 903.2
+     - 728.5 / 740.9 / 728.5
+     - 1175.6 / 1175.6 / 1113.0
+   * - band 8
+     - 539.8 / 531.4 / 534.8
+     - 410.1 / 400.4 / 410.1
+     - 705.9 / 705.9 / 693.1
+   * - band 0
+     - 363.7 / 356.4 / 362.8
+     - 273.4 / 264.1 / 273.4
+     - 481.9 / 481.9 / 480.0
+   * - row endband_high, slowest band 15 (at least 700 MHz)
+     - 903.2
+     - 728.5
+     - 1113.0
+   * - row endband_low, fastest band 0 (at most 500 MHz)
+     - 363.7
+     - 273.4
+     - 481.9
+   * - f0 change from -40 to 125 C, band 0 / 8 / 15
+     - +1.81 / +0.64 / -3.30 %
+     - +3.52 / +2.43 / -1.67 %
+     - -0.41 / -1.81 / -5.33 %
+   * - row ring_drift, largest (at most 6 %)
+     - 3.30 %
+     - 3.52 %
+     - 5.33 %
 
-With the first netlist, whose end-band bench loaded only o1p and o2n with the sampler's comparator and put no
-top-level wire on the ring, band 15 gave 920, 759 and 1055 MHz. Equal loads on all four nodes cost 3 to 4 % of
-f0, and band 15 at ss_hot keeps 3.8 % above 700 MHz.
+The bench runs the corner's own temperature once when it is -40 or 125 C. Band 15 keeps 4.1 % above 700 MHz
+at ss and 125 C, and band 0 3.6 % below 500 MHz at ff and -40 C. The first ring, with the first bias, gave
+884.7 / 726.4 / 1020.7 MHz at band 15 and 337.8 / 299.2 / 387.7 MHz at band 0 at the three corners' own
+temperatures only. Before that, an end-band bench that loaded only o1p and o2n with the sampler's comparator
+and put no top-level wire on the ring gave 920, 759 and 1055 MHz at band 15: equal loads on all four nodes
+cost 3 to 4 % of f0.
 
 .. list-table:: Corner check of the first netlist, schematic, kit corner headers made by hand
    :header-rows: 1
@@ -204,6 +247,12 @@ This is open. Tails with 8 um fingers in place of 5 um gave 6.6 %, so tail headr
 Failures met
 ------------
 
+The first ring took its temperature slope from the bias. With the first bias rising by half from -40 to 125 C,
+f0 at fixed codes rose 17.5 % at band 15 and 44.6 % at band 0 (design review case 21). With the corrected bias
+at two slopes the band ends still pulled apart, band 0 by +3.9 to +7.7 % and band 15 by -5.2 to -9.0 % over
+tt, ss_hot and ff_cold, because the band code also set the tail current and the slope follows the current
+density. The band code now switches capacitance alone.
+
 ``mult=N`` on a kit MOSFET does not multiply the device with this kit in ngspice, because the kit
 subcircuit passes mult only to its mismatch term. The first tails carried a tenth of their current.
 Every multiple device now uses ``nf`` with the total width.
@@ -223,8 +272,9 @@ injection, so the input would have fallen outside the locking range. The two dev
 current source.
 
 With vinj at 1.18 V the locking range ran from -15 % to +5 % of f0, and with 0.96 V from -9 % to +12 %.
-The divider now gives 1.01 V, where the range is centred at tt. The offset depends on the resting
-current of the injection pair, so it must be checked at the corners.
+The first ring's divider gave 1.01 V, where its range was centred at tt; the present ring's gives 1.08 V
+(0.6 vdd). The offset depends on the resting current of the injection pair, so it must be checked at the
+corners.
 
 A balanced ring stayed at its metastable DC point in simulation at band 15, while other codes started
 from rounding noise. The first fix made one latch NMOS of stage 1 10 % wide, so that the DC point was

@@ -66,35 +66,36 @@ bench adds none. The rx power is taken from its own supply.
      - ss_hot (ss, 1.71 V, 125 C)
      - ff_cold (ff, 1.89 V, -40 C)
    * - duty of inj_p and inj_n, sclk (%)
-     - 51.2, 49.8
-     - 53.1, 51.6
-     - 49.8, 48.4
+     - 51.1, 49.7
+     - 53.2, 51.7
+     - 49.6, 48.1
    * - 20-80 rise and fall of inj_p (ps)
-     - 57, 44
-     - 68, 58
-     - 49, 35
+     - 57, 43
+     - 68, 59
+     - 48, 34
    * - 20-80 rise and fall of sclk (ps)
      - 64, 49
      - 76, 67
-     - 52, 40
+     - 51, 39
    * - sclk after inj_p, rising / falling edge (ps)
-     - 12.2 / 2.3
+     - 12.1 / 2.2
      - 14.6 / 2.7
-     - 11.2 / 0.8
+     - 11.1 / 0.7
    * - ckin crossing to inj_p (ps)
-     - 253
-     - 302
-     - 191
+     - 249
+     - 303
+     - 184
    * - power (mW)
-     - 1.45
-     - 1.33
-     - 1.61
+     - 1.52
+     - 1.31
+     - 1.77
 
-All three columns come from ``signoff sim`` of the rx bench at that corner. The real loads differ, so the
+All three columns come from ``signoff sim`` of the rx bench at that corner (``make rx``), with the
+temperature-corrected bias, whose reference current is 22.0, 19.5 and 25.0 uA at the three corners. The real loads differ, so the
 three identical buffers no longer give identical outputs. sclk lags inj_p by 11 to 15 ps on its rising
 edge and its duty sits 1.4 to 1.5 points below that of inj_p. Its load, a tspc_div2 clock input and the
 sampler's switches, is heavier than an injection input seen through its 200 fF coupling capacitor. The rising edge of sclk is the sampling instant, so this lag is part of the sampler's crossing
-and tracks over corners to within 3.4 ps. At ss_hot the duty of inj_p and inj_n reaches 53.1 %.
+and tracks over corners to within 3.5 ps. At ss_hot the duty of inj_p and inj_n reaches 53.2 %.
 
 The first bench loaded each output with an ideal 15 fF and gave 50.2 % duty and 0 ps skew at tt, with
 263 ps of delay and 1.46 mW. Neither the rx at the temperature extremes of each corner nor the redesign for

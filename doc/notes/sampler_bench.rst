@@ -12,16 +12,21 @@ reads 1 are then held, one per run, while the DAC steps from 6 codes below the c
 cycles a step. Each step moves the locked ring about 1.2 degrees against sclk, so the runs present sampling
 phases across about 15 degrees round the middle of the locking range, with the product's own sclk and sel.
 The two steps whose majority reads 0 and 1 bracket the crossing (``benches/crossing.py``). A further run holds
-the lower code of the bracket and lowers the forwarded clock in steps of an eighth of a code's detuning, from
-three steps before the lower code to three past the next, each held as long as a DAC step, which places the
-crossing to about 0.3 degrees. The crossing is measured from the
+the lower code of the bracket and lowers the forwarded clock in steps of a sixth of a code's detuning, from
+four steps before the lower code to four past the next, each held as long as a DAC step, which places the
+crossing to about 0.35 degrees. The crossing is measured from the
 sampling phase at zero detuning, which is interpolated at the fractional centre code. The bench prints:
 
 - step_centre_deg, the step between the two crossings,
 - wrong_decisions, every kept read of the DAC steps 1.2 degrees (one LSB) or more from a crossing that is not
   0 below it and 1 above it, unresolved reads included, out of judged_decisions,
 - drift_ps, the move of the nearer crossing, against zero detuning, between runs at -40 and 125 C at the
-  corner's process and supply, each with its own band and centre search and the same three runs,
+  corner's process and supply, with the band and the sampler's code fixed as after calibration: each searches
+  its own centre DAC code, runs single codes from two below to three above the code that bracketed the
+  crossing at the corner's temperature (a coarse run and a run of single codes where that holds no single
+  flip), and then the clock steps,
+- edge_drift_ps, the move of the same crossing against the sclk edge, and centre_drift_ps, the move of the
+  zero-detuning phase against that edge,
 - cpu_s, its own CPU time.
 
 The ring locks in either of two states half an output cycle apart, and which one a run reaches depends on
@@ -63,8 +68,9 @@ inside the bracketing code took that to about 0.3 degrees.
 
 At ff_cold the clock steps of index 36 (band 10, DAC 28) read 1 throughout. The DAC run had read 0 at that
 code with the ring at 92.4 degrees, but the first clock step, meant to sit one step short of it, placed the
-ring at 92.1 degrees, already past the crossing. The clock steps now start three steps short of the lower
-code and end three past the next.
+ring at 92.1 degrees, already past the crossing. The clock steps then started three steps short of the lower
+code and ended three past the next, later a whole code (eight steps of an eighth), and now four steps of a
+sixth of a code, which takes the clock run from 25 steps to 15 for the CPU budget of CI.
 
 At tt, -40 °C the coarse run read 0 at the ring's 147.0 degrees and 1 at 143.3, but the run of single codes
 that followed placed the ring at 146.3 degrees at the same lower code and read 1 at every step. A code's

@@ -30,7 +30,9 @@ def figures(path):
 
 
 def tuning():
-    logs = sorted(BUILD.glob(RING_LOGS), key=lambda path: path.stat().st_mtime, reverse=True)
+    # make ring writes under build/signoff; a run given its own --out folder writes under build
+    found = list(BUILD.glob(RING_LOGS)) + list((ROOT / "build").glob("*/spec/ring/tt/command.log"))
+    logs = sorted(found, key=lambda path: path.stat().st_mtime, reverse=True)
     if not logs:
         raise SystemExit(f"no ring run at tt under {BUILD}")
     values = figures(logs[0])
