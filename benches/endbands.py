@@ -6,7 +6,6 @@ It prints f0 at every band and temperature, the slowest band 15 and fastest band
 (rows endband_high and endband_low, design review case 22), and the change of f0 from -40 to 125 C at each
 band with the largest of them (row ring_drift, case 21).
 """
-import os
 import re
 import subprocess
 import sys
@@ -14,15 +13,16 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from loop import BenchError, cpu_seconds, env, header_at  # noqa: E402
 from measure import MeasureError, differential_edges, read_raw  # noqa: E402
 
 BANDS = (0, 8, 15)
 DAC = 32
 COLD, HOT = -40.0, 125.0
-STOP_NS = 40.0
+# run lengths that leave at least six whole cycles after the settling time at the slowest corner and
+# temperature (band 0 about 260 MHz, band 8 about 400 MHz, band 15 about 700 MHz at ss)
+STOP_NS = {0: 40.0, 8: 32.0, 15: 26.0}
 SETTLE_NS = 12.0
 MIN_EDGES = 6
 
@@ -84,32 +84,13 @@ cwph270 ph270 0 20f
 """
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
-def header_at(text, temp):
-    """The corner's header with its one .temp line set to temp."""
-    changed, count = re.subn(r"(?im)^\.temp\s+\S+", f".temp {temp:g}", text)
-    if count != 1:
-        raise BenchError(f"the header holds {count} .temp lines, not one")
-    return changed
-
-
 def deck(header, cells, vdd):
     lines = ["end bands and f0 drift, free-running ring", header, cells, TOP, ".options method=trap",
-             f".tran 14p {STOP_NS:g}n 0 14p", ".control", "set num_threads=1", "set filetype=binary"]
+             ".control", "set num_threads=1", "set filetype=binary"]
     for band in BANDS:
         for bit in range(4):
             lines.append(f"alter vb{bit} dc={vdd * ((band >> bit) & 1):g}")
-        lines += ["run", f"write band{band}.raw v(o1p) v(o1n)"]
+        lines += [f"tran 14p {STOP_NS[band]:g}n 0 14p", f"write band{band}.raw v(o1p) v(o1n)"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -189,8 +170,7 @@ def main():
     band, worst = worst_drift(drifts)
     print(f"drift_band = {band}")
     print(f"drift_max_pct = {abs(worst):.2f}")
-    children = os.times()
-    print(f"cpu_s = {time.process_time() - started + children.children_user + children.children_system:.0f}")
+    print(f"cpu_s = {time.process_time() - started + cpu_seconds():.0f}")
     return 0
 
 

@@ -78,12 +78,18 @@ def bits(value, width):
 HEADER_TEMP = None
 
 
+def header_at(text, temp):
+    """A corner's header with its one .temp line set to temp."""
+    changed, count = re.subn(r"(?im)^\.temp\s+\S+", f".temp {temp:g}", text)
+    if count != 1:
+        raise BenchError(f"the header holds {count} .temp lines, not one")
+    return changed
+
+
 def preamble(title, top_text):
     header = Path(env("SIGNOFF_HEADER")).read_text()
     if HEADER_TEMP is not None:
-        header, count = re.subn(r"(?im)^\.temp\s+\S+", f".temp {HEADER_TEMP:g}", header)
-        if count != 1:
-            raise BenchError(f"the header holds {count} .temp lines, not one")
+        header = header_at(header, HEADER_TEMP)
     cells = Path(env("SIGNOFF_NETLIST")).read_text()
     return "\n".join([title, header, cells, top_text, ".param vdd_run={vdd}", ""])
 

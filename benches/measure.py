@@ -486,16 +486,34 @@ def _flip(series):
     return (1 if values[0] == 0 else -1), middle
 
 
+def irregular_indices(reads, transitions):
+    """Indices of the transitions whose reads change more than once over the DAC offsets, as {index: reads}.
+
+    A read taken with the ring right at an index's crossing can go either way, so such an index says nothing of
+    the direction of its transition.
+    """
+    offsets = sorted({offset for offset, _ in reads})
+    found = {}
+    for index in (index for indices in transitions for index in indices):
+        values = [reads[(offset, index)] for offset in offsets
+                  if (offset, index) in reads and reads[(offset, index)] is not None]
+        if sum(1 for first, second in zip(values, values[1:]) if first != second) > 1:
+            found[index] = values
+    return found
+
+
 def pick_phase_index(reads, transitions):
     """Phase index whose flip lies nearest the centre DAC code, on the transition where a faster ring reads 1.
 
     reads maps (dac_offset, index) to 1, 0 or None, with offsets in DAC codes from the centre (a positive
     offset is a faster ring) and offset 0 among them. transitions are index lists as phase_transitions
-    gives them. Returns the index, the offset of its flip and which transition (0 or 1) it lies on.
+    gives them. Returns the index, the offset of its flip and which transition (0 or 1) it lies on. Indices
+    whose reads change more than once (irregular_indices) are left out.
     """
     offsets = sorted({offset for offset, _ in reads})
     if 0 not in offsets or offsets[0] >= 0 or offsets[-1] <= 0:
         raise MeasureError(f"reads at DAC offsets {offsets} do not bracket the centre")
+    irregular = irregular_indices(reads, transitions)
     kinds = []
     flips = []
     for indices in transitions:
@@ -504,7 +522,8 @@ def pick_phase_index(reads, transitions):
             series = {offset: reads[(offset, index)] for offset in offsets if (offset, index) in reads}
             if 0 not in series or series[0] is None:
                 raise MeasureError(f"index {index} has no resolved read at the centre")
-            found[index] = (series[0],) + _flip(series)
+            if index not in irregular:
+                found[index] = (series[0],) + _flip(series)
         directions = {direction for _, direction, _ in found.values() if direction}
         if len(directions) > 1:
             raise MeasureError(f"indices {indices} flip both ways as the DAC moves")

@@ -4,9 +4,9 @@ locking range, the decisions one DAC LSB and more from them, and their drift fro
 
 The ring is locked by rx at the row's forwarded clock in the reduced deck of the loop bench (bias, rx,
 ring_core, the four phase_buf, the sampler and the first divider stages, with the same phase loads), so sclk,
-sel and every load are the product's. The sampling phase is moved against the ring by stepping the DAC,
-which moves the locked ring about 1.2 degrees a code, and within the code where a decision flips by stepping
-the forwarded clock a sixth of a code's detuning at a time. Every kept decision at least one LSB from a
+sel and every load are the product's. The sampling phase is moved against the ring by stepping the DAC, which
+moves the locked ring about 1.3 to 1.9 degrees a code, and within the code where a decision flips by stepping
+the forwarded clock a quarter of a code's detuning at a time. Every kept decision at least one LSB from a
 crossing is judged.
 """
 import math
@@ -20,18 +20,23 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop  # noqa: E402
 from crossing import drift_ps, flip, wrong_decisions  # noqa: E402
-from measure import (MeasureError, crossings, differential_edges, output_phase, phase_transitions,  # noqa: E402
-                     pick_phase_index, window_decisions, window_reads, wrap)
+from measure import (MeasureError, crossings, differential_edges, irregular_indices,  # noqa: E402
+                     phase_transitions, pick_phase_index, window_decisions, window_reads, wrap)
 
-OFFSETS = tuple(range(-6, 7))
-SUBSTEPS = 6
-MARGIN = 4
+# about 1.9 degrees a DAC code at tt: the DAC steps span 15 degrees round the middle of the locking range, and
+# the clock steps place a crossing to half a degree
+OFFSETS = tuple(range(-4, 5))
+SUBSTEPS = 4
+MARGIN = 3
 EXPECT_REACH = 2
 LSB_DEG = 1.2
 COARSE_OFFSETS = tuple(range(-16, 17, 4))
 CYCLES = 6.0
 PROBE_OFFSET = 4
-PROBE_CYCLES = 3.0
+PROBE_CYCLES = 5.0
+# a new phase index reaches the kept decision after up to two output cycles: the next instant, the retiming
+# flip-flop one instant later and the next rising edge of sel
+PROBE_SETTLE = 2.5
 COLD, HOT = -40.0, 125.0
 WIDEST_GAP_DEG = 5.0
 
@@ -204,7 +209,8 @@ def sweep(fin, vdd, band, dac, work):
                                dac_schedule, schedule)
     raw = loop.run(deck + loop.control(when * 1e9 + 1.0, [f"v({select})", "v(samp_q)"], fin),
                    work / "probe", "probe")
-    probed = window_decisions(raw.time, raw.find(select), raw.find("samp_q"), windows, period, vdd)
+    probed = window_decisions(raw.time, raw.find(select), raw.find("samp_q"), windows, period, vdd,
+                              settle=PROBE_SETTLE)
     keys = [(offset, index) for offset in (PROBE_OFFSET, -PROBE_OFFSET) for index in indices]
     reads |= dict(zip(keys, probed))
     return transitions, reads
@@ -300,6 +306,9 @@ def main():
     print(f"transition_gap = {(falling[0] - rising[0]) % loop.PHASE_COUNT}")
 
     # the two indices that bracket the middle of the locking range, a faster ring reading 1
+    for index, values in irregular_indices(reads, transitions).items():
+        print(f"sampler bench: index {index} reads {values} over the probe's DAC offsets, left out of the pick",
+              file=sys.stderr)
     _, _, number = pick_phase_index(reads, transitions)
     pair = (transitions[number][0], transitions[number][-1])
     found = loop.parallel([(loop.phase_bracket, fin, vdd, band, dac, index, work / "room", OFFSETS, CYCLES)

@@ -105,17 +105,17 @@ name, with the bench's own parameters named in the figure.
      - ``make sampler``, 1.4 GHz
      - schematic
    * - Ring f0, band 0 at DAC 0 / 32 / 63
-     - 295.7 / 341.8 / 383.8 MHz
+     - 320.5 / 366.1 / 401.7 MHz
      - tt
      - ``make ring``
      - schematic
    * - Ring f0, band 8 at DAC 0 / 32 / 63
-     - 512.2 / 590.5 / 660.6 MHz
+     - 476.7 / 545.0 / 598.6 MHz
      - tt
      - ``make ring``
      - schematic
    * - Ring f0, band 15 at DAC 0 / 32 / 63
-     - 786.5 / 900.4 / 992.5 MHz
+     - 829.6 / 947.5 / 1038.7 MHz
      - tt
      - ``make ring``
      - schematic
@@ -130,48 +130,48 @@ name, with the bench's own parameters named in the figure.
      - ``make endbands``
      - schematic
    * - DAC gain at band 8 near code 32
-     - 0.40 % of f0 a code, -13.3 % to +11.9 % over the span
+     - 0.354 % of f0 a code, -12.5 % to +9.8 % over the span
      - tt
      - ``make ring``
      - schematic
    * - Spacing of the ring nodes, o1p to o2p to o1n to o2n, band 8, DAC 32
-     - 90.01 / 89.98 / 89.99 / 90.01° (at most 0.02° from 90°)
+     - 90.02 / 89.98 / 89.98 / 90.02° (at most 0.02° from 90°)
      - tt
      - ``make ring``
      - schematic
    * - Locking range, band 8 at DAC 32
-     - 1065.7 to 1291.7 MHz of input, L = 9.6 % of f0
+     - 987.8 to 1209.2 MHz of input, L = 10.2 % of f0, centred 0.8 % above f0
      - tt
      - ``make ring``
      - schematic
-   * - Ring power, locked at 1.4 GHz (band 11, DAC 32)
-     - 2.54 mW
+   * - Ring power, locked at 1.4 GHz (band 12, DAC 32)
+     - 3.37 mW
      - tt
      - ``make ring``
      - schematic
    * - rx duty of inj_p and inj_n / sclk at 1.4 GHz
-     - 51.2 / 49.8 %, 53.1 / 51.6 %, 49.8 / 48.4 %
+     - 51.1 / 49.7 %, 53.2 / 51.7 %, 49.6 / 48.1 %
      - tt, ss_hot, ff_cold
      - ``make rx``
      - schematic
    * - rx delay from the input crossing to inj_p at 1.4 GHz
-     - 253 / 302 / 191 ps
+     - 249 / 303 / 184 ps
      - tt / ss_hot / ff_cold
      - ``make rx``
      - schematic
    * - sclk after inj_p, rising edge, at 1.4 GHz
-     - 12.2 / 14.6 / 11.2 ps
+     - 12.1 / 14.6 / 11.1 ps
      - tt / ss_hot / ff_cold
      - ``make rx``
      - schematic
    * - rx power at 1.4 GHz
-     - 1.45 / 1.33 / 1.61 mW
+     - 1.52 / 1.31 / 1.77 mW
      - tt / ss_hot / ff_cold
      - ``make rx``
      - schematic
-   * - bias power
-     - 0.073 mW
-     - tt
+   * - bias reference current and power; change from -40 to 125 °C at tt / ss_hot / ff_cold
+     - 21.95 uA, 0.160 mW; +3.5 / +1.8 / +5.5 %
+     - tt; tt, ss_hot, ff_cold
      - ``make bias``
      - schematic
    * - phase_buf power with its load at 700 MHz, each

@@ -297,7 +297,7 @@ Temperature extremes of each corner
        the tail's current density.
      - Row ring_drift: the end-band bench (``make endbands``) prints f0 at DAC 32 at -40 and 125 °C at bands 0,
        8 and 15 and the largest change; the bias bench (``make bias``) prints the current at both ends. Met at
-       tt, ss_hot and ff_cold: 3.30, 3.52 and 5.33 % (schematic); the current rises 3.5, 1.8 and 5.5 %.
+       tt, ss_hot and ff_cold: 3.33, 3.52 and 5.35 % (schematic); the current rises 3.5, 1.8 and 5.5 %.
    * - 22
      - Since f0 rises with temperature, this ring's extremes are slow and cold, and fast and hot, rather than
        the locked corners. At ss, 1.71 V, -40 °C band 15 at DAC 32 runs at 624 MHz, under 700, and band 0 under
@@ -308,7 +308,7 @@ Temperature extremes of each corner
        the crossings.
      - endband_high and endband_low take the slowest band 15 and fastest band 0 of the corner's own
        temperature, -40 and 125 °C (one bench, ``make endbands``). Met at tt, ss_hot and ff_cold: band 15 at
-       least 903.2, 728.5 and 1113.0 MHz, band 0 at most 363.7, 273.4 and 481.9 MHz (schematic).
+       least 903.0, 728.2 and 1112.8 MHz, band 0 at most 363.7, 273.4 and 481.9 MHz (schematic).
    * - 23
      - The drift ramp spans -40 to 125 °C at every process corner, but each block bench ran a corner at one
        temperature. At ss, 1.71 V, -40 °C the rx gives no clock at 1.4 GHz: its pair swings 0.38 V, the first

@@ -79,3 +79,11 @@ def test_deck_sets_every_band():
     # band 8 sets bit 3 alone
     block = text.split("write band0.raw")[1].split("write band8.raw")[0]
     assert "alter vb3 dc=1.8" in block and "alter vb0 dc=0" in block
+
+
+def test_deck_runs_each_band_for_its_own_time():
+    text = endbands.deck(HEADER, "* cells", 1.8)
+    for band in endbands.BANDS:
+        block = text.split(f"write band{band}.raw")[0].rsplit("alter vb0", 1)[1]
+        assert f"tran 14p {endbands.STOP_NS[band]:g}n 0 14p" in block
+    assert ".tran" not in text

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from measure import MeasureError, phase_transitions, pick_phase_index, window_decisions  # noqa: E402
+from measure import (MeasureError, irregular_indices, phase_transitions, pick_phase_index,  # noqa: E402
+                     window_decisions)
 
 VDD = 1.8
 PERIOD = 1 / 0.7e9
@@ -109,9 +110,25 @@ def test_pick_fails_when_both_transitions_speed_up_to_one():
         pick_phase_index(reads, ([9, 10], [41, 42]))
 
 
-def test_pick_fails_on_reads_that_flip_back():
+def test_pick_leaves_out_an_index_that_flips_back():
     reads = reads_from({9: (1, 1), 10: (-3, 1), 41: (1, -1), 42: (-3, -1)})
     reads[(4, 9)] = 0
+    assert irregular_indices(reads, ([9, 10], [41, 42])) == {9: [0, 0, 0, 1, 0]}
+    assert pick_phase_index(reads, ([9, 10], [41, 42])) == (10, -3.0, 0)
+
+
+def test_an_index_that_flips_back_in_the_other_transition_leaves_the_pick_alone():
+    reads = reads_from({9: (1, 1), 10: (-3, 1), 41: (1, -1), 42: (-3, -1)})
+    reads[(4, 42)] = 1
+    assert irregular_indices(reads, ([9, 10], [41, 42])) == {42: [1, 0, 0, 0, 1]}
+    assert pick_phase_index(reads, ([9, 10], [41, 42])) == (9, 1.0, 0)
+
+
+def test_pick_fails_when_every_index_of_the_rising_transition_flips_back():
+    reads = reads_from({9: (1, 1), 10: (-3, 1), 41: (1, -1), 42: (-3, -1)})
+    reads[(4, 9)] = 0
+    reads[(4, 10)] = 0
+    reads[(-4, 10)] = 1
     with pytest.raises(MeasureError):
         pick_phase_index(reads, ([9, 10], [41, 42]))
 

@@ -7,7 +7,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import sampler  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-OFFSETS = sampler.OFFSETS
+# DAC steps of these tests, wider than the bench's own
+OFFSETS = tuple(range(-6, 7))
 
 
 def bracket(flip_after, per_code=1.2, reads=4, fast_reads=1):
@@ -24,7 +25,7 @@ def test_sampling_phase_runs_against_the_ring():
 
 def test_crossing_known_answer():
     reads, ring = bracket(flip_after=1)
-    crossing, gap, below = sampler.index_crossing(reads, ring)
+    crossing, gap, below = sampler.index_crossing(reads, ring, OFFSETS)
     # between offsets 1 and 2: sampling phases 211.2 and 212.4
     assert crossing == pytest.approx(211.8)
     assert gap == pytest.approx(1.2)
@@ -32,23 +33,23 @@ def test_crossing_known_answer():
 
 
 def test_crossing_moves_with_the_flip_and_the_gain():
-    low, _, _ = sampler.index_crossing(*bracket(flip_after=-3))
-    high, _, below = sampler.index_crossing(*bracket(flip_after=3))
+    low, _, _ = sampler.index_crossing(*bracket(flip_after=-3), OFFSETS)
+    high, _, below = sampler.index_crossing(*bracket(flip_after=3), OFFSETS)
     assert high - low == pytest.approx(6 * 1.2)
     assert below == 3
-    steep, _, _ = sampler.index_crossing(*bracket(flip_after=3, per_code=2.4))
+    steep, _, _ = sampler.index_crossing(*bracket(flip_after=3, per_code=2.4), OFFSETS)
     assert steep - 210.0 == pytest.approx(2 * (high - 210.0))
 
 
 def test_swapped_sign_fails():
     with pytest.raises(MeasureError, match="gap"):
-        sampler.index_crossing(*bracket(flip_after=1, fast_reads=0))
+        sampler.index_crossing(*bracket(flip_after=1, fast_reads=0), OFFSETS)
 
 
 def test_no_flip_in_range_fails():
     reads, ring = bracket(flip_after=99)
     with pytest.raises(MeasureError):
-        sampler.index_crossing(reads, ring)
+        sampler.index_crossing(reads, ring, OFFSETS)
 
 
 def test_judged_reads_leave_out_the_code_round_the_crossing():
@@ -57,7 +58,7 @@ def test_judged_reads_leave_out_the_code_round_the_crossing():
     reads[3] = [1, None, 1, 1]
     reads[-6] = [0, 1, 0, 0]
     # crossing at 211.8: offsets 1 and 2 lie 0.6 deg away, offset 3 lies 1.8 deg away
-    near = sampler.judged_reads(reads, ring, 211.8)
+    near = sampler.judged_reads(reads, ring, 211.8, OFFSETS)
     phases = sorted({phase for phase, _ in near})
     assert phases == pytest.approx([210.0 + 1.2 * o for o in OFFSETS if o not in (1, 2)])
     assert len(near) == 4 * (len(OFFSETS) - 2)
@@ -67,7 +68,7 @@ def test_judged_reads_leave_out_the_code_round_the_crossing():
 def test_judged_reads_at_one_lsb_and_more():
     reads, ring = bracket(flip_after=1)
     # a crossing at 212.3 judges offsets 3 (1.3 deg away) and 0 (2.3 deg) but not 2 (0.1) or 1 (1.1)
-    near = sampler.judged_reads(reads, ring, 212.3)
+    near = sampler.judged_reads(reads, ring, 212.3, OFFSETS)
     phases = {round(phase, 1) for phase, _ in near}
     assert 213.6 in phases and 210.0 in phases
     assert 212.4 not in phases and 211.2 not in phases
@@ -154,9 +155,9 @@ def test_unlocked_steps_are_left_out():
     # the ring slips at the top two codes; their reads would otherwise count as wrong
     ring[5] = ring[6] = float("nan")
     reads[5] = reads[6] = [0, 0, 0, 0]
-    crossing, gap, below = sampler.index_crossing(reads, ring)
+    crossing, gap, below = sampler.index_crossing(reads, ring, OFFSETS)
     assert crossing == pytest.approx(211.8) and below == 1
-    near = sampler.judged_reads(reads, ring, crossing)
+    near = sampler.judged_reads(reads, ring, crossing, OFFSETS)
     assert len(near) == 4 * (len(OFFSETS) - 4)
     assert sampler.wrong_decisions([p for p, _ in near], [v for _, v in near], crossing) == 0
     assert sampler.centre_phase(ring, 0.5) == pytest.approx(210.6)

@@ -61,6 +61,13 @@ Each attempt is a closed-loop run at tt, 1.4 GHz.
      - ``make loop`` (band 11, centre DAC 35, preset 31), in the whole run of ``.ci/run``
      - no slip, 0.22° peak to peak, DAC 31 up to 34, down to 31 and back to 33 with the lock flag at
        999.6 ns, stopped at 1148.2 ns: locked = 1. The row is met.
+   * - 5
+     - as in 4, on the temperature-corrected bias and the ring at one current density (ring_core and bias
+       notes), phase index 30 (flip 2 codes above the centre)
+     - ``make loop`` (band 12, centre DAC 30, preset 26), in the whole run of ``.ci/run``
+     - no slip, 0.20° peak to peak, DAC 26 to 29 with the lock flag at 1079.8 ns, stopped at 1228.3 ns:
+       locked = 1. The row is met. At ss_hot (band 15, centre 22, index 31) DAC 18 to 19, flag at 900.0 ns;
+       at ff_cold (band 8, centre 32, index 28) DAC 28 to 29, flag at 908.0 ns; both locked.
 
 In attempt 3 the loop settled about 1.5 codes below the centre, while the open-loop bracket put index 27's
 flip 2 codes above it, 4° of output phase apart. The deck was not the cause. A bracket of index 27 on the

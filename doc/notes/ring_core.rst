@@ -171,9 +171,9 @@ The first ring, whose band code also switched current, gave 341.8, 590.5 and 900
 
 The end-band bench (``make endbands``, ``benches/endbands.py``) loads every node as the top level does, with a
 phase buffer, a stand-in for the sampler's track-and-hold input (a CMOS switch held on into 4.5 fF) and 6 fF
-of wire, and starts the ring by the same kick. It runs bands 0, 8 and 15 at DAC 32 for 40 ns and takes f0
-from the rising differential crossings after 12 ns, at the corner's temperature and at -40 and 125 C, at the
-corner's process and supply.
+of wire, and starts the ring by the same kick. It runs bands 0, 8 and 15 at DAC 32 for 40, 32 and 26 ns and
+takes f0 from the rising differential crossings after 12 ns, at the corner's temperature and at -40 and 125 C,
+at the corner's process and supply.
 
 .. list-table:: End-band bench at DAC 32, schematic, f0 at the corner's temperature / -40 C / 125 C (MHz)
    :header-rows: 1
@@ -183,11 +183,11 @@ corner's process and supply.
      - ss_hot (ss, 1.71 V)
      - ff_cold (ff, 1.89 V)
    * - band 15
-     - 933.7 / 934.0 / 903.2
-     - 728.5 / 740.9 / 728.5
-     - 1175.6 / 1175.6 / 1113.0
+     - 933.6 / 934.0 / 903.0
+     - 728.2 / 740.8 / 728.2
+     - 1175.7 / 1175.7 / 1112.8
    * - band 8
-     - 539.8 / 531.4 / 534.8
+     - 539.9 / 531.5 / 534.8
      - 410.1 / 400.4 / 410.1
      - 705.9 / 705.9 / 693.1
    * - band 0
@@ -195,23 +195,23 @@ corner's process and supply.
      - 273.4 / 264.1 / 273.4
      - 481.9 / 481.9 / 480.0
    * - row endband_high, slowest band 15 (at least 700 MHz)
-     - 903.2
-     - 728.5
-     - 1113.0
+     - 903.0
+     - 728.2
+     - 1112.8
    * - row endband_low, fastest band 0 (at most 500 MHz)
      - 363.7
      - 273.4
      - 481.9
    * - f0 change from -40 to 125 C, band 0 / 8 / 15
-     - +1.81 / +0.64 / -3.30 %
-     - +3.52 / +2.43 / -1.67 %
-     - -0.41 / -1.81 / -5.33 %
+     - +1.81 / +0.63 / -3.33 %
+     - +3.52 / +2.42 / -1.70 %
+     - -0.41 / -1.81 / -5.35 %
    * - row ring_drift, largest (at most 6 %)
-     - 3.30 %
+     - 3.33 %
      - 3.52 %
-     - 5.33 %
+     - 5.35 %
 
-The bench runs the corner's own temperature once when it is -40 or 125 C. Band 15 keeps 4.1 % above 700 MHz
+The bench runs the corner's own temperature once when it is -40 or 125 C. Band 15 keeps 4.0 % above 700 MHz
 at ss and 125 C, and band 0 3.6 % below 500 MHz at ff and -40 C. The first ring, with the first bias, gave
 884.7 / 726.4 / 1020.7 MHz at band 15 and 337.8 / 299.2 / 387.7 MHz at band 0 at the three corners' own
 temperatures only. Before that, an end-band bench that loaded only o1p and o2n with the sampler's comparator

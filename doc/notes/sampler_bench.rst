@@ -8,13 +8,13 @@ from rx and sel from ph180 as at the top level. The band and the centre DAC code
 
 At the centre code a sweep reads the kept decision of all 128 phase indices. The decision must change twice,
 half a turn apart (transition_gap). The two indices on either side of the transition at which a faster ring
-reads 1 are then held, one per run, while the DAC steps from 6 codes below the centre to 6 above, six output
-cycles a step. Each step moves the locked ring about 1.2 degrees against sclk, so the runs present sampling
-phases across about 15 degrees round the middle of the locking range, with the product's own sclk and sel.
+reads 1 are then held, one per run, while the DAC steps from 4 codes below the centre to 4 above, six output
+cycles a step. Each step moves the locked ring about 1.9 degrees against sclk at tt (1.3 at ss_hot), so the
+runs present sampling phases across about 15 degrees round the middle of the locking range, with the product's own sclk and sel.
 The two steps whose majority reads 0 and 1 bracket the crossing (``benches/crossing.py``). A further run holds
-the lower code of the bracket and lowers the forwarded clock in steps of a sixth of a code's detuning, from
-four steps before the lower code to four past the next, each held as long as a DAC step, which places the
-crossing to about 0.35 degrees. The crossing is measured from the
+the lower code of the bracket and lowers the forwarded clock in steps of a quarter of a code's detuning, from
+three steps before the lower code to three past the next, each held as long as a DAC step, which places the
+crossing to about half a degree. The crossing is measured from the
 sampling phase at zero detuning, which is interpolated at the fractional centre code. The bench prints:
 
 - step_centre_deg, the step between the two crossings,
@@ -69,8 +69,9 @@ inside the bracketing code took that to about 0.3 degrees.
 At ff_cold the clock steps of index 36 (band 10, DAC 28) read 1 throughout. The DAC run had read 0 at that
 code with the ring at 92.4 degrees, but the first clock step, meant to sit one step short of it, placed the
 ring at 92.1 degrees, already past the crossing. The clock steps then started three steps short of the lower
-code and ended three past the next, later a whole code (eight steps of an eighth), and now four steps of a
-sixth of a code, which takes the clock run from 25 steps to 15 for the CPU budget of CI.
+code and ended three past the next, later a whole code (eight steps of an eighth), and now three steps of a
+quarter of a code, which takes the clock run from 25 steps to 11 for the CPU budget of CI. The DAC steps
+span 4 codes each way in place of 6, since a code moves the present ring 1.9 degrees against 1.2 before.
 
 At tt, -40 °C the coarse run read 0 at the ring's 147.0 degrees and 1 at 143.3, but the run of single codes
 that followed placed the ring at 146.3 degrees at the same lower code and read 1 at every step. A code's
@@ -81,3 +82,15 @@ At ss_hot, -40 °C the ring needs DAC 80 at band 15 for 700 MHz, so the drift's 
 error that ended the whole bench, and the whole run of ``.ci/run`` counted the step, wrong-decision and sweep
 figures of that corner as not measured. A failed search at either temperature now leaves only the drift
 figures unprinted.
+
+With the temperature-corrected ring, the probe at ss_hot (band 15, DAC 22) read index 95 as 1, 0 and 1 at DAC
+offsets -4, 0 and +4, and the bench stopped, in the whole run of ``.ci/run`` and again in ``make sampler
+CORNER=ss_hot``; index 96 read 1, 1 and 0. The cause is not settled. The read at +4 was the probe run's
+first, and four codes move the ring about 5 degrees there, nearly two index steps; if the crossings of 95 and
+96, either side of a quadrant boundary, are out of order at ss_hot, the every-code sweep on the pending list
+would show it. Index 95 sits on the other transition from the one the bench uses, whose two indices read
+cleanly. An index whose probe reads change more
+than once is now left out of the pick and named on the bench's error output. The probe also holds each index
+five output cycles and skips the first two and a half, since a new index reaches the kept decision up to two
+output cycles later (the next instant, the retiming flip-flop one instant after it, then sel); with three
+cycles and 1.25 skipped, a read could still belong to the index before.

@@ -17,7 +17,7 @@ second stage's tail from inj_n.
                +-- sclk --> sampler (o1, o2 weighted) -- | -----samp_q-------------------+  |
                +-- sclk --> div8 --ck_ref8--> counter    |                               v  v
                                      ph0 --> div8 --clk-----------------------------> logic
-               bias (beta multiplier, res_high_po) --> rx, ring_core, DAC    band dac trim sel <--+
+               bias (PTAT + CTAT, res_high_po) --> rx, ring_core, DAC        band dac trim sel <--+
 ```
 
 ## Results
@@ -41,22 +41,22 @@ those of the bench, given in the row.
 | sampler | step between the two crossings at ss_hot / ff_cold (row sampler_step) | 0.75° (indices 33, 34) / 1.88° (32, 33) | `make sampler`, 1.4 GHz, `CORNER=ss_hot` and `CORNER=ff_cold` | schematic |
 | sampler | wrong or unresolved kept reads at DAC codes 1.2° or more from both crossings (row sampler_wrong, 0) | 0 of 106 at tt, 0 of 92 at ss_hot, 0 of 99 at ff_cold | `make sampler`, 1.4 GHz | schematic |
 | sampler | crossing drift from -40 to 125 °C against the sclk edge (row sampler_edge_drift, at most 10 ps) / against zero detuning (row sampler_drift, at most 10 ps) / of the zero-detuning phase itself | 11.4 / 18.1 / 29.9 ps at ff_cold (band 9 cold, band 4 hot), both missed; 11.8 / 9.4 / 25.0 ps at tt (band 14 cold, band 10 hot), the first missed; not measured at ss_hot, where the ring does not reach 700 MHz at -40 °C | `make sampler`, 1.4 GHz | schematic |
-| ring_core | f0 at band 0, DAC 0 / 32 / 63 | 295.7 / 341.8 / 383.8 MHz | `make ring`, free-running | schematic |
-| ring_core | f0 at band 8, DAC 0 / 32 / 63 | 512.2 / 590.5 / 660.6 MHz | `make ring`, free-running | schematic |
-| ring_core | f0 at band 15, DAC 0 / 32 / 63 | 786.5 / 900.4 / 992.5 MHz | `make ring`, free-running | schematic |
-| ring_core | band 15 over band 0 at DAC 32 | 2.63 (6.7 % a band on average) | `make ring`, free-running | schematic |
-| ring_core | DAC gain at band 8 near code 32 | 0.40 % of f0 a code | `make ring`, codes 28 and 36 | schematic |
-| ring_core | spacing o1p to o2p to o1n to o2n, band 8, DAC 32 | 90.01 / 89.98 / 89.99 / 90.01° (at most 0.02° from 90°) | `make ring`, free-running | schematic |
-| ring_core | locking range at band 8, DAC 32 (input) | 1065.7 to 1291.7 MHz | `make ring`, bisected to 0.4 % | schematic |
-| ring_core | one-sided locking range L at band 8, DAC 32 | 9.6 % of f0, centre 0.2 % below f0 | `make ring`, bisected to 0.4 % | schematic |
-| ring_core | ring power, locked at 1.4 GHz (band 11, DAC 32) | 2.54 mW | `make ring` | schematic |
+| ring_core | f0 at band 0, DAC 0 / 32 / 63 | 320.5 / 366.1 / 401.7 MHz | `make ring`, free-running | schematic |
+| ring_core | f0 at band 8, DAC 0 / 32 / 63 | 476.7 / 545.0 / 598.6 MHz | `make ring`, free-running | schematic |
+| ring_core | f0 at band 15, DAC 0 / 32 / 63 | 829.6 / 947.5 / 1038.7 MHz | `make ring`, free-running | schematic |
+| ring_core | band 15 over band 0 at DAC 32 | 2.59 (steps even in capacitance, about 4 % a band at band 0 and 11 % at band 15) | `make ring`, free-running | schematic |
+| ring_core | DAC gain at band 8 near code 32; reach from code 32 | 0.354 % of f0 a code; -12.5 % to +9.8 % | `make ring`, codes 28 and 36, and 0 and 63 | schematic |
+| ring_core | spacing o1p to o2p to o1n to o2n, band 8, DAC 32 | 90.02 / 89.98 / 89.98 / 90.02° (at most 0.02° from 90°) | `make ring`, free-running | schematic |
+| ring_core | locking range at band 8, DAC 32 (input) | 987.8 to 1209.2 MHz | `make ring`, bisected to 0.4 % | schematic |
+| ring_core | one-sided locking range L at band 8, DAC 32 | 10.2 % of f0, centre 0.8 % above f0 | `make ring`, bisected to 0.4 % | schematic |
+| ring_core | ring power, locked at 1.4 GHz (band 12, DAC 32) | 3.37 mW | `make ring` | schematic |
 | ring_core | f0 at band 15, DAC 32 at tt / ss_hot / ff_cold (row endband_high, at least 700) | 884.7 / 726.4 / 1020.7 MHz | `make endbands` with CORNER=tt, ss_hot, ff_cold | schematic |
 | ring_core | f0 at band 0, DAC 32 at tt / ss_hot / ff_cold (row endband_low, at most 500) | 337.8 / 299.2 / 387.7 MHz | `make endbands` with CORNER=tt, ss_hot, ff_cold | schematic |
-| rx | duty of inj_p and inj_n / sclk | 51.2 / 49.8 % | `make rx`, 1.4 GHz | schematic |
-| rx | rise / fall (20 to 80 %) of inj_p, of sclk | 57 / 44 ps, 64 / 49 ps | `make rx`, 1.4 GHz | schematic |
-| rx | delay from the input crossing to inj_p; sclk after inj_p, rising / falling | 253 ps; 12.2 / 2.3 ps | `make rx`, 1.4 GHz | schematic |
-| rx | rx power | 1.45 mW | `make rx`, 1.4 GHz | schematic |
-| bias | reference current, power | 20.06 uA, 0.073 mW | `make bias` | schematic |
+| rx | duty of inj_p and inj_n / sclk | 51.1 / 49.7 % | `make rx`, 1.4 GHz | schematic |
+| rx | rise / fall (20 to 80 %) of inj_p, of sclk | 57 / 43 ps, 64 / 49 ps | `make rx`, 1.4 GHz | schematic |
+| rx | delay from the input crossing to inj_p; sclk after inj_p, rising / falling | 249 ps; 12.1 / 2.2 ps | `make rx`, 1.4 GHz | schematic |
+| rx | rx power | 1.52 mW | `make rx`, 1.4 GHz | schematic |
+| bias | reference current, power; change from -40 to 125 °C at tt / ss_hot / ff_cold | 21.95 uA, 0.160 mW; +3.5 / +1.8 / +5.5 % | `make bias` with CORNER=tt, ss_hot, ff_cold | schematic |
 | phase_buf | delay rising / falling, duty at codes 8 | 349 / 372 ps, 51.6 % | `make phase_buf`, 700 MHz | schematic |
 | phase_buf | rising-edge trim tu, falling-edge trim td | 1.03 and 1.12 deg of 700 MHz a code | `make phase_buf`, 700 MHz | schematic |
 | phase_buf | power with its load | 0.49 mW | `make phase_buf`, 700 MHz | schematic |
