@@ -79,29 +79,35 @@ name, with the bench's own parameters named in the figure.
      - Run
      - Kind
    * - Closed loop locked (loop.locked) from 4 DAC codes below the centre with a 30° phase error, 1.4 GHz
-     - 1: lock flag at 999.6 ns, DAC 31 to 33 (centre 35), 0.22° peak to peak over the last 100 cycles, no slip
+     - 1: lock flag at 1079.8 ns, DAC 26 to 29 (centre 30), 0.20° peak to peak over the last 100 cycles, no slip
      - tt
-     - ``make loop`` (band 11, phase index 31)
+     - ``make loop`` (band 12, phase index 30)
      - schematic
    * - Closed loop locked, as above
-     - 1: lock flag at 907.8 ns, DAC 27 to 32 (centre 31), 0.22° peak to peak, no slip
+     - 1: lock flag at 900.0 ns, DAC 18 to 19 (centre 22), 0.26° peak to peak, no slip
+     - ss_hot
+     - ``make loop CORNER=ss_hot`` (band 15, phase index 31)
+     - schematic
+   * - Closed loop locked, as above
+     - 1: lock flag at 908.0 ns, DAC 28 to 29 (centre 32), 0.20° peak to peak, no slip
      - ff_cold
-     - ``make loop CORNER=ff_cold`` (band 9, phase index 33)
+     - ``make loop CORNER=ff_cold`` (band 8, phase index 28)
      - schematic
    * - Sampler step between the crossings of the two phase indices either side of the middle of the locking
        range (at most 6°)
-     - 1.65° (tt), 0.75° (ss_hot), 1.88° (ff_cold)
+     - 2.27° (tt), 3.51° (ss_hot), 3.01° (ff_cold)
      - tt, ss_hot, ff_cold
      - ``make sampler``, 1.4 GHz
      - schematic
    * - Sampler kept reads wrong or unresolved at DAC codes 1.2° or more from those crossings
-     - 0 of 106 (tt), 0 of 92 (ss_hot), 0 of 99 (ff_cold)
+     - 0 of 67 (tt), 0 of 72 (ss_hot), 0 of 61 (ff_cold)
      - tt, ss_hot, ff_cold
      - ``make sampler``, 1.4 GHz
      - schematic
-   * - Sampler crossing drift from -40 to 125 °C, against the sclk edge / against zero detuning
-     - 11.8 / 9.4 ps (tt, band 14 cold and band 10 hot); 11.4 / 18.1 ps (ff_cold, band 9 and band 4)
-     - ff_cold, tt
+   * - Sampler crossing drift from -40 to 125 °C with band and code fixed, against zero detuning / against
+       the sclk edge (each at most 10 ps; met at ff_cold only)
+     - 13.5 / 17.0 ps (tt, band 12); 21.6 / 14.6 ps (ss_hot, band 15); 9.2 / 6.6 ps (ff_cold, band 8)
+     - tt, ss_hot, ff_cold
      - ``make sampler``, 1.4 GHz
      - schematic
    * - Ring f0, band 0 at DAC 0 / 32 / 63
@@ -119,13 +125,19 @@ name, with the bench's own parameters named in the figure.
      - tt
      - ``make ring``
      - schematic
-   * - Ring f0, band 15 at DAC 32, with the top level's loads on the ring
-     - 884.7 / 726.4 / 1020.7 MHz
+   * - Ring f0, band 15 at DAC 32, with the top level's loads on the ring, slowest of the corner's temperature,
+       -40 and 125 °C (at least 700 MHz)
+     - 903.0 / 728.2 / 1112.8 MHz
      - tt / ss_hot / ff_cold
      - ``make endbands``
      - schematic
-   * - Ring f0, band 0 at DAC 32, with the top level's loads on the ring
-     - 337.8 / 299.2 / 387.7 MHz
+   * - Ring f0, band 0 at DAC 32, as above, fastest (at most 500 MHz)
+     - 363.7 / 273.4 / 481.9 MHz
+     - tt / ss_hot / ff_cold
+     - ``make endbands``
+     - schematic
+   * - Ring f0 at fixed codes (DAC 32), largest change from -40 to 125 °C over bands 0, 8 and 15 (at most 6 %)
+     - 3.33 / 3.52 / 5.35 %
      - tt / ss_hot / ff_cold
      - ``make endbands``
      - schematic

@@ -154,11 +154,11 @@ Review of the first closed loop
      - A track-and-hold on all four ring nodes, opened by sclk, feeds a linear weighted sum of the two held
        pairs set by a phase code, and a StrongARM with most of a cycle decides on it. Centring searches the
        phase code with the DAC at the middle of the locking range.
-     - Row loop_lock_typical, met at tt (``make loop``: band 11, phase index 31, DAC 31 to 33, lock flag at
-       999.6 ns, 0.22° peak to peak, no slip), and loop_lock met at ss_hot and ff_cold, in the whole run of
-       ``.ci/run``. Sampler bench rows at tt, ss_hot and ff_cold: sampler_step, sampler_wrong and
-       sampler_sweep are met after cases 24 and 25; sampler_drift and sampler_edge_drift are pending (case 26
-       and the bias of case 21).
+     - Row loop_lock_typical, met at tt (``make loop``: band 12, phase index 30, DAC 26 to 29, lock flag at
+       1079.8 ns, 0.20° peak to peak, no slip), and loop_lock met at ss_hot and ff_cold, in the whole run of
+       ``.ci/run``, on the temperature-corrected bias and ring (case 21). Sampler bench rows at tt, ss_hot and
+       ff_cold: sampler_step, sampler_wrong and sampler_sweep are met after cases 24 and 25; sampler_drift
+       and sampler_edge_drift are pending (case 25).
    * - 10
      - The whole-IP transient ran at 2.2 to 2.4 s of CPU per simulated ns. The 2.2 µs loop took about
        90 minutes a corner and CI 111 of its 120 minutes, and a 2-core machine could not finish.
@@ -237,7 +237,7 @@ Review of the revised sampler and centring
      - The weighted sum is formed on held values at a swing where it stays linear. On the ring's own tt
        waveforms a linear sum steps by 3.4° to 7.8°, so weights shaped as tangent steps give at most 6°.
      - Row sampler_step on the two indices that bracket the middle of the locking range at 1.4 GHz: met
-       after case 24 at tt, ss_hot and ff_cold (1.65°, 0.75° and 1.88°, ``make sampler``). The largest step
+       after case 24 at tt, ss_hot and ff_cold (2.27°, 3.51° and 3.01°, ``make sampler``). The largest step
        over all 128 indices at 500 and 700 MHz is not measured (pending as sampler_every_code).
    * - 17
      - Parked at its crossing, the sampler sees 13 to 34 mV one LSB away. The StrongARM needs 412 ps at 10 mV
@@ -245,8 +245,8 @@ Review of the revised sampler and centring
        180° earlier on the inverted signal.
      - high
      - The StrongARM decides on a held value with most of a cycle, and only resolved decisions reach the logic.
-     - Row sampler_wrong, every kept read at DAC codes 1.2° (one LSB) or more from either crossing: 0 of 106
-       at tt, 0 of 92 at ss_hot and 0 of 99 at ff_cold (``make sampler``, 1.4 GHz). Met.
+     - Row sampler_wrong, every kept read at DAC codes 1.2° (one LSB) or more from either crossing: 0 of 67
+       at tt, 0 of 72 at ss_hot and 0 of 61 at ff_cold (``make sampler``, 1.4 GHz). Met.
    * - 18
      - The residual detuning came to 0.52 to 0.70 of L. A search on the sign alone keeps the lower of the two
        bracketing codes, a full 6° step or 0.21 of L, and 113 to 252 ps of latch aperture that drifts by 15 %
@@ -345,8 +345,8 @@ more findings.
        mismatch of an 8-unit group is worth about 1°. Linear weights measured 7.94° and 6.94° at tt.
      - high
      - A fifth code bit, 128 indices of about 2.8°, with linear weights 32 - code and code.
-     - Row sampler_step at tt, ss_hot and ff_cold. Met at tt, ss_hot and ff_cold: 1.65°, 0.75° and
-       1.88° (``make sampler``, 1.4 GHz). The largest step over all 128 indices is pending
+     - Row sampler_step at tt, ss_hot and ff_cold. Met at tt, ss_hot and ff_cold: 2.27°, 3.51° and
+       3.01° (``make sampler``, 1.4 GHz). The largest step over all 128 indices is pending
        (sampler_every_code).
    * - 25
      - The track-and-hold's instant lay 148 ps ahead of the sclk edge at -40 °C and 82 ps at 125 °C (tt): its
@@ -356,12 +356,12 @@ more findings.
      - high
      - Top plates reset to vss by nfets that open on the falling edge of sclk, held nodes precharged to vdd
        each cycle, lvt bottom switches.
-     - Row sampler_edge_drift at tt, ss_hot and ff_cold, and the loop bench. The instant moves 2.1 ps
-       (tt) and 3.7 ps (ff_cold) from -40 to 125 °C in scratch decks. The row reads 11.8 ps at tt and 11.4 ps
-       at ff_cold (``make sampler``), where the cold and hot runs lock in bands 14 and 10, and 9 and 4,
-       because the bias still drifts (case 21), so the held angle of a fixed code changes with the band.
-       Not measured at ss_hot, where the ring does not reach 700 MHz at -40 °C. Pending. The closed loop at
-       tt now settles 1.5 codes below the open-loop flip, against 3.5 to 4 before, and locks at ff_cold.
+     - Row sampler_edge_drift at tt, ss_hot and ff_cold, and the loop bench. The instant moved 2.1 ps
+       (tt) and 3.7 ps (ff_cold) from -40 to 125 °C in scratch decks of the first ring. With the bias and
+       ring corrected for temperature (case 21) the band stays fixed, and the row reads 17.0 ps at tt,
+       14.6 ps at ss_hot and 6.6 ps at ff_cold (``make sampler``); the part of the sampler's own
+       instant, its bottom switches' lag and its comparator in that is not yet split. Pending. The closed
+       loop locks at all three corners.
    * - 26
      - The ring's own phase at zero detuning moves against the sclk edge over temperature, which the drift
        budget does not count: 10 to 35 ps at ff_cold, 1.4 GHz with hold capacitors of 0.2 to 4.5 fF, whose top
@@ -370,9 +370,11 @@ more findings.
      - high
      - To come with the model: the ring's centre drift enters the drift budget and the model's drift rows,
        and the hold capacitors' swing is kept off the ring nodes.
-     - Row sampler_drift (against zero detuning) and the bench's centre_drift_ps: the zero-detuning phase
-       moves 25.0 ps at tt and 29.9 ps at ff_cold, and the row reads 9.4 ps (met) and 18.1 ps (missed).
-       Pending.
+     - Row sampler_drift (against zero detuning) and the bench's centre_drift_ps. With the first ring and
+       bias the zero-detuning phase moved 25.0 ps at tt and 29.9 ps at ff_cold. With the ring at one current
+       density and the corrected bias (case 21) it moves 0.7 ps at tt, 38.0 ps at ss_hot and 1.2 ps at
+       ff_cold, and the row reads 13.5, 21.6 and 9.2 ps (``make sampler``). Pending; sampler_drift has
+       had its three attempts.
    * - 27
      - With the clock stopped, sclk rests high and keeps the hold capacitors on the ring, which then runs
        about 25 MHz slower than when clocked. The loop bench's free-running search put the centre 12 DAC codes
@@ -380,6 +382,6 @@ more findings.
      - high
      - Hold capacitors of 2.25 fF with switches half as wide, so the instant's rc holds and the pull halves.
        The search with the injection held and the clock running comes with inj_en.
-     - Sampler and loop benches at ss_hot: band 15, centre 23, 0 of 92 wrong reads, and the closed loop
-       locks (DAC 19 to 22, ``make loop CORNER=ss_hot``). Met. The search with the injection held and the
+     - Sampler and loop benches at ss_hot: band 15, centre 22, 0 of 72 wrong reads, and the closed loop
+       locks (DAC 18 to 19, ``make loop CORNER=ss_hot``). Met. The search with the injection held and the
        clock running is pending (injection_hold).

@@ -2,8 +2,8 @@
 
 * The reference current is the sum of a PTAT part from a beta multiplier and a CTAT part, an NMOS
 * gate-source voltage across a resistor, weighted so that the sum rises about 3.5 % from -40 to 125 C.
-* At constant current the ring's f0 rises with temperature at the low bands and falls at the high
-* ones, and this slope balances the two ends (ring_core notes).
+* At constant current the ring's f0 at fixed codes falls with temperature, more at band 15 than at
+* band 0, and this slope sets the middle of the bands' drift (ring_core notes).
 
 * enable
 xmie enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -39,7 +39,7 @@ xrc x vss vss sky130_fd_pr__res_high_po w=0.35 l=48.2 $ 48 kohm, 12.2 uA at tt
 * sum into the output diode: 0.81 of the PTAT branch and all of the CTAT branch
 xmop vbn vbp0 vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ 0.81 of the core, sets the slope
 xmoc vbn oc vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ copy of the CTAT branch
-xmn0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference diode, 22.4 uA at tt
+xmn0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference diode, 22.0 uA at tt
 
 * vbp, a PMOS diode at the reference current
 xmnq vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the reference diode

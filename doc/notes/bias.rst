@@ -5,22 +5,24 @@ Design
 ------
 
 bias gives one reference current on vbn, the gate of an NMOS diode (W=4, L=1), and on vbp, the gate of a
-PMOS diode (W=8, L=1) that carries a copy of it: 22.3 uA at tt. Every block mirrors from vbn or vbp with its
+PMOS diode (W=8, L=1) that carries a copy of it: 22.0 uA at tt. Every block mirrors from vbn or vbp with its
 own devices.
 
 The current is the sum of two parts. A beta multiplier on res_high_po (second NMOS four copies of the core
 diode, 6.2 kohm in its source) runs at 12.4 uA a branch and rises about 45 % from -40 to 125 C, like a PTAT
 source, because its devices sit in moderate inversion and the resistor's temperature coefficient is only
 0.05 %/K. The second part is the gate-source voltage of a wide NMOS diode (W=20, L=1, 3 uA from a quarter copy
-of the core) held across a 42 kohm res_high_po by a PMOS-input amplifier; it falls about 22 % over the range,
-since the diode's voltage falls about 0.6 mV/K and the resistor rises. A PMOS copy of 0.67 of the core current
-and a copy of the second branch are summed in the output diode, so the reference falls about 1.5 % from -40 to
+of the core) held across a 48 kohm res_high_po by a PMOS-input amplifier; it falls about 22 % over the range,
+since the diode's voltage falls about 0.6 mV/K and the resistor rises. A PMOS copy of 0.81 of the core current
+and a copy of the second branch are summed in the output diode, so the reference rises about 3.5 % from -40 to
 125 C at tt.
 
-The slope is not zero on purpose. With the current held constant, the ring's f0 at DAC 32 rises with
-temperature at band 0 and falls at band 15 (a scratch run with an ideal 22 uA reference: band 0 +8.1 %, band
-15 -5.8 % from -40 to 125 C at tt), and this slope splits the difference between the two ends (design review
-case 21; the end-band bench prints the drift of each band).
+The slope is not zero on purpose. The ring runs at one tail current in every band (ring_core notes), and at
+that current density its f0 at fixed codes falls with temperature, more at band 15 than at band 0; the
+bias's rise sets the middle, so that f0 at DAC 32 moves by at most 3.3, 3.5 and 5.4 % from -40 to 125 C at
+tt, ss and ff over bands 0, 8 and 15 (end-band bench, row ring_drift, design review case 21). Two slopes
+tried on the first ring, whose band code also switched current, -3.5 and -1.5 %, left its band ends 12 to
+14 % apart.
 
 The amplifier's PMOS pair takes inputs near 0.6 V; its tail and the core copies are gated from the core's
 vbp0. A 0.4 pF MIM on the amplifier's output makes its pole dominant over the resistor node's. The branch
@@ -41,7 +43,7 @@ off. Both bias lines carry 0.8 pF of MIM decoupling, vbn to vss and vbp to vdd.
      - Function
    * - vbn
      - out
-     - gate of the NMOS reference diode W=4 L=1 at 22.3 uA (tt)
+     - gate of the NMOS reference diode W=4 L=1 at 22.0 uA (tt)
    * - vbp
      - out
      - gate of the PMOS reference diode W=8 L=1 at the same current

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Writes the datasheet plots from the tt runs of `make ring` and `make loop` (or `make signoff`) in build/signoff,
-or from the closed-loop raw file given as the argument. Each title names the run it comes from."""
+or from the closed-loop raw file given as the first argument, with the run's name as the second. Each title names
+the run it comes from."""
 import re
 import sys
 from pathlib import Path
@@ -49,11 +50,11 @@ def tuning():
     fig.savefig(OUT / "tuning_tt.png", metadata=STAMP)
 
 
-def lock_transient(path=None):
+def lock_transient(path=None, label=None):
     runs = [Path(path)] if path else [run for pattern in LOOP_RUNS for run in sorted(BUILD.glob(pattern))]
     if not runs:
         raise SystemExit(f"no loop run at tt under {BUILD}")
-    run_name = runs[0].name if path else "make loop"
+    run_name = label or (runs[0].name if path else "make loop")
     raw = read_raw(runs[0])
     t, vdd = raw.time, float(np.max(raw.find("ph0")))
     inputs = differential_edges(t, raw.find("ckin_p"), raw.find("ckin_n"))
@@ -75,4 +76,5 @@ def lock_transient(path=None):
 
 if __name__ == "__main__":
     tuning()
-    lock_transient(sys.argv[1] if len(sys.argv) > 1 else None)
+    # a raw file of a loop run may be given, with a name for the run in the title
+    lock_transient(sys.argv[1] if len(sys.argv) > 1 else None, sys.argv[2] if len(sys.argv) > 2 else None)

@@ -30,17 +30,17 @@ those of the bench, given in the row.
 
 | Block | Figure | Value | Run | Kind |
 |---|---|---|---|---|
-| whole IP | closed loop at 1.4 GHz (row loop_lock_typical, at least 1): loop.locked | 1 | `make loop` (band 11, centre DAC 35, preset 31, phase index 31) | schematic |
-| whole IP | lock flag after the acquisition entry; run stopped 13 logic clocks later | 999.6 ns; 1148.2 ns | `make loop` | schematic |
-| whole IP | DAC code, preset to end; output phase over the last 100 cycles; slips | 31 to 33; 0.22° peak to peak; 0 | `make loop` | schematic |
-| whole IP | CPU time of one core, open-loop runs / closed loop | 561 s / 1286 s (1.12 s per simulated ns), in the whole run of `.ci/run` | `make loop` | schematic |
-| whole IP | closed loop at ss_hot (row loop_lock, at least 1): locked, DAC preset to end (centre), lock flag | 1, 19 to 22 (23), 900.0 ns, 0.38° peak to peak; CPU 490 s / 1101 s | `make loop CORNER=ss_hot` (band 15, phase index 33) | schematic |
-| whole IP | closed loop at ff_cold (row loop_lock): locked, DAC preset to end (centre), lock flag | 1, 27 to 32 (31), 907.8 ns, 0.22° peak to peak; CPU 613 s / 1648 s | `make loop CORNER=ff_cold` (band 9, phase index 33) | schematic |
+| whole IP | closed loop at 1.4 GHz (row loop_lock_typical, at least 1): loop.locked | 1 | `make loop` (band 12, centre DAC 30, preset 26, phase index 30) | schematic |
+| whole IP | lock flag after the acquisition entry; run stopped 13 logic clocks later | 1079.8 ns; 1228.3 ns | `make loop` | schematic |
+| whole IP | DAC code, preset to end; output phase over the last 100 cycles; slips | 26 to 29; 0.20° peak to peak; 0 | `make loop` | schematic |
+| whole IP | CPU time of one core, open-loop runs / closed loop | 397 s / 916 s (0.75 s per simulated ns), in the whole run of `.ci/run` | `make loop` | schematic |
+| whole IP | closed loop at ss_hot (row loop_lock, at least 1): locked, DAC preset to end (centre), lock flag | 1, 18 to 19 (22), 900.0 ns, 0.26° peak to peak; CPU 383 s / 675 s | `make loop CORNER=ss_hot` (band 15, phase index 31) | schematic |
+| whole IP | closed loop at ff_cold (row loop_lock): locked, DAC preset to end (centre), lock flag | 1, 28 to 29 (32), 908.0 ns, 0.20° peak to peak; CPU 416 s / 992 s | `make loop CORNER=ff_cold` (band 8, phase index 28) | schematic |
 | sampler | kept decision over the 128 phase indices at the centre code: changes, indices apart (row sampler_sweep, 63 to 65) | 2, 64 at tt, ss_hot and ff_cold | `make sampler`, 1.4 GHz | schematic |
-| sampler | crossings of indices 31 and 32 from zero detuning; step between them (row sampler_step, at most 6°) | -1.60° and 0.05°; 1.65° | `make sampler`, 1.4 GHz (band 11, DAC 35) | schematic |
-| sampler | step between the two crossings at ss_hot / ff_cold (row sampler_step) | 0.75° (indices 33, 34) / 1.88° (32, 33) | `make sampler`, 1.4 GHz, `CORNER=ss_hot` and `CORNER=ff_cold` | schematic |
-| sampler | wrong or unresolved kept reads at DAC codes 1.2° or more from both crossings (row sampler_wrong, 0) | 0 of 106 at tt, 0 of 92 at ss_hot, 0 of 99 at ff_cold | `make sampler`, 1.4 GHz | schematic |
-| sampler | crossing drift from -40 to 125 °C against the sclk edge (row sampler_edge_drift, at most 10 ps) / against zero detuning (row sampler_drift, at most 10 ps) / of the zero-detuning phase itself | 11.4 / 18.1 / 29.9 ps at ff_cold (band 9 cold, band 4 hot), both missed; 11.8 / 9.4 / 25.0 ps at tt (band 14 cold, band 10 hot), the first missed; not measured at ss_hot, where the ring does not reach 700 MHz at -40 °C | `make sampler`, 1.4 GHz | schematic |
+| sampler | crossings of indices 30 and 31 from zero detuning; step between them (row sampler_step, at most 6°) | 1.98° and 4.25°; 2.27° | `make sampler`, 1.4 GHz (band 12, DAC 30) | schematic |
+| sampler | step between the two crossings at ss_hot / ff_cold (row sampler_step) | 3.51° (indices 31, 32) / 3.01° (indices 28, 29) | `make sampler`, 1.4 GHz, `CORNER=ss_hot` and `CORNER=ff_cold` | schematic |
+| sampler | wrong or unresolved kept reads at DAC codes 1.2° or more from both crossings (row sampler_wrong, 0) | 0 of 67 at tt, 0 of 72 at ss_hot, 0 of 61 at ff_cold | `make sampler`, 1.4 GHz | schematic |
+| sampler | crossing drift from -40 to 125 °C with band and code fixed, against zero detuning (row sampler_drift, at most 10 ps) / against the sclk edge (row sampler_edge_drift, at most 10 ps) / of the zero-detuning phase itself | 13.5 / 17.0 / 0.7 ps at tt (band 12); 21.6 / 14.6 / 38.0 ps at ss_hot (band 15); 9.2 / 6.6 / 1.2 ps at ff_cold (band 8): both rows met at ff_cold only | `make sampler`, 1.4 GHz | schematic |
 | ring_core | f0 at band 0, DAC 0 / 32 / 63 | 320.5 / 366.1 / 401.7 MHz | `make ring`, free-running | schematic |
 | ring_core | f0 at band 8, DAC 0 / 32 / 63 | 476.7 / 545.0 / 598.6 MHz | `make ring`, free-running | schematic |
 | ring_core | f0 at band 15, DAC 0 / 32 / 63 | 829.6 / 947.5 / 1038.7 MHz | `make ring`, free-running | schematic |
@@ -50,8 +50,9 @@ those of the bench, given in the row.
 | ring_core | locking range at band 8, DAC 32 (input) | 987.8 to 1209.2 MHz | `make ring`, bisected to 0.4 % | schematic |
 | ring_core | one-sided locking range L at band 8, DAC 32 | 10.2 % of f0, centre 0.8 % above f0 | `make ring`, bisected to 0.4 % | schematic |
 | ring_core | ring power, locked at 1.4 GHz (band 12, DAC 32) | 3.37 mW | `make ring` | schematic |
-| ring_core | f0 at band 15, DAC 32 at tt / ss_hot / ff_cold (row endband_high, at least 700) | 884.7 / 726.4 / 1020.7 MHz | `make endbands` with CORNER=tt, ss_hot, ff_cold | schematic |
-| ring_core | f0 at band 0, DAC 32 at tt / ss_hot / ff_cold (row endband_low, at most 500) | 337.8 / 299.2 / 387.7 MHz | `make endbands` with CORNER=tt, ss_hot, ff_cold | schematic |
+| ring_core | slowest f0 at band 15, DAC 32, of the corner's temperature, -40 and 125 °C at tt / ss_hot / ff_cold (row endband_high, at least 700) | 903.0 / 728.2 / 1112.8 MHz | `make endbands` with CORNER=tt, ss_hot, ff_cold | schematic |
+| ring_core | fastest f0 at band 0, DAC 32, as above (row endband_low, at most 500) | 363.7 / 273.4 / 481.9 MHz | `make endbands` with CORNER=tt, ss_hot, ff_cold | schematic |
+| ring_core | largest change of f0 at DAC 32 from -40 to 125 °C over bands 0, 8 and 15 (row ring_drift, at most 6 %) | 3.33 / 3.52 / 5.35 % (band 15, 0, 15) | `make endbands` with CORNER=tt, ss_hot, ff_cold | schematic |
 | rx | duty of inj_p and inj_n / sclk | 51.1 / 49.7 % | `make rx`, 1.4 GHz | schematic |
 | rx | rise / fall (20 to 80 %) of inj_p, of sclk | 57 / 43 ps, 64 / 49 ps | `make rx`, 1.4 GHz | schematic |
 | rx | delay from the input crossing to inj_p; sclk after inj_p, rising / falling | 249 ps; 12.1 / 2.2 ps | `make rx`, 1.4 GHz | schematic |
@@ -73,7 +74,8 @@ sampler's clock input and a divider, behind the pads' MIM and ESD load.
 
 doc/plots/tuning_tt.png shows the ring's f0 against the DAC code for bands 0, 8 and 15 (`make ring`, tt).
 `make plots` writes it with doc/plots/make_plots.py, which also draws the closed-loop transient
-(lock_tt.png) from the tt run of `make loop`, or from the raw file of a loop run given as its argument.
+(lock_tt.png) from the tt run of `make loop`, or from the raw file of a loop run given as its argument with the
+run's name; the committed plot is the tt loop run of the whole `.ci/run` above.
 
 ## Sign-off
 
@@ -89,7 +91,7 @@ On a fresh machine with the tools below, two commands do all the set-up:
 
 | command | what it does |
 |---|---|
-| `make loop` | builds the co-simulated logic and runs the closed loop on transistors at tt (about 27 minutes of CPU, 22 minutes on four cores) |
+| `make loop` | builds the co-simulated logic and runs the closed loop on transistors at tt (about 36 minutes of CPU; the open-loop runs take up to four cores, the closed loop one) |
 | `make test` | installs the Python packages, runs the tests of the measurement code, then the logic bench in Icarus and Verilator |
 
 `make endbands` and `make sampler` run the benches behind the project's own rows, and `make ring`, `make rx`
@@ -99,14 +101,17 @@ bench after its open-loop search, `make loop-behavioural` closes the loop around
 under a second, and `make signoff` runs the whole sign-off. CI runs `.ci/run`, which installs its packages,
 builds from source, runs `make test` and then `signoff run` on every configuration in signoff/.
 
-A whole run of `.ci/run` on a fresh clone (CI=true, an empty HOME) took 34 minutes 23 s on this machine's
-8 cores and 180 core-minutes of CPU (178.3 user, 1.2 system), ending in `SIGNOFF OPEN`: inside the 45-minute
-target and the 200 core-minutes, so a 2-core machine needs about 90 minutes, inside CI's 120-minute limit. In
-that run the loop bench took 561, 490 and 613 s of CPU for its open-loop runs (tt, ss_hot, ff_cold) and 1286,
-1101 and 1648 s for the closed loop, the sampler bench 1802, 1147 and 1894 s, and the end-band bench under a
-minute a corner. The figures of a whole run move by a tenth or so with the load of the other benches. The closed loop at ff_cold sets the time; the sampler bench runs
-at a lower priority so that it does not hold the closed loops back. On a 2-core machine the same work runs in
-a different order.
+A whole run of `.ci/run` on a fresh clone (CI=true, an empty HOME) took 22 minutes 12 s on this machine's 8
+cores and 107 core-minutes of CPU (106.1 user, 0.8 system), ending in `SIGNOFF OPEN` with 8 of the 33
+specification items met and every failure on the pending list: inside the 45-minute target and the 200
+core-minutes, so a 2-core machine needs about 55 minutes, or 90 at the loaded figure below, inside CI's
+120-minute limit. In that run the loop bench took 397, 383 and 416 s of CPU for its open-loop runs (tt, ss_hot,
+ff_cold) and 916, 675 and 992 s for the closed loop, the sampler bench 696, 677 and 888 s, and the end-band
+bench 139, 93 and 97 s. The CPU figures depend on the load of the machine: a whole run on the netlists of this
+one, before the sampler bench's last change, with other simulations running beside it, took 39 minutes 59 s and
+180 core-minutes, and the loop's closed loop at ff_cold 1899 s. The closed loop at ff_cold sets the time; the
+sampler bench runs at a lower priority so that it does not hold the closed loops back. On a 2-core machine the
+same work runs in a different order.
 
 | tool | used for |
 |---|---|
