@@ -15,7 +15,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from loop import BenchError, cpu_seconds, env, header_at  # noqa: E402
-from measure import MeasureError, differential_edges, read_raw  # noqa: E402
+from measure import MeasureError, differential_edges, read_raw, run_bench  # noqa: E402
 
 BANDS = (0, 8, 15)
 DAC = 32
@@ -175,8 +175,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, MeasureError, OSError, ValueError) as error:
-        print(f"endbands bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "endbands bench", (BenchError, MeasureError, OSError, ValueError))

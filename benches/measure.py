@@ -540,6 +540,16 @@ def pick_phase_index(reads, transitions):
     return index, offset, number
 
 
+def run_bench(main, name, errors):
+    """Runs a bench's main and exits with its status; a listed error is printed under the bench's name and
+    exits with 1, so that signoff reads the run as failed."""
+    try:
+        sys.exit(main())
+    except errors as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
 def _format(value):
     if isinstance(value, (int, np.integer)):
         return str(int(value))

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, crossings, differential_edges, output_phase, read_raw  # noqa: E402
+from measure import MeasureError, crossings, differential_edges, output_phase, read_raw, run_bench  # noqa: E402
 
 BANDS = (0, 8, 15)
 DACS = (0, 32, 63)
@@ -329,8 +329,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, MeasureError, OSError, ValueError) as error:
-        print(f"ring bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "ring bench", (BenchError, MeasureError, OSError, ValueError))

@@ -575,3 +575,32 @@ def test_cli_direction(tmp_path, capsys):
     assert main(["loop", str(path), "--fin", "1.4e9", "--vdd", "1.8", "--preset-dac", "28",
                  "--direction", "up"]) == 0
     assert "locked = 1" in capsys.readouterr().out
+
+
+def test_run_bench_exits_with_the_status_of_main():
+    from measure import run_bench
+    with pytest.raises(SystemExit) as done:
+        run_bench(lambda: 0, "test bench", (MeasureError,))
+    assert done.value.code == 0
+
+
+def test_run_bench_prints_a_listed_error_and_fails(capsys):
+    from measure import run_bench
+
+    def broken():
+        raise MeasureError("no edge")
+
+    with pytest.raises(SystemExit) as done:
+        run_bench(broken, "test bench", (MeasureError,))
+    assert done.value.code == 1
+    assert "test bench: no edge" in capsys.readouterr().err
+
+
+def test_run_bench_lets_an_unlisted_error_through():
+    from measure import run_bench
+
+    def broken():
+        raise KeyError("missing")
+
+    with pytest.raises(KeyError):
+        run_bench(broken, "test bench", (MeasureError,))
