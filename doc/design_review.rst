@@ -264,7 +264,8 @@ Review of the revised sampler and centring
      - The DAC reaches at least -14 % and +14 % at every band and corner, and refinement parks the DAC at the
        code that the last count predicts.
      - Lockmap prints the reach of every band, and the model's drift rows also run at clocks midway between
-       band centres. Pending: no lockmap bench and no model yet.
+       band centres. Pending: no lockmap bench and no model yet. On the present ring (case 21) the DAC reaches
+       -12.5 % and +9.8 % at band 8 at tt (``make ring``), still short (dac_reach).
    * - 20
      - Trim takes 108 decisions once the half-step decisions are counted, each waiting 5 τ with τ up to 72 ns
        hot, so trim ends near 47 µs against 40.

@@ -33,9 +33,9 @@ those of the bench, given in the row.
 | whole IP | closed loop at 1.4 GHz (row loop_lock_typical, at least 1): loop.locked | 1 | `make loop` (band 12, centre DAC 30, preset 26, phase index 30) | schematic |
 | whole IP | lock flag after the acquisition entry; run stopped 13 logic clocks later | 1079.8 ns; 1228.3 ns | `make loop` | schematic |
 | whole IP | DAC code, preset to end; output phase over the last 100 cycles; slips | 26 to 29; 0.20° peak to peak; 0 | `make loop` | schematic |
-| whole IP | CPU time of one core, open-loop runs / closed loop | 397 s / 916 s (0.75 s per simulated ns), in the whole run of `.ci/run` | `make loop` | schematic |
-| whole IP | closed loop at ss_hot (row loop_lock, at least 1): locked, DAC preset to end (centre), lock flag | 1, 18 to 19 (22), 900.0 ns, 0.26° peak to peak; CPU 383 s / 675 s | `make loop CORNER=ss_hot` (band 15, phase index 31) | schematic |
-| whole IP | closed loop at ff_cold (row loop_lock): locked, DAC preset to end (centre), lock flag | 1, 28 to 29 (32), 908.0 ns, 0.20° peak to peak; CPU 416 s / 992 s | `make loop CORNER=ff_cold` (band 8, phase index 28) | schematic |
+| whole IP | CPU time of one core, open-loop runs / closed loop | 440 s / 1039 s (0.85 s per simulated ns), in the whole run of `.ci/run` | `make loop` | schematic |
+| whole IP | closed loop at ss_hot (row loop_lock, at least 1): locked, DAC preset to end (centre), lock flag | 1, 18 to 19 (22), 900.0 ns, 0.26° peak to peak; CPU 414 s / 894 s | `make loop CORNER=ss_hot` (band 15, phase index 31) | schematic |
+| whole IP | closed loop at ff_cold (row loop_lock): locked, DAC preset to end (centre), lock flag | 1, 28 to 29 (32), 908.0 ns, 0.20° peak to peak; CPU 466 s / 1126 s | `make loop CORNER=ff_cold` (band 8, phase index 28) | schematic |
 | sampler | kept decision over the 128 phase indices at the centre code: changes, indices apart (row sampler_sweep, 63 to 65) | 2, 64 at tt, ss_hot and ff_cold | `make sampler`, 1.4 GHz | schematic |
 | sampler | crossings of indices 30 and 31 from zero detuning; step between them (row sampler_step, at most 6°) | 1.98° and 4.25°; 2.27° | `make sampler`, 1.4 GHz (band 12, DAC 30) | schematic |
 | sampler | step between the two crossings at ss_hot / ff_cold (row sampler_step) | 3.51° (indices 31, 32) / 3.01° (indices 28, 29) | `make sampler`, 1.4 GHz, `CORNER=ss_hot` and `CORNER=ff_cold` | schematic |
@@ -91,7 +91,7 @@ On a fresh machine with the tools below, two commands do all the set-up:
 
 | command | what it does |
 |---|---|
-| `make loop` | builds the co-simulated logic and runs the closed loop on transistors at tt (about 36 minutes of CPU; the open-loop runs take up to four cores, the closed loop one) |
+| `make loop` | builds the co-simulated logic and runs the closed loop on transistors at tt (about 25 minutes of CPU; the open-loop runs take up to four cores, the closed loop one) |
 | `make test` | installs the Python packages, runs the tests of the measurement code, then the logic bench in Icarus and Verilator |
 
 `make endbands` and `make sampler` run the benches behind the project's own rows, and `make ring`, `make rx`
@@ -101,17 +101,18 @@ bench after its open-loop search, `make loop-behavioural` closes the loop around
 under a second, and `make signoff` runs the whole sign-off. CI runs `.ci/run`, which installs its packages,
 builds from source, runs `make test` and then `signoff run` on every configuration in signoff/.
 
-A whole run of `.ci/run` on a fresh clone (CI=true, an empty HOME) took 22 minutes 12 s on this machine's 8
-cores and 107 core-minutes of CPU (106.1 user, 0.8 system), ending in `SIGNOFF OPEN` with 8 of the 33
+A whole run of `.ci/run` on a fresh clone (CI=true, an empty HOME) took 24 minutes 40 s on this machine's 8
+cores and 123 core-minutes of CPU (122.5 user, 0.9 system), ending in `SIGNOFF OPEN` with 8 of the 33
 specification items met and every failure on the pending list: inside the 45-minute target and the 200
-core-minutes, so a 2-core machine needs about 55 minutes, or 90 at the loaded figure below, inside CI's
-120-minute limit. In that run the loop bench took 397, 383 and 416 s of CPU for its open-loop runs (tt, ss_hot,
-ff_cold) and 916, 675 and 992 s for the closed loop, the sampler bench 696, 677 and 888 s, and the end-band
-bench 139, 93 and 97 s. The CPU figures depend on the load of the machine: a whole run on the netlists of this
-one, before the sampler bench's last change, with other simulations running beside it, took 39 minutes 59 s and
-180 core-minutes, and the loop's closed loop at ff_cold 1899 s. The closed loop at ff_cold sets the time; the
-sampler bench runs at a lower priority so that it does not hold the closed loops back. On a 2-core machine the
-same work runs in a different order.
+core-minutes, so a 2-core machine needs about 65 minutes, or 90 at the loaded figure below, inside CI's
+120-minute limit. In that run the loop bench took 440, 414 and 466 s of CPU for its open-loop runs (tt, ss_hot,
+ff_cold) and 1039, 894 and 1126 s for the closed loop, the sampler bench 844, 802 and 1055 s, and the end-band
+bench 122, 78 and 82 s. The CPU figures depend on the load of the machine: the run before it, on the same
+netlists and benches but for one shared exit path, took 22 minutes 12 s and 107 core-minutes, and one with other
+simulations running beside it, before the sampler bench's last change, 39 minutes 59 s and 180 core-minutes, its
+closed loop at ff_cold 1899 s. The closed loop at ff_cold sets the time; the sampler bench runs at a lower
+priority so that it does not hold the closed loops back. On a 2-core machine the same work runs in a different
+order.
 
 | tool | used for |
 |---|---|
