@@ -6,15 +6,13 @@ It prints f0 at every band and temperature, the slowest band 15 and fastest band
 (rows endband_high and endband_low, design review case 22), and the change of f0 from -40 to 125 C at each
 band with the largest of them (row ring_drift, case 21).
 """
-import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from loop import BenchError, cpu_seconds, env, header_at  # noqa: E402
+from loop import BenchError, cpu_seconds, env, header_at, ngspice  # noqa: E402
 from measure import MeasureError, differential_edges, read_raw, run_bench  # noqa: E402
 
 BANDS = (0, 8, 15)
@@ -126,15 +124,7 @@ def run_temperature(label, temp, header_text, cells, vdd, work):
         stale = folder / f"band{band}.raw"
         if stale.exists():
             stale.unlink()
-    (folder / "deck.sp").write_text(deck(header_at(header_text, temp), cells, vdd))
-    log = folder / "ngspice.log"
-    with log.open("w") as output:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    bad = re.search(r"(?im)^\s*(error|fatal)\b.*$|^.*(timestep too small|simulation\(s\) aborted).*$", text)
-    if done.returncode != 0 or bad:
-        reason = bad.group(0).strip() if bad else f"exit {done.returncode}"
-        raise BenchError(f"ngspice failed in {folder}: {reason}")
+    ngspice(deck(header_at(header_text, temp), cells, vdd), folder, "deck")
     f0 = {}
     for band in BANDS:
         raw = read_raw(folder / f"band{band}.raw")
@@ -155,7 +145,7 @@ def main():
     with ThreadPoolExecutor(len(runs)) as pool:
         found = dict(pool.map(lambda item: run_temperature(item[0], item[1], header_text, cells, vdd, work),
                               runs.items()))
-    for label, temp in temps.items():
+    for label in temps:
         if label not in found:
             found[label] = found["own"]
     for label, temp in temps.items():

@@ -311,7 +311,9 @@ def control(tstop_ns, vectors, fin, raw="run.raw", stop=None):
             ".endc\n.end\n")
 
 
-def run(deck_text, folder, name):
+def ngspice(deck_text, folder, name):
+    """Writes NAME.sp in folder, runs it in ngspice and returns the text of NAME.log; a failed run, an error line
+    or an aborted analysis in the log raises BenchError."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
@@ -323,6 +325,12 @@ def run(deck_text, folder, name):
     if done.returncode != 0 or bad:
         reason = bad.group(0).strip() if bad else f"exit {done.returncode}"
         raise BenchError(f"ngspice failed in {deck}: {reason}")
+    return text
+
+
+def run(deck_text, folder, name):
+    text = ngspice(deck_text, folder, name)
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
     raw = read_raw(folder / "run.raw")
     plain = re.search(r"(?m)^v\(xana\.vbn\) = (\S+)", text)
     if not plain:
