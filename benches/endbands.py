@@ -44,7 +44,7 @@ vd3 dac3 0 0
 vd2 dac2 0 0
 vd1 dac1 0 0
 vd0 dac0 0 0
-xring inj_p inj_n band3 band2 band1 band0 dac5 dac4 dac3 dac2 dac1 dac0 vbn o1p o1n o2p o2n vdd 0 ring_core
+xring inj_p inj_n vdd band3 band2 band1 band0 dac5 dac4 dac3 dac2 dac1 dac0 vbn o1p o1n o2p o2n vdd 0 ring_core
 
 * the ring's loads at the top level: four phase buffers, a track-and-hold input and 6 fF of wire on
 * every node. The sampler's track-and-hold is stood in for by a cmos switch held on into 4.5 fF,

@@ -231,7 +231,7 @@ def sampler_clock_load(copies=4):
 
 
 def analog_ports():
-    return (["ckin_p", "ckin_n"] + BAND_BITS + DAC_BITS + TRIM_BITS + DETECTOR_BITS + PHASE_BITS
+    return (["ckin_p", "ckin_n", "inj_en"] + BAND_BITS + DAC_BITS + TRIM_BITS + DETECTOR_BITS + PHASE_BITS
             + list(PHASES) + ["clk", "ck_ref8", "samp_q", "det_q", "vdd", "vss"])
 
 
@@ -247,7 +247,7 @@ def open_instance(ports):
 
 
 def code_levels(band, dac, phase_index):
-    levels = dict(zip(BAND_BITS, bits(band, 4))) | dict(zip(DAC_BITS, bits(dac, 6)))
+    levels = {"inj_en": 1} | dict(zip(BAND_BITS, bits(band, 4))) | dict(zip(DAC_BITS, bits(dac, 6)))
     levels |= dict(zip(TRIM_BITS, bits(8, 4) * 8)) | dict.fromkeys(DETECTOR_BITS, 0)
     levels |= dict(zip(PHASE_BITS, bits(phase_index, len(PHASE_BITS))))
     return levels
@@ -589,7 +589,8 @@ def closed_loop(fin, vdd, band, preset, phase_index, delay, work):
     text = analog_top()
     deck = (preamble(f"beiquad closed loop, band {band} preset dac {preset} phase index {phase_index}", text)
             + sampler_clock_load() + kit_cell("sky130_fd_sc_hd__buf_2")
-            + "vdd vdd 0 {vdd}\n" + analog_instance(text) + phase_loads() + cosim_lines(band, preset, phase_index)
+            + "vdd vdd 0 {vdd}\nvc_inj_en inj_en 0 {vdd}\n" + analog_instance(text) + phase_loads()
+            + cosim_lines(band, preset, phase_index)
             + forwarded_clock(fin, delay) + ring_ic(vdd)
             + control(RUN_NS, vectors, fin, stop=f"v(finish) > {vdd / 2:.3f}"))
     raw = run(deck, folder, "loop")

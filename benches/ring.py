@@ -89,7 +89,7 @@ def deck(header, netlist, band, dac, fin, tstop, tmax):
         "rsn srcn ckin_n 50",
         "xrx ckin_p ckin_n inj_p inj_n sclk vbn vdd 0 rx",
         "",
-        "xring inj_p inj_n band3 band2 band1 band0 dac5 dac4 dac3 dac2 dac1 dac0 vbn "
+        "xring inj_p inj_n vring band3 band2 band1 band0 dac5 dac4 dac3 dac2 dac1 dac0 vbn "
         "o1p o1n o2p o2n vring 0 ring_core",
         "",
         "* phase buffer input and wire on every output; sclk's wire is in rx",

@@ -1,4 +1,4 @@
-.subckt ring_core inj_p inj_n band3 band2 band1 band0 dac5 dac4 dac3 dac2 dac1 dac0 vbn o1p o1n o2p o2n vdd vss
+.subckt ring_core inj_p inj_n inj_en band3 band2 band1 band0 dac5 dac4 dac3 dac2 dac1 dac0 vbn o1p o1n o2p o2n vdd vss
 
 * band reference: one current in every band, so the ring runs at one current density and f0 keeps one
 * temperature slope at every band (design review case 21); the band code switches capacitance alone
@@ -7,6 +7,10 @@ xmpr vbpr vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=
 xmpc vtail vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ half the band current
 xmtd vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ tail diode, one tail finger
 xcvt vtail vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, quiet tail gates
+
+* injection enable inverter
+xmen inj_enb inj_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xmep inj_enb inj_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, p/n 2
 
 * band code inverters
 xmbn0 bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -44,7 +48,11 @@ xm1d5 nd15 vtail vss vss sky130_fd_pr__nfet_01v8 w=15.36 l=0.5 nf=32 ad=4.4544 a
 xm1s5 t1 dac5 nd15 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ switch, scaled with the segment
 
 * stage 1 injection
-xc1i inj_p gi1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, 15x the gate
+xc1i inj_p ci1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, 15x the gate
+xm1gn ci1 inj_en gi1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pass gate, r c with the gate under 10 ps
+xm1gp ci1 inj_enb gi1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pass gate, p/n 2
+xm1hg gi1 inj_en vinj vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate to vinj while held, shunts the pass gate's off capacitance
+xm1hc ci1 inj_en vinj vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the coupling node at vinj while held, no step at enable
 xr1i gi1 vinj vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 40 kohm, high-pass at 20 MHz
 xm1i t1 gi1 si vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sets the locking range
 
@@ -94,7 +102,11 @@ xm2d5 nd25 vtail vss vss sky130_fd_pr__nfet_01v8 w=15.36 l=0.5 nf=32 ad=4.4544 a
 xm2s5 t2 dac5 nd25 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ switch, scaled with the segment
 
 * stage 2 injection
-xc2i inj_n gi2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, 15x the gate
+xc2i inj_n ci2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, 15x the gate
+xm2gn ci2 inj_en gi2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pass gate
+xm2gp ci2 inj_enb gi2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pass gate
+xm2hg gi2 inj_en vinj vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate to vinj while held
+xm2hc ci2 inj_en vinj vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ coupling node to vinj while held
 xr2i gi2 vinj vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 40 kohm, high-pass at 20 MHz
 xm2i t2 gi2 si vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sets the locking range
 
