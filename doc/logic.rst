@@ -2,20 +2,32 @@ Logic
 =====
 
 beiquad_logic runs on clk, the 0° phase divided by eight (62.5 to 87.5 MHz in lock, at most 175 MHz
-over all codes). It counts the received clock against its own clock, steers the ring's DAC from the
-sampler's decisions, flags lock and loss of lock, and holds the codes and a small register block. The
-only logic on ck_ref8 is the reference side of the frequency counter. rst_n is asserted
+over all codes). After reset it waits for the bias, finds the band and the DAC code of zero detuning
+by counting the received clock with injection held, searches the sampler's phase index with injection
+on, acquires lock with a bang-bang integrator, trims the duty cycle and spacing of the four phases, and
+then tracks drift. It also flags lock and loss of lock and holds a small register block.
+
+The only logic on ck_ref8 is the reference side of the frequency counter. rst_n is asserted
 asynchronously and released through a two-flop synchroniser in each clock domain, and samp_q, det_q
-and the register request each pass two flops before use.
+and the register request each pass two flops before use. The RTL is in rtl/, one module a file.
 
-Band search, band refinement, centring and trim are stubs in this version. After reset the codes
-stay at their reset values (band 8, DAC 32, every trim 8, offset 8, sampler phase index 8), the stubbed steps take one clock
-each, and after lock the sequencer passes straight through centring and trim to tracking. No
-cal_fail comes from a band search, and the WIDTH register reads 0.
+.. list-table:: Modules
+   :header-rows: 1
 
-The band search and refinement, when built, hold both injection gates at their bias level and decide
-by counts alone. With injection on, the ring locks in any band within its locking range of the input,
-the counts agree, and an untrimmed sampler would choose the band.
+   * - Module
+     - Function
+   * - beiquad_logic
+     - top level, control and preset registers, register read-back
+   * - beiquad_sequencer
+     - start-up sequence, band and zero-detuning arithmetic, phase search, integrator, lock and rail
+   * - beiquad_freq_counter
+     - counter on ck_ref8, Gray crossing to clk, 32-clock monitor windows and single counts of 8 to 128 clocks
+   * - beiquad_trim
+     - duty and spacing searches, trim codes and detector selection
+   * - beiquad_reg_port
+     - four-phase register handshake
+   * - beiquad_sync, beiquad_reset_sync
+     - two-flop synchronisers
 
 Ports
 -----
@@ -35,24 +47,31 @@ Ports
    * - rst_n
      - in
      - asynchronous reset, active low
-   * - samp_q, det_q
+   * - samp_q
      - in
-     - sampler and detector decisions (samp_q = 1 when the ring runs ahead of the sampler's crossing)
+     - sampler decision, high while the ring runs ahead of the sampler's crossing
+   * - det_q
+     - in
+     - detector decision, high when the XOR average is above the XNOR average with det_swap low, and
+       below it with det_swap high
    * - band[3:0], dac[5:0]
      - out
-     - ring codes, reset 8 and 32
-   * - tu[15:0], td[15:0]
+     - ring codes, higher is faster, reset 8 and 32
+   * - tu[19:0], td[19:0]
      - out
-     - pull-up and pull-down trims, phase k in bits 4k+3..4k, reset 8 each
+     - rising- and falling-edge trims of phase p in bits 5p+4..5p, a higher code an earlier edge, reset 16 each
    * - off[3:0]
      - out
-     - sampler offset trim, reset 8
+     - sampler offset trim, reset 8, set by register only
    * - det_sel[2:0], det_swap
      - out
-     - detector selection, reset 0
+     - detector selection and comparator swap, reset 0
    * - samp_quad[1:0], samp_code[4:0]
      - out
-     - sampler phase index 32 samp_quad + samp_code, reset quadrant 0, code 16
+     - sampler phase index 32 samp_quad + samp_code, reset 16
+   * - inj_en
+     - out
+     - injection enable, low from reset until the phase search
    * - lock, ready, cal_fail, rail
      - out
      - status
@@ -63,78 +82,302 @@ Ports
      - out
      - register acknowledge and read data
 
-Sequencer
----------
+Sequence
+--------
 
 .. list-table::
    :header-rows: 1
 
    * - State
      - Code
+     - inj_en
      - Action
    * - bias
      - 0
-     - waits 64 clocks after reset for the bias to settle
-   * - search
+     - 0
+     - waits 64 clocks after reset at band 8, DAC 32
+   * - band search
      - 1
-     - stub; parks the DAC at 32 when search is enabled, keeps the band
-   * - refine
+     - 0
+     - four binary decisions on the band from counts of 8, 8, 16 and 16 clocks at DAC 32
+   * - zero detuning
      - 2
-     - stub; restarts the counter windows and the decision phase
-   * - acquire
+     - 0
+     - a 32-clock count picks the nearer band and predicts the DAC code, two 128-clock counts correct it
+   * - phase search
      - 3
-     - DAC moves one LSB per update until lock
-   * - centre
+     - 1
+     - two decisions for samp_quad, five for samp_code and a one-code test, at the zero-detuning code
+   * - acquisition
      - 4
-     - stub, one clock
+     - 1
+     - DAC moves one LSB per update until lock
    * - trim
      - 5
-     - stub, one clock
-   * - track
+     - 1
+     - duty and spacing searches, tracking gear running
+   * - tracking
      - 6
-     - DAC moves in 1/64 LSB steps, ready follows lock
+     - 1
+     - DAC moves 1/64 LSB per update, ready follows lock
    * - fail
      - 7
-     - cal_fail set, waits for start or an acquisition entry
+     - 0
+     - cal_fail set, codes held, waits for start or an entry
 
-Writing start moves the sequencer to search from any state, and an acquisition entry moves it to
-acquire with the preset band and DAC codes. Both clear lock, ready and cal_fail. The sampler's phase
-comes from the PHASE register in every state, because the phase search is not built yet.
+In the band search the bits are decided from band 3 down. Each count starts with the band bit under
+test set, and a count below the expected one (a fast ring) clears it. Every count starts three clocks
+after the code change for the counter's synchroniser plus two clocks for the ring to settle, so that
+every counted reference edge comes after the change.
 
-Frequency counter
------------------
+Zero detuning counts 32 clocks at DAC 32. A count error e (the count less its expected value) moves
+the DAC by e times the codes per count of that window, which follow from the nominal DAC gain. Where
+that offset exceeds half a band step, the next band up or down is taken and the offset is reduced by
+one band step. The DAC is set to 32 plus the offset, and two counts of 128 clocks each correct it
+once more. The last code is kept as the zero-detuning code (register ZCODE) and the last count as
+ZCOUNT. The arithmetic takes six clocks after each count, one operation a clock for the 175 MHz
+clock, so a count of N clocks takes N + 12 clocks in all.
 
-A 9-bit binary counter on ck_ref8 is converted to Gray code in a register, passed to clk through two
-flops, converted back and registered. Every 32 logic clocks the difference from the previous sample
-is taken as the window count, and the two latest counts are kept. In lock a window counts 64
-(clk = f_ring/8, ck_ref8 = f_in/8, f_in = 2 f_ring), so one count is 1.6 % of frequency, and a count
-above 64 means that the ring is slow. The windows run freely. Entry to acquisition restarts them, so
-the first window after the restart is a full one.
+At band 15 a target above 63, or at band 0 a target below 0, by more than 7 codes after the 32-clock
+count or 2 codes after a 128-clock count means that the forwarded clock lies outside every band, or
+that there is none. The sequencer then parks the codes at band 15 and DAC 63, or at band 0 and DAC 0,
+sets cal_fail, leaves lock low and waits in fail for a new start. Without a clock every count is 0,
+so the band search ends at band 0 and the first count fails there.
 
-A window agrees when it counts 63 to 65. The two latest windows agree when both do and both started
-after the last restart.
+The phase search holds each index for ten clocks (80 output cycles) and takes the majority of the
+synchronised samp_q over the last eight, ties reading 1. The first two clocks are skipped, so the
+first kept sample is taken eight output cycles after the index changed. Indices 0 and 32 are read
+first and give the quadrant as shown below. The five code bits are then decided from bit 4 down,
+each kept when its index reads 1, which finds the last index that reads 1 before the crossing. The
+DAC is then moved one code down and that index read again. If it still reads 1, the crossing lies
+nearer the next index, which is kept instead. The DAC returns to the zero-detuning code and
+acquisition starts.
 
-Integrator
-----------
+.. list-table:: Quadrant from indices 0 and 32
+   :header-rows: 1
 
-The synchronised sampler decisions are summed over eight clocks. More than four ones make a down
-update, fewer than four an up update, and exactly four no update. A down update lowers the DAC
-because samp_q = 1 means that the ring runs ahead of the sampler's crossing.
+   * - Index 0 reads
+     - Index 32 reads
+     - samp_quad
+   * - 1
+     - 0
+     - 0
+   * - 1
+     - 1
+     - 1
+   * - 0
+     - 1
+     - 2
+   * - 0
+     - 0
+     - 3
 
-In acquisition each update moves the DAC by one LSB, saturating at 0 and 63. Lock is set at the first
-update whose sign is opposite to the previous update's, once the two latest windows agree. The
-tracking gear adds each update to a 12-bit accumulator whose top six bits are the DAC code, so 64
-updates make one LSB. The fraction starts at half an LSB on entry to tracking. Both gears update
-every eight clocks. The acquisition gear runs only before the lock flag.
+The search assumes that the sampler's crossing moves later in the ring's phase as the index grows,
+so that the index kept is the one where 1 turns to 0 as the index grows. The parameter INDEX_LATER
+set to 0 searches the complemented index for a sampler built the other way. The crossings must be
+in order across quadrant boundaries.
 
-Loss of lock
-------------
+The integrator sums the synchronised samp_q over eight clocks. More than four ones make a down
+update, fewer than four an up update, and exactly four no update. samp_q high means that the ring
+runs ahead of the crossing, so a majority of ones lowers the DAC. In acquisition each update moves
+the DAC by one LSB, saturating at 0 and 63. The monitor windows restart when injection is enabled
+and run on through the phase search, so they are valid when acquisition starts. Lock is set at the
+first update whose sign is opposite to the previous one once the two latest windows agree. After 255
+updates without lock the sequencer recalibrates from the band search.
 
-In tracking, lock is lost on a window that does not count 63 to 65, or on the rail flag. rail is set
-after 64 consecutive updates that push outward at DAC code 0 or 63, and clears on an update that
-pushes inward. After a loss the sequencer recalibrates from search unless hold is set, in which case
-it stays in tracking and sets lock again when the two latest windows agree. The rail flag in
-acquisition ends in fail with cal_fail set and the codes parked at the rail.
+From the lock flag on, through trim and tracking, each update adds or subtracts one from a 12-bit
+accumulator whose top six bits are the DAC code, so 64 updates make one LSB. The fraction starts at
+half an LSB. ready rises when trim has finished.
+
+Loss of lock is a monitor window that does not count 63 to 65 in trim or tracking, or the rail flag.
+rail is set after 64 consecutive updates that push outward at DAC code 0 or 63, and clears on an
+update that pushes inward. After a loss lock and ready fall, trim stops, and the sequencer
+recalibrates from the band search with injection held. With hold set it stays in tracking instead
+and sets lock again when the two latest windows agree, without resuming a trim that the loss
+stopped. The rail flag in acquisition ends in fail with cal_fail set, injection held and the DAC at
+the rail.
+
+Writing start moves the sequencer to the band search from any state. A step whose enable is cleared
+takes its code from the preset registers. Without the band search the preset band is used, without
+zero detuning the preset DAC code and without the phase search the preset phase index, and without
+trim the codes stay as written. The
+acquisition entry loads the preset band, DAC and phase and enters acquisition with inj_en high. The
+phase search entry loads the preset band and DAC, takes that DAC code as the zero-detuning code and
+enters the phase search with inj_en high. Start and both entries clear lock, ready and cal_fail.
+
+Counter
+-------
+
+A 12-bit binary counter on ck_ref8 is converted to Gray code in a register, passed to clk through two
+flops, converted back and registered, so a sample lags the reference by three clocks. A count is the
+difference of two samples N logic clocks apart. In lock clk is f_in/16 and ck_ref8 is f_in/8, so a
+window of N clocks counts 2N, and one count is 0.5/N of frequency. A count above 2N means that the
+ring is slow. Each count is good to one.
+
+.. list-table:: Counter constants (nominal DAC gain 0.46 % of f0 a code, band step 7.8 %)
+   :header-rows: 1
+
+   * - Window
+     - Expected count
+     - One count
+     - DAC codes per count
+     - Use
+   * - 8 clocks
+     - 16
+     - 6.3 %
+     -
+     - band bits 3 and 2
+   * - 16 clocks
+     - 32
+     - 3.1 %
+     -
+     - band bits 1 and 0
+   * - 32 clocks
+     - 64
+     - 1.6 %
+     - 3.40
+     - zero detuning, first count, and the monitor windows (agree at 63 to 65)
+   * - 128 clocks
+     - 256
+     - 0.39 %
+     - 0.85
+     - zero detuning, both corrections
+
+The codes per count are 10^6 / (2N DAC_GAIN_PPM), kept in 1/64 code (217/64 and 54/64). Half a
+band step is 8.5 codes and a band step 17.0 codes (BAND_STEP_PPM / DAC_GAIN_PPM). Both are
+parameters of beiquad_logic, and DAC_GAIN_PPM may be set as low as 2500 to follow the ring's
+measured gain.
+
+Trim
+----
+
+The detector's selection and the meaning of det_q are those of quad_det. The logic takes a decision
+as above = det_q xor det_swap, which is high when the selected duty or spacing exceeds its target.
+
+.. list-table:: Detector selections
+   :header-rows: 1
+
+   * - det_sel
+     - Pair
+     - Trimmed code
+   * - 0, 1, 2, 3
+     - (ph0, low), (ph90, low), (ph180, low), (ph270, low)
+     - duty of that phase
+   * - 4, 5, 6
+     - (ph0, ph90), (ph90, ph180), (ph180, ph270)
+     - position of ph90, ph180, ph270
+   * - 7
+     - (ph270, ph0)
+     - closing shift of ph90, ph180 and ph270
+
+Each phase has a duty and a position, both counted in half steps, from which its codes follow. A
+duty of d half steps moves the rising edge earlier by ceil(d/2) codes and the falling edge later by
+floor(d/2) codes, so the duty grows by one edge step for each half step while the phase moves by at
+most half an edge step. A
+position of p half steps moves both edges later, the falling edge by floor(p/2) codes and the rising
+edge by ceil(p/2) codes, so an odd value moves the rising edge alone. tu is 16 plus the rising edge's
+earlier move and td 16 less the falling edge's later move, clamped to 0 and 31.
+
+Duties are trimmed first, ph0 to ph270. The three spacings from ph0 follow, each moving the later
+phase of its pair from the position at which the phase before it ended, so that spacing errors of
+one sign do not add up against the search's range. Ph0 stays where it is. The fourth spacing
+(ph270, ph0) is then searched as a shift s that moves ph90, ph180 and ph270 by a third, two thirds
+and all of s, which shifts the three targets together and closes the fourth spacing. A decision
+above target raises s, since a wide fourth spacing means the other three are narrow.
+
+Every search runs twice. The first, with det_swap low, is a binary search over its whole range,
+-32 to 31 half steps for a duty and -16 to 15 for a position or the closing shift, in which each
+bit is kept when the trial reads below target. It ends on the last value below target, and its last
+decision is the half-step decision. The second, with det_swap high, searches eight half steps either
+side of the first result in four decisions. The result is the mean of the two, rounded down to a half
+step, so that the comparator's offset cancels. Each duty search takes ten decisions and each other
+search nine, 76 in all.
+
+The logic has no time reference, so the filters' waits are counted in clocks at 87.5 MHz, the
+fastest logic clock in lock, for a time constant of 72 ns (FILTER_TAU_PS), which leaves margin over
+the detector's nominal 54 ns for its spread with corner and temperature. The wait grows with the step of the decision, 1.4 τ for a half step and 0.7 τ more
+for each doubling. Four clocks are added for the codes' two registers, the comparator's clock edge
+and the synchroniser. The second search's first trial lies within a half step of the first search's
+last, and det_swap acts behind the filters, so it waits as for a half step.
+
+.. list-table:: Trim decisions
+   :header-rows: 1
+
+   * - Step of the decision
+     - Wait
+     - Clocks a decision
+   * - 1 half step
+     - 1.4 τ
+     - 14
+   * - 2 half steps
+     - 2.1 τ
+     - 19
+   * - 4 half steps
+     - 2.8 τ
+     - 23
+   * - 8 half steps
+     - 3.5 τ
+     - 28
+   * - 16 half steps
+     - 4.2 τ
+     - 32
+   * - 32 half steps
+     - 4.9 τ
+     - 36
+
+The closing search's shares of its shift take a register of their own, so each of its decisions
+waits a clock longer. After each pair of searches three clocks form the mean and move the phases.
+A duty search then takes 225 clocks (152, 70 and 3), a spacing search 189 (116, 70 and 3) and the
+closing search 198, 1667 clocks for the whole trim with its first and last clock. Trim stops on a
+loss of lock and leaves the codes where they were.
+
+Start-up time
+-------------
+
+The clock counts follow from the RTL. In lock the clock is 62.5 MHz at 1.0 GHz and 87.5 MHz at
+1.4 GHz. The bias wait runs on the free-running ring at band 8 and the band search on the bands it
+tries, 40 to 70 MHz, so their times are those of the lock clock only to about 20 %. The first
+reversal comes after two updates at the earliest and typically after three.
+
+.. list-table:: Start-up from reset
+   :header-rows: 1
+
+   * - Step
+     - Clocks
+     - Time at 1.0 GHz
+     - Time at 1.4 GHz
+   * - reset synchroniser and bias wait
+     - 67
+     - 1.07 µs
+     - 0.77 µs
+   * - band search
+     - 73
+     - 1.17 µs
+     - 0.83 µs
+   * - zero detuning
+     - 325
+     - 5.20 µs
+     - 3.71 µs
+   * - phase search
+     - 81
+     - 1.30 µs
+     - 0.93 µs
+   * - acquisition to the first reversal
+     - 17 to 41, typically 25
+     - 0.40 µs
+     - 0.29 µs
+   * - lock flag
+     - 571
+     - 9.1 µs of 10
+     - 6.5 µs of 10
+   * - trim
+     - 1667
+     - 26.7 µs
+     - 19.1 µs
+   * - ready
+     - 2238
+     - 35.8 µs of 40
+     - 25.6 µs of 40
 
 Register port
 -------------
@@ -146,7 +389,7 @@ the logic drops reg_ack once it sees reg_req low. An access takes about three lo
 dropping the acknowledge three more. reg_we, reg_addr and reg_wdata are sampled without
 synchronisers because the protocol holds them stable, so they are false paths for timing.
 
-.. list-table::
+.. list-table:: Registers
    :header-rows: 1
 
    * - Address
@@ -156,115 +399,147 @@ synchronisers because the protocol holds them stable, so they are false paths fo
    * - 0x0
      - CTRL
      - rw
-     - bit 0 start (strobe, reads 0), 1 hold, 2 search enable, 3 centring enable, 4 trim enable;
-       reset 0x1C
+     - bit 0 start (strobe, reads 0), 1 hold, 2 band search enable, 3 zero-detuning enable, 4 phase
+       search enable, 5 trim enable, reset 0x3C
    * - 0x1
      - STATUS
      - ro
-     - bit 0 lock, 1 ready, 2 cal_fail, 3 rail, 6:4 sequencer state, 7 det_q
+     - bit 0 lock, 1 ready, 2 cal_fail, 3 rail, 4 inj_en, 7:5 sequencer state
    * - 0x2
      - BAND
      - rw
-     - write sets the preset band, read gives the live band; preset reset 8
+     - write sets the preset band (reset 8), read gives the live band
    * - 0x3
      - DAC
      - rw
-     - write sets the preset DAC code, read gives the live code; preset reset 32
+     - write sets the preset DAC code (reset 32), read gives the live code
    * - 0x4
      - ENTRY
      - wo
-     - bit 0 loads the preset band and DAC and enters acquisition (strobe)
-   * - 0x5, 0x6
-     - TU_LOW, TU_HIGH
+     - bit 0 enters acquisition from the preset band, DAC and phase, bit 1 (with bit 0 clear) enters the
+       phase search from the preset band and DAC, strobes that read 0
+   * - 0x5
+     - PHASE
      - rw
-     - tu[7:0], tu[15:8]
-   * - 0x7, 0x8
-     - TD_LOW, TD_HIGH
-     - rw
-     - td[7:0], td[15:8]
-   * - 0x9
+     - write sets the preset phase index 32 samp_quad + samp_code (reset 16), read gives the live index
+   * - 0x6
      - OFF
      - rw
-     - off[3:0]
-   * - 0xA
+     - off[3:0], reset 8
+   * - 0x7
      - SEL
      - rw
-     - 2:0 det_sel, 3 det_swap
-   * - 0xB
-     - WIDTH
+     - 2:0 det_sel, 3 det_swap, writes ignored while trim runs, read bit 4 trim running
+   * - 0x8
+     - ZCODE
      - ro
-     - locking-range width from centring, in DAC LSB (0 while centring is a stub)
-   * - 0xC
+     - zero-detuning code of the last calibration, or the preset DAC code of an entry
+   * - 0x9, 0xA
+     - ZCOUNT_LOW, ZCOUNT_HIGH
+     - ro
+     - the last zero-detuning count, bits 7:0 and 11:8 (256 at zero detuning after a 128-clock count)
+   * - 0xB
      - COUNT
      - ro
-     - latest window count, 255 when above
-   * - 0xD
+     - latest monitor window count (64 in lock), 255 when above
+   * - 0xC
      - FRAC
      - ro
      - tracking fraction, 6 bits
-   * - 0xE
-     - PHASE
+   * - 0xD
+     - INDEX
      - rw
-     - 6:5 samp_quad, 4:0 samp_code; reset 0x10
+     - index of the entry that DATA reaches, 4 bits
+   * - 0xE
+     - DATA
+     - rw
+     - the indexed entry below
    * - 0xF
-     - 
+     - INPUTS
      - ro
-     - reads 0
+     - bit 0 samp_q, bit 1 det_q, after their synchronisers
+
+.. list-table:: Entries reached through INDEX and DATA
+   :header-rows: 1
+
+   * - INDEX
+     - Access
+     - Contents
+   * - 0 to 3
+     - rw
+     - tu of ph0, ph90, ph180, ph270 (5 bits)
+   * - 4 to 7
+     - rw
+     - td of ph0, ph90, ph180, ph270 (5 bits)
+   * - 8 to 11
+     - ro
+     - duty of ph0 to ph270 from the last trim, signed half steps
+   * - 12 to 14
+     - ro
+     - position of ph90, ph180, ph270 against ph0 from the last trim, closing shift included, signed half steps
+   * - 15
+     - ro
+     - closing shift, signed half steps
+
+Writes to the trim codes while trim runs are overwritten by its next trial.
 
 Co-simulation
 -------------
 
-The testbench wrapper benches/cosim/beiquad_cosim.v runs the logic inside ngspice through d_cosim
-and Verilator (``ngspice vlnggen -- --timing``). It is built by benches/cosim/build.sh into
+The wrapper benches/cosim/beiquad_cosim.v runs the logic inside ngspice through d_cosim and Verilator
+(``ngspice vlnggen -- --timing``). It is built by benches/cosim/build.sh into
 build/cosim/beiquad_cosim.so. d_cosim maps the first node of a bracketed list to the MSB of the
-Verilog vector. It takes the ports in the order of Verilator's generated header, which groups them
+Verilog vector and takes the ports in the order of Verilator's generated header, which groups them
 by storage size (up to 8, 16, 32 and 64 bits) before declaration order. Ports wider than 32 bits are
-handled wrongly by the shim, so the outputs are split into three vectors.
+handled wrongly by the shim, so the outputs are split into three vectors, and port_out comes first in
+the d_cosim output list, then code_out and trim_out.
 
-.. list-table::
+.. list-table:: Vectors
    :header-rows: 1
 
    * - Vector
      - Nodes, first to last
-   * - analog_in[21:0]
-     - clk ck_ref8 samp_q det_q rst_n, preset band 3..0, preset DAC 5..0, preset phase index 6..0
+   * - analog_in[23:0]
+     - clk ck_ref8 samp_q det_q rst_n, entry 1..0, preset band 3..0, preset DAC 5..0, preset phase
+       index 6..0
    * - port_out[8:0]
      - reg_ack, reg_rdata 7..0
-   * - code_out[26:0]
-     - done lock ready cal_fail rail finish, band 3..0, dac 5..0, det_sel 2..0, det_swap,
+   * - code_out[27:0]
+     - done lock ready cal_fail rail finish inj_en, band 3..0, dac 5..0, det_sel 2..0, det_swap,
        samp_quad 1..0, samp_code 4..0
    * - trim_out[31:0]
-     - tu 15..0, td 15..0
+     - tu3 4..1, tu2 4..1, tu1 4..1, tu0 4..1, td3 4..1, td2 4..1, td1 4..1, td0 4..1
 
-port_out comes first in the d_cosim output list, then code_out and trim_out. off[3:0] is not
-brought out, because no analog block uses it. finish is a testbench output that rises once lock has
-been high for 13 logic clocks (104 output cycles), so a deck can end its run there. Until done rises
-the wrapper holds its code outputs at the preset band, DAC and phase index and at the reset values of
-every other code, and holds the status and port bits at 0. Meanwhile it clocks the logic with its
-own 0.2 ns clock, resets it and writes BAND, DAC and PHASE through the four-phase port. It then hands the logic clock
-back to clk, waits four clk cycles and writes ENTRY. done rises with the acknowledge, about seven
-clk cycles after time zero (74 ns at 87.5 MHz), and from then on the logic's own outputs pass
-through. They equal the presets at that moment. rst_n from the deck is ignored until done and must
-be high.
+The phase buffers take four bits of each trim, so the wrapper drops each code's LSB. off[3:0] is not
+brought out, because no analog block uses it. finish rises once lock has been high for 13 logic
+clocks (104 output cycles) after done, so a deck can end its run there.
+
+.. list-table:: Entries of the wrapper
+   :header-rows: 1
+
+   * - entry
+     - Start
+     - done
+   * - 0
+     - the whole sequence from the bias wait, on the deck's clock and reset
+     - 0.6 ns
+   * - 1
+     - acquisition from the preset band, DAC and phase index, inj_en high
+     - about seven clk cycles (81 ns at 87.5 MHz)
+   * - 2
+     - phase search from the preset band and DAC, inj_en high
+     - about seven clk cycles
+
+The wrapper pulls the logic's reset low at 0.05 ns and releases it at 0.6 ns, so both clock domains
+see an edge on it in either simulator. For entry 0 it then hands the logic to clk and to rst_n from
+the deck. For entries 1 and 2 it clocks the logic with its own 0.2 ns clock, writes BAND, DAC and
+PHASE, hands the clock back to clk, waits four clk cycles and writes ENTRY on clk, because the first
+monitor window starts on that write and a sample still in flight from the fast clock would make it
+count short. done rises with the acknowledge. Until done the wrapper holds code_out at the preset
+band, DAC and phase index, with inj_en high for entries 1 and 2, det_sel and det_swap at 0 and the
+status bits low, trim_out at 8 on every line and port_out at 0. rst_n from the deck is ignored until
+done and must then be high.
 
 d_cosim drives every output to 0 at the DC operating point and until its first accepted time step
 plus its delay, whatever the wrapper does. A deck must therefore select each code that drives an
-analog block with done (preset while done is low), using XSPICE gates with explicit delays. done is
-0 at the operating point, so the presets reach the analog blocks from the start.
-
-Verification
-------------
-
-tb/run.sh runs tb/beiquad_logic_tb.sv in Icarus and in Verilator against a stand-in ring that is
-pulled to half the input frequency inside an 8 % locking range. It checks the reset codes with no
-unknown output, lock and ready from reset (144 clocks), a register write and read back, acquisition
-entry from presets 4 LSB off, the tracking gear's rate, loss of lock and recalibration with the input
-12 % off, and cal_fail at the rail with the input beyond the DAC span, as well as the PHASE register's
-reset value, write and read back. Each simulator prints ``failures = 0``. With the integrator's sign
-inverted nine checks fail.
-
-benches/loop_behavioural.sp closes the loop around the co-simulated logic with a phase-domain
-divide-by-two Adler ring (0.41 % per LSB, L = 8 %), a sampler that reads 1 while the ring runs ahead
-of its locked phase, read at the ck_ref8 rate, and ideal clocks. Entered in acquisition 4 LSB below the centre with a 30° phase error at 1.4 GHz, it sets lock
-at 903 ns and ready at 937 ns and ends at DAC 33 (centre 32.4) with the phase held. It runs in about
-one second. With the integrator's sign inverted the DAC runs to 6 and the ring slips.
+analog block with done (preset while done is low), using XSPICE gates with explicit delays.

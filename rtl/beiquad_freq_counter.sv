@@ -1,16 +1,21 @@
 module beiquad_freq_counter #(
-  parameter int WIDTH = 9
+  parameter int WIDTH = 12,
+  parameter int SETTLE_CLOCKS = 2
 ) (
   input  logic             ck_ref8,
   input  logic             ref_rst_n,
   input  logic             clk,
   input  logic             rst_n,
   input  logic             restart,
+  input  logic             measure_start,
+  input  logic [1:0]       measure_length,
   output logic [WIDTH-1:0] count,
   output logic [WIDTH-1:0] previous,
   output logic             valid,
   output logic             previous_valid,
-  output logic             strobe
+  output logic             strobe,
+  output logic [WIDTH-1:0] measure_count,
+  output logic             measure_done
 );
 
   // reference side
@@ -29,8 +34,6 @@ module beiquad_freq_counter #(
   // logic side
   logic [WIDTH-1:0] gray_sync;
   logic [WIDTH-1:0] current;
-  logic [WIDTH-1:0] base;
-  logic [4:0]       timer;
 
   beiquad_sync #(.WIDTH(WIDTH)) gray_synchroniser (
     .clk  (clk),
@@ -53,32 +56,87 @@ module beiquad_freq_counter #(
     else
       current <= gray_to_binary(gray_sync);
 
-  // windows of 32 clocks
+  // monitor windows of 32 clocks
+  logic [WIDTH-1:0] monitor_base;
+  logic [4:0]       monitor_timer;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      timer          <= '0;
-      base           <= '0;
+      monitor_timer  <= '0;
+      monitor_base   <= '0;
       count          <= '0;
       previous       <= '0;
       valid          <= 1'b0;
       previous_valid <= 1'b0;
       strobe         <= 1'b0;
     end else if (restart) begin
-      timer          <= '0;
-      base           <= current;
+      monitor_timer  <= '0;
+      monitor_base   <= current;
       valid          <= 1'b0;
       previous_valid <= 1'b0;
       strobe         <= 1'b0;
     end else begin
-      timer  <= timer + 1'b1;
-      strobe <= 1'b0;
-      if (timer == 5'd31) begin
-        count          <= current - base;
+      monitor_timer <= monitor_timer + 1'b1;
+      strobe        <= 1'b0;
+      if (monitor_timer == 5'd31) begin
+        count          <= current - monitor_base;
         previous       <= count;
-        base           <= current;
+        monitor_base   <= current;
         valid          <= 1'b1;
         previous_valid <= valid;
         strobe         <= 1'b1;
+      end
+    end
+
+  // one-shot measurement of 8, 16, 32 or 128 clocks
+  // The base is taken 3 + SETTLE_CLOCKS clocks after the start, since current
+  // lags the reference by the synchroniser's three clocks, so every counted
+  // reference edge falls after the ring has settled on its new code.
+  localparam int DELAY = 3 + SETTLE_CLOCKS;
+
+  logic [WIDTH-1:0] measure_base;
+  logic [7:0]       measure_timer;
+  logic             measure_delaying;
+  logic             measure_counting;
+
+  function automatic logic [7:0] window_clocks(input logic [1:0] length);
+    case (length)
+      2'd0:    return 8'd8;
+      2'd1:    return 8'd16;
+      2'd2:    return 8'd32;
+      default: return 8'd128;
+    endcase
+  endfunction
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      measure_base     <= '0;
+      measure_timer    <= '0;
+      measure_delaying <= 1'b0;
+      measure_counting <= 1'b0;
+      measure_count    <= '0;
+      measure_done     <= 1'b0;
+    end else begin
+      measure_done <= 1'b0;
+      if (measure_start) begin
+        measure_delaying <= 1'b1;
+        measure_counting <= 1'b0;
+        measure_timer    <= 8'(DELAY - 2);
+      end else if (measure_delaying) begin
+        measure_timer <= measure_timer - 1'b1;
+        if (measure_timer == '0) begin
+          measure_delaying <= 1'b0;
+          measure_counting <= 1'b1;
+          measure_base     <= current;
+          measure_timer    <= window_clocks(measure_length) - 1'b1;
+        end
+      end else if (measure_counting) begin
+        measure_timer <= measure_timer - 1'b1;
+        if (measure_timer == '0) begin
+          measure_counting <= 1'b0;
+          measure_count    <= current - measure_base;
+          measure_done     <= 1'b1;
+        end
       end
     end
 

@@ -1,4 +1,9 @@
-module beiquad_logic (
+module beiquad_logic #(
+  parameter int DAC_GAIN_PPM = 4600,
+  parameter int BAND_STEP_PPM = 78000,
+  parameter int FILTER_TAU_PS = 72000,
+  parameter bit INDEX_LATER = 1'b1
+) (
   input  logic        clk,
   input  logic        ck_ref8,
   input  logic        rst_n,
@@ -6,13 +11,14 @@ module beiquad_logic (
   input  logic        det_q,
   output logic [3:0]  band,
   output logic [5:0]  dac,
-  output logic [15:0] tu,
-  output logic [15:0] td,
+  output logic [19:0] tu,
+  output logic [19:0] td,
   output logic [3:0]  off,
   output logic [2:0]  det_sel,
   output logic        det_swap,
   output logic [1:0]  samp_quad,
   output logic [4:0]  samp_code,
+  output logic        inj_en,
   output logic        lock,
   output logic        ready,
   output logic        cal_fail,
@@ -25,33 +31,22 @@ module beiquad_logic (
   output logic [7:0]  reg_rdata
 );
 
-  localparam logic [2:0] BIAS    = 3'd0;
-  localparam logic [2:0] SEARCH  = 3'd1;
-  localparam logic [2:0] REFINE  = 3'd2;
-  localparam logic [2:0] ACQUIRE = 3'd3;
-  localparam logic [2:0] CENTRE  = 3'd4;
-  localparam logic [2:0] TRIM    = 3'd5;
-  localparam logic [2:0] TRACK   = 3'd6;
-  localparam logic [2:0] FAIL    = 3'd7;
-
   localparam logic [3:0] ADDR_CTRL   = 4'h0;
   localparam logic [3:0] ADDR_STATUS = 4'h1;
   localparam logic [3:0] ADDR_BAND   = 4'h2;
   localparam logic [3:0] ADDR_DAC    = 4'h3;
   localparam logic [3:0] ADDR_ENTRY  = 4'h4;
-  localparam logic [3:0] ADDR_TU_LOW = 4'h5;
-  localparam logic [3:0] ADDR_TU_HIGH = 4'h6;
-  localparam logic [3:0] ADDR_TD_LOW = 4'h7;
-  localparam logic [3:0] ADDR_TD_HIGH = 4'h8;
-  localparam logic [3:0] ADDR_OFF    = 4'h9;
-  localparam logic [3:0] ADDR_SEL    = 4'hA;
-  localparam logic [3:0] ADDR_WIDTH  = 4'hB;
-  localparam logic [3:0] ADDR_COUNT  = 4'hC;
-  localparam logic [3:0] ADDR_FRAC   = 4'hD;
-  localparam logic [3:0] ADDR_PHASE  = 4'hE;
-
-  localparam int BIAS_CLOCKS = 64;
-  localparam int RAIL_UPDATES = 64;
+  localparam logic [3:0] ADDR_PHASE  = 4'h5;
+  localparam logic [3:0] ADDR_OFF    = 4'h6;
+  localparam logic [3:0] ADDR_SEL    = 4'h7;
+  localparam logic [3:0] ADDR_ZCODE  = 4'h8;
+  localparam logic [3:0] ADDR_ZLOW   = 4'h9;
+  localparam logic [3:0] ADDR_ZHIGH  = 4'hA;
+  localparam logic [3:0] ADDR_COUNT  = 4'hB;
+  localparam logic [3:0] ADDR_FRAC   = 4'hC;
+  localparam logic [3:0] ADDR_INDEX  = 4'hD;
+  localparam logic [3:0] ADDR_DATA   = 4'hE;
+  localparam logic [3:0] ADDR_INPUTS = 4'hF;
 
   // resets and synchronisers
   logic rst_sync_n;
@@ -79,34 +74,33 @@ module beiquad_logic (
   );
 
   // frequency counter
-  logic       window_restart;
-  logic [8:0] window_count;
-  logic [8:0] previous_count;
-  logic       window_valid;
-  logic       previous_valid;
-  logic       window_strobe;
-  logic       count_near;
-  logic       windows_agree;
+  logic        window_restart;
+  logic [11:0] window_count;
+  logic [11:0] previous_count;
+  logic        window_valid;
+  logic        previous_valid;
+  logic        window_strobe;
+  logic        measure_start;
+  logic [1:0]  measure_length;
+  logic [11:0] measure_count;
+  logic        measure_done;
 
-  beiquad_freq_counter #(.WIDTH(9)) counter (
+  beiquad_freq_counter #(.WIDTH(12)) counter (
     .ck_ref8       (ck_ref8),
     .ref_rst_n     (ref_rst_n),
     .clk           (clk),
     .rst_n         (rst_sync_n),
     .restart       (window_restart),
+    .measure_start (measure_start),
+    .measure_length(measure_length),
     .count         (window_count),
     .previous      (previous_count),
     .valid         (window_valid),
     .previous_valid(previous_valid),
-    .strobe        (window_strobe)
+    .strobe        (window_strobe),
+    .measure_count (measure_count),
+    .measure_done  (measure_done)
   );
-
-  function automatic logic near_lock(input logic [8:0] value);
-    return value >= 9'd63 && value <= 9'd65;
-  endfunction
-
-  assign count_near    = near_lock(window_count);
-  assign windows_agree = window_valid && previous_valid && count_near && near_lock(previous_count);
 
   // register port
   logic       write;
@@ -129,242 +123,184 @@ module beiquad_logic (
     .reg_rdata (reg_rdata)
   );
 
+  // control and preset registers
   logic       hold;
-  logic       search_enable;
-  logic       centre_enable;
+  logic       band_enable;
+  logic       zero_enable;
+  logic       phase_enable;
   logic       trim_enable;
   logic [3:0] preset_band;
   logic [5:0] preset_dac;
-  logic [5:0] range_width;
-  logic [2:0] state;
-  logic [5:0] fraction;
+  logic [6:0] preset_phase;
+  logic [3:0] index;
   logic       start_request;
-  logic       entry_request;
+  logic       acquire_request;
+  logic       phase_request;
 
-  assign start_request = write && addr == ADDR_CTRL && wdata[0];
-  assign entry_request = write && addr == ADDR_ENTRY && wdata[0];
+  assign start_request   = write && addr == ADDR_CTRL && wdata[0];
+  assign acquire_request = write && addr == ADDR_ENTRY && wdata[0];
+  assign phase_request   = write && addr == ADDR_ENTRY && wdata[1] && !wdata[0];
 
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
-      hold          <= 1'b0;
-      search_enable <= 1'b1;
-      centre_enable <= 1'b1;
-      trim_enable   <= 1'b1;
-      preset_band   <= 4'd8;
-      preset_dac    <= 6'd32;
-      tu            <= {4{4'd8}};
-      td            <= {4{4'd8}};
-      off           <= 4'd8;
-      det_sel       <= '0;
-      det_swap      <= 1'b0;
-      samp_quad     <= 2'd0;
-      samp_code     <= 5'd16;
+      hold         <= 1'b0;
+      band_enable  <= 1'b1;
+      zero_enable  <= 1'b1;
+      phase_enable <= 1'b1;
+      trim_enable  <= 1'b1;
+      preset_band  <= 4'd8;
+      preset_dac   <= 6'd32;
+      preset_phase <= 7'd16;
+      off          <= 4'd8;
+      index        <= '0;
     end else if (write) begin
       case (addr)
         ADDR_CTRL: begin
-          hold          <= wdata[1];
-          search_enable <= wdata[2];
-          centre_enable <= wdata[3];
-          trim_enable   <= wdata[4];
+          hold         <= wdata[1];
+          band_enable  <= wdata[2];
+          zero_enable  <= wdata[3];
+          phase_enable <= wdata[4];
+          trim_enable  <= wdata[5];
         end
-        ADDR_BAND:    preset_band <= wdata[3:0];
-        ADDR_DAC:     preset_dac  <= wdata[5:0];
-        ADDR_TU_LOW:  tu[7:0]     <= wdata;
-        ADDR_TU_HIGH: tu[15:8]    <= wdata;
-        ADDR_TD_LOW:  td[7:0]     <= wdata;
-        ADDR_TD_HIGH: td[15:8]    <= wdata;
-        ADDR_OFF:     off         <= wdata[3:0];
-        ADDR_SEL: begin
-          det_sel  <= wdata[2:0];
-          det_swap <= wdata[3];
-        end
-        ADDR_PHASE: {samp_quad, samp_code} <= wdata[6:0];
+        ADDR_BAND:  preset_band  <= wdata[3:0];
+        ADDR_DAC:   preset_dac   <= wdata[5:0];
+        ADDR_PHASE: preset_phase <= wdata[6:0];
+        ADDR_OFF:   off          <= wdata[3:0];
+        ADDR_INDEX: index        <= wdata[3:0];
         default: ;
       endcase
     end
 
-  // byte views, so Icarus sees no part selects inside always_comb
-  logic [7:0] tu_low;
-  logic [7:0] tu_high;
-  logic [7:0] td_low;
-  logic [7:0] td_high;
-  logic [7:0] count_byte;
+  // sequencer
+  logic        trim_start;
+  logic        trim_stop;
+  logic        trim_done;
+  logic [6:0]  phase_index;
+  logic [2:0]  state;
+  logic [5:0]  fraction;
+  logic [5:0]  zero_code;
+  logic [11:0] zero_count;
 
-  assign {tu_high, tu_low} = tu;
-  assign {td_high, td_low} = td;
-  assign count_byte = window_count > 9'd255 ? 8'hFF : 8'(window_count);
+  beiquad_sequencer #(
+    .DAC_GAIN_PPM (DAC_GAIN_PPM),
+    .BAND_STEP_PPM(BAND_STEP_PPM),
+    .INDEX_LATER  (INDEX_LATER)
+  ) sequencer (
+    .clk            (clk),
+    .rst_n          (rst_sync_n),
+    .samp_sync      (samp_sync),
+    .window_count   (window_count),
+    .previous_count (previous_count),
+    .window_valid   (window_valid),
+    .previous_valid (previous_valid),
+    .window_strobe  (window_strobe),
+    .window_restart (window_restart),
+    .measure_start  (measure_start),
+    .measure_length (measure_length),
+    .measure_count  (measure_count),
+    .measure_done   (measure_done),
+    .start_request  (start_request),
+    .acquire_request(acquire_request),
+    .phase_request  (phase_request),
+    .hold           (hold),
+    .band_enable    (band_enable),
+    .zero_enable    (zero_enable),
+    .phase_enable   (phase_enable),
+    .trim_enable    (trim_enable),
+    .preset_band    (preset_band),
+    .preset_dac     (preset_dac),
+    .preset_phase   (preset_phase),
+    .trim_start     (trim_start),
+    .trim_abort     (trim_stop),
+    .trim_done      (trim_done),
+    .band           (band),
+    .dac            (dac),
+    .phase_index    (phase_index),
+    .inj_en         (inj_en),
+    .lock           (lock),
+    .ready          (ready),
+    .cal_fail       (cal_fail),
+    .rail           (rail),
+    .state          (state),
+    .fraction       (fraction),
+    .zero_code      (zero_code),
+    .zero_count     (zero_count)
+  );
+
+  assign {samp_quad, samp_code} = phase_index;
+
+  // trim
+  logic        trim_busy;
+  logic [31:0] duty;
+  logic [23:0] position;
+  logic [7:0]  closure;
+
+  beiquad_trim #(.FILTER_TAU_PS(FILTER_TAU_PS)) trim (
+    .clk         (clk),
+    .rst_n       (rst_sync_n),
+    .start       (trim_start),
+    .stop        (trim_stop),
+    .det_sync    (det_sync),
+    .code_write  (write && addr == ADDR_DATA && !index[3]),
+    .code_index  (index[2:0]),
+    .code_data   (wdata[4:0]),
+    .select_write(write && addr == ADDR_SEL),
+    .select_data (wdata[3:0]),
+    .tu          (tu),
+    .td          (td),
+    .det_sel     (det_sel),
+    .det_swap    (det_swap),
+    .busy        (trim_busy),
+    .done        (trim_done),
+    .duty        (duty),
+    .position    (position),
+    .closure     (closure)
+  );
+
+  // indexed view: trim codes, then the searches' results in half steps, each a byte so that Icarus
+  // sees no part selects inside always_comb
+  logic [7:0] entries [16];
+  logic [7:0] indexed;
+
+  for (genvar p = 0; p < 4; p++) begin : phase_entries
+    assign entries[p]     = {3'b000, tu[5*p +: 5]};
+    assign entries[p + 4] = {3'b000, td[5*p +: 5]};
+    assign entries[p + 8] = duty[8*p +: 8];
+  end
+
+  for (genvar p = 0; p < 3; p++) begin : position_entries
+    assign entries[p + 12] = position[8*p +: 8];
+  end
+
+  assign entries[15] = closure;
+  assign indexed     = entries[index];
+
+  logic [7:0] count_byte;
+  logic [7:0] zero_low;
+  logic [7:0] zero_high;
+
+  assign count_byte = window_count > 12'd255 ? 8'hFF : window_count[7:0];
+  assign zero_low   = zero_count[7:0];
+  assign zero_high  = {4'b0000, zero_count[11:8]};
 
   always_comb
     case (addr)
-      ADDR_CTRL:    read_value = {3'b000, trim_enable, centre_enable, search_enable, hold, 1'b0};
-      ADDR_STATUS:  read_value = {det_sync, state, rail, cal_fail, ready, lock};
-      ADDR_BAND:    read_value = {4'b0000, band};
-      ADDR_DAC:     read_value = {2'b00, dac};
-      ADDR_TU_LOW:  read_value = tu_low;
-      ADDR_TU_HIGH: read_value = tu_high;
-      ADDR_TD_LOW:  read_value = td_low;
-      ADDR_TD_HIGH: read_value = td_high;
-      ADDR_OFF:     read_value = {4'b0000, off};
-      ADDR_SEL:     read_value = {4'b0000, det_swap, det_sel};
-      ADDR_WIDTH:   read_value = {2'b00, range_width};
-      ADDR_COUNT:   read_value = count_byte;
-      ADDR_FRAC:    read_value = {2'b00, fraction};
-      ADDR_PHASE:   read_value = {1'b0, samp_quad, samp_code};
-      default:      read_value = '0;
+      ADDR_CTRL:   read_value = {2'b00, trim_enable, phase_enable, zero_enable, band_enable, hold, 1'b0};
+      ADDR_STATUS: read_value = {state, inj_en, rail, cal_fail, ready, lock};
+      ADDR_BAND:   read_value = {4'b0000, band};
+      ADDR_DAC:    read_value = {2'b00, dac};
+      ADDR_PHASE:  read_value = {1'b0, phase_index};
+      ADDR_OFF:    read_value = {4'b0000, off};
+      ADDR_SEL:    read_value = {3'b000, trim_busy, det_swap, det_sel};
+      ADDR_ZCODE:  read_value = {2'b00, zero_code};
+      ADDR_ZLOW:   read_value = zero_low;
+      ADDR_ZHIGH:  read_value = zero_high;
+      ADDR_COUNT:  read_value = count_byte;
+      ADDR_FRAC:   read_value = {2'b00, fraction};
+      ADDR_INDEX:  read_value = {4'b0000, index};
+      ADDR_DATA:   read_value = indexed;
+      ADDR_INPUTS: read_value = {6'b000000, det_sync, samp_sync};
+      default:     read_value = '0;
     endcase
-
-  // centring is not built yet, so no width is found
-  assign range_width = '0;
-
-  // bang-bang decisions over eight clocks
-  // samp_q is high while the ring runs ahead of the sampler's crossing, so a majority of ones slows it
-  logic [2:0] phase;
-  logic [3:0] ones;
-  logic [3:0] tally;
-  logic       update;
-  logic       step_up;
-  logic       step_down;
-
-  assign tally     = ones + {3'b000, samp_sync};
-  assign update    = phase == 3'd7;
-  assign step_up   = update && tally < 4'd4;
-  assign step_down = update && tally > 4'd4;
-
-  always_ff @(posedge clk or negedge rst_sync_n)
-    if (!rst_sync_n) begin
-      phase <= '0;
-      ones  <= '0;
-    end else if (window_restart) begin
-      phase <= '0;
-      ones  <= '0;
-    end else begin
-      phase <= phase + 1'b1;
-      ones  <= update ? 4'd0 : tally;
-    end
-
-  // rail detection
-  logic [6:0] rail_updates;
-  logic       push_out;
-  logic       push_in;
-
-  assign push_out = (step_up && dac == 6'd63) || (step_down && dac == 6'd0);
-  assign push_in  = (step_up && dac != 6'd63) || (step_down && dac != 6'd0);
-  assign rail     = rail_updates == 7'(RAIL_UPDATES);
-
-  // sequencer and integrator
-  logic [6:0] bias_timer;
-  logic       last_up;
-  logic       last_down;
-  logic       reversal;
-  logic       lost;
-
-  assign reversal = (step_up && last_down) || (step_down && last_up);
-  assign lost     = rail || (window_strobe && !count_near);
-
-  assign window_restart = entry_request || (state == REFINE);
-
-  always_ff @(posedge clk or negedge rst_sync_n)
-    if (!rst_sync_n) begin
-      state        <= BIAS;
-      bias_timer   <= '0;
-      band         <= 4'd8;
-      dac          <= 6'd32;
-      fraction     <= '0;
-      lock         <= 1'b0;
-      ready        <= 1'b0;
-      cal_fail     <= 1'b0;
-      last_up      <= 1'b0;
-      last_down    <= 1'b0;
-      rail_updates <= '0;
-    end else if (entry_request) begin
-      state        <= ACQUIRE;
-      band         <= preset_band;
-      dac          <= preset_dac;
-      lock         <= 1'b0;
-      ready        <= 1'b0;
-      cal_fail     <= 1'b0;
-      last_up      <= 1'b0;
-      last_down    <= 1'b0;
-      rail_updates <= '0;
-    end else if (start_request) begin
-      state        <= SEARCH;
-      lock         <= 1'b0;
-      ready        <= 1'b0;
-      cal_fail     <= 1'b0;
-      rail_updates <= '0;
-    end else begin
-      if (push_out && !rail)
-        rail_updates <= rail_updates + 1'b1;
-      else if (push_in)
-        rail_updates <= '0;
-
-      case (state)
-        BIAS: begin
-          bias_timer <= bias_timer + 1'b1;
-          if (bias_timer == 7'(BIAS_CLOCKS - 1))
-            state <= SEARCH;
-        end
-
-        // band search is a stub that keeps the band and parks the dac at 32
-        SEARCH: begin
-          if (search_enable)
-            dac <= 6'd32;
-          state <= REFINE;
-        end
-
-        REFINE: begin
-          last_up      <= 1'b0;
-          last_down    <= 1'b0;
-          rail_updates <= '0;
-          state        <= ACQUIRE;
-        end
-
-        ACQUIRE: begin
-          if (step_up && dac != 6'd63)
-            dac <= dac + 1'b1;
-          else if (step_down && dac != 6'd0)
-            dac <= dac - 1'b1;
-          if (step_up || step_down) begin
-            last_up   <= step_up;
-            last_down <= step_down;
-          end
-
-          if (rail) begin
-            cal_fail <= 1'b1;
-            state    <= FAIL;
-          end else if (reversal && windows_agree) begin
-            lock     <= 1'b1;
-            fraction <= 6'd32;
-            state    <= centre_enable ? CENTRE : trim_enable ? TRIM : TRACK;
-          end
-        end
-
-        // centring and trim are not built yet and pass straight on
-        CENTRE: state <= trim_enable ? TRIM : TRACK;
-
-        TRIM: state <= TRACK;
-
-        TRACK: begin
-          if (step_up && {dac, fraction} != 12'hFFF)
-            {dac, fraction} <= {dac, fraction} + 1'b1;
-          else if (step_down && {dac, fraction} != 12'h000)
-            {dac, fraction} <= {dac, fraction} - 1'b1;
-
-          if (lost) begin
-            lock  <= 1'b0;
-            ready <= 1'b0;
-            if (!hold)
-              state <= SEARCH;
-          end else if (!lock && window_strobe && windows_agree) begin
-            lock  <= 1'b1;
-            ready <= 1'b1;
-          end else begin
-            ready <= lock;
-          end
-        end
-
-        FAIL: ;
-      endcase
-    end
 
 endmodule

@@ -2,28 +2,79 @@
 
 module beiquad_logic_tb;
 
-  // stand-in ring and input
-  real fin = 1.4e9;
-  real dac_centre = 32.4;
-  real dac_gain = 0.0041;
-  real lock_range = 0.08;
-  real fring_centre = 0.7e9;
+  localparam real PI = 3.14159265358979;
 
-  logic clk = 1'b0;
-  logic ck_ref8 = 1'b0;
-  logic rst_n = 1'b0;
-  logic samp_q = 1'b0;
-  logic det_q = 1'b0;
+  // analog model, nominal typical values named as the model's parameters and not fitted to any corner
+  // Trim steps are in ps, as the buffers give them, and f0 of the other bands follows from band_ratio.
+  localparam real f0_b8 = 600.0e6;              // f0 at band 8, DAC 32
+  localparam real band_ratio = 1.07;            // f0 from one band to the next
+  localparam real g1 = 0.0046;                  // fraction of f0 a DAC code
+  localparam real lock_range = 0.08;            // one-sided, fraction of f0 (the model's lock)
+  localparam real phase_step = 2.0 * PI / 128;  // sampler crossing a phase index, rad of theta
+  localparam real rise_step = 4.1;              // ps earlier a tu code
+  localparam real fall_step = 4.4;              // ps earlier a td code
+  localparam real rise_on_fall = 0.84;          // ps earlier of the falling edge a tu code
+  localparam real fall_on_rise = 1.17;          // ps earlier of the rising edge a td code
+  localparam real filter_tau = 54.0;            // ns, detector RC filters
+  localparam real comparator_offset = 0.7;      // deg
 
+  // untrimmed edge errors, ps
+  function automatic real rise_error(input int phase);
+    case (phase)
+      0: return 0.0;
+      1: return 14.0;
+      2: return -6.0;
+      default: return 10.0;
+    endcase
+  endfunction
+
+  function automatic real fall_error(input int phase);
+    case (phase)
+      0: return 29.0;
+      1: return -29.0;
+      2: return 8.0;
+      default: return -26.0;
+    endcase
+  endfunction
+
+  // limits of the checks
+  localparam real LOCK_LIMIT_US = 10.0;
+  localparam real READY_LIMIT_US = 40.0;
+  localparam real FAIL_LIMIT_US = 40.0;
+  localparam real DETUNE_LIMIT = 2.0 * g1;
+  localparam real INDEX_LIMIT = 2.0;
+  localparam real CODE_LIMIT = 2.0;
+  localparam real QUAD_LIMIT_DEG = 2.5;
+  localparam real DUTY_LIMIT_PCT = 1.5;
+
+  // registers
+  localparam logic [3:0] ADDR_CTRL = 4'h0;
+  localparam logic [3:0] ADDR_STATUS = 4'h1;
+  localparam logic [3:0] ADDR_BAND = 4'h2;
+  localparam logic [3:0] ADDR_DAC = 4'h3;
+  localparam logic [3:0] ADDR_ENTRY = 4'h4;
+  localparam logic [3:0] ADDR_PHASE = 4'h5;
+  localparam logic [3:0] ADDR_ZCODE = 4'h8;
+  localparam int CTRL_START = 0;
+  localparam int CTRL_HOLD = 1;
+  localparam int ENTRY_ACQUIRE = 0;
+  localparam int ENTRY_PHASE = 1;
+
+  logic        clk = 1'b0;
+  logic        ck_ref8 = 1'b0;
+  logic        rst_n;
+  logic        samp_q = 1'b0;
+  logic        det_q = 1'b0;
   logic [3:0]  band;
   logic [5:0]  dac;
-  logic [15:0] tu;
-  logic [15:0] td;
+  logic [19:0] tu;
+  logic [19:0] td;
   logic [3:0]  off;
   logic [2:0]  det_sel;
   logic        det_swap;
   logic [1:0]  samp_quad;
   logic [4:0]  samp_code;
+  logic        inj_en;
   logic        lock;
   logic        ready;
   logic        cal_fail;
@@ -35,47 +86,348 @@ module beiquad_logic_tb;
   logic        reg_ack;
   logic [7:0]  reg_rdata;
 
-  beiquad_logic dut (.*);
+  beiquad_logic dut (
+    .clk      (clk),
+    .ck_ref8  (ck_ref8),
+    .rst_n    (rst_n),
+    .samp_q   (samp_q),
+    .det_q    (det_q),
+    .band     (band),
+    .dac      (dac),
+    .tu       (tu),
+    .td       (td),
+    .off      (off),
+    .det_sel  (det_sel),
+    .det_swap (det_swap),
+    .samp_quad(samp_quad),
+    .samp_code(samp_code),
+    .inj_en   (inj_en),
+    .lock     (lock),
+    .ready    (ready),
+    .cal_fail (cal_fail),
+    .rail     (rail),
+    .reg_req  (reg_req),
+    .reg_we   (reg_we),
+    .reg_addr (reg_addr),
+    .reg_wdata(reg_wdata),
+    .reg_ack  (reg_ack),
+    .reg_rdata(reg_rdata)
+  );
 
+  logic [78:0] outputs;
+  assign outputs = {band, dac, tu, td, off, det_sel, det_swap, samp_quad, samp_code, inj_en,
+                    lock, ready, cal_fail, rail, reg_ack, reg_rdata};
+
+  // ring frequency
+  function automatic int known(input logic [6:0] code);
+    return (^code === 1'bx) ? 0 : int'(code);
+  endfunction
+
+  function automatic real f0_at(input int band_code, input real dac_code);
+    return f0_b8 * (band_ratio ** (band_code - 8)) * (1.0 + g1 * (dac_code - 32.0));
+  endfunction
+
+  // edge model: each phase's rising and falling edge against its ideal place, in ps
+  real tu_value[4];
+  real td_value[4];
+
+  function automatic real rise_shift(input int phase);
+    return rise_error(phase) - rise_step * (tu_value[phase] - 16.0) - fall_on_rise * (td_value[phase] - 16.0);
+  endfunction
+
+  function automatic real fall_shift(input int phase);
+    return fall_error(phase) - fall_step * (td_value[phase] - 16.0) - rise_on_fall * (tu_value[phase] - 16.0);
+  endfunction
+
+  task automatic take_codes();
+    for (int phase = 0; phase < 4; phase++) begin
+      tu_value[phase] = real'(known({2'b00, tu[5*phase +: 5]}));
+      td_value[phase] = real'(known({2'b00, td[5*phase +: 5]}));
+    end
+  endtask
+
+  // duty, or spacing to the next phase as the mean of both edges' spacings, less its ideal, in deg;
+  // XOR and XNOR averages differ by this much
+  function automatic real detector_error(input int selection, input real period_ps);
+    int first;
+    int second;
+    first = selection % 4;
+    second = (first + 1) % 4;
+    if (selection < 4)
+      return (fall_shift(first) - rise_shift(first)) * 360.0 / period_ps;
+    return (rise_shift(second) - rise_shift(first) + fall_shift(second) - fall_shift(first)) * 180.0 / period_ps;
+  endfunction
+
+  function automatic real quadrature_error(input real period_ps);
+    real worst;
+    real error;
+    worst = 0.0;
+    for (int phase = 0; phase < 4; phase++) begin
+      error = (rise_shift((phase + 1) % 4) - rise_shift(phase)) * 360.0 / period_ps;
+      if (error < 0.0)
+        error = -error;
+      if (error > worst)
+        worst = error;
+    end
+    return worst;
+  endfunction
+
+  function automatic real duty_error(input real period_ps);
+    real worst;
+    real error;
+    worst = 0.0;
+    for (int phase = 0; phase < 4; phase++) begin
+      error = (fall_shift(phase) - rise_shift(phase)) * 100.0 / period_ps;
+      if (error < 0.0)
+        error = -error;
+      if (error > worst)
+        worst = error;
+    end
+    return worst;
+  endfunction
+
+  // ideal codes, continuous: every duty 50 % and every rising edge in its place, with phase 0's tu
+  // where the logic left it, since a common shift of all edges is free
+  real ideal_tu[4];
+  real ideal_td[4];
+
+  task automatic ideal_codes(input real tu0);
+    real a;
+    real b;
+    real target;
+    real det;
+    real rise;
+    real duty;
+    a = rise_step - rise_on_fall;
+    b = fall_step - fall_on_rise;
+    ideal_tu[0] = tu0;
+    ideal_td[0] = 16.0 + (a * (tu0 - 16.0) - (rise_error(0) - fall_error(0))) / b;
+    target = rise_error(0) - rise_step * (tu0 - 16.0) - fall_on_rise * (ideal_td[0] - 16.0);
+    det = -rise_step * b - fall_on_rise * a;
+    for (int phase = 1; phase < 4; phase++) begin
+      rise = rise_error(phase) - target;
+      duty = rise_error(phase) - fall_error(phase);
+      ideal_tu[phase] = 16.0 + (-rise * b - fall_on_rise * duty) / det;
+      ideal_td[phase] = 16.0 + (rise_step * duty - a * rise) / det;
+    end
+  endtask
+
+  // ring and clock state
+  real fin_hz = 0.0;
+  real cross_index = 40.0;
+  real theta = 0.3;
+  real input_phase = 0.0;
+  real ref_edge = 8.0 * PI;
+  real ring_edge = 8.0 * PI;
+  real model_time = 0.0;
+  real ring_f0 = f0_b8;
+  real detector_goal = 0.0;
+  real detector_level = 0.0;
+
+  always @(band or dac)
+    ring_f0 = f0_at(known({3'b000, band}), real'(known({1'b0, dac})));
+
+  always @(band or dac or tu or td or det_sel) begin
+    take_codes();
+    detector_goal = detector_error(known({4'b0000, det_sel}),
+                                   1.0e12 / f0_at(known({3'b000, band}), real'(known({1'b0, dac}))));
+  end
+
+  // The hot path below is static and calls $sin inline, since Icarus spends most of its time on
+  // automatic frames and function calls there.
+  function bit injecting();
+    return inj_en === 1'b1 && fin_hz > 0.0;
+  endfunction
+
+  function real theta_rate();
+    real rate;
+    rate = 2.0 * PI * ring_f0 - PI * fin_hz;
+    if (injecting())
+      rate = rate - 2.0 * PI * ring_f0 * lock_range * $sin(2.0 * theta);
+    return rate;
+  endfunction
+
+  // theta' = 2 pi f0 - pi fin - 2 pi f0 L sin 2 theta, RK4 in steps of at most 0.8 ns while injected
+  task advance(input real dt_ns, input bit inject);
+    int steps;
+    real h;
+    real detune;
+    real pull;
+    real k1;
+    real k2;
+    real k3;
+    real k4;
+    detune = 2.0 * PI * ring_f0 - PI * fin_hz;
+    if (inject && dt_ns > 0.0) begin
+      steps = int'($ceil(dt_ns / 0.8));
+      h = dt_ns * 1.0e-9 / steps;
+      pull = 2.0 * PI * ring_f0 * lock_range;
+      for (int i = 0; i < steps; i++) begin
+        k1 = detune - pull * $sin(2.0 * theta);
+        k2 = detune - pull * $sin(2.0 * theta + h * k1);
+        k3 = detune - pull * $sin(2.0 * theta + h * k2);
+        k4 = detune - pull * $sin(2.0 * theta + 2.0 * h * k3);
+        theta = theta + h * (k1 + 2.0 * k2 + 2.0 * k3 + k4) / 6.0;
+      end
+    end else
+      theta = theta + detune * dt_ns * 1.0e-9;
+    input_phase = input_phase + 2.0 * PI * fin_hz * dt_ns * 1.0e-9;
+    detector_level = detector_level + (detector_goal - detector_level) * (1.0 - $exp(-dt_ns / filter_tau));
+  endtask
+
+  // The output phase that keeps one decision in two selects the same half cycle in either lock
+  // state, so the kept decision sees theta folded into half a turn.
+  function bit sampler_decision(input int index);
+    real folded;
+    real crossing;
+    folded = theta - PI * $floor(theta / PI + 0.5);
+    crossing = (real'(index) - cross_index) * phase_step;
+    return $sin(folded - crossing) > 0.0;
+  endfunction
+
+  // the swap turns the error round but not the comparator's offset
+  function bit detector_decision(input bit swap);
+    return (swap ? -detector_level : detector_level) + comparator_offset > 0.0;
+  endfunction
+
+  // clk is the ring output over 8 and ck_ref8 the forwarded clock over 8, both from the model's phases
+  initial
+    forever begin
+      real wait_ns;
+      real ring_rate;
+      wait_ns = 2.0;
+      if (fin_hz > 0.0 && (ref_edge - input_phase) / (2.0 * PI * fin_hz) * 1.0e9 < wait_ns)
+        wait_ns = (ref_edge - input_phase) / (2.0 * PI * fin_hz) * 1.0e9;
+      ring_rate = theta_rate() + PI * fin_hz;
+      if (ring_rate > 0.0 && (ring_edge - input_phase / 2.0 - theta) / ring_rate * 1.0e9 < wait_ns)
+        wait_ns = (ring_edge - input_phase / 2.0 - theta) / ring_rate * 1.0e9;
+      if (wait_ns < 0.001)
+        wait_ns = 0.001;
+      #(wait_ns);
+      advance($realtime - model_time, injecting());
+      model_time = $realtime;
+      if (fin_hz > 0.0 && input_phase >= ref_edge - 0.02) begin
+        ck_ref8 = ~ck_ref8;
+        ref_edge = ref_edge + 8.0 * PI;
+      end
+      if (input_phase / 2.0 + theta >= ring_edge - 0.02) begin
+        clk = ~clk;
+        ring_edge = ring_edge + 8.0 * PI;
+        if (!clk) begin
+          samp_q = sampler_decision(known({samp_quad, samp_code}));
+          det_q = detector_decision(det_swap === 1'b1);
+        end
+      end
+    end
+
+  // case bookkeeping
+  string case_name = "";
+  string missed = "";
   int failures = 0;
+  int cases = 0;
+  int case_failures = 0;
+  int outband_failures = 0;
+  real release_time = 0.0;
+  real lock_time = -1.0;
+  real ready_time = -1.0;
+  real fail_time = -1.0;
+  bit lock_seen = 1'b0;
+  int lock_drops = 0;
+  int slips = 0;
+  int slip_turn = 0;
+  int unknown_samples = 0;
 
   task automatic check(input bit condition, input string what);
     if (!condition) begin
       failures++;
-      $display("FAIL at %0t: %s", $time, what);
+      case_failures++;
+      $display("  miss: %s", what);
     end
   endtask
 
-  function automatic real free_running();
-    return fring_centre * (1.0 + dac_gain * (real'(dac) - dac_centre));
-  endfunction
+  task automatic begin_case(input string name, input real fin, input real crossing);
+    case_name = name;
+    case_failures = 0;
+    unknown_samples = 0;
+    fin_hz = fin;
+    cross_index = crossing;
+    $display("case %s: fin %0.4f GHz, sampler crossing at index %0.1f", name, fin * 1.0e-9, crossing);
+  endtask
 
-  function automatic bit in_lock();
-    real detune;
-    detune = free_running() - fin / 2.0;
-    return detune < lock_range * free_running() && detune > -lock_range * free_running();
-  endfunction
-
-  // ring output divided by eight, pulled to fin/2 inside the locking range
-  real beat_phase = 0.0;
-
-  always begin
-    real fring;
-    fring = in_lock() ? fin / 2.0 : free_running();
-    #(4.0e9 / fring) clk = ~clk;
-  end
-
-  always #(4.0e9 / fin) ck_ref8 = ~ck_ref8;
-
-  // sampler: 1 while the ring runs fast in lock, the beat outside
-  always @(posedge ck_ref8) begin
-    if (in_lock())
-      samp_q <= free_running() > fin / 2.0;
+  task automatic end_case(input bit outband);
+    check(unknown_samples == 0, "no unknown output");
+    cases++;
+    if (outband)
+      outband_failures += case_failures;
+    if (case_failures == 0)
+      $display("case %s: met", case_name);
     else begin
-      beat_phase = beat_phase + (free_running() - fin / 2.0) * 8.0 / fin;
-      beat_phase = beat_phase - $floor(beat_phase);
-      samp_q <= beat_phase > 0.5;
+      $display("case %s: MISS, %0d checks", case_name, case_failures);
+      missed = {missed, " ", case_name};
     end
+  endtask
+
+  // the input that the last calibration counted
+  real calibration_fin = 0.0;
+
+  task automatic clear_flags();
+    calibration_fin = fin_hz;
+    lock_time = -1.0;
+    ready_time = -1.0;
+    fail_time = -1.0;
+    lock_seen = 1'b0;
+    lock_drops = 0;
+    slips = 0;
+  endtask
+
+  task automatic release_reset();
+    rst_n = 1'b1;
+    release_time = $realtime;
+    clear_flags();
+  endtask
+
+  task automatic reset_pulse(input real width_ns);
+    rst_n = 1'b0;
+    #(width_ns);
+    release_reset();
+  endtask
+
+  always @(posedge lock)
+    if (rst_n === 1'b1) begin
+      lock_seen = 1'b1;
+      if (lock_time < 0.0)
+        lock_time = ($realtime - release_time) * 1.0e-3;
+    end
+
+  int drop_dac = -1;
+  logic drop_rail = 1'b0;
+  real drop_detuning = 0.0;
+
+  always @(negedge lock)
+    if (rst_n === 1'b1) begin
+      lock_drops++;
+      drop_dac = known({1'b0, dac});
+      drop_rail = rail;
+      drop_detuning = ring_f0 / (fin_hz / 2.0) - 1.0;
+    end
+
+  always @(posedge ready)
+    if (rst_n === 1'b1 && ready_time < 0.0)
+      ready_time = ($realtime - release_time) * 1.0e-3;
+
+  always @(posedge cal_fail)
+    if (rst_n === 1'b1 && fail_time < 0.0)
+      fail_time = ($realtime - release_time) * 1.0e-3;
+
+  // cycle slips while locked, and unknown outputs
+  always @(posedge clk) begin
+    int turn;
+    turn = int'($floor(theta / PI + 0.5));
+    if (lock === 1'b1 && injecting() && turn != slip_turn)
+      slips++;
+    slip_turn = turn;
+    if (^outputs === 1'bx && rst_n !== 1'bx)
+      unknown_samples++;
   end
 
   // host on its own clock
@@ -84,127 +436,621 @@ module beiquad_logic_tb;
 
   task automatic write_register(input logic [3:0] address, input logic [7:0] data);
     @(posedge host_clk);
-    reg_addr  = address;
+    reg_addr = address;
     reg_wdata = data;
-    reg_we    = 1'b1;
+    reg_we = 1'b1;
     @(posedge host_clk);
     reg_req = 1'b1;
-    wait (reg_ack);
+    wait (reg_ack === 1'b1);
     @(posedge host_clk);
     reg_req = 1'b0;
-    wait (!reg_ack);
+    wait (reg_ack === 1'b0);
+    reg_we = 1'b0;
   endtask
 
   task automatic read_register(input logic [3:0] address, output logic [7:0] data);
     @(posedge host_clk);
     reg_addr = address;
-    reg_we   = 1'b0;
+    reg_we = 1'b0;
     @(posedge host_clk);
     reg_req = 1'b1;
-    wait (reg_ack);
+    wait (reg_ack === 1'b1);
     @(posedge host_clk);
     data = reg_rdata;
     reg_req = 1'b0;
-    wait (!reg_ack);
+    wait (reg_ack === 1'b0);
   endtask
 
-  task automatic wait_clocks(input int count);
-    repeat (count) @(posedge clk);
+  task automatic wait_us(input real duration);
+    #(duration * 1.0e3);
   endtask
 
-  task automatic wait_ready(input int limit, output int clocks);
-    clocks = 0;
-    while (!ready && clocks < limit) begin
-      @(posedge clk);
-      clocks++;
+  function automatic real detuning();
+    return ring_f0 / (fin_hz / 2.0) - 1.0;
+  endfunction
+
+  // the band whose f0 at DAC 32 lies nearest the input, or one within a count (1.6 %) as near
+  function automatic bit band_acceptable(input int chosen);
+    real best;
+    real distance;
+    best = 1.0e9;
+    for (int candidate = 0; candidate < 16; candidate++) begin
+      distance = $ln(f0_at(candidate, 32.0) / (fin_hz / 2.0));
+      distance = distance < 0.0 ? -distance : distance;
+      if (distance < best)
+        best = distance;
+    end
+    distance = $ln(f0_at(chosen, 32.0) / (fin_hz / 2.0));
+    distance = distance < 0.0 ? -distance : distance;
+    return distance <= best + 0.016;
+  endfunction
+
+  function automatic real index_distance();
+    real distance;
+    distance = real'(known({samp_quad, samp_code})) - cross_index;
+    distance = distance - 128.0 * $floor(distance / 128.0 + 0.5);
+    return distance < 0.0 ? -distance : distance;
+  endfunction
+
+  // settled checks: band, detuning, phase index and trim
+  // One always block runs them for every caller, because Verilator inlines a task at each call.
+  event settled_request;
+  bit settled_busy = 1'b0;
+  string settled_when = "";
+
+  task automatic check_settled(input string when);
+    settled_when = when;
+    settled_busy = 1'b1;
+    ->settled_request;
+    wait (!settled_busy);
+  endtask
+
+  always @(settled_request) begin
+    settled_checks(settled_when);
+    settled_busy = 1'b0;
+  end
+
+  task automatic settled_checks(input string when);
+    logic [7:0] value;
+    real zero;
+    real period_ps;
+    real quad;
+    real duty;
+    real worst;
+    real error;
+    period_ps = 2.0e12 / fin_hz;
+    take_codes();
+    quad = quadrature_error(period_ps);
+    duty = duty_error(period_ps);
+    ideal_codes(tu_value[0]);
+    worst = 0.0;
+    for (int phase = 0; phase < 4; phase++) begin
+      error = tu_value[phase] - ideal_tu[phase];
+      error = error < 0.0 ? -error : error;
+      worst = error > worst ? error : worst;
+      error = td_value[phase] - ideal_td[phase];
+      error = error < 0.0 ? -error : error;
+      worst = error > worst ? error : worst;
+    end
+    $display({"  %s: band %0d, dac %0d, detuning %0.2f %%, index %0d, quad %0.2f deg, duty %0.2f %%, ",
+              "codes %0.1f from ideal"}, when, band, dac, 100.0 * detuning(), {samp_quad, samp_code}, quad, duty, worst);
+    check(lock === 1'b1 && ready === 1'b1, {when, ": lock and ready set"});
+    check(cal_fail === 1'b0 && rail === 1'b0, {when, ": no cal_fail or rail"});
+    check(inj_en === 1'b1, {when, ": injection enabled"});
+    check(band_acceptable(known({3'b000, band})), {when, ": band nearest the input"});
+    check(detuning() <= DETUNE_LIMIT && detuning() >= -DETUNE_LIMIT, {when, ": DAC within 2 codes of zero detuning"});
+    check(index_distance() <= INDEX_LIMIT, {when, ": phase index within 2 of the model's crossing"});
+    read_register(ADDR_ZCODE, value);
+    zero = 32.0 + (calibration_fin / 2.0 / f0_at(known({3'b000, band}), 32.0) - 1.0) / g1;
+    $display("  %s: zero-detuning code %0d, model %0.2f", when, value, zero);
+    check(real'(value) - zero <= CODE_LIMIT && zero - real'(value) <= CODE_LIMIT,
+          {when, ": zero-detuning code within 2 of the model's"});
+    check(worst <= CODE_LIMIT, {when, ": trim codes within 2 of the model's ideal codes"});
+    check(quad <= QUAD_LIMIT_DEG, {when, ": quadrature error after trim at most 2.5 deg"});
+    check(duty <= DUTY_LIMIT_PCT, {when, ": duty error after trim at most 1.5 %"});
+  endtask
+
+  task automatic wait_ready(input real limit_us);
+    real limit;
+    limit = release_time + limit_us * 1.0e3 + 500.0;
+    while (ready !== 1'b1 && $realtime < limit)
+      #50;
+  endtask
+
+  task automatic check_start();
+    wait_ready(READY_LIMIT_US);
+    $display("  lock at %0.2f us, ready at %0.2f us from release", lock_time, ready_time);
+    check(lock_time > 0.0 && lock_time <= LOCK_LIMIT_US, "lock within 10 us");
+    check(ready_time > 0.0 && ready_time <= READY_LIMIT_US, "ready within 40 us");
+  endtask
+
+  // from reset to ready at 1.0, 1.2 and 1.4 GHz and midway between two band centres, then held
+  task automatic case_start(input int which);
+    int dac_before;
+    int drops_before;
+    int slips_before;
+    case (which)
+      0: begin_case("start_1g0", 1.0e9, 41.3);
+      1: begin_case("start_1g2", 1.2e9, 95.6);
+      2: begin_case("start_1g4", 1.4e9, 63.7);
+      default: begin_case("between_bands", 2.0 * f0_b8 * $sqrt(band_ratio), 10.4);
+    endcase
+    reset_pulse(200.0);
+    check_start();
+    check_settled("at ready");
+    dac_before = int'(dac);
+    drops_before = lock_drops;
+    slips_before = slips;
+    wait_us(4.0);
+    check(lock_drops == drops_before && lock === 1'b1, "lock held in tracking");
+    check(slips == slips_before, "no cycle slip in tracking");
+    check(int'(dac) - dac_before <= 1 && dac_before - int'(dac) <= 1, "DAC still in tracking");
+    check_settled("4 us later");
+    end_case(1'b0);
+  endtask
+
+  // above and below every band, or no clock: cal_fail without a lock flag, parked at the nearest
+  // end band
+  task automatic case_outband(input int which);
+    real limit;
+    int end_band;
+    logic [5:0] parked_dac;
+    logic [3:0] parked_band;
+    case (which)
+      0: begin_case("above_every_band", 2.6e9, 40.0);
+      1: begin_case("below_every_band", 0.5e9, 40.0);
+      default: begin_case("no_clock", 0.0, 40.0);
+    endcase
+    end_band = which == 0 ? 15 : 0;
+    reset_pulse(200.0);
+    limit = release_time + FAIL_LIMIT_US * 1.0e3;
+    while (cal_fail !== 1'b1 && $realtime < limit)
+      #50;
+    $display("  cal_fail at %0.2f us, band %0d, dac %0d, inj_en %0d", fail_time, band, dac, inj_en);
+    check(cal_fail === 1'b1, "cal_fail within 40 us");
+    parked_band = band;
+    parked_dac = dac;
+    wait_us(4.0);
+    check(!lock_seen && lock === 1'b0 && ready === 1'b0, "no lock flag");
+    check(known({3'b000, band}) == end_band, $sformatf("parked at band %0d", end_band));
+    check(cal_fail === 1'b1 && band === parked_band && dac === parked_dac, "cal_fail and the parked codes held");
+    end_case(1'b1);
+  endtask
+
+  // an input step beyond the locking range: loss of lock, recalibration
+  task automatic case_loss(input real fin, input real step);
+    begin_case("loss_of_lock", fin, 120.2);
+    reset_pulse(200.0);
+    check_start();
+    check_settled("at ready");
+    fin_hz = fin * (1.0 + step);
+    release_time = $realtime;
+    clear_flags();
+    while (lock === 1'b1 && $realtime < release_time + 5.0e3)
+      #20;
+    $display("  input stepped to %0.4f GHz, lock dropped after %0.2f us", fin_hz * 1.0e-9,
+             ($realtime - release_time) * 1.0e-3);
+    check(lock === 1'b0, "lock dropped within 5 us of the step");
+    wait_ready(READY_LIMIT_US);
+    $display("  ready again %0.2f us after the step", ready_time);
+    check(ready_time > 0.0 && ready_time <= READY_LIMIT_US, "ready again within 40 us of the step");
+    check_settled("after recovery");
+    end_case(1'b0);
+  endtask
+
+  // the forwarded clock stops in tracking: loss of lock, then a clean calibration failure
+  task automatic case_clock_lost(input real fin);
+    begin_case("clock_lost", fin, 55.5);
+    reset_pulse(200.0);
+    check_start();
+    fin_hz = 0.0;
+    release_time = $realtime;
+    clear_flags();
+    while (cal_fail !== 1'b1 && $realtime < release_time + FAIL_LIMIT_US * 1.0e3)
+      #50;
+    $display("  clock stopped, lock dropped %0d times, cal_fail at %0.2f us, band %0d, dac %0d", lock_drops,
+             fail_time, band, dac);
+    check(lock_drops == 1 && !lock_seen, "lock dropped once and not set again");
+    check(cal_fail === 1'b1 && band == 4'd0 && dac == 6'd0, "cal_fail within 40 us, parked at band 0");
+    check(ready === 1'b0 && inj_en === 1'b0, "ready low and injection held");
+    end_case(1'b0);
+  endtask
+
+  // an input step while trim runs: trim stops, the sequencer recalibrates and trims afresh
+  task automatic case_loss_in_trim(input real fin, input real step);
+    begin_case("loss_during_trim", fin, 88.8);
+    reset_pulse(200.0);
+    while (lock !== 1'b1 && $realtime < release_time + 20.0e3)
+      #50;
+    wait_us(3.0);
+    check(lock === 1'b1 && ready === 1'b0, "locked and trimming when the input steps");
+    fin_hz = fin * (1.0 + step);
+    release_time = $realtime;
+    clear_flags();
+    while (lock === 1'b1 && $realtime < release_time + 5.0e3)
+      #20;
+    check(lock === 1'b0, "lock dropped within 5 us of the step");
+    wait_ready(READY_LIMIT_US);
+    $display("  input stepped to %0.4f GHz in trim, ready again %0.2f us after the step", fin_hz * 1.0e-9, ready_time);
+    check(ready_time > 0.0 && ready_time <= READY_LIMIT_US, "ready again within 40 us of the step");
+    check_settled("after recovery");
+    end_case(1'b0);
+  endtask
+
+  // an acquisition entry whose zero detuning lies beyond DAC 63 but inside the locking range: the
+  // rail flag ends acquisition in cal_fail with injection held
+  task automatic case_rail_acquire(input int preset_dac, input real crossing);
+    logic [3:0] parked_band;
+    logic [5:0] parked_dac;
+    begin_case("rail_in_acquisition", 2.0 * f0_at(8, 63.0) * 1.03, crossing);
+    reset_pulse(200.0);
+    write_register(ADDR_BAND, 8'd8);
+    write_register(ADDR_DAC, 8'(preset_dac));
+    write_register(ADDR_PHASE, 8'($rtoi(crossing + 0.5)));
+    write_register(ADDR_ENTRY, 8'(1 << ENTRY_ACQUIRE));
+    release_time = $realtime;
+    clear_flags();
+    while (cal_fail !== 1'b1 && $realtime < release_time + 20.0e3)
+      #50;
+    $display("  cal_fail at %0.2f us after the entry, band %0d, dac %0d, rail %0d, inj_en %0d, detuning %0.2f %%",
+             fail_time, band, dac, rail, inj_en, 100.0 * detuning());
+    check(cal_fail === 1'b1 && rail === 1'b1, "rail flag and cal_fail within 20 us of the entry");
+    check(dac == 6'd63 && inj_en === 1'b0, "DAC at the rail and injection held");
+    parked_band = band;
+    parked_dac = dac;
+    wait_us(4.0);
+    check(!lock_seen && lock === 1'b0 && ready === 1'b0, "no lock flag");
+    check(cal_fail === 1'b1 && band === parked_band && dac === parked_dac, "cal_fail and the codes held");
+    end_case(1'b0);
+  endtask
+
+  // phase search entry from preset band and DAC, as the loop bench enters
+  task automatic case_phase_entry(input real fin, input real crossing);
+    int zero;
+    begin_case("phase_search_entry", fin, crossing);
+    reset_pulse(200.0);
+    zero = $rtoi(32.5 + (fin / 2.0 / f0_at(9, 32.0) - 1.0) / g1);
+    write_register(ADDR_BAND, 8'd9);
+    write_register(ADDR_DAC, 8'(zero));
+    write_register(ADDR_ENTRY, 8'(1 << ENTRY_PHASE));
+    release_time = $realtime;
+    clear_flags();
+    check_start();
+    check_settled("at ready");
+    end_case(1'b0);
+  endtask
+
+  // a small input step, followed by the tracking gear without loss of lock
+  task automatic case_tracking(input real fin, input real step);
+    int dac_before;
+    int drops_before;
+    int slips_before;
+    begin_case("tracking_step", fin, 63.7);
+    reset_pulse(200.0);
+    check_start();
+    check_settled("at ready");
+    dac_before = int'(dac);
+    drops_before = lock_drops;
+    slips_before = slips;
+    fin_hz = fin * (1.0 + step);
+    wait_us(16.0);
+    $display("  input stepped to %0.4f GHz, dac %0d before, %0d after", fin_hz * 1.0e-9, dac_before, dac);
+    check(lock_drops == drops_before, "lock held through the step");
+    check(slips == slips_before, "no cycle slip through the step");
+    check(int'(dac) > dac_before, "tracking gear raised the DAC");
+    check_settled("after the step");
+    end_case(1'b0);
+  endtask
+
+  // hold: a loss of lock leaves the codes for the host
+  task automatic case_hold(input real fin, input real step);
+    logic [7:0] value;
+    logic [3:0] band_before;
+    int dac_before;
+    begin_case("hold_register", fin, 10.4);
+    reset_pulse(200.0);
+    check_start();
+    check_settled("at ready");
+    read_register(ADDR_CTRL, value);
+    write_register(ADDR_CTRL, value | 8'(1 << CTRL_HOLD));
+    read_register(ADDR_CTRL, value);
+    check(value[CTRL_HOLD] === 1'b1, "hold reads back");
+    band_before = band;
+    dac_before = int'(dac);
+    fin_hz = fin * (1.0 + step);
+    wait_us(3.0);
+    check(lock === 1'b0, "lock dropped with the input stepped");
+    check(band === band_before && inj_en === 1'b1, "held: band kept and injection on");
+    check(int'(dac) - dac_before <= 2 && dac_before - int'(dac) <= 2, "held: DAC kept");
+    fin_hz = fin;
+    wait_us(3.0);
+    check(lock === 1'b1 && band === band_before, "lock again in the held band once the input returns");
+    read_register(ADDR_STATUS, value);
+    check(value[0] === 1'b1, "status shows lock");
+    read_register(ADDR_CTRL, value);
+    write_register(ADDR_CTRL, value & ~8'(1 << CTRL_HOLD));
+    wait_us(2.0);
+    check_settled("hold cleared");
+    end_case(1'b0);
+  endtask
+
+  // hold set before a loss during trim: lock may return, but ready only with the trim done
+  task automatic case_hold_in_trim(input real fin, input real step);
+    logic [7:0] value;
+    real period_ps;
+    begin_case("hold_loss_during_trim", fin, 70.7);
+    reset_pulse(200.0);
+    read_register(ADDR_CTRL, value);
+    write_register(ADDR_CTRL, value | 8'(1 << CTRL_HOLD));
+    while (lock !== 1'b1 && $realtime < release_time + 20.0e3)
+      #50;
+    wait_us(3.0);
+    check(lock === 1'b1 && ready === 1'b0, "locked and trimming when the input steps");
+    fin_hz = fin * (1.0 + step);
+    wait_us(2.0);
+    check(lock === 1'b0, "lock dropped with the input stepped");
+    fin_hz = fin;
+    wait_us(READY_LIMIT_US);
+    take_codes();
+    period_ps = 2.0e12 / fin_hz;
+    $display("  input returned: lock %0d, ready %0d, quad %0.2f deg, duty %0.2f %%", lock, ready,
+             quadrature_error(period_ps), duty_error(period_ps));
+    check(lock === 1'b1, "lock again once the input returns");
+    check(ready !== 1'b1 || (quadrature_error(period_ps) <= QUAD_LIMIT_DEG && duty_error(period_ps) <= DUTY_LIMIT_PCT),
+          "ready only with quadrature and duty trimmed");
+    end_case(1'b0);
+  endtask
+
+  // reset during the band search and again once locked, then a full start
+  task automatic case_reset(input real fin);
+    begin_case("reset_in_calibration", fin, 33.3);
+    reset_pulse(200.0);
+    wait_us(2.0);
+    rst_n = 1'b0;
+    #30;
+    check(band == 4'd8 && dac == 6'd32 && inj_en === 1'b0, "reset in the band search: band, DAC, injection");
+    check(tu == {4{5'd16}} && td == {4{5'd16}}, "reset in the band search: trims");
+    check(lock === 1'b0 && ready === 1'b0 && cal_fail === 1'b0 && rail === 1'b0, "reset in the band search: status");
+    #200;
+    release_reset();
+    while (lock !== 1'b1 && $realtime < release_time + 20.0e3)
+      #50;
+    wait_us(2.0);
+    rst_n = 1'b0;
+    #30;
+    check(band == 4'd8 && dac == 6'd32 && inj_en === 1'b0 && lock === 1'b0,
+          "reset once locked: band, DAC, injection, lock");
+    check(tu == {4{5'd16}} && td == {4{5'd16}}, "reset once locked: trims");
+    #200;
+    release_reset();
+    check_start();
+    check_settled("at ready");
+    end_case(1'b0);
+  endtask
+
+  // after cal_fail the sequencer waits for a start, even once a clock arrives
+  task automatic case_restart(input real fin);
+    logic [7:0] value;
+    logic [3:0] parked_band;
+    logic [5:0] parked_dac;
+    begin_case("start_after_fail", 0.0, 77.7);
+    reset_pulse(200.0);
+    while (cal_fail !== 1'b1 && $realtime < release_time + FAIL_LIMIT_US * 1.0e3)
+      #50;
+    check(cal_fail === 1'b1, "cal_fail without a clock");
+    parked_band = band;
+    parked_dac = dac;
+    fin_hz = fin;
+    wait_us(4.0);
+    check(cal_fail === 1'b1 && lock === 1'b0 && band === parked_band && dac === parked_dac,
+          "waits in cal_fail once the clock arrives");
+    read_register(ADDR_CTRL, value);
+    write_register(ADDR_CTRL, value | 8'(1 << CTRL_START));
+    release_time = $realtime;
+    clear_flags();
+    check_start();
+    check_settled("at ready");
+    end_case(1'b0);
+  endtask
+
+  // rail: an acquisition entry near the top of the DAC, then an input ramp that the tracking gear
+  // follows to code 63 while injection-locked, until the rail flag ends the lock
+  task automatic case_rail(input int preset_dac, input real crossing);
+    real ramp_start;
+    begin_case("rail_in_tracking", 2.0 * f0_at(8, real'(preset_dac) + 0.3), crossing);
+    reset_pulse(200.0);
+    write_register(ADDR_BAND, 8'd8);
+    write_register(ADDR_DAC, 8'(preset_dac - 2));
+    write_register(ADDR_PHASE, 8'($rtoi(crossing + 0.5)));
+    write_register(ADDR_ENTRY, 8'(1 << ENTRY_ACQUIRE));
+    wait_ready(READY_LIMIT_US);
+    $display("  entry: lock at %0.2f us, ready at %0.2f us, band %0d, dac %0d", lock_time, ready_time, band, dac);
+    check(ready === 1'b1 && lock === 1'b1, "ready after an acquisition entry");
+
+    // 0.04 % a microsecond, about two thirds of the tracking gear's slew
+    ramp_start = $realtime;
+    drop_dac = -1;
+    while (lock === 1'b1 && $realtime < ramp_start + 120.0e3) begin
+      fin_hz = fin_hz * 1.00004;
+      #100;
+    end
+    $display("  lock dropped %0.2f us into the ramp at %0.4f GHz, dac %0d, rail %0d, detuning %0.2f %%",
+             ($realtime - ramp_start) * 1.0e-3, fin_hz * 1.0e-9, drop_dac, drop_rail, 100.0 * drop_detuning);
+    check(lock === 1'b0 && drop_dac == 63, "lock dropped at DAC 63 during the ramp");
+    check(drop_rail === 1'b1, "rail flag set as the lock drops");
+    check(drop_detuning > -lock_range, "still injection-locked when the rail flag ends the lock");
+    release_time = $realtime;
+    clear_flags();
+    check_start();
+    check_settled("after the rail");
+    end_case(1'b0);
+  endtask
+
+  // reset test: output bits unknown at any sample from 1 ns after the assertion of reset on
+  logic [78:0] unknown_bits = '0;
+
+  initial
+    if ($test$plusargs("reset_test")) begin
+      #1;
+      forever begin
+        for (int i = 0; i < 79; i++)
+          if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
+            unknown_bits[i] = 1'b1;
+        #5;
+      end
+    end
+
+  task automatic reset_test(input real fin);
+    int count;
+    fin_hz = fin;
+    cross_index = 40.0;
+    rst_n = 1'b0;
+    #1000;
+    release_reset();
+    wait_ready(READY_LIMIT_US);
+    wait_us(2.0);
+    count = 0;
+    for (int i = 0; i < 79; i++)
+      count += int'(unknown_bits[i]);
+    $display("reset test: ready %0d, lock at %0.2f us, ready at %0.2f us from release", ready, lock_time, ready_time);
+    $display("reset_unknown = %0d", count);
+  endtask
+
+  // known answers of the model's own arithmetic
+  int model_failures = 0;
+
+  task automatic expect_near(input real value, input real expected, input real tolerance, input string what);
+    real error;
+    error = value - expected;
+    error = error < 0.0 ? -error : error;
+    if (error > tolerance) begin
+      model_failures++;
+      $display("  model miss: %s: %0.5f, expected %0.5f", what, value, expected);
     end
   endtask
 
-  logic [7:0] value;
-  int clocks;
-  logic [5:0] dac_before;
+  task automatic model_test();
+    real period_ps;
+    real expected;
+    period_ps = 1.0e12 / 700.0e6;
+    expect_near(f0_at(8, 32.0), 600.0e6, 1.0, "f0 at band 8, DAC 32");
+    expect_near(f0_at(9, 32.0) / f0_at(8, 32.0), 1.07, 1.0e-9, "band step");
+    expect_near(f0_at(8, 42.0) / f0_at(8, 32.0), 1.046, 1.0e-9, "ten DAC codes");
 
+    // untrimmed: worst spacing 20 ps (ph90 to ph180), worst duty 43 ps (ph90)
+    for (int phase = 0; phase < 4; phase++) begin
+      tu_value[phase] = 16.0;
+      td_value[phase] = 16.0;
+    end
+    expect_near(quadrature_error(period_ps), 20.0 * 360.0 / period_ps, 1.0e-6, "untrimmed quadrature");
+    expect_near(duty_error(period_ps), 43.0 * 100.0 / period_ps, 1.0e-6, "untrimmed duty");
+    expect_near(detector_error(1, period_ps), -43.0 * 360.0 / period_ps, 1.0e-6, "detector, duty of ph90");
+    expect_near(detector_error(5, period_ps), (-20.0 + 37.0) * 180.0 / period_ps, 1.0e-6,
+                "detector, ph90 to ph180 by both edges");
+
+    // a higher tu code makes its rising edge earlier
+    tu_value[1] = 17.0;
+    expect_near(rise_shift(1), 14.0 - rise_step, 1.0e-9, "tu step on the rising edge");
+    expect_near(fall_shift(1), -29.0 - rise_on_fall, 1.0e-9, "tu step on the falling edge");
+    td_value[1] = 18.0;
+    expect_near(fall_shift(1), -29.0 - rise_on_fall - 2.0 * fall_step, 1.0e-9, "td steps on the falling edge");
+
+    // the ideal codes null every duty and spacing
+    ideal_codes(19.0);
+    for (int phase = 0; phase < 4; phase++) begin
+      tu_value[phase] = ideal_tu[phase];
+      td_value[phase] = ideal_td[phase];
+    end
+    expect_near(tu_value[0], 19.0, 1.0e-12, "ideal codes keep phase 0's tu");
+    expect_near(quadrature_error(period_ps), 0.0, 1.0e-9, "quadrature at the ideal codes");
+    expect_near(duty_error(period_ps), 0.0, 1.0e-9, "duty at the ideal codes");
+    for (int selection = 0; selection < 8; selection++)
+      expect_near(detector_error(selection, period_ps), 0.0, 1.0e-9, "detector at the ideal codes");
+
+    // the comparator's offset stays, the error turns round with the swap
+    detector_level = -0.5;
+    expect_near(real'(detector_decision(1'b0)), 1.0, 0.0, "offset outweighs a small negative error");
+    detector_level = -1.0;
+    expect_near(real'(detector_decision(1'b0)), 0.0, 0.0, "negative error reads 0");
+    expect_near(real'(detector_decision(1'b1)), 1.0, 0.0, "swapped negative error reads 1");
+    detector_level = 1.0;
+    expect_near(real'(detector_decision(1'b1)), 0.0, 0.0, "swapped positive error reads 0");
+
+    // the sampler reads 1 with the ring ahead of the crossing, in either lock state
+    cross_index = 40.0;
+    theta = 0.05;
+    expect_near(real'(sampler_decision(40)), 1.0, 0.0, "ahead of the crossing");
+    theta = -0.05;
+    expect_near(real'(sampler_decision(40)), 0.0, 0.0, "behind the crossing");
+    theta = PI + 0.05;
+    expect_near(real'(sampler_decision(40)), 1.0, 0.0, "ahead in the other lock state");
+    theta = 0.05;
+    expect_near(real'(sampler_decision(42)), 0.0, 0.0, "an index two steps later reads behind");
+    cross_index = 41.0;
+    theta = -0.5 * phase_step + 0.01;
+    expect_near(real'(sampler_decision(40)), 1.0, 0.0, "crossing one index above the selected one");
+
+    // injected, theta settles where sin 2 theta = detuning / L; free-running, it turns at the beat
+    ring_f0 = 600.0e6;
+    fin_hz = 2.0 * 600.0e6 * (1.0 - 0.5 * lock_range);
+    theta = 0.0;
+    for (int i = 0; i < 400; i++)
+      advance(0.5, 1'b1);
+    expected = 0.5 * $asin((ring_f0 - fin_hz / 2.0) / (ring_f0 * lock_range));
+    expect_near(expected, PI / 12.0, 1.0e-3, "half the locking range is 15 deg of theta");
+    expect_near(theta, expected, 1.0e-4, "locked phase at half the locking range");
+    theta = 0.0;
+    advance(100.0, 1'b0);
+    expect_near(theta, 2.0 * PI * (ring_f0 - fin_hz / 2.0) * 100.0e-9, 1.0e-9, "free-running beat");
+    $display("model_failures = %0d", model_failures);
+  endtask
+
+  // a case that hangs ends the run as a miss
   initial begin
-    // reset values, held from time zero while the clocks run
-    #50;
-    // xor reduction rather than $isunknown, which Icarus 13 gets wrong under !
-    check((^{band, dac, tu, td, off, det_sel, det_swap, samp_quad, samp_code,
-             lock, ready, cal_fail, rail, reg_ack, reg_rdata}) !== 1'bx, "unknown output in reset");
-    check(band == 4'd8 && dac == 6'd32, "band or dac not at reset codes");
-    check(tu == 16'h8888 && td == 16'h8888 && off == 4'd8, "trims not at reset codes");
-    check(samp_quad == 2'd0 && samp_code == 5'd16, "sampler phase not at its reset code");
-    rst_n = 1'b1;
-
-    // start-up from reset into tracking
-    wait_ready(4000, clocks);
-    check(ready && lock, "no lock from reset");
-    check(dac == 6'd32 || dac == 6'd33, "dac not at the centre after lock");
-    $display("reset_to_ready_clocks = %0d", clocks);
-    read_register(4'h1, value);
-    check(value[1:0] == 2'b11 && value[6:4] == 3'd6, "status does not show tracking");
-
-    // register port
-    write_register(4'h5, 8'h7A);
-    read_register(4'h5, value);
-    check(value == 8'h7A && tu[7:0] == 8'h7A, "tu write and read back");
-    write_register(4'h5, 8'h88);
-
-    // sampler phase register
-    read_register(4'hE, value);
-    check(value == 8'h10, "phase register does not read its reset code");
-    write_register(4'hE, 8'hEB);
-    read_register(4'hE, value);
-    check(value == 8'h6B && samp_quad == 2'd3 && samp_code == 5'd11, "phase write and read back");
-    write_register(4'hA, 8'h0D);
-    read_register(4'hA, value);
-    check(value == 8'h0D && det_sel == 3'd5 && det_swap && samp_quad == 2'd3, "sel write disturbs the phase");
-    write_register(4'hA, 8'h00);
-
-    // entry from presets, 4 LSB fast
-    write_register(4'h2, 8'd5);
-    write_register(4'h3, 8'd36);
-    write_register(4'h4, 8'h01);
-    check(band == 4'd5 && !lock && !ready, "entry did not load the presets");
-    wait_clocks(20);
-    check(dac < 6'd36, "acquisition moved the dac the wrong way");
-    wait_ready(400, clocks);
-    check(ready && lock, "no lock after entry");
-    check(dac == 6'd32 || dac == 6'd33, "dac not at the centre after entry");
-
-    // tracking gear moves one LSB in 64 updates
-    dac_before = dac;
-    dac_centre = 36.4;
-    wait_clocks(8 * 60);
-    check(dac <= dac_before + 6'd1, "tracking gear too fast");
-    wait_clocks(8 * 200);
-    check(dac >= 6'd34 && lock, "tracking gear does not follow");
-
-    // loss of lock on a count disagreement, then recalibration
-    fin = 1.4e9 * 1.12;
-    wait_clocks(100);
-    check(!lock && !ready, "lock kept with the input 12 % off");
-    fin = 1.4e9;
-    dac_centre = 32.4;
-    wait_ready(2000, clocks);
-    check(ready && lock, "no relock after recalibration");
-
-    // input beyond the dac span: rail and cal_fail
-    dac_centre = 80.0;
-    write_register(4'h3, 8'd62);
-    write_register(4'h4, 8'h01);
-    wait_clocks(8 * 120);
-    check(rail && cal_fail && !lock && dac == 6'd63, "no cal_fail at the rail");
-    read_register(4'h1, value);
-    check(value[6:4] == 3'd7, "sequencer not in fail");
-
+    #3.0e6;
+    failures++;
+    $display("case %s: MISS, did not finish within 3 ms of simulated time", case_name);
     $display("failures = %0d", failures);
+    $display("cases = %0d", cases);
+    $display("outband_clean = 0");
     $finish;
   end
 
   initial begin
-    #200000;
-    $display("FAIL: timeout");
-    $display("failures = %0d", failures + 1);
+    if ($test$plusargs("model_test")) begin
+      model_test();
+      $finish;
+    end
+    if ($test$plusargs("reset_test")) begin
+      reset_test(1.2e9);
+      $finish;
+    end
+
+    // each case task is called from one place, so that Verilator inlines it once
+    rst_n = 1'b0;
+    for (int index = 0; index < 18; index++)
+      case (index)
+        0, 1, 2, 3: case_start(index);
+        4, 5, 6: case_outband(index - 4);
+        7: case_restart(1.2e9);
+        8: case_loss(1.2e9, 0.10);
+        9: case_loss_in_trim(1.3e9, -0.09);
+        10: case_tracking(1.4e9, 0.008);
+        11: case_hold(1.4e9, 0.10);
+        12: case_rail(58, 52.2);
+        13: case_rail_acquire(59, 20.5);
+        14: case_phase_entry(1.3e9, 100.4);
+        15: case_clock_lost(1.1e9);
+        16: case_hold_in_trim(1.2e9, 0.10);
+        default: case_reset(1.2e9);
+      endcase
+
+    if (missed == "")
+      missed = " none";
+    $display("missed cases:%s", missed);
+    $display("failures = %0d", failures);
+    $display("cases = %0d", cases);
+    $display("outband_clean = %0d", outband_failures == 0);
     $finish;
   end
 

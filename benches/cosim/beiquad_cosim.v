@@ -1,9 +1,9 @@
 `timescale 1ns / 1ps
 
 module beiquad_cosim (
-  input  logic [21:0] analog_in,
+  input  logic [23:0] analog_in,
   output logic [8:0]  port_out,
-  output logic [26:0] code_out,
+  output logic [27:0] code_out,
   output logic [31:0] trim_out
 );
 
@@ -12,17 +12,18 @@ module beiquad_cosim (
   logic       samp_q;
   logic       det_q;
   logic       rst_n_in;
+  logic [1:0] entry;
   logic [3:0] preset_band;
   logic [5:0] preset_dac;
   logic [6:0] preset_phase;
 
-  assign {clk_in, ck_ref8, samp_q, det_q, rst_n_in, preset_band, preset_dac, preset_phase} = analog_in;
+  assign {clk_in, ck_ref8, samp_q, det_q, rst_n_in, entry, preset_band, preset_dac, preset_phase} = analog_in;
 
   // preload host
   logic       done = 1'b0;
   logic       handed_back = 1'b0;
   logic       fast = 1'b0;
-  logic       host_rst_n = 1'b0;
+  logic       host_rst_n = 1'b1;
   logic       req = 1'b0;
   logic       we = 1'b0;
   logic [3:0] addr = '0;
@@ -32,18 +33,19 @@ module beiquad_cosim (
   logic       rst_n;
 
   assign clk   = handed_back ? clk_in : fast;
-  assign rst_n = done ? rst_n_in : host_rst_n;
+  assign rst_n = host_rst_n && (!done || rst_n_in);
 
   // logic
   logic [3:0]  band;
   logic [5:0]  dac;
-  logic [15:0] tu;
-  logic [15:0] td;
+  logic [19:0] tu;
+  logic [19:0] td;
   logic [3:0]  off;
   logic [2:0]  det_sel;
   logic        det_swap;
   logic [1:0]  samp_quad;
   logic [4:0]  samp_code;
+  logic        inj_en;
   logic        lock;
   logic        ready;
   logic        cal_fail;
@@ -66,6 +68,7 @@ module beiquad_cosim (
     .det_swap (det_swap),
     .samp_quad(samp_quad),
     .samp_code(samp_code),
+    .inj_en   (inj_en),
     .lock     (lock),
     .ready    (ready),
     .cal_fail (cal_fail),
@@ -90,12 +93,17 @@ module beiquad_cosim (
 
   assign finish = lock_clocks == 4'd13;
 
-  // outputs hold the time-zero codes until the preload is done
+  // the phase buffers take four bits of each trim code
+  logic [31:0] trim_bits;
+
+  assign trim_bits = {tu[19:16], tu[14:11], tu[9:6], tu[4:1], td[19:16], td[14:11], td[9:6], td[4:1]};
+
+  // outputs hold the presets until the preload is done
   assign port_out = done ? {reg_ack, reg_rdata} : '0;
-  assign code_out = done ? {1'b1, lock, ready, cal_fail, rail, finish, band, dac, det_sel, det_swap,
+  assign code_out = done ? {1'b1, lock, ready, cal_fail, rail, finish, inj_en, band, dac, det_sel, det_swap,
                             samp_quad, samp_code}
-                         : {6'b000000, preset_band, preset_dac, 3'd0, 1'b0, preset_phase};
-  assign trim_out = done ? {tu, td} : {8{4'd8}};
+                         : {6'b000000, entry != 2'd0, preset_band, preset_dac, 3'd0, 1'b0, preset_phase};
+  assign trim_out = done ? trim_bits : {8{4'd8}};
 
   // preload and host clock, 0.2 ns period, stopped at done
   initial
@@ -114,30 +122,37 @@ module beiquad_cosim (
     while (reg_ack) @(negedge fast);
   endtask
 
-  // The acquisition entry is written only after four clocks from the analog
-  // deck. The logic's first window starts on that write, and a counter sample
-  // still in flight from the fast clock would make it count short, which costs
-  // a whole window before lock.
+  // The reset falls after time zero so that both clock domains see an edge on it in either
+  // simulator. Entry 0 then hands the logic to the deck's clock and reset. Entries 1 and 2 write
+  // the presets on the fast clock, hand the clock back and write ENTRY only after four clocks from
+  // the deck: the logic's first window starts on that write, and a counter sample still in flight
+  // from the fast clock would make it count short, which costs a whole window before lock.
   initial begin
+    #0.05 host_rst_n = 1'b0;
     repeat (3) @(negedge fast);
     host_rst_n = 1'b1;
-    repeat (3) @(negedge fast);
-    write_register(4'h2, {4'b0000, preset_band});
-    write_register(4'h3, {2'b00, preset_dac});
-    write_register(4'hE, {1'b0, preset_phase});
-    handed_back = 1'b1;
-    repeat (4) @(posedge clk_in);
+    if (entry == 2'd0) begin
+      handed_back = 1'b1;
+      done        = 1'b1;
+    end else begin
+      repeat (3) @(negedge fast);
+      write_register(4'h2, {4'b0000, preset_band});
+      write_register(4'h3, {2'b00, preset_dac});
+      write_register(4'h5, {1'b0, preset_phase});
+      handed_back = 1'b1;
+      repeat (4) @(posedge clk_in);
 
-    // entry: outputs pass through from the acknowledge on, and the logic
-    // drops ack by itself once req falls
-    @(negedge fast);
-    addr  = 4'h4;
-    wdata = 8'h01;
-    we    = 1'b1;
-    req   = 1'b1;
-    while (!reg_ack) @(negedge fast);
-    req  = 1'b0;
-    done = 1'b1;
+      // entry: outputs pass through from the acknowledge on, and the logic
+      // drops ack by itself once req falls
+      @(negedge fast);
+      addr  = 4'h4;
+      wdata = entry == 2'd1 ? 8'h01 : 8'h02;
+      we    = 1'b1;
+      req   = 1'b1;
+      while (!reg_ack) @(negedge fast);
+      req  = 1'b0;
+      done = 1'b1;
+    end
   end
 
 endmodule

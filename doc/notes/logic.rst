@@ -45,3 +45,31 @@ Icarus 13 evaluates ``!$isunknown(x)`` as false for a fully known x, so the rese
 correct outputs. The bench uses the XOR reduction compared with 1'bx instead. Under the hsa
 compatibility mode ngspice does not know pi in a .param expression, so the bench converts degrees
 with a numeric constant.
+
+The wrapper held the logic's reset low from time zero, so the reset never had a falling edge. The
+logic domain was reset by the fast clock's edges, but the reference domain saw no ck_ref8 edge
+before the release at 0.6 ns. In Icarus its counter stayed unknown, every window count was unknown
+and the acquisition entry never locked. Verilator starts every flop at 0, which hid the fault. The
+wrapper now pulls the reset low at 0.05 ns, after time zero, so both domains are reset by its edge.
+
+The first trim searched each phase's position from its own reset code over 16 half steps either way.
+With the phases' mean edges scattered by their duty errors, a stand-in ring needed up to 21 half steps
+for ph90 alone, the codes clamped at 31 and a spacing ended 4.5 degrees off. Each spacing search now
+starts from the position at which the phase before it ended, so only that spacing's own error enters
+its range.
+
+The duty searches first covered 16 half steps either way. The phase buffer's cross term (a code also
+moves the other edge by about a quarter step) makes a half step about 0.22 % of duty, so the range
+was 3.6 % against 4 % of untrimmed error plus mismatch, and a stand-in ended 0.7 % off. Searching
+each duty from the one before failed where neighbouring duties differed by 4.4 %. Every duty search
+now covers 32 half steps either way in six decisions.
+
+With the trim codes behind a second register for the 175 MHz clock, ready came at 36.8 us at 1.0 GHz
+(clock counts at 62.5 MHz). The second search of each pair waited 3.5 time constants before its first
+decision, though that trial lies within a half step of the first search's last and the swap acts
+behind the filters. It now waits as for a half step, and ready comes at 35.2 us.
+
+A loss of lock during trim with the hold register set left the sequencer tracking, and when the count
+windows agreed again it raised ready over codes that the trim never finished. The logic bench's case
+hold_loss_during_trim read 4.32 degrees of quadrature error and 2.58 % of duty error at 1.2 GHz. A
+trim cut short by a loss is now owed, and the relock under hold runs it again before ready rises.

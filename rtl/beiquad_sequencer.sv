@@ -1,0 +1,529 @@
+module beiquad_sequencer #(
+  parameter int BIAS_CLOCKS = 64,
+  parameter int DAC_GAIN_PPM = 4600,
+  parameter int BAND_STEP_PPM = 78000,
+  parameter int RAIL_UPDATES = 64,
+  parameter int ACQUIRE_UPDATES = 255,
+  parameter bit INDEX_LATER = 1'b1
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+
+  input  logic        samp_sync,
+
+  input  logic [11:0] window_count,
+  input  logic [11:0] previous_count,
+  input  logic        window_valid,
+  input  logic        previous_valid,
+  input  logic        window_strobe,
+  output logic        window_restart,
+  output logic        measure_start,
+  output logic [1:0]  measure_length,
+  input  logic [11:0] measure_count,
+  input  logic        measure_done,
+
+  input  logic        start_request,
+  input  logic        acquire_request,
+  input  logic        phase_request,
+  input  logic        hold,
+  input  logic        band_enable,
+  input  logic        zero_enable,
+  input  logic        phase_enable,
+  input  logic        trim_enable,
+  input  logic [3:0]  preset_band,
+  input  logic [5:0]  preset_dac,
+  input  logic [6:0]  preset_phase,
+
+  output logic        trim_start,
+  output logic        trim_abort,
+  input  logic        trim_done,
+
+  output logic [3:0]  band,
+  output logic [5:0]  dac,
+  output logic [6:0]  phase_index,
+  output logic        inj_en,
+  output logic        lock,
+  output logic        ready,
+  output logic        cal_fail,
+  output logic        rail,
+  output logic [2:0]  state,
+  output logic [5:0]  fraction,
+  output logic [5:0]  zero_code,
+  output logic [11:0] zero_count
+);
+
+  localparam logic [2:0] BIAS    = 3'd0;
+  localparam logic [2:0] BAND    = 3'd1;
+  localparam logic [2:0] ZERO    = 3'd2;
+  localparam logic [2:0] PHASE   = 3'd3;
+  localparam logic [2:0] ACQUIRE = 3'd4;
+  localparam logic [2:0] TRIM    = 3'd5;
+  localparam logic [2:0] TRACK   = 3'd6;
+  localparam logic [2:0] FAIL    = 3'd7;
+
+  // dac codes per count of a 32- and a 128-clock window, and one band step in codes, all in 1/64 code
+  localparam int GAIN_32    = (64 * 1000000 + 32 * DAC_GAIN_PPM) / (64 * DAC_GAIN_PPM);
+  localparam int GAIN_128   = (64 * 1000000 + 128 * DAC_GAIN_PPM) / (256 * DAC_GAIN_PPM);
+  localparam int BAND_CODES = (64 * BAND_STEP_PPM + DAC_GAIN_PPM / 2) / DAC_GAIN_PPM;
+
+  // nine bits of gain hold any DAC_GAIN_PPM down to 2500
+  localparam logic [8:0]         GAIN_SHORT = 9'(GAIN_32);
+  localparam logic [8:0]         GAIN_LONG  = 9'(GAIN_128);
+  localparam logic signed [16:0] STEP       = 17'(BAND_CODES);
+  localparam logic signed [16:0] HALF_STEP  = 17'(BAND_CODES / 2);
+
+  // A target past the end of the dac at an end band fails only beyond about two counts, since
+  // a count is good to one.
+  localparam logic signed [10:0] MARGIN_SHORT = 11'sd7;
+  localparam logic signed [10:0] MARGIN_LONG  = 11'sd2;
+
+  // count windows
+  logic windows_agree;
+  logic count_near;
+
+  function automatic logic near_lock(input logic [11:0] value);
+    return value >= 12'd63 && value <= 12'd65;
+  endfunction
+
+  assign count_near    = near_lock(window_count);
+  assign windows_agree = window_valid && previous_valid && count_near && near_lock(previous_count);
+
+  // sequencer registers
+  logic        entering;
+  logic [6:0]  timer;
+  logic [1:0]  band_bit;
+  logic [1:0]  zero_step;
+  logic [2:0]  zero_pipe;
+  logic [2:0]  search_step;
+  logic [6:0]  search_index;
+  logic [1:0]  quadrant;
+  logic [4:0]  fine;
+  logic        first_sample;
+  logic        last_up;
+  logic        last_down;
+  logic [7:0]  acquire_updates;
+  logic [6:0]  rail_updates;
+
+  // bang-bang decisions over eight clocks
+  // samp_q is high while the ring runs ahead of the sampler's crossing, so a majority of ones slows it
+  logic [2:0] update_phase;
+  logic [3:0] ones;
+  logic [3:0] tally;
+  logic       update;
+  logic       step_up;
+  logic       step_down;
+  logic       integrate_restart;
+
+  assign integrate_restart = state == ACQUIRE && entering;
+  assign tally             = ones + {3'b000, samp_sync};
+  assign update            = update_phase == 3'd7;
+  assign step_up           = update && tally < 4'd4;
+  assign step_down         = update && tally > 4'd4;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      update_phase <= '0;
+      ones         <= '0;
+    end else if (integrate_restart) begin
+      update_phase <= '0;
+      ones         <= '0;
+    end else begin
+      update_phase <= update_phase + 1'b1;
+      ones         <= update ? 4'd0 : tally;
+    end
+
+  // rail detection
+  logic integrating;
+  logic push_out;
+  logic push_in;
+
+  assign integrating = state == ACQUIRE || state == TRIM || state == TRACK;
+  assign push_out    = (step_up && dac == 6'd63) || (step_down && dac == 6'd0);
+  assign push_in     = (step_up && dac != 6'd63) || (step_down && dac != 6'd0);
+  assign rail        = rail_updates == 7'(RAIL_UPDATES);
+
+  // phase search decisions, a majority of eight samples read after two clocks
+  logic [3:0] decision_timer;
+  logic [3:0] decision_ones;
+  logic [3:0] decision_tally;
+  logic       decision_ready;
+  logic       decision;
+
+  assign decision_tally = decision_ones + {3'b000, samp_sync};
+  assign decision_ready = decision_timer == 4'd9;
+  assign decision       = decision_tally >= 4'd4;
+
+  // next index of the search: the quadrant from indices 0 and 32, five bits of the code, then the
+  // one-code test
+  logic [6:0] next_index;
+  logic [1:0] next_quadrant;
+  logic [4:0] kept_fine;
+
+  assign next_quadrant = {!first_sample, !(first_sample ^ decision)};
+  assign kept_fine     = decision ? search_index[4:0] : fine;
+
+  always_comb
+    case (search_step)
+      3'd0:    next_index = 7'd32;
+      3'd1:    next_index = {next_quadrant, 5'b10000};
+      3'd6:    next_index = {quadrant, kept_fine};
+      3'd7:    next_index = decision ? search_index + 1'b1 : search_index;
+      default: next_index = {quadrant, kept_fine | (5'b01000 >> (search_step - 3'd2))};
+    endcase
+
+  // Zero detuning: the count error, its products with the two halves of the dac gain, their sum,
+  // the band pick, the target code and its check, a clock each for the logic clock's 175 MHz.
+  logic signed [12:0] wide_error;
+  logic signed [7:0]  count_error;
+  logic [8:0]         gain;
+  logic signed [12:0] product_low;
+  logic signed [12:0] product_high;
+  logic signed [16:0] product;
+  logic signed [16:0] offset;
+  logic signed [16:0] offset_held;
+  logic [3:0]         band_held;
+  logic signed [10:0] base_code;
+  logic signed [10:0] target;
+  logic               take_up;
+  logic               take_down;
+  logic [3:0]         new_band;
+  logic               fail_high;
+  logic               fail_low;
+  logic [5:0]         target_code;
+
+  assign wide_error  = $signed({1'b0, zero_count}) - (zero_step == 2'd0 ? 13'sd64 : 13'sd256);
+  assign base_code   = zero_step == 2'd0 ? 11'sd32 : $signed({5'b00000, dac});
+  assign take_up     = zero_step == 2'd0 && band_enable && band != 4'd15 && product > HALF_STEP;
+  assign take_down   = zero_step == 2'd0 && band_enable && band != 4'd0 && product < -HALF_STEP;
+  // half a code is added here for the rounding of the target
+  assign offset      = (take_up ? product - STEP : take_down ? product + STEP : product) + 17'sd32;
+  assign gain        = zero_step == 2'd0 ? GAIN_SHORT : GAIN_LONG;
+  assign new_band    = take_up ? band + 1'b1 : take_down ? band - 1'b1 : band;
+  assign fail_high   = band_held == 4'd15 && target > 11'sd63 + (zero_step == 2'd0 ? MARGIN_SHORT : MARGIN_LONG);
+  assign fail_low    = band_held == 4'd0 && target < -(zero_step == 2'd0 ? MARGIN_SHORT : MARGIN_LONG);
+  assign target_code = target > 11'sd63 ? 6'd63 : target < 11'sd0 ? 6'd0 : 6'(target);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      count_error  <= '0;
+      product_low  <= '0;
+      product_high <= '0;
+      product      <= '0;
+      offset_held  <= '0;
+      band_held    <= '0;
+      target       <= '0;
+    end else begin
+      count_error  <= wide_error > 13'sd127 ? 8'sd127 : wide_error < -13'sd128 ? -8'sd128 : 8'(wide_error);
+      product_low  <= 13'(count_error) * $signed({9'd0, gain[3:0]});
+      product_high <= 13'(count_error) * $signed({8'd0, gain[8:4]});
+      product      <= (17'(product_high) <<< 4) + 17'(product_low);
+      offset_held  <= offset;
+      band_held    <= new_band;
+      target       <= base_code + 11'(offset_held >>> 6);
+    end
+
+  // sequencer
+  logic reversal;
+  logic lost;
+  logic trim_owed;
+
+  assign reversal = (step_up && last_down) || (step_down && last_up);
+  assign lost     = rail || (window_strobe && !count_near);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state           <= BIAS;
+      entering        <= 1'b0;
+      timer           <= '0;
+      band            <= 4'd8;
+      dac             <= 6'd32;
+      phase_index     <= 7'd16;
+      inj_en          <= 1'b0;
+      fraction        <= '0;
+      lock            <= 1'b0;
+      ready           <= 1'b0;
+      cal_fail        <= 1'b0;
+      last_up         <= 1'b0;
+      last_down       <= 1'b0;
+      rail_updates    <= '0;
+      acquire_updates <= '0;
+      band_bit        <= '0;
+      zero_step       <= '0;
+      zero_pipe       <= '0;
+      zero_code       <= 6'd32;
+      zero_count      <= '0;
+      search_step     <= '0;
+      search_index    <= '0;
+      quadrant        <= '0;
+      fine            <= '0;
+      first_sample    <= 1'b0;
+      decision_timer  <= '0;
+      decision_ones   <= '0;
+      window_restart  <= 1'b0;
+      measure_start   <= 1'b0;
+      measure_length  <= '0;
+      trim_start      <= 1'b0;
+      trim_abort      <= 1'b0;
+      trim_owed       <= 1'b0;
+    end else begin
+      window_restart <= 1'b0;
+      measure_start  <= 1'b0;
+      trim_start     <= 1'b0;
+      trim_abort     <= 1'b0;
+
+      if (integrating && push_out && !rail)
+        rail_updates <= rail_updates + 1'b1;
+      else if (integrating && push_in)
+        rail_updates <= '0;
+
+      if (acquire_request || phase_request) begin
+        band           <= preset_band;
+        dac            <= preset_dac;
+        zero_code      <= preset_dac;
+        phase_index    <= preset_phase;
+        inj_en         <= 1'b1;
+        lock           <= 1'b0;
+        ready          <= 1'b0;
+        cal_fail       <= 1'b0;
+        rail_updates   <= '0;
+        trim_abort     <= 1'b1;
+        trim_owed      <= 1'b0;
+        window_restart <= 1'b1;
+        entering       <= 1'b1;
+        state          <= acquire_request ? ACQUIRE : PHASE;
+      end else if (start_request) begin
+        inj_en       <= 1'b0;
+        lock         <= 1'b0;
+        ready        <= 1'b0;
+        cal_fail     <= 1'b0;
+        rail_updates <= '0;
+        trim_abort   <= 1'b1;
+        trim_owed    <= 1'b0;
+        entering     <= 1'b1;
+        state        <= BAND;
+      end else begin
+        case (state)
+          BIAS: begin
+            timer <= timer + 1'b1;
+            if (timer == 7'(BIAS_CLOCKS - 1)) begin
+              entering <= 1'b1;
+              state    <= BAND;
+            end
+          end
+
+          // band search, four binary decisions on counts with injection held
+          BAND: begin
+            if (entering) begin
+              entering     <= 1'b0;
+              inj_en       <= 1'b0;
+              rail_updates <= '0;
+              if (band_enable) begin
+                band           <= 4'b1000;
+                dac            <= 6'd32;
+                band_bit       <= 2'd3;
+                measure_start  <= 1'b1;
+                measure_length <= 2'd0;
+              end else begin
+                band     <= preset_band;
+                entering <= 1'b1;
+                state    <= ZERO;
+              end
+            end else if (measure_done) begin
+              // a count below twice the window means a fast ring, so the band bit is cleared
+              if (measure_count < (band_bit[1] ? 12'd16 : 12'd32))
+                band[band_bit] <= 1'b0;
+              if (band_bit != 2'd0) begin
+                band[band_bit - 1'b1] <= 1'b1;
+                band_bit              <= band_bit - 1'b1;
+                measure_start         <= 1'b1;
+                measure_length        <= band_bit == 2'd3 ? 2'd0 : 2'd1;
+              end else begin
+                entering <= 1'b1;
+                state    <= ZERO;
+              end
+            end
+          end
+
+          // zero detuning, one 32-clock count at dac 32 and two 128-clock counts
+          ZERO: begin
+            if (entering) begin
+              entering  <= 1'b0;
+              zero_pipe <= 3'd0;
+              if (zero_enable) begin
+                dac            <= 6'd32;
+                zero_step      <= 2'd0;
+                measure_start  <= 1'b1;
+                measure_length <= 2'd2;
+              end else begin
+                dac       <= preset_dac;
+                zero_code <= preset_dac;
+                entering  <= 1'b1;
+                state     <= PHASE;
+              end
+            end else if (measure_done) begin
+              zero_count <= measure_count;
+              zero_pipe  <= 3'd1;
+            end else if (zero_pipe != 3'd0 && zero_pipe != 3'd6) begin
+              zero_pipe <= zero_pipe + 1'b1;
+            end else if (zero_pipe == 3'd6) begin
+              zero_pipe <= 3'd0;
+              if (fail_high || fail_low) begin
+                band     <= fail_high ? 4'd15 : 4'd0;
+                dac      <= fail_high ? 6'd63 : 6'd0;
+                cal_fail <= 1'b1;
+                state    <= FAIL;
+              end else begin
+                band <= band_held;
+                dac  <= target_code;
+                if (zero_step != 2'd2) begin
+                  zero_step      <= zero_step + 1'b1;
+                  measure_start  <= 1'b1;
+                  measure_length <= 2'd3;
+                end else begin
+                  zero_code <= target_code;
+                  entering  <= 1'b1;
+                  state     <= PHASE;
+                end
+              end
+            end
+          end
+
+          // sampler phase search with injection on at the zero-detuning code
+          PHASE: begin
+            if (entering) begin
+              entering <= 1'b0;
+              inj_en   <= 1'b1;
+              dac      <= zero_code;
+              if (!inj_en)
+                window_restart <= 1'b1;
+              if (phase_enable) begin
+                search_index   <= 7'd0;
+                phase_index    <= INDEX_LATER ? 7'd0 : 7'd127;
+                search_step    <= 3'd0;
+                decision_timer <= '0;
+                decision_ones  <= '0;
+              end else begin
+                phase_index <= preset_phase;
+                entering    <= 1'b1;
+                state       <= ACQUIRE;
+              end
+            end else begin
+              decision_timer <= decision_timer + 1'b1;
+              if (decision_timer >= 4'd2)
+                decision_ones <= decision_tally;
+              if (decision_ready) begin
+                decision_timer <= '0;
+                decision_ones  <= '0;
+                search_step    <= search_step + 1'b1;
+                search_index   <= next_index;
+                phase_index    <= INDEX_LATER ? next_index : ~next_index;
+                case (search_step)
+                  3'd0: first_sample <= decision;
+                  3'd1: begin
+                    quadrant <= next_quadrant;
+                    fine     <= 5'd0;
+                  end
+                  3'd2, 3'd3, 3'd4, 3'd5: fine <= kept_fine;
+                  3'd6: begin
+                    if (zero_code == 6'd0) begin
+                      entering <= 1'b1;
+                      state    <= ACQUIRE;
+                    end else
+                      dac <= zero_code - 1'b1;
+                  end
+                  // one code slower still reads fast, so the crossing lies nearer the next index
+                  default: begin
+                    dac      <= zero_code;
+                    entering <= 1'b1;
+                    state    <= ACQUIRE;
+                  end
+                endcase
+              end
+            end
+          end
+
+          ACQUIRE: begin
+            if (entering) begin
+              entering        <= 1'b0;
+              inj_en          <= 1'b1;
+              last_up         <= 1'b0;
+              last_down       <= 1'b0;
+              rail_updates    <= '0;
+              acquire_updates <= '0;
+              if (!inj_en)
+                window_restart <= 1'b1;
+            end else begin
+              if (step_up && dac != 6'd63)
+                dac <= dac + 1'b1;
+              else if (step_down && dac != 6'd0)
+                dac <= dac - 1'b1;
+              if (step_up || step_down) begin
+                last_up   <= step_up;
+                last_down <= step_down;
+              end
+              if (update)
+                acquire_updates <= acquire_updates + 1'b1;
+
+              if (rail) begin
+                inj_en   <= 1'b0;
+                cal_fail <= 1'b1;
+                state    <= FAIL;
+              end else if (reversal && windows_agree) begin
+                lock     <= 1'b1;
+                fraction <= 6'd32;
+                if (trim_enable) begin
+                  trim_start <= 1'b1;
+                  state      <= TRIM;
+                end else
+                  state <= TRACK;
+              end else if (acquire_updates == 8'(ACQUIRE_UPDATES)) begin
+                inj_en   <= 1'b0;
+                entering <= 1'b1;
+                state    <= BAND;
+              end
+            end
+          end
+
+          // trim and tracking run the integrator's tracking gear
+          TRIM, TRACK: begin
+            if (step_up && {dac, fraction} != 12'hFFF)
+              {dac, fraction} <= {dac, fraction} + 1'b1;
+            else if (step_down && {dac, fraction} != 12'h000)
+              {dac, fraction} <= {dac, fraction} - 1'b1;
+
+            if (lost) begin
+              lock       <= 1'b0;
+              ready      <= 1'b0;
+              trim_abort <= 1'b1;
+              if (state == TRIM)
+                trim_owed <= 1'b1;
+              if (!hold) begin
+                inj_en   <= 1'b0;
+                entering <= 1'b1;
+                state    <= BAND;
+              end else
+                state <= TRACK;
+            end else if (state == TRIM) begin
+              if (trim_done)
+                state <= TRACK;
+            end else if (!lock && window_strobe && windows_agree) begin
+              // a trim cut short by a loss under hold runs again once lock returns, so ready
+              // always follows a finished trim
+              lock <= 1'b1;
+              if (trim_owed && trim_enable) begin
+                trim_owed  <= 1'b0;
+                trim_start <= 1'b1;
+                state      <= TRIM;
+              end else
+                ready <= 1'b1;
+            end else begin
+              ready <= lock;
+            end
+          end
+
+          FAIL: ;
+        endcase
+      end
+    end
+
+endmodule
