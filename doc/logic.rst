@@ -543,3 +543,87 @@ done and must then be high.
 d_cosim drives every output to 0 at the DC operating point and until its first accepted time step
 plus its delay, whatever the wrapper does. A deck must therefore select each code that drives an
 analog block with done (preset while done is low), using XSPICE gates with explicit delays.
+
+Verification
+------------
+
+tb/beiquad_logic_tb.sv closes the logic's loops around a model of the analog side, and
+benches/logic.py runs it as the sign-off bench logic (``make logic``, and after pytest in
+``make test``). The bench runs in Verilator and again in Icarus, where an unknown output can show.
+Both runs count every failed check, a case that fails stays in the printed list as a miss, and the
+figures are failures, cases and outband_clean. The same Icarus build then runs the reset test, which
+prints reset_unknown, and a test of the model's own arithmetic, which pytest runs as well. The
+figures are model figures. The bench is cycle-based, so no process corner bears on it.
+
+The ring is a divide-by-two Adler oscillator in the phase domain. With injection enabled its phase
+against half the input's follows theta' = 2 pi f0 - pi fin - 2 pi f0 L sin 2 theta, and with inj_en
+low it runs free. clk is the ring output divided by eight and ck_ref8 the forwarded clock divided by
+eight, both made as clocks in simulated time from the model's phases. The sampler's kept decision
+is the sign of theta, folded into half a turn, against the crossing of the selected phase index.
+det_q comes from a linear model of each phase's rising and falling edges in the tu and td codes,
+through a first-order filter, with the comparator's offset and the swap turning the error round.
+The parameters are nominal typical values, not fitted to any corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - f0 at band 8, DAC 32
+     - 600 MHz, 7 % more a band
+   * - DAC gain
+     - 0.46 % of f0 a code
+   * - one-sided locking range L
+     - 8 % of f0
+   * - sampler phase index step
+     - 360/128 degrees of theta
+   * - tu, td step
+     - 4.1 ps and 4.4 ps earlier a code, with 0.84 ps and 1.17 ps on the other edge
+   * - untrimmed edge errors
+     - spacings up to 5.0 degrees and duties up to 3.0 % at 1.4 GHz
+   * - detector filter, comparator offset
+     - 54 ns, 0.7 degrees
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Checks
+   * - start at 1.0, 1.2 and 1.4 GHz, and midway between two band centres
+     - from reset, lock within 10 us and ready within 40 us; the band nearest the input; the
+       zero-detuning code and the final DAC within 2 codes of the model's; the phase index within 2
+       of the model's crossing; trim codes within 2 of the model's ideal codes; quadrature error at
+       most 2.5 degrees and duty error at most 1.5 % by the edge model; lock, DAC and phase held for
+       4 us more
+   * - above and below every band, and no clock
+     - cal_fail within 40 us, no lock flag at any time, the codes parked at band 15 or 0 and held
+   * - forwarded clock lost in tracking
+     - lock drops once and is not set again, then cal_fail within 40 us with the codes at band 0
+       and injection held
+   * - start after cal_fail
+     - the sequencer waits in cal_fail once a clock arrives, and a start then calibrates to ready
+   * - loss of lock, and loss during trim
+     - an input step of 10 % (9 % during trim) drops lock within 5 us; ready again within 40 us,
+       with the start checks at the new input
+   * - hold set, loss during trim
+     - lock returns with the input, and ready only with quadrature and duty within their limits
+   * - tracking step
+     - an input step of 0.8 % is followed by the tracking gear with no loss of lock or cycle slip
+   * - hold register
+     - with hold set, a loss of lock keeps the band, DAC and injection; lock returns with the input
+   * - rail in tracking
+     - after an acquisition entry near DAC 63, an input ramp that the tracking gear follows ends
+       with the rail flag while still injection-locked, and a recalibration to ready
+   * - rail in acquisition
+     - an acquisition entry whose zero detuning lies beyond DAC 63, inside the locking range, ends
+       with the rail flag in cal_fail with injection held, the DAC at 63 and no lock flag
+   * - phase search entry
+     - the entry from a preset band and DAC reaches ready with the start checks
+   * - reset in calibration
+     - a reset in the band search and another once locked return every code to its reset value at
+       once; the start after it meets the start checks
+
+Every case also counts unknown outputs, which Icarus alone can show. The reset test asserts reset
+from time zero, releases it after 1 us and runs to ready at 1.2 GHz, and reset_unknown counts the
+output bits that were unknown at any sample from the assertion on. With the integrator's sign
+inverted (tests/faults/integrator_sign.patch) every case that locks misses.
