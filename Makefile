@@ -4,7 +4,9 @@ CORNER ?= tt
 BLOCKS := ring rx bias phase_buf strongarm quad_det div8
 ROWS := endbands sampler
 
-.PHONY: all deps cosim test logic loop loop-open loop-behavioural blocks $(BLOCKS) $(ROWS) signoff plots clean
+MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
+
+.PHONY: all deps cosim model test logic loop loop-open loop-behavioural blocks $(BLOCKS) $(ROWS) signoff plots clean
 
 all: cosim test
 
@@ -16,15 +18,22 @@ build/cosim/beiquad_cosim.so: benches/cosim/beiquad_cosim.v benches/cosim/build.
 
 cosim: build/cosim/beiquad_cosim.so
 
-# measurement code, then the logic bench in Icarus and Verilator
+# Verilog-A ring and trim path of the behavioural model
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+model: $(MODELS)
+
+# measurement code, then the logic bench in Verilator and Icarus
 test: deps
 	@status=0; python3 -m pytest -q tests || status=$$?; \
 	if [ $$status -eq 5 ]; then echo "make test: pytest collected no tests" >&2; fi; \
 	[ $$status -eq 0 ]
-	sh tb/run.sh
+	python3 benches/logic.py --check
 
 logic:
-	sh tb/run.sh
+	python3 benches/logic.py --check
 
 # closed loop on transistors at one corner (the main job)
 loop: deps cosim
@@ -46,7 +55,7 @@ $(BLOCKS):
 
 blocks: $(BLOCKS)
 
-signoff: deps cosim
+signoff: deps cosim model
 	signoff run $(CONFIG)
 
 plots: deps

@@ -331,22 +331,125 @@ def first_high(t, v, vdd):
 LOOP_WINDOW = 100
 LOOP_START_CYCLES = 4
 LOOP_PP_LIMIT = 10.0
+PRESET_DISTANCE = 8.0
+END_TOLERANCE = 1.5
+# the DAC bits change a few picoseconds apart, so a code held for less than this is a glitch of the change
+DAC_HOLD = 2e-9
 
 
-def loop_figures(raw, fin, vdd, preset_dac, centre_dac=None, direction=None,
-                 window=LOOP_WINDOW, start_cycles=LOOP_START_CYCLES):
+def bus_trace(t, bits, vdd, hold=DAC_HOLD, start=None):
+    """Times and codes of a bus (bit waveforms MSB first) from start on: the first code and every change to a code
+    that is then held for at least hold seconds."""
+    if not bits:
+        raise MeasureError("a bus needs at least one bit")
+    t = _check_waveform(t, bits[0])[0]
+    code = np.zeros(len(t), dtype=int)
+    for bit in bits:
+        code = 2 * code + (_check_waveform(t, bit)[1] > vdd / 2)
+    if start is not None:
+        kept = t >= start
+        if not np.any(kept):
+            raise MeasureError("the bus has no sample after its start")
+        t, code = t[kept], code[kept]
+    starts = np.concatenate([[0], np.nonzero(np.diff(code))[0] + 1])
+    ends = np.append(t[starts[1:]], t[-1])
+    times, codes = [], []
+    for number, (start, end) in enumerate(zip(starts, ends)):
+        value = int(code[start])
+        if number and end - t[start] < hold and number != len(starts) - 1:
+            continue
+        if codes and value == codes[-1]:
+            continue
+        times.append(float(t[start]))
+        codes.append(value)
+    return times, codes
+
+
+def turning_points(codes):
+    """Codes at which a trace of DAC codes turns, then the code it ends at.
+
+    The logic flags lock at a reversal and its tracking gear then holds the code within the same LSB, so the
+    code a trace ends at is the far side of its last turn.
+    """
+    values = [code for number, code in enumerate(codes) if number == 0 or code != codes[number - 1]]
+    points = [values[n] for n in range(1, len(values) - 1)
+              if (values[n] - values[n - 1]) * (values[n + 1] - values[n]) < 0]
+    if len(values) > 1:
+        points.append(values[-1])
+    return points
+
+
+def end_code(codes):
+    """Mean of the last two turning points of a DAC trace, nan with fewer than two."""
+    points = turning_points(codes)
+    return math.nan if len(points) < 2 else (points[-1] + points[-2]) / 2
+
+
+def loop_verdict(phase, flag, codes, preset, crossing, direction, window=LOOP_WINDOW, limit=LOOP_PP_LIMIT,
+                 distance=PRESET_DISTANCE, tolerance=END_TOLERANCE):
+    """loop.locked from the output phase of each output cycle (degrees), whether the lock flag stayed set over each
+    of those cycles, and the DAC trace; 1 or 0 with the reasons for a 0.
+
+    direction is +1 where the preset lies below the crossing code, so the DAC must rise, and -1 above it.
+    """
+    if direction not in (1, -1):
+        raise MeasureError("direction is +1 or -1")
+    if len(phase) != len(flag):
+        raise MeasureError("each output cycle needs its lock flag")
+    if not codes:
+        raise MeasureError("the DAC trace is empty")
+    if not math.isfinite(crossing):
+        raise MeasureError("the crossing code is not a number")
+    reasons = []
+    final = np.asarray(phase[-(window + 1):], dtype=float)
+    if len(phase) < window + 1:
+        reasons.append(f"only {len(phase)} output edges, {window + 1} needed")
+    slips = cycle_slips(final)
+    spread = peak_to_peak(final) if len(final) >= 2 else math.nan
+    if slips:
+        reasons.append(f"{slips} cycle slips in the last {window} output cycles")
+    if not spread < limit:
+        reasons.append(f"the output phase moves {spread:.2f} deg peak to peak, {limit:g} allowed")
+    if not all(flag[-(window + 1):]) or not len(flag):
+        reasons.append(f"the lock flag is not set over the last {window} output cycles")
+    side = "below" if direction > 0 else "above"
+    if (crossing - preset) * direction < distance:
+        reasons.append(f"the preset {preset} lies {abs(crossing - preset):.2f} codes "
+                       f"{'below' if crossing > preset else 'above'} the crossing code {crossing:.2f}, "
+                       f"not at least {distance:g} {side} it")
+    if codes[0] != preset:
+        reasons.append(f"the DAC starts at {codes[0]}, not at the preset {preset}")
+    points = turning_points(codes)
+    mean = end_code(codes)
+    if len(points) < 2:
+        reasons.append(f"the DAC trace has {len(points)} turning points, two needed")
+    elif not abs(mean - crossing) <= tolerance:
+        reasons.append(f"the last two turning points average {mean:.2f}, {abs(mean - crossing):.2f} codes from "
+                       f"the crossing code {crossing:.2f}, {tolerance:g} allowed")
+    figures = {"slips": slips, "phase_pp_deg": spread, "dac_end_mean": mean, "turning_points": len(points)}
+    return int(not reasons), reasons, figures
+
+
+def held_over_cycles(t, level, edges, vdd):
+    """For each output edge after the first, whether level stayed above vdd/2 since the edge before it."""
+    t, level = _check_waveform(t, level)
+    edges = np.asarray(edges, dtype=float)
+    high = level > vdd / 2
+    held = []
+    for begin, end in zip(edges[:-1], edges[1:]):
+        inside = high[(t >= begin) & (t <= end)]
+        held.append(bool(np.all(inside)) and bool(np.interp(end, t, level) > vdd / 2))
+    return held
+
+
+def loop_figures(raw, fin, vdd, preset_dac, crossing_code, direction, window=LOOP_WINDOW,
+                 start_cycles=LOOP_START_CYCLES):
+    """loop.locked and the figures behind it from a closed-loop run, with the reasons for a 0 and the DAC trace
+    as (times, codes)."""
     if fin <= 0 or vdd <= 0:
         raise MeasureError("fin and vdd must be positive")
-    if direction is None:
-        if centre_dac is None or centre_dac == preset_dac:
-            raise MeasureError("give a centre DAC code away from the preset, or the direction")
-        direction = 1 if centre_dac > preset_dac else -1
-    elif direction not in (1, -1):
-        raise MeasureError("direction is +1 or -1")
-    notes = []
-
     t = raw.time
-    inp, inn, ph0, lock = (raw.find(name) for name in ("ckin_p", "ckin_n", "ph0", "lock"))
+    inp, inn, ph0, lock, done = (raw.find(name) for name in ("ckin_p", "ckin_n", "ph0", "lock", "done"))
     dac = [raw.find(f"dac{bit}") for bit in range(5, -1, -1)]
     for name in ("ph0", "lock"):
         if np.max(raw.find(name)) > 1.25 * vdd:
@@ -360,45 +463,310 @@ def loop_figures(raw, fin, vdd, preset_dac, centre_dac=None, direction=None,
     if abs(period * fin - 1) > 0.02:
         raise MeasureError(f"input runs at {1e-6 / period:.1f} MHz, not at --fin")
 
-    # phase series
+    # phase of each output cycle and the flag over it
     times, phase = output_phase(crossings(t, ph0, vdd / 2), input_edges)
+    flag = held_over_cycles(t, lock, times, vdd) if len(times) >= 2 else []
+    trace_times, codes = bus_trace(t, dac, vdd, start=times[0] if len(times) else None)
+    locked, reasons, figures = loop_verdict(phase[1:], flag, codes, preset_dac, crossing_code, direction,
+                                            window)
     final = phase[-(window + 1):]
-    enough = len(phase) >= window + 1
-    if not enough:
-        notes.append(f"only {len(phase)} output edges, {window + 1} needed")
-    slips = cycle_slips(final)
-    phase_pp = peak_to_peak(final) if len(final) >= 2 else math.nan
-    if enough and len(phase) >= window + 1 + start_cycles:
+    if len(phase) >= window + 1 + start_cycles:
         phase_start = float(wrap(np.mean(phase[:start_cycles]) - np.mean(final)))
     else:
         phase_start = math.nan
 
-    # codes and flag
-    start_time = times[0] if len(times) else t[0]
-    dac_start = int(decode_bus(t, dac, [start_time], vdd)[0])
-    dac_end = int(decode_bus(t, dac, [t[-1]], vdd)[0])
-    if dac_start != preset_dac:
-        notes.append(f"DAC starts at {dac_start}, preset given as {preset_dac}")
-    moved = (dac_end - preset_dac) * direction > 0
+    # lock time from the acquisition entry
+    entry = first_high(t, done, vdd)
     lock_time = first_high(t, lock, vdd)
-    if len(final):
-        held = (t >= times[-len(final)]) & (t <= times[-1])
-        lock_held = bool(np.all(lock[held] > vdd / 2))
-    else:
-        lock_held = False
-
-    locked = int(enough and slips == 0 and phase_pp < LOOP_PP_LIMIT and lock_held and moved)
+    if entry is None:
+        reasons.append("the acquisition entry (done) never rose")
+        locked = 0
     figures = {
         "locked": locked,
-        "slips": slips,
+        "slips": figures["slips"],
         "slips_total": cycle_slips(phase, centre=np.mean(final)) if len(final) else 0,
-        "phase_pp_deg": phase_pp,
-        "dac_start": dac_start,
-        "dac_end": dac_end,
-        "lock_time_ns": math.nan if lock_time is None else (lock_time - t[0]) * 1e9,
+        "phase_pp_deg": figures["phase_pp_deg"],
+        "dac_start": codes[0],
+        "dac_end": codes[-1],
+        "dac_end_mean": figures["dac_end_mean"],
+        "turning_points": figures["turning_points"],
+        "lock_time_ns": math.nan if lock_time is None or entry is None else (lock_time - entry) * 1e9,
         "phase_start_deg": phase_start,
     }
-    return figures, notes
+    return figures, reasons, (trace_times, codes)
+
+
+def read_trace(path):
+    """Output cycles of a closed-loop trace file: lines of "time_ns,phase_deg,dac,lock" ('#' starts a comment)."""
+    try:
+        with open(path) as stream:
+            lines = stream.readlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read a trace from {path}: {error.strerror}") from None
+    rows = []
+    for number, line in enumerate(lines, 1):
+        text = line.split("#")[0].strip()
+        if not text:
+            continue
+        fields = text.split(",")
+        try:
+            if len(fields) != 4:
+                raise ValueError
+            row = (float(fields[0]), float(fields[1]), int(fields[2]), int(fields[3]))
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not time_ns,phase_deg,dac,lock: {text!r}") from None
+        if not all(math.isfinite(value) for value in row[:2]) or row[3] not in (0, 1) or not 0 <= row[2] <= 63:
+            raise MeasureError(f"{path}:{number}: not time_ns,phase_deg,dac,lock: {text!r}")
+        if rows and row[0] <= rows[-1][0]:
+            raise MeasureError(f"{path}:{number}: time does not rise")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds fewer than two output cycles")
+    times, phase, dac, lock = (list(column) for column in zip(*rows))
+    return times, phase, dac, lock
+
+
+def trace_verdict(path, preset, crossing, direction, window=LOOP_WINDOW):
+    """loop_verdict on a trace file, the flag of each cycle taken at its end."""
+    _, phase, dac, lock = read_trace(path)
+    codes = [code for number, code in enumerate(dac) if number == 0 or code != dac[number - 1]]
+    return loop_verdict(phase[1:], [bool(value) for value in lock[1:]], codes, preset, crossing, direction, window)
+
+
+# operating point of the open-loop runs
+
+def beat_frequency(edges, window, beat_with, cycles):
+    """Mean frequency in MHz of the rising edges within window (start, end), averaged over the last whole periods
+    of its beat with beat_with (Hz), or over the whole window where it holds less than one beat period.
+
+    A ring pulled by a clock it does not lock to has its period modulated at the beat, so a mean over part of a
+    beat period is off by a fraction of the pull.
+    """
+    edges = np.asarray(edges, dtype=float)
+    start, end = window
+    inside = edges[(edges >= start) & (edges < end)]
+    if len(inside) < cycles + 1:
+        raise MeasureError(f"{len(inside)} edges in the window from {start * 1e9:.3f} ns, {cycles + 1} needed")
+    used = inside
+    for _ in range(3):
+        frequency = (len(used) - 1) / (used[-1] - used[0])
+        beat = abs(frequency - beat_with)
+        whole = math.floor((inside[-1] - inside[0]) * beat)
+        if whole < 1:
+            break
+        span = whole / beat
+        used = inside[inside >= inside[-1] - span - 0.5 / frequency]
+        if len(used) < cycles + 1:
+            used = inside[-(cycles + 1):]
+            break
+    return 1e-6 * (len(used) - 1) / (used[-1] - used[0])
+
+
+def nearest_band(found, target):
+    """Band whose frequency in found {band: MHz} lies nearest target, as a ratio."""
+    if not found or not target > 0 or any(not value > 0 for value in found.values()):
+        raise MeasureError("the band pick needs positive frequencies")
+    return min(found, key=lambda band: (abs(math.log(found[band] / target)), band))
+
+
+def band_guess(f_band, band, target, step):
+    """Band expected nearest target from one band's frequency, with band steps of step (a fraction)."""
+    if not f_band > 0 or not target > 0 or not step > 0:
+        raise MeasureError("the band guess needs positive frequencies and step")
+    return min(max(int(round(band + math.log(target / f_band) / math.log(1 + step))), 0), 15)
+
+
+def zero_detuning(codes, frequencies, target):
+    """DAC code where the free-running ring runs at target (f0 = fin/2), interpolated or extrapolated on the line
+    through two codes, and the DAC's gain in MHz a code there."""
+    (low, high), (f_low, f_high) = codes, frequencies
+    if low == high:
+        raise MeasureError("zero detuning needs two different codes")
+    gain = (f_high - f_low) / (high - low)
+    if not gain > 0:
+        raise MeasureError(f"the DAC does not raise f0: {f_low:.2f} MHz at {low}, {f_high:.2f} MHz at {high}")
+    return low + (target - f_low) / gain, gain
+
+
+# crossing code and locking range
+
+def transitions_between(decisions):
+    """Pairs of neighbouring indices, as (reads 0, reads 1), between which the kept decision changes.
+
+    decisions maps index to 1, 0 or None; only resolved indices count, so a pair may straddle unresolved ones.
+    Pairs run in increasing index order, wrapping round; an index gap wider than one stays a gap.
+    """
+    known = sorted(index for index, value in decisions.items() if value is not None)
+    if len(known) < 2:
+        raise MeasureError("fewer than two resolved decisions")
+    if any(decisions[index] not in (0, 1) for index in known):
+        raise MeasureError("a decision other than 0, 1 or unresolved")
+    pairs = []
+    for position, index in enumerate(known):
+        following = known[(position + 1) % len(known)]
+        if decisions[following] != decisions[index]:
+            pairs.append((index, following) if decisions[index] == 0 else (following, index))
+    return pairs
+
+
+def transition_gap(pairs, count=128):
+    """Indices from the last one reading 0 before the 1s to the last one reading 1 before the 0s, from the two
+    pairs (reads 0, reads 1) of a sweep."""
+    starts = {}
+    for zero, one in pairs:
+        kind = "rising" if (one - zero) % count <= count // 2 else "falling"
+        if kind in starts:
+            raise MeasureError(f"pairs {pairs} hold two {kind} transitions")
+        starts[kind] = zero if kind == "rising" else one
+    if len(starts) != 2:
+        raise MeasureError(f"pairs {pairs} are not one rising and one falling transition")
+    return (starts["falling"] - starts["rising"]) % count
+
+
+def indices_between(low, high, count=128):
+    """Indices strictly between low and high going up, wrapping at count."""
+    return [(low + step) % count for step in range(1, (high - low) % count)]
+
+
+def flip_code(reads):
+    """Code where one index's kept decision flips, from {DAC code: 1, 0 or None}, and whether a faster ring
+    (higher code) reads 1; the code is the middle of the two nearest codes that read apart.
+
+    Returns None where every resolved read agrees. More than one change is an error.
+    """
+    known = sorted((code, value) for code, value in reads.items() if value is not None)
+    values = [value for _, value in known]
+    changes = [n for n in range(len(values) - 1) if values[n] != values[n + 1]]
+    if not changes:
+        return None
+    if len(changes) > 1:
+        raise MeasureError(f"reads {values} at codes {[code for code, _ in known]} change more than once")
+    n = changes[0]
+    return (known[n][0] + known[n + 1][0]) / 2, values[n + 1] == 1
+
+
+def crossing_from_phases(code_phases, reads, steps, overlap=0.5):
+    """Crossing code of one index and the width of the gap it lies in, from the ring's phase against the sampler's
+    clock edge.
+
+    code_phases {code: degrees} and reads {code: 1, 0 or None} are the DAC steps, steps [(degrees, read)] more
+    reads at phases reached by other means (the forwarded clock stepped). Every read is placed at the code where
+    the DAC steps give its phase, on straight lines between neighbouring codes and past the end codes, and the
+    crossing is the middle of the highest code reading 0 and the lowest reading 1, a faster ring reading 1. Where
+    they overlap by up to overlap codes, the crossing is the middle of the overlap and its width is returned.
+    """
+    codes = sorted(code for code in code_phases if math.isfinite(code_phases[code]))
+    if len(codes) < 2:
+        raise MeasureError("fewer than two DAC steps with a phase")
+    phases = np.array([code_phases[code] for code in codes], dtype=float)
+    slopes = np.diff(phases)
+    if not (np.all(slopes > 0) or np.all(slopes < 0)):
+        raise MeasureError(f"the ring's phase {np.round(phases, 2).tolist()} does not move one way over the codes")
+    if slopes[0] < 0:
+        phases, codes = phases[::-1], codes[::-1]
+
+    def place(phase):
+        below = int(np.clip(np.searchsorted(phases, phase) - 1, 0, len(phases) - 2))
+        a, b = phases[below], phases[below + 1]
+        return codes[below] + (phase - a) / (b - a) * (codes[below + 1] - codes[below])
+
+    placed = [(float(code), value) for code, value in reads.items() if value is not None]
+    placed += [(place(phase), value) for phase, value in steps if value is not None and math.isfinite(phase)]
+    zeros = [code for code, value in placed if value == 0]
+    ones = [code for code, value in placed if value == 1]
+    if not zeros or not ones:
+        raise MeasureError("the reads do not hold both a 0 and a 1")
+    low, high = max(zeros), min(ones)
+    # two runs can place the flip a little apart, and the crossing then lies within the band where they overlap
+    if low - high > overlap:
+        raise MeasureError(f"a read of 0 at {low:.2f} lies {low - high:.2f} codes above a read of 1 at {high:.2f}")
+    return (low + high) / 2, abs(high - low)
+
+
+def nearest_flip(flips, zero):
+    """The index whose flip code lies nearest the zero-detuning code, from {index: flip code}; on a tie the
+    lower code."""
+    if not flips:
+        raise MeasureError("no index flips")
+    return min(flips, key=lambda index: (abs(flips[index] - zero), flips[index]))
+
+
+def residual_detuning(crossing, zero, width):
+    """Crossing code less zero-detuning code as a fraction of the locking range L, all in DAC codes; positive where
+    the loop settles with the ring faster than fin/2."""
+    if not width > 0:
+        raise MeasureError("the locking range must be positive")
+    return (crossing - zero) / width
+
+
+def same_state(phases, reference=None):
+    """Locked phases (output degrees) moved by whole input cycles to lie within 90 degrees of reference, by
+    default the first, since the ring locks in either of two states 180 degrees apart."""
+    phases = [float(phase) for phase in phases]
+    if not phases:
+        return []
+    reference = phases[0] if reference is None else reference
+    return [reference + wrap(phase - reference) for phase in phases]
+
+
+def clock_for_offset(fin, gain_mhz, offset):
+    """Forwarded clock that detunes the ring as a DAC move of offset codes would: a lower clock, a faster ring."""
+    if not fin > 0 or not gain_mhz > 0:
+        raise MeasureError("fin and the DAC gain must be positive")
+    return fin - 2 * gain_mhz * 1e6 * offset
+
+
+def adler_phase(codes, theta0, zero, width):
+    """Locked output phase in degrees at DAC codes: sin 2(theta0 - theta) = (code - zero) / width.
+
+    A faster ring leads the input, so its phase (output edge after input edge) falls as the code rises.
+    """
+    ratio = (np.asarray(codes, dtype=float) - zero) / width
+    if np.any(np.abs(ratio) >= 1):
+        raise MeasureError("a code lies outside the locking range")
+    return theta0 - np.degrees(np.arcsin(ratio)) / 2
+
+
+def locking_range(codes, phases, zero, iterations=200):
+    """One-sided locking range L in DAC codes and the phase at zero detuning, fitted to the ring's locked phase
+    (degrees) at several codes by least squares: sin 2(theta0 - theta) = (code - zero) / L."""
+    codes = np.asarray(codes, dtype=float)
+    phases = np.asarray(phases, dtype=float)
+    if len(codes) != len(phases) or len(set(codes.tolist())) < 2 or not np.all(np.isfinite(phases)):
+        raise MeasureError("the locking range needs finite phases at two codes or more")
+    reach = float(np.max(np.abs(codes - zero)))
+    if reach == 0:
+        raise MeasureError("every code lies at zero detuning")
+
+    def error(inverse):
+        shifted = phases + np.degrees(np.arcsin(np.clip((codes - zero) * inverse, -1, 1))) / 2
+        return float(np.sum((shifted - shifted.mean()) ** 2)), float(shifted.mean())
+
+    # golden-section search over 1/L
+    low, high = 1e-6 / reach, (1 - 1e-9) / reach
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(iterations):
+        a, b = high - ratio * (high - low), low + ratio * (high - low)
+        if error(a)[0] < error(b)[0]:
+            high = b
+        else:
+            low = a
+    inverse = (low + high) / 2
+    if inverse <= 1.01e-6 / reach or inverse >= (1 - 1e-3) / reach:
+        raise MeasureError("the ring's phase does not fall across the codes as a locked ring's does")
+    residual = math.sqrt(error(inverse)[0] / len(codes))
+    return 1 / inverse, error(inverse)[1], residual
+
+
+def preset_code(crossing, direction, distance=PRESET_DISTANCE):
+    """DAC preset at least distance codes below (direction +1) or above (-1) the crossing code."""
+    if direction not in (1, -1):
+        raise MeasureError("direction is +1 or -1")
+    code = math.floor(crossing - distance) if direction > 0 else math.ceil(crossing + distance)
+    if not 0 <= code <= 63:
+        raise MeasureError(f"a preset {distance:g} codes {'below' if direction > 0 else 'above'} the crossing "
+                           f"code {crossing:.2f} lies outside the DAC")
+    return code
 
 
 # sampler phase index
@@ -564,16 +932,17 @@ def main(argv=None):
     loop.add_argument("--fin", type=float, required=True, help="forwarded clock, Hz")
     loop.add_argument("--vdd", type=float, required=True)
     loop.add_argument("--preset-dac", type=int, required=True)
-    towards = loop.add_mutually_exclusive_group(required=True)
-    towards.add_argument("--centre-dac", type=int, help="DAC code at zero detuning")
-    towards.add_argument("--direction", choices=("up", "down"), help="DAC direction towards zero detuning")
+    loop.add_argument("--crossing-code", type=float, required=True,
+                      help="DAC code where the chosen phase index's kept decision flips")
+    loop.add_argument("--direction", choices=("up", "down"), required=True,
+                      help="up where the preset lies below the crossing code")
     arguments = parser.parse_args(argv)
 
     try:
         raw = read_raw(arguments.raw)
-        direction = None if arguments.direction is None else (1 if arguments.direction == "up" else -1)
-        figures, notes = loop_figures(raw, arguments.fin, arguments.vdd, arguments.preset_dac,
-                                      centre_dac=arguments.centre_dac, direction=direction)
+        direction = 1 if arguments.direction == "up" else -1
+        figures, reasons, (times, codes) = loop_figures(raw, arguments.fin, arguments.vdd, arguments.preset_dac,
+                                                        arguments.crossing_code, direction)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
@@ -581,8 +950,11 @@ def main(argv=None):
     for query, name in raw.matches.items():
         if query != name and f"v({query})" != name:
             print(f"measure: {query} read from {name}", file=sys.stderr)
-    for note in notes:
-        print(f"measure: {note}", file=sys.stderr)
+    for reason in reasons:
+        print(f"measure: not locked: {reason}", file=sys.stderr)
+    # signoff judges every name = number line, so the trace goes to stderr
+    print("measure: dac_trace " + ",".join(str(code) for code in codes), file=sys.stderr)
+    print("measure: dac_trace_ns " + ",".join(f"{when * 1e9:.1f}" for when in times), file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {_format(value)}")
     return 0

@@ -28,17 +28,11 @@ xbias vddb 0 vbn vbp vddb bias
 vddr vddr 0 {vdd}
 xdut ckin_p ckin_n inj_p inj_n sclk vbn vddr 0 rx
 
-* injection input of the ring on inj_p and inj_n, tail and source held at their levels in the ring
-vinj vinj 0 {0.56*vdd}
-vtail tail 0 0.35
-vsi si 0 0.18
-.subckt inj_load in vinj tail si vss
-xc in g sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xr g vinj vss sky130_fd_pr__res_high_po w=0.35 l=40
-xm tail g si vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-.ends inj_load
-xlip inj_p vinj tail si 0 inj_load
-xlin inj_n vinj tail si 0 inj_load
+* the ring core itself loads inj_p and inj_n with its injection inputs, running at band 12, DAC 32 with
+* injection on, started by a kick on stage 1
+vring vring 0 {vdd}
+xring inj_p inj_n vring vring vring 0 0 vring 0 0 0 0 0 vbn o1p o1n o2p o2n vring 0 ring_core
+.ic v(o1p)={0.55*vdd} v(o1n)={0.45*vdd} v(o2p)={0.5*vdd} v(o2n)={0.5*vdd}
 
 * sampler clock input on sclk: a delay chain's first inverter and two 3 um pfet gates, and the
 * reference divider's first stage

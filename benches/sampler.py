@@ -1,16 +1,17 @@
 #!/usr/bin/env python3
-"""Sampler bench on the ring's own nodes: the crossings of the phase indices that bracket the middle of the
-locking range, the decisions one DAC LSB and more from them, and their drift from -40 to 125 C.
+"""Sampler bench on the ring's own nodes: the crossings of the two phase indices that bracket zero detuning,
+the decisions one DAC LSB and more from them, and the drift of the nearer crossing from -40 to 125 C.
 
 The ring is locked by rx at the row's forwarded clock in the reduced deck of the loop bench (bias, rx,
 ring_core, the four phase_buf, the sampler and the first divider stages, with the same phase loads), so sclk,
-sel and every load are the product's. The sampling phase is moved against the ring by stepping the DAC, which
-moves the locked ring about 1.3 to 1.9 degrees a code, and within the code where a decision flips by stepping
-the forwarded clock a quarter of a code's detuning at a time. Every kept decision at least one LSB from a
-crossing is judged.
+sel and every load are the product's. Zero detuning is taken from the free-running ring with the forwarded clock
+stopped. With the DAC at the nearest code, the ring's phase against the sampler is then moved by stepping the
+forwarded clock, each step worth a fraction of a DAC code, and every phase is taken against the falling sclk edge
+that opens the track-and-hold.
 """
 import math
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -19,31 +20,265 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop  # noqa: E402
-from crossing import drift_ps, flip, wrong_decisions  # noqa: E402
-from measure import (MeasureError, crossings, differential_edges, irregular_indices,  # noqa: E402
-                     phase_transitions, pick_phase_index, window_decisions, window_reads, wrap)
+from crossing import drift_ps, wrong_decisions  # noqa: E402
+from measure import (MeasureError, band_guess, clock_for_offset, crossings, nearest_band,  # noqa: E402
+                     window_decisions, window_reads, wrap, zero_detuning)
 
-# about 1.9 degrees a DAC code at tt: the DAC steps span 15 degrees round the middle of the locking range, and
-# the clock steps place a crossing to half a degree
-OFFSETS = tuple(range(-4, 5))
-SUBSTEPS = 4
-MARGIN = 3
-EXPECT_REACH = 2
+# free-running runs with the forwarded clock stopped
+# With the clock running and injection held, vinj moved by 0.1 to 0.2 V for about 100 ns after the start and f0
+# by 4 % with it; with the clock stopped vinj stays at its bias. The ring's f0 settles to 0.1 % only 25 ns after
+# its start or a DAC step (a 4-code step first overshoots by 4 %), so the runs that set zero detuning wait that
+# long; those that only pick the band do not.
+FREE_START_NS = 30.0
+FREE_SETTLE_NS = 20.0
+FREE_CYCLES = 4
+BAND_START_NS = 12.0
+BAND_SETTLE_NS = 6.0
+BAND_TOLERANCE = 0.02
+CANDIDATE_SPAN = 0.15
+FIRST_SPAN = 0.5
+ZERO_SPAN = 6
+DAC_GAIN_GUESS = 0.004
+
+# locked runs: a phase index is held at least INDEX_CYCLES output cycles and read after READ_AFTER of them;
+# a clock step is read once its ring has moved and settled, one kept read a step, over more than a period since
+# a stepped clock's period differs from the nominal by up to a percent
+LOCK_NS = 25.0
+INDEX_CYCLES = 4.5
+READ_AFTER = 2.5
+STEP_CYCLES = 4.75
+STEP_READ_AFTER = 3.5
+STEP_PHASE_AFTER = 2.75
+JUMP_CYCLES = 4.5
+
+# the phase search reads a window of indices at zero detuning; the pair lay at indices 18 and 19 at 1.4 GHz, tt,
+# on the redesigned ring, and at 26 to 28 on the ring before it
+SEARCH_START = 19
+SEARCH_WIDTH = 8
+
+# clock steps in sampling degrees from zero detuning, turned into DAC codes by the ring's phase a code, which
+# the search measures one SLOPE_OFFSET either side of zero detuning (1.1 to 3.2 degrees a code has been seen):
+# the pair's crossings lie within one index step (2 to 7 degrees) of it; the drift runs step evenly round the
+# crossing found at the corner's temperature, out to the 5 degrees that it has moved over temperature
+SLOPE_OFFSET = 0.5
+PAIR_STEP_DEG = 0.75
+PAIR_REACH_DEG = 4.8
+PAIR_MARGIN_DEG = 0.45
+DRIFT_STEP_DEG = 0.75
+DRIFT_REACH_DEG = 3.75
+RETRIES = 2
+
 LSB_DEG = 1.2
-COARSE_OFFSETS = tuple(range(-16, 17, 4))
-CYCLES = 6.0
-PROBE_OFFSET = 4
-PROBE_CYCLES = 5.0
-# a new phase index reaches the kept decision after up to two output cycles: the next instant, the retiming
-# flip-flop one instant later and the next rising edge of sel
-PROBE_SETTLE = 2.5
+WIDEST_GAP_DEG = 2.5
 COLD, HOT = -40.0, 125.0
-WIDEST_GAP_DEG = 5.0
+
+
+# deck pieces
+
+def replace_sources(deck, names, text):
+    """deck with the static source of each named line replaced by text, which takes the first one's place."""
+    for number, name in enumerate(names):
+        deck, count = re.subn(rf"(?m)^vc_{name} {name} 0 \S+\n", lambda _: text if number == 0 else "", deck)
+        if count != 1:
+            raise loop.BenchError(f"the open-loop deck holds {count} static sources on {name}, not one")
+    return deck
+
+
+def injection_start(vdd):
+    # rx drives inj_p and inj_n near vdd at the operating point, so the injection coupling capacitors would start
+    # 0.8 V from their running mean and pull vinj down for about 100 ns; starting both at mid-supply avoids that
+    return f".ic v(xana.inj_p)={vdd / 2:.3f} v(xana.inj_n)={vdd / 2:.3f}\n"
+
+
+def balanced_start(deck):
+    """deck with both sources of a stepped forwarded clock starting at their mean.
+
+    The operating point then finds rx's input pair balanced, so its coupling capacitors and the self-biased
+    buffers start at their running mean, and sclk's edges do not creep for the first tens of ns.
+    """
+    def middle(match):
+        mean = (float(match.group(2)) + float(match.group(4))) / 2
+        return f"{match.group(1)}{mean:g}\n{match.group(3)}"
+    deck, count = re.subn(r"(?m)^(vs[pn] src[pn] 0 pwl\(\n\+ 0\.000000e\+00 )(\S+)\n(\+ \S+ (\S+)\n)", middle,
+                          deck)
+    if count != 2:
+        raise loop.BenchError(f"the open-loop deck holds {count} stepped clock sources, not two")
+    return deck
+
+
+def reduced_deck(title, fin, vdd, bands, dacs, indices, running=True, clocks=None, stop=None):
+    """The loop bench's open-loop deck with band, DAC and phase index following their schedules
+    [(time, code), ...], and the forwarded clock stopped, or running at fin or following clocks
+    [(time, fin), ...]."""
+    _, ports = loop.open_loop_top(loop.analog_top())
+    deck = loop.open_loop_deck(title, ports, fin, vdd, bands[0][1], dacs, indices, running=running,
+                               clock_schedule=clocks, stop=stop)
+    if len(bands) > 1:
+        deck = replace_sources(deck, loop.BAND_BITS, loop.stepped_sources(loop.BAND_BITS, bands, 4, vdd))
+    if clocks:
+        deck = balanced_start(deck)
+    return deck + (injection_start(vdd) if running else "")
+
+
+# zero detuning
+
+def free_windows(fin, count, span, start_ns, settle_ns):
+    """Windows of count steps of a free-running run, the first from start_ns and each later one settle_ns after
+    its step, each long enough for FREE_CYCLES periods of a ring span below fin/2, and the run's end."""
+    read = (FREE_CYCLES + 2) / ((1 - span) * fin / 2)
+    windows = [(start_ns * 1e-9, start_ns * 1e-9 + read)]
+    for _ in range(count - 1):
+        begin = windows[-1][1] + settle_ns * 1e-9
+        windows.append((begin, begin + read))
+    return windows, windows[-1][1]
+
+
+def free_running(fin, vdd, steps, folder, span=CANDIDATE_SPAN, tolerance=2e-3, start_ns=FREE_START_NS,
+                 settle_ns=FREE_SETTLE_NS):
+    """f0 in MHz at each (band, dac) of steps, stepped in one run with the forwarded clock stopped; a step whose
+    period changes by more than tolerance between the halves of its window has not settled."""
+    windows, stop = free_windows(fin, len(steps), span, start_ns, settle_ns)
+    times = [0.0] + [start - settle_ns * 1e-9 for start, _ in windows[1:]]
+    deck = (reduced_deck(f"beiquad sampler free-running ring, steps {steps}", fin, vdd,
+                         [(when, band) for when, (band, _) in zip(times, steps)],
+                         [(when, dac) for when, (_, dac) in zip(times, steps)], [(0.0, 0)], running=False)
+            + loop.control(stop * 1e9, ["v(ph0)"], fin))
+    raw = loop.run(deck, folder, "free")
+    return window_frequencies(crossings(raw.time, raw.find("ph0"), vdd / 2), windows, FREE_CYCLES, tolerance)
+
+
+def window_frequencies(edges, windows, cycles, tolerance):
+    """Mean frequency in MHz of the rising edges within each window (start, end), over its last cycles periods.
+
+    cycles is even, so a period that alternates from one cycle to the next averages out. A window whose first and
+    second halves differ in period by more than tolerance has not settled.
+    """
+    if cycles < 2 or cycles % 2:
+        raise MeasureError("a window is read over an even number of periods")
+    edges = np.asarray(edges, dtype=float)
+    found = []
+    for start, end in windows:
+        inside = edges[(edges >= start) & (edges < end)][-(cycles + 1):]
+        if len(inside) < cycles + 1:
+            raise MeasureError(f"{len(inside)} edges in the window from {start * 1e9:.3f} ns, {cycles + 1} needed")
+        half = cycles // 2
+        first, second = inside[half] - inside[0], inside[-1] - inside[-1 - half]
+        if abs(second / first - 1) > tolerance:
+            raise MeasureError(f"the period changes by {abs(second / first - 1) * 100:.2f} % within the window "
+                               f"from {start * 1e9:.3f} ns")
+        found.append(1e-6 * cycles / (inside[-1] - inside[0]))
+    return found
+
+
+def zero_search(fin, vdd, work, band=None, start=None):
+    """Band, the fractional DAC code of zero detuning and the DAC's gain in MHz a code there.
+
+    Without band, band 8 and then the bands either side of the guess are run at DAC 32; with band, the search
+    starts from the code start. Zero detuning is taken between codes ZERO_SPAN either side of it, and again round
+    the new estimate until it lies within a code of the two.
+    """
+    target = fin / 2e6
+    if band is None:
+        # these runs only pick the band, so their rings need not have settled fully
+        quick = {"tolerance": BAND_TOLERANCE, "start_ns": BAND_START_NS, "settle_ns": BAND_SETTLE_NS}
+        first = free_running(fin, vdd, [(8, 32)], work / "free_b8", span=FIRST_SPAN, **quick)[0]
+        bands = band_pair(first, target)
+        found = dict(zip(bands, free_running(fin, vdd, [(b, 32) for b in bands], work / "free_bands", **quick)))
+        band = nearest_band(found, target)
+        predicted = 32 + (target / found[band] - 1) / DAC_GAIN_GUESS
+    else:
+        predicted = start
+    for attempt in range(3):
+        middle = min(max(int(round(predicted)), ZERO_SPAN), 63 - ZERO_SPAN)
+        codes = (middle - ZERO_SPAN, middle + ZERO_SPAN)
+        frequencies = free_running(fin, vdd, [(band, code) for code in codes], work / f"free_zero{attempt}")
+        predicted, gain = zero_detuning(codes, frequencies, target)
+        print(f"sampler bench: band {band}, f0 {frequencies[0]:.2f} and {frequencies[1]:.2f} MHz at DAC "
+              f"{codes[0]} and {codes[1]}, zero detuning at {predicted:.2f}", file=sys.stderr)
+        if codes[0] - 1 <= predicted <= codes[1] + 1:
+            return band, predicted, gain
+    raise loop.BenchError(f"zero detuning at {predicted:.2f} lies outside the codes of three runs at band {band}")
+
+
+def band_pair(f_band8, target, step=loop.BAND_STEP):
+    """The band guessed from band 8's f0 and its neighbour on the side of target, the two that can lie nearest it
+    where the guess is within half a band."""
+    exact = 8 + math.log(target / f_band8) / math.log(1 + step)
+    guess = min(max(band_guess(f_band8, 8, target, step), 0), 15)
+    other = guess + (1 if exact > guess else -1)
+    if not 0 <= other <= 15:
+        other = guess - 1 if guess == 15 else guess + 1
+    return tuple(sorted((guess, other)))
+
+
+# locked runs
+
+def step_plan(fin, gain, zero, dac, segments):
+    """Clock and index schedules and windows of locked steps.
+
+    segments are (index, [offset, ...]), offsets in DAC codes of detuning above zero detuning; index None keeps
+    the index before it. Returns the clock schedule [(time, fin)], the index schedule [(time, index)], the steps
+    [(index, offset)], their read and phase windows and the run's end. The first step waits LOCK_NS, and the first
+    step of every later segment JUMP_CYCLES more.
+    """
+    period = 2 / fin
+    clocks, indices, steps, reads, phases = [], [], [], [], []
+    when = 0.0
+    for number, (index, offsets) in enumerate(segments):
+        if not offsets:
+            raise MeasureError(f"index {index} has no step")
+        if index is None and not indices:
+            raise MeasureError("the first segment needs an index")
+        for position, offset in enumerate(offsets):
+            clock = clock_for_offset(fin, gain, zero - dac + offset)
+            begin = when
+            if not steps:
+                begin += LOCK_NS * 1e-9
+            elif position == 0:
+                begin += JUMP_CYCLES * period
+            if index is not None and (not indices or indices[-1][1] != index):
+                indices.append((when, index))
+            clocks.append((when, clock))
+            end = begin + STEP_CYCLES * period
+            steps.append((index, offset))
+            reads.append((begin, end))
+            phases.append((begin + STEP_PHASE_AFTER * period, end))
+            when = end
+    return clocks, indices, steps, reads, phases, when
+
+
+def locked_steps(fin, vdd, band, dac, zero, gain, segments, folder):
+    """Kept reads and the ring's phase against the falling sclk edge at each step of step_plan, as
+    [(index, offset, phase, [reads])]; a step whose ring holds no lock has phase nan.
+
+    The run ends with a step at zero detuning, index None, which sets where zero detuning lies. The ring's locked
+    phase still creeps by a few tenths of a degree for some tens of ns after the start, while the injection
+    gates' bias settles; a crossing is read where the decision flips whenever that is, but zero detuning is best
+    read last.
+    """
+    clocks, indices, steps, reads, phases, stop = step_plan(fin, gain, zero, dac, list(segments) + [(None, [0.0])])
+    period = 2 / fin
+    select = loop.sampler_select(loop.analog_top())
+    vectors = [f"v({select})", "v(samp_q)", "v(xana.o1p)", "v(xana.o1n)", "v(xana.sclk)"]
+    deck = (reduced_deck(f"beiquad sampler clock steps, band {band} dac {dac}", fin, vdd, [(0.0, band)],
+                         [(0.0, dac)], indices, clocks=clocks, stop=stop + 2 * period)
+            + loop.control((stop + period) * 1e9, vectors, fin))
+    raw = loop.run(deck, folder, "steps")
+    return step_results(raw, select, steps, reads, phases, period, vdd)
+
+
+def step_results(raw, select, steps, reads, phases, period, vdd):
+    """[(index, offset, ring phase, [reads])] of the steps [(index, offset)] of a run: the kept reads half a period
+    after each rising edge of select from STEP_READ_AFTER cycles into each read window, and the ring's phase after
+    the falling sclk edge over each phase window, nan where the ring holds no lock there."""
+    found = window_reads(raw.time, raw.find(select), raw.find("samp_q"), reads, period, vdd, STEP_READ_AFTER)
+    ring = loop.ring_against_sclk(raw, phases)
+    return [(index, offset, phase, values) for (index, offset), phase, values in zip(steps, ring, found)]
 
 
 def sampling_phase(ring_deg):
-    # sclk follows the input, so a ring that lags the input further is sampled earlier in its own cycle
-    return (-np.asarray(ring_deg, dtype=float)) % 360.0
+    # the ring's phase after the sclk edge: a ring that leads further is sampled later in its own cycle
+    return (-ring_deg) % 360.0
 
 
 def same_state(phase_deg, reference_deg):
@@ -61,231 +296,296 @@ def majority(values):
     return 1 if ones > zeros else 0 if zeros > ones else None
 
 
-def index_crossing(reads, ring, offsets=OFFSETS, widest=WIDEST_GAP_DEG):
-    """Crossing of one index in sampling phase, the gap it lies in, and the DAC offset of the step below it.
+def index_crossing(steps, index, widest=WIDEST_GAP_DEG):
+    """Crossing of one index from the steps of a locked run, in sampling degrees against the sclk edge.
 
-    The crossing lies between the steps whose majorities read 0 below and 1 above it.
+    steps are [(index, offset, ring phase, [reads])], the last of them at zero detuning with index None. Returns
+    {crossing, gap, centre, offset, judged}: the crossing, the gap it lies in, the sampling phase at zero
+    detuning, the crossing's offset in DAC codes and the judged reads [(phase, read)], those at least LSB_DEG
+    from the crossing.
     """
-    steps = [(float(sampling_phase(ring[offset])), majority(reads[offset]), offset) for offset in offsets
-             if math.isfinite(ring[offset])]
-    known = [(phase, value, offset) for phase, value, offset in steps if value is not None]
-    if len(known) < 2:
-        raise MeasureError("fewer than two DAC steps give a steady decision")
-    crossing, gap = flip([phase for phase, _, _ in known], [value for _, value, _ in known])
+    own = [(offset, phase, values) for number, offset, phase, values in steps
+           if number == index and math.isfinite(phase)]
+    if len(own) < 2:
+        raise MeasureError(f"index {index}: fewer than two steps hold lock")
+    last = steps[-1]
+    if last[0] is not None or last[1] != 0 or not math.isfinite(last[2]):
+        raise MeasureError("the run does not end locked at zero detuning")
+    reference = own[0][1]
+    own = [(offset, sampling_phase(same_state(phase, reference)), values) for offset, phase, values in own]
+    known = [(phase, majority(values)) for _, phase, values in own if majority(values) is not None]
+    if len({value for _, value in known}) < 2:
+        raise MeasureError(f"index {index}: the steps do not give both decisions")
+    crossing, gap, against = best_flip([phase for phase, _ in known], [value for _, value in known])
+    if 3 * against >= len(known):
+        raise MeasureError(f"index {index}: {against} of {len(known)} steps read against any one flip, so the "
+                           "decisions read the wrong way round")
     if gap > widest:
-        raise MeasureError(f"the decisions flip across a gap of {gap:.1f} deg, so the crossing lies outside "
-                           "the stepped DAC codes or reads the wrong way round")
-    below = min(known, key=lambda step: abs(wrap(step[0] - (crossing - gap / 2), 360)))
-    return crossing, gap, below[2]
+        raise MeasureError(f"index {index}: the decisions flip across a gap of {gap:.1f} deg, so the crossing lies "
+                           "outside the steps or reads the wrong way round")
+    centre = sampling_phase(same_state(last[2], reference))
+    judged = [(phase, value) for _, phase, values in own if abs(wrap(phase - crossing, 360)) >= LSB_DEG
+              for value in values]
+    offset = at_phase([(phase, offset) for offset, phase, _ in own], crossing)
+    return {"crossing": crossing, "gap": gap, "centre": centre, "offset": offset, "judged": judged}
 
 
-def judged_reads(reads, ring, crossing, offsets=OFFSETS, nearest=LSB_DEG):
-    """Every read of the DAC steps that lie at least nearest degrees of sampling phase from the crossing."""
-    found = []
-    for offset in offsets:
-        if not math.isfinite(ring[offset]):
-            continue
-        phase = float(sampling_phase(ring[offset]))
-        if abs(wrap(phase - crossing, 360)) >= nearest:
-            found += [(phase, value) for value in reads[offset]]
-    return found
+def best_flip(phases, values):
+    """Where steps at phases (degrees, within a half turn of each other) change from reading 0 below to 1 above
+    with the fewest steps reading the other way, the gap between the two steps it lies between, and how many read
+    the other way; of equally good places the narrowest gap wins.
 
-
-def fine_frequencies(fin, gain_mhz, substeps=SUBSTEPS, margin=MARGIN):
-    """Forwarded clocks that detune the ring by 1/substeps of a DAC code each, from margin steps short of the
-    lower code to margin steps past the next code; a lower clock leaves a faster ring.
-
-    The margin covers the degree or so by which a run on a stepped clock and a run on DAC steps can place the
-    crossing differently.
+    A wrong decision at one step then costs one step against the flip, not the whole crossing.
     """
-    if not gain_mhz > 0 or substeps < 1 or margin < 0:
-        raise MeasureError("the DAC gain and the number of steps must be positive")
-    step = 2 * gain_mhz * 1e6 / substeps
-    return [fin - number * step for number in range(-margin, substeps + margin + 1)]
+    if len(phases) != len(values) or len(phases) < 2:
+        raise MeasureError("a flip needs at least two steps, each with its decision")
+    reference = phases[0]
+    ordered = sorted((reference + wrap(phase - reference, 360), value) for phase, value in zip(phases, values))
+    best = None
+    for split in range(1, len(ordered)):
+        against = sum(value == 1 for _, value in ordered[:split]) + sum(value == 0 for _, value in ordered[split:])
+        gap = ordered[split][0] - ordered[split - 1][0]
+        if best is None or (against, gap) < best[:2]:
+            best = (against, gap, split)
+    against, gap, split = best
+    return ((ordered[split - 1][0] + ordered[split][0]) / 2) % 360.0, gap, against
 
 
-def fine_crossing(fin, vdd, band, dac, gain_mhz, index, reference_deg, work, name, reference_sclk_deg=None):
-    """Crossing of one index placed inside its DAC bracket by stepping the forwarded clock, and its gap.
+def at_phase(steps, phase):
+    """Offset at a sampling phase, interpolated between the steps [(phase, offset)] either side of it."""
+    reference = steps[0][0]
+    ordered = sorted((reference + wrap(p - reference, 360), o) for p, o in steps)
+    target = reference + wrap(phase - reference, 360)
+    for (p1, o1), (p2, o2) in zip(ordered, ordered[1:]):
+        if p1 <= target <= p2 and p2 > p1:
+            return o1 + (o2 - o1) * (target - p1) / (p2 - p1)
+    raise MeasureError(f"the phase {phase:.2f} deg lies outside the steps")
 
-    The DAC stays at dac, the lower code of the bracket, whose ring phase reference_deg sets the lock state.
-    Each clock is held as long as a DAC step of the bracket, so the ring's phase settles and the sampler's
-    history is the same as there. With reference_sclk_deg (the ring's phase against the sampler's clock edge
-    at the lower code), the crossing's sampling phase against that edge comes third.
-    """
+
+def one_way(steps, index):
+    """1 or 0 where every resolved step of index reads the same, else None."""
+    values = {majority(values) for number, _, phase, values in steps if number == index and math.isfinite(phase)}
+    values.discard(None)
+    return values.pop() if len(values) == 1 else None
+
+
+def side_offsets(side, slope, step=PAIR_STEP_DEG, reach=PAIR_REACH_DEG, margin=PAIR_MARGIN_DEG):
+    """Clock offsets in DAC codes for an index whose crossing lies below zero detuning (side -1) or above it
+    (side +1), from margin on the far side across zero detuning to reach, in the order the run takes them; step,
+    reach and margin are sampling degrees, slope the degrees a code."""
+    if not slope > 0:
+        raise MeasureError(f"the ring's phase moves {slope:.2f} deg a code, not a positive amount")
+    count = int(round((reach + margin) / step))
+    return [round((-side * margin + side * step * n) / slope, 6) for n in range(count + 1)]
+
+
+def drift_offsets(expect, slope, step=DRIFT_STEP_DEG, reach=DRIFT_REACH_DEG):
+    """Clock offsets in DAC codes round an expected crossing offset, evenly spaced by step sampling degrees out to
+    reach either side, turned into codes by slope, in rising order."""
+    if not slope > 0:
+        raise MeasureError(f"the ring's phase moves {slope:.2f} deg a code, not a positive amount")
+    count = int(round(reach / step))
+    return [round(expect + n * step / slope, 6) for n in range(-count, count + 1)]
+
+
+# the pair
+
+def search_run(fin, vdd, band, dac, zero, gain, indices, work, name):
+    """Kept decision {index: 1, 0 or None} of each index at zero detuning, each held INDEX_CYCLES output cycles
+    and read after READ_AFTER, and the ring's phase a code, in sampling degrees, from two clock steps after them."""
     period = 2 / fin
-    dwell = CYCLES * period
-    when = loop.BRACKET_SETTLE_NS * 1e-9
-    frequencies = fine_frequencies(fin, gain_mhz)
-    schedule, windows = [(0.0, frequencies[0])], []
-    for number, frequency in enumerate(frequencies):
-        if number:
-            schedule.append((when, frequency))
-            when += loop.BRACKET_DAC_SETTLE_NS * 1e-9
-        windows.append((when, when + dwell))
-        when += dwell
-    _, ports = loop.open_loop_top(loop.analog_top())
+    dwell = INDEX_CYCLES * period
+    start = LOCK_NS * 1e-9
+    windows = [(start + n * dwell, start + (n + 1) * dwell) for n in range(len(indices))]
+    schedule = [(0.0, indices[0])] + [(begin, index) for index, (begin, _) in zip(indices[1:], windows[1:])]
+    clocks = [(0.0, clock_for_offset(fin, gain, zero - dac))]
+    steps, when = [], windows[-1][1]
+    for offset in (SLOPE_OFFSET, -SLOPE_OFFSET):
+        clocks.append((when, clock_for_offset(fin, gain, zero - dac + offset)))
+        steps.append((when + STEP_PHASE_AFTER * period, when + STEP_CYCLES * period))
+        when += STEP_CYCLES * period
     select = loop.sampler_select(loop.analog_top())
-    vectors = {"v(ph0)", f"v({select})", "v(samp_q)", "v(ckin_p)", "v(ckin_n)"}
-    if reference_sclk_deg is not None:
-        vectors |= {"v(xana.o1p)", "v(xana.o1n)", "v(xana.sclk)"}
-    deck = (loop.open_loop_deck(f"beiquad sampler fine crossing of index {index}, band {band} dac {dac}", ports,
-                                fin, vdd, band, [(0.0, dac)], [(0.0, index)], clock_schedule=schedule,
-                                stop=when + 2 * period)
-            + loop.control(when * 1e9 + 1.0, sorted(vectors), fin))
-    raw = loop.run(deck, work / name, "fine")
-    t = raw.time
-    reads = window_reads(t, raw.find(select), raw.find("samp_q"), windows, period, vdd)
-    inputs = differential_edges(t, raw.find("ckin_p"), raw.find("ckin_n"))
-    ring = [same_state(phase, reference_deg)
-            for phase in loop.window_phases(crossings(t, raw.find("ph0"), vdd / 2), inputs, windows)]
-    steps = [(float(sampling_phase(r)), majority(values)) for r, values in zip(ring, reads) if math.isfinite(r)]
-    known = [(phase, value) for phase, value in steps if value is not None]
-    if len(known) < 2:
-        raise MeasureError(f"index {index}: fewer than two clock steps give a steady decision")
-    crossing, gap = flip([phase for phase, _ in known], [value for _, value in known])
-    if reference_sclk_deg is None:
-        return crossing, gap
-    edge = [same_state(phase, reference_sclk_deg) for phase, r in zip(loop.ring_against_sclk(raw, windows), ring)
-            if math.isfinite(r)]
-    return crossing, gap, edge_phase(crossing, [phase for phase, _ in steps], edge)
+    vectors = [f"v({select})", "v(samp_q)", "v(xana.o1p)", "v(xana.o1n)", "v(xana.sclk)"]
+    deck = (reduced_deck(f"beiquad sampler phase search, band {band} dac {dac}", fin, vdd, [(0.0, band)],
+                         [(0.0, dac)], schedule, clocks=clocks, stop=when + 2 * period)
+            + loop.control((when + period) * 1e9, vectors, fin))
+    raw = loop.run(deck, work / name, "search")
+    decisions = window_decisions(raw.time, raw.find(select), raw.find("samp_q"), windows, period, vdd, READ_AFTER)
+    return dict(zip(indices, decisions)), phase_slope(loop.ring_against_sclk(raw, steps), 2 * SLOPE_OFFSET)
 
 
-def clock_or_bracket(clock_args, bracket):
-    """The crossing from the clock steps, or from the DAC steps (bracket, with its wider gap) where the clock
-    steps do not flip."""
-    try:
-        return fine_crossing(*clock_args)
-    except MeasureError as error:
-        print(f"sampler bench: index {clock_args[5]}: {error}; the DAC steps place the crossing", file=sys.stderr)
-        return bracket
+def phase_slope(ring_deg, span):
+    """Sampling degrees a DAC code from the ring's phase after the sclk edge at two offsets span codes apart, the
+    upper first."""
+    upper, lower = ring_deg
+    if not (math.isfinite(upper) and math.isfinite(lower)) or not span > 0:
+        raise MeasureError("the ring holds no lock at the search's clock steps")
+    slope = wrap(sampling_phase(upper) - sampling_phase(same_state(lower, upper)), 360) / span
+    if not slope > 0:
+        raise MeasureError(f"a faster ring is sampled {-slope * span:.2f} deg earlier, not later")
+    return slope
 
 
-def edge_phase(crossing_deg, sampling_deg, ring_edge_deg):
-    """Sampling phase against the sampler's clock edge at a crossing given in the bench's sampling phase.
+def falling_pair(indices, decisions, count=loop.PHASE_COUNT):
+    """The neighbouring indices (k, k + 1) of a window read in the order indices where the kept decision goes from
+    1 to 0, and otherwise the first index of the window to read next.
 
-    Both phases of each step move together, so the one is interpolated at the crossing from the other.
+    Returns (pair, None) or (None, start): a window that reads 1 throughout lies below the change, one that reads 0
+    above it, and one that holds the change from 0 to 1 half a turn from it. Where crossings out of order give
+    several changes from 1 to 0, each brackets zero detuning and the first is taken.
     """
-    if len(sampling_deg) != len(ring_edge_deg) or len(sampling_deg) < 2:
-        raise MeasureError("each step needs both phases")
-    sampled = np.unwrap(np.radians(sampling_deg))
-    edge = np.unwrap(np.radians(sampling_phase(ring_edge_deg)))
-    order = np.argsort(sampled)
-    at = np.radians(crossing_deg)
-    at += 2 * np.pi * np.round((sampled[order][0] - at) / (2 * np.pi))
-    if not sampled[order][0] - 1e-9 <= at <= sampled[order][-1] + 1e-9:
-        raise MeasureError(f"the crossing at {crossing_deg:.2f} deg lies outside the stepped phases")
-    return float(np.degrees(np.interp(at, sampled[order], edge[order])) % 360.0)
+    values = [decisions[index] for index in indices]
+    if None in values:
+        raise MeasureError(f"the phase search reads {values} at indices {indices}, not every index resolved")
+    falls = [(a, b) for a, b in zip(indices, indices[1:]) if (decisions[a], decisions[b]) == (1, 0)]
+    rises = [(a, b) for a, b in zip(indices, indices[1:]) if (decisions[a], decisions[b]) == (0, 1)]
+    if falls:
+        return falls[0], None
+    width = len(indices)
+    if rises:
+        return None, (rises[0][1] + count // 2 - width // 2) % count
+    return None, (indices[0] + (width - 1 if values[0] == 1 else 1 - width)) % count
 
 
-def sweep(fin, vdd, band, dac, work):
-    """Kept decision of every phase index at the centre code (the loop bench's sweep), then of the indices
-    beside each transition with the ring PROBE_OFFSET codes faster and slower, in one more run.
+def pair_search(fin, vdd, band, dac, zero, gain, work):
+    """The two neighbouring indices whose decisions at zero detuning go from 1 to 0 as the index rises, where a
+    faster ring reads 1, from windows of SEARCH_WIDTH indices, and the ring's phase a code there."""
+    start = SEARCH_START - SEARCH_WIDTH // 2
+    for attempt in range(3):
+        indices = [(start + n) % loop.PHASE_COUNT for n in range(SEARCH_WIDTH)]
+        decisions, slope = search_run(fin, vdd, band, dac, zero, gain, indices, work, f"search_{attempt}")
+        reads = " ".join(f"{index}:{'x' if decisions[index] is None else decisions[index]}" for index in indices)
+        print(f"sampler bench: phase search {reads}", file=sys.stderr)
+        pair, start = falling_pair(indices, decisions)
+        if pair:
+            changes = sum(decisions[a] != decisions[b] for a, b in zip(indices, indices[1:]))
+            if changes > 1:
+                print(f"sampler bench: the phase search changes {changes} times within its window, crossings out "
+                      f"of order; the first change from 1 to 0 is taken", file=sys.stderr)
+            print(f"sampler bench: the ring's phase moves {slope:.2f} deg a code at zero detuning", file=sys.stderr)
+            return pair, slope
+    raise MeasureError("the phase search found no change from 1 to 0 in three windows")
 
-    Returns the transitions and reads {(dac offset, index): value} for pick_phase_index.
+
+def pair_crossings(fin, vdd, band, dac, zero, gain, slope, pair, work, name, known=None):
+    """Crossings of the pair (lower, upper) from clock steps, {index: index_crossing(...)}, with indices in known
+    not run again; and the side of zero detuning of any index that reads one way at every step (+1 above, -1
+    below), {index: side}."""
+    known = dict(known or {})
+    # the upper index first: the lower one's steps above zero detuning then come once the ring has settled
+    segments = [(index, side_offsets(side, slope)) for index, side in zip(pair[::-1], (1, -1))
+                if index not in known]
+    beyond = {}
+    if segments:
+        steps = locked_steps(fin, vdd, band, dac, zero, gain, segments, work / name)
+        for index, _ in segments:
+            value = one_way(steps, index)
+            if value is None:
+                known[index] = index_crossing(steps, index)
+            else:
+                # reading 0 throughout, the index crosses above its steps, which reach past zero detuning
+                beyond[index] = 1 if value == 0 else -1
+    return known, beyond
+
+
+def detuned_deg(found):
+    """A crossing's sampling phase from zero detuning's, in degrees."""
+    return wrap(found["crossing"] - found["centre"], 360)
+
+
+def pair_sides(pair, known, beyond):
+    """Side of zero detuning (+1 above, -1 below) of each index of the pair, from its crossing where it has one and
+    otherwise from beyond {index: side}."""
+    sides = dict(beyond)
+    for index in pair:
+        if index in known:
+            sides[index] = 1 if detuned_deg(known[index]) > 0 else -1
+    missing = [index for index in pair if index not in sides]
+    if missing:
+        raise MeasureError(f"indices {missing} have neither a crossing nor a side")
+    return sides
+
+
+def pair_move(lower, upper):
+    """How far the pair of neighbouring indices moves, from the sides of zero detuning of its lower and upper
+    crossing: 0 where they bracket it, towards the side both lie on otherwise. Crossings that fall as the index
+    rises read the wrong way round."""
+    if (lower, upper) == (-1, 1):
+        return 0
+    if (lower, upper) == (1, -1):
+        raise MeasureError("the lower index crosses above zero detuning and the upper one below it")
+    return 1 if upper == -1 else -1
+
+
+def pair_figures(pair, found):
+    """Figures of the pair (lower, upper): each crossing from zero detuning and its resolution, the step between
+    them, the judged and wrong reads, and whether they bracket zero detuning."""
+    figures, judged, wrong = {}, 0, 0
+    detuned = {index: detuned_deg(found[index]) for index in pair}
+    for index in pair:
+        figures[f"crossing_n{index:02d}_deg"] = detuned[index]
+        figures[f"crossing_n{index:02d}_resolution_deg"] = found[index]["gap"]
+        near = found[index]["judged"]
+        judged += len(near)
+        if near:
+            wrong += wrong_decisions([phase for phase, _ in near], [value for _, value in near],
+                                     found[index]["crossing"])
+    figures["step_centre_deg"] = abs(wrap(detuned[pair[1]] - detuned[pair[0]], 360))
+    figures["judged_decisions"] = judged
+    figures["wrong_decisions"] = wrong
+    figures["pair_brackets_zero"] = int(detuned[pair[0]] < 0 < detuned[pair[1]])
+    return figures
+
+
+def nearer_index(pair, found):
+    """The index of the pair whose crossing lies nearer zero detuning."""
+    return min(pair, key=lambda index: (abs(detuned_deg(found[index])), index))
+
+
+def bracket_pair(fin, vdd, band, dac, zero, gain, work):
+    """The pair of neighbouring indices whose crossings bracket zero detuning and their crossings.
+
+    The search's pair is measured first; where both crossings lie on one side, the pair moves one index that
+    way, up to RETRIES times. Returns the last pair measured, its crossings, bracketing or not, and the ring's
+    phase a code.
     """
-    period = 2 / fin
-    top = loop.analog_top()
-    _, ports = loop.open_loop_top(top)
-    select = loop.sampler_select(top)
-    decisions, _, _ = loop.phase_sweep(fin, vdd, band, dac, work)
-    print("sweep decisions: " + "".join("x" if d is None else str(d) for d in decisions), file=sys.stderr)
-    transitions = phase_transitions(decisions, loop.PHASE_COUNT)
-    reads = {(0, index): value for index, value in enumerate(decisions)}
-
-    indices = [index for span in transitions for index in span]
-    when = loop.BRACKET_SETTLE_NS * 1e-9
-    dac_schedule = [(0.0, dac + PROBE_OFFSET)]
-    schedule = [(0.0, indices[0])]
-    windows = []
-    for offset in (PROBE_OFFSET, -PROBE_OFFSET):
-        if offset != PROBE_OFFSET:
-            dac_schedule.append((when, dac + offset))
-            when += loop.BRACKET_DAC_SETTLE_NS * 1e-9
-        for index in indices:
-            schedule.append((when, index))
-            windows.append((when, when + PROBE_CYCLES * period))
-            when += PROBE_CYCLES * period
-    deck = loop.open_loop_deck(f"beiquad sampler probe, band {band} dac {dac}", ports, fin, vdd, band,
-                               dac_schedule, schedule)
-    raw = loop.run(deck + loop.control(when * 1e9 + 1.0, [f"v({select})", "v(samp_q)"], fin),
-                   work / "probe", "probe")
-    probed = window_decisions(raw.time, raw.find(select), raw.find("samp_q"), windows, period, vdd,
-                              settle=PROBE_SETTLE)
-    keys = [(offset, index) for offset in (PROBE_OFFSET, -PROBE_OFFSET) for index in indices]
-    reads |= dict(zip(keys, probed))
-    return transitions, reads
+    pair, slope = pair_search(fin, vdd, band, dac, zero, gain, work)
+    known = {}
+    for attempt in range(RETRIES + 1):
+        known, beyond = pair_crossings(fin, vdd, band, dac, zero, gain, slope, pair, work, f"pair_{attempt}", known)
+        sides = pair_sides(pair, known, beyond)
+        shift = pair_move(sides[pair[0]], sides[pair[1]])
+        if not shift or attempt == RETRIES:
+            break
+        print(f"sampler bench: indices {pair} lie on sides {sides[pair[0]]:+d} and {sides[pair[1]]:+d} of zero "
+              f"detuning, the pair moves by {shift:+d}", file=sys.stderr)
+        pair = tuple((index + shift) % loop.PHASE_COUNT for index in pair)
+        known = {index: found for index, found in known.items() if index in pair}
+    missing = [index for index in pair if index not in known]
+    if missing:
+        raise MeasureError(f"indices {missing} of the pair {pair} do not cross within their steps")
+    return pair, known, slope
 
 
-def centre_phase(ring, offset):
-    """Sampling phase at a fractional DAC offset, from the ring's phase at the stepped offsets in lock."""
-    steps = sorted(step for step in ring if math.isfinite(ring[step]))
-    if len(steps) < 2:
-        raise MeasureError("fewer than two DAC steps hold lock")
-    phases = np.unwrap(np.radians([ring[o] for o in steps]))
-    return float(sampling_phase(np.degrees(np.interp(offset, steps, phases))))
+# drift
 
-
-def coarse_flip(reads):
-    """The two coarse DAC offsets between which the majority reads 0 and then 1 as the ring speeds up."""
-    steps = [(offset, majority(reads[offset])) for offset in sorted(reads)]
-    found = [(low, high) for (low, first), (high, second) in zip(steps, steps[1:]) if first == 0 and second == 1]
-    if len(found) != 1:
-        raise MeasureError(f"the coarse DAC steps read {[value for _, value in steps]}, not one flip from 0 to 1")
-    return found[0]
-
-
-def single_offsets(expect, reach=EXPECT_REACH):
-    """DAC offsets of a run of single codes round an expected lower code of the bracket, always holding the codes
-    either side of the centre, where zero detuning lies."""
-    return tuple(range(min(expect - reach, -1), max(expect + reach + 1, 1) + 1))
-
-
-def crossing_from_centre(fin, vdd, index, work, band=None, expect=None):
-    """Crossing of one index at the deck's temperature: from the sampling phase at zero detuning, and against
-    the sampler's clock edge, with the sampling phase at zero detuning against that edge, all in degrees.
-
-    With band given, the band stays fixed and only the centre DAC code is searched. With expect, the DAC offset
-    of the lower code that brackets the crossing at another temperature, a run of single codes round it comes
-    first. Where it holds no single flip, or without expect, a coarse run finds the two DAC codes the crossing
-    lies between and a run of single codes places it between two codes. A run of clock steps inside that code
-    follows.
-    """
-    band, dac, f_band, gain = loop.centre_codes(fin, vdd, work, band=band)
-    exact = 32 + (fin / 2e6 - f_band) / gain - dac
-    found = None
-    if expect is not None:
-        offsets = single_offsets(expect)
-        if not 1 <= dac + offsets[0] <= dac + offsets[-1] <= 62:
-            raise loop.BenchError(f"the centre code {dac} leaves no room for DAC steps {offsets}")
-        reads, ring, ring_edge = loop.phase_bracket(fin, vdd, band, dac, index, work, offsets, CYCLES,
-                                                    f"single_{index}", sclk=True)
-        try:
-            found = offsets, reads, ring, ring_edge, index_crossing(reads, ring, offsets)
-        except MeasureError as error:
-            print(f"sampler bench: index {index}: {error}; a coarse run follows", file=sys.stderr)
-    if found is None:
-        if not 1 <= dac + min(COARSE_OFFSETS) <= dac + max(COARSE_OFFSETS) <= 62:
-            raise loop.BenchError(f"the centre code {dac} leaves no room for DAC steps {COARSE_OFFSETS}")
-        reads, coarse, coarse_edge = loop.phase_bracket(fin, vdd, band, dac, index, work, COARSE_OFFSETS,
-                                                        CYCLES, f"coarse_{index}", sclk=True)
-        # a code either side, since a run of single codes can place the ring a degree away from the coarse run
-        low, high = coarse_flip(reads)
-        offsets = tuple(range(low - 1, high + 2))
-        reads, ring, ring_edge = loop.phase_bracket(fin, vdd, band, dac, index, work, offsets, CYCLES,
-                                                    f"fine_{index}", sclk=True)
-        ring = {offset: same_state(phase, coarse[low]) for offset, phase in ring.items()}
-        ring_edge = {offset: same_state(phase, coarse_edge[low]) for offset, phase in ring_edge.items()}
-        found = offsets, reads, coarse | ring, coarse_edge | ring_edge, index_crossing(reads, ring, offsets)
-    offsets, reads, ring, ring_edge, (crossing, gap, below) = found
-    steps = [offset for offset in offsets if math.isfinite(ring[offset]) and math.isfinite(ring_edge[offset])]
-    bracket = (crossing, gap, edge_phase(crossing, [float(sampling_phase(ring[o])) for o in steps],
-                                         [ring_edge[o] for o in steps]))
-    crossing, gap, edge = clock_or_bracket((fin, vdd, band, dac + below, gain, index, ring[below], work,
-                                            f"clock_{index}", ring_edge[below]), bracket)
-    centre = centre_phase(ring, exact)
-    centre_edge = centre_phase(ring_edge, exact)
-    return {"detuned": wrap(crossing - centre, 360), "edge": edge, "centre_edge": centre_edge,
-            "gap": gap, "band": band, "dac": dac}
+def drift_crossing(fin, vdd, band, index, expect, slope, start, work):
+    """Crossing of one index at the deck's temperature, with the band fixed and the DAC at its own zero
+    detuning: (detuned, edge, centre edge, gap) in degrees, and the crossing's offset in DAC codes."""
+    band, zero, gain = zero_search(fin, vdd, work, band=band, start=start)
+    dac = int(round(zero))
+    offsets = drift_offsets(expect, slope)
+    for attempt in range(RETRIES + 1):
+        steps = locked_steps(fin, vdd, band, dac, zero, gain, [(index, offsets)], work / f"steps_{attempt}")
+        side = one_way(steps, index)
+        if side is None or attempt == RETRIES:
+            found = index_crossing(steps, index)
+            return found | {"detuned": detuned_deg(found), "band": band, "dac": dac, "zero": zero}
+        # every step reads one way: the crossing lies beyond the steps, above them where they read 0
+        shift = (max(offsets) - min(offsets)) * (1 if side == 0 else -1)
+        print(f"sampler bench: index {index} reads {side} at every step, the steps move {shift:+.2f} codes",
+              file=sys.stderr)
+        offsets = sorted(round(offset + shift, 6) for offset in offsets)
 
 
 def main():
@@ -295,71 +595,84 @@ def main():
     fin = float(os.environ.get("SIGNOFF_FIN", "1.4e9"))
     vdd = float(loop.env("SIGNOFF_VDD"))
     work = Path(loop.env("SIGNOFF_DIR"))
+    corner_temp = float(loop.env("SIGNOFF_TEMP"))
     output_period = 2 / fin
+    print(f"sampler bench: corner {loop.env('SIGNOFF_CORNER')}, schematic netlists, every figure from transistor "
+          "runs of the loop bench's reduced open-loop deck", file=sys.stderr)
 
-    band, dac, f_band, gain = loop.centre_codes(fin, vdd, work / "room")
-    exact = 32 + (fin / 2e6 - f_band) / gain - dac
+    # zero detuning and the pair at the corner's temperature
+    band, zero, gain = zero_search(fin, vdd, work / "room")
+    dac = int(round(zero))
     print(f"band = {band}")
     print(f"centre_dac = {dac}")
-    transitions, reads = sweep(fin, vdd, band, dac, work / "room")
-    rising, falling = transitions
-    print(f"transition_gap = {(falling[0] - rising[0]) % loop.PHASE_COUNT}")
+    print(f"zero_detuning_code = {zero:.2f}")
+    print(f"dac_gain_mhz = {gain:.3f}")
+    print(f"sampler bench: {cpu(begin):.0f} s of CPU after zero detuning", file=sys.stderr)
+    pair, found, slope = bracket_pair(fin, vdd, band, dac, zero, gain, work / "room")
+    print(f"sampler bench: {cpu(begin):.0f} s of CPU after the pair", file=sys.stderr)
+    figures = pair_figures(pair, found)
+    for figure, value in figures.items():
+        print(figure_line(figure, value))
+    sys.stdout.flush()
+    if not figures["pair_brackets_zero"]:
+        raise MeasureError(f"the judged indices {pair} cross at {detuned_deg(found[pair[0]]):+.2f} and "
+                           f"{detuned_deg(found[pair[1]]):+.2f} deg from zero detuning, not on opposite sides of it")
 
-    # the two indices that bracket the middle of the locking range, a faster ring reading 1
-    for index, values in irregular_indices(reads, transitions).items():
-        print(f"sampler bench: index {index} reads {values} over the probe's DAC offsets, left out of the pick",
-              file=sys.stderr)
-    _, _, number = pick_phase_index(reads, transitions)
-    pair = (transitions[number][0], transitions[number][-1])
-    found = loop.parallel([(loop.phase_bracket, fin, vdd, band, dac, index, work / "room", OFFSETS, CYCLES)
-                           for index in pair])
-    coarse = [index_crossing(reads, ring) for reads, ring in found]
-    placed = loop.parallel([(clock_or_bracket, (fin, vdd, band, dac + below, gain, index, ring[below],
-                                                work / "room", f"clock_{index}"), (crossing, gap))
-                            for index, (crossing, gap, below), (_, ring) in zip(pair, coarse, found)])
-    placed_deg, below_of, judged, wrong = {}, {}, 0, 0
-    for index, (reads, ring), (crossing, gap), (_, _, below) in zip(pair, found, placed, coarse):
-        below_of[index] = below
-        placed_deg[index] = wrap(crossing - centre_phase(ring, exact), 360)
-        near = judged_reads(reads, ring, crossing)
-        judged += len(near)
-        wrong += wrong_decisions([p for p, _ in near], [v for _, v in near], crossing)
-        print(f"crossing_n{index:02d}_deg = {placed_deg[index]:.2f}")
-        print(f"crossing_n{index:02d}_resolution_deg = {gap:.2f}")
-    step = abs(wrap(placed_deg[pair[1]] - placed_deg[pair[0]], 360))
-    print(f"step_centre_deg = {step:.2f}")
-    print(f"judged_decisions = {judged}")
-    print(f"wrong_decisions = {wrong}")
-
-    # drift of the index nearer the middle, at the corner's process and supply, with the band and the sampler's
-    # code fixed as after calibration
-    nearest = min(pair, key=lambda index: abs(placed_deg[index]))
+    # drift of the index nearer zero detuning, at the corner's process and supply, with the band and the sampler's
+    # code fixed as after calibration; the corner's own temperature reads the pair's run
+    nearest = nearer_index(pair, found)
     print(f"drift_index = {nearest}")
-    found = {}
+    results = {}
     for temp in (COLD, HOT):
+        if temp == corner_temp:
+            results[temp] = found[nearest] | {"detuned": detuned_deg(found[nearest]), "dac": dac, "zero": zero}
+            continue
         loop.HEADER_TEMP = temp
         try:
-            found[temp] = crossing_from_centre(fin, vdd, nearest, work / f"temp_{temp:g}", band=band,
-                                               expect=below_of[nearest])
+            results[temp] = drift_crossing(fin, vdd, band, nearest, found[nearest]["offset"], slope, zero,
+                                           work / f"temp_{temp:g}")
         except (loop.BenchError, MeasureError) as error:
             # the other figures stand; the drift figures stay unprinted, so their rows fail as not measured
             print(f"sampler bench: no crossing of index {nearest} at {temp:g} C: {error}", file=sys.stderr)
+        print(f"sampler bench: {cpu(begin):.0f} s of CPU after {temp:g} C", file=sys.stderr)
     loop.HEADER_TEMP = None
+    print(f"drift_found = {int(len(results) == 2)}")
+    for figure, value in drift_figures(results, nearest, output_period).items():
+        print(figure_line(figure, value))
+    print(f"cpu_s = {cpu(begin):.0f}")
+
+
+def cpu(begin):
+    """CPU seconds of this bench and its ngspice runs since begin (a process time)."""
+    return time.process_time() - begin + loop.cpu_seconds()
+
+
+def figure_line(name, value):
+    return f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.2f}"
+
+
+def drift_figures(results, index, output_period):
+    """Figures of the crossing at each temperature found, {COLD: ..., HOT: ...}, and with both, its moves against
+    zero detuning, against the sclk edge, and of zero detuning against that edge, in ps.
+
+    The two runs may lock in different states, so the hot run's phases against the edge are taken in the cold
+    run's state first.
+    """
     to_ps = output_period * 1e12 / 360
-    for temp, figures in found.items():
+    figures = {}
+    for temp, found in sorted(results.items()):
         label = "cold" if temp == COLD else "hot"
-        print(f"band_{label} = {figures['band']}")
-        print(f"centre_dac_{label} = {figures['dac']}")
-        print(f"crossing_{label}_ps = {figures['detuned'] * to_ps:.2f}")
-        print(f"crossing_{label}_resolution_ps = {figures['gap'] * to_ps:.2f}")
-        print(f"edge_crossing_{label}_ps = {figures['edge'] * to_ps:.2f}")
-        print(f"edge_centre_{label}_ps = {figures['centre_edge'] * to_ps:.2f}")
-    print(f"drift_found = {int(len(found) == 2)}")
-    if len(found) == 2:
-        cold, hot = found[COLD], found[HOT]
-        for figure, key in (("drift_ps", "detuned"), ("edge_drift_ps", "edge"), ("centre_drift_ps", "centre_edge")):
-            print(f"{figure} = {drift_ps({nearest: cold[key]}, {nearest: hot[key]}, output_period):.2f}")
-    print(f"cpu_s = {time.process_time() - begin + loop.cpu_seconds():.0f}")
+        figures[f"centre_dac_{label}"] = found["dac"]
+        figures[f"zero_detuning_code_{label}"] = found["zero"]
+        figures[f"crossing_{label}_ps"] = found["detuned"] * to_ps
+        figures[f"crossing_{label}_resolution_ps"] = found["gap"] * to_ps
+        figures[f"edge_crossing_{label}_ps"] = found["crossing"] * to_ps
+        figures[f"edge_centre_{label}_ps"] = found["centre"] * to_ps
+    if set(results) == {COLD, HOT}:
+        cold, hot = results[COLD], results[HOT]
+        for figure, key in (("drift_ps", "detuned"), ("edge_drift_ps", "crossing"), ("centre_drift_ps", "centre")):
+            figures[figure] = drift_ps({index: cold[key]}, {index: same_state(hot[key], cold[key])}, output_period)
+    return figures
 
 
 if __name__ == "__main__":

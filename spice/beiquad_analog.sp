@@ -35,7 +35,6 @@ xdr2 r2 r4 r4b vdd vss tspc_div2
 xdr3 r4 ck_ref8 ck_ref8b vdd vss tspc_div2
 
 * wire loads
-cw_vbn vbn vss 20f
 cw_o1p o1p vss 6f
 cw_o1n o1n vss 6f
 cw_o2p o2p vss 6f

@@ -1,7 +1,7 @@
 .subckt bias vdd vss vbn vbp en
 
 * The reference current is the sum of a PTAT part from a beta multiplier and a CTAT part, an NMOS
-* gate-source voltage across a resistor, weighted so that the sum rises about 3.5 % from -40 to 125 C.
+* gate-source voltage across a resistor, weighted so that the sum rises about 6 % from -40 to 125 C.
 * At constant current the ring's f0 at fixed codes falls with temperature, more at band 15 than at
 * band 0, and this slope sets the middle of the bands' drift (ring_core notes).
 
@@ -36,9 +36,9 @@ xcc oc vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, dominant pole below th
 xmc x oc vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ wide, keeps 1 V of headroom for x
 xrc x vss vss sky130_fd_pr__res_high_po w=0.35 l=48.2 $ 48 kohm, 12.2 uA at tt
 
-* sum into the output diode: 0.81 of the PTAT branch and all of the CTAT branch
-xmop vbn vbp0 vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ 0.81 of the core, sets the slope
-xmoc vbn oc vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ copy of the CTAT branch
+* sum into the output diode: 0.875 of the PTAT branch and 0.91 of the CTAT branch
+xmop vbn vbp0 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 0.875 of the core, sets the slope
+xmoc vbn oc vdd vdd sky130_fd_pr__pfet_01v8 w=29.2 l=1 nf=4 ad=8.468 as=8.468 pd=61.52 ps=61.52 $ 0.91 of the CTAT branch
 xmn0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference diode, 22.0 uA at tt
 
 * vbp, a PMOS diode at the reference current

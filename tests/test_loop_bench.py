@@ -123,26 +123,59 @@ def test_control_stops_on_finish():
     assert any("method=trap" in line for line in lines)
 
 
-def test_cosim_presets_and_vector_order():
-    text = loop.cosim_lines(11, 28, 69)
+def cosim_vectors(text):
     instance = next(line for line in text.splitlines() if line.startswith("acosim"))
     inputs, outputs = re.findall(r"\[([^\]]*)\]", instance)
-    inputs, outputs = inputs.split(), outputs.split()
-    assert inputs[:5] == ["d_clk", "d_ck_ref8", "d_samp_q", "d_det_q", "d_rst_n"]
-    assert inputs[5:9] == ["p_band3", "p_band2", "p_band1", "p_band0"]
-    assert inputs[15:] == ["p_samp_quad1", "p_samp_quad0", "p_samp_code4", "p_samp_code3", "p_samp_code2",
+    return inputs.split(), outputs.split()
+
+
+def test_cosim_presets_and_vector_order():
+    text = loop.cosim_lines(11, 28, 69)
+    inputs, outputs = cosim_vectors(text)
+    assert inputs[:7] == ["d_clk", "d_ck_ref8", "d_samp_q", "d_det_q", "d_rst_n", "p_entry1", "p_entry0"]
+    assert inputs[7:11] == ["p_band3", "p_band2", "p_band1", "p_band0"]
+    assert inputs[17:] == ["p_samp_quad1", "p_samp_quad0", "p_samp_code4", "p_samp_code3", "p_samp_code2",
                            "p_samp_code1", "p_samp_code0"]
-    assert len(inputs) == 22
-    assert len(outputs) == 9 + 27 + 32
-    assert outputs[9:15] == ["d_done", "d_lock", "d_ready", "d_cal_fail", "d_rail", "d_finish"]
-    assert outputs[15:36][-7:] == ["d_samp_quad1", "d_samp_quad0", "d_samp_code4", "d_samp_code3",
+    assert len(inputs) == 24
+    assert len(outputs) == 9 + 28 + 32
+    assert outputs[9:16] == ["d_done", "d_lock", "d_ready", "d_cal_fail", "d_rail", "d_finish", "d_inj_en"]
+    assert outputs[16:20] == ["d_band3", "d_band2", "d_band1", "d_band0"]
+    assert outputs[16:37][-7:] == ["d_samp_quad1", "d_samp_quad0", "d_samp_code4", "d_samp_code3",
                                    "d_samp_code2", "d_samp_code1", "d_samp_code0"]
     assert not any(name.startswith("d_off") for name in outputs)
     levels = dict(re.findall(r"^vpre_(\w+) \S+ 0 (\S+)$", text, re.M))
+    # entry 1, acquisition from the presets
+    assert (levels["entry1"], levels["entry0"]) == ("0", "{vdd}")
     assert [levels[f"band{b}"] for b in range(3, -1, -1)] == ["{vdd}", "0", "{vdd}", "{vdd}"]
     assert [levels[f"dac{b}"] for b in range(5, -1, -1)] == ["0", "{vdd}", "{vdd}", "{vdd}", "0", "0"]
     # 69 is quadrant 2, code 5
     assert [levels[name] for name in loop.PHASE_BITS] == ["{vdd}", "0", "0", "0", "{vdd}", "0", "{vdd}"]
+
+
+def test_cosim_inj_en_from_the_wrapper():
+    text = loop.cosim_lines(8, 32, 8)
+    # held high until done, then the logic's, straight from the bridge
+    assert re.search(r"^aho_inj_en \[d_inj_en d_not_done\] h_inj_en gate_or$", text, re.M)
+    assert re.search(r"^abr_inj_en \[h_inj_en\] \[inj_en\] to_analog$", text, re.M)
+
+
+def test_cosim_earlier_wrapper():
+    text = loop.cosim_lines(11, 28, 69, entry=False)
+    inputs, outputs = cosim_vectors(text)
+    assert len(inputs) == 22 and "p_entry0" not in inputs
+    assert len(outputs) == 9 + 27 + 32 and "d_inj_en" not in outputs
+    assert "inj_en" not in text
+
+
+def test_wrapper_widths():
+    new = "input logic [23:0] analog_in,\noutput logic [27:0] code_out,"
+    old = "input logic [21:0] analog_in,\noutput logic [26:0] code_out,"
+    assert loop.wrapper_has_entry(new) is True
+    assert loop.wrapper_has_entry(old) is False
+    with pytest.raises(loop.BenchError):
+        loop.wrapper_has_entry("input logic [23:0] analog_in,\noutput logic [26:0] code_out,")
+    with pytest.raises(loop.BenchError):
+        loop.wrapper_has_entry("input logic [23:0] analog_in,")
 
 
 def test_cosim_trims_start_at_eight():
@@ -161,6 +194,52 @@ def test_cosim_held_lines_skip_the_kit_buffer():
     assert re.search(r"^abr_det_swap \[h_det_swap\] \[det_swap\] to_analog$", text, re.M)
     assert re.search(r"^abr_dac0 \[h_dac0\] \[l_dac0\] to_analog$", text, re.M)
     assert re.search(r"^abr_finish \[d_finish\] \[finish\] to_analog$", text, re.M)
+
+
+def test_logic_inputs_match_the_closed_loop():
+    # the open-loop decks load clk, ck_ref8, samp_q and det_q with the buffers the closed loop bridges from
+    buffers = set(re.findall(r"^xbi_(\w+) (\w+) 0 0 vdd vdd b_(\w+) ", loop.logic_inputs(), re.M))
+    assert buffers == {(name, name, name) for name in ("clk", "ck_ref8", "samp_q", "det_q")}
+    bridged = set(re.findall(r"^abi_(\w+) \[b_\w+\] \[d_\w+\] to_logic$", loop.cosim_lines(8, 32, 8), re.M))
+    assert bridged == {"clk", "ck_ref8", "samp_q", "det_q"}
+
+
+@pytest.mark.parametrize("fin, ns", [(1.4e9, 170 * 16 / 1.4), (1.0e9, 170 * 16 / 1.0)])
+def test_cap_in_logic_clocks(fin, ns):
+    assert loop.cap_ns(fin) == pytest.approx(ns)
+    assert loop.cap_ns(fin, 100) == pytest.approx(1600 / (fin / 1e9))
+
+
+def test_unfinished_reasons():
+    assert "never rose" in loop.unfinished_reason(float("nan"), 1942.9, 1942.9)
+    reason = loop.unfinished_reason(1850.0, 1942.9, 1942.9)
+    assert "1850.0" in reason and "13 logic clocks" in reason
+    assert "before its cap" in loop.unfinished_reason(800.0, 900.0, 1942.9)
+
+
+def test_preset_side_by_corner():
+    assert loop.PRESET_SIDE == {"tt": 1, "ff_cold": 1, "ss_hot": -1}
+
+
+def test_ring_ic_starts_from_the_settled_nodes(monkeypatch):
+    assert loop.ring_ic(1.8) == ".ic v(xana.o1p)=0.900 v(xana.o1n)=0.900 v(xana.o2p)=0.270 v(xana.o2n)=1.530\n"
+    settled = {f"xana.n{number}": 0.1 * number for number in range(8)}
+    monkeypatch.setattr(loop, "SETTLED", settled)
+    lines = loop.ring_ic(1.8).splitlines()
+    assert len(lines) == 2 and all(line.startswith(".ic ") for line in lines)
+    assert lines[0] == ".ic " + " ".join(f"v(xana.n{n})={0.1 * n:.5f}" for n in range(6))
+    assert "o1p" not in "".join(lines)
+
+
+def test_settled_nodes_keep_the_analog_top():
+    from measure import Raw
+    names = ["time", "v(xana.xring.vinj)", "v(xana.xring.xm1.msky#dbody)", "v(ph0)", "v(band3)", "i(vdd)"]
+    kinds = ["time", "voltage", "voltage", "voltage", "voltage", "current"]
+    data = np.array([[0.0, 0.9, 0.1, 0.0, 1.8, 1e-3], [1e-9, 1.07, 0.2, 1.8, 1.8, 2e-3]])
+    found = loop.settled_nodes(Raw("", "", "real", names, kinds, data))
+    assert found == {"xana.xring.vinj": 1.07, "ph0": 1.8}
+    with pytest.raises(loop.BenchError):
+        loop.settled_nodes(Raw("", "", "real", names[:1] + names[3:5], kinds[:1] + kinds[3:5], data[:, [0, 3, 4]]))
 
 
 def test_sampler_select_reads_the_top():
@@ -212,3 +291,26 @@ def test_window_phases_mark_unlocked_windows():
     assert np.isnan(found[1])
     with pytest.raises(loop.BenchError):
         loop.window_phases(np.array(steady), inputs, [(37e-9, 39e-9)])
+
+
+def test_ring_against_sclk_takes_the_falling_edge():
+    from measure import Raw
+    # sclk at 1.4 GHz high for its first 30 %, o1 rising 0.1 ns after sclk's falling edge, every other cycle
+    period = 1 / 1.4e9
+    t = np.linspace(0, 20 * period, 20001)
+    sclk = np.where((t / period) % 1.0 < 0.3, 1.8, 0.0)
+    o1 = np.sin(2 * np.pi * (t - 0.3 * period - 0.1e-9) / (2 * period))
+    raw = Raw("", "", "real", ["time", "v(xana.o1p)", "v(xana.o1n)", "v(xana.sclk)"],
+              ["time", "voltage", "voltage", "voltage"], np.column_stack([t, 0.9 + o1, 0.9 - o1, sclk]))
+    found = loop.ring_against_sclk(raw, [(2 * period, 18 * period)])
+    assert found[0] == pytest.approx(0.1e-9 / (2 * period) * 360, abs=0.2)
+
+
+def test_buffered_sources_drive_the_kit_buffers_of_the_closed_loop():
+    text = loop.buffered_sources(["dac1", "dac0"], [(0.0, 2), (1e-9, 1)], 2, 1.8)
+    lines = text.splitlines()
+    assert lines[0] == "vc_l_dac1 l_dac1 0 pwl(0.000000e+00 1.8 1.000000e-09 1.8 1.050000e-09 0)"
+    assert "xbf_dac0 l_dac0 0 0 vdd vdd dac0 sky130_fd_sc_hd__buf_2" in lines
+    # the same buffer lines as the closed loop's
+    closed = set(re.findall(r"^(xbf_\w+ l_\w+ 0 0 vdd vdd \w+ sky130_fd_sc_hd__buf_2)$", loop.cosim_lines(8, 1, 0), re.M))
+    assert {line for line in lines if line.startswith("xbf_")} <= closed

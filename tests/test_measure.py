@@ -5,8 +5,9 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT, write_raw
-from measure import (MeasureError, crossings, cycle_slips, decode_bus, differential_edges,
+from conftest import CASES, ROOT, write_raw
+from measure import (MeasureError, adler_phase, band_guess, clock_for_offset, crossings, cycle_slips, decode_bus,
+                     differential_edges, locking_range, nearest_band, preset_code, zero_detuning, beat_frequency,
                      first_high, loop_figures, main, output_phase, peak_to_peak,
                      read_raw, read_raw_plots, wrap)
 
@@ -348,6 +349,11 @@ def test_first_high():
 
 # closed loop on written waveforms
 
+# the DAC rises from the preset one code at a time, turns at 33 and is held at 32 once the flag rises
+CLIMB = tuple((10e-9 + 12e-9 * n if n else 0.0, 24 + n) for n in range(10)) + ((140e-9, 32),)
+CROSSING = 32.3
+
+
 def square(rises, falls, grid, vdd=VDD, rise=40e-12):
     """CMOS wave from edge times crossing vdd/2, sampled on a grid that holds every corner."""
     marks = sorted([(time, 1) for time in rises] + [(time, 0) for time in falls])
@@ -362,8 +368,8 @@ def square(rises, falls, grid, vdd=VDD, rise=40e-12):
     return points, np.interp(points, corners_t, corners_v)
 
 
-def write_loop(path, phase, lock_steps=((150e-9, 1),), dac_steps=((0.0, 28), (200e-9, 32)),
-               cycles=300, names=None):
+def write_loop(path, phase, lock_steps=((150e-9, 1),), dac_steps=CLIMB, cycles=300, names=None,
+               done_steps=((5e-9, 1),)):
     """A divide-by-two record: phase(j) in output degrees for output cycle j."""
     start = 0.2e-9
     end = start + 2 * cycles * TIN + 0.5e-9
@@ -386,11 +392,12 @@ def write_loop(path, phase, lock_steps=((150e-9, 1),), dac_steps=((0.0, 28), (20
         return value
 
     columns["lock"] = VDD * steps(lock_steps)
+    columns["done"] = VDD * steps(done_steps)
     code = steps(dac_steps).astype(int)
     for bit in range(6):
         columns[f"dac{bit}"] = VDD * ((code >> bit) & 1)
     names = names or {}
-    order = ["ckin_p", "ckin_n", "ph0", "lock"] + [f"dac{bit}" for bit in range(5, -1, -1)]
+    order = ["ckin_p", "ckin_n", "ph0", "lock", "done"] + [f"dac{bit}" for bit in range(5, -1, -1)]
     write_raw(path, ["time"] + [names.get(name, f"v({name})") for name in order],
               [times] + [columns[name] for name in order])
     return path
@@ -400,22 +407,30 @@ def settling(j):
     return 20.0 + 30.0 * math.exp(-j / 30.0)
 
 
+def verdict_of(path, **options):
+    options = {"preset_dac": 24, "crossing_code": CROSSING, "direction": 1, **options}
+    return loop_figures(read_raw(path), FIN, VDD, **options)
+
+
 def figures_of(path, **options):
-    options = {"preset_dac": 28, "centre_dac": 32, **options}
-    figures, _ = loop_figures(read_raw(path), FIN, VDD, **options)
-    return figures
+    return verdict_of(path, **options)[0]
 
 
 def test_loop_locks(tmp_path):
-    figures = figures_of(write_loop(tmp_path / "loop.raw", settling))
+    figures, reasons, (times, codes) = verdict_of(write_loop(tmp_path / "loop.raw", settling))
     final = [settling(j) for j in range(199, 300)]
     start = np.mean([settling(j) for j in range(4)]) - np.mean(final)
-    assert figures["locked"] == 1
+    assert reasons == [] and figures["locked"] == 1
     assert figures["slips"] == 0 and figures["slips_total"] == 0
     assert figures["phase_pp_deg"] == pytest.approx(max(final) - min(final), abs=1e-6)
     assert figures["phase_start_deg"] == pytest.approx(start, abs=1e-6)
-    assert figures["dac_start"] == 28 and figures["dac_end"] == 32
-    assert figures["lock_time_ns"] == pytest.approx(150.0, abs=0.03)
+    assert figures["dac_start"] == 24 and figures["dac_end"] == 32
+    assert codes == list(range(24, 34)) + [32]
+    assert times[1] == pytest.approx(22e-9, abs=TIN / 20)
+    # turning points 33 and 32
+    assert figures["dac_end_mean"] == 32.5 and figures["turning_points"] == 2
+    # from the entry at 5 ns
+    assert figures["lock_time_ns"] == pytest.approx(145.0, abs=0.03)
 
 
 @pytest.mark.parametrize("step", [180.0, -180.0])
@@ -441,9 +456,10 @@ def test_loop_dead_ring(tmp_path):
     path = write_loop(tmp_path / "loop.raw", settling, names={"ph0": "v(ph0)"})
     raw = read_raw(path)
     raw.data[:, raw.names.index("v(ph0)")] = 0.3
-    figures, _ = loop_figures(raw, FIN, VDD, 28, 32)
+    figures, reasons, _ = loop_figures(raw, FIN, VDD, 24, CROSSING, 1)
     assert figures["locked"] == 0 and figures["slips"] == 0
     assert math.isnan(figures["phase_pp_deg"]) and math.isnan(figures["phase_start_deg"])
+    assert any("output edges" in reason for reason in reasons)
 
 
 def test_loop_slip_in_window(tmp_path):
@@ -451,7 +467,14 @@ def test_loop_slip_in_window(tmp_path):
     assert figures["slips"] == 1 and figures["locked"] == 0
 
 
-@pytest.mark.parametrize("swing, locked", [(6.0, 0), (4.0, 1), (-6.0, 0), (-4.0, 1)])
+def test_loop_slip_in_the_first_half_of_the_window(tmp_path):
+    # 80 cycles before the end: inside a window of 100 cycles, outside one of 50
+    path = write_loop(tmp_path / "loop.raw", lambda j: 20.0 + (180.0 if j >= 220 else 0.0))
+    assert figures_of(path)["locked"] == 0
+    assert figures_of(path, window=50)["locked"] == 1
+
+
+@pytest.mark.parametrize("swing, locked", [(6.0, 0), (4.0, 1), (-6.0, 0), (-4.0, 1), (9.0, 0)])
 def test_loop_phase_wander(tmp_path, swing, locked):
     # a ramp over the window, rising or falling
     figures = figures_of(write_loop(tmp_path / "loop.raw", lambda j: 20.0 + 2 * swing * max(0, j - 199) / 100))
@@ -459,42 +482,84 @@ def test_loop_phase_wander(tmp_path, swing, locked):
     assert figures["locked"] == locked
 
 
+def test_loop_wander_before_the_last_half_of_the_window(tmp_path):
+    # 12 degrees over cycles 200 to 240, still after: a window of 50 cycles would miss it
+    path = write_loop(tmp_path / "loop.raw", lambda j: 20.0 + 0.3 * min(max(j - 200, 0), 40))
+    assert figures_of(path)["phase_pp_deg"] == pytest.approx(12.0, abs=1e-6)
+    assert figures_of(path)["locked"] == 0
+
+
 def test_loop_lock_flag_drop_in_window(tmp_path):
     path = write_loop(tmp_path / "loop.raw", settling, lock_steps=((150e-9, 1), (400e-9, 0), (402e-9, 1)))
     figures = figures_of(path)
-    assert figures["locked"] == 0 and figures["lock_time_ns"] == pytest.approx(150.0, abs=0.03)
+    assert figures["locked"] == 0 and figures["lock_time_ns"] == pytest.approx(145.0, abs=0.03)
 
 
 def test_loop_lock_flag_drop_before_window(tmp_path):
     path = write_loop(tmp_path / "loop.raw", settling, lock_steps=((150e-9, 1), (200e-9, 0), (250e-9, 1)))
     figures = figures_of(path)
-    assert figures["locked"] == 1 and figures["lock_time_ns"] == pytest.approx(150.0, abs=0.03)
+    assert figures["locked"] == 1 and figures["lock_time_ns"] == pytest.approx(145.0, abs=0.03)
 
 
 def test_loop_never_flagged(tmp_path):
-    figures = figures_of(write_loop(tmp_path / "loop.raw", settling, lock_steps=()))
+    figures, reasons, _ = verdict_of(write_loop(tmp_path / "loop.raw", settling, lock_steps=()))
     assert figures["locked"] == 0 and math.isnan(figures["lock_time_ns"])
+    assert any("lock flag" in reason for reason in reasons)
 
 
-@pytest.mark.parametrize("preset, centre, end, locked", [
-    (28, 32, 32, 1), (28, 32, 26, 0), (36, 32, 33, 1), (36, 32, 37, 0), (28, 32, 28, 0),
+def test_loop_no_entry(tmp_path):
+    figures, reasons, _ = verdict_of(write_loop(tmp_path / "loop.raw", settling, done_steps=()))
+    assert figures["locked"] == 0 and math.isnan(figures["lock_time_ns"])
+    assert any("entry" in reason for reason in reasons)
+
+
+@pytest.mark.parametrize("preset, crossing, direction, locked", [
+    (24, 32.3, 1, 1), (24, 32.0, 1, 1), (24, 31.9, 1, 0), (24, 32.3, -1, 0),
 ])
-def test_loop_dac_direction(tmp_path, preset, centre, end, locked):
-    path = write_loop(tmp_path / "loop.raw", settling, dac_steps=((0.0, preset), (200e-9, end)))
-    assert figures_of(path, preset_dac=preset, centre_dac=centre)["locked"] == locked
-    direction = 1 if centre > preset else -1
-    assert figures_of(path, preset_dac=preset, centre_dac=None, direction=direction)["locked"] == locked
-
-
-def test_loop_dac_needs_a_direction(tmp_path):
+def test_loop_preset_distance_and_side(tmp_path, preset, crossing, direction, locked):
     path = write_loop(tmp_path / "loop.raw", settling)
-    with pytest.raises(MeasureError):
-        figures_of(path, centre_dac=28)
+    figures, reasons, _ = verdict_of(path, preset_dac=preset, crossing_code=crossing, direction=direction)
+    assert figures["locked"] == locked
+    assert locked or any("preset" in reason for reason in reasons)
 
 
-def test_loop_too_short(tmp_path):
-    figures = figures_of(write_loop(tmp_path / "loop.raw", settling, cycles=80))
-    assert figures["locked"] == 0 and math.isnan(figures["phase_start_deg"])
+def test_loop_from_above(tmp_path):
+    down = tuple((10e-9 + 12e-9 * n if n else 0.0, 41 - n) for n in range(10)) + ((140e-9, 33),)
+    path = write_loop(tmp_path / "loop.raw", settling, dac_steps=down)
+    figures = figures_of(path, preset_dac=41, crossing_code=32.6, direction=-1)
+    assert figures["locked"] == 1 and figures["dac_end_mean"] == 32.5
+    assert figures_of(path, preset_dac=41, crossing_code=32.6, direction=1)["locked"] == 0
+
+
+def test_loop_preset_not_where_the_dac_starts(tmp_path):
+    path = write_loop(tmp_path / "loop.raw", settling)
+    figures, reasons, _ = verdict_of(path, preset_dac=23, crossing_code=31.5)
+    assert figures["locked"] == 0 and any("starts at 24" in reason for reason in reasons)
+
+
+@pytest.mark.parametrize("crossing, locked", [(34.0, 1), (34.1, 0), (31.0, 1), (30.9, 0)])
+def test_loop_end_code_within_one_and_a_half_codes(tmp_path, crossing, locked):
+    # the DAC climbs from 22, turns at 33 and ends at 32, so its turning points average 32.5
+    climb = tuple((10e-9 + 10e-9 * n if n else 0.0, 22 + n) for n in range(12)) + ((140e-9, 32),)
+    path = write_loop(tmp_path / "loop.raw", settling, dac_steps=climb)
+    assert figures_of(path, preset_dac=22, crossing_code=crossing)["locked"] == locked
+
+
+def test_loop_dac_that_never_turns(tmp_path):
+    path = write_loop(tmp_path / "loop.raw", settling, dac_steps=CLIMB[:-1])
+    figures, reasons, _ = verdict_of(path)
+    assert figures["locked"] == 0 and figures["turning_points"] == 1
+    assert any("turning points" in reason for reason in reasons)
+
+
+def test_loop_dac_bit_skew_is_no_change(tmp_path):
+    raw = read_raw(write_loop(tmp_path / "loop.raw", settling))
+    # dac3 falls 100 ps before the others as 31 turns to 32, a glitch to 23
+    t = raw.time
+    raw.data[(t >= 105.9e-9) & (t < 106e-9), raw.names.index("v(dac3)")] = 0.0
+    assert np.count_nonzero((t >= 105.9e-9) & (t < 106e-9)) >= 2
+    _, _, (_, codes) = loop_figures(raw, FIN, VDD, 24, CROSSING, 1)
+    assert codes == list(range(24, 34)) + [32]
 
 
 def test_loop_names_below_a_subcircuit(tmp_path):
@@ -505,18 +570,107 @@ def test_loop_names_below_a_subcircuit(tmp_path):
 def test_loop_rejects_wrong_fin(tmp_path):
     raw = read_raw(write_loop(tmp_path / "loop.raw", settling))
     with pytest.raises(MeasureError, match="not at --fin"):
-        loop_figures(raw, 1.0e9, VDD, 28, 32)
+        loop_figures(raw, 1.0e9, VDD, 24, CROSSING, 1)
 
 
 def test_loop_rejects_wrong_vdd(tmp_path):
     raw = read_raw(write_loop(tmp_path / "loop.raw", settling))
     with pytest.raises(MeasureError, match="vdd"):
-        loop_figures(raw, FIN, 1.2, 28, 32)
+        loop_figures(raw, FIN, 1.2, 24, CROSSING, 1)
+
+
+# verdict on series
+
+@pytest.mark.parametrize("codes, points, mean", [
+    ([24, 25, 26, 27], [27], math.nan),
+    (list(range(24, 34)) + [32], [33, 32], 32.5),
+    (list(range(24, 35)) + [33, 34, 33], [34, 33, 34, 33], 33.5),
+    ([40, 39, 38, 39, 38, 36], [38, 39, 36], 37.5),
+    ([30, 30, 31, 31, 30], [31, 30], 30.5),
+    ([30], [], math.nan),
+])
+def test_turning_points(codes, points, mean):
+    from measure import end_code, turning_points
+    assert turning_points(codes) == points
+    assert end_code(codes) == pytest.approx(mean, nan_ok=True)
+
+
+def test_end_code_is_a_mean_not_a_sum_or_the_last_point():
+    from measure import end_code
+    assert end_code([20, 30, 10]) == 20.0
+    assert end_code([20, 40, 36]) == 38.0
+
+
+def verdict_series(cycles=300, phase=lambda j: 20.0, flag_from=100, codes=None, **options):
+    from measure import loop_verdict
+    series = [phase(j) for j in range(cycles)]
+    flags = [j >= flag_from for j in range(cycles)]
+    options = {"preset": 24, "crossing": CROSSING, "direction": 1, **options}
+    return loop_verdict(series, flags, codes or list(range(24, 34)) + [32], **options)
+
+
+def test_verdict_known_answer():
+    locked, reasons, figures = verdict_series()
+    assert (locked, reasons) == (1, [])
+    assert figures["dac_end_mean"] == 32.5 and figures["phase_pp_deg"] == 0.0
+
+
+@pytest.mark.parametrize("at, locked", [(199, 1), (200, 0)])
+def test_verdict_window_is_the_last_hundred_cycles(at, locked):
+    # the last 101 edges of 300 are cycles 199 to 299, so a slip into cycle 200 lies inside
+    assert verdict_series(phase=lambda j: 20.0 + (180.0 if j < at else 0.0))[0] == locked
+
+
+@pytest.mark.parametrize("spread, locked", [(9.9, 1), (10.0, 0), (5.1, 1)])
+def test_verdict_spread_limit(spread, locked):
+    assert verdict_series(phase=lambda j: 20.0 + (spread if j == 250 else 0.0))[0] == locked
+
+
+@pytest.mark.parametrize("flag_from, locked", [(199, 1), (201, 0)])
+def test_verdict_flag_over_the_window(flag_from, locked):
+    assert verdict_series(flag_from=flag_from)[0] == locked
+
+
+@pytest.mark.parametrize("preset, direction, locked", [(24, 1, 1), (25, 1, 0), (41, -1, 1), (40, -1, 0)])
+def test_verdict_preset_at_least_eight_codes_on_its_side(preset, direction, locked):
+    codes = [preset, 32, 33, 32] if direction > 0 else [preset, 33, 32, 33]
+    assert verdict_series(preset=preset, direction=direction, codes=codes, crossing=32.6 if direction < 0
+                          else 32.3)[0] == locked
+
+
+def test_verdict_random_sampler_trace():
+    from measure import trace_verdict
+    # written by tests/cases/random_sampler_trace.py: the behavioural loop with a seeded coin for a sampler
+    locked, reasons, figures = trace_verdict(CASES / "random_sampler_trace.csv", 24, 32.4, 1)
+    assert locked == 0
+    assert any("turning points" in reason or "preset" in reason for reason in reasons)
+
+
+def test_verdict_behavioural_trace_locks():
+    from measure import trace_verdict
+    # written by the same script with the behavioural sampler in place
+    locked, reasons, _ = trace_verdict(CASES / "behavioural_trace.csv", 24, 32.4, 1)
+    assert (locked, reasons) == (1, [])
+
+
+@pytest.mark.parametrize("text", ["", "1.0,2.0,30\n", "1.0,2.0,30,2\n", "1.0,x,30,1\n2.0,1,30,1\n",
+                                  "2.0,1,30,1\n1.0,1,30,1\n", "1.0,nan,30,1\n2.0,1,30,1\n"])
+def test_trace_garbled(tmp_path, text):
+    from measure import read_trace
+    (tmp_path / "trace.csv").write_text(text)
+    with pytest.raises(MeasureError):
+        read_trace(tmp_path / "trace.csv")
+
+
+def test_trace_missing(tmp_path):
+    from measure import read_trace
+    with pytest.raises(MeasureError):
+        read_trace(tmp_path / "absent.csv")
 
 
 # command line
 
-LOOP_ARGS = ["--fin", "1.4e9", "--vdd", "1.8", "--preset-dac", "28", "--centre-dac", "32"]
+LOOP_ARGS = ["--fin", "1.4e9", "--vdd", "1.8", "--preset-dac", "24", "--crossing-code", "32.3", "--direction", "up"]
 
 
 def test_cli_on_ngspice_run(loop_run):
@@ -526,12 +680,15 @@ def test_cli_on_ngspice_run(loop_run):
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert list(figures)[:1] == ["locked"]
-    assert {"locked", "slips", "phase_pp_deg", "dac_start", "dac_end", "lock_time_ns",
+    assert {"locked", "slips", "phase_pp_deg", "dac_start", "dac_end", "dac_end_mean", "lock_time_ns",
             "phase_start_deg"} <= set(figures)
     assert figures["locked"] == "1" and figures["slips"] == "0"
     assert float(figures["phase_pp_deg"]) < 0.01
-    assert (figures["dac_start"], figures["dac_end"]) == ("28", "32")
-    assert float(figures["lock_time_ns"]) == pytest.approx(100.05, abs=1e-3)
+    assert (figures["dac_start"], figures["dac_end"]) == ("24", "32")
+    assert "measure: dac_trace 24,33,32\n" in result.stderr
+    assert "measure: dac_trace_ns " in result.stderr and ",150.1,200.1\n" in result.stderr
+    assert float(figures["dac_end_mean"]) == 32.5
+    assert float(figures["lock_time_ns"]) == pytest.approx(90.0, abs=1e-3)
     assert abs(float(figures["phase_start_deg"])) < 0.01
     assert "v(xdivider.ph0)" in result.stderr
 
@@ -563,18 +720,21 @@ def test_cli_missing_vector(tmp_path, capsys):
     assert "locked" not in captured.out and "lock" in captured.err
 
 
-def test_cli_needs_a_direction(tmp_path):
+def test_cli_needs_a_crossing_and_a_direction(tmp_path):
     path = write_loop(tmp_path / "loop.raw", settling)
-    with pytest.raises(SystemExit) as stop:
-        main(["loop", str(path), "--fin", "1.4e9", "--vdd", "1.8", "--preset-dac", "28"])
-    assert stop.value.code != 0
+    for missing in ("--crossing-code", "--direction"):
+        position = LOOP_ARGS.index(missing)
+        with pytest.raises(SystemExit) as stop:
+            main(["loop", str(path)] + LOOP_ARGS[:position] + LOOP_ARGS[position + 2:])
+        assert stop.value.code != 0
 
 
-def test_cli_direction(tmp_path, capsys):
+def test_cli_prints_why_not_locked(tmp_path, capsys):
     path = write_loop(tmp_path / "loop.raw", settling)
-    assert main(["loop", str(path), "--fin", "1.4e9", "--vdd", "1.8", "--preset-dac", "28",
-                 "--direction", "up"]) == 0
-    assert "locked = 1" in capsys.readouterr().out
+    assert main(["loop", str(path), "--fin", "1.4e9", "--vdd", "1.8", "--preset-dac", "24", "--crossing-code",
+                 "34.5", "--direction", "up"]) == 0
+    captured = capsys.readouterr()
+    assert "locked = 0" in captured.out and "not locked: the last two turning points" in captured.err
 
 
 def test_run_bench_exits_with_the_status_of_main():
@@ -604,3 +764,140 @@ def test_run_bench_lets_an_unlisted_error_through():
 
     with pytest.raises(KeyError):
         run_bench(broken, "test bench", (MeasureError,))
+
+
+# operating point of the open-loop runs
+
+def beating_edges(frequency, beat_with, depth, stop=80e-9, start=0.3e-9):
+    """Rising edges of a ring at frequency (Hz) whose phase is modulated at its beat with beat_with, the period
+    moving by depth (a fraction) peak."""
+    beat = abs(frequency - beat_with)
+    t = np.linspace(0, stop, 400001)
+    phase = frequency * t + depth * frequency / (2 * np.pi * beat) * np.sin(2 * np.pi * beat * t + 0.7)
+    return t[1:][np.diff(np.floor(phase + start * frequency)) > 0]
+
+
+@pytest.mark.parametrize("frequency", [760e6, 655e6])
+def test_beat_frequency_averages_whole_beats(frequency):
+    edges = beating_edges(frequency, 700e6, 0.015)
+    found = beat_frequency(edges, (5e-9, 80e-9), 700e6, 8)
+    assert found == pytest.approx(frequency / 1e6, rel=3e-4)
+    # the mean over a part of a beat period is off by more
+    part = edges[(edges >= 5e-9) & (edges < 14e-9)]
+    assert abs((len(part) - 1) / (part[-1] - part[0]) / frequency - 1) > 1e-3
+
+
+def test_beat_frequency_of_a_steady_ring():
+    edges = np.arange(0, 60) * 1.5e-9
+    assert beat_frequency(edges, (5e-9, 80e-9), 700e6, 8) == pytest.approx(1e3 / 1.5)
+
+
+def test_beat_frequency_shorter_than_a_beat():
+    # 705 MHz beats with 700 MHz every 200 ns, so the whole window is used
+    edges = np.arange(0, 40) / 705e6
+    assert beat_frequency(edges, (0.0, 60e-9), 700e6, 8) == pytest.approx(705.0)
+
+
+def test_beat_frequency_needs_enough_edges():
+    with pytest.raises(MeasureError):
+        beat_frequency(np.arange(0, 5) * 1.5e-9, (0.0, 10e-9), 700e6, 8)
+
+
+def test_nearest_band_picks_the_nearest_by_ratio():
+    found = {11: 660.0, 12: 702.0, 13: 745.0}
+    assert nearest_band(found, 700.0) == 12
+    assert nearest_band(found, 724.0) == 13
+    # the ratio, not the difference: 680 lies 3.0 % above 660 and 3.2 % below 702
+    assert nearest_band({11: 660.0, 12: 702.0}, 680.0) == 11
+    with pytest.raises(MeasureError):
+        nearest_band({}, 700.0)
+
+
+@pytest.mark.parametrize("f_band, target, band", [(545.0, 700.0, 12), (545.0, 545.0, 8), (545.0, 400.0, 3),
+                                                  (545.0, 5000.0, 15)])
+def test_band_guess(f_band, target, band):
+    assert band_guess(f_band, 8, target, 0.066) == band
+
+
+def test_zero_detuning_known_answer():
+    # 2 MHz a code, 700 MHz reached 1.5 codes above 28
+    code, gain = zero_detuning((28, 32), (697.0, 705.0), 700.0)
+    assert code == pytest.approx(29.5) and gain == pytest.approx(2.0)
+    code, gain = zero_detuning((28, 32), (697.0, 705.0), 695.0)
+    assert code == pytest.approx(27.0)
+
+
+def test_zero_detuning_order_of_codes():
+    assert zero_detuning((32, 28), (705.0, 697.0), 700.0) == pytest.approx((29.5, 2.0))
+
+
+def test_zero_detuning_needs_a_rising_dac():
+    with pytest.raises(MeasureError):
+        zero_detuning((28, 32), (705.0, 697.0), 700.0)
+    with pytest.raises(MeasureError):
+        zero_detuning((28, 28), (697.0, 697.0), 700.0)
+
+
+def test_clock_for_offset():
+    # a ring 2 MHz a code faster by half a code is matched by a clock 2 MHz lower
+    assert clock_for_offset(1.4e9, 2.0, 0.5) == pytest.approx(1.398e9)
+    assert clock_for_offset(1.4e9, 2.0, -0.25) == pytest.approx(1.401e9)
+
+
+def test_adler_phase_known_answer():
+    # half the range above zero detuning, sin 2 theta = 0.5: 15 degrees ahead
+    assert adler_phase([40.0], 50.0, 30.0, 20.0)[0] == pytest.approx(35.0)
+    assert adler_phase([20.0], 50.0, 30.0, 20.0)[0] == pytest.approx(65.0)
+    with pytest.raises(MeasureError):
+        adler_phase([55.0], 50.0, 30.0, 20.0)
+
+
+@pytest.mark.parametrize("width", [12.0, 25.0, 40.0])
+def test_locking_range_recovers_the_range(width):
+    codes = [22, 28, 29, 30, 32, 33, 34]
+    phases = adler_phase(codes, 47.0, 31.3, width)
+    found, centre, residual = locking_range(codes, phases, 31.3)
+    assert found == pytest.approx(width, rel=1e-4) and centre == pytest.approx(47.0, abs=1e-3)
+    assert residual < 1e-3
+
+
+def test_locking_range_two_codes():
+    phases = adler_phase([22, 31], 10.0, 31.3, 25.0)
+    assert locking_range([22, 31], phases, 31.3)[0] == pytest.approx(25.0, rel=1e-4)
+
+
+def test_locking_range_rejects_a_phase_that_rises():
+    codes = [22, 28, 30, 32, 34]
+    with pytest.raises(MeasureError):
+        locking_range(codes, -adler_phase(codes, 47.0, 31.3, 25.0), 31.3)
+    with pytest.raises(MeasureError):
+        locking_range([30, 30], [1.0, 2.0], 31.3)
+
+
+@pytest.mark.parametrize("crossing, direction, preset", [(32.3, 1, 24), (32.0, 1, 24), (31.9, 1, 23),
+                                                         (22.6, -1, 31), (23.0, -1, 31), (23.1, -1, 32)])
+def test_preset_code(crossing, direction, preset):
+    assert preset_code(crossing, direction) == preset
+    assert (crossing - preset) * direction >= 8
+
+
+def test_preset_code_inside_the_dac():
+    with pytest.raises(MeasureError):
+        preset_code(7.5, 1)
+    with pytest.raises(MeasureError):
+        preset_code(56.0, -1)
+
+
+def test_residual_detuning_sign_and_scale():
+    from measure import residual_detuning
+    assert residual_detuning(29.94, 29.32, 28.0) == pytest.approx(0.62 / 28.0)
+    assert residual_detuning(28.7, 29.32, 28.0) == pytest.approx(-0.62 / 28.0)
+    with pytest.raises(MeasureError):
+        residual_detuning(29.9, 29.3, 0.0)
+
+
+def test_same_state_folds_whole_input_cycles():
+    from measure import same_state
+    assert same_state([20.0, 200.0, -160.0, 110.5]) == pytest.approx([20.0, 20.0, 20.0, -69.5])
+    assert same_state([2717.7, 2711.5], 0.0) == pytest.approx([17.7, 11.5])
+    assert same_state([]) == []

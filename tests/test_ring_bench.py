@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -64,10 +65,12 @@ def lock_record(fin, fout):
 
 
 def test_lock_state_locked_and_unlocked():
-    locked, phase, power = ring.lock_state(lock_record(1e9, 500e6), VDD)
+    locked, phase, power, start = ring.lock_state(lock_record(1e9, 500e6), VDD)
     assert locked
     assert 0.0 <= phase < 180.0
     assert power == pytest.approx(3.6e-3, rel=1e-6)
+    # the window is the last 31 output edges of 80 ns at 500 MHz
+    assert start == pytest.approx(80e-9 - 31 * 2e-9, abs=2.5e-9)
     # half a percent off: the phase walks about 54 degrees over 30 output cycles
     assert not ring.lock_state(lock_record(1e9, 502.5e6), VDD)[0]
 
@@ -155,22 +158,175 @@ def test_node_spacing_on_uneven_steps():
     assert all(value == pytest.approx(90.0, abs=0.3) for value in spacing.values())
 
 
-def test_nearest_band_is_linear_in_period():
-    # periods of 1/300 MHz at band 0 and 1/900 MHz at band 15: band 12 lies at 1/(1/900 + 3/15 * (1/300 - 1/900))
-    f12 = 1.0 / (1.0 / 900e6 + 0.2 * (1.0 / 300e6 - 1.0 / 900e6))
-    assert ring.nearest_band(f12, 300e6, 900e6) == 12
-    assert ring.nearest_band(700e6, 357.3e6, 949.9e6) == 12
-    assert ring.nearest_band(300e6, 300e6, 900e6) == 0
-    assert ring.nearest_band(900e6, 300e6, 900e6) == 15
+def geometric_bands(step_pct=7.0, first=300e6):
+    return {band: first * (1 + step_pct / 100.0) ** band for band in range(16)}
+
+
+def test_nearest_band_from_the_table():
+    table = geometric_bands()
+    assert ring.nearest_band(table[12] * 1.01, table) == 12
+    assert ring.nearest_band(table[12] * 0.99, table) == 12
+    assert ring.nearest_band(table[0], table) == 0
 
 
 def test_nearest_band_stays_within_the_code():
-    assert ring.nearest_band(2e9, 300e6, 900e6) == 15
-    assert ring.nearest_band(100e6, 300e6, 900e6) == 0
+    table = geometric_bands()
+    assert ring.nearest_band(5e9, table) == 15
+    assert ring.nearest_band(1e6, table) == 0
 
 
-def test_nearest_band_refuses_swapped_ends():
+def test_nearest_band_needs_every_band():
+    table = geometric_bands()
+    del table[7]
     with pytest.raises(ring.BenchError):
-        ring.nearest_band(700e6, 900e6, 300e6)
+        ring.nearest_band(700e6, table)
+    table = geometric_bands()
+    table[3] = 0.0
     with pytest.raises(ring.BenchError):
-        ring.nearest_band(700e6, 0.0, 900e6)
+        ring.nearest_band(700e6, table)
+
+
+def test_band_steps_of_equal_steps():
+    steps, ratio = ring.band_steps(geometric_bands(7.0))
+    assert len(steps) == 15
+    assert all(step == pytest.approx(7.0, abs=1e-9) for step in steps)
+    assert ratio == pytest.approx(1.07 ** 15, rel=1e-9)
+
+
+@pytest.mark.parametrize("band", [2, 12])
+def test_band_steps_finds_the_large_step(band):
+    table = geometric_bands(7.0)
+    for higher in range(band + 1, 16):
+        table[higher] *= 1.09 / 1.07
+    steps, ratio = ring.band_steps(table)
+    assert max(steps) == pytest.approx(9.0, abs=1e-9)
+    assert steps.index(max(steps)) == band
+    assert min(steps) == pytest.approx(7.0, abs=1e-9)
+    assert ratio == pytest.approx(1.07 ** 15 * 1.09 / 1.07, rel=1e-9)
+
+
+def test_band_steps_refuses_a_missing_band():
+    table = geometric_bands()
+    del table[15]
+    with pytest.raises(ring.BenchError):
+        ring.band_steps(table)
+
+
+def test_dac_reach_known_answer():
+    reach = ring.dac_reach(900e6, 1000e6, 1150e6)
+    assert reach["down"] == pytest.approx(-10.0)
+    assert reach["up"] == pytest.approx(15.0)
+    assert reach["lsb_down"] == pytest.approx(10.0 / 32)
+    assert reach["lsb_up"] == pytest.approx(15.0 / 31)
+
+
+def test_dac_reach_keeps_the_order_of_its_codes():
+    reach = ring.dac_reach(850e6, 1000e6, 1100e6)
+    assert reach["down"] == pytest.approx(-15.0)
+    assert reach["up"] == pytest.approx(10.0)
+
+
+def test_dac_reach_refuses_a_dead_code():
+    with pytest.raises(ring.BenchError):
+        ring.dac_reach(0.0, 1000e6, 1100e6)
+
+
+def source_record(t, levels, dip=None):
+    columns = {}
+    for node in ("t1", "t2", "si") + ring.DAC_DRAINS:
+        v = np.full_like(t, levels.get(node, 0.6)) + 0.1 * np.sin(2 * np.pi * 1e9 * t)
+        columns[f"v(xring.{node})"] = v
+    if dip:
+        node, level, before = dip
+        columns[f"v(xring.{node})"] = np.where(t < before, level, columns[f"v(xring.{node})"])
+    return record(columns, t)
+
+
+def test_source_headroom_takes_only_segments_that_are_on():
+    t = np.arange(0, 40e-9, 5e-12)
+    # dac 32 switches on segment 5 of each stage only; the off segments sit near vss
+    levels = {name: 0.0 for name in ring.DAC_DRAINS} | {"nd15": 0.45, "nd25": 0.5, "t1": 0.55, "t2": 0.5,
+                                                        "si": 0.42}
+    found = ring.source_headroom(source_record(t, levels), 32, 10e-9)
+    assert set(found) == {"t1", "t2", "si", "nd15", "nd25"}
+    assert found["nd15"] == pytest.approx(0.35, abs=2e-3)
+    assert ring.lowest(found) == ("si", pytest.approx(0.32, abs=2e-3))
+
+
+def test_source_headroom_in_both_orders():
+    t = np.arange(0, 40e-9, 5e-12)
+    levels = {"t1": 0.5, "t2": 0.4} | {name: 0.6 for name in ring.DAC_DRAINS}
+    assert ring.lowest(ring.source_headroom(source_record(t, levels), 63, 10e-9))[0] == "t2"
+    levels = {"t1": 0.4, "t2": 0.5} | {name: 0.6 for name in ring.DAC_DRAINS} | {"nd23": 0.35}
+    node, level = ring.lowest(ring.source_headroom(source_record(t, levels), 63, 10e-9))
+    assert node == "nd23"
+    assert level == pytest.approx(0.25, abs=2e-3)
+
+
+def test_source_headroom_ignores_the_start():
+    t = np.arange(0, 40e-9, 5e-12)
+    found = ring.source_headroom(source_record(t, {}, dip=("t1", 0.05, 5e-9)), 0, 10e-9)
+    assert found["t1"] == pytest.approx(0.5, abs=2e-3)
+
+
+def test_source_headroom_needs_its_nodes():
+    t = np.arange(0, 40e-9, 5e-12)
+    raw = source_record(t, {})
+    keep = [index for index, name in enumerate(raw.names) if name != "v(xring.si)"]
+    broken = Raw(raw.title, raw.plotname, raw.flags, [raw.names[i] for i in keep], [raw.kinds[i] for i in keep],
+                 raw.data[:, keep])
+    with pytest.raises(MeasureError):
+        ring.source_headroom(broken, 32, 10e-9)
+    with pytest.raises(ring.BenchError):
+        ring.lowest({})
+
+
+def ring_edges(f0, stop, depth=0.0, beat=0.0, drift=0.0):
+    """Rising edges of a ring at f0 whose frequency is modulated by depth (fraction) at beat and drifts by
+    drift (fraction) over the run."""
+    t = np.arange(0, stop, 1e-12)
+    frequency = f0 * (1 + depth * np.sin(2 * np.pi * beat * t) + drift * t / stop)
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1])) * 1e-12])
+    cycles = np.arange(1, math.floor(phase[-1]) + 1)
+    return np.interp(cycles, phase, t)
+
+
+def test_beat_of_a_modulated_ring():
+    # +-0.05 % at a 50 MHz beat on top of a 0.2 % drift: 0.1 % peak to peak
+    edges = ring_edges(650e6, 160e-9, depth=5e-4, beat=50e6, drift=2e-3)
+    frequency, middle = ring.cycle_frequencies(edges, 60e-9)
+    assert ring.beat_pp(frequency, middle) == pytest.approx(0.1, abs=0.02)
+    still, still_middle = ring.cycle_frequencies(ring_edges(650e6, 160e-9, drift=2e-3), 60e-9)
+    assert ring.beat_pp(still, still_middle) < 0.01
+
+
+def test_held_figures_sign_of_the_shift():
+    stopped = ring_edges(650e6, 160e-9)
+    running = ring_edges(650e6 * 0.999, 160e-9, depth=3e-4, beat=40e6)
+    held = ring.held_figures(stopped, running, 60e-9)
+    assert held["shift"] == pytest.approx(-0.1, abs=0.01)
+    assert held["beat_running"] == pytest.approx(0.06, abs=0.015)
+    assert held["beat_stopped"] < 0.01
+    assert ring.held_figures(running, stopped, 60e-9)["shift"] == pytest.approx(0.1, abs=0.01)
+
+
+def test_held_figures_need_cycles():
+    with pytest.raises(ring.BenchError):
+        ring.held_figures(ring_edges(650e6, 160e-9), ring_edges(650e6, 60e-9), 60e-9)
+
+
+def test_gate_levels_known_answer():
+    t = np.arange(0, 20e-9, 5e-12)
+    first = 1.1 + 0.3 * np.sin(2 * np.pi * 1.4e9 * t)
+    second = 1.0 - 0.2 * np.sin(2 * np.pi * 1.4e9 * t)
+    gates = ring.gate_levels(record({"v(xring.gi1)": first, "v(xring.gi2)": second}, t), 5e-9)
+    assert gates["high"] == pytest.approx(1.4, abs=2e-3)
+    assert gates["low"] == pytest.approx(0.8, abs=2e-3)
+    # gi1 - gi2 = 0.1 + 0.5 sin, 1.0 V peak to peak
+    assert gates["difference_pp"] == pytest.approx(1.0, abs=5e-3)
+
+
+def test_gate_levels_needs_both_gates():
+    t = np.arange(0, 20e-9, 5e-12)
+    with pytest.raises(MeasureError):
+        ring.gate_levels(record({"v(xring.gi1)": np.ones_like(t)}, t), 5e-9)

@@ -5,7 +5,7 @@ Design
 ------
 
 bias gives one reference current on vbn, the gate of an NMOS diode (W=4, L=1), and on vbp, the gate of a
-PMOS diode (W=8, L=1) that carries a copy of it: 22.0 uA at tt. Every block mirrors from vbn or vbp with its
+PMOS diode (W=8, L=1) that carries a copy of it: 21.6 uA at tt. Every block mirrors from vbn or vbp with its
 own devices.
 
 The current is the sum of two parts. A beta multiplier on res_high_po (second NMOS four copies of the core
@@ -13,16 +13,15 @@ diode, 6.2 kohm in its source) runs at 12.4 uA a branch and rises about 45 % fro
 source, because its devices sit in moderate inversion and the resistor's temperature coefficient is only
 0.05 %/K. The second part is the gate-source voltage of a wide NMOS diode (W=20, L=1, 3 uA from a quarter copy
 of the core) held across a 48 kohm res_high_po by a PMOS-input amplifier; it falls about 22 % over the range,
-since the diode's voltage falls about 0.6 mV/K and the resistor rises. A PMOS copy of 0.81 of the core current
-and a copy of the second branch are summed in the output diode, so the reference rises about 3.5 % from -40 to
-125 C at tt.
+since the diode's voltage falls about 0.6 mV/K and the resistor rises. A PMOS copy of 0.875 of the core current
+and a copy of 0.91 of the second branch are summed in the output diode, so the reference rises about 6 % from
+-40 to 125 C at tt (results below).
 
-The slope is not zero on purpose. The ring runs at one tail current in every band (ring_core notes), and at
-that current density its f0 at fixed codes falls with temperature, more at band 15 than at band 0; the
-bias's rise sets the middle, so that f0 at DAC 32 moves by at most 3.3, 3.5 and 5.4 % from -40 to 125 C at
-tt, ss and ff over bands 0, 8 and 15 (end-band bench, row ring_drift, design review case 21). Two slopes
-tried on the first ring, whose band code also switched current, -3.5 and -1.5 %, left its band ends 12 to
-14 % apart.
+The slope is not zero on purpose. At fixed codes the ring's f0 falls with temperature, by about 9 % where its
+nodes carry little band capacitance and not at all at band 0 (ring_core notes), so the bias's rise sets the
+middle of the bands' drift. The first slope, 3.5 %, left band 15 of the ring with current-switched bands 6.2 and
+6.7 % down from -40 to 125 C at tt and ff. Two slopes tried on the first ring, -3.5 and -1.5 %, left its band
+ends 12 to 14 % apart.
 
 The amplifier's PMOS pair takes inputs near 0.6 V; its tail and the core copies are gated from the core's
 vbp0. A 0.4 pF MIM on the amplifier's output makes its pole dominant over the resistor node's. The branch
@@ -43,7 +42,7 @@ off. Both bias lines carry 0.8 pF of MIM decoupling, vbn to vss and vbp to vdd.
      - Function
    * - vbn
      - out
-     - gate of the NMOS reference diode W=4 L=1 at 22.0 uA (tt)
+     - gate of the NMOS reference diode W=4 L=1 at 21.6 uA (tt)
    * - vbp
      - out
      - gate of the PMOS reference diode W=8 L=1 at the same current
@@ -69,33 +68,33 @@ by a 1 us supply ramp and then disabled and enabled again.
      - ss, 1.71 V, 125 C
      - ff, 1.89 V, -40 C
    * - reference current (uA)
-     - 21.95
-     - 19.51
-     - 24.99
+     - 21.63
+     - 19.40
+     - 24.48
    * - reference current at -40 / 125 C, corner's process and supply (uA)
-     - 21.47 / 22.23
-     - 19.17 / 19.51
-     - 24.99 / 26.37
+     - 20.95 / 22.18
+     - 18.64 / 19.40
+     - 24.48 / 26.41
    * - change from -40 to 125 C
-     - +3.5 %
-     - +1.8 %
-     - +5.5 %
+     - +5.8 %
+     - +4.1 %
+     - +7.9 %
    * - vbn (V)
-     - 0.791
+     - 0.789
      - 0.771
-     - 0.804
+     - 0.802
    * - vbp (V)
-     - 0.519
-     - 0.548
-     - 0.531
+     - 0.521
+     - 0.549
+     - 0.534
    * - power (mW)
-     - 0.160
+     - 0.159
      - 0.141
-     - 0.186
+     - 0.184
    * - en rising to 90 % current (ns)
-     - 101
-     - 120
-     - 89
+     - 99
+     - 118
+     - 87
 
 The spread over process follows the resistor's corner (res_high_po about 13 % high at ss and 14 % low at
 ff), as both parts of the current go as one over a resistance. The ring's end-band rows take that spread

@@ -9,21 +9,60 @@ through kit buffers and adc_bridges. Each phase carries the clock devices of fou
 wire, copied from the strongarm cell at run time so that the load follows the cell.
 
 Before the closed loop the bench finds its own operating point at the corner it is given, with nothing typed
-in. Free-running runs of a reduced deck (bias, rx, ring_core, the four phase_buf, the sampler and the first
-stage of each divider, cut from beiquad_analog at run time) pick the band whose f0 at DAC 32 lies nearest
-half the forwarded clock, and two more at DAC 16 and 48 give the centre code, where f0 is half the forwarded
-clock. At the centre code a sweep steps the sampler's phase index through all 128 values and reads the kept
-decision of each. The two indices on either side of each transition are then held one per run while the DAC
-steps in order through 6, 3 and 1 codes below the centre, the centre, and 1, 3 and 6 codes above it, which
-shows which transition turns 0 into 1 as the ring speeds up. A step at which the ring's phase moves by more
-than 5° within its window holds no lock and its reads are left out. Of its two indices, the one
-whose flip lies nearer the centre is used. The same sweep gives the ring's locked phase, from which the
-forwarded clock's delay is set so that the ring starts 30° from it.
+in. Every open-loop run is the closed loop's deck: the whole beiquad_analog with its dividers and detector,
+the same phase loads and the kit buffers that take clk, ck_ref8, samp_q and det_q into the logic, with the
+code lines driven from sources in place of the logic: band, DAC and phase index through the same kit buffers as
+the logic drives them, trims, detector and inj_en straight, as the closed loop holds them.
 
-The closed loop then enters acquisition from DAC = centre - 4 with that phase index, the ring's nodes set by
-.ic. The co-simulation wrapper raises a bench-only flag 13 logic clocks (104 output cycles) after the lock
-flag, and ngspice stops there (``stop when``), or at 1.3 µs at the latest. The bench prints loop.locked as the
-plan defines it, the figures that explain it, and the CPU time of its open-loop and closed-loop runs.
+1. Band and zero detuning. Free-running runs hold inj_en low with the forwarded clock running, so the
+   sampler and its hold capacitors switch as they do in the logic's own count. The first runs band 8 at DAC
+   32 for 150 ns, long enough for the coupling capacitors of the receiver and of the ring's injection gates
+   to settle from the operating point, and it ends on an input edge. Every node of the analog top at that
+   instant starts every later run and the closed loop (.ic), with the clock sources standing as they did
+   there. A second run steps through the three bands round the one that band 8's f0 predicts and keeps the
+   one whose f0 at DAC 32 lies nearest half the forwarded clock. A third steps two DAC codes twelve apart round
+   the code that a gain of 0.4 % a code predicts, and the zero-detuning code is where f0 meets fin/2 on the
+   line through them (repeated round the new estimate if it falls outside them). The held injection still pulls
+   the free ring, so its period is modulated at the beat with fin/2, by up to 1.5 % on the present ring. Each
+   frequency is therefore a mean over whole beat periods, each step held long enough for one, and the two codes
+   lie far enough either side of zero detuning for a short beat, where the pull moves both alike.
+2. Phase index. With injection on at the zero-detuning code rounded, a sweep reads every eighth phase index,
+   then every index between those where the decision changes. Raising inj_en steps the injection gates' bias,
+   which recovers over about 40 ns, so the first sweep reads only after 60 ns, and it ends on an input edge
+   where every node of the analog top is taken again to start the later locked runs and the closed loop. Each index is held 4.5 output cycles and read
+   after 2.5, because a new index reaches the kept decision up to two cycles later. This gives the two pairs
+   of neighbouring indices between which the decision changes, half a turn apart (transition_gap).
+3. Crossing code. One run per transition starts 9 codes from zero detuning on the preset's side, jumps to 3 codes from it and steps one code at a time through it to 3 codes past it. Below
+   zero detuning it holds the index of the pair that reads 1 there, above it the one that reads 0, so on the
+   transition where a faster ring reads 1 each index flips within those codes. The transition where the
+   decision falls as the index rises is run first, since that is the one on the sampler as built, and the other
+   only if no index flips. The index whose flip lies nearer zero detuning is kept. A last run holds the DAC at
+   the lower code of its flip and steps the forwarded clock in quarters of a code's detuning, from 1/8 below it
+   to 13/8 above. A clock step does not move the ring against the sampler's clock edge exactly as the DAC step
+   it stands for (on the ring of attempt 6 the clock steps up to 9/8 of a code all read 0 where DAC 30 read
+   1), so every read, of the DAC steps and of the clock steps, is placed at the DAC code where the DAC steps
+   give the same phase of the ring against the clock edge. The crossing code is the middle of the highest
+   placed code reading 0 and the lowest reading 1, and the gap between them is printed with it. The two runs
+   can place the flip up to about a tenth of a code apart (a clock step placed at 32.10 read 0 where DAC 32
+   read 1 on the ring of 17:30), and where they overlap by up to half a code the crossing is the middle of the
+   overlap.
+4. Locking range. The ring's locked phase at the seven codes of the crossing run gives L in codes by a least
+   squares fit of sin 2(theta0 - theta) = (code - zero detuning) / L. The residual detuning printed is the
+   crossing code less the zero-detuning code over L. The same fit gives the locked phase at the preset, from
+   which the forwarded clock's delay is set so that the ring's first edges lie 30° after it.
+
+The closed loop then enters acquisition (the wrapper's entry 1) with that phase index and the DAC preset at
+least 8 codes from the crossing code, below it at tt and ff_cold and above it at ss_hot, starting from the
+settled nodes. inj_en comes from the wrapper. The wrapper raises a bench-only flag 13 logic clocks (104 output cycles)
+after the lock flag, and ngspice stops there (``stop when``), or at a cap of 170 logic clocks (1943 ns at
+1.4 GHz, 2720 ns at 1.0 GHz). A run that ends unfinished says which condition it did not reach. The bench
+prints loop.locked as the plan defines it (measurement notes), the DAC trace, the figures above, the lock time
+from the entry and the CPU time of its open-loop and closed-loop runs.
+
+The behavioural loop (``make loop-behavioural``, benches/loop_behavioural.sp) closes the same co-simulated
+logic round an Adler ring in the phase domain and a sampler that reads the sign of the ring's phase, at 1.0
+and 1.4 GHz in one deck, each capped at 170 logic clocks. From preset 24 with the crossing at 32.4 it locked
+1295.8 ns after the entry at 1.0 GHz and 925.5 ns after it at 1.4 GHz, the DAC ending at 32 (model).
 
 Attempts at loop_lock_typical
 -----------------------------
@@ -68,6 +107,14 @@ Each attempt is a closed-loop run at tt, 1.4 GHz.
      - no slip, 0.20° peak to peak, DAC 26 to 29 with the lock flag at 1079.8 ns, stopped at 1228.3 ns:
        locked = 1. The row is met. At ss_hot (band 15, centre 22, index 31) DAC 18 to 19, flag at 900.0 ns;
        at ff_cold (band 8, centre 32, index 28) DAC 28 to 29, flag at 908.0 ns; both locked.
+
+   * - 6
+     - as in 5, on a redesigned ring installed during this work (band current switched with the capacitors,
+       capacitive injection divider), the bench of this section with the preset at least 8 codes from the crossing
+     - ``signoff sim signoff/beiquad.toml loop --corner tt`` (band 10, zero detuning 29.31, phase index 13,
+       crossing between DAC 29 and 30, preset 21)
+     - no slip, 0.53° peak to peak, DAC 21 up to 28, down to 27 and back to 28 with the lock flag 834 ns after
+       the entry, stopped at 1066 ns. Its turning points average 27.5, 2.0 codes below the crossing: locked = 0.
 
 In attempt 3 the loop settled about 1.5 codes below the centre, while the open-loop bracket put index 27's
 flip 2 codes above it, 4° of output phase apart. The deck was not the cause. A bracket of index 27 on the
@@ -122,3 +169,30 @@ At ss_hot with the sampler of attempt 4 the bench stopped on index 97, whose rea
 steps. Band 15's locking range there spans only about 3 codes either side of the centre, the bracket stepped
 0, 1, 3, 6, -1, -3, -6, and the jump from 6 codes above the centre to 1 below left the ring out of lock at the
 next read. The steps now run in order, and a step whose ring is not locked gives no read.
+
+The open-loop runs of the first versions started from the operating point, where the receiver's coupling
+capacitors and the ring's injection gate bias stand as they do with no clock. With the clock running they settle
+over about 100 ns (vinj from 0.98 V to 1.075 V on the ring of attempt 5), and f0 moved 4 % with them, about 12
+DAC codes, so a short run saw its zero-detuning code and its crossing move while it read them. The bench now runs
+150 ns once and starts every later run from every node of the analog top at the end of it, taken on an input
+edge so that the clock sources stand as they do at time zero, and the locked runs likewise from the end of the
+first locked run, since raising inj_en steps the injection gates' bias again.
+
+With inj_en low the forwarded clock still pulls the free ring: on the ring installed during this work its period
+was modulated at the beat with fin/2 by 0.7 % at band 9 and 1.5 % at band 11. A mean over a few cycles was then
+off by a few tenths of a percent, a code or more, and a check that the period held steady within a window failed
+on the beat alone. Frequencies are now means over whole beat periods.
+
+The phase sweep held each index 2.25 output cycles and read it after 1.25, but a new index reaches the kept
+decision up to two cycles later, so every transition read one index late (design review case 33). Every index
+is now held 4.5 cycles and read after 2.5.
+
+In attempt 6 the closed loop dithered between DAC 27 and 28 and flagged lock there, while the open-loop runs of
+the same deck put index 13's flip between 29 and 30. The ring's phase against the input at each code agreed to
+0.2° between the two runs, and so did its phase against the sampler's clock edge, but the decisions did not. The
+open-loop runs drove the band, DAC and phase-code lines from ideal sources, the closed loop through kit buffers.
+An open-loop run with the lines through the same buffers flipped index 13 between 27 and 28, as the closed loop
+did. The sampler kicks its phase-code lines every cycle, and through a buffer's output resistance the kick moves
+its crossing by about 3°. The open-loop runs now drive those lines through the same buffers, and the sampler
+notes carry the fault.
+

@@ -45,21 +45,34 @@ phase, because a start more than 90 degrees from a state belongs to the neighbou
 Loop verdict
 ------------
 
-``python3 benches/measure.py loop RAW --fin HZ --vdd V --preset-dac N --centre-dac M``
-reads ``inp``, ``inn``, ``ph0``, ``lock`` and ``dac5`` to ``dac0``. ``--direction up``
-or ``down`` can replace ``--centre-dac`` when the bench knows only which way the DAC must go.
-The forwarded clock measured from ``inp`` and ``inn`` must lie within 2 % of ``--fin``, and
-``ph0`` and ``lock`` must stay below 1.25 times ``--vdd``, otherwise the run is refused.
+``python3 benches/measure.py loop RAW --fin HZ --vdd V --preset-dac N --crossing-code C --direction up``
+reads ``inp``, ``inn``, ``ph0``, ``lock``, ``done`` and ``dac5`` to ``dac0``. The crossing code is the DAC
+code, a fraction, at which the chosen phase index's kept decision flips, measured by the loop bench in the same
+deck. ``--direction up`` says that the preset lies below it, ``down`` above it. The forwarded clock measured
+from ``inp`` and ``inn`` must lie within 2 % of ``--fin``, and ``ph0`` and ``lock`` must stay below 1.25 times
+``--vdd``, otherwise the run is refused.
 
-``loop.locked`` is 1 when all of these hold over the last 100 output cycles (101 rising
-edges of ``ph0``):
+The DAC trace is the code at the first output edge and every later change to a code held for 2 ns or more,
+since the six bits switch a few picoseconds apart and pass through codes that are never meant. Its turning
+points are the codes at which it changes direction, and then the code it ends at: the logic flags lock at a
+reversal, and its tracking gear then keeps the code within the same LSB, so the last code is the far side of the
+last turn. After the flag the DAC moves only 1/64 code an update, so the turning points are those of
+acquisition.
 
-- no cycle slip,
-- output phase against the input under 10 degrees peak to peak,
-- lock flag above vdd/2 at every sample of the window,
-- final DAC code moved from the preset towards the centre code.
+``loop.locked`` is 1 when all of these hold, and 0 otherwise with each missing condition printed on stderr:
 
-A record with fewer than 101 output edges gives 0.
+- no cycle slip over the last 100 output cycles (101 rising edges of ``ph0``),
+- output phase against the input under 10 degrees peak to peak over them,
+- lock flag above vdd/2 at every sample between those edges,
+- the preset at least 8 codes from the crossing code on the side that ``--direction`` gives,
+- the DAC trace starting at the preset,
+- at least two turning points, the last two averaging within 1.5 codes of the crossing code,
+- an acquisition entry (``done`` rising).
+
+A record with fewer than 101 output edges gives 0. The behavioural loop with a seeded coin for its sampler
+reads 0 (``tests/cases/random_sampler_trace.csv``, and 40 seeds of 40 in a scratch run), because its DAC wanders
+round the preset and turns there, while the old verdict, which asked only that the code had moved towards the
+centre, read 1 for it.
 
 .. list-table:: Printed figures
    :header-rows: 1
@@ -74,26 +87,44 @@ A record with fewer than 101 output edges gives 0.
      - cycle slips over the whole record
    * - ``phase_pp_deg``
      - output phase peak to peak in the last 100 output cycles
-   * - ``dac_start``
-     - DAC code at the first output edge
-   * - ``dac_end``
-     - DAC code at the last sample
+   * - ``dac_start``, ``dac_end``
+     - DAC code at the first output edge and at the end
+   * - ``dac_end_mean``
+     - mean of the DAC trace's last two turning points
+   * - ``turning_points``
+     - number of turning points
    * - ``lock_time_ns``
-     - first time the lock flag exceeds vdd/2, from the start of the record
+     - first time the lock flag exceeds vdd/2, from the acquisition entry (``done`` rising)
    * - ``phase_start_deg``
      - mean phase of the first 4 output cycles less the mean of the last 100, folded into
        -90 to 90 degrees
 
-Figures that cannot be formed (no lock flag, too few output edges) print as ``nan``, and
-the verdict is then 0. A DAC start code that differs from ``--preset-dac`` is reported on
-stderr.
+Figures that cannot be formed (no lock flag, too few output edges, fewer than two turning points) print as
+``nan``, and the verdict is then 0. The DAC trace goes to stderr as ``dac_trace`` (codes) and ``dac_trace_ns``
+(their times), since signoff judges every line of the form name = number. ``trace_verdict`` applies the same verdict to a text trace of one line an
+output cycle (time, phase, DAC code, lock flag), as the behavioural loop's traces in ``tests/cases`` are kept.
+
+Operating point of the loop bench
+---------------------------------
+
+The arithmetic behind the loop bench's open-loop figures lives here with its tests:
+``window_frequencies`` (mean frequency over the last cycles of each window, refused where the period changes by
+more than 0.2 % within it), ``band_guess`` and ``nearest_band`` (nearest by ratio), ``zero_detuning`` (the code
+where f0 meets fin/2 on the line through two codes, and the gain), ``transitions_between`` and
+``transition_gap`` (the pairs of neighbouring indices where a sweep's decision changes), ``flip_code`` and
+``crossing_from_phases`` (the code of one index's flip from DAC steps, then with clock steps placed at the DAC
+code of the same phase of the ring against the sampler's clock edge), ``nearest_flip``, ``residual_detuning``,
+``same_state``,
+``clock_for_offset`` (the clock that detunes the ring as a DAC move would), ``adler_phase`` and
+``locking_range`` (L in codes fitted by least squares to the locked phase at several codes, with
+sin 2(theta0 - theta) = (code - zero detuning) / L), and ``preset_code``.
 
 Tests
 -----
 
 ``tests/test_measure.py`` runs in a few seconds. Raw files come from the decks in
 ``tests/cases`` (``pulse.cir`` for the reader, ``loop_ideal.cir`` for the command line on an
-ideal divider with known phase, lock time and codes) and from a writer in
+ideal divider with known phase, entry, lock time and codes) and from a writer in
 ``tests/conftest.py`` that builds loop records with a chosen phase history. Raw files are
 ignored by git, so the decks are kept and rerun rather than their output.
 

@@ -51,51 +51,37 @@ Results
 benches/rx.sp (``make rx``) drives the pads from a 0 to 0.6 V pulse behind 50 ohm per side with 60 ps
 edges. Each pad carries a 150 fF MIM capacitor for the pad and the kit's ESD diodes
 (sky130_fd_pr__diode_pw2nd_05v5 to vss and sky130_fd_pr__diode_pd2nw_05v5 to vdd, 60 um2 and 64 um of
-perimeter each). The outputs drive their real next stages. inj_p and inj_n each drive a copy of the ring's
-injection input (200 fF MIM, 40 kohm res_high_po to vinj and the W=6 L=0.3 injection NMOS, its drain and
-source held at the mean levels of the ring's tail and injection source at tt, 0.35 and 0.18 V). sclk
+perimeter each). The outputs drive their real next stages. inj_p and inj_n drive the ring core itself,
+running at band 12, DAC 32 with injection on and started by a kick, so they see its coupling capacitors,
+dividers and injection devices as they move. sclk
 drives the sampler's clock input, stood in for by a minimum inverter and two 3 um PFET gates, and a
 tspc_div2, the first stage of the reference divider. The outputs' wire loads sit in rx itself, so the
 bench adds none. The rx power is taken from its own supply.
 
-.. list-table:: benches/rx.sp at 1.4 GHz, schematic
+.. list-table:: benches/rx.sp at 1.4 GHz, tt, schematic, ring core as the injection load (``make rx``)
    :header-rows: 1
 
    * - Figure
      - tt
-     - ss_hot (ss, 1.71 V, 125 C)
-     - ff_cold (ff, 1.89 V, -40 C)
    * - duty of inj_p and inj_n, sclk (%)
-     - 51.1, 49.7
-     - 53.2, 51.7
-     - 49.6, 48.1
+     - 50.3 and 50.1, 49.7
    * - 20-80 rise and fall of inj_p (ps)
-     - 57, 43
-     - 68, 59
-     - 48, 34
+     - 95, 61
    * - 20-80 rise and fall of sclk (ps)
      - 64, 49
-     - 76, 67
-     - 51, 39
    * - sclk after inj_p, rising / falling edge (ps)
-     - 12.1 / 2.2
-     - 14.6 / 2.7
-     - 11.1 / 0.7
+     - -7.5 / -7.2
    * - ckin crossing to inj_p (ps)
-     - 249
-     - 303
-     - 184
+     - 269
    * - power (mW)
-     - 1.52
-     - 1.31
-     - 1.77
+     - 1.67
 
-All three columns come from ``signoff sim`` of the rx bench at that corner (``make rx``), with the
-temperature-corrected bias, whose reference current is 22.0, 19.5 and 25.0 uA at the three corners. The real loads differ, so the
-three identical buffers no longer give identical outputs. sclk lags inj_p by 11 to 15 ps on its rising
-edge and its duty sits 1.4 to 1.5 points below that of inj_p. Its load, a tspc_div2 clock input and the
-sampler's switches, is heavier than an injection input seen through its 200 fF coupling capacitor. The rising edge of sclk is the sampling instant, so this lag is part of the sampler's crossing
-and tracks over corners to within 3.5 ps. At ss_hot the duty of inj_p and inj_n reaches 53.2 %.
+With the ring's own injection input the inj_p and inj_n buffers drive about 25 fF through the ring's
+coupling divider and turn more slowly than sclk, which now leads inj_p by 7.5 ps. A first divider of two
+8 x 8 um capacitors loaded them with about 70 fF and gave 183 ps rises, 46 % duty and a 72 ps lead of sclk,
+so the ring's divider was made smaller. The former stand-in load (a 200 fF capacitor into a single gate) gave
+57 and 43 ps edges, 51.1 % duty and sclk 12.1 ps after inj_p at tt, 53.2 % duty at ss_hot and 49.6 % at
+ff_cold. ss_hot and ff_cold have not been run again with the ring as the load.
 
 The first bench loaded each output with an ideal 15 fF and gave 50.2 % duty and 0 ps skew at tt, with
 263 ps of delay and 1.46 mW. Neither the rx at the temperature extremes of each corner nor the redesign for

@@ -82,6 +82,10 @@ the switches' rc and halves the difference, and the ring locks round the centre 
 With the instant on the falling edge, the decision settled only 48 to 73 ps before ph180 rose at tt. The
 flip-flop on e3 moved the change half an input period away from ph180.
 
+The binary segments of the weighted pairs carried m= alone. On a kit MOSFET m multiplies the device but mult
+sets the area of its mismatch term, so a mismatch run gave every segment the spread of one unit. Each segment
+now carries mult equal to m. Without mismatch the deck is unchanged.
+
 Sixteen codes a quadrant could not step by 6° or less. Weights 16 - code and code stepped 4° to 8° on the
 ring's waveforms (7.94° measured between indices 26 and 27 at tt, 6.94° with the clock steps of the sampler
 bench). Weights shaped code by code reach 5.79° to 5.88° at best over tt, ss_hot, ff_cold and 1.0 GHz, with

@@ -14,7 +14,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from measure import crossings, decode_bus, differential_edges, output_phase, read_raw  # noqa: E402
+from measure import crossings, decode_bus, differential_edges, first_high, output_phase, read_raw  # noqa: E402
 
 OUT = Path(__file__).resolve().parent
 BUILD = ROOT / "build/signoff"
@@ -67,6 +67,10 @@ def lock_transient(path=None, label=None):
     bottom.step(times * 1e6, dac, where="post", label="DAC code")
     lock = np.interp(times, t, raw.find("lock")) > vdd / 2
     bottom.fill_between(times * 1e6, dac.min() - 1, dac.max() + 1, where=lock, color="0.85", label="lock flag")
+    entry = first_high(t, raw.find("done"), vdd)
+    if entry is not None:
+        for axes in (top, bottom):
+            axes.axvline(entry * 1e6, color="0.5", lw=0.6, ls="--")
     bottom.set_xlabel("time (us)")
     bottom.set_ylabel("DAC code")
     bottom.legend(fontsize=7)

@@ -13,14 +13,15 @@ r1 ph0 out 1k
 .ends
 xdivider out divider
 
-* lock at 100.05 ns, dac 28 to 32 at 200.05 ns, band 8
+* entry at 10.05 ns, lock at 100.05 ns, dac 24 to 33 at 150.05 ns and to 32 at 200.05 ns, band 8
+vdone done 0 pwl(0 0 10n 0 10.1n 1.8)
 vlock lock 0 pwl(0 0 100n 0 100.1n 1.8)
-vdac5 dac5 0 pwl(0 0 200n 0 200.1n 1.8)
-vdac4 dac4 0 pwl(0 1.8 200n 1.8 200.1n 0)
-vdac3 dac3 0 pwl(0 1.8 200n 1.8 200.1n 0)
-vdac2 dac2 0 pwl(0 1.8 200n 1.8 200.1n 0)
+vdac5 dac5 0 pwl(0 0 150n 0 150.1n 1.8)
+vdac4 dac4 0 pwl(0 1.8 150n 1.8 150.1n 0)
+vdac3 dac3 0 pwl(0 1.8 150n 1.8 150.1n 0)
+vdac2 dac2 0 0
 vdac1 dac1 0 0
-vdac0 dac0 0 0
+vdac0 dac0 0 pwl(0 0 150n 0 150.1n 1.8 200n 1.8 200.1n 0)
 vband3 band3 0 1.8
 vband2 band2 0 0
 vband1 band1 0 0
@@ -33,6 +34,6 @@ vband0 band0 0 0
 set num_threads=1
 run
 set filetype=binary
-write loop.raw v(ckin_p) v(ckin_n) v(xdivider.ph0) v(lock) v(dac5) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0) v(band3) v(band2) v(band1) v(band0)
+write loop.raw v(ckin_p) v(ckin_n) v(xdivider.ph0) v(lock) v(done) v(dac5) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0) v(band3) v(band2) v(band1) v(band0)
 .endc
 .end

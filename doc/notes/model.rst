@@ -1,0 +1,244 @@
+Behavioural model
+=================
+
+Design
+------
+
+The model is one ngspice deck per run. The ring is a phase-domain Adler oscillator for division by two,
+written in Verilog-A and compiled by OpenVAF (``model/beiquad_ring.va``). The phase and duty path of the
+four buffered phases and the detector are a second Verilog-A module (``model/beiquad_trim.va``). The logic
+runs through d_cosim and Verilator from the project's co-simulation wrapper, entered from reset (entry 0).
+Its clock and ck_ref8 come from two XSPICE controlled digital oscillators (d_osc), steered by the ring's
+frequency and by the forwarded clock's, so the analog solver follows the slow phase and takes a time point
+at each clock edge, not fifty a cycle. ``model/deck.py`` writes the deck, ``model/blocks.py`` runs and
+reads the block decks on transistors, ``model/fit.py`` turns them into parameters, and ``model/bench.py``
+is the ``model`` bench, which does all of it at one corner.
+
+Ring
+~~~~
+
+θ is the ring's lead in output radians over half the forwarded clock's phase. With injection on,
+
+.. math::
+
+   \frac{d\theta}{dt} = 2\pi f_0 \left(\Delta - c - L \sin 2\theta\right), \qquad
+   \Delta = 1 - \frac{f_{in}}{2 f_0}
+
+where f0 is the free-running frequency at the band and DAC code, L the one-sided locking range and c the
+detuning at the middle of the locking range. The ring runs at f0 (1 - c - L sin 2θ), which locks at fin/2
+for |Δ - c| < L, in one of two states 180° apart. While injection is held the ring runs at f0 and θ relaxes
+to zero in 10 ns, because only the ring's frequency is observed then and an unbounded phase would loosen the
+solver's tolerance on it. Injection therefore always starts in the same lock state; the logic's phase
+search finds the index of whichever state it meets.
+
+f0 is the table of the 16 bands at DAC 32 times the DAC law 1 + g1 (d - 32) + g2 (d - 32)², with g1 and g2
+fitted at bands 0, 8 and 15 and taken linearly between them. f0 moves with die temperature by a relative
+slope fitted at the same three bands, g1 by its own slope, L by a relative slope and c by an absolute one,
+each linear from the corner's temperature.
+
+Sampler
+~~~~~~~
+
+samp_q reads 1 while sin(θ - α) > 0, where α is the crossing of the phase index that the logic drives:
+
+.. math::
+
+   \alpha = \alpha_0 + s\,(p - p_0) + \pi f_{in}\,\tau\,(T - T_0)
+
+α0 is the crossing of index p0 measured at the corner, s the signed step of one index, and τ the crossing's
+drift in seconds a degree C, so that a drift in picoseconds turns into more phase at a faster clock. The
+decision is kept on the falling edge of clk and passes the logic's own synchroniser.
+
+Trim path
+~~~~~~~~~
+
+Each buffered edge lies at its ideal phase (90° apart, falling edges 180° after rising edges) plus its
+untrimmed error plus a step times the code's distance from 16. The detector's level for selections 0 to 3
+is the duty error of ph0 to ph270 (falling less rising edge, less 180°), and for selections 4 to 7 the mean
+of the rising and falling spacings from ph0 to ph90, ph90 to ph180, ph180 to ph270 and ph270 to ph0, less
+90°. det_swap turns the level round but not the comparator's own offset. det_q reads 1 when the level is
+positive, which is the logic's convention (the XOR average above the XNOR's with det_swap low). The
+wrapper carries the top four bits of each 5-bit trim code, so the model sees even codes only, as the
+4-bit phase buffers do.
+
+Parameters and how each is measured
+-----------------------------------
+
+Every parameter comes from block runs at the bench's own corner, through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, with the corner's temperature changed to -40 and 125 °C where a slope is needed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Run
+   * - f0 of bands 0 to 15 at DAC 32
+     - one free-running ring each, injection held, with its own bias and the top level's loads on every node
+       (a phase_buf at the middle code driving four sampler clock inputs and 20 fF, a stand-in for the
+       sampler's track-and-hold input, 6 fF of wire), at least 30 ns and 14 cycles; f0 is where a fit of
+       f - b exp(-t / τ) to the periods over pairs of cycles after 2 ns tends, since the ring settles from its
+       kick over some tens of ns
+   * - clocked over loaded ratio
+     - f0 of the sampler runs' band with the clock running at 0.8 of twice f0 and injection held, in the loop
+       bench's reduced deck (bias, rx, ring, four phase_buf, the sampler and the first divider stages), over the
+       same band in the runs above; the whole table is scaled by it, since the logic counts with the clock
+       running. The clock pulls vinj down at the start, so the frequency is where a fit of f - b exp(-t / τ)
+       over 50 ns tends
+   * - g1, g2 at bands 0, 8, 15
+     - DAC 0 and 63 at bands 0 and 15, DAC 0, 16, 48 and 63 at band 8, least squares through code 32
+   * - f0 slopes, DAC gain slope
+     - bands 0, 8 and 15 at DAC 32 and band 8 at DAC 16 and 48, at -40 and 125 °C
+   * - L, c and their slopes
+     - reduced deck locked at the band nearest 700 MHz, DAC 32, after 50 ns with injection held, the
+       forwarded clock swept from -0.85 L to +0.85 L and back over 32 output cycles each way, twice, at -40
+       and at 125 °C (L sized by a first estimate from two detuning steps at the corner's temperature); the
+       ring's lead against detuning, the up and down sweeps averaged so the sweep's lag cancels, fitted to
+       sin 2(θ - θ0) = (Δ - c) / L
+   * - α0, p0, s, τ
+     - the same sweeps, one pair for each of two indices four apart: the kept decision of an index flips once
+       each way, and the mean of the two flip detunings gives its crossing, since the sweep's lag (the ring's
+       settling and the sampler's two cycles of history) delays both flips alike. Where a flip lies past the
+       end of a sweep, the other flip less the run's lag, taken from an index that flips both ways, stands in.
+       The two indices give the step and its sign, and the crossing of the first at -40 and 125 °C gives the
+       drift. The indices are picked by a coarse run at the corner's temperature (16 indices 8 apart at one
+       clock), moved by the lead that the run's own detuning gives
+   * - trim steps, untrimmed errors
+     - the band-8 free-running ring's buffered phases at the middle code give the edges' errors; three more
+       phase_buf on every node, at the lowest and highest codes, give the step a code of tu (rising edge) and
+       td (falling edge)
+
+.. list-table::
+   :header-rows: 0
+
+   * - detector residual at each selection
+     - eight quad_det cells, one at each selection with the swap low and the comparator's clock held, on
+       four phases at 700 MHz 90° apart from pulse sources behind 50 ohm and two inverters; the XOR less XNOR
+       average over five whole cycles after 4 ns, against the same duty or spacing taken from the phases' own
+       edges (about 0.15° of reading spread between step limits)
+
+The comparator's own offset is not measured; the logic's two swap states cancel it, and the model takes it
+as zero. The locking range is fitted at one band and taken for all.
+
+Figures
+-------
+
+Every figure below the block runs' is a model figure, from model runs of the bench at its corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+   * - ``lock_time_us``, ``trim_time_us``
+     - from reset (entry 0) at the corner's temperature, forwarded clock 1.0, 1.2 and 1.4 GHz, 60 µs each; the
+       first rise of lock and of ready, worst of the three
+   * - ``track_bw_khz``
+     - the 1.2 GHz start repeated, the forwarded clock stepped at 60 µs by the change of f0 that 4 DAC codes
+       give at the band and code then in use, run to 130 µs; t63 from the DAC's codes, each first reach of
+       the old code plus j taken as j - 1/2 of the move, the move being the mean code over the last quarter
+       less the code at the step; bandwidth 1/(2π t63)
+   * - ``drift_lost``
+     - from reset at -40 °C, ready checked before 60 µs, then a ramp to 125 °C at 10 °C/ms, at 1.0 and 1.4 GHz
+       and at the clock midway between the two band centres nearest 1.2 GHz at -40 °C; drops of the lock
+       flag plus band changes after ready, summed over the ramps
+   * - ``drift_detune_ratio``
+     - the same ramps: the largest |Δ| / L during the ramp, L taken at the die temperature of the moment
+
+The ramps down from 125 °C run as well when MODEL_RAMPS_DOWN=1.
+
+Results
+-------
+
+The figures below come from ``model/bench.py`` run at each corner on the netlists of the ring core and
+sampler before the band-current rework of the ring (the ring of the end-band table in the ring core's notes),
+with the logic's whole sequence from reset. The block-run figures are schematic, the rest model. The ring
+core as reworked since stops the bench at tt: at 125 °C the ring holds lock through the whole sweep, but the
+sampler's kept decisions do not flip once (index 11 reads 1 throughout, index 15 reads 1, 0 and 1 again in
+one rising sweep), so no crossing is found there.
+
+.. list-table:: Model bench, three up-ramps (1.0 GHz, the midway clock and 1.4 GHz)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - fitted L at -40 / 125 °C (fit_lock_range_pct is the lesser)
+     - 6.60 / 5.28 %
+     - 6.75 / 4.79 %
+     - 6.82 / 5.53 %
+   * - crossing drift over the ramp, index step
+     - 2.7 ps, 3.13°
+     - 17.3 ps, 3.84°
+     - 5.8 ps, 2.59°
+   * - lock_time_us (1.0 GHz, the worst)
+     - 6.60 / 5.28 %OCK
+     - 9.19
+     - 8.54
+   * - trim_time_us (1.0 GHz, the worst)
+     - 35.60
+     - 35.88
+     - 35.22
+   * - track_bw_khz
+     - 10.08
+     - 10.07
+     - 10.14
+   * - drift_lost
+     - 6.60 / 5.28 %OST
+     - 0
+     - 0
+   * - drift_detune_ratio
+     - 0.464
+     - 0.487
+     - 0.160
+   * - CPU, block runs / model runs
+     - 831 / 357 s
+     - 776 / 358 s
+     - 760 / 427 s
+
+The locking range fitted at 125 °C lies under the 6.6 % floor at every corner, so the project's row
+fit_lock_range fails at tt. The crossing's drift at tt read 12.2 ps in an earlier run whose sweeps reached
+0.75 L and kept the first reads after an index change, against 2.7 ps here, so its measurement is good to
+about 10 ps. The untrimmed duty of the buffered phases read 19.9° at tt and 34.3° at ff_cold
+in the free-running runs, beyond the trim range, which the trim path models but the logic cannot correct.
+
+Failures met
+------------
+
+d_cosim cuts the analog step back to the time of the logic's answer when that answer comes later than its
+output delay within the step, and drops every input still queued in the step, expecting them to come again.
+Digital events do not come again. With a delay of 10 ps and steps of several ns, a samp_q change a
+picosecond after a rising edge of clk was lost: at 1.2 GHz the logic read 0 for the rest of the run and the
+tracking gear walked the DAC up one code every 6.8 µs while the ring ran ahead of the crossing. Later, in a
+ramp, each time the drifting phases of clk and ck_ref8 brought a ck_ref8 edge just after a clk edge, the
+count lost edges and the logic flagged a loss of lock (at 0.16, 1.73 and 2.36 ms of one run). The step is
+now limited to the d_cosim delay (5 ns), so the step is never cut back, and the decisions change on the
+falling edge of clk, away from the logic's own edges. The logic's outputs reach the ring 5 ns after its
+clock edge.
+
+With a step limit of 2 µs the first step alone put the logic's start 20 ns late, and the controlled
+oscillators' edges moved: the lock flag rose 17 µs later than with a limit of 20 ns.
+
+With the codes at zero before the logic's first step, the ring has no locked point at the operating point,
+and the Newton iteration gave up in gmin and source stepping. The deck holds θ at zero for the operating
+point.
+
+The first band table fitted log f0 with one term a band bit, from six bands. The band bank's binary
+capacitors do not add in log f0, and the fit missed by 5 %; every band is now run.
+
+The first coarse run was taken at twice the ring's frequency with its own loads alone. With the sampler's
+track-and-hold clocked the ring ran 3.1 % slower, the coarse run sat 8° below zero detuning, and the sweeps
+missed the crossing of the index picked. The coarse run now measures that frequency first, and the pick is
+moved by the lead its detuning gives.
+
+The frequency with injection held was first read over the first 14 cycles, with the clock at twice the
+ring's frequency. Near zero detuning the switching track-and-hold pulled the ring towards half the clock,
+and the clock, coupled into the held injection gates, pulled vinj down by 0.12 V at the start, from which
+the ring's frequency recovered over some 40 ns (629 to 707 MHz at band 12, -40 °C). Read that early, the
+reference sat 2 % low, and the fitted centre of the locking range came out at -2.5 % of f0. The held part
+now runs the clock at 0.8 of twice the ring's frequency for 50 ns, and the held frequency is where a fit of
+f - b exp(-t / τ) to its periods over pairs of cycles tends (τ came out 26 ns at tt, 27 °C, and 13 ns at
+-40 °C). At band 12, tt it is 720.2 MHz against 723.1 MHz for the ring with its own loads alone.
+
+Six B-sources computing the trim path cost half the run time of the deck; the same arithmetic in Verilog-A
+costs little.

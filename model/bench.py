@@ -1,0 +1,457 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import shutil
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import loop  # noqa: E402
+from measure import MeasureError, read_raw, run_bench  # noqa: E402
+from model import blocks, deck, figures, fit  # noqa: E402
+
+COLD, HOT = -40.0, 125.0
+SWEEP_OFFSETS = (-2, 2)
+LAW_CODES = {0: (0, 63), 8: (0, 16, 48, 63), 15: (0, 63)}
+DRIFT_RUNS = ((0, 32), (8, 32), (15, 32), (8, 16), (8, 48))
+OUTPUT_HZ = 700e6
+INDEX_APART = SWEEP_OFFSETS[1] - SWEEP_OFFSETS[0]
+
+CLOCKS = (1.0e9, 1.2e9, 1.4e9)
+START_STOP = 60e-6
+STEP_AT = 60e-6
+STEP_STOP = 130e-6
+STEP_CODES = 4
+RAMP_START = 60e-6
+RAMP_RATE = 10e3
+MIDWAY_TARGET = 1.2e9
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def jobs():
+    count = int(os.environ.get("MODEL_JOBS", "2"))
+    if not 1 <= count <= 8:
+        raise BenchError(f"MODEL_JOBS is {count}, not 1 to 8")
+    return count
+
+
+def parallel(tasks):
+    with ThreadPoolExecutor(jobs()) as pool:
+        return list(pool.map(lambda task: task[0](*task[1:]), tasks))
+
+
+# block runs
+
+def free_f0(work, header, cells, temp, band, dac, guess):
+    """f0 of one ring at temp, from a run long enough for a ring at guess; a run that proves too short for the
+    ring's own frequency, or for it to settle, is run again at twice the length."""
+    text = loop.header_at(header, temp)
+    label = f"b{band}d{dac}"
+    stop = blocks.free_stop_ns(guess)
+    for attempt in range(3):
+        folder = work / f"free_{temp:g}_{label}"
+        for stale in folder.glob("*.raw"):
+            stale.unlink()
+        loop.ngspice(blocks.free_deck(f"beiquad model free-running ring, band {band} dac {dac}", text, cells,
+                                      [(label, band, dac)], stop), folder, "free")
+        raw = read_raw(folder / "free.raw")
+        try:
+            f0 = blocks.free_frequency(raw.time, raw.find(f"o1p_{label}"), raw.find(f"o1n_{label}"))
+            return f0, raw
+        except MeasureError:
+            if attempt == 2:
+                raise
+            stop *= 2
+    raise BenchError("unreachable")
+
+
+def untrimmed_errors(raw, label, vdd):
+    """Untrimmed edge errors of the four buffered phases at the middle code, in output degrees."""
+    nodes = ("o1p", "o2p", "o1n", "o2n")
+    # the second half of the run, where the ring has settled
+    middle, _ = blocks.phase_edges(raw.time, {p: raw.find(f"ph_{nodes[p]}_{label}") for p in range(4)}, vdd,
+                                   settle=raw.time[-1] / 2)
+    trim = {}
+    for p in range(4):
+        trim[f"rise_error{p}"] = middle[("rise", p)] - 90 * p
+        trim[f"fall_error{p}"] = middle[("fall", p)] - 90 * p - 180
+    return trim
+
+
+def block_runs(work, vdd, own):
+    header = Path(loop.env("SIGNOFF_HEADER")).read_text()
+    cells = Path(loop.env("SIGNOFF_NETLIST")).read_text()
+    found = {}
+
+    # f0 at the corner's temperature: band 8 first, which sizes the other runs
+    f8, raw8 = free_f0(work, header, cells, own, 8, 32, 300e6)
+    plan = [(band, 32) for band in range(16) if band != 8]
+    plan += [(band, code) for band, codes in LAW_CODES.items() for code in codes]
+    guesses = [0.8 * f8 * 1.066 ** (band - 8) * (0.85 if dac < 32 else 1.0) for band, dac in plan]
+    tasks = [(free_f0, work, header, cells, own, band, dac, guess) for (band, dac), guess in zip(plan, guesses)]
+    results = parallel(tasks)
+    found[own] = {(8, 32): f8} | {key: f0 for key, (f0, _) in zip(plan, results)}
+    trim = untrimmed_errors(raw8, "b8d32", vdd)
+
+    # the detector's error at each selection, on phases at 700 MHz
+    folder = work / "detector"
+    loop.ngspice(blocks.detector_deck("beiquad model detector residual, 700 MHz", loop.header_at(header, own), cells,
+                                      OUTPUT_HZ), folder, "detector")
+    raw = read_raw(folder / "detector.raw")
+    residuals = blocks.detector_residuals(raw, vdd, OUTPUT_HZ)
+    trim["rise_step"], trim["fall_step"] = blocks.trim_steps(raw, vdd, OUTPUT_HZ, cells)
+    trim |= {f"residual{k}": value for k, value in enumerate(residuals)}
+
+    # the temperature ends, each run unless the corner already sits there
+    for temp in (COLD, HOT):
+        if temp == own:
+            continue
+        tasks = [(free_f0, work, header, cells, temp, band, dac, 0.85 * found[own][(band, dac)])
+                 for band, dac in DRIFT_RUNS]
+        found[temp] = dict(zip(DRIFT_RUNS, (f0 for f0, _ in parallel(tasks))))
+    return found, trim, header
+
+
+def band_of(f0, own):
+    return [f0[own][(band, 32)] for band in range(16)]
+
+
+def sampler_runs(work, vdd, own, f0):
+    """The band nearest 700 MHz at DAC 32, the coarse phase indices there, and locked sweeps at -40 and 125 C.
+
+    The coarse run also gives the ring's frequency with injection held and the clock running, which the runs
+    with the ring's own loads alone do not, and a first locking range from two detuning steps, which sizes the
+    sweeps.
+    """
+    table = band_of(f0, own)
+    band = fit.nearest_band(table, OUTPUT_HZ)
+    loop.HEADER_TEMP = own
+    try:
+        f_held, steps, decisions = blocks.coarse_run(work / "coarse", vdd, band, 32, 2 * table[band])
+    finally:
+        loop.HEADER_TEMP = None
+    print("coarse decisions: " + "".join("x" if d is None else str(d) for d in decisions), file=sys.stderr)
+    rough = blocks.two_point_range(*steps)
+    detuning = 1 - table[band] / f_held
+    index = fit.zero_index(blocks.coarse_pick(blocks.COARSE_INDICES, decisions), detuning, rough)
+    loaded = f_held / table[band]
+    kt = band_share({f"kt_{name}": fit.slope(f0[COLD][(b, 32)], f0[HOT][(b, 32)], f0[own][(b, 32)])
+                     for name, b in (("low", 0), ("mid", 8), ("high", 15))}, "kt", band)
+
+    def sweep(temp, indices):
+        guess = f_held * (1 + kt * (temp - own))
+        loop.HEADER_TEMP = temp
+        try:
+            return blocks.sweep_run(work / f"sweep_{temp:g}", vdd, band, 32, 2 * guess, guess, rough, indices)
+        finally:
+            loop.HEADER_TEMP = None
+
+    # the sweeps set the header's temperature one at a time, so they run in turn
+    pair = tuple((index + offset) % 128 for offset in SWEEP_OFFSETS)
+    cold = sweep(COLD, pair)
+    hot = sweep(HOT, pair)
+    return band, pair, loaded, rough, cold, hot
+
+
+def sweep_lag(flips):
+    """Half the gap between the rising and the falling sweep's flip, in detuning, over the indices that flip in
+    both; the sweep's lag, the same for every index of a run."""
+    gaps = [(found["rising"][0] - found["falling"][0]) / 2 for found in flips
+            if found["rising"][0] is not None and found["falling"][0] is not None]
+    if not gaps:
+        raise BenchError("no index flips in both sweeps of a run, so the sweep's lag is not known")
+    return sum(gaps) / len(gaps)
+
+
+def index_flip(found, lag):
+    """Detuning of one index's crossing: the mean of its two flips, or one flip less the run's lag."""
+    rising, falling = found["rising"][0], found["falling"][0]
+    if rising is not None and falling is not None:
+        return (rising + falling) / 2
+    if rising is not None:
+        return rising - lag
+    if falling is not None:
+        return falling + lag
+    raise BenchError("an index flips in neither sweep")
+
+
+def adler(result):
+    f_held, lead, detuning, rising, flips = result
+    points, static = blocks.static_phase(detuning, lead, rising)
+    lock, centre, theta0, residual = blocks.fit_adler(points, static)
+    lag = sweep_lag(flips)
+    angles = []
+    for found in flips:
+        follows = {key: value[2] for key, value in found.items() if value[0] is not None}
+        if not follows:
+            # the index crosses outside the part of the sweep that holds lock
+            angles.append(None)
+            continue
+        if len(set(follows.values())) != 1:
+            raise BenchError(f"an index flips one way going up and the other going down: {found}")
+        flip = index_flip(found, lag)
+        angles.append((blocks.crossing_angle(flip, lock, centre), follows.popitem()[1], flip))
+    return {"f_held": f_held, "lock": lock, "centre": centre, "theta0": theta0, "residual": residual,
+            "angles": angles, "lag": lag}
+
+
+def crossing_step(runs):
+    """Signed crossing step a phase index, the mean over the runs in which both indices crossed."""
+    steps = []
+    for angles in runs:
+        if all(angle is not None for angle in angles):
+            if angles[0][1] != angles[1][1]:
+                raise BenchError("the two indices of a sweep cross on different sides")
+            steps.append(fit.index_step(angles[0][0], angles[1][0], INDEX_APART))
+    if not steps:
+        raise BenchError("no sweep crossed both indices, so the step of an index is not known")
+    return sum(steps) / len(steps)
+
+
+def first_crossing(angles, step):
+    """The first index's crossing and side, from the second index less the step where the first did not cross."""
+    if angles[0] is not None:
+        return angles[0][0], angles[0][1]
+    if angles[1] is None:
+        raise BenchError("neither index crossed in a sweep")
+    return angles[1][0] - INDEX_APART * step, angles[1][1]
+
+
+def ring_parameters(f0, own, band, pair, loaded, cold, hot):
+    """Parameters of the Verilog-A ring. The free-running table takes the ratio of the ring's frequency with the
+    clock running and injection held to that of its own loads alone, as measured at the sampler runs' band."""
+    ring = {f"f0_b{b}": value * loaded for b, value in enumerate(band_of(f0, own))}
+    for name, b in (("low", 0), ("mid", 8), ("high", 15)):
+        law = {32: f0[own][(b, 32)]} | {code: f0[own][(b, code)] for code in LAW_CODES[b]}
+        ring[f"g1_{name}"], ring[f"g2_{name}"] = fit.dac_law(law)
+        ring[f"kt_{name}"] = fit.slope(f0[COLD][(b, 32)], f0[HOT][(b, 32)], f0[own][(b, 32)])
+    gains = {temp: (f0[temp][(8, 48)] - f0[temp][(8, 16)]) / (32 * f0[temp][(8, 32)]) for temp in (COLD, HOT)}
+    gain_own = (f0[own][(8, 48)] - f0[own][(8, 16)]) / (32 * f0[own][(8, 32)])
+    ring["gain_slope"] = fit.slope(gains[COLD], gains[HOT], gain_own)
+    ring["tref"] = own
+
+    lock = fit.at_temperature(cold["lock"], hot["lock"], own)
+    ring["lock"] = lock
+    ring["lock_slope"] = fit.slope(cold["lock"], hot["lock"], lock)
+    ring["centre"] = fit.at_temperature(cold["centre"], hot["centre"], own)
+    ring["centre_slope"] = (hot["centre"] - cold["centre"]) / (HOT - COLD)
+
+    step = crossing_step([cold["angles"], hot["angles"]])
+    angle_cold, follows_cold = first_crossing(cold["angles"], step)
+    angle_hot, _ = first_crossing(hot["angles"], step)
+    ring["cross_index"] = fit.good_index(pair[0], follows_cold)
+    ring["cross_sign"] = 1 if step > 0 else -1
+    ring["phase_step"] = abs(step)
+    ring["crossing"] = fit.at_temperature(angle_cold, angle_hot, own)
+    frequency = (cold["f_held"] + hot["f_held"]) / 2
+    ring["cross_drift"] = fit.crossing_drift(angle_cold, angle_hot, frequency)
+    return ring
+
+
+# model runs
+
+def model_folder(work, name):
+    folder = work / name
+    folder.mkdir(parents=True, exist_ok=True)
+    library = folder / "beiquad_cosim.so"
+    library.unlink(missing_ok=True)
+    shutil.copy(WRAPPER_COPY, library)
+    return folder
+
+
+def model_run(work, name, ring, trim, fin_points, temp_points, stop, measures=(), saves=("v(theta)", "v(ratio)"),
+              raw="model.raw"):
+    folder = model_folder(work, name)
+    text = deck.deck(f"beiquad model, {name}", ring, trim, fin_points, temp_points, entry=0, stop=stop,
+                     measures=measures, saves=saves, raw=raw)
+    log = loop.ngspice(text, folder, "model")
+    events = figures.read_vcd((folder / "events.vcd").read_text())
+    values = {}
+    for line in measures:
+        wanted = line.split()[2]
+        match = re.search(rf"(?m)^{wanted}\s*=\s*(\S+)", log)
+        if not match:
+            raise BenchError(f"{name}: measure {wanted} did not run")
+        values[wanted] = float(match.group(1))
+    return events, values
+
+
+def start_run(work, ring, trim, fin, temp, name, stop=START_STOP, step=None):
+    points = [(0.0, fin / 1e9)]
+    if step is not None:
+        points += [(STEP_AT, fin / 1e9), (STEP_AT + 1e-9, step / 1e9)]
+    points.append((stop, points[-1][1]))
+    # the tracking step does not look at the trim codes
+    events, _ = model_run(work, name, ring, trim if step is None else None, points, [(0.0, temp), (stop, temp)],
+                          stop)
+    return events
+
+
+def start_figures(events):
+    lock = figures.first_rise(events["d_lock"])
+    ready = figures.first_rise(events["d_ready"])
+    band = figures.bus_changes(events, deck.BAND_BITS)
+    dac = figures.bus_changes(events, deck.DAC_BITS)
+    return lock, ready, band, dac
+
+
+def ramp_run(work, ring, fin, start, end, name):
+    stop = RAMP_START + abs(end - start) / RAMP_RATE
+    measures = [f"meas tran ratio_high max v(ratio) from={RAMP_START:.6e} to={stop:.6e}",
+                f"meas tran ratio_low min v(ratio) from={RAMP_START:.6e} to={stop:.6e}"]
+    events, values = model_run(work, name, ring, None, [(0.0, fin / 1e9), (stop, fin / 1e9)],
+                               [(0.0, start), (RAMP_START, start), (stop, end)], stop, measures,
+                               saves=("v(ratio)",), raw=None)
+    lock, ready, band, _ = start_figures(events)
+    if ready is None or ready > RAMP_START:
+        raise BenchError(f"{name}: ready did not rise before the ramp")
+    lost = figures.drift_lost(events["d_lock"], band, ready, stop)
+    ratio = figures.detune_ratio(values["ratio_high"], values["ratio_low"])
+    return lost, ratio, figures.code_at(band, ready)
+
+
+def band_share(ring, prefix, band):
+    """A parameter given at bands 0, 8 and 15, taken linearly at band as the Verilog-A ring does."""
+    if band <= 8:
+        return ring[f"{prefix}_low"] + band / 8 * (ring[f"{prefix}_mid"] - ring[f"{prefix}_low"])
+    return ring[f"{prefix}_mid"] + (band - 8) / 7 * (ring[f"{prefix}_high"] - ring[f"{prefix}_mid"])
+
+
+def band_slope(ring, band):
+    return band_share(ring, "kt", band)
+
+
+def step_size(ring, band, dac, codes=STEP_CODES):
+    """Relative change of f0 that codes DAC steps give at band and code, from the fitted law."""
+    g1, g2 = band_share(ring, "g1", band), band_share(ring, "g2", band)
+
+    def law(code):
+        x = code - 32
+        return 1 + g1 * x + g2 * x * x
+
+    return law(dac + codes) / law(dac) - 1
+
+
+def main():
+    begin = time.process_time()
+    vdd = float(loop.env("SIGNOFF_VDD"))
+    own = float(loop.env("SIGNOFF_TEMP"))
+    work = Path(loop.env("SIGNOFF_DIR"))
+    for needed in (deck.OSDI, deck.TRIM_OSDI, deck.COSIM, deck.COSIM_HEADER):
+        if not needed.exists():
+            raise BenchError(f"{needed} is missing: run make model cosim first")
+
+    # the library is copied before the block runs, so that a rebuild meanwhile cannot change it under the runs
+    global WRAPPER_COPY
+    deck.check_wrapper(deck.COSIM_HEADER.read_text())
+    WRAPPER_COPY = work / "beiquad_cosim.so"
+    shutil.copy(deck.COSIM, WRAPPER_COPY)
+
+    # block runs on transistors at this corner
+    f0, trim, _ = block_runs(work, vdd, own)
+    band, pair, loaded, rough, cold_run, hot_run = sampler_runs(work, vdd, own, f0)
+    cold, hot = adler(cold_run), adler(hot_run)
+    ring = ring_parameters(f0, own, band, pair, loaded, cold, hot)
+    # the comparator's own offset cancels in the logic's two swap states, and no run measures it here
+    trim["comparator_offset"] = 0.0
+    cpu_blocks = time.process_time() - begin + loop.cpu_seconds()
+
+    print("schematic block runs at this corner, fitted into the model:")
+    for (b, d), value in sorted(f0[own].items()):
+        print(f"f0_b{b}_d{d}_mhz = {value / 1e6:.2f}")
+    for temp in (COLD, HOT):
+        for (b, d), value in sorted(f0[temp].items()):
+            if (b, d) in DRIFT_RUNS:
+                label = "cold" if temp == COLD else "hot"
+                print(f"f0_b{b}_d{d}_{label}_mhz = {value / 1e6:.2f}")
+    print(f"fit_clocked_over_loaded = {loaded:.4f}")
+    print(f"fit_rough_lock_range_pct = {rough * 100:.3f}")
+    print(f"fit_dac_gain_b8_pct = {ring['g1_mid'] * 100:.4f}")
+    for name in ("kt_low", "kt_mid", "kt_high"):
+        print(f"fit_{name}_ppm = {ring[name] * 1e6:.1f}")
+    print(f"fit_band = {band}")
+    print(f"fit_lock_range_pct = {min(cold['lock'], hot['lock']) * 100:.3f}")
+    print(f"fit_lock_range_cold_pct = {cold['lock'] * 100:.3f}")
+    print(f"fit_lock_range_hot_pct = {hot['lock'] * 100:.3f}")
+    print(f"fit_lock_centre_pct = {ring['centre'] * 100:.3f}")
+    print(f"fit_adler_residual_deg = {max(cold['residual'], hot['residual']):.2f}")
+    print(f"fit_cross_index = {ring['cross_index']}")
+    print(f"fit_crossing_deg = {math.degrees(ring['crossing']):.2f}")
+    print(f"fit_phase_step_deg = {math.degrees(ring['phase_step']) * ring['cross_sign']:.2f}")
+    print(f"fit_crossing_drift_ps = {ring['cross_drift'] * (HOT - COLD) * 1e12:.2f}")
+    print(f"fit_trim_rise_step_deg = {trim['rise_step']:.3f}")
+    print(f"fit_trim_fall_step_deg = {trim['fall_step']:.3f}")
+    for k in range(8):
+        print(f"fit_detector_residual{k}_deg = {trim[f'residual{k}']:.3f}")
+    print(f"fit_untrimmed_duty_deg = {max(abs(trim[f'fall_error{p}'] - trim[f'rise_error{p}']) for p in range(4)):.2f}")
+    print(f"cpu_blocks_s = {cpu_blocks:.0f}")
+    sys.stdout.flush()
+
+    # model runs: start-up at three clocks, the tracking step, then the ramps
+    print("behavioural model runs (model figures):")
+    model_begin = time.process_time() + loop.cpu_seconds()
+    starts = parallel([(start_run, work, ring, trim, fin, own, f"start_{fin / 1e9:g}") for fin in CLOCKS])
+    lock_times, trim_times = [], []
+    for fin, events in zip(CLOCKS, starts):
+        lock, ready, band_bus, dac_bus = start_figures(events)
+        label = f"{fin / 1e9:g}".replace(".", "p")
+        if lock is None or ready is None:
+            print(f"model bench: at {fin / 1e9:g} GHz lock rose at {lock} and ready at {ready}", file=sys.stderr)
+        if lock is not None:
+            lock_times.append(lock)
+            print(f"lock_time_{label}_us = {lock * 1e6:.2f}")
+        if ready is not None:
+            trim_times.append(ready)
+            print(f"trim_time_{label}_us = {ready * 1e6:.2f}")
+    if len(lock_times) == len(CLOCKS):
+        print(f"lock_time_us = {max(lock_times) * 1e6:.2f}")
+    if len(trim_times) == len(CLOCKS):
+        print(f"trim_time_us = {max(trim_times) * 1e6:.2f}")
+
+    # tracking bandwidth at 1.2 GHz: the same start, then the forwarded clock steps up by 4 DAC codes' worth
+    _, ready, band_bus, dac_bus = start_figures(starts[1])
+    if ready is None or ready > STEP_AT:
+        raise BenchError("ready did not rise before the tracking step at 1.2 GHz")
+    step_band, step_dac = figures.code_at(band_bus, STEP_AT), figures.code_at(dac_bus, STEP_AT)
+    fin_step = CLOCKS[1] * (1 + step_size(ring, step_band, step_dac))
+    events = start_run(work, ring, trim, CLOCKS[1], own, "step_1p2", STEP_STOP, fin_step)
+    time63 = figures.t63(figures.bus_changes(events, deck.DAC_BITS), STEP_AT, STEP_STOP)
+    print(f"track_t63_us = {time63 * 1e6:.2f}")
+    print(f"track_bw_khz = {figures.bandwidth(time63) / 1e3:.2f}")
+    sys.stdout.flush()
+
+    # ramps from -40 to 125 C at 10 C/ms, and back where MODEL_RAMPS_DOWN=1
+    cold_table = [ring[f"f0_b{b}"] * (1 + band_slope(ring, b) * (COLD - own)) for b in range(16)]
+    midway, _ = fit.midway_clock(cold_table, MIDWAY_TARGET)
+    ramps = [(fin, COLD, HOT) for fin in (CLOCKS[0], midway, CLOCKS[2])]
+    if os.environ.get("MODEL_RAMPS_DOWN", "0") == "1":
+        ramps += [(fin, HOT, COLD) for fin in (CLOCKS[0], midway, CLOCKS[2])]
+    found = parallel([(ramp_run, work, ring, fin, start, end,
+                       f"ramp_{fin / 1e6:.0f}_{'up' if end > start else 'down'}") for fin, start, end in ramps])
+    for (fin, start, end), (lost, ratio, band_start) in zip(ramps, found):
+        label = f"{fin / 1e6:.0f}mhz_{'up' if end > start else 'down'}"
+        print(f"drift_lost_{label} = {lost}")
+        print(f"drift_detune_ratio_{label} = {ratio:.3f}")
+        print(f"drift_band_{label} = {band_start}")
+    print(f"midway_clock_mhz = {midway / 1e6:.2f}")
+    print(f"drift_lost = {sum(lost for lost, _, _ in found)}")
+    print(f"drift_detune_ratio = {max(ratio for _, ratio, _ in found):.3f}")
+    cpu_model = time.process_time() + loop.cpu_seconds() - model_begin
+    print(f"cpu_model_s = {cpu_model:.0f}")
+    print(f"cpu_s = {time.process_time() - begin + loop.cpu_seconds():.0f}")
+    return 0
+
+
+WRAPPER_COPY = None
+
+if __name__ == "__main__":
+    run_bench(main, "model bench", (BenchError, MeasureError, loop.BenchError, deck.DeckError, fit.FitError,
+                                    figures.FigureError, OSError, ValueError))

@@ -1,0 +1,690 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import loop  # noqa: E402
+from measure import MeasureError, crossings, differential_edges, output_phase, read_raw  # noqa: E402
+
+NODES = ("o1p", "o2p", "o1n", "o2n")
+# the ring settles from its kick with a time constant of up to some 20 ns, so each run lasts at least 30 ns and
+# f0 is taken from a fit to the settling
+FREE_SETTLE_NS = 2.0
+FREE_CYCLES = 14
+FREE_MIN_NS = 30.0
+STEPS_PER_CYCLE = 50
+FASTEST_HZ = 1.4e9
+
+# sampler runs, in output cycles
+# The clock, coupled into the held injection gates, pulls vinj down by a tenth of a volt at the start, and the
+# ring's frequency recovers with it with a time constant of 13 to 26 ns, so the held part lasts 50 ns and the
+# settled frequency is taken from a fit to the recovery.
+INJECTION_HELD_NS = 50.0
+HELD_TAU_LIMIT = 60e-9
+HELD_SCATTER = 5e-3
+LOCK_CYCLES = 12
+INDEX_CYCLES = 4.5
+INDEX_READ_AFTER = 2.5
+COARSE_INDICES = tuple(range(0, 128, 8))
+COARSE_PROBE = 0.025
+HELD_CLOCK_SHARE = 0.8
+PROBE_CYCLES = 10
+SWEEP_LEAD_CYCLES = 14
+SWEEP_CYCLES = 32
+SWEEP_REACH = 0.85
+# a locked ring's lead moves a few degrees an output cycle in a sweep; a slip moves it tens
+SLIP_STEP_DEG = 12.0
+MIN_LOCKED_EDGES = 8
+MAX_MISREADS = 2
+
+
+def phase_buf_instance(name, node, out, code, cells):
+    """A phase_buf on a ring node with every trim code at code, its ports read from the cell netlist."""
+    match = re.search(r"(?im)^\.subckt\s+phase_buf\s+(.*)$", cells)
+    if not match:
+        raise MeasureError("the cell list has no phase_buf")
+    ports = match.group(1).split()
+    trims = [port for port in ports if re.fullmatch(r"t[ud]\d", port)]
+    width = len(trims) // 2
+    if len(trims) != 2 * width or width < 4:
+        raise MeasureError(f"phase_buf ports {ports} hold no tu and td codes")
+    levels = {port: "vdd" if (code >> int(port[2])) & 1 else "0" for port in trims}
+    connect = {"in": node, "out": out, "vdd": "vdd", "vss": "0"} | levels
+    missing = [port for port in ports if port not in connect]
+    if missing:
+        raise MeasureError(f"phase_buf has ports the bench does not know: {missing}")
+    return f"{name} " + " ".join(connect[port] for port in ports) + " phase_buf\n", width
+
+
+def free_ring(label, band, dac, cells):
+    """One ring with its own bias and the top level's loads on every node, injection held.
+
+    Each node carries a phase_buf at the middle code driving four sampler clock inputs and 20 fF, a stand-in
+    for the sampler's track-and-hold input (a CMOS switch held on into 2.25 fF) and 6 fF of wire.
+    """
+    lines = [f"* ring {label}: band {band} dac {dac}",
+             f"xbias_{label} vdd 0 vbn_{label} vbp_{label} vdd bias"]
+    band_bits = " ".join("vdd" if level else "0" for level in loop.bits(band, 4))
+    dac_bits = " ".join("vdd" if level else "0" for level in loop.bits(dac, 6))
+    nodes = {node: f"{node}_{label}" for node in NODES}
+    lines.append(f"xring_{label} 0 0 0 {band_bits} {dac_bits} vbn_{label} {nodes['o1p']} {nodes['o1n']} "
+                 f"{nodes['o2p']} {nodes['o2n']} vdd 0 ring_core")
+    _, width = phase_buf_instance("x", "a", "b", 0, cells)
+    for node, net in nodes.items():
+        text, _ = phase_buf_instance(f"xb_{net}", net, f"ph_{net}", 1 << (width - 1), cells)
+        lines += [text.rstrip(), f"xld_{net} ph_{net} vdd 0 sampler_clock_load", f"cwp_{net} ph_{net} 0 20f",
+                  f"xh_{net} {net} vdd 0 hold_standin", f"cw_{net} {net} 0 6f"]
+    ic = {nodes["o1p"]: 0.5, nodes["o1n"]: 0.5, nodes["o2p"]: 0.15, nodes["o2n"]: 0.85}
+    lines.append(".ic " + " ".join(f"v({net})={{{level}*vdd}}" for net, level in ic.items()))
+    return "\n".join(lines) + "\n"
+
+
+HOLD_STANDIN = """.subckt hold_standin in vdd vss
+xn in vdd h vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp in vss h vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xc h vss sky130_fd_pr__cap_mim_m3_1 w=1.06 l=1.06
+.ends hold_standin
+"""
+
+
+def free_deck(title, header, cells, rings, stop_ns):
+    """Several free-running rings in one deck; rings are (label, band, dac)."""
+    step = math.floor(1e13 / (STEPS_PER_CYCLE * FASTEST_HZ)) / 10
+    body = [title, header, cells, HOLD_STANDIN, loop.sampler_clock_load(), "vdd vdd 0 {vdd}"]
+    saves = []
+    for label, band, dac in rings:
+        body.append(free_ring(label, band, dac, cells))
+        saves += [f"v({node}_{label})" for node in NODES]
+        saves += [f"v(ph_{node}_{label})" for node in NODES]
+    body += [".control", "set num_threads=1", "set filetype=binary",
+             "option method=trap klu reltol=2e-3 vntol=1e-4 abstol=1e-10",
+             f"save {' '.join(saves)}", f"tran {step}p {stop_ns}n 0 {step}p",
+             f"write free.raw {' '.join(saves)}", ".endc", ".end", ""]
+    return "\n".join(body)
+
+
+def free_stop_ns(slowest_hz, settle=FREE_SETTLE_NS, cycles=FREE_CYCLES, least=FREE_MIN_NS):
+    return max(settle + (cycles + 1.5) / slowest_hz * 1e9, least)
+
+
+def free_frequency(t, positive, negative, settle=FREE_SETTLE_NS * 1e-9):
+    """A free-running ring's frequency where its settling from the kick tends (settled_frequency)."""
+    edges = differential_edges(t, positive, negative)
+    return settled_frequency(edges[edges > settle])
+
+
+def edge_times(t, v, level, start):
+    rising = crossings(t, v, level)
+    falling = crossings(t, v, level, rising=False)
+    return rising[rising > start], falling[falling > start]
+
+
+def phase_edges(t, phases, vdd, settle=FREE_SETTLE_NS * 1e-9):
+    """Mean rising and falling edge of each buffered phase in degrees of the first phase's cycle.
+
+    phases maps 0, 1, 2, 3 to the waveforms of ph0, ph90, ph180 and ph270. Edge k of phase p is placed against
+    the rising edge of ph0 before it, so ideal edges read 90 p (rising) and 90 p + 180 (falling).
+    """
+    reference, _ = edge_times(t, phases[0], vdd / 2, settle)
+    if len(reference) < 4:
+        raise MeasureError(f"ph0 has {len(reference)} rising edges after the settling time")
+    period = float(np.mean(np.diff(reference)))
+    found = {}
+    for phase, wave in phases.items():
+        rising, falling = edge_times(t, wave, vdd / 2, settle)
+        for kind, edges, ideal in (("rise", rising, 90 * phase), ("fall", falling, 90 * phase + 180)):
+            edges = edges[(edges > reference[0]) & (edges < reference[-1])]
+            if len(edges) < 2:
+                raise MeasureError(f"phase {phase} has too few {kind} edges")
+            before = reference[np.searchsorted(reference, edges) - 1]
+            degrees = (edges - before) / period * 360.0
+            # keep each edge within half a turn of where it belongs
+            degrees = ideal + (degrees - ideal + 180.0) % 360.0 - 180.0
+            found[(kind, phase)] = float(np.mean(degrees))
+    return found, period
+
+
+# sampler runs on the loop bench's reduced deck
+
+def frequency_ramp(points, cycles_per_step=1.0):
+    """A clock schedule [(time, fin)] stepping once an output cycle along pwl points [(time, fin)]."""
+    schedule = []
+    for (start, first), (end, last) in zip(points, points[1:]):
+        when = start
+        while when < end - 1e-15:
+            fin = first + (last - first) * (when - start) / (end - start)
+            schedule.append((when, fin))
+            when += cycles_per_step * 2.0 / fin
+    schedule.append(points[-1])
+    # the clock's schedule must rise strictly
+    clean = [schedule[0]]
+    for item in schedule[1:]:
+        if item[0] > clean[-1][0] + 1e-15:
+            clean.append(item)
+    return clean
+
+
+def injection_source(deck_text, vdd, start):
+    """The deck with inj_en held low until start, then high."""
+    pattern = r"(?m)^vc_inj_en inj_en 0 \S+$"
+    if len(re.findall(pattern, deck_text)) != 1:
+        raise MeasureError("the reduced deck has no single inj_en source")
+    source = f"vc_inj_en inj_en 0 pwl(0 0 {start:.6e} 0 {start + 50e-12:.6e} {vdd:g})"
+    return re.sub(pattern, source, deck_text)
+
+
+def sampler_run(title, folder, fin_points, vdd, band, dac, index_schedule, held_until, stop):
+    """Reduced open-loop deck of the loop bench with a stepped forwarded clock and injection held at first."""
+    _, ports = loop.open_loop_top(loop.analog_top())
+    select = loop.sampler_select(loop.analog_top())
+    schedule = frequency_ramp(fin_points)
+    deck = loop.open_loop_deck(title, ports, fin_points[0][1], vdd, band, [(0.0, dac)], index_schedule,
+                               clock_schedule=schedule, stop=stop)
+    deck = injection_source(deck, vdd, held_until)
+    vectors = ["v(ph0)", f"v({select})", "v(samp_q)", "v(ckin_p)", "v(ckin_n)", "v(xana.o1p)", "v(xana.o1n)"]
+    deck += loop.control(stop * 1e9, vectors, max(fin for _, fin in fin_points))
+    raw = loop.run(deck, folder, "run")
+    return raw, select, schedule
+
+
+def settled_frequency(edges, slowest=HELD_TAU_LIMIT, scatter=HELD_SCATTER):
+    """Frequency that a ring settling as f - b exp(-t / tau) tends to, from its rising edges.
+
+    Periods are taken over pairs of cycles, which halves the ripple of the clocked track-and-hold, and tau is
+    searched from 3 ns to slowest. A fit that scatters by more than scatter, relative, fails.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 13:
+        raise MeasureError(f"{len(edges)} edges, 13 needed to follow the ring's settling")
+    middle = (edges[2::2] + edges[:-2:2]) / 2
+    frequency = 2 / (edges[2::2] - edges[:-2:2])
+    start = middle[0]
+    best = None
+    for tau in np.geomspace(3e-9, slowest, 200):
+        rows = np.column_stack([np.ones_like(middle), np.exp(-(middle - start) / tau)])
+        terms, *_ = np.linalg.lstsq(rows, frequency, rcond=None)
+        error = float(np.sum((rows @ terms - frequency) ** 2))
+        if best is None or error < best[0]:
+            best = (error, tau, terms)
+    error, tau, (final, step) = best
+    if math.sqrt(error / len(frequency)) > scatter * final:
+        raise MeasureError(f"the ring's frequency scatters by more than {scatter * 100:.1f} % about its settling")
+    # a ring already settled fits any time constant, so only a recovery still under way must be fast enough
+    remaining = abs(step) * math.exp(-(middle[-1] - start) / tau)
+    if tau >= slowest * 0.99 and remaining > scatter * final:
+        raise MeasureError(f"the ring settles slower than {slowest * 1e9:.0f} ns")
+    return float(final)
+
+
+def held_frequency(raw, held_until, settle=FREE_SETTLE_NS * 1e-9):
+    """The ring's frequency with injection held, where its settling tends (settled_frequency)."""
+    t = raw.time
+    edges = differential_edges(t, raw.find("xana.o1p"), raw.find("xana.o1n"))
+    return settled_frequency(edges[(edges > settle) & (edges <= held_until)])
+
+
+def kept_reads(t, sel, q, vdd, start, stop, period):
+    """Times of the rising sel edges between start and stop and the kept decision half a period after each
+    (1, 0, or None between 0.2 and 0.8 vdd)."""
+    edges = crossings(t, sel, vdd / 2)
+    edges = edges[(edges >= start) & (edges < stop) & (edges + period / 2 <= t[-1])]
+    levels = np.interp(edges + period / 2, t, q)
+    reads = [1 if level > 0.8 * vdd else 0 if level < 0.2 * vdd else None for level in levels]
+    return edges, reads
+
+
+def index_decisions(times, reads, windows, settle):
+    """The agreed read of each index window (start, end), skipping its first settle seconds; None where the
+    reads in the window disagree or none resolved."""
+    found = []
+    for start, end in windows:
+        values = [read for when, read in zip(times, reads) if start + settle <= when < end]
+        known = [value for value in values if value is not None]
+        if not values:
+            raise MeasureError(f"no read in the index window from {start * 1e9:.2f} ns")
+        found.append(known[0] if known and len(known) == len(values) and len(set(known)) == 1 else None)
+    return found
+
+
+def coarse_pick(indices, decisions):
+    """Index midway across each change of the coarse decisions, as (index, old value, new value) going up in
+    index and wrapping round."""
+    known = [(index, value) for index, value in zip(indices, decisions) if value is not None]
+    if len(known) < 4 or len({value for _, value in known}) < 2:
+        raise MeasureError(f"the coarse decisions {decisions} hold no change")
+    found = []
+    for (index, value), (following, after) in zip(known, known[1:] + known[:1]):
+        if value != after:
+            gap = (following - index) % 128
+            found.append(((index + gap // 2) % 128, value, after))
+    if len(found) != 2:
+        raise MeasureError(f"the coarse decisions {decisions} change {len(found)} times, not twice")
+    return found
+
+
+def best_split(values, rising):
+    """Position of a single change in a sequence of 0 and 1 (None skipped) that misreads the fewest values: the
+    change lies between values[k - 1] and values[k]. rising asks for 0 then 1. Returns (k, misreads)."""
+    known = [(position, value) for position, value in enumerate(values) if value is not None]
+    if not known:
+        raise MeasureError("no resolved read")
+    best = None
+    low, high = (0, 1) if rising else (1, 0)
+    for split in range(len(values) + 1):
+        misread = sum(1 for position, value in known if value != (low if position < split else high))
+        if best is None or misread < best[1]:
+            best = (split, misread)
+    return best
+
+
+def flip_detuning(times, reads, detuning_at, rising):
+    """Detuning at the change of the kept decision, interpolated midway between the reads either side."""
+    split, misread = best_split(reads, rising)
+    if split == 0 or split == len(reads):
+        raise MeasureError("the kept decision does not change within the sweep")
+    middle = (times[split - 1] + times[split]) / 2
+    return float(detuning_at(middle)), misread
+
+
+def fit_adler(detuning, theta_deg, iterations=80):
+    """Least-squares fit of sin 2(theta - theta0) = (detuning - centre) / L to a locked ring's phase.
+
+    theta_deg is the ring's lead on the input in output degrees at each detuning (1 - fin / 2 f0). Returns L,
+    centre and theta0 in degrees, and the rms residual in degrees.
+    """
+    detuning = np.asarray(detuning, dtype=float)
+    theta = np.radians(np.asarray(theta_deg, dtype=float))
+    if len(detuning) != len(theta) or len(detuning) < 3 or np.ptp(detuning) <= 0:
+        raise MeasureError("the Adler fit needs three detunings or more")
+    span = float(np.max(np.abs(detuning - detuning.mean())))
+
+    def solve(lock):
+        # for a given L the model is linear in the centre and theta0 after the inverse sine is taken about theta0
+        best = None
+        for centre in np.linspace(detuning.min(), detuning.max(), 41):
+            ratio = (detuning - centre) / lock
+            if np.any(np.abs(ratio) >= 1):
+                continue
+            predicted = np.arcsin(ratio) / 2
+            offset = float(np.mean(theta - predicted))
+            error = float(np.sum((theta - predicted - offset) ** 2))
+            if best is None or error < best[0]:
+                best = (error, centre, offset)
+        return best
+
+    low, high = span * 0.51, span * 40
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(iterations):
+        a, b = high - golden * (high - low), low + golden * (high - low)
+        first, second = solve(a), solve(b)
+        if first is None or (second is not None and second[0] < first[0]):
+            low = a
+        else:
+            high = b
+    lock = (low + high) / 2
+    found = solve(lock)
+    if found is None:
+        raise MeasureError("no locking range fits the ring's phase")
+
+    # refine the centre on a finer grid round the best
+    error, centre, offset = found
+    step = (detuning.max() - detuning.min()) / 40
+    for _ in range(3):
+        grid = np.linspace(centre - step, centre + step, 21)
+        for trial in grid:
+            ratio = (detuning - trial) / lock
+            if np.any(np.abs(ratio) >= 1):
+                continue
+            predicted = np.arcsin(ratio) / 2
+            trial_offset = float(np.mean(theta - predicted))
+            trial_error = float(np.sum((theta - predicted - trial_offset) ** 2))
+            if trial_error < error:
+                error, centre, offset = trial_error, float(trial), trial_offset
+        step /= 10
+    if lock >= span * 39:
+        raise MeasureError("the ring's phase does not move with the detuning as a locked ring's does")
+    return lock, centre, math.degrees(offset), math.degrees(math.sqrt(error / len(theta)))
+
+
+def static_phase(detuning, lead, sweeps_up, grid=25):
+    """The ring's lead against detuning with the sweep's lag taken out: the up and down sweeps, each
+    interpolated on a common grid of detunings, averaged.
+
+    sweeps_up holds, for each sample, whether it belongs to a sweep of rising detuning.
+    """
+    detuning = np.asarray(detuning, dtype=float)
+    lead = np.asarray(lead, dtype=float)
+    rising = np.asarray(sweeps_up, dtype=bool)
+    if not rising.any() or rising.all():
+        raise MeasureError("the static phase needs sweeps in both directions")
+    low = max(detuning[rising].min(), detuning[~rising].min())
+    high = min(detuning[rising].max(), detuning[~rising].max())
+    if not high > low:
+        raise MeasureError("the up and down sweeps share no detuning")
+    points = np.linspace(low, high, grid)
+    curves = []
+    for part in (rising, ~rising):
+        order = np.argsort(detuning[part])
+        curves.append(np.interp(points, detuning[part][order], lead[part][order]))
+    return points, (curves[0] + curves[1]) / 2
+
+
+def crossing_angle(flip, lock, centre):
+    """The sampler's crossing in radians of theta (the ring's lead from zero detuning) from the detuning at
+    which its decision flips."""
+    ratio = (flip - centre) / lock
+    if abs(ratio) >= 1:
+        raise MeasureError(f"the flip at detuning {flip:.4f} lies outside the locking range")
+    return math.asin(ratio) / 2
+
+
+def cycles_to_time(fin, cycles):
+    return cycles * 2.0 / fin
+
+
+def held_points(fin, held, share=HELD_CLOCK_SHARE):
+    """Clock points of the part with injection held: the clock runs, so the sampler's track-and-hold loads the
+    ring as in a count, but far from twice the ring's frequency.
+
+    Near zero detuning the track-and-hold, switching at the clock's rate, pulls the ring towards half the clock
+    even with injection held, and a held frequency read there came out up to 5 % low.
+    """
+    return [(0.0, fin * share), (held, fin * share), (held + 1e-12, fin)]
+
+
+def coarse_plan(fin, probe=COARSE_PROBE, indices=COARSE_INDICES):
+    """Clock points, detuning steps, index windows and schedule of a coarse run (see coarse_run)."""
+    held = INJECTION_HELD_NS * 1e-9
+    points = held_points(fin, held) + [(held + cycles_to_time(fin, LOCK_CYCLES), fin)]
+    steps = []
+    for share in (-probe, probe):
+        start = points[-1][0]
+        points.append((start + 1e-12, fin * (1 - share)))
+        end = start + cycles_to_time(fin, PROBE_CYCLES)
+        points.append((end, fin * (1 - share)))
+        steps.append((end - cycles_to_time(fin, PROBE_CYCLES / 2), end, share))
+    start = points[-1][0] + cycles_to_time(fin, PROBE_CYCLES / 2)
+    points += [(points[-1][0] + 1e-12, fin), (start, fin)]
+    dwell = cycles_to_time(fin, INDEX_CYCLES)
+    windows = [(start + n * dwell, start + (n + 1) * dwell) for n in range(len(indices))]
+    schedule = [(0.0, indices[0])] + [(begin, index) for (begin, _), index in zip(windows[1:], indices[1:])]
+    stop = windows[-1][1] + 0.2e-9
+    points.append((stop, fin))
+    return {"points": points, "steps": steps, "windows": windows, "schedule": schedule, "held": held,
+            "stop": stop}
+
+
+def coarse_run(folder, vdd, band, dac, fin):
+    """Kept decision of every coarse index at one forwarded clock, after two short locked steps of detuning.
+
+    Injection is held at first. Locked at fin, the clock then detunes the ring by -probe and +probe (as
+    1 - fin / 2 f0 for a ring at fin / 2) and comes back before the indices are stepped (see coarse_read).
+    """
+    plan = coarse_plan(fin)
+    raw, select, _ = sampler_run(f"beiquad model coarse phase indices, band {band} dac {dac}", folder,
+                                 plan["points"], vdd, band, dac, plan["schedule"], plan["held"], plan["stop"])
+    return coarse_read(raw, select, fin, plan, vdd)
+
+
+def coarse_read(raw, select, fin, plan, vdd):
+    """The ring's frequency with injection held, the two steps as (detuning, the ring's lead in degrees), and the
+    agreed decision of each index."""
+    t = raw.time
+    f_held = held_frequency(raw, plan["held"])
+    inputs = differential_edges(t, raw.find("ckin_p"), raw.find("ckin_n"))
+    times, phase = output_phase(crossings(t, raw.find("ph0"), vdd / 2), inputs)
+    leads = []
+    for begin, end, share in plan["steps"]:
+        inside = phase[(times >= begin) & (times < end)]
+        if len(inside) < 2 or np.ptp(inside) > 10:
+            raise MeasureError(f"the ring holds no lock at a detuning of {share:.3f}")
+        leads.append((1 - fin * (1 - share) / (2 * f_held), -float(np.mean(inside))))
+    start = plan["windows"][0][0]
+    times, reads = kept_reads(t, raw.find(select), raw.find("samp_q"), vdd, start, plan["stop"], 2.0 / fin)
+    decisions = index_decisions(times, reads, plan["windows"], cycles_to_time(fin, INDEX_READ_AFTER))
+    return f_held, leads, decisions
+
+
+def two_point_range(first, second):
+    """One-sided locking range from the ring's lead in degrees at two detunings (detuning, lead), the range's
+    centre taken at zero detuning: the lead moves by half the difference of the inverse sines."""
+    (low, lead_low), (high, lead_high) = sorted((first, second))
+    moved = math.radians(lead_high - lead_low)
+    if not 0 < moved < math.pi / 2:
+        raise MeasureError(f"the ring's lead moves {math.degrees(moved):.1f} deg between the two detunings")
+
+    def spread(lock):
+        return (math.asin(high / lock) - math.asin(low / lock)) / 2
+
+    bottom, top = max(abs(low), abs(high)) * (1 + 1e-9), 100.0 * (high - low)
+    if spread(bottom) < moved:
+        return bottom
+    for _ in range(100):
+        middle = (bottom + top) / 2
+        if spread(middle) > moved:
+            bottom = middle
+        else:
+            top = middle
+    return (bottom + top) / 2
+
+
+def sweep_points(fin_centre, f_guess, lock, reach=SWEEP_REACH, repeats=1):
+    """Forwarded-clock pwl points of a sweep run: held and locked at fin_centre, led out to a detuning of
+    -reach L, then up to +reach L and back, repeats times. Returns the points and the start and end of each
+    sweep (up, then down) as [(start, end, rising), ...], with the end of the held part."""
+    high = 2 * f_guess * (1 + reach * lock)
+    low = 2 * f_guess * (1 - reach * lock)
+    held = INJECTION_HELD_NS * 1e-9
+    when = held + cycles_to_time(fin_centre, LOCK_CYCLES)
+    points = held_points(fin_centre, held) + [(when, fin_centre)]
+    when += cycles_to_time(fin_centre, SWEEP_LEAD_CYCLES)
+    points.append((when, high))
+    sweeps = []
+    for _ in range(repeats):
+        for target, rising in ((low, True), (high, False)):
+            end = when + cycles_to_time(fin_centre, SWEEP_CYCLES)
+            points.append((end, target))
+            sweeps.append((when, end, rising))
+            when = end
+    return points, sweeps, held
+
+
+def sweep_run(folder, vdd, band, dac, fin_centre, f_guess, lock, indices):
+    """Locked sweeps of the forwarded clock over the locking range's middle, one up-and-down pair for each
+    phase index given, with injection held at first (see sweep_read)."""
+    points, sweeps, held = sweep_points(fin_centre, f_guess, lock, repeats=len(indices))
+    stop = points[-1][0]
+    schedule = [(0.0, indices[0])]
+    for number, index in enumerate(indices[1:], start=1):
+        schedule.append((sweeps[2 * number][0], index))
+    raw, select, clock = sampler_run(
+        f"beiquad model locked sweep, band {band} dac {dac}, indices {indices}", folder, points, vdd, band, dac,
+        schedule, held, stop)
+    return sweep_read(raw, select, clock, sweeps, held, vdd, fin_centre, len(indices))
+
+
+def locked_span(times, lead, step=SLIP_STEP_DEG):
+    """First and last time of the longest run of output edges over which the ring's lead moves less than step
+    degrees an edge; a sweep that reaches past the locking range slips there, and that part reads nothing."""
+    if len(times) < 2:
+        raise MeasureError("a sweep holds fewer than two output edges")
+    steady = np.abs(np.diff(lead)) < step
+    best, begin = (0, 0), None
+    for position, ok in enumerate(np.r_[steady, False]):
+        if ok and begin is None:
+            begin = position
+        elif not ok and begin is not None:
+            if position - begin > best[1] - best[0]:
+                best = (begin, position)
+            begin = None
+    if best[1] - best[0] < MIN_LOCKED_EDGES:
+        raise MeasureError("the ring holds lock over no part of a sweep")
+    return float(times[best[0]]), float(times[best[1]])
+
+
+def sweep_read(raw, select, clock, sweeps, held, vdd, fin_centre, count):
+    """The held frequency, the ring's lead in degrees, the detuning and whether the detuning rises at each output
+    edge inside the sweeps, and for each index the detuning at its flip in the rising and the falling sweep,
+    with whether its decision followed the ring (1 for a faster ring) or the opposite, and the misreads."""
+    t = raw.time
+    f_held = held_frequency(raw, held)
+    clock_times = np.array([when for when, _ in clock])
+    clock_fin = np.array([fin for _, fin in clock])
+
+    def detuning_at(when):
+        fin = clock_fin[np.searchsorted(clock_times, when, side="right") - 1]
+        return 1 - fin / (2 * f_held)
+
+    inputs = differential_edges(t, raw.find("ckin_p"), raw.find("ckin_n"))
+    times, phase = output_phase(crossings(t, raw.find("ph0"), vdd / 2), inputs)
+    lead = -phase
+    inside = np.zeros(len(times), dtype=bool)
+    upward = np.zeros(len(times), dtype=bool)
+    spans = []
+    for start, end, rising in sweeps:
+        part = (times >= start) & (times < end)
+        held = locked_span(times[part], lead[part])
+        spans.append(held)
+        part &= (times >= held[0]) & (times <= held[1])
+        inside |= part
+        upward |= rising & part
+    detuning = np.array([detuning_at(when) for when in times[inside]])
+
+    flips = []
+    for number in range(count):
+        found = {}
+        for (start, end, rising), (first, last) in zip(sweeps[2 * number:2 * number + 2],
+                                                        spans[2 * number:2 * number + 2]):
+            # a new index reaches the kept decision some cycles after it is set, at the first sweep's start
+            if rising:
+                start += cycles_to_time(fin_centre, INDEX_CYCLES)
+            edges, reads = kept_reads(t, raw.find(select), raw.find("samp_q"), vdd, max(start, first),
+                                      min(end, last), 2.0 / fin_centre)
+            follows = best_split(reads, rising)[1] <= best_split(reads, not rising)[1]
+            try:
+                flip, misread = flip_detuning(edges, reads, detuning_at, rising == follows)
+            except MeasureError:
+                # the flip lies past the end of this sweep, behind the sweep's lag
+                flip, misread = None, None
+            if misread is not None and misread > MAX_MISREADS:
+                # reads that no single change explains hold no crossing
+                flip, misread = None, None
+            found["rising" if rising else "falling"] = (flip, misread, follows)
+        flips.append(found)
+    return f_held, lead[inside], detuning, upward[inside], flips
+
+
+# detector
+
+DETECTOR_SETTLE_NS = 4.0
+DETECTOR_CYCLES = 5
+
+PHASE_DRIVER = """.subckt model_phase_driver in out vdd vss
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends model_phase_driver
+"""
+
+
+def detector_deck(title, header, cells, frequency):
+    """Eight detectors, one at each selection with the swap low and the comparator's clock held, on four
+    phases 90 degrees apart, each a pulse behind 50 ohm and two inverters."""
+    period = 1 / frequency
+    lines = [title, header, cells, PHASE_DRIVER, "vdd vdd 0 {vdd}"]
+    phases = ("ph0", "ph90", "ph180", "ph270")
+    for number, phase in enumerate(phases):
+        lines.append(f"vs_{phase} s_{phase} 0 pulse(0 {{vdd}} {0.2e-9 + number * period / 4:.6e} 40p 40p "
+                     f"{period / 2 - 40e-12:.6e} {period:.6e})")
+        lines.append(f"rs_{phase} s_{phase} d_{phase} 50")
+        lines.append(f"xdrv_{phase} d_{phase} {phase} vdd 0 model_phase_driver")
+    saves = [f"v({phase})" for phase in phases]
+
+    # phase buffers at the lowest and highest trim codes on a fifth phase like ph0, for the step a code
+    lines.append(f"vs_trim s_trim 0 pulse(0 {{vdd}} 0.2e-9 40p 40p {period / 2 - 40e-12:.6e} {period:.6e})")
+    lines += ["rs_trim s_trim d_trim 50", "xdrv_trim d_trim trim_in vdd 0 model_phase_driver"]
+    top = None
+    for label in ("low", "high"):
+        if top is None:
+            _, width = phase_buf_instance("x", "trim_in", "x", 0, cells)
+            top = (1 << width) - 1
+        text, _ = phase_buf_instance(f"xtrim_{label}", "trim_in", f"trim_{label}", 0 if label == "low" else top,
+                                     cells)
+        lines += [text.rstrip(), f"xld_trim_{label} trim_{label} vdd 0 sampler_clock_load",
+                  f"cw_trim_{label} trim_{label} 0 20f"]
+        saves.append(f"v(trim_{label})")
+    lines.insert(4, loop.sampler_clock_load())
+    for selection in range(8):
+        select = " ".join("vdd" if (selection >> bit) & 1 else "0" for bit in (2, 1, 0))
+        lines.append(f"xdet{selection} ph0 ph90 ph180 ph270 {select} 0 0 q{selection} vdd 0 quad_det")
+        lines.append(f".ic v(xdet{selection}.fx)={{vdd/2}} v(xdet{selection}.fy)={{vdd/2}}")
+        saves += [f"v(xdet{selection}.dx)", f"v(xdet{selection}.dy)"]
+    step = math.floor(1e13 / (STEPS_PER_CYCLE * frequency)) / 10
+    lines += [".control", "set num_threads=1", "set filetype=binary",
+              "option method=trap klu reltol=2e-3 vntol=1e-4 abstol=1e-10",
+              f"save {' '.join(saves)}",
+              f"tran {step}p {DETECTOR_SETTLE_NS + (DETECTOR_CYCLES + 0.5) * 1e9 / frequency:.3f}n 0 {step}p",
+              f"write detector.raw {' '.join(saves)}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def whole_cycle_mean(t, v, start, period):
+    """Time-weighted mean of v over the whole periods after start."""
+    cycles = math.floor((t[-1] - start) / period)
+    if cycles < 2:
+        raise MeasureError("fewer than two whole cycles to average")
+    end = start + cycles * period
+    inside = (t > start) & (t < end)
+    times = np.concatenate([[start], t[inside], [end]])
+    values = np.concatenate([[np.interp(start, t, v)], v[inside], [np.interp(end, t, v)]])
+    return float(np.trapezoid(values, times) / (end - start))
+
+
+def trim_steps(raw, vdd, frequency, cells, settle=DETECTOR_SETTLE_NS * 1e-9):
+    """Step a code of tu (rising edge) and td (falling edge) in output degrees, from the phase buffers at the lowest
+    and highest codes; negative when a higher code makes the edge earlier."""
+    _, width = phase_buf_instance("x", "a", "b", 0, cells)
+    top = (1 << width) - 1
+    t = raw.time
+    found = {}
+    for label in ("low", "high"):
+        rising, falling = edge_times(t, raw.find(f"trim_{label}"), vdd / 2, settle)
+        if len(rising) < 2 or len(falling) < 2:
+            raise MeasureError(f"the {label} trim buffer has too few edges")
+        found[label] = (rising[:2], falling[:2])
+    degrees = 360.0 * frequency / top
+    rise = float(np.mean(found["high"][0] - found["low"][0])) * degrees
+    fall = float(np.mean(found["high"][1] - found["low"][1])) * degrees
+    # the model counts 5-bit codes, so a code of a 4-bit buffer is two steps
+    scale = 2 ** (5 - width)
+    return rise / scale, fall / scale
+
+
+def detector_residuals(raw, vdd, frequency, settle=DETECTOR_SETTLE_NS * 1e-9):
+    """Error of each selection's XOR less XNOR average against the phases' own edges, in output degrees of the
+    duty (selections 0 to 3) and of the mean spacing (4 to 7), as the trim path takes them."""
+    t = raw.time
+    waves = {p: raw.find(name) for p, name in enumerate(("ph0", "ph90", "ph180", "ph270"))}
+    edges, period = phase_edges(t, waves, vdd, settle)
+    if abs(period * frequency - 1) > 0.01:
+        raise MeasureError(f"the phases run at {1e-6 / period:.1f} MHz, not {frequency / 1e6:.1f}")
+    found = []
+    for selection in range(8):
+        difference = whole_cycle_mean(t, raw.find(f"xdet{selection}.dx") - raw.find(f"xdet{selection}.dy"),
+                                      settle, period) / vdd
+        if selection < 4:
+            reading = difference * 180
+            actual = edges[("fall", selection)] - edges[("rise", selection)] - 180
+        else:
+            first, second = selection - 4, (selection - 3) % 4
+            reading = difference * 90
+            turn = 360 if second == 0 else 0
+            actual = (edges[("rise", second)] + edges[("fall", second)] + 2 * turn
+                      - edges[("rise", first)] - edges[("fall", first)]) / 2 - 90
+        found.append(reading - actual)
+    return found

@@ -1,0 +1,84 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import bench  # noqa: E402
+
+RING = {"g1_low": 4e-3, "g1_mid": 3e-3, "g1_high": 2e-3, "g2_low": 0.0, "g2_mid": -2e-5, "g2_high": 0.0,
+        "kt_low": 1e-4, "kt_mid": 0.0, "kt_high": -2e-4}
+
+
+def test_band_share_is_linear_between_the_three_bands():
+    assert bench.band_share(RING, "g1", 0) == pytest.approx(4e-3)
+    assert bench.band_share(RING, "g1", 4) == pytest.approx(3.5e-3)
+    assert bench.band_share(RING, "g1", 8) == pytest.approx(3e-3)
+    assert bench.band_share(RING, "g1", 15) == pytest.approx(2e-3)
+    assert bench.band_slope(RING, 12) == pytest.approx(-2e-4 * 4 / 7)
+
+
+def test_step_size_of_four_codes():
+    # band 0 is linear: four codes of 0.4 %
+    assert bench.step_size(RING, 0, 32) == pytest.approx(0.016)
+    # band 8 bends: from code 40, (1 + 12 g1 + 144 g2) / (1 + 8 g1 + 64 g2) - 1
+    expected = (1 + 12 * 3e-3 - 144 * 2e-5) / (1 + 8 * 3e-3 - 64 * 2e-5) - 1
+    assert bench.step_size(RING, 8, 40) == pytest.approx(expected)
+    assert bench.step_size(RING, 8, 40, codes=-4) < 0
+
+
+def flips(rising, falling, follows=True):
+    return {"rising": (rising, 0, follows), "falling": (falling, 0, follows)}
+
+
+def test_adler_fit_and_crossing_from_a_sweep():
+    lock, centre = 0.06, 0.004
+    detuning = np.linspace(-0.04, 0.04, 41)
+    lead = 12.0 + np.degrees(np.arcsin((detuning - centre) / lock)) / 2
+    both = np.r_[detuning, detuning[::-1]]
+    leads = np.r_[lead - 2.0, lead[::-1] + 2.0]
+    rising = np.r_[np.ones(41, bool), np.zeros(41, bool)]
+    found = bench.adler((700e6, leads, both, rising, [flips(0.022, 0.006)]))
+    assert found["lock"] == pytest.approx(lock, rel=5e-3)
+    assert found["centre"] == pytest.approx(centre, abs=3e-4)
+    angle, follows, flip = found["angles"][0]
+    assert flip == pytest.approx(0.014)
+    assert follows
+    assert angle == pytest.approx(math.asin((0.014 - centre) / lock) / 2, abs=3e-3)
+
+
+def test_adler_refuses_an_index_that_flips_both_ways():
+    detuning = np.linspace(-0.04, 0.04, 41)
+    lead = np.degrees(np.arcsin(detuning / 0.06)) / 2
+    mixed = {"rising": (0.01, 0, True), "falling": (0.0, 0, False)}
+    with pytest.raises(bench.BenchError):
+        bench.adler((700e6, np.r_[lead, lead[::-1]], np.r_[detuning, detuning[::-1]],
+                     np.r_[np.ones(41, bool), np.zeros(41, bool)], [mixed]))
+
+
+def test_sweep_lag_and_one_sided_flips():
+    both = flips(0.022, 0.006)
+    assert bench.sweep_lag([both, {"rising": (0.03, 0, True), "falling": (None, None, True)}]) == pytest.approx(0.008)
+    assert bench.index_flip(both, 0.008) == pytest.approx(0.014)
+    assert bench.index_flip({"rising": (0.03, 0, True), "falling": (None, None, True)}, 0.008) == pytest.approx(0.022)
+    assert bench.index_flip({"rising": (None, None, True), "falling": (-0.01, 0, True)}, 0.008) == pytest.approx(-0.002)
+    with pytest.raises(bench.BenchError):
+        bench.sweep_lag([{"rising": (0.03, 0, True), "falling": (None, None, True)}])
+    with pytest.raises(bench.BenchError):
+        bench.index_flip({"rising": (None, None, True), "falling": (None, None, True)}, 0.008)
+
+
+def test_crossing_step_and_the_first_crossing():
+    both = [(0.10, True, 0.01), (0.30, True, 0.02)]
+    one = [None, (0.40, True, 0.03)]
+    assert bench.crossing_step([both, one]) == pytest.approx(0.05)
+    assert bench.first_crossing(one, 0.05) == (pytest.approx(0.20), True)
+    assert bench.first_crossing(both, 0.05) == (0.10, True)
+    with pytest.raises(bench.BenchError):
+        bench.crossing_step([one, one])
+    with pytest.raises(bench.BenchError):
+        bench.first_crossing([None, None], 0.05)
+    with pytest.raises(bench.BenchError):
+        bench.crossing_step([[(0.1, True, 0.0), (0.3, False, 0.0)]])
