@@ -6,7 +6,7 @@ ROWS := endbands sampler
 
 MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all deps cosim model test logic loop loop-open loop-behavioural blocks $(BLOCKS) $(ROWS) signoff plots clean
+.PHONY: all deps cosim model model-bench test logic loop loop-open loop-behavioural blocks $(BLOCKS) $(ROWS) signoff plots clean
 
 all: cosim test
 
@@ -48,6 +48,10 @@ loop-behavioural: cosim
 
 $(ROWS):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the model bench: block runs at the corner, the fit, then the model's start-up, tracking and ramps
+model-bench: deps cosim model
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # block benches that feed no row
 $(BLOCKS):

@@ -6,7 +6,8 @@ concrete cases by hand. The first review found eight faults, which the plan carr
 more cases. After the first closed loop on transistors the netlists, benches and waveforms were reviewed again
 (cases 9 to 15), the revised sampler and centring were worked through by hand (cases 16 to 20), and the block
 benches were run at the temperature extremes of each process corner (cases 21 to 23). The sampler's rework
-gave cases 24 to 27. The tables keep each finding with its failing case, its severity, the fix, and the test
+gave cases 24 to 27, and a review of the loop at three corners and of the revised plan gave cases 28
+to 45. The tables keep each finding with its failing case, its severity, the fix, and the test
 or run that covers it. Status is *met* where that test or run exists and passes, *pending* where it is listed
 in signoff/pending, and *to come* where it arrives with the part it guards.
 
@@ -29,9 +30,9 @@ First review
      - high
      - Centring after lock parks the DAC midway between the two lock edges found by counting, then a 4-bit sampler
        offset trim is set there. inj_p, inj_n and sclk come from identical buffers with equal loads.
-     - Ring bench printing the locked phase at band 8 (lock_phase_b8_d32_deg, tt only so far), the model's
-       drift rows and a logic bench case for centring. Pending: centring, the corners and the model. The rx's
-       three identical buffers are built. Loaded with the ring's injection inputs and the sampler's clock input,
+     - The model's drift rows and the logic bench's zero-detuning check. Centring by the lock edges gave way to
+       zero detuning found by counting (case 37). The logic bench meets it (``make logic``, model); the
+       model's rows are pending with the model bench. The rx's three identical buffers are built. Loaded with the ring's injection inputs and the sampler's clock input,
        sclk follows inj_p by 12.2 ps on the rising edge and 2.3 ps on the falling edge at tt (``make rx``,
        schematic), because the sclk loads are heavier.
    * - 2
@@ -47,14 +48,15 @@ First review
      - Free-running counter with 32-clock windows, confirmation during acquisition, loop bench entered at acquisition
        and run for 2.2 µs.
      - Loop bench, rows loop_lock_typical and loop_lock, entered at acquisition (its run length is revised by
-       case 10). Pending: in the first attempts the loop held lock without slips, but the sampler's crossing lay
+       cases 10 and 34). Pending with cases 32 and 45: in the first attempts the loop held lock without slips, but the sampler's crossing lay
        far from the middle of the locking range, so the DAC walked away from its preset (design notes of the
        closed loop, and case 9).
    * - 4
      - An input between two band centres locks in both bands, both count 128, and the residue can be a full step.
      - medium
      - Band refinement with the DAC parked half a step above 32 and one more decision.
-     - Logic bench case with the input midway between two band centres. To come with the band search (pending).
+     - Logic bench case with the input midway between two band centres. Met (``make logic``, model): the
+       32-clock count at DAC 32 picks the nearer band and two 128-clock counts set the DAC.
    * - 5
      - Sixteen bands of 4 % and a ±7 % DAC give a tuning ratio of 2.23 against the 1.85 corner spread of f0.
      - high
@@ -67,7 +69,8 @@ First review
      - high
      - Fourth spacing measured and closed by a common shift, each search in both swap states with the codes
        averaged, a final half-step decision.
-     - Trim rows over mismatch with all four spacings printed. To come with the trim logic and bench (pending).
+     - Trim rows over mismatch with all four spacings printed. The trim logic is built and meets its cases in
+       the logic bench (``make logic``, model); the trim bench is to come (pending).
    * - 7
      - Trim on transistors at the planned rate, lockmap by chirps and the model's ramps would not fit in CI.
      - high
@@ -254,7 +257,8 @@ Review of the revised sampler and centring
      - high
      - The sampling instant is the track-and-hold edge, which drifts by at most 10 ps. A last test with the
        DAC moved by half a phase step keeps the nearer code. The budget is 0.35 of 0.5.
-     - Model row drift_detune with the sampler's measured crossing drift. Pending: no model yet.
+     - Model row drift_detune with the sampler's measured crossing drift. Pending with the model bench, which
+       gave 0.464, 0.487 and 0.160 at tt, ss_hot and ff_cold in scratch runs on the previous ring (model).
    * - 19
      - At band 8 the DAC reaches +11.7 % above code 32 at tt, but only +9.1 % and -11.7 % at ss_hot, where its
        gain falls to 0.34 % a code. With the input 5 % above the band after refinement the upper lock edge lies
@@ -264,15 +268,16 @@ Review of the revised sampler and centring
      - The DAC reaches at least -14 % and +14 % at every band and corner, and refinement parks the DAC at the
        code that the last count predicts.
      - Lockmap prints the reach of every band, and the model's drift rows also run at clocks midway between
-       band centres. Pending: no lockmap bench and no model yet. On the present ring (case 21) the DAC reaches
-       -12.5 % and +9.8 % at band 8 at tt (``make ring``), still short (dac_reach).
+       band centres. Pending: no lockmap bench yet, and the model bench is pending. The end-band rows
+       dac_reach_up and dac_reach_down judge bands 0 and 15 (case 43).
    * - 20
      - Trim takes 108 decisions once the half-step decisions are counted, each waiting 5 τ with τ up to 72 ns
        hot, so trim ends near 47 µs against 40.
      - medium
      - Waits scale with the step, from 4.2 τ for the MSB down to 1.4 τ. Trim takes 20 µs and ready rises at
        28.5 µs.
-     - Model row trim_time. Pending: the trim logic and the model are not built yet.
+     - Model row trim_time. The logic bench reaches ready at 35.5 us at 1.0 GHz (``make logic``, model); the
+       model's row is pending with the model bench.
 
 Temperature extremes of each corner
 -----------------------------------
@@ -386,3 +391,168 @@ more findings.
      - Sampler and loop benches at ss_hot: band 15, centre 22, 0 of 72 wrong reads, and the closed loop
        locks (DAC 18 to 19, ``make loop CORNER=ss_hot``). Met. The search with the injection held and the
        clock running is pending (injection_hold).
+
+Review of the loop at three corners
+-----------------------------------
+
+The landed loop, sampler, ring, bias and bench code were read again as netlists and scripts, and parts were run
+again: the end-band bench at every corner, a ring deck at ss_hot with probes on the tails and injection gates,
+m= against repeated instances, the behavioural loop with a random sampler over 20 seeds, the tests with single
+changes applied to copies of the bench code, and the bench costs recomputed from measured rates. A later
+review of the revised plan worked small models of the counter and the acquisition loop (cases 41 to 45).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - 28
+     - The band code switched capacitance alone, so its steps were uneven (4 % at band 0, 11 % at band 15), and
+       the band that the specification describes, capacitors and tail-current segments switched together, was
+       not built.
+     - high
+     - Tail-current segments switched with the capacitors, sized for about equal steps of at most 7.8 %, with
+       f0 at fixed codes still within 6 % from -40 to 125 °C at every band.
+     - Row band_step (end-band bench, every band at the corner's temperature) with ring_drift. Pending: the ring now switches capacitors and current segments together, with steps of 7.03 to 7.67 % at tt and 7.34 to 8.03 % at ss_hot (``make ring``); the row reads 7.87 and 8.23 % at tt and ss_hot against 7.8 % (``make endbands``, schematic). ring_drift is met.
+   * - 29
+     - The ring had no margin for drawing. Band 15 at DAC 32 ran at 728 MHz at ss_hot; at 0.8 of that once
+       extracted, and with L, the upper lock edge at DAC 63 lies near 680 MHz. A fixed 40 fF a node stood where
+       the layout's capacitance will be, and band 0 at ff_cold ran at 482 MHz against 500.
+     - high
+     - Wire loads estimated from a floorplan of the drawn cell and the fixed capacitor cut by that amount; the
+       tuning ratio widened until both end-band rows hold with the ring nodes' wire load doubled.
+     - Rows endband_high_doubled and endband_low_doubled with the ring nodes' wire load doubled, and the floorplan table in the ring_core notes. Met at tt, ss_hot and ff_cold: band 15 at least 853 MHz and band 0 at most 463 MHz with the load doubled (``make endbands``, schematic).
+   * - 30
+     - The tails and the injection source sat in triode at ss. The tail averaged 0.27 V (0.08 V at its lowest)
+       and the injection source 62 to 80 mV, so the source gave 43 to 60 % of its mirrored current and the tail
+       current swung 237 to 575 µA each cycle. L followed the tail's common mode rather than the bias.
+     - high
+     - At least 0.3 V across every tail, injection and DAC current source at ss, 1.71 V, -40 and 125 °C.
+     - Row ring_headroom at ss, 1.71 V, -40 and 125 °C. Pending: 0.21 V at band 15, DAC 63, 125 °C free-running, and the locked state does not lock there (``make endbands CORNER=ss_hot``).
+   * - 31
+     - The injection gates swung above the supply, 0.36 to 2.18 V at ff, 1.89 V, 125 °C, through 200 fF onto a
+       gate biased at 0.6 vdd. The rx bench hid it by loading inj_p with ideal sources.
+     - high
+     - Gate swing held inside the supply, and the rx bench loaded with the ring's own injection inputs.
+     - Row injection_gate_swing at ff, 1.89 V, both temperatures; the rx bench loads inj_p and inj_n with the ring core itself. Met: 1.573 V at most (``make endbands CORNER=ff_cold``, schematic).
+   * - 32
+     - The loop verdict could not fail for a sampler that decides nothing. Its preset lay 4 codes inside a
+       locking range about 28 codes wide, and a random sampler in the behavioural loop raised the lock flag in
+       20 of 20 seeds. On transistors the loop steered, but to the wrong place: at tt the DAC dithered round
+       code 29 while the crossing measured open loop lay at 32.
+     - high
+     - The preset lies at least 8 codes from the crossing code measured at that corner in the same deck, from
+       below at tt and ff_cold and from above at ss_hot, and locked also needs the DAC to reach that crossing
+       code (case 45). The bench prints the DAC trace.
+     - loop_lock_typical and loop_lock with the revised verdict; a test in which a random-sampler trace of the behavioural loop reads 0 (pytest, 40 of 40 seeds read 0 in a scratch run). Pending: the first run of the revised bench held lock 2.0 codes below its crossing, because the open-loop runs drove the code lines from ideal sources and the closed loop through kit buffers; the open-loop runs now drive them through the same buffers.
+   * - 33
+     - The phase sweep held each index for 2.25 output cycles and read it after 1.25, but a new index reaches
+       the kept decision up to two cycles later, so every transition read one index late. At 1.4 GHz, tt the
+       judged pair (indices 30 and 31) crossed at +1.98° and +4.25°, both on one side of zero detuning.
+     - high
+     - Each index held at least 4.5 output cycles and read after 2.5, and the sampler bench fails unless the
+       judged pair's crossings lie on opposite sides of zero detuning.
+     - The loop bench's sweep holds each index 4.5 output cycles and reads after 2.5; the sampler bench exits with an error unless its pair brackets zero detuning. Met at tt, ss_hot and ff_cold in the sampler bench (``make sampler``, ring of 17:30).
+   * - 34
+     - The closed loop's run was capped at 1300 ns whatever the clock, while its timing scales with the logic
+       clock (fin/16). A run at 1.0 GHz could not hold the flag for 100 cycles before the cap.
+     - medium
+     - The cap counted in logic clocks and scaled with the input clock, and the reason printed when a run ends
+       unfinished.
+     - The behavioural loop (``make loop-behavioural``) runs at 1.0 and 1.4 GHz with the cap in logic clocks (170), locking 1295.8 and 925.5 ns after the entry (model). Met.
+   * - 35
+     - The tests did not reach the arithmetic behind the rows. With min changed to max in the end-band pick, the
+       zero-detuning sign flipped, the centre code's gain scaled by 16, the sampling or sel edge swapped, or the
+       lock window halved or its spread doubled, every test still passed.
+     - medium
+     - That arithmetic moved out of the benches' main functions into functions with known-answer tests that
+       catch each of these changes.
+     - pytest: known-answer tests in the end-band, loop, sampler and model benches, each shown to fail with the listed single changes applied to a copy. Met.
+   * - 36
+     - CI could not fit its budget. The first bench budgets added up to about 500 core-minutes with trim's ten
+       samples, the faults' reruns and the ripple row at every corner, and the measured rates were worse.
+     - high
+     - A CPU budget for each bench summing to 200 core-minutes, each new bench's CPU measured at one corner
+       before the next is built, and leaner methods for lockmap, trim, the model and agreement.
+     - Every bench prints its CPU time; the README gives each bench's share in the whole CI run. Pending: the loop bench runs at tt alone, and the loop and model benches are over their shares.
+   * - 37
+     - A 6-bit DAC cannot reach both lock edges, so centring by a search of the edges parks off centre. At band
+       8, tt the ring holds lock from -5.4 % to +15.8 % of f0 round code 32 against a reach of +9.8 %.
+     - high
+     - Zero detuning is found by counting with the injection held: a 32-clock count predicts the code from the
+       nominal DAC gain, and two 128-clock counts correct it; the sampler's phase search runs there.
+     - The logic's zero-detuning counts and the logic bench's start cases (zero-detuning code within 2 codes of the model's). Met in the logic bench (``make logic``, model).
+   * - 38
+     - The residual-detuning budget took 10 ps of crossing drift, but the crossing moved 21.6 ps at ss_hot and
+       the ring's zero-detuning phase alone 38 ps, so the terms sum to 0.43 to 0.51 of the 0.5 allowed.
+     - high
+     - The model takes the crossing's drift at each corner from that corner's own block runs, so drift_detune
+       judges the real figure. The sampler's drift rows stay open.
+     - The model bench measures the crossing's drift at each corner in its own sampler runs. Pending: the bench stops at tt on the present ring (the sampler's decisions at 125 °C); the scratch runs on the previous ring gave 2.7, 17.3 and 5.8 ps.
+   * - 39
+     - The agreement figure as first defined depended on where the step fell. The locked ring settles in about
+       three output cycles, and a pointwise largest difference moved between 8 and 47 % with the step's timing
+       alone.
+     - medium
+     - Codes held through the window, each step applied at an input edge in both runs, and the cycle-averaged
+       output phase compared from the second output cycle on.
+     - To come with the agreement bench.
+   * - 40
+     - The planted XNOR-resistor fault could not be caught. The filter's DC gain is one, so half the resistance
+       leaves every settled average as it was.
+     - medium
+     - A slip with a DC effect in its place: the detector's fourth spacing pair wired as (ph270, ph90), its catch
+       confirmed at tt first.
+     - To come with the trim bench: the detector pair fault is listed as a part not built.
+   * - 41
+     - The first CPU table could not be met at measured rates. The 32 free-running runs alone cost the lockmap
+       21 core-minutes, its edges 120 to 500, the model's two ramps a corner 16 to 29, and ripple over 1 µs of
+       whole deck 14 to 18 a corner.
+     - high
+     - Lockmap edges from L fitted to the locked phase at two detunings, one ramp a clock, ripple from two static
+       runs, both agreement steps in one run, the injection fault aimed at a model row at tt, and the specification's
+       two runs where a corner's closed loop passes 30 minutes.
+     - The lockmap, ripple and agreement benches and the injection fault are to come; the loop bench runs the specification's two runs at ss_hot and ff_cold once built. Pending.
+   * - 42
+     - The logic has no time reference, so trim's waits are clock counts. Sized for the slowest clock they make
+       trim too long at 1.4 GHz; sized for the fastest (87.5 MHz) they last 1.4 times longer at 1.0 GHz, and
+       ready came at about 42 µs against 40.
+     - high
+     - Waits counted for 87.5 MHz and scaled to the step, and the second swap state's search started from the
+       first one's code, four codes either side.
+     - Model trim_time at 1.0, 1.2 and 1.4 GHz, and the logic bench's start cases (ready within 40 us). Met in the logic bench (35.5 us at 1.0 GHz); the model's row is pending with the model bench (35.60 us in a scratch run on the previous ring).
+   * - 43
+     - Steps of at most 6.7 % give a tuning ratio of 2.65, but band 15 must reach about 880 MHz at ss_hot for
+       drawing while band 0, which spreads 1.76 between ss_hot and ff_cold, stays under 500 MHz; that needs 3.1.
+       And ±14 % of reach with an LSB of L/16 at L = 6.6 % cannot fit in 31 codes.
+     - high
+     - Steps up to 7.8 %, a DAC reach of ±14.5 % with an LSB of about 0.45 % (at most L/14 at the smallest L), and
+       segments weighted against the compression of the DAC's upper half.
+     - Rows band_step, dac_reach_up and dac_reach_down. Pending: the ring reaches -16.0 % or more down but +13.70 to +14.38 % up at band 15, 125 °C, against 14.5 % (``make endbands``).
+   * - 44
+     - One 128-clock count does not land within 1.5 LSB. The counter's synchronised samples make each count good
+       to ±1, rounding adds 0.5, and a 15 % gain error on the first correction leaves up to 2.8 LSB.
+     - high
+     - Two 128-clock counts after the 32-clock one, each followed by a correction; band-search windows of 8, 8,
+       16 and 16 clocks and the lock flag at the first reversal after the phase search keep lock near 8.5 µs.
+     - The logic bench's start case midway between two band centres and the zero-detuning check through the ZCODE register. Met (``make logic``, model); the model's lock_time is pending with the model bench.
+   * - 45
+     - The first revised verdict judged the mean DAC code over the last 100 cycles, but after the flag the
+       tracking gear moves the DAC 1/64 code an update, so it judged only the code at the first reversal, and a
+       clean loop would fail about one run in eight on the crossing's ±0.5-code measurement.
+     - medium
+     - The verdict judges the mean of the DAC's last two turning points within 1.5 codes of the crossing code
+       measured in the same deck.
+     - loop_lock_typical; pytest known-answer cases of the turning-point mean. Met as a test; the row is pending (case 32).
+
+Lesser findings of the same reviews: the band bank's off capacitors floated their bottom plates below ground and
+forward-biased the switch junctions (met: each off capacitor's bottom plate is tied to its node, and the plates stay between 0.45 and 1.85 V (ring notes)); some DAC switch comments gave a wrong reason (met with the DAC's redesign); the sampler's
+multiplied devices carried one unit's mismatch in a mismatch run (met: mult= beside m= on the sampler's multiplied devices, with identical figures at tt); vbn carried a wire load in two
+blocks (met: vbn's wire load is counted once, in the bias block); the behavioural loop wired a 6-bit phase code into the 7-bit wrapper (met: the behavioural loop uses the wrapper's 7-bit phase code); the README's lock
+time said after the acquisition entry but was measured from time zero (met: the loop bench times the lock from the acquisition entry); with the injection held the hold
+capacitors still switch at the injection rate, so the zero-detuning count is checked at codes round zero
+detuning (pending as sampler_hold_pull: the hold capacitors pull the held ring by about 1.4 % at tt in the ring bench's stand-in).

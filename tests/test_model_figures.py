@@ -7,12 +7,49 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import figures  # noqa: E402
 
-CASES = Path(__file__).resolve().parent / "cases"
+# an event dump in the form ngspice writes for the digital nodes, a lock flag, ready and two bits of each code
+DUMP = """\
+$timescale 1 ps $end
+$var wire 1 ! d_lock $end
+$var wire 1 " d_ready $end
+$var wire 1 # band1 $end
+$var wire 1 $ band0 $end
+$var wire 1 % dac1 $end
+$var wire 1 & dac0 $end
+$enddefinitions $end
+$dumpvars
+0!
+0"
+0#
+0$
+0%
+0&
+$end
+#1000000
+1&
+#2000000
+0&
+1%
+#8500000
+1!
+#20000000
+1"
+#30000000
+0!
+#31000000
+1!
+#40000000
+1$
+#41000000
+0$
+#50000000
+1#
+"""
 
 
 @pytest.fixture(scope="module")
 def events():
-    return figures.read_vcd((CASES / "model_events.vcd").read_text())
+    return figures.read_vcd(DUMP)
 
 
 def test_lock_and_trim_time_from_the_dump(events):
@@ -43,13 +80,13 @@ def test_drift_lost_counts_drops_and_band_changes_after_ready(events):
 
 
 def test_a_garbled_dump_fails():
-    text = (CASES / "model_events.vcd").read_text().replace("1&\n#2000000", "7&\n#2000000")
+    text = DUMP.replace("1&\n#2000000", "7&\n#2000000")
     with pytest.raises(figures.FigureError):
         figures.read_vcd(text)
     with pytest.raises(figures.FigureError):
         figures.read_vcd("$enddefinitions $end\n")
     with pytest.raises(figures.FigureError):
-        figures.bus_changes(figures.read_vcd((CASES / "model_events.vcd").read_text()), ["dac2", "dac1"])
+        figures.bus_changes(figures.read_vcd(DUMP), ["dac2", "dac1"])
 
 
 def staircase(start, times):

@@ -92,7 +92,7 @@ On a fresh machine with the tools below, two commands do all the set-up:
 | command | what it does |
 |---|---|
 | `make loop` | builds the co-simulated logic and runs the closed loop on transistors at tt (about 25 minutes of CPU; the open-loop runs take up to four cores, the closed loop one) |
-| `make test` | installs the Python packages, runs the tests of the measurement code, then the logic bench in Icarus and Verilator |
+| `make test` | installs the Python packages, runs the tests of the measurement code, then the logic bench around its model of the ring in Verilator and Icarus, with the reset test |
 
 `make endbands` and `make sampler` run the benches behind the project's own rows, and `make ring`, `make rx`
 and the other block names run a block bench that feeds no row, through the design-time configuration
@@ -119,7 +119,8 @@ order.
 | signoff | sign-off, and `signoff sim` for single benches |
 | ngspice 45 with XSPICE d_cosim | every analog bench |
 | Verilator 5 with g++ | the logic inside ngspice, and the logic bench |
-| Icarus Verilog | the logic bench and its check that no output is unknown in reset |
+| OpenVAF | the model's Verilog-A ring and trim path, built by `make model` |
+| Icarus Verilog | the logic bench again and its reset test, where an unknown output can show |
 | Python 3 with NumPy and pytest | bench scripts, measurements and their tests |
 | SKY130 (sky130A under $PDK_ROOT) | devices, and the kit buffers between logic and analog |
 
@@ -130,6 +131,7 @@ order.
 | spice/ | one block a file, and beiquad_analog.sp, the analog top level that the benches include |
 | benches/ | the benches behind rows, design.toml with the block benches that feed none, the co-simulation wrapper and the measurement code |
 | rtl/, tb/ | the logic in SystemVerilog and its bench |
+| model/ | the behavioural model: Verilog-A ring and trim path, deck writer, block runs, fit and figures |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, logic reference, design notes and plots |
 | tests/ | pytest for the measurement code, with the inputs it writes in tests/cases/ |
