@@ -6,9 +6,9 @@ differential ring and delivers four phases at 500 to 700 MHz. It runs from one 1
 -40 to 125 °C on SKY130.
 
 Every figure below names the run that made it and whether it is schematic, extracted or model. This
-version has only schematic figures, most of them at the typical corner (tt, 1.8 V, 27 °C). Locking range
-per band and corner, trim results, drift tracking and the jitter estimate are not measured yet, and
-signoff/pending lists each of them with its reason.
+version has schematic figures of the transistor benches and model figures of the behavioural loop and the
+logic bench, nothing extracted. Locking range per band and corner, trim results on transistors, total power
+and the jitter estimate are not measured yet, and signoff/pending lists each of them with its reason.
 
 Operating conditions
 --------------------
@@ -39,12 +39,16 @@ Analog ports
    * - ckin_p, ckin_n
      - in
      - forwarded clock, terminated by 50 Ω per side to vss
+   * - inj_en
+     - in
+     - injection enable; low holds both injection gates at their bias level, so the ring runs free
    * - band[3:0], dac[5:0]
      - in
-     - ring band and DAC codes from the logic
+     - ring band (capacitors and tail-current segments together) and DAC codes from the logic
    * - tu/td[3:0] for each phase
      - in
-     - rising and falling edge trims of each phase buffer, code 8 at the centre
+     - rising and falling edge trims of each phase buffer, code 8 at the centre (the logic's five-bit codes
+       less their least significant bit until the buffers take five bits)
    * - samp_quad[1:0], samp_code[4:0]
      - in
      - sampler phase, the quadrant and the angle within it (32 steps of about 2.8°)

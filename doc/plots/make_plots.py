@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Writes the datasheet plots from the tt runs of `make ring` and `make loop` (or `make signoff`) in build/signoff,
-or from the closed-loop raw file given as the first argument, with the run's name as the second. Each title names
-the run it comes from."""
+"""Writes the datasheet plots from the tt runs of `make ring` (or the model bench) and `make loop` (or `make
+signoff`) in build/signoff, or from the closed-loop raw file given as the first argument, with the run's name as
+the second. Each title names the run it comes from."""
 import re
 import sys
 from pathlib import Path
@@ -19,6 +19,7 @@ from measure import crossings, decode_bus, differential_edges, first_high, outpu
 OUT = Path(__file__).resolve().parent
 BUILD = ROOT / "build/signoff"
 RING_LOGS = "*.sim.ring/spec/ring/tt/command.log"
+MODEL_LOGS = "*/spec/model/tt/command.log"
 LOOP_RUNS = ("*.sim.loop/spec/loop/tt*/loop/run.raw", "*/spec/loop/tt*/loop/run.raw")
 STAMP = {"Software": "doc/plots/make_plots.py", "Description": "generated from the tt runs of the ring and loop benches"}
 
@@ -33,10 +34,12 @@ def figures(path):
 def tuning():
     # make ring writes under build/signoff; a run given its own --out folder writes under build
     found = list(BUILD.glob(RING_LOGS)) + list((ROOT / "build").glob("*/spec/ring/tt/command.log"))
+    found += list(BUILD.glob(MODEL_LOGS))
     logs = sorted(found, key=lambda path: path.stat().st_mtime, reverse=True)
     if not logs:
-        raise SystemExit(f"no ring run at tt under {BUILD}")
+        raise SystemExit(f"no ring or model run at tt under {BUILD}")
     values = figures(logs[0])
+    source = "model bench block runs" if "/model/" in str(logs[0]) else "make ring"
     fig, axes = plt.subplots(figsize=(4.5, 3.2), dpi=110)
     for band in (0, 8, 15):
         codes = [0, 32, 63]
@@ -44,7 +47,7 @@ def tuning():
     axes.axhspan(500, 700, color="0.9", label="output range")
     axes.set_xlabel("DAC code")
     axes.set_ylabel("f0 (MHz)")
-    axes.set_title("ring f0, schematic, tt, make ring", fontsize=9)
+    axes.set_title(f"ring f0, schematic, tt, {source}", fontsize=9)
     axes.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(OUT / "tuning_tt.png", metadata=STAMP)
