@@ -70,156 +70,209 @@ The logic's ports and registers are in the logic reference.
 Results
 -------
 
-Schematic figures come from hand-written netlists with junction areas and estimated wire loads, and no
-layout. The run is the make target at the corner given, which calls ``signoff sim`` on the bench of that
-name, with the bench's own parameters named in the figure.
+Schematic figures come from hand-written netlists with junction areas and wire loads estimated from a
+floorplan, and no layout. Model figures come from the behavioural loop (model/) or from the logic bench's
+nominal model of the ring. Unless the run names another, a figure comes from the whole CI run of the netlists
+and benches of this version, and the make target reruns it at the corner given.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Block
+     - Figure
      - Value
-     - Corner
      - Run
      - Kind
-   * - Closed loop locked (loop.locked) from 4 DAC codes below the centre with a 30° phase error, 1.4 GHz
-     - 1: lock flag at 1079.8 ns, DAC 26 to 29 (centre 30), 0.20° peak to peak over the last 100 cycles, no slip
-     - tt
-     - ``make loop`` (band 12, phase index 30)
+   * - whole IP
+     - closed loop at 1.4 GHz entered at acquisition 8 codes below the crossing code with a 30° output phase error (row loop_lock_typical, at least 1): loop.locked
+     - 1
+     - ``make loop`` (band 9, phase index 23, preset 24)
      - schematic
-   * - Closed loop locked, as above
-     - 1: lock flag at 900.0 ns, DAC 18 to 19 (centre 22), 0.26° peak to peak, no slip
-     - ss_hot
-     - ``make loop CORNER=ss_hot`` (band 15, phase index 31)
+   * - whole IP
+     - zero-detuning code (free-running, injection held, clock running) / crossing code of the kept decision with injection on / L in codes / residual detuning over L
+     - 31.25 / 32.15 / 13.2 / 0.068
+     - ``make loop``, open-loop runs in the closed loop's deck
      - schematic
-   * - Closed loop locked, as above
-     - 1: lock flag at 908.0 ns, DAC 28 to 29 (centre 32), 0.20° peak to peak, no slip
-     - ff_cold
-     - ``make loop CORNER=ff_cold`` (band 8, phase index 28)
+   * - whole IP
+     - DAC trace from the entry; mean of its last two turning points; lock flag after the entry; output phase over the last 100 cycles; slips there
+     - 24 up to 32, then 31; 31.5; 834 ns; 1.5° peak to peak; 0
+     - ``make loop``
      - schematic
-   * - Sampler step between the crossings of the two phase indices either side of the middle of the locking
-       range (at most 6°)
-     - 2.27° (tt), 3.51° (ss_hot), 3.01° (ff_cold)
-     - tt, ss_hot, ff_cold
-     - ``make sampler``, 1.4 GHz
+   * - whole IP
+     - sampler's kept decision over the 128 phase indices at zero detuning: indices between its two changes (row sampler_sweep, 63 to 65)
+     - 64 at tt
+     - ``make loop``
      - schematic
-   * - Sampler kept reads wrong or unresolved at DAC codes 1.2° or more from those crossings
-     - 0 of 67 (tt), 0 of 72 (ss_hot), 0 of 61 (ff_cold)
-     - tt, ss_hot, ff_cold
-     - ``make sampler``, 1.4 GHz
+   * - whole IP
+     - loop bench at ss_hot and ff_cold (row loop_lock)
+     - not run: the closed loop on transistors passes 30 minutes of one core, and the specification's two runs that stand in its place are not built
+     - ``make loop CORNER=ss_hot``
+     - -
+   * - logic
+     - failed checks / cases / clean calibration failure out of band / unknown output bits after reset (rows logic_bench, logic_cases, calibration_fails_cleanly, logic_reset)
+     - 0 / 18 / 1 / 0
+     - ``make logic`` (Verilator and Icarus, nominal model of the ring)
+     - model
+   * - logic
+     - reset to lock flag / to ready at 1.0 GHz, logic bench
+     - 8.7 / 35.5 us
+     - ``make logic``
+     - model
+   * - whole IP
+     - reset to lock flag, worst of 1.0, 1.2 and 1.4 GHz (row lock_time, at most 10 us)
+     - 8.66 us (tt), 8.43 us (ff_cold); the bench stops at ss_hot
+     - ``make model-bench``
+     - model
+   * - whole IP
+     - reset to end of trim, worst of the three (row trim_time, at most 40 us)
+     - 35.35 us (tt), 35.12 us (ff_cold)
+     - ``make model-bench``
+     - model
+   * - whole IP
+     - tracking bandwidth, 1/(2 pi t63) for a 4-LSB step (row track_bandwidth, at most 200 kHz)
+     - 8.75 kHz (tt), 8.82 kHz (ff_cold)
+     - ``make model-bench``
+     - model
+   * - whole IP
+     - losses of lock and band changes through -40 to 125 °C at 10 °C/ms, upward, at 1.0 GHz, 1.4 GHz and midway between band centres (row drift_lock, 0)
+     - 0 (tt), 0 (ff_cold)
+     - ``make model-bench``
+     - model
+   * - whole IP
+     - largest residual detuning over L through those ramps (row drift_detune, at most 0.5)
+     - 0.198 (tt), 0.295 (ff_cold)
+     - ``make model-bench``
+     - model
+   * - ring_core
+     - one-sided locking range fitted to the locked phase at 125 / -40 °C (row fit_lock_range at tt, at least 6.6 %)
+     - 4.52 / 5.63 % (tt); 5.51 / 7.00 % (ff_cold)
+     - ``make model-bench`` (block runs)
      - schematic
-   * - Sampler crossing drift from -40 to 125 °C with band and code fixed, against zero detuning / against
-       the sclk edge (each at most 10 ps; met at ff_cold only)
-     - 13.5 / 17.0 ps (tt, band 12); 21.6 / 14.6 ps (ss_hot, band 15); 9.2 / 6.6 ps (ff_cold, band 8)
-     - tt, ss_hot, ff_cold
-     - ``make sampler``, 1.4 GHz
+   * - ring_core
+     - sampler crossing drift over the ramp, as the model takes it
+     - 18.2 ps (tt), 6.0 ps (ff_cold)
+     - ``make model-bench`` (block runs)
      - schematic
-   * - Ring f0, band 0 at DAC 0 / 32 / 63
-     - 320.5 / 366.1 / 401.7 MHz
-     - tt
-     - ``make ring``
+   * - ring_core
+     - f0 at band 0 / 8 / 15, DAC 0, 32 and 63, tt, injection held, top-level loads
+     - 301.8, 374.4, 441.6 / 533.2, 655.6, 767.2 / 905.5, 1096.2, 1260.7 MHz
+     - ``make model-bench`` (block runs)
      - schematic
-   * - Ring f0, band 8 at DAC 0 / 32 / 63
-     - 476.7 / 545.0 / 598.6 MHz
-     - tt
-     - ``make ring``
+   * - ring_core
+     - highest f0, band 15, DAC 63, ff_cold
+     - 1507.0 MHz
+     - ``make model-bench CORNER=ff_cold``
      - schematic
-   * - Ring f0, band 15 at DAC 0 / 32 / 63
-     - 829.6 / 947.5 / 1038.7 MHz
-     - tt
-     - ``make ring``
-     - schematic
-   * - Ring f0, band 15 at DAC 32, with the top level's loads on the ring, slowest of the corner's temperature,
-       -40 and 125 °C (at least 700 MHz)
-     - 903.0 / 728.2 / 1112.8 MHz
-     - tt / ss_hot / ff_cold
+   * - ring_core
+     - slowest band 15 at DAC 32 over the corner's temperature, -40 and 125 °C (row endband_high, at least 700)
+     - 1044.6 / 909.9 / 1220.6 MHz (tt / ss_hot / ff_cold)
      - ``make endbands``
      - schematic
-   * - Ring f0, band 0 at DAC 32, as above, fastest (at most 500 MHz)
-     - 363.7 / 273.4 / 481.9 MHz
-     - tt / ss_hot / ff_cold
+   * - ring_core
+     - fastest band 0 at DAC 32, as above (row endband_low, at most 500)
+     - 376.4 / 299.7 / 481.7 MHz
      - ``make endbands``
      - schematic
-   * - Ring f0 at fixed codes (DAC 32), largest change from -40 to 125 °C over bands 0, 8 and 15 (at most 6 %)
-     - 3.33 / 3.52 / 5.35 %
-     - tt / ss_hot / ff_cold
+   * - ring_core
+     - the same with the ring nodes' wire load doubled (rows endband_high_doubled, endband_low_doubled)
+     - 978.1 / 853.4 / 1144.3 MHz and 362.6 / 289.5 / 462.8 MHz
      - ``make endbands``
      - schematic
-   * - DAC gain at band 8 near code 32
-     - 0.354 % of f0 a code, -12.5 % to +9.8 % over the span
-     - tt
+   * - ring_core
+     - largest change of f0 at DAC 32 from -40 to 125 °C, bands 0, 4, 8, 12 and 15 (row ring_drift, at most 6 %)
+     - 4.68 / 4.07 / 5.18 %
+     - ``make endbands``
+     - schematic
+   * - ring_core
+     - largest band step at DAC 32 (row band_step, at most 7.8 %)
+     - 7.87 / 8.23 / 7.29 % (band 13 each)
+     - ``make endbands``
+     - schematic
+   * - ring_core
+     - DAC reach from code 32, least over bands 0 and 15 and the three temperatures, up / down (rows dac_reach_up, dac_reach_down, at least 14.5 %)
+     - 14.18 / 16.66 %, 14.38 / 17.13 %, 13.70 / 16.00 %
+     - ``make endbands``
+     - schematic
+   * - ring_core
+     - lowest current-source voltage at ss, 1.71 V (row ring_headroom, at least 0.3 V)
+     - not measured locked (band 10, DAC 63 does not lock at 1.4 GHz); 0.21 V free-running at band 15, DAC 63, 125 °C
+     - ``make endbands CORNER=ss_hot``
+     - schematic
+   * - ring_core
+     - highest injection-gate voltage at ff, 1.89 V, both temperatures (row injection_gate_swing, at most vdd)
+     - 1.593 V
+     - ``make endbands CORNER=ff_cold``
+     - schematic
+   * - ring_core
+     - one-sided locking range at band 8, DAC 32, bisected
+     - 8.59 % (tt, centre -1.2 %) and 6.45 % (ss_hot) with the earlier injection divider; 7.03 % (ss_hot, centre -0.78 %) with the present one
      - ``make ring``
      - schematic
-   * - Spacing of the ring nodes, o1p to o2p to o1n to o2n, band 8, DAC 32
-     - 90.02 / 89.98 / 89.98 / 90.02° (at most 0.02° from 90°)
-     - tt
+   * - ring_core
+     - held injection: shift of the free-running f0 against the stopped clock, cycle spread
+     - -0.016 % and 0.018 % (tt), -0.042 % and 0.024 % (ss_hot), -0.001 % and 0.028 % (ff_cold)
      - ``make ring``
      - schematic
-   * - Locking range, band 8 at DAC 32
-     - 987.8 to 1209.2 MHz of input, L = 10.2 % of f0, centred 0.8 % above f0
-     - tt
+   * - ring_core
+     - ring power, locked at 1.4 GHz (band 9)
+     - 2.83 mW
      - ``make ring``
      - schematic
-   * - Ring power, locked at 1.4 GHz (band 12, DAC 32)
-     - 3.37 mW
-     - tt
-     - ``make ring``
+   * - sampler
+     - step between the crossings of the pair that brackets zero detuning (row sampler_step, at most 6°)
+     - 5.19° / 3.57° / 4.53° (tt / ss_hot / ff_cold)
+     - ``make sampler``, 1.4 GHz
      - schematic
-   * - rx duty of inj_p and inj_n / sclk at 1.4 GHz
-     - 51.1 / 49.7 %, 53.2 / 51.7 %, 49.6 / 48.1 %
-     - tt, ss_hot, ff_cold
-     - ``make rx``
+   * - sampler
+     - wrong or unresolved kept reads one LSB or more from the crossings (row sampler_wrong, 0)
+     - 0 at each corner
+     - ``make sampler``, 1.4 GHz
      - schematic
-   * - rx delay from the input crossing to inj_p at 1.4 GHz
-     - 249 / 303 / 184 ps
-     - tt / ss_hot / ff_cold
-     - ``make rx``
+   * - sampler
+     - crossing drift from -40 to 125 °C against zero detuning / against the sclk edge (rows sampler_drift and sampler_edge_drift, at most 10 ps)
+     - 7.23 / 5.38 ps (tt), not measured at ss_hot (no crossing at -40 °C), 2.58 / 8.51 ps (ff_cold)
+     - ``make sampler``, 1.4 GHz
      - schematic
-   * - sclk after inj_p, rising edge, at 1.4 GHz
-     - 12.1 / 14.6 / 11.1 ps
-     - tt / ss_hot / ff_cold
-     - ``make rx``
+   * - rx
+     - inj_p duty, rise / fall, delay, sclk ahead of inj_p, loaded by the ring core itself
+     - 50.3 %, 95 / 61 ps, 269 ps, 7.5 ps
+     - ``make rx``, 1.4 GHz, tt
      - schematic
-   * - rx power at 1.4 GHz
-     - 1.52 / 1.31 / 1.77 mW
-     - tt / ss_hot / ff_cold
-     - ``make rx``
-     - schematic
-   * - bias reference current and power; change from -40 to 125 °C at tt / ss_hot / ff_cold
-     - 21.95 uA, 0.160 mW; +3.5 / +1.8 / +5.5 %
-     - tt; tt, ss_hot, ff_cold
+   * - bias
+     - reference current at tt / ss_hot / ff_cold; change from -40 to 125 °C
+     - 21.63 / 19.40 / 24.48 uA; +5.8 / +4.1 / +7.9 %
      - ``make bias``
      - schematic
-   * - phase_buf power with its load at 700 MHz, each
-     - 0.49 mW
-     - tt
-     - ``make phase_buf``
+   * - phase_buf
+     - delay rising / falling, duty at code 8; trim a code, rising and falling
+     - 349 / 372 ps, 51.6 %; 1.03 and 1.12 deg of 700 MHz
+     - ``make phase_buf``, 700 MHz, tt
      - schematic
-   * - three dividers in a chain at 1.6 GHz
-     - 0.20 mW
-     - tt
-     - ``make div8``
+   * - strongarm
+     - input offset at code 8, offset trim step; clock to q at 10 mV
+     - -0.40 mV, 4.27 mV; 432 ps
+     - ``make strongarm``, clocked at 87.5 MHz, tt
      - schematic
-   * - strongarm offset at code 8, trim step, at the logic clock (87.5 MHz)
-     - -0.40 mV, 4.27 mV a code
-     - tt
-     - ``make strongarm``
+   * - tspc_div2
+     - three in a chain: ratio, power
+     - 8, 0.20 mW
+     - ``make div8``, 1.6 GHz, tt
      - schematic
-   * - strongarm clock to q at 10 mV, at the logic clock (87.5 MHz)
-     - 432 ps
-     - tt
-     - ``make strongarm``
-     - schematic
-   * - strongarm clock load at 700 MHz, charge per rising edge over vdd
-     - 12.2 fF
-     - tt
-     - ``make strongarm``
+   * - quad_det
+     - XOR and XNOR averages at 90° spacing; decisions at 89.1° and 91.0° in both swap states
+     - 0.835 and 0.835 V; correct
+     - ``make quad_det``, 700 MHz, tt
      - schematic
 
-The end-band bench loads every ring node with a phase buffer, a track-and-hold input and 6 fF of wire,
-as the top level does. The ring bench loads each node with an inverter and 10 fF, which is why its band 15
-figure at DAC 32 is higher.
+The locking range, held-injection, power, rx and bias figures come from the block benches on this version's
+ring, which feed no row and are not part of CI. The phase_buf, strongarm, divider and detector figures are of
+unchanged blocks from earlier runs.
 
-Not measured yet: the sampler's crossings of every phase index and at 1.0 GHz, locking range per band and
-corner, trim before and after, drift tracking, the jitter estimate, total power from the power bench, and
-every block at the temperature extremes of each corner.
+doc/plots/tuning_tt.png shows the ring's f0 against the DAC code at bands 0, 8 and 15 at tt from the model
+bench's block runs, and doc/plots/lock_tt.png the closed loop at tt, both from the whole CI run
+(``make plots``).
+
+Not measured yet: locking range per band and corner (lockmap), trim before and after on transistors with the
+mismatch spread, total power by block, the jitter estimate, the sampler's crossings of every phase index and
+at 1.0 GHz, the closed loop on transistors at ss_hot and ff_cold, and the model at ss_hot. signoff/pending lists
+each with its reason.

@@ -257,8 +257,8 @@ Review of the revised sampler and centring
      - high
      - The sampling instant is the track-and-hold edge, which drifts by at most 10 ps. A last test with the
        DAC moved by half a phase step keeps the nearer code. The budget is 0.35 of 0.5.
-     - Model row drift_detune with the sampler's measured crossing drift. Pending with the model bench, which
-       gave 0.464, 0.487 and 0.160 at tt, ss_hot and ff_cold in scratch runs on the previous ring (model).
+     - Model row drift_detune with the sampler's measured crossing drift. Met at tt (0.198) and ff_cold (0.295)
+       in the whole CI run (``make model-bench``, model); pending at ss_hot, where the model bench stops.
    * - 19
      - At band 8 the DAC reaches +11.7 % above code 32 at tt, but only +9.1 % and -11.7 % at ss_hot, where its
        gain falls to 0.34 % a code. With the input 5 % above the band after refinement the upper lock edge lies
@@ -448,7 +448,7 @@ review of the revised plan worked small models of the counter and the acquisitio
      - The preset lies at least 8 codes from the crossing code measured at that corner in the same deck, from
        below at tt and ff_cold and from above at ss_hot, and locked also needs the DAC to reach that crossing
        code (case 45). The bench prints the DAC trace.
-     - loop_lock_typical and loop_lock with the revised verdict; a test in which a random-sampler trace of the behavioural loop reads 0 (pytest, 40 of 40 seeds read 0 in a scratch run). Pending: the first run of the revised bench held lock 2.0 codes below its crossing, because the open-loop runs drove the code lines from ideal sources and the closed loop through kit buffers; the open-loop runs now drive them through the same buffers.
+     - loop_lock_typical and loop_lock with the revised verdict; a test in which a random-sampler trace of the behavioural loop reads 0 (pytest, 40 of 40 seeds read 0 in a scratch run). Met at tt: entered at DAC 24, 8.15 codes below the crossing code of 32.15, the DAC's last two turning points average 31.5 and the flag holds with 1.5° peak to peak (``make loop``, whole CI run, schematic). A first run had held lock 2.0 codes below its crossing, because the open-loop runs drove the code lines from ideal sources and the closed loop through kit buffers; the open-loop runs now drive them through the same buffers. Pending at ss_hot and ff_cold (loop_lock).
    * - 33
      - The phase sweep held each index for 2.25 output cycles and read it after 1.25, but a new index reaches
        the kept decision up to two cycles later, so every transition read one index late. At 1.4 GHz, tt the
@@ -478,7 +478,7 @@ review of the revised plan worked small models of the counter and the acquisitio
      - high
      - A CPU budget for each bench summing to 200 core-minutes, each new bench's CPU measured at one corner
        before the next is built, and leaner methods for lockmap, trim, the model and agreement.
-     - Every bench prints its CPU time; the README gives each bench's share in the whole CI run. Pending: the loop bench runs at tt alone, and the loop and model benches are over their shares.
+     - Every bench prints its CPU time; the README gives each bench's share in the whole CI run: 125 core-minutes and 45 minutes on 8 cores. Pending: the loop bench runs at tt alone, and the sampler and model benches are over their shares.
    * - 37
      - A 6-bit DAC cannot reach both lock edges, so centring by a search of the edges parks off centre. At band
        8, tt the ring holds lock from -5.4 % to +15.8 % of f0 round code 32 against a reach of +9.8 %.
@@ -492,7 +492,7 @@ review of the revised plan worked small models of the counter and the acquisitio
      - high
      - The model takes the crossing's drift at each corner from that corner's own block runs, so drift_detune
        judges the real figure. The sampler's drift rows stay open.
-     - The model bench measures the crossing's drift at each corner in its own sampler runs. Pending: the bench stops at tt on the present ring (the sampler's decisions at 125 °C); the scratch runs on the previous ring gave 2.7, 17.3 and 5.8 ps.
+     - The model bench measures the crossing's drift at each corner in its own sampler runs: 18.2 ps at tt and 6.0 ps at ff_cold (``make model-bench``), with drift_detune at 0.198 and 0.295. Pending: the bench stops at ss_hot, where no phase index's decision flips in both sweeps at 125 °C.
    * - 39
      - The agreement figure as first defined depended on where the step fell. The locked ring settles in about
        three output cycles, and a pointwise largest difference moved between 8 and 47 % with the step's timing
@@ -524,7 +524,7 @@ review of the revised plan worked small models of the counter and the acquisitio
      - high
      - Waits counted for 87.5 MHz and scaled to the step, and the second swap state's search started from the
        first one's code, four codes either side.
-     - Model trim_time at 1.0, 1.2 and 1.4 GHz, and the logic bench's start cases (ready within 40 us). Met in the logic bench (35.5 us at 1.0 GHz); the model's row is pending with the model bench (35.60 us in a scratch run on the previous ring).
+     - Model trim_time at 1.0, 1.2 and 1.4 GHz, and the logic bench's start cases (ready within 40 us). Met in the logic bench (35.5 us at 1.0 GHz); the model's row reads 35.35 us at tt and 35.12 us at ff_cold (``make model-bench``) and is pending at ss_hot.
    * - 43
      - Steps of at most 6.7 % give a tuning ratio of 2.65, but band 15 must reach about 880 MHz at ss_hot for
        drawing while band 0, which spreads 1.76 between ss_hot and ff_cold, stays under 500 MHz; that needs 3.1.
@@ -547,7 +547,7 @@ review of the revised plan worked small models of the counter and the acquisitio
      - medium
      - The verdict judges the mean of the DAC's last two turning points within 1.5 codes of the crossing code
        measured in the same deck.
-     - loop_lock_typical; pytest known-answer cases of the turning-point mean. Met as a test; the row is pending (case 32).
+     - loop_lock_typical; pytest known-answer cases of the turning-point mean. Met at tt (case 32).
 
 Lesser findings of the same reviews: the band bank's off capacitors floated their bottom plates below ground and
 forward-biased the switch junctions (met: each off capacitor's bottom plate is tied to its node, and the plates stay between 0.45 and 1.85 V (ring notes)); some DAC switch comments gave a wrong reason (met with the DAC's redesign); the sampler's
