@@ -436,3 +436,11 @@ resistors came out at 9 kohm instead of 50 kohm. The lengths were scaled up.
 
 With device bypass on, ngspice settled the bias cell at a false operating point at ss_hot (vbn 0.574 V) and the
 tails were starved for 270 ns. The benches run without bypass.
+
+The redesigned ring's f0 keeps moving for 20 to 40 ns after a start or a code step. After a DAC step it first
+overshoots by 4 % for four codes and 7 % for twelve, because the DAC switches kick vtail and the tail reference
+recovers over about 20 ns. The end-band bench read bands 10 to 15 still moving 0.2 to 0.42 % over its measured
+cycles, so nine of its ten rows came out unmeasured. The bench now runs each unsettled free run again with 20
+settling edges, and the loop and sampler benches wait 15 to 25 ns after a step. The ring itself is not yet
+mended: a stiffer tail reference is the fix, and the logic's count windows, which start about 35 ns after a
+code change, must see a settled ring.
