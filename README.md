@@ -88,7 +88,9 @@ The whole run of `.ci/run` on a fresh clone of commit 651c16a (CI=true, an empty
 this machine's 8 cores and 125 core-minutes of CPU (7363 s user, 137 s system), ending in `SIGNOFF OPEN` with
 14 of the 41 specification items met and every failure on the pending list, inside the 45 minutes and the 200
 core-minutes. Its pytest step failed on a test input that the clone lacked (an event dump under a name that git
-ignores); the test now holds the dump as text, and that is the one change to code or tests since. The closed
+ignores); the test now holds the dump as text, and that is the one change to code or tests since. A second whole run
+on the final code (commit 95755b7) ended in exit 0 and `SIGNOFF OPEN` with the same figures, in 50 minutes 40 s
+and 137 core-minutes, over the 45-minute target (signoff/pending, ci_time). The closed
 loop at tt sets the time: its open-loop runs take about 21 minutes of wall time in sequence, and the closed
 loop 23 minutes on one core. The sampler and model benches are over their shares, and the loop bench runs at
 tt alone (signoff/pending).
