@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from loop import (BenchError, analog_top, cpu_seconds, env, header_at, ngspice, phase_loads,  # noqa: E402
+from spicedeck import (BenchError, analog_top, cpu_seconds, env, header_at, ngspice, phase_loads,  # noqa: E402
                   sampler_clock_load, step_ps, subckt_lines)
 from measure import MeasureError, differential_edges, output_phase, read_raw, run_bench  # noqa: E402
 

@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import loop  # noqa: E402
+import spicedeck  # noqa: E402
 from crossing import drift_ps, wrong_decisions  # noqa: E402
 from measure import (MeasureError, band_guess, clock_for_offset, crossings, nearest_band,  # noqa: E402
                      window_decisions, window_reads, wrap, zero_detuning)
@@ -80,7 +80,7 @@ def replace_sources(deck, names, text):
     for number, name in enumerate(names):
         deck, count = re.subn(rf"(?m)^vc_{name} {name} 0 \S+\n", lambda _: text if number == 0 else "", deck)
         if count != 1:
-            raise loop.BenchError(f"the open-loop deck holds {count} static sources on {name}, not one")
+            raise spicedeck.BenchError(f"the open-loop deck holds {count} static sources on {name}, not one")
     return deck
 
 
@@ -102,7 +102,7 @@ def balanced_start(deck):
     deck, count = re.subn(r"(?m)^(vs[pn] src[pn] 0 pwl\(\n\+ 0\.000000e\+00 )(\S+)\n(\+ \S+ (\S+)\n)", middle,
                           deck)
     if count != 2:
-        raise loop.BenchError(f"the open-loop deck holds {count} stepped clock sources, not two")
+        raise spicedeck.BenchError(f"the open-loop deck holds {count} stepped clock sources, not two")
     return deck
 
 
@@ -110,11 +110,11 @@ def reduced_deck(title, fin, vdd, bands, dacs, indices, running=True, clocks=Non
     """The loop bench's open-loop deck with band, DAC and phase index following their schedules
     [(time, code), ...], and the forwarded clock stopped, or running at fin or following clocks
     [(time, fin), ...]."""
-    _, ports = loop.open_loop_top(loop.analog_top())
-    deck = loop.open_loop_deck(title, ports, fin, vdd, bands[0][1], dacs, indices, running=running,
+    _, ports = spicedeck.open_loop_top(spicedeck.analog_top())
+    deck = spicedeck.open_loop_deck(title, ports, fin, vdd, bands[0][1], dacs, indices, running=running,
                                clock_schedule=clocks, stop=stop)
     if len(bands) > 1:
-        deck = replace_sources(deck, loop.BAND_BITS, loop.stepped_sources(loop.BAND_BITS, bands, 4, vdd))
+        deck = replace_sources(deck, spicedeck.BAND_BITS, spicedeck.stepped_sources(spicedeck.BAND_BITS, bands, 4, vdd))
     if clocks:
         deck = balanced_start(deck)
     return deck + (injection_start(vdd) if running else "")
@@ -142,8 +142,8 @@ def free_running(fin, vdd, steps, folder, span=CANDIDATE_SPAN, tolerance=2e-3, s
     deck = (reduced_deck(f"beiquad sampler free-running ring, steps {steps}", fin, vdd,
                          [(when, band) for when, (band, _) in zip(times, steps)],
                          [(when, dac) for when, (_, dac) in zip(times, steps)], [(0.0, 0)], running=False)
-            + loop.control(stop * 1e9, ["v(ph0)"], fin))
-    raw = loop.run(deck, folder, "free")
+            + spicedeck.control(stop * 1e9, ["v(ph0)"], fin))
+    raw = spicedeck.run(deck, folder, "free")
     return window_frequencies(crossings(raw.time, raw.find("ph0"), vdd / 2), windows, FREE_CYCLES, tolerance)
 
 
@@ -197,10 +197,10 @@ def zero_search(fin, vdd, work, band=None, start=None):
               f"{codes[0]} and {codes[1]}, zero detuning at {predicted:.2f}", file=sys.stderr)
         if codes[0] - 1 <= predicted <= codes[1] + 1:
             return band, predicted, gain
-    raise loop.BenchError(f"zero detuning at {predicted:.2f} lies outside the codes of three runs at band {band}")
+    raise spicedeck.BenchError(f"zero detuning at {predicted:.2f} lies outside the codes of three runs at band {band}")
 
 
-def band_pair(f_band8, target, step=loop.BAND_STEP):
+def band_pair(f_band8, target, step=spicedeck.BAND_STEP):
     """The band guessed from band 8's f0 and its neighbour on the side of target, the two that can lie nearest it
     where the guess is within half a band."""
     exact = 8 + math.log(target / f_band8) / math.log(1 + step)
@@ -258,12 +258,12 @@ def locked_steps(fin, vdd, band, dac, zero, gain, segments, folder):
     """
     clocks, indices, steps, reads, phases, stop = step_plan(fin, gain, zero, dac, list(segments) + [(None, [0.0])])
     period = 2 / fin
-    select = loop.sampler_select(loop.analog_top())
+    select = spicedeck.sampler_select(spicedeck.analog_top())
     vectors = [f"v({select})", "v(samp_q)", "v(xana.o1p)", "v(xana.o1n)", "v(xana.sclk)"]
     deck = (reduced_deck(f"beiquad sampler clock steps, band {band} dac {dac}", fin, vdd, [(0.0, band)],
                          [(0.0, dac)], indices, clocks=clocks, stop=stop + 2 * period)
-            + loop.control((stop + period) * 1e9, vectors, fin))
-    raw = loop.run(deck, folder, "steps")
+            + spicedeck.control((stop + period) * 1e9, vectors, fin))
+    raw = spicedeck.run(deck, folder, "steps")
     return step_results(raw, select, steps, reads, phases, period, vdd)
 
 
@@ -272,7 +272,7 @@ def step_results(raw, select, steps, reads, phases, period, vdd):
     after each rising edge of select from STEP_READ_AFTER cycles into each read window, and the ring's phase after
     the falling sclk edge over each phase window, nan where the ring holds no lock there."""
     found = window_reads(raw.time, raw.find(select), raw.find("samp_q"), reads, period, vdd, STEP_READ_AFTER)
-    ring = loop.ring_against_sclk(raw, phases)
+    ring = spicedeck.ring_against_sclk(raw, phases)
     return [(index, offset, phase, values) for (index, offset), phase, values in zip(steps, ring, found)]
 
 
@@ -404,14 +404,14 @@ def search_run(fin, vdd, band, dac, zero, gain, indices, work, name):
         clocks.append((when, clock_for_offset(fin, gain, zero - dac + offset)))
         steps.append((when + STEP_PHASE_AFTER * period, when + STEP_CYCLES * period))
         when += STEP_CYCLES * period
-    select = loop.sampler_select(loop.analog_top())
+    select = spicedeck.sampler_select(spicedeck.analog_top())
     vectors = [f"v({select})", "v(samp_q)", "v(xana.o1p)", "v(xana.o1n)", "v(xana.sclk)"]
     deck = (reduced_deck(f"beiquad sampler phase search, band {band} dac {dac}", fin, vdd, [(0.0, band)],
                          [(0.0, dac)], schedule, clocks=clocks, stop=when + 2 * period)
-            + loop.control((when + period) * 1e9, vectors, fin))
-    raw = loop.run(deck, work / name, "search")
+            + spicedeck.control((when + period) * 1e9, vectors, fin))
+    raw = spicedeck.run(deck, work / name, "search")
     decisions = window_decisions(raw.time, raw.find(select), raw.find("samp_q"), windows, period, vdd, READ_AFTER)
-    return dict(zip(indices, decisions)), phase_slope(loop.ring_against_sclk(raw, steps), 2 * SLOPE_OFFSET)
+    return dict(zip(indices, decisions)), phase_slope(spicedeck.ring_against_sclk(raw, steps), 2 * SLOPE_OFFSET)
 
 
 def phase_slope(ring_deg, span):
@@ -426,7 +426,7 @@ def phase_slope(ring_deg, span):
     return slope
 
 
-def falling_pair(indices, decisions, count=loop.PHASE_COUNT):
+def falling_pair(indices, decisions, count=spicedeck.PHASE_COUNT):
     """The neighbouring indices (k, k + 1) of a window read in the order indices where the kept decision goes from
     1 to 0, and otherwise the first index of the window to read next.
 
@@ -452,7 +452,7 @@ def pair_search(fin, vdd, band, dac, zero, gain, work):
     faster ring reads 1, from windows of SEARCH_WIDTH indices, and the ring's phase a code there."""
     start = SEARCH_START - SEARCH_WIDTH // 2
     for attempt in range(3):
-        indices = [(start + n) % loop.PHASE_COUNT for n in range(SEARCH_WIDTH)]
+        indices = [(start + n) % spicedeck.PHASE_COUNT for n in range(SEARCH_WIDTH)]
         decisions, slope = search_run(fin, vdd, band, dac, zero, gain, indices, work, f"search_{attempt}")
         reads = " ".join(f"{index}:{'x' if decisions[index] is None else decisions[index]}" for index in indices)
         print(f"sampler bench: phase search {reads}", file=sys.stderr)
@@ -559,7 +559,7 @@ def bracket_pair(fin, vdd, band, dac, zero, gain, work):
             break
         print(f"sampler bench: indices {pair} lie on sides {sides[pair[0]]:+d} and {sides[pair[1]]:+d} of zero "
               f"detuning, the pair moves by {shift:+d}", file=sys.stderr)
-        pair = tuple((index + shift) % loop.PHASE_COUNT for index in pair)
+        pair = tuple((index + shift) % spicedeck.PHASE_COUNT for index in pair)
         known = {index: found for index, found in known.items() if index in pair}
     missing = [index for index in pair if index not in known]
     if missing:
@@ -593,11 +593,11 @@ def main():
     os.nice(10)
     begin = time.process_time()
     fin = float(os.environ.get("SIGNOFF_FIN", "1.4e9"))
-    vdd = float(loop.env("SIGNOFF_VDD"))
-    work = Path(loop.env("SIGNOFF_DIR"))
-    corner_temp = float(loop.env("SIGNOFF_TEMP"))
+    vdd = float(spicedeck.env("SIGNOFF_VDD"))
+    work = Path(spicedeck.env("SIGNOFF_DIR"))
+    corner_temp = float(spicedeck.env("SIGNOFF_TEMP"))
     output_period = 2 / fin
-    print(f"sampler bench: corner {loop.env('SIGNOFF_CORNER')}, schematic netlists, every figure from transistor "
+    print(f"sampler bench: corner {spicedeck.env('SIGNOFF_CORNER')}, schematic netlists, every figure from transistor "
           "runs of the loop bench's reduced open-loop deck", file=sys.stderr)
 
     # zero detuning and the pair at the corner's temperature
@@ -627,15 +627,15 @@ def main():
         if temp == corner_temp:
             results[temp] = found[nearest] | {"detuned": detuned_deg(found[nearest]), "dac": dac, "zero": zero}
             continue
-        loop.HEADER_TEMP = temp
+        spicedeck.HEADER_TEMP = temp
         try:
             results[temp] = drift_crossing(fin, vdd, band, nearest, found[nearest]["offset"], slope, zero,
                                            work / f"temp_{temp:g}")
-        except (loop.BenchError, MeasureError) as error:
+        except (spicedeck.BenchError, MeasureError) as error:
             # the other figures stand; the drift figures stay unprinted, so their rows fail as not measured
             print(f"sampler bench: no crossing of index {nearest} at {temp:g} C: {error}", file=sys.stderr)
         print(f"sampler bench: {cpu(begin):.0f} s of CPU after {temp:g} C", file=sys.stderr)
-    loop.HEADER_TEMP = None
+    spicedeck.HEADER_TEMP = None
     print(f"drift_found = {int(len(results) == 2)}")
     for figure, value in drift_figures(results, nearest, output_period).items():
         print(figure_line(figure, value))
@@ -644,7 +644,7 @@ def main():
 
 def cpu(begin):
     """CPU seconds of this bench and its ngspice runs since begin (a process time)."""
-    return time.process_time() - begin + loop.cpu_seconds()
+    return time.process_time() - begin + spicedeck.cpu_seconds()
 
 
 def figure_line(name, value):
@@ -678,6 +678,6 @@ def drift_figures(results, index, output_period):
 if __name__ == "__main__":
     try:
         main()
-    except (loop.BenchError, MeasureError) as error:
+    except (spicedeck.BenchError, MeasureError) as error:
         print(f"sampler bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-import loop  # noqa: E402
+import spicedeck  # noqa: E402
 from measure import MeasureError, read_raw, run_bench  # noqa: E402
 from model import blocks, deck, figures, fit  # noqa: E402
 
@@ -53,14 +53,14 @@ def parallel(tasks):
 def free_f0(work, header, cells, temp, band, dac, guess):
     """f0 of one ring at temp, from a run long enough for a ring at guess; a run that proves too short for the
     ring's own frequency, or for it to settle, is run again at twice the length."""
-    text = loop.header_at(header, temp)
+    text = spicedeck.header_at(header, temp)
     label = f"b{band}d{dac}"
     stop = blocks.free_stop_ns(guess)
     for attempt in range(3):
         folder = work / f"free_{temp:g}_{label}"
         for stale in folder.glob("*.raw"):
             stale.unlink()
-        loop.ngspice(blocks.free_deck(f"beiquad model free-running ring, band {band} dac {dac}", text, cells,
+        spicedeck.ngspice(blocks.free_deck(f"beiquad model free-running ring, band {band} dac {dac}", text, cells,
                                       [(label, band, dac)], stop), folder, "free")
         raw = read_raw(folder / "free.raw")
         try:
@@ -87,8 +87,8 @@ def untrimmed_errors(raw, label, vdd):
 
 
 def block_runs(work, vdd, own):
-    header = Path(loop.env("SIGNOFF_HEADER")).read_text()
-    cells = Path(loop.env("SIGNOFF_NETLIST")).read_text()
+    header = Path(spicedeck.env("SIGNOFF_HEADER")).read_text()
+    cells = Path(spicedeck.env("SIGNOFF_NETLIST")).read_text()
     found = {}
 
     # f0 at the corner's temperature: band 8 first, which sizes the other runs
@@ -103,7 +103,7 @@ def block_runs(work, vdd, own):
 
     # the detector's error at each selection, on phases at 700 MHz
     folder = work / "detector"
-    loop.ngspice(blocks.detector_deck("beiquad model detector residual, 700 MHz", loop.header_at(header, own), cells,
+    spicedeck.ngspice(blocks.detector_deck("beiquad model detector residual, 700 MHz", spicedeck.header_at(header, own), cells,
                                       OUTPUT_HZ), folder, "detector")
     raw = read_raw(folder / "detector.raw")
     residuals = blocks.detector_residuals(raw, vdd, OUTPUT_HZ)
@@ -133,11 +133,11 @@ def sampler_runs(work, vdd, own, f0):
     """
     table = band_of(f0, own)
     band = fit.nearest_band(table, OUTPUT_HZ)
-    loop.HEADER_TEMP = own
+    spicedeck.HEADER_TEMP = own
     try:
         f_held, steps, decisions = blocks.coarse_run(work / "coarse", vdd, band, 32, 2 * table[band])
     finally:
-        loop.HEADER_TEMP = None
+        spicedeck.HEADER_TEMP = None
     print("coarse decisions: " + "".join("x" if d is None else str(d) for d in decisions), file=sys.stderr)
     rough = blocks.two_point_range(*steps)
     detuning = 1 - table[band] / f_held
@@ -148,11 +148,11 @@ def sampler_runs(work, vdd, own, f0):
 
     def sweep(temp, indices):
         guess = f_held * (1 + kt * (temp - own))
-        loop.HEADER_TEMP = temp
+        spicedeck.HEADER_TEMP = temp
         try:
             return blocks.sweep_run(work / f"sweep_{temp:g}", vdd, band, 32, 2 * guess, guess, rough, indices)
         finally:
-            loop.HEADER_TEMP = None
+            spicedeck.HEADER_TEMP = None
 
     # the sweeps set the header's temperature one at a time, so they run in turn
     pair = tuple((index + offset) % 128 for offset in SWEEP_OFFSETS)
@@ -272,7 +272,7 @@ def model_run(work, name, ring, trim, fin_points, temp_points, stop, measures=()
     folder = model_folder(work, name)
     text = deck.deck(f"beiquad model, {name}", ring, trim, fin_points, temp_points, entry=0, stop=stop,
                      measures=measures, saves=saves, raw=raw)
-    log = loop.ngspice(text, folder, "model")
+    log = spicedeck.ngspice(text, folder, "model")
     events = figures.read_vcd((folder / "events.vcd").read_text())
     values = {}
     for line in measures:
@@ -342,9 +342,9 @@ def step_size(ring, band, dac, codes=STEP_CODES):
 
 def main():
     begin = time.process_time()
-    vdd = float(loop.env("SIGNOFF_VDD"))
-    own = float(loop.env("SIGNOFF_TEMP"))
-    work = Path(loop.env("SIGNOFF_DIR"))
+    vdd = float(spicedeck.env("SIGNOFF_VDD"))
+    own = float(spicedeck.env("SIGNOFF_TEMP"))
+    work = Path(spicedeck.env("SIGNOFF_DIR"))
     for needed in (deck.OSDI, deck.TRIM_OSDI, deck.COSIM, deck.COSIM_HEADER):
         if not needed.exists():
             raise BenchError(f"{needed} is missing: run make model cosim first")
@@ -362,7 +362,7 @@ def main():
     ring = ring_parameters(f0, own, band, pair, loaded, cold, hot)
     # the comparator's own offset cancels in the logic's two swap states, and no run measures it here
     trim["comparator_offset"] = 0.0
-    cpu_blocks = time.process_time() - begin + loop.cpu_seconds()
+    cpu_blocks = time.process_time() - begin + spicedeck.cpu_seconds()
 
     print("schematic block runs at this corner, fitted into the model:")
     for (b, d), value in sorted(f0[own].items()):
@@ -397,7 +397,7 @@ def main():
 
     # model runs: start-up at three clocks, the tracking step, then the ramps
     print("behavioural model runs (model figures):")
-    model_begin = time.process_time() + loop.cpu_seconds()
+    model_begin = time.process_time() + spicedeck.cpu_seconds()
     starts = parallel([(start_run, work, ring, trim, fin, own, f"start_{fin / 1e9:g}") for fin in CLOCKS])
     lock_times, trim_times = [], []
     for fin, events in zip(CLOCKS, starts):
@@ -444,14 +444,14 @@ def main():
     print(f"midway_clock_mhz = {midway / 1e6:.2f}")
     print(f"drift_lost = {sum(lost for lost, _, _ in found)}")
     print(f"drift_detune_ratio = {max(ratio for _, ratio, _ in found):.3f}")
-    cpu_model = time.process_time() + loop.cpu_seconds() - model_begin
+    cpu_model = time.process_time() + spicedeck.cpu_seconds() - model_begin
     print(f"cpu_model_s = {cpu_model:.0f}")
-    print(f"cpu_s = {time.process_time() - begin + loop.cpu_seconds():.0f}")
+    print(f"cpu_s = {time.process_time() - begin + spicedeck.cpu_seconds():.0f}")
     return 0
 
 
 WRAPPER_COPY = None
 
 if __name__ == "__main__":
-    run_bench(main, "model bench", (BenchError, MeasureError, loop.BenchError, deck.DeckError, fit.FitError,
+    run_bench(main, "model bench", (BenchError, MeasureError, spicedeck.BenchError, deck.DeckError, fit.FitError,
                                     figures.FigureError, OSError, ValueError))

@@ -7,7 +7,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-import loop  # noqa: E402
+import spicedeck  # noqa: E402
 from measure import MeasureError, crossings, differential_edges, output_phase, read_raw  # noqa: E402
 
 NODES = ("o1p", "o2p", "o1n", "o2n")
@@ -68,8 +68,8 @@ def free_ring(label, band, dac, cells):
     """
     lines = [f"* ring {label}: band {band} dac {dac}",
              f"xbias_{label} vdd 0 vbn_{label} vbp_{label} vdd bias"]
-    band_bits = " ".join("vdd" if level else "0" for level in loop.bits(band, 4))
-    dac_bits = " ".join("vdd" if level else "0" for level in loop.bits(dac, 6))
+    band_bits = " ".join("vdd" if level else "0" for level in spicedeck.bits(band, 4))
+    dac_bits = " ".join("vdd" if level else "0" for level in spicedeck.bits(dac, 6))
     nodes = {node: f"{node}_{label}" for node in NODES}
     lines.append(f"xring_{label} 0 0 0 {band_bits} {dac_bits} vbn_{label} {nodes['o1p']} {nodes['o1n']} "
                  f"{nodes['o2p']} {nodes['o2n']} vdd 0 ring_core")
@@ -94,7 +94,7 @@ xc h vss sky130_fd_pr__cap_mim_m3_1 w=1.06 l=1.06
 def free_deck(title, header, cells, rings, stop_ns):
     """Several free-running rings in one deck; rings are (label, band, dac)."""
     step = math.floor(1e13 / (STEPS_PER_CYCLE * FASTEST_HZ)) / 10
-    body = [title, header, cells, HOLD_STANDIN, loop.sampler_clock_load(), "vdd vdd 0 {vdd}"]
+    body = [title, header, cells, HOLD_STANDIN, spicedeck.sampler_clock_load(), "vdd vdd 0 {vdd}"]
     saves = []
     for label, band, dac in rings:
         body.append(free_ring(label, band, dac, cells))
@@ -179,15 +179,15 @@ def injection_source(deck_text, vdd, start):
 
 def sampler_run(title, folder, fin_points, vdd, band, dac, index_schedule, held_until, stop):
     """Reduced open-loop deck of the loop bench with a stepped forwarded clock and injection held at first."""
-    _, ports = loop.open_loop_top(loop.analog_top())
-    select = loop.sampler_select(loop.analog_top())
+    _, ports = spicedeck.open_loop_top(spicedeck.analog_top())
+    select = spicedeck.sampler_select(spicedeck.analog_top())
     schedule = frequency_ramp(fin_points)
-    deck = loop.open_loop_deck(title, ports, fin_points[0][1], vdd, band, [(0.0, dac)], index_schedule,
+    deck = spicedeck.open_loop_deck(title, ports, fin_points[0][1], vdd, band, [(0.0, dac)], index_schedule,
                                clock_schedule=schedule, stop=stop)
     deck = injection_source(deck, vdd, held_until)
     vectors = ["v(ph0)", f"v({select})", "v(samp_q)", "v(ckin_p)", "v(ckin_n)", "v(xana.o1p)", "v(xana.o1n)"]
-    deck += loop.control(stop * 1e9, vectors, max(fin for _, fin in fin_points))
-    raw = loop.run(deck, folder, "run")
+    deck += spicedeck.control(stop * 1e9, vectors, max(fin for _, fin in fin_points))
+    raw = spicedeck.run(deck, folder, "run")
     return raw, select, schedule
 
 
@@ -618,7 +618,7 @@ def detector_deck(title, header, cells, frequency):
         lines += [text.rstrip(), f"xld_trim_{label} trim_{label} vdd 0 sampler_clock_load",
                   f"cw_trim_{label} trim_{label} 0 20f"]
         saves.append(f"v(trim_{label})")
-    lines.insert(4, loop.sampler_clock_load())
+    lines.insert(4, spicedeck.sampler_clock_load())
     for selection in range(8):
         select = " ".join("vdd" if (selection >> bit) & 1 else "0" for bit in (2, 1, 0))
         lines.append(f"xdet{selection} ph0 ph90 ph180 ph270 {select} 0 0 q{selection} vdd 0 quad_det")

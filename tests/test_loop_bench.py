@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import loop  # noqa: E402
+import spicedeck  # noqa: E402
 
 STRONGARM = """* cells
 .subckt strongarm clk inp inn off3 off2 off1 off0 q qb vdd vss
@@ -35,15 +36,15 @@ def test_input_delay_scales_with_period():
 
 
 def test_bits_msb_first():
-    assert loop.bits(11, 4) == [1, 0, 1, 1]
-    assert loop.bits(28, 6) == [0, 1, 1, 1, 0, 0]
+    assert spicedeck.bits(11, 4) == [1, 0, 1, 1]
+    assert spicedeck.bits(28, 6) == [0, 1, 1, 1, 0, 0]
 
 
 def test_sampler_clock_load_copies_clock_devices(tmp_path, monkeypatch):
     cells = tmp_path / "cells.spice"
     cells.write_text(STRONGARM)
     monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
-    text = loop.sampler_clock_load()
+    text = spicedeck.sampler_clock_load()
     assert "xinp" not in text
     assert re.search(r"^xtail vss ck vss vss sky130_fd_pr__nfet_01v8 w=16 nf=4 ", text, re.M)
     assert re.search(r"^xpre1 vdd ck vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 nf=8 ", text, re.M)
@@ -55,35 +56,35 @@ def test_sampler_clock_load_needs_strongarm(tmp_path, monkeypatch):
     cells = tmp_path / "cells.spice"
     cells.write_text(".subckt other a b\n.ends other\n")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
-    with pytest.raises(loop.BenchError):
-        loop.sampler_clock_load()
+    with pytest.raises(spicedeck.BenchError):
+        spicedeck.sampler_clock_load()
 
 
 def test_sampler_clock_load_missing_netlist(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    with pytest.raises(loop.BenchError):
-        loop.sampler_clock_load()
+    with pytest.raises(spicedeck.BenchError):
+        spicedeck.sampler_clock_load()
 
 
 ANALOG = (Path(__file__).resolve().parent / "cases/analog_top.sp").read_text()
 
 
 def test_analog_instance_follows_the_top():
-    line = loop.analog_instance(ANALOG)
+    line = spicedeck.analog_instance(ANALOG)
     words = line.split()
     assert words[0] == "xana" and words[-1] == "beiquad_analog"
-    assert words[1:-1] == loop.analog_ports()[:-1] + ["0"]
+    assert words[1:-1] == spicedeck.analog_ports()[:-1] + ["0"]
     assert words.index("samp_quad1") < words.index("samp_code0") < words.index("ph0")
     assert "off3" not in words
 
 
 def test_analog_instance_rejects_other_ports():
-    with pytest.raises(loop.BenchError):
-        loop.analog_instance(ANALOG.replace("det_swap samp_quad1", "det_swap off3 samp_quad1", 1))
+    with pytest.raises(spicedeck.BenchError):
+        spicedeck.analog_instance(ANALOG.replace("det_swap samp_quad1", "det_swap off3 samp_quad1", 1))
 
 
 def test_open_loop_top_keeps_the_open_loop_blocks():
-    text, ports = loop.open_loop_top(ANALOG)
+    text, ports = spicedeck.open_loop_top(ANALOG)
     names = [line.split()[0] for line in text.splitlines()[1:-1]]
     assert names[:10] == ["xbias", "xrx", "xring", "xbuf0", "xbuf1", "xbuf2", "xbuf3", "xsamp", "xdc1", "xdr1"]
     # the first divider stages load ph0 and sclk, the later ones and the detector are left out
@@ -97,25 +98,25 @@ def test_open_loop_top_keeps_the_open_loop_blocks():
 
 def test_open_loop_top_needs_every_block():
     missing = "\n".join(line for line in ANALOG.splitlines() if not line.startswith("xbuf3"))
-    with pytest.raises(loop.BenchError):
-        loop.open_loop_top(missing)
+    with pytest.raises(spicedeck.BenchError):
+        spicedeck.open_loop_top(missing)
 
 
 def test_stepped_sources_follow_the_schedule():
-    text = loop.stepped_sources(["b1", "b0"], [(0.0, 2), (1e-9, 3), (2e-9, 1)], 2, 1.8, edge=50e-12)
+    text = spicedeck.stepped_sources(["b1", "b0"], [(0.0, 2), (1e-9, 3), (2e-9, 1)], 2, 1.8, edge=50e-12)
     lines = dict(line.split(" ", 1) for line in text.splitlines())
     assert lines["vc_b1"] == "b1 0 pwl(0.000000e+00 1.8 2.000000e-09 1.8 2.050000e-09 0)"
     assert lines["vc_b0"] == "b0 0 pwl(0.000000e+00 0 1.000000e-09 0 1.050000e-09 1.8)"
 
 
 def test_step_gives_fifty_steps_a_cycle():
-    assert loop.step_ps(1.4e9) == pytest.approx(14.2)
-    assert loop.step_ps(1.0e9) == pytest.approx(20.0)
-    assert 1e12 / 1.4e9 / loop.step_ps(1.4e9) >= 50
+    assert spicedeck.step_ps(1.4e9) == pytest.approx(14.2)
+    assert spicedeck.step_ps(1.0e9) == pytest.approx(20.0)
+    assert 1e12 / 1.4e9 / spicedeck.step_ps(1.4e9) >= 50
 
 
 def test_control_stops_on_finish():
-    text = loop.control(1100.0, ["v(finish)"], 1.4e9, stop="v(finish) > 0.900")
+    text = spicedeck.control(1100.0, ["v(finish)"], 1.4e9, stop="v(finish) > 0.900")
     lines = text.splitlines()
     tran = next(number for number, line in enumerate(lines) if line.startswith("tran"))
     assert lines.index("stop when v(finish) > 0.900") < tran
@@ -149,7 +150,7 @@ def test_cosim_presets_and_vector_order():
     assert [levels[f"band{b}"] for b in range(3, -1, -1)] == ["{vdd}", "0", "{vdd}", "{vdd}"]
     assert [levels[f"dac{b}"] for b in range(5, -1, -1)] == ["0", "{vdd}", "{vdd}", "{vdd}", "0", "0"]
     # 69 is quadrant 2, code 5
-    assert [levels[name] for name in loop.PHASE_BITS] == ["{vdd}", "0", "0", "0", "{vdd}", "0", "{vdd}"]
+    assert [levels[name] for name in spicedeck.PHASE_BITS] == ["{vdd}", "0", "0", "0", "{vdd}", "0", "{vdd}"]
 
 
 def test_cosim_inj_en_from_the_wrapper():
@@ -172,9 +173,9 @@ def test_wrapper_widths():
     old = "input logic [21:0] analog_in,\noutput logic [26:0] code_out,"
     assert loop.wrapper_has_entry(new) is True
     assert loop.wrapper_has_entry(old) is False
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(spicedeck.BenchError):
         loop.wrapper_has_entry("input logic [23:0] analog_in,\noutput logic [26:0] code_out,")
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(spicedeck.BenchError):
         loop.wrapper_has_entry("input logic [23:0] analog_in,")
 
 
@@ -189,7 +190,7 @@ def test_cosim_trims_start_at_eight():
 def test_cosim_held_lines_skip_the_kit_buffer():
     text = loop.cosim_lines(8, 32, 8)
     buffered = set(re.findall(r"^xbf_(\w+) ", text, re.M))
-    assert buffered == set(loop.BAND_BITS + loop.DAC_BITS + loop.PHASE_BITS)
+    assert buffered == set(spicedeck.BAND_BITS + spicedeck.DAC_BITS + spicedeck.PHASE_BITS)
     assert re.search(r"^abr_tu0_3 \[h_tu0_3\] \[tu0_3\] to_analog$", text, re.M)
     assert re.search(r"^abr_det_swap \[h_det_swap\] \[det_swap\] to_analog$", text, re.M)
     assert re.search(r"^abr_dac0 \[h_dac0\] \[l_dac0\] to_analog$", text, re.M)
@@ -222,10 +223,10 @@ def test_preset_side_by_corner():
 
 
 def test_ring_ic_starts_from_the_settled_nodes(monkeypatch):
-    assert loop.ring_ic(1.8) == ".ic v(xana.o1p)=0.900 v(xana.o1n)=0.900 v(xana.o2p)=0.270 v(xana.o2n)=1.530\n"
+    assert spicedeck.ring_ic(1.8) == ".ic v(xana.o1p)=0.900 v(xana.o1n)=0.900 v(xana.o2p)=0.270 v(xana.o2n)=1.530\n"
     settled = {f"xana.n{number}": 0.1 * number for number in range(8)}
-    monkeypatch.setattr(loop, "SETTLED", settled)
-    lines = loop.ring_ic(1.8).splitlines()
+    monkeypatch.setattr(spicedeck, "SETTLED", settled)
+    lines = spicedeck.ring_ic(1.8).splitlines()
     assert len(lines) == 2 and all(line.startswith(".ic ") for line in lines)
     assert lines[0] == ".ic " + " ".join(f"v(xana.n{n})={0.1 * n:.5f}" for n in range(6))
     assert "o1p" not in "".join(lines)
@@ -236,20 +237,20 @@ def test_settled_nodes_keep_the_analog_top():
     names = ["time", "v(xana.xring.vinj)", "v(xana.xring.xm1.msky#dbody)", "v(ph0)", "v(band3)", "i(vdd)"]
     kinds = ["time", "voltage", "voltage", "voltage", "voltage", "current"]
     data = np.array([[0.0, 0.9, 0.1, 0.0, 1.8, 1e-3], [1e-9, 1.07, 0.2, 1.8, 1.8, 2e-3]])
-    found = loop.settled_nodes(Raw("", "", "real", names, kinds, data))
+    found = spicedeck.settled_nodes(Raw("", "", "real", names, kinds, data))
     assert found == {"xana.xring.vinj": 1.07, "ph0": 1.8}
-    with pytest.raises(loop.BenchError):
-        loop.settled_nodes(Raw("", "", "real", names[:1] + names[3:5], kinds[:1] + kinds[3:5], data[:, [0, 3, 4]]))
+    with pytest.raises(spicedeck.BenchError):
+        spicedeck.settled_nodes(Raw("", "", "real", names[:1] + names[3:5], kinds[:1] + kinds[3:5], data[:, [0, 3, 4]]))
 
 
 def test_sampler_select_reads_the_top():
-    assert loop.sampler_select(ANALOG) == "ph90"
-    with pytest.raises(loop.BenchError):
-        loop.sampler_select(ANALOG.replace("xsamp sclk ph90", "xsamp sclk clk"))
+    assert spicedeck.sampler_select(ANALOG) == "ph90"
+    with pytest.raises(spicedeck.BenchError):
+        spicedeck.sampler_select(ANALOG.replace("xsamp sclk ph90", "xsamp sclk clk"))
 
 
 def test_clock_edges_follow_the_schedule():
-    edges = loop.clock_edges([(0.0, 1.4e9), (5e-9, 1.0e9)], 10e-9)
+    edges = spicedeck.clock_edges([(0.0, 1.4e9), (5e-9, 1.0e9)], 10e-9)
     periods = np.diff(edges)
     assert periods[0] == pytest.approx(1 / 1.4e9)
     assert periods[-1] == pytest.approx(1e-9)
@@ -260,16 +261,16 @@ def test_clock_edges_follow_the_schedule():
 
 
 def test_clock_edges_reject_bad_schedules():
-    with pytest.raises(loop.BenchError):
-        loop.clock_edges([(1e-9, 1.4e9)], 5e-9)
-    with pytest.raises(loop.BenchError):
-        loop.clock_edges([(0.0, 1.4e9), (0.0, 1.3e9)], 5e-9)
-    with pytest.raises(loop.BenchError):
-        loop.clock_edges([(0.0, 0.0)], 5e-9)
+    with pytest.raises(spicedeck.BenchError):
+        spicedeck.clock_edges([(1e-9, 1.4e9)], 5e-9)
+    with pytest.raises(spicedeck.BenchError):
+        spicedeck.clock_edges([(0.0, 1.4e9), (0.0, 1.3e9)], 5e-9)
+    with pytest.raises(spicedeck.BenchError):
+        spicedeck.clock_edges([(0.0, 0.0)], 5e-9)
 
 
 def test_stepped_clock_matches_the_pulse_source():
-    text = loop.stepped_clock([(0.0, 1.4e9)], 1.5e-9)
+    text = spicedeck.stepped_clock([(0.0, 1.4e9)], 1.5e-9)
     points = [tuple(float(v) for v in line[1:].strip(" )").split()) for line in text.split("vsn")[0].splitlines()
               if line.startswith("+")]
     # rises in 60 ps, falls at half the period, the negative side is its inverse
@@ -286,11 +287,11 @@ def test_window_phases_mark_unlocked_windows():
     # output edges one per two input periods, 0.25 ns after the input edge, then slipping by 0.1 ns a cycle
     steady = [2e-9 * n + 0.25e-9 for n in range(10)]
     slipping = [20e-9 + 2e-9 * n + 0.25e-9 + 0.1e-9 * n for n in range(8)]
-    found = loop.window_phases(np.array(steady + slipping), inputs, [(0.0, 19e-9), (20e-9, 36e-9)])
+    found = spicedeck.window_phases(np.array(steady + slipping), inputs, [(0.0, 19e-9), (20e-9, 36e-9)])
     assert found[0] == pytest.approx(45.0)
     assert np.isnan(found[1])
-    with pytest.raises(loop.BenchError):
-        loop.window_phases(np.array(steady), inputs, [(37e-9, 39e-9)])
+    with pytest.raises(spicedeck.BenchError):
+        spicedeck.window_phases(np.array(steady), inputs, [(37e-9, 39e-9)])
 
 
 def test_ring_against_sclk_takes_the_falling_edge():
@@ -302,7 +303,7 @@ def test_ring_against_sclk_takes_the_falling_edge():
     o1 = np.sin(2 * np.pi * (t - 0.3 * period - 0.1e-9) / (2 * period))
     raw = Raw("", "", "real", ["time", "v(xana.o1p)", "v(xana.o1n)", "v(xana.sclk)"],
               ["time", "voltage", "voltage", "voltage"], np.column_stack([t, 0.9 + o1, 0.9 - o1, sclk]))
-    found = loop.ring_against_sclk(raw, [(2 * period, 18 * period)])
+    found = spicedeck.ring_against_sclk(raw, [(2 * period, 18 * period)])
     assert found[0] == pytest.approx(0.1e-9 / (2 * period) * 360, abs=0.2)
 
 

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import loop  # noqa: E402
+import spicedeck  # noqa: E402
 import sampler  # noqa: E402
 from conftest import write_raw  # noqa: E402
 from measure import MeasureError, read_raw  # noqa: E402
@@ -386,7 +386,7 @@ def test_replace_sources_takes_every_named_line_once():
     deck = "x\nvc_band1 band1 0 1.8\nvc_band0 band0 0 0\ny\n"
     changed = sampler.replace_sources(deck, ["band1", "band0"], "pwl lines\n")
     assert changed == "x\npwl lines\ny\n"
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(spicedeck.BenchError):
         sampler.replace_sources(deck, ["band2"], "pwl lines\n")
 
 
@@ -401,14 +401,14 @@ def test_free_windows_fit_the_slowest_ring():
 
 
 def test_balanced_start_puts_both_clock_sources_at_their_mean():
-    deck = "title\n" + loop.stepped_clock([(0.0, FIN)], 3e-9) + "tail\n"
+    deck = "title\n" + spicedeck.stepped_clock([(0.0, FIN)], 3e-9) + "tail\n"
     changed = sampler.balanced_start(deck)
     starts = [line for line in changed.splitlines() if line.startswith("+ 0.000000e+00")]
     assert starts == ["+ 0.000000e+00 0.3", "+ 0.000000e+00 0.3"]
     # only the first point of each source moves
     assert len(changed.splitlines()) == len(deck.splitlines())
     assert sum(a != b for a, b in zip(changed.splitlines(), deck.splitlines())) == 2
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(spicedeck.BenchError):
         sampler.balanced_start("title\nvsp srcp 0 0\n")
 
 
