@@ -58,15 +58,17 @@ LONGER_SETTLE_EDGES = 20
 # current, and the injection run at -40 and 125 C locks the ring at 1.4 GHz at DAC 63 in the band whose f0
 # there lies nearest 700 MHz. The injection run has inj_en high and the clock on from t = 0. The gates' bias
 # settles over tens of ns, so the run starts as if the clock had run long: the receiver's pads and its outputs
-# inj_p and inj_n start at their clock's middle level.
+# inj_p and inj_n start at their clock's middle level. Near the edge of its locking range the ring pulls in
+# over 20 to 30 ns (at ss_hot and 125 C its phase still moved 14 degrees from 12 to 25 ns and 1.5 degrees
+# from 35 to 45 ns), so the drains are read from 25 ns and the lock from 35 ns.
 HEADROOM_RUN = f"b15_d{DAC_HIGH}"
 INJECTION_LABELS = ("cold", "hot")
 INJECTION_FIN = 1.4e9
 CLOCK_EDGE = 60e-12
 CLOCK_HIGH = 0.6
 CLOCK_START = 0.1e-9
-START_NS = 5.0
-INJECTION_NS = 25.0
+START_NS = 25.0
+INJECTION_NS = 45.0
 # the extreme of the window's last quarter may pass that of the quarter before by this much
 SETTLED_V = 0.01
 # locked: the ring's phase against the clock moves less than this over the window's second half
@@ -828,6 +830,9 @@ def main():
         print(f"headroom_free_{label}_v = {worst(free.values(), min):.3f}")
         lowest[label] = {node: unless_unsettled(value, {HEADROOM_RUN: moved[HEADROOM_RUN]})
                          for node, value in free.items()}
+        if not abs(moved[HEADROOM_RUN]) <= SETTLED_PCT:
+            print(f"endbands bench: {label}: {HEADROOM_RUN} has not settled (period moves "
+                  f"{moved[HEADROOM_RUN]:+.2f} %), so its drains and headroom_min_v read nan", file=sys.stderr)
     for label, (band, raw) in injection.items():
         injected_lowest, highest[label], f_injected, spread = injection_figures(raw, drains, gates)
         locked = locked_only(injected_lowest, spread)
@@ -837,8 +842,15 @@ def main():
         print(f"injected_locked_{label} = {int(spread < LOCK_SPREAD_DEG)}")
         print(f"injected_phase_pp_{label}_deg = {spread:.2f}")
         if not spread < LOCK_SPREAD_DEG:
-            print(f"endbands bench: {label}: the ring does not lock at 1.4 GHz at band {band}, DAC {DAC_HIGH}, "
-                  f"so its drains read nan there", file=sys.stderr)
+            print(f"endbands bench: {label}: the ring does not lock at 1.4 GHz at band {band}, DAC {DAC_HIGH} "
+                  f"(its phase moves {spread:.1f} degrees from {(START_NS + INJECTION_NS) / 2:g} to "
+                  f"{INJECTION_NS:g} ns, at {f_injected / 1e6:.2f} MHz against {INJECTION_FIN / 2e6:g}), so its "
+                  f"drains, headroom_{label}_v, every headroom_<drain>_v and headroom_min_v read nan",
+                  file=sys.stderr)
+        unsettled_drains = [node for node, value in injected_lowest.items() if math.isnan(value)]
+        if unsettled_drains:
+            print(f"endbands bench: {label}: the lowest voltage of {', '.join(unsettled_drains)} still falls from "
+                  f"{START_NS:g} to {INJECTION_NS:g} ns under injection, so it reads nan", file=sys.stderr)
         print(f"headroom_injected_{label}_v = {worst(injected_lowest.values(), min):.3f}")
         print(f"headroom_locked_{label}_v = {worst(locked.values(), min):.3f}")
     summary = injection_summary(lowest, highest)
