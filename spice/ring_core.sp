@@ -3,17 +3,17 @@
 * band reference
 xmrb vbpr vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ four copies of the bias diode
 xmrn vbpr vbn vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=1 nf=4 ad=1.508 as=1.508 pd=12.72 ps=12.72 $ narrow fingers, their current rises about 20 % from -40 to 125 C
-xmrb0 nrb0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ band segment, narrow like xmrn, so the faster bands gain more current when hot
+xmrb0 nrb0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ band segment, 1.2 um fingers set the band ratio, narrow so the faster bands gain more current when hot
 xmrs0 vbpr band0 nrb0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch in the drain, vbpr leaves it a volt
-xmrb1 nrb1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=1 nf=2 ad=0.754 as=0.754 pd=6.36 ps=6.36
+xmrb1 nrb1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 nf=2 ad=0.696 as=0.696 pd=5.96 ps=5.96
 xmrs1 vbpr band1 nrb1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmrb2 nrb2 vbn vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=1 nf=4 ad=1.508 as=1.508 pd=12.72 ps=12.72
+xmrb2 nrb2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=1 nf=4 ad=1.392 as=1.392 pd=11.92 ps=11.92
 xmrs2 vbpr band2 nrb2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmrb3 nrb3 vbn vss vss sky130_fd_pr__nfet_01v8 w=10.4 l=1 nf=8 ad=3.016 as=3.016 pd=25.44 ps=25.44
+xmrb3 nrb3 vbn vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=1 nf=8 ad=2.784 as=2.784 pd=23.84 ps=23.84
 xmrs3 vbpr band3 nrb3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmpr vbpr vbpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ lvt, keeps vbpr above the reference fingers' saturation at ss and -40 C
-xmpc vtail vbpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ a quarter of the reference
-xmtd vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ tail diode, one tail finger
+xmpc vtail vbpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.4 l=1 nf=4 ad=4.176 as=4.176 pd=30.88 ps=30.88 $ 0.45 of the reference
+xmtd vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ tail diode, two tail fingers, so vtail settles in a few ns after a start or a code step
 xcvt vtail vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, quiet tail gates
 
 * code inverters
@@ -29,29 +29,29 @@ xmbn3 bandb3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xmbp3 bandb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * stage 1
-xm1pa o1p o2p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt pull-up, narrower than the latch
-xm1na o1p o2p t1 vss sky130_fd_pr__nfet_01v8_lvt w=22 l=0.3 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ lvt input pair, wide so the tail stays near 0.3 V at ss
-xm1pb o1n o2n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm1nb o1n o2n t1 vss sky130_fd_pr__nfet_01v8_lvt w=22 l=0.3 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xm1pc o1p o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13 l=0.35 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ lvt latch, wider than the pull-up so the common-mode gain stays under 1
-xm1nc o1p o1n t1 vss sky130_fd_pr__nfet_01v8_lvt w=11 l=0.3 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ half the input pair
-xm1pd o1n o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13 l=0.35 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xm1nd o1n o1p t1 vss sky130_fd_pr__nfet_01v8_lvt w=11 l=0.3 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xm1pa o1p o2p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt pull-up, narrower than the latch; strong pull-ups raise the inputs' crossing and with it the tails
+xm1na o1p o2p t1 vss sky130_fd_pr__nfet_01v8_lvt w=26 l=0.3 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ lvt input pair, wide so the tail stays above 0.3 V at ss
+xm1pb o1n o2n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm1nb o1n o2n t1 vss sky130_fd_pr__nfet_01v8_lvt w=26 l=0.3 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xm1pc o1p o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt latch, wider than the pull-up so the common-mode gain stays under 1
+xm1nc o1p o1n t1 vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.3 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ half the input pair
+xm1pd o1n o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm1nd o1n o1p t1 vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.3 ad=3.77 as=3.77 pd=26.58 ps=26.58
 
 * stage 1 tail
 xm1t t1 vtail vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ eight diode fingers
-xm1d0 nd10 vtail vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ dac lsb, about 0.5 % of f0
-xm1s0 t1 dac0 nd10 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ switch in the drain keeps the segment's source on vss, its drop is tens of mV
-xm1d1 nd11 vtail vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 nf=2 ad=1.015 as=1.015 pd=8.16 ps=8.16
-xm1s1 t1 dac1 nd11 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm1d2 nd12 vtail vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 nf=4 ad=2.03 as=2.03 pd=16.32 ps=16.32
-xm1s2 t1 dac2 nd12 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm1d3 nd13 vtail vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=8 ad=4.06 as=4.06 pd=32.64 ps=32.64
-xm1s3 t1 dac3 nd13 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xm1d4 nd14 vtail vss vss sky130_fd_pr__nfet_01v8 w=28 l=1 nf=16 ad=8.12 as=8.12 pd=65.28 ps=65.28
-xm1s4 t1 dac4 nd14 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xm1d5 nd15 vtail vss vss sky130_fd_pr__nfet_01v8 w=56 l=1 nf=32 ad=16.24 as=16.24 pd=130.56 ps=130.56
-xm1s5 t1 dac5 nd15 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+xm1d0 nd10 vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dac lsb, about 0.5 % of f0, sized for 15 % above code 32 at band 15 hot, where f0 follows the current least
+xm1s0 t1 dac0 nd10 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ switch in the drain keeps the segment's source on vss, its drop is about 15 mV
+xm1d1 nd11 vtail vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xm1s1 t1 dac1 nd11 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xm1d2 nd12 vtail vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+xm1s2 t1 dac2 nd12 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xm1d3 nd13 vtail vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
+xm1s3 t1 dac3 nd13 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xm1d4 nd14 vtail vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28
+xm1s4 t1 dac4 nd14 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+xm1d5 nd15 vtail vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=32 ad=18.56 as=18.56 pd=146.6 ps=146.6
+xm1s5 t1 dac5 nd15 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46
 
 * stage 1 injection
 xc1i inj_p ci1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF coupling capacitor, about the 25 fF load the receiver is built for
@@ -61,58 +61,58 @@ xm1gn ci1 inj_en gi1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6
 xm1gp ci1 inj_enb gi1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pass gate, p/n 2
 xm1hg gi1 inj_enb vinj vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the gate at vinj while injection is off
 xm1hp gi1 inj_en vinj vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ p side, vinj lies above the n side's reach
-xm1i t1 gi1 si vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt injection device, wide for the source's headroom
+xm1i t1 gi1 si vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt injection device, wide for the source's headroom
 
 * stage 1 band capacitors
-xco1p0 o1p nco1p0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.6 $ unit band capacitor, 10 fF
+xco1p0 o1p nco1p0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.5 $ unit band capacitor, 10 fF; with the current segments it sets a band ratio under 2.9, so no step passes 7.8 %
 xmso1p0 nco1p0 bandb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch to vss while the band bit is low
 xmko1p0 o1p band0 nco1p0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ties an off capacitor's bottom plate to its node, so the plate never falls below vss
-xco1p1 o1p nco1p1 sky130_fd_pr__cap_mim_m3_1 w=2 l=5.2
+xco1p1 o1p nco1p1 sky130_fd_pr__cap_mim_m3_1 w=2 l=5
 xmso1p1 nco1p1 bandb1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmko1p1 o1p band1 nco1p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco1p2 o1p nco1p2 sky130_fd_pr__cap_mim_m3_1 w=2 l=10.4
+xco1p2 o1p nco1p2 sky130_fd_pr__cap_mim_m3_1 w=2 l=10
 xmso1p2 nco1p2 bandb2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmko1p2 o1p band2 nco1p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco1p3 o1p nco1p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=20.8
+xco1p3 o1p nco1p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=20
 xmso1p3 nco1p3 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xmko1p3 o1p band3 nco1p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco1n0 o1n nco1n0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.6
+xco1n0 o1n nco1n0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.5
 xmso1n0 nco1n0 bandb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmko1n0 o1n band0 nco1n0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco1n1 o1n nco1n1 sky130_fd_pr__cap_mim_m3_1 w=2 l=5.2
+xco1n1 o1n nco1n1 sky130_fd_pr__cap_mim_m3_1 w=2 l=5
 xmso1n1 nco1n1 bandb1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmko1n1 o1n band1 nco1n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco1n2 o1n nco1n2 sky130_fd_pr__cap_mim_m3_1 w=2 l=10.4
+xco1n2 o1n nco1n2 sky130_fd_pr__cap_mim_m3_1 w=2 l=10
 xmso1n2 nco1n2 bandb2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmko1n2 o1n band2 nco1n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco1n3 o1n nco1n3 sky130_fd_pr__cap_mim_m3_1 w=2 l=20.8
+xco1n3 o1n nco1n3 sky130_fd_pr__cap_mim_m3_1 w=2 l=20
 xmso1n3 nco1n3 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xmko1n3 o1n band3 nco1n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * stage 2
-xm2pa o2p o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm2na o2p o1n t2 vss sky130_fd_pr__nfet_01v8_lvt w=22 l=0.3 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xm2pb o2n o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm2nb o2n o1p t2 vss sky130_fd_pr__nfet_01v8_lvt w=22 l=0.3 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xm2pc o2p o2n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13 l=0.35 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xm2nc o2p o2n t2 vss sky130_fd_pr__nfet_01v8_lvt w=11 l=0.3 ad=3.19 as=3.19 pd=22.58 ps=22.58
-xm2pd o2n o2p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13 l=0.35 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xm2nd o2n o2p t2 vss sky130_fd_pr__nfet_01v8_lvt w=11 l=0.3 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xm2pa o2p o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2na o2p o1n t2 vss sky130_fd_pr__nfet_01v8_lvt w=26 l=0.3 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xm2pb o2n o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2nb o2n o1p t2 vss sky130_fd_pr__nfet_01v8_lvt w=26 l=0.3 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xm2pc o2p o2n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2nc o2p o2n t2 vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.3 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xm2pd o2n o2p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2nd o2n o2p t2 vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.3 ad=3.77 as=3.77 pd=26.58 ps=26.58
 
 * stage 2 tail
 xm2t t2 vtail vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64
-xm2d0 nd20 vtail vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-xm2s0 t2 dac0 nd20 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm2d1 nd21 vtail vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 nf=2 ad=1.015 as=1.015 pd=8.16 ps=8.16
-xm2s1 t2 dac1 nd21 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm2d2 nd22 vtail vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 nf=4 ad=2.03 as=2.03 pd=16.32 ps=16.32
-xm2s2 t2 dac2 nd22 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm2d3 nd23 vtail vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=8 ad=4.06 as=4.06 pd=32.64 ps=32.64
-xm2s3 t2 dac3 nd23 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xm2d4 nd24 vtail vss vss sky130_fd_pr__nfet_01v8 w=28 l=1 nf=16 ad=8.12 as=8.12 pd=65.28 ps=65.28
-xm2s4 t2 dac4 nd24 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xm2d5 nd25 vtail vss vss sky130_fd_pr__nfet_01v8 w=56 l=1 nf=32 ad=16.24 as=16.24 pd=130.56 ps=130.56
-xm2s5 t2 dac5 nd25 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+xm2d0 nd20 vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2s0 t2 dac0 nd20 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xm2d1 nd21 vtail vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xm2s1 t2 dac1 nd21 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xm2d2 nd22 vtail vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+xm2s2 t2 dac2 nd22 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xm2d3 nd23 vtail vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
+xm2s3 t2 dac3 nd23 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xm2d4 nd24 vtail vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28
+xm2s4 t2 dac4 nd24 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+xm2d5 nd25 vtail vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=32 ad=18.56 as=18.56 pd=146.6 ps=146.6
+xm2s5 t2 dac5 nd25 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46
 
 * stage 2 injection
 xc2i inj_n ci2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -122,31 +122,31 @@ xm2gn ci2 inj_en gi2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6
 xm2gp ci2 inj_enb gi2 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm2hg gi2 inj_enb vinj vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2hp gi2 inj_en vinj vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2i t2 gi2 si vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2i t2 gi2 si vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * stage 2 band capacitors
-xco2p0 o2p nco2p0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.6
+xco2p0 o2p nco2p0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.5
 xmso2p0 nco2p0 bandb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmko2p0 o2p band0 nco2p0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco2p1 o2p nco2p1 sky130_fd_pr__cap_mim_m3_1 w=2 l=5.2
+xco2p1 o2p nco2p1 sky130_fd_pr__cap_mim_m3_1 w=2 l=5
 xmso2p1 nco2p1 bandb1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmko2p1 o2p band1 nco2p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco2p2 o2p nco2p2 sky130_fd_pr__cap_mim_m3_1 w=2 l=10.4
+xco2p2 o2p nco2p2 sky130_fd_pr__cap_mim_m3_1 w=2 l=10
 xmso2p2 nco2p2 bandb2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmko2p2 o2p band2 nco2p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco2p3 o2p nco2p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=20.8
+xco2p3 o2p nco2p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=20
 xmso2p3 nco2p3 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xmko2p3 o2p band3 nco2p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco2n0 o2n nco2n0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.6
+xco2n0 o2n nco2n0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.5
 xmso2n0 nco2n0 bandb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmko2n0 o2n band0 nco2n0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco2n1 o2n nco2n1 sky130_fd_pr__cap_mim_m3_1 w=2 l=5.2
+xco2n1 o2n nco2n1 sky130_fd_pr__cap_mim_m3_1 w=2 l=5
 xmso2n1 nco2n1 bandb1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmko2n1 o2n band1 nco2n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco2n2 o2n nco2n2 sky130_fd_pr__cap_mim_m3_1 w=2 l=10.4
+xco2n2 o2n nco2n2 sky130_fd_pr__cap_mim_m3_1 w=2 l=10
 xmso2n2 nco2n2 bandb2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmko2n2 o2n band2 nco2n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco2n3 o2n nco2n3 sky130_fd_pr__cap_mim_m3_1 w=2 l=20.8
+xco2n3 o2n nco2n3 sky130_fd_pr__cap_mim_m3_1 w=2 l=20
 xmso2n3 nco2n3 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xmko2n3 o2n band3 nco2n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -155,11 +155,11 @@ xmhs gi1 inj_enb gi2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 xmhsp gi1 inj_en gi2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ p side
 
 * injection current and gate bias
-xmis si vtail vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ injection current, eight diode fingers shared by both tails
-xrvt vdd vinj vss sky130_fd_pr__res_high_po w=0.35 l=56 $ vinj at 0.64 vdd, sets where the locking range lies around f0
+xmis si vtail vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=29 as=29 pd=205.8 ps=205.8 $ injection current, ten diode fingers shared by both tails, for the locking range
+xrvt vdd vinj vss sky130_fd_pr__res_high_po w=0.35 l=50 $ vinj at 2/3 vdd, keeps the injection source above 0.3 V at ss
 xrvb vinj vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 xcvi vinj vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, quiet gate bias
-xrct vdd vci vss sky130_fd_pr__res_high_po w=0.35 l=56 $ vci, the level of vinj from its own divider
+xrct vdd vci vss sky130_fd_pr__res_high_po w=0.35 l=50 $ vci, the level of vinj from its own divider
 xrcb vci vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 xcvc vci vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, quiet coupling bias
 
