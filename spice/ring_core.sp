@@ -29,13 +29,13 @@ xmbn3 bandb3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xmbp3 bandb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * stage 1
-xm1pa o1p o2p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt pull-up, narrower than the latch; strong pull-ups raise the inputs' crossing and with it the tails
+xm1pa o1p o2p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ lvt pull-up, narrower than the latch; strong pull-ups raise the inputs' crossing, the tails' lowest point and the locking range
 xm1na o1p o2p t1 vss sky130_fd_pr__nfet_01v8_lvt w=26 l=0.3 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ lvt input pair, wide so the tail stays above 0.3 V at ss
-xm1pb o1n o2n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm1pb o1n o2n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xm1nb o1n o2n t1 vss sky130_fd_pr__nfet_01v8_lvt w=26 l=0.3 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xm1pc o1p o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt latch, wider than the pull-up so the common-mode gain stays under 1
+xm1pc o1p o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19 l=0.35 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ lvt latch, wider than the pull-up so the common-mode gain stays under 1
 xm1nc o1p o1n t1 vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.3 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ half the input pair
-xm1pd o1n o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm1pd o1n o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19 l=0.35 ad=5.51 as=5.51 pd=38.58 ps=38.58
 xm1nd o1n o1p t1 vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.3 ad=3.77 as=3.77 pd=26.58 ps=26.58
 
 * stage 1 tail
@@ -90,13 +90,13 @@ xmso1n3 nco1n3 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as
 xmko1n3 o1n band3 nco1n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * stage 2
-xm2pa o2p o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2pa o2p o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xm2na o2p o1n t2 vss sky130_fd_pr__nfet_01v8_lvt w=26 l=0.3 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xm2pb o2n o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2pb o2n o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xm2nb o2n o1p t2 vss sky130_fd_pr__nfet_01v8_lvt w=26 l=0.3 ad=7.54 as=7.54 pd=52.58 ps=52.58
-xm2pc o2p o2n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2pc o2p o2n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19 l=0.35 ad=5.51 as=5.51 pd=38.58 ps=38.58
 xm2nc o2p o2n t2 vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.3 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xm2pd o2n o2p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2pd o2n o2p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19 l=0.35 ad=5.51 as=5.51 pd=38.58 ps=38.58
 xm2nd o2n o2p t2 vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.3 ad=3.77 as=3.77 pd=26.58 ps=26.58
 
 * stage 2 tail
