@@ -10,41 +10,55 @@ tail node, and the tail current sets the frequency. Stage 1 inverts the outputs 
 those of stage 1, so o2p follows o1p by a quarter period. The two stages are identical device for device, so
 the netlist builds in no quadrature or duty error.
 
-The pull-ups (8 um) and the latch PMOS (13 um) are pfet_01v8_lvt at L=0.35. The latch PMOS is wider than the
+The pull-ups (12 um) and the latch PMOS (19 um) are pfet_01v8_lvt at L=0.35. The latch PMOS is wider than the
 pull-up, so the common-mode gain of a stage stays under 1 and the ring cannot settle with one stage high and
-the other low. The input pair (22 um) and the latch NMOS (11 um) are nfet_01v8_lvt at L=0.3. The low threshold
-and the width hold the tail node up while the inputs cross, where it is lowest (headroom below).
+the other low. The input pair (26 um) and the latch NMOS (13 um) are nfet_01v8_lvt at L=0.3. The tail node is
+lowest while the inputs cross. Strong pull-ups make the rising edge fast against the tail-limited falling one,
+so the inputs cross high and the tail stays above 0.3 V at ss. The same pull-ups make f0 follow the tail
+current more closely, which widens the DAC's reach and the locking range.
 
 The band code does what the specification's band does: it switches load capacitance and tail current
-together. Each ring node carries binary MIM capacitors of 1, 2, 4 and 8 units (unit 2 x 2.6 um, 10 fF), in
+together. Each ring node carries binary MIM capacitors of 1, 2, 4 and 8 units (unit 2 x 2.5 um, 10 fF), in
 while their bit is low, and the band reference current grows with the code. Capacitance alone gave steps from
-4 % at band 0 to 11 % at band 15; current alone gives its largest steps at band 0. Together, with the current
-growing by 1.7 times and the capacitance falling by about 1.7 times from band 0 to band 15, the steps lie
-between 7.0 and 7.8 % at tt and reach 8.0 % at ss_hot.
+4 % at band 0 to 11 % at band 15; current alone gives its largest steps at band 0. Together the steps lie
+between 6.3 and 6.8 % at tt and reach 7.1 % at ss_hot.
+
+With binary segments, f0 is not exponential in the band code. If current and capacitance each change by a
+factor r from band 0 to band 15, the end steps are about a(1 + 1/r) in logarithm, with a = (r - 1)/15, while
+the middle steps are smaller. No step stays under 7.8 % once the band ratio r squared passes about 2.93, even
+with the two balanced, and weights other than binary gain only about 0.1 %. The band ratio is therefore held
+at 2.7 at ss_hot, where it is largest (2.6 at tt and 2.4 at ff_cold).
 
 An off capacitor's bottom plate is tied to its own ring node by a small NMOS gated by the band bit. The plate
 then follows the node from about 0.4 to 1.8 V and no switch junction is forward-biased. Left floating, the
 plates fell to -0.43 to -0.54 V each cycle.
 
 The reference is built once. Four copies of the bias diode (W=4, L=1) and four narrow fingers (W=1.3, L=1)
-carry the band-0 current, and the band code adds 1, 2, 4 and 8 narrow fingers through drain switches. The
-narrow fingers' current rises about 20 % from -40 to 125 C at tt, against 4 % for the wide copies, so the
+carry the band-0 current, and the band code adds 1, 2, 4 and 8 narrow fingers of W=1.2 through drain switches.
+The narrow fingers' current rises about 20 % from -40 to 125 C at tt, against 4 % for the wide copies, so the
 faster bands, whose f0 falls most with temperature at fixed current, gain the most current when hot. An lvt
-PMOS diode (W=32, L=1) takes the sum and a quarter copy feeds the tail diode (W=10, L=0.5). The plain PMOS
-diode needed 1.33 V at ss and -40 C and left the reference fingers in triode, with 27 % less current than hot.
+PMOS diode (W=32, L=1) takes the sum and a copy of 0.45 of it feeds the tail diode, two tail fingers (W=20,
+L=0.5, nf=2). The plain PMOS diode needed 1.33 V at ss and -40 C and left the reference fingers in triode,
+with 27 % less current than hot. vtail drives about 2 pF of gates, and with a one-finger diode it settled over
+20 to 40 ns after a start or a code step. With two fingers and twice the current the ring settles within 10
+cycles at every band.
 
 Every current source is a copy of the tail diode with its gate on vtail and its source on vss, and none is
-cascoded. Each tail has 8 fingers, the shared injection source 8, and each tail a 6-bit DAC of binary segments
-of W=1.75, L=1. The DAC scales with the band current, so one code is about the same fraction of f0 in every
-band. Each segment's switch sits in its drain, so the segment's source stays on vss and its current is set by
-vtail; the switch is sized for a drop of tens of millivolts.
+cascoded. Each tail has 8 fingers, the shared injection source 10, and each tail a 6-bit DAC of binary
+segments of W=2, L=1. The DAC scales with the band current, so one code is nearly the same fraction of f0 in
+every band. f0 follows the current less than in proportion, as about the 0.6th power at band 15 and hot and the
+0.7th at band 0, so the reach above code 32 is smaller than below it and smallest at band 15, hot. The DAC is
+sized for 15.5 % there at ff, and the mean code is then 0.50 % at that band and 0.60 to 0.68 % at band 0. Each
+segment's switch sits in its drain, so the segment's source stays on vss and its current is set by vtail; the
+switches are sized for a drop of about 15 mV.
 
 The forwarded clock is injected at the tails. The stages sit 90 degrees apart, so their tail nodes carry second
 harmonics in antiphase, and the device on the first tail is driven from inj_p and the one on the second tail
-from inj_n. Both injection devices (lvt, 16 um, L=0.3) share one current source, so injection steers that
+from inj_n. Both injection devices (lvt, 20 um, L=0.3) share one current source, so injection steers that
 current between the tails and adds none on average. Each gate is fed through a capacitive divider, a 50 fF MIM
-from the input to the coupling node ci and a 12.5 fF MIM from ci to vss, which with the gate's own 38 fF or so
-makes the gate swing about 0.7 V peak to peak around vinj (0.64 vdd), inside the supply. The input then loads
+from the input to the coupling node ci and a 12.5 fF MIM from ci to vss, which with the gate's own 47 fF or so
+makes the gate swing about 0.7 V peak to peak around vinj (2/3 vdd), inside the supply. vinj at 2/3 vdd keeps
+the injection source above 0.3 V at ss. The input then loads
 the receiver's buffer with about 25 fF, the load it is built for. A transmission gate passes ci to the
 injection gate while inj_en is high.
 
@@ -200,173 +214,174 @@ holds the ring's own settling. A third run repeats the clocked case with the tra
 Results
 -------
 
-.. list-table:: Ring bench at tt, 27 C, 1.8 V (schematic, ``make ring`` with 60 ns free runs, 1070 s of CPU, coupling divider of two 8 x 8 um capacitors)
+The end-band bench (``signoff sim signoff/beiquad.toml endbands``, schematic) holds the rows of the ring at
+each corner. Attempt 1 is the second whole CI run, on the ring before this one. Attempt 2 is the present ring,
+one ``signoff sim`` run a corner.
+
+.. list-table:: End-band rows (schematic), tt / ss_hot / ff_cold
    :header-rows: 1
 
-   * - Figure
-     - Value
-   * - f0 at band 0, DAC 0 / 32 / 63
-     - 296.4 / 367.4 / 432.9 MHz
-   * - f0 at band 8, DAC 0 / 32 / 63
-     - 519.4 / 637.9 / 745.6 MHz
-   * - f0 at band 15, DAC 0 / 32 / 63
-     - 870.1 / 1052.5 / 1210.9 MHz
-   * - band steps at DAC 32, band 0 to 15
-     - 7.36, 7.19, 7.17, 7.08, 7.08, 7.03, 7.07, 7.14, 7.15, 7.21, 7.27, 7.50, 7.46, 7.67, 7.66 %
-   * - band 15 over band 0 at DAC 32
-     - 2.87
-   * - DAC reach from code 32, bands 0 / 8 / 15
-     - -19.3 / -18.6 / -17.3 % and +17.8 / +16.9 / +15.0 %
-   * - mean DAC step below / above code 32, bands 0 / 8 / 15
-     - 0.60 / 0.58 / 0.54 % and 0.58 / 0.54 / 0.49 %
-   * - lowest current-source drain, band 15 DAC 63 / band 15 DAC 32 / band 8 DAC 32
-     - 0.305 V (nd12) / 0.358 V (si) / 0.387 V (si)
-   * - o1p high / low / mean, band 8, DAC 32
-     - 1.77 / 0.47 / 1.10 V
-   * - node spacings, o1p to o2p to o1n to o2n to o1p
-     - 90.01, 89.98, 89.98, 90.02 degrees
-   * - locked input, band 8, DAC 32
-     - 1151.2 to 1370.4 MHz
-   * - one-sided locking range, band 8, DAC 32 / centre against f0
-     - 8.59 % / -1.17 %
-   * - ring power, locked at 1.4 GHz in band 9 / free-running at band 8
-     - 2.83 / 2.73 mW
-   * - injection gates locked at 1.4 GHz, lowest / highest
-     - 0.89 / 1.48 V
-   * - held at 1.4 GHz in band 9 (678.1 MHz), inj_en low: mean shift / cycle spread (stopped clock 0.003 %)
-     - -0.016 % / 0.018 %
-   * - held gate difference, peak to peak
-     - 23 mV (the tails' second harmonic through the devices' own capacitance, also with the clock stopped)
-   * - the same with the track-and-hold switching at 1.4 GHz
-     - +1.42 % / 0.74 %
+   * - Row
+     - Limit
+     - Attempt 1
+     - Attempt 2
+   * - endband_high, band 15 at DAC 32, slowest temperature (MHz)
+     - at least 700
+     - 1044.6 / 909.9 / 1220.6
+     - 917.9 / 800.9 / 1071.2
+   * - endband_high_doubled (MHz)
+     - at least 700
+     - 978.1 / 853.4 / 1144.3
+     - 868.6 / 756.8 / 1015.4
+   * - endband_low, band 0 at DAC 32, fastest temperature (MHz)
+     - at most 500
+     - 376.4 / 299.7 / 481.7
+     - 371.2 / 297.2 / 471.4
+   * - endband_low_doubled (MHz)
+     - at most 500
+     - 362.6 / 289.5 / 462.8
+     - 358.8 / 287.8 / 454.9
+   * - ring_drift (%)
+     - at most 6
+     - 4.68 / 4.07 / 5.18
+     - 4.48 / 3.90 / 4.95
+   * - band_step (%)
+     - at most 7.8
+     - 7.87 / 8.23 / 7.29
+     - 6.77 / 7.10 / 6.35
+   * - dac_reach_up (%)
+     - at least 14.5
+     - 14.18 / 14.38 / 13.70
+     - 16.19 / 16.66 / 15.52
+   * - dac_reach_down (%)
+     - at least 14.5
+     - 16.66 / 17.13 / 16.00
+     - 18.78 / 19.45 / 17.94
+   * - ring_headroom, judged at ss_hot (V)
+     - at least 0.3
+     - nan / nan / nan (0.176 V locked at -40 C, 0.211 V free at 125 C at ss_hot)
+     - 0.414 / 0.330 / 0.474
+   * - injection_gate_swing, judged at ff_cold (V)
+     - at most 1.89
+     - 1.531 / 1.404 / 1.593
+     - 1.566 / 1.457 / 1.637
+   * - CPU of the bench (s)
+     -
+     - 211 / 152 / 176
+     - 105 / 87 / 85
 
-The end-band loads of the end-band bench (phase buffer, strongarm clock, a track-and-hold held on, 6 fF of
-top-level wire) give somewhat higher frequencies. The table below comes from scratch decks with those loads,
-the netlist before the divider's last change (which moves f0 at rest by under 0.1 %) and the present bias,
-inj_en high, no clock, f0 from 12 to 30 ns (schematic).
-
-.. list-table:: Corners and temperatures, DAC 32 unless given (schematic, scratch decks with the end-band loads)
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot (ss, 1.71 V, 125 C)
-     - ff_cold (ff, 1.89 V, -40 C)
-   * - f0 at band 0, DAC 0 / 32 / 63 (MHz)
-     - 302.3 / 375.2 / 443.1
-     - 243.9 / 304.9 / 361.2
-     - 383.5 / 475.1 / 560.1
-   * - f0 at band 8, DAC 0 / 32 / 63 (MHz)
-     - 531.6 / 653.8 / 764.4
-     - 438.6 / 542.2 / 635.6
-     - 658.4 / 807.0 / 942.3
-   * - f0 at band 15, DAC 0 / 32 / 63 (MHz)
-     - 897.7 / 1086.0 / 1248.6
-     - 759.3 / 916.8 / 1047.3
-     - 1071.3 / 1295.5 / 1493.0
-   * - band 15 over band 0
-     - 2.89
-     - 3.01
-     - 2.73
-   * - DAC reach down, bands 0 / 8 / 15 (%)
-     - -19.4 / -18.7 / -17.3
-     - -20.0 / -19.1 / -17.2
-     - -19.3 / -18.4 / -17.3
-   * - DAC reach up, bands 0 / 8 / 15 (%)
-     - +18.1 / +16.9 / +15.0
-     - +18.5 / +17.2 / +14.2
-     - +17.9 / +16.8 / +15.3
-   * - f0 change from -40 to 125 C, bands 0 / 8 / 15 (%)
-     - +2.5 / +0.5 / -4.9
-     - +2.5 / +1.5 / -4.0
-     - +2.3 / -0.5 / -5.4
-   * - band 15 slowest / band 0 fastest of -40, 27 and 125 C (MHz)
-     - 1050.3 / 380.8
-     - 916.8 / 304.9
-     - 1225.3 / 485.9
-   * - the same with the ring nodes' wire load doubled (MHz)
-     - 1012.1 / 361.3 (27 C)
-     - 857.6 / 294.3
-     - 1149.3 / 466.9
-
-Band steps in these decks run from 7.05 to 7.81 % at tt. Band 15 keeps 31 % above 700 MHz at ss_hot and
-23 % with the ring nodes' wire load doubled; band 0 keeps 2.8 % below 500 MHz at ff and 125 C and 6.6 % with
-the load doubled. The highest f0 over the codes and corners, 1493 MHz at ff_cold, band 15, DAC 63, lies above
-the 1.4 GHz that the logic clock's constraint assumes.
-
-.. list-table:: Lowest current-source drain at ss, 1.71 V (V, scratch decks, free-running)
-   :header-rows: 1
-
-   * - Code
-     - -40 C: t1 / si / DAC
-     - 125 C: t1 / si / DAC
-   * - band 0, DAC 32
-     - 0.375 / 0.338 / 0.360
-     - 0.432 / 0.380 / 0.406
-   * - band 8, DAC 32
-     - 0.323 / 0.307 / 0.306
-     - 0.353 / 0.330 / 0.322
-   * - band 15, DAC 32
-     - 0.305 / 0.291 / 0.286
-     - 0.299 / 0.293 / 0.266
-   * - band 15, DAC 63
-     - 0.265 / 0.277 / 0.246
-     - 0.238 / 0.260 / 0.210
-
-.. list-table:: Locking range at band 8, DAC 32, injection gates and held check over corners (schematic)
+.. list-table:: Further end-band figures of attempt 2 at each corner's own temperature (schematic)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss_hot
      - ff_cold
-   * - one-sided locking range, 8 x 8 um divider (``make ring``)
-     - 8.59 % (centre -1.17 %)
-     - 6.45 % (centre -0.98 %)
-     - 9.77 % (centre -1.95 %)
-   * - one-sided locking range, present divider (the bench's lock runs in a scratch deck)
-     -
-     - 7.03 % (centre -0.78 %, 973.9 to 1122.4 MHz)
-     -
-   * - injection gates locked at 1.4 GHz near 700 MHz, present divider (V)
-     - 0.82 to 1.52
-     -
-     - 0.87 to 1.60 (0.87 to 1.56 at 125 C)
-   * - held at 1.4 GHz, inj_en low: mean shift / cycle spread
-     - -0.016 / 0.018 % (both dividers)
-     - -0.042 / 0.024 %
-     - -0.001 / 0.028 %
+   * - f0 at band 0, DAC 0 / 32 / 63 (MHz)
+     - 292.1 / 367.2 / 437.7
+     - 236.0 / 297.2 / 355.0
+     - 368.7 / 463.9 / 552.9
+   * - f0 at band 8, DAC 32 (MHz)
+     - 604.2
+     - 501.9
+     - 744.1
+   * - f0 at band 15, DAC 0 / 32 / 63 (MHz)
+     - 759.8 / 944.5 / 1108.1
+     - 645.2 / 800.9 / 934.4
+     - 905.1 / 1126.9 / 1324.4
+   * - band 15 over band 0, smallest and largest step (%)
+     - 2.57, 6.33 and 6.77
+     - 2.69, 6.67 and 7.10
+     - 2.43, 5.97 and 6.35
+   * - f0 change from -40 to 125 C, bands 0 / 8 / 15 (%)
+     - +1.9 / +0.1 / -4.5
+     - +2.0 / +0.8 / -3.9
+     - +1.6 / -0.7 / -5.0
+   * - DAC reach up / down at band 15, hot (%)
+     - 16.2 / 18.8
+     - 16.7 / 19.5
+     - 15.5 / 17.9
+   * - lowest current-source drain, free at band 15, DAC 63 / locked at 1.4 GHz, DAC 63 (V, both temperatures)
+     - 0.414 / 0.422
+     - 0.340 / 0.330
+     - 0.474 / 0.513
+   * - band of the locked run, -40 / 125 C, and its phase's movement over the last 10 ns (degrees)
+     - 8 / 8, 0.15 / 0.31
+     - 10 / 11, 2.04 / 0.58
+     - 4 / 4, 0.02 / 0.08
+
+The highest f0 over the codes and corners is 1324 MHz, at ff_cold, band 15, DAC 63. Every free run settles to
+0.2 % within its 10 settling edges, so the bench runs none again.
+
+.. list-table:: Ring bench at tt, 1.8 V, 27 and 125 C (schematic, ``signoff sim benches/design.toml ring --corner tt``, the second with RING_TEMP=125)
+   :header-rows: 1
+
+   * - Figure
+     - 27 C
+     - 125 C
+   * - f0 at band 0, DAC 0 / 32 / 63 (MHz)
+     - 291.6 / 366.2 / 435.6
+     - 295.6 / 369.5 / 438.2
+   * - f0 at band 8, DAC 0 / 32 / 63 (MHz)
+     - 480.3 / 599.1 / 708.9
+     - 481.7 / 598.6 / 705.0
+   * - f0 at band 15, DAC 0 / 32 / 63 (MHz)
+     - 749.8 / 926.8 / 1083.7
+     - 736.1 / 904.1 / 1049.4
+   * - band steps at DAC 32, smallest and largest, band 15 over band 0
+     - 6.24 and 6.59 %, 2.53
+     - 6.02 and 6.51 %, 2.45
+   * - DAC reach from code 32, bands 0 / 8 / 15 (%)
+     - -20.4 / -19.8 / -19.1 and +19.0 / +18.3 / +16.9
+     - -20.0 / -19.5 / -18.6 and +18.6 / +17.8 / +16.1
+   * - mean DAC step below / above code 32, bands 0 / 8 / 15 (%)
+     - 0.64 / 0.62 / 0.60 and 0.61 / 0.59 / 0.55
+     - 0.63 / 0.61 / 0.58 and 0.60 / 0.57 / 0.52
+   * - lowest current-source drain, band 15 DAC 63 / band 15 DAC 32 / band 8 DAC 32 (V, all at si)
+     - 0.413 / 0.425 / 0.446
+     - 0.414 / 0.432 / 0.462
+   * - o1p high / low / mean, band 8, DAC 32 (V)
+     - 1.79 / 0.58 / 1.18
+     - 1.78 / 0.62 / 1.20
+   * - largest error of the four node spacings (degrees)
+     - 0.01
+     - 0.02
+   * - locked input, band 8, DAC 32 (MHz)
+     - 1025.0 to 1324.6
+     - 1066.3 to 1290.8
+   * - one-sided locking range, band 8, DAC 32 / centre against f0
+     - 12.50 % / -1.95 %
+     - 9.38 % / -1.56 %
+   * - ring power, locked at 1.4 GHz in band 11 / free-running at band 8 (mW)
+     - 3.04 / 2.76
+     - 3.25 / 2.95
+   * - injection gates locked at 1.4 GHz, lowest / highest (V)
+     - 0.91 / 1.54
+     - 0.88 / 1.52
+   * - held at 1.4 GHz in band 11, inj_en low: mean shift / cycle spread (stopped clock)
+     - -0.013 % / 0.025 % (0.004 %)
+     - -0.004 % / 0.019 % (0.003 %)
    * - the same with the track-and-hold switching
-     - +1.42 / 0.74 %
-     - +2.16 / 0.52 %
-     - +1.06 / 0.73 %
-   * - ring bench CPU time
-     - 1070 s
-     - 1153 s
-     - 1311 s
+     - +1.39 % / 0.55 %
+     - +1.39 % / 0.29 %
+   * - CPU of the bench
+     - 825 s
+     - 809 s
 
-The ss_hot and ff_cold columns of ``make ring`` use 75 ns free runs. At ss_hot the bench's band steps run from
-7.34 to 8.03 % (ratio 2.99) and at ff_cold from 6.70 to 7.17 % (ratio 2.72), the lowest current-source drain
-at band 15, DAC 32 is 0.269 V at ss_hot (nd25) and 0.421 V at ff_cold, and the DAC reaches +14.2 % at band 15,
-ss_hot. The range lies a little below f0 at every corner. The locking range at the other bands was not
-bisected; at ss_hot, band 11 (678 MHz, 1.4 GHz in) the ring locked 5 % below f0 and not 5 % above it.
+The locking range at the bands that take the edges of the input range was bisected in scratch runs of the ring
+bench's lock runs (5 bisections inside 12 % of f0, schematic). At ss, -40 C, band 13 (f0 701 MHz, 1.4 GHz in)
+the ring holds from at least 11.6 % below to 7.5 % above f0, one-sided 9.6 % or more. At ss, 125 C, band 13
+(688 MHz) it is 7.87 % (centre -0.37 %), and at ff, -40 C, band 4 (590 MHz) at least 11.6 %. Band 15 at ss and
+-40 C runs 815 MHz, so its centre input is 1.63 GHz, beyond the input range. There the receiver's output
+swings the injection gates only 0.12 V peak to peak, and the range is 2.81 % (centre +0.94 %).
 
-With inj_en low and the clock running, the ring's own injection leaves the held ring within 0.05 % of its
-frequency with the clock stopped. A track-and-hold that switches 4.5 fF on every node at the injection rate
-pulls it by 1 to 2 % near zero detuning. That pull belongs to the sampler's hold capacitors, not to the held
-injection, and the zero-detuning count sees it.
-
-Open against the plan: the steps reach 8.0 % at ss_hot against 7.8 %, and the tuning ratio is 2.7 to 3.0, not
-3.1, because with binary capacitor and current segments the log of f0 is convex in the code, so the first and
-last steps exceed the mean (at a ratio of 3.1 the largest step would be about 8.2 %). The end-band rows hold
-with margin all the same. The DAC's upper reach at band 15, ss_hot is 14.2 % against 14.5 %, while its mean
-step below code 32 reaches 0.62 % at band 0, above the 0.47 % asked, since f0 follows the DAC current more
-closely at band 0 than at band 15. At ss, 1.71 V the current sources keep 0.3 V at DAC 32 down to band 8 but
-fall to 0.27 to 0.29 V at band 15 and to 0.21 V at DAC 63. The highest f0, 1493 MHz at ff_cold, band 15, DAC
-63, exceeds 1.4 GHz: with band 15 at about 900 MHz at ss_hot for the drawing margin, a corner spread of 1.4 and
-the DAC's 15 % reach, no code map keeps f0 under 1.4 GHz at ff_cold.
-
-
+Open against the plan: band 15 at DAC 32 runs 801 MHz at ss_hot, against the 880 MHz that the drawing margin
+asks. With a corner spread of 1.41 at band 15 and 17.5 % of reach above code 32 at ff_cold and -40 C, 880 MHz
+at ss_hot would put the highest f0 near 1455 MHz, above the 1.4 GHz the logic clock is constrained for, and a
+band ratio of 2.93 at ss_hot would leave no margin on the 7.8 % step. The ring keeps the step and the 1.4 GHz
+ceiling, and both end-band rows hold with the ring nodes' wire load doubled (757 MHz at ss_hot). The mean DAC
+step is 0.50 to 0.68 %, above the 0.47 % of the plan, because the reach above code 32 at band 15 and hot sets
+the DAC's size while band 0 follows the current more closely.
 
 Failures met
 ------------
@@ -441,6 +456,37 @@ The redesigned ring's f0 keeps moving for 20 to 40 ns after a start or a code st
 overshoots by 4 % for four codes and 7 % for twelve, because the DAC switches kick vtail and the tail reference
 recovers over about 20 ns. The end-band bench read bands 10 to 15 still moving 0.2 to 0.42 % over its measured
 cycles, so nine of its ten rows came out unmeasured. The bench now runs each unsettled free run again with 20
-settling edges, and the loop and sampler benches wait 15 to 25 ns after a step. The ring itself is not yet
-mended: a stiffer tail reference is the fix, and the logic's count windows, which start about 35 ns after a
-code change, must see a settled ring.
+settling edges, and the loop and sampler benches wait 15 to 25 ns after a step. The tail diode now carries
+two fingers at twice the current, and every free run of the end-band bench settles within its first 10 edges.
+A DAC step still overshoots while vtail recovers, now by 1.4 % for a step of four codes (2.2 %) and 3.3 % for
+twelve (7.0 %), and the ring is within 0.13 % and 0.26 % of its final f0 10 ns after the step and within 0.05 %
+and 0.08 % after 15 ns (scratch runs at band 8, tt). The logic's count windows start about 35 ns after a
+change.
+
+The end-band rows of the previous ring missed three limits. The band step reached 8.23 % at ss_hot, where the
+band ratio was 3.04: binary segments make the end steps the largest, and above a ratio of about 2.93 no
+balance of capacitance and current keeps them under 7.8 %. Runs read while vtail still settled also scattered
+the steps by a few tenths of a percent. The band ratio was lowered to 2.7 at ss_hot (unit capacitor 10 fF,
+band segments on 1.2 um fingers, 0.45 of the reference into the tail diode), at the cost of band 15's margin
+for drawing (open above).
+
+The DAC reached only 13.7 % above code 32 at band 15, ff and 125 C, where f0 followed the tail current as its
+0.58th power. Wider units (W=2) and the stronger pull-ups raised the reach to 15.5 % there. Narrow DAC fingers
+(W=1.05), whose current rises about 19 % more than the tail's from -40 to 125 C at ss, held the hot reach as
+well, but they raised f0's temperature slope at every band by about 3.8 % (band 0 drifted 7.1 % at ss_hot)
+and were dropped.
+
+The current sources fell to 0.21 V free-running and 0.18 V locked at ss. Wider input devices (32 um) lowered
+the tail instead (0.277 V against 0.307 V), because their gate capacitance needs more current for the same
+f0. Stronger pull-ups raise the crossing of the inputs, and with pull-up and latch PMOS of 8 and 13, 10 and
+16 and 12 and 19 um the lowest drain at ss_hot came to 0.271, 0.311 and 0.330 V. At 14 and 22 um band 15's
+drift at ff_cold reached 5.7 %. Switches twice as wide cut their drop from about 35 to 17 mV, and vinj at 2/3 vdd
+lifted the injection source. With more injection current (12 fingers, 24 um devices) the ring at ss, -40 C,
+band 15 no longer held lock 2 % below f0, so the source kept 10 fingers.
+
+The end-band bench printed nan for the locked headroom at 125 C at every corner. The ring had locked but was
+still pulling in: at ss_hot, band 10, DAC 63 its phase moved from 67 to 82 degrees between 10 and 25 ns and
+settled at 86 degrees by 48 ns, while the bench judged it over 15 to 25 ns and read its drains from 5 ns. The
+injection run now lasts 45 ns, with the drains read from 25 ns and the lock from 35 ns, and the bench names
+the reason wherever a headroom figure reads nan. With the stiffer vtail the phase moves at most 2 degrees over
+the last 10 ns at every corner.
