@@ -268,7 +268,7 @@ one ``signoff sim`` run a corner.
    * - CPU of the bench (s)
      -
      - 211 / 152 / 176
-     - 105 / 87 / 85
+     - 99 / 94 / 93
 
 .. list-table:: Further end-band figures of attempt 2 at each corner's own temperature (schematic)
    :header-rows: 1
@@ -382,6 +382,18 @@ band ratio of 2.93 at ss_hot would leave no margin on the 7.8 % step. The ring k
 ceiling, and both end-band rows hold with the ring nodes' wire load doubled (757 MHz at ss_hot). The mean DAC
 step is 0.50 to 0.68 %, above the 0.47 % of the plan, because the reach above code 32 at band 15 and hot sets
 the DAC's size while band 0 follows the current more closely.
+
+The stronger pull-ups raise the ring's low level with its tails, from 0.47 to 0.58 V at tt, band 8 and to
+0.63 V at ff_cold, -40 C, band 15, while the phase buffer's input inverter switches near 0.85 V. With the
+phase buffer as it stands, at its middle trim codes and with the end-band loads, the buffered phases then
+stay high for 86 to 87 % of the cycle at ff_cold, -40 C from band 0 to band 8 (the previous ring gave 73 to
+77 %), and at band 15, outside the input range, the buffer no longer switches. An input PMOS of 3 um in the
+phase buffer in place of 1.5 um moves its threshold to the ring's middle and gives 77, 72 and 70 % at bands 0,
+8 and 15 there, 72, 67 and 64 % at tt and 66, 61 and 57 % at ss_hot, the previous ring's figures (scratch
+runs, schematic). The four phases stay 90.0 degrees apart in every case. With that phase buffer every end-band
+row still holds at the three corners (largest step 6.73, 7.06 and 6.33 %, reach above code 32 at least 16.21,
+16.68 and 15.53 %, lowest drain 0.414, 0.339 and 0.474 V, band 15 with doubled load 862.3, 751.4 and 1008.0
+MHz, band 0 at most 369.5, 296.0 and 469.1 MHz at tt, ss_hot and ff_cold, highest f0 1314 MHz).
 
 Failures met
 ------------
