@@ -25,8 +25,8 @@ between 6.3 and 6.8 % at tt and reach 7.1 % at ss_hot.
 
 With binary segments, f0 is not exponential in the band code. If current and capacitance each change by a
 factor r from band 0 to band 15, the end steps are about a(1 + 1/r) in logarithm, with a = (r - 1)/15, while
-the middle steps are smaller. No step stays under 7.8 % once the band ratio r squared passes about 2.93, even
-with the two balanced, and weights other than binary gain only about 0.1 %. The band ratio is therefore held
+the middle steps are smaller. No step stays under 7.8 % once the band ratio, r squared, passes about 2.93,
+even with the two balanced, and weights other than binary gain only about 0.1 %. The band ratio is therefore held
 at 2.7 at ss_hot, where it is largest (2.6 at tt and 2.4 at ff_cold).
 
 An off capacitor's bottom plate is tied to its own ring node by a small NMOS gated by the band bit. The plate
@@ -58,9 +58,8 @@ from inj_n. Both injection devices (lvt, 20 um, L=0.3) share one current source,
 current between the tails and adds none on average. Each gate is fed through a capacitive divider, a 50 fF MIM
 from the input to the coupling node ci and a 12.5 fF MIM from ci to vss, which with the gate's own 47 fF or so
 makes the gate swing about 0.7 V peak to peak around vinj (2/3 vdd), inside the supply. vinj at 2/3 vdd keeps
-the injection source above 0.3 V at ss. The input then loads
-the receiver's buffer with about 25 fF, the load it is built for. A transmission gate passes ci to the
-injection gate while inj_en is high.
+the injection source above 0.3 V at ss. The input then loads the receiver's buffer with about 25 fF, the load
+it is built for. A transmission gate passes ci to the injection gate while inj_en is high.
 
 While inj_en is low the pass gates are off, each gate is held at vinj by a transmission gate and a third
 transmission gate shorts the two gates together, so no differential voltage reaches the pair. The coupling
