@@ -2,7 +2,7 @@
 
 * input inverter, a few fF on the ring
 xin_n n1 in vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ minimum, light ring load
-xin_p n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ threshold near ring midpoint
+xin_p n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ threshold near the ring's midpoint, raised with its low level
 
 * falling-edge stage
 * n2 falls through a weak nfet into a bank of pfet capacitors to td, so each code removes a fixed

@@ -5,8 +5,7 @@ Design
 ------
 
 The buffer is four inverters, so its output has the polarity of the ring output it reads. The first inverter
-is small (0.6/1.5 um) and sets the load on the ring at about 3 fF. Its threshold sits near the ring midpoint,
-so neither device conducts at the 0.25 V and 1.55 V levels of the ring swing.
+is small (0.6/3 um) and sets the load on the ring at about 4 fF. Its threshold sits near the ring midpoint.
 
 The trims act on the two middle stages, each of which has one deliberately slow edge. The second stage pulls
 n2 down through a weak nfet (1.2 um) and up through a strong pfet (9 um). A bank of pfet capacitors to the
@@ -61,3 +60,9 @@ the weak nfets brought the cross term down to about 25 %.
 
 The kit's mult parameter does not multiply a device here. The sky130 subcircuit uses it only in its mismatch
 term, so mult=8 behaves as one device. Every multiplied device carries both mult and m.
+
+The ring core's stronger pull-ups, which give its current sources 0.3 V of headroom at ss, raised the ring's
+low level to 0.58 V at tt and 0.63 V at ff_cold. With a 1.5 um input pfet the buffered phases then stayed high
+for 86 to 87 % of the cycle at ff_cold, -40 C, and at band 15 the buffer stopped switching. A 3 um input pfet
+moves the threshold up with the ring's midpoint and gives 70 to 77 % at ff_cold, 64 to 72 % at tt and 57 to
+66 % at ss_hot, the untrimmed duties of the earlier ring (end-band bench deck, schematic).
