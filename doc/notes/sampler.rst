@@ -40,12 +40,15 @@ Timing
 ------
 
 A chain of inverters on sclk, about 45 ps a tap at tt, times every step from the falling edge. The held nodes
-are precharged from e2 until the next falling edge, the hold window runs from e1 to e8, the pairs are shared
-from e3 to e6, and the comparator runs from e4 for half a period. The decision settled 400 ps (ff) to 770 ps
-(ss) after its instant at 1.4 GHz in scratch decks with the larger hold capacitors. A flip-flop clocked by e3 after the next instant takes it over, so the
-kept decision changes 170 to 290 ps after that instant at every corner. The output flip-flop is clocked by
-ph180 at the top level, which rises at least 294 ps from that change at 1.4 GHz and 433 ps at 1.0 GHz, over
-the ±180 ps that ph180 moves across the locking range.
+are precharged from e2 until the next falling edge, the hold window runs from e1 to e8, and the pairs are shared
+from e3 to e6. The comparator runs from e4 falling until two gates after e4 rises, which is half a period and
+two gates, and its precharge devices reset the latch in the rest of the period. A falling comparator output
+turns on the set or reset pfet of the decision latch directly. A flip-flop clocked as e8 falls after the next
+instant takes the decision over, so the kept decision changes 355 to 615 ps after that instant. The output
+flip-flop is clocked by ph180 at the top level. Over the three corners at -40 and 125 °C, ph180 rises from
+95 ps before to 265 ps after a sampling instant at zero detuning, and 230 to 400 ps after the kept decision
+changes (whole deck with buffered code lines at 1.4 GHz, scratch runs, schematic). The rise can move by about
+180 ps across the locking range, so the margin of the output flip-flop lasts over most of it.
 
 Failures met
 ------------
@@ -79,8 +82,24 @@ band 15 at ss_hot, 8 codes above the top of the locking range, and the ring did 
 the switches' rc and halves the difference, and the ring locks round the centre that the search finds (19 to
 25 at band 15, scratch decks at ss_hot).
 
-With the instant on the falling edge, the decision settled only 48 to 73 ps before ph180 rose at tt. The
-flip-flop on e3 moved the change half an input period away from ph180.
+With the instant on the falling edge, the decision settled only 48 to 73 ps before ph180 rose at tt. A
+flip-flop on e3 moved the change half an input period away from ph180 at tt.
+
+With the decision taken over on e3, the kept decision changed 190 to 270 ps after an instant while ph180 rose
+from 95 ps before to 265 ps after it, mostly through the phase buffer's delay (217 ps at ff_cold, -40 °C to
+510 ps at ss_hot). At ss_hot the change came 65 ps before ph180 rose. The output flip-flop's first stage could
+not follow in that time, and either way the kept decision moved the flip-flop read 1, so the loop bench's
+coarse sweep read 1 at all 16 indices. At tt, 125 °C the change came within 10 ps after ph180, which gave the
+glitches of the model bench's block runs there. Taken on e8's fall, the change lies 230 to 400 ps before ph180
+at every corner and temperature.
+
+At ss, -40 °C the rx gives sclk low for only about 305 ps, and the comparator, which ran for sclk's low half,
+evaluated for 255 ps. The winning output then stayed low for 60 to 140 ps before the precharge, too short for
+the nor latch of minimum devices, and the decision latch stopped toggling at some indices. The coarse sweep
+read out of order there, with four and more transitions. The comparator window now ends two gates later, the
+decision latch is set straight from the comparator outputs with a weak keeper, and wider precharge devices
+reset the comparator in the shorter remainder. With only the later end and the old precharge devices, the
+comparator kept part of its last decision at ss_hot and read one value at every index.
 
 The binary segments of the weighted pairs carried m= alone. On a kit MOSFET m multiplies the device but mult
 sets the area of its mismatch term, so a mismatch run gave every segment the spread of one unit. Each segment
