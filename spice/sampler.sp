@@ -126,6 +126,21 @@ xcb3p codeb3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 xcb4n codeb4 code4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcb4p codeb4 code4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+* code lines held against the kick of the drain switches
+* Every cycle the x nodes fall under the drain switches' gates. Through a kit buffer's output resistance that
+* kick moved the crossing by about 1.8 codes against code lines from ideal sources, and the codeb inverters
+* are weaker still. With 50 fF on every line the two differ by under a code.
+xcd0 code0 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF against the buffer's kilohm or so
+xcdb0 codeb0 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcd1 code1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcdb1 codeb1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcd2 code2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcdb2 codeb2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcd3 code3 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcdb3 codeb3 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcd4 code4 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcdb4 codeb4 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
 * comparator tail, eval from the taps above
 xtail tail eval vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the strongarm cell
 

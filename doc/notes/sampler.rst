@@ -101,6 +101,12 @@ decision latch is set straight from the comparator outputs with a weak keeper, a
 reset the comparator in the shorter remainder. With only the later end and the old precharge devices, the
 comparator kept part of its last decision at ss_hot and read one value at every index.
 
+The drain switches of the weighted pairs take their gates from the code lines and from the codeb inverters,
+and the x nodes fall under them every cycle. Through the kit buffers that drive the code lines in the whole
+deck, that kick moved the crossing of one index by about 1.8 DAC codes (1.0 % of the input clock) against
+code lines from ideal sources (tt, 1.4 GHz, clock steps of 0.5 %, scratch runs). A 50 fF MIM capacitor on
+every code and codeb line brings the two within one step of 0.5 %.
+
 The binary segments of the weighted pairs carried m= alone. On a kit MOSFET m multiplies the device but mult
 sets the area of its mismatch term, so a mismatch run gave every segment the spread of one unit. Each segment
 now carries mult equal to m. Without mismatch the deck is unchanged.
