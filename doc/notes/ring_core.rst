@@ -50,7 +50,10 @@ every band. f0 follows the current less than in proportion, as about the 0.6th p
 0.7th at band 0, so the reach above code 32 is smaller than below it and smallest at band 15, hot. The DAC is
 sized for 15.5 % there at ff, and the mean code is then 0.50 % at that band and 0.60 to 0.68 % at band 0. Each
 segment's switch sits in its drain, so the segment's source stays on vss and its current is set by vtail; the
-switches are sized for a drop of about 15 mV.
+switches are sized for a drop of about 15 mV. While its switch is open, a segment takes its current from vdd
+through a dump NMOS gated by the inverted bit, a quarter of the switch's width at L=0.5. The segment's drain
+then waits at 0.6 to 0.8 V at tt, near the tail's mean of 0.71 V, so a closing switch draws little charge from
+the tail. Six inverters in the cell make the inverted bits.
 
 The forwarded clock is injected at the tails. The stages sit 90 degrees apart, so their tail nodes carry second
 harmonics in antiphase, and the device on the first tail is driven from inj_p and the one on the second tail
@@ -145,8 +148,8 @@ the two dividers above them. Routes are counted at 0.2 fF/um, one capacitor per 
      - port or inverter to the reference switches and all four banks
      - 70 / 60 um
      - 14 / 12 fF
-   * - dac0 to dac5, inj_en, inj_enb
-     - to both stages' switches
+   * - dac0 to dac5, dacb0 to dacb5, inj_en, inj_enb
+     - to both stages' switches or dump devices
      - 30 / 40 um
      - 6 / 8 fF
 
@@ -501,3 +504,57 @@ settled at 86 degrees by 48 ns, while the bench judged it over 15 to 25 ns and r
 injection run now lasts 45 ns, with the drains read from 25 ns and the lock from 35 ns, and the bench names
 the reason wherever a headroom figure reads nan. With the stiffer vtail the phase moves at most 2 degrees over
 the last 10 ns at every corner.
+
+A DAC step from 31 to 32 moved the output phase by 10 to 15 degrees within one output cycle in the loop
+bench's transistor runs, where one code settles to about 2 degrees. An open switch let its segment pull its
+drain node down to vss, and a closing switch charged that node back up to the tail within a few tens of
+picoseconds. At the major carry the closing segments carry half the DAC's current in either direction, so
+their drain capacitance drew an estimated 25 fC from each tail inside one cycle, and the kick had the same sign both
+ways. Resistors and capacitors in the code lines that made every bit's line equally slow did not help: a
+switch starts to conduct at a lower gate voltage when it closes than where it stops when it opens, so slower
+lines let the closing and opening bits overlap longer, and a time constant near 1 ns gave 18 degrees at tt.
+Each segment now takes its current from vdd through a dump NMOS while its switch is open, and its drain waits
+near the tail's level. A dump with its gate held on vinj did as well, but it conducted while the tail dipped
+with the switch closed, and the DAC's reach above code 32 fell to 14.4 % at ff_cold. The dump is therefore
+gated by the inverted bit. The major carry still kicks 3.6 degrees at tt and 5.2 degrees at ss_hot, where the
+open drains sit at 0.46 to 0.71 V against the tail's mean of 0.59 V.
+
+.. list-table:: Largest change of the output phase from one output cycle to the next within 4 ns of a code step, before and after the dump devices (degrees, schematic, scratch runs of ring_core with rx, bias, the four phase buffers and their loads, code lines driven through sky130_fd_sc_hd__buf_2, 1.4 GHz, bands 9, 12 and 6)
+   :header-rows: 1
+
+   * - Step
+     - tt
+     - ss_hot
+     - ff_cold
+   * - 31 to 32
+     - -11.5 / +3.6
+     - -11.3 / +5.2
+     - -9.6 / -2.8
+   * - 32 to 31
+     - -12.8 / +2.4
+     - -14.5 / +2.7
+     - +10.2 / +1.8
+   * - 34 to 35
+     - -1.6 / -0.9
+     - -1.9 / -1.1
+     - -1.8 / -0.5
+   * - 35 to 36
+     - -2.3 / -1.0
+     - -2.6 / -1.3
+     - -3.0 / -0.8
+   * - 36 to 35
+     - +2.7 / +0.8
+     - +2.7 / +0.9
+     - +1.5 / +1.2
+   * - 39 to 40
+     - -3.8 / -1.2
+     - -3.9 / -1.5
+     - -5.1 / -0.8
+   * - 40 to 39
+     - +3.9 / +1.0
+     - +3.5 / +1.1
+     - +3.5 / +1.5
+
+One code moves the settled phase by 1.2 to 2.8 degrees, and every step has settled 15 ns after it. Each run
+cost about 55 s of CPU. The end-band rows hold at all three corners with the dump devices, and the reach above
+code 32 is unchanged.
