@@ -533,6 +533,142 @@ def trace_verdict(path, preset, crossing, direction, window=LOOP_WINDOW):
     return loop_verdict(phase[1:], [bool(value) for value in lock[1:]], codes, preset, crossing, direction, window)
 
 
+# the specification's two runs at corners where the closed loop on transistors is too long
+
+REFERENCE_CLOCKS = 10
+
+
+def event_level(changes, when):
+    """Level of a one-bit event trace [(time, level), ...] at when: the last change at or before it, else None."""
+    level = None
+    for time, value in changes:
+        if time > when:
+            break
+        level = value
+    return level
+
+
+def event_rise(changes, after=0.0):
+    """First time at or after after that an event trace stands at 1, None if it never does."""
+    if event_level(changes, after) == 1:
+        return after
+    return next((time for time, value in changes if time >= after and value == 1), None)
+
+
+def cycle_phases(t, theta, start, stop, fin):
+    """Times of the output cycles from start to stop and the model ring's output phase in degrees at each, from
+    its phase theta in radians; the sign is that of the transistor runs, where a leading ring's phase falls."""
+    t, theta = _check_waveform(t, theta)
+    if not fin > 0:
+        raise MeasureError("fin must be positive")
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"cycles from {start * 1e9:.1f} to {stop * 1e9:.1f} ns lie outside the run")
+    period = 2 / fin
+    times = start + period * np.arange(int(math.floor((stop - start) / period + 1e-9)) + 1)
+    return times, -np.degrees(np.interp(times, t, theta))
+
+
+def flag_over_cycles(changes, times):
+    """For each cycle between neighbouring times, whether a one-bit event trace stood at 1 all through it."""
+    held = []
+    for begin, end in zip(times[:-1], times[1:]):
+        inside = [value for time, value in changes if begin < time <= end]
+        held.append(event_level(changes, begin) == 1 and all(value == 1 for value in inside))
+    return held
+
+
+def codes_between(bus, start, stop):
+    """Codes of a bus [(time, code), ...] from start to stop: the code in force at start, then each change."""
+    before = [code for time, code in bus if time <= start]
+    if not before or before[-1] is None:
+        raise MeasureError(f"the bus holds no known code at {start * 1e9:.1f} ns")
+    codes = [before[-1]]
+    for time, code in bus:
+        if start < time <= stop:
+            if code is None:
+                raise MeasureError(f"the bus is unknown at {time * 1e9:.1f} ns")
+            if code != codes[-1]:
+                codes.append(code)
+    return codes
+
+
+def settling_figures(t, theta, events, dac_bus, fin, preset, crossing, direction, window=LOOP_WINDOW):
+    """loop.locked and its figures from the model's settling run: theta in radians over time, the logic's events
+    {name: [(time, level), ...]} with d_done, d_lock and d_finish, and the DAC bus [(time, code), ...]. The run is
+    judged up to the finish, as a transistor run that stops there; the reasons for a 0 and the DAC codes come
+    with it."""
+    for name in ("d_done", "d_lock", "d_finish"):
+        if name not in events:
+            raise MeasureError(f"the settling run's events lack {name}")
+    t = _check_waveform(t, theta)[0]
+    entry = event_rise(events["d_done"])
+    if entry is None:
+        raise MeasureError("the acquisition entry (done) never rose in the settling run")
+    finish = event_rise(events["d_finish"], entry)
+    end = float(t[-1]) if finish is None else finish
+    times, phase = cycle_phases(t, theta, entry, end, fin)
+    flag = flag_over_cycles(events["d_lock"], times)
+    codes = codes_between(dac_bus, entry, end)
+    locked, reasons, figures = loop_verdict(list(phase[1:]), flag, codes, preset, crossing, direction, window)
+    if finish is None:
+        reasons.append(f"the finish never rose before the run's end at {end * 1e9:.1f} ns")
+        locked = 0
+    lock = event_rise(events["d_lock"], entry)
+    figures |= {"locked": locked, "dac_start": codes[0], "dac_end": codes[-1],
+                "lock_time_ns": math.nan if lock is None else (lock - entry) * 1e9}
+    return figures, reasons, codes
+
+
+def reference_verdict(phase, codes, crossing, cycles, limit=LOOP_PP_LIMIT, tolerance=END_TOLERANCE):
+    """Verdict on the reference cycles on transistors, started in lock: the output phase of each output cycle over
+    them (degrees) must not slip and must move less than limit peak to peak, and every DAC code of the trace must
+    lie within tolerance of the crossing code. cycles is the number of output cycles the phase must cover."""
+    if not codes:
+        raise MeasureError("the DAC trace is empty")
+    if not math.isfinite(crossing):
+        raise MeasureError("the crossing code is not a number")
+    reasons = []
+    phase = np.asarray(phase, dtype=float)
+    if len(phase) < cycles + 1:
+        reasons.append(f"only {len(phase)} output edges, {cycles + 1} needed")
+    slips = cycle_slips(phase) if len(phase) else 0
+    spread = peak_to_peak(phase) if len(phase) >= 2 else math.nan
+    if slips:
+        reasons.append(f"{slips} cycle slips over the reference cycles")
+    if not spread < limit:
+        reasons.append(f"the output phase moves {spread:.2f} deg peak to peak, {limit:g} allowed")
+    offset = max(abs(code - crossing) for code in codes)
+    if not offset <= tolerance:
+        reasons.append(f"the DAC reaches {offset:.2f} codes from the crossing code {crossing:.2f}, "
+                       f"{tolerance:g} allowed")
+    figures = {"slips": slips, "phase_pp_deg": spread, "dac_offset_max": offset}
+    return int(not reasons), reasons, figures
+
+
+def reference_figures(raw, fin, vdd, crossing, clocks=REFERENCE_CLOCKS):
+    """The reference verdict from a transistor run entered at acquisition in lock, over clocks logic clocks
+    (16 input cycles each) from the entry; its figures, reasons and the DAC codes over those clocks."""
+    if fin <= 0 or vdd <= 0:
+        raise MeasureError("fin and vdd must be positive")
+    t = raw.time
+    inp, inn, ph0, done = (raw.find(name) for name in ("ckin_p", "ckin_n", "ph0", "done"))
+    dac = [raw.find(f"dac{bit}") for bit in range(5, -1, -1)]
+    entry = first_high(t, done, vdd)
+    if entry is None:
+        raise MeasureError("the acquisition entry (done) never rose in the reference run")
+    stop = entry + clocks * 16 / fin
+    if t[-1] < stop - 0.5 / fin:
+        raise MeasureError(f"the reference run ends at {t[-1] * 1e9:.1f} ns, before {stop * 1e9:.1f} ns")
+    input_edges = differential_edges(t, inp, inn)
+    times, phase = output_phase(crossings(t, ph0, vdd / 2), input_edges)
+    inside = (times >= entry) & (times <= stop)
+    trace_times, codes = bus_trace(t, dac, vdd, start=entry)
+    codes = [code for when, code in zip(trace_times, codes) if when <= stop]
+    locked, reasons, figures = reference_verdict(phase[inside], codes, crossing, clocks * 8 - 1)
+    figures |= {"locked": locked, "dac_start": codes[0], "dac_end": codes[-1]}
+    return figures, reasons, codes
+
+
 # operating point of the open-loop runs
 
 def beat_frequency(edges, window, beat_with, cycles):

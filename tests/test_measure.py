@@ -901,3 +901,149 @@ def test_same_state_folds_whole_input_cycles():
     assert same_state([20.0, 200.0, -160.0, 110.5]) == pytest.approx([20.0, 20.0, 20.0, -69.5])
     assert same_state([2717.7, 2711.5], 0.0) == pytest.approx([17.7, 11.5])
     assert same_state([]) == []
+
+
+# the specification's two runs: the model's settling run and the reference cycles on transistors
+
+def model_run(theta_of, lock_at=900e-9, finish_at=1050e-9, entry=90e-9, codes=None, stop=1.2e-6):
+    """A settling run of the model: theta in radians on a 0.1 ns grid, the logic's events and the DAC bus."""
+    t = np.arange(0.0, stop, 0.1e-9)
+    theta = np.array([theta_of(x) for x in t])
+    events = {"d_done": [(0.0, 0), (entry, 1)], "d_lock": [(0.0, 0), (lock_at, 1)],
+              "d_finish": [(0.0, 0)] + ([(finish_at, 1)] if finish_at else [])}
+    codes = codes or [(0.0, 0), (5e-9, 24)] + [(entry + 91e-9 * n, 24 + n) for n in range(1, 10)] + [(950e-9, 32)]
+    return t, theta, events, codes
+
+
+def settled_theta(x):
+    return math.radians(24.0 - 30.0 * math.exp(-x / 3e-9))
+
+
+def test_settling_run_locks():
+    from measure import settling_figures
+    t, theta, events, bus = model_run(settled_theta)
+    figures, reasons, codes = settling_figures(t, theta, events, bus, FIN, 24, CROSSING, 1)
+    assert reasons == [] and figures["locked"] == 1
+    assert codes == list(range(24, 34)) + [32]
+    assert figures["dac_end_mean"] == 32.5 and figures["turning_points"] == 2
+    assert figures["lock_time_ns"] == pytest.approx(810.0)
+    assert figures["phase_pp_deg"] < 1e-3 and figures["slips"] == 0
+
+
+def test_settling_run_judged_up_to_the_finish():
+    from measure import settling_figures
+    # a slip after the finish is not judged; one before it is
+    def slipped(when):
+        return lambda x: settled_theta(x) + (math.pi if x > when else 0.0)
+    t, theta, events, bus = model_run(slipped(1.1e-6))
+    assert settling_figures(t, theta, events, bus, FIN, 24, CROSSING, 1)[0]["locked"] == 1
+    t, theta, events, bus = model_run(slipped(1.0e-6))
+    figures, reasons, _ = settling_figures(t, theta, events, bus, FIN, 24, CROSSING, 1)
+    assert figures["locked"] == 0 and figures["slips"] == 1
+
+
+def test_settling_run_output_phase_sign():
+    from measure import cycle_phases
+    t = np.arange(0.0, 20e-9, 0.1e-9)
+    times, phase = cycle_phases(t, np.radians(0.5 * t / 1e-9), 2e-9, 12e-9, FIN)
+    # cycles of two input periods, a leading ring's phase falls
+    assert len(times) == 8 and times[1] - times[0] == pytest.approx(2 / FIN)
+    assert phase[0] == pytest.approx(-1.0) and phase[1] == pytest.approx(-1.0 - 0.5 * 2 / FIN / 1e-9)
+    with pytest.raises(MeasureError):
+        cycle_phases(t, t, 2e-9, 30e-9, FIN)
+
+
+def test_settling_run_ends_far_from_the_crossing():
+    from measure import settling_figures
+    codes = [(0.0, 24)] + [(100e-9 + 91e-9 * n, 24 + n) for n in range(1, 5)] + [(600e-9, 27)]
+    t, theta, events, bus = model_run(settled_theta, codes=codes)
+    figures, reasons, _ = settling_figures(t, theta, events, bus, FIN, 24, CROSSING, 1)
+    assert figures["locked"] == 0 and figures["dac_end_mean"] == 27.5
+    assert any("turning points average 27.50" in reason for reason in reasons)
+
+
+def test_settling_run_from_above():
+    from measure import settling_figures
+    codes = [(0.0, 41)] + [(100e-9 + 91e-9 * n, 41 - n) for n in range(1, 10)] + [(950e-9, 33)]
+    t, theta, events, bus = model_run(settled_theta, codes=codes)
+    figures, reasons, _ = settling_figures(t, theta, events, bus, FIN, 41, CROSSING, -1)
+    assert figures["locked"] == 1 and figures["dac_end_mean"] == 32.5
+    # the same trace judged as a climb from below reads 0
+    assert settling_figures(t, theta, events, bus, FIN, 41, CROSSING, 1)[0]["locked"] == 0
+
+
+def test_settling_run_unfinished_or_garbled():
+    from measure import settling_figures
+    t, theta, events, bus = model_run(settled_theta, finish_at=None)
+    figures, reasons, _ = settling_figures(t, theta, events, bus, FIN, 24, CROSSING, 1)
+    assert figures["locked"] == 0 and any("finish never rose" in reason for reason in reasons)
+    del events["d_lock"]
+    with pytest.raises(MeasureError):
+        settling_figures(t, theta, events, bus, FIN, 24, CROSSING, 1)
+    t, theta, events, bus = model_run(settled_theta)
+    with pytest.raises(MeasureError):
+        settling_figures(t, theta, events, [(0.0, None), (1e-6, 30)], FIN, 24, CROSSING, 1)
+    with pytest.raises(MeasureError):
+        settling_figures(t, theta[:-5], events, bus, FIN, 24, CROSSING, 1)
+
+
+def test_flag_over_cycles_needs_the_whole_cycle():
+    from measure import flag_over_cycles
+    trace = [(0.0, 0), (2.5e-9, 1), (6.2e-9, 0), (6.4e-9, 1)]
+    assert flag_over_cycles(trace, [0.0, 2e-9, 4e-9, 6e-9, 8e-9]) == [False, False, True, False]
+    assert flag_over_cycles(trace, [2.5e-9, 4e-9]) == [True]
+
+
+def test_codes_between():
+    from measure import codes_between
+    bus = [(0.0, 0), (5e-9, 24), (10e-9, 25), (20e-9, 25), (30e-9, 24)]
+    assert codes_between(bus, 6e-9, 40e-9) == [24, 25, 24]
+    assert codes_between(bus, 6e-9, 15e-9) == [24, 25]
+    with pytest.raises(MeasureError):
+        codes_between([(1e-9, 24)], 0.5e-9, 2e-9)
+
+
+@pytest.mark.parametrize("codes, crossing, locked", [([32, 31, 32], 32.3, 1), ([33, 32], 32.3, 1),
+                                                     ([32, 33, 34], 32.3, 0), ([31, 30], 32.3, 0),
+                                                     ([30, 31], 31.4, 1), ([29], 31.4, 0)])
+def test_reference_dac_near_the_crossing(codes, crossing, locked):
+    from measure import reference_verdict
+    result, reasons, figures = reference_verdict([20.0] * 81, codes, crossing, 80)
+    assert result == locked and figures["dac_offset_max"] == pytest.approx(max(abs(c - crossing) for c in codes))
+
+
+def test_reference_phase_and_slips():
+    from measure import reference_verdict
+    wobble = [20.0 + 4.9 * math.sin(j) for j in range(81)]
+    assert reference_verdict(wobble, [32], 32.3, 80)[0] == 1
+    wide = [20.0 + 5.1 * math.sin(j) for j in range(81)]
+    result, reasons, figures = reference_verdict(wide, [32], 32.3, 80)
+    assert result == 0 and figures["phase_pp_deg"] > 10
+    slipped = [20.0 + (180.0 if j > 40 else 0.0) for j in range(81)]
+    result, reasons, figures = reference_verdict(slipped, [32], 32.3, 80)
+    assert result == 0 and figures["slips"] == 1
+    result, reasons, _ = reference_verdict([20.0] * 40, [32], 32.3, 80)
+    assert result == 0 and any("only 40 output edges" in reason for reason in reasons)
+    with pytest.raises(MeasureError):
+        reference_verdict([20.0] * 81, [], 32.3, 80)
+    with pytest.raises(MeasureError):
+        reference_verdict([20.0] * 81, [32], math.nan, 80)
+
+
+def test_reference_run_from_a_raw(tmp_path):
+    from measure import reference_figures
+    # entered at 5 ns at code 32, one update to 33 after eight logic clocks
+    steps = ((0.0, 32), (5e-9 + 8 * 16 * TIN, 33))
+    path = write_loop(tmp_path / "reference.raw", lambda j: 20.0, lock_steps=((0.0, 0),), dac_steps=steps, cycles=90)
+    figures, reasons, codes = reference_figures(read_raw(path), FIN, VDD, 32.3)
+    assert reasons == [] and figures["locked"] == 1 and codes == [32, 33]
+    assert figures["dac_offset_max"] == pytest.approx(0.7)
+    # started three codes off
+    steps = ((0.0, 29), (5e-9 + 8 * 16 * TIN, 30))
+    path = write_loop(tmp_path / "off.raw", lambda j: 20.0, lock_steps=((0.0, 0),), dac_steps=steps, cycles=90)
+    figures, reasons, codes = reference_figures(read_raw(path), FIN, VDD, 32.3)
+    assert figures["locked"] == 0 and figures["dac_offset_max"] == pytest.approx(3.3)
+    # a run shorter than ten logic clocks after the entry
+    path = write_loop(tmp_path / "short.raw", lambda j: 20.0, lock_steps=((0.0, 0),), dac_steps=steps, cycles=60)
+    with pytest.raises(MeasureError):
+        reference_figures(read_raw(path), FIN, VDD, 32.3)
