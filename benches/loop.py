@@ -2,20 +2,28 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import (MeasureError, adler_phase, band_guess, beat_frequency, clock_for_offset,  # noqa: E402
                      crossing_from_phases, crossings, differential_edges, flip_code, indices_between,
-                     locking_range, nearest_band, nearest_flip, output_phase, preset_code, residual_detuning,
-                     same_state, transition_gap, transitions_between, window_decisions, wrap, zero_detuning)
+                     locking_range, nearest_band, output_phase, PRESET_DISTANCE, preset_code, read_raw, reference_figures,
+                     residual_detuning, same_state, settling_figures, transition_gap, transitions_between,
+                     window_decisions, wrap, zero_detuning)
 from spicedeck import (BAND_BITS, BAND_STEP, DAC_BITS, DETECTOR_BITS, PHASE_BITS, PHASE_COUNT,  # noqa: E402
-                       ROOT, SETTLE_RUN_NS, SETTLED, BenchError, analog_instance, analog_top, bits, code_levels,
-                       control, cpu_seconds, env, forwarded_clock, kit_cell, phase_loads, preamble,
-                       ring_against_sclk, ring_ic, run, sampler_clock_load, sampler_select, settled_nodes,
-                       stepped_sources, window_phases)
+                       ROOT, SETTLE_RUN_NS, BenchError, analog_instance, analog_top, bits, code_levels,
+                       control, cpu_seconds, env, forwarded_clock, kit_cell, ngspice, parallel, phase_loads,
+                       preamble, ring_against_sclk, ring_ic, run, sampler_clock_load, sampler_select,
+                       settled_nodes, stepped_sources, window_phases)
+
+sys.path.insert(0, str(ROOT))
+from model import deck as model_deck, figures as model_figures, settling  # noqa: E402
 
 COSIM = ROOT / "build/cosim/beiquad_cosim.so"
 WRAPPER = ROOT / "benches/cosim/beiquad_cosim.v"
@@ -26,10 +34,15 @@ PHASE_ERROR_DEG = 30.0
 CAP_LOGIC_CLOCKS = 170
 FINISH_LOGIC_CLOCKS = 13
 PRESET_SIDE = {"tt": 1, "ff_cold": 1, "ss_hot": -1}
-# The whole deck's open loop and closed loop take about 50 minutes of one core at tt, over the 30 minutes that a
-# corner may take. The other corners need the settling run on the fitted model and ten reference cycles on
-# transistors in their place, which are not built, so the bench runs on transistors at these corners only.
+# The closed loop on transistors would take ss_hot and ff_cold past 30 minutes of one core, so there a settling
+# run of the model fitted to the corner's open-loop runs and ten logic clocks on transistors started in lock
+# stand in its place.
 TRANSISTOR_LOOP_CORNERS = ("tt",)
+REFERENCE_CLOCKS = 10
+# the wrapper's preload and entry take about seven logic clocks after the start
+REFERENCE_LEAD_CLOCKS = 9
+# at most this many ngspice runs side by side
+JOBS = 3
 
 # a new phase index reaches the kept decision up to two output cycles later, so every index is held this long
 # and read only after the first READ_AFTER_CYCLES
@@ -72,6 +85,36 @@ def input_delay(start_deg, settled_deg, fin, error_deg=PHASE_ERROR_DEG):
     return ((error - error_deg) / 180.0 / fin) % (1.0 / fin)
 
 
+def side_by_side(jobs):
+    """Runs jobs [(function, *arguments), ...] at most JOBS at a time and returns their results in order."""
+    if len(jobs) > JOBS:
+        return side_by_side(jobs[:JOBS]) + side_by_side(jobs[JOBS:])
+    return parallel(jobs)
+
+
+class Stages:
+    """Wall and CPU time of the bench's stages; a stage's CPU is every ngspice run it waited for."""
+
+    def __init__(self):
+        self.done = []
+        self.begin = time.monotonic()
+
+    def run(self, name, function, *arguments):
+        wall, cpu = time.monotonic(), cpu_seconds()
+        result = function(*arguments)
+        self.done.append((name, time.monotonic() - wall, cpu_seconds() - cpu))
+        print(f"loop bench: stage {name} took {self.done[-1][1]:.0f} s of wall and {self.done[-1][2]:.0f} s of "
+              "CPU", file=sys.stderr)
+        return result
+
+    def print(self):
+        for name, wall, cpu in self.done:
+            print(f"wall_{name}_s = {wall:.0f}")
+            print(f"cpu_{name}_s = {cpu:.0f}")
+        print(f"wall_s = {time.monotonic() - self.begin:.0f}")
+        print(f"cpu_s = {sum(cpu for _, _, cpu in self.done):.0f}")
+
+
 # open-loop runs of the whole deck
 
 def logic_inputs():
@@ -90,11 +133,20 @@ def buffered_sources(names, schedule, width, vdd):
     return text + "".join(f"xbf_{name} l_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2\n" for name in names)
 
 
-def whole_deck(title, fin, vdd, band_schedule, dac_schedule, phase_schedule, inj_en=1, delay=0.0,
+def start_ic(nodes, vdd):
+    """A run's start: every node of a snapshot {node: volts}, or without one the ring at output phase zero."""
+    if not nodes:
+        return ring_ic(vdd)
+    items = [f"v({node})={volts:.5f}" for node, volts in sorted(nodes.items())]
+    return "".join(".ic " + " ".join(items[n:n + 6]) + "\n" for n in range(0, len(items), 6))
+
+
+def whole_deck(title, fin, vdd, band_schedule, dac_schedule, phase_schedule, nodes, inj_en=1, delay=0.0,
                clock_schedule=None, stop=None):
     """beiquad_analog whole, with its phase loads and the logic's input buffers, every code line driven from a
     source: band, DAC and phase index follow their schedules [(time, code), ...] through the kit buffers of the
-    closed loop, trims 8, detector 0 and inj_en straight, as the closed loop holds them."""
+    closed loop, trims 8, detector 0 and inj_en straight, as the closed loop holds them. The run starts from the
+    snapshot nodes."""
     text = analog_top()
     static = {name: level for name, level in code_levels(0, 0, 0).items()
               if name not in BAND_BITS + DAC_BITS + PHASE_BITS} | {"inj_en": inj_en}
@@ -104,14 +156,20 @@ def whole_deck(title, fin, vdd, band_schedule, dac_schedule, phase_schedule, inj
             + buffered_sources(BAND_BITS, band_schedule, 4, vdd)
             + buffered_sources(DAC_BITS, dac_schedule, 6, vdd)
             + buffered_sources(PHASE_BITS, phase_schedule, len(PHASE_BITS), vdd)
-            + forwarded_clock(fin, delay, True, clock_schedule, stop) + ring_ic(vdd))
+            + forwarded_clock(fin, delay, True, clock_schedule, stop) + start_ic(nodes, vdd))
 
 
-def free_running(fin, vdd, steps, expected, folder, start_ns=FREE_START_NS, snapshot=False, beats=True):
+def snapshot_vectors(nodes, vectors):
+    """Vectors to save for a run that ends in a snapshot of the nodes that the first snapshot holds."""
+    return sorted(set(vectors) | {f"v({node})" for node in nodes})
+
+
+def free_running(fin, vdd, steps, expected, folder, nodes, start_ns=FREE_START_NS, snapshot=False, beats=True):
     """f0 in MHz at each (band, dac) of steps, stepped in one run of the whole deck with inj_en low and the
-    forwarded clock running. Each step is held long enough for FREE_CYCLES cycles and, with beats, for a whole
-    beat period with fin/2 at the frequency expected there (MHz), up to FREE_LONGEST_NS. With snapshot, every
-    node is saved over the last step and the settled nodes come second."""
+    forwarded clock running, from the snapshot nodes (none for the first run). Each step is held long enough for
+    FREE_CYCLES cycles and, with beats, for a whole beat period with fin/2 at the frequency expected there (MHz),
+    up to FREE_LONGEST_NS. With snapshot, every node is saved over the last step and the settled nodes come
+    second."""
     when, windows = start_ns * 1e-9 - FREE_SETTLE_NS * 1e-9, []
     bands, dacs = [], []
     for (band, dac), guess in zip(steps, expected):
@@ -127,7 +185,8 @@ def free_running(fin, vdd, steps, expected, folder, start_ns=FREE_START_NS, snap
         # The run ends on an input edge, where the clock sources stand as they do at time zero, so that the
         # receiver's coupling capacitors start the next runs charged as they were.
         when = math.ceil(when * fin) / fin
-    deck = (whole_deck(f"beiquad free-running ring, steps {steps}", fin, vdd, bands, dacs, [(0.0, 0)], inj_en=0)
+    deck = (whole_deck(f"beiquad free-running ring, steps {steps}", fin, vdd, bands, dacs, [(0.0, 0)], nodes,
+                       inj_en=0)
             + control(when * 1e9, ["all"] if snapshot else ["v(ph0)"], fin, start_ns=first))
     raw = run(deck, folder, "free")
     edges = crossings(raw.time, raw.find("ph0"), vdd / 2)
@@ -135,30 +194,40 @@ def free_running(fin, vdd, steps, expected, folder, start_ns=FREE_START_NS, snap
     return (frequencies, settled_nodes(raw)) if snapshot else frequencies
 
 
-def zero_detuning_search(fin, vdd, work):
-    """Band whose f0 at DAC 32 lies nearest fin/2, the DAC code of zero detuning there (a fraction), the DAC's gain
-    in MHz a code round it, and f0 at DAC 32 of each band measured."""
+def settle_run(fin, vdd, work):
+    """f0 of band 8 at DAC 32 after the coupling capacitors have settled from the operating point, and the
+    snapshot that every later run starts from."""
     target = fin / 2 / 1e6
-    # the first run lets the coupling capacitors settle from the operating point, and the later runs start there
-    first, settled = free_running(fin, vdd, [(8, 32)], [0.6 * target], work / "free_b8", start_ns=SETTLE_RUN_NS,
-                                  snapshot=True)
-    SETTLED.update(settled)
-    found = {8: first[0]}
-    print(f"loop bench: {len(settled)} nodes settled; band 8 at DAC 32 {found[8]:.2f} MHz", file=sys.stderr)
-    guess = min(max(band_guess(found[8], 8, target, BAND_STEP), 1), 14)
-    bands = [band for band in (guess - 1, guess, guess + 1) if band not in found]
-    expected = [found[8] * (1 + BAND_STEP) ** (band - 8) for band in bands]
-    # a band is picked to a few percent, so these steps need not last a whole beat
-    found |= dict(zip(bands, free_running(fin, vdd, [(band, 32) for band in bands], expected, work / "free_bands",
-                                          beats=False)))
-    band = nearest_band({b: found[b] for b in (guess - 1, guess, guess + 1)}, target)
+    found, nodes = free_running(fin, vdd, [(8, 32)], [0.6 * target], work / "free_b8", None,
+                                start_ns=SETTLE_RUN_NS, snapshot=True, beats=False)
+    print(f"loop bench: {len(nodes)} nodes settled; band 8 at DAC 32 {found[0]:.2f} MHz", file=sys.stderr)
+    return found[0], nodes
 
-    predicted = 32 + (target / found[band] - 1) / DAC_GAIN_GUESS
+
+def band_runs(fin, vdd, f8, nodes, work):
+    """f0 at DAC 32 of the band guessed from band 8 and its two neighbours, one run each side by side."""
+    target = fin / 2 / 1e6
+    guess = min(max(band_guess(f8, 8, target, BAND_STEP), 1), 14)
+    bands = [band for band in (guess - 1, guess, guess + 1) if band != 8]
+    # a band is picked to a few percent, so these steps need not last a whole beat
+    results = side_by_side([(free_running, fin, vdd, [(band, 32)], [f8 * (1 + BAND_STEP) ** (band - 8)],
+                             work / f"free_b{band}", nodes, FREE_START_NS, False, False) for band in bands])
+    found = {8: f8} | {band: result[0] for band, result in zip(bands, results)}
+    return nearest_band({b: found[b] for b in (guess - 1, guess, guess + 1)}, target), found
+
+
+def zero_runs(fin, vdd, band, f_band, nodes, work):
+    """DAC code of zero detuning at band (a fraction) and the DAC's gain in MHz a code round it, from f0 at two
+    codes ZERO_SPAN either side of it, one run each side by side."""
+    target = fin / 2 / 1e6
+    predicted = 32 + (target / f_band - 1) / DAC_GAIN_GUESS
     for attempt in range(3):
         middle = min(max(int(round(predicted)), ZERO_SPAN), 63 - ZERO_SPAN)
         codes = (middle - ZERO_SPAN, middle + ZERO_SPAN)
         expected = [target * (1 + DAC_GAIN_GUESS * (code - predicted)) for code in codes]
-        frequencies = free_running(fin, vdd, [(band, code) for code in codes], expected, work / f"free_zero{attempt}")
+        results = side_by_side([(free_running, fin, vdd, [(band, code)], [guess], work / f"free_zero{attempt}_{code}",
+                                 nodes) for code, guess in zip(codes, expected)])
+        frequencies = [result[0] for result in results]
         predicted, gain = zero_detuning(codes, frequencies, target)
         print(f"loop bench: band {band}, f0 {frequencies[0]:.2f} and {frequencies[1]:.2f} MHz at DAC {codes[0]} "
               f"and {codes[1]}, zero detuning at {predicted:.2f}", file=sys.stderr)
@@ -169,7 +238,7 @@ def zero_detuning_search(fin, vdd, work):
                          "three runs")
     if not CROSSING_REACH + FAR_OFFSET <= predicted <= 63 - CROSSING_REACH - FAR_OFFSET:
         raise BenchError(f"zero detuning at DAC {predicted:.2f} leaves no room for the preset at band {band}")
-    return band, predicted, gain, found
+    return predicted, gain
 
 
 def locked_windows(start, count, fin, settle=0.0):
@@ -179,10 +248,10 @@ def locked_windows(start, count, fin, settle=0.0):
     return [(begin + n * dwell, begin + (n + 1) * dwell) for n in range(count)]
 
 
-def index_sweep(fin, vdd, band, dac, indices, work, name, settle_ns=LOCK_SETTLE_NS, snapshot=False):
+def index_sweep(fin, vdd, band, dac, indices, work, name, nodes, settle_ns=LOCK_SETTLE_NS, snapshot=False):
     """Kept decision {index: 1, 0 or None} of each phase index, injection on at one DAC code, each index held
-    HOLD_CYCLES output cycles and read after READ_AFTER_CYCLES. With snapshot, the run ends on an input edge and
-    the nodes of SETTLED there come second."""
+    HOLD_CYCLES output cycles and read after READ_AFTER_CYCLES, from the snapshot nodes. With snapshot, the run
+    ends on an input edge and its own snapshot comes second."""
     period = 2 / fin
     windows = locked_windows(0.0, len(indices), fin, settle_ns * 1e-9)
     schedule = [(0.0, indices[0])] + [(begin, index) for index, (begin, _) in zip(indices[1:], windows[1:])]
@@ -191,9 +260,9 @@ def index_sweep(fin, vdd, band, dac, indices, work, name, settle_ns=LOCK_SETTLE_
     vectors = [f"v({select})", "v(samp_q)"]
     if snapshot:
         stop = math.ceil(stop * fin) / fin
-        vectors = sorted(set(vectors) | {f"v({node})" for node in SETTLED})
+        vectors = snapshot_vectors(nodes, vectors)
     deck = (whole_deck(f"beiquad phase index sweep, band {band} dac {dac}", fin, vdd, [(0.0, band)], [(0.0, dac)],
-                       schedule)
+                       schedule, nodes)
             + control(stop * 1e9, vectors, fin))
     raw = run(deck, work / name, "sweep")
     decisions = dict(zip(indices, window_decisions(raw.time, raw.find(select), raw.find("samp_q"), windows, period,
@@ -201,25 +270,37 @@ def index_sweep(fin, vdd, band, dac, indices, work, name, settle_ns=LOCK_SETTLE_
     return (decisions, settled_nodes(raw)) if snapshot else decisions
 
 
-def phase_search(fin, vdd, band, dac, work):
-    """Decisions at every COARSE_STEP-th index, then at every index of the gaps where they change: the pairs of
-    neighbouring indices (reads 0, reads 1) at the two transitions."""
-    # Raising inj_en steps the injection gates' bias, which recovers over about 40 ns, so the first locked run
-    # waits longer and its end starts the later ones.
-    coarse, settled = index_sweep(fin, vdd, band, dac, list(range(0, PHASE_COUNT, COARSE_STEP)), work,
-                                  "sweep_coarse", ENABLE_SETTLE_NS, snapshot=True)
-    SETTLED.update(settled)
+def coarse_sweep(fin, vdd, band, dac, nodes, work, halves):
+    """Decisions at every COARSE_STEP-th index and the snapshot of a locked ring at dac that the later locked runs
+    start from; with halves, the indices are split over two runs side by side."""
+    # Raising inj_en steps the injection gates' bias, which recovers over about 40 ns, so the first locked runs
+    # wait longer and their end starts the later ones.
+    indices = list(range(0, PHASE_COUNT, COARSE_STEP))
+    parts = [indices[:len(indices) // 2], indices[len(indices) // 2:]] if halves else [indices]
+    results = side_by_side([(index_sweep, fin, vdd, band, dac, part, work, f"sweep_coarse{number}", nodes,
+                             ENABLE_SETTLE_NS, number == 0) for number, part in enumerate(parts)])
+    coarse, locked = results[0]
+    for extra in results[1:]:
+        coarse |= extra
+    return dict(sorted(coarse.items())), locked
+
+
+def fine_sweeps(fin, vdd, band, dac, coarse, nodes, work):
+    """The pairs of neighbouring indices (reads 0, reads 1) at the two transitions, the gaps of the coarse sweep
+    swept one run each side by side."""
     print("loop bench: coarse sweep " + " ".join(f"{index}:{'x' if value is None else value}"
                                                  for index, value in coarse.items()), file=sys.stderr)
     gaps = transitions_between(coarse)
     if len(gaps) != 2:
         raise BenchError(f"the coarse sweep changes {len(gaps)} times, not twice")
-    fine = [index for pair in gaps for index in indices_between(*ordered(pair))]
+    fine = [indices_between(*ordered(pair)) for pair in gaps]
     decisions = dict(coarse)
-    if fine:
-        decisions |= index_sweep(fin, vdd, band, dac, fine, work, "sweep_fine")
+    for found in side_by_side([(index_sweep, fin, vdd, band, dac, part, work, f"sweep_fine{number}", nodes)
+                               for number, part in enumerate(fine) if part]):
+        decisions |= found
+    swept = [index for part in fine for index in part]
     print("loop bench: fine sweep " + " ".join(f"{index}:{'x' if decisions[index] is None else decisions[index]}"
-                                               for index in fine), file=sys.stderr)
+                                               for index in swept), file=sys.stderr)
     pairs = transitions_between(decisions)
     if len(pairs) != 2 or any(abs(wrap(a - b, PHASE_COUNT)) > 2 for a, b in pairs):
         raise BenchError(f"the sweep gives transitions {pairs}, not two between neighbouring indices")
@@ -232,37 +313,69 @@ def ordered(pair, count=PHASE_COUNT):
     return (a, b) if (b - a) % count <= count // 2 else (b, a)
 
 
-def crossing_run(fin, vdd, band, dac, pair, direction, work, name):
-    """Reads of the two indices of a transition round DAC code dac, the ring's locked phase at each code against
-    the input and against the sampler's clock edge, and the phase of the first output edges.
+def pick_index(pairs, direction, count=PHASE_COUNT):
+    """Phase index for the loop and its read at the sweep's DAC code, from the two transitions (reads 0, reads 1).
+
+    On the sampler as built a faster ring reads 1 at the transition where the decision falls as the index rises.
+    Of its two indices the one whose crossing lies beyond the sweep's code, seen from the preset, is kept: the
+    index reading 0 where the DAC rises from a preset below (direction +1), the one reading 1 where it falls from
+    above, so that a preset 8 codes from the sweep's code lies at least 8 codes from the crossing.
+    """
+    if direction not in (1, -1):
+        raise BenchError("direction is +1 or -1")
+    falling = [pair for pair in pairs if (pair[1] - pair[0]) % count > count // 2]
+    if len(falling) != 1:
+        raise BenchError(f"transitions {pairs} hold {len(falling)} where the decision falls as the index rises")
+    zero_index, one_index = falling[0]
+    return (zero_index, 0) if direction > 0 else (one_index, 1)
+
+
+def preset_run(fin, vdd, band, preset, nodes, work):
+    """The ring locked at the preset from the snapshot nodes: its locked phase (output degrees against the input)
+    and the snapshot at the run's end, on an input edge, that the closed loop starts from."""
+    period = 2 / fin
+    settle = ENABLE_SETTLE_NS * 1e-9
+    stop = math.ceil((settle + FAR_CYCLES * period) * fin) / fin
+    vectors = snapshot_vectors(nodes, ["v(ph0)", "v(ckin_p)", "v(ckin_n)"])
+    deck = (whole_deck(f"beiquad locked at the preset, band {band} dac {preset}", fin, vdd, [(0.0, band)],
+                       [(0.0, preset)], [(0.0, 0)], nodes)
+            + control(stop * 1e9, vectors, fin))
+    raw = run(deck, work / "preset", "preset")
+    inputs = differential_edges(raw.time, raw.find("ckin_p"), raw.find("ckin_n"))
+    outputs = crossings(raw.time, raw.find("ph0"), vdd / 2)
+    phase = window_phases(outputs, inputs, [(settle, stop)])[0]
+    if not math.isfinite(phase):
+        raise BenchError(f"the ring does not hold lock at the preset {preset}")
+    print(f"loop bench: locked at the preset {preset}, phase {phase:.2f} deg", file=sys.stderr)
+    return phase, settled_nodes(raw)
+
+
+def crossing_run(fin, vdd, band, dac, index, known, direction, nodes, work, name):
+    """Reads of one index round DAC code dac, the ring's locked phase at each code against the input and against
+    the sampler's clock edge, and the phase of the first output edges.
 
     The run starts FAR_OFFSET codes from dac on the preset's side, for the locking range and the start phase,
-    then steps towards dac and past it one code at a time. Below dac it holds the index that reads 1 there, above
-    it the one that reads 0, since each flips on that side where a faster ring reads 1. Returns {code: read} of
-    each index, and {code: phase} against the input and against the clock edge.
+    then steps towards dac and past it one code at a time. known is the index's read at dac in the sweep. Returns
+    {code: read}, and {code: phase} against the input and against the clock edge.
     """
-    zero_index, one_index = pair
     period = 2 / fin
     far = dac - direction * FAR_OFFSET
-    near = [dac - direction * offset for offset in range(CROSSING_REACH, 0, -1)]
-    beyond = [dac + direction * offset for offset in range(1, CROSSING_REACH + 1)]
-    steps = [(code, one_index if code < dac else zero_index) for code in near + beyond]
+    codes = ([dac - direction * offset for offset in range(CROSSING_REACH, 0, -1)]
+             + [dac + direction * offset for offset in range(1, CROSSING_REACH + 1)])
 
     windows = [(LOCK_SETTLE_NS * 1e-9, LOCK_SETTLE_NS * 1e-9 + FAR_CYCLES * period)]
-    dac_schedule, phase_schedule = [(0.0, far)], [(0.0, steps[0][1])]
+    dac_schedule = [(0.0, far)]
     when = windows[0][1]
-    for number, (code, index) in enumerate(steps):
+    for number, code in enumerate(codes):
         dac_schedule.append((when, code))
-        if phase_schedule[-1][1] != index:
-            phase_schedule.append((when, index))
         when += (JUMP_SETTLE_NS if number == 0 else DAC_SETTLE_NS) * 1e-9
         windows += locked_windows(when, 1, fin)
         when = windows[-1][1]
     select = sampler_select(analog_top())
     vectors = {"v(ph0)", f"v({select})", "v(samp_q)", "v(ckin_p)", "v(ckin_n)", "v(xana.o1p)", "v(xana.o1n)",
                "v(xana.sclk)"}
-    deck = (whole_deck(f"beiquad crossing of indices {pair}, band {band} round dac {dac}", fin, vdd, [(0.0, band)],
-                       dac_schedule, phase_schedule)
+    deck = (whole_deck(f"beiquad crossing of index {index}, band {band} round dac {dac}", fin, vdd, [(0.0, band)],
+                       dac_schedule, [(0.0, index)], nodes)
             + control(when * 1e9 + 0.5, sorted(vectors), fin))
     raw = run(deck, work / name, "crossing")
     t = raw.time
@@ -271,15 +384,13 @@ def crossing_run(fin, vdd, band, dac, pair, direction, work, name):
     outputs = crossings(t, raw.find("ph0"), vdd / 2)
     phases = window_phases(outputs, inputs, windows)
     _, phase = output_phase(outputs, inputs)
-    found = {zero_index: {dac: 0}, one_index: {dac: 1}}
-    for (code, index), value in zip(steps, reads):
-        found[index][code] = value
-    codes = [far] + [code for code, _ in steps]
+    found = {dac: known} | dict(zip(codes, reads))
     edge = same_state(ring_against_sclk(raw, windows))
-    return found, dict(zip(codes, phases)), dict(zip(codes, edge)), float(phase[0])
+    return dict(sorted(found.items())), dict(zip([far] + codes, phases)), dict(zip([far] + codes, edge)), \
+        float(phase[0])
 
 
-def fine_crossing(fin, vdd, band, low, gain, index, work, name):
+def fine_crossing(fin, vdd, band, low, gain, index, nodes, work, name):
     """Reads of one index and the ring's phase against the sampler's clock edge at each step of the forwarded
     clock, stepped so that the ring is detuned about as by FINE_OFFSETS of a code above DAC code low, which is
     held, as [(phase, read), ...]."""
@@ -296,7 +407,7 @@ def fine_crossing(fin, vdd, band, low, gain, index, work, name):
     select = sampler_select(analog_top())
     vectors = [f"v({select})", "v(samp_q)", "v(xana.o1p)", "v(xana.o1n)", "v(xana.sclk)"]
     deck = (whole_deck(f"beiquad fine crossing of index {index}, band {band} dac {low}", fin, vdd, [(0.0, band)],
-                       [(0.0, low)], [(0.0, index)], clock_schedule=schedule, stop=when + 2 * period)
+                       [(0.0, low)], [(0.0, index)], nodes, clock_schedule=schedule, stop=when + 2 * period)
             + control(when * 1e9 + 0.5, vectors, fin))
     raw = run(deck, work / name, "fine")
     reads = window_decisions(raw.time, raw.find(select), raw.find("samp_q"), windows, period, vdd,
@@ -307,29 +418,19 @@ def fine_crossing(fin, vdd, band, low, gain, index, work, name):
     return list(zip(edge, reads))
 
 
-def crossing_search(fin, vdd, band, zero, gain, direction, work):
-    """Phase index whose flip lies nearest zero detuning, its crossing code (a fraction), the ring's locking range
-    in codes with its phase at zero detuning, and the phase of the first output edges."""
+def crossing_measure(fin, vdd, band, zero, gain, index, known, direction, nodes, work):
+    """Crossing code of one index (a fraction) and its resolution, the ring's locking range in codes with its phase
+    at zero detuning, and the phase of the first output edges of a run from the snapshot nodes."""
     dac = int(round(zero))
-    pairs = phase_search(fin, vdd, band, dac, work)
-    # On the sampler as built a faster ring reads 1 where the decision falls as the index rises, so that
-    # transition is tried first; the other follows where it does not flip.
-    ordered_pairs = sorted(pairs, key=lambda pair: (pair[1] - pair[0]) % PHASE_COUNT <= PHASE_COUNT // 2)
-    for number, pair in enumerate(ordered_pairs):
-        reads, phases, edges, start = crossing_run(fin, vdd, band, dac, pair, direction, work, f"crossing_{number}")
-        for index, series in reads.items():
-            row = " ".join(f"{code}:{'x' if value is None else value}" for code, value in sorted(series.items()))
-            print(f"loop bench: index {index} reads {row}", file=sys.stderr)
-        flips = {index: flip_code(series) for index, series in reads.items()}
-        flips = {index: found for index, found in flips.items() if found is not None}
-        if flips:
-            print(f"loop bench: transition {number} ({pair[0]} reads 0, {pair[1]} reads 1) turns 0 into 1 as the "
-                  "ring speeds up", file=sys.stderr)
-            break
-        print(f"loop bench: transition {number} ({pair}) does not flip within {CROSSING_REACH} codes of DAC {dac}",
-              file=sys.stderr)
-    else:
-        raise BenchError("no index beside either transition flips within the DAC steps")
+    reads, phases, edges, start = crossing_run(fin, vdd, band, dac, index, known, direction, nodes, work,
+                                               "crossing")
+    print(f"loop bench: index {index} reads " + " ".join(f"{code}:{'x' if value is None else value}"
+                                                          for code, value in reads.items()), file=sys.stderr)
+    flip = flip_code(reads)
+    if flip is None:
+        raise BenchError(f"index {index} does not flip within {CROSSING_REACH} codes of DAC {dac}")
+    if not flip[1]:
+        raise BenchError(f"index {index} reads 0 as the ring speeds up past DAC {flip[0]:.1f}")
 
     codes = sorted(code for code, phase in phases.items() if math.isfinite(phase))
     folded = same_state([phases[code] for code in codes])
@@ -340,15 +441,13 @@ def crossing_search(fin, vdd, band, zero, gain, direction, work):
           + " deg", file=sys.stderr)
 
     # the crossing code, the DAC steps and the clock steps placed by the ring's phase against the clock edge
-    index = nearest_flip({index: middle for index, (middle, _) in flips.items()}, zero)
-    low = int(math.floor(flips[index][0]))
-    steps = fine_crossing(fin, vdd, band, low, gain, index, work, "fine")
+    low = int(math.floor(flip[0]))
+    steps = fine_crossing(fin, vdd, band, low, gain, index, nodes, work, "fine")
     reference = edges[codes[0]]
     steps = [(phase, value) for phase, value in zip(same_state([phase for phase, _ in steps], reference),
                                                     [value for _, value in steps])]
-    crossing, resolution = crossing_from_phases(edges, reads[index], steps)
-    return {"index": index, "crossing": crossing, "resolution": resolution, "width": width, "centre": centre,
-            "start": start, "gap": transition_gap(pairs, PHASE_COUNT)}
+    crossing, resolution = crossing_from_phases(edges, reads, steps)
+    return {"crossing": crossing, "resolution": resolution, "width": width, "centre": centre, "start": start}
 
 
 # closed loop
@@ -446,15 +545,30 @@ def unfinished_reason(lock_time_ns, run_ns, cap):
             f"logic clocks when the run reached its cap of {cap:.1f} ns")
 
 
-def closed_loop(fin, vdd, band, preset, phase_index, delay, work):
+def check_cosim():
     if not COSIM.exists():
         raise BenchError(f"{COSIM} is missing: run make cosim first")
     sources = [WRAPPER, *sorted((ROOT / "rtl").glob("*.sv"))]
     stale = [source.name for source in sources if source.stat().st_mtime > COSIM.stat().st_mtime]
     if stale:
         raise BenchError(f"{COSIM} is older than {', '.join(stale)}: run make cosim first")
+
+
+def analysis_seconds(log):
+    """ngspice's own analysis time of a run, from its log."""
+    match = re.search(r"(?m)^Total analysis time \(seconds\) = (\S+)", log)
+    if not match:
+        raise BenchError("the run's log gives no analysis time")
+    return float(match.group(1))
+
+
+def closed_loop(fin, vdd, band, preset, phase_index, delay, nodes, work, name="loop", stop_ns=None):
+    """The whole deck with the logic co-simulated, entered at acquisition from the presets and started from the
+    snapshot nodes; it stops on the finish, or at stop_ns where that is given. Returns the raw file, the run's
+    end, whether it finished, and its analysis time."""
+    check_cosim()
     entry = wrapper_has_entry()
-    folder = work / "loop"
+    folder = work / name
     folder.mkdir(parents=True, exist_ok=True)
     link = folder / "beiquad_cosim.so"
     link.unlink(missing_ok=True)
@@ -465,15 +579,17 @@ def closed_loop(fin, vdd, band, preset, phase_index, delay, work):
                + [f"v({name})" for name in DAC_BITS + BAND_BITS + PHASE_BITS])
     # until the wrapper gives inj_en, injection is held on from a source as the acquisition entry does
     injection = "" if entry else "vc_inj_en inj_en 0 {vdd}\n"
+    finish = None if stop_ns else f"v(finish) > {vdd / 2:.3f}"
+    commands = control(stop_ns or cap_ns(fin), vectors, fin, stop=finish)
     deck = (preamble(f"beiquad closed loop, band {band} preset dac {preset} phase index {phase_index}", text)
             + sampler_clock_load() + kit_cell("sky130_fd_sc_hd__buf_2")
             + "vdd vdd 0 {vdd}\n" + injection + analog_instance(text) + phase_loads() + logic_inputs()
             + cosim_lines(band, preset, phase_index, entry)
-            + forwarded_clock(fin, delay) + ring_ic(vdd)
-            + control(cap_ns(fin), vectors, fin, stop=f"v(finish) > {vdd / 2:.3f}"))
+            + forwarded_clock(fin, delay) + start_ic(nodes, vdd)
+            + commands.replace("\nwrite ", "\nrusage everything\nwrite ", 1))
     raw = run(deck, folder, "loop")
-    finish = raw.find("finish")
-    return folder / "run.raw", float(raw.time[-1]), bool(finish[-1] > vdd / 2)
+    seconds = analysis_seconds((folder / "loop.log").read_text())
+    return folder / "run.raw", float(raw.time[-1]), bool(raw.find("finish")[-1] > vdd / 2), seconds
 
 
 def figure_lines(text):
@@ -481,77 +597,181 @@ def figure_lines(text):
     return dict(line.split(" = ", 1) for line in text.splitlines() if " = " in line)
 
 
+def print_figures(prefix, figures):
+    for name, value in figures.items():
+        if isinstance(value, float):
+            text = "nan" if math.isnan(value) else f"{value:.3f}"
+        else:
+            text = str(int(value))
+        print(f"{prefix}{name} = {text}")
+
+
+# the specification's two runs, at corners where the closed loop on transistors is too long
+
+def settling_run(fin, temp, band, preset, index, open_loop, direction, work, coin_seed=None):
+    """The model fitted to the corner's open-loop runs, entered at acquisition from the preset with the output
+    phase PHASE_ERROR_DEG behind its locked phase there; the verdict's figures, reasons and DAC codes."""
+    for needed in (model_deck.OSDI, model_deck.TRIM_OSDI, model_deck.COSIM_HEADER):
+        if not needed.exists():
+            raise BenchError(f"{needed} is missing: run make model cosim first")
+    model_deck.check_wrapper(model_deck.COSIM_HEADER.read_text())
+    zero, gain, width, crossing = (open_loop[key] for key in ("zero", "gain", "width", "crossing"))
+    ring = settling.ring_parameters(fin, band, zero, gain, width, crossing, index, temp)
+    locked = settling.locked_theta(ring, fin, gain, zero, preset)
+    theta = settling.start_theta(locked - math.radians(PHASE_ERROR_DEG))
+    stop = cap_ns(fin) * 1e-9
+    folder = work / ("settling" if coin_seed is None else f"settling_coin{coin_seed}")
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(COSIM, folder / "beiquad_cosim.so")
+    text = settling.settling_deck(f"beiquad model settling run, band {band} preset dac {preset} phase index {index}",
+                                  ring, fin, temp, (band, preset, index), theta, stop, coin_seed)
+    ngspice(text, folder, "model")
+    raw = read_raw(folder / "model.raw")
+    events = model_figures.read_vcd((folder / "events.vcd").read_text())
+    bus = model_figures.bus_changes(events, model_deck.DAC_BITS)
+    figures, reasons, codes = settling_figures(raw.time, raw.find("theta"), events, bus, fin, preset, crossing,
+                                               direction)
+    injection = model_figures.first_rise(events["inj_en"])
+    if injection is None:
+        raise BenchError("inj_en never rose in the settling run")
+    error = math.degrees(locked - float(np.interp(injection, raw.time, raw.find("theta"))))
+    return {"phase_error_deg": error} | figures, reasons, codes
+
+
+def reference_run(fin, vdd, band, code, index, open_loop, nodes, work):
+    """Ten logic clocks of the whole deck with the logic co-simulated, entered at acquisition at code with the
+    ring at its locked phase there; the verdict's figures, reasons, DAC codes and the run's analysis time."""
+    settled = float(adler_phase(code, open_loop["centre"], open_loop["zero"], open_loop["width"]))
+    delay = input_delay(open_loop["start"], settled, fin, error_deg=0.0)
+    stop_ns = cap_ns(fin, REFERENCE_LEAD_CLOCKS + REFERENCE_CLOCKS + 1)
+    raw, _, _, seconds = closed_loop(fin, vdd, band, code, index, delay, nodes, work, "reference", stop_ns)
+    figures, reasons, codes = reference_figures(read_raw(raw), fin, vdd, open_loop["crossing"], REFERENCE_CLOCKS)
+    return figures, reasons, codes, seconds
+
+
 def main():
     fin = float(os.environ.get("SIGNOFF_FIN", "1.4e9"))
     vdd = float(env("SIGNOFF_VDD"))
+    temp = float(env("SIGNOFF_TEMP"))
     work = Path(env("SIGNOFF_DIR"))
     corner = env("SIGNOFF_CORNER")
     if corner not in PRESET_SIDE:
         raise BenchError(f"no preset side is set for corner {corner}")
     direction = PRESET_SIDE[corner]
-    if corner not in TRANSISTOR_LOOP_CORNERS:
-        raise BenchError(f"no run at {corner}: the closed loop on transistors passes 30 minutes of one core there, "
-                         "and the settling run on the model with ten reference cycles on transistors that stand in "
-                         "its place is not built yet")
+    transistors = corner in TRANSISTOR_LOOP_CORNERS
+    check_cosim()
     open_only = os.environ.get("BEIQUAD_LOOP_OPEN_ONLY", "") == "1"
-    print(f"loop bench: corner {corner}, schematic netlists, every figure from transistor runs of the whole "
-          "analog top level", file=sys.stderr)
+    if transistors:
+        print(f"loop bench: corner {corner}, schematic netlists, every figure from transistor runs of the whole "
+              "analog top level", file=sys.stderr)
+    else:
+        print(f"loop bench: corner {corner}, schematic netlists; open-loop runs and the reference cycles on "
+              "transistors of the whole analog top level, the settling run on the model fitted to them",
+              file=sys.stderr)
+    stages = Stages()
 
-    # open loop in the closed loop's deck: band, zero detuning, phase index, crossing code and locking range
-    cpu_start = cpu_seconds()
-    band, zero, gain, found = zero_detuning_search(fin, vdd, work)
+    # open loop in the closed loop's deck: band and zero detuning
+    f8, free = stages.run("settle", settle_run, fin, vdd, work)
+    band, found = stages.run("bands", band_runs, fin, vdd, f8, free, work)
+    zero, gain = stages.run("zero", zero_runs, fin, vdd, band, found[band], free, work)
     for searched in sorted(found):
         print(f"f0_b{searched}_d32_mhz = {found[searched]:.2f}")
     print(f"band = {band}")
     print(f"zero_detuning_code = {zero:.2f}")
     print(f"dac_gain_mhz = {gain:.3f}")
     sys.stdout.flush()
-    found = crossing_search(fin, vdd, band, zero, gain, direction, work)
-    index, crossing, width = found["index"], found["crossing"], found["width"]
-    preset = preset_code(crossing, direction)
-    delay = input_delay(found["start"], float(adler_phase(preset, found["centre"], zero, width)), fin)
-    cpu_open = cpu_seconds() - cpu_start
-    print(f"transition_gap = {found['gap']}")
+
+    # phase search at the code of zero detuning; at tt the ring is locked at the preset beside it, for the
+    # closed loop, which needs no more than that and the phase index
+    dac = int(round(zero))
+    preset = dac - direction * int(PRESET_DISTANCE)
+    if transistors:
+        (coarse, locked), (preset_phase, at_preset) = stages.run(
+            "coarse", lambda: side_by_side([(coarse_sweep, fin, vdd, band, dac, free, work, False),
+                                            (preset_run, fin, vdd, band, preset, free, work)]))
+    else:
+        coarse, locked = stages.run("coarse", coarse_sweep, fin, vdd, band, dac, free, work, False)
+    pairs = stages.run("fine", fine_sweeps, fin, vdd, band, dac, coarse, locked, work)
+    index, known = pick_index(pairs, direction)
+    print(f"transition_gap = {transition_gap(pairs, PHASE_COUNT)}")
     print(f"phase_index = {index}")
+    sys.stdout.flush()
+
+    def measured():
+        found = crossing_measure(fin, vdd, band, zero, gain, index, known, direction, locked, work)
+        return found | {"zero": zero, "gain": gain}
+
+    if transistors and not open_only:
+        # the crossing is needed only for the verdict, so it is measured beside the closed loop
+        delay = input_delay(preset_phase, preset_phase, fin)
+        open_loop, (raw, end, finished, closed_seconds) = stages.run(
+            "crossing_and_loop", lambda: side_by_side([(measured,),
+                                                       (closed_loop, fin, vdd, band, preset, index, delay,
+                                                        at_preset, work)]))
+    else:
+        open_loop = stages.run("crossing", measured)
+    crossing, width = open_loop["crossing"], open_loop["width"]
     print(f"crossing_code = {crossing:.3f}")
-    print(f"crossing_resolution_codes = {found['resolution']:.2f}")
+    print(f"crossing_resolution_codes = {open_loop['resolution']:.2f}")
     print(f"lock_range_codes = {width:.2f}")
     print(f"residual_detuning_ratio = {residual_detuning(crossing, zero, width):.4f}")
-    print(f"preset = {preset}")
-    print(f"input_delay_ps = {delay * 1e12:.1f}")
-    print(f"cpu_open_loop_s = {cpu_open:.1f}")
     sys.stdout.flush()
 
     # BEIQUAD_LOOP_OPEN_ONLY=1 ends the bench here, for trying the open-loop part alone; no locked figure
     # is printed, so the loop rows fail
     if open_only:
+        stages.print()
         return
 
-    cpu_start = cpu_seconds()
-    raw, end, finished = closed_loop(fin, vdd, band, preset, index, delay, work)
-    cpu_closed = cpu_seconds() - cpu_start
-    done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "loop", str(raw), "--fin", str(fin),
-                           "--vdd", str(vdd), "--preset-dac", str(preset), "--crossing-code", f"{crossing:.3f}",
-                           "--direction", "up" if direction > 0 else "down"],
-                          capture_output=True, text=True)
-    sys.stderr.write(done.stderr)
-    if done.returncode != 0:
-        raise BenchError("measure.py could not read the closed-loop run")
-    sys.stdout.write(done.stdout)
-    figures = figure_lines(done.stdout)
-    cap = cap_ns(fin)
-    print(f"cap_ns = {cap:.1f}")
-    print(f"run_ns = {end * 1e9:.1f}")
-    print(f"finished = {int(finished)}")
-    if not finished:
-        print("loop bench: unfinished: " + unfinished_reason(float(figures["lock_time_ns"]), end * 1e9, cap),
-              file=sys.stderr)
-    print(f"cpu_closed_loop_s = {cpu_closed:.1f}")
+    if transistors:
+        print(f"preset = {preset}")
+        print(f"input_delay_ps = {delay * 1e12:.1f}")
+        done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "loop", str(raw), "--fin", str(fin),
+                               "--vdd", str(vdd), "--preset-dac", str(preset), "--crossing-code", f"{crossing:.3f}",
+                               "--direction", "up" if direction > 0 else "down"],
+                              capture_output=True, text=True)
+        sys.stderr.write(done.stderr)
+        if done.returncode != 0:
+            raise BenchError("measure.py could not read the closed-loop run")
+        sys.stdout.write(done.stdout)
+        figures = figure_lines(done.stdout)
+        cap = cap_ns(fin)
+        print(f"cap_ns = {cap:.1f}")
+        print(f"run_ns = {end * 1e9:.1f}")
+        print(f"finished = {int(finished)}")
+        if not finished:
+            print("loop bench: unfinished: " + unfinished_reason(float(figures["lock_time_ns"]), end * 1e9, cap),
+                  file=sys.stderr)
+        print(f"cpu_closed_loop_s = {closed_seconds:.0f}")
+        stages.print()
+        return
+
+    # model settling run from the preset, then ten logic clocks on transistors at the code it ended on
+    preset = preset_code(crossing, direction)
+    print(f"preset = {preset}")
+    settled, reasons, codes = stages.run("settling", settling_run, fin, temp, band, preset, index, open_loop,
+                                         direction, work)
+    print("loop bench: model settling run, dac_trace " + ",".join(str(code) for code in codes), file=sys.stderr)
+    for reason in reasons:
+        print(f"loop bench: model settling run not locked: {reason}", file=sys.stderr)
+    print_figures("settling_", settled)
+    sys.stdout.flush()
+    reference, reasons, codes, seconds = stages.run("reference", reference_run, fin, vdd, band, settled["dac_end"],
+                                                    index, open_loop, locked, work)
+    print("loop bench: transistor reference cycles, dac_trace " + ",".join(str(code) for code in codes),
+          file=sys.stderr)
+    for reason in reasons:
+        print(f"loop bench: transistor reference cycles not locked: {reason}", file=sys.stderr)
+    print_figures("reference_", reference)
+    print(f"locked = {int(settled['locked'] and reference['locked'])}")
+    print(f"cpu_reference_run_s = {seconds:.0f}")
+    stages.print()
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, MeasureError) as error:
+    except (BenchError, MeasureError, settling.SettlingError, model_deck.DeckError,
+            model_figures.FigureError) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         sys.exit(1)

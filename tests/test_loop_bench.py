@@ -315,3 +315,43 @@ def test_buffered_sources_drive_the_kit_buffers_of_the_closed_loop():
     # the same buffer lines as the closed loop's
     closed = set(re.findall(r"^(xbf_\w+ l_\w+ 0 0 vdd vdd \w+ sky130_fd_sc_hd__buf_2)$", loop.cosim_lines(8, 1, 0), re.M))
     assert {line for line in lines if line.startswith("xbf_")} <= closed
+
+
+@pytest.mark.parametrize("pairs", [[(23, 22), (86, 87)], [(86, 87), (23, 22)]])
+def test_pick_index_by_the_preset_side(pairs):
+    # the transition where the decision falls as the index rises; from below the index reading 0 at the sweep's
+    # code, whose crossing lies above it, from above the one reading 1
+    assert loop.pick_index(pairs, 1) == (23, 0)
+    assert loop.pick_index(pairs, -1) == (22, 1)
+
+
+def test_pick_index_across_the_turn():
+    assert loop.pick_index([(0, 127), (63, 64)], 1) == (0, 0)
+    assert loop.pick_index([(0, 127), (63, 64)], -1) == (127, 1)
+
+
+def test_pick_index_refuses_garbled_transitions():
+    with pytest.raises(spicedeck.BenchError):
+        loop.pick_index([(22, 23), (86, 87)], 1)
+    with pytest.raises(spicedeck.BenchError):
+        loop.pick_index([(23, 22), (87, 86)], 1)
+    with pytest.raises(spicedeck.BenchError):
+        loop.pick_index([(23, 22), (86, 87)], 0)
+
+
+def test_side_by_side_keeps_the_order_in_groups_of_three(monkeypatch):
+    groups = []
+
+    def record(jobs):
+        groups.append(len(jobs))
+        return [job[0](*job[1:]) for job in jobs]
+
+    monkeypatch.setattr(loop, "parallel", record)
+    assert loop.side_by_side([(lambda n=n: n * n,) for n in range(7)]) == [n * n for n in range(7)]
+    assert groups == [3, 3, 1]
+
+
+def test_start_ic_from_a_snapshot():
+    text = loop.start_ic({"xana.o1p": 0.9, "ph0": 1.8, "xana.vbn": 0.61234567}, 1.8)
+    assert text == ".ic v(ph0)=1.80000 v(xana.o1p)=0.90000 v(xana.vbn)=0.61235\n"
+    assert loop.start_ic({}, 1.8) == spicedeck.ring_ic(1.8)

@@ -18,46 +18,73 @@ the logic drives them, trims, detector and inj_en straight, as the closed loop h
    sampler and its hold capacitors switch as they do in the logic's own count. The first runs band 8 at DAC
    32 for 150 ns, long enough for the coupling capacitors of the receiver and of the ring's injection gates
    to settle from the operating point, and it ends on an input edge. Every node of the analog top at that
-   instant starts every later run and the closed loop (.ic), with the clock sources standing as they did
-   there. A second run steps through the three bands round the one that band 8's f0 predicts and keeps the
-   one whose f0 at DAC 32 lies nearest half the forwarded clock. A third steps two DAC codes twelve apart round
-   the code that a gain of 0.4 % a code predicts, and the zero-detuning code is where f0 meets fin/2 on the
-   line through them (repeated round the new estimate if it falls outside them). The held injection still pulls
-   the free ring, so its period is modulated at the beat with fin/2, by up to 1.5 % on the present ring. Each
-   frequency is therefore a mean over whole beat periods, each step held long enough for one, and the two codes
-   lie far enough either side of zero detuning for a short beat, where the pull moves both alike.
-2. Phase index. With injection on at the zero-detuning code rounded, a sweep reads every eighth phase index,
-   then every index between those where the decision changes. Raising inj_en steps the injection gates' bias,
-   which recovers over about 40 ns, so the first sweep reads only after 60 ns, and it ends on an input edge
-   where every node of the analog top is taken again to start the later locked runs and the closed loop. Each index is held 4.5 output cycles and read
-   after 2.5, because a new index reaches the kept decision up to two cycles later. This gives the two pairs
-   of neighbouring indices between which the decision changes, half a turn apart (transition_gap).
-3. Crossing code. One run per transition starts 9 codes from zero detuning on the preset's side, jumps to 3 codes from it and steps one code at a time through it to 3 codes past it. Below
-   zero detuning it holds the index of the pair that reads 1 there, above it the one that reads 0, so on the
-   transition where a faster ring reads 1 each index flips within those codes. The transition where the
-   decision falls as the index rises is run first, since that is the one on the sampler as built, and the other
-   only if no index flips. The index whose flip lies nearer zero detuning is kept. A last run holds the DAC at
-   the lower code of its flip and steps the forwarded clock in quarters of a code's detuning, from 1/8 below it
-   to 13/8 above. A clock step does not move the ring against the sampler's clock edge exactly as the DAC step
-   it stands for (on the ring of attempt 6 the clock steps up to 9/8 of a code all read 0 where DAC 30 read
-   1), so every read, of the DAC steps and of the clock steps, is placed at the DAC code where the DAC steps
-   give the same phase of the ring against the clock edge. The crossing code is the middle of the highest
-   placed code reading 0 and the lowest reading 1, and the gap between them is printed with it. The two runs
-   can place the flip up to about a tenth of a code apart (a clock step placed at 32.10 read 0 where DAC 32
-   read 1 on the ring of 17:30), and where they overlap by up to half a code the crossing is the middle of the
-   overlap.
+   instant starts the later free-running and locked runs (.ic), with the clock sources standing as they did
+   there. Three runs side by side then take the three bands round the one that band 8's f0 predicts, and the
+   one whose f0 at DAC 32 lies nearest half the forwarded clock is kept. Two more runs side by side take two DAC
+   codes twelve apart round the code that a gain of 0.4 % a code predicts, and the zero-detuning code is where
+   f0 meets fin/2 on the line through them (repeated round the new estimate if it falls outside them). The held
+   injection still pulls the free ring, so its period is modulated at the beat with fin/2, by up to 1.5 % on
+   the present ring. Each frequency is therefore a mean over whole beat periods, each step held long enough for
+   one, and the two codes lie far enough either side of zero detuning for a short beat, where the pull moves
+   both alike.
+2. Phase index. With injection on at the zero-detuning code rounded, a sweep reads every eighth phase index.
+   Raising inj_en steps the injection gates' bias, which recovers over about 40 ns, so this sweep reads only
+   after 60 ns, and it ends on an input edge where every node of the analog top is taken again to start the
+   later locked runs. Two runs side by side then read every index between those where the decision changes.
+   Each index is held 4.5 output cycles and read after 2.5, because a new index reaches the kept decision up to
+   two cycles later. This gives the two pairs of neighbouring indices between which the decision changes, half
+   a turn apart (transition_gap). On the sampler as built a faster ring reads 1 at the transition where the
+   decision falls as the index rises. Of its two indices the bench keeps the one whose crossing lies beyond the
+   sweep's code seen from the preset: the index that reads 0 there where the DAC climbs from below (tt and
+   ff_cold), the one that reads 1 where it falls from above (ss_hot). A preset 8 codes from the sweep's code
+   then lies at least 8 codes from that index's crossing, so the closed loop can start before the crossing is
+   measured.
+3. Crossing code. One run starts 9 codes from zero detuning on the preset's side, jumps to 3 codes from it and
+   steps one code at a time through it to 3 codes past it, holding the kept index, which must flip from 0 to
+   1 as the ring speeds up within those codes. A last run holds the DAC at the lower code of its flip and steps
+   the forwarded clock in quarters of a code's detuning, from 1/8 below it to 13/8 above. A clock step does not
+   move the ring against the sampler's clock edge exactly as the DAC step it stands for (on the ring of attempt
+   6 the clock steps up to 9/8 of a code all read 0 where DAC 30 read 1), so every read, of the DAC steps and of
+   the clock steps, is placed at the DAC code where the DAC steps give the same phase of the ring against the
+   clock edge. The crossing code is the middle of the highest placed code reading 0 and the lowest reading 1,
+   and the gap between them is printed with it. The two runs can place the flip up to about a tenth of a code
+   apart (a clock step placed at 32.10 read 0 where DAC 32 read 1 on the ring of 17:30), and where they overlap
+   by up to half a code the crossing is the middle of the overlap.
 4. Locking range. The ring's locked phase at the seven codes of the crossing run gives L in codes by a least
    squares fit of sin 2(theta0 - theta) = (code - zero detuning) / L. The residual detuning printed is the
-   crossing code less the zero-detuning code over L. The same fit gives the locked phase at the preset, from
-   which the forwarded clock's delay is set so that the ring's first edges lie 30° after it.
+   crossing code less the zero-detuning code over L.
 
-The closed loop then enters acquisition (the wrapper's entry 1) with that phase index and the DAC preset at
-least 8 codes from the crossing code, below it at tt and ff_cold and above it at ss_hot, starting from the
-settled nodes. inj_en comes from the wrapper. The wrapper raises a bench-only flag 13 logic clocks (104 output cycles)
-after the lock flag, and ngspice stops there (``stop when``), or at a cap of 170 logic clocks (1943 ns at
-1.4 GHz, 2720 ns at 1.0 GHz). A run that ends unfinished says which condition it did not reach. The bench
-prints loop.locked as the plan defines it (measurement notes), the DAC trace, the figures above, the lock time
-from the entry and the CPU time of its open-loop and closed-loop runs.
+At tt the closed loop runs on transistors. Beside the first sweep a run locks the ring at the preset, 8 codes
+from the sweep's code, for 60 ns and ten output cycles and ends on an input edge. The closed loop starts from
+every node at that instant, with the forwarded clock delayed so that the ring's first edges lie 30° after its
+locked phase there, and it runs beside the crossing code's two runs, which the verdict needs only at its end.
+It enters acquisition (the wrapper's entry 1) with the kept phase index and the DAC at the preset. inj_en comes
+from the wrapper. The wrapper raises a bench-only flag 13 logic clocks (104 output cycles) after the lock flag,
+and ngspice stops there (``stop when``), or at a cap of 170 logic clocks (1943 ns at 1.4 GHz, 2720 ns at
+1.0 GHz). A run that ends unfinished says which condition it did not reach. The bench prints loop.locked as the
+plan defines it (measurement notes), which also reads 0 where the preset lies less than 8 codes from the
+crossing code measured, the DAC trace, the figures above, the lock time from the entry, and the wall and CPU
+time of every stage.
+
+At ss_hot and ff_cold the closed loop on transistors would take the corner past 30 minutes of one core, so the
+specification's two runs stand in its place after the same open-loop runs.
+
+* The model settling run (model/settling.py) is the model deck of the model bench with its ring fitted to the
+  corner's open-loop runs: f0 linear in the DAC code through fin/2 at the zero-detuning code with the measured
+  gain, the locking range L about zero detuning, and the kept index crossing at the ring's locked phase at the
+  crossing code. The logic is co-simulated and entered at acquisition with the DAC preset 8 codes from the
+  crossing code (from below at ff_cold, from above at ss_hot), the ring 30° behind its locked phase there when
+  the logic raises inj_en. The run is judged by loop.locked up to the wrapper's finish flag, as a transistor
+  run that stops there.
+* The transistor reference cycles are the closed loop's deck entered at acquisition at the code the settling run
+  ended on, from the locked sweep's nodes with the forwarded clock delayed so that the ring starts at its locked
+  phase at that code. Over the ten logic clocks after the entry no cycle may slip, the output phase must move
+  less than 10° peak to peak, and every DAC code must lie within 1.5 codes of the crossing code.
+
+loop.locked at these corners is 1 only when both runs pass. Each run's figures are printed under its name
+(settling_ for the model, reference_ for the transistors) with its DAC trace. With a sampler that reads a seeded
+random coin in place of the ring's phase, the settling run at the figures of the tt run below read 0 in eight
+of eight seeds (its DAC ended 5.7 to 12.7 codes from the crossing, one seed slipped 14 cycles).
 
 The behavioural loop (``make loop-behavioural``, benches/loop_behavioural.sp) closes the same co-simulated
 logic round an Adler ring in the phase domain and a sampler that reads the sign of the ring's phase, at 1.0
