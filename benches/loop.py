@@ -687,7 +687,7 @@ def main():
     preset = dac - direction * int(PRESET_DISTANCE)
     if transistors:
         (coarse, locked), (preset_phase, at_preset) = stages.run(
-            "coarse", lambda: side_by_side([(coarse_sweep, fin, vdd, band, dac, free, work, True),
+            "coarse", lambda: side_by_side([(coarse_sweep, fin, vdd, band, dac, free, work, False),
                                             (preset_run, fin, vdd, band, preset, free, work)]))
     else:
         coarse, locked = stages.run("coarse", coarse_sweep, fin, vdd, band, dac, free, work, False)
