@@ -142,6 +142,13 @@ Each attempt is a closed-loop run at tt, 1.4 GHz.
        crossing between DAC 29 and 30, preset 21)
      - no slip, 0.53° peak to peak, DAC 21 up to 28, down to 27 and back to 28 with the lock flag 834 ns after
        the entry, stopped at 1066 ns. Its turning points average 27.5, 2.0 codes below the crossing: locked = 0.
+   * - 7
+     - the sampler and ring of the whole CI run at 19:00, phase-code lines through kit buffers in the open-loop
+       runs too
+     - ``signoff sim signoff/beiquad.toml loop --corner tt``, the bench with its runs side by side (band 9, zero
+       detuning 31.25, phase index 23, crossing code 32.154, L 13.21 codes, preset 23)
+     - no slip, 1.51° peak to peak, DAC 23 up to 32 and down to 31 with the lock flag 925 ns after the entry,
+       stopped at 1150.7 ns. Its turning points average 31.5, 0.65 codes below the crossing: locked = 1.
 
 In attempt 3 the loop settled about 1.5 codes below the centre, while the open-loop bracket put index 27's
 flip 2 codes above it, 4° of output phase apart. The deck was not the cause. A bracket of index 27 on the
@@ -166,6 +173,46 @@ side by side) and 1286 s for the closed loop at tt, 1.12 s per simulated ns; 490
 and 1648 s at ff_cold. Every
 corner's closed loop now fits the 30 minutes of one core that it may take. Attempt 3 took 1699 s at tt,
 1123 s at ss_hot and 1939 s at ff_cold for the closed loop, on a more loaded machine.
+
+Runs at the three corners
+-------------------------
+
+The bench as described above, on the sampler and ring of the whole CI run at 19:00, at 1.4 GHz (schematic
+netlists; the settling run on the model fitted to the transistor runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff_cold
+   * - band, zero-detuning code, DAC gain
+     - 9, 31.25, 3.94 MHz a code
+     - 6, 30.58, 3.98 MHz a code
+   * - phase index, crossing code, L
+     - 23, 32.154, 13.21 codes
+     - 26, 30.959, 18.60 codes
+   * - residual detuning
+     - 0.068 of L
+     - 0.021 of L
+   * - closed loop or model settling run
+     - transistors: preset 23, DAC 23 up to 32 and back to 31, mean 31.5, 1.51° peak to peak, flag 925 ns
+       after the entry
+     - model: preset 22, DAC 22 up to 31 and back to 30, mean 30.5, 0.04° peak to peak, flag 926 ns after
+       the entry
+   * - transistor reference cycles
+     - none (the closed loop runs on transistors)
+     - from DAC 30: DAC 30 and 31, no slip, 2.74° peak to peak, at most 0.96 codes from the crossing
+   * - loop.locked
+     - 1
+     - 1
+
+At tt the bench took 1617 s of wall time and 2095 s of CPU with at most three runs side by side: 166 s for the
+settling run, 46 s (77 s of CPU) for the bands, 83 s (164) for zero detuning, 174 s (254) for the first sweep
+beside the preset run, 58 s (116) for the fine sweeps and 1089 s (1319) for the closed loop beside the crossing
+runs, the closed loop alone 1087 s of CPU. The closed loop started 9.9 minutes after the bench. At ff_cold, one run
+at a time, it took 1179 s of CPU: 152 s settling, 119 s bands, 149 s zero detuning, 144 s first sweep, 155 s fine
+sweeps, 246 s crossing code, under a second for the model settling run and 215 s for the reference cycles.
 
 Failures met
 ------------
