@@ -85,6 +85,9 @@ loop.locked at these corners is 1 only when both runs pass. Each run's figures a
 (settling_ for the model, reference_ for the transistors) with its DAC trace. With a sampler that reads a seeded
 random coin in place of the ring's phase, the settling run at the figures of the tt run below read 0 in eight
 of eight seeds (its DAC ended 5.7 to 12.7 codes from the crossing, one seed slipped 14 cycles).
+A reference run at ff_cold started at DAC 34, three codes above the crossing code of 30.96, moved the DAC to 33
+and read 0 (3.04 codes from the crossing, no slip, 2.81° peak to peak; transistors, scratch run from the bench's
+own functions with the open-loop figures of the ff_cold run below).
 
 The behavioural loop (``make loop-behavioural``, benches/loop_behavioural.sp) closes the same co-simulated
 logic round an Adler ring in the phase domain and a sampler that reads the sign of the ring's phase, at 1.0
