@@ -608,13 +608,17 @@ def print_figures(prefix, figures):
 
 # the specification's two runs, at corners where the closed loop on transistors is too long
 
-def settling_run(fin, temp, band, preset, index, open_loop, direction, work, coin_seed=None):
-    """The model fitted to the corner's open-loop runs, entered at acquisition from the preset with the output
-    phase PHASE_ERROR_DEG behind its locked phase there; the verdict's figures, reasons and DAC codes."""
+def check_model():
     for needed in (model_deck.OSDI, model_deck.TRIM_OSDI, model_deck.COSIM_HEADER):
         if not needed.exists():
             raise BenchError(f"{needed} is missing: run make model cosim first")
     model_deck.check_wrapper(model_deck.COSIM_HEADER.read_text())
+
+
+def settling_run(fin, temp, band, preset, index, open_loop, direction, work, coin_seed=None):
+    """The model fitted to the corner's open-loop runs, entered at acquisition from the preset with the output
+    phase PHASE_ERROR_DEG behind its locked phase there; the verdict's figures, reasons and DAC codes."""
+    check_model()
     zero, gain, width, crossing = (open_loop[key] for key in ("zero", "gain", "width", "crossing"))
     ring = settling.ring_parameters(fin, band, zero, gain, width, crossing, index, temp)
     locked = settling.locked_theta(ring, fin, gain, zero, preset)
@@ -660,6 +664,8 @@ def main():
     direction = PRESET_SIDE[corner]
     transistors = corner in TRANSISTOR_LOOP_CORNERS
     check_cosim()
+    if not transistors:
+        check_model()
     open_only = os.environ.get("BEIQUAD_LOOP_OPEN_ONLY", "") == "1"
     if transistors:
         print(f"loop bench: corner {corner}, schematic netlists, every figure from transistor runs of the whole "
