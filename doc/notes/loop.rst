@@ -217,6 +217,14 @@ runs, the closed loop alone 1087 s of CPU. The closed loop started 9.9 minutes a
 at a time, it took 1179 s of CPU: 152 s settling, 119 s bands, 149 s zero detuning, 144 s first sweep, 155 s fine
 sweeps, 246 s crossing code, under a second for the model settling run and 215 s for the reference cycles.
 
+At ss_hot the sampler of these runs reads 1 at every phase index (sampler notes), so the bench stops after the
+first sweep. With a revised sampler then under test in the sampler's own work, the bench found band 11, zero
+detuning 36.52 (3.65 MHz a code), transitions at indices 20 and 84 (gap 64), index 20 with its crossing code at
+36.255, L 9.83 codes and a residual detuning of -0.027 of L. The model settling run went from the preset 45 down
+to 36 and back to 37 (mean 36.5, 0.27° peak to peak), and the reference cycles on transistors from DAC 37 moved
+the DAC to 36 with no slip, 4.92° peak to peak and at most 0.75 codes from the crossing: locked = 1, in 1059 s of
+CPU and 878 s of wall time.
+
 Failures met
 ------------
 
