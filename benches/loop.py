@@ -270,19 +270,13 @@ def index_sweep(fin, vdd, band, dac, indices, work, name, nodes, settle_ns=LOCK_
     return (decisions, settled_nodes(raw)) if snapshot else decisions
 
 
-def coarse_sweep(fin, vdd, band, dac, nodes, work, halves):
+def coarse_sweep(fin, vdd, band, dac, nodes, work):
     """Decisions at every COARSE_STEP-th index and the snapshot of a locked ring at dac that the later locked runs
-    start from; with halves, the indices are split over two runs side by side."""
-    # Raising inj_en steps the injection gates' bias, which recovers over about 40 ns, so the first locked runs
-    # wait longer and their end starts the later ones.
-    indices = list(range(0, PHASE_COUNT, COARSE_STEP))
-    parts = [indices[:len(indices) // 2], indices[len(indices) // 2:]] if halves else [indices]
-    results = side_by_side([(index_sweep, fin, vdd, band, dac, part, work, f"sweep_coarse{number}", nodes,
-                             ENABLE_SETTLE_NS, number == 0) for number, part in enumerate(parts)])
-    coarse, locked = results[0]
-    for extra in results[1:]:
-        coarse |= extra
-    return dict(sorted(coarse.items())), locked
+    start from."""
+    # Raising inj_en steps the injection gates' bias, which recovers over about 40 ns, so this sweep waits
+    # longer and its end starts the later locked runs.
+    return index_sweep(fin, vdd, band, dac, list(range(0, PHASE_COUNT, COARSE_STEP)), work, "sweep_coarse", nodes,
+                       ENABLE_SETTLE_NS, True)
 
 
 def fine_sweeps(fin, vdd, band, dac, coarse, nodes, work):
@@ -690,13 +684,13 @@ def main():
     # phase search at the code of zero detuning; at tt the ring is locked at the preset beside it, for the
     # closed loop, which needs no more than that and the phase index
     dac = int(round(zero))
-    preset = dac - direction * int(PRESET_DISTANCE)
     if transistors:
+        preset = dac - direction * int(PRESET_DISTANCE)
         (coarse, locked), (preset_phase, at_preset) = stages.run(
-            "coarse", lambda: side_by_side([(coarse_sweep, fin, vdd, band, dac, free, work, False),
+            "coarse", lambda: side_by_side([(coarse_sweep, fin, vdd, band, dac, free, work),
                                             (preset_run, fin, vdd, band, preset, free, work)]))
     else:
-        coarse, locked = stages.run("coarse", coarse_sweep, fin, vdd, band, dac, free, work, False)
+        coarse, locked = stages.run("coarse", coarse_sweep, fin, vdd, band, dac, free, work)
     pairs = stages.run("fine", fine_sweeps, fin, vdd, band, dac, coarse, locked, work)
     index, known = pick_index(pairs, direction)
     print(f"transition_gap = {transition_gap(pairs, PHASE_COUNT)}")
