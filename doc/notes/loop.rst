@@ -180,8 +180,9 @@ corner's closed loop now fits the 30 minutes of one core that it may take. Attem
 Runs at the three corners
 -------------------------
 
-The bench as described above, on the sampler and ring of the whole CI run at 19:00, at 1.4 GHz (schematic
-netlists; the settling run on the model fitted to the transistor runs).
+The bench as described above at 1.4 GHz, on the ring of the whole CI run at 19:00 and the revised sampler whose
+decision is taken over as e8 falls (sampler notes). Netlists are schematic; the settling run is the model
+fitted to the transistor runs.
 
 .. list-table::
    :header-rows: 1
@@ -189,44 +190,58 @@ netlists; the settling run on the model fitted to the transistor runs).
    * - Figure
      - tt
      - ff_cold
+     - ss_hot
    * - band, zero-detuning code, DAC gain
-     - 9, 31.25, 3.94 MHz a code
-     - 6, 30.58, 3.98 MHz a code
+     - 9, 31.26, 3.94 MHz a code
+     - 6, 30.60, 3.98 MHz a code
+     - 11, 36.52, 3.65 MHz a code
    * - phase index, crossing code, L
-     - 23, 32.154, 13.21 codes
-     - 26, 30.959, 18.60 codes
+     - 26, 31.779, 13.25 codes
+     - 27, 31.568, 18.66 codes
+     - 20, 36.255, 9.83 codes
    * - residual detuning
-     - 0.068 of L
-     - 0.021 of L
-   * - closed loop or model settling run
-     - transistors: preset 23, DAC 23 up to 32 and back to 31, mean 31.5, 1.51° peak to peak, flag 925 ns
+     - 0.039 of L
+     - 0.052 of L
+     - -0.027 of L
+   * - closed loop (transistors) or model settling run
+     - transistors: preset 23, DAC 23 up to 32 and back to 31, mean 31.5, 1.52° peak to peak, flag 925 ns
        after the entry
-     - model: preset 22, DAC 22 up to 31 and back to 30, mean 30.5, 0.04° peak to peak, flag 926 ns after
-       the entry
+     - model: preset 23, DAC 23 up to 32 and back to 31, mean 31.5, 0.04° peak to peak
+     - model: preset 45, DAC 45 down to 36 and back to 37, mean 36.5, 0.27° peak to peak
    * - transistor reference cycles
      - none (the closed loop runs on transistors)
-     - from DAC 30: DAC 30 and 31, no slip, 2.74° peak to peak, at most 0.96 codes from the crossing
+     - from DAC 31: DAC 31 and 32, no slip, 15.55° peak to peak, at most 0.57 codes from the crossing
+     - from DAC 37: DAC 37 and 36, no slip, 4.92° peak to peak, at most 0.75 codes from the crossing
    * - loop.locked
      - 1
+     - 0
      - 1
+   * - wall time, CPU
+     - 1403 s, 1865 s (closed loop 965 s)
+     - 1208 s one run at a time, 1207 s
+     - 878 s, 1059 s
 
-At tt the bench took 1617 s of wall time and 2095 s of CPU with at most three runs side by side: 166 s for the
-settling run, 46 s (77 s of CPU) for the bands, 83 s (164) for zero detuning, 174 s (254) for the first sweep
-beside the preset run, 58 s (116) for the fine sweeps and 1089 s (1319) for the closed loop beside the crossing
-runs, the closed loop alone 1087 s of CPU. The closed loop started 9.9 minutes after the bench. At ff_cold, one run
-at a time, it took 1179 s of CPU: 152 s settling, 119 s bands, 149 s zero detuning, 144 s first sweep, 155 s fine
-sweeps, 246 s crossing code, under a second for the model settling run and 215 s for the reference cycles.
+At tt the closed loop started 7.3 minutes after the bench, with at most two runs side by side: 153 s for the
+settling run, 35 s (63 s of CPU) for the bands, 60 s (119) for zero detuning, 135 s (203) for the first sweep
+beside the preset run, 52 s (101) for the fine sweeps and 968 s (1227) for the closed loop beside the crossing
+runs. At ff_cold the stages took 194 s of CPU settling, 94 s bands, 131 s zero detuning, 153 s first sweep,
+133 s fine sweeps, 241 s crossing code, under a second for the model settling run and 260 s for the reference
+cycles; ss_hot 146, 99, 139, 127, 105, 264, 1 and 179 s. The three corners took 4131 s of CPU in all.
 
-At ss_hot the sampler of these runs reads 1 at every phase index (sampler notes), so the bench stops after the
-first sweep. With a revised sampler then under test in the sampler's own work, the bench found band 11, zero
-detuning 36.52 (3.65 MHz a code), transitions at indices 20 and 84 (gap 64), index 20 with its crossing code at
-36.255, L 9.83 codes and a residual detuning of -0.027 of L. The model settling run went from the preset 45 down
-to 36 and back to 37 (mean 36.5, 0.27° peak to peak), and the reference cycles on transistors from DAC 37 moved
-the DAC to 36 with no slip, 4.92° peak to peak and at most 0.75 codes from the crossing: locked = 1, in 1059 s of
-CPU and 878 s of wall time.
+On the sampler before that revision the bench read locked = 1 at tt (index 23, crossing 32.154, L 13.21, DAC 23
+up to 32 and back to 31; 1617 s of wall time, 2095 s of CPU) and at ff_cold (index 26, crossing 30.959, L 18.60;
+settling run DAC 22 up to 31 and back to 30, reference cycles from 30 to 31 with 2.74° peak to peak; 1179 s of
+CPU), and at ss_hot it read 1 at every phase index, so the bench stopped after the first sweep.
 
 Failures met
 ------------
+
+Every step of the DAC between 31 and 32 kicks the output phase by about 10° for a few cycles, against 3.4° to
+3.6° for the other steps (tt closed loop, 10.5° up and 10.8° down), and by 15.5° at ff_cold, where one output
+cycle came 62 ps short. All six code lines change there, and dac5, whose line carries the largest switches, crosses
+26 ps after the other five through the same kit buffer. The reference cycles at ff_cold on the revised sampler
+dither across that step (crossing 31.57) and read 0 on the phase peak to peak alone. The fix lies with the ring's
+DAC (equal edge times on every bit, or the upper bits thermometer-coded) and is open.
 
 The first whole deck ran at 4.5 s of CPU per ns of simulated time. About 900 BSIM4 devices needed 4 Newton
 iterations a step, and 300 of them sat in kit buffers on code lines that never move. KLU, reltol of 2e-3
