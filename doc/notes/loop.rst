@@ -83,11 +83,11 @@ specification's two runs stand in its place after the same open-loop runs.
 
 loop.locked at these corners is 1 only when both runs pass. Each run's figures are printed under its name
 (settling_ for the model, reference_ for the transistors) with its DAC trace. With a sampler that reads a seeded
-random coin in place of the ring's phase, the settling run at the figures of the tt run below read 0 in eight
-of eight seeds (its DAC ended 5.7 to 12.7 codes from the crossing, one seed slipped 14 cycles).
+random coin in place of the ring's phase, the settling run at the figures of the earlier tt run below (crossing
+32.15, L 13.2 codes) read 0 in eight of eight seeds (its DAC ended 5.7 to 12.7 codes from the crossing, one seed slipped 14 cycles).
 A reference run at ff_cold started at DAC 34, three codes above the crossing code of 30.96, moved the DAC to 33
 and read 0 (3.04 codes from the crossing, no slip, 2.81° peak to peak; transistors, scratch run from the bench's
-own functions with the open-loop figures of the ff_cold run below).
+own functions with the open-loop figures of the earlier ff_cold run below).
 
 The behavioural loop (``make loop-behavioural``, benches/loop_behavioural.sp) closes the same co-simulated
 logic round an Adler ring in the phase domain and a sampler that reads the sign of the ring's phase, at 1.0
@@ -231,7 +231,8 @@ cycles; ss_hot 146, 99, 139, 127, 105, 264, 1 and 179 s. The three corners took 
 On the sampler before that revision the bench read locked = 1 at tt (index 23, crossing 32.154, L 13.21, DAC 23
 up to 32 and back to 31; 1617 s of wall time, 2095 s of CPU) and at ff_cold (index 26, crossing 30.959, L 18.60;
 settling run DAC 22 up to 31 and back to 30, reference cycles from 30 to 31 with 2.74° peak to peak; 1179 s of
-CPU), and at ss_hot it read 1 at every phase index, so the bench stopped after the first sweep.
+CPU). At ss_hot that sampler's kept decision read 1 at every phase index in earlier scratch runs of the bench,
+so it would stop after the first sweep.
 
 Failures met
 ------------
