@@ -181,9 +181,9 @@ corner's closed loop now fits the 30 minutes of one core that it may take. Attem
 Runs at the three corners
 -------------------------
 
-The bench as described above at 1.4 GHz, on the ring of the whole CI run at 19:00 and the revised sampler whose
-decision is taken over as e8 falls (sampler notes). Netlists are schematic; the settling run is the model
-fitted to the transistor runs.
+The bench as described above at 1.4 GHz, on the ring with 7.8 % band steps and the sampler whose decision is
+taken over as e8 falls, with 50 fF on its code lines (ring and sampler notes). Netlists are schematic; the
+settling run is the model fitted to the transistor runs. ff_cold and ss_hot ran one ngspice at a time.
 
 .. list-table::
    :header-rows: 1
@@ -193,57 +193,60 @@ fitted to the transistor runs.
      - ff_cold
      - ss_hot
    * - band, zero-detuning code, DAC gain
-     - 9, 31.26, 3.94 MHz a code
-     - 6, 30.60, 3.98 MHz a code
-     - 11, 36.52, 3.65 MHz a code
+     - 10, 34.91, 4.16 MHz a code
+     - 7, 31.56, 4.31 MHz a code
+     - 13, 30.25, 4.25 MHz a code
    * - phase index, crossing code, L
-     - 26, 31.779, 13.25 codes
-     - 27, 31.568, 18.66 codes
-     - 20, 36.255, 9.83 codes
+     - 25, 36.240, 17.24 codes
+     - 26, 33.257, 25.98 codes
+     - 20, 29.196, 11.22 codes
    * - residual detuning
-     - 0.039 of L
-     - 0.052 of L
-     - -0.027 of L
+     - 0.077 of L
+     - 0.065 of L
+     - -0.094 of L
    * - closed loop (transistors) or model settling run
-     - transistors: preset 23, DAC 23 up to 32 and back to 31, mean 31.5, 1.52° peak to peak, flag 925 ns
+     - transistors: preset 27, DAC 27 up to 37 and back to 36, mean 36.5, 0.78° peak to peak, flag 1017 ns
        after the entry
-     - model: preset 23, DAC 23 up to 32 and back to 31, mean 31.5, 0.04° peak to peak
-     - model: preset 45, DAC 45 down to 36 and back to 37, mean 36.5, 0.27° peak to peak
+     - model: preset 25, DAC 25 up to 34 and back to 33, mean 33.5, 0.01° peak to peak
+     - model: preset 38, DAC 38 down to 29 and back to 30, mean 29.5, 0.25° peak to peak
    * - transistor reference cycles
      - none (the closed loop runs on transistors)
-     - from DAC 31: DAC 31 and 32, no slip, 15.55° peak to peak, at most 0.57 codes from the crossing
-     - from DAC 37: DAC 37 and 36, no slip, 4.92° peak to peak, at most 0.75 codes from the crossing
+     - from DAC 33: DAC 33 and 34, no slip, 2.05° peak to peak, at most 0.74 codes from the crossing
+     - from DAC 30: DAC 30 and 29, no slip, 3.61° peak to peak, at most 0.80 codes from the crossing
    * - loop.locked
      - 1
-     - 0
+     - 1
      - 1
    * - wall time, CPU
-     - 1403 s, 1865 s (closed loop 965 s)
-     - 1208 s one run at a time, 1207 s
-     - 878 s, 1059 s
+     - 1428 s, 1893 s (closed loop 1006 s)
+     - 1176 s, 1174 s
+     - 997 s, 996 s
 
-At tt the closed loop started 7.3 minutes after the bench, with at most two runs side by side: 153 s for the
-settling run, 35 s (63 s of CPU) for the bands, 60 s (119) for zero detuning, 135 s (203) for the first sweep
-beside the preset run, 52 s (101) for the fine sweeps and 968 s (1227) for the closed loop beside the crossing
-runs. At ff_cold the stages took 194 s of CPU settling, 94 s bands, 131 s zero detuning, 153 s first sweep,
-133 s fine sweeps, 241 s crossing code, under a second for the model settling run and 260 s for the reference
-cycles; ss_hot 146, 99, 139, 127, 105, 264, 1 and 179 s. The three corners took 4131 s of CPU in all.
+At tt the closed loop started 7 minutes after the bench, with at most three runs side by side: 150 s for the
+settling run, 35 s (103 s of CPU) for the bands, 62 s (123) for zero detuning, 115 s (180) for the first sweep
+beside the preset run, 56 s (113) for the fine sweeps and 1010 s (1226) for the closed loop beside the crossing
+runs. At ff_cold the stages took 169 s of CPU settling, 68 s bands, 143 s zero detuning, 152 s first sweep,
+126 s fine sweeps, 243 s crossing code, under a second for the model settling run and 272 s for the reference
+cycles; ss_hot 157, 98, 139, 124, 103, 211, 0 and 163 s. The three corners took 4063 s of CPU in all.
 
-On the sampler before that revision the bench read locked = 1 at tt (index 23, crossing 32.154, L 13.21, DAC 23
-up to 32 and back to 31; 1617 s of wall time, 2095 s of CPU) and at ff_cold (index 26, crossing 30.959, L 18.60;
-settling run DAC 22 up to 31 and back to 30, reference cycles from 30 to 31 with 2.74° peak to peak; 1179 s of
-CPU). At ss_hot that sampler's kept decision read 1 at every phase index in earlier scratch runs of the bench,
-so it would stop after the first sweep.
+Earlier runs of the same bench on the ring before its 7.8 % band steps: with the sampler before the e8
+retiming it read locked = 1 at tt (index 23, crossing 32.154, L 13.21, DAC 23 up to 32 and back to 31; 1617 s of
+wall time, 2095 s of CPU) and at ff_cold (index 26, crossing 30.959; reference cycles from 30 to 31 with 2.74°
+peak to peak), while at ss_hot that sampler's kept decision read 1 at every index in earlier scratch runs. With
+the e8 retiming and no code-line capacitors it read 1 at tt and ss_hot and 0 at ff_cold, where the reference
+cycles crossed the DAC's step from 31 to 32 (below).
 
 Failures met
 ------------
 
-Every step of the DAC between 31 and 32 kicks the output phase by about 10° for a few cycles, against 3.4° to
-3.6° for the other steps (tt closed loop, 10.5° up and 10.8° down), and by 15.5° at ff_cold, where one output
-cycle came 62 ps short. All six code lines change there, and dac5, whose line carries the largest switches, crosses
-26 ps after the other five through the same kit buffer. The reference cycles at ff_cold on the revised sampler
-dither across that step (crossing 31.57) and read 0 on the phase peak to peak alone. The fix lies with the ring's
-DAC (equal edge times on every bit, or the upper bits thermometer-coded) and is open.
+Every step of the DAC between 31 and 32 kicks the output phase for a few cycles by much more than the other
+steps. On the ring before its 7.8 % band steps it was 10.5° up and 10.8° down against 3.4° to 3.6° (tt closed
+loop), and 15.5° at ff_cold, where one output cycle came 62 ps short. All six code lines change there, and dac5,
+whose line carries the largest switches, crosses 26 ps after the other five through the same kit buffer. The
+reference cycles at ff_cold with the sampler's e8 retiming dithered across that step (crossing 31.57) and read 0
+on the phase peak to peak alone. On the present ring the step still kicks 7.6° against 2.6° to 3.2° (tt closed
+loop), so a loop that settles at 31 or 32 takes a phase hit each time its code crosses there. The fix lies with
+the ring's DAC (equal edge times on every bit, or the upper bits thermometer-coded) and is open.
 
 The first whole deck ran at 4.5 s of CPU per ns of simulated time. About 900 BSIM4 devices needed 4 Newton
 iterations a step, and 300 of them sat in kit buffers on code lines that never move. KLU, reltol of 2e-3
