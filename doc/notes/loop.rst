@@ -86,7 +86,7 @@ loop.locked at these corners is 1 only when both runs pass. Each run's figures a
 random coin in place of the ring's phase, the settling run at the figures of the earlier tt run below (crossing
 32.15, L 13.2 codes) read 0 in eight of eight seeds. Its DAC ended 5.7 to 12.7 codes from the crossing, and one
 seed slipped 14 cycles. At the figures of the ss_hot run below, from above, eight of eight seeds read 0 too, the
-DAC ending 7.3 to 10.3 codes from the crossing, while the ring's own phase locked.
+DAC ending 7.3 to 10.3 codes from the crossing.
 A reference run at ff_cold started at DAC 34, three codes above the crossing code of 30.96, moved the DAC to 33
 and read 0 (3.04 codes from the crossing, no slip, 2.81° peak to peak; transistors, scratch run from the bench's
 own functions with the open-loop figures of the earlier ff_cold run below).
