@@ -16,9 +16,17 @@ from measure import MeasureError, read_raw, run_bench  # noqa: E402
 from model import blocks, deck, figures, fit  # noqa: E402
 
 COLD, HOT = -40.0, 125.0
+# the cold sweeps take two indices, which give the step of an index; the hot sweeps the first alone
 SWEEP_OFFSETS = (-2, 2)
-LAW_CODES = {0: (0, 63), 8: (0, 16, 48, 63), 15: (0, 63)}
-DRIFT_RUNS = ((0, 32), (8, 32), (15, 32), (8, 16), (8, 48))
+LAW_CODES = {0: (0, 63), 8: (0, 63), 15: (0, 63)}
+DRIFT_RUNS = ((0, 32), (8, 32), (15, 32), (8, 0), (8, 63))
+# A free run lasts long enough for the slowest the ring is expected to run: from the band-8 ring with 6.6 % a
+# band and DAC 0 at 0.8 of DAC 32, less 8 %, and at the temperature ends the drift budget's 6 % and 1 % more.
+# A run that proves too short is run again at twice the length.
+FREE_GUESS_MARGIN = 0.92
+FREE_BAND_STEP = 1.066
+FREE_LOW_CODE = 0.8
+FREE_TEMPERATURE_MARGIN = 0.93
 OUTPUT_HZ = 700e6
 INDEX_APART = SWEEP_OFFSETS[1] - SWEEP_OFFSETS[0]
 
@@ -36,6 +44,11 @@ class BenchError(RuntimeError):
     pass
 
 
+def cpu_now():
+    """CPU of this process and of its finished children; read between runs, once each group has ended."""
+    return time.process_time() + spicedeck.cpu_seconds()
+
+
 def jobs():
     count = int(os.environ.get("MODEL_JOBS", "2"))
     if not 1 <= count <= 8:
@@ -50,26 +63,32 @@ def parallel(tasks):
 
 # block runs
 
-def free_f0(work, header, cells, temp, band, dac, guess):
-    """f0 of one ring at temp, from a run long enough for a ring at guess; a run that proves too short for the
-    ring's own frequency, or for it to settle, is run again at twice the length."""
+def free_f0(work, header, cells, temp, band, dac, slowest, fastest):
+    """f0 of one free-running ring at temp, from a run long enough for a ring at slowest with the step for a
+    ring at fastest. A run that proves too short for the ring, or for it to settle, is run again at twice the
+    length, and one whose ring runs faster than fastest again with the step for 1.5 times its frequency."""
     text = spicedeck.header_at(header, temp)
     label = f"b{band}d{dac}"
-    stop = blocks.free_stop_ns(guess)
+    stop = blocks.free_stop_ns(slowest)
+    folder = work / f"free_{temp:g}_{label}"
     for attempt in range(3):
-        folder = work / f"free_{temp:g}_{label}"
         for stale in folder.glob("*.raw"):
             stale.unlink()
         spicedeck.ngspice(blocks.free_deck(f"beiquad model free-running ring, band {band} dac {dac}", text, cells,
-                                      [(label, band, dac)], stop), folder, "free")
+                                           [(label, band, dac)], stop, fastest), folder, "free")
         raw = read_raw(folder / "free.raw")
         try:
             f0 = blocks.free_frequency(raw.time, raw.find(f"o1p_{label}"), raw.find(f"o1n_{label}"))
-            return f0, raw
         except MeasureError:
             if attempt == 2:
                 raise
             stop *= 2
+            continue
+        if f0 <= fastest:
+            return f0, raw
+        if attempt == 2:
+            raise BenchError(f"{folder.name}: the ring runs at {f0 / 1e6:.1f} MHz, faster than its step allows")
+        fastest = 1.5 * f0
     raise BenchError("unreachable")
 
 
@@ -86,22 +105,27 @@ def untrimmed_errors(raw, label, vdd):
     return trim
 
 
-def block_runs(work, vdd, own):
+def block_runs(work, vdd, own, spent):
     header = Path(spicedeck.env("SIGNOFF_HEADER")).read_text()
     cells = Path(spicedeck.env("SIGNOFF_NETLIST")).read_text()
     found = {}
 
     # f0 at the corner's temperature: band 8 first, which sizes the other runs
-    f8, raw8 = free_f0(work, header, cells, own, 8, 32, 300e6)
+    cpu = cpu_now()
+    f8, raw8 = free_f0(work, header, cells, own, 8, 32, 400e6, blocks.FASTEST_HZ)
     plan = [(band, 32) for band in range(16) if band != 8]
     plan += [(band, code) for band, codes in LAW_CODES.items() for code in codes]
-    guesses = [0.8 * f8 * 1.066 ** (band - 8) * (0.85 if dac < 32 else 1.0) for band, dac in plan]
-    tasks = [(free_f0, work, header, cells, own, band, dac, guess) for (band, dac), guess in zip(plan, guesses)]
-    results = parallel(tasks)
-    found[own] = {(8, 32): f8} | {key: f0 for key, (f0, _) in zip(plan, results)}
+    tasks = []
+    for band, dac in plan:
+        slowest = (FREE_GUESS_MARGIN * f8 * FREE_BAND_STEP ** (band - 8)
+                   * (FREE_LOW_CODE if dac < 32 else 1.0))
+        tasks.append((free_f0, work, header, cells, own, band, dac, slowest, 2 * slowest))
+    found[own] = {(8, 32): f8} | {key: f0 for key, (f0, _) in zip(plan, parallel(tasks))}
     trim = untrimmed_errors(raw8, "b8d32", vdd)
+    spent["free_own"] = cpu_now() - cpu
 
     # the detector's error at each selection, on phases at 700 MHz
+    cpu = cpu_now()
     folder = work / "detector"
     spicedeck.ngspice(blocks.detector_deck("beiquad model detector residual, 700 MHz", spicedeck.header_at(header, own), cells,
                                       OUTPUT_HZ), folder, "detector")
@@ -109,14 +133,16 @@ def block_runs(work, vdd, own):
     residuals = blocks.detector_residuals(raw, vdd, OUTPUT_HZ)
     trim["rise_step"], trim["fall_step"] = blocks.trim_steps(raw, vdd, OUTPUT_HZ, cells)
     trim |= {f"residual{k}": value for k, value in enumerate(residuals)}
+    spent["detector"] = cpu_now() - cpu
 
     # the temperature ends, each run unless the corner already sits there
+    cpu = cpu_now()
     for temp in (COLD, HOT):
-        if temp == own:
-            continue
-        tasks = [(free_f0, work, header, cells, temp, band, dac, 0.85 * found[own][(band, dac)])
-                 for band, dac in DRIFT_RUNS]
-        found[temp] = dict(zip(DRIFT_RUNS, (f0 for f0, _ in parallel(tasks))))
+        if temp != own:
+            tasks = [(free_f0, work, header, cells, temp, *key, FREE_TEMPERATURE_MARGIN * found[own][key],
+                      1.5 * found[own][key]) for key in DRIFT_RUNS]
+            found[temp] = dict(zip(DRIFT_RUNS, (f0 for f0, _ in parallel(tasks))))
+    spent["free_ends"] = cpu_now() - cpu
     return found, trim, header
 
 
@@ -124,8 +150,9 @@ def band_of(f0, own):
     return [f0[own][(band, 32)] for band in range(16)]
 
 
-def sampler_runs(work, vdd, own, f0):
-    """The band nearest 700 MHz at DAC 32, the coarse phase indices there, and locked sweeps at -40 and 125 C.
+def sampler_runs(work, vdd, own, f0, spent):
+    """The band nearest 700 MHz at DAC 32, the coarse phase indices there, and locked sweeps of two indices at
+    -40 C and of the first alone at 125 C.
 
     The coarse run also gives the ring's frequency with injection held and the clock running, which the runs
     with the ring's own loads alone do not, and a first locking range from two detuning steps, which sizes the
@@ -133,11 +160,13 @@ def sampler_runs(work, vdd, own, f0):
     """
     table = band_of(f0, own)
     band = fit.nearest_band(table, OUTPUT_HZ)
+    cpu = cpu_now()
     spicedeck.HEADER_TEMP = own
     try:
         f_held, steps, decisions = blocks.coarse_run(work / "coarse", vdd, band, 32, 2 * table[band])
     finally:
         spicedeck.HEADER_TEMP = None
+    spent["coarse"] = cpu_now() - cpu
     print("coarse decisions: " + "".join("x" if d is None else str(d) for d in decisions), file=sys.stderr)
     rough = blocks.two_point_range(*steps)
     detuning = 1 - table[band] / f_held
@@ -151,13 +180,19 @@ def sampler_runs(work, vdd, own, f0):
         spicedeck.HEADER_TEMP = temp
         try:
             return blocks.sweep_run(work / f"sweep_{temp:g}", vdd, band, 32, 2 * guess, guess, rough, indices)
+        except MeasureError as error:
+            raise BenchError(f"the locked sweep at {temp:g} C: {error}") from error
         finally:
             spicedeck.HEADER_TEMP = None
 
     # the sweeps set the header's temperature one at a time, so they run in turn
     pair = tuple((index + offset) % 128 for offset in SWEEP_OFFSETS)
+    cpu = cpu_now()
     cold = sweep(COLD, pair)
-    hot = sweep(HOT, pair)
+    spent["sweep_cold"] = cpu_now() - cpu
+    cpu = cpu_now()
+    hot = sweep(HOT, pair[:1])
+    spent["sweep_hot"] = cpu_now() - cpu
     return band, pair, loaded, rough, cold, hot
 
 
@@ -220,9 +255,14 @@ def first_crossing(angles, step):
     """The first index's crossing and side, from the second index less the step where the first did not cross."""
     if angles[0] is not None:
         return angles[0][0], angles[0][1]
-    if angles[1] is None:
-        raise BenchError("neither index crossed in a sweep")
+    if len(angles) < 2 or angles[1] is None:
+        raise BenchError("no index of a run crossed within its sweeps")
     return angles[1][0] - INDEX_APART * step, angles[1][1]
+
+
+def dac_gain(table):
+    """Mean relative DAC gain a code at band 8 from {(band, dac): f0}, codes 0 to 63 against code 32."""
+    return (table[(8, 63)] - table[(8, 0)]) / (63 * table[(8, 32)])
 
 
 def ring_parameters(f0, own, band, pair, loaded, cold, hot):
@@ -233,9 +273,8 @@ def ring_parameters(f0, own, band, pair, loaded, cold, hot):
         law = {32: f0[own][(b, 32)]} | {code: f0[own][(b, code)] for code in LAW_CODES[b]}
         ring[f"g1_{name}"], ring[f"g2_{name}"] = fit.dac_law(law)
         ring[f"kt_{name}"] = fit.slope(f0[COLD][(b, 32)], f0[HOT][(b, 32)], f0[own][(b, 32)])
-    gains = {temp: (f0[temp][(8, 48)] - f0[temp][(8, 16)]) / (32 * f0[temp][(8, 32)]) for temp in (COLD, HOT)}
-    gain_own = (f0[own][(8, 48)] - f0[own][(8, 16)]) / (32 * f0[own][(8, 32)])
-    ring["gain_slope"] = fit.slope(gains[COLD], gains[HOT], gain_own)
+    gains = {temp: dac_gain(f0[temp]) for temp in (COLD, HOT, own)}
+    ring["gain_slope"] = fit.slope(gains[COLD], gains[HOT], gains[own])
     ring["tref"] = own
 
     lock = fit.at_temperature(cold["lock"], hot["lock"], own)
@@ -244,7 +283,7 @@ def ring_parameters(f0, own, band, pair, loaded, cold, hot):
     ring["centre"] = fit.at_temperature(cold["centre"], hot["centre"], own)
     ring["centre_slope"] = (hot["centre"] - cold["centre"]) / (HOT - COLD)
 
-    step = crossing_step([cold["angles"], hot["angles"]])
+    step = crossing_step([cold["angles"]])
     angle_cold, follows_cold = first_crossing(cold["angles"], step)
     angle_hot, _ = first_crossing(hot["angles"], step)
     ring["cross_index"] = fit.good_index(pair[0], follows_cold)
@@ -356,8 +395,9 @@ def main():
     shutil.copy(deck.COSIM, WRAPPER_COPY)
 
     # block runs on transistors at this corner
-    f0, trim, _ = block_runs(work, vdd, own)
-    band, pair, loaded, rough, cold_run, hot_run = sampler_runs(work, vdd, own, f0)
+    spent = {}
+    f0, trim, _ = block_runs(work, vdd, own, spent)
+    band, pair, loaded, rough, cold_run, hot_run = sampler_runs(work, vdd, own, f0, spent)
     cold, hot = adler(cold_run), adler(hot_run)
     ring = ring_parameters(f0, own, band, pair, loaded, cold, hot)
     # the comparator's own offset cancels in the logic's two swap states, and no run measures it here
@@ -392,12 +432,14 @@ def main():
     for k in range(8):
         print(f"fit_detector_residual{k}_deg = {trim[f'residual{k}']:.3f}")
     print(f"fit_untrimmed_duty_deg = {max(abs(trim[f'fall_error{p}'] - trim[f'rise_error{p}']) for p in range(4)):.2f}")
+    for part, seconds in spent.items():
+        print(f"cpu_{part}_s = {seconds:.0f}")
     print(f"cpu_blocks_s = {cpu_blocks:.0f}")
     sys.stdout.flush()
 
     # model runs: start-up at three clocks, the tracking step, then the ramps
     print("behavioural model runs (model figures):")
-    model_begin = time.process_time() + spicedeck.cpu_seconds()
+    model_begin = cpu_now()
     starts = parallel([(start_run, work, ring, trim, fin, own, f"start_{fin / 1e9:g}") for fin in CLOCKS])
     lock_times, trim_times = [], []
     for fin, events in zip(CLOCKS, starts):
@@ -422,7 +464,10 @@ def main():
         raise BenchError("ready did not rise before the tracking step at 1.2 GHz")
     step_band, step_dac = figures.code_at(band_bus, STEP_AT), figures.code_at(dac_bus, STEP_AT)
     fin_step = CLOCKS[1] * (1 + step_size(ring, step_band, step_dac))
+    print(f"cpu_starts_s = {cpu_now() - model_begin:.0f}")
+    cpu = cpu_now()
     events = start_run(work, ring, trim, CLOCKS[1], own, "step_1p2", STEP_STOP, fin_step)
+    print(f"cpu_step_s = {cpu_now() - cpu:.0f}")
     time63 = figures.t63(figures.bus_changes(events, deck.DAC_BITS), STEP_AT, STEP_STOP)
     print(f"track_t63_us = {time63 * 1e6:.2f}")
     print(f"track_bw_khz = {figures.bandwidth(time63) / 1e3:.2f}")
@@ -434,6 +479,7 @@ def main():
     ramps = [(fin, COLD, HOT) for fin in (CLOCKS[0], midway, CLOCKS[2])]
     if os.environ.get("MODEL_RAMPS_DOWN", "0") == "1":
         ramps += [(fin, HOT, COLD) for fin in (CLOCKS[0], midway, CLOCKS[2])]
+    cpu = cpu_now()
     found = parallel([(ramp_run, work, ring, fin, start, end,
                        f"ramp_{fin / 1e6:.0f}_{'up' if end > start else 'down'}") for fin, start, end in ramps])
     for (fin, start, end), (lost, ratio, band_start) in zip(ramps, found):
@@ -441,6 +487,7 @@ def main():
         print(f"drift_lost_{label} = {lost}")
         print(f"drift_detune_ratio_{label} = {ratio:.3f}")
         print(f"drift_band_{label} = {band_start}")
+    print(f"cpu_ramps_s = {cpu_now() - cpu:.0f}")
     print(f"midway_clock_mhz = {midway / 1e6:.2f}")
     print(f"drift_lost = {sum(lost for lost, _, _ in found)}")
     print(f"drift_detune_ratio = {max(ratio for _, ratio, _ in found):.3f}")

@@ -11,11 +11,12 @@ import spicedeck  # noqa: E402
 from measure import MeasureError, crossings, differential_edges, output_phase, read_raw  # noqa: E402
 
 NODES = ("o1p", "o2p", "o1n", "o2n")
-# the ring settles from its kick with a time constant of up to some 20 ns, so each run lasts at least 30 ns and
-# f0 is taken from a fit to the settling
+# The ring settles from its kick, 3 % fast at first, with a time constant of 4 to 6 ns, and f0 is taken from a
+# fit to the settling. Runs of 20 ns and 14 cycles gave the same f0 as runs of 30 to 60 ns within 0.035 % at
+# every band and corner.
 FREE_SETTLE_NS = 2.0
 FREE_CYCLES = 14
-FREE_MIN_NS = 30.0
+FREE_MIN_NS = 20.0
 STEPS_PER_CYCLE = 50
 FASTEST_HZ = 1.4e9
 
@@ -91,9 +92,16 @@ xc h vss sky130_fd_pr__cap_mim_m3_1 w=1.06 l=1.06
 """
 
 
-def free_deck(title, header, cells, rings, stop_ns):
-    """Several free-running rings in one deck; rings are (label, band, dac)."""
-    step = math.floor(1e13 / (STEPS_PER_CYCLE * FASTEST_HZ)) / 10
+def free_step_ps(fastest_hz):
+    """Step limit that gives 50 steps a cycle of the fastest ring in a deck."""
+    if not fastest_hz > 0:
+        raise MeasureError("the fastest ring's frequency must be positive")
+    return math.floor(1e13 / (STEPS_PER_CYCLE * fastest_hz)) / 10
+
+
+def free_deck(title, header, cells, rings, stop_ns, fastest_hz=FASTEST_HZ):
+    """Several free-running rings in one deck, each with its own bias; rings are (label, band, dac)."""
+    step = free_step_ps(fastest_hz)
     body = [title, header, cells, HOLD_STANDIN, spicedeck.sampler_clock_load(), "vdd vdd 0 {vdd}"]
     saves = []
     for label, band, dac in rings:
@@ -266,28 +274,49 @@ def coarse_pick(indices, decisions):
     return found
 
 
-def best_split(values, rising):
-    """Position of a single change in a sequence of 0 and 1 (None skipped) that misreads the fewest values: the
-    change lies between values[k - 1] and values[k]. rising asks for 0 then 1. Returns (k, misreads)."""
+def read_text(reads):
+    return "".join("x" if read is None else str(read) for read in reads)
+
+
+def tied_splits(values, rising):
+    """Positions of a single change in a sequence of 0 and 1 (None skipped) that misread the fewest values, each
+    k placing the change between values[k - 1] and values[k]. rising asks for 0 then 1. Returns (positions,
+    misreads)."""
     known = [(position, value) for position, value in enumerate(values) if value is not None]
     if not known:
         raise MeasureError("no resolved read")
-    best = None
     low, high = (0, 1) if rising else (1, 0)
-    for split in range(len(values) + 1):
-        misread = sum(1 for position, value in known if value != (low if position < split else high))
-        if best is None or misread < best[1]:
-            best = (split, misread)
-    return best
+    counts = [sum(1 for position, value in known if value != (low if position < split else high))
+              for split in range(len(values) + 1)]
+    fewest = min(counts)
+    return [split for split, count in enumerate(counts) if count == fewest], fewest
 
 
-def flip_detuning(times, reads, detuning_at, rising):
-    """Detuning at the change of the kept decision, interpolated midway between the reads either side."""
-    split, misread = best_split(reads, rising)
-    if split == 0 or split == len(reads):
-        raise MeasureError("the kept decision does not change within the sweep")
-    middle = (times[split - 1] + times[split]) / 2
-    return float(detuning_at(middle)), misread
+def best_split(values, rising):
+    """The first of tied_splits, as (k, misreads)."""
+    splits, misread = tied_splits(values, rising)
+    return splits[0], misread
+
+
+def sweep_flip(times, reads, detuning_at, rising, label):
+    """Detuning at the flip of the kept decision in one sweep, with the reads that disagree with it.
+
+    The flip is the single change that the fewest reads disagree with, placed midway between the reads either
+    side, so reads that flip back and forth near the crossing are taken where the majority changes. Where
+    several changes tie, the flip lies midway between the first and the last of them. With more than
+    MAX_MISREADS reads disagreeing the decision holds no crossing, and the run fails with its reads. A sweep
+    whose best change lies at its start or end holds its flip past the end, behind the sweep's lag, and gives
+    None.
+    """
+    splits, misread = tied_splits(reads, rising)
+    if misread > MAX_MISREADS:
+        raise MeasureError(f"{label} reads {read_text(reads)}: {misread} reads disagree with the best single "
+                           f"change, more than {MAX_MISREADS}, so the kept decision holds no crossing")
+    inside = [split for split in splits if 0 < split < len(reads)]
+    if not inside:
+        return None, misread
+    ends = [float(detuning_at((times[split - 1] + times[split]) / 2)) for split in (inside[0], inside[-1])]
+    return (ends[0] + ends[1]) / 2, misread
 
 
 def fit_adler(detuning, theta_deg, iterations=80):
@@ -504,7 +533,7 @@ def sweep_run(folder, vdd, band, dac, fin_centre, f_guess, lock, indices):
     raw, select, clock = sampler_run(
         f"beiquad model locked sweep, band {band} dac {dac}, indices {indices}", folder, points, vdd, band, dac,
         schedule, held, stop)
-    return sweep_read(raw, select, clock, sweeps, held, vdd, fin_centre, len(indices))
+    return sweep_read(raw, select, clock, sweeps, held, vdd, fin_centre, indices)
 
 
 def locked_span(times, lead, step=SLIP_STEP_DEG):
@@ -526,10 +555,11 @@ def locked_span(times, lead, step=SLIP_STEP_DEG):
     return float(times[best[0]]), float(times[best[1]])
 
 
-def sweep_read(raw, select, clock, sweeps, held, vdd, fin_centre, count):
+def sweep_read(raw, select, clock, sweeps, held, vdd, fin_centre, indices):
     """The held frequency, the ring's lead in degrees, the detuning and whether the detuning rises at each output
     edge inside the sweeps, and for each index the detuning at its flip in the rising and the falling sweep,
-    with whether its decision followed the ring (1 for a faster ring) or the opposite, and the misreads."""
+    with whether its decision followed the ring (1 for a faster ring) or the opposite, and the misreads
+    (sweep_flip)."""
     t = raw.time
     f_held = held_frequency(raw, held)
     clock_times = np.array([when for when, _ in clock])
@@ -555,7 +585,7 @@ def sweep_read(raw, select, clock, sweeps, held, vdd, fin_centre, count):
     detuning = np.array([detuning_at(when) for when in times[inside]])
 
     flips = []
-    for number in range(count):
+    for number in range(len(indices)):
         found = {}
         for (start, end, rising), (first, last) in zip(sweeps[2 * number:2 * number + 2],
                                                         spans[2 * number:2 * number + 2]):
@@ -564,16 +594,11 @@ def sweep_read(raw, select, clock, sweeps, held, vdd, fin_centre, count):
                 start += cycles_to_time(fin_centre, INDEX_CYCLES)
             edges, reads = kept_reads(t, raw.find(select), raw.find("samp_q"), vdd, max(start, first),
                                       min(end, last), 2.0 / fin_centre)
+            direction = "rising" if rising else "falling"
             follows = best_split(reads, rising)[1] <= best_split(reads, not rising)[1]
-            try:
-                flip, misread = flip_detuning(edges, reads, detuning_at, rising == follows)
-            except MeasureError:
-                # the flip lies past the end of this sweep, behind the sweep's lag
-                flip, misread = None, None
-            if misread is not None and misread > MAX_MISREADS:
-                # reads that no single change explains hold no crossing
-                flip, misread = None, None
-            found["rising" if rising else "falling"] = (flip, misread, follows)
+            flip, misread = sweep_flip(edges, reads, detuning_at, rising == follows,
+                                       f"index {indices[number]} in the {direction} sweep")
+            found[direction] = (flip, misread, follows)
         flips.append(found)
     return f_held, lead[inside], detuning, upward[inside], flips
 
@@ -581,7 +606,7 @@ def sweep_read(raw, select, clock, sweeps, held, vdd, fin_centre, count):
 # detector
 
 DETECTOR_SETTLE_NS = 4.0
-DETECTOR_CYCLES = 5
+DETECTOR_CYCLES = 3
 
 PHASE_DRIVER = """.subckt model_phase_driver in out vdd vss
 xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -82,3 +82,24 @@ def test_crossing_step_and_the_first_crossing():
         bench.first_crossing([None, None], 0.05)
     with pytest.raises(bench.BenchError):
         bench.crossing_step([[(0.1, True, 0.0), (0.3, False, 0.0)]])
+
+
+def test_first_crossing_of_a_hot_run_on_one_index():
+    assert bench.first_crossing([(0.12, False, 0.01)], 0.05) == (0.12, False)
+    with pytest.raises(bench.BenchError):
+        bench.first_crossing([None], 0.05)
+
+
+def test_dac_gain_over_the_whole_range():
+    table = {(8, 0): 500e6, (8, 32): 600e6, (8, 63): 726e6}
+    assert bench.dac_gain(table) == pytest.approx(226e6 / (63 * 600e6))
+    with pytest.raises(KeyError):
+        bench.dac_gain({(8, 0): 500e6, (8, 32): 600e6})
+
+
+def test_free_step_gives_fifty_steps_a_cycle():
+    from model import blocks
+    assert blocks.free_step_ps(1.4e9) == pytest.approx(14.2)
+    assert blocks.free_step_ps(500e6) == pytest.approx(40.0)
+    with pytest.raises(Exception):
+        blocks.free_step_ps(0.0)

@@ -137,13 +137,50 @@ def test_best_split_finds_a_noisy_change():
     assert blocks.best_split([1, 1, 1, 0, 0], rising=True)[1] == 2
 
 
-def test_flip_detuning_is_midway_between_reads():
-    times = [0.0, 1.0, 2.0, 3.0]
-    flip, misread = blocks.flip_detuning(times, [0, 0, 1, 1], lambda when: 0.01 * when, rising=True)
+def test_sweep_flip_is_midway_between_reads():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    flip, misread = blocks.sweep_flip(times, [0, 0, 1, 1, 1, 1], lambda when: 0.01 * when, True, "index 3")
     assert flip == pytest.approx(0.015)
     assert misread == 0
+    # falling the other way, and a decision with the opposite sense
+    flip, _ = blocks.sweep_flip(times, [1, 1, 1, 1, 0, 0], lambda when: 0.01 * when, False, "index 3")
+    assert flip == pytest.approx(0.035)
+    flip, _ = blocks.sweep_flip(times, [1, 1, 1, 1, 0, 0], lambda when: -0.01 * when, False, "index 3")
+    assert flip == pytest.approx(-0.035)
+
+
+def test_sweep_flip_takes_the_change_of_the_majority():
+    times = [float(k) for k in range(10)]
+    # chatter round the crossing: the change lies where the fewest reads disagree
+    flip, misread = blocks.sweep_flip(times, [0, 0, 0, 1, 0, 1, 0, 1, 1, 1], lambda when: when, True, "index 3")
+    assert flip == pytest.approx(4.5)
+    assert misread == 2
+    # tied changes after 3, 5 and 6 reads: midway between the first and the last
+    flip, misread = blocks.sweep_flip(times, [0, 0, 0, 1, 0, None, 1, 1, 1, 1], lambda when: when, True, "i")
+    assert flip == pytest.approx(4.0)
+    assert misread == 1
+    # an unresolved read between the two sides puts the flip on it
+    flip, misread = blocks.sweep_flip(times, [0, 0, 0, 0, None, 1, 1, 1, 1, 1], lambda when: when, True, "i")
+    assert flip == pytest.approx(4.0)
+    assert misread == 0
+
+
+def test_sweep_flip_past_the_end_gives_none():
+    times = [0.0, 1.0, 2.0, 3.0]
+    assert blocks.sweep_flip(times, [0, 0, 0, 0], lambda when: when, True, "index 3") == (None, 0)
+    assert blocks.sweep_flip(times, [0, 0, 0, 1], lambda when: when, True, "index 3")[0] == pytest.approx(2.5)
+
+
+def test_sweep_flip_fails_on_a_decision_that_changes_back():
+    times = [float(k) for k in range(32)]
+    # the reads of one index at ss_hot, 125 C: a dip of zeros inside a sweep that otherwise reads 1
+    reads = [int(c) for c in "11111111111111000000111111111111"]
+    with pytest.raises(MeasureError, match="index 18 in the rising sweep reads 1111"):
+        blocks.sweep_flip(times, reads, lambda when: when, False, "index 18 in the rising sweep")
     with pytest.raises(MeasureError):
-        blocks.flip_detuning(times, [0, 0, 0, 0], lambda when: when, rising=True)
+        blocks.sweep_flip(times, reads, lambda when: when, True, "index 18")
+    with pytest.raises(MeasureError):
+        blocks.sweep_flip(times, [None, None, None], lambda when: when, True, "index 18")
 
 
 def test_coarse_pick_wraps_round():

@@ -75,9 +75,10 @@ $SIGNOFF_NETLIST, with the corner's temperature changed to -40 and 125 °C where
    * - f0 of bands 0 to 15 at DAC 32
      - one free-running ring each, injection held, with its own bias and the top level's loads on every node
        (a phase_buf at the middle code driving four sampler clock inputs and 20 fF, a stand-in for the
-       sampler's track-and-hold input, 6 fF of wire), at least 30 ns and 14 cycles; f0 is where a fit of
-       f - b exp(-t / τ) to the periods over pairs of cycles after 2 ns tends, since the ring settles from its
-       kick over some tens of ns
+       sampler's track-and-hold input, 6 fF of wire), at least 20 ns and 14 cycles; f0 is where a fit of
+       f - b exp(-t / τ) to the periods over pairs of cycles after 2 ns tends, since the ring starts 3 % fast
+       and settles with τ of 4 to 6 ns. The step limit gives 50 steps a cycle of the ring as expected from
+       band 8 with a margin of two, and a run whose ring proves faster is run again
    * - clocked over loaded ratio
      - f0 of the sampler runs' band with the clock running at 0.8 of twice f0 and injection held, in the loop
        bench's reduced deck (bias, rx, ring, four phase_buf, the sampler and the first divider stages), over the
@@ -85,23 +86,24 @@ $SIGNOFF_NETLIST, with the corner's temperature changed to -40 and 125 °C where
        running. The clock pulls vinj down at the start, so the frequency is where a fit of f - b exp(-t / τ)
        over 50 ns tends
    * - g1, g2 at bands 0, 8, 15
-     - DAC 0 and 63 at bands 0 and 15, DAC 0, 16, 48 and 63 at band 8, least squares through code 32
+     - DAC 0 and 63 at each band, the quadratic through code 32
    * - f0 slopes, DAC gain slope
-     - bands 0, 8 and 15 at DAC 32 and band 8 at DAC 16 and 48, at -40 and 125 °C
+     - bands 0, 8 and 15 at DAC 32 and band 8 at DAC 0 and 63, at -40 and 125 °C
    * - L, c and their slopes
      - reduced deck locked at the band nearest 700 MHz, DAC 32, after 50 ns with injection held, the
-       forwarded clock swept from -0.85 L to +0.85 L and back over 32 output cycles each way, twice, at -40
-       and at 125 °C (L sized by a first estimate from two detuning steps at the corner's temperature); the
+       forwarded clock swept from -0.85 L to +0.85 L and back over 32 output cycles each way, twice at -40 °C
+       and once at 125 °C (L sized by a first estimate from two detuning steps at the corner's temperature); the
        ring's lead against detuning, the up and down sweeps averaged so the sweep's lag cancels, fitted to
        sin 2(θ - θ0) = (Δ - c) / L
    * - α0, p0, s, τ
-     - the same sweeps, one pair for each of two indices four apart: the kept decision of an index flips once
-       each way, and the mean of the two flip detunings gives its crossing, since the sweep's lag (the ring's
-       settling and the sampler's two cycles of history) delays both flips alike. Where a flip lies past the
-       end of a sweep, the other flip less the run's lag, taken from an index that flips both ways, stands in.
-       The two indices give the step and its sign, and the crossing of the first at -40 and 125 °C gives the
-       drift. The indices are picked by a coarse run at the corner's temperature (16 indices 8 apart at one
-       clock), moved by the lead that the run's own detuning gives
+     - the same sweeps, one pair at -40 °C for each of two indices four apart and one pair at 125 °C for the
+       first: the kept decision of an index flips once each way, and the mean of the two flip detunings gives
+       its crossing, since the sweep's lag (the ring's settling and the sampler's two cycles of history)
+       delays both flips alike. Where a flip lies past the end of a sweep, the other flip less the run's lag,
+       taken from an index that flips both ways, stands in. The two indices at -40 °C give the step and its
+       sign, and the first index's crossing at -40 and 125 °C gives the drift. The indices are picked by a
+       coarse run at the corner's temperature (16 indices 8 apart at one clock), moved by the lead that the
+       run's own detuning gives
    * - trim steps, untrimmed errors
      - the band-8 free-running ring's buffered phases at the middle code give the edges' errors; three more
        phase_buf on every node, at the lowest and highest codes, give the step a code of tu (rising edge) and
@@ -113,11 +115,19 @@ $SIGNOFF_NETLIST, with the corner's temperature changed to -40 and 125 °C where
    * - detector residual at each selection
      - eight quad_det cells, one at each selection with the swap low and the comparator's clock held, on
        four phases at 700 MHz 90° apart from pulse sources behind 50 ohm and two inverters; the XOR less XNOR
-       average over five whole cycles after 4 ns, against the same duty or spacing taken from the phases' own
-       edges (about 0.15° of reading spread between step limits)
+       average over three whole cycles after 4 ns, against the same duty or spacing taken from the phases' own
+       edges (about 0.15° of reading spread between step limits; five cycles gave the same residuals within
+       0.015° at the three corners)
 
 The comparator's own offset is not measured; the logic's two swap states cancel it, and the model takes it
 as zero. The locking range is fitted at one band and taken for all.
+
+The flip of an index in one sweep is the single change of its kept decision that the fewest reads disagree
+with, placed midway between the reads either side, so reads that chatter about the crossing are taken where
+the majority changes; where several changes tie, the flip lies midway between the first and the last. A
+decision with more than two reads against its best single change holds no crossing, and the bench stops with
+the index, the sweep and its reads. A sweep whose best change falls at its start or end holds its flip past
+the end, and the other flip less the run's lag stands in as above.
 
 Figures
 -------
@@ -242,3 +252,15 @@ f - b exp(-t / τ) to its periods over pairs of cycles tends (τ came out 26 ns 
 
 Six B-sources computing the trim path cost half the run time of the deck; the same arithmetic in Verilog-A
 costs little.
+
+Four free-running rings in one deck cost 20 to 25 s of CPU at tt, against 3 to 4 s for each ring in a deck
+of its own: the deck steps at every edge of every ring and solves four times the matrix at each step, with
+more Newton iterations. Each ring now runs alone, with the step limit sized by its own expected frequency
+(50 steps a cycle with a margin of two), which halves the cost of the low bands against a limit sized for
+1.4 GHz and moves f0 by under 0.03 %.
+
+At ss_hot, 125 °C the kept decision of an index did not flip once in a sweep but changed back: index 18
+read 1, then 0 for six reads, then 1 again in the rising sweep, and index 22 read 1, 0 for fifteen reads and
+1 again. The first bench dropped such a sweep without a word and stopped later on a missing lag. The bench
+now reads a flip as the change that the fewest reads disagree with and stops on more than two disagreeing
+reads, naming the index, the sweep and its reads.
