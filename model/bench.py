@@ -92,6 +92,36 @@ def free_f0(work, header, cells, temp, band, dac, slowest, fastest):
     raise BenchError("unreachable")
 
 
+def free_batch(work, header, cells, temp, vdd, rings, name):
+    """f0 of free-running rings (band, dac, slowest, fastest) at temp, run one after the other in one session; a
+    ring whose run proves too short, or faster than its step was sized for, is run again alone (free_f0)."""
+    folder = work / f"free_{temp:g}_{name}"
+    runs = [(band, dac, blocks.free_stop_ns(slowest), blocks.free_step_ps(fastest))
+            for band, dac, slowest, fastest in rings]
+    for stale in folder.glob("*.raw"):
+        stale.unlink()
+    spicedeck.ngspice(blocks.free_batch_deck(f"beiquad model free-running ring at {len(runs)} codes",
+                                             spicedeck.header_at(header, temp), cells, runs, vdd), folder, "free")
+    found = {}
+    for band, dac, slowest, fastest in rings:
+        raw = read_raw(folder / f"free_b{band}d{dac}.raw")
+        try:
+            f0 = blocks.free_frequency(raw.time, raw.find("o1p_r"), raw.find("o1n_r"))
+        except MeasureError:
+            # twice the cycles
+            f0, _ = free_f0(work, header, cells, temp, band, dac, slowest / 2, fastest)
+        if f0 > fastest:
+            f0, _ = free_f0(work, header, cells, temp, band, dac, slowest, 1.5 * f0)
+        found[(band, dac)] = f0
+    return found
+
+
+def batches(rings):
+    """The rings dealt into one batch a job."""
+    count = min(jobs(), len(rings))
+    return [rings[start::count] for start in range(count)]
+
+
 def untrimmed_errors(raw, label, vdd):
     """Untrimmed edge errors of the four buffered phases at the middle code, in output degrees."""
     nodes = ("o1p", "o2p", "o1n", "o2n")
@@ -115,12 +145,15 @@ def block_runs(work, vdd, own, spent):
     f8, raw8 = free_f0(work, header, cells, own, 8, 32, 400e6, blocks.FASTEST_HZ)
     plan = [(band, 32) for band in range(16) if band != 8]
     plan += [(band, code) for band, codes in LAW_CODES.items() for code in codes]
-    tasks = []
+    rings = []
     for band, dac in plan:
         slowest = (FREE_GUESS_MARGIN * f8 * FREE_BAND_STEP ** (band - 8)
                    * (FREE_LOW_CODE if dac < 32 else 1.0))
-        tasks.append((free_f0, work, header, cells, own, band, dac, slowest, 2 * slowest))
-    found[own] = {(8, 32): f8} | {key: f0 for key, (f0, _) in zip(plan, parallel(tasks))}
+        rings.append((band, dac, slowest, 2 * slowest))
+    found[own] = {(8, 32): f8}
+    for part in parallel([(free_batch, work, header, cells, own, vdd, batch, f"batch{number}")
+                          for number, batch in enumerate(batches(rings))]):
+        found[own] |= part
     trim = untrimmed_errors(raw8, "b8d32", vdd)
     spent["free_own"] = cpu_now() - cpu
 
@@ -137,11 +170,10 @@ def block_runs(work, vdd, own, spent):
 
     # the temperature ends, each run unless the corner already sits there
     cpu = cpu_now()
-    for temp in (COLD, HOT):
-        if temp != own:
-            tasks = [(free_f0, work, header, cells, temp, *key, FREE_TEMPERATURE_MARGIN * found[own][key],
-                      1.5 * found[own][key]) for key in DRIFT_RUNS]
-            found[temp] = dict(zip(DRIFT_RUNS, (f0 for f0, _ in parallel(tasks))))
+    ends = [temp for temp in (COLD, HOT) if temp != own]
+    rings = [(*key, FREE_TEMPERATURE_MARGIN * found[own][key], 1.5 * found[own][key]) for key in DRIFT_RUNS]
+    tasks = [(free_batch, work, header, cells, temp, vdd, rings, "ends") for temp in ends]
+    found |= dict(zip(ends, parallel(tasks)))
     spent["free_ends"] = cpu_now() - cpu
     return found, trim, header
 

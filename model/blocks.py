@@ -65,12 +65,16 @@ def free_ring(label, band, dac, cells):
     """One ring with its own bias and the top level's loads on every node, injection held.
 
     Each node carries a phase_buf at the middle code driving four sampler clock inputs and 20 fF, a stand-in
-    for the sampler's track-and-hold input (a CMOS switch held on into 2.25 fF) and 6 fF of wire.
+    for the sampler's track-and-hold input (a CMOS switch held on into 2.25 fF) and 6 fF of wire. With band and
+    dac None, the code lines are the nodes of CODE_SOURCES.
     """
     lines = [f"* ring {label}: band {band} dac {dac}",
              f"xbias_{label} vdd 0 vbn_{label} vbp_{label} vdd bias"]
-    band_bits = " ".join("vdd" if level else "0" for level in spicedeck.bits(band, 4))
-    dac_bits = " ".join("vdd" if level else "0" for level in spicedeck.bits(dac, 6))
+    if band is None:
+        band_bits, dac_bits = " ".join(CODE_SOURCES[:4]), " ".join(CODE_SOURCES[4:])
+    else:
+        band_bits = " ".join("vdd" if level else "0" for level in spicedeck.bits(band, 4))
+        dac_bits = " ".join("vdd" if level else "0" for level in spicedeck.bits(dac, 6))
     nodes = {node: f"{node}_{label}" for node in NODES}
     lines.append(f"xring_{label} 0 0 0 {band_bits} {dac_bits} vbn_{label} {nodes['o1p']} {nodes['o1n']} "
                  f"{nodes['o2p']} {nodes['o2n']} vdd 0 ring_core")
@@ -112,6 +116,27 @@ def free_deck(title, header, cells, rings, stop_ns, fastest_hz=FASTEST_HZ):
              "option method=trap klu reltol=2e-3 vntol=1e-4 abstol=1e-10",
              f"save {' '.join(saves)}", f"tran {step}p {stop_ns}n 0 {step}p",
              f"write free.raw {' '.join(saves)}", ".endc", ".end", ""]
+    return "\n".join(body)
+
+
+CODE_SOURCES = [f"band{bit}" for bit in range(3, -1, -1)] + [f"dac{bit}" for bit in range(5, -1, -1)]
+
+
+def free_batch_deck(title, header, cells, runs, vdd):
+    """One free-running ring run again at each code, in one ngspice session so that the kit is read once; runs
+    are (band, dac, stop in ns, step in ps), and each run writes free_b<band>d<dac>.raw."""
+    body = [title, header, cells, HOLD_STANDIN, spicedeck.sampler_clock_load(), "vdd vdd 0 {vdd}",
+            free_ring("r", None, None, cells)]
+    body += [f"v{name} {name} 0 dc 0" for name in CODE_SOURCES]
+    saves = [f"v({node}_r)" for node in NODES] + [f"v(ph_{node}_r)" for node in NODES]
+    body += [".control", "set num_threads=1", "set filetype=binary",
+             "option method=trap klu reltol=2e-3 vntol=1e-4 abstol=1e-10", f"save {' '.join(saves)}"]
+    for band, dac, stop_ns, step_ps in runs:
+        levels = spicedeck.bits(band, 4) + spicedeck.bits(dac, 6)
+        body += [f"alter v{name} dc = {vdd if level else 0:g}" for name, level in zip(CODE_SOURCES, levels)]
+        body += [f"tran {step_ps}p {stop_ns}n 0 {step_ps}p", f"write free_b{band}d{dac}.raw {' '.join(saves)}",
+                 "destroy all"]
+    body += [".endc", ".end", ""]
     return "\n".join(body)
 
 

@@ -103,3 +103,36 @@ def test_free_step_gives_fifty_steps_a_cycle():
     assert blocks.free_step_ps(500e6) == pytest.approx(40.0)
     with pytest.raises(Exception):
         blocks.free_step_ps(0.0)
+
+
+def test_batches_deal_one_batch_a_job(monkeypatch):
+    rings = [(band, 32, 1e8, 2e8) for band in range(5)]
+    monkeypatch.setenv("MODEL_JOBS", "2")
+    assert [[ring[0] for ring in batch] for batch in bench.batches(rings)] == [[0, 2, 4], [1, 3]]
+    monkeypatch.setenv("MODEL_JOBS", "8")
+    assert len(bench.batches(rings)) == 5
+    monkeypatch.setenv("MODEL_JOBS", "0")
+    with pytest.raises(bench.BenchError):
+        bench.batches(rings)
+
+
+def test_batch_deck_sets_every_code_before_its_run(monkeypatch, tmp_path):
+    from model import blocks
+    root = Path(__file__).resolve().parent.parent
+    cells = (root / "spice/strongarm.sp").read_text() + (root / "spice/phase_buf.sp").read_text()
+    (tmp_path / "cells.sp").write_text(cells)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.sp"))
+    text = blocks.free_batch_deck("t", "* header", cells, [(9, 63, 20.0, 15.2), (0, 32, 45.5, 35.0)], 1.8)
+    lines = text.splitlines()
+    first, second = lines.index("tran 15.2p 20.0n 0 15.2p"), lines.index("tran 35.0p 45.5n 0 35.0p")
+    assert first < second
+    # band 9 is 1001 and DAC 63 all ones; band 0 with DAC 32 leaves dac5 alone high
+    before = lines[first - 10:first]
+    assert before[:4] == ["alter vband3 dc = 1.8", "alter vband2 dc = 0", "alter vband1 dc = 0",
+                          "alter vband0 dc = 1.8"]
+    assert all(line.endswith("= 1.8") for line in before[4:])
+    levels = [line.split()[-1] for line in lines[second - 10:second]]
+    assert levels == ["0", "0", "0", "0", "1.8", "0", "0", "0", "0", "0"]
+    assert lines[first + 1].startswith("write free_b9d63.raw v(o1p_r)")
+    assert lines[second + 1].startswith("write free_b0d32.raw")
+    assert "xring_r 0 0 0 band3 band2 band1 band0 dac5 dac4 dac3 dac2 dac1 dac0 vbn_r" in text

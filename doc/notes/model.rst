@@ -73,9 +73,10 @@ $SIGNOFF_NETLIST, with the corner's temperature changed to -40 and 125 °C where
    * - Parameter
      - Run
    * - f0 of bands 0 to 15 at DAC 32
-     - one free-running ring each, injection held, with its own bias and the top level's loads on every node
-       (a phase_buf at the middle code driving four sampler clock inputs and 20 fF, a stand-in for the
-       sampler's track-and-hold input, 6 fF of wire), at least 20 ns and 14 cycles; f0 is where a fit of
+     - one free-running ring, injection held, with its own bias and the top level's loads on every node (a
+       phase_buf at the middle code driving four sampler clock inputs and 20 fF, a stand-in for the
+       sampler's track-and-hold input, 6 fF of wire), run at each code in turn in one ngspice session a
+       temperature, so that the kit is read once, at least 20 ns and 14 cycles a run; f0 is where a fit of
        f - b exp(-t / τ) to the periods over pairs of cycles after 2 ns tends, since the ring starts 3 % fast
        and settles with τ of 4 to 6 ns. The step limit gives 50 steps a cycle of the ring as expected from
        band 8 with a margin of two, and a run whose ring proves faster is run again
@@ -257,7 +258,8 @@ Four free-running rings in one deck cost 20 to 25 s of CPU at tt, against 3 to 4
 of its own: the deck steps at every edge of every ring and solves four times the matrix at each step, with
 more Newton iterations. Each ring now runs alone, with the step limit sized by its own expected frequency
 (50 steps a cycle with a margin of two), which halves the cost of the low bands against a limit sized for
-1.4 GHz and moves f0 by under 0.03 %.
+1.4 GHz and moves f0 by under 0.03 %. Reading the kit took about 0.7 s of each run, so the runs at one
+temperature follow one another in one session, the codes set by altered sources.
 
 At ss_hot, 125 °C the kept decision of an index did not flip once in a sweep but changed back: index 18
 read 1, then 0 for six reads, then 1 again in the rising sweep, and index 22 read 1, 0 for fifteen reads and
