@@ -49,6 +49,13 @@ def cpu_now():
     return time.process_time() + spicedeck.cpu_seconds()
 
 
+def spend(spent, part, start):
+    """Keeps and prints the CPU of one part of the bench since start, so that a bench that stops later still
+    shows it."""
+    spent[part] = cpu_now() - start
+    print(f"cpu_{part}_s = {spent[part]:.0f}", flush=True)
+
+
 def jobs():
     count = int(os.environ.get("MODEL_JOBS", "2"))
     if not 1 <= count <= 8:
@@ -155,7 +162,7 @@ def block_runs(work, vdd, own, spent):
                           for number, batch in enumerate(batches(rings))]):
         found[own] |= part
     trim = untrimmed_errors(raw8, "b8d32", vdd)
-    spent["free_own"] = cpu_now() - cpu
+    spend(spent, "free_own", cpu)
 
     # the detector's error at each selection, on phases at 700 MHz
     cpu = cpu_now()
@@ -166,7 +173,7 @@ def block_runs(work, vdd, own, spent):
     residuals = blocks.detector_residuals(raw, vdd, OUTPUT_HZ)
     trim["rise_step"], trim["fall_step"] = blocks.trim_steps(raw, vdd, OUTPUT_HZ, cells)
     trim |= {f"residual{k}": value for k, value in enumerate(residuals)}
-    spent["detector"] = cpu_now() - cpu
+    spend(spent, "detector", cpu)
 
     # the temperature ends, each run unless the corner already sits there
     cpu = cpu_now()
@@ -174,7 +181,7 @@ def block_runs(work, vdd, own, spent):
     rings = [(*key, FREE_TEMPERATURE_MARGIN * found[own][key], 1.5 * found[own][key]) for key in DRIFT_RUNS]
     tasks = [(free_batch, work, header, cells, temp, vdd, rings, "ends") for temp in ends]
     found |= dict(zip(ends, parallel(tasks)))
-    spent["free_ends"] = cpu_now() - cpu
+    spend(spent, "free_ends", cpu)
     return found, trim, header
 
 
@@ -198,7 +205,7 @@ def sampler_runs(work, vdd, own, f0, spent):
         f_held, steps, decisions = blocks.coarse_run(work / "coarse", vdd, band, 32, 2 * table[band])
     finally:
         spicedeck.HEADER_TEMP = None
-    spent["coarse"] = cpu_now() - cpu
+    spend(spent, "coarse", cpu)
     print("coarse decisions: " + "".join("x" if d is None else str(d) for d in decisions), file=sys.stderr)
     rough = blocks.two_point_range(*steps)
     detuning = 1 - table[band] / f_held
@@ -221,10 +228,10 @@ def sampler_runs(work, vdd, own, f0, spent):
     pair = tuple((index + offset) % 128 for offset in SWEEP_OFFSETS)
     cpu = cpu_now()
     cold = sweep(COLD, pair)
-    spent["sweep_cold"] = cpu_now() - cpu
+    spend(spent, "sweep_cold", cpu)
     cpu = cpu_now()
     hot = sweep(HOT, pair[:1])
-    spent["sweep_hot"] = cpu_now() - cpu
+    spend(spent, "sweep_hot", cpu)
     return band, pair, loaded, rough, cold, hot
 
 
@@ -412,7 +419,15 @@ def step_size(ring, band, dac, codes=STEP_CODES):
 
 
 def main():
-    begin = time.process_time()
+    begin = cpu_now()
+    try:
+        return measure(begin)
+    finally:
+        # also when the bench stops
+        print(f"cpu_s = {cpu_now() - begin:.0f}")
+
+
+def measure(begin):
     vdd = float(spicedeck.env("SIGNOFF_VDD"))
     own = float(spicedeck.env("SIGNOFF_TEMP"))
     work = Path(spicedeck.env("SIGNOFF_DIR"))
@@ -434,7 +449,7 @@ def main():
     ring = ring_parameters(f0, own, band, pair, loaded, cold, hot)
     # the comparator's own offset cancels in the logic's two swap states, and no run measures it here
     trim["comparator_offset"] = 0.0
-    cpu_blocks = time.process_time() - begin + spicedeck.cpu_seconds()
+    cpu_blocks = cpu_now() - begin
 
     print("schematic block runs at this corner, fitted into the model:")
     for (b, d), value in sorted(f0[own].items()):
@@ -464,8 +479,6 @@ def main():
     for k in range(8):
         print(f"fit_detector_residual{k}_deg = {trim[f'residual{k}']:.3f}")
     print(f"fit_untrimmed_duty_deg = {max(abs(trim[f'fall_error{p}'] - trim[f'rise_error{p}']) for p in range(4)):.2f}")
-    for part, seconds in spent.items():
-        print(f"cpu_{part}_s = {seconds:.0f}")
     print(f"cpu_blocks_s = {cpu_blocks:.0f}")
     sys.stdout.flush()
 
@@ -496,10 +509,10 @@ def main():
         raise BenchError("ready did not rise before the tracking step at 1.2 GHz")
     step_band, step_dac = figures.code_at(band_bus, STEP_AT), figures.code_at(dac_bus, STEP_AT)
     fin_step = CLOCKS[1] * (1 + step_size(ring, step_band, step_dac))
-    print(f"cpu_starts_s = {cpu_now() - model_begin:.0f}")
+    spend(spent, "starts", model_begin)
     cpu = cpu_now()
     events = start_run(work, ring, trim, CLOCKS[1], own, "step_1p2", STEP_STOP, fin_step)
-    print(f"cpu_step_s = {cpu_now() - cpu:.0f}")
+    spend(spent, "step", cpu)
     time63 = figures.t63(figures.bus_changes(events, deck.DAC_BITS), STEP_AT, STEP_STOP)
     print(f"track_t63_us = {time63 * 1e6:.2f}")
     print(f"track_bw_khz = {figures.bandwidth(time63) / 1e3:.2f}")
@@ -519,13 +532,11 @@ def main():
         print(f"drift_lost_{label} = {lost}")
         print(f"drift_detune_ratio_{label} = {ratio:.3f}")
         print(f"drift_band_{label} = {band_start}")
-    print(f"cpu_ramps_s = {cpu_now() - cpu:.0f}")
+    spend(spent, "ramps", cpu)
     print(f"midway_clock_mhz = {midway / 1e6:.2f}")
     print(f"drift_lost = {sum(lost for lost, _, _ in found)}")
     print(f"drift_detune_ratio = {max(ratio for _, ratio, _ in found):.3f}")
-    cpu_model = time.process_time() + spicedeck.cpu_seconds() - model_begin
-    print(f"cpu_model_s = {cpu_model:.0f}")
-    print(f"cpu_s = {time.process_time() - begin + spicedeck.cpu_seconds():.0f}")
+    spend(spent, "model", model_begin)
     return 0
 
 
