@@ -442,6 +442,7 @@ def measure(begin):
     shutil.copy(deck.COSIM, WRAPPER_COPY)
 
     # block runs on transistors at this corner
+    print("schematic block runs at this corner, fitted into the model:", flush=True)
     spent = {}
     f0, trim, _ = block_runs(work, vdd, own, spent)
     band, pair, loaded, rough, cold_run, hot_run = sampler_runs(work, vdd, own, f0, spent)
@@ -451,7 +452,6 @@ def measure(begin):
     trim["comparator_offset"] = 0.0
     cpu_blocks = cpu_now() - begin
 
-    print("schematic block runs at this corner, fitted into the model:")
     for (b, d), value in sorted(f0[own].items()):
         print(f"f0_b{b}_d{d}_mhz = {value / 1e6:.2f}")
     for temp in (COLD, HOT):
