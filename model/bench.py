@@ -16,7 +16,6 @@ from measure import MeasureError, read_raw, run_bench  # noqa: E402
 from model import blocks, deck, figures, fit  # noqa: E402
 
 COLD, HOT = -40.0, 125.0
-# the cold sweeps take two indices, which give the step of an index; the hot sweeps the first alone
 SWEEP_OFFSETS = (-2, 2)
 LAW_CODES = {0: (0, 63), 8: (0, 63), 15: (0, 63)}
 DRIFT_RUNS = ((0, 32), (8, 32), (15, 32), (8, 0), (8, 63))
@@ -191,7 +190,7 @@ def band_of(f0, own):
 
 def sampler_runs(work, vdd, own, f0, spent):
     """The band nearest 700 MHz at DAC 32, the coarse phase indices there, and locked sweeps of two indices at
-    -40 C and of the first alone at 125 C.
+    -40 and 125 C; the crossing can drift by several indices between them, so each end keeps both.
 
     The coarse run also gives the ring's frequency with injection held and the clock running, which the runs
     with the ring's own loads alone do not, and a first locking range from two detuning steps, which sizes the
@@ -230,7 +229,7 @@ def sampler_runs(work, vdd, own, f0, spent):
     cold = sweep(COLD, pair)
     spend(spent, "sweep_cold", cpu)
     cpu = cpu_now()
-    hot = sweep(HOT, pair[:1])
+    hot = sweep(HOT, pair)
     spend(spent, "sweep_hot", cpu)
     return band, pair, loaded, rough, cold, hot
 
@@ -322,7 +321,7 @@ def ring_parameters(f0, own, band, pair, loaded, cold, hot):
     ring["centre"] = fit.at_temperature(cold["centre"], hot["centre"], own)
     ring["centre_slope"] = (hot["centre"] - cold["centre"]) / (HOT - COLD)
 
-    step = crossing_step([cold["angles"]])
+    step = crossing_step([cold["angles"], hot["angles"]])
     angle_cold, follows_cold = first_crossing(cold["angles"], step)
     angle_hot, _ = first_crossing(hot["angles"], step)
     ring["cross_index"] = fit.good_index(pair[0], follows_cold)
