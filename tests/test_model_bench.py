@@ -84,7 +84,7 @@ def test_crossing_step_and_the_first_crossing():
         bench.crossing_step([[(0.1, True, 0.0), (0.3, False, 0.0)]])
 
 
-def test_first_crossing_of_a_hot_run_on_one_index():
+def test_first_crossing_of_a_run_with_one_index():
     assert bench.first_crossing([(0.12, False, 0.01)], 0.05) == (0.12, False)
     with pytest.raises(bench.BenchError):
         bench.first_crossing([None], 0.05)
