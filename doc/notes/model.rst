@@ -92,19 +92,19 @@ $SIGNOFF_NETLIST, with the corner's temperature changed to -40 and 125 °C where
      - bands 0, 8 and 15 at DAC 32 and band 8 at DAC 0 and 63, at -40 and 125 °C
    * - L, c and their slopes
      - reduced deck locked at the band nearest 700 MHz, DAC 32, after 50 ns with injection held, the
-       forwarded clock swept from -0.85 L to +0.85 L and back over 32 output cycles each way, twice at -40 °C
-       and once at 125 °C (L sized by a first estimate from two detuning steps at the corner's temperature); the
+       forwarded clock swept from -0.85 L to +0.85 L and back over 32 output cycles each way, twice, at -40
+       and at 125 °C (L sized by a first estimate from two detuning steps at the corner's temperature); the
        ring's lead against detuning, the up and down sweeps averaged so the sweep's lag cancels, fitted to
        sin 2(θ - θ0) = (Δ - c) / L
    * - α0, p0, s, τ
-     - the same sweeps, one pair at -40 °C for each of two indices four apart and one pair at 125 °C for the
-       first: the kept decision of an index flips once each way, and the mean of the two flip detunings gives
-       its crossing, since the sweep's lag (the ring's settling and the sampler's two cycles of history)
-       delays both flips alike. Where a flip lies past the end of a sweep, the other flip less the run's lag,
-       taken from an index that flips both ways, stands in. The two indices at -40 °C give the step and its
-       sign, and the first index's crossing at -40 and 125 °C gives the drift. The indices are picked by a
-       coarse run at the corner's temperature (16 indices 8 apart at one clock), moved by the lead that the
-       run's own detuning gives
+     - the same sweeps, one pair for each of two indices four apart: the kept decision of an index flips once
+       each way, and the mean of the two flip detunings gives its crossing, since the sweep's lag (the ring's
+       settling and the sampler's two cycles of history) delays both flips alike. Where a flip lies past the
+       end of a sweep, the other flip less the run's lag, taken from an index that flips both ways, stands in.
+       The two indices give the step and its sign, averaged over the temperatures at which both cross, and
+       the crossing of the first at -40 and 125 °C (the second's less four steps where the first does not
+       cross) gives the drift. The indices are picked by a coarse run at the corner's temperature (16 indices
+       8 apart at one clock), moved by the lead that the run's own detuning gives
    * - trim steps, untrimmed errors
      - the band-8 free-running ring's buffered phases at the middle code give the edges' errors; three more
        phase_buf on every node, at the lowest and highest codes, give the step a code of tu (rising edge) and
@@ -160,58 +160,126 @@ The ramps down from 125 °C run as well when MODEL_RAMPS_DOWN=1.
 Results
 -------
 
-The figures below come from ``model/bench.py`` run at each corner on the netlists of the ring core and
-sampler before the band-current rework of the ring (the ring of the end-band table in the ring core's notes),
-with the logic's whole sequence from reset. The block-run figures are schematic, the rest model. The ring
-core as reworked since stops the bench at tt: at 125 °C the ring holds lock through the whole sweep, but the
-sampler's kept decisions do not flip once (index 11 reads 1 throughout, index 15 reads 1, 0 and 1 again in
-one rising sweep), so no crossing is found there.
+The figures below come from ``model/bench.py`` run by ``signoff sim`` at each corner with one job, on the
+netlists of the whole CI run's ring core. The block-run figures are schematic, the rest model. With the
+committed sampler the bench stops at ss_hot in its 125 °C sweep: index 18 read
+111111111110000001111111111 in the rising sweep, six reads against the best single change, so the kept
+decision holds no crossing there. The ss_hot column comes from a sampler reworked since (the decision taken
+over as the comparator's evaluation ends, and 50 fF on every code line), in place of the committed one for
+that run.
 
 .. list-table:: Model bench, three up-ramps (1.0 GHz, the midway clock and 1.4 GHz)
    :header-rows: 1
 
    * - Figure
      - tt
-     - ss_hot
+     - ss_hot (reworked sampler)
      - ff_cold
    * - fitted L at -40 / 125 °C (fit_lock_range_pct is the lesser)
-     - 6.60 / 5.28 %
-     - 6.75 / 4.79 %
-     - 6.82 / 5.53 %
+     - 5.63 / 4.52 %
+     - 6.60 / 3.78 %
+     - 7.00 / 5.51 %
+   * - centre of the locking range at the corner's temperature
+     - -0.23 %
+     - -0.02 %
+     - 0.50 %
    * - crossing drift over the ramp, index step
-     - 2.7 ps, 3.13°
-     - 17.3 ps, 3.84°
-     - 5.8 ps, 2.59°
+     - 18.2 ps, 4.25°
+     - -45.3 ps, 2.96°
+     - 6.0 ps, 2.97°
    * - lock_time_us (1.0 GHz, the worst)
-     - 6.60 / 5.28 %OCK
-     - 9.19
-     - 8.54
+     - 8.66
+     - 8.92
+     - 8.49
    * - trim_time_us (1.0 GHz, the worst)
-     - 35.60
-     - 35.88
-     - 35.22
+     - 35.35
+     - 35.61
+     - 35.18
    * - track_bw_khz
-     - 10.08
-     - 10.07
-     - 10.14
+     - 8.75
+     - 8.30
+     - 8.82
    * - drift_lost
-     - 6.60 / 5.28 %OST
+     - 0
      - 0
      - 0
    * - drift_detune_ratio
-     - 0.464
-     - 0.487
-     - 0.160
-   * - CPU, block runs / model runs
-     - 831 / 357 s
-     - 776 / 358 s
-     - 760 / 427 s
+     - 0.355
+     - 0.284
+     - 0.200
 
 The locking range fitted at 125 °C lies under the 6.6 % floor at every corner, so the project's row
-fit_lock_range fails at tt. The crossing's drift at tt read 12.2 ps in an earlier run whose sweeps reached
-0.75 L and kept the first reads after an index change, against 2.7 ps here, so its measurement is good to
-about 10 ps. The untrimmed duty of the buffered phases read 19.9° at tt and 34.3° at ff_cold
-in the free-running runs, beyond the trim range, which the trim path models but the logic cannot correct.
+fit_lock_range fails at tt. The crossing's drift at tt read 18.2 ps here and in the whole CI run, and 13.4 ps
+in a run of this bench whose hot sweep took one index, so its measurement is good to about 5 ps. The clock
+midway between two band centres sits, by its choice, where the band search at -40 °C is a tie: at tt it took
+band 6 here (drift_detune_ratio 0.355 on that ramp) and band 7 in the whole CI run (0.194), on f0 tables 0.05 %
+apart. At ss_hot the reworked sampler's crossing drifts by -45 ps over the ramp (-26.5 ps with its first
+version); the locking range fitted at -40 °C there read 5.78 % with the
+first version and 6.60 % with the second, a scatter of the fit, whose sweeps are sized by the range at 125 °C.
+The untrimmed duty of
+the buffered phases read 60° at tt and 84° at ff_cold in the free-running runs, beyond the trim range, which
+the trim path models but the logic cannot correct.
+
+Run time
+~~~~~~~~
+
+The bench prints the CPU of each part as it ends (cpu_<part>_s) and its total (cpu_s), also when it stops.
+A ramp costs one analog time point at every edge of clk and ck_ref8, about 20 µs each, so the three
+up-ramps take 240 to 300 s at every corner whatever the analog model does, and nearly half of the 600 s a
+corner is gone before the block runs start. The ramps down (MODEL_RAMPS_DOWN=1) would add as much again, so
+they do not run in CI.
+
+.. list-table:: CPU in s, one job, on the machine of these runs
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - ss_hot (reworked sampler)
+     - ff_cold
+   * - free runs at the corner's temperature (24 codes)
+     - 55
+     - 56
+     - 61
+   * - detector and trim steps
+     - 23
+     - 25
+     - 34
+   * - free runs at the other temperature ends (5 codes each)
+     - 24
+     - 15
+     - 11
+   * - coarse run
+     - 86
+     - 74
+     - 69
+   * - sweeps at -40 °C
+     - 110
+     - 96
+     - 95
+   * - sweeps at 125 °C
+     - 85
+     - 96
+     - 91
+   * - block runs
+     - 383
+     - 362
+     - 361
+   * - starts, tracking step, ramps
+     - 263
+     - 247
+     - 257
+   * - total
+     - 645
+     - 608
+     - 617
+
+Against the whole CI run's 1104 to 1189 s a corner, the block runs were cut by running each free ring for 20
+ns and 14 cycles (the settling measured 4 to 6 ns), with a step for its own frequency, one after the other in
+one session a temperature; by the DAC law from codes 0, 32 and 63 at band 8 as at bands 0 and 15 (the
+quadratic through them missed codes 16 and 48 by 0.015 % at tt); and by the detector over three cycles. The
+held part of 50 ns in the coarse run and the sweeps stays: the fitted held frequency moved by up to 0.76 % when
+the same runs were cut to 30 to 40 ns. Repeated runs at one corner scatter by about 10 % in CPU on this
+shared machine.
 
 Failures met
 ------------
@@ -266,3 +334,8 @@ read 1, then 0 for six reads, then 1 again in the rising sweep, and index 22 rea
 1 again. The first bench dropped such a sweep without a word and stopped later on a missing lag. The bench
 now reads a flip as the change that the fewest reads disagree with and stops on more than two disagreeing
 reads, naming the index, the sweep and its reads.
+
+With the sampler reworked for ss_hot, the crossing moved by several indices between 125 and -40 °C there:
+at -40 °C index 18, picked at 125 °C, read 1 through both of its sweeps, and only index 22 crossed. A bench
+that swept two indices at -40 °C and one at 125 °C, to save 35 s of CPU, lost the step of an index at that
+corner, so both temperature ends take two indices again and the step comes from whichever end crosses both.
