@@ -212,13 +212,12 @@ The locking range fitted at 125 °C lies under the 6.6 % floor at every corner, 
 fit_lock_range fails at tt. The crossing's drift at tt read 18.2 ps here and in the whole CI run, and 13.4 ps
 in a run of this bench whose hot sweep took one index, so its measurement is good to about 5 ps. The clock
 midway between two band centres sits, by its choice, where the band search at -40 °C is a tie: at tt it took
-band 6 here (drift_detune_ratio 0.355 on that ramp) and band 7 in the whole CI run (0.194), on f0 tables 0.05 %
-apart. At ss_hot the reworked sampler's crossing drifts by -45 ps over the ramp (-26.5 ps with its first
-version); the locking range fitted at -40 °C there read 5.78 % with the
-first version and 6.60 % with the second, a scatter of the fit, whose sweeps are sized by the range at 125 °C.
-The untrimmed duty of
-the buffered phases read 60° at tt and 84° at ff_cold in the free-running runs, beyond the trim range, which
-the trim path models but the logic cannot correct.
+band 6 here (drift_detune_ratio 0.355 on that ramp) and band 7 in the whole CI run (0.194), on f0 tables 0.05
+% apart. At ss_hot the reworked sampler's crossing drifts by -45 ps over the ramp (-26.5 ps with its first
+version); the locking range fitted at -40 °C there read 5.78 % with the first version and 6.60 % with the
+second, a scatter of the fit, whose sweeps are sized by the range at 125 °C. The untrimmed duty of the
+buffered phases read 60° at tt and 84° at ff_cold in the free-running runs, beyond the trim range, which the
+trim path models but the logic cannot correct.
 
 Run time
 ~~~~~~~~
