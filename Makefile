@@ -35,8 +35,8 @@ test: deps
 logic:
 	python3 benches/logic.py --check
 
-# closed loop on transistors at one corner (the main job)
-loop: deps cosim
+# the loop at one corner: closed on transistors at tt, the settling run and reference cycles elsewhere
+loop: deps cosim model
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # band, centre and sampler phase index only, without the closed loop

@@ -109,7 +109,7 @@ On a fresh machine with the tools below, two commands do all the set-up:
 
 | command | what it does |
 |---|---|
-| `make loop` | builds the co-simulated logic and runs the loop bench on transistors at tt: open-loop runs in the closed loop's deck (about 20 minutes of CPU on up to four cores), then the closed loop (about 23 minutes on one core) |
+| `make loop` | builds the co-simulated logic and runs the loop bench at tt: open-loop runs in the closed loop's deck, up to three side by side, then the closed loop on transistors once the phase index is known, with the crossing code measured beside it (about 24 minutes of wall time and 32 of CPU); `CORNER=ss_hot` or `ff_cold` runs the same open-loop runs, then the settling run on the model fitted to them and ten logic clocks on transistors started in lock (about 17 minutes) |
 | `make test` | installs the Python packages, runs the tests of the measurement code, then the logic bench around its model of the ring in Verilator and Icarus, with the reset test |
 
 `make endbands` and `make sampler` run the benches behind the project's own rows, `make model-bench` the model
