@@ -208,7 +208,19 @@ def sampler_runs(work, vdd, own, f0, spent):
     print("coarse decisions: " + "".join("x" if d is None else str(d) for d in decisions), file=sys.stderr)
     rough = blocks.two_point_range(*steps)
     detuning = 1 - table[band] / f_held
-    index = fit.zero_index(blocks.coarse_pick(blocks.COARSE_INDICES, decisions), detuning, rough)
+
+    # the coarse change lies anywhere in 8 indices, which on the wider locking range left the pair outside the
+    # sweeps, so a fine run at unit steps places it
+    fine = blocks.fine_indices(blocks.coarse_pick(blocks.COARSE_INDICES, decisions))
+    cpu = cpu_now()
+    spicedeck.HEADER_TEMP = own
+    try:
+        fine_decisions = blocks.fine_run(work / "fine", vdd, band, 32, 2 * table[band], fine)
+    finally:
+        spicedeck.HEADER_TEMP = None
+    spend(spent, "fine", cpu)
+    print(f"fine decisions at {fine}: " + blocks.read_text(fine_decisions), file=sys.stderr)
+    index = fit.zero_index(blocks.fine_change(fine, fine_decisions), detuning, rough)
     loaded = f_held / table[band]
     kt = band_share({f"kt_{name}": fit.slope(f0[COLD][(b, 32)], f0[HOT][(b, 32)], f0[own][(b, 32)])
                      for name, b in (("low", 0), ("mid", 8), ("high", 15))}, "kt", band)

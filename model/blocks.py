@@ -32,6 +32,9 @@ INDEX_CYCLES = 4.5
 INDEX_READ_AFTER = 2.5
 COARSE_INDICES = tuple(range(0, 128, 8))
 COARSE_PROBE = 0.025
+FINE_REACH = 4
+FINE_LOCK_CYCLES = 20
+FINE_HELD_NS = 2.0
 HELD_CLOCK_SHARE = 0.8
 PROBE_CYCLES = 10
 SWEEP_LEAD_CYCLES = 14
@@ -210,6 +213,21 @@ def injection_source(deck_text, vdd, start):
     return re.sub(pattern, source, deck_text)
 
 
+def buffered_phase_lines(deck_text):
+    """The deck with each phase code line driven through a kit buffer, as the closed loop drives it.
+
+    Each code line carries a MIM capacitor inside the sampler, and an ideal source's 50 ps step into it stopped
+    ngspice with a timestep too small at ff_cold.
+    """
+    for name in spicedeck.PHASE_BITS:
+        pattern = rf"(?m)^vc_{name} {name} 0 (pwl\(.*\))$"
+        if len(re.findall(pattern, deck_text)) != 1:
+            raise MeasureError(f"the reduced deck has no single {name} source")
+        deck_text = re.sub(pattern, rf"vc_{name} l_{name} 0 \1\n"
+                           rf"xbf_{name} l_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2", deck_text)
+    return deck_text
+
+
 def sampler_run(title, folder, fin_points, vdd, band, dac, index_schedule, held_until, stop):
     """Reduced open-loop deck of the loop bench with a stepped forwarded clock and injection held at first."""
     _, ports = spicedeck.open_loop_top(spicedeck.analog_top())
@@ -218,6 +236,7 @@ def sampler_run(title, folder, fin_points, vdd, band, dac, index_schedule, held_
     deck = spicedeck.open_loop_deck(title, ports, fin_points[0][1], vdd, band, [(0.0, dac)], index_schedule,
                                clock_schedule=schedule, stop=stop)
     deck = injection_source(deck, vdd, held_until)
+    deck = buffered_phase_lines(deck)
     vectors = ["v(ph0)", f"v({select})", "v(samp_q)", "v(ckin_p)", "v(ckin_n)", "v(xana.o1p)", "v(xana.o1n)"]
     deck += spicedeck.control(stop * 1e9, vectors, max(fin for _, fin in fin_points))
     raw = spicedeck.run(deck, folder, "run")
@@ -297,6 +316,29 @@ def coarse_pick(indices, decisions):
     if len(found) != 2:
         raise MeasureError(f"the coarse decisions {decisions} change {len(found)} times, not twice")
     return found
+
+
+def fine_indices(changes, reach=FINE_REACH):
+    """Indices at unit steps about the coarse change from 1 to 0 (coarse_pick), reach either side."""
+    falling = [index for index, old, new in changes if (old, new) == (1, 0)]
+    if len(falling) != 1:
+        raise MeasureError(f"the coarse changes {changes} hold no single change from 1 to 0")
+    return tuple((falling[0] + offset) % 128 for offset in range(-reach, reach + 1))
+
+
+def fine_change(indices, decisions):
+    """The first index reading 0 after the indices reading 1, as the coarse change [(index, 1, 0)] that
+    fit.zero_index takes. The decisions must hold one change from 1 to 0 inside the run, misread by at most
+    MAX_MISREADS."""
+    splits, misread = tied_splits(decisions, False)
+    text = read_text(decisions)
+    if misread > MAX_MISREADS:
+        raise MeasureError(f"the fine indices {indices} read {text}: {misread} disagree with one change from 1 to 0")
+    inside = [split for split in splits if 0 < split < len(decisions)]
+    if len(inside) != len(splits) or len(inside) != 1:
+        raise MeasureError(f"the fine indices {indices} read {text}, which places no single change from 1 to 0 "
+                           f"inside them")
+    return [(indices[inside[0]], 1, 0)]
 
 
 def read_text(reads):
@@ -501,6 +543,29 @@ def coarse_read(raw, select, fin, plan, vdd):
     times, reads = kept_reads(t, raw.find(select), raw.find("samp_q"), vdd, start, plan["stop"], 2.0 / fin)
     decisions = index_decisions(times, reads, plan["windows"], cycles_to_time(fin, INDEX_READ_AFTER))
     return f_held, leads, decisions
+
+
+def fine_plan(fin, indices):
+    """Clock points, index windows and schedule of a fine run: injection on after a short start, locked at
+    fin, then each index in turn."""
+    held = FINE_HELD_NS * 1e-9
+    start = held + cycles_to_time(fin, FINE_LOCK_CYCLES)
+    dwell = cycles_to_time(fin, INDEX_CYCLES)
+    windows = [(start + n * dwell, start + (n + 1) * dwell) for n in range(len(indices))]
+    schedule = [(0.0, indices[0])] + [(begin, index) for (begin, _), index in zip(windows[1:], indices[1:])]
+    stop = windows[-1][1] + 0.2e-9
+    return {"points": [(0.0, fin), (stop, fin)], "windows": windows, "schedule": schedule, "held": held,
+            "stop": stop}
+
+
+def fine_run(folder, vdd, band, dac, fin, indices):
+    """Kept decision of each index given at one forwarded clock, the coarse run's, with the ring locked."""
+    plan = fine_plan(fin, indices)
+    raw, select, _ = sampler_run(f"beiquad model fine phase indices, band {band} dac {dac}", folder,
+                                 plan["points"], vdd, band, dac, plan["schedule"], plan["held"], plan["stop"])
+    times, reads = kept_reads(raw.time, raw.find(select), raw.find("samp_q"), vdd, plan["windows"][0][0],
+                              plan["stop"], 2.0 / fin)
+    return index_decisions(times, reads, plan["windows"], cycles_to_time(fin, INDEX_READ_AFTER))
 
 
 def two_point_range(first, second):
