@@ -329,16 +329,15 @@ def fine_indices(changes, reach=FINE_REACH):
 def fine_change(indices, decisions):
     """The first index reading 0 after the indices reading 1, as the coarse change [(index, 1, 0)] that
     fit.zero_index takes. The decisions must hold one change from 1 to 0 inside the run, misread by at most
-    MAX_MISREADS."""
+    MAX_MISREADS; where unresolved decisions leave it between several indices, the middle one is taken."""
     splits, misread = tied_splits(decisions, False)
     text = read_text(decisions)
     if misread > MAX_MISREADS:
         raise MeasureError(f"the fine indices {indices} read {text}: {misread} disagree with one change from 1 to 0")
-    inside = [split for split in splits if 0 < split < len(decisions)]
-    if len(inside) != len(splits) or len(inside) != 1:
-        raise MeasureError(f"the fine indices {indices} read {text}, which places no single change from 1 to 0 "
-                           f"inside them")
-    return [(indices[inside[0]], 1, 0)]
+    if splits[0] == 0 or splits[-1] == len(decisions):
+        raise MeasureError(f"the fine indices {indices} read {text}, which places the change from 1 to 0 at or "
+                           f"past their ends")
+    return [(indices[(splits[0] + splits[-1]) // 2], 1, 0)]
 
 
 def read_text(reads):

@@ -299,3 +299,53 @@ def test_locked_span_leaves_out_the_slips():
     assert (first, last) == (9.0, 34.0)
     with pytest.raises(MeasureError):
         blocks.locked_span(times, np.cumsum(np.full(40, 40.0)))
+
+
+def test_fine_indices_wrap_round_the_falling_change():
+    assert blocks.fine_indices([(28, 1, 0), (92, 0, 1)]) == tuple(range(24, 33))
+    assert blocks.fine_indices([(2, 1, 0), (66, 0, 1)], reach=2) == (0, 1, 2, 3, 4)
+    assert blocks.fine_indices([(66, 0, 1), (126, 1, 0)], reach=3) == (123, 124, 125, 126, 127, 0, 1)
+    with pytest.raises(MeasureError):
+        blocks.fine_indices([(28, 0, 1), (92, 0, 1)])
+
+
+def test_fine_change_is_the_first_index_reading_zero():
+    indices = tuple(range(24, 33))
+    assert blocks.fine_change(indices, [1, 1, 1, 0, 0, 0, 0, 0, 0]) == [(27, 1, 0)]
+    assert blocks.fine_change(indices, [1, 1, 1, 1, 1, 1, 0, 0, 0]) == [(30, 1, 0)]
+    # one misread is outvoted, an unresolved read at the change is split
+    assert blocks.fine_change(indices, [1, 1, 0, 1, 1, 0, 0, 0, 0]) == [(29, 1, 0)]
+    assert blocks.fine_change(indices, [1, 1, 1, None, 0, 0, 0, 0, 0]) == [(27, 1, 0)]
+
+
+def test_fine_change_rejects_a_change_at_the_ends_or_garbled_reads():
+    indices = tuple(range(24, 33))
+    with pytest.raises(MeasureError, match="ends"):
+        blocks.fine_change(indices, [0] * 9)
+    with pytest.raises(MeasureError, match="ends"):
+        blocks.fine_change(indices, [1] * 9)
+    with pytest.raises(MeasureError, match="disagree"):
+        blocks.fine_change(indices, [0, 0, 0, 0, 0, 1, 1, 1, 1])
+    with pytest.raises(MeasureError, match="disagree"):
+        blocks.fine_change(indices, [1, 0, 1, 0, 1, 0, 1, 0, 1])
+
+
+def test_fine_plan_steps_each_index_in_its_window():
+    plan = blocks.fine_plan(1.4e9, (24, 25, 26))
+    dwell = blocks.cycles_to_time(1.4e9, blocks.INDEX_CYCLES)
+    assert plan["windows"][1][0] - plan["windows"][0][0] == pytest.approx(dwell)
+    assert plan["schedule"] == [(0.0, 24), (plan["windows"][1][0], 25), (plan["windows"][2][0], 26)]
+    assert plan["windows"][0][0] == pytest.approx(2e-9 + 20 * 2 / 1.4e9)
+    assert plan["stop"] > plan["windows"][-1][1]
+
+
+def test_phase_lines_are_driven_through_kit_buffers():
+    names = blocks.spicedeck.PHASE_BITS
+    deck = "".join(f"vc_{name} {name} 0 pwl(0 0 1e-9 0 1.05e-9 1.8)\n" for name in names) + "vc_dac0 dac0 0 pwl(0 0)\n"
+    text = blocks.buffered_phase_lines(deck)
+    for name in names:
+        assert f"vc_{name} l_{name} 0 pwl(0 0 1e-9 0 1.05e-9 1.8)\n" in text
+        assert f"xbf_{name} l_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2\n" in text
+    assert "vc_dac0 dac0 0 pwl(0 0)\n" in text
+    with pytest.raises(MeasureError, match="samp_code1"):
+        blocks.buffered_phase_lines(deck.replace("vc_samp_code1 samp_code1", "vc_samp_code1 other"))
