@@ -32,7 +32,7 @@ INDEX_CYCLES = 4.5
 INDEX_READ_AFTER = 2.5
 COARSE_INDICES = tuple(range(0, 128, 8))
 COARSE_PROBE = 0.025
-FINE_REACH = 4
+FINE_REACH = 6
 FINE_LOCK_CYCLES = 20
 FINE_HELD_NS = 2.0
 HELD_CLOCK_SHARE = 0.8
@@ -319,25 +319,42 @@ def coarse_pick(indices, decisions):
 
 
 def fine_indices(changes, reach=FINE_REACH):
-    """Indices at unit steps about the coarse change from 1 to 0 (coarse_pick), reach either side."""
+    """Indices at unit steps about the coarse change from 1 to 0 (coarse_pick), reach either side, going up and
+    then back down."""
     falling = [index for index, old, new in changes if (old, new) == (1, 0)]
     if len(falling) != 1:
         raise MeasureError(f"the coarse changes {changes} hold no single change from 1 to 0")
-    return tuple((falling[0] + offset) % 128 for offset in range(-reach, reach + 1))
+    offsets = list(range(-reach, reach + 1))
+    return tuple((falling[0] + offset) % 128 for offset in offsets + offsets[-2::-1])
+
+
+def single_change(indices, decisions, rising, label):
+    """Position k of the one change in decisions (between k - 1 and k), the middle of a tie; fails on more than
+    MAX_MISREADS disagreeing decisions or a change at the ends."""
+    splits, misread = tied_splits(decisions, rising)
+    text = read_text(decisions)
+    if misread > MAX_MISREADS:
+        raise MeasureError(f"the fine indices {indices} {label} read {text}: {misread} disagree with one change")
+    if splits[0] == 0 or splits[-1] == len(decisions):
+        raise MeasureError(f"the fine indices {indices} {label} read {text}, which places the change at or past "
+                           f"their ends")
+    return (splits[0] + splits[-1]) / 2
 
 
 def fine_change(indices, decisions):
-    """The first index reading 0 after the indices reading 1, as the coarse change [(index, 1, 0)] that
-    fit.zero_index takes. The decisions must hold one change from 1 to 0 inside the run, misread by at most
-    MAX_MISREADS; where unresolved decisions leave it between several indices, the middle one is taken."""
-    splits, misread = tied_splits(decisions, False)
-    text = read_text(decisions)
-    if misread > MAX_MISREADS:
-        raise MeasureError(f"the fine indices {indices} read {text}: {misread} disagree with one change from 1 to 0")
-    if splits[0] == 0 or splits[-1] == len(decisions):
-        raise MeasureError(f"the fine indices {indices} read {text}, which places the change from 1 to 0 at or "
-                           f"past their ends")
-    return [(indices[(splits[0] + splits[-1]) // 2], 1, 0)]
+    """The index of the change from 1 to 0, as the coarse change [(index, 1, 0)] that fit.zero_index takes: the
+    mean of the change going up and going down, each taken at the first index on the side reading 0.
+
+    The kept decision keeps some memory of the indices before, so a change read in one direction alone lies
+    off by that memory.
+    """
+    half = len(indices) // 2
+    upward, downward = indices[:half + 1], indices[half:]
+    if list(downward) != list(upward[::-1]):
+        raise MeasureError(f"the fine indices {indices} do not go up and come back")
+    up = single_change(upward, decisions[:half + 1], False, "going up")
+    down = half + 1 - single_change(downward, decisions[half:], True, "going down")
+    return [(upward[math.floor((up + down) / 2)], 1, 0)]
 
 
 def read_text(reads):

@@ -301,33 +301,38 @@ def test_locked_span_leaves_out_the_slips():
         blocks.locked_span(times, np.cumsum(np.full(40, 40.0)))
 
 
-def test_fine_indices_wrap_round_the_falling_change():
-    assert blocks.fine_indices([(28, 1, 0), (92, 0, 1)]) == tuple(range(24, 33))
-    assert blocks.fine_indices([(2, 1, 0), (66, 0, 1)], reach=2) == (0, 1, 2, 3, 4)
-    assert blocks.fine_indices([(66, 0, 1), (126, 1, 0)], reach=3) == (123, 124, 125, 126, 127, 0, 1)
+def test_fine_indices_go_up_and_back_round_the_falling_change():
+    assert blocks.fine_indices([(28, 1, 0), (92, 0, 1)], reach=2) == (26, 27, 28, 29, 30, 29, 28, 27, 26)
+    assert blocks.fine_indices([(66, 0, 1), (127, 1, 0)], reach=1) == (126, 127, 0, 127, 126)
     with pytest.raises(MeasureError):
         blocks.fine_indices([(28, 0, 1), (92, 0, 1)])
 
 
-def test_fine_change_is_the_first_index_reading_zero():
-    indices = tuple(range(24, 33))
-    assert blocks.fine_change(indices, [1, 1, 1, 0, 0, 0, 0, 0, 0]) == [(27, 1, 0)]
-    assert blocks.fine_change(indices, [1, 1, 1, 1, 1, 1, 0, 0, 0]) == [(30, 1, 0)]
+FINE = (24, 25, 26, 27, 28, 29, 30, 31, 32, 31, 30, 29, 28, 27, 26, 25, 24)
+
+
+def test_fine_change_is_the_mean_of_both_directions():
+    assert blocks.fine_change(FINE, [1, 1, 1, 0, 0, 0, 0, 0, 0] + [0, 0, 0, 0, 0, 1, 1, 1]) == [(27, 1, 0)]
+    # the decision holds its value two indices longer each way: 29 going up, 25 coming down
+    assert blocks.fine_change(FINE, [1, 1, 1, 1, 1, 0, 0, 0, 0] + [0, 0, 0, 0, 0, 0, 0, 1]) == [(27, 1, 0)]
+    # 30 going up and 29 coming down give the lower
+    assert blocks.fine_change(FINE, [1, 1, 1, 1, 1, 1, 0, 0, 0] + [0, 0, 0, 1, 1, 1, 1, 1]) == [(29, 1, 0)]
     # one misread is outvoted, an unresolved read at the change is split
-    assert blocks.fine_change(indices, [1, 1, 0, 1, 1, 0, 0, 0, 0]) == [(29, 1, 0)]
-    assert blocks.fine_change(indices, [1, 1, 1, None, 0, 0, 0, 0, 0]) == [(27, 1, 0)]
+    assert blocks.fine_change(FINE, [1, 1, 0, 1, 1, 0, 0, 0, 0] + [0, 0, 0, 1, 1, 1, 1, 1]) == [(29, 1, 0)]
+    assert blocks.fine_change(FINE, [1, 1, 1, None, 0, 0, 0, 0, 0] + [0, 0, 0, 0, 0, 1, 1, 1]) == [(27, 1, 0)]
 
 
 def test_fine_change_rejects_a_change_at_the_ends_or_garbled_reads():
-    indices = tuple(range(24, 33))
     with pytest.raises(MeasureError, match="ends"):
-        blocks.fine_change(indices, [0] * 9)
+        blocks.fine_change(FINE, [0] * 17)
     with pytest.raises(MeasureError, match="ends"):
-        blocks.fine_change(indices, [1] * 9)
+        blocks.fine_change(FINE, [1] * 9 + [0] * 8)
+    with pytest.raises(MeasureError, match="going down"):
+        blocks.fine_change(FINE, [1, 1, 1, 0, 0, 0, 0, 0, 0] + [0] * 8)
     with pytest.raises(MeasureError, match="disagree"):
-        blocks.fine_change(indices, [0, 0, 0, 0, 0, 1, 1, 1, 1])
-    with pytest.raises(MeasureError, match="disagree"):
-        blocks.fine_change(indices, [1, 0, 1, 0, 1, 0, 1, 0, 1])
+        blocks.fine_change(FINE, [1, 0, 1, 0, 1, 0, 1, 0, 1] + [0] * 4 + [1] * 4)
+    with pytest.raises(MeasureError, match="come back"):
+        blocks.fine_change(FINE[:9] + FINE[:8], [1] * 17)
 
 
 def test_fine_plan_steps_each_index_in_its_window():
