@@ -35,6 +35,7 @@ COARSE_PROBE = 0.025
 FINE_REACH = 6
 FINE_LOCK_CYCLES = 20
 FINE_HELD_NS = 2.0
+PHASE_EDGE = 200e-12
 HELD_CLOCK_SHARE = 0.8
 PROBE_CYCLES = 10
 SWEEP_LEAD_CYCLES = 14
@@ -213,18 +214,40 @@ def injection_source(deck_text, vdd, start):
     return re.sub(pattern, source, deck_text)
 
 
-def buffered_phase_lines(deck_text):
-    """The deck with each phase code line driven through a kit buffer, as the closed loop drives it.
+def widened_edges(points, edge=PHASE_EDGE):
+    """pwl points [(time, volts), ...] with each step, two points at different levels, lasting edge."""
+    widened = list(points[:1])
+    for (start, level), (end, value) in zip(points, points[1:]):
+        if value != level:
+            if end - start > edge:
+                raise MeasureError(f"a phase code line ramps over {(end - start) * 1e12:.0f} ps, more than a step")
+            end = start + edge
+        widened.append((end, value))
+    if any(later <= earlier for (earlier, _), (later, _) in zip(widened, widened[1:])):
+        raise MeasureError("phase code steps lie closer than their widened edges")
+    return widened
 
-    Each code line carries a MIM capacitor inside the sampler, and an ideal source's 50 ps step into it stopped
-    ngspice with a timestep too small at ff_cold.
+
+def buffered_phase_lines(deck_text):
+    """The deck with each phase code line driven through a kit buffer, as the closed loop drives it, from a
+    source stepping over PHASE_EDGE.
+
+    Each code line carries a MIM capacitor inside the sampler. Driven from ideal sources with 50 ps steps, or
+    through the buffer from such steps, the coarse run at ff_cold stopped with a timestep too small at the
+    clock edge after a code step; a 200 ps step into the buffer runs through.
     """
     for name in spicedeck.PHASE_BITS:
-        pattern = rf"(?m)^vc_{name} {name} 0 (pwl\(.*\))$"
-        if len(re.findall(pattern, deck_text)) != 1:
+        pattern = rf"(?m)^vc_{name} {name} 0 pwl\((.*)\)$"
+        found = re.findall(pattern, deck_text)
+        if len(found) != 1:
             raise MeasureError(f"the reduced deck has no single {name} source")
-        deck_text = re.sub(pattern, rf"vc_{name} l_{name} 0 \1\n"
-                           rf"xbf_{name} l_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2", deck_text)
+        numbers = [float(number) for number in found[0].split()]
+        if len(numbers) < 2 or len(numbers) % 2:
+            raise MeasureError(f"the {name} source holds an odd pwl list")
+        points = widened_edges(list(zip(numbers[::2], numbers[1::2])))
+        text = " ".join(f"{when:.6e} {volts:g}" for when, volts in points)
+        deck_text = re.sub(pattern, lambda _: f"vc_{name} l_{name} 0 pwl({text})\n"
+                           f"xbf_{name} l_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2", deck_text)
     return deck_text
 
 

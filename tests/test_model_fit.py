@@ -349,8 +349,20 @@ def test_phase_lines_are_driven_through_kit_buffers():
     deck = "".join(f"vc_{name} {name} 0 pwl(0 0 1e-9 0 1.05e-9 1.8)\n" for name in names) + "vc_dac0 dac0 0 pwl(0 0)\n"
     text = blocks.buffered_phase_lines(deck)
     for name in names:
-        assert f"vc_{name} l_{name} 0 pwl(0 0 1e-9 0 1.05e-9 1.8)\n" in text
+        assert f"vc_{name} l_{name} 0 pwl(0.000000e+00 0 1.000000e-09 0 1.200000e-09 1.8)\n" in text
         assert f"xbf_{name} l_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2\n" in text
     assert "vc_dac0 dac0 0 pwl(0 0)\n" in text
     with pytest.raises(MeasureError, match="samp_code1"):
         blocks.buffered_phase_lines(deck.replace("vc_samp_code1 samp_code1", "vc_samp_code1 other"))
+
+
+def test_phase_code_steps_are_widened_to_their_edge():
+    points = [(0.0, 0.0), (1e-9, 0.0), (1.05e-9, 1.8), (3e-9, 1.8), (3.05e-9, 0.0)]
+    widened = blocks.widened_edges(points)
+    assert widened == [(0.0, 0.0), (1e-9, 0.0), (pytest.approx(1.2e-9), 1.8), (3e-9, 1.8),
+                       (pytest.approx(3.2e-9), 0.0)]
+    assert blocks.widened_edges([(0.0, 1.8)]) == [(0.0, 1.8)]
+    with pytest.raises(MeasureError, match="closer"):
+        blocks.widened_edges([(0.0, 0.0), (1e-9, 0.0), (1.05e-9, 1.8), (1.1e-9, 1.8), (1.15e-9, 0.0)])
+    with pytest.raises(MeasureError, match="ramps"):
+        blocks.widened_edges([(0.0, 0.0), (1e-9, 1.8)])
