@@ -228,13 +228,13 @@ def widened_edges(points, edge=PHASE_EDGE):
     return widened
 
 
-def buffered_phase_lines(deck_text):
-    """The deck with each phase code line driven through a kit buffer, as the closed loop drives it, from a
-    source stepping over PHASE_EDGE.
+def stepped_phase_lines(deck_text):
+    """The deck with each phase code source stepping over PHASE_EDGE.
 
-    Each code line carries a MIM capacitor inside the sampler. Driven from ideal sources with 50 ps steps, or
-    through the buffer from such steps, the coarse run at ff_cold stopped with a timestep too small at the
-    clock edge after a code step; a 200 ps step into the buffer runs through.
+    Each code line carries a MIM capacitor inside the sampler. Driven from ideal sources with 50 ps steps, the
+    coarse run at ff_cold stopped with a timestep too small at the clock edge after a code step. Through the
+    kit buffers of the closed loop the sweep at tt, -40 °C stopped the same way at a clock edge with no code
+    step, so the lines keep their ideal sources and step over 200 ps.
     """
     for name in spicedeck.PHASE_BITS:
         pattern = rf"(?m)^vc_{name} {name} 0 pwl\((.*)\)$"
@@ -246,8 +246,7 @@ def buffered_phase_lines(deck_text):
             raise MeasureError(f"the {name} source holds an odd pwl list")
         points = widened_edges(list(zip(numbers[::2], numbers[1::2])))
         text = " ".join(f"{when:.6e} {volts:g}" for when, volts in points)
-        deck_text = re.sub(pattern, lambda _: f"vc_{name} l_{name} 0 pwl({text})\n"
-                           f"xbf_{name} l_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2", deck_text)
+        deck_text = re.sub(pattern, lambda _: f"vc_{name} {name} 0 pwl({text})", deck_text)
     return deck_text
 
 
@@ -259,7 +258,7 @@ def sampler_run(title, folder, fin_points, vdd, band, dac, index_schedule, held_
     deck = spicedeck.open_loop_deck(title, ports, fin_points[0][1], vdd, band, [(0.0, dac)], index_schedule,
                                clock_schedule=schedule, stop=stop)
     deck = injection_source(deck, vdd, held_until)
-    deck = buffered_phase_lines(deck)
+    deck = stepped_phase_lines(deck)
     vectors = ["v(ph0)", f"v({select})", "v(samp_q)", "v(ckin_p)", "v(ckin_n)", "v(xana.o1p)", "v(xana.o1n)"]
     deck += spicedeck.control(stop * 1e9, vectors, max(fin for _, fin in fin_points))
     raw = spicedeck.run(deck, folder, "run")

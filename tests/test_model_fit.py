@@ -344,16 +344,15 @@ def test_fine_plan_steps_each_index_in_its_window():
     assert plan["stop"] > plan["windows"][-1][1]
 
 
-def test_phase_lines_are_driven_through_kit_buffers():
+def test_phase_lines_step_over_their_edge():
     names = blocks.spicedeck.PHASE_BITS
     deck = "".join(f"vc_{name} {name} 0 pwl(0 0 1e-9 0 1.05e-9 1.8)\n" for name in names) + "vc_dac0 dac0 0 pwl(0 0)\n"
-    text = blocks.buffered_phase_lines(deck)
+    text = blocks.stepped_phase_lines(deck)
     for name in names:
-        assert f"vc_{name} l_{name} 0 pwl(0.000000e+00 0 1.000000e-09 0 1.200000e-09 1.8)\n" in text
-        assert f"xbf_{name} l_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2\n" in text
+        assert f"vc_{name} {name} 0 pwl(0.000000e+00 0 1.000000e-09 0 1.200000e-09 1.8)\n" in text
     assert "vc_dac0 dac0 0 pwl(0 0)\n" in text
     with pytest.raises(MeasureError, match="samp_code1"):
-        blocks.buffered_phase_lines(deck.replace("vc_samp_code1 samp_code1", "vc_samp_code1 other"))
+        blocks.stepped_phase_lines(deck.replace("vc_samp_code1 samp_code1", "vc_samp_code1 other"))
 
 
 def test_phase_code_steps_are_widened_to_their_edge():
