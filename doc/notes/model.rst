@@ -338,3 +338,17 @@ With the sampler reworked for ss_hot, the crossing moved by several indices betw
 at -40 °C index 18, picked at 125 °C, read 1 through both of its sweeps, and only index 22 crossed. A bench
 that swept two indices at -40 °C and one at 125 °C, to save 35 s of CPU, lost the step of an index at that
 corner, so both temperature ends take two indices again and the step comes from whichever end crosses both.
+
+On the redesigned ring core the sweeps at tt and ss_hot saw no index flip in both of its sweeps. The coarse
+run places the change of the kept decision only within eight indices, and the pair was picked from the
+middle of them. At tt, -40 °C index 27 flipped only at the end of the rising sweep and index 31 never, since
+the crossing lay some five indices below the pick. A fine run now steps the indices one at a time over six
+either side of the coarse change, up and back, at the coarse run's clock. Stepped up alone from 24 at tt,
+every index read 0, although the coarse run had read 1 at 24 coming from 16 at the same lead of the ring: the
+kept decision keeps some memory of the indices before. The change is therefore read going up and coming
+down, and the pair is centred midway between the two.
+
+At ff_cold the coarse run stopped with a timestep too small on a phase code line at the clock edge after a
+code step. Each code line carries a 50 fF MIM capacitor inside the sampler, and the ideal sources stepped it
+in 50 ps. Driven through the kit buffers of the closed loop, the sweep at tt, -40 °C stopped the same way at a
+clock edge with no code step near, so the lines keep their ideal sources and now step over 200 ps.
