@@ -339,7 +339,7 @@ at -40 °C index 18, picked at 125 °C, read 1 through both of its sweeps, and o
 that swept two indices at -40 °C and one at 125 °C, to save 35 s of CPU, lost the step of an index at that
 corner, so both temperature ends take two indices again and the step comes from whichever end crosses both.
 
-On the redesigned ring core the sweeps at tt and ss_hot saw no index flip in both of its sweeps. The coarse
+On the redesigned ring core the sweeps at tt and ss_hot saw no index flip in both of their sweeps. The coarse
 run places the change of the kept decision only within eight indices, and the pair was picked from the
 middle of them. At tt, -40 °C index 27 flipped only at the end of the rising sweep and index 31 never, since
 the crossing lay some five indices below the pick. A fine run now steps the indices one at a time over six
@@ -351,4 +351,5 @@ down, and the pair is centred midway between the two.
 At ff_cold the coarse run stopped with a timestep too small on a phase code line at the clock edge after a
 code step. Each code line carries a 50 fF MIM capacitor inside the sampler, and the ideal sources stepped it
 in 50 ps. Driven through the kit buffers of the closed loop, the sweep at tt, -40 °C stopped the same way at a
-clock edge with no code step near, so the lines keep their ideal sources and now step over 200 ps.
+clock edge with no code step near, and so did it from ideal sources stepping over 200 ps. Each line is now
+driven from a source stepping over 200 ps through 1 kΩ, the output resistance of a logic cell.
