@@ -36,7 +36,6 @@ FINE_REACH = 6
 FINE_LOCK_CYCLES = 20
 FINE_HELD_NS = 2.0
 PHASE_EDGE = 200e-12
-PHASE_SOURCE_OHMS = 1000
 HELD_CLOCK_SHARE = 0.8
 PROBE_CYCLES = 10
 SWEEP_LEAD_CYCLES = 14
@@ -235,8 +234,7 @@ def stepped_phase_lines(deck_text):
     Each code line carries a MIM capacitor inside the sampler. Driven from ideal sources with 50 ps steps, the
     coarse run at ff_cold stopped with a timestep too small at the clock edge after a code step. Through the
     kit buffers of the closed loop the sweep at tt, -40 °C stopped the same way at a clock edge with no code
-    step, and so did it from ideal sources stepping over 200 ps. Each line is now driven from a source stepping
-    over 200 ps through the kilohm or so of a logic output.
+    step, so the lines keep their ideal sources and step over 200 ps.
     """
     for name in spicedeck.PHASE_BITS:
         pattern = rf"(?m)^vc_{name} {name} 0 pwl\((.*)\)$"
@@ -248,8 +246,7 @@ def stepped_phase_lines(deck_text):
             raise MeasureError(f"the {name} source holds an odd pwl list")
         points = widened_edges(list(zip(numbers[::2], numbers[1::2])))
         text = " ".join(f"{when:.6e} {volts:g}" for when, volts in points)
-        deck_text = re.sub(pattern, lambda _: f"vc_{name} l_{name} 0 pwl({text})\n"
-                           f"rc_{name} l_{name} {name} {PHASE_SOURCE_OHMS}", deck_text)
+        deck_text = re.sub(pattern, lambda _: f"vc_{name} {name} 0 pwl({text})", deck_text)
     return deck_text
 
 

@@ -349,8 +349,7 @@ def test_phase_lines_step_over_their_edge():
     deck = "".join(f"vc_{name} {name} 0 pwl(0 0 1e-9 0 1.05e-9 1.8)\n" for name in names) + "vc_dac0 dac0 0 pwl(0 0)\n"
     text = blocks.stepped_phase_lines(deck)
     for name in names:
-        assert f"vc_{name} l_{name} 0 pwl(0.000000e+00 0 1.000000e-09 0 1.200000e-09 1.8)\n" in text
-        assert f"rc_{name} l_{name} {name} 1000\n" in text
+        assert f"vc_{name} {name} 0 pwl(0.000000e+00 0 1.000000e-09 0 1.200000e-09 1.8)\n" in text
     assert "vc_dac0 dac0 0 pwl(0 0)\n" in text
     with pytest.raises(MeasureError, match="samp_code1"):
         blocks.stepped_phase_lines(deck.replace("vc_samp_code1 samp_code1", "vc_samp_code1 other"))
