@@ -350,6 +350,10 @@ down, and the pair is centred midway between the two.
 
 At ff_cold the coarse run stopped with a timestep too small on a phase code line at the clock edge after a
 code step. Each code line carries a 50 fF MIM capacitor inside the sampler, and the ideal sources stepped it
-in 50 ps. Driven through the kit buffers of the closed loop, the sweep at tt, -40 °C stopped the same way at a
-clock edge with no code step near, and so did it from ideal sources stepping over 200 ps. Each line is now
-driven from a source stepping over 200 ps through 1 kΩ, the output resistance of a logic cell.
+in 50 ps. With the steps over 200 ps the coarse, fine and sweep runs at ff_cold run through.
+
+The sweep at tt, -40 °C still stops with a timestep too small at a clock edge some 30 ns after the last code
+step (pair 23 and 27, 211.2 ns). It stops at the same instant whether the code lines are driven from ideal
+sources, through the kit buffers of the closed loop or through 1 kΩ, and the node that ngspice names moves
+from a code line to a DAC line, so the drive of the code lines is not the cause. The bench stops there with
+ngspice's message.
