@@ -32,6 +32,10 @@ INDEX_CYCLES = 4.5
 INDEX_READ_AFTER = 2.5
 COARSE_INDICES = tuple(range(0, 128, 8))
 COARSE_PROBE = 0.025
+FINE_REACH = 6
+FINE_LOCK_CYCLES = 20
+FINE_HELD_NS = 2.0
+PHASE_EDGE = 200e-12
 HELD_CLOCK_SHARE = 0.8
 PROBE_CYCLES = 10
 SWEEP_LEAD_CYCLES = 14
@@ -210,6 +214,42 @@ def injection_source(deck_text, vdd, start):
     return re.sub(pattern, source, deck_text)
 
 
+def widened_edges(points, edge=PHASE_EDGE):
+    """pwl points [(time, volts), ...] with each step, two points at different levels, lasting edge."""
+    widened = list(points[:1])
+    for (start, level), (end, value) in zip(points, points[1:]):
+        if value != level:
+            if end - start > edge:
+                raise MeasureError(f"a phase code line ramps over {(end - start) * 1e12:.0f} ps, more than a step")
+            end = start + edge
+        widened.append((end, value))
+    if any(later <= earlier for (earlier, _), (later, _) in zip(widened, widened[1:])):
+        raise MeasureError("phase code steps lie closer than their widened edges")
+    return widened
+
+
+def stepped_phase_lines(deck_text):
+    """The deck with each phase code source stepping over PHASE_EDGE.
+
+    Each code line carries a MIM capacitor inside the sampler. Driven from ideal sources with 50 ps steps, the
+    coarse run at ff_cold stopped with a timestep too small at the clock edge after a code step. Through the
+    kit buffers of the closed loop the sweep at tt, -40 °C stopped the same way at a clock edge with no code
+    step, so the lines keep their ideal sources and step over 200 ps.
+    """
+    for name in spicedeck.PHASE_BITS:
+        pattern = rf"(?m)^vc_{name} {name} 0 pwl\((.*)\)$"
+        found = re.findall(pattern, deck_text)
+        if len(found) != 1:
+            raise MeasureError(f"the reduced deck has no single {name} source")
+        numbers = [float(number) for number in found[0].split()]
+        if len(numbers) < 2 or len(numbers) % 2:
+            raise MeasureError(f"the {name} source holds an odd pwl list")
+        points = widened_edges(list(zip(numbers[::2], numbers[1::2])))
+        text = " ".join(f"{when:.6e} {volts:g}" for when, volts in points)
+        deck_text = re.sub(pattern, lambda _: f"vc_{name} {name} 0 pwl({text})", deck_text)
+    return deck_text
+
+
 def sampler_run(title, folder, fin_points, vdd, band, dac, index_schedule, held_until, stop):
     """Reduced open-loop deck of the loop bench with a stepped forwarded clock and injection held at first."""
     _, ports = spicedeck.open_loop_top(spicedeck.analog_top())
@@ -218,6 +258,7 @@ def sampler_run(title, folder, fin_points, vdd, band, dac, index_schedule, held_
     deck = spicedeck.open_loop_deck(title, ports, fin_points[0][1], vdd, band, [(0.0, dac)], index_schedule,
                                clock_schedule=schedule, stop=stop)
     deck = injection_source(deck, vdd, held_until)
+    deck = stepped_phase_lines(deck)
     vectors = ["v(ph0)", f"v({select})", "v(samp_q)", "v(ckin_p)", "v(ckin_n)", "v(xana.o1p)", "v(xana.o1n)"]
     deck += spicedeck.control(stop * 1e9, vectors, max(fin for _, fin in fin_points))
     raw = spicedeck.run(deck, folder, "run")
@@ -297,6 +338,45 @@ def coarse_pick(indices, decisions):
     if len(found) != 2:
         raise MeasureError(f"the coarse decisions {decisions} change {len(found)} times, not twice")
     return found
+
+
+def fine_indices(changes, reach=FINE_REACH):
+    """Indices at unit steps about the coarse change from 1 to 0 (coarse_pick), reach either side, going up and
+    then back down."""
+    falling = [index for index, old, new in changes if (old, new) == (1, 0)]
+    if len(falling) != 1:
+        raise MeasureError(f"the coarse changes {changes} hold no single change from 1 to 0")
+    offsets = list(range(-reach, reach + 1))
+    return tuple((falling[0] + offset) % 128 for offset in offsets + offsets[-2::-1])
+
+
+def single_change(indices, decisions, rising, label):
+    """Position k of the one change in decisions (between k - 1 and k), the middle of a tie; fails on more than
+    MAX_MISREADS disagreeing decisions or a change at the ends."""
+    splits, misread = tied_splits(decisions, rising)
+    text = read_text(decisions)
+    if misread > MAX_MISREADS:
+        raise MeasureError(f"the fine indices {indices} {label} read {text}: {misread} disagree with one change")
+    if splits[0] == 0 or splits[-1] == len(decisions):
+        raise MeasureError(f"the fine indices {indices} {label} read {text}, which places the change at or past "
+                           f"their ends")
+    return (splits[0] + splits[-1]) / 2
+
+
+def fine_change(indices, decisions):
+    """The index of the change from 1 to 0, as the coarse change [(index, 1, 0)] that fit.zero_index takes: the
+    mean of the change going up and going down, each taken at the first index on the side reading 0.
+
+    The kept decision keeps some memory of the indices before, so a change read in one direction alone lies
+    off by that memory.
+    """
+    half = len(indices) // 2
+    upward, downward = indices[:half + 1], indices[half:]
+    if list(downward) != list(upward[::-1]):
+        raise MeasureError(f"the fine indices {indices} do not go up and come back")
+    up = single_change(upward, decisions[:half + 1], False, "going up")
+    down = half + 1 - single_change(downward, decisions[half:], True, "going down")
+    return [(upward[math.floor((up + down) / 2)], 1, 0)]
 
 
 def read_text(reads):
@@ -501,6 +581,29 @@ def coarse_read(raw, select, fin, plan, vdd):
     times, reads = kept_reads(t, raw.find(select), raw.find("samp_q"), vdd, start, plan["stop"], 2.0 / fin)
     decisions = index_decisions(times, reads, plan["windows"], cycles_to_time(fin, INDEX_READ_AFTER))
     return f_held, leads, decisions
+
+
+def fine_plan(fin, indices):
+    """Clock points, index windows and schedule of a fine run: injection on after a short start, locked at
+    fin, then each index in turn."""
+    held = FINE_HELD_NS * 1e-9
+    start = held + cycles_to_time(fin, FINE_LOCK_CYCLES)
+    dwell = cycles_to_time(fin, INDEX_CYCLES)
+    windows = [(start + n * dwell, start + (n + 1) * dwell) for n in range(len(indices))]
+    schedule = [(0.0, indices[0])] + [(begin, index) for (begin, _), index in zip(windows[1:], indices[1:])]
+    stop = windows[-1][1] + 0.2e-9
+    return {"points": [(0.0, fin), (stop, fin)], "windows": windows, "schedule": schedule, "held": held,
+            "stop": stop}
+
+
+def fine_run(folder, vdd, band, dac, fin, indices):
+    """Kept decision of each index given at one forwarded clock, the coarse run's, with the ring locked."""
+    plan = fine_plan(fin, indices)
+    raw, select, _ = sampler_run(f"beiquad model fine phase indices, band {band} dac {dac}", folder,
+                                 plan["points"], vdd, band, dac, plan["schedule"], plan["held"], plan["stop"])
+    times, reads = kept_reads(raw.time, raw.find(select), raw.find("samp_q"), vdd, plan["windows"][0][0],
+                              plan["stop"], 2.0 / fin)
+    return index_decisions(times, reads, plan["windows"], cycles_to_time(fin, INDEX_READ_AFTER))
 
 
 def two_point_range(first, second):

@@ -299,3 +299,69 @@ def test_locked_span_leaves_out_the_slips():
     assert (first, last) == (9.0, 34.0)
     with pytest.raises(MeasureError):
         blocks.locked_span(times, np.cumsum(np.full(40, 40.0)))
+
+
+def test_fine_indices_go_up_and_back_round_the_falling_change():
+    assert blocks.fine_indices([(28, 1, 0), (92, 0, 1)], reach=2) == (26, 27, 28, 29, 30, 29, 28, 27, 26)
+    assert blocks.fine_indices([(66, 0, 1), (127, 1, 0)], reach=1) == (126, 127, 0, 127, 126)
+    with pytest.raises(MeasureError):
+        blocks.fine_indices([(28, 0, 1), (92, 0, 1)])
+
+
+FINE = (24, 25, 26, 27, 28, 29, 30, 31, 32, 31, 30, 29, 28, 27, 26, 25, 24)
+
+
+def test_fine_change_is_the_mean_of_both_directions():
+    assert blocks.fine_change(FINE, [1, 1, 1, 0, 0, 0, 0, 0, 0] + [0, 0, 0, 0, 0, 1, 1, 1]) == [(27, 1, 0)]
+    # the decision holds its value two indices longer each way: 29 going up, 25 coming down
+    assert blocks.fine_change(FINE, [1, 1, 1, 1, 1, 0, 0, 0, 0] + [0, 0, 0, 0, 0, 0, 0, 1]) == [(27, 1, 0)]
+    # 30 going up and 29 coming down give the lower
+    assert blocks.fine_change(FINE, [1, 1, 1, 1, 1, 1, 0, 0, 0] + [0, 0, 0, 1, 1, 1, 1, 1]) == [(29, 1, 0)]
+    # one misread is outvoted, an unresolved read at the change is split
+    assert blocks.fine_change(FINE, [1, 1, 0, 1, 1, 0, 0, 0, 0] + [0, 0, 0, 1, 1, 1, 1, 1]) == [(29, 1, 0)]
+    assert blocks.fine_change(FINE, [1, 1, 1, None, 0, 0, 0, 0, 0] + [0, 0, 0, 0, 0, 1, 1, 1]) == [(27, 1, 0)]
+
+
+def test_fine_change_rejects_a_change_at_the_ends_or_garbled_reads():
+    with pytest.raises(MeasureError, match="ends"):
+        blocks.fine_change(FINE, [0] * 17)
+    with pytest.raises(MeasureError, match="ends"):
+        blocks.fine_change(FINE, [1] * 9 + [0] * 8)
+    with pytest.raises(MeasureError, match="going down"):
+        blocks.fine_change(FINE, [1, 1, 1, 0, 0, 0, 0, 0, 0] + [0] * 8)
+    with pytest.raises(MeasureError, match="disagree"):
+        blocks.fine_change(FINE, [1, 0, 1, 0, 1, 0, 1, 0, 1] + [0] * 4 + [1] * 4)
+    with pytest.raises(MeasureError, match="come back"):
+        blocks.fine_change(FINE[:9] + FINE[:8], [1] * 17)
+
+
+def test_fine_plan_steps_each_index_in_its_window():
+    plan = blocks.fine_plan(1.4e9, (24, 25, 26))
+    dwell = blocks.cycles_to_time(1.4e9, blocks.INDEX_CYCLES)
+    assert plan["windows"][1][0] - plan["windows"][0][0] == pytest.approx(dwell)
+    assert plan["schedule"] == [(0.0, 24), (plan["windows"][1][0], 25), (plan["windows"][2][0], 26)]
+    assert plan["windows"][0][0] == pytest.approx(2e-9 + 20 * 2 / 1.4e9)
+    assert plan["stop"] > plan["windows"][-1][1]
+
+
+def test_phase_lines_step_over_their_edge():
+    names = blocks.spicedeck.PHASE_BITS
+    deck = "".join(f"vc_{name} {name} 0 pwl(0 0 1e-9 0 1.05e-9 1.8)\n" for name in names) + "vc_dac0 dac0 0 pwl(0 0)\n"
+    text = blocks.stepped_phase_lines(deck)
+    for name in names:
+        assert f"vc_{name} {name} 0 pwl(0.000000e+00 0 1.000000e-09 0 1.200000e-09 1.8)\n" in text
+    assert "vc_dac0 dac0 0 pwl(0 0)\n" in text
+    with pytest.raises(MeasureError, match="samp_code1"):
+        blocks.stepped_phase_lines(deck.replace("vc_samp_code1 samp_code1", "vc_samp_code1 other"))
+
+
+def test_phase_code_steps_are_widened_to_their_edge():
+    points = [(0.0, 0.0), (1e-9, 0.0), (1.05e-9, 1.8), (3e-9, 1.8), (3.05e-9, 0.0)]
+    widened = blocks.widened_edges(points)
+    assert widened == [(0.0, 0.0), (1e-9, 0.0), (pytest.approx(1.2e-9), 1.8), (3e-9, 1.8),
+                       (pytest.approx(3.2e-9), 0.0)]
+    assert blocks.widened_edges([(0.0, 1.8)]) == [(0.0, 1.8)]
+    with pytest.raises(MeasureError, match="closer"):
+        blocks.widened_edges([(0.0, 0.0), (1e-9, 0.0), (1.05e-9, 1.8), (1.1e-9, 1.8), (1.15e-9, 0.0)])
+    with pytest.raises(MeasureError, match="ramps"):
+        blocks.widened_edges([(0.0, 0.0), (1e-9, 1.8)])
