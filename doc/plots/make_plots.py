@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the datasheet plots from the tt runs of `make ring` (or the model bench) and `make loop` (or `make
+"""Writes the datasheet plots from the tt runs of `make ring` (or the model or end-band bench) and `make loop` (or `make
 signoff`) in build/signoff, or from the closed-loop raw file given as the first argument, with the run's name as
 the second. Each title names the run it comes from."""
 import re
@@ -20,6 +20,7 @@ OUT = Path(__file__).resolve().parent
 BUILD = ROOT / "build/signoff"
 RING_LOGS = "*.sim.ring/spec/ring/tt/command.log"
 MODEL_LOGS = "*/spec/model/tt/command.log"
+ENDBAND_LOGS = "*/spec/endbands/tt/command.log"
 LOOP_RUNS = ("*.sim.loop/spec/loop/tt*/loop/run.raw", "*/spec/loop/tt*/loop/run.raw")
 STAMP = {"Software": "doc/plots/make_plots.py", "Description": "generated from the tt runs of the ring and loop benches"}
 
@@ -32,18 +33,26 @@ def figures(path):
 
 
 def tuning():
-    # make ring writes under build/signoff; a run given its own --out folder writes under build
+    # make ring writes under build/signoff; a run given its own --out folder writes under build. The end-band
+    # bench gives bands 0 and 15 alone at every code, the ring and model benches band 8 too.
     found = list(BUILD.glob(RING_LOGS)) + list((ROOT / "build").glob("*/spec/ring/tt/command.log"))
-    found += list(BUILD.glob(MODEL_LOGS))
+    found += list(BUILD.glob(MODEL_LOGS)) + list(BUILD.glob(ENDBAND_LOGS))
     logs = sorted(found, key=lambda path: path.stat().st_mtime, reverse=True)
-    if not logs:
-        raise SystemExit(f"no ring or model run at tt under {BUILD}")
-    values = figures(logs[0])
-    source = "model bench block runs" if "/model/" in str(logs[0]) else "make ring"
+    codes = [0, 32, 63]
+    for log in logs:
+        values = figures(log)
+        suffix = "_own" if "/endbands/" in str(log) else ""
+        bands = [band for band in (0, 8, 15)
+                 if all(f"f0_b{band}_d{code}{suffix}_mhz" in values for code in codes)]
+        if 0 in bands and 15 in bands:
+            break
+    else:
+        raise SystemExit(f"no ring, model or end-band run at tt under {BUILD} gives f0 at bands 0 and 15")
+    source = {"model": "model bench block runs", "endbands": "end-band bench"}.get(log.parts[-3], "make ring")
     fig, axes = plt.subplots(figsize=(4.5, 3.2), dpi=110)
-    for band in (0, 8, 15):
-        codes = [0, 32, 63]
-        axes.plot(codes, [float(values[f"f0_b{band}_d{code}_mhz"]) for code in codes], "o-", label=f"band {band}")
+    for band in bands:
+        axes.plot(codes, [float(values[f"f0_b{band}_d{code}{suffix}_mhz"]) for code in codes], "o-",
+                  label=f"band {band}")
     axes.axhspan(500, 700, color="0.9", label="output range")
     axes.set_xlabel("DAC code")
     axes.set_ylabel("f0 (MHz)")

@@ -25,75 +25,72 @@ second stage's tail from inj_n.
 Figures are *schematic* (transistor decks of the hand-written netlists in spice/, with junction areas and
 wire loads estimated from a floorplan, no layout) or *model* (the behavioural loop of model/, or the logic
 bench's nominal model of the ring). Nothing is extracted yet. Unless a row names another run, a figure comes
-from the whole run of `.ci/run` on a fresh clone of commit 651c16a (the netlists and benches of this
-version), which runs each bench through `signoff run` at tt, ss_hot and ff_cold; `make NAME CORNER=...`
-reruns one bench at one corner. Every bench prints its CPU time.
+from the whole run of `.ci/run` on a fresh clone of commit fab3a5e (the netlists and benches of this version),
+which runs each bench through `signoff run` at tt, ss_hot and ff_cold; `make NAME CORNER=...` reruns one bench
+at one corner. Every bench prints its CPU time.
 
 | Block | Figure | Value | Run | Kind |
 |---|---|---|---|---|
-| whole IP | closed loop at 1.4 GHz entered at acquisition 8 codes below the crossing code with a 30° output phase error (row loop_lock_typical, at least 1): loop.locked | 1 | `make loop` (band 9, phase index 23, preset 24) | schematic |
-| whole IP | zero-detuning code (free-running, injection held, clock running) / crossing code of the kept decision with injection on / L in codes / residual detuning over L | 31.25 / 32.15 / 13.2 / 0.068 | `make loop`, open-loop runs in the closed loop's deck | schematic |
-| whole IP | DAC trace from the entry; mean of its last two turning points; lock flag after the entry; output phase over the last 100 cycles; slips there | 24 up to 32, then 31; 31.5; 834 ns; 1.5° peak to peak; 0 | `make loop` | schematic |
-| whole IP | sampler's kept decision over the 128 phase indices at zero detuning: indices between its two changes (row sampler_sweep, 63 to 65) | 64 at tt | `make loop` | schematic |
-| whole IP | loop bench at ss_hot and ff_cold (row loop_lock) | not run: the closed loop on transistors passes 30 minutes of one core, and the specification's two runs that stand in its place are not built | `make loop CORNER=ss_hot` | - |
+| whole IP | closed loop at 1.4 GHz, tt: closed on transistors, entered at acquisition at least 8 codes below the crossing code with a 30° output phase error (row loop_lock_typical, at least 1): loop.locked | 1 | `make loop` (band 10, phase index 25, preset 27) | schematic |
+| whole IP | loop at ss_hot and ff_cold: the model settling run fitted to that corner's open-loop runs, entered 8 codes from the crossing (from above at ss_hot, below at ff_cold), and ten logic clocks on transistors started at its end code (row loop_lock, at least 1): loop.locked | 1 (tt), 1 (ss_hot), 1 (ff_cold) | `make loop CORNER=ss_hot`, `CORNER=ff_cold` | model and schematic |
+| whole IP | band / zero-detuning code (free-running, injection held, clock running) / crossing code of the kept decision with injection on / L in codes / residual detuning over L | 10 / 34.88 / 36.18 / 17.2 / 0.076 (tt); 13 / 30.16 / 29.02 / 11.25 / -0.101 (ss_hot); 7 / 31.52 / 33.26 / 26.1 / 0.067 (ff_cold) | `make loop`, open-loop runs in the closed loop's deck | schematic |
+| whole IP | tt, closed loop on transistors: DAC trace from the entry; mean of its last two turning points; lock flag after the entry; output phase over the last 100 cycles; slips there | 27 up to 37, then 36; 36.5; 1017 ns; 0.37° peak to peak; 0 | `make loop` | schematic |
+| whole IP | ss_hot / ff_cold: settling run's DAC trace and mean of its last two turning points; reference cycles' DAC codes, output phase peak to peak, slips, largest distance from the crossing code | 38 down to 29, then 30, mean 29.5; 30 and 29, 2.87°, 0, 0.98 codes / 25 up to 34, then 33, mean 33.5; 33 and 34, 1.28°, 0, 0.74 codes | `make loop CORNER=...` | model (settling), schematic (reference cycles) |
+| whole IP | sampler's kept decision over the 128 phase indices at zero detuning: indices between its two changes (row sampler_sweep, 63 to 65) | 64 at each corner | `make loop` | schematic |
 | logic | failed checks / cases / clean calibration failure out of band / unknown output bits after reset (rows logic_bench, logic_cases, calibration_fails_cleanly, logic_reset) | 0 / 18 / 1 / 0 | `make logic` (Verilator and Icarus, nominal model of the ring) | model |
 | logic | reset to lock flag / to ready at 1.0 GHz, logic bench | 8.7 / 35.5 us | `make logic` | model |
-| whole IP | reset to lock flag, worst of 1.0, 1.2 and 1.4 GHz (row lock_time, at most 10 us) | 8.66 us (tt), 8.43 us (ff_cold); the bench stops at ss_hot | `make model-bench` | model |
-| whole IP | reset to end of trim, worst of the three (row trim_time, at most 40 us) | 35.35 us (tt), 35.12 us (ff_cold) | `make model-bench` | model |
-| whole IP | tracking bandwidth, 1/(2 pi t63) for a 4-LSB step (row track_bandwidth, at most 200 kHz) | 8.75 kHz (tt), 8.82 kHz (ff_cold) | `make model-bench` | model |
-| whole IP | losses of lock and band changes through -40 to 125 °C at 10 °C/ms, upward, at 1.0 GHz, 1.4 GHz and midway between band centres (row drift_lock, 0) | 0 (tt), 0 (ff_cold) | `make model-bench` | model |
-| whole IP | largest residual detuning over L through those ramps (row drift_detune, at most 0.5) | 0.198 (tt), 0.295 (ff_cold) | `make model-bench` | model |
-| ring_core | one-sided locking range fitted to the locked phase at 125 / -40 °C (row fit_lock_range at tt, at least 6.6 %) | 4.52 / 5.63 % (tt); 5.51 / 7.00 % (ff_cold) | `make model-bench` (block runs) | schematic |
-| ring_core | sampler crossing drift over the ramp, as the model takes it | 18.2 ps (tt), 6.0 ps (ff_cold) | `make model-bench` (block runs) | schematic |
-| ring_core | f0 at band 0 / 8 / 15, DAC 0, 32 and 63, tt, injection held, top-level loads | 301.8, 374.4, 441.6 / 533.2, 655.6, 767.2 / 905.5, 1096.2, 1260.7 MHz | `make model-bench` (block runs) | schematic |
-| ring_core | highest f0, band 15, DAC 63, ff_cold | 1507.0 MHz | `make model-bench CORNER=ff_cold` | schematic |
-| ring_core | slowest band 15 at DAC 32 over the corner's temperature, -40 and 125 °C (row endband_high, at least 700) | 1044.6 / 909.9 / 1220.6 MHz (tt / ss_hot / ff_cold) | `make endbands` | schematic |
-| ring_core | fastest band 0 at DAC 32, as above (row endband_low, at most 500) | 376.4 / 299.7 / 481.7 MHz | `make endbands` | schematic |
-| ring_core | the same with the ring nodes' wire load doubled (rows endband_high_doubled, endband_low_doubled) | 978.1 / 853.4 / 1144.3 MHz and 362.6 / 289.5 / 462.8 MHz | `make endbands` | schematic |
-| ring_core | largest change of f0 at DAC 32 from -40 to 125 °C, bands 0, 4, 8, 12 and 15 (row ring_drift, at most 6 %) | 4.68 / 4.07 / 5.18 % | `make endbands` | schematic |
-| ring_core | largest band step at DAC 32 (row band_step, at most 7.8 %) | 7.87 / 8.23 / 7.29 % (band 13 each) | `make endbands` | schematic |
-| ring_core | DAC reach from code 32, least over bands 0 and 15 and the three temperatures, up / down (rows dac_reach_up, dac_reach_down, at least 14.5 %) | 14.18 / 16.66 %, 14.38 / 17.13 %, 13.70 / 16.00 % | `make endbands` | schematic |
-| ring_core | lowest current-source voltage at ss, 1.71 V (row ring_headroom, at least 0.3 V) | not measured locked (band 10, DAC 63 does not lock at 1.4 GHz); 0.21 V free-running at band 15, DAC 63, 125 °C | `make endbands CORNER=ss_hot` | schematic |
-| ring_core | highest injection-gate voltage at ff, 1.89 V, both temperatures (row injection_gate_swing, at most vdd) | 1.593 V | `make endbands CORNER=ff_cold` | schematic |
-| ring_core | one-sided locking range at band 8, DAC 32, bisected | 8.59 % (tt, centre -1.2 %) and 6.45 % (ss_hot) with the earlier injection divider; 7.03 % (ss_hot, centre -0.78 %) with the present one | `make ring` | schematic |
-| ring_core | held injection: shift of the free-running f0 against the stopped clock, cycle spread | -0.016 % and 0.018 % (tt), -0.042 % and 0.024 % (ss_hot), -0.001 % and 0.028 % (ff_cold) | `make ring` | schematic |
-| ring_core | ring power, locked at 1.4 GHz (band 9) | 2.83 mW | `make ring` | schematic |
-| sampler | step between the crossings of the pair that brackets zero detuning (row sampler_step, at most 6°) | 5.19° / 3.57° / 4.53° (tt / ss_hot / ff_cold) | `make sampler`, 1.4 GHz | schematic |
+| whole IP | reset to lock flag / to end of trim, worst of 1.0, 1.2 and 1.4 GHz (rows lock_time, at most 10 us, and trim_time, at most 40 us) | 8.55 / 35.23 us (ff_cold); no figure at tt and ss_hot, where the bench stops in its block runs | `make model-bench CORNER=ff_cold` | model |
+| whole IP | tracking bandwidth, 1/(2 pi t63) for a 4-LSB step (row track_bandwidth, at most 200 kHz) | 8.76 kHz (ff_cold) | `make model-bench CORNER=ff_cold` | model |
+| whole IP | losses of lock and band changes / largest residual detuning over L, through -40 to 125 °C at 10 °C/ms upward at 1.0 GHz, 1.4 GHz and midway between band centres (rows drift_lock, 0, and drift_detune, at most 0.5) | 0 / 0.108 (ff_cold) | `make model-bench CORNER=ff_cold` | model |
+| ring_core | one-sided locking range fitted to the locked phase at 125 / -40 °C (row fit_lock_range at tt, at least 6.6 %); crossing drift over the ramp as the model takes it | 6.87 / 8.69 %; 3.84 ps (ff_cold); not measured at tt | `make model-bench CORNER=ff_cold` (block runs) | schematic |
+| ring_core | slowest band 15 at DAC 32 over the corner's temperature, -40 and 125 °C (row endband_high, at least 700) | 911.1 / 795.2 / 1063.1 MHz (tt / ss_hot / ff_cold) | `make endbands` | schematic |
+| ring_core | fastest band 0 at DAC 32, as above (row endband_low, at most 500) | 369.6 / 296.1 / 469.2 MHz | `make endbands` | schematic |
+| ring_core | the same with the ring nodes' wire load doubled (rows endband_high_doubled, endband_low_doubled) | 862.6 / 751.8 / 1008.2 MHz and 357.2 / 286.7 / 452.8 MHz | `make endbands` | schematic |
+| ring_core | largest change of f0 at DAC 32 from -40 to 125 °C, bands 0, 4, 8, 12 and 15 (row ring_drift, at most 6 %) | 4.54 / 3.97 / 4.96 % | `make endbands` | schematic |
+| ring_core | largest band step at DAC 32 (row band_step, at most 7.8 %) | 6.74 / 7.06 / 6.33 % | `make endbands` | schematic |
+| ring_core | DAC reach from code 32, least over bands 0 and 15 and the three temperatures, up / down (rows dac_reach_up, dac_reach_down, at least 14.5 %) | 16.24 / 18.82 %, 16.71 / 19.49 %, 15.56 / 17.96 % | `make endbands` | schematic |
+| ring_core | lowest current-source voltage at ss, 1.71 V, -40 and 125 °C, free-running and locked (row ring_headroom, at least 0.3 V) | 0.338 V (ss_hot); 0.414 V (tt) and 0.474 V (ff_cold) at their own process | `make endbands CORNER=ss_hot` | schematic |
+| ring_core | highest injection-gate voltage at ff, 1.89 V, both temperatures (row injection_gate_swing, at most vdd) | 1.64 V | `make endbands CORNER=ff_cold` | schematic |
+| ring_core | highest f0, band 15, DAC 63, over the corners and temperatures of the end-band runs | 1315.3 MHz (ff_cold, -40 °C) | `make endbands CORNER=ff_cold` | schematic |
+| ring_core | one-sided locking range at band 8, DAC 32, bisected, at 27 / 125 °C | 12.50 / 9.38 % (tt, centre -1.95 % at 27 °C) | `make ring`, before the DAC's dump devices | schematic |
+| ring_core | output phase moved within one cycle by a DAC step through kit buffers, 31 to 32 / other single steps | 3.6 / at most 1.2° (tt), 5.2 / 1.5° (ss_hot), 2.8 / 1.5° (ff_cold) | scratch deck of ring, rx, bias and phase loads (ring notes); no bench yet | schematic |
+| sampler | step between the crossings of the pair that brackets zero detuning (row sampler_step, at most 6°) | 4.59° / 2.87° / 3.71° (tt / ss_hot / ff_cold) | `make sampler`, 1.4 GHz | schematic |
 | sampler | wrong or unresolved kept reads one LSB or more from the crossings (row sampler_wrong, 0) | 0 at each corner | `make sampler`, 1.4 GHz | schematic |
-| sampler | crossing drift from -40 to 125 °C against zero detuning / against the sclk edge (rows sampler_drift and sampler_edge_drift, at most 10 ps) | 7.23 / 5.38 ps (tt), not measured at ss_hot (no crossing at -40 °C), 2.58 / 8.51 ps (ff_cold) | `make sampler`, 1.4 GHz | schematic |
-| rx | inj_p duty, rise / fall, delay, sclk ahead of inj_p, loaded by the ring core itself | 50.3 %, 95 / 61 ps, 269 ps, 7.5 ps | `make rx`, 1.4 GHz, tt | schematic |
+| sampler | crossing drift from -40 to 125 °C against zero detuning / against the sclk edge (rows sampler_drift and sampler_edge_drift, at most 10 ps) | 2.46 / 6.85 ps (tt), not measured at ss_hot (no crossing within the clock steps at -40 °C), 10.20 / 21.97 ps (ff_cold) | `make sampler`, 1.4 GHz | schematic |
+| rx | inj_p duty, rise / fall, delay, sclk ahead of inj_p, loaded by the earlier ring core | 50.3 %, 95 / 61 ps, 269 ps, 7.5 ps | `make rx`, 1.4 GHz, tt | schematic |
 | bias | reference current at tt / ss_hot / ff_cold; change from -40 to 125 °C | 21.63 / 19.40 / 24.48 uA; +5.8 / +4.1 / +7.9 % | `make bias` | schematic |
-| phase_buf | delay rising / falling, duty at code 8; trim a code, rising and falling | 349 / 372 ps, 51.6 %; 1.03 and 1.12 deg of 700 MHz | `make phase_buf`, 700 MHz, tt | schematic |
+| phase_buf | delay rising / falling, duty at code 8; trim a code, rising and falling (1.5 um input pfet) | 349 / 372 ps, 51.6 %; 1.03 and 1.12 deg of 700 MHz | `make phase_buf`, 700 MHz, tt | schematic |
 | strongarm | input offset at code 8, offset trim step; clock to q at 10 mV | -0.40 mV, 4.27 mV; 432 ps | `make strongarm`, clocked at 87.5 MHz, tt | schematic |
 | tspc_div2 | three in a chain: ratio, power | 8, 0.20 mW | `make div8`, 1.6 GHz, tt | schematic |
 | quad_det | XOR and XNOR averages at 90° spacing; decisions at 89.1° and 91.0° in both swap states | 0.835 and 0.835 V; correct | `make quad_det`, 700 MHz, tt | schematic |
 
-The locking range, held-injection, power, rx and bias rows come from runs of the block benches on this version's
-ring (``make ring`` and ``make rx`` feed no row and are not part of CI); the phase_buf, strongarm, divider
-and detector rows are unchanged blocks from earlier runs. `make plots` draws doc/plots/tuning_tt.png (f0 against
-the DAC code at bands 0, 8 and 15 from the model bench's tt block runs) and lock_tt.png (the closed loop at tt)
-from the runs under build/signoff; the committed plots are of the whole CI run above.
+The ring bench's locking range comes from a run on this version's ring before the DAC's dump devices, and
+the DAC-step row from a scratch deck described in the ring core notes; ``make ring`` and ``make rx`` feed no
+row and are not part of CI. The rx row is of the earlier ring core as its load, and the phase_buf, strongarm,
+divider and detector rows are of blocks unchanged since earlier runs (the phase buffer's input pfet has since
+grown to 3 um). `make plots` draws doc/plots/tuning_tt.png (f0 against the DAC code at bands 0 and 15 from the
+end-band bench at tt) and lock_tt.png (the closed loop at tt) from the runs under build/signoff; the committed
+plots are of the whole CI run above.
 
 ### CPU in the whole CI run
 
 | Bench | tt | ss_hot | ff_cold | Core-minutes | Plan's budget |
 |---|---|---|---|---|---|
-| loop | 1227 s open loop + 1362 s closed loop | not run | not run | 43.2 | 50 |
-| sampler | 449 s | 510 s | 383 s | 22.4 | 15 |
-| endbands | 211 s | 152 s | 176 s | 9.0 | 8 |
-| model | 1104 s | stopped in its block runs, CPU not printed | 1138 s | 37.4 and the ss_hot part | 30 |
-| logic, and its rerun under the integrator fault | 52 s + 48 s | | | 1.7 | 2 |
+| loop | 2061 s (open loop, closed loop on transistors beside the crossing runs) | 1106 s (open loop, model settling, 187 s of reference cycles) | 1301 s (259 s of reference cycles) | 74.5 | 50 |
+| sampler | 353 s | 323 s | 316 s | 16.5 | 15 |
+| endbands | 110 s | 89 s | 92 s | 4.9 | 8 |
+| model | 379 s, stopped in its block runs | 470 s, stopped in its block runs | 883 s | 28.9 | 30 |
+| logic, and its rerun under the integrator fault | 36 s + 30 s | | | 1.1 | 2 |
 
-The whole run of `.ci/run` on a fresh clone of commit 651c16a (CI=true, an empty HOME) took 44 minutes 59.7 s on
-this machine's 8 cores and 125 core-minutes of CPU (7363 s user, 137 s system), ending in `SIGNOFF OPEN` with
-14 of the 41 specification items met and every failure on the pending list, inside the 45 minutes and the 200
-core-minutes. Its pytest step failed on a test input that the clone lacked (an event dump under a name that git
-ignores); the test now holds the dump as text, and that is the one change to code or tests since. A second whole run
-on the final code (commit 95755b7) ended in exit 0 and `SIGNOFF OPEN` with the same figures, in 50 minutes 40 s
-and 137 core-minutes, over the 45-minute target (signoff/pending, ci_time). The closed
-loop at tt sets the time: its open-loop runs take about 21 minutes of wall time in sequence, and the closed
-loop 23 minutes on one core. The sampler and model benches are over their shares, and the loop bench runs at
-tt alone (signoff/pending).
+The whole run of `.ci/run` on a fresh clone of commit fab3a5e (CI=true, an empty HOME) took 27 minutes 39 s on
+this machine's 8 cores and 127 core-minutes of CPU (7507 s user, 108 s system), ending in `SIGNOFF OPEN` with
+19 of the 41 specification items met and every failure on the pending list, inside the 45 minutes and the 200
+core-minutes. The loop bench at tt sets the time (1577 s of wall time): its open-loop runs go up to three side by
+side and the closed loop starts once the phase index is known. The loop bench is over its share, and the model
+bench's share holds only because it stops early at two corners (signoff/pending, loop_budget and model_budget).
+After that run the pending reasons were brought up to its figures and the documents updated, and the plot
+script now takes the tuning curves from the end-band bench, since the model bench no longer prints an f0 table;
+no netlist, bench or test changed.
 
 ## Sign-off
 
@@ -119,7 +116,7 @@ another corner). `make loop-open` stops the loop bench after its open-loop runs,
 the loop around behavioural stand-ins at 1.0 and 1.4 GHz in about a second, `make model` compiles the model's
 Verilog-A, and `make signoff` runs the whole sign-off. CI runs `.ci/run`, which installs its packages, builds
 from source, runs `make test` and then `signoff run` on every configuration in signoff/. Its time and CPU are
-under Results. With 125 core-minutes, a 2-core machine needs a little over an hour, inside CI's 120-minute
+under Results. With 127 core-minutes, a 2-core machine needs a little over an hour, inside CI's 120-minute
 limit.
 
 | tool | used for |
