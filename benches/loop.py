@@ -133,14 +133,6 @@ def buffered_sources(names, schedule, width, vdd):
     return text + "".join(f"xbf_{name} l_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2\n" for name in names)
 
 
-def start_ic(nodes, vdd):
-    """A run's start: every node of a snapshot {node: volts}, or without one the ring at output phase zero."""
-    if not nodes:
-        return ring_ic(vdd)
-    items = [f"v({node})={volts:.5f}" for node, volts in sorted(nodes.items())]
-    return "".join(".ic " + " ".join(items[n:n + 6]) + "\n" for n in range(0, len(items), 6))
-
-
 def whole_deck(title, fin, vdd, band_schedule, dac_schedule, phase_schedule, nodes, inj_en=1, delay=0.0,
                clock_schedule=None, stop=None):
     """beiquad_analog whole, with its phase loads and the logic's input buffers, every code line driven from a
@@ -156,7 +148,7 @@ def whole_deck(title, fin, vdd, band_schedule, dac_schedule, phase_schedule, nod
             + buffered_sources(BAND_BITS, band_schedule, 4, vdd)
             + buffered_sources(DAC_BITS, dac_schedule, 6, vdd)
             + buffered_sources(PHASE_BITS, phase_schedule, len(PHASE_BITS), vdd)
-            + forwarded_clock(fin, delay, True, clock_schedule, stop) + start_ic(nodes, vdd))
+            + forwarded_clock(fin, delay, True, clock_schedule, stop) + ring_ic(vdd, nodes))
 
 
 def snapshot_vectors(nodes, vectors):
@@ -579,7 +571,7 @@ def closed_loop(fin, vdd, band, preset, phase_index, delay, nodes, work, name="l
             + sampler_clock_load() + kit_cell("sky130_fd_sc_hd__buf_2")
             + "vdd vdd 0 {vdd}\n" + injection + analog_instance(text) + phase_loads() + logic_inputs()
             + cosim_lines(band, preset, phase_index, entry)
-            + forwarded_clock(fin, delay) + start_ic(nodes, vdd)
+            + forwarded_clock(fin, delay) + ring_ic(vdd, nodes)
             + commands.replace("\nwrite ", "\nrusage everything\nwrite ", 1))
     raw = run(deck, folder, "loop")
     seconds = analysis_seconds((folder / "loop.log").read_text())

@@ -268,8 +268,6 @@ def open_loop_deck(title, ports, fin, vdd, band, dac_schedule, phase_schedule, d
             + forwarded_clock(fin, delay, running, clock_schedule, stop) + ring_ic(vdd))
 
 
-# every node of the analog top at the end of a settling run, {node: volts}; later runs start there (.ic)
-SETTLED = {}
 # the ring's injection gate bias and the receiver's coupling settle over about 100 ns from the operating point
 SETTLE_RUN_NS = 150.0
 TOP_NETS = ("ph0", "ph90", "ph180", "ph270", "clk", "ck_ref8", "samp_q", "det_q")
@@ -289,11 +287,11 @@ def settled_nodes(raw):
     return found
 
 
-def ring_ic(vdd):
-    """Start of every run: the settled nodes where a settling run has given them, else the ring at output phase
+def ring_ic(vdd, nodes=None):
+    """Start of a run: every node of a snapshot {node: volts} where one is given, else the ring at output phase
     zero (o1 crossing upward, o2p at its low, o2n at its high)."""
-    if SETTLED:
-        items = [f"v({node})={volts:.5f}" for node, volts in sorted(SETTLED.items())]
+    if nodes:
+        items = [f"v({node})={volts:.5f}" for node, volts in sorted(nodes.items())]
         return "".join(".ic " + " ".join(items[n:n + 6]) + "\n" for n in range(0, len(items), 6))
     low, high, mid = 0.15 * vdd, 0.85 * vdd, 0.5 * vdd
     return f".ic v(xana.o1p)={mid:.3f} v(xana.o1n)={mid:.3f} v(xana.o2p)={low:.3f} v(xana.o2n)={high:.3f}\n"

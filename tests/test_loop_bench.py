@@ -222,11 +222,10 @@ def test_preset_side_by_corner():
     assert loop.PRESET_SIDE == {"tt": 1, "ff_cold": 1, "ss_hot": -1}
 
 
-def test_ring_ic_starts_from_the_settled_nodes(monkeypatch):
+def test_ring_ic_starts_from_the_settled_nodes():
     assert spicedeck.ring_ic(1.8) == ".ic v(xana.o1p)=0.900 v(xana.o1n)=0.900 v(xana.o2p)=0.270 v(xana.o2n)=1.530\n"
     settled = {f"xana.n{number}": 0.1 * number for number in range(8)}
-    monkeypatch.setattr(spicedeck, "SETTLED", settled)
-    lines = spicedeck.ring_ic(1.8).splitlines()
+    lines = spicedeck.ring_ic(1.8, settled).splitlines()
     assert len(lines) == 2 and all(line.startswith(".ic ") for line in lines)
     assert lines[0] == ".ic " + " ".join(f"v(xana.n{n})={0.1 * n:.5f}" for n in range(6))
     assert "o1p" not in "".join(lines)
@@ -351,7 +350,7 @@ def test_side_by_side_keeps_the_order_in_groups_of_three(monkeypatch):
     assert groups == [3, 3, 1]
 
 
-def test_start_ic_from_a_snapshot():
-    text = loop.start_ic({"xana.o1p": 0.9, "ph0": 1.8, "xana.vbn": 0.61234567}, 1.8)
+def test_ring_ic_from_a_snapshot():
+    text = spicedeck.ring_ic(1.8, {"xana.o1p": 0.9, "ph0": 1.8, "xana.vbn": 0.61234567})
     assert text == ".ic v(ph0)=1.80000 v(xana.o1p)=0.90000 v(xana.vbn)=0.61235\n"
-    assert loop.start_ic({}, 1.8) == spicedeck.ring_ic(1.8)
+    assert spicedeck.ring_ic(1.8, {}) == spicedeck.ring_ic(1.8)
