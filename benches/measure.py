@@ -4,8 +4,12 @@ import math
 import re
 import sys
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.figures import first_rise, level_at  # noqa: E402
 
 
 class MeasureError(ValueError):
@@ -538,23 +542,6 @@ def trace_verdict(path, preset, crossing, direction, window=LOOP_WINDOW):
 REFERENCE_CLOCKS = 10
 
 
-def event_level(changes, when):
-    """Level of a one-bit event trace [(time, level), ...] at when: the last change at or before it, else None."""
-    level = None
-    for time, value in changes:
-        if time > when:
-            break
-        level = value
-    return level
-
-
-def event_rise(changes, after=0.0):
-    """First time at or after after that an event trace stands at 1, None if it never does."""
-    if event_level(changes, after) == 1:
-        return after
-    return next((time for time, value in changes if time >= after and value == 1), None)
-
-
 def cycle_phases(t, theta, start, stop, fin):
     """Times of the output cycles from start to stop and the model ring's output phase in degrees at each, from
     its phase theta in radians; the sign is that of the transistor runs, where a leading ring's phase falls."""
@@ -573,7 +560,7 @@ def flag_over_cycles(changes, times):
     held = []
     for begin, end in zip(times[:-1], times[1:]):
         inside = [value for time, value in changes if begin < time <= end]
-        held.append(event_level(changes, begin) == 1 and all(value == 1 for value in inside))
+        held.append(level_at(changes, begin) == 1 and all(value == 1 for value in inside))
     return held
 
 
@@ -601,10 +588,10 @@ def settling_figures(t, theta, events, dac_bus, fin, preset, crossing, direction
         if name not in events:
             raise MeasureError(f"the settling run's events lack {name}")
     t = _check_waveform(t, theta)[0]
-    entry = event_rise(events["d_done"])
+    entry = first_rise(events["d_done"])
     if entry is None:
         raise MeasureError("the acquisition entry (done) never rose in the settling run")
-    finish = event_rise(events["d_finish"], entry)
+    finish = first_rise(events["d_finish"], entry)
     end = float(t[-1]) if finish is None else finish
     times, phase = cycle_phases(t, theta, entry, end, fin)
     flag = flag_over_cycles(events["d_lock"], times)
@@ -613,7 +600,7 @@ def settling_figures(t, theta, events, dac_bus, fin, preset, crossing, direction
     if finish is None:
         reasons.append(f"the finish never rose before the run's end at {end * 1e9:.1f} ns")
         locked = 0
-    lock = event_rise(events["d_lock"], entry)
+    lock = first_rise(events["d_lock"], entry)
     figures |= {"locked": locked, "dac_start": codes[0], "dac_end": codes[-1],
                 "lock_time_ns": math.nan if lock is None else (lock - entry) * 1e9}
     return figures, reasons, codes
