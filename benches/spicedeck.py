@@ -301,7 +301,7 @@ def step_ps(fin):
     return math.floor(1e13 / (STEPS_PER_CYCLE * fin)) / 10
 
 
-def control(tstop_ns, vectors, fin, raw="run.raw", stop=None, start_ns=0.0):
+def control(tstop_ns, vectors, fin, raw="run.raw", stop=None, start_ns=0.0, options=""):
     # KLU and a looser reltol cut the run time by a quarter. Device bypass would save more, but it settled
     # the bias at another operating point at ss_hot, ff_cold and with some loads at tt. The bias from a
     # plain operating point is printed first, and run() checks that the transient starts from it.
@@ -309,7 +309,8 @@ def control(tstop_ns, vectors, fin, raw="run.raw", stop=None, start_ns=0.0):
     step = step_ps(fin)
     return (".control\nset num_threads=1\nset filetype=binary\n"
             "option method=trap klu reltol=2e-3 vntol=1e-4 abstol=1e-10\n"
-            "op\nprint v(xana.vbn)\n"
+            + (f"option {options}\n" if options else "")
+            + "op\nprint v(xana.vbn)\n"
             f"save {' '.join(vectors)}\n"
             + (f"stop when {stop}\n" if stop else "")
             + f"tran {step}p {tstop_ns}n 0 {step}p\n"

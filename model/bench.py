@@ -240,10 +240,28 @@ def sampler_runs(work, vdd, own, f0, spent):
     cpu = cpu_now()
     cold = sweep(COLD, pair)
     spend(spent, "sweep_cold", cpu)
+    print(flip_text(COLD, pair, cold), file=sys.stderr)
     cpu = cpu_now()
     hot = sweep(HOT, pair)
     spend(spent, "sweep_hot", cpu)
+    print(flip_text(HOT, pair, hot), file=sys.stderr)
     return band, pair, loaded, rough, cold, hot
+
+
+def flip_text(temp, pair, result):
+    """One line a phase index of a locked sweep: the detuning at its flip going up and going down (or -- where it
+    did not flip), whether the decision followed the ring and the misreads, with the held frequency."""
+    f_held, _, detuning, _, flips = result
+    lines = [f"sweep at {temp:g} C: held {f_held / 1e6:.2f} MHz, locked detuning {detuning.min():+.4f} to "
+             f"{detuning.max():+.4f}"]
+    for index, found in zip(pair, flips):
+        parts = []
+        for direction in ("rising", "falling"):
+            flip, misread, follows = found[direction]
+            at = "--" if flip is None else f"{flip:+.4f}"
+            parts.append(f"{direction} {at} (follows {int(follows)}, misreads {misread})")
+        lines.append(f"  index {index}: " + ", ".join(parts))
+    return "\n".join(lines)
 
 
 def sweep_lag(flips):
@@ -283,31 +301,47 @@ def adler(result):
         if len(set(follows.values())) != 1:
             raise BenchError(f"an index flips one way going up and the other going down: {found}")
         flip = index_flip(found, lag)
-        angles.append((blocks.crossing_angle(flip, lock, centre), follows.popitem()[1], flip))
+        two = len(follows) == 2
+        angles.append((blocks.crossing_angle(flip, lock, centre), follows.popitem()[1], flip, two))
     return {"f_held": f_held, "lock": lock, "centre": centre, "theta0": theta0, "residual": residual,
             "angles": angles, "lag": lag}
 
 
+def two_sided(angles):
+    """Whether every index of a run flipped in both sweeps, so that its crossing is the mean of its two flips."""
+    return all(angle is not None and angle[3] for angle in angles)
+
+
 def crossing_step(runs):
-    """Signed crossing step a phase index, the mean over the runs in which both indices crossed."""
+    """Signed crossing step a phase index, the mean over the runs in which both indices flipped in both sweeps,
+    or where no run has that, over the runs in which both crossed.
+
+    A flip seen in one sweep alone is moved by the other index's lag, which holds only while the decision follows
+    the ring alike at both indices: at ss_hot and -40 C the lower index of the pair read 1 through the whole
+    rising sweep and flipped in the falling sweep where the higher one did, which gave both one crossing."""
+    usable = [angles for angles in runs if two_sided(angles)]
+    if not usable:
+        usable = [angles for angles in runs if all(angle is not None for angle in angles)]
     steps = []
-    for angles in runs:
-        if all(angle is not None for angle in angles):
-            if angles[0][1] != angles[1][1]:
-                raise BenchError("the two indices of a sweep cross on different sides")
-            steps.append(fit.index_step(angles[0][0], angles[1][0], INDEX_APART))
+    for angles in usable:
+        if angles[0][1] != angles[1][1]:
+            raise BenchError("the two indices of a sweep cross on different sides")
+        steps.append(fit.index_step(angles[0][0], angles[1][0], INDEX_APART))
     if not steps:
         raise BenchError("no sweep crossed both indices, so the step of an index is not known")
     return sum(steps) / len(steps)
 
 
 def first_crossing(angles, step):
-    """The first index's crossing and side, from the second index less the step where the first did not cross."""
-    if angles[0] is not None:
-        return angles[0][0], angles[0][1]
-    if len(angles) < 2 or angles[1] is None:
+    """The first index's crossing and side: its own where it flipped in both sweeps or the second did not, else
+    the second index's less the step."""
+    first = angles[0]
+    second = angles[1] if len(angles) > 1 else None
+    if first is not None and (first[3] or second is None or not second[3]):
+        return first[0], first[1]
+    if second is None:
         raise BenchError("no index of a run crossed within its sweeps")
-    return angles[1][0] - INDEX_APART * step, angles[1][1]
+    return second[0] - INDEX_APART * step, second[1]
 
 
 def dac_gain(table):

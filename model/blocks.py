@@ -43,6 +43,11 @@ SWEEP_CYCLES = 32
 SWEEP_REACH = 0.85
 # a locked ring's lead moves a few degrees an output cycle in a sweep; a slip moves it tens
 SLIP_STEP_DEG = 12.0
+# The locked sweep at tt and -40 C stopped with the time step too small 211 to 212 ns in, at a clock edge with no
+# source stepping near, with the default trapezoidal error tolerance (also with a tighter reltol, a shunt on every
+# node or ten times the gmin). A tolerance of 1 in place of 7 runs it through with the free ring's frequency
+# unchanged within 1e-5 (Gear's method also runs it, but reads that frequency 0.04 % low) for a fifth more CPU.
+SAMPLER_RUN_OPTIONS = "trtol=1"
 MIN_LOCKED_EDGES = 8
 MAX_MISREADS = 2
 
@@ -260,7 +265,7 @@ def sampler_run(title, folder, fin_points, vdd, band, dac, index_schedule, held_
     deck = injection_source(deck, vdd, held_until)
     deck = stepped_phase_lines(deck)
     vectors = ["v(ph0)", f"v({select})", "v(samp_q)", "v(ckin_p)", "v(ckin_n)", "v(xana.o1p)", "v(xana.o1n)"]
-    deck += spicedeck.control(stop * 1e9, vectors, max(fin for _, fin in fin_points))
+    deck += spicedeck.control(stop * 1e9, vectors, max(fin for _, fin in fin_points), options=SAMPLER_RUN_OPTIONS)
     raw = spicedeck.run(deck, folder, "run")
     return raw, select, schedule
 

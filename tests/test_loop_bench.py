@@ -124,6 +124,14 @@ def test_control_stops_on_finish():
     assert any("method=trap" in line for line in lines)
 
 
+def test_control_adds_options_before_the_operating_point():
+    plain = spicedeck.control(100.0, ["v(ph0)"], 1.4e9).splitlines()
+    assert not any(line.startswith("option trtol") for line in plain)
+    lines = spicedeck.control(100.0, ["v(ph0)"], 1.4e9, options="trtol=1").splitlines()
+    assert lines.index("option trtol=1") < lines.index("op")
+    assert lines.index("option trtol=1") > next(n for n, line in enumerate(lines) if "method=trap" in line)
+
+
 def cosim_vectors(text):
     instance = next(line for line in text.splitlines() if line.startswith("acosim"))
     inputs, outputs = re.findall(r"\[([^\]]*)\]", instance)

@@ -43,9 +43,9 @@ def test_adler_fit_and_crossing_from_a_sweep():
     found = bench.adler((700e6, leads, both, rising, [flips(0.022, 0.006)]))
     assert found["lock"] == pytest.approx(lock, rel=5e-3)
     assert found["centre"] == pytest.approx(centre, abs=3e-4)
-    angle, follows, flip = found["angles"][0]
+    angle, follows, flip, two = found["angles"][0]
     assert flip == pytest.approx(0.014)
-    assert follows
+    assert follows and two
     assert angle == pytest.approx(math.asin((0.014 - centre) / lock) / 2, abs=3e-3)
 
 
@@ -71,8 +71,8 @@ def test_sweep_lag_and_one_sided_flips():
 
 
 def test_crossing_step_and_the_first_crossing():
-    both = [(0.10, True, 0.01), (0.30, True, 0.02)]
-    one = [None, (0.40, True, 0.03)]
+    both = [(0.10, True, 0.01, True), (0.30, True, 0.02, True)]
+    one = [None, (0.40, True, 0.03, True)]
     assert bench.crossing_step([both, one]) == pytest.approx(0.05)
     assert bench.first_crossing(one, 0.05) == (pytest.approx(0.20), True)
     assert bench.first_crossing(both, 0.05) == (0.10, True)
@@ -81,14 +81,29 @@ def test_crossing_step_and_the_first_crossing():
     with pytest.raises(bench.BenchError):
         bench.first_crossing([None, None], 0.05)
     with pytest.raises(bench.BenchError):
-        bench.crossing_step([[(0.1, True, 0.0), (0.3, False, 0.0)]])
+        bench.crossing_step([[(0.1, True, 0.0, True), (0.3, False, 0.0, True)]])
+
+
+def test_one_sided_flips_give_way_to_two_sided():
+    # the case of ss_hot at -40 C: the first index flipped in one sweep, where the second did, so both give one
+    # crossing; the step comes from the other run, and the first crossing from the second index less the step
+    stuck = [(0.157, True, 0.0089, False), (0.157, True, 0.0089, True)]
+    clean = [(-0.07, True, -0.006, True), (0.19, True, 0.018, True)]
+    assert bench.crossing_step([stuck, clean]) == pytest.approx(0.26 / 4)
+    assert bench.crossing_step([clean, stuck]) == pytest.approx(0.26 / 4)
+    assert bench.first_crossing(stuck, 0.065) == (pytest.approx(0.157 - 0.26), True)
+    assert bench.first_crossing(clean, 0.065) == (-0.07, True)
+    # with no run two-sided at both indices, runs where both crossed still give the step
+    assert bench.crossing_step([[(0.1, True, 0.0, False), (0.3, True, 0.0, True)]]) == pytest.approx(0.05)
+    # a run whose indices cross at one phase and no other run still fails
+    with pytest.raises(Exception):
+        bench.crossing_step([stuck])
 
 
 def test_first_crossing_of_a_run_with_one_index():
-    assert bench.first_crossing([(0.12, False, 0.01)], 0.05) == (0.12, False)
+    assert bench.first_crossing([(0.12, False, 0.01, True)], 0.05) == (0.12, False)
     with pytest.raises(bench.BenchError):
         bench.first_crossing([None], 0.05)
-
 
 def test_dac_gain_over_the_whole_range():
     table = {(8, 0): 500e6, (8, 32): 600e6, (8, 63): 726e6}

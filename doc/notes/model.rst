@@ -357,3 +357,19 @@ step (pair 23 and 27, 211.2 ns). It stops at the same instant whether the code l
 sources, through the kit buffers of the closed loop or through 1 kΩ, and the node that ngspice names moves
 from a code line to a DAC line, so the drive of the code lines is not the cause. The bench stops there with
 ngspice's message.
+
+Cause of that stop: with ngspice's default trapezoidal error tolerance (trtol 7) the step control lets the
+run reach the clock edge at 211 to 212 ns with too long a step and then fails to converge however short it
+makes the step. A tighter reltol, a 1 GΩ shunt on every node and ten times the default gmin all stopped there
+too (ten times the gmin ran a shortened copy of the deck through, but the bench's own run stopped at 212.3 ns).
+Gear's method and a trtol of 1 both run the whole sweep; Gear reads the free ring's frequency 0.04 % low
+against the trapezoidal runs that give the free-running table, a trtol of 1 agrees with them within 1e-5 for a
+fifth more CPU. Every sampler run of the model bench (coarse, fine and the sweeps) now uses a trtol of 1.
+
+At ss_hot, -40 °C the crossing moved some three indices from the pair picked at 125 °C: index 25 flipped in
+both sweeps at a lead 9° above the lock's centre, while index 21 read 1 through the whole rising sweep and
+changed only in the falling sweep, at the same read as index 25. Moved by the other index's lag, that one flip
+gave index 21 the same crossing as index 25, and the fit stopped on two indices crossing at one phase. The
+bench now takes the step of an index from the runs in which both indices flipped in both sweeps (at ss_hot the
+125 °C run), and a run's first crossing from an index that flipped in both sweeps, less the step where that is
+the second index.
