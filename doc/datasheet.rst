@@ -125,23 +125,28 @@ and benches of this version, and the make target reruns it at the corner given.
      - model
    * - whole IP
      - reset to lock flag / to end of trim, worst of 1.0, 1.2 and 1.4 GHz (rows lock_time, at most 10 us, and trim_time, at most 40 us)
-     - 8.55 / 35.23 us (ff_cold); no figure at tt and ss_hot, where the bench stops in its block runs
-     - ``make model-bench CORNER=ff_cold``
+     - 8.86 / 35.55 us (tt), 8.85 / 35.54 us (ss_hot), 8.54 / 35.23 us (ff_cold)
+     - ``make model-bench``, ``CORNER=...``
      - model
    * - whole IP
      - tracking bandwidth, 1/(2 pi t63) for a 4-LSB step (row track_bandwidth, at most 200 kHz)
-     - 8.76 kHz (ff_cold)
-     - ``make model-bench CORNER=ff_cold``
+     - 10.19 / 8.83 / 11.40 kHz (tt / ss_hot / ff_cold)
+     - ``make model-bench``, ``CORNER=...``
      - model
    * - whole IP
      - losses of lock and band changes / largest residual detuning over L, through -40 to 125 °C at 10 °C/ms upward at 1.0 GHz, 1.4 GHz and midway between band centres (rows drift_lock, 0, and drift_detune, at most 0.5)
-     - 0 / 0.108 (ff_cold)
-     - ``make model-bench CORNER=ff_cold``
+     - 0 / 0.411 (tt, midway at 1172 MHz), 0 / 0.359 (ss_hot, at 1.4 GHz), 0 / 0.208 (ff_cold, midway at 1210 MHz)
+     - ``make model-bench``, ``CORNER=...``
      - model
    * - ring_core
      - one-sided locking range fitted to the locked phase at 125 / -40 °C (row fit_lock_range at tt, at least 6.6 %); crossing drift over the ramp as the model takes it
-     - 6.87 / 8.69 %; 3.84 ps (ff_cold); not measured at tt
-     - ``make model-bench CORNER=ff_cold`` (block runs)
+     - 5.83 / 7.29 %, 27.19 ps (tt, missed); 4.52 / 4.61 %, 14.62 ps (ss_hot); 6.88 / 8.69 %, 9.29 ps (ff_cold)
+     - ``make model-bench``, ``CORNER=...`` (block runs)
+     - schematic
+   * - ring_core
+     - locked phase against detuning with the forwarded clock held at one detuning, band 10, DAC 32: slope at 27 °C; detunings that hold lock at 125 °C
+     - 4.8° a percent (an Adler L of 6.0 %); -6 % to +10 % held, -8 % lost (tt)
+     - scratch runs of the model bench's sampler deck (model notes), not in CI
      - schematic
    * - ring_core
      - slowest band 15 at DAC 32 over the corner's temperature, -40 and 125 °C (row endband_high, at least 700)
@@ -254,5 +259,7 @@ bench, and doc/plots/lock_tt.png the closed loop at tt, both from the whole CI r
 
 Not measured yet: locking range per band and corner (lockmap), trim before and after on transistors with the
 mismatch spread, total power by block, the jitter estimate, the sampler's crossings of every phase index and
-at 1.0 GHz, the sampler's drift at ss_hot, and the model at tt and ss_hot, where its bench stops in its block
-runs. signoff/pending lists each with its reason.
+at 1.0 GHz, and the sampler's drift at ss_hot. The model's fitted locking range misses its 6.6 % floor at tt
+(5.83 % at 125 °C) and is on signoff/pending with the runs that explain it, as is every other figure not met. The
+locked-phase figures with the clock held come from scratch runs of the model bench's sampler deck, described in
+the model notes, and are not part of CI.

@@ -31,8 +31,8 @@ First review
      - Centring after lock parks the DAC midway between the two lock edges found by counting, then a 4-bit sampler
        offset trim is set there. inj_p, inj_n and sclk come from identical buffers with equal loads.
      - The model's drift rows and the logic bench's zero-detuning check. Centring by the lock edges gave way to
-       zero detuning found by counting (case 37). The logic bench meets it (``make logic``, model); the
-       model's rows are pending with the model bench. The rx's three identical buffers are built. Loaded with the ring's injection inputs and the sampler's clock input,
+       zero detuning found by counting (case 37). The logic bench meets it (``make logic``, model), and the
+       model's drift rows are met at every corner (``make model-bench``, whole CI run of 9d57bc8, model). The rx's three identical buffers are built. Loaded with the ring's injection inputs and the sampler's clock input,
        sclk follows inj_p by 12.2 ps on the rising edge and 2.3 ps on the falling edge at tt (``make rx``,
        schematic), because the sclk loads are heavier.
    * - 2
@@ -257,8 +257,8 @@ Review of the revised sampler and centring
      - high
      - The sampling instant is the track-and-hold edge, which drifts by at most 10 ps. A last test with the
        DAC moved by half a phase step keeps the nearer code. The budget is 0.35 of 0.5.
-     - Model row drift_detune with the sampler's measured crossing drift. Met at tt (0.198) and ff_cold (0.295)
-       in the whole CI run (``make model-bench``, model); pending at ss_hot, where the model bench stops.
+     - Model row drift_detune with the sampler's measured crossing drift. Met at every corner in the whole CI
+       run of 9d57bc8: 0.411 at tt, 0.359 at ss_hot and 0.208 at ff_cold (``make model-bench``, model).
    * - 19
      - At band 8 the DAC reaches +11.7 % above code 32 at tt, but only +9.1 % and -11.7 % at ss_hot, where its
        gain falls to 0.34 % a code. With the input 5 % above the band after refinement the upper lock edge lies
@@ -268,7 +268,8 @@ Review of the revised sampler and centring
      - The DAC reaches at least -14 % and +14 % at every band and corner, and refinement parks the DAC at the
        code that the last count predicts.
      - Lockmap prints the reach of every band, and the model's drift rows also run at clocks midway between
-       band centres. Pending: no lockmap bench yet, and the model bench is pending. The end-band rows
+       band centres. Pending: no lockmap bench yet; the model's drift rows, midway clocks included, are met at
+       every corner (``make model-bench``, whole CI run of 9d57bc8). The end-band rows
        dac_reach_up and dac_reach_down judge bands 0 and 15 (case 43).
    * - 20
      - Trim takes 108 decisions once the half-step decisions are counted, each waiting 5 τ with τ up to 72 ns
@@ -277,7 +278,8 @@ Review of the revised sampler and centring
      - Waits scale with the step, from 4.2 τ for the MSB down to 1.4 τ. Trim takes 20 µs and ready rises at
        28.5 µs.
      - Model row trim_time. The logic bench reaches ready at 35.5 us at 1.0 GHz (``make logic``, model); the
-       model's row is pending with the model bench.
+       model's row reads 35.55 / 35.54 / 35.23 us at tt / ss_hot / ff_cold (``make model-bench``, whole CI run of
+       9d57bc8, model). Met.
 
 Temperature extremes of each corner
 -----------------------------------
@@ -478,7 +480,7 @@ review of the revised plan worked small models of the counter and the acquisitio
      - high
      - A CPU budget for each bench summing to 200 core-minutes, each new bench's CPU measured at one corner
        before the next is built, and leaner methods for lockmap, trim, the model and agreement.
-     - Every bench prints its CPU time; the README gives each bench's share in the whole CI run (27.7 minutes on 8 cores and 127 core-minutes). Pending: the loop bench (74.5 core-minutes) and the model bench are over their shares (loop_budget, model_budget).
+     - Every bench prints its CPU time; the README gives each bench's share in the whole CI run of 9d57bc8 (32.9 minutes on 8 cores and 148 core-minutes). Pending: the loop bench (83.1 core-minutes against 50) and the model bench (40.8 against 30) are over their shares (loop_budget, model_budget).
    * - 37
      - A 6-bit DAC cannot reach both lock edges, so centring by a search of the edges parks off centre. At band
        8, tt the ring holds lock from -5.4 % to +15.8 % of f0 round code 32 against a reach of +9.8 %.
@@ -492,7 +494,7 @@ review of the revised plan worked small models of the counter and the acquisitio
      - high
      - The model takes the crossing's drift at each corner from that corner's own block runs, so drift_detune
        judges the real figure. The sampler's drift rows stay open.
-     - The model bench measures the crossing's drift at each corner in its own sampler runs: 3.84 ps at ff_cold (``make model-bench``, whole CI run), with drift_detune at 0.108. Pending at tt, where the bench's locked sweep at -40 °C stops on ngspice's 'timestep too small', and at ss_hot, where the two sweep indices cross at the same phase.
+     - The model bench measures the crossing's drift at each corner in its own sampler runs: 27.19 ps at tt, 14.62 ps at ss_hot and 9.29 ps at ff_cold (``make model-bench``, whole CI run of 9d57bc8, schematic block runs), and drift_detune reads 0.411, 0.359 and 0.208 with it (model). Met.
    * - 39
      - The agreement figure as first defined depended on where the step fell. The locked ring settles in about
        three output cycles, and a pointwise largest difference moved between 8 and 47 % with the step's timing
@@ -524,7 +526,7 @@ review of the revised plan worked small models of the counter and the acquisitio
      - high
      - Waits counted for 87.5 MHz and scaled to the step, and the second swap state's search started from the
        first one's code, four codes either side.
-     - Model trim_time at 1.0, 1.2 and 1.4 GHz, and the logic bench's start cases (ready within 40 us). Met in the logic bench (35.5 us at 1.0 GHz); the model's row reads 35.23 us at ff_cold (``make model-bench``, whole CI run) and is pending at tt and ss_hot, where the bench stops.
+     - Model trim_time at 1.0, 1.2 and 1.4 GHz, and the logic bench's start cases (ready within 40 us). Met in the logic bench (35.5 us at 1.0 GHz) and in the model at every corner: 35.55 us at tt, 35.54 us at ss_hot and 35.23 us at ff_cold (``make model-bench``, whole CI run of 9d57bc8).
    * - 43
      - Steps of at most 6.7 % give a tuning ratio of 2.65, but band 15 must reach about 880 MHz at ss_hot for
        drawing while band 0, which spreads 1.76 between ss_hot and ff_cold, stays under 500 MHz; that needs 3.1.
@@ -539,7 +541,7 @@ review of the revised plan worked small models of the counter and the acquisitio
      - high
      - Two 128-clock counts after the 32-clock one, each followed by a correction; band-search windows of 8, 8,
        16 and 16 clocks and the lock flag at the first reversal after the phase search keep lock near 8.5 µs.
-     - The logic bench's start case midway between two band centres and the zero-detuning check through the ZCODE register. Met (``make logic``, model); the model's lock_time is pending with the model bench.
+     - The logic bench's start case midway between two band centres and the zero-detuning check through the ZCODE register. Met (``make logic``, model); the model's lock_time reads 8.86 / 8.85 / 8.54 us at tt / ss_hot / ff_cold (``make model-bench``, whole CI run of 9d57bc8, model).
    * - 45
      - The first revised verdict judged the mean DAC code over the last 100 cycles, but after the flag the
        tracking gear moves the DAC 1/64 code an update, so it judged only the code at the first reversal, and a

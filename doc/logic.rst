@@ -379,6 +379,11 @@ reversal comes after two updates at the earliest and typically after three.
      - 35.8 µs of 40
      - 25.6 µs of 40
 
+The model bench runs this logic through d_cosim around the ring fitted to each corner's schematic block runs.
+Worst of 1.0, 1.2 and 1.4 GHz, reset to the lock flag takes 8.86 µs at tt, 8.85 µs at ss_hot and 8.54 µs at
+ff_cold, and reset to the end of trim 35.55, 35.54 and 35.23 µs, each at 1.0 GHz (``make model-bench``, whole
+CI run of 9d57bc8, model figures).
+
 Register port
 -------------
 

@@ -373,3 +373,17 @@ gave index 21 the same crossing as index 25, and the fit stopped on two indices 
 bench now takes the step of an index from the runs in which both indices flipped in both sweeps (at ss_hot the
 125 °C run), and a run's first crossing from an index that flipped in both sweeps, less the step where that is
 the second index.
+
+The fitted locking range misses its 6.6 % floor at tt: 5.83 % at 125 °C and 7.29 % at -40 °C (whole CI run of
+9d57bc8, band 10), against 17.2 codes in the loop bench's fit over DAC codes, about 10.6 % with the free-running
+DAC gain. Scratch runs of this bench's sampler deck (``blocks.sampler_run``, tt, band 10, DAC 32, phase index
+24), each with the forwarded clock held at one detuning from the sweep's held frequency for 200 ns, show where
+the difference lies. At 27 °C the locked lead moved 14.4° for each 3 % of detuning between -3 and +3 %, 4.8° a
+percent, which an Adler ring gives at an L of 6.0 %; the fits at -40 and 125 °C taken at 27 °C give 6.7 %. At
+125 °C the ring held lock at -6, +6, +8 and +10 % and lost it at -8 and -10 %, so its lock edges lie some 8.4 %
+either side of a centre near +2.4 %, while its lead over that span moved 93°, more than the 90° of an Adler ring.
+The ring's locked phase is steeper in the middle than an Adler oscillator with those edges, and the sweep's
+fit follows the middle, where the loop works and where the DAC LSB's phase step is set. A DAC code moves the
+locked phase by 1.74° in the loop bench, less than the free-running DAC gain and the sweep's slope predict
+(3.0°), so its fit over codes reads a wider range. Those runs are not part of CI; the row stays on
+signoff/pending at its second attempt.

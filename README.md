@@ -39,10 +39,11 @@ at one corner. Every bench prints its CPU time.
 | whole IP | sampler's kept decision over the 128 phase indices at zero detuning: indices between its two changes (row sampler_sweep, 63 to 65) | 64 at each corner | `make loop` | schematic |
 | logic | failed checks / cases / clean calibration failure out of band / unknown output bits after reset (rows logic_bench, logic_cases, calibration_fails_cleanly, logic_reset) | 0 / 18 / 1 / 0 | `make logic` (Verilator and Icarus, nominal model of the ring) | model |
 | logic | reset to lock flag / to ready at 1.0 GHz, logic bench | 8.7 / 35.5 us | `make logic` | model |
-| whole IP | reset to lock flag / to end of trim, worst of 1.0, 1.2 and 1.4 GHz (rows lock_time, at most 10 us, and trim_time, at most 40 us) | 8.55 / 35.23 us (ff_cold); no figure at tt and ss_hot, where the bench stops in its block runs | `make model-bench CORNER=ff_cold` | model |
-| whole IP | tracking bandwidth, 1/(2 pi t63) for a 4-LSB step (row track_bandwidth, at most 200 kHz) | 8.76 kHz (ff_cold) | `make model-bench CORNER=ff_cold` | model |
-| whole IP | losses of lock and band changes / largest residual detuning over L, through -40 to 125 °C at 10 °C/ms upward at 1.0 GHz, 1.4 GHz and midway between band centres (rows drift_lock, 0, and drift_detune, at most 0.5) | 0 / 0.108 (ff_cold) | `make model-bench CORNER=ff_cold` | model |
-| ring_core | one-sided locking range fitted to the locked phase at 125 / -40 °C (row fit_lock_range at tt, at least 6.6 %); crossing drift over the ramp as the model takes it | 6.87 / 8.69 %; 3.84 ps (ff_cold); not measured at tt | `make model-bench CORNER=ff_cold` (block runs) | schematic |
+| whole IP | reset to lock flag / to end of trim, worst of 1.0, 1.2 and 1.4 GHz (rows lock_time, at most 10 us, and trim_time, at most 40 us) | 8.86 / 35.55 us (tt), 8.85 / 35.54 us (ss_hot), 8.54 / 35.23 us (ff_cold) | `make model-bench`, `CORNER=...` | model |
+| whole IP | tracking bandwidth, 1/(2 pi t63) for a 4-LSB step (row track_bandwidth, at most 200 kHz) | 10.19 / 8.83 / 11.40 kHz (tt / ss_hot / ff_cold) | `make model-bench`, `CORNER=...` | model |
+| whole IP | losses of lock and band changes / largest residual detuning over L, through -40 to 125 °C at 10 °C/ms upward at 1.0 GHz, 1.4 GHz and midway between band centres (rows drift_lock, 0, and drift_detune, at most 0.5) | 0 / 0.411 (tt, midway at 1172 MHz), 0 / 0.359 (ss_hot, at 1.4 GHz), 0 / 0.208 (ff_cold, midway at 1210 MHz) | `make model-bench`, `CORNER=...` | model |
+| ring_core | one-sided locking range fitted to the locked phase at 125 / -40 °C (row fit_lock_range at tt, at least 6.6 %); crossing drift over the ramp as the model takes it | 5.83 / 7.29 %, 27.19 ps (tt, missed); 4.52 / 4.61 %, 14.62 ps (ss_hot); 6.88 / 8.69 %, 9.29 ps (ff_cold) | `make model-bench`, `CORNER=...` (block runs) | schematic |
+| ring_core | locked phase against detuning with the forwarded clock held at one detuning, band 10, DAC 32: slope at 27 °C; detunings that hold lock at 125 °C | 4.8° a percent (an Adler L of 6.0 %); -6 % to +10 % held, -8 % lost (tt) | scratch runs of the model bench's sampler deck (model notes), not in CI | schematic |
 | ring_core | slowest band 15 at DAC 32 over the corner's temperature, -40 and 125 °C (row endband_high, at least 700) | 911.1 / 795.2 / 1063.1 MHz (tt / ss_hot / ff_cold) | `make endbands` | schematic |
 | ring_core | fastest band 0 at DAC 32, as above (row endband_low, at most 500) | 369.6 / 296.1 / 469.2 MHz | `make endbands` | schematic |
 | ring_core | the same with the ring nodes' wire load doubled (rows endband_high_doubled, endband_low_doubled) | 862.6 / 751.8 / 1008.2 MHz and 357.2 / 286.7 / 452.8 MHz | `make endbands` | schematic |
@@ -76,21 +77,20 @@ plots are of the whole CI run above.
 
 | Bench | tt | ss_hot | ff_cold | Core-minutes | Plan's budget |
 |---|---|---|---|---|---|
-| loop | 2061 s (open loop, closed loop on transistors beside the crossing runs) | 1106 s (open loop, model settling, 187 s of reference cycles) | 1301 s (259 s of reference cycles) | 74.5 | 50 |
-| sampler | 353 s | 323 s | 316 s | 16.5 | 15 |
-| endbands | 110 s | 89 s | 92 s | 4.9 | 8 |
-| model | 379 s, stopped in its block runs | 470 s, stopped in its block runs | 883 s | 28.9 | 30 |
-| logic, and its rerun under the integrator fault | 36 s + 30 s | | | 1.1 | 2 |
+| loop | 2396 s (open loop, closed loop on transistors beside the crossing runs) | 1149 s (open loop, model settling, 219 s of reference cycles) | 1442 s (311 s of reference cycles) | 83.1 | 50 |
+| sampler | 360 s | 327 s | 333 s | 17.0 | 15 |
+| endbands | 109 s | 91 s | 89 s | 4.8 | 8 |
+| model | 791 s (507 s of block runs, 284 s of model runs) | 732 s (458 s, 274 s) | 926 s (631 s, 295 s) | 40.8 | 30 |
+| logic, and its rerun under the integrator fault | 31 s + 39 s | | | 1.2 | 2 |
 
-The whole run of `.ci/run` on a fresh clone of commit fab3a5e (CI=true, an empty HOME) took 27 minutes 39 s on
-this machine's 8 cores and 127 core-minutes of CPU (7507 s user, 108 s system), ending in `SIGNOFF OPEN` with
-19 of the 41 specification items met and every failure on the pending list, inside the 45 minutes and the 200
-core-minutes. The loop bench at tt sets the time (1577 s of wall time): its open-loop runs go up to three side by
-side and the closed loop starts once the phase index is known. The loop bench is over its share, and the model
-bench's share holds only because it stops early at two corners (signoff/pending, loop_budget and model_budget).
-After that run the pending reasons were brought up to its figures and the documents updated, and the plot
-script now takes the tuning curves from the end-band bench, since the model bench no longer prints an f0 table;
-no netlist, bench or test changed.
+The whole run of `.ci/run` on a fresh clone of commit 9d57bc8 (CI=true, an empty HOME) took 32 minutes 52 s on
+this machine's 8 cores and 148 core-minutes of CPU (8737 s user, 152 s system), ending in `SIGNOFF OPEN` with
+24 of the 41 specification items met and every failure on the pending list, inside the 45 minutes and the 200
+core-minutes. The loop bench at tt sets the time: its open-loop runs go up to three side by side and the closed
+loop starts once the phase index is known. The model bench now runs whole at every corner. The loop and model
+benches are over their shares (signoff/pending, loop_budget and model_budget); the loop bench read 2061 s at tt
+in the run of fab3a5e on the same netlists and decks. After that run
+only documents and the wording of pending reasons changed.
 
 ## Sign-off
 
