@@ -387,3 +387,10 @@ fit follows the middle, where the loop works and where the DAC LSB's phase step 
 locked phase by 1.74° in the loop bench, less than the free-running DAC gain and the sweep's slope predict
 (3.0°), so its fit over codes reads a wider range. Those runs are not part of CI; the row stays on
 signoff/pending at its second attempt.
+
+A trap met while looking into that stop: run outside the sign-off's settings (no ``ngbehavior=hsa``), ngspice
+picks a kit device's model bin by its whole width, so the benches' sampler clock load, one device with four
+times the strongarm's width and fingers, took a bin whose fit does not hold for its 0.8 µm fingers and failed
+the model check with a negative saturation velocity at -40 and 125 °C. Under the sign-off's settings the bin is
+taken per finger and the deck runs. All 85 device sizes of the netlists in spice/, each alone, pass the model
+check at tt, ss and ff and at -40, 27 and 125 °C in ngspice's default mode.
