@@ -90,7 +90,10 @@ core-minutes. The loop bench at tt sets the time: its open-loop runs go up to th
 loop starts once the phase index is known. The model bench now runs whole at every corner. The loop and model
 benches are over their shares (signoff/pending, loop_budget and model_budget); the loop bench read 2061 s at tt
 in the run of fab3a5e on the same netlists and decks. After that run
-only documents and the wording of pending reasons changed.
+only documents and the wording of pending reasons changed, and `.ci/run` on a fresh clone of 668d245 gave the same
+figures to the last digit in 38 minutes 54 s and 181 core-minutes (10718 s user, 169 s system; loop 2884 / 1572 /
+1753 s, model 961 / 912 / 1081 s, sampler 434 / 371 / 344 s, endbands 154 / 113 / 116 s): the same decks took a
+fifth to two fifths more CPU in that run, so CI's margin to its 200 core-minutes is some 20 core-minutes.
 
 ## Sign-off
 
