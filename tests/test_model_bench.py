@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import bench  # noqa: E402
+from model import bench, fit  # noqa: E402
 
 RING = {"g1_low": 4e-3, "g1_mid": 3e-3, "g1_high": 2e-3, "g2_low": 0.0, "g2_mid": -2e-5, "g2_high": 0.0,
         "kt_low": 1e-4, "kt_mid": 0.0, "kt_high": -2e-4}
@@ -96,7 +96,7 @@ def test_one_sided_flips_give_way_to_two_sided():
     # with no run two-sided at both indices, runs where both crossed still give the step
     assert bench.crossing_step([[(0.1, True, 0.0, False), (0.3, True, 0.0, True)]]) == pytest.approx(0.05)
     # a run whose indices cross at one phase and no other run still fails
-    with pytest.raises(Exception):
+    with pytest.raises(fit.FitError):
         bench.crossing_step([stuck])
 
 
@@ -104,6 +104,7 @@ def test_first_crossing_of_a_run_with_one_index():
     assert bench.first_crossing([(0.12, False, 0.01, True)], 0.05) == (0.12, False)
     with pytest.raises(bench.BenchError):
         bench.first_crossing([None], 0.05)
+
 
 def test_dac_gain_over_the_whole_range():
     table = {(8, 0): 500e6, (8, 32): 600e6, (8, 63): 726e6}
