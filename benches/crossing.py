@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from measure import MeasureError
+from waveform import MeasureError
 
 
 def flip(phases, values):

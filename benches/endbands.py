@@ -11,8 +11,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spicedeck import (BenchError, analog_top, cpu_seconds, env, header_at, ngspice, phase_loads,  # noqa: E402
-                  sampler_clock_load, step_ps, subckt_lines)
-from measure import MeasureError, differential_edges, output_phase, read_raw, run_bench  # noqa: E402
+                       run_bench, sampler_clock_load, step_ps, subckt_lines)
+from waveform import MeasureError, differential_edges, output_phase, read_raw  # noqa: E402
 
 BANDS = tuple(range(16))
 END_BANDS = (0, 15)

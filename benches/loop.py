@@ -11,11 +11,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import (MeasureError, adler_phase, band_guess, beat_frequency, clock_for_offset,  # noqa: E402
-                     crossing_from_phases, crossings, differential_edges, flip_code, indices_between,
-                     locking_range, nearest_band, output_phase, PRESET_DISTANCE, preset_code, read_raw, reference_figures,
-                     residual_detuning, same_state, settling_figures, transition_gap, transitions_between,
-                     window_decisions, wrap, zero_detuning)
+from loop_verdict import (PRESET_DISTANCE, adler_phase, beat_frequency, crossing_from_phases, flip_code,  # noqa: E402
+                          indices_between, locking_range, preset_code, reference_figures, residual_detuning,
+                          settling_figures, transition_gap, transitions_between)
+from phase_index import (band_guess, clock_for_offset, nearest_band, same_state, window_decisions,  # noqa: E402
+                         zero_detuning)
+from waveform import MeasureError, crossings, differential_edges, output_phase, read_raw, wrap  # noqa: E402
 from spicedeck import (BAND_BITS, BAND_STEP, DAC_BITS, DETECTOR_BITS, PHASE_BITS, PHASE_COUNT,  # noqa: E402
                        ROOT, SETTLE_RUN_NS, BenchError, analog_instance, analog_top, bits, code_levels,
                        control, cpu_seconds, env, forwarded_clock, kit_cell, ngspice, parallel, phase_loads,
@@ -718,13 +719,13 @@ def main():
     if transistors:
         print(f"preset = {preset}")
         print(f"input_delay_ps = {delay * 1e12:.1f}")
-        done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "loop", str(raw), "--fin", str(fin),
-                               "--vdd", str(vdd), "--preset-dac", str(preset), "--crossing-code", f"{crossing:.3f}",
-                               "--direction", "up" if direction > 0 else "down"],
+        done = subprocess.run([sys.executable, str(ROOT / "benches/loop_verdict.py"), "loop", str(raw),
+                               "--fin", str(fin), "--vdd", str(vdd), "--preset-dac", str(preset),
+                               "--crossing-code", f"{crossing:.3f}", "--direction", "up" if direction > 0 else "down"],
                               capture_output=True, text=True)
         sys.stderr.write(done.stderr)
         if done.returncode != 0:
-            raise BenchError("measure.py could not read the closed-loop run")
+            raise BenchError("loop_verdict.py could not read the closed-loop run")
         sys.stdout.write(done.stdout)
         figures = figure_lines(done.stdout)
         cap = cap_ns(fin)

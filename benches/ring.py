@@ -10,7 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, crossings, differential_edges, output_phase, read_raw, run_bench  # noqa: E402
+from spicedeck import run_bench  # noqa: E402
+from waveform import MeasureError, crossings, differential_edges, output_phase, read_raw  # noqa: E402
 
 BANDS = tuple(range(16))
 REPORT_BANDS = (0, 8, 15)

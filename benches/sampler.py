@@ -21,8 +21,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicedeck  # noqa: E402
 from crossing import drift_ps, wrong_decisions  # noqa: E402
-from measure import (MeasureError, band_guess, clock_for_offset, crossings, nearest_band,  # noqa: E402
-                     window_decisions, window_reads, wrap, zero_detuning)
+from phase_index import (band_guess, clock_for_offset, nearest_band, window_decisions, window_reads,  # noqa: E402
+                         zero_detuning)
+from waveform import MeasureError, crossings, wrap  # noqa: E402
 
 # free-running runs with the forwarded clock stopped
 # With the clock running and injection held, vinj moved by 0.1 to 0.2 V for about 100 ns after the start and f0

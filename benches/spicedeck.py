@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import crossings, differential_edges, output_phase, read_raw  # noqa: E402
+from waveform import crossings, differential_edges, output_phase, read_raw  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -383,3 +383,13 @@ def ring_against_sclk(raw, windows):
     ring = differential_edges(t, raw.find("xana.o1p"), raw.find("xana.o1n"))
     sclk = crossings(t, raw.find("xana.sclk"), float(np.ptp(raw.find("xana.sclk"))) / 2, rising=SAMPLING_RISING)
     return window_phases(ring, sclk, windows)
+
+
+def run_bench(main, name, errors):
+    """Runs a bench's main and exits with its status; a listed error is printed under the bench's name and
+    exits with 1, so that signoff reads the run as failed."""
+    try:
+        sys.exit(main())
+    except errors as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

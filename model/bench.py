@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import spicedeck  # noqa: E402
-from measure import MeasureError, read_raw, run_bench  # noqa: E402
+from spicedeck import run_bench  # noqa: E402
+from waveform import MeasureError, read_raw  # noqa: E402
 from model import blocks, deck, figures, fit  # noqa: E402
 
 COLD, HOT = -40.0, 125.0

@@ -5,7 +5,7 @@ import pytest
 
 import crossing
 from conftest import CASES
-from measure import MeasureError
+from waveform import MeasureError
 
 
 def test_flip_known_answer():

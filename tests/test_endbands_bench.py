@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import endbands  # noqa: E402
-from measure import MeasureError, Raw  # noqa: E402
+from waveform import MeasureError, Raw  # noqa: E402
 
 HEADER = "* corner\n.param vdd=1.8\n.temp 27\n.include models.spice\n"
 

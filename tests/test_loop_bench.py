@@ -240,7 +240,7 @@ def test_ring_ic_starts_from_the_settled_nodes():
 
 
 def test_settled_nodes_keep_the_analog_top():
-    from measure import Raw
+    from waveform import Raw
     names = ["time", "v(xana.xring.vinj)", "v(xana.xring.xm1.msky#dbody)", "v(ph0)", "v(band3)", "i(vdd)"]
     kinds = ["time", "voltage", "voltage", "voltage", "voltage", "current"]
     data = np.array([[0.0, 0.9, 0.1, 0.0, 1.8, 1e-3], [1e-9, 1.07, 0.2, 1.8, 1.8, 2e-3]])
@@ -302,7 +302,7 @@ def test_window_phases_mark_unlocked_windows():
 
 
 def test_ring_against_sclk_takes_the_falling_edge():
-    from measure import Raw
+    from waveform import Raw
     # sclk at 1.4 GHz high for its first 30 %, o1 rising 0.1 ns after sclk's falling edge, every other cycle
     period = 1 / 1.4e9
     t = np.linspace(0, 20 * period, 20001)

@@ -8,7 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from model import blocks, deck  # noqa: E402
-from measure import MeasureError, Raw  # noqa: E402
+from waveform import MeasureError, Raw  # noqa: E402
 
 HEADER_NOW = """class Vlng {
     VL_OUT16(&port_out,8,0);

@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import blocks, fit  # noqa: E402
-from measure import MeasureError  # noqa: E402
+from waveform import MeasureError  # noqa: E402
 
 
 def test_zero_index_moves_against_the_detuning():

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from model import deck  # noqa: E402
-from measure import read_raw  # noqa: E402
+from waveform import read_raw  # noqa: E402
 
 F0 = {band: 400e6 * 1.07 ** band for band in range(16)}
 BASE = ({f"f0_b{band}": value for band, value in F0.items()}

@@ -5,9 +5,10 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from measure import (MeasureError, flip_code, indices_between, irregular_indices,  # noqa: E402
-                     phase_transitions, pick_phase_index, transition_gap, transitions_between, window_decisions,
-                     window_reads)
+from phase_index import (band_guess, clock_for_offset, irregular_indices, nearest_band,  # noqa: E402
+                         phase_transitions, pick_phase_index, same_state, window_decisions, window_reads,
+                         zero_detuning)
+from waveform import MeasureError  # noqa: E402
 
 VDD = 1.8
 PERIOD = 1 / 0.7e9
@@ -212,118 +213,52 @@ def test_window_reads_start_after_the_settle():
     assert [len(reads) for reads in window_reads(t, sel, q, ranges, PERIOD, VDD, settle=1.25)] == [4, 4]
 
 
-# transitions of a sweep on the whole deck
+# band and zero detuning
 
-def test_transitions_between_known_answer():
-    decisions = {index: int(20 <= index < 84) for index in range(0, 128, 8)}
-    assert transitions_between(decisions) == [(16, 24), (88, 80)]
-    decisions = {index: int(21 <= index < 85) for index in range(128)}
-    assert transitions_between(decisions) == [(20, 21), (85, 84)]
-
-
-def test_transitions_between_wraps_and_skips_unresolved():
-    decisions = {index: int(not 40 <= index < 104) for index in range(128)}
-    decisions[104] = None
-    assert transitions_between(decisions) == [(40, 39), (103, 105)]
+def test_nearest_band_picks_the_nearest_by_ratio():
+    found = {11: 660.0, 12: 702.0, 13: 745.0}
+    assert nearest_band(found, 700.0) == 12
+    assert nearest_band(found, 724.0) == 13
+    # the ratio, not the difference: 680 lies 3.0 % above 660 and 3.2 % below 702
+    assert nearest_band({11: 660.0, 12: 702.0}, 680.0) == 11
     with pytest.raises(MeasureError):
-        transitions_between({0: 1, 5: None})
+        nearest_band({}, 700.0)
+
+
+@pytest.mark.parametrize("f_band, target, band", [(545.0, 700.0, 12), (545.0, 545.0, 8), (545.0, 400.0, 3),
+                                                  (545.0, 5000.0, 15)])
+def test_band_guess(f_band, target, band):
+    assert band_guess(f_band, 8, target, 0.066) == band
+
+
+def test_zero_detuning_known_answer():
+    # 2 MHz a code, 700 MHz reached 1.5 codes above 28
+    code, gain = zero_detuning((28, 32), (697.0, 705.0), 700.0)
+    assert code == pytest.approx(29.5) and gain == pytest.approx(2.0)
+    code, gain = zero_detuning((28, 32), (697.0, 705.0), 695.0)
+    assert code == pytest.approx(27.0)
+
+
+def test_zero_detuning_order_of_codes():
+    assert zero_detuning((32, 28), (705.0, 697.0), 700.0) == pytest.approx((29.5, 2.0))
+
+
+def test_zero_detuning_needs_a_rising_dac():
     with pytest.raises(MeasureError):
-        transitions_between({0: 1, 5: 2, 9: 0})
-
-
-@pytest.mark.parametrize("pairs, gap", [([(20, 21), (85, 84)], 64), ([(85, 84), (20, 21)], 64),
-                                        ([(125, 126), (62, 61)], 64), ([(20, 21), (86, 85)], 65)])
-def test_transition_gap(pairs, gap):
-    assert transition_gap(pairs) == gap
-
-
-def test_transition_gap_needs_both_kinds():
+        zero_detuning((28, 32), (705.0, 697.0), 700.0)
     with pytest.raises(MeasureError):
-        transition_gap([(20, 21), (84, 85)])
+        zero_detuning((28, 28), (697.0, 697.0), 700.0)
 
 
-def test_indices_between():
-    assert indices_between(16, 24) == [17, 18, 19, 20, 21, 22, 23]
-    assert indices_between(120, 0) == [121, 122, 123, 124, 125, 126, 127]
-    assert indices_between(5, 6) == []
+def test_clock_for_offset():
+    # a ring 2 MHz a code faster by half a code is matched by a clock 2 MHz lower
+    assert clock_for_offset(1.4e9, 2.0, 0.5) == pytest.approx(1.398e9)
+    assert clock_for_offset(1.4e9, 2.0, -0.25) == pytest.approx(1.401e9)
 
 
-@pytest.mark.parametrize("reads, found", [
-    ({30: 0, 31: 0, 32: 1, 33: 1}, (31.5, True)),
-    ({30: 1, 31: 0, 32: 0, 33: 0}, (30.5, False)),
-    ({29: 0, 30: None, 31: 1}, (30.0, True)),
-    ({30: 1, 31: 1, 32: 1}, None),
-])
-def test_flip_code(reads, found):
-    assert flip_code(reads) == found
+# locked phase
 
-
-def test_flip_code_rejects_two_changes():
-    with pytest.raises(MeasureError):
-        flip_code({30: 0, 31: 1, 32: 0})
-
-
-def test_nearest_flip_in_both_orders():
-    from measure import nearest_flip
-    assert nearest_flip({13: 29.5, 12: 27.5}, 29.32) == 13
-    assert nearest_flip({12: 27.5, 13: 29.5}, 29.32) == 13
-    assert nearest_flip({13: 31.5, 12: 27.5}, 29.32) == 12
-    assert nearest_flip({13: 30.5, 12: 28.5}, 29.5) == 12
-    with pytest.raises(MeasureError):
-        nearest_flip({}, 29.3)
-
-
-# crossing code from the ring's phase against the clock edge
-
-PHASES = {20: 40.0, 26: 34.0, 27: 33.0, 28: 32.0, 30: 30.0, 31: 29.0, 32: 28.0}
-
-
-def test_crossing_from_dac_steps_alone():
-    from measure import crossing_from_phases
-    reads = {29: 0, 30: 1, 31: 1, 32: 1}
-    assert crossing_from_phases(PHASES, reads, []) == pytest.approx((29.5, 1.0))
-
-
-def test_crossing_from_clock_steps_placed_by_phase():
-    from measure import crossing_from_phases
-    # the clock steps moved the ring's phase less than the DAC steps they stand for, and are placed by it
-    steps = [(31.2, 0), (30.9, 0), (30.7, 0), (30.5, 0), (30.3, 1), (30.1, 1)]
-    crossing, gap = crossing_from_phases(PHASES, {29: 0, 30: 1, 31: 1}, steps)
-    assert crossing == pytest.approx(29.6) and gap == pytest.approx(0.2)
-
-
-def test_crossing_placed_past_the_end_codes():
-    from measure import crossing_from_phases
-    crossing, gap = crossing_from_phases({30: 30.0, 31: 29.0}, {30: 1, 31: 1}, [(30.5, 0), (30.25, 1)])
-    assert crossing == pytest.approx(29.625) and gap == pytest.approx(0.25)
-
-
-def test_crossing_with_the_phase_rising_with_the_code():
-    from measure import crossing_from_phases
-    rising = {code: -phase for code, phase in PHASES.items()}
-    assert crossing_from_phases(rising, {29: 0, 30: 1}, [(-30.5, 0), (-30.3, 1)])[0] == pytest.approx(29.6)
-
-
-def test_crossing_in_a_small_overlap_of_two_runs():
-    from measure import crossing_from_phases
-    # a clock step placed at 30.1 reads 0 where DAC 30 read 1
-    crossing, width = crossing_from_phases(PHASES, {29: 0, 30: 1, 31: 1}, [(29.9, 0), (29.7, 1)])
-    assert crossing == pytest.approx(30.05) and width == pytest.approx(0.1)
-
-
-@pytest.mark.parametrize("reads, steps", [
-    ({29: 0, 30: 0}, []),
-    ({29: 1, 30: 1}, [(31.5, 1)]),
-    ({29: 1, 30: 0}, []),
-    ({29: 0, 30: 1}, [(29.3, 0)]),
-])
-def test_crossing_fails_without_a_clean_flip(reads, steps):
-    from measure import crossing_from_phases
-    with pytest.raises(MeasureError):
-        crossing_from_phases(PHASES, reads, steps)
-
-
-def test_crossing_needs_a_phase_that_moves_one_way():
-    from measure import crossing_from_phases
-    with pytest.raises(MeasureError):
-        crossing_from_phases({28: 32.0, 29: 33.0, 30: 30.0}, {29: 0, 30: 1}, [])
+def test_same_state_folds_whole_input_cycles():
+    assert same_state([20.0, 200.0, -160.0, 110.5]) == pytest.approx([20.0, 20.0, 20.0, -69.5])
+    assert same_state([2717.7, 2711.5], 0.0) == pytest.approx([17.7, 11.5])
+    assert same_state([]) == []

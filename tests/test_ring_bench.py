@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import ring  # noqa: E402
-from measure import MeasureError, Raw  # noqa: E402
+from waveform import MeasureError, Raw  # noqa: E402
 
 VDD = 1.8
 

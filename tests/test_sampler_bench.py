@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import spicedeck  # noqa: E402
 import sampler  # noqa: E402
 from conftest import write_raw  # noqa: E402
-from measure import MeasureError, read_raw  # noqa: E402
+from waveform import MeasureError, read_raw  # noqa: E402
 
 FIN = 1.4e9
 PERIOD = 2 / FIN

@@ -1,10 +1,13 @@
 Measurement code
 ================
 
-``benches/measure.py`` turns ngspice raw files into the figures the benches print.
-It is product code and is imported by the other bench scripts (``from measure import ...``
-with ``benches/`` on the path). Every function raises ``MeasureError`` on input it cannot
-read, and the command line exits non-zero on it, so a broken run never yields a figure.
+The measurement code turns ngspice raw files into the figures the benches print.
+``benches/waveform.py`` holds the raw file reader and the edge and phase measurements that
+the benches share, ``benches/loop_verdict.py`` the loop bench's verdict and its command line,
+and ``benches/phase_index.py`` the band, zero-detuning and phase index arithmetic of the loop
+and sampler benches. They are product code and are imported by the bench scripts with
+``benches/`` on the path. Every function raises ``MeasureError`` on input it cannot read, and
+the command line exits non-zero on it, so a broken run never yields a figure.
 
 Raw files
 ---------
@@ -45,7 +48,7 @@ phase, because a start more than 90 degrees from a state belongs to the neighbou
 Loop verdict
 ------------
 
-``python3 benches/measure.py loop RAW --fin HZ --vdd V --preset-dac N --crossing-code C --direction up``
+``python3 benches/loop_verdict.py loop RAW --fin HZ --vdd V --preset-dac N --crossing-code C --direction up``
 reads ``inp``, ``inn``, ``ph0``, ``lock``, ``done`` and ``dac5`` to ``dac0``. The crossing code is the DAC
 code, a fraction, at which the chosen phase index's kept decision flips, measured by the loop bench in the same
 deck. ``--direction up`` says that the preset lies below it, ``down`` above it. The forwarded clock measured
@@ -107,7 +110,8 @@ output cycle (time, phase, DAC code, lock flag), as the behavioural loop's trace
 Operating point of the loop bench
 ---------------------------------
 
-The arithmetic behind the loop bench's open-loop figures lives here with its tests:
+The arithmetic behind the loop bench's open-loop figures lives in ``benches/loop_verdict.py`` and
+``benches/phase_index.py`` with their tests:
 ``window_frequencies`` (mean frequency over the last cycles of each window, refused where the period changes by
 more than 0.2 % within it), ``band_guess`` and ``nearest_band`` (nearest by ratio), ``zero_detuning`` (the code
 where f0 meets fin/2 on the line through two codes, and the gain), ``transitions_between`` and
@@ -122,7 +126,8 @@ sin 2(theta0 - theta) = (code - zero detuning) / L), and ``preset_code``.
 Tests
 -----
 
-``tests/test_measure.py`` runs in a few seconds. Raw files come from the decks in
+``tests/test_waveform.py``, ``tests/test_loop_verdict.py``, ``tests/test_phase_index.py`` and
+``tests/test_spicedeck.py`` run in a few seconds. Raw files come from the decks in
 ``tests/cases`` (``pulse.cir`` for the reader, ``loop_ideal.cir`` for the command line on an
 ideal divider with known phase, entry, lock time and codes) and from a writer in
 ``tests/conftest.py`` that builds loop records with a chosen phase history. Raw files are

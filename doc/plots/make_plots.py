@@ -14,7 +14,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from measure import crossings, decode_bus, differential_edges, first_high, output_phase, read_raw  # noqa: E402
+from waveform import crossings, decode_bus, differential_edges, first_high, output_phase, read_raw  # noqa: E402
 
 OUT = Path(__file__).resolve().parent
 BUILD = ROOT / "build/signoff"

@@ -13,7 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
-from measure import read_raw  # noqa: E402
+from waveform import read_raw  # noqa: E402
 
 FIN = 1.4e9
 SEED = 7

@@ -6,345 +6,13 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT, write_raw
-from measure import (MeasureError, adler_phase, band_guess, clock_for_offset, crossings, cycle_slips, decode_bus,
-                     differential_edges, locking_range, nearest_band, preset_code, zero_detuning, beat_frequency,
-                     first_high, loop_figures, main, output_phase, peak_to_peak,
-                     read_raw, read_raw_plots, wrap)
+from loop_verdict import (adler_phase, beat_frequency, crossing_from_phases, flip_code, indices_between,
+                          locking_range, loop_figures, main, preset_code, transition_gap, transitions_between)
+from waveform import MeasureError, crossings, differential_edges, output_phase, read_raw
 
 VDD = 1.8
 FIN = 1.4e9
 TIN = 1 / FIN
-
-
-# raw reader on ngspice's own files
-
-def test_binary_raw_from_ngspice(pulse_run):
-    raw = read_raw(pulse_run / "pulse_binary.raw")
-    assert raw.names == ["time", "v(in)", "v(out)", "v(xfilter.m)", "i(vin)"]
-    assert raw.plotname == "Transient Analysis"
-    assert np.allclose(crossings(raw.time, raw.find("in"), 0.9), [1.05e-9, 5.25e-9, 9.45e-9], atol=1e-15)
-    assert np.allclose(crossings(raw.time, raw.find("in"), 0.9, rising=False), [3.15e-9, 7.35e-9], atol=1e-15)
-    assert raw.time[0] == 0 and raw.time[-1] == pytest.approx(10e-9)
-
-    # the filter's middle node lies between its input and output
-    middle = raw.find("m")
-    assert np.all(middle <= raw.find("in").max() + 1e-9)
-    assert middle[-1] > raw.find("out")[-1]
-
-
-def test_ascii_raw_matches_binary(pulse_run):
-    binary = read_raw(pulse_run / "pulse_binary.raw")
-    ascii_ = read_raw(pulse_run / "pulse_ascii.raw")
-    assert ascii_.names == binary.names
-    assert np.allclose(ascii_.data, binary.data, rtol=1e-12, atol=1e-24)
-
-
-@pytest.mark.parametrize("name", ["filter_binary.raw", "filter_ascii.raw"])
-def test_complex_raw_from_ngspice(pulse_run, name):
-    # 2 kohm into 1 pF, so the pole is at 79.6 MHz and 159.2 MHz is twice it
-    raw = read_raw(pulse_run / name)
-    assert raw.names == ["frequency", "v(out)"] and raw.data.dtype.kind == "c"
-    frequency = raw.scale.real
-    assert np.allclose(frequency, [1e6, 80.07747e6, 159.15494e6], rtol=1e-6)
-    expected = 1 / (1 + 2j * np.pi * frequency * 2e3 * 1e-12)
-    assert np.allclose(raw.find("out"), expected, rtol=1e-9)
-    with pytest.raises(MeasureError, match="not time"):
-        raw.time
-
-
-def test_written_raw_round_trip(tmp_path):
-    time = np.linspace(0, 1e-9, 11)
-    columns = [time, 0.1 * np.arange(11), -np.arange(11.0)]
-    for binary in (True, False):
-        path = write_raw(tmp_path / f"round_{binary}.raw", ["time", "v(a)", "b"], columns, binary=binary)
-        raw = read_raw(path)
-        assert np.allclose(raw["v(a)"], columns[1], rtol=1e-14, atol=0)
-        assert np.allclose(raw.find("b"), columns[2], rtol=1e-14, atol=0)
-
-
-def test_missing_raw_fails(tmp_path):
-    with pytest.raises(MeasureError):
-        read_raw(tmp_path / "absent.raw")
-
-
-def test_empty_raw_fails(tmp_path):
-    (tmp_path / "empty.raw").write_bytes(b"")
-    with pytest.raises(MeasureError):
-        read_raw(tmp_path / "empty.raw")
-
-
-@pytest.mark.parametrize("cut", [1, 8, 800])
-def test_truncated_binary_fails(pulse_run, tmp_path, cut):
-    content = (pulse_run / "pulse_binary.raw").read_bytes()
-    (tmp_path / "cut.raw").write_bytes(content[:-cut])
-    with pytest.raises(MeasureError, match="truncated"):
-        read_raw(tmp_path / "cut.raw")
-
-
-def test_truncated_ascii_fails(pulse_run, tmp_path):
-    content = (pulse_run / "pulse_ascii.raw").read_bytes()
-    (tmp_path / "cut.raw").write_bytes(content[: len(content) * 2 // 3])
-    with pytest.raises(MeasureError, match="truncated"):
-        read_raw(tmp_path / "cut.raw")
-
-
-@pytest.mark.parametrize("old, new", [
-    (b"No. Points: 1", b"No. Points: x"),
-    (b"No. Variables: 5", b"No. Variables: 4"),
-    (b"Flags: real", b"Flags: unknown"),
-    (b"\t2\tv(out)", b"\t7\tv(out)"),
-    (b"Binary:", b"Bogus"),
-])
-def test_garbled_header_fails(pulse_run, tmp_path, old, new):
-    content = (pulse_run / "pulse_binary.raw").read_bytes()
-    assert old in content
-    (tmp_path / "bad.raw").write_bytes(content.replace(old, new, 1))
-    with pytest.raises(MeasureError):
-        read_raw(tmp_path / "bad.raw")
-
-
-def test_garbled_values_fail(pulse_run, tmp_path):
-    content = (pulse_run / "pulse_ascii.raw").read_bytes()
-    start = content.index(b"Values:")
-    garbled = content[:start] + content[start:].replace(b"e-", b"q-", 1)
-    (tmp_path / "bad.raw").write_bytes(garbled)
-    with pytest.raises(MeasureError):
-        read_raw(tmp_path / "bad.raw")
-
-
-def test_random_bytes_fail(tmp_path):
-    (tmp_path / "noise.raw").write_bytes(np.random.default_rng(1).bytes(4096))
-    with pytest.raises(MeasureError):
-        read_raw(tmp_path / "noise.raw")
-
-
-def test_trailing_bytes_fail(pulse_run, tmp_path):
-    content = (pulse_run / "pulse_binary.raw").read_bytes()
-    (tmp_path / "long.raw").write_bytes(content + b"\x01\x02\x03")
-    with pytest.raises(MeasureError):
-        read_raw(tmp_path / "long.raw")
-
-
-def test_non_finite_data_fails(tmp_path):
-    path = write_raw(tmp_path / "nan.raw", ["time", "v(a)"], [[0, 1, 2], [0, math.nan, 1]])
-    with pytest.raises(MeasureError, match="non-finite"):
-        read_raw(path)
-
-
-def test_backward_time_fails(tmp_path):
-    path = write_raw(tmp_path / "back.raw", ["time", "v(a)"], [[0, 2, 1], [0, 1, 2]])
-    with pytest.raises(MeasureError, match="backwards"):
-        read_raw(path)
-
-
-def test_several_plots_need_a_choice(tmp_path):
-    path = tmp_path / "two.raw"
-    write_raw(path, ["time", "v(a)"], [[0, 1], [1, 1]], plotname="first")
-    write_raw(path, ["time", "v(a)"], [[0, 1], [2, 2]], binary=False, plotname="second")
-    assert [plot.plotname for plot in read_raw_plots(path)] == ["first", "second"]
-    with pytest.raises(MeasureError, match="2 plots"):
-        read_raw(path)
-    assert read_raw(path, plot=1)["v(a)"][0] == 2
-
-
-# vector names
-
-def names_raw(path, names, kinds=None):
-    columns = [np.arange(3.0)] + [np.full(3, float(index)) for index in range(1, len(names))]
-    return read_raw(write_raw(path, names, columns, kinds=kinds))
-
-
-@pytest.mark.parametrize("query", ["ph0", "v(ph0)", "PH0", "V(ph0)"])
-def test_find_plain_and_wrapped(tmp_path, query):
-    for index, stored in enumerate(("v(ph0)", "ph0")):
-        raw = names_raw(tmp_path / f"names{index}.raw", ["time", "v(lock)", stored])
-        assert raw.find(query)[0] == 2
-
-
-def test_find_below_subcircuit(tmp_path):
-    raw = names_raw(tmp_path / "names.raw", ["time", "v(xtop.xbuf.ph0)", "v(xtop.ph0b)"])
-    assert raw.find("ph0")[0] == 1
-    assert raw.find("ph0b")[0] == 2
-    assert raw.matches["ph0"] == "v(xtop.xbuf.ph0)"
-
-
-def test_find_prefers_top_level(tmp_path):
-    raw = names_raw(tmp_path / "names.raw", ["time", "v(xtop.ph0)", "v(ph0)"])
-    assert raw.find("ph0")[0] == 2
-
-
-def test_find_ambiguous_fails(tmp_path):
-    raw = names_raw(tmp_path / "names.raw", ["time", "v(xa.ph0)", "v(xb.ph0)"])
-    with pytest.raises(MeasureError, match="ambiguous"):
-        raw.find("ph0")
-
-
-def test_find_skips_currents_and_missing(tmp_path):
-    raw = names_raw(tmp_path / "names.raw", ["time", "i(lock)", "lock#branch"], kinds=["time", "current", "current"])
-    with pytest.raises(MeasureError, match="no voltage"):
-        raw.find("lock")
-
-
-def test_find_rejects_partial_names(tmp_path):
-    raw = names_raw(tmp_path / "names.raw", ["time", "v(xph0)", "v(ph00)"])
-    with pytest.raises(MeasureError):
-        raw.find("ph0")
-
-
-# crossings
-
-def test_crossings_of_a_sine():
-    period = 1.6e-9
-    t = np.linspace(0, 4 * period, 801)
-    v = 0.9 + 0.8 * np.sin(2 * np.pi * t / period - 0.3)
-    delay = 0.3 / (2 * np.pi) * period
-    rising = crossings(t, v, 0.9)
-    falling = crossings(t, v, 0.9, rising=False)
-    assert np.allclose(rising, delay + period * np.arange(4), atol=period * 1e-4)
-    assert np.allclose(falling, delay + period * (np.arange(4) + 0.5), atol=period * 1e-4)
-
-
-def test_crossings_interpolate_a_ramp():
-    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
-    v = np.array([0.0, 0.0, 1.0, 1.0, 0.0])
-    assert np.allclose(crossings(t, v, 0.25), [1.25])
-    assert np.allclose(crossings(t, v, 0.25, rising=False), [3.75])
-    assert np.allclose(crossings(t, v, 0.75), [1.75])
-
-
-def test_crossings_count_a_touch_once():
-    t = np.arange(5.0)
-    v = np.array([0.0, 1.0, 2.0, 1.0, 0.0])
-    assert np.allclose(crossings(t, v, 1.0), [1.0])
-    assert np.allclose(crossings(t, v, 1.0, rising=False), [3.0])
-
-
-@pytest.mark.parametrize("t, v", [
-    ([0, 1, 2], [0, 1]),
-    ([0], [0]),
-    ([0, 1, 2], [0, math.nan, 1]),
-    ([0, 2, 1], [0, 1, 0]),
-])
-def test_crossings_reject_bad_waveforms(t, v):
-    with pytest.raises(MeasureError):
-        crossings(t, v, 0.5)
-
-
-def test_differential_edges():
-    t = np.linspace(0, 3 * TIN, 301)
-    positive = 0.9 + 0.3 * np.sin(2 * np.pi * FIN * t)
-    negative = 0.9 - 0.3 * np.sin(2 * np.pi * FIN * t)
-    rising = differential_edges(t, positive, negative)
-    falling = differential_edges(t, positive, negative, rising=False)
-    assert np.allclose(rising, [TIN, 2 * TIN], atol=TIN * 1e-4)
-    assert np.allclose(falling, [0.5 * TIN, 1.5 * TIN, 2.5 * TIN], atol=TIN * 1e-4)
-    assert np.allclose(differential_edges(t, negative, positive), falling)
-
-
-# bus decoding
-
-def test_decode_bus_msb_first():
-    t = np.array([0.0, 1.0, 1.1, 3.0])
-    high = np.full(4, VDD)
-    low = np.zeros(4)
-    step = np.array([0, 0, VDD, VDD])
-    bits = [high, low, step, low, low, low]
-    assert list(decode_bus(t, bits, [0.5, 2.0], VDD)) == [32, 40]
-    assert list(decode_bus(t, bits[::-1], [0.5, 2.0], VDD)) == [1, 5]
-
-
-def test_decode_bus_threshold_is_half_vdd():
-    t = np.array([0.0, 1.0])
-    assert decode_bus(t, [np.full(2, 0.91)], [0.5], VDD)[0] == 1
-    assert decode_bus(t, [np.full(2, 0.89)], [0.5], VDD)[0] == 0
-
-
-# phase of a divide-by-two
-
-def input_edges(count=200, start=0.1e-9):
-    return start + TIN * np.arange(count)
-
-
-@pytest.mark.parametrize("lag, expected", [(0.25, 45.0), (0.75, 135.0), (1.25, 225.0), (1.9, 342.0)])
-def test_phase_of_a_lagging_output(lag, expected):
-    edges = input_edges()
-    outputs = edges[0] + TIN * (2 * np.arange(90) + lag)
-    times, phase = output_phase(outputs, edges)
-    assert np.allclose(times, outputs)
-    assert np.allclose(phase, expected, atol=1e-9)
-
-
-def test_phase_drift_of_a_slow_output():
-    edges = input_edges()
-    # each output cycle 1 % of an input cycle long, so 1.8 output degrees a cycle
-    outputs = edges[0] + TIN * (0.1 + 2.01 * np.arange(90))
-    _, phase = output_phase(outputs, edges)
-    assert np.allclose(np.diff(phase), 1.8, atol=1e-9)
-    assert phase[0] == pytest.approx(18.0)
-
-
-def test_phase_drops_edges_outside_the_input():
-    edges = input_edges(20)
-    outputs = edges[0] + TIN * (2 * np.arange(-2, 14) + 0.5)
-    times, phase = output_phase(outputs, edges)
-    assert len(times) == 10 and times[0] == pytest.approx(edges[0] + 0.5 * TIN)
-    assert np.allclose(phase, 90.0)
-
-
-def test_phase_needs_rising_edges():
-    with pytest.raises(MeasureError):
-        output_phase([1.0, 2.0], [1.0])
-    with pytest.raises(MeasureError):
-        output_phase([2.0, 1.0], [0.0, 1.0, 2.0, 3.0])
-
-
-@pytest.mark.parametrize("phase, slips", [
-    ([0, 90, 179, 90, 0, -179, 0], 0),
-    ([0, 60, 120, 180, 240, 300, 360, 420, 540], 3),
-    ([0, -60, -120, -180, -240, -300, -360, -420, -540], 3),
-    ([20, 20, 200, 200], 1),
-    ([20, 200, 20], 2),
-    ([20, 380, 380], 2),
-    ([], 0),
-])
-def test_cycle_slips(phase, slips):
-    assert cycle_slips(phase) == slips
-
-
-@pytest.mark.parametrize("phase, centre, slips", [
-    ([50, 26, 206, 200], None, 0),
-    ([50, 26, 206, 200], 20, 1),
-    ([-50, -26, -206, -200], -20, 1),
-    ([120, 150, 200, 200], 20, 0),
-    ([100, 60, 25, 20], 200, 0),
-    ([80, 120, 190, 200], 20, 1),
-])
-def test_cycle_slips_against_a_lock_state(phase, centre, slips):
-    assert cycle_slips(phase, centre=centre) == slips
-
-
-@pytest.mark.parametrize("values, expected", [
-    ([1, 5, 3], 4), ([5, 1, 3], 4), ([3, 1, 5], 4), ([-2, -7], 5), ([-7, -2], 5),
-])
-def test_peak_to_peak(values, expected):
-    assert peak_to_peak(values) == expected
-
-
-def test_peak_to_peak_of_nothing_fails():
-    with pytest.raises(MeasureError):
-        peak_to_peak([])
-
-
-@pytest.mark.parametrize("angle, expected", [(30, 30), (150, -30), (-150, 30), (210, 30), (90, -90)])
-def test_wrap(angle, expected):
-    assert wrap(angle) == pytest.approx(expected)
-
-
-def test_first_high():
-    t = np.array([0.0, 1.0, 2.0, 3.0])
-    assert first_high(t, np.array([0, 0, VDD, VDD]), VDD) == pytest.approx(1.5)
-    assert first_high(t, np.array([VDD, 0, VDD, VDD]), VDD) == 0.0
-    assert first_high(t, np.zeros(4), VDD) is None
 
 
 # closed loop on written waveforms
@@ -590,19 +258,19 @@ def test_loop_rejects_wrong_vdd(tmp_path):
     ([30], [], math.nan),
 ])
 def test_turning_points(codes, points, mean):
-    from measure import end_code, turning_points
+    from loop_verdict import end_code, turning_points
     assert turning_points(codes) == points
     assert end_code(codes) == pytest.approx(mean, nan_ok=True)
 
 
 def test_end_code_is_a_mean_not_a_sum_or_the_last_point():
-    from measure import end_code
+    from loop_verdict import end_code
     assert end_code([20, 30, 10]) == 20.0
     assert end_code([20, 40, 36]) == 38.0
 
 
 def verdict_series(cycles=300, phase=lambda j: 20.0, flag_from=100, codes=None, **options):
-    from measure import loop_verdict
+    from loop_verdict import loop_verdict
     series = [phase(j) for j in range(cycles)]
     flags = [j >= flag_from for j in range(cycles)]
     options = {"preset": 24, "crossing": CROSSING, "direction": 1, **options}
@@ -639,7 +307,7 @@ def test_verdict_preset_at_least_eight_codes_on_its_side(preset, direction, lock
 
 
 def test_verdict_random_sampler_trace():
-    from measure import trace_verdict
+    from loop_verdict import trace_verdict
     # written by tests/cases/random_sampler_trace.py: the behavioural loop with a seeded coin for a sampler
     locked, reasons, figures = trace_verdict(CASES / "random_sampler_trace.csv", 24, 32.4, 1)
     assert locked == 0
@@ -647,7 +315,7 @@ def test_verdict_random_sampler_trace():
 
 
 def test_verdict_behavioural_trace_locks():
-    from measure import trace_verdict
+    from loop_verdict import trace_verdict
     # written by the same script with the behavioural sampler in place
     locked, reasons, _ = trace_verdict(CASES / "behavioural_trace.csv", 24, 32.4, 1)
     assert (locked, reasons) == (1, [])
@@ -656,14 +324,14 @@ def test_verdict_behavioural_trace_locks():
 @pytest.mark.parametrize("text", ["", "1.0,2.0,30\n", "1.0,2.0,30,2\n", "1.0,x,30,1\n2.0,1,30,1\n",
                                   "2.0,1,30,1\n1.0,1,30,1\n", "1.0,nan,30,1\n2.0,1,30,1\n"])
 def test_trace_garbled(tmp_path, text):
-    from measure import read_trace
+    from loop_verdict import read_trace
     (tmp_path / "trace.csv").write_text(text)
     with pytest.raises(MeasureError):
         read_trace(tmp_path / "trace.csv")
 
 
 def test_trace_missing(tmp_path):
-    from measure import read_trace
+    from loop_verdict import read_trace
     with pytest.raises(MeasureError):
         read_trace(tmp_path / "absent.csv")
 
@@ -674,7 +342,7 @@ LOOP_ARGS = ["--fin", "1.4e9", "--vdd", "1.8", "--preset-dac", "24", "--crossing
 
 
 def test_cli_on_ngspice_run(loop_run):
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "loop",
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "loop_verdict.py"), "loop",
                              str(loop_run / "loop.raw")] + LOOP_ARGS,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
@@ -685,8 +353,8 @@ def test_cli_on_ngspice_run(loop_run):
     assert figures["locked"] == "1" and figures["slips"] == "0"
     assert float(figures["phase_pp_deg"]) < 0.01
     assert (figures["dac_start"], figures["dac_end"]) == ("24", "32")
-    assert "measure: dac_trace 24,33,32\n" in result.stderr
-    assert "measure: dac_trace_ns " in result.stderr and ",150.1,200.1\n" in result.stderr
+    assert "loop_verdict: dac_trace 24,33,32\n" in result.stderr
+    assert "loop_verdict: dac_trace_ns " in result.stderr and ",150.1,200.1\n" in result.stderr
     assert float(figures["dac_end_mean"]) == 32.5
     assert float(figures["lock_time_ns"]) == pytest.approx(90.0, abs=1e-3)
     assert abs(float(figures["phase_start_deg"])) < 0.01
@@ -737,35 +405,6 @@ def test_cli_prints_why_not_locked(tmp_path, capsys):
     assert "locked = 0" in captured.out and "not locked: the last two turning points" in captured.err
 
 
-def test_run_bench_exits_with_the_status_of_main():
-    from measure import run_bench
-    with pytest.raises(SystemExit) as done:
-        run_bench(lambda: 0, "test bench", (MeasureError,))
-    assert done.value.code == 0
-
-
-def test_run_bench_prints_a_listed_error_and_fails(capsys):
-    from measure import run_bench
-
-    def broken():
-        raise MeasureError("no edge")
-
-    with pytest.raises(SystemExit) as done:
-        run_bench(broken, "test bench", (MeasureError,))
-    assert done.value.code == 1
-    assert "test bench: no edge" in capsys.readouterr().err
-
-
-def test_run_bench_lets_an_unlisted_error_through():
-    from measure import run_bench
-
-    def broken():
-        raise KeyError("missing")
-
-    with pytest.raises(KeyError):
-        run_bench(broken, "test bench", (MeasureError,))
-
-
 # operating point of the open-loop runs
 
 def beating_edges(frequency, beat_with, depth, stop=80e-9, start=0.3e-9):
@@ -803,46 +442,7 @@ def test_beat_frequency_needs_enough_edges():
         beat_frequency(np.arange(0, 5) * 1.5e-9, (0.0, 10e-9), 700e6, 8)
 
 
-def test_nearest_band_picks_the_nearest_by_ratio():
-    found = {11: 660.0, 12: 702.0, 13: 745.0}
-    assert nearest_band(found, 700.0) == 12
-    assert nearest_band(found, 724.0) == 13
-    # the ratio, not the difference: 680 lies 3.0 % above 660 and 3.2 % below 702
-    assert nearest_band({11: 660.0, 12: 702.0}, 680.0) == 11
-    with pytest.raises(MeasureError):
-        nearest_band({}, 700.0)
-
-
-@pytest.mark.parametrize("f_band, target, band", [(545.0, 700.0, 12), (545.0, 545.0, 8), (545.0, 400.0, 3),
-                                                  (545.0, 5000.0, 15)])
-def test_band_guess(f_band, target, band):
-    assert band_guess(f_band, 8, target, 0.066) == band
-
-
-def test_zero_detuning_known_answer():
-    # 2 MHz a code, 700 MHz reached 1.5 codes above 28
-    code, gain = zero_detuning((28, 32), (697.0, 705.0), 700.0)
-    assert code == pytest.approx(29.5) and gain == pytest.approx(2.0)
-    code, gain = zero_detuning((28, 32), (697.0, 705.0), 695.0)
-    assert code == pytest.approx(27.0)
-
-
-def test_zero_detuning_order_of_codes():
-    assert zero_detuning((32, 28), (705.0, 697.0), 700.0) == pytest.approx((29.5, 2.0))
-
-
-def test_zero_detuning_needs_a_rising_dac():
-    with pytest.raises(MeasureError):
-        zero_detuning((28, 32), (705.0, 697.0), 700.0)
-    with pytest.raises(MeasureError):
-        zero_detuning((28, 28), (697.0, 697.0), 700.0)
-
-
-def test_clock_for_offset():
-    # a ring 2 MHz a code faster by half a code is matched by a clock 2 MHz lower
-    assert clock_for_offset(1.4e9, 2.0, 0.5) == pytest.approx(1.398e9)
-    assert clock_for_offset(1.4e9, 2.0, -0.25) == pytest.approx(1.401e9)
-
+# crossing code and locking range
 
 def test_adler_phase_known_answer():
     # half the range above zero detuning, sin 2 theta = 0.5: 15 degrees ahead
@@ -889,18 +489,128 @@ def test_preset_code_inside_the_dac():
 
 
 def test_residual_detuning_sign_and_scale():
-    from measure import residual_detuning
+    from loop_verdict import residual_detuning
     assert residual_detuning(29.94, 29.32, 28.0) == pytest.approx(0.62 / 28.0)
     assert residual_detuning(28.7, 29.32, 28.0) == pytest.approx(-0.62 / 28.0)
     with pytest.raises(MeasureError):
         residual_detuning(29.9, 29.3, 0.0)
 
 
-def test_same_state_folds_whole_input_cycles():
-    from measure import same_state
-    assert same_state([20.0, 200.0, -160.0, 110.5]) == pytest.approx([20.0, 20.0, 20.0, -69.5])
-    assert same_state([2717.7, 2711.5], 0.0) == pytest.approx([17.7, 11.5])
-    assert same_state([]) == []
+# transitions of a sweep on the whole deck
+
+def test_transitions_between_known_answer():
+    decisions = {index: int(20 <= index < 84) for index in range(0, 128, 8)}
+    assert transitions_between(decisions) == [(16, 24), (88, 80)]
+    decisions = {index: int(21 <= index < 85) for index in range(128)}
+    assert transitions_between(decisions) == [(20, 21), (85, 84)]
+
+
+def test_transitions_between_wraps_and_skips_unresolved():
+    decisions = {index: int(not 40 <= index < 104) for index in range(128)}
+    decisions[104] = None
+    assert transitions_between(decisions) == [(40, 39), (103, 105)]
+    with pytest.raises(MeasureError):
+        transitions_between({0: 1, 5: None})
+    with pytest.raises(MeasureError):
+        transitions_between({0: 1, 5: 2, 9: 0})
+
+
+@pytest.mark.parametrize("pairs, gap", [([(20, 21), (85, 84)], 64), ([(85, 84), (20, 21)], 64),
+                                        ([(125, 126), (62, 61)], 64), ([(20, 21), (86, 85)], 65)])
+def test_transition_gap(pairs, gap):
+    assert transition_gap(pairs) == gap
+
+
+def test_transition_gap_needs_both_kinds():
+    with pytest.raises(MeasureError):
+        transition_gap([(20, 21), (84, 85)])
+
+
+def test_indices_between():
+    assert indices_between(16, 24) == [17, 18, 19, 20, 21, 22, 23]
+    assert indices_between(120, 0) == [121, 122, 123, 124, 125, 126, 127]
+    assert indices_between(5, 6) == []
+
+
+@pytest.mark.parametrize("reads, found", [
+    ({30: 0, 31: 0, 32: 1, 33: 1}, (31.5, True)),
+    ({30: 1, 31: 0, 32: 0, 33: 0}, (30.5, False)),
+    ({29: 0, 30: None, 31: 1}, (30.0, True)),
+    ({30: 1, 31: 1, 32: 1}, None),
+])
+def test_flip_code(reads, found):
+    assert flip_code(reads) == found
+
+
+def test_flip_code_rejects_two_changes():
+    with pytest.raises(MeasureError):
+        flip_code({30: 0, 31: 1, 32: 0})
+
+
+def test_nearest_flip_in_both_orders():
+    from loop_verdict import nearest_flip
+    assert nearest_flip({13: 29.5, 12: 27.5}, 29.32) == 13
+    assert nearest_flip({12: 27.5, 13: 29.5}, 29.32) == 13
+    assert nearest_flip({13: 31.5, 12: 27.5}, 29.32) == 12
+    assert nearest_flip({13: 30.5, 12: 28.5}, 29.5) == 12
+    with pytest.raises(MeasureError):
+        nearest_flip({}, 29.3)
+
+
+# crossing code from the ring's phase against the clock edge
+
+PHASES = {20: 40.0, 26: 34.0, 27: 33.0, 28: 32.0, 30: 30.0, 31: 29.0, 32: 28.0}
+
+
+def test_crossing_from_dac_steps_alone():
+    from loop_verdict import crossing_from_phases
+    reads = {29: 0, 30: 1, 31: 1, 32: 1}
+    assert crossing_from_phases(PHASES, reads, []) == pytest.approx((29.5, 1.0))
+
+
+def test_crossing_from_clock_steps_placed_by_phase():
+    from loop_verdict import crossing_from_phases
+    # the clock steps moved the ring's phase less than the DAC steps they stand for, and are placed by it
+    steps = [(31.2, 0), (30.9, 0), (30.7, 0), (30.5, 0), (30.3, 1), (30.1, 1)]
+    crossing, gap = crossing_from_phases(PHASES, {29: 0, 30: 1, 31: 1}, steps)
+    assert crossing == pytest.approx(29.6) and gap == pytest.approx(0.2)
+
+
+def test_crossing_placed_past_the_end_codes():
+    from loop_verdict import crossing_from_phases
+    crossing, gap = crossing_from_phases({30: 30.0, 31: 29.0}, {30: 1, 31: 1}, [(30.5, 0), (30.25, 1)])
+    assert crossing == pytest.approx(29.625) and gap == pytest.approx(0.25)
+
+
+def test_crossing_with_the_phase_rising_with_the_code():
+    from loop_verdict import crossing_from_phases
+    rising = {code: -phase for code, phase in PHASES.items()}
+    assert crossing_from_phases(rising, {29: 0, 30: 1}, [(-30.5, 0), (-30.3, 1)])[0] == pytest.approx(29.6)
+
+
+def test_crossing_in_a_small_overlap_of_two_runs():
+    from loop_verdict import crossing_from_phases
+    # a clock step placed at 30.1 reads 0 where DAC 30 read 1
+    crossing, width = crossing_from_phases(PHASES, {29: 0, 30: 1, 31: 1}, [(29.9, 0), (29.7, 1)])
+    assert crossing == pytest.approx(30.05) and width == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("reads, steps", [
+    ({29: 0, 30: 0}, []),
+    ({29: 1, 30: 1}, [(31.5, 1)]),
+    ({29: 1, 30: 0}, []),
+    ({29: 0, 30: 1}, [(29.3, 0)]),
+])
+def test_crossing_fails_without_a_clean_flip(reads, steps):
+    from loop_verdict import crossing_from_phases
+    with pytest.raises(MeasureError):
+        crossing_from_phases(PHASES, reads, steps)
+
+
+def test_crossing_needs_a_phase_that_moves_one_way():
+    from loop_verdict import crossing_from_phases
+    with pytest.raises(MeasureError):
+        crossing_from_phases({28: 32.0, 29: 33.0, 30: 30.0}, {29: 0, 30: 1}, [])
 
 
 # the specification's two runs: the model's settling run and the reference cycles on transistors
@@ -920,7 +630,7 @@ def settled_theta(x):
 
 
 def test_settling_run_locks():
-    from measure import settling_figures
+    from loop_verdict import settling_figures
     t, theta, events, bus = model_run(settled_theta)
     figures, reasons, codes = settling_figures(t, theta, events, bus, FIN, 24, CROSSING, 1)
     assert reasons == [] and figures["locked"] == 1
@@ -931,7 +641,7 @@ def test_settling_run_locks():
 
 
 def test_settling_run_judged_up_to_the_finish():
-    from measure import settling_figures
+    from loop_verdict import settling_figures
     # a slip after the finish is not judged; one before it is
     def slipped(when):
         return lambda x: settled_theta(x) + (math.pi if x > when else 0.0)
@@ -943,7 +653,7 @@ def test_settling_run_judged_up_to_the_finish():
 
 
 def test_settling_run_output_phase_sign():
-    from measure import cycle_phases
+    from loop_verdict import cycle_phases
     t = np.arange(0.0, 20e-9, 0.1e-9)
     times, phase = cycle_phases(t, np.radians(0.5 * t / 1e-9), 2e-9, 12e-9, FIN)
     # cycles of two input periods, a leading ring's phase falls
@@ -954,7 +664,7 @@ def test_settling_run_output_phase_sign():
 
 
 def test_settling_run_ends_far_from_the_crossing():
-    from measure import settling_figures
+    from loop_verdict import settling_figures
     codes = [(0.0, 24)] + [(100e-9 + 91e-9 * n, 24 + n) for n in range(1, 5)] + [(600e-9, 27)]
     t, theta, events, bus = model_run(settled_theta, codes=codes)
     figures, reasons, _ = settling_figures(t, theta, events, bus, FIN, 24, CROSSING, 1)
@@ -963,7 +673,7 @@ def test_settling_run_ends_far_from_the_crossing():
 
 
 def test_settling_run_from_above():
-    from measure import settling_figures
+    from loop_verdict import settling_figures
     codes = [(0.0, 41)] + [(100e-9 + 91e-9 * n, 41 - n) for n in range(1, 10)] + [(950e-9, 33)]
     t, theta, events, bus = model_run(settled_theta, codes=codes)
     figures, reasons, _ = settling_figures(t, theta, events, bus, FIN, 41, CROSSING, -1)
@@ -973,7 +683,7 @@ def test_settling_run_from_above():
 
 
 def test_settling_run_unfinished_or_garbled():
-    from measure import settling_figures
+    from loop_verdict import settling_figures
     t, theta, events, bus = model_run(settled_theta, finish_at=None)
     figures, reasons, _ = settling_figures(t, theta, events, bus, FIN, 24, CROSSING, 1)
     assert figures["locked"] == 0 and any("finish never rose" in reason for reason in reasons)
@@ -988,14 +698,14 @@ def test_settling_run_unfinished_or_garbled():
 
 
 def test_flag_over_cycles_needs_the_whole_cycle():
-    from measure import flag_over_cycles
+    from loop_verdict import flag_over_cycles
     trace = [(0.0, 0), (2.5e-9, 1), (6.2e-9, 0), (6.4e-9, 1)]
     assert flag_over_cycles(trace, [0.0, 2e-9, 4e-9, 6e-9, 8e-9]) == [False, False, True, False]
     assert flag_over_cycles(trace, [2.5e-9, 4e-9]) == [True]
 
 
 def test_codes_between():
-    from measure import codes_between
+    from loop_verdict import codes_between
     bus = [(0.0, 0), (5e-9, 24), (10e-9, 25), (20e-9, 25), (30e-9, 24)]
     assert codes_between(bus, 6e-9, 40e-9) == [24, 25, 24]
     assert codes_between(bus, 6e-9, 15e-9) == [24, 25]
@@ -1007,13 +717,13 @@ def test_codes_between():
                                                      ([32, 33, 34], 32.3, 0), ([31, 30], 32.3, 0),
                                                      ([30, 31], 31.4, 1), ([29], 31.4, 0)])
 def test_reference_dac_near_the_crossing(codes, crossing, locked):
-    from measure import reference_verdict
+    from loop_verdict import reference_verdict
     result, reasons, figures = reference_verdict([20.0] * 81, codes, crossing, 80)
     assert result == locked and figures["dac_offset_max"] == pytest.approx(max(abs(c - crossing) for c in codes))
 
 
 def test_reference_phase_and_slips():
-    from measure import reference_verdict
+    from loop_verdict import reference_verdict
     wobble = [20.0 + 4.9 * math.sin(j) for j in range(81)]
     assert reference_verdict(wobble, [32], 32.3, 80)[0] == 1
     wide = [20.0 + 5.1 * math.sin(j) for j in range(81)]
@@ -1031,7 +741,7 @@ def test_reference_phase_and_slips():
 
 
 def test_reference_run_from_a_raw(tmp_path):
-    from measure import reference_figures
+    from loop_verdict import reference_figures
     # entered at 5 ns at code 32, one update to 33 after eight logic clocks
     steps = ((0.0, 32), (5e-9 + 8 * 16 * TIN, 33))
     path = write_loop(tmp_path / "reference.raw", lambda j: 20.0, lock_steps=((0.0, 0),), dac_steps=steps, cycles=90)

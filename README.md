@@ -137,7 +137,7 @@ limit.
 | folder | contents |
 |---|---|
 | spice/ | one block a file, and beiquad_analog.sp, the analog top level that the benches include |
-| benches/ | one bench a file behind the rows, design.toml with the block benches that feed none, spicedeck.py with the deck pieces and the ngspice runner that several benches share, measure.py with the measurement code, and the co-simulation wrapper |
+| benches/ | one bench a file behind the rows, design.toml with the block benches that feed none, spicedeck.py with the deck pieces and the ngspice runner that several benches share, waveform.py with the raw file reader and the edge and phase measurements, phase_index.py with the band, zero-detuning and phase index arithmetic that the loop and sampler benches share, loop_verdict.py with the loop bench's verdict and its command line, and the co-simulation wrapper |
 | rtl/, tb/ | the logic in SystemVerilog and its bench |
 | model/ | the behavioural model: Verilog-A ring and trim path, deck writer, block runs, fit and figures |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
