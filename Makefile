@@ -4,9 +4,11 @@ CORNER ?= tt
 BLOCKS := ring rx bias phase_buf strongarm quad_det div8
 ROWS := endbands sampler
 
+PYTHON_EXE ?= python3
+
 MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all deps cosim model model-bench test logic loop loop-open loop-behavioural blocks $(BLOCKS) $(ROWS) signoff plots clean
+.PHONY: all deps cosim model layout layout-plot model-bench test logic loop loop-open loop-behavioural blocks $(BLOCKS) $(ROWS) signoff plots clean
 
 all: cosim test
 
@@ -24,6 +26,15 @@ build/model/%.osdi: model/%.va
 	openvaf $< -o $@
 
 model: $(MODELS)
+
+# the ring core's layout, drawn by its klayout.db script
+build/layout/ring_core.gds: layout/ring_core.py spice/ring_core.sp
+	$(PYTHON_EXE) layout/ring_core.py
+
+layout: build/layout/ring_core.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) doc/plots/draw_layout.py
 
 # measurement code, then the logic bench in Verilator and Icarus
 test: deps

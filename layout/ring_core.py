@@ -344,9 +344,6 @@ def tap_strip(drawing, x1, x2, y, pmos, net):
 
 def main():
     ports, devices = read_netlist(NETLIST)
-    swaps = {}
-    for name, (pin, net) in swaps.items():
-        devices[name].pins[pin] = net
 
     stage1_dac = ["xm1d4", "xm1d3", "xm1d2", "xm1d1", "xm1d0"]
     stage1_switch = []

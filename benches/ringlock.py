@@ -1,0 +1,214 @@
+#!/usr/bin/env python3
+"""Highest forwarded clock held in lock by the extracted ring core at band 15, DAC 63, at one corner."""
+import math
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from spicedeck import BenchError, analog_top, cpu_seconds, env, ngspice  # noqa: E402
+from endbands import RING_PORTS, check_ring_ports, top_wire  # noqa: E402
+from measure import (MeasureError, crossings, cycle_slips, differential_edges, output_phase, read_raw,  # noqa: E402
+                     run_bench)
+from spicedeck import subckt_lines  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+BAND = 15
+DAC = 63
+STEPS_PER_CYCLE = 50
+CLOCK_EDGE = 60e-12
+# the receiver's output buffer ends in an inverter of nfet 1.8 um and pfet 4 um, about this on resistance
+SOURCE_OHMS = 1200
+# the free-running run settles the bias. The first locked run starts from its last point and pulls in over
+# tens of ns (at tt the phase still crept 3 degrees over 16 cycles after 60 ns); every later run starts from the
+# last point of the highest locked run so far, which ends on a rising edge of its clock, so the ring holds its
+# lock through a static step of the clock.
+FREE_NS = 30.0
+FREE_STEP_PS = 15.0
+FIRST_NS = 80.0
+LOCK_NS = 30.0
+# lock is judged on the last output cycles of a run: no slip, and the phase against the input moves less
+# than the limit peak to peak
+JUDGED_CYCLES = 16
+SPREAD_DEG = 4.0
+# the bracket starts from the free-running f0, moves out while an end is on the wrong side, and is closed by
+# bisection
+LOW_DETUNING = 0.01
+HIGH_DETUNING = 0.12
+WIDEN = 1.06
+WIDEN_MAX = 3
+RESOLUTION_HZ = 4e6
+
+TOP = """
+vsup vdd 0 {vdd}
+xbias vdd 0 vbn vbp vdd bias
+vb3 band3 0 {vdd}
+vb2 band2 0 {vdd}
+vb1 band1 0 {vdd}
+vb0 band0 0 {vdd}
+vd5 dac5 0 {vdd}
+vd4 dac4 0 {vdd}
+vd3 dac3 0 {vdd}
+vd2 dac2 0 {vdd}
+vd1 dac1 0 {vdd}
+vd0 dac0 0 {vdd}
+xring inj_p inj_n inj_en band3 band2 band1 band0 dac5 dac4 dac3 dac2 dac1 dac0 vbn o1p o1n o2p o2n vdd 0 ring_core
+
+* next stages of every ring node: the sampler's track-and-hold input, stood in for by a cmos switch held on
+* into 4.5 fF, and two phase buffer inputs as one kit capacitor of their charge over the ring's swing
+* (4.2 fF each, measured on the phase buffer's schematic at tt)
+.subckt hold in vdd vss
+xn in vdd h vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xp in vss h vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xc h vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+.ends hold
+.subckt buffers in vss
+xc in vss sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
+.ends buffers
+xh1p o1p vdd 0 hold
+xh1n o1n vdd 0 hold
+xh2p o2p vdd 0 hold
+xh2n o2n vdd 0 hold
+xb1p o1p 0 buffers
+xb1n o1n 0 buffers
+xb2p o2p 0 buffers
+xb2n o2n 0 buffers
+"""
+
+
+def clock_lines(fin, vdd, running):
+    """The forwarded clock as the receiver's buffers give it, rail to rail, behind their on resistance."""
+    if not running:
+        return f"ven inj_en 0 0\nvcp cp 0 0\nvcn cn 0 {vdd}\nrcp cp inj_p {SOURCE_OHMS}\nrcn cn inj_n {SOURCE_OHMS}\n"
+    period = 1.0 / fin
+    width = period / 2 - CLOCK_EDGE
+    return (f"ven inj_en 0 {vdd}\n"
+            f"vcp cp 0 pulse(0 {vdd} 0 {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {width:.5e} {period:.5e})\n"
+            f"vcn cn 0 pulse({vdd} 0 0 {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {width:.5e} {period:.5e})\n"
+            f"rcp cp inj_p {SOURCE_OHMS}\nrcn cn inj_n {SOURCE_OHMS}\n")
+
+
+def deck(header, cells, bias, wire, vdd, fin, running, stop_ns, step_ps, start=None):
+    saved = "all"
+    if start:
+        items = [f"v({node})={volts:.5f}" for node, volts in sorted(start.items())]
+        ic = "".join(".ic " + " ".join(items[n:n + 6]) + "\n" for n in range(0, len(items), 6))
+    else:
+        low, high, mid = 0.15 * vdd, 0.85 * vdd, 0.5 * vdd
+        ic = f".ic v(o1p)={mid:.3f} v(o1n)={mid:.3f} v(o2p)={low:.3f} v(o2n)={high:.3f}\n"
+    return "\n".join([
+        "ringlock", header, cells, bias, TOP, wire, clock_lines(fin, vdd, running), ic,
+        ".control", "set num_threads=1", "set filetype=binary",
+        "option method=trap klu reltol=2e-3 vntol=1e-4 abstol=1e-10",
+        f"save {saved}",
+        f"tran {step_ps:.1f}p {stop_ns:.1f}n 0 {step_ps:.1f}p",
+        f"write run.raw {saved}", ".endc", ".end", ""])
+
+
+def last_point(raw):
+    """The last value of every node voltage of a run inside the ring, the bias and the loads, and on the ring's
+    nodes and injection inputs; nodes inside a device and nodes held by a source are left out."""
+    found = {}
+    kept = ("o1p", "o1n", "o2p", "o2n", "inj_p", "inj_n", "vbn", "vbp")
+    for name, kind in zip(raw.names, raw.kinds):
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if kind in ("voltage", "v") and "#" not in node and ("." in node or node in kept):
+            found[node] = float(raw.data[-1, raw.names.index(name)])
+    if "xring.vtail" not in found and "o1p" not in found:
+        raise BenchError("the free-running run saved no node of the ring")
+    return found
+
+
+def locked(output_edges, input_edges, cycles=JUDGED_CYCLES, spread=SPREAD_DEG):
+    """True when the last cycles output edges keep their phase against the input within spread degrees, with
+    no slip."""
+    if len(output_edges) < cycles + 2:
+        raise MeasureError(f"only {len(output_edges)} output edges, {cycles + 2} needed")
+    _, phase = output_phase(output_edges, input_edges)
+    last = phase[-cycles:]
+    if len(last) < cycles:
+        raise MeasureError("fewer judged output edges than cycles")
+    return cycle_slips(last) == 0 and float(np.ptp(last)) < spread
+
+
+def bracket(is_locked, low, high, resolution=RESOLUTION_HZ, widen=WIDEN, tries=WIDEN_MAX):
+    """Highest locked clock above low, by bisection, as (highest locked, lowest unlocked). An end on the
+    wrong side moves out by widen, at most tries times."""
+    for _ in range(tries):
+        if is_locked(low):
+            break
+        low, high = low / widen, low
+    else:
+        raise BenchError(f"the ring does not lock down to {low / 1e6:.1f} MHz")
+    for _ in range(tries):
+        if not is_locked(high):
+            break
+        low, high = high, high * widen
+    else:
+        raise BenchError(f"the ring still locks at {high / 1e6:.1f} MHz")
+    while high - low > resolution:
+        middle = (low + high) / 2
+        if is_locked(middle):
+            low = middle
+        else:
+            high = middle
+    return low, high
+
+
+def main():
+    started = time.process_time()
+    header = Path(env("SIGNOFF_HEADER")).read_text()
+    cells = Path(env("SIGNOFF_NETLIST")).read_text()
+    work = Path(env("SIGNOFF_DIR"))
+    vdd = float(env("SIGNOFF_VDD"))
+    ports, _ = subckt_lines(cells, "ring_core")
+    check_ring_ports(ports)
+    bias = (ROOT / "spice" / "bias.sp").read_text()
+    wire = top_wire(analog_top())
+    print("ringlock bench: extracted ring_core with the schematic bias, band 15, DAC 63", file=sys.stderr)
+
+    # free-running f0
+    folder = work / "free"
+    ngspice(deck(header, cells, bias, wire, vdd, 1e9, False, FREE_NS, FREE_STEP_PS), folder, "deck")
+    raw = read_raw(folder / "run.raw")
+    start = last_point(raw)
+    edges = differential_edges(raw.time, raw.find("o1p"), raw.find("o1n"))
+    edges = edges[edges > FREE_NS * 1e-9 * 2 / 3]
+    if len(edges) < 4:
+        raise BenchError(f"the free-running ring gave {len(edges)} rising edges in its last {FREE_NS / 3} ns")
+    f0 = (len(edges) - 1) / (edges[-1] - edges[0])
+    print(f"f0_mhz = {f0 / 1e6:.1f}")
+
+    runs = {}
+    held = {}
+
+    def is_locked(fin):
+        name = f"fin_{fin / 1e6:.1f}"
+        step = math.floor(1e13 / (STEPS_PER_CYCLE * fin)) / 10
+        length = FIRST_NS if not held else LOCK_NS
+        stop_ns = round(length * 1e-9 * fin) / fin * 1e9
+        folder = work / name
+        origin = held.get(max(held)) if held else start
+        ngspice(deck(header, cells, bias, wire, vdd, fin, True, stop_ns, step, origin), folder, "deck")
+        raw = read_raw(folder / "run.raw")
+        out = differential_edges(raw.time, raw.find("o1p"), raw.find("o1n"))
+        clock = crossings(raw.time, raw.find("cp"), vdd / 2)
+        runs[fin] = locked(out, clock)
+        if runs[fin]:
+            held[fin] = last_point(raw)
+        (folder / "run.raw").unlink()
+        print(f"ringlock bench: {fin / 1e6:.1f} MHz {'locked' if runs[fin] else 'not locked'} "
+              f"from {'the free-running ring' if origin is start else 'lock'}", file=sys.stderr)
+        return runs[fin]
+
+    low, high = bracket(is_locked, 2 * f0 * (1 + LOW_DETUNING), 2 * f0 * (1 + HIGH_DETUNING))
+    print(f"fin_high_mhz = {low / 1e6:.1f}")
+    print(f"fin_unlocked_mhz = {high / 1e6:.1f}")
+    print(f"locked_runs = {len(runs)}")
+    print(f"cpu_s = {time.process_time() - started + cpu_seconds():.0f}")
+
+
+if __name__ == "__main__":
+    run_bench(main, "ringlock bench", (BenchError, MeasureError, OSError, ValueError))
