@@ -558,3 +558,62 @@ open drains sit at 0.46 to 0.71 V against the tail's mean of 0.59 V.
 One code moves the settled phase by 1.2 to 2.8 degrees, and every step has settled 15 ns after it. Each run
 cost about 55 s of CPU. The end-band rows hold at all three corners with the dump devices, and the reach above
 code 32 is unchanged.
+
+Layout
+------
+
+The ring core is drawn by the klayout.db script ``layout/ring_core.py`` (``make layout`` writes
+build/layout/ring_core.gds). Every device takes its w, l and nf from spice/ring_core.sp, and its connections
+too, so a retune of sizes needs no redraw. A device is split into more fingers than its nf only where its
+finger would be taller than its row allows. Placement is by hand, in rows of one device type, each followed by a
+channel of metal2 tracks, one a net. Source, drain and gate contacts rise in metal1 to their net's track, and a
+net that spans channels or is a port runs on a vertical metal3 trunk. A device left unplaced, a body on another
+rail than its row's, or two nets' wires too close stop the script with an error.
+
+From the bottom, the rows are the DAC's current sources, its switches and dump devices, the tails with both
+injection devices and their shared source, the stage NMOS, the stage PMOS, the band switches, the band
+capacitors, the injection gate switches, the bias resistors, the band reference, the code inverters and the
+decoupling and coupling capacitors. Stage 2 mirrors stage 1 about the vertical centre line in every row, and
+the two injection devices flank their common current source. The four ring nodes share one set of trunks on
+the centre line, of equal length, and reach the band capacitors of their own stage through the gap between
+the two banks.
+
+The block measures 150.1 x 229.3 um (34411 um2) with 163 devices. Magic and the PDK's KLayout deck report no
+DRC error. LVS with netgen matches once the schematic's estimated wire loads are removed: they are ideal
+capacitors, which LVS refuses, and they go from spice/ring_core.sp now that the block is drawn. Until then the
+lvs check of the analog configuration fails.
+
+Failures met while drawing:
+
+* rpm narrower than 1.27 um with one window a resistor segment, so one window covers all segments of a resistor.
+* MIM bottom plates closer than 1.2 um to other metal3 (capm.2b, capm.11), so the top plate's metal3 island
+  sits 1.4 um from its plate, and the ring trunks pass in a 7 um gap between the banks.
+* li1 and metal1 enclosing contacts by less than 0.08 and 0.06 um at column ends, so the columns are extended
+  past their end contacts.
+
+Extracted wiring capacitance (Magic, capacitance only, layout of this section's commit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - fF
+   * - o1p
+     - 68.9
+   * - o1n
+     - 72.1
+   * - o2p
+     - 74.1
+   * - o2n
+     - 73.7
+   * - t1 / t2
+     - 90.1 / 95.2
+   * - gi1 / gi2
+     - 67.2 / 50.3
+
+The ring nodes carry about five times the 13 fF estimated for the schematic, mostly the channel tracks that
+run across the band switch row and the stage rows, and they differ by up to 5 fF. The ringlock bench of the
+analog configuration (extracted ring with the schematic bias, band 15, DAC 63, forwarded clock rail to rail
+through 1.2 kOhm with 60 ps edges, every node loaded with a hold switch into 4.5 fF and a 1.9 x 1.9 um MIM for
+two phase buffer inputs of 4.2 fF each) read f0 = 905.3 MHz and lock held up to 1856.6 MHz (lost at
+1859.7 MHz) at tt, in 233 s of CPU.
