@@ -615,5 +615,32 @@ The ring nodes carry about five times the 13 fF estimated for the schematic, mos
 run across the band switch row and the stage rows, and they differ by up to 5 fF. The ringlock bench of the
 analog configuration (extracted ring with the schematic bias, band 15, DAC 63, forwarded clock rail to rail
 through 1.2 kOhm with 60 ps edges, every node loaded with a hold switch into 4.5 fF and a 1.9 x 1.9 um MIM for
-two phase buffer inputs of 4.2 fF each) read f0 = 905.3 MHz and lock held up to 1856.6 MHz (lost at
-1859.7 MHz) at tt, in 233 s of CPU.
+two phase buffer inputs of 4.2 fF each) gave the figures below (``signoff sim signoff/ring_core.toml ringlock``, one corner a run, layout of this
+section's commit, netlist of commit bd998b3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f0 (MHz)
+     - Highest locked (MHz)
+     - Lost at (MHz)
+     - CPU (s)
+   * - tt
+     - 905.3
+     - 1856.6
+     - 1859.7
+     - 233
+   * - ss_hot
+     - 742.2
+     - 1512.1
+     - 1514.6
+     - 178
+   * - ff_cold
+     - 1121.8
+     - 2312.3
+     - 2316.1
+     - 252
+
+The three corners cost 663 s of CPU, over the 8 core-minutes planned for the ring core's DRC, LVS, extraction
+and bench together.
