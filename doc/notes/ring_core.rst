@@ -578,6 +578,9 @@ the two injection devices flank their common current source. The four ring nodes
 the centre line, of equal length, and reach the band capacitors of their own stage through the gap between
 the two banks.
 
+The plot doc/plots/ring_core_layout.png is generated from the script's own GDS by doc/plots/draw_layout.py
+(``make layout-plot``).
+
 The block measures 150.1 x 229.3 um (34411 um2) with 163 devices. Magic and the PDK's KLayout deck report no
 DRC error. LVS with netgen matches once the schematic's estimated wire loads are removed: they are ideal
 capacitors, which LVS refuses, and they go from spice/ring_core.sp now that the block is drawn. Until then the
