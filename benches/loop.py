@@ -2,28 +2,20 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import (MeasureError, adler_phase, band_guess, beat_frequency, clock_for_offset,  # noqa: E402
-                     crossing_from_phases, crossings, differential_edges, flip_code, indices_between,
-                     locking_range, nearest_band, output_phase, PRESET_DISTANCE, preset_code, read_raw, reference_figures,
-                     residual_detuning, same_state, settling_figures, transition_gap, transitions_between,
+from measure import (MeasureError, band_guess, beat_frequency, clock_for_offset, crossing_from_phases,  # noqa: E402
+                     crossings, differential_edges, flip_code, indices_between, locking_range, nearest_band,
+                     PRESET_DISTANCE, residual_detuning, same_state, transition_gap, transitions_between,
                      window_decisions, wrap, zero_detuning)
 from spicedeck import (BAND_BITS, BAND_STEP, DAC_BITS, DETECTOR_BITS, PHASE_BITS, PHASE_COUNT,  # noqa: E402
-                       ROOT, SETTLE_RUN_NS, BenchError, analog_instance, analog_top, bits, code_levels,
-                       control, cpu_seconds, env, forwarded_clock, kit_cell, ngspice, parallel, phase_loads,
-                       preamble, ring_against_sclk, ring_ic, run, sampler_clock_load, sampler_select,
-                       settled_nodes, stepped_sources, window_phases)
-
-sys.path.insert(0, str(ROOT))
-from model import deck as model_deck, figures as model_figures, settling  # noqa: E402
+                       ROOT, BenchError, analog_instance, analog_top, bits, code_levels, control, cpu_seconds, env,
+                       forwarded_clock, kit_cell, parallel, phase_loads, preamble, ring_against_sclk, ring_ic, run,
+                       sampler_clock_load, sampler_select, settled_nodes, stepped_sources, window_phases)
 
 COSIM = ROOT / "build/cosim/beiquad_cosim.so"
 WRAPPER = ROOT / "benches/cosim/beiquad_cosim.v"
@@ -34,13 +26,6 @@ PHASE_ERROR_DEG = 30.0
 CAP_LOGIC_CLOCKS = 170
 FINISH_LOGIC_CLOCKS = 13
 PRESET_SIDE = {"tt": 1, "ff_cold": 1, "ss_hot": -1}
-# The closed loop on transistors would take ss_hot and ff_cold past 30 minutes of one core, so there a settling
-# run of the model fitted to the corner's open-loop runs and ten logic clocks on transistors started in lock
-# stand in its place.
-TRANSISTOR_LOOP_CORNERS = ("tt",)
-REFERENCE_CLOCKS = 10
-# the wrapper's preload and entry take about seven logic clocks after the start
-REFERENCE_LEAD_CLOCKS = 9
 # at most this many ngspice runs side by side
 JOBS = 3
 
@@ -49,25 +34,34 @@ JOBS = 3
 HOLD_CYCLES = 4.5
 READ_AFTER_CYCLES = 2.5
 
+# The receiver's and the injection divider's coupling settle within about 50 ns of the operating point with the
+# clock running (tt). The first run lasts SETTLE_RUN_NS and fails where band 8's f0 still moves by more than
+# SETTLE_DRIFT between its two windows, each SETTLE_WINDOW_NS long.
+SETTLE_RUN_NS = 90.0
+SETTLE_WINDOW_NS = 25.0
+SETTLE_DRIFT = 2e-3
+
 # free-running runs, inj_en low with the forwarded clock running
-# a DAC or band step moves f0 by several percent for about 20 ns while the ring's tail bias recovers
-FREE_START_NS = 20.0
-FREE_SETTLE_NS = 20.0
+# a DAC or band step moves f0 by several percent for about 8 ns while the ring's tail bias recovers
+FREE_START_NS = 10.0
+FREE_SETTLE_NS = 10.0
 FREE_CYCLES = 8
 FREE_LONGEST_NS = 60.0
-DAC_GAIN_GUESS = 0.004
+DAC_GAIN_GUESS = 0.005
 # the clock beats with the free ring through the held injection and pulls it by up to a percent, so zero
 # detuning is taken between codes far enough either side for a short beat, where the pull is symmetric
-ZERO_SPAN = 6
+ZERO_SPAN = 9
 
 # locked runs of the whole deck, in ns and DAC codes
-LOCK_SETTLE_NS = 20.0
-ENABLE_SETTLE_NS = 60.0
-DAC_SETTLE_NS = 15.0
-JUMP_SETTLE_NS = 25.0
+LOCK_SETTLE_NS = 10.0
+ENABLE_SETTLE_NS = 30.0
+DAC_SETTLE_NS = 8.0
+JUMP_SETTLE_NS = 12.0
 CLOCK_SETTLE_NS = 4.0
 COARSE_STEP = 8
-CROSSING_REACH = 3
+# codes read on the preset's side of the sweep's code and beyond it; the kept index flips beyond it
+CROSSING_NEAR = 2
+CROSSING_FAR = 3
 FAR_OFFSET = 9
 FAR_CYCLES = 10
 # a quarter of a code apart round the lower code of the flip; a clock step moves the ring against the sampler's
@@ -112,7 +106,10 @@ class Stages:
             print(f"wall_{name}_s = {wall:.0f}")
             print(f"cpu_{name}_s = {cpu:.0f}")
         print(f"wall_s = {time.monotonic() - self.begin:.0f}")
-        print(f"cpu_s = {sum(cpu for _, _, cpu in self.done):.0f}")
+        print(f"cpu_s = {self.cpu():.0f}")
+
+    def cpu(self):
+        return sum(cpu for _, _, cpu in self.done)
 
 
 # open-loop runs of the whole deck
@@ -156,81 +153,108 @@ def snapshot_vectors(nodes, vectors):
     return sorted(set(vectors) | {f"v({node})" for node in nodes})
 
 
-def free_running(fin, vdd, steps, expected, folder, nodes, start_ns=FREE_START_NS, snapshot=False, beats=True):
+def free_running(fin, vdd, steps, expected, folder, nodes):
     """f0 in MHz at each (band, dac) of steps, stepped in one run of the whole deck with inj_en low and the
-    forwarded clock running, from the snapshot nodes (none for the first run). Each step is held long enough for
-    FREE_CYCLES cycles and, with beats, for a whole beat period with fin/2 at the frequency expected there (MHz),
-    up to FREE_LONGEST_NS. With snapshot, every node is saved over the last step and the settled nodes come
-    second."""
-    when, windows = start_ns * 1e-9 - FREE_SETTLE_NS * 1e-9, []
+    forwarded clock running, from the snapshot nodes. Each step is held long enough for FREE_CYCLES cycles and for
+    a whole beat period with fin/2 at the frequency expected there (MHz), up to FREE_LONGEST_NS."""
+    when, windows = FREE_START_NS * 1e-9 - FREE_SETTLE_NS * 1e-9, []
     bands, dacs = [], []
     for (band, dac), guess in zip(steps, expected):
         period = 1e-6 / guess
-        beat = 1.2e-6 / max(abs(guess - fin / 2e6), 1e-3) + period if beats else 0.0
+        beat = 1.2e-6 / max(abs(guess - fin / 2e6), 1e-3) + period
         dwell = FREE_SETTLE_NS * 1e-9 + min(max((FREE_CYCLES + 2) * period, beat), FREE_LONGEST_NS * 1e-9)
         bands.append((0.0 if not windows else when, band))
         dacs.append((0.0 if not windows else when, dac))
         windows.append((when + FREE_SETTLE_NS * 1e-9, when + dwell))
         when += dwell
-    first = windows[-1][0] * 1e9 if snapshot else 0.0
-    if snapshot:
-        # The run ends on an input edge, where the clock sources stand as they do at time zero, so that the
-        # receiver's coupling capacitors start the next runs charged as they were.
-        when = math.ceil(when * fin) / fin
     deck = (whole_deck(f"beiquad free-running ring, steps {steps}", fin, vdd, bands, dacs, [(0.0, 0)], nodes,
                        inj_en=0)
-            + control(when * 1e9, ["all"] if snapshot else ["v(ph0)"], fin, start_ns=first))
+            + control(when * 1e9, ["v(ph0)"], fin))
     raw = run(deck, folder, "free")
     edges = crossings(raw.time, raw.find("ph0"), vdd / 2)
-    frequencies = [beat_frequency(edges, window, fin / 2, FREE_CYCLES) for window in windows]
-    return (frequencies, settled_nodes(raw)) if snapshot else frequencies
+    return [beat_frequency(edges, window, fin / 2, FREE_CYCLES) for window in windows]
 
 
 def settle_run(fin, vdd, work):
     """f0 of band 8 at DAC 32 after the coupling capacitors have settled from the operating point, and the
     snapshot that every later run starts from."""
+    period = 2 / fin
+    late = (SETTLE_RUN_NS - SETTLE_WINDOW_NS) * 1e-9
+    early = late - SETTLE_WINDOW_NS * 1e-9
+    # The run ends on an input edge, where the clock sources stand as they do at time zero, so that the
+    # receiver's coupling capacitors start the next runs charged as they were.
+    stop = math.ceil(SETTLE_RUN_NS * 1e-9 * fin) / fin
+    deck = (whole_deck("beiquad free-running ring settling, band 8 dac 32", fin, vdd, [(0.0, 8)], [(0.0, 32)],
+                       [(0.0, 0)], None, inj_en=0)
+            + control(stop * 1e9, ["all"], fin, start_ns=early * 1e9 - period * 1e9))
+    raw = run(deck, work / "free_b8", "free")
+    edges = crossings(raw.time, raw.find("ph0"), vdd / 2)
+    before, after = (beat_frequency(edges, window, fin / 2, FREE_CYCLES) for window in ((early, late), (late, stop)))
+    drift = after / before - 1
+    print(f"loop bench: band 8 at DAC 32 {before:.2f} MHz from {early * 1e9:.0f} ns and {after:.2f} MHz from "
+          f"{late * 1e9:.0f} ns", file=sys.stderr)
+    if not abs(drift) <= SETTLE_DRIFT:
+        raise BenchError(f"band 8's f0 still moves {drift * 100:+.3f} % over the last {SETTLE_WINDOW_NS:g} ns of the "
+                         f"{SETTLE_RUN_NS:g} ns settling run, {SETTLE_DRIFT * 100:g} % allowed")
+    return after, settled_nodes(raw), drift
+
+
+def pick_band(f_band, step, target):
+    """The band offset (-1, 0 or +1) whose f0 at DAC 32 lies nearest target, from the band's own f0 there and its
+    neighbours' estimated a step of step (a fraction) away."""
+    if not step > 0:
+        raise BenchError(f"a band step of {step:.4f} is not positive")
+    return nearest_band({-1: f_band / (1 + step), 0: f_band, 1: f_band * (1 + step)}, target)
+
+
+def band_and_zero(fin, vdd, f8, nodes, work):
+    """Band nearest fin/2 at DAC 32, its zero-detuning code, the DAC gain there in MHz a code and {band: f0 at DAC
+    32}, band 8 measured and the others from the zero runs' line.
+
+    The zero runs go straight to the band that band 8's f0 predicts. Its neighbours are estimated a band step away,
+    the step taken between band 8 and that band where they differ, and where one lies nearer fin/2 its own zero
+    runs follow.
+    """
     target = fin / 2 / 1e6
-    found, nodes = free_running(fin, vdd, [(8, 32)], [0.6 * target], work / "free_b8", None,
-                                start_ns=SETTLE_RUN_NS, snapshot=True, beats=False)
-    print(f"loop bench: {len(nodes)} nodes settled; band 8 at DAC 32 {found[0]:.2f} MHz", file=sys.stderr)
-    return found[0], nodes
+    band = band_guess(f8, 8, target, BAND_STEP)
+    predicted = 32 + (target / (f8 * (1 + BAND_STEP) ** (band - 8)) - 1) / DAC_GAIN_GUESS
+    found, zeros = {8: f8}, {}
+    while band not in zeros:
+        zero, gain = zero_runs(fin, vdd, band, predicted, nodes, work)
+        zeros[band] = zero, gain
+        found[band] = target + gain * (32 - zero)
+        step = BAND_STEP if band == 8 else (found[band] / f8) ** (1 / (band - 8)) - 1
+        move = pick_band(found[band], step, target)
+        if not move or not 0 <= band + move <= 15:
+            break
+        band += move
+        neighbour = found[band - move] * (1 + step) ** move
+        predicted = 32 + (target - neighbour) / (gain * (1 + step) ** move)
+    band = nearest_band({searched: found[searched] for searched in zeros}, target)
+    zero, gain = zeros[band]
+    if not FAR_OFFSET <= zero <= 63 - FAR_OFFSET:
+        raise BenchError(f"zero detuning at DAC {zero:.2f} leaves no room for the preset at band {band}")
+    return band, zero, gain, found
 
 
-def band_runs(fin, vdd, f8, nodes, work):
-    """f0 at DAC 32 of the band guessed from band 8 and its two neighbours, one run each side by side."""
-    target = fin / 2 / 1e6
-    guess = min(max(band_guess(f8, 8, target, BAND_STEP), 1), 14)
-    bands = [band for band in (guess - 1, guess, guess + 1) if band != 8]
-    # a band is picked to a few percent, so these steps need not last a whole beat
-    results = side_by_side([(free_running, fin, vdd, [(band, 32)], [f8 * (1 + BAND_STEP) ** (band - 8)],
-                             work / f"free_b{band}", nodes, FREE_START_NS, False, False) for band in bands])
-    found = {8: f8} | {band: result[0] for band, result in zip(bands, results)}
-    return nearest_band({b: found[b] for b in (guess - 1, guess, guess + 1)}, target), found
-
-
-def zero_runs(fin, vdd, band, f_band, nodes, work):
+def zero_runs(fin, vdd, band, predicted, nodes, work):
     """DAC code of zero detuning at band (a fraction) and the DAC's gain in MHz a code round it, from f0 at two
-    codes ZERO_SPAN either side of it, one run each side by side."""
+    codes ZERO_SPAN either side of the code predicted, one run each side by side."""
     target = fin / 2 / 1e6
-    predicted = 32 + (target / f_band - 1) / DAC_GAIN_GUESS
     for attempt in range(3):
         middle = min(max(int(round(predicted)), ZERO_SPAN), 63 - ZERO_SPAN)
         codes = (middle - ZERO_SPAN, middle + ZERO_SPAN)
         expected = [target * (1 + DAC_GAIN_GUESS * (code - predicted)) for code in codes]
-        results = side_by_side([(free_running, fin, vdd, [(band, code)], [guess], work / f"free_zero{attempt}_{code}",
-                                 nodes) for code, guess in zip(codes, expected)])
+        results = side_by_side([(free_running, fin, vdd, [(band, code)], [guess],
+                                 work / f"free_b{band}_zero{attempt}_{code}", nodes)
+                                for code, guess in zip(codes, expected)])
         frequencies = [result[0] for result in results]
         predicted, gain = zero_detuning(codes, frequencies, target)
         print(f"loop bench: band {band}, f0 {frequencies[0]:.2f} and {frequencies[1]:.2f} MHz at DAC {codes[0]} "
               f"and {codes[1]}, zero detuning at {predicted:.2f}", file=sys.stderr)
         if codes[0] <= predicted <= codes[1]:
-            break
-    else:
-        raise BenchError(f"zero detuning at {predicted:.2f} lies outside DAC {codes[0]} to {codes[1]} after "
-                         "three runs")
-    if not CROSSING_REACH + FAR_OFFSET <= predicted <= 63 - CROSSING_REACH - FAR_OFFSET:
-        raise BenchError(f"zero detuning at DAC {predicted:.2f} leaves no room for the preset at band {band}")
-    return predicted, gain
+            return predicted, gain
+    raise BenchError(f"zero detuning at {predicted:.2f} lies outside DAC {codes[0]} to {codes[1]} after three runs")
 
 
 def locked_windows(start, count, fin, settle=0.0):
@@ -271,20 +295,23 @@ def coarse_sweep(fin, vdd, band, dac, nodes, work):
                        ENABLE_SETTLE_NS, True)
 
 
-def fine_sweeps(fin, vdd, band, dac, coarse, nodes, work):
-    """The pairs of neighbouring indices (reads 0, reads 1) at the two transitions, the gaps of the coarse sweep
-    swept one run each side by side."""
+def fine_parts(coarse):
+    """The indices inside each of the coarse sweep's two gaps where the decision changes, for a run each."""
     print("loop bench: coarse sweep " + " ".join(f"{index}:{'x' if value is None else value}"
                                                  for index, value in coarse.items()), file=sys.stderr)
     gaps = transitions_between(coarse)
     if len(gaps) != 2:
         raise BenchError(f"the coarse sweep changes {len(gaps)} times, not twice")
-    fine = [indices_between(*ordered(pair)) for pair in gaps]
+    return [indices_between(*ordered(pair)) for pair in gaps]
+
+
+def fine_pairs(coarse, parts, found):
+    """The pairs of neighbouring indices (reads 0, reads 1) at the two transitions, from the coarse sweep and the
+    decisions found over its gaps' indices."""
     decisions = dict(coarse)
-    for found in side_by_side([(index_sweep, fin, vdd, band, dac, part, work, f"sweep_fine{number}", nodes)
-                               for number, part in enumerate(fine) if part]):
-        decisions |= found
-    swept = [index for part in fine for index in part]
+    for part in found:
+        decisions |= part
+    swept = [index for part in parts for index in part]
     print("loop bench: fine sweep " + " ".join(f"{index}:{'x' if decisions[index] is None else decisions[index]}"
                                                for index in swept), file=sys.stderr)
     pairs = transitions_between(decisions)
@@ -317,10 +344,10 @@ def pick_index(pairs, direction, count=PHASE_COUNT):
 
 
 def preset_run(fin, vdd, band, preset, nodes, work):
-    """The ring locked at the preset from the snapshot nodes: its locked phase (output degrees against the input)
-    and the snapshot at the run's end, on an input edge, that the closed loop starts from."""
+    """The ring locked at the preset from the locked snapshot nodes: its locked phase (output degrees against the
+    input) and the snapshot at the run's end, on an input edge, that the closed loop starts from."""
     period = 2 / fin
-    settle = ENABLE_SETTLE_NS * 1e-9
+    settle = JUMP_SETTLE_NS * 1e-9
     stop = math.ceil((settle + FAR_CYCLES * period) * fin) / fin
     vectors = snapshot_vectors(nodes, ["v(ph0)", "v(ckin_p)", "v(ckin_n)"])
     deck = (whole_deck(f"beiquad locked at the preset, band {band} dac {preset}", fin, vdd, [(0.0, band)],
@@ -337,17 +364,17 @@ def preset_run(fin, vdd, band, preset, nodes, work):
 
 
 def crossing_run(fin, vdd, band, dac, index, known, direction, nodes, work, name):
-    """Reads of one index round DAC code dac, the ring's locked phase at each code against the input and against
-    the sampler's clock edge, and the phase of the first output edges.
+    """Reads of one index round DAC code dac, and the ring's locked phase at each code against the input and
+    against the sampler's clock edge.
 
-    The run starts FAR_OFFSET codes from dac on the preset's side, for the locking range and the start phase,
-    then steps towards dac and past it one code at a time. known is the index's read at dac in the sweep. Returns
-    {code: read}, and {code: phase} against the input and against the clock edge.
+    The run starts FAR_OFFSET codes from dac on the preset's side, for the locking range, then steps from
+    CROSSING_NEAR codes on that side to CROSSING_FAR codes past dac one code at a time. known is the index's read
+    at dac in the sweep. Returns {code: read}, and {code: phase} against the input and against the clock edge.
     """
     period = 2 / fin
     far = dac - direction * FAR_OFFSET
-    codes = ([dac - direction * offset for offset in range(CROSSING_REACH, 0, -1)]
-             + [dac + direction * offset for offset in range(1, CROSSING_REACH + 1)])
+    codes = ([dac - direction * offset for offset in range(CROSSING_NEAR, 0, -1)]
+             + [dac + direction * offset for offset in range(1, CROSSING_FAR + 1)])
 
     windows = [(LOCK_SETTLE_NS * 1e-9, LOCK_SETTLE_NS * 1e-9 + FAR_CYCLES * period)]
     dac_schedule = [(0.0, far)]
@@ -369,11 +396,9 @@ def crossing_run(fin, vdd, band, dac, index, known, direction, nodes, work, name
     inputs = differential_edges(t, raw.find("ckin_p"), raw.find("ckin_n"))
     outputs = crossings(t, raw.find("ph0"), vdd / 2)
     phases = window_phases(outputs, inputs, windows)
-    _, phase = output_phase(outputs, inputs)
     found = {dac: known} | dict(zip(codes, reads))
     edge = same_state(ring_against_sclk(raw, windows))
-    return dict(sorted(found.items())), dict(zip([far] + codes, phases)), dict(zip([far] + codes, edge)), \
-        float(phase[0])
+    return dict(sorted(found.items())), dict(zip([far] + codes, phases)), dict(zip([far] + codes, edge))
 
 
 def fine_crossing(fin, vdd, band, low, gain, index, nodes, work, name):
@@ -405,22 +430,22 @@ def fine_crossing(fin, vdd, band, low, gain, index, nodes, work, name):
 
 
 def crossing_measure(fin, vdd, band, zero, gain, index, known, direction, nodes, work):
-    """Crossing code of one index (a fraction) and its resolution, the ring's locking range in codes with its phase
-    at zero detuning, and the phase of the first output edges of a run from the snapshot nodes."""
+    """Crossing code of one index (a fraction) and its resolution, and the ring's locking range in codes, from
+    runs that start from the snapshot nodes."""
     dac = int(round(zero))
-    reads, phases, edges, start = crossing_run(fin, vdd, band, dac, index, known, direction, nodes, work,
-                                               "crossing")
+    reads, phases, edges = crossing_run(fin, vdd, band, dac, index, known, direction, nodes, work, "crossing")
     print(f"loop bench: index {index} reads " + " ".join(f"{code}:{'x' if value is None else value}"
                                                           for code, value in reads.items()), file=sys.stderr)
     flip = flip_code(reads)
     if flip is None:
-        raise BenchError(f"index {index} does not flip within {CROSSING_REACH} codes of DAC {dac}")
+        raise BenchError(f"index {index} does not flip from {CROSSING_NEAR} codes before DAC {dac} to "
+                         f"{CROSSING_FAR} codes past it")
     if not flip[1]:
         raise BenchError(f"index {index} reads 0 as the ring speeds up past DAC {flip[0]:.1f}")
 
     codes = sorted(code for code, phase in phases.items() if math.isfinite(phase))
     folded = same_state([phases[code] for code in codes])
-    width, centre, residual = locking_range(codes, folded, zero)
+    width, _, residual = locking_range(codes, folded, zero)
     print("loop bench: locked phase " + " ".join(f"{code}:{phase:.2f}" for code, phase in zip(codes, folded))
           + f" deg, fit residual {residual:.3f} deg", file=sys.stderr)
     print("loop bench: ring against the sampler's clock edge " + " ".join(f"{code}:{edges[code]:.2f}" for code in codes)
@@ -433,7 +458,7 @@ def crossing_measure(fin, vdd, band, zero, gain, index, known, direction, nodes,
     steps = [(phase, value) for phase, value in zip(same_state([phase for phase, _ in steps], reference),
                                                     [value for _, value in steps])]
     crossing, resolution = crossing_from_phases(edges, reads, steps)
-    return {"crossing": crossing, "resolution": resolution, "width": width, "centre": centre, "start": start}
+    return {"crossing": crossing, "resolution": resolution, "width": width}
 
 
 # closed loop
@@ -583,89 +608,24 @@ def figure_lines(text):
     return dict(line.split(" = ", 1) for line in text.splitlines() if " = " in line)
 
 
-def print_figures(prefix, figures):
-    for name, value in figures.items():
-        if isinstance(value, float):
-            text = "nan" if math.isnan(value) else f"{value:.3f}"
-        else:
-            text = str(int(value))
-        print(f"{prefix}{name} = {text}")
-
-
-# the specification's two runs, at corners where the closed loop on transistors is too long
-
-def check_model():
-    for needed in (model_deck.OSDI, model_deck.TRIM_OSDI, model_deck.COSIM_HEADER):
-        if not needed.exists():
-            raise BenchError(f"{needed} is missing: run make model cosim first")
-    model_deck.check_wrapper(model_deck.COSIM_HEADER.read_text())
-
-
-def settling_run(fin, temp, band, preset, index, open_loop, direction, work, coin_seed=None):
-    """The model fitted to the corner's open-loop runs, entered at acquisition from the preset with the output
-    phase PHASE_ERROR_DEG behind its locked phase there; the verdict's figures, reasons and DAC codes."""
-    check_model()
-    zero, gain, width, crossing = (open_loop[key] for key in ("zero", "gain", "width", "crossing"))
-    ring = settling.ring_parameters(fin, band, zero, gain, width, crossing, index, temp)
-    locked = settling.locked_theta(ring, fin, gain, zero, preset)
-    theta = settling.start_theta(locked - math.radians(PHASE_ERROR_DEG))
-    stop = cap_ns(fin) * 1e-9
-    folder = work / ("settling" if coin_seed is None else f"settling_coin{coin_seed}")
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(COSIM, folder / "beiquad_cosim.so")
-    text = settling.settling_deck(f"beiquad model settling run, band {band} preset dac {preset} phase index {index}",
-                                  ring, fin, temp, (band, preset, index), theta, stop, coin_seed)
-    ngspice(text, folder, "model")
-    raw = read_raw(folder / "model.raw")
-    events = model_figures.read_vcd((folder / "events.vcd").read_text())
-    bus = model_figures.bus_changes(events, model_deck.DAC_BITS)
-    figures, reasons, codes = settling_figures(raw.time, raw.find("theta"), events, bus, fin, preset, crossing,
-                                               direction)
-    injection = model_figures.first_rise(events["inj_en"])
-    if injection is None:
-        raise BenchError("inj_en never rose in the settling run")
-    error = math.degrees(locked - float(np.interp(injection, raw.time, raw.find("theta"))))
-    return {"phase_error_deg": error} | figures, reasons, codes
-
-
-def reference_run(fin, vdd, band, code, index, open_loop, nodes, work):
-    """Ten logic clocks of the whole deck with the logic co-simulated, entered at acquisition at code with the
-    ring at its locked phase there; the verdict's figures, reasons, DAC codes and the run's analysis time."""
-    settled = float(adler_phase(code, open_loop["centre"], open_loop["zero"], open_loop["width"]))
-    delay = input_delay(open_loop["start"], settled, fin, error_deg=0.0)
-    stop_ns = cap_ns(fin, REFERENCE_LEAD_CLOCKS + REFERENCE_CLOCKS + 1)
-    raw, _, _, seconds = closed_loop(fin, vdd, band, code, index, delay, nodes, work, "reference", stop_ns)
-    figures, reasons, codes = reference_figures(read_raw(raw), fin, vdd, open_loop["crossing"], REFERENCE_CLOCKS)
-    return figures, reasons, codes, seconds
-
-
 def main():
     fin = float(os.environ.get("SIGNOFF_FIN", "1.4e9"))
     vdd = float(env("SIGNOFF_VDD"))
-    temp = float(env("SIGNOFF_TEMP"))
     work = Path(env("SIGNOFF_DIR"))
     corner = env("SIGNOFF_CORNER")
     if corner not in PRESET_SIDE:
         raise BenchError(f"no preset side is set for corner {corner}")
     direction = PRESET_SIDE[corner]
-    transistors = corner in TRANSISTOR_LOOP_CORNERS
     check_cosim()
-    if not transistors:
-        check_model()
     open_only = os.environ.get("BEIQUAD_LOOP_OPEN_ONLY", "") == "1"
-    if transistors:
-        print(f"loop bench: corner {corner}, schematic netlists, every figure from transistor runs of the whole "
-              "analog top level", file=sys.stderr)
-    else:
-        print(f"loop bench: corner {corner}, schematic netlists; open-loop runs and the reference cycles on "
-              "transistors of the whole analog top level, the settling run on the model fitted to them",
-              file=sys.stderr)
+    print(f"loop bench: corner {corner}, schematic netlists, every figure from transistor runs of the whole "
+          "analog top level", file=sys.stderr)
     stages = Stages()
 
     # open loop in the closed loop's deck: band and zero detuning
-    f8, free = stages.run("settle", settle_run, fin, vdd, work)
-    band, found = stages.run("bands", band_runs, fin, vdd, f8, free, work)
-    zero, gain = stages.run("zero", zero_runs, fin, vdd, band, found[band], free, work)
+    f8, free, drift = stages.run("settle", settle_run, fin, vdd, work)
+    band, zero, gain, found = stages.run("zero", band_and_zero, fin, vdd, f8, free, work)
+    print(f"settle_drift_pct = {drift * 100:.3f}")
     for searched in sorted(found):
         print(f"f0_b{searched}_d32_mhz = {found[searched]:.2f}")
     print(f"band = {band}")
@@ -673,35 +633,33 @@ def main():
     print(f"dac_gain_mhz = {gain:.3f}")
     sys.stdout.flush()
 
-    # phase search at the code of zero detuning; at tt the ring is locked at the preset beside it, for the
-    # closed loop, which needs no more than that and the phase index
+    # phase search at the code of zero detuning, and the ring locked at the preset beside the fine sweeps
     dac = int(round(zero))
-    if transistors:
-        preset = dac - direction * int(PRESET_DISTANCE)
-        (coarse, locked), (preset_phase, at_preset) = stages.run(
-            "coarse", lambda: side_by_side([(coarse_sweep, fin, vdd, band, dac, free, work),
-                                            (preset_run, fin, vdd, band, preset, free, work)]))
-    else:
-        coarse, locked = stages.run("coarse", coarse_sweep, fin, vdd, band, dac, free, work)
-    pairs = stages.run("fine", fine_sweeps, fin, vdd, band, dac, coarse, locked, work)
+    preset = dac - direction * int(PRESET_DISTANCE)
+    coarse, locked = stages.run("coarse", coarse_sweep, fin, vdd, band, dac, free, work)
+    parts = fine_parts(coarse)
+    jobs = [(index_sweep, fin, vdd, band, dac, part, work, f"sweep_fine{number}", locked)
+            for number, part in enumerate(parts) if part]
+    *sweeps, (preset_phase, at_preset) = stages.run(
+        "fine", side_by_side, jobs + [(preset_run, fin, vdd, band, preset, locked, work)])
+    pairs = fine_pairs(coarse, parts, sweeps)
     index, known = pick_index(pairs, direction)
     print(f"transition_gap = {transition_gap(pairs, PHASE_COUNT)}")
     print(f"phase_index = {index}")
+    print(f"preset = {preset}")
     sys.stdout.flush()
 
     def measured():
-        found = crossing_measure(fin, vdd, band, zero, gain, index, known, direction, locked, work)
-        return found | {"zero": zero, "gain": gain}
+        return crossing_measure(fin, vdd, band, zero, gain, index, known, direction, locked, work)
 
-    if transistors and not open_only:
-        # the crossing is needed only for the verdict, so it is measured beside the closed loop
-        delay = input_delay(preset_phase, preset_phase, fin)
-        open_loop, (raw, end, finished, closed_seconds) = stages.run(
-            "crossing_and_loop", lambda: side_by_side([(measured,),
-                                                       (closed_loop, fin, vdd, band, preset, index, delay,
-                                                        at_preset, work)]))
-    else:
+    # the crossing is needed only for the verdict, so it is measured beside the closed loop
+    delay = input_delay(preset_phase, preset_phase, fin)
+    if open_only:
         open_loop = stages.run("crossing", measured)
+    else:
+        open_loop, (raw, end, finished, closed_seconds) = stages.run(
+            "crossing_and_loop", side_by_side, [(measured,), (closed_loop, fin, vdd, band, preset, index, delay,
+                                                              at_preset, work)])
     crossing, width = open_loop["crossing"], open_loop["width"]
     print(f"crossing_code = {crossing:.3f}")
     print(f"crossing_resolution_codes = {open_loop['resolution']:.2f}")
@@ -715,55 +673,32 @@ def main():
         stages.print()
         return
 
-    if transistors:
-        print(f"preset = {preset}")
-        print(f"input_delay_ps = {delay * 1e12:.1f}")
-        done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "loop", str(raw), "--fin", str(fin),
-                               "--vdd", str(vdd), "--preset-dac", str(preset), "--crossing-code", f"{crossing:.3f}",
-                               "--direction", "up" if direction > 0 else "down"],
-                              capture_output=True, text=True)
-        sys.stderr.write(done.stderr)
-        if done.returncode != 0:
-            raise BenchError("measure.py could not read the closed-loop run")
-        sys.stdout.write(done.stdout)
-        figures = figure_lines(done.stdout)
-        cap = cap_ns(fin)
-        print(f"cap_ns = {cap:.1f}")
-        print(f"run_ns = {end * 1e9:.1f}")
-        print(f"finished = {int(finished)}")
-        if not finished:
-            print("loop bench: unfinished: " + unfinished_reason(float(figures["lock_time_ns"]), end * 1e9, cap),
-                  file=sys.stderr)
-        print(f"cpu_closed_loop_s = {closed_seconds:.0f}")
-        stages.print()
-        return
-
-    # model settling run from the preset, then ten logic clocks on transistors at the code it ended on
-    preset = preset_code(crossing, direction)
-    print(f"preset = {preset}")
-    settled, reasons, codes = stages.run("settling", settling_run, fin, temp, band, preset, index, open_loop,
-                                         direction, work)
-    print("loop bench: model settling run, dac_trace " + ",".join(str(code) for code in codes), file=sys.stderr)
-    for reason in reasons:
-        print(f"loop bench: model settling run not locked: {reason}", file=sys.stderr)
-    print_figures("settling_", settled)
-    sys.stdout.flush()
-    reference, reasons, codes, seconds = stages.run("reference", reference_run, fin, vdd, band, settled["dac_end"],
-                                                    index, open_loop, locked, work)
-    print("loop bench: transistor reference cycles, dac_trace " + ",".join(str(code) for code in codes),
-          file=sys.stderr)
-    for reason in reasons:
-        print(f"loop bench: transistor reference cycles not locked: {reason}", file=sys.stderr)
-    print_figures("reference_", reference)
-    print(f"locked = {int(settled['locked'] and reference['locked'])}")
-    print(f"cpu_reference_run_s = {seconds:.0f}")
+    print(f"input_delay_ps = {delay * 1e12:.1f}")
+    done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "loop", str(raw), "--fin", str(fin),
+                           "--vdd", str(vdd), "--preset-dac", str(preset), "--crossing-code", f"{crossing:.3f}",
+                           "--direction", "up" if direction > 0 else "down"],
+                          capture_output=True, text=True)
+    sys.stderr.write(done.stderr)
+    if done.returncode != 0:
+        raise BenchError("measure.py could not read the closed-loop run")
+    sys.stdout.write(done.stdout)
+    figures = figure_lines(done.stdout)
+    cap = cap_ns(fin)
+    print(f"cap_ns = {cap:.1f}")
+    print(f"run_ns = {end * 1e9:.1f}")
+    print(f"finished = {int(finished)}")
+    if not finished:
+        print("loop bench: unfinished: " + unfinished_reason(float(figures["lock_time_ns"]), end * 1e9, cap),
+              file=sys.stderr)
+    # ngspice's own analysis time of the closed loop, which runs beside the crossing runs
+    print(f"cpu_closed_loop_s = {closed_seconds:.0f}")
+    print(f"cpu_open_loop_s = {stages.cpu() - closed_seconds:.0f}")
     stages.print()
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, MeasureError, settling.SettlingError, model_deck.DeckError,
-            model_figures.FigureError) as error:
+    except (BenchError, MeasureError) as error:
         print(f"loop bench: {error}", file=sys.stderr)
         sys.exit(1)

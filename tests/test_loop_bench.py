@@ -1,3 +1,4 @@
+import math
 import re
 import sys
 from pathlib import Path
@@ -362,3 +363,69 @@ def test_ring_ic_from_a_snapshot():
     text = spicedeck.ring_ic(1.8, {"xana.o1p": 0.9, "ph0": 1.8, "xana.vbn": 0.61234567})
     assert text == ".ic v(ph0)=1.80000 v(xana.o1p)=0.90000 v(xana.vbn)=0.61235\n"
     assert spicedeck.ring_ic(1.8, {}) == spicedeck.ring_ic(1.8)
+
+
+@pytest.mark.parametrize("f_band, move", [(700.0, 0), (735.2, -1), (732.0, 0), (668.0, 0), (660.0, 1),
+                                           (752.0, -1), (651.0, 1)])
+def test_pick_band_takes_the_nearer_neighbour(f_band, move):
+    # neighbours a 10 % step away: 735.2 has 668.4 below it, nearer 700 by ratio, while 732.0 has 665.5;
+    # 660.0 has 726.0 above it, 668.0 has 734.8
+    assert loop.pick_band(f_band, 0.10, 700.0) == move
+
+
+def test_pick_band_refuses_a_step_that_is_not_positive():
+    with pytest.raises(spicedeck.BenchError):
+        loop.pick_band(700.0, 0.0, 700.0)
+    with pytest.raises(spicedeck.BenchError):
+        loop.pick_band(700.0, -0.075, 700.0)
+
+
+def ring_of_bands(step, gain=0.006, f8=607.58):
+    """f0 in MHz at (band, code) of a ring whose bands lie step apart and whose DAC gains gain a code."""
+    return lambda band, code: f8 * (1 + step) ** (band - 8) * (1 + gain * (code - 32))
+
+
+def run_band_and_zero(monkeypatch, ring, fin=1.4e9):
+    calls = []
+    target = fin / 2e6
+
+    def zero_runs(fin, vdd, band, predicted, nodes, work):
+        calls.append((band, predicted))
+        low, high = ring(band, 20), ring(band, 40)
+        gain = (high - low) / 20
+        return 20 + (target - low) / gain, gain
+
+    monkeypatch.setattr(loop, "zero_runs", zero_runs)
+    return loop.band_and_zero(fin, 1.8, ring(8, 32), None, None), calls
+
+
+def test_band_and_zero_stays_at_the_guessed_band(monkeypatch):
+    ring = ring_of_bands(0.075)
+    (band, zero, gain, found), calls = run_band_and_zero(monkeypatch, ring)
+    # 700 / 607.58 is two steps of 7.5 % less 0.3 %, and band 10 lies nearer than 9 or 11
+    assert band == 10 and [call[0] for call in calls] == [10]
+    assert ring(10, zero) == pytest.approx(700.0, rel=1e-9)
+    assert gain == pytest.approx(ring(10, 33) - ring(10, 32), rel=1e-9)
+    assert found[8] == pytest.approx(607.58) and found[10] == pytest.approx(ring(10, 32), rel=1e-9)
+    assert calls[0][1] == pytest.approx(32 + (700 / ring(10, 32) - 1) / loop.DAC_GAIN_GUESS, rel=1e-9)
+
+
+@pytest.mark.parametrize("step, first, chosen", [(0.10, 10, 9), (0.05, 11, 12)])
+def test_band_and_zero_moves_to_a_nearer_neighbour(monkeypatch, step, first, chosen):
+    # bands 10 % apart put band 10 at 735.2 MHz, band 9 at 668.4; 5 % apart band 11 at 703.4... and band 12
+    # nearer still, each guessed from band 8 with the nominal step
+    ring = ring_of_bands(step, f8=607.58 if step > 0.075 else 578.0)
+    (band, zero, _, found), calls = run_band_and_zero(monkeypatch, ring)
+    assert calls[0][0] == first and band == chosen
+    assert [call[0] for call in calls][-1] in (chosen, first)
+    assert ring(chosen, zero) == pytest.approx(700.0, rel=1e-9)
+    # the neighbour's first code predicted from the measured band within a code
+    moved = [call for call in calls if call[0] == chosen]
+    assert moved and abs(moved[0][1] - zero) < 1.0
+    assert min(found, key=lambda b: abs(math.log(found[b] / 700))) == chosen
+
+
+def test_band_and_zero_needs_room_for_the_preset(monkeypatch):
+    # a DAC of 0.1 % a code puts zero detuning 40 codes below 32 at band 9, the nearest
+    with pytest.raises(spicedeck.BenchError, match="no room"):
+        run_band_and_zero(monkeypatch, ring_of_bands(0.2, gain=0.001))
