@@ -8,10 +8,11 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import (MeasureError, band_guess, beat_frequency, clock_for_offset, crossing_from_phases,  # noqa: E402
-                     crossings, differential_edges, flip_code, indices_between, locking_range, nearest_band,
-                     PRESET_DISTANCE, residual_detuning, same_state, transition_gap, transitions_between,
-                     window_decisions, wrap, zero_detuning)
+from loop_verdict import (PRESET_DISTANCE, beat_frequency, crossing_from_phases, flip_code,  # noqa: E402
+                          indices_between, locking_range, residual_detuning, transition_gap, transitions_between)
+from phase_index import (band_guess, clock_for_offset, nearest_band, same_state, window_decisions,  # noqa: E402
+                         zero_detuning)
+from waveform import MeasureError, crossings, differential_edges, wrap  # noqa: E402
 from spicedeck import (BAND_BITS, BAND_STEP, DAC_BITS, DETECTOR_BITS, PHASE_BITS, PHASE_COUNT,  # noqa: E402
                        ROOT, BenchError, analog_instance, analog_top, bits, code_levels, control, cpu_seconds, env,
                        forwarded_clock, kit_cell, parallel, phase_loads, preamble, ring_against_sclk, ring_ic, run,
@@ -674,13 +675,13 @@ def main():
         return
 
     print(f"input_delay_ps = {delay * 1e12:.1f}")
-    done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "loop", str(raw), "--fin", str(fin),
+    done = subprocess.run([sys.executable, str(ROOT / "benches/loop_verdict.py"), "loop", str(raw), "--fin", str(fin),
                            "--vdd", str(vdd), "--preset-dac", str(preset), "--crossing-code", f"{crossing:.3f}",
                            "--direction", "up" if direction > 0 else "down"],
                           capture_output=True, text=True)
     sys.stderr.write(done.stderr)
     if done.returncode != 0:
-        raise BenchError("measure.py could not read the closed-loop run")
+        raise BenchError("loop_verdict.py could not read the closed-loop run")
     sys.stdout.write(done.stdout)
     figures = figure_lines(done.stdout)
     cap = cap_ns(fin)
