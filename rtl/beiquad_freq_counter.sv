@@ -8,6 +8,7 @@ module beiquad_freq_counter #(
   input  logic             rst_n,
   input  logic             restart,
   input  logic             measure_start,
+  input  logic             measure_abort,
   input  logic [1:0]       measure_length,
   output logic [WIDTH-1:0] count,
   output logic [WIDTH-1:0] previous,
@@ -118,7 +119,10 @@ module beiquad_freq_counter #(
       measure_done     <= 1'b0;
     end else begin
       measure_done <= 1'b0;
-      if (measure_start) begin
+      if (measure_abort) begin
+        measure_delaying <= 1'b0;
+        measure_counting <= 1'b0;
+      end else if (measure_start) begin
         measure_delaying <= 1'b1;
         measure_counting <= 1'b0;
         measure_timer    <= 8'(DELAY - 2);

@@ -81,6 +81,7 @@ module beiquad_logic #(
   logic        previous_valid;
   logic        window_strobe;
   logic        measure_start;
+  logic        measure_abort;
   logic [1:0]  measure_length;
   logic [11:0] measure_count;
   logic        measure_done;
@@ -92,6 +93,7 @@ module beiquad_logic #(
     .rst_n         (rst_sync_n),
     .restart       (window_restart),
     .measure_start (measure_start),
+    .measure_abort (measure_abort),
     .measure_length(measure_length),
     .count         (window_count),
     .previous      (previous_count),
@@ -140,6 +142,9 @@ module beiquad_logic #(
   assign start_request   = write && addr == ADDR_CTRL && wdata[0];
   assign acquire_request = write && addr == ADDR_ENTRY && wdata[0];
   assign phase_request   = write && addr == ADDR_ENTRY && wdata[1] && !wdata[0];
+
+  // a start or an entry drops a count in progress, so its result never reaches the new sequence
+  assign measure_abort = start_request || acquire_request || phase_request;
 
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) begin

@@ -104,32 +104,41 @@ module beiquad_sequencer #(
   logic [7:0]  acquire_updates;
   logic [6:0]  rail_updates;
 
-  // bang-bang decisions over eight clocks
+  // bang-bang decisions, every two clocks before the lock flag and every eight after it
   // samp_q is high while the ring runs ahead of the sampler's crossing, so a majority of ones slows it
   logic [2:0] update_phase;
   logic [3:0] ones;
   logic [3:0] tally;
+  logic       fast_gear;
+  logic       fast_last;
+  logic       gear_change;
   logic       update;
   logic       step_up;
   logic       step_down;
   logic       integrate_restart;
 
-  assign integrate_restart = state == ACQUIRE && entering;
+  assign fast_gear         = state == ACQUIRE;
+  assign gear_change       = fast_last && !fast_gear;
+  assign integrate_restart = (state == ACQUIRE && entering) || gear_change;
   assign tally             = ones + {3'b000, samp_sync};
-  assign update            = update_phase == 3'd7;
-  assign step_up           = update && tally < 4'd4;
-  assign step_down         = update && tally > 4'd4;
+  assign update            = fast_gear ? update_phase[0] : update_phase == 3'd7;
+  assign step_up           = update && (fast_gear ? tally < 4'd1 : tally < 4'd4);
+  assign step_down         = update && (fast_gear ? tally > 4'd1 : tally > 4'd4);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       update_phase <= '0;
       ones         <= '0;
-    end else if (integrate_restart) begin
-      update_phase <= '0;
-      ones         <= '0;
+      fast_last    <= 1'b0;
     end else begin
-      update_phase <= update_phase + 1'b1;
-      ones         <= update ? 4'd0 : tally;
+      fast_last <= fast_gear;
+      if (integrate_restart) begin
+        update_phase <= '0;
+        ones         <= '0;
+      end else begin
+        update_phase <= update_phase + 1'b1;
+        ones         <= update ? 4'd0 : tally;
+      end
     end
 
   // rail detection
@@ -140,7 +149,6 @@ module beiquad_sequencer #(
   assign integrating = state == ACQUIRE || state == TRIM || state == TRACK;
   assign push_out    = (step_up && dac == 6'd63) || (step_down && dac == 6'd0);
   assign push_in     = (step_up && dac != 6'd63) || (step_down && dac != 6'd0);
-  assign rail        = rail_updates == 7'(RAIL_UPDATES);
 
   // phase search decisions, a majority of eight samples read after two clocks
   logic [3:0] decision_timer;
@@ -246,6 +254,7 @@ module beiquad_sequencer #(
       last_up         <= 1'b0;
       last_down       <= 1'b0;
       rail_updates    <= '0;
+      rail            <= 1'b0;
       acquire_updates <= '0;
       band_bit        <= '0;
       zero_step       <= '0;
@@ -271,10 +280,13 @@ module beiquad_sequencer #(
       trim_start     <= 1'b0;
       trim_abort     <= 1'b0;
 
-      if (integrating && push_out && !rail)
+      if (integrating && push_out && !rail) begin
         rail_updates <= rail_updates + 1'b1;
-      else if (integrating && push_in)
+        rail         <= rail_updates == 7'(RAIL_UPDATES - 1);
+      end else if (integrating && push_in) begin
         rail_updates <= '0;
+        rail         <= 1'b0;
+      end
 
       if (acquire_request || phase_request) begin
         band           <= preset_band;
@@ -286,10 +298,12 @@ module beiquad_sequencer #(
         ready          <= 1'b0;
         cal_fail       <= 1'b0;
         rail_updates   <= '0;
+        rail           <= 1'b0;
         trim_abort     <= 1'b1;
         trim_owed      <= 1'b0;
-        window_restart <= 1'b1;
         entering       <= 1'b1;
+        // the count windows run on through an acquisition entry, so lock can follow the first reversal
+        window_restart <= phase_request && !inj_en;
         state          <= acquire_request ? ACQUIRE : PHASE;
       end else if (start_request) begin
         inj_en       <= 1'b0;
@@ -297,6 +311,7 @@ module beiquad_sequencer #(
         ready        <= 1'b0;
         cal_fail     <= 1'b0;
         rail_updates <= '0;
+        rail         <= 1'b0;
         trim_abort   <= 1'b1;
         trim_owed    <= 1'b0;
         entering     <= 1'b1;
@@ -317,6 +332,7 @@ module beiquad_sequencer #(
               entering     <= 1'b0;
               inj_en       <= 1'b0;
               rail_updates <= '0;
+              rail         <= 1'b0;
               if (band_enable) begin
                 band           <= 4'b1000;
                 dac            <= 6'd32;
@@ -449,6 +465,7 @@ module beiquad_sequencer #(
               last_up         <= 1'b0;
               last_down       <= 1'b0;
               rail_updates    <= '0;
+              rail            <= 1'b0;
               acquire_updates <= '0;
               if (!inj_en)
                 window_restart <= 1'b1;
@@ -469,8 +486,9 @@ module beiquad_sequencer #(
                 cal_fail <= 1'b1;
                 state    <= FAIL;
               end else if (reversal && windows_agree) begin
-                lock     <= 1'b1;
-                fraction <= 6'd32;
+                lock      <= 1'b1;
+                fraction  <= 6'd32;
+                trim_owed <= 1'b0;
                 if (trim_enable) begin
                   trim_start <= 1'b1;
                   state      <= TRIM;
@@ -504,8 +522,10 @@ module beiquad_sequencer #(
               end else
                 state <= TRACK;
             end else if (state == TRIM) begin
-              if (trim_done)
-                state <= TRACK;
+              if (trim_done) begin
+                trim_owed <= 1'b0;
+                state     <= TRACK;
+              end
             end else if (!lock && window_strobe && windows_agree) begin
               // a trim cut short by a loss under hold runs again once lock returns, so ready
               // always follows a finished trim
