@@ -179,6 +179,83 @@ module beiquad_sequencer #(
       default: next_index = {quadrant, kept_fine | (5'b01000 >> (search_step - 3'd2))};
     endcase
 
+  // Secant gain for the second correction, in 1/64 code per count of a 128-clock window, from the
+  // code moved and the count changed by the first. A move under two codes, or a count that changed
+  // by nothing or the wrong way, keeps the nominal gain. The quotient is clamped to half and twice
+  // the nominal, and found one bit a clock while the result waits.
+  localparam logic [8:0] GAIN_LOW  = GAIN_LONG >> 1;
+  localparam logic [8:0] GAIN_HIGH = GAIN_LONG << 1;
+
+  logic [11:0]        count_before;
+  logic [5:0]         code_before;
+  logic signed [12:0] count_change;
+  logic signed [6:0]  code_change;
+  logic [7:0]         count_moved;
+  logic [5:0]         code_moved;
+  logic               secant_valid;
+  logic               secant_start;
+  logic               secant_busy;
+  logic [2:0]         secant_bit;
+  logic [12:0]        numerator;
+  logic               overflow;
+  logic [12:0]        remainder;
+  logic [14:0]        divisor;
+  logic               fits;
+  logic [7:0]         quotient;
+  logic [7:0]         quotient_next;
+  logic [8:0]         secant_gain;
+
+  assign count_change = $signed({1'b0, measure_count}) - $signed({1'b0, count_before});
+  assign code_change  = $signed({1'b0, dac}) - $signed({1'b0, code_before});
+  assign count_moved  = count_change < 0 ? (-count_change > 13'sd255 ? 8'd255 : 8'(-count_change))
+                                         : (count_change > 13'sd255 ? 8'd255 : 8'(count_change));
+  assign code_moved   = code_change < 0 ? 6'(-code_change) : 6'(code_change);
+  assign secant_valid = code_moved >= 6'd2 && count_change != 0 && (count_change < 0) != (code_change < 0);
+  assign secant_start = state == ZERO && !entering && measure_done && zero_step == 2'd2;
+
+  // quotients of 256 and more lie above the clamp, so eight bits are divided
+  assign numerator     = {1'b0, code_moved, 6'd0} + {6'd0, count_moved[7:1]};
+  assign overflow      = {3'b000, numerator} >= {count_moved, 8'd0};
+  assign fits          = {2'b00, remainder} >= divisor;
+  assign quotient_next = fits ? quotient | (8'd1 << secant_bit) : quotient;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      count_before <= '0;
+      code_before  <= '0;
+      secant_busy  <= 1'b0;
+      secant_bit   <= '0;
+      remainder    <= '0;
+      divisor      <= '0;
+      quotient     <= '0;
+      secant_gain  <= '0;
+    end else begin
+      if (state == ZERO && !entering && measure_done && zero_step == 2'd1) begin
+        count_before <= measure_count;
+        code_before  <= dac;
+      end
+
+      if (secant_start) begin
+        secant_busy <= secant_valid && !overflow;
+        secant_gain <= secant_valid && overflow ? GAIN_HIGH : GAIN_LONG;
+        secant_bit  <= 3'd7;
+        remainder   <= numerator;
+        divisor     <= {count_moved, 7'd0};
+        quotient    <= '0;
+      end else if (secant_busy) begin
+        if (fits)
+          remainder <= 13'({2'b00, remainder} - divisor);
+        quotient   <= quotient_next;
+        divisor    <= divisor >> 1;
+        secant_bit <= secant_bit - 1'b1;
+        if (secant_bit == 3'd0) begin
+          secant_busy <= 1'b0;
+          secant_gain <= {1'b0, quotient_next} < GAIN_LOW ? GAIN_LOW
+                       : {1'b0, quotient_next} > GAIN_HIGH ? GAIN_HIGH : {1'b0, quotient_next};
+        end
+      end
+    end
+
   // Zero detuning: the count error, its products with the two halves of the dac gain, their sum,
   // the band pick, the target code and its check, a clock each for the logic clock's 175 MHz.
   logic signed [12:0] wide_error;
@@ -205,7 +282,7 @@ module beiquad_sequencer #(
   assign take_down   = zero_step == 2'd0 && band_enable && band != 4'd0 && product < -HALF_STEP;
   // half a code is added here for the rounding of the target
   assign offset      = (take_up ? product - STEP : take_down ? product + STEP : product) + 17'sd32;
-  assign gain        = zero_step == 2'd0 ? GAIN_SHORT : GAIN_LONG;
+  assign gain        = zero_step == 2'd0 ? GAIN_SHORT : zero_step == 2'd2 ? secant_gain : GAIN_LONG;
   assign new_band    = take_up ? band + 1'b1 : take_down ? band - 1'b1 : band;
   assign fail_high   = band_held == 4'd15 && target > 11'sd63 + (zero_step == 2'd0 ? MARGIN_SHORT : MARGIN_LONG);
   assign fail_low    = band_held == 4'd0 && target < -(zero_step == 2'd0 ? MARGIN_SHORT : MARGIN_LONG);
@@ -379,7 +456,7 @@ module beiquad_sequencer #(
             end else if (measure_done) begin
               zero_count <= measure_count;
               zero_pipe  <= 3'd1;
-            end else if (zero_pipe != 3'd0 && zero_pipe != 3'd6) begin
+            end else if (zero_pipe != 3'd0 && zero_pipe != 3'd6 && !secant_busy) begin
               zero_pipe <= zero_pipe + 1'b1;
             end else if (zero_pipe == 3'd6) begin
               zero_pipe <= 3'd0;
