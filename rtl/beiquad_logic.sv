@@ -1,7 +1,7 @@
 module beiquad_logic #(
   parameter int DAC_GAIN_PPM = 4600,
   parameter int BAND_STEP_PPM = 78000,
-  parameter int FILTER_TAU_PS = 72000,
+  parameter int FILTER_TAU_PS = 86400,
   parameter bit INDEX_LATER = 1'b1
 ) (
   input  logic        clk,

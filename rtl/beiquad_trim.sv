@@ -1,5 +1,5 @@
 module beiquad_trim #(
-  parameter int FILTER_TAU_PS = 72000,
+  parameter int FILTER_TAU_PS = 86400,
   parameter int CLOCK_PS = 11429
 ) (
   input  logic        clk,
@@ -25,37 +25,34 @@ module beiquad_trim #(
   output logic [7:0]  closure
 );
 
-  // Filter waits in clocks at the fastest logic clock, scaled to the step of each decision:
-  // 1.4 tau for a half step, 0.7 tau more for each doubling, 4.2 tau for 16 half steps.
+  // Filter waits in clocks at the fastest logic clock, 1.4 tau for a half step and 0.7 tau more for
+  // each doubling. Two clocks are added for the comparator's edge and the synchroniser.
   function automatic int wait_clocks(input int step_bit);
-    return ((14 + 7 * step_bit) * FILTER_TAU_PS + 10 * CLOCK_PS - 1) / (10 * CLOCK_PS);
+    return ((14 + 7 * step_bit) * FILTER_TAU_PS + 10 * CLOCK_PS - 1) / (10 * CLOCK_PS) + 2;
   endfunction
 
-  // four more clocks, one for the codes' second register, one for the comparator's edge and two
-  // for the synchroniser
-  localparam logic [6:0] WAIT_0 = 7'(wait_clocks(0) + 4);
-  localparam logic [6:0] WAIT_1 = 7'(wait_clocks(1) + 4);
-  localparam logic [6:0] WAIT_2 = 7'(wait_clocks(2) + 4);
-  localparam logic [6:0] WAIT_3 = 7'(wait_clocks(3) + 4);
-  localparam logic [6:0] WAIT_4 = 7'(wait_clocks(4) + 4);
-  localparam logic [6:0] WAIT_5 = 7'(wait_clocks(5) + 4);
+  localparam logic [6:0] WAIT_0 = 7'(wait_clocks(0));
+  localparam logic [6:0] WAIT_1 = 7'(wait_clocks(1));
+  localparam logic [6:0] WAIT_2 = 7'(wait_clocks(2));
+  localparam logic [6:0] WAIT_3 = 7'(wait_clocks(3));
+  localparam logic [6:0] WAIT_4 = 7'(wait_clocks(4));
+  localparam logic [6:0] WAIT_5 = 7'(wait_clocks(5));
 
-  function automatic logic [6:0] decision_wait(input logic [2:0] step_bit, input logic closing_search);
-    logic [6:0] clocks;
+  function automatic logic [6:0] decision_wait(input logic [2:0] step_bit);
     case (step_bit)
-      3'd0:    clocks = WAIT_0;
-      3'd1:    clocks = WAIT_1;
-      3'd2:    clocks = WAIT_2;
-      3'd3:    clocks = WAIT_3;
-      3'd4:    clocks = WAIT_4;
-      default: clocks = WAIT_5;
+      3'd0:    return WAIT_0;
+      3'd1:    return WAIT_1;
+      3'd2:    return WAIT_2;
+      3'd3:    return WAIT_3;
+      3'd4:    return WAIT_4;
+      default: return WAIT_5;
     endcase
-    return clocks + {6'd0, closing_search};
   endfunction
 
   // search state
   logic [2:0]        target;
   logic              second;
+  logic              active;
   logic [2:0]        step_bit;
   logic [5:0]        kept;
   logic [5:0]        kept_next;
@@ -67,7 +64,8 @@ module beiquad_trim #(
   logic signed [6:0] result;
   logic signed [6:0] second_result;
   logic signed [6:0] final_value;
-  logic [1:0]        closing;
+  logic [2:0]        closing;
+  logic              launching;
   logic signed [6:0] trial_kept;
   logic signed [6:0] trial_cleared;
   logic              above;
@@ -81,36 +79,14 @@ module beiquad_trim #(
   assign step_mask = 6'b000001 << step_bit;
   assign kept_next = keep ? kept | step_mask : kept;
   assign result    = keep ? trial : trial - 7'sd1;
+  assign launching = closing[2];
 
-  // next trial of the search for either decision, so that det_q only selects
   assign trial_kept    = base + $signed({1'b0, kept | step_mask | (step_mask >> 1)});
   assign trial_cleared = base + $signed({1'b0, kept | (step_mask >> 1)});
 
   // det_q is high when the XOR average is the higher with swap low, and the XNOR average with swap high
   assign above = det_sync ^ det_swap;
   assign keep  = target == 3'd7 ? above : !above;
-
-  // The closing shift moves ph90, ph180 and ph270 by a third, two thirds and all of it. The shares
-  // take a register of their own, so the closing search waits a clock longer.
-  logic signed [6:0]  share_input;
-  logic signed [14:0] third_scaled;
-  logic signed [14:0] two_thirds_scaled;
-  logic signed [7:0]  shares [4];
-
-  assign share_input       = closing != 2'd0 ? final_value : trial;
-  assign third_scaled      = 15'(share_input) * 15'sd43 + 15'sd64;
-  assign two_thirds_scaled = 15'(share_input) * 15'sd85 + 15'sd64;
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      for (int p = 0; p < 4; p++)
-        shares[p] <= '0;
-    else begin
-      shares[0] <= '0;
-      shares[1] <= 8'(third_scaled >>> 7);
-      shares[2] <= 8'(two_thirds_scaled >>> 7);
-      shares[3] <= 8'(share_input);
-    end
 
   // edge codes of one phase from its duty and position in half steps; a higher code is an earlier edge
   function automatic logic [9:0] edge_codes(input logic signed [7:0] duty_half, input logic signed [7:0] position_half);
@@ -127,69 +103,111 @@ module beiquad_trim #(
     return {rising[4:0], falling[4:0]};
   endfunction
 
-  // Duty and position in force, with the trial of the running search. A spacing search moves its
-  // phase from where the phase before it ended, so that spacing errors of one sign do not add up
-  // against the search's range.
-  logic signed [7:0] duty_now [4];
-  logic signed [7:0] position_now [4];
+  // The closing shift moves ph90, ph180 and ph270 by a third, two thirds and all of it.
+  function automatic logic signed [7:0] third(input logic signed [6:0] value);
+    logic signed [14:0] scaled;
+    scaled = 15'(value) * 15'sd43 + 15'sd64;
+    return 8'(scaled >>> 7);
+  endfunction
 
-  always_comb
-    for (int p = 0; p < 4; p++) begin
-      duty_now[p]     = duty_step[p];
-      position_now[p] = position_step[p];
-      if (busy && target == 3'(p))
-        duty_now[p] = 8'(trial);
-      if (busy && p != 0 && target == 3'(p + 3))
-        position_now[p] = position_step[(p + 3) % 4] + 8'(trial);
-      if (busy && p != 0 && target == 3'd7)
-        position_now[p] = position_step[p] + shares[p];
-    end
+  function automatic logic signed [7:0] two_thirds(input logic signed [6:0] value);
+    logic signed [14:0] scaled;
+    scaled = 15'(value) * 15'sd85 + 15'sd64;
+    return 8'(scaled >>> 7);
+  endfunction
 
-  // two registers from a trial to the codes, for the logic clock's 175 MHz
-  logic signed [7:0] duty_held [4];
-  logic signed [7:0] position_held [4];
-  logic              busy_held;
-  logic              busy_late;
+  // Candidate codes. During a wait the codes of the next trial for either decision are formed in
+  // three registered stages, so that the decision only selects them and the codes change on the
+  // decision's own edge. While a search is launched both candidates are its present trial.
+  logic signed [6:0] candidate_trial [2];
+  logic signed [6:0] stage_trial [2];
+  logic signed [7:0] stage_shares [2][4];
+  logic signed [7:0] stage_duty [2][4];
+  logic signed [7:0] stage_position [2][4];
+  logic [19:0]       candidate_tu [2];
+  logic [19:0]       candidate_td [2];
+
+  assign candidate_trial[0] = launching ? trial : step_bit != 3'd0 ? trial_kept : trial;
+  assign candidate_trial[1] = launching ? trial : step_bit != 3'd0 ? trial_cleared : trial - 7'sd1;
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      busy_held <= 1'b0;
-      busy_late <= 1'b0;
-      for (int p = 0; p < 4; p++) begin
-        duty_held[p]     <= '0;
-        position_held[p] <= '0;
-      end
-    end else begin
-      busy_held <= busy;
-      busy_late <= busy_held;
-      if (busy || busy_held)
+    if (!rst_n)
+      for (int c = 0; c < 2; c++) begin
+        stage_trial[c] <= '0;
         for (int p = 0; p < 4; p++) begin
-          duty_held[p]     <= duty_now[p];
-          position_held[p] <= position_now[p];
+          stage_shares[c][p]   <= '0;
+          stage_duty[c][p]     <= '0;
+          stage_position[c][p] <= '0;
         end
-    end
+        candidate_tu[c] <= {4{5'd16}};
+        candidate_td[c] <= {4{5'd16}};
+      end
+    else
+      for (int c = 0; c < 2; c++) begin
+        // trial and its shares
+        stage_trial[c]     <= candidate_trial[c];
+        stage_shares[c][0] <= '0;
+        stage_shares[c][1] <= third(candidate_trial[c]);
+        stage_shares[c][2] <= two_thirds(candidate_trial[c]);
+        stage_shares[c][3] <= 8'(candidate_trial[c]);
+
+        // duty and position of every phase
+        for (int p = 0; p < 4; p++) begin
+          stage_duty[c][p]     <= active && target == 3'(p) ? 8'(stage_trial[c]) : duty_step[p];
+          stage_position[c][p] <= position_step[p];
+          if (active && p != 0 && target == 3'(p + 3))
+            stage_position[c][p] <= position_step[(p + 3) % 4] + 8'(stage_trial[c]);
+          if (active && p != 0 && target == 3'd7)
+            stage_position[c][p] <= position_step[p] + stage_shares[c][p];
+        end
+
+        // codes
+        for (int p = 0; p < 4; p++)
+          {candidate_tu[c][5*p +: 5], candidate_td[c][5*p +: 5]} <= edge_codes(stage_duty[c][p], stage_position[c][p]);
+      end
+
+  // Searches: duty of ph0 to ph270, spacing to ph90, ph180 and ph270, then the closing shift. Each
+  // runs first with swap low over its whole range (six bits for a duty, five for the rest) and
+  // then with swap high four codes either side of the first result.
+  logic decide;
+  logic load_codes;
+
+  assign decide     = busy && closing == 3'd0 && timer == '0;
+  assign load_codes = (decide && !(second && step_bit == 3'd0)) || (busy && closing == 3'd7);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       tu <= {4{5'd16}};
       td <= {4{5'd16}};
-    end else if (busy_held || busy_late) begin
-      for (int p = 0; p < 4; p++)
-        {tu[5*p +: 5], td[5*p +: 5]} <= edge_codes(duty_held[p], position_held[p]);
-    end else if (code_write) begin
+    end else if (load_codes) begin
+      tu <= keep || launching ? candidate_tu[0] : candidate_tu[1];
+      td <= keep || launching ? candidate_td[0] : candidate_td[1];
+    end else if (code_write && !busy) begin
       if (code_index[2])
         td[5*code_index[1:0] +: 5] <= code_data;
       else
         tu[5*code_index[1:0] +: 5] <= code_data;
     end
 
-  // Searches: duty of ph0 to ph270, spacing to ph90, ph180 and ph270, then the closing shift. Each
-  // runs first with swap low over its whole range (six bits for a duty, five for the rest) and
-  // then with swap high four codes either side of the first result.
+  // the mean's shares for the closing search, a register of their own
+  logic signed [7:0] final_shares [4];
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      for (int p = 0; p < 4; p++)
+        final_shares[p] <= '0;
+    else begin
+      final_shares[0] <= '0;
+      final_shares[1] <= third(final_value);
+      final_shares[2] <= two_thirds(final_value);
+      final_shares[3] <= 8'(final_value);
+    end
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       busy          <= 1'b0;
       done          <= 1'b0;
+      active        <= 1'b0;
       target        <= '0;
       second        <= 1'b0;
       step_bit      <= '0;
@@ -212,6 +230,7 @@ module beiquad_trim #(
       done <= 1'b0;
       if (stop) begin
         busy     <= 1'b0;
+        active   <= 1'b0;
         closing  <= '0;
         det_sel  <= '0;
         det_swap <= 1'b0;
@@ -220,14 +239,14 @@ module beiquad_trim #(
         det_swap <= select_data[3];
       end else if (start) begin
         busy         <= 1'b1;
-        closing      <= '0;
+        active       <= 1'b1;
+        closing      <= 3'd4;
         target       <= '0;
         second       <= 1'b0;
         step_bit     <= 3'd5;
         kept         <= '0;
         base         <= -7'sd32;
         trial        <= '0;
-        timer        <= WAIT_5;
         det_sel      <= '0;
         det_swap     <= 1'b0;
         closure_step <= '0;
@@ -235,13 +254,14 @@ module beiquad_trim #(
           duty_step[p]     <= '0;
           position_step[p] <= '0;
         end
-      end else if (busy && closing == 2'd1) begin
-        // the mean of the two results, to the nearer half step below, and then its shares
+      end else if (busy && closing == 3'd1) begin
+        // Each result is the last value below target, so its crossing lies half a step above it.
+        // The mean of the two crossings is taken to the half step below.
         final_value <= 7'((8'(first) + 8'(second_result) + 8'sd1) >>> 1);
-        closing     <= 2'd2;
-      end else if (busy && closing == 2'd2) begin
-        closing <= 2'd3;
-      end else if (busy && closing == 2'd3) begin
+        closing     <= 3'd2;
+      end else if (busy && closing == 3'd2) begin
+        closing <= 3'd3;
+      end else if (busy && closing == 3'd3) begin
         case (target)
           3'd0, 3'd1, 3'd2, 3'd3:
             duty_step[target[1:0]] <= 8'(final_value);
@@ -250,24 +270,33 @@ module beiquad_trim #(
           default: begin
             closure_step <= final_value;
             for (int p = 1; p < 4; p++)
-              position_step[p] <= position_step[p] + shares[p];
+              position_step[p] <= position_step[p] + final_shares[p];
           end
         endcase
-        closing  <= 2'd0;
+        closing  <= 3'd4;
         second   <= 1'b0;
         kept     <= '0;
         trial    <= '0;
         base     <= target[2] || target == 3'd3 ? -7'sd16 : -7'sd32;
         step_bit <= target[2] || target == 3'd3 ? 3'd4 : 3'd5;
         det_swap <= 1'b0;
-        timer    <= target == 3'd6 ? WAIT_4 + 1'b1 : target[2] || target == 3'd3 ? WAIT_4 : WAIT_5;
         if (target == 3'd7) begin
-          busy    <= 1'b0;
-          done    <= 1'b1;
+          active  <= 1'b0;
           det_sel <= '0;
         end else begin
           target  <= target + 1'b1;
           det_sel <= target + 1'b1;
+        end
+      end else if (busy && launching) begin
+        // three clocks for the candidates of the new search, then its first trial's codes
+        closing <= closing + 1'b1;
+        if (closing == 3'd7) begin
+          closing <= '0;
+          timer   <= decision_wait(step_bit);
+          if (!active) begin
+            busy <= 1'b0;
+            done <= 1'b1;
+          end
         end
       end else if (busy) begin
         timer <= timer - 1'b1;
@@ -276,7 +305,7 @@ module beiquad_trim #(
           if (step_bit != 3'd0) begin
             step_bit <= step_bit - 1'b1;
             trial    <= keep ? trial_kept : trial_cleared;
-            timer    <= decision_wait(step_bit - 1'b1, target == 3'd7);
+            timer    <= decision_wait(step_bit - 1'b1);
           end else if (!second) begin
             // The second search's first trial lies within a half step of the last, and swap acts
             // behind the filters, so a half step's wait is enough.
@@ -287,10 +316,10 @@ module beiquad_trim #(
             second   <= 1'b1;
             step_bit <= 3'd3;
             det_swap <= 1'b1;
-            timer    <= WAIT_0 + {6'd0, target == 3'd7};
+            timer    <= WAIT_0;
           end else begin
             second_result <= result;
-            closing       <= 2'd1;
+            closing       <= 3'd1;
           end
         end
       end
