@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import os
+import re
 import resource
 import shutil
 import subprocess
@@ -12,8 +13,10 @@ ROOT = Path(__file__).absolute().parents[1]
 BENCH = Path("tb/beiquad_logic_tb.sv")
 TOP = "beiquad_logic_tb"
 BENCH_FIGURES = ("failures", "cases", "outband_clean")
+TIME_FIGURES = ("lock_1g0_us", "ready_1g0_us")
 RESET_FIGURES = ("reset_unknown",)
 MODEL_FIGURES = ("model_failures",)
+FIGURE_NAMES = BENCH_FIGURES + TIME_FIGURES + RESET_FIGURES + MODEL_FIGURES
 TOOLS = ("verilator", "iverilog", "vvp")
 TIME_LIMIT_S = 600
 
@@ -22,8 +25,8 @@ class LogicBenchError(Exception):
     pass
 
 
-def read_figures(text, names):
-    """The integer figures `names`, each printed exactly once as `name = N`."""
+def read_figures(text, names, kind=int):
+    """The figures `names`, each printed exactly once as `name = value`, read as `kind`."""
     values = {}
     for line in text.splitlines():
         name, equals, value = line.partition("=")
@@ -33,7 +36,7 @@ def read_figures(text, names):
         if name in values:
             raise LogicBenchError(f"{name} printed twice")
         try:
-            values[name] = int(value.strip())
+            values[name] = kind(value.strip())
         except ValueError:
             raise LogicBenchError(f"unreadable line: {line.strip()}") from None
     missing = [name for name in names if name not in values]
@@ -42,16 +45,50 @@ def read_figures(text, names):
     return values
 
 
+# the simulators' own closing lines: Verilator's report and Icarus's $finish
+SIMULATOR_LINE = re.compile(r"- |\S+:\d+: \$finish called at \d+")
+
+
+def unparsed_lines(text):
+    """Lines that are neither the bench's (cases, details, figures, the reset test) nor a simulator's
+    closing report."""
+    lines = []
+    for line in text.splitlines():
+        name, equals, _ = line.partition(" = ")
+        if equals and name in FIGURE_NAMES:
+            continue
+        if line.startswith(("case ", "  ", "missed cases:", "reset test:")) or SIMULATOR_LINE.match(line):
+            continue
+        lines.append(line)
+    return lines
+
+
+def later(times):
+    """The later of several times, where a negative time (never reached) is the latest."""
+    if any(time < 0 for time in times):
+        return -1.0
+    return max(times)
+
+
 def combine(runs):
-    """Figures of the same cases run in several simulators: failures add up, the fewest cases and the
-    worse out-of-band verdict count."""
+    """Figures of the same cases run in several simulators: failures add up, the fewest cases, the
+    worse out-of-band verdict and the later lock and ready count."""
     if not runs:
         raise LogicBenchError("no bench run to combine")
-    return {
+    figures = {
         "failures": sum(run["failures"] for run in runs),
         "cases": min(run["cases"] for run in runs),
         "outband_clean": min(run["outband_clean"] for run in runs),
     }
+    for name in TIME_FIGURES:
+        figures[name] = later([run[name] for run in runs])
+    return figures
+
+
+def bench_figures(text):
+    figures = read_figures(text, BENCH_FIGURES)
+    figures.update(read_figures(text, TIME_FIGURES, float))
+    return figures
 
 
 def sources(root):
@@ -89,15 +126,20 @@ def run(command, log, what):
     return result.stdout
 
 
-def case_lines(text, simulator, details=True):
-    """The bench's own lines, without its figures; with details off only verdicts and misses."""
+def simulate(command, log, what):
+    text = run(command, log, what)
+    unknown = unparsed_lines(text)
+    if unknown:
+        raise LogicBenchError(f"{what} printed a line the bench does not know (log {log}): {unknown[0]}")
+    return text
+
+
+def case_lines(text, simulator):
+    """The bench's own lines, without its figures."""
     for line in text.splitlines():
         if "=" in line:
             continue
-        verdict = line.startswith("case ") and (line.endswith(": met") or ": MISS" in line)
-        if verdict or line.startswith("  miss:") or line.startswith("missed"):
-            print(f"{simulator}: {line}")
-        elif details and (line.startswith("case ") or line.startswith("  ")):
+        if line.startswith(("case ", "  ", "missed")):
             print(f"{simulator}: {line}")
 
 
@@ -123,22 +165,22 @@ def main(argv=None):
     build = work / "verilator"
     shutil.rmtree(build, ignore_errors=True)
     run(verilator_command(files, build), work / "verilator_build.log", "verilator build")
-    text = run([str(build / TOP)], work / "verilator.log", "verilator bench")
+    text = simulate([str(build / TOP)], work / "verilator.log", "verilator bench")
     case_lines(text, "verilator")
-    runs = [read_figures(text, BENCH_FIGURES)]
+    runs = [bench_figures(text)]
 
     # the model's known answers, the reset test, then the bench, in Icarus
     program = work / "beiquad_logic_tb.vvp"
     run(icarus_command(files, program), work / "icarus_build.log", "icarus build")
-    text = run(["vvp", "-n", str(program), "+model_test"], work / "model_test.log", "model test")
+    text = simulate(["vvp", "-n", str(program), "+model_test"], work / "model_test.log", "model test")
     if read_figures(text, MODEL_FIGURES)["model_failures"] != 0:
         raise LogicBenchError(f"the bench's model misses its known answers (log {work / 'model_test.log'})")
-    text = run(["vvp", "-n", str(program), "+reset_test"], work / "icarus_reset.log", "icarus reset test")
+    text = simulate(["vvp", "-n", str(program), "+reset_test"], work / "icarus_reset.log", "icarus reset test")
     reset = read_figures(text, RESET_FIGURES)
     if not arguments.no_icarus_bench:
-        text = run(["vvp", "-n", str(program)], work / "icarus.log", "icarus bench")
-        case_lines(text, "icarus", details=False)
-        runs.append(read_figures(text, BENCH_FIGURES))
+        text = simulate(["vvp", "-n", str(program)], work / "icarus.log", "icarus bench")
+        case_lines(text, "icarus")
+        runs.append(bench_figures(text))
 
     figures = combine(runs)
     figures.update(reset)
@@ -147,6 +189,8 @@ def main(argv=None):
         print(f"{simulator}_failures = {figure['failures']}")
     for name in BENCH_FIGURES + RESET_FIGURES:
         print(f"{name} = {figures[name]}")
+    for name in TIME_FIGURES:
+        print(f"{name} = {figures[name]:.2f}")
     print(f"cpu_s = {cpu_seconds():.0f}")
 
     if arguments.check:

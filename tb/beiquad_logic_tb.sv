@@ -8,7 +8,7 @@ module beiquad_logic_tb;
   // Trim steps are in ps, as the buffers give them, and f0 of the other bands follows from band_ratio.
   localparam real f0_b8 = 600.0e6;              // f0 at band 8, DAC 32
   localparam real band_ratio = 1.07;            // f0 from one band to the next
-  localparam real g1 = 0.0046;                  // fraction of f0 a DAC code
+  localparam real g1 = 0.0046;                  // fraction of f0 a DAC code, the logic's nominal
   localparam real lock_range = 0.08;            // one-sided, fraction of f0 (the model's lock)
   localparam real phase_step = 2.0 * PI / 128;  // sampler crossing a phase index, rad of theta
   localparam real rise_step = 4.1;              // ps earlier a tu code
@@ -16,7 +16,7 @@ module beiquad_logic_tb;
   localparam real rise_on_fall = 0.84;          // ps earlier of the falling edge a tu code
   localparam real fall_on_rise = 1.17;          // ps earlier of the rising edge a td code
   localparam real filter_tau = 54.0;            // ns, detector RC filters
-  localparam real comparator_offset = 0.7;      // deg
+  localparam real comparator_offset = 3.0;      // deg, so that one swap state alone leaves a visible error
 
   // untrimmed edge errors, ps
   function automatic real rise_error(input int phase);
@@ -41,9 +41,9 @@ module beiquad_logic_tb;
   localparam real LOCK_LIMIT_US = 10.0;
   localparam real READY_LIMIT_US = 40.0;
   localparam real FAIL_LIMIT_US = 40.0;
-  localparam real DETUNE_LIMIT = 2.0 * g1;
   localparam real INDEX_LIMIT = 2.0;
   localparam real CODE_LIMIT = 2.0;
+  localparam real ZERO_LIMIT = 1.6;
   localparam real QUAD_LIMIT_DEG = 2.5;
   localparam real DUTY_LIMIT_PCT = 1.5;
 
@@ -118,13 +118,15 @@ module beiquad_logic_tb;
   assign outputs = {band, dac, tu, td, off, det_sel, det_swap, samp_quad, samp_code, inj_en,
                     lock, ready, cal_fail, rail, reg_ack, reg_rdata};
 
-  // ring frequency
+  // ring frequency, with the DAC gain of the case
+  real dac_gain = g1;
+
   function automatic int known(input logic [6:0] code);
     return (^code === 1'bx) ? 0 : int'(code);
   endfunction
 
   function automatic real f0_at(input int band_code, input real dac_code);
-    return f0_b8 * (band_ratio ** (band_code - 8)) * (1.0 + g1 * (dac_code - 32.0));
+    return f0_b8 * (band_ratio ** (band_code - 8)) * (1.0 + dac_gain * (dac_code - 32.0));
   endfunction
 
   // edge model: each phase's rising and falling edge against its ideal place, in ps
@@ -351,6 +353,8 @@ module beiquad_logic_tb;
     unknown_samples = 0;
     fin_hz = fin;
     cross_index = crossing;
+    dac_gain = g1;
+    ring_f0 = f0_at(known({3'b000, band}), real'(known({1'b0, dac})));
     $display("case %s: fin %0.4f GHz, sampler crossing at index %0.1f", name, fin * 1.0e-9, crossing);
   endtask
 
@@ -430,6 +434,78 @@ module beiquad_logic_tb;
       unknown_samples++;
   end
 
+  // synchronisers: from the sixth clock after the release of reset, each synchronised input must
+  // equal its source as it stood two clock edges earlier; values are read before the edge's updates
+  localparam int SAMPLER = 0;
+  localparam int DETECTOR = 1;
+  localparam int GRAY = 2;
+  int clock_count = 0;
+  int clocks_since_release = 0;
+  int sync_judged[3] = '{0, 0, 0};
+  int sync_changes[3] = '{0, 0, 0};
+  int sync_off[3] = '{0, 0, 0};
+  logic [11:0] source_before[3][2];
+
+  task automatic judge_sync(input int which, input logic [11:0] source, input logic [11:0] synced);
+    if (clocks_since_release >= 6) begin
+      sync_judged[which]++;
+      if (source_before[which][0] !== source_before[which][1])
+        sync_changes[which]++;
+      if (synced !== source_before[which][1])
+        sync_off[which]++;
+    end
+    source_before[which][1] = source_before[which][0];
+    source_before[which][0] = source;
+  endtask
+
+  // request port: reg_ack must be seen changed three clock edges after the edge that first saw
+  // reg_req changed (two synchroniser flops, then the ack register); a request that changed on a
+  // clock edge is not judged
+  int request_edge = -1;
+  bit request_judged = 1'b0;
+  real request_time = -1.0;
+  real edge_time = -1.0;
+  logic request_seen = 1'b0;
+  logic ack_seen = 1'b0;
+  int handshake_edges = 0;
+  int ack_lag_low = 1000;
+  int ack_lag_high = 0;
+
+  always @(reg_req)
+    request_time = $realtime;
+
+  task automatic judge_request();
+    int lag;
+    // an ack seen with the next request's change answers the request before it
+    if (reg_ack !== ack_seen) begin
+      ack_seen = reg_ack;
+      lag = clock_count - request_edge;
+      if (request_edge >= 0 && request_judged) begin
+        handshake_edges++;
+        ack_lag_low = lag < ack_lag_low ? lag : ack_lag_low;
+        ack_lag_high = lag > ack_lag_high ? lag : ack_lag_high;
+      end
+    end
+    if (rst_n !== 1'b1) begin
+      request_edge = -1;
+      request_seen = reg_req;
+    end else if (reg_req !== request_seen) begin
+      request_seen = reg_req;
+      request_edge = clock_count;
+      request_judged = request_time != $realtime && request_time != edge_time;
+    end
+    edge_time = $realtime;
+  endtask
+
+  always @(posedge clk) begin
+    clock_count++;
+    clocks_since_release = rst_n === 1'b1 ? clocks_since_release + 1 : 0;
+    judge_sync(SAMPLER, {11'd0, samp_q}, {11'd0, dut.samp_sync});
+    judge_sync(DETECTOR, {11'd0, det_q}, {11'd0, dut.det_sync});
+    judge_sync(GRAY, dut.counter.ref_gray, dut.counter.gray_sync);
+    judge_request();
+  end
+
   // host on its own clock
   logic host_clk = 1'b0;
   always #15.3 host_clk = ~host_clk;
@@ -485,6 +561,11 @@ module beiquad_logic_tb;
     return distance <= best + 0.016;
   endfunction
 
+  // the continuous DAC code of zero detuning in the present band
+  function automatic real zero_detuning_code(input real fin);
+    return 32.0 + (fin / 2.0 / f0_at(known({3'b000, band}), 32.0) - 1.0) / dac_gain;
+  endfunction
+
   function automatic real index_distance();
     real distance;
     distance = real'(known({samp_quad, samp_code})) - cross_index;
@@ -532,16 +613,18 @@ module beiquad_logic_tb;
       error = error < 0.0 ? -error : error;
       worst = error > worst ? error : worst;
     end
-    $display({"  %s: band %0d, dac %0d, detuning %0.2f %%, index %0d, quad %0.2f deg, duty %0.2f %%, ",
-              "codes %0.1f from ideal"}, when, band, dac, 100.0 * detuning(), {samp_quad, samp_code}, quad, duty, worst);
+    // one literal format, since Verilator prints a concatenated format as a number
+    $display("  %s: band %0d, dac %0d, detuning %0.2f %%, index %0d, quad %0.2f deg, duty %0.2f %%, codes %0.1f from ideal",
+             when, band, dac, 100.0 * detuning(), {samp_quad, samp_code}, quad, duty, worst);
     check(lock === 1'b1 && ready === 1'b1, {when, ": lock and ready set"});
     check(cal_fail === 1'b0 && rail === 1'b0, {when, ": no cal_fail or rail"});
     check(inj_en === 1'b1, {when, ": injection enabled"});
     check(band_acceptable(known({3'b000, band})), {when, ": band nearest the input"});
-    check(detuning() <= DETUNE_LIMIT && detuning() >= -DETUNE_LIMIT, {when, ": DAC within 2 codes of zero detuning"});
+    check(detuning() <= CODE_LIMIT * dac_gain && detuning() >= -CODE_LIMIT * dac_gain,
+          {when, ": DAC within 2 codes of zero detuning"});
     check(index_distance() <= INDEX_LIMIT, {when, ": phase index within 2 of the model's crossing"});
     read_register(ADDR_ZCODE, value);
-    zero = 32.0 + (calibration_fin / 2.0 / f0_at(known({3'b000, band}), 32.0) - 1.0) / g1;
+    zero = zero_detuning_code(calibration_fin);
     $display("  %s: zero-detuning code %0d, model %0.2f", when, value, zero);
     check(real'(value) - zero <= CODE_LIMIT && zero - real'(value) <= CODE_LIMIT,
           {when, ": zero-detuning code within 2 of the model's"});
@@ -556,6 +639,10 @@ module beiquad_logic_tb;
     while (ready !== 1'b1 && $realtime < limit)
       #50;
   endtask
+
+  // lock and ready of the start at 1.0 GHz, printed as figures
+  real start_lock_us = -1.0;
+  real start_ready_us = -1.0;
 
   task automatic check_start();
     wait_ready(READY_LIMIT_US);
@@ -577,6 +664,10 @@ module beiquad_logic_tb;
     endcase
     reset_pulse(200.0);
     check_start();
+    if (which == 0) begin
+      start_lock_us = lock_time;
+      start_ready_us = ready_time;
+    end
     check_settled("at ready");
     dac_before = int'(dac);
     drops_before = lock_drops;
@@ -594,6 +685,7 @@ module beiquad_logic_tb;
   task automatic case_outband(input int which);
     real limit;
     int end_band;
+    int end_dac;
     logic [5:0] parked_dac;
     logic [3:0] parked_band;
     case (which)
@@ -602,18 +694,22 @@ module beiquad_logic_tb;
       default: begin_case("no_clock", 0.0, 40.0);
     endcase
     end_band = which == 0 ? 15 : 0;
+    end_dac = which == 0 ? 63 : 0;
     reset_pulse(200.0);
     limit = release_time + FAIL_LIMIT_US * 1.0e3;
     while (cal_fail !== 1'b1 && $realtime < limit)
       #50;
     $display("  cal_fail at %0.2f us, band %0d, dac %0d, inj_en %0d", fail_time, band, dac, inj_en);
     check(cal_fail === 1'b1, "cal_fail within 40 us");
+    check(inj_en === 1'b0, "injection held at cal_fail");
     parked_band = band;
     parked_dac = dac;
     wait_us(4.0);
     check(!lock_seen && lock === 1'b0 && ready === 1'b0, "no lock flag");
-    check(known({3'b000, band}) == end_band, $sformatf("parked at band %0d", end_band));
+    check(known({3'b000, band}) == end_band && known({1'b0, dac}) == end_dac,
+          $sformatf("parked at band %0d, DAC %0d", end_band, end_dac));
     check(cal_fail === 1'b1 && band === parked_band && dac === parked_dac, "cal_fail and the parked codes held");
+    check(inj_en === 1'b0, "injection still held 4 us later");
     end_case(1'b1);
   endtask
 
@@ -678,10 +774,18 @@ module beiquad_logic_tb;
   endtask
 
   // an acquisition entry whose zero detuning lies beyond DAC 63 but inside the locking range: the
-  // rail flag ends acquisition in cal_fail with injection held
+  // rail flag ends acquisition in cal_fail with injection held. Every update at the rail pushes
+  // outward, so the clocks from the DAC's arrival at 63 to the flag over the clocks between its last
+  // two steps count the outward updates.
   task automatic case_rail_acquire(input int preset_dac, input real crossing);
     logic [3:0] parked_band;
     logic [5:0] parked_dac;
+    logic [5:0] last_dac;
+    int last_step;
+    int step_clocks;
+    int arrival;
+    int flag;
+    int updates;
     begin_case("rail_in_acquisition", 2.0 * f0_at(8, 63.0) * 1.03, crossing);
     reset_pulse(200.0);
     write_register(ADDR_BAND, 8'd8);
@@ -690,11 +794,31 @@ module beiquad_logic_tb;
     write_register(ADDR_ENTRY, 8'(1 << ENTRY_ACQUIRE));
     release_time = $realtime;
     clear_flags();
-    while (cal_fail !== 1'b1 && $realtime < release_time + 20.0e3)
-      #50;
+    last_dac = dac;
+    last_step = -1;
+    step_clocks = 0;
+    arrival = -1;
+    flag = -1;
+    while (cal_fail !== 1'b1 && $realtime < release_time + 20.0e3) begin
+      @(posedge clk);
+      if (dac !== last_dac) begin
+        if (last_step >= 0)
+          step_clocks = clock_count - last_step;
+        last_step = clock_count;
+        last_dac = dac;
+        if (dac === 6'd63)
+          arrival = clock_count;
+      end
+      if (rail === 1'b1 && flag < 0)
+        flag = clock_count;
+    end
+    updates = arrival >= 0 && flag >= 0 && step_clocks > 0 ? (flag - arrival) / step_clocks : -1;
     $display("  cal_fail at %0.2f us after the entry, band %0d, dac %0d, rail %0d, inj_en %0d, detuning %0.2f %%",
              fail_time, band, dac, rail, inj_en, 100.0 * detuning());
+    $display("  rail flag %0d clocks after the DAC reached 63, a step every %0d clocks: %0d outward updates",
+             flag - arrival, step_clocks, updates);
     check(cal_fail === 1'b1 && rail === 1'b1, "rail flag and cal_fail within 20 us of the entry");
+    check(updates == 64, "rail flag after 64 outward updates");
     check(dac == 6'd63 && inj_en === 1'b0, "DAC at the rail and injection held");
     parked_band = band;
     parked_dac = dac;
@@ -886,6 +1010,209 @@ module beiquad_logic_tb;
     end_case(1'b0);
   endtask
 
+  // trim off, every other step on
+  localparam logic [7:0] CTRL_NO_TRIM = 8'b0001_1100;
+
+  // Zero detuning with the ring's DAC gain off the nominal, calibrated from reset with trim off, at
+  // inputs 0.4 % apart across a band: the zero-detuning code within 1.6 codes of the model's, and
+  // lock. The DAC itself is not judged at the flag, where the acquisition gear's dither remains.
+  task automatic case_gain(input real gain);
+    logic [7:0] value;
+    real zero;
+    real error;
+    real worst;
+    real worst_fin;
+    int late;
+    int wide;
+    int off_index;
+    begin_case($sformatf("dac_gain_%0d", $rtoi(gain * 1.0e4 + 0.5)), 2.0 * f0_b8, 40.0);
+    $display("  ring DAC gain %0.2f %% a code against the logic's nominal %0.2f %%, inputs %0.4f to %0.4f GHz",
+             100.0 * gain, 100.0 * g1, 2.0e-9 * f0_b8 * 0.964, 2.0e-9 * f0_b8 * 1.036);
+    worst = 0.0;
+    worst_fin = 0.0;
+    late = 0;
+    wide = 0;
+    off_index = 0;
+    for (int step = 0; step < 19; step++) begin
+      fin_hz = 2.0 * f0_b8 * (0.964 + 0.004 * step);
+      cross_index = 3.3 + 6.7 * step;
+      dac_gain = gain;
+      reset_pulse(200.0);
+      write_register(ADDR_CTRL, CTRL_NO_TRIM);
+      while (lock !== 1'b1 && $realtime < release_time + 20.0e3)
+        #50;
+      read_register(ADDR_ZCODE, value);
+      zero = zero_detuning_code(calibration_fin);
+      error = real'(value) - zero;
+      $display("  %0.4f GHz: lock at %0.2f us, band %0d, zero-detuning code %0d, model %0.2f, index %0d against %0.1f",
+               fin_hz * 1.0e-9, lock_time, band, value, zero, {samp_quad, samp_code}, cross_index);
+      if (lock_time < 0.0 || lock_time > LOCK_LIMIT_US)
+        late++;
+      if (error > ZERO_LIMIT || error < -ZERO_LIMIT)
+        wide++;
+      if (index_distance() > INDEX_LIMIT)
+        off_index++;
+      error = error < 0.0 ? -error : error;
+      if (error > worst) begin
+        worst = error;
+        worst_fin = fin_hz;
+      end
+      check(band_acceptable(known({3'b000, band})), $sformatf("%0.4f GHz: band nearest the input", fin_hz * 1.0e-9));
+    end
+    $display("  largest zero-detuning code error %0.2f codes at %0.4f GHz", worst, worst_fin * 1.0e-9);
+    check(late == 0, $sformatf("lock within 10 us at every input (%0d late)", late));
+    check(wide == 0, $sformatf("zero-detuning code within 1.6 codes of the model's at every input (%0d beyond)", wide));
+    check(off_index == 0, $sformatf("phase index within 2 of the model's crossing at every input (%0d beyond)", off_index));
+    end_case(1'b0);
+  endtask
+
+  // The sequence of a spurious re-trim: a loss during trim and a recalibration to ready, then hold and a
+  // loss under hold. The trim was finished, so ready must return with the lock, codes untouched.
+  task automatic case_hold_after_recalibration(input real fin, input real step);
+    logic [7:0] value;
+    logic [19:0] tu_before;
+    logic [19:0] td_before;
+    real relock;
+    begin_case("hold_after_recalibration", fin, 30.2);
+    reset_pulse(200.0);
+    while (lock !== 1'b1 && $realtime < release_time + 20.0e3)
+      #50;
+    wait_us(3.0);
+    check(lock === 1'b1 && ready === 1'b0, "locked and trimming when the input steps");
+    fin_hz = fin * (1.0 + step);
+    release_time = $realtime;
+    clear_flags();
+    while (lock === 1'b1 && $realtime < release_time + 5.0e3)
+      #20;
+    check(lock === 1'b0, "lock dropped within 5 us of the step");
+    wait_ready(READY_LIMIT_US);
+    $display("  input stepped to %0.4f GHz in trim, ready again %0.2f us after the step", fin_hz * 1.0e-9, ready_time);
+    check(ready_time > 0.0 && ready_time <= READY_LIMIT_US, "ready again within 40 us of the step");
+
+    read_register(ADDR_CTRL, value);
+    write_register(ADDR_CTRL, value | 8'(1 << CTRL_HOLD));
+    tu_before = tu;
+    td_before = td;
+    fin_hz = fin * (1.0 + step) * 1.10;
+    wait_us(2.0);
+    check(lock === 1'b0 && ready === 1'b0, "lock and ready dropped under hold with the input stepped");
+    fin_hz = fin * (1.0 + step);
+    release_time = $realtime;
+    clear_flags();
+    while (lock !== 1'b1 && $realtime < release_time + 5.0e3)
+      #20;
+    relock = $realtime;
+    while (ready !== 1'b1 && $realtime < relock + 5.0e3)
+      #20;
+    $display("  under hold: lock again %0.2f us after the input returned, ready %0.2f us after the lock",
+             lock_time, ready === 1'b1 ? ($realtime - relock) * 1.0e-3 : -1.0);
+    check(lock === 1'b1, "lock again under hold once the input returns");
+    check(ready === 1'b1 && $realtime - relock <= 1.0e3, "ready within 1 us of the lock, no second trim");
+    check(tu === tu_before && td === td_before, "trim codes kept under hold");
+    check_settled("relocked under hold");
+    read_register(ADDR_CTRL, value);
+    write_register(ADDR_CTRL, value & ~8'(1 << CTRL_HOLD));
+    end_case(1'b0);
+  endtask
+
+  // Acquisition entry 9 codes above the crossing with trim off: the DAC comes in and stays within
+  // 2 codes of the crossing code up to the lock flag. Then a step of the input worth 4 codes in
+  // tracking, whose bandwidth 1/(2 pi t63) is bounded by the time to the second code.
+  task automatic case_acquisition_gear(input real fin, input real crossing);
+    logic [5:0] last_dac;
+    int last_step;
+    int steps_in;
+    int clocks_in;
+    int arrival;
+    int lowest;
+    int highest;
+    int dac_before;
+    real crossing_code;
+    real step_time;
+    real second_time;
+    real third_time;
+    real t63;
+    begin_case("acquisition_gear", fin, crossing);
+    reset_pulse(200.0);
+    write_register(ADDR_CTRL, CTRL_NO_TRIM);
+    write_register(ADDR_BAND, 8'd8);
+    crossing_code = 32.0 + (fin / 2.0 * (1.0 + lock_range * $sin(2.0 * ($rtoi(crossing + 0.5) - crossing) * phase_step))
+                            / f0_at(8, 32.0) - 1.0) / dac_gain;
+    write_register(ADDR_DAC, 8'($rtoi(crossing_code + 0.5) + 9));
+    write_register(ADDR_PHASE, 8'($rtoi(crossing + 0.5)));
+    write_register(ADDR_ENTRY, 8'(1 << ENTRY_ACQUIRE));
+    release_time = $realtime;
+    clear_flags();
+    last_dac = dac;
+    last_step = -1;
+    steps_in = 0;
+    clocks_in = 0;
+    arrival = -1;
+    lowest = 63;
+    highest = 0;
+    while (lock !== 1'b1 && $realtime < release_time + LOCK_LIMIT_US * 1.0e3) begin
+      @(posedge clk);
+      if (dac !== last_dac) begin
+        if (arrival < 0 && last_step >= 0) begin
+          steps_in++;
+          clocks_in += clock_count - last_step;
+        end
+        last_step = clock_count;
+        last_dac = dac;
+      end
+      if (arrival < 0 && real'(dac) <= crossing_code)
+        arrival = clock_count;
+      if (arrival >= 0) begin
+        lowest = int'(dac) < lowest ? int'(dac) : lowest;
+        highest = int'(dac) > highest ? int'(dac) : highest;
+      end
+    end
+    $display("  entry 9 codes above the crossing code %0.2f: %0.2f clocks a step on the way in, DAC %0d to %0d from arrival to lock at %0.2f us",
+             crossing_code, steps_in > 0 ? real'(clocks_in) / steps_in : -1.0, lowest, highest, lock_time);
+    check(lock === 1'b1 && arrival >= 0, "lock within 10 us of the entry, DAC at the crossing code");
+    check(steps_in >= 6 && real'(clocks_in) <= 2.0 * steps_in, "acquisition gear: a DAC step every 2 clocks on the way in");
+    check(real'(highest) - crossing_code <= 2.0 && crossing_code - real'(lowest) <= 2.0,
+          "DAC within 2 codes of the crossing code from arrival to lock");
+    wait_ready(READY_LIMIT_US);
+    check(ready === 1'b1, "ready with trim off");
+
+    dac_before = int'(dac);
+    fin_hz = fin * (1.0 + 4.0 * dac_gain);
+    step_time = $realtime;
+    second_time = -1.0;
+    third_time = -1.0;
+    while (int'(dac) < dac_before + 4 && $realtime < step_time + 80.0e3) begin
+      #20;
+      if (second_time < 0.0 && int'(dac) >= dac_before + 2)
+        second_time = ($realtime - step_time) * 1.0e-3;
+      if (third_time < 0.0 && int'(dac) >= dac_before + 3)
+        third_time = ($realtime - step_time) * 1.0e-3;
+    end
+    t63 = second_time + 0.52 * (third_time - second_time);
+    $display("  4-code step in tracking: 2 codes at %0.2f us, 3 at %0.2f us, 4 at %0.2f us, bandwidth %0.1f kHz",
+             second_time, third_time, ($realtime - step_time) * 1.0e-3, 1.0e-3 / (2.0 * PI * t63 * 1.0e-6));
+    check(second_time > 0.0 && third_time > 0.0 && int'(dac) >= dac_before + 4, "tracking gear follows the step");
+    check(second_time > 1.0e3 / (2.0 * PI * 200.0), "tracking bandwidth under 200 kHz");
+    check(lock_drops == 0 && slips == 0, "lock held through the step");
+    end_case(1'b0);
+  endtask
+
+  // the synchronisers over the whole run, judged once all other cases have run
+  task automatic case_synchronisers();
+    string names[3] = '{"samp_q", "det_q", "Gray count"};
+    begin_case("synchronisers", 0.0, 40.0);
+    for (int which = 0; which < 3; which++) begin
+      $display("  %s: %0d clocks judged, %0d of them after a change, %0d off the two-clock lag", names[which],
+               sync_judged[which], sync_changes[which], sync_off[which]);
+      check(sync_changes[which] > 100 && sync_off[which] == 0, {names[which], ": two clocks behind at every clock"});
+    end
+    $display("  reg_req: %0d edges of reg_ack judged, seen %0d to %0d clock edges after the request's",
+             handshake_edges, ack_lag_low, ack_lag_high);
+    check(handshake_edges > 20 && ack_lag_low == 3 && ack_lag_high == 3,
+          "reg_req: reg_ack three clock edges after each change of reg_req");
+    end_case(1'b0);
+  endtask
+
   // reset test: output bits unknown at any sample from 1 ns after the assertion of reset on
   logic [78:0] unknown_bits = '0;
 
@@ -968,12 +1295,14 @@ module beiquad_logic_tb;
       expect_near(detector_error(selection, period_ps), 0.0, 1.0e-9, "detector at the ideal codes");
 
     // the comparator's offset stays, the error turns round with the swap
-    detector_level = -0.5;
-    expect_near(real'(detector_decision(1'b0)), 1.0, 0.0, "offset outweighs a small negative error");
-    detector_level = -1.0;
+    detector_level = -2.0;
+    expect_near(real'(detector_decision(1'b0)), 1.0, 0.0, "3 deg offset outweighs a 2 deg negative error");
+    detector_level = -4.0;
     expect_near(real'(detector_decision(1'b0)), 0.0, 0.0, "negative error reads 0");
     expect_near(real'(detector_decision(1'b1)), 1.0, 0.0, "swapped negative error reads 1");
-    detector_level = 1.0;
+    detector_level = 2.0;
+    expect_near(real'(detector_decision(1'b1)), 1.0, 0.0, "offset keeps its sign through the swap");
+    detector_level = 4.0;
     expect_near(real'(detector_decision(1'b1)), 0.0, 0.0, "swapped positive error reads 0");
 
     // the sampler reads 1 with the ring ahead of the crossing, in either lock state
@@ -1013,6 +1342,8 @@ module beiquad_logic_tb;
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);
     $display("outband_clean = 0");
+    $display("lock_1g0_us = %0.2f", start_lock_us);
+    $display("ready_1g0_us = %0.2f", start_ready_us);
     $finish;
   end
 
@@ -1028,7 +1359,7 @@ module beiquad_logic_tb;
 
     // each case task is called from one place, so that Verilator inlines it once
     rst_n = 1'b0;
-    for (int index = 0; index < 18; index++)
+    for (int index = 0; index < 23; index++)
       case (index)
         0, 1, 2, 3: case_start(index);
         4, 5, 6: case_outband(index - 4);
@@ -1042,7 +1373,12 @@ module beiquad_logic_tb;
         14: case_phase_entry(1.3e9, 100.4);
         15: case_clock_lost(1.1e9);
         16: case_hold_in_trim(1.2e9, 0.10);
-        default: case_reset(1.2e9);
+        17: case_reset(1.2e9);
+        18: case_gain(0.0050);
+        19: case_gain(0.0068);
+        20: case_hold_after_recalibration(1.3e9, -0.09);
+        21: case_acquisition_gear(2.0 * f0_b8 * 0.985, 61.6);
+        default: case_synchronisers();
       endcase
 
     if (missed == "")
@@ -1051,6 +1387,8 @@ module beiquad_logic_tb;
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);
     $display("outband_clean = %0d", outband_failures == 0);
+    $display("lock_1g0_us = %0.2f", start_lock_us);
+    $display("ready_1g0_us = %0.2f", start_ready_us);
     $finish;
   end
 
