@@ -104,32 +104,41 @@ module beiquad_sequencer #(
   logic [7:0]  acquire_updates;
   logic [6:0]  rail_updates;
 
-  // bang-bang decisions over eight clocks
+  // bang-bang decisions, every two clocks before the lock flag and every eight after it
   // samp_q is high while the ring runs ahead of the sampler's crossing, so a majority of ones slows it
   logic [2:0] update_phase;
   logic [3:0] ones;
   logic [3:0] tally;
+  logic       fast_gear;
+  logic       fast_last;
+  logic       gear_change;
   logic       update;
   logic       step_up;
   logic       step_down;
   logic       integrate_restart;
 
-  assign integrate_restart = state == ACQUIRE && entering;
+  assign fast_gear         = state == ACQUIRE;
+  assign gear_change       = fast_last && !fast_gear;
+  assign integrate_restart = (state == ACQUIRE && entering) || gear_change;
   assign tally             = ones + {3'b000, samp_sync};
-  assign update            = update_phase == 3'd7;
-  assign step_up           = update && tally < 4'd4;
-  assign step_down         = update && tally > 4'd4;
+  assign update            = fast_gear ? update_phase[0] : update_phase == 3'd7;
+  assign step_up           = update && (fast_gear ? tally < 4'd1 : tally < 4'd4);
+  assign step_down         = update && (fast_gear ? tally > 4'd1 : tally > 4'd4);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       update_phase <= '0;
       ones         <= '0;
-    end else if (integrate_restart) begin
-      update_phase <= '0;
-      ones         <= '0;
+      fast_last    <= 1'b0;
     end else begin
-      update_phase <= update_phase + 1'b1;
-      ones         <= update ? 4'd0 : tally;
+      fast_last <= fast_gear;
+      if (integrate_restart) begin
+        update_phase <= '0;
+        ones         <= '0;
+      end else begin
+        update_phase <= update_phase + 1'b1;
+        ones         <= update ? 4'd0 : tally;
+      end
     end
 
   // rail detection
@@ -140,7 +149,6 @@ module beiquad_sequencer #(
   assign integrating = state == ACQUIRE || state == TRIM || state == TRACK;
   assign push_out    = (step_up && dac == 6'd63) || (step_down && dac == 6'd0);
   assign push_in     = (step_up && dac != 6'd63) || (step_down && dac != 6'd0);
-  assign rail        = rail_updates == 7'(RAIL_UPDATES);
 
   // phase search decisions, a majority of eight samples read after two clocks
   logic [3:0] decision_timer;
@@ -171,6 +179,83 @@ module beiquad_sequencer #(
       default: next_index = {quadrant, kept_fine | (5'b01000 >> (search_step - 3'd2))};
     endcase
 
+  // Secant gain for the second correction, in 1/64 code per count of a 128-clock window, from the
+  // code moved and the count changed by the first. A move under two codes, or a count that changed
+  // by nothing or the wrong way, keeps the nominal gain. The quotient is clamped to half and twice
+  // the nominal, and found one bit a clock while the result waits.
+  localparam logic [8:0] GAIN_LOW  = GAIN_LONG >> 1;
+  localparam logic [8:0] GAIN_HIGH = GAIN_LONG << 1;
+
+  logic [11:0]        count_before;
+  logic [5:0]         code_before;
+  logic signed [12:0] count_change;
+  logic signed [6:0]  code_change;
+  logic [7:0]         count_moved;
+  logic [5:0]         code_moved;
+  logic               secant_valid;
+  logic               secant_start;
+  logic               secant_busy;
+  logic [2:0]         secant_bit;
+  logic [12:0]        numerator;
+  logic               overflow;
+  logic [12:0]        remainder;
+  logic [14:0]        divisor;
+  logic               fits;
+  logic [7:0]         quotient;
+  logic [7:0]         quotient_next;
+  logic [8:0]         secant_gain;
+
+  assign count_change = $signed({1'b0, measure_count}) - $signed({1'b0, count_before});
+  assign code_change  = $signed({1'b0, dac}) - $signed({1'b0, code_before});
+  assign count_moved  = count_change < 0 ? (-count_change > 13'sd255 ? 8'd255 : 8'(-count_change))
+                                         : (count_change > 13'sd255 ? 8'd255 : 8'(count_change));
+  assign code_moved   = code_change < 0 ? 6'(-code_change) : 6'(code_change);
+  assign secant_valid = code_moved >= 6'd2 && count_change != 0 && (count_change < 0) != (code_change < 0);
+  assign secant_start = state == ZERO && !entering && measure_done && zero_step == 2'd2;
+
+  // quotients of 256 and more lie above the clamp, so eight bits are divided
+  assign numerator     = {1'b0, code_moved, 6'd0} + {6'd0, count_moved[7:1]};
+  assign overflow      = {3'b000, numerator} >= {count_moved, 8'd0};
+  assign fits          = {2'b00, remainder} >= divisor;
+  assign quotient_next = fits ? quotient | (8'd1 << secant_bit) : quotient;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      count_before <= '0;
+      code_before  <= '0;
+      secant_busy  <= 1'b0;
+      secant_bit   <= '0;
+      remainder    <= '0;
+      divisor      <= '0;
+      quotient     <= '0;
+      secant_gain  <= '0;
+    end else begin
+      if (state == ZERO && !entering && measure_done && zero_step == 2'd1) begin
+        count_before <= measure_count;
+        code_before  <= dac;
+      end
+
+      if (secant_start) begin
+        secant_busy <= secant_valid && !overflow;
+        secant_gain <= secant_valid && overflow ? GAIN_HIGH : GAIN_LONG;
+        secant_bit  <= 3'd7;
+        remainder   <= numerator;
+        divisor     <= {count_moved, 7'd0};
+        quotient    <= '0;
+      end else if (secant_busy) begin
+        if (fits)
+          remainder <= 13'({2'b00, remainder} - divisor);
+        quotient   <= quotient_next;
+        divisor    <= divisor >> 1;
+        secant_bit <= secant_bit - 1'b1;
+        if (secant_bit == 3'd0) begin
+          secant_busy <= 1'b0;
+          secant_gain <= {1'b0, quotient_next} < GAIN_LOW ? GAIN_LOW
+                       : {1'b0, quotient_next} > GAIN_HIGH ? GAIN_HIGH : {1'b0, quotient_next};
+        end
+      end
+    end
+
   // Zero detuning: the count error, its products with the two halves of the dac gain, their sum,
   // the band pick, the target code and its check, a clock each for the logic clock's 175 MHz.
   logic signed [12:0] wide_error;
@@ -197,7 +282,7 @@ module beiquad_sequencer #(
   assign take_down   = zero_step == 2'd0 && band_enable && band != 4'd0 && product < -HALF_STEP;
   // half a code is added here for the rounding of the target
   assign offset      = (take_up ? product - STEP : take_down ? product + STEP : product) + 17'sd32;
-  assign gain        = zero_step == 2'd0 ? GAIN_SHORT : GAIN_LONG;
+  assign gain        = zero_step == 2'd0 ? GAIN_SHORT : zero_step == 2'd2 ? secant_gain : GAIN_LONG;
   assign new_band    = take_up ? band + 1'b1 : take_down ? band - 1'b1 : band;
   assign fail_high   = band_held == 4'd15 && target > 11'sd63 + (zero_step == 2'd0 ? MARGIN_SHORT : MARGIN_LONG);
   assign fail_low    = band_held == 4'd0 && target < -(zero_step == 2'd0 ? MARGIN_SHORT : MARGIN_LONG);
@@ -246,6 +331,7 @@ module beiquad_sequencer #(
       last_up         <= 1'b0;
       last_down       <= 1'b0;
       rail_updates    <= '0;
+      rail            <= 1'b0;
       acquire_updates <= '0;
       band_bit        <= '0;
       zero_step       <= '0;
@@ -271,10 +357,13 @@ module beiquad_sequencer #(
       trim_start     <= 1'b0;
       trim_abort     <= 1'b0;
 
-      if (integrating && push_out && !rail)
+      if (integrating && push_out && !rail) begin
         rail_updates <= rail_updates + 1'b1;
-      else if (integrating && push_in)
+        rail         <= rail_updates == 7'(RAIL_UPDATES - 1);
+      end else if (integrating && push_in) begin
         rail_updates <= '0;
+        rail         <= 1'b0;
+      end
 
       if (acquire_request || phase_request) begin
         band           <= preset_band;
@@ -286,10 +375,12 @@ module beiquad_sequencer #(
         ready          <= 1'b0;
         cal_fail       <= 1'b0;
         rail_updates   <= '0;
+        rail           <= 1'b0;
         trim_abort     <= 1'b1;
         trim_owed      <= 1'b0;
-        window_restart <= 1'b1;
         entering       <= 1'b1;
+        // the count windows run on through an acquisition entry, so lock can follow the first reversal
+        window_restart <= phase_request && !inj_en;
         state          <= acquire_request ? ACQUIRE : PHASE;
       end else if (start_request) begin
         inj_en       <= 1'b0;
@@ -297,6 +388,7 @@ module beiquad_sequencer #(
         ready        <= 1'b0;
         cal_fail     <= 1'b0;
         rail_updates <= '0;
+        rail         <= 1'b0;
         trim_abort   <= 1'b1;
         trim_owed    <= 1'b0;
         entering     <= 1'b1;
@@ -317,6 +409,7 @@ module beiquad_sequencer #(
               entering     <= 1'b0;
               inj_en       <= 1'b0;
               rail_updates <= '0;
+              rail         <= 1'b0;
               if (band_enable) begin
                 band           <= 4'b1000;
                 dac            <= 6'd32;
@@ -363,7 +456,7 @@ module beiquad_sequencer #(
             end else if (measure_done) begin
               zero_count <= measure_count;
               zero_pipe  <= 3'd1;
-            end else if (zero_pipe != 3'd0 && zero_pipe != 3'd6) begin
+            end else if (zero_pipe != 3'd0 && zero_pipe != 3'd6 && !secant_busy) begin
               zero_pipe <= zero_pipe + 1'b1;
             end else if (zero_pipe == 3'd6) begin
               zero_pipe <= 3'd0;
@@ -449,6 +542,7 @@ module beiquad_sequencer #(
               last_up         <= 1'b0;
               last_down       <= 1'b0;
               rail_updates    <= '0;
+              rail            <= 1'b0;
               acquire_updates <= '0;
               if (!inj_en)
                 window_restart <= 1'b1;
@@ -469,8 +563,9 @@ module beiquad_sequencer #(
                 cal_fail <= 1'b1;
                 state    <= FAIL;
               end else if (reversal && windows_agree) begin
-                lock     <= 1'b1;
-                fraction <= 6'd32;
+                lock      <= 1'b1;
+                fraction  <= 6'd32;
+                trim_owed <= 1'b0;
                 if (trim_enable) begin
                   trim_start <= 1'b1;
                   state      <= TRIM;
@@ -504,8 +599,10 @@ module beiquad_sequencer #(
               end else
                 state <= TRACK;
             end else if (state == TRIM) begin
-              if (trim_done)
-                state <= TRACK;
+              if (trim_done) begin
+                trim_owed <= 1'b0;
+                state     <= TRACK;
+              end
             end else if (!lock && window_strobe && windows_agree) begin
               // a trim cut short by a loss under hold runs again once lock returns, so ready
               // always follows a finished trim
