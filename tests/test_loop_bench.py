@@ -429,3 +429,57 @@ def test_band_and_zero_needs_room_for_the_preset(monkeypatch):
     # a DAC of 0.1 % a code puts zero detuning 40 codes below 32 at band 9, the nearest
     with pytest.raises(spicedeck.BenchError, match="no room"):
         run_band_and_zero(monkeypatch, ring_of_bands(0.2, gain=0.001))
+
+
+def flat_verdict(codes, preset=24, crossing=32.3, direction=1, flags=None, cycles=300):
+    from loop_verdict import loop_verdict
+    return loop_verdict([20.0] * cycles, flags or [True] * cycles, codes, preset, crossing, direction)
+
+
+@pytest.mark.parametrize("codes, preset, crossing, direction", [
+    ([24, 25, 26, 27, 28, 29, 30, 31, 32, 33, 32], 24, 32.3, 1),
+    ([41, 40, 39, 38, 37, 36, 35, 34, 33, 32, 33], 41, 32.6, -1)])
+def test_verdict_climb_to_the_crossing_from_either_side(codes, preset, crossing, direction):
+    assert flat_verdict(codes, preset, crossing, direction)[0] == 1
+
+
+@pytest.mark.parametrize("codes, preset, crossing, direction", [([24], 24, 32.3, 1), ([41], 41, 32.6, -1)])
+def test_verdict_dac_that_never_moves(codes, preset, crossing, direction):
+    locked, reasons, figures = flat_verdict(codes, preset, crossing, direction)
+    assert locked == 0 and figures["turning_points"] == 0 and math.isnan(figures["dac_end_mean"])
+    assert any("0 turning points" in reason for reason in reasons)
+
+
+@pytest.mark.parametrize("codes, preset, crossing, direction", [
+    ([24, 23, 22, 23, 22], 24, 32.3, 1), ([41, 42, 43, 42, 43], 41, 32.6, -1),
+    ([24, 25, 24, 25], 24, 32.3, 1)])
+def test_verdict_dac_stepping_away_from_the_crossing(codes, preset, crossing, direction):
+    locked, reasons, figures = flat_verdict(codes, preset, crossing, direction)
+    assert locked == 0 and abs(figures["dac_end_mean"] - crossing) > 7
+    assert any("turning points average" in reason for reason in reasons)
+
+
+def test_flag_drop_inside_one_cycle():
+    from loop_verdict import held_over_cycles
+    t = np.linspace(0, 4e-9, 4001)
+    level = np.where((t > 1.40e-9) & (t < 1.45e-9), 0.0, 1.8)
+    # output edges every ns: the flag drops for 50 ps inside the second cycle only, never at an edge
+    assert held_over_cycles(t, level, [0.0, 1e-9, 2e-9, 3e-9], 1.8) == [True, False, True]
+    flags = [True] * 300
+    flags[260] = False
+    locked, reasons, _ = flat_verdict(list(range(24, 34)) + [32], flags=flags)
+    assert locked == 0 and any("lock flag" in reason for reason in reasons)
+
+
+def test_reference_run_half_as_long_fails():
+    from loop_verdict import reference_figures
+    from test_loop_verdict import write_loop
+    from waveform import MeasureError, read_raw
+    import tempfile
+    steps = ((0.0, 32), (5e-9 + 8 * 16 / 1.4e9, 33))
+    with tempfile.TemporaryDirectory() as folder:
+        # ten logic clocks are 80 output cycles after the entry; 45 cycles hold about half of them
+        path = write_loop(Path(folder) / "half.raw", lambda j: 20.0, lock_steps=((0.0, 0),), dac_steps=steps,
+                          cycles=45)
+        with pytest.raises(MeasureError, match="before"):
+            reference_figures(read_raw(path), 1.4e9, 1.8, 32.3)
