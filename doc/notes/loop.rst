@@ -16,85 +16,70 @@ the logic drives them, trims, detector and inj_en straight, as the closed loop h
 
 1. Band and zero detuning. Free-running runs hold inj_en low with the forwarded clock running, so the
    sampler and its hold capacitors switch as they do in the logic's own count. The first runs band 8 at DAC
-   32 for 150 ns, long enough for the coupling capacitors of the receiver and of the ring's injection gates
-   to settle from the operating point, and it ends on an input edge. Every node of the analog top at that
-   instant starts the later free-running and locked runs (.ic), with the clock sources standing as they did
-   there. Three runs side by side then take the three bands round the one that band 8's f0 predicts, and the
-   one whose f0 at DAC 32 lies nearest half the forwarded clock is kept. Two more runs side by side take two DAC
-   codes twelve apart round the code that a gain of 0.4 % a code predicts, and the zero-detuning code is where
-   f0 meets fin/2 on the line through them (repeated round the new estimate if it falls outside them). The held
-   injection still pulls the free ring, so its period is modulated at the beat with fin/2, by up to 1.5 % on
-   the present ring. Each frequency is therefore a mean over whole beat periods, each step held long enough for
-   one, and the two codes lie far enough either side of zero detuning for a short beat, where the pull moves
-   both alike.
-2. Phase index. With injection on at the zero-detuning code rounded, a sweep reads every eighth phase index.
-   Raising inj_en steps the injection gates' bias, which recovers over about 40 ns, so this sweep reads only
-   after 60 ns, and it ends on an input edge where every node of the analog top is taken again to start the
-   later locked runs. Two runs side by side then read every index between those where the decision changes.
-   Each index is held 4.5 output cycles and read after 2.5, because a new index reaches the kept decision up to
-   two cycles later. This gives the two pairs of neighbouring indices between which the decision changes, half
-   a turn apart (transition_gap). On the sampler as built a faster ring reads 1 at the transition where the
-   decision falls as the index rises. Of its two indices the bench keeps the one whose crossing lies beyond the
-   sweep's code seen from the preset: the index that reads 0 there where the DAC climbs from below (tt and
-   ff_cold), the one that reads 1 where it falls from above (ss_hot). A preset 8 codes from the sweep's code
-   then lies at least 8 codes from that index's crossing, so the closed loop can start before the crossing is
-   measured.
-3. Crossing code. One run starts 9 codes from zero detuning on the preset's side, jumps to 3 codes from it and
-   steps one code at a time through it to 3 codes past it, holding the kept index, which must flip from 0 to
-   1 as the ring speeds up within those codes. A last run holds the DAC at the lower code of its flip and steps
-   the forwarded clock in quarters of a code's detuning, from 1/8 below it to 13/8 above. A clock step does not
-   move the ring against the sampler's clock edge exactly as the DAC step it stands for (on the ring of attempt
-   6 the clock steps up to 9/8 of a code all read 0 where DAC 30 read 1), so every read, of the DAC steps and of
-   the clock steps, is placed at the DAC code where the DAC steps give the same phase of the ring against the
-   clock edge. The crossing code is the middle of the highest placed code reading 0 and the lowest reading 1,
-   and the gap between them is printed with it. The two runs can place the flip up to about a tenth of a code
-   apart (a clock step placed at 32.10 read 0 where DAC 32 read 1 on the ring of 17:30), and where they overlap
-   by up to half a code the crossing is the middle of the overlap.
-4. Locking range. The ring's locked phase at the seven codes of the crossing run gives L in codes by a least
+   32 for 90 ns and ends on an input edge. Every node of the analog top at that instant starts the later runs
+   (.ic), with the clock sources standing as they did there. On the present ring the receiver's and the
+   injection divider's coupling nodes come within 3 mV of their end values by 60 ns and f0 within 0.1 % by
+   40 ns (tt, schematic), so the run fails where band 8's f0 differs by more than 0.2 % between its windows
+   from 40 and 65 ns (settle_drift_pct). The zero runs then go straight to the band that band 8's f0
+   predicts with a 7.5 % step: two runs side by side take two DAC codes 18 apart, and the zero-detuning code
+   is where f0 meets fin/2 on the line through them. The neighbours of that band are estimated a band step
+   away, the step taken between band 8 and the band measured, and where one lies nearer fin/2 its own zero
+   runs follow. The held injection still pulls the free ring at the beat with fin/2, so each frequency is a
+   mean over whole beat periods. A code or band step settles in about 8 ns, and every step waits 10 ns.
+2. Phase index. With injection on at the zero-detuning code rounded, a sweep reads every eighth phase index
+   after 30 ns (the injection gates' bias and the locked phase settle within 0.1 deg in about 25 ns at tt),
+   and it ends on an input edge where every node is taken again to start the later locked runs. Two runs
+   side by side then read every index between those where the decision changes, beside a third that locks
+   the ring at the preset. Each index is held 4.5 output cycles and read after 2.5. This gives the two pairs
+   of neighbouring indices between which the decision changes (transition_gap). Of the pair where the
+   decision falls as the index rises, the bench keeps the index whose crossing lies beyond the sweep's code
+   seen from the preset: the one reading 0 where the DAC climbs from below (tt and ff_cold), the one reading 1
+   where it falls from above (ss_hot). A preset 8 codes from the sweep's code then lies at least 8 codes from
+   that index's crossing.
+3. Crossing code. One run starts 9 codes from the sweep's code on the preset's side, jumps to 2 codes from
+   it and steps one code at a time to 3 codes past it, holding the kept index, which must flip from 0 to 1 as
+   the ring speeds up. A locked ring follows a single code step within 0.2 deg in about 6 ns at tt, and each
+   step waits 8 ns. A last run holds the DAC at the lower code of the flip and steps the forwarded clock in
+   quarters of a code's detuning, from 1/8 below it to 13/8 above. Every read is placed at the DAC code where
+   the DAC steps give the same phase of the ring against the sampler's clock edge, and the crossing code is
+   the middle of the highest placed code reading 0 and the lowest reading 1 (crossing_resolution_codes gives
+   the gap).
+4. Locking range. The ring's locked phase at the codes of the crossing run gives L in codes by a least
    squares fit of sin 2(theta0 - theta) = (code - zero detuning) / L. The residual detuning printed is the
    crossing code less the zero-detuning code over L.
 
-At tt the closed loop runs on transistors. Beside the first sweep a run locks the ring at the preset, 8 codes
-from the sweep's code, for 60 ns and ten output cycles and ends on an input edge. The closed loop starts from
-every node at that instant, with the forwarded clock delayed so that the ring's first edges lie 30° after its
-locked phase there, and it runs beside the crossing code's two runs, which the verdict needs only at its end.
-It enters acquisition (the wrapper's entry 1) with the kept phase index and the DAC at the preset. inj_en comes
-from the wrapper. The wrapper raises a bench-only flag 13 logic clocks (104 output cycles) after the lock flag,
-and ngspice stops there (``stop when``), or at a cap of 170 logic clocks (1943 ns at 1.4 GHz, 2720 ns at
-1.0 GHz). A run that ends unfinished says which condition it did not reach. The bench prints loop.locked as the
-plan defines it (measurement notes), which also reads 0 where the preset lies less than 8 codes from the
-crossing code measured, the DAC trace, the figures above, the lock time from the entry, and the wall and CPU
-time of every stage.
+The closed loop runs on transistors at every corner. It starts from every node of the preset run's end,
+with the forwarded clock delayed so that the ring's first edges lie 30 deg after its locked phase there, and
+it runs beside the crossing code's two runs, which the verdict needs only at its end. It enters acquisition
+(the wrapper's entry 1) with the kept phase index and the DAC at the preset. The wrapper raises a bench-only
+flag 13 logic clocks (104 output cycles) after the lock flag, and ngspice stops there, or at a cap of 170
+logic clocks (1943 ns at 1.4 GHz). The bench prints loop.locked as the plan defines it, which also reads 0
+where the preset lies less than 8 codes from the crossing code measured, with the DAC trace, the lock time
+from the entry, the CPU of the closed loop (ngspice's own analysis time) and of the open-loop runs, and the
+wall and CPU time of every stage. The specification's two runs (a settling run on the model and reference
+cycles on transistors) are not used, since no corner's closed loop takes 30 minutes of one core.
 
-At ss_hot and ff_cold the closed loop on transistors would take the corner past 30 minutes of one core, so the
-specification's two runs stand in its place after the same open-loop runs.
-
-* The model settling run (model/settling.py) is the model deck of the model bench with its ring fitted to the
-  corner's open-loop runs: f0 linear in the DAC code through fin/2 at the zero-detuning code with the measured
-  gain, the locking range L about zero detuning, and the kept index crossing at the ring's locked phase at the
-  crossing code. The logic is co-simulated and entered at acquisition with the DAC preset 8 codes from the
-  crossing code (from below at ff_cold, from above at ss_hot), the ring 30° behind its locked phase there when
-  the logic raises inj_en. The run is judged by loop.locked up to the wrapper's finish flag, as a transistor
-  run that stops there.
-* The transistor reference cycles are the closed loop's deck entered at acquisition at the code the settling run
-  ended on, from the locked sweep's nodes with the forwarded clock delayed so that the ring starts at its locked
-  phase at that code. Over the ten logic clocks after the entry no cycle may slip, the output phase must move
-  less than 10° peak to peak, and every DAC code must lie within 1.5 codes of the crossing code.
-
-loop.locked at these corners is 1 only when both runs pass. Each run's figures are printed under its name
-(settling_ for the model, reference_ for the transistors) with its DAC trace. With a sampler that reads a seeded
-random coin in place of the ring's phase, the settling run at the figures of the earlier tt run below (crossing
-32.15, L 13.2 codes) read 0 in eight of eight seeds. Its DAC ended 5.7 to 12.7 codes from the crossing, and one
-seed slipped 14 cycles. At the figures of the ss_hot run below, from above, eight of eight seeds read 0 too, the
-DAC ending 7.3 to 10.3 codes from the crossing.
-A reference run at ff_cold started at DAC 34, three codes above the crossing code of 30.96, moved the DAC to 33
-and read 0 (3.04 codes from the crossing, no slip, 2.81° peak to peak; transistors, scratch run from the bench's
-own functions with the open-loop figures of the earlier ff_cold run below).
+The logic's acquisition gear updates the DAC every two logic clocks on the majority of its kept samples, and
+an entry no longer restarts the count windows, which run from the wrapper's hand-back of the clock four
+logic clocks before the entry. The lock flag still waits for two agreeing 32-clock windows, so the closed
+loop cannot end before about 80 logic clocks (914 ns at 1.4 GHz).
 
 The behavioural loop (``make loop-behavioural``, benches/loop_behavioural.sp) closes the same co-simulated
 logic round an Adler ring in the phase domain and a sampler that reads the sign of the ring's phase, at 1.0
 and 1.4 GHz in one deck, each capped at 170 logic clocks. From preset 24 with the crossing at 32.4 it locked
 1295.8 ns after the entry at 1.0 GHz and 925.5 ns after it at 1.4 GHz, the DAC ending at 32 (model).
+
+Verdict on cases that must fail
+-------------------------------
+
+The verdict was tried on cases that must read 0 (tests/test_loop_bench.py and tests/test_loop_verdict.py). The
+random-sampler trace of tests/cases (the behavioural loop with a seeded coin for a sampler, preset 24, crossing
+32.4) reads 0: its last two turning points average 27.50, 4.90 codes from the crossing. Regenerated in a
+scratch folder with the logic's acquisition gear, the coin moves the DAC between 23 and 29 and again ends at
+27.50 and reads 0, while the behavioural sampler reads 1 (33.5, model). A stuck code (the trace stays at the
+preset) reads 0 with no turning point, a DAC that steps away from the crossing from either side reads 0 on its
+mean end code, and a lock-flag drop of 50 ps inside one output cycle of the last 100 reads 0.
+
 
 Attempts at loop_lock_typical
 -----------------------------
@@ -182,9 +167,9 @@ corner's closed loop now fits the 30 minutes of one core that it may take. Attem
 Runs at the three corners
 -------------------------
 
-The bench as described above at 1.4 GHz, on the ring with 7.8 % band steps and the sampler whose decision is
-taken over as e8 falls, with 50 fF on its code lines (ring and sampler notes). Netlists are schematic; the
-settling run is the model fitted to the transistor runs. ff_cold and ss_hot ran one ngspice at a time.
+``signoff sim signoff/beiquad.toml loop --corner C`` at 1.4 GHz, each corner in its own copy of the tree with
+one ngspice run at a time (BEIQUAD_LOOP_JOBS=1), schematic netlists, with the logic before its acquisition
+gear (tracking gear every 8 logic clocks, windows restarted at the entry).
 
 .. list-table::
    :header-rows: 1
@@ -192,43 +177,37 @@ settling run is the model fitted to the transistor runs. ff_cold and ss_hot ran 
    * - Figure
      - tt
      - ff_cold
-     - ss_hot
    * - band, zero-detuning code, DAC gain
-     - 10, 34.91, 4.16 MHz a code
-     - 7, 31.56, 4.31 MHz a code
-     - 13, 30.25, 4.25 MHz a code
-   * - phase index, crossing code, L
-     - 25, 36.240, 17.24 codes
-     - 26, 33.257, 25.98 codes
-     - 20, 29.196, 11.22 codes
+     - 10, 34.84, 4.22 MHz a code
+     - 7, 31.51, 4.34 MHz a code
+   * - phase index, crossing code (resolution), L
+     - 25, 36.079 (0.16), 17.35 codes
+     - 26, 33.251 (0.27), 26.12 codes
    * - residual detuning
-     - 0.077 of L
-     - 0.065 of L
-     - -0.094 of L
-   * - closed loop (transistors) or model settling run
-     - transistors: preset 27, DAC 27 up to 37 and back to 36, mean 36.5, 0.78° peak to peak, flag 1017 ns
-       after the entry
-     - model: preset 25, DAC 25 up to 34 and back to 33, mean 33.5, 0.01° peak to peak
-     - model: preset 38, DAC 38 down to 29 and back to 30, mean 29.5, 0.25° peak to peak
-   * - transistor reference cycles
-     - none (the closed loop runs on transistors)
-     - from DAC 33: DAC 33 and 34, no slip, 2.05° peak to peak, at most 0.74 codes from the crossing
-     - from DAC 30: DAC 30 and 29, no slip, 3.61° peak to peak, at most 0.80 codes from the crossing
+     - 0.071 of L
+     - 0.067 of L
+   * - preset, DAC trace
+     - 27, up to 37 and back to 36
+     - 24, up to 35 and back to 34
+   * - mean of the last two turning points
+     - 36.5 (0.42 from the crossing)
+     - 34.5 (1.25 from the crossing)
+   * - lock flag after the entry, output phase over the last 100 cycles
+     - 1017 ns, 0.35 deg peak to peak, no slip
+     - 1108 ns, 0.21 deg peak to peak, no slip
    * - loop.locked
      - 1
      - 1
-     - 1
-   * - wall time, CPU
-     - 1428 s, 1893 s (closed loop 1006 s)
-     - 1176 s, 1174 s
-     - 997 s, 996 s
+   * - CPU: open-loop runs, closed loop
+     - 533 s, 930 s (run stopped at 1241 ns)
+     - 592 s, 1365 s (run stopped at 1337 ns)
 
-At tt the closed loop started 7 minutes after the bench, with at most three runs side by side: 150 s for the
-settling run, 35 s (103 s of CPU) for the bands, 62 s (123) for zero detuning, 115 s (180) for the first sweep
-beside the preset run, 56 s (113) for the fine sweeps and 1010 s (1226) for the closed loop beside the crossing
-runs. At ff_cold the stages took 169 s of CPU settling, 68 s bands, 143 s zero detuning, 152 s first sweep,
-126 s fine sweeps, 243 s crossing code, under a second for the model settling run and 272 s for the reference
-cycles; ss_hot 157, 98, 139, 124, 103, 211, 0 and 163 s. The three corners took 4063 s of CPU in all.
+The open-loop runs took 906 s of CPU at tt before these cuts (settling 145 s, bands 88, zero detuning 145,
+first sweep beside the preset run 193, fine sweeps 98, crossing 237), against 533 s after them (settling 64,
+zero detuning 75, first sweep 117, fine sweeps beside the preset run 113, crossing 164). The two corners
+read 3420 s of CPU in all, 57 core-minutes for two of the three, so the bench stays above its 70
+core-minutes.
+
 
 Earlier runs of the same bench on the ring before its 7.8 % band steps: with the sampler before the e8
 retiming it read locked = 1 at tt (index 23, crossing 32.154, L 13.21, DAC 23 up to 32 and back to 31; 1617 s of
@@ -239,6 +218,10 @@ cycles crossed the DAC's step from 31 to 32 (below).
 
 Failures met
 ------------
+
+The first run of the shortened settling run at ss_hot stopped with 8 edges in a 15 ns window: band 8 runs
+at about 508 MHz there, under the 9 edges the frequency needs. The windows are now 25 ns long and the run 90
+ns, and ss_hot read 507.98 and 507.87 MHz in them.
 
 Every step of the DAC between 31 and 32 kicks the output phase for a few cycles by much more than the other
 steps. On the ring before its 7.8 % band steps it was 10.5° up and 10.8° down against 3.4° to 3.6° (tt closed
