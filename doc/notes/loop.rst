@@ -202,6 +202,53 @@ gear (tracking gear every 8 logic clocks, windows restarted at the entry).
      - 533 s, 930 s (run stopped at 1241 ns)
      - 592 s, 1365 s (run stopped at 1337 ns)
 
+With the acquisition gear merged, the same bench ran again at tt and ff_cold, and ss_hot ran with the logic
+before the gear, all three side by side on a machine shared with other runs (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (gear)
+     - ss_hot (before the gear)
+     - ff_cold (gear)
+   * - band, zero-detuning code, phase index
+     - 10, 34.85, 25
+     - 13, 30.14, 20
+     - 7, 31.51, 26
+   * - crossing code (resolution), L, residual detuning
+     - 36.081 (0.16), 17.36 codes, 0.071 of L
+     - 28.849 (0.24), 11.41 codes, -0.113 of L
+     - 34.063 (0.13), 26.12 codes, 0.098 of L
+   * - preset, DAC trace
+     - 27, up to 37, then between 35 and 37
+     - 38, down to 28 and back to 29
+     - 24, up to 35, then between 32 and 35
+   * - mean of the last two turning points
+     - 35.5
+     - 28.5
+     - 34.5
+   * - lock flag after the entry, run stopped at
+     - 788 ns, 1016 ns
+     - 1017 ns, 1246 ns
+     - 834 ns, 1062 ns
+   * - output phase over the last 100 cycles
+     - 0.20 deg, no slip
+     - 0.91 deg, no slip
+     - 0.20 deg, no slip
+   * - loop.locked
+     - 1
+     - 1
+     - 1
+   * - CPU: open-loop runs, closed loop
+     - 1049 s, 1276 s
+     - 1093 s, 1492 s
+     - 1128 s, 1612 s
+
+The gear brings the lock flag 230 ns and 274 ns earlier and ends the runs about 20 % sooner in simulated time.
+The CPU of these three runs is not comparable with the table above: on the shared machine the same 90 ns
+settling run took 191 s at tt against 64 s alone. The gear's dither spans three codes round the crossing.
+
 The open-loop runs took 906 s of CPU at tt before these cuts (settling 145 s, bands 88, zero detuning 145,
 first sweep beside the preset run 193, fine sweeps 98, crossing 237), against 533 s after them (settling 64,
 zero detuning 75, first sweep 117, fine sweeps beside the preset run 113, crossing 164). The two corners
