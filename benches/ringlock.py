@@ -10,9 +10,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spicedeck import BenchError, analog_top, cpu_seconds, env, ngspice  # noqa: E402
 from endbands import RING_PORTS, check_ring_ports, top_wire  # noqa: E402
-from measure import (MeasureError, crossings, cycle_slips, differential_edges, output_phase, read_raw,  # noqa: E402
-                     run_bench)
-from spicedeck import subckt_lines  # noqa: E402
+from spicedeck import run_bench, subckt_lines  # noqa: E402
+from waveform import MeasureError, crossings, cycle_slips, differential_edges, output_phase, read_raw  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BAND = 15

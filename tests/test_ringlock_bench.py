@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 import ringlock
-from measure import MeasureError
+from waveform import MeasureError
 from spicedeck import BenchError
 
 
