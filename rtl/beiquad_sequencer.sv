@@ -150,7 +150,9 @@ module beiquad_sequencer #(
   assign push_out    = (step_up && dac == 6'd63) || (step_down && dac == 6'd0);
   assign push_in     = (step_up && dac != 6'd63) || (step_down && dac != 6'd0);
 
-  // phase search decisions, a majority of eight samples read after two clocks
+  // Phase search decisions, a majority of eight samples. The sampler's kept decision remembers the
+  // indices set before it, so every index is read after a clock at the index one below it, and
+  // each read sees the same history whichever way the search came.
   logic [3:0] decision_timer;
   logic [3:0] decision_ones;
   logic [3:0] decision_tally;
@@ -158,8 +160,12 @@ module beiquad_sequencer #(
   logic       decision;
 
   assign decision_tally = decision_ones + {3'b000, samp_sync};
-  assign decision_ready = decision_timer == 4'd9;
+  assign decision_ready = decision_timer == 4'd10;
   assign decision       = decision_tally >= 4'd4;
+
+  function automatic logic [6:0] sampler_index(input logic [6:0] index);
+    return INDEX_LATER ? index : ~index;
+  endfunction
 
   // next index of the search: the quadrant from indices 0 and 32, five bits of the code, then the
   // one-code test
@@ -491,7 +497,7 @@ module beiquad_sequencer #(
                 window_restart <= 1'b1;
               if (phase_enable) begin
                 search_index   <= 7'd0;
-                phase_index    <= INDEX_LATER ? 7'd0 : 7'd127;
+                phase_index    <= sampler_index(7'd0) - 1'b1;
                 search_step    <= 3'd0;
                 decision_timer <= '0;
                 decision_ones  <= '0;
@@ -502,14 +508,16 @@ module beiquad_sequencer #(
               end
             end else begin
               decision_timer <= decision_timer + 1'b1;
-              if (decision_timer >= 4'd2)
+              if (decision_timer == 4'd0)
+                phase_index <= sampler_index(search_index);
+              if (decision_timer >= 4'd3)
                 decision_ones <= decision_tally;
               if (decision_ready) begin
                 decision_timer <= '0;
                 decision_ones  <= '0;
                 search_step    <= search_step + 1'b1;
                 search_index   <= next_index;
-                phase_index    <= INDEX_LATER ? next_index : ~next_index;
+                phase_index    <= sampler_index(next_index) - 1'b1;
                 case (search_step)
                   3'd0: first_sample <= decision;
                   3'd1: begin
@@ -519,16 +527,18 @@ module beiquad_sequencer #(
                   3'd2, 3'd3, 3'd4, 3'd5: fine <= kept_fine;
                   3'd6: begin
                     if (zero_code == 6'd0) begin
-                      entering <= 1'b1;
-                      state    <= ACQUIRE;
+                      phase_index <= sampler_index(next_index);
+                      entering    <= 1'b1;
+                      state       <= ACQUIRE;
                     end else
                       dac <= zero_code - 1'b1;
                   end
                   // one code slower still reads fast, so the crossing lies nearer the next index
                   default: begin
-                    dac      <= zero_code;
-                    entering <= 1'b1;
-                    state    <= ACQUIRE;
+                    dac         <= zero_code;
+                    phase_index <= sampler_index(next_index);
+                    entering    <= 1'b1;
+                    state       <= ACQUIRE;
                   end
                 endcase
               end

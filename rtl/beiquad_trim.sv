@@ -70,6 +70,12 @@ module beiquad_trim #(
   logic signed [6:0] trial_cleared;
   logic              above;
   logic              keep;
+  logic              measuring;
+  logic signed [6:0] skew [2];
+  logic signed [6:0] estimate_kept;
+  logic signed [6:0] estimate_cleared;
+  logic signed [6:0] skew_kept;
+  logic signed [6:0] skew_cleared;
 
   // results in half steps: duty of each phase, position of each phase against ph0, closing shift
   logic signed [7:0] duty_step [4];
@@ -87,6 +93,24 @@ module beiquad_trim #(
   // det_q is high when the XOR average is the higher with swap low, and the XNOR average with swap high
   assign above = det_sync ^ det_swap;
   assign keep  = target == 3'd7 ? above : !above;
+
+  // The comparator's offset, as the code difference between the two swap states' results, is
+  // measured by the first search of each kind, a duty and a spacing, and taken off the others.
+  // The closing search decides the other way round, so its offset enters with the other sign.
+  assign measuring = target[1:0] == 2'd0;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      estimate_kept    <= '0;
+      estimate_cleared <= '0;
+      skew_kept        <= '0;
+      skew_cleared     <= '0;
+    end else begin
+      estimate_kept    <= target == 3'd7 ? trial + skew[1] : trial - skew[target[2]];
+      estimate_cleared <= target == 3'd7 ? trial + skew[1] - 7'sd1 : trial - skew[target[2]] - 7'sd1;
+      skew_kept        <= first - trial;
+      skew_cleared     <= first - trial + 7'sd1;
+    end
 
   // edge codes of one phase from its duty and position in half steps; a higher code is an earlier edge
   function automatic logic [9:0] edge_codes(input logic signed [7:0] duty_half, input logic signed [7:0] position_half);
@@ -167,8 +191,8 @@ module beiquad_trim #(
       end
 
   // Searches: duty of ph0 to ph270, spacing to ph90, ph180 and ph270, then the closing shift. Each
-  // runs first with swap low over its whole range (six bits for a duty, five for the rest) and
-  // then with swap high four codes either side of the first result.
+  // runs with swap low over its whole range (six bits for a duty, five for the rest). The first of
+  // each kind runs again with swap high over 32 half steps either side of its result.
   logic decide;
   logic load_codes;
 
@@ -216,6 +240,8 @@ module beiquad_trim #(
       first         <= '0;
       trial         <= '0;
       second_result <= '0;
+      skew[0]       <= '0;
+      skew[1]       <= '0;
       final_value   <= '0;
       closing       <= '0;
       timer         <= '0;
@@ -247,6 +273,8 @@ module beiquad_trim #(
         kept         <= '0;
         base         <= -7'sd32;
         trial        <= '0;
+        skew[0]      <= '0;
+        skew[1]      <= '0;
         det_sel      <= '0;
         det_swap     <= 1'b0;
         closure_step <= '0;
@@ -306,20 +334,25 @@ module beiquad_trim #(
             step_bit <= step_bit - 1'b1;
             trial    <= keep ? trial_kept : trial_cleared;
             timer    <= decision_wait(step_bit - 1'b1);
-          end else if (!second) begin
+          end else if (!second && measuring) begin
             // The second search's first trial lies within a half step of the last, and swap acts
             // behind the filters, so a half step's wait is enough.
             first    <= result;
-            base     <= keep ? trial - 7'sd8 : trial - 7'sd9;
+            base     <= keep ? trial - 7'sd32 : trial - 7'sd33;
             trial    <= result;
             kept     <= '0;
             second   <= 1'b1;
-            step_bit <= 3'd3;
+            step_bit <= 3'd5;
             det_swap <= 1'b1;
             timer    <= WAIT_0;
-          end else begin
-            second_result <= result;
+          end else if (!second) begin
+            first         <= result;
+            second_result <= keep ? estimate_kept : estimate_cleared;
             closing       <= 3'd1;
+          end else begin
+            second_result   <= result;
+            skew[target[2]] <= keep ? skew_kept : skew_cleared;
+            closing         <= 3'd1;
           end
         end
       end
