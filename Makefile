@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 
 MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all deps cosim model layout layout-plot model-bench test logic loop loop-open loop-behavioural blocks $(BLOCKS) $(ROWS) signoff plots clean
+.PHONY: all deps cosim model layout layout-plot model-bench test logic sta loop loop-open loop-behavioural blocks $(BLOCKS) $(ROWS) signoff plots clean
 
 all: cosim test
 
@@ -45,6 +45,10 @@ test: deps
 
 logic:
 	python3 benches/logic.py --check
+
+# pre-layout setup slack of rtl/ at ss_100C_1v60, 175 MHz and a 5 % derate
+sta:
+	sh flow/sta.sh
 
 # the loop at one corner: closed on transistors at tt, the settling run and reference cycles elsewhere
 loop: deps cosim model
