@@ -25,7 +25,7 @@ cd "$root"
 yosys -q -l "$STA_WORK/yosys.log" -p "
   read_slang $(ls rtl/*.sv | tr '\n' ' ') --top beiquad_logic
   synth -top beiquad_logic -flatten -run :fine
-  techmap -map +/choices/kogge-stone.v
+  techmap -map +/techmap.v -map +/choices/kogge-stone.v
   synth -top beiquad_logic -flatten -run fine:
   dfflibmap -liberty $STA_LIBERTY $dont_use
   abc -liberty $STA_LIBERTY -constr $STA_WORK/abc.constr -D 5714 $dont_use

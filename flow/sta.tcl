@@ -20,3 +20,8 @@ puts "cells = [llength [get_cells *]]"
 puts "flops = [llength [all_registers]]"
 puts "setup_slack_ns = [format %.3f [worst_slack -max]]"
 puts "hold_slack_ns = [format %.3f [worst_slack -min]]"
+
+# the resets as they stand, unbuffered
+set sta_recovery_removal_checks_enabled 1
+set reset_paths [find_timing_paths -path_delay max -to [get_pins {*/RESET_B */SET_B}]]
+puts "reset_recovery_slack_ns = [format %.3f [get_property [lindex $reset_paths 0] slack]] (unbuffered)"

@@ -35,6 +35,7 @@ module beiquad_freq_counter #(
   // logic side
   logic [WIDTH-1:0] gray_sync;
   logic [WIDTH-1:0] current;
+  logic [WIDTH-1:0] current_before;
 
   beiquad_sync #(.WIDTH(WIDTH)) gray_synchroniser (
     .clk  (clk),
@@ -52,14 +53,32 @@ module beiquad_freq_counter #(
   endfunction
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      current <= '0;
-    else
-      current <= gray_to_binary(gray_sync);
+    if (!rst_n) begin
+      current        <= '0;
+      current_before <= '0;
+    end else begin
+      current        <= gray_to_binary(gray_sync);
+      current_before <= current;
+    end
+
+  // Each window's count is registered a clock ahead of its use, so it ends on current_before and
+  // the next window starts there.
+  logic [WIDTH-1:0] monitor_span;
+  logic [WIDTH-1:0] measure_span;
+  logic [WIDTH-1:0] measure_base;
 
   // monitor windows of 32 clocks
   logic [WIDTH-1:0] monitor_base;
   logic [4:0]       monitor_timer;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      monitor_span <= '0;
+      measure_span <= '0;
+    end else begin
+      monitor_span <= current - monitor_base;
+      measure_span <= current - measure_base;
+    end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -72,7 +91,7 @@ module beiquad_freq_counter #(
       strobe         <= 1'b0;
     end else if (restart) begin
       monitor_timer  <= '0;
-      monitor_base   <= current;
+      monitor_base   <= current_before;
       valid          <= 1'b0;
       previous_valid <= 1'b0;
       strobe         <= 1'b0;
@@ -80,9 +99,9 @@ module beiquad_freq_counter #(
       monitor_timer <= monitor_timer + 1'b1;
       strobe        <= 1'b0;
       if (monitor_timer == 5'd31) begin
-        count          <= current - monitor_base;
+        count          <= monitor_span;
         previous       <= count;
-        monitor_base   <= current;
+        monitor_base   <= current_before;
         valid          <= 1'b1;
         previous_valid <= valid;
         strobe         <= 1'b1;
@@ -90,12 +109,11 @@ module beiquad_freq_counter #(
     end
 
   // one-shot measurement of 8, 16, 32 or 128 clocks
-  // The base is taken 3 + SETTLE_CLOCKS clocks after the start, since current
-  // lags the reference by the synchroniser's three clocks, so every counted
+  // The base is taken 4 + SETTLE_CLOCKS clocks after the start, since current_before
+  // lags the reference by the synchroniser's three clocks and one more, so every counted
   // reference edge falls after the ring has settled on its new code.
-  localparam int DELAY = 3 + SETTLE_CLOCKS;
+  localparam int DELAY = 4 + SETTLE_CLOCKS;
 
-  logic [WIDTH-1:0] measure_base;
   logic [7:0]       measure_timer;
   logic             measure_delaying;
   logic             measure_counting;
@@ -131,14 +149,14 @@ module beiquad_freq_counter #(
         if (measure_timer == '0) begin
           measure_delaying <= 1'b0;
           measure_counting <= 1'b1;
-          measure_base     <= current;
+          measure_base     <= current_before;
           measure_timer    <= window_clocks(measure_length) - 1'b1;
         end
       end else if (measure_counting) begin
         measure_timer <= measure_timer - 1'b1;
         if (measure_timer == '0) begin
           measure_counting <= 1'b0;
-          measure_count    <= current - measure_base;
+          measure_count    <= measure_span;
           measure_done     <= 1'b1;
         end
       end

@@ -188,7 +188,8 @@ module beiquad_sequencer #(
   // Secant gain for the second correction, in 1/64 code per count of a 128-clock window, from the
   // code moved and the count changed by the first. A move under two codes, or a count that changed
   // by nothing or the wrong way, keeps the nominal gain. The quotient is clamped to half and twice
-  // the nominal, and found one bit a clock while the result waits.
+  // the nominal, and found one bit a clock while the result waits. Its operands are formed in three
+  // registered stages after the count.
   localparam logic [8:0] GAIN_LOW  = GAIN_LONG >> 1;
   localparam logic [8:0] GAIN_HIGH = GAIN_LONG << 1;
 
@@ -200,36 +201,55 @@ module beiquad_sequencer #(
   logic [5:0]         code_moved;
   logic               secant_valid;
   logic               secant_start;
+  logic [2:0]         secant_load;
   logic               secant_busy;
+  logic               secant_clamp;
   logic [2:0]         secant_bit;
   logic [12:0]        numerator;
   logic               overflow;
   logic [12:0]        remainder;
   logic [14:0]        divisor;
+  logic signed [15:0] difference;
   logic               fits;
   logic [7:0]         quotient;
   logic [7:0]         quotient_next;
   logic [8:0]         secant_gain;
 
-  assign count_change = $signed({1'b0, measure_count}) - $signed({1'b0, count_before});
-  assign code_change  = $signed({1'b0, dac}) - $signed({1'b0, code_before});
-  assign count_moved  = count_change < 0 ? (-count_change > 13'sd255 ? 8'd255 : 8'(-count_change))
-                                         : (count_change > 13'sd255 ? 8'd255 : 8'(count_change));
-  assign code_moved   = code_change < 0 ? 6'(-code_change) : 6'(code_change);
-  assign secant_valid = code_moved >= 6'd2 && count_change != 0 && (count_change < 0) != (code_change < 0);
   assign secant_start = state == ZERO && !entering && measure_done && zero_step == 2'd2;
 
   // quotients of 256 and more lie above the clamp, so eight bits are divided
-  assign numerator     = {1'b0, code_moved, 6'd0} + {6'd0, count_moved[7:1]};
-  assign overflow      = {3'b000, numerator} >= {count_moved, 8'd0};
-  assign fits          = {2'b00, remainder} >= divisor;
+  assign difference    = $signed({3'b000, remainder}) - $signed({1'b0, divisor});
+  assign fits          = !difference[15];
   assign quotient_next = fits ? quotient | (8'd1 << secant_bit) : quotient;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      count_change <= '0;
+      code_change  <= '0;
+      count_moved  <= '0;
+      code_moved   <= '0;
+      secant_valid <= 1'b0;
+      numerator    <= '0;
+      overflow     <= 1'b0;
+    end else begin
+      count_change <= $signed({1'b0, measure_count}) - $signed({1'b0, count_before});
+      code_change  <= $signed({1'b0, dac}) - $signed({1'b0, code_before});
+      count_moved  <= count_change < 0 ? (-count_change > 13'sd255 ? 8'd255 : 8'(-count_change))
+                                       : (count_change > 13'sd255 ? 8'd255 : 8'(count_change));
+      code_moved   <= code_change < 0 ? 6'(-code_change) : 6'(code_change);
+      secant_valid <= code_change != 0 && code_change != 7'sd1 && code_change != -7'sd1
+                      && count_change != 0 && (count_change < 0) != (code_change < 0);
+      numerator    <= {1'b0, code_moved, 6'd0} + {6'd0, count_moved[7:1]};
+      overflow     <= {5'b00000, code_moved, 6'd0} + {9'd0, count_moved[7:1]} >= {count_moved, 8'd0};
+    end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       count_before <= '0;
       code_before  <= '0;
+      secant_load  <= '0;
       secant_busy  <= 1'b0;
+      secant_clamp <= 1'b0;
       secant_bit   <= '0;
       remainder    <= '0;
       divisor      <= '0;
@@ -241,35 +261,43 @@ module beiquad_sequencer #(
         code_before  <= dac;
       end
 
-      if (secant_start) begin
+      secant_load <= {secant_load[1:0], secant_start};
+      if (secant_load[2]) begin
         secant_busy <= secant_valid && !overflow;
         secant_gain <= secant_valid && overflow ? GAIN_HIGH : GAIN_LONG;
         secant_bit  <= 3'd7;
         remainder   <= numerator;
         divisor     <= {count_moved, 7'd0};
         quotient    <= '0;
+      end else if (secant_clamp) begin
+        secant_clamp <= 1'b0;
+        secant_busy  <= 1'b0;
+        secant_gain  <= {1'b0, quotient} < GAIN_LOW ? GAIN_LOW
+                      : {1'b0, quotient} > GAIN_HIGH ? GAIN_HIGH : {1'b0, quotient};
       end else if (secant_busy) begin
         if (fits)
-          remainder <= 13'({2'b00, remainder} - divisor);
+          remainder <= 13'(difference);
         quotient   <= quotient_next;
         divisor    <= divisor >> 1;
         secant_bit <= secant_bit - 1'b1;
-        if (secant_bit == 3'd0) begin
-          secant_busy <= 1'b0;
-          secant_gain <= {1'b0, quotient_next} < GAIN_LOW ? GAIN_LOW
-                       : {1'b0, quotient_next} > GAIN_HIGH ? GAIN_HIGH : {1'b0, quotient_next};
-        end
+        if (secant_bit == 3'd0)
+          secant_clamp <= 1'b1;
       end
     end
 
-  // Zero detuning: the count error, its products with the two halves of the dac gain, their sum,
-  // the band pick, the target code and its check, a clock each for the logic clock's 175 MHz.
+  // Zero detuning: the count error and the gain, their products with the two halves of the gain,
+  // their sum, the band pick, the offset, the target code and its check, a clock each for the
+  // logic clock's 175 MHz.
   logic signed [12:0] wide_error;
   logic signed [7:0]  count_error;
   logic [8:0]         gain;
+  logic [8:0]         gain_held;
   logic signed [12:0] product_low;
   logic signed [12:0] product_high;
   logic signed [16:0] product;
+  logic signed [16:0] product_held;
+  logic               up_held;
+  logic               down_held;
   logic signed [16:0] offset;
   logic signed [16:0] offset_held;
   logic [3:0]         band_held;
@@ -287,9 +315,9 @@ module beiquad_sequencer #(
   assign take_up     = zero_step == 2'd0 && band_enable && band != 4'd15 && product > HALF_STEP;
   assign take_down   = zero_step == 2'd0 && band_enable && band != 4'd0 && product < -HALF_STEP;
   // half a code is added here for the rounding of the target
-  assign offset      = (take_up ? product - STEP : take_down ? product + STEP : product) + 17'sd32;
+  assign offset      = (up_held ? product_held - STEP : down_held ? product_held + STEP : product_held) + 17'sd32;
   assign gain        = zero_step == 2'd0 ? GAIN_SHORT : zero_step == 2'd2 ? secant_gain : GAIN_LONG;
-  assign new_band    = take_up ? band + 1'b1 : take_down ? band - 1'b1 : band;
+  assign new_band    = up_held ? band + 1'b1 : down_held ? band - 1'b1 : band;
   assign fail_high   = band_held == 4'd15 && target > 11'sd63 + (zero_step == 2'd0 ? MARGIN_SHORT : MARGIN_LONG);
   assign fail_low    = band_held == 4'd0 && target < -(zero_step == 2'd0 ? MARGIN_SHORT : MARGIN_LONG);
   assign target_code = target > 11'sd63 ? 6'd63 : target < 11'sd0 ? 6'd0 : 6'(target);
@@ -297,6 +325,10 @@ module beiquad_sequencer #(
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       count_error  <= '0;
+      gain_held    <= '0;
+      product_held <= '0;
+      up_held      <= 1'b0;
+      down_held    <= 1'b0;
       product_low  <= '0;
       product_high <= '0;
       product      <= '0;
@@ -305,9 +337,13 @@ module beiquad_sequencer #(
       target       <= '0;
     end else begin
       count_error  <= wide_error > 13'sd127 ? 8'sd127 : wide_error < -13'sd128 ? -8'sd128 : 8'(wide_error);
-      product_low  <= 13'(count_error) * $signed({9'd0, gain[3:0]});
-      product_high <= 13'(count_error) * $signed({8'd0, gain[8:4]});
+      gain_held    <= gain;
+      product_low  <= 13'(count_error) * $signed({9'd0, gain_held[3:0]});
+      product_high <= 13'(count_error) * $signed({8'd0, gain_held[8:4]});
       product      <= (17'(product_high) <<< 4) + 17'(product_low);
+      product_held <= product;
+      up_held      <= take_up;
+      down_held    <= take_down;
       offset_held  <= offset;
       band_held    <= new_band;
       target       <= base_code + 11'(offset_held >>> 6);
@@ -462,9 +498,9 @@ module beiquad_sequencer #(
             end else if (measure_done) begin
               zero_count <= measure_count;
               zero_pipe  <= 3'd1;
-            end else if (zero_pipe != 3'd0 && zero_pipe != 3'd6 && !secant_busy) begin
+            end else if (zero_pipe != 3'd0 && zero_pipe != 3'd7 && !secant_busy && secant_load == '0) begin
               zero_pipe <= zero_pipe + 1'b1;
-            end else if (zero_pipe == 3'd6) begin
+            end else if (zero_pipe == 3'd7) begin
               zero_pipe <= 3'd0;
               if (fail_high || fail_low) begin
                 band     <= fail_high ? 4'd15 : 4'd0;

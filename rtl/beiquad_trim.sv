@@ -49,6 +49,13 @@ module beiquad_trim #(
     endcase
   endfunction
 
+  // closing steps: the mean, its shares in two, the sums, the update, then the launch of the next
+  // search, whose candidates take five clocks before its first codes are loaded
+  localparam logic [3:0] MEAN   = 4'd1;
+  localparam logic [3:0] UPDATE = 4'd5;
+  localparam logic [3:0] LAUNCH = 4'd6;
+  localparam logic [3:0] LOAD   = 4'd11;
+
   // search state
   logic [2:0]        target;
   logic              second;
@@ -64,7 +71,7 @@ module beiquad_trim #(
   logic signed [6:0] result;
   logic signed [6:0] second_result;
   logic signed [6:0] final_value;
-  logic [2:0]        closing;
+  logic [3:0]        closing;
   logic              launching;
   logic signed [6:0] trial_kept;
   logic signed [6:0] trial_cleared;
@@ -85,7 +92,7 @@ module beiquad_trim #(
   assign step_mask = 6'b000001 << step_bit;
   assign kept_next = keep ? kept | step_mask : kept;
   assign result    = keep ? trial : trial - 7'sd1;
-  assign launching = closing[2];
+  assign launching = closing >= LAUNCH;
 
   assign trial_kept    = base + $signed({1'b0, kept | step_mask | (step_mask >> 1)});
   assign trial_cleared = base + $signed({1'b0, kept | (step_mask >> 1)});
@@ -128,23 +135,27 @@ module beiquad_trim #(
   endfunction
 
   // The closing shift moves ph90, ph180 and ph270 by a third, two thirds and all of it.
-  function automatic logic signed [7:0] third(input logic signed [6:0] value);
-    logic signed [14:0] scaled;
-    scaled = 15'(value) * 15'sd43 + 15'sd64;
-    return 8'(scaled >>> 7);
+  // A third is 43/128 and two thirds 85/128, rounded, each summed in two registered halves.
+  function automatic logic signed [59:0] share_terms(input logic signed [6:0] value);
+    logic signed [14:0] x;
+    x = 15'(value);
+    return {(x <<< 5) + (x <<< 3) + 15'sd64, (x <<< 1) + x, (x <<< 6) + (x <<< 4) + 15'sd64, (x <<< 2) + x};
   endfunction
 
-  function automatic logic signed [7:0] two_thirds(input logic signed [6:0] value);
-    logic signed [14:0] scaled;
-    scaled = 15'(value) * 15'sd85 + 15'sd64;
-    return 8'(scaled >>> 7);
+  function automatic logic signed [7:0] share(input logic signed [29:0] terms);
+    logic signed [14:0] sum;
+    sum = $signed(terms[29:15]) + $signed(terms[14:0]);
+    return 8'(sum >>> 7);
   endfunction
+
 
   // Candidate codes. During a wait the codes of the next trial for either decision are formed in
-  // three registered stages, so that the decision only selects them and the codes change on the
+  // five registered stages, so that the decision only selects them and the codes change on the
   // decision's own edge. While a search is launched both candidates are its present trial.
   logic signed [6:0] candidate_trial [2];
   logic signed [6:0] stage_trial [2];
+  logic signed [6:0] stage_later [2][2];
+  logic signed [59:0] stage_terms [2];
   logic signed [7:0] stage_shares [2][4];
   logic signed [7:0] stage_duty [2][4];
   logic signed [7:0] stage_position [2][4];
@@ -157,7 +168,10 @@ module beiquad_trim #(
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       for (int c = 0; c < 2; c++) begin
-        stage_trial[c] <= '0;
+        stage_trial[c]    <= '0;
+        stage_later[c][0] <= '0;
+        stage_later[c][1] <= '0;
+        stage_terms[c]    <= '0;
         for (int p = 0; p < 4; p++) begin
           stage_shares[c][p]   <= '0;
           stage_duty[c][p]     <= '0;
@@ -170,17 +184,20 @@ module beiquad_trim #(
       for (int c = 0; c < 2; c++) begin
         // trial and its shares
         stage_trial[c]     <= candidate_trial[c];
+        stage_terms[c]     <= share_terms(stage_trial[c]);
+        stage_later[c][0]  <= stage_trial[c];
+        stage_later[c][1]  <= stage_later[c][0];
         stage_shares[c][0] <= '0;
-        stage_shares[c][1] <= third(candidate_trial[c]);
-        stage_shares[c][2] <= two_thirds(candidate_trial[c]);
-        stage_shares[c][3] <= 8'(candidate_trial[c]);
+        stage_shares[c][1] <= share(stage_terms[c][59:30]);
+        stage_shares[c][2] <= share(stage_terms[c][29:0]);
+        stage_shares[c][3] <= 8'(stage_later[c][0]);
 
         // duty and position of every phase
         for (int p = 0; p < 4; p++) begin
-          stage_duty[c][p]     <= active && target == 3'(p) ? 8'(stage_trial[c]) : duty_step[p];
+          stage_duty[c][p]     <= active && target == 3'(p) ? 8'(stage_later[c][1]) : duty_step[p];
           stage_position[c][p] <= position_step[p];
           if (active && p != 0 && target == 3'(p + 3))
-            stage_position[c][p] <= position_step[(p + 3) % 4] + 8'(stage_trial[c]);
+            stage_position[c][p] <= position_step[(p + 3) % 4] + 8'(stage_later[c][1]);
           if (active && p != 0 && target == 3'd7)
             stage_position[c][p] <= position_step[p] + stage_shares[c][p];
         end
@@ -196,8 +213,8 @@ module beiquad_trim #(
   logic decide;
   logic load_codes;
 
-  assign decide     = busy && closing == 3'd0 && timer == '0;
-  assign load_codes = (decide && !(second && step_bit == 3'd0)) || (busy && closing == 3'd7);
+  assign decide     = busy && closing == '0 && timer == '0;
+  assign load_codes = (decide && !(second && step_bit == 3'd0)) || (busy && closing == LOAD);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -213,18 +230,29 @@ module beiquad_trim #(
         tu[5*code_index[1:0] +: 5] <= code_data;
     end
 
-  // the mean's shares for the closing search, a register of their own
-  logic signed [7:0] final_shares [4];
+  // the mean's shares and the updated positions, registered while the closing steps wait
+  logic signed [59:0] final_terms;
+  logic signed [7:0]  final_shares [4];
+  logic signed [7:0]  moved_position;
+  logic signed [7:0]  shifted_position [4];
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      for (int p = 0; p < 4; p++)
-        final_shares[p] <= '0;
-    else begin
+    if (!rst_n) begin
+      final_terms    <= '0;
+      moved_position <= '0;
+      for (int p = 0; p < 4; p++) begin
+        final_shares[p]     <= '0;
+        shifted_position[p] <= '0;
+      end
+    end else begin
+      final_terms     <= share_terms(final_value);
       final_shares[0] <= '0;
-      final_shares[1] <= third(final_value);
-      final_shares[2] <= two_thirds(final_value);
+      final_shares[1] <= share(final_terms[59:30]);
+      final_shares[2] <= share(final_terms[29:0]);
       final_shares[3] <= 8'(final_value);
+      moved_position  <= position_step[target[1:0]] + 8'(final_value);
+      for (int p = 0; p < 4; p++)
+        shifted_position[p] <= position_step[p] + final_shares[p];
     end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -266,7 +294,7 @@ module beiquad_trim #(
       end else if (start) begin
         busy         <= 1'b1;
         active       <= 1'b1;
-        closing      <= 3'd4;
+        closing      <= LAUNCH;
         target       <= '0;
         second       <= 1'b0;
         step_bit     <= 3'd5;
@@ -282,26 +310,26 @@ module beiquad_trim #(
           duty_step[p]     <= '0;
           position_step[p] <= '0;
         end
-      end else if (busy && closing == 3'd1) begin
+      end else if (busy && closing == MEAN) begin
         // Each result is the last value below target, so its crossing lies half a step above it.
         // The mean of the two crossings is taken to the half step below.
         final_value <= 7'((8'(first) + 8'(second_result) + 8'sd1) >>> 1);
-        closing     <= 3'd2;
-      end else if (busy && closing == 3'd2) begin
-        closing <= 3'd3;
-      end else if (busy && closing == 3'd3) begin
+        closing     <= MEAN + 1'b1;
+      end else if (busy && closing > MEAN && closing < UPDATE) begin
+        closing <= closing + 1'b1;
+      end else if (busy && closing == UPDATE) begin
         case (target)
           3'd0, 3'd1, 3'd2, 3'd3:
             duty_step[target[1:0]] <= 8'(final_value);
           3'd4, 3'd5, 3'd6:
-            position_step[target[1:0] + 2'd1] <= position_step[target[1:0]] + 8'(final_value);
+            position_step[target[1:0] + 2'd1] <= moved_position;
           default: begin
             closure_step <= final_value;
             for (int p = 1; p < 4; p++)
-              position_step[p] <= position_step[p] + final_shares[p];
+              position_step[p] <= shifted_position[p];
           end
         endcase
-        closing  <= 3'd4;
+        closing  <= LAUNCH;
         second   <= 1'b0;
         kept     <= '0;
         trial    <= '0;
@@ -316,9 +344,8 @@ module beiquad_trim #(
           det_sel <= target + 1'b1;
         end
       end else if (busy && launching) begin
-        // three clocks for the candidates of the new search, then its first trial's codes
         closing <= closing + 1'b1;
-        if (closing == 3'd7) begin
+        if (closing == LOAD) begin
           closing <= '0;
           timer   <= decision_wait(step_bit);
           if (!active) begin
@@ -348,11 +375,11 @@ module beiquad_trim #(
           end else if (!second) begin
             first         <= result;
             second_result <= keep ? estimate_kept : estimate_cleared;
-            closing       <= 3'd1;
+            closing       <= MEAN;
           end else begin
             second_result   <= result;
             skew[target[2]] <= keep ? skew_kept : skew_cleared;
-            closing         <= 3'd1;
+            closing         <= MEAN;
           end
         end
       end
