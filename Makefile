@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 
 MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all deps cosim model layout layout-plot model-bench test logic sta loop loop-open loop-behavioural blocks $(BLOCKS) $(ROWS) signoff plots clean
+.PHONY: all deps cosim model layout layout-plot model-bench test logic logic-faults sta loop loop-open loop-behavioural blocks $(BLOCKS) $(ROWS) signoff plots clean
 
 all: cosim test
 
@@ -45,6 +45,10 @@ test: deps
 
 logic:
 	python3 benches/logic.py --check
+
+# each slip of tests/faults/logic_*.patch on a copy of the logic, which the bench must catch
+logic-faults:
+	python3 benches/logic_faults.py
 
 # pre-layout setup slack of rtl/ at ss_100C_1v60, 175 MHz and a 5 % derate
 sta:
