@@ -139,9 +139,17 @@ module beiquad_logic #(
   logic       acquire_request;
   logic       phase_request;
 
-  assign start_request   = write && addr == ADDR_CTRL && wdata[0];
-  assign acquire_request = write && addr == ADDR_ENTRY && wdata[0];
-  assign phase_request   = write && addr == ADDR_ENTRY && wdata[1] && !wdata[0];
+  // requests a clock after their write, from the presets already written
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      start_request   <= 1'b0;
+      acquire_request <= 1'b0;
+      phase_request   <= 1'b0;
+    end else begin
+      start_request   <= write && addr == ADDR_CTRL && wdata[0];
+      acquire_request <= write && addr == ADDR_ENTRY && wdata[0];
+      phase_request   <= write && addr == ADDR_ENTRY && wdata[1] && !wdata[0];
+    end
 
   // a start or an entry drops a count in progress, so its result never reaches the new sequence
   assign measure_abort = start_request || acquire_request || phase_request;

@@ -77,23 +77,38 @@ module beiquad_sequencer #(
   localparam logic signed [10:0] MARGIN_SHORT = 11'sd7;
   localparam logic signed [10:0] MARGIN_LONG  = 11'sd2;
 
-  // count windows
+  // count windows, judged a clock after each strobe
   logic windows_agree;
   logic count_near;
+  logic previous_near;
+  logic windows_valid;
+  logic strobe_held;
 
   function automatic logic near_lock(input logic [11:0] value);
     return value >= 12'd63 && value <= 12'd65;
   endfunction
 
-  assign count_near    = near_lock(window_count);
-  assign windows_agree = window_valid && previous_valid && count_near && near_lock(previous_count);
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      count_near    <= 1'b0;
+      previous_near <= 1'b0;
+      windows_valid <= 1'b0;
+      strobe_held   <= 1'b0;
+    end else begin
+      count_near    <= near_lock(window_count);
+      previous_near <= near_lock(previous_count);
+      windows_valid <= window_valid && previous_valid;
+      strobe_held   <= window_strobe;
+    end
+
+  assign windows_agree = windows_valid && count_near && previous_near;
 
   // sequencer registers
   logic        entering;
   logic [6:0]  timer;
   logic [1:0]  band_bit;
   logic [1:0]  zero_step;
-  logic [2:0]  zero_pipe;
+  logic [3:0]  zero_pipe;
   logic [2:0]  search_step;
   logic [6:0]  search_index;
   logic [1:0]  quadrant;
@@ -150,6 +165,19 @@ module beiquad_sequencer #(
   assign push_out    = (step_up && dac == 6'd63) || (step_down && dac == 6'd0);
   assign push_in     = (step_up && dac != 6'd63) || (step_down && dac != 6'd0);
 
+  // each update's direction at the rail is counted a clock later
+  logic outward;
+  logic inward;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      outward <= 1'b0;
+      inward  <= 1'b0;
+    end else begin
+      outward <= integrating && push_out;
+      inward  <= integrating && push_in;
+    end
+
   // Phase search decisions, a majority of eight samples. The sampler's kept decision remembers the
   // indices set before it, so every index is read after a clock at the index one below it, and
   // each read sees the same history whichever way the search came.
@@ -173,23 +201,46 @@ module beiquad_sequencer #(
   logic [1:0] next_quadrant;
   logic [4:0] kept_fine;
 
+  function automatic logic [6:0] index_after(input logic reads_one, input logic [2:0] step,
+                                              input logic [6:0] index, input logic [1:0] quadrant_kept,
+                                              input logic [4:0] fine_code, input logic first_read);
+    logic [4:0] code;
+    code = reads_one ? index[4:0] : fine_code;
+    case (step)
+      3'd0:    return 7'd32;
+      3'd1:    return {!first_read, !(first_read ^ reads_one), 5'b10000};
+      3'd6:    return {quadrant_kept, code};
+      3'd7:    return reads_one ? index + 1'b1 : index;
+      default: return {quadrant_kept, code | (5'b01000 >> (step - 3'd2))};
+    endcase
+  endfunction
+
   assign next_quadrant = {!first_sample, !(first_sample ^ decision)};
   assign kept_fine     = decision ? search_index[4:0] : fine;
+  assign next_index    = index_after(decision, search_step, search_index, quadrant, fine, first_sample);
 
-  always_comb
-    case (search_step)
-      3'd0:    next_index = 7'd32;
-      3'd1:    next_index = {next_quadrant, 5'b10000};
-      3'd6:    next_index = {quadrant, kept_fine};
-      3'd7:    next_index = decision ? search_index + 1'b1 : search_index;
-      default: next_index = {quadrant, kept_fine | (5'b01000 >> (search_step - 3'd2))};
-    endcase
+  // the sampler's next index for either decision, and the index below it, formed while a read runs
+  logic [6:0] sampler_next [2];
+  logic [6:0] sampler_lead [2];
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      sampler_next[0] <= '0;
+      sampler_next[1] <= '0;
+      sampler_lead[0] <= '0;
+      sampler_lead[1] <= '0;
+    end else begin
+      sampler_next[0] <= sampler_index(index_after(1'b0, search_step, search_index, quadrant, fine, first_sample));
+      sampler_next[1] <= sampler_index(index_after(1'b1, search_step, search_index, quadrant, fine, first_sample));
+      sampler_lead[0] <= sampler_index(index_after(1'b0, search_step, search_index, quadrant, fine, first_sample)) - 1'b1;
+      sampler_lead[1] <= sampler_index(index_after(1'b1, search_step, search_index, quadrant, fine, first_sample)) - 1'b1;
+    end
 
   // Secant gain for the second correction, in 1/64 code per count of a 128-clock window, from the
   // code moved and the count changed by the first. A move under two codes, or a count that changed
   // by nothing or the wrong way, keeps the nominal gain. The quotient is clamped to half and twice
-  // the nominal, and found one bit a clock while the result waits. Its operands are formed in three
-  // registered stages after the count.
+  // the nominal, and found one bit a clock while the result waits, the remainder shifting past the
+  // count. Its operands are formed in three registered stages after the count.
   localparam logic [8:0] GAIN_LOW  = GAIN_LONG >> 1;
   localparam logic [8:0] GAIN_HIGH = GAIN_LONG << 1;
 
@@ -207,20 +258,22 @@ module beiquad_sequencer #(
   logic [2:0]         secant_bit;
   logic [12:0]        numerator;
   logic               overflow;
-  logic [12:0]        remainder;
-  logic [14:0]        divisor;
-  logic signed [15:0] difference;
+  logic [7:0]         remainder;
+  logic [7:0]         dividend;
+  logic [7:0]         divisor;
+  logic [8:0]         shifted;
+  logic [9:0]         difference;
   logic               fits;
   logic [7:0]         quotient;
-  logic [7:0]         quotient_next;
   logic [8:0]         secant_gain;
 
   assign secant_start = state == ZERO && !entering && measure_done && zero_step == 2'd2;
 
-  // quotients of 256 and more lie above the clamp, so eight bits are divided
-  assign difference    = $signed({3'b000, remainder}) - $signed({1'b0, divisor});
-  assign fits          = !difference[15];
-  assign quotient_next = fits ? quotient | (8'd1 << secant_bit) : quotient;
+  // Quotients of 256 and more lie above the clamp, so eight bits are divided. The remainder stays
+  // below the divisor, so eight bits hold it.
+  assign shifted    = {remainder, dividend[7]};
+  assign difference = {1'b0, shifted} - {2'b00, divisor};
+  assign fits       = !difference[9];
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -252,6 +305,7 @@ module beiquad_sequencer #(
       secant_clamp <= 1'b0;
       secant_bit   <= '0;
       remainder    <= '0;
+      dividend     <= '0;
       divisor      <= '0;
       quotient     <= '0;
       secant_gain  <= '0;
@@ -266,8 +320,9 @@ module beiquad_sequencer #(
         secant_busy <= secant_valid && !overflow;
         secant_gain <= secant_valid && overflow ? GAIN_HIGH : GAIN_LONG;
         secant_bit  <= 3'd7;
-        remainder   <= numerator;
-        divisor     <= {count_moved, 7'd0};
+        remainder   <= {3'b000, numerator[12:8]};
+        dividend    <= numerator[7:0];
+        divisor     <= count_moved;
         quotient    <= '0;
       end else if (secant_clamp) begin
         secant_clamp <= 1'b0;
@@ -275,25 +330,25 @@ module beiquad_sequencer #(
         secant_gain  <= {1'b0, quotient} < GAIN_LOW ? GAIN_LOW
                       : {1'b0, quotient} > GAIN_HIGH ? GAIN_HIGH : {1'b0, quotient};
       end else if (secant_busy) begin
-        if (fits)
-          remainder <= 13'(difference);
-        quotient   <= quotient_next;
-        divisor    <= divisor >> 1;
+        remainder  <= fits ? difference[7:0] : shifted[7:0];
+        dividend   <= dividend << 1;
+        quotient   <= {quotient[6:0], fits};
         secant_bit <= secant_bit - 1'b1;
         if (secant_bit == 3'd0)
           secant_clamp <= 1'b1;
       end
     end
 
-  // Zero detuning: the count error and the gain, their products with the two halves of the gain,
-  // their sum, the band pick, the offset, the target code and its check, a clock each for the
-  // logic clock's 175 MHz.
+  // Zero detuning: the count error and the gain, the products with three slices of the gain, two
+  // sums, the band pick, the offset, the target code and its check, a clock each for the logic
+  // clock's 175 MHz.
   logic signed [12:0] wide_error;
   logic signed [7:0]  count_error;
   logic [8:0]         gain;
   logic [8:0]         gain_held;
-  logic signed [12:0] product_low;
-  logic signed [12:0] product_high;
+  logic signed [10:0] product_slice [3];
+  logic signed [13:0] product_low;
+  logic signed [10:0] product_high;
   logic signed [16:0] product;
   logic signed [16:0] product_held;
   logic               up_held;
@@ -329,6 +384,8 @@ module beiquad_sequencer #(
       product_held <= '0;
       up_held      <= 1'b0;
       down_held    <= 1'b0;
+      for (int i = 0; i < 3; i++)
+        product_slice[i] <= '0;
       product_low  <= '0;
       product_high <= '0;
       product      <= '0;
@@ -338,9 +395,11 @@ module beiquad_sequencer #(
     end else begin
       count_error  <= wide_error > 13'sd127 ? 8'sd127 : wide_error < -13'sd128 ? -8'sd128 : 8'(wide_error);
       gain_held    <= gain;
-      product_low  <= 13'(count_error) * $signed({9'd0, gain_held[3:0]});
-      product_high <= 13'(count_error) * $signed({8'd0, gain_held[8:4]});
-      product      <= (17'(product_high) <<< 4) + 17'(product_low);
+      for (int i = 0; i < 3; i++)
+        product_slice[i] <= 11'(count_error) * $signed({8'd0, gain_held[3*i +: 3]});
+      product_low  <= (14'(product_slice[1]) <<< 3) + 14'(product_slice[0]);
+      product_high <= product_slice[2];
+      product      <= (17'(product_high) <<< 6) + 17'(product_low);
       product_held <= product;
       up_held      <= take_up;
       down_held    <= take_down;
@@ -355,7 +414,7 @@ module beiquad_sequencer #(
   logic trim_owed;
 
   assign reversal = (step_up && last_down) || (step_down && last_up);
-  assign lost     = rail || (window_strobe && !count_near);
+  assign lost     = rail || (strobe_held && !count_near);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -399,10 +458,10 @@ module beiquad_sequencer #(
       trim_start     <= 1'b0;
       trim_abort     <= 1'b0;
 
-      if (integrating && push_out && !rail) begin
+      if (outward && !rail) begin
         rail_updates <= rail_updates + 1'b1;
         rail         <= rail_updates == 7'(RAIL_UPDATES - 1);
-      end else if (integrating && push_in) begin
+      end else if (inward) begin
         rail_updates <= '0;
         rail         <= 1'b0;
       end
@@ -483,7 +542,7 @@ module beiquad_sequencer #(
           ZERO: begin
             if (entering) begin
               entering  <= 1'b0;
-              zero_pipe <= 3'd0;
+              zero_pipe <= '0;
               if (zero_enable) begin
                 dac            <= 6'd32;
                 zero_step      <= 2'd0;
@@ -497,11 +556,11 @@ module beiquad_sequencer #(
               end
             end else if (measure_done) begin
               zero_count <= measure_count;
-              zero_pipe  <= 3'd1;
-            end else if (zero_pipe != 3'd0 && zero_pipe != 3'd7 && !secant_busy && secant_load == '0) begin
+              zero_pipe  <= 4'd1;
+            end else if (zero_pipe != 4'd0 && zero_pipe != 4'd8 && !secant_busy && secant_load == '0) begin
               zero_pipe <= zero_pipe + 1'b1;
-            end else if (zero_pipe == 3'd7) begin
-              zero_pipe <= 3'd0;
+            end else if (zero_pipe == 4'd8) begin
+              zero_pipe <= '0;
               if (fail_high || fail_low) begin
                 band     <= fail_high ? 4'd15 : 4'd0;
                 dac      <= fail_high ? 6'd63 : 6'd0;
@@ -553,7 +612,7 @@ module beiquad_sequencer #(
                 decision_ones  <= '0;
                 search_step    <= search_step + 1'b1;
                 search_index   <= next_index;
-                phase_index    <= sampler_index(next_index) - 1'b1;
+                phase_index    <= sampler_lead[decision];
                 case (search_step)
                   3'd0: first_sample <= decision;
                   3'd1: begin
@@ -563,7 +622,7 @@ module beiquad_sequencer #(
                   3'd2, 3'd3, 3'd4, 3'd5: fine <= kept_fine;
                   3'd6: begin
                     if (zero_code == 6'd0) begin
-                      phase_index <= sampler_index(next_index);
+                      phase_index <= sampler_next[decision];
                       entering    <= 1'b1;
                       state       <= ACQUIRE;
                     end else
@@ -572,7 +631,7 @@ module beiquad_sequencer #(
                   // one code slower still reads fast, so the crossing lies nearer the next index
                   default: begin
                     dac         <= zero_code;
-                    phase_index <= sampler_index(next_index);
+                    phase_index <= sampler_next[decision];
                     entering    <= 1'b1;
                     state       <= ACQUIRE;
                   end
@@ -649,7 +708,7 @@ module beiquad_sequencer #(
                 trim_owed <= 1'b0;
                 state     <= TRACK;
               end
-            end else if (!lock && window_strobe && windows_agree) begin
+            end else if (!lock && strobe_held && windows_agree) begin
               // a trim cut short by a loss under hold runs again once lock returns, so ready
               // always follows a finished trim
               lock <= 1'b1;

@@ -67,6 +67,7 @@ module beiquad_trim #(
   logic signed [6:0] base;
   logic signed [6:0] first;
   logic [6:0]        timer;
+  logic              timer_done;
   logic signed [6:0] trial;
   logic signed [6:0] result;
   logic signed [6:0] second_result;
@@ -213,7 +214,7 @@ module beiquad_trim #(
   logic decide;
   logic load_codes;
 
-  assign decide     = busy && closing == '0 && timer == '0;
+  assign decide     = busy && timer_done;
   assign load_codes = (decide && !(second && step_bit == 3'd0)) || (busy && closing == LOAD);
 
   always_ff @(posedge clk or negedge rst_n)
@@ -273,6 +274,7 @@ module beiquad_trim #(
       final_value   <= '0;
       closing       <= '0;
       timer         <= '0;
+      timer_done    <= 1'b0;
       det_sel       <= '0;
       det_swap      <= 1'b0;
       closure_step  <= '0;
@@ -281,7 +283,8 @@ module beiquad_trim #(
         position_step[p] <= '0;
       end
     end else begin
-      done <= 1'b0;
+      done       <= 1'b0;
+      timer_done <= 1'b0;
       if (stop) begin
         busy     <= 1'b0;
         active   <= 1'b0;
@@ -354,8 +357,10 @@ module beiquad_trim #(
           end
         end
       end else if (busy) begin
-        timer <= timer - 1'b1;
-        if (timer == '0) begin
+        // the decision is flagged a clock ahead, since every wait is longer than one clock
+        timer      <= timer - 1'b1;
+        timer_done <= timer == 7'd1;
+        if (timer_done) begin
           kept <= kept_next;
           if (step_bit != 3'd0) begin
             step_bit <= step_bit - 1'b1;
