@@ -132,7 +132,13 @@ module beiquad_sequencer #(
   logic       step_down;
   logic       integrate_restart;
 
-  assign fast_gear         = state == ACQUIRE;
+  // the gear follows the state a clock late, since its decode sits ahead of every update
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      fast_gear <= 1'b0;
+    else
+      fast_gear <= state == ACQUIRE;
+
   assign gear_change       = fast_last && !fast_gear;
   assign integrate_restart = (state == ACQUIRE && entering) || gear_change;
   assign tally             = ones + {3'b000, samp_sync};
