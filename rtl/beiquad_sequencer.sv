@@ -162,6 +162,25 @@ module beiquad_sequencer #(
       end
     end
 
+  // the tracking gear's next codes, formed between its updates
+  logic [11:0] fraction_up;
+  logic [11:0] fraction_down;
+  logic        fraction_top;
+  logic        fraction_bottom;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      fraction_up     <= '0;
+      fraction_down   <= '0;
+      fraction_top    <= 1'b0;
+      fraction_bottom <= 1'b0;
+    end else begin
+      fraction_up     <= {dac, fraction} + 1'b1;
+      fraction_down   <= {dac, fraction} - 1'b1;
+      fraction_top    <= {dac, fraction} == 12'hFFF;
+      fraction_bottom <= {dac, fraction} == 12'h000;
+    end
+
   // rail detection
   logic integrating;
   logic push_out;
@@ -357,6 +376,8 @@ module beiquad_sequencer #(
   logic signed [10:0] product_high;
   logic signed [16:0] product;
   logic signed [16:0] product_held;
+  logic signed [16:0] product_less;
+  logic signed [16:0] product_more;
   logic               up_held;
   logic               down_held;
   logic signed [16:0] offset;
@@ -375,8 +396,8 @@ module beiquad_sequencer #(
   assign base_code   = zero_step == 2'd0 ? 11'sd32 : $signed({5'b00000, dac});
   assign take_up     = zero_step == 2'd0 && band_enable && band != 4'd15 && product > HALF_STEP;
   assign take_down   = zero_step == 2'd0 && band_enable && band != 4'd0 && product < -HALF_STEP;
-  // half a code is added here for the rounding of the target
-  assign offset      = (up_held ? product_held - STEP : down_held ? product_held + STEP : product_held) + 17'sd32;
+  // half a code is added to each for the rounding of the target
+  assign offset      = up_held ? product_less : down_held ? product_more : product_held;
   assign gain        = zero_step == 2'd0 ? GAIN_SHORT : zero_step == 2'd2 ? secant_gain : GAIN_LONG;
   assign new_band    = up_held ? band + 1'b1 : down_held ? band - 1'b1 : band;
   assign fail_high   = band_held == 4'd15 && target > 11'sd63 + (zero_step == 2'd0 ? MARGIN_SHORT : MARGIN_LONG);
@@ -388,6 +409,8 @@ module beiquad_sequencer #(
       count_error  <= '0;
       gain_held    <= '0;
       product_held <= '0;
+      product_less <= '0;
+      product_more <= '0;
       up_held      <= 1'b0;
       down_held    <= 1'b0;
       for (int i = 0; i < 3; i++)
@@ -406,7 +429,9 @@ module beiquad_sequencer #(
       product_low  <= (14'(product_slice[1]) <<< 3) + 14'(product_slice[0]);
       product_high <= product_slice[2];
       product      <= (17'(product_high) <<< 6) + 17'(product_low);
-      product_held <= product;
+      product_held <= product + 17'sd32;
+      product_less <= product - STEP + 17'sd32;
+      product_more <= product + STEP + 17'sd32;
       up_held      <= take_up;
       down_held    <= take_down;
       offset_held  <= offset;
@@ -692,10 +717,10 @@ module beiquad_sequencer #(
 
           // trim and tracking run the integrator's tracking gear
           TRIM, TRACK: begin
-            if (step_up && {dac, fraction} != 12'hFFF)
-              {dac, fraction} <= {dac, fraction} + 1'b1;
-            else if (step_down && {dac, fraction} != 12'h000)
-              {dac, fraction} <= {dac, fraction} - 1'b1;
+            if (step_up && !fraction_top)
+              {dac, fraction} <= fraction_up;
+            else if (step_down && !fraction_bottom)
+              {dac, fraction} <= fraction_down;
 
             if (lost) begin
               lock       <= 1'b0;

@@ -95,8 +95,16 @@ module beiquad_trim #(
   assign result    = keep ? trial : trial - 7'sd1;
   assign launching = closing >= LAUNCH;
 
-  assign trial_kept    = base + $signed({1'b0, kept | step_mask | (step_mask >> 1)});
-  assign trial_cleared = base + $signed({1'b0, kept | (step_mask >> 1)});
+
+  // the next trial for either decision, registered while the filters settle
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      trial_kept    <= '0;
+      trial_cleared <= '0;
+    end else begin
+      trial_kept    <= base + $signed({1'b0, kept | step_mask | (step_mask >> 1)});
+      trial_cleared <= base + $signed({1'b0, kept | (step_mask >> 1)});
+    end
 
   // det_q is high when the XOR average is the higher with swap low, and the XNOR average with swap high
   assign above = det_sync ^ det_swap;
