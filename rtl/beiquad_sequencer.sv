@@ -124,6 +124,9 @@ module beiquad_sequencer #(
   logic [2:0] update_phase;
   logic [3:0] ones;
   logic [3:0] tally;
+  logic [3:0] ones_next;
+  logic [1:0] up_if;
+  logic [1:0] down_if;
   logic       fast_gear;
   logic       fast_last;
   logic       gear_change;
@@ -142,9 +145,22 @@ module beiquad_sequencer #(
   assign gear_change       = fast_last && !fast_gear;
   assign integrate_restart = (state == ACQUIRE && entering) || gear_change;
   assign tally             = ones + {3'b000, samp_sync};
+  assign ones_next         = integrate_restart || update ? 4'd0 : tally;
   assign update            = fast_gear ? update_phase[0] : update_phase == 3'd7;
-  assign step_up           = update && (fast_gear ? tally < 4'd1 : tally < 4'd4);
-  assign step_down         = update && (fast_gear ? tally > 4'd1 : tally > 4'd4);
+  assign step_up           = update && up_if[samp_sync];
+  assign step_down         = update && down_if[samp_sync];
+
+  // The thresholds are met or not for either next sample, decided a clock ahead, since samp_sync
+  // arrives late in the clock.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      up_if   <= '0;
+      down_if <= '0;
+    end else
+      for (int s = 0; s < 2; s++) begin
+        up_if[s]   <= state == ACQUIRE ? ones_next + 4'(s) < 4'd1 : ones_next + 4'(s) < 4'd4;
+        down_if[s] <= state == ACQUIRE ? ones_next + 4'(s) > 4'd1 : ones_next + 4'(s) > 4'd4;
+      end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -158,7 +174,7 @@ module beiquad_sequencer #(
         ones         <= '0;
       end else begin
         update_phase <= update_phase + 1'b1;
-        ones         <= update ? 4'd0 : tally;
+        ones         <= ones_next;
       end
     end
 
