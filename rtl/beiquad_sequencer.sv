@@ -380,13 +380,15 @@ module beiquad_sequencer #(
       end
     end
 
-  // Zero detuning: the count error and the gain, the products with three slices of the gain, two
-  // sums, the band pick, the offset, the target code and its check, a clock each for the logic
-  // clock's 175 MHz.
+  // Zero detuning: the count error and the gain, three times the error, the products with three
+  // slices of the gain, two sums, the band pick, the offset, the target code, and its check, a
+  // clock each for the logic clock's 175 MHz.
   logic signed [12:0] wide_error;
   logic signed [7:0]  count_error;
   logic [8:0]         gain;
   logic [8:0]         gain_held;
+  logic signed [7:0]  error_held;
+  logic signed [10:0] error_triple;
   logic signed [10:0] product_slice [3];
   logic signed [13:0] product_low;
   logic signed [10:0] product_high;
@@ -407,6 +409,23 @@ module beiquad_sequencer #(
   logic               fail_high;
   logic               fail_low;
   logic [5:0]         target_code;
+  logic               fail_high_held;
+  logic               fail_low_held;
+  logic [5:0]         code_held;
+
+  // the error times three bits of the gain, from the error and its triple
+  function automatic logic signed [10:0] slice_product(input logic signed [7:0] error,
+                                                       input logic signed [10:0] triple,
+                                                       input logic [2:0] digit);
+    logic signed [10:0] low;
+    case (digit[1:0])
+      2'd0:    low = '0;
+      2'd1:    low = 11'(error);
+      2'd2:    low = 11'(error) <<< 1;
+      default: low = triple;
+    endcase
+    return low + (digit[2] ? 11'(error) <<< 2 : 11'sd0);
+  endfunction
 
   assign wide_error  = $signed({1'b0, zero_count}) - (zero_step == 2'd0 ? 13'sd64 : 13'sd256);
   assign base_code   = zero_step == 2'd0 ? 11'sd32 : $signed({5'b00000, dac});
@@ -423,6 +442,11 @@ module beiquad_sequencer #(
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       count_error  <= '0;
+      error_held   <= '0;
+      error_triple <= '0;
+      fail_high_held <= 1'b0;
+      fail_low_held  <= 1'b0;
+      code_held      <= '0;
       gain_held    <= '0;
       product_held <= '0;
       product_less <= '0;
@@ -440,8 +464,10 @@ module beiquad_sequencer #(
     end else begin
       count_error  <= wide_error > 13'sd127 ? 8'sd127 : wide_error < -13'sd128 ? -8'sd128 : 8'(wide_error);
       gain_held    <= gain;
+      error_held   <= count_error;
+      error_triple <= (11'(count_error) <<< 1) + 11'(count_error);
       for (int i = 0; i < 3; i++)
-        product_slice[i] <= 11'(count_error) * $signed({8'd0, gain_held[3*i +: 3]});
+        product_slice[i] <= slice_product(error_held, error_triple, gain_held[3*i +: 3]);
       product_low  <= (14'(product_slice[1]) <<< 3) + 14'(product_slice[0]);
       product_high <= product_slice[2];
       product      <= (17'(product_high) <<< 6) + 17'(product_low);
@@ -453,6 +479,9 @@ module beiquad_sequencer #(
       offset_held  <= offset;
       band_held    <= new_band;
       target       <= base_code + 11'(offset_held >>> 6);
+      fail_high_held <= fail_high;
+      fail_low_held  <= fail_low;
+      code_held      <= target_code;
     end
 
   // sequencer
@@ -604,24 +633,24 @@ module beiquad_sequencer #(
             end else if (measure_done) begin
               zero_count <= measure_count;
               zero_pipe  <= 4'd1;
-            end else if (zero_pipe != 4'd0 && zero_pipe != 4'd8 && !secant_busy && secant_load == '0) begin
+            end else if (zero_pipe != 4'd0 && zero_pipe != 4'd10 && !secant_busy && secant_load == '0) begin
               zero_pipe <= zero_pipe + 1'b1;
-            end else if (zero_pipe == 4'd8) begin
+            end else if (zero_pipe == 4'd10) begin
               zero_pipe <= '0;
-              if (fail_high || fail_low) begin
-                band     <= fail_high ? 4'd15 : 4'd0;
-                dac      <= fail_high ? 6'd63 : 6'd0;
+              if (fail_high_held || fail_low_held) begin
+                band     <= fail_high_held ? 4'd15 : 4'd0;
+                dac      <= fail_high_held ? 6'd63 : 6'd0;
                 cal_fail <= 1'b1;
                 state    <= FAIL;
               end else begin
                 band <= band_held;
-                dac  <= target_code;
+                dac  <= code_held;
                 if (zero_step != 2'd2) begin
                   zero_step      <= zero_step + 1'b1;
                   measure_start  <= 1'b1;
                   measure_length <= 2'd3;
                 end else begin
-                  zero_code <= target_code;
+                  zero_code <= code_held;
                   entering  <= 1'b1;
                   state     <= PHASE;
                 end
