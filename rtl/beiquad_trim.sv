@@ -299,9 +299,6 @@ module beiquad_trim #(
         closing  <= '0;
         det_sel  <= '0;
         det_swap <= 1'b0;
-      end else if (select_write && !busy && !start) begin
-        det_sel  <= select_data[2:0];
-        det_swap <= select_data[3];
       end else if (start) begin
         busy         <= 1'b1;
         active       <= 1'b1;
@@ -321,6 +318,40 @@ module beiquad_trim #(
           duty_step[p]     <= '0;
           position_step[p] <= '0;
         end
+      end else if (busy && closing == '0) begin
+        // the decision is flagged a clock ahead, since every wait is longer than one clock
+        timer      <= timer - 1'b1;
+        timer_done <= timer == 7'd1;
+        if (timer_done) begin
+          kept <= kept_next;
+          if (step_bit != 3'd0) begin
+            step_bit <= step_bit - 1'b1;
+            trial    <= keep ? trial_kept : trial_cleared;
+            timer    <= decision_wait(step_bit - 1'b1);
+          end else if (!second && measuring) begin
+            // The second search's first trial lies within a half step of the last, and swap acts
+            // behind the filters, so a half step's wait is enough.
+            first    <= result;
+            base     <= keep ? trial - 7'sd32 : trial - 7'sd33;
+            trial    <= result;
+            kept     <= '0;
+            second   <= 1'b1;
+            step_bit <= 3'd5;
+            det_swap <= 1'b1;
+            timer    <= WAIT_0;
+          end else if (!second) begin
+            first         <= result;
+            second_result <= keep ? estimate_kept : estimate_cleared;
+            closing       <= MEAN;
+          end else begin
+            second_result   <= result;
+            skew[target[2]] <= keep ? skew_kept : skew_cleared;
+            closing         <= MEAN;
+          end
+        end
+      end else if (select_write && !busy && !start) begin
+        det_sel  <= select_data[2:0];
+        det_swap <= select_data[3];
       end else if (busy && closing == MEAN) begin
         // Each result is the last value below target, so its crossing lies half a step above it.
         // The mean of the two crossings is taken to the half step below.
@@ -362,37 +393,6 @@ module beiquad_trim #(
           if (!active) begin
             busy <= 1'b0;
             done <= 1'b1;
-          end
-        end
-      end else if (busy) begin
-        // the decision is flagged a clock ahead, since every wait is longer than one clock
-        timer      <= timer - 1'b1;
-        timer_done <= timer == 7'd1;
-        if (timer_done) begin
-          kept <= kept_next;
-          if (step_bit != 3'd0) begin
-            step_bit <= step_bit - 1'b1;
-            trial    <= keep ? trial_kept : trial_cleared;
-            timer    <= decision_wait(step_bit - 1'b1);
-          end else if (!second && measuring) begin
-            // The second search's first trial lies within a half step of the last, and swap acts
-            // behind the filters, so a half step's wait is enough.
-            first    <= result;
-            base     <= keep ? trial - 7'sd32 : trial - 7'sd33;
-            trial    <= result;
-            kept     <= '0;
-            second   <= 1'b1;
-            step_bit <= 3'd5;
-            det_swap <= 1'b1;
-            timer    <= WAIT_0;
-          end else if (!second) begin
-            first         <= result;
-            second_result <= keep ? estimate_kept : estimate_cleared;
-            closing       <= MEAN;
-          end else begin
-            second_result   <= result;
-            skew[target[2]] <= keep ? skew_kept : skew_cleared;
-            closing         <= MEAN;
           end
         end
       end
