@@ -280,8 +280,9 @@ module beiquad_sequencer #(
   // Secant gain for the second correction, in 1/64 code per count of a 128-clock window, from the
   // code moved and the count changed by the first. A move under two codes, or a count that changed
   // by nothing or the wrong way, keeps the nominal gain. The quotient is clamped to half and twice
-  // the nominal, and found one bit a clock while the result waits, the remainder shifting past the
-  // count. Its operands are formed in three registered stages after the count.
+  // the nominal, and found one bit a clock while the result waits. The division does not restore:
+  // the remainder's sign picks whether the count is added or taken off next, so no step waits for
+  // its own carry. Its operands are formed in three registered stages after the count.
   localparam logic [8:0] GAIN_LOW  = GAIN_LONG >> 1;
   localparam logic [8:0] GAIN_HIGH = GAIN_LONG << 1;
 
@@ -299,11 +300,11 @@ module beiquad_sequencer #(
   logic [2:0]         secant_bit;
   logic [12:0]        numerator;
   logic               overflow;
-  logic [7:0]         remainder;
+  logic signed [9:0]  remainder;
   logic [7:0]         dividend;
   logic [7:0]         divisor;
-  logic [8:0]         shifted;
-  logic [9:0]         difference;
+  logic signed [9:0]  shifted;
+  logic signed [9:0]  difference;
   logic               fits;
   logic [7:0]         quotient;
   logic [8:0]         secant_gain;
@@ -311,9 +312,9 @@ module beiquad_sequencer #(
   assign secant_start = state == ZERO && !entering && measure_done && zero_step == 2'd2;
 
   // Quotients of 256 and more lie above the clamp, so eight bits are divided. The remainder stays
-  // below the divisor, so eight bits hold it.
-  assign shifted    = {remainder, dividend[7]};
-  assign difference = {1'b0, shifted} - {2'b00, divisor};
+  // within the divisor either side, so ten bits hold it.
+  assign shifted    = {remainder[8:0], dividend[7]};
+  assign difference = remainder[9] ? shifted + $signed({2'b00, divisor}) : shifted - $signed({2'b00, divisor});
   assign fits       = !difference[9];
 
   always_ff @(posedge clk or negedge rst_n)
@@ -361,7 +362,7 @@ module beiquad_sequencer #(
         secant_busy <= secant_valid && !overflow;
         secant_gain <= secant_valid && overflow ? GAIN_HIGH : GAIN_LONG;
         secant_bit  <= 3'd7;
-        remainder   <= {3'b000, numerator[12:8]};
+        remainder   <= {5'b00000, numerator[12:8]};
         dividend    <= numerator[7:0];
         divisor     <= count_moved;
         quotient    <= '0;
@@ -371,7 +372,7 @@ module beiquad_sequencer #(
         secant_gain  <= {1'b0, quotient} < GAIN_LOW ? GAIN_LOW
                       : {1'b0, quotient} > GAIN_HIGH ? GAIN_HIGH : {1'b0, quotient};
       end else if (secant_busy) begin
-        remainder  <= fits ? difference[7:0] : shifted[7:0];
+        remainder  <= difference;
         dividend   <= dividend << 1;
         quotient   <= {quotient[6:0], fits};
         secant_bit <= secant_bit - 1'b1;

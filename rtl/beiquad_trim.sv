@@ -243,12 +243,14 @@ module beiquad_trim #(
   logic signed [59:0] final_terms;
   logic signed [7:0]  final_shares [4];
   logic signed [7:0]  moved_position;
+  logic signed [7:0]  target_position;
   logic signed [7:0]  shifted_position [4];
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       final_terms    <= '0;
       moved_position <= '0;
+      target_position <= '0;
       for (int p = 0; p < 4; p++) begin
         final_shares[p]     <= '0;
         shifted_position[p] <= '0;
@@ -259,7 +261,8 @@ module beiquad_trim #(
       final_shares[1] <= share(final_terms[59:30]);
       final_shares[2] <= share(final_terms[29:0]);
       final_shares[3] <= 8'(final_value);
-      moved_position  <= position_step[target[1:0]] + 8'(final_value);
+      target_position <= position_step[target[1:0]];
+      moved_position  <= target_position + 8'(final_value);
       for (int p = 0; p < 4; p++)
         shifted_position[p] <= position_step[p] + final_shares[p];
     end
