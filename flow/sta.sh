@@ -16,7 +16,7 @@ mkdir -p "$STA_WORK"
 rm -f "$STA_NETLIST"
 
 # cells the flow never places
-dont_use="-dont_use sky130_fd_sc_hd__maj3_* -dont_use sky130_fd_sc_hd__probe_p_8 -dont_use sky130_fd_sc_hd__probec_p_8 -dont_use sky130_fd_sc_hd__lpflow_*"
+dont_use="-dont_use sky130_fd_sc_hd__maj3_* -dont_use sky130_fd_sc_hd__or4* -dont_use sky130_fd_sc_hd__or3* -dont_use sky130_fd_sc_hd__probe_p_8 -dont_use sky130_fd_sc_hd__probec_p_8 -dont_use sky130_fd_sc_hd__lpflow_*"
 
 # ABC's drive and load, so that it buffers and sizes the mapped gates
 printf 'set_driving_cell sky130_fd_sc_hd__inv_2\nset_load 0.005\n' > "$STA_WORK/abc.constr"

@@ -117,6 +117,7 @@ module beiquad_freq_counter #(
   logic [7:0]       measure_timer;
   logic             measure_delaying;
   logic             measure_counting;
+  logic             measure_last;
 
   function automatic logic [7:0] window_clocks(input logic [1:0] length);
     case (length)
@@ -133,10 +134,13 @@ module beiquad_freq_counter #(
       measure_timer    <= '0;
       measure_delaying <= 1'b0;
       measure_counting <= 1'b0;
+      measure_last     <= 1'b0;
       measure_count    <= '0;
       measure_done     <= 1'b0;
     end else begin
+      // the timer's last clock is flagged a clock ahead; every load is at least one
       measure_done <= 1'b0;
+      measure_last <= 1'b0;
       if (measure_abort) begin
         measure_delaying <= 1'b0;
         measure_counting <= 1'b0;
@@ -146,7 +150,8 @@ module beiquad_freq_counter #(
         measure_timer    <= 8'(DELAY - 2);
       end else if (measure_delaying) begin
         measure_timer <= measure_timer - 1'b1;
-        if (measure_timer == '0) begin
+        measure_last  <= measure_timer == 8'd1;
+        if (measure_last) begin
           measure_delaying <= 1'b0;
           measure_counting <= 1'b1;
           measure_base     <= current_before;
@@ -154,7 +159,8 @@ module beiquad_freq_counter #(
         end
       end else if (measure_counting) begin
         measure_timer <= measure_timer - 1'b1;
-        if (measure_timer == '0) begin
+        measure_last  <= measure_timer == 8'd1;
+        if (measure_last) begin
           measure_counting <= 1'b0;
           measure_count    <= measure_span;
           measure_done     <= 1'b1;

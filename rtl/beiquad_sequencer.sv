@@ -403,6 +403,7 @@ module beiquad_sequencer #(
   logic signed [16:0] offset_held;
   logic [3:0]         band_held;
   logic signed [10:0] base_code;
+  logic signed [10:0] base_held;
   logic signed [10:0] target;
   logic               take_up;
   logic               take_down;
@@ -462,6 +463,7 @@ module beiquad_sequencer #(
       offset_held  <= '0;
       band_held    <= '0;
       target       <= '0;
+      base_held    <= '0;
     end else begin
       count_error  <= wide_error > 13'sd127 ? 8'sd127 : wide_error < -13'sd128 ? -8'sd128 : 8'(wide_error);
       gain_held    <= gain;
@@ -479,7 +481,8 @@ module beiquad_sequencer #(
       down_held    <= take_down;
       offset_held  <= offset;
       band_held    <= new_band;
-      target       <= base_code + 11'(offset_held >>> 6);
+      base_held    <= base_code;
+      target       <= base_held + 11'(offset_held >>> 6);
       fail_high_held <= fail_high;
       fail_low_held  <= fail_low;
       code_held      <= target_code;

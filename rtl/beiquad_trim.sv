@@ -83,6 +83,8 @@ module beiquad_trim #(
   logic signed [6:0] estimate_kept;
   logic signed [6:0] estimate_cleared;
   logic signed [6:0] skew_kept;
+  logic signed [6:0] skew_now;
+  logic signed [6:0] skew_more;
   logic signed [6:0] skew_cleared;
 
   // results in half steps: duty of each phase, position of each phase against ph0, closing shift
@@ -120,10 +122,14 @@ module beiquad_trim #(
       estimate_kept    <= '0;
       estimate_cleared <= '0;
       skew_kept        <= '0;
+      skew_now         <= '0;
+      skew_more        <= '0;
       skew_cleared     <= '0;
     end else begin
-      estimate_kept    <= target == 3'd7 ? trial + skew[1] : trial - skew[target[2]];
-      estimate_cleared <= target == 3'd7 ? trial + skew[1] - 7'sd1 : trial - skew[target[2]] - 7'sd1;
+      skew_now         <= target == 3'd7 ? -skew[1] : skew[target[2]];
+      skew_more        <= target == 3'd7 ? 7'sd1 - skew[1] : skew[target[2]] + 7'sd1;
+      estimate_kept    <= trial - skew_now;
+      estimate_cleared <= trial - skew_more;
       skew_kept        <= first - trial;
       skew_cleared     <= first - trial + 7'sd1;
     end
