@@ -74,3 +74,13 @@ def test_a_patch_without_its_header_fails(tmp_path):
 def test_no_patches_fails(tmp_path):
     with pytest.raises(LogicBenchError, match="no logic_"):
         logic_faults.fault_patches(tmp_path)
+
+
+def test_integrator_fault_applies_to_a_copy(tmp_path):
+    # the sign-off's own logic fault must stay in step with the RTL it patches
+    patch = logic_faults.FAULTS / "integrator_sign.patch"
+    assert patch.read_text().startswith(logic_faults.HEADER)
+    logic_faults.copy_tree(tmp_path)
+    result = subprocess.run(["patch", "-p1", "--batch", "--forward", "--dry-run", "-i", str(patch)],
+                            cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout
