@@ -558,3 +558,58 @@ blocks (met: vbn's wire load is counted once, in the bias block); the behavioura
 time said after the acquisition entry but was measured from time zero (met: the loop bench times the lock from the acquisition entry); with the injection held the hold
 capacitors still switch at the injection rate, so the zero-detuning count is checked at codes round zero
 detuning (pending as sampler_hold_pull: the hold capacitors pull the held ring by about 1.4 % at tt in the ring bench's stand-in).
+
+Logic rows of the later reviews
+-------------------------------
+
+The review after the model and logic landed and the review of the plan revised after case 59 gave
+these cases on the logic. The rows of the other parts are kept with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - 54
+     - Two corrections at the nominal DAC gain of 0.46 % a code leave up to 2.55 LSB of zero-detuning error
+       when the ring's gain is 0.50 to 0.68 %.
+     - medium
+     - The second correction uses the secant gain between the two 128-clock counts, divided one bit a clock
+       and clamped to half and twice the nominal.
+     - Logic bench cases dac_gain_50 and dac_gain_68, swept over a band: largest error 0.70 and 0.71 codes
+       (``make logic``, model, commit d09fde7). Met. The nominal gain from the extracted ring is to come.
+   * - 55
+     - The logic did not meet 175 MHz at ss_100C_1v60 with a 5 % derate.
+     - high
+     - The arithmetic that acts once a decision split into registered stages that finish inside a filter
+       wait or a count's pipeline; ``make sta`` with Yosys and OpenSTA on the kit's slow Liberty.
+     - ``make sta``: +0.069 ns worst pre-layout setup slack (commit d09fde7), from -5.03 ns at commit 43f4dd4. Met before
+       layout; the flow rows stay pending until the OpenROAD flow runs.
+   * - 56
+     - trim_owed, set by a loss during trim, was not cleared when a trim from acquisition ended, so a later
+       loss under hold re-trimmed a held link.
+     - high
+     - trim_owed cleared when lock is flagged from acquisition and when any trim ends.
+     - Logic bench case hold_after_recalibration; the slip is caught on a copy by
+       ``make logic-faults`` (logic_hold_retrim). Met.
+   * - 57
+     - The logic bench missed one-flop synchronisers, a rail rule of 32 updates and a missing swap state.
+     - medium
+     - The bench checks the synchronisers' two-clock lag, counts 64 outward updates to the rail flag, gives
+       the comparator an offset of 3 degrees, and checks inj_en low and the DAC parked out of band.
+     - ``make logic-faults`` catches logic_one_flop_synchroniser (synchronisers), logic_rail_after_63
+       (rail_in_acquisition), logic_missing_swap_state (every start case), logic_injection_at_rail_fail
+       (rail_in_acquisition) and logic_dac_not_parked (above_every_band, below_every_band, no_clock,
+       clock_lost), each on a copy (model). Met.
+   * - 61
+     - With every trim wait sized for the slowest filter plus 20 % ready came at 39.4 µs at 1.0 GHz, and
+       pipelining would add about 1.8 µs.
+     - high
+     - Later steps of a search wait fewer time constants; the comparator's offset is measured once for the
+       duties and once for the spacings, so the other searches run once.
+     - Logic bench: ready at 33.60 µs at 1.0 GHz with the 3 degree offset and the pipelined RTL (``make
+       logic``, model, commit d09fde7). Met in the logic bench; the model's trim_time is to come.

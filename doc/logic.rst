@@ -126,17 +126,23 @@ Sequence
      - cal_fail set, codes held, waits for start or an entry
 
 In the band search the bits are decided from band 3 down. Each count starts with the band bit under
-test set, and a count below the expected one (a fast ring) clears it. Every count starts three clocks
-after the code change for the counter's synchroniser plus two clocks for the ring to settle, so that
-every counted reference edge comes after the change.
+test set, and a count below the expected one (a fast ring) clears it. Every count starts four clocks
+after the code change for the counter's lag plus two clocks for the ring to settle, so that every
+counted reference edge comes after the change.
 
 Zero detuning counts 32 clocks at DAC 32. A count error e (the count less its expected value) moves
 the DAC by e times the codes per count of that window, which follow from the nominal DAC gain. Where
 that offset exceeds half a band step, the next band up or down is taken and the offset is reduced by
 one band step. The DAC is set to 32 plus the offset, and two counts of 128 clocks each correct it
-once more. The last code is kept as the zero-detuning code (register ZCODE) and the last count as
-ZCOUNT. The arithmetic takes six clocks after each count, one operation a clock for the 175 MHz
-clock, so a count of N clocks takes N + 12 clocks in all.
+once more. The first correction uses the nominal gain. The second uses the gain measured between the
+two 128-clock counts, the codes moved over the count changed (a secant), because the ring's gain
+spreads from 0.50 to 0.68 % a code against the nominal 0.46 %. The secant is divided one bit a clock
+and clamped to half and twice the nominal. A move under two codes, or a count that did not change the
+other way, keeps the nominal gain. The target is rounded to the nearest code. The last code is kept
+as the zero-detuning code (register ZCODE) and the last count as ZCOUNT. The arithmetic takes ten
+clocks after each count, one operation a clock for the 175 MHz clock, and the secant twelve more
+before the second correction. The division does not restore its remainder: the remainder's sign
+chooses whether the count is added or subtracted next, so a step never waits for its own carry.
 
 At band 15 a target above 63, or at band 0 a target below 0, by more than 7 codes after the 32-clock
 count or 2 codes after a 128-clock count means that the forwarded clock lies outside every band, or
@@ -144,9 +150,11 @@ that there is none. The sequencer then parks the codes at band 15 and DAC 63, or
 sets cal_fail, leaves lock low and waits in fail for a new start. Without a clock every count is 0,
 so the band search ends at band 0 and the first count fails there.
 
-The phase search holds each index for ten clocks (80 output cycles) and takes the majority of the
-synchronised samp_q over the last eight, ties reading 1. The first two clocks are skipped, so the
-first kept sample is taken eight output cycles after the index changed. Indices 0 and 32 are read
+The sampler's kept decision remembers the indices set before it, so a read could depend on the
+direction from which the search arrived. Every index is therefore read after one clock at the index
+one below it, so that each read has the same history. The read index is then held for ten clocks (80
+output cycles), and the majority of the synchronised samp_q over the last eight decides, ties reading
+1. The first kept sample is taken four output cycles after the index changed. Indices 0 and 32 are read
 first and give the quadrant as shown below. The five code bits are then decided from bit 4 down,
 each kept when its index reads 1, which finds the last index that reads 1 before the crossing. The
 DAC is then moved one code down and that index read again. If it still reads 1, the crossing lies
@@ -177,13 +185,15 @@ so that the index kept is the one where 1 turns to 0 as the index grows. The par
 set to 0 searches the complemented index for a sampler built the other way. The crossings must be
 in order across quadrant boundaries.
 
-The integrator sums the synchronised samp_q over eight clocks. More than four ones make a down
-update, fewer than four an up update, and exactly four no update. samp_q high means that the ring
-runs ahead of the crossing, so a majority of ones lowers the DAC. In acquisition each update moves
-the DAC by one LSB, saturating at 0 and 63. The monitor windows restart when injection is enabled
-and run on through the phase search, so they are valid when acquisition starts. Lock is set at the
-first update whose sign is opposite to the previous one once the two latest windows agree. After 255
-updates without lock the sequencer recalibrates from the band search.
+The integrator has two gears. In acquisition it updates every two clocks on the two synchronised
+samp_q kept since the last update: two ones make a down update, none an up update, and one no update.
+From the lock flag on it updates every eight clocks: more than four ones make a down update, fewer
+than four an up update, and exactly four no update. samp_q high means that the ring runs ahead of the
+crossing, so a majority of ones lowers the DAC. In acquisition each update moves the DAC by one LSB,
+saturating at 0 and 63. The monitor windows restart when injection is enabled and run on through the
+phase search and through an acquisition entry, so they are valid when acquisition starts. Lock is set
+at the first update whose sign is opposite to the previous one once the two latest windows agree.
+After 255 updates without lock the sequencer recalibrates from the band search.
 
 From the lock flag on, through trim and tracking, each update adds or subtracts one from a 12-bit
 accumulator whose top six bits are the DAC code, so 64 updates make one LSB. The fraction starts at
@@ -193,9 +203,11 @@ Loss of lock is a monitor window that does not count 63 to 65 in trim or trackin
 rail is set after 64 consecutive updates that push outward at DAC code 0 or 63, and clears on an
 update that pushes inward. After a loss lock and ready fall, trim stops, and the sequencer
 recalibrates from the band search with injection held. With hold set it stays in tracking instead
-and sets lock again when the two latest windows agree, without resuming a trim that the loss
-stopped. The rail flag in acquisition ends in fail with cal_fail set, injection held and the DAC at
-the rail.
+and sets lock again when the two latest windows agree. A trim that the loss cut short then runs
+again from its start, so ready always follows a finished trim. The flag that owes this trim is
+cleared when lock is flagged from acquisition and when any trim ends, so a loss under hold after a
+completed trim never starts one. The rail flag in acquisition ends in fail with cal_fail set,
+injection held and the DAC at the rail.
 
 Writing start moves the sequencer to the band search from any state. A step whose enable is cleared
 takes its code from the preset registers. Without the band search the preset band is used, without
@@ -209,7 +221,9 @@ Counter
 -------
 
 A 12-bit binary counter on ck_ref8 is converted to Gray code in a register, passed to clk through two
-flops, converted back and registered, so a sample lags the reference by three clocks. A count is the
+flops, converted back and registered, so a sample lags the reference by three clocks. Each window's
+difference is registered a clock ahead of its use, so windows run from one delayed sample to the
+next and a sample lags by four clocks there. A count is the
 difference of two samples N logic clocks apart. In lock clk is f_in/16 and ck_ref8 is f_in/8, so a
 window of N clocks counts 2N, and one count is 0.5/N of frequency. A count above 2N means that the
 ring is slow. Each count is good to one.
@@ -285,20 +299,25 @@ one sign do not add up against the search's range. Ph0 stays where it is. The fo
 and all of s, which shifts the three targets together and closes the fourth spacing. A decision
 above target raises s, since a wide fourth spacing means the other three are narrow.
 
-Every search runs twice. The first, with det_swap low, is a binary search over its whole range,
--32 to 31 half steps for a duty and -16 to 15 for a position or the closing shift, in which each
-bit is kept when the trial reads below target. It ends on the last value below target, and its last
-decision is the half-step decision. The second, with det_swap high, searches eight half steps either
-side of the first result in four decisions. The result is the mean of the two, rounded down to a half
-step, so that the comparator's offset cancels. Each duty search takes ten decisions and each other
-search nine, 76 in all.
+Every search is a binary search with det_swap low over its whole range, -32 to 31 half steps for a
+duty and -16 to 15 for a position or the closing shift, in which each bit is kept when the trial
+reads below target. It ends on the last value below target, and its last decision is the half-step
+decision. A pair of one-bit decisions does not cancel the comparator's offset, so the offset is
+measured as a code difference. The first duty search and the first spacing search each run again
+with det_swap high, over 32 half steps either side of the first result in six decisions, and the
+difference between the two results is kept for searches of that kind (a duty, or a position and the
+closing shift). Every other search runs once, and its result less that difference stands in for the
+second result. The closing search decides the other way round, so the difference enters it with the
+other sign. The trimmed value is the mean of the two results, taken to the half step below, since
+each result lies half a step below its crossing. The difference covers a comparator offset of up to
+16 half steps (3.7 degrees of spacing and 9 degrees of duty at 1.0 GHz on the bench's edge model).
 
 The logic has no time reference, so the filters' waits are counted in clocks at 87.5 MHz, the
-fastest logic clock in lock, for a time constant of 72 ns (FILTER_TAU_PS), which leaves margin over
-the detector's nominal 54 ns for its spread with corner and temperature. The wait grows with the step of the decision, 1.4 τ for a half step and 0.7 τ more
-for each doubling. Four clocks are added for the codes' two registers, the comparator's clock edge
-and the synchroniser. The second search's first trial lies within a half step of the first search's
-last, and det_swap acts behind the filters, so it waits as for a half step.
+fastest logic clock in lock, for a time constant of 86.4 ns (FILTER_TAU_PS), the slowest filter
+(72 ns at ss, 125 °C) plus 20 %. The wait grows with the step of the decision, 1.4 τ for a half
+step and 0.7 τ more for each doubling, since a later step moves the filter less. Two clocks are
+added for the comparator's clock edge and the synchroniser. The second search's first trial is the
+first search's result, and det_swap acts behind the filters, so it waits as for a half step.
 
 .. list-table:: Trim decisions
    :header-rows: 1
@@ -314,75 +333,88 @@ last, and det_swap acts behind the filters, so it waits as for a half step.
      - 19
    * - 4 half steps
      - 2.8 τ
-     - 23
+     - 25
    * - 8 half steps
      - 3.5 τ
-     - 28
+     - 30
    * - 16 half steps
      - 4.2 τ
-     - 32
+     - 35
    * - 32 half steps
      - 4.9 τ
-     - 36
+     - 41
 
-The closing search's shares of its shift take a register of their own, so each of its decisions
-waits a clock longer. After each pair of searches three clocks form the mean and move the phases.
-A duty search then takes 225 clocks (152, 70 and 3), a spacing search 189 (116, 70 and 3) and the
-closing search 198, 1667 clocks for the whole trim with its first and last clock. Trim stops on a
-loss of lock and leaves the codes where they were.
+During a wait the codes of the next trial for either decision are formed in five registered stages
+(the trial, the two halves of its closing shares, each phase's duty and position, the codes), so a
+decision only selects them and the codes change on its own edge. After each search the mean, its
+shares and the moved positions take four clocks, the update one, and the next search's first codes
+six. A duty search then takes 175 clocks, a spacing search or the closing search 134, and each
+search that measures the offset 137 more. From the lock flag to ready trim takes 1519 clocks
+(``make logic``, model, commit d09fde7). Trim stops on a loss of lock and leaves the codes where they were.
 
 Start-up time
 -------------
 
-The clock counts follow from the RTL. In lock the clock is 62.5 MHz at 1.0 GHz and 87.5 MHz at
-1.4 GHz. The bias wait runs on the free-running ring at band 8 and the band search on the bands it
-tries, 40 to 70 MHz, so their times are those of the lock clock only to about 20 %. The first
-reversal comes after two updates at the earliest and typically after three.
+In lock the clock is 62.5 MHz at 1.0 GHz and 87.5 MHz at 1.4 GHz. The bias wait runs on the
+free-running ring at band 8 and the band search on the bands it tries, 40 to 70 MHz, so the times
+before the lock flag follow the lock clock only to about 20 %. The logic bench's start cases give
+the times below from the release of reset, each the later of Verilator and Icarus (``make logic``,
+model, with the comparator offset of 3 degrees, commit d09fde7).
 
 .. list-table:: Start-up from reset
    :header-rows: 1
 
-   * - Step
-     - Clocks
-     - Time at 1.0 GHz
-     - Time at 1.4 GHz
-   * - reset synchroniser and bias wait
-     - 67
-     - 1.07 µs
-     - 0.77 µs
-   * - band search
-     - 73
-     - 1.17 µs
-     - 0.83 µs
-   * - zero detuning
-     - 325
-     - 5.20 µs
-     - 3.71 µs
-   * - phase search
-     - 81
-     - 1.30 µs
-     - 0.93 µs
-   * - acquisition to the first reversal
-     - 17 to 41, typically 25
-     - 0.40 µs
-     - 0.29 µs
-   * - lock flag
-     - 571
-     - 9.1 µs of 10
-     - 6.5 µs of 10
-   * - trim
-     - 1667
-     - 26.7 µs
-     - 19.1 µs
-   * - ready
-     - 2238
-     - 35.8 µs of 40
-     - 25.6 µs of 40
+   * - Input
+     - Lock flag
+     - ready
+   * - 1.0 GHz
+     - 9.30 µs of 10
+     - 33.60 µs of 40
+   * - 1.2 GHz
+     - 7.67 µs of 10
+     - 27.92 µs of 40
+   * - 1.4 GHz
+     - 6.81 µs of 10
+     - 24.17 µs of 40
 
 The model bench runs this logic through d_cosim around the ring fitted to each corner's schematic block runs.
 Worst of 1.0, 1.2 and 1.4 GHz, reset to the lock flag takes 8.86 µs at tt, 8.85 µs at ss_hot and 8.54 µs at
 ff_cold, and reset to the end of trim 35.55, 35.54 and 35.23 µs, each at 1.0 GHz (``make model-bench``, whole
-CI run of 9d57bc8, model figures).
+CI run of 9d57bc8, model figures, with the logic of that commit, before the offset was measured once a kind
+and before the pipelining).
+
+Timing
+------
+
+``make sta`` (flow/sta.sh) reads rtl/ into Yosys with read_slang, maps carries to Kogge-Stone
+prefixes and the logic onto sky130_fd_sc_hd with ABC sized for a drive and a load, and times the
+netlist in OpenSTA on the kit's ss_100C_1v60 Liberty with flow/beiquad_logic.sdc. clk is constrained
+at 175 MHz and ck_ref8 at 200 MHz, with a 5 % late derate, ideal clocks and the Liberty's small wire
+load. The Gray count's crossing is bounded to one ck_ref8 period, and the asynchronous inputs, the
+register port's held lines and the outputs to the analog blocks are false paths. ABC is kept off the
+maj3, or3 and or4 cells, whose delays at this corner (0.7 to 1.6 ns) its mapping underrates. The
+synchronised resets reach every flop unbuffered until the flow builds their trees, so their recovery
+is printed apart and left out of the setup figure.
+
+.. list-table:: Pre-layout timing at ss_100C_1v60, 175 MHz, 5 % derate (``make sta``, commit d09fde7)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - worst setup slack
+     - 0.069 ns
+   * - worst hold slack
+     - 0.656 ns
+   * - cells, of which flops
+     - 7099, 1359
+
+Every operation that acts once a decision or a count is a single step between registers, formed
+during a filter wait or a count's pipeline: trim's candidates, its offset estimate and the mean's
+shares, the secant's operands and each divide step, zero detuning's products in three slices, the
+counter's spans, the integrator's thresholds for either next sample, the sampler's next index and
+the sequencer's requests. The margin is small and moves by a few tenths of a nanosecond from one ABC
+mapping to the next, so the stock OpenROAD flow with placement, resizing and buffering, which follows
+with its own issue, must confirm it.
 
 Register port
 -------------
@@ -587,7 +619,7 @@ The parameters are nominal typical values, not fitted to any corner.
    * - untrimmed edge errors
      - spacings up to 5.0 degrees and duties up to 3.0 % at 1.4 GHz
    * - detector filter, comparator offset
-     - 54 ns, 0.7 degrees
+     - 54 ns, 3 degrees, so that a missing swap state breaks the trim checks
 
 .. list-table::
    :header-rows: 1
@@ -627,8 +659,48 @@ The parameters are nominal typical values, not fitted to any corner.
    * - reset in calibration
      - a reset in the band search and another once locked return every code to its reset value at
        once; the start after it meets the start checks
+   * - DAC gain 0.50 and 0.68 %
+     - the ring's gain set apart from the logic's nominal, inputs swept over a band; zero detuning
+       within 1.6 codes of the model's at every input
+   * - hold after a recalibration
+     - a loss during trim recalibrates to ready; a later loss under hold returns lock without a trim
+   * - acquisition gear
+     - an entry 9 codes from the crossing steps every two clocks and settles within 2 codes; a 4-code
+       step in tracking gives the tracking bandwidth
+   * - synchronisers
+     - samp_q, det_q and the Gray count reach the logic exactly two clocks late, and reg_ack rises
+       three clock edges after reg_req
 
 Every case also counts unknown outputs, which Icarus alone can show. The reset test asserts reset
 from time zero, releases it after 1 us and runs to ready at 1.2 GHz, and reset_unknown counts the
-output bits that were unknown at any sample from the assertion on. With the integrator's sign
-inverted (tests/faults/integrator_sign.patch) every case that locks misses.
+output bits that were unknown at any sample from the assertion on.
+
+Planted slips are patches applied to a copy of the logic. The integrator's sign inverted is the
+sign-off's own logic fault, and every case that locks then misses. ``make logic-faults``
+(benches/logic_faults.py) applies each of the others, runs the bench in Verilator and requires a
+missed case.
+
+.. list-table:: Planted slips and the cases that catch them (``make logic-faults``, model)
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - logic_one_flop_synchroniser
+     - one flop in every synchroniser
+     - synchronisers
+   * - logic_rail_after_63
+     - rail after 63 outward updates
+     - rail in acquisition
+   * - logic_missing_swap_state
+     - no search with det_swap high
+     - every start and recalibration case
+   * - logic_injection_at_rail_fail
+     - inj_en left high at a rail failure
+     - rail in acquisition
+   * - logic_dac_not_parked
+     - DAC not parked beyond an end band
+     - above and below every band, no clock, clock lost
+   * - logic_hold_retrim
+     - trim_owed never cleared
+     - hold after a recalibration

@@ -73,3 +73,29 @@ A loss of lock during trim with the hold register set left the sequencer trackin
 windows agreed again it raised ready over codes that the trim never finished. The logic bench's case
 hold_loss_during_trim read 4.32 degrees of quadrature error and 2.58 % of duty error at 1.2 GHz. A
 trim cut short by a loss is now owed, and the relock under hold runs it again before ready rises.
+
+With the bench's comparator offset raised to 3 degrees, start_1g0 ended its trim codes 2.1 codes from
+ideal in both simulators. The offset moves each swap state's result by about 6 half steps of a spacing
+at 1.0 GHz in opposite directions, so the two results lie about 13 half steps apart, while the second
+search covered 8 either side of the first. Widening every second search to 16 half steps put ready
+near 41 us. The offset is a property of the one comparator, whose inputs always sum to the supply, so
+it is now measured as a code difference by the first duty search and the first spacing search, each
+run again with det_swap high over 32 half steps, and taken off every other search, which runs once.
+Ready came at 32.6 us at 1.0 GHz. The closing search keeps a decision above target, the other way
+round from the rest, and took the difference with the wrong sign at first (quadrature 6 degrees).
+
+The phase search's first version with a lead index left the sampler at the lead, one index below the
+result, when it handed over to acquisition, and the loop settled about 2 codes off zero detuning
+(start_1g0, start_1g4 and between_bands missed). The last decision now sets the kept index itself.
+
+Pipelining for 175 MHz moved the count windows by a clock or two against the reference, and one
+trial with the secant's divide taking two clocks a bit (eight clocks more before the second
+correction) left hold_after_recalibration with the relocked DAC 2.08 codes from the model's zero
+detuning: the zero-detuning code ended 1.08 codes off, inside the 1.6 LSB budget, and the tracking
+gear's dither added one. The divide was made a single clock a bit again by not restoring its
+remainder, which gives the same quotient. The case shows that a count's ±1 and the dither together
+sit near that check's 2-code limit.
+
+Yosys's default flow and ABC mapped the adders as ripple chains of maj3 cells, 0.9 ns each at
+ss_100C_1v60, and control decodes on or3 and or4 cells of up to 1.6 ns, which ABC's delay model
+underrates. make sta maps carries to Kogge-Stone prefixes and keeps ABC off those cells.
