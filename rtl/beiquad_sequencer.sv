@@ -335,7 +335,7 @@ module beiquad_sequencer #(
       secant_valid <= code_change != 0 && code_change != 7'sd1 && code_change != -7'sd1
                       && count_change != 0 && (count_change < 0) != (code_change < 0);
       numerator    <= {1'b0, code_moved, 6'd0} + {6'd0, count_moved[7:1]};
-      overflow     <= {5'b00000, code_moved, 6'd0} + {9'd0, count_moved[7:1]} >= {count_moved, 8'd0};
+      overflow     <= {4'b0000, code_moved, 6'd0} + {9'd0, count_moved[7:1]} >= {count_moved, 8'd0};
     end
 
   always_ff @(posedge clk or negedge rst_n)
