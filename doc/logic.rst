@@ -303,14 +303,16 @@ Every search is a binary search with det_swap low over its whole range, -32 to 3
 duty and -16 to 15 for a position or the closing shift, in which each bit is kept when the trial
 reads below target. It ends on the last value below target, and its last decision is the half-step
 decision. A pair of one-bit decisions does not cancel the comparator's offset, so the offset is
-measured as a code difference. The first duty search and the first spacing search each run again
+measured as a code difference. It is the same for every selection, because the XOR and XNOR
+averages always sum to the supply and the comparator sees one common mode. The first duty search and the first spacing search each run again
 with det_swap high, over 32 half steps either side of the first result in six decisions, and the
 difference between the two results is kept for searches of that kind (a duty, or a position and the
 closing shift). Every other search runs once, and its result less that difference stands in for the
 second result. The closing search decides the other way round, so the difference enters it with the
-other sign. The trimmed value is the mean of the two results, taken to the half step below, since
-each result lies half a step below its crossing. The difference covers a comparator offset of up to
-16 half steps (3.7 degrees of spacing and 9 degrees of duty at 1.0 GHz on the bench's edge model).
+other sign. Each result lies half a step below its crossing, and the trimmed value is the mean of
+the two crossings rounded to the nearest half step, a tie going down. The difference covers a
+comparator offset of up to 16 half steps (7.5 degrees of spacing and 9.4 degrees of duty at 1.0 GHz
+on the bench's edge model).
 
 The logic has no time reference, so the filters' waits are counted in clocks at 87.5 MHz, the
 fastest logic clock in lock, for a time constant of 86.4 ns (FILTER_TAU_PS), the slowest filter
@@ -423,7 +425,8 @@ The port is a four-phase handshake. The host sets reg_we, reg_addr and reg_wdata
 reg_req, and holds all of them until it sees reg_ack. The logic synchronises reg_req, performs the
 access on the next clock and raises reg_ack with reg_rdata valid. The host then drops reg_req, and
 the logic drops reg_ack once it sees reg_req low. An access takes about three logic clocks, and
-dropping the acknowledge three more. reg_we, reg_addr and reg_wdata are sampled without
+dropping the acknowledge three more. Start and the entries act a clock after their write, once the
+presets written with them are in place. reg_we, reg_addr and reg_wdata are sampled without
 synchronisers because the protocol holds them stable, so they are false paths for timing.
 
 .. list-table:: Registers

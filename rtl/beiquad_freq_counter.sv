@@ -138,7 +138,7 @@ module beiquad_freq_counter #(
       measure_count    <= '0;
       measure_done     <= 1'b0;
     end else begin
-      // the timer's last clock is flagged a clock ahead; every load is at least one
+      // last clock flagged ahead, since every load is at least one
       measure_done <= 1'b0;
       measure_last <= 1'b0;
       if (measure_abort) begin

@@ -134,7 +134,7 @@ module beiquad_trim #(
       skew_cleared     <= first - trial + 7'sd1;
     end
 
-  // edge codes of one phase from its duty and position in half steps; a higher code is an earlier edge
+  // edge codes of one phase from its duty and position in half steps, a higher code an earlier edge
   function automatic logic [9:0] edge_codes(input logic signed [7:0] duty_half, input logic signed [7:0] position_half);
     logic signed [8:0] duty_full;
     logic signed [8:0] position_full;
@@ -363,7 +363,7 @@ module beiquad_trim #(
         det_swap <= select_data[3];
       end else if (busy && closing == MEAN) begin
         // Each result is the last value below target, so its crossing lies half a step above it.
-        // The mean of the two crossings is taken to the half step below.
+        // The mean of the two crossings is rounded to the nearest half step, a tie going down.
         final_value <= 7'((8'(first) + 8'(second_result) + 8'sd1) >>> 1);
         closing     <= MEAN + 1'b1;
       end else if (busy && closing > MEAN && closing < UPDATE) begin
