@@ -28,18 +28,41 @@ xmbp2 bandb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 xmbn3 bandb3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmbp3 bandb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-xmdn0 dacb0 dac0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dac inverters drive the dump gates, wider for the upper bits
+* dac code lines, two gates deep on every line so the switches of a carry move together
+xmdn0 dacb0 dac0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ first gate drives the dump devices and the second gate
 xmdp0 dacb0 dac0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmsn0 dsw0 dacb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second gate drives the switches, sized to their width
+xmsp0 dsw0 dacb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmdn1 dacb1 dac1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdp1 dacb1 dac1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmsn1 dsw1 dacb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsp1 dsw1 dacb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmdn2 dacb2 dac2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdp2 dacb2 dac2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmsn2 dsw2 dacb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsp2 dsw2 dacb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmdn3 dacb3 dac3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdp3 dacb3 dac3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmdn4 dacb4 dac4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmdp4 dacb4 dac4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmdn5 dacb5 dac5 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmdp5 dacb5 dac5 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xmsn3 dsw3 dacb3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmsp3 dsw3 dacb3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* thermometer decoder: segment 1 on from code 16, segment 2 from 32, segment 3 from 48
+xmta1 dacb4 dac4 nta1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ nor of dac4 and dac5, series pmos twice the inverter's
+xmtb1 nta1 dac5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmtc1 dacb4 dac4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmtd1 dacb4 dac5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsn4 th1 dacb4 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ a segment's switches are four times bit 2's
+xmsp4 th1 dacb4 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xmdn5 dacb5 dac5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdp5 dacb5 dac5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmsn5 th2 dacb5 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmsp5 th2 dacb5 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xmta3 thb3 dac4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand of dac4 and dac5, series nmos twice the inverter's
+xmtb3 thb3 dac5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmtc3 thb3 dac4 nta3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmtd3 nta3 dac5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmsn6 th3 thb3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmsp6 th3 thb3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 
 * stage 1
 xm1pa o1p o2p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ lvt pull-up, narrower than the latch; strong pull-ups raise the inputs' crossing, the tails' lowest point and the locking range
@@ -52,35 +75,38 @@ xm1pd o1n o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19 l=0.35 ad=5.51 as=5.51 pd
 xm1nd o1n o1p t1 vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.3 ad=3.77 as=3.77 pd=26.58 ps=26.58
 
 * stage 1 tail
-xm1t t1 vtail vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ eight diode fingers
+xm1t t1 vtail vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=15 ad=43.5 as=43.5 pd=306.8 ps=306.8 $ fifteen diode fingers, the stage's current and half the injection current
 xm1d0 nd10 vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dac lsb, about 0.5 % of f0, sized for 15 % above code 32 at band 15 hot, where f0 follows the current least
-xm1s0 t1 dac0 nd10 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ switch in the drain keeps the segment's source on vss, its drop is about 15 mV
-xm1k0 vdd dacb0 nd10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dump, carries the segment from vdd while its switch is open, so the drain waits near the tail's level and a closing switch draws little charge from the tail; a quarter of the switch at L=0.5 sets that level, and the inverted bit keeps it off while the switch is closed
+xm1s0 t1 dsw0 nd10 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ switch in the drain keeps the segment's source on vss, its drop is about 15 mV
+xm1k0 vdd dacb0 nd10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dump, carries the segment from vdd while its switch is open, so the drain waits near the tail's level and a closing switch draws little charge from the tail; a quarter of the switch at L=0.5 sets that level, and the inverted line keeps it off while the switch is closed
 xm1d1 nd11 vtail vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xm1s1 t1 dac1 nd11 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xm1s1 t1 dsw1 nd11 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xm1k1 vdd dacb1 nd11 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm1d2 nd12 vtail vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
-xm1s2 t1 dac2 nd12 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xm1s2 t1 dsw2 nd12 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xm1k2 vdd dacb2 nd12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm1d3 nd13 vtail vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
-xm1s3 t1 dac3 nd13 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xm1s3 t1 dsw3 nd13 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xm1k3 vdd dacb3 nd13 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm1d4 nd14 vtail vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28
-xm1s4 t1 dac4 nd14 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+xm1d4 nd14 vtail vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28 $ thermometer segment of 16 units, three of them in place of the binary upper bits so a carry moves at most 31 units
+xm1s4 t1 th1 nd14 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
 xm1k4 vdd dacb4 nd14 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xm1d5 nd15 vtail vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=32 ad=18.56 as=18.56 pd=146.6 ps=146.6
-xm1s5 t1 dac5 nd15 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46
-xm1k5 vdd dacb5 nd15 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xm1d5 nd15 vtail vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28
+xm1s5 t1 th2 nd15 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+xm1k5 vdd dacb5 nd15 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xm1d6 nd16 vtail vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28
+xm1s6 t1 th3 nd16 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+xm1k6 vdd thb3 nd16 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * stage 1 injection
-xc1i inj_p ci1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF coupling capacitor, about the 25 fF load the receiver is built for
-xc1d ci1 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ divider to vss, with the gate the swing is about 0.4 of the supply
+xc1i inj_p ci1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF coupling capacitor, with the divider about the 25 fF load the receiver is built for
+xc1d ci1 vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ divider to vss, with the gate the swing is about 0.28 of the supply, so the conducting device keeps its drain below its gate plus a threshold
 xr1i ci1 vci vss sky130_fd_pr__res_high_po w=0.35 l=40 $ bias from vci, so the coupling node's common mode stays off vinj
 xm1gn ci1 inj_en gi1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pass gate, off while held
 xm1gp ci1 inj_enb gi1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pass gate, p/n 2
 xm1hg gi1 inj_enb vinj vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the gate at vinj while injection is off
 xm1hp gi1 inj_en vinj vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ p side, vinj lies above the n side's reach
-xm1i t1 gi1 si vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt injection device, wide for the source's headroom
+xm1i t1 gi1 si vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=4.35 as=4.35 pd=30.9 ps=30.9 $ pmos pair from above steers its source's current between the tails, in saturation because a tail stays below the gate plus a threshold
 
 * stage 1 band capacitors
 xco1p0 o1p nco1p0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.5 $ unit band capacitor, 10 fF; with the current segments it sets a band ratio under 2.9, so no step passes 7.8 %
@@ -119,35 +145,38 @@ xm2pd o2n o2p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19 l=0.35 ad=5.51 as=5.51 pd
 xm2nd o2n o2p t2 vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.3 ad=3.77 as=3.77 pd=26.58 ps=26.58
 
 * stage 2 tail
-xm2t t2 vtail vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64
+xm2t t2 vtail vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=15 ad=43.5 as=43.5 pd=306.8 ps=306.8
 xm2d0 nd20 vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2s0 t2 dac0 nd20 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xm2s0 t2 dsw0 nd20 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xm2k0 vdd dacb0 nd20 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm2d1 nd21 vtail vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xm2s1 t2 dac1 nd21 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xm2s1 t2 dsw1 nd21 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xm2k1 vdd dacb1 nd21 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm2d2 nd22 vtail vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
-xm2s2 t2 dac2 nd22 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xm2s2 t2 dsw2 nd22 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xm2k2 vdd dacb2 nd22 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm2d3 nd23 vtail vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
-xm2s3 t2 dac3 nd23 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xm2s3 t2 dsw3 nd23 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xm2k3 vdd dacb3 nd23 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm2d4 nd24 vtail vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28
-xm2s4 t2 dac4 nd24 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+xm2s4 t2 th1 nd24 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
 xm2k4 vdd dacb4 nd24 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xm2d5 nd25 vtail vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=32 ad=18.56 as=18.56 pd=146.6 ps=146.6
-xm2s5 t2 dac5 nd25 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46
-xm2k5 vdd dacb5 nd25 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.5 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xm2d5 nd25 vtail vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28
+xm2s5 t2 th2 nd25 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+xm2k5 vdd dacb5 nd25 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xm2d6 nd26 vtail vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28
+xm2s6 t2 th3 nd26 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+xm2k6 vdd thb3 nd26 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * stage 2 injection
-xc2i inj_n ci2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc2d ci2 vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xc2i inj_n ci2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xc2d ci2 vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xr2i ci2 vci vss sky130_fd_pr__res_high_po w=0.35 l=40
 xm2gn ci2 inj_en gi2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xm2gp ci2 inj_enb gi2 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm2hg gi2 inj_enb vinj vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2hp gi2 inj_en vinj vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2i t2 gi2 si vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2i t2 gi2 si vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=4.35 as=4.35 pd=30.9 ps=30.9
 
 * stage 2 band capacitors
 xco2p0 o2p nco2p0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.5
@@ -180,12 +209,14 @@ xmhs gi1 inj_enb gi2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 xmhsp gi1 inj_en gi2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ p side
 
 * injection current and gate bias
-xmis si vtail vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=29 as=29 pd=205.8 ps=205.8 $ injection current, ten diode fingers shared by both tails, for the locking range
-xrvt vdd vinj vss sky130_fd_pr__res_high_po w=0.35 l=50 $ vinj at 2/3 vdd, keeps the injection source above 0.3 V at ss
-xrvb vinj vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+xmis si vbpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28.8 l=1 nf=8 ad=8.352 as=8.352 pd=62.24 ps=62.24 $ injection current, 0.9 of the band reference, shared by both tails
+xrra vdd vra vss sky130_fd_pr__res_high_po w=0.35 l=16.5 $ replica bias: about 0.45 V under vdd at one bias diode's current, where the pair's source sits
+xmra vinj vinj vra vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica of an injection device at about its balanced current density, so vinj follows the pair's threshold
+xmrs vinj vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one copy of the bias diode
 xcvi vinj vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, quiet gate bias
-xrct vdd vci vss sky130_fd_pr__res_high_po w=0.35 l=50 $ vci, the level of vinj from its own divider
-xrcb vci vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrrc vdd vrc vss sky130_fd_pr__res_high_po w=0.35 l=16.5 $ vci, the level of vinj from a replica of its own
+xmrc vci vci vrc vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmcs vci vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcvc vci vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, quiet coupling bias
 
 * wire loads
