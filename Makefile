@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 
 MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all deps cosim model layout layout-plot model-bench test logic loop loop-open loop-behavioural blocks $(BLOCKS) $(ROWS) signoff plots clean
+.PHONY: ring-startup all deps cosim model layout layout-plot model-bench test logic loop loop-open loop-behavioural blocks $(BLOCKS) $(ROWS) signoff plots clean
 
 all: cosim test
 
@@ -69,6 +69,10 @@ $(BLOCKS):
 	signoff sim $(DESIGN) $@ --corner $(CORNER)
 
 blocks: $(BLOCKS)
+
+# the ring from rest at every band and DAC 0, 32 and 63, at the corner's temperature, -40 and 125 C
+ring-startup:
+	signoff sim $(DESIGN) ring_startup --corner $(CORNER)
 
 signoff: deps cosim model
 	signoff run $(CONFIG)

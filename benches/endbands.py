@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spicedeck import (BenchError, analog_top, cpu_seconds, env, header_at, ngspice, phase_loads,  # noqa: E402
-                       run_bench, sampler_clock_load, step_ps, subckt_lines)
+from spicedeck import (BenchError, analog_top, clock_edges, cpu_seconds, env, header_at, kit_cell,  # noqa: E402
+                       ngspice, phase_loads, run_bench, sampler_clock_load, step_ps, stepped_sources, subckt_lines)
 from waveform import MeasureError, differential_edges, output_phase, read_raw  # noqa: E402
 
 BANDS = tuple(range(16))
@@ -26,6 +26,7 @@ RING_PORTS = ["inj_p", "inj_n", "inj_en", "band3", "band2", "band1", "band0", "d
 PHASES = {"o1p": "ph0", "o2p": "ph90", "o1n": "ph180", "o2n": "ph270"}
 INJECTION_INPUTS = ("inj_p", "inj_n")
 TAIL_REFERENCE = "vtail"
+UPPER_REFERENCE = "vbpr"
 RAILS = ("vdd", "vss")
 
 # free-running runs, forwarded clock at rest and inj_en low. One deck serves a temperature: each run's step
@@ -73,6 +74,31 @@ INJECTION_NS = 45.0
 SETTLED_V = 0.01
 # locked: the ring's phase against the clock moves less than this over the window's second half
 LOCK_SPREAD_DEG = 5.0
+
+# DAC carries at band 8: each carry (an odd lower code, so two or more segments switch on the step up) is taken
+# with the forwarded clock at twice f0 at its lower code, f0 there interpolated over DAC 0, 32 and 63. The ring
+# locks at the first lower code, and each carry then follows the last: the code steps up across the carry,
+# and after the observed cycles it moves on to the next lower code with the clock.
+CARRY_BAND = 8
+CARRY_CODES = tuple(range(1, DAC_HIGH, 2))
+CARRY_LOCK_NS = 20.0
+CARRY_OBSERVE_CYCLES = 1.5
+CARRY_SETTLE_CYCLES = 2.0
+CARRY_INPUT_EDGE = 60e-12
+# the ring counts as locked before a step when its phase moved less than this over the three edges up to it
+CARRY_LOCKED_DEG = 1.0
+
+# start-up at the reset codes from the operating point, without .ic. A charge of about a ring node's kT/C
+# noise (30 aC) on o1p stands in for the noise that starts a real ring. Over its last cycles the ring must run
+# at full swing, near its free-running f0 and with stage 2 a quarter period behind stage 1.
+RESET_BAND, RESET_DAC = 8, 32
+START_KICK_A = 1.5e-6
+START_KICK_S = 20e-12
+START_RUN_NS = 30.0
+START_CYCLES = 3
+START_F0_PCT = 2.0
+START_SWING = 0.6
+START_QUADRATURE_DEG = 20.0
 
 TOP = """
 vsup vdd 0 {vdd}
@@ -169,6 +195,14 @@ def current_sources(lines, reference=TAIL_REFERENCE, rail="vss"):
     return sources
 
 
+def upper_sources(lines, reference=UPPER_REFERENCE, rail="vdd"):
+    """Drain of every pmos whose gate is on the band reference's pmos diode and whose source is on vdd, the
+    diode left out, as {device: drain}; there may be none."""
+    return {device["name"]: device["drain"] for device in mosfets(lines)
+            if "pfet" in device["model"].lower() and device["gate"] == reference
+            and device["source"] == rail and device["drain"] != reference}
+
+
 def passive_neighbours(lines):
     """Nets joined through a capacitor, a resistor or a MOSFET's channel, as {net: {nets}}."""
     joined = {}
@@ -192,9 +226,10 @@ def passive_neighbours(lines):
     return joined
 
 
-def injection_gates(lines, inputs=INJECTION_INPUTS, rails=RAILS):
-    """Gates of the nmos devices that inject: nets reached from inj_p or inj_n through capacitors, resistors
-    and channels, never through a rail, that are the gate of an nmos whose source is a current source's drain."""
+def injection_devices(lines, inputs=INJECTION_INPUTS, rails=RAILS):
+    """The devices that inject: MOSFETs whose gate is reached from inj_p or inj_n through capacitors,
+    resistors and channels, never through a rail, and whose source is a current source's drain, as
+    [{name, drain, gate, source, bulk, model}]."""
     joined = passive_neighbours(lines)
     reached, frontier = set(inputs), list(inputs)
     while frontier:
@@ -202,13 +237,22 @@ def injection_gates(lines, inputs=INJECTION_INPUTS, rails=RAILS):
             if other not in reached and other not in rails:
                 reached.add(other)
                 frontier.append(other)
-    drains = set(current_sources(lines).values())
-    gates = sorted({device["gate"] for device in mosfets(lines)
-                    if "nfet" in device["model"].lower() and device["gate"] in reached
-                    and device["source"] in drains})
-    if not gates:
-        raise BenchError("no nmos gate is driven from inj_p or inj_n onto a current source")
-    return gates
+    drains = set(current_sources(lines).values()) | set(upper_sources(lines).values())
+    found = [device for device in mosfets(lines) if device["gate"] in reached and device["source"] in drains]
+    if not found:
+        raise BenchError("no gate is driven from inj_p or inj_n onto a current source")
+    return found
+
+
+def injection_gates(lines, inputs=INJECTION_INPUTS, rails=RAILS):
+    """Gates of the devices that inject."""
+    return sorted({device["gate"] for device in injection_devices(lines, inputs, rails)})
+
+
+def device_vectors(devices, quantities=("vds", "vdsat")):
+    """ngspice vectors of each kit device's own model instance inside xring, as {(device, quantity): vector}."""
+    return {(device["name"], quantity): f"@m.xring.{device['name']}.m{device['model']}[{quantity}]".lower()
+            for device in devices for quantity in quantities}
 
 
 def wire_capacitors(lines, nodes=RING_NODES, rails=RAILS):
@@ -275,16 +319,18 @@ def top_wire(analog_text):
 
 def own_runs():
     """Runs at the corner's own temperature, each following the one it is expected nearest: every band at
-    DAC 32 in turn, the first after a probe, and bands 0 and 15 also at DAC 0 and 63 and doubled load."""
+    DAC 32 in turn, the first after a probe, bands 0, 8 and 15 also at DAC 0 and 63, and bands 0 and 15 with
+    doubled load."""
     runs = []
     previous = "probe"
     for band in BANDS:
         name = f"b{band}_d{DAC}"
         runs.append(Run(name, band, DAC, False, previous, *(NEXT_BAND if band else FROM_PROBE)))
-        if band in END_BANDS:
+        if band in END_BANDS or band == CARRY_BAND:
             runs += [Run(f"b{band}_d{DAC_LOW}", band, DAC_LOW, False, name, *LOW_CODE),
-                     Run(f"b{band}_d{DAC_HIGH}", band, DAC_HIGH, False, name, *HIGH_CODE),
-                     Run(f"b{band}_d{DAC}_doubled", band, DAC, True, name, *DOUBLED)]
+                     Run(f"b{band}_d{DAC_HIGH}", band, DAC_HIGH, False, name, *HIGH_CODE)]
+        if band in END_BANDS:
+            runs.append(Run(f"b{band}_d{DAC}_doubled", band, DAC, True, name, *DOUBLED))
         previous = name
     return runs
 
@@ -390,6 +436,104 @@ def injection_deck(header, cells, loads_text, vdd, band, wire, probes):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
+def dac_f0(f0, codes, band=CARRY_BAND):
+    """f0 at each DAC code of band, from one temperature's {run: f0}, by the parabola through DAC 0, 32 and 63,
+    as {code: Hz}."""
+    points = [DAC_LOW, DAC, DAC_HIGH]
+    names = [f"b{band}_d{code}" for code in points]
+    missing = [name for name in names if name not in f0]
+    if missing:
+        raise MeasureError(f"no free run {', '.join(missing)} to interpolate the DAC from")
+    fit = np.polyfit(points, [f0[name] for name in names], 2)
+    return {code: float(np.polyval(fit, code)) for code in codes}
+
+
+def carry_schedule(lower_f0, period, lock=CARRY_LOCK_NS * 1e-9, observe=CARRY_OBSERVE_CYCLES,
+                   settle=CARRY_SETTLE_CYCLES):
+    """The carry run's timing from {lower code: f0} and the output period: the code schedule [(time, code)],
+    the clock's [(time, fin)], the carry steps [(time, lower code)] and the stop time."""
+    lowers = sorted(lower_f0)
+    if not lowers:
+        raise MeasureError("no carry to run")
+    codes, clock, steps = [(0.0, lowers[0])], [(0.0, 2 * lower_f0[lowers[0]])], []
+    when = lock
+    for number, lower in enumerate(lowers):
+        steps.append((when, lower))
+        codes.append((when, lower + 1))
+        when += observe * period
+        if number + 1 < len(lowers):
+            following = lowers[number + 1]
+            codes.append((when, following))
+            clock.append((when, 2 * lower_f0[following]))
+            when += settle * period
+    return codes, clock, steps, when
+
+
+def input_points(schedule, stop, edge=CARRY_INPUT_EDGE, high=CLOCK_HIGH):
+    """Corners of the positive clock source for a frequency schedule: each cycle rises at its start and falls
+    at its middle, with linear edges."""
+    edges = clock_edges(schedule, stop)
+    points = [(0.0, 0.0)]
+    for start, end in zip(edges, edges[1:]):
+        middle = (start + end) / 2
+        points += [(start + edge, high), (middle, high), (middle + edge, 0.0), (end, 0.0)]
+    return points
+
+
+def buffered_codes(top):
+    """The deck's top level with the DAC lines driven through kit buffers from the sources cdac5 .. cdac0."""
+    lines = []
+    for line in top.splitlines():
+        match = re.fullmatch(r"vd(\d) dac(\d) 0 0", line.strip())
+        if match:
+            bit = match.group(1)
+            lines.append(f"xbd{bit} cdac{bit} 0 0 vdd vdd dac{bit} sky130_fd_sc_hd__buf_2")
+        else:
+            lines.append(line)
+    if sum("sky130_fd_sc_hd__buf_2" in line for line in lines) != 6:
+        raise BenchError("the bench's top level does not drive six DAC lines")
+    return "\n".join(lines)
+
+
+def carry_deck(header, cells, loads_text, vdd, lower_f0, period, wire, probes):
+    """The carry run at the corner's temperature: band 8, inj_en high, the DAC lines through kit buffers."""
+    codes, clock, _, stop = carry_schedule(lower_f0, period)
+    points = input_points(clock, stop)
+    step = step_ps(max(fin for _, fin in clock))
+    lines = preamble(header, cells, loads_text, wire)
+    lines[3] = buffered_codes(lines[3])
+    lines += [kit_cell("sky130_fd_sc_hd__buf_2"),
+              stepped_sources([f"cdac{bit}" for bit in range(5, -1, -1)], codes, 6, vdd),
+              "* the injection coupling starts charged to the clock's middle level",
+              ".ic v(inj_p)={0.5*vdd} v(inj_n)={0.5*vdd}",
+              ".control", "set num_threads=1", "set filetype=binary", "option klu"]
+    lines += code_lines(CARRY_BAND, 0, vdd)[:4] + load_lines(wire, False)
+    lines += [f"alter @vsp[pwl] = {pwl_vector(points)}",
+              f"alter @vsn[pwl] = {pwl_vector(points, CLOCK_HIGH)}",
+              f"alter @ven[pwl] = [ 0 {vdd:g} 1 {vdd:g} ]",
+              f"save {' '.join(probes)}",
+              f"tran {step}p {stop * 1e9:.4f}n 0 {step}p",
+              f"write carry.raw {' '.join(probes)}"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def start_deck(header, cells, loads_text, vdd, period, wire):
+    """The start-up run: the reset codes from the operating point, with no .ic, and a charge of about a ring
+    node's kT/C noise put on o1p."""
+    lines = preamble(header, cells, loads_text, wire)
+    lines[3] = "\n".join(line for line in lines[3].splitlines() if not line.startswith(".ic"))
+    if any(re.search(r"(?im)^\s*\.ic\b", part) for part in lines):
+        raise BenchError("the start-up deck still holds an .ic")
+    kick = f"ikick 0 o1p pwl(0 0 {period:.4e} 0 {period + START_KICK_S / 2:.4e} {START_KICK_A:g} " \
+           f"{period + START_KICK_S:.4e} 0)"
+    step = period / STEPS_PER_CYCLE
+    lines += [kick, ".control", "set num_threads=1", "set filetype=binary", "option klu reltol=2e-3"]
+    lines += code_lines(RESET_BAND, RESET_DAC, vdd) + load_lines(wire, False)
+    lines += [f"tran {step:.4e} {START_RUN_NS:g}n 0 {step:.4e}",
+              "write start.raw v(o1p) v(o1n) v(o2p) v(o2n)"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
 # measurements
 
 def free_f0(t, positive, negative, skip=SETTLE_EDGES, cycles=MEASURED_CYCLES):
@@ -453,6 +597,83 @@ def free_run(t, positive, negative, least=STEPS_PER_CYCLE, skip=SETTLE_EDGES):
     if not f0 * step * least <= 1.0 + 1e-9:
         raise MeasureError(f"{1 / (f0 * step):.1f} steps a cycle at {f0 / 1e6:.2f} MHz, {least} needed")
     return f0
+
+
+def carry_phase_steps(output_edges, input_edges, steps, period, observe=CARRY_OBSERVE_CYCLES):
+    """For each step time: the largest change of the output phase from one output edge to the next over
+    the edges within observe cycles after it, and the phase's peak-to-peak over the three edges up to it,
+    both in output degrees, as [(change, spread)]."""
+    times, phase = output_phase(output_edges, input_edges)
+    found = []
+    for when in steps:
+        before = phase[times <= when][-3:]
+        after = np.nonzero((times > when) & (times <= when + observe * period))[0]
+        if len(before) < 3 or len(after) == 0:
+            raise MeasureError(f"too few ring edges about the step at {when * 1e9:.3f} ns")
+        change = max(abs(phase[index] - phase[index - 1]) for index in after)
+        found.append((float(change), float(np.ptp(before))))
+    return found
+
+
+def largest_carry_step(changes, locked=CARRY_LOCKED_DEG):
+    """The largest phase change over the carries {lower code: (change, spread)} and its lower code, nan
+    when the ring had not settled in lock before any of them."""
+    if not changes:
+        raise MeasureError("no carry to judge")
+    lower = max(changes, key=lambda code: changes[code][0])
+    if any(not spread < locked for _, spread in changes.values()):
+        return lower, math.nan
+    return lower, changes[lower][0]
+
+
+def saturation_margin(t, vds, vdsat, start, stop):
+    """Least Vds - Vdsat from start to stop, from a device's own vds and vdsat (type-normalised, so a
+    device conducting backwards reads a negative vds)."""
+    t = np.asarray(t, dtype=float)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 8:
+        raise MeasureError(f"the run does not cover {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    margin = np.asarray(vds, dtype=float)[inside] - np.asarray(vdsat, dtype=float)[inside]
+    if not np.all(np.isfinite(margin)):
+        raise MeasureError("vds or vdsat is not a number")
+    return float(margin.min())
+
+
+def start_figures(t, o1p, o1n, o2p, o2n, cycles=START_CYCLES):
+    """Over the last cycles of a start-up run: the ring's frequency, its differential swing (half the
+    peak-to-peak of o1p - o1n) and the lag of stage 2's rising crossing behind stage 1's in degrees."""
+    first = differential_edges(t, o1p, o1n)
+    second = differential_edges(t, o2p, o2n)
+    if len(first) < cycles + 1:
+        return math.nan, math.nan, math.nan
+    edges = first[-(cycles + 1):]
+    frequency = cycles / (edges[-1] - edges[0])
+    t = np.asarray(t, dtype=float)
+    window = t >= edges[0]
+    swing = float(np.ptp((np.asarray(o1p) - np.asarray(o1n))[window])) / 2
+    lags = []
+    for start, end in zip(edges, edges[1:]):
+        inside = second[(second > start) & (second <= end)]
+        if len(inside) != 1:
+            return frequency, swing, math.nan
+        lags.append((inside[0] - start) * frequency * 360.0)
+    return frequency, swing, float(np.mean(lags))
+
+
+def start_verdict(frequency, swing, lag, f0, vdd, tolerance=START_F0_PCT, least=START_SWING,
+            quadrature=START_QUADRATURE_DEG):
+    """1 when the start-up run's last cycles run within tolerance % of f0, with a swing of at least least
+    times vdd and stage 2 within quadrature degrees of a quarter period behind stage 1, else 0."""
+    good = (abs(frequency / f0 - 1.0) * 100.0 <= tolerance and swing >= least * vdd
+            and abs(lag - 90.0) <= quadrature)
+    return int(bool(good))
+
+
+def dac_gain_pct(low, centre, high, span=DAC_HIGH - DAC_LOW):
+    """Mean f0 change a DAC code from DAC 0 to 63, in percent of f0 at DAC 32."""
+    if not (low > 0 and centre > 0 and high > 0):
+        raise MeasureError(f"f0 must be positive, not {low!r}, {centre!r} and {high!r}")
+    return (high - low) / span / centre * 100.0
 
 
 def drift_pct(cold, hot):
@@ -624,6 +845,13 @@ def injection_summary(lowest, highest):
             "gate_max": worst((value for values in highest.values() for value in values.values()), max)}
 
 
+def across(raw, node, side, vdd):
+    """Voltage across a current source from its drain: the drain itself for a source on vss, vdd less the
+    drain for one on vdd (side "upper")."""
+    voltage = raw.find(f"xring.{node}")
+    return vdd - voltage if side == "upper" else voltage
+
+
 def lock_spread(t, positive, negative, clock_p, clock_n, start):
     """Peak-to-peak of the ring's phase against the forwarded clock from start on, in output degrees."""
     ring = differential_edges(t, positive, negative)
@@ -656,7 +884,8 @@ def simulate(label, temp, header, cells, loads_text, vdd, runs, wire, drains, wo
         drifts[run.name] = period_drift_pct(raw.time, positive, negative, run.settle)
         if run.name == HEADROOM_RUN:
             start = differential_edges(raw.time, positive, negative)[run.settle]
-            lowest = {node: lowest_after(raw.time, raw.find(f"xring.{node}"), start) for node in drains}
+            lowest = {node: lowest_after(raw.time, across(raw, node, side, vdd), start)
+                      for node, side in drains.items()}
     return found, failed, drifts, lowest
 
 
@@ -713,8 +942,8 @@ def injected(label, temp, header, cells, loads_text, vdd, band, wire, probes, wo
     return read_raw(folder / "injection.raw")
 
 
-def injection_figures(raw, drains, gates):
-    """Lowest voltage on each current source's drain and highest on each injection gate, settled, with the
+def injection_figures(raw, drains, gates, vdd):
+    """Lowest voltage across each current source and highest on each injection gate, settled, with the
     ring's frequency and its phase's spread against the clock under injection."""
     t = raw.time
     start, stop = START_NS * 1e-9, INJECTION_NS * 1e-9
@@ -725,9 +954,24 @@ def injection_figures(raw, drains, gates):
         raise MeasureError("the ring stops under injection")
     f0 = (len(edges) - 1) / (edges[-1] - edges[0])
     spread = lock_spread(t, positive, negative, raw.find("ckin_p"), raw.find("ckin_n"), (start + stop) / 2)
-    lowest = {node: settled_lowest(t, raw.find(f"xring.{node}"), start, stop) for node in drains}
+    lowest = {node: settled_lowest(t, across(raw, node, side, vdd), start, stop) for node, side in drains.items()}
     highest = {node: settled_highest(t, raw.find(f"xring.{node}"), start, stop) for node in gates}
     return lowest, highest, f0, spread
+
+
+def vector_name(vector):
+    """The name ngspice writes for a saved device quantity."""
+    return f"v({vector})"
+
+
+def locked_margin(raw, devices, vectors, spread):
+    """Least Vds - Vdsat of the injection devices over the injection run's settled window, nan unless the
+    ring held lock there."""
+    if not spread < LOCK_SPREAD_DEG:
+        return math.nan
+    return min(saturation_margin(raw.time, raw[vector_name(vectors[device["name"], "vds"])],
+                                 raw[vector_name(vectors[device["name"], "vdsat"])], START_NS * 1e-9,
+                                 INJECTION_NS * 1e-9) for device in devices)
 
 
 def main():
@@ -742,15 +986,19 @@ def main():
     ports, body = subckt_lines(cells, "ring_core")
     check_ring_ports(ports)
     wire = wire_capacitors(body)
-    sources = current_sources(body)
-    drains = sorted(set(sources.values()))
-    gates = injection_gates(body)
-    probes = ["v(o1p)", "v(o1n)", "v(ckin_p)", "v(ckin_n)"] + [f"v(xring.{node})" for node in drains + gates]
+    drains = {node: "lower" for node in sorted(set(current_sources(body).values()))}
+    drains |= {node: "upper" for node in sorted(set(upper_sources(body).values()))}
+    devices = injection_devices(body)
+    gates = sorted({device["gate"] for device in devices})
+    vectors = device_vectors(devices)
+    clock_probes = ["v(o1p)", "v(o1n)", "v(ckin_p)", "v(ckin_n)", *vectors.values()]
+    probes = clock_probes + [f"v(xring.{node})" for node in [*drains, *gates]]
     loads_text = (phase_buffers(subckt_lines(cells, "phase_buf")[0]) + sampler_clock_load() + phase_loads()
                   + top_wire(analog_top()))
     print("endbands bench: schematic ring_core, wire loads "
           + ", ".join(f"{node} {value * 1e15:.1f} fF" for node, value in node_loads(wire).items())
-          + f"; current sources {', '.join(drains)}; injection gates {', '.join(gates)}", file=sys.stderr)
+          + f"; current sources {', '.join(drains)}; injection devices "
+          + ", ".join(f"{device['name']} (gate {device['gate']})" for device in devices), file=sys.stderr)
 
     # free-running runs at each temperature
     temps = {"own": own, "cold": COLD, "hot": HOT}
@@ -778,6 +1026,32 @@ def main():
         injection[label] = (band, injected(label, temps[label], header, cells, loads_text, vdd, band, wire, probes,
                                            work))
     print(f"cpu_injection_s = {cpu_seconds() - before:.0f}")
+
+    # DAC carries at band 8, locked at the corner's temperature
+    before = cpu_seconds()
+    period = 1.0 / f0["own"][f"b{CARRY_BAND}_d{DAC}"]
+    lower_f0 = dac_f0(f0["own"], CARRY_CODES)
+    folder = work / "carry"
+    (folder / "carry.raw").unlink(missing_ok=True)
+    ngspice(carry_deck(header, cells, loads_text, vdd, lower_f0, period, wire, clock_probes), folder, "deck")
+    carry_raw = read_raw(folder / "carry.raw")
+    print(f"cpu_carry_s = {cpu_seconds() - before:.0f}")
+
+    # start-up from the operating point at the reset codes, at every temperature
+    before = cpu_seconds()
+    starts = {}
+    for label, temp in temps.items():
+        if label != "own" and temp == own:
+            starts[label] = starts["own"]
+            continue
+        folder = work / f"{label}_start"
+        (folder / "start.raw").unlink(missing_ok=True)
+        expected = f0[label][f"b{RESET_BAND}_d{RESET_DAC}"]
+        ngspice(start_deck(header_at(header, temp), cells, loads_text, vdd, 1.0 / expected, wire), folder, "deck")
+        raw = read_raw(folder / "start.raw")
+        figures = start_figures(raw.time, *(raw.find(node) for node in ("o1p", "o1n", "o2p", "o2n")))
+        starts[label] = (*figures, start_verdict(*figures, expected, vdd), expected)
+    print(f"cpu_start_s = {cpu_seconds() - before:.0f}")
 
     # settling of every free-running run
     settling = {f"{name}_{label}": drift for label, (_, values, *_) in found.items()
@@ -833,8 +1107,10 @@ def main():
         if not abs(moved[HEADROOM_RUN]) <= SETTLED_PCT:
             print(f"endbands bench: {label}: {HEADROOM_RUN} has not settled (period moves "
                   f"{moved[HEADROOM_RUN]:+.2f} %), so its drains and headroom_min_v read nan", file=sys.stderr)
+    margins = {}
     for label, (band, raw) in injection.items():
-        injected_lowest, highest[label], f_injected, spread = injection_figures(raw, drains, gates)
+        injected_lowest, highest[label], f_injected, spread = injection_figures(raw, drains, gates, vdd)
+        margins[label] = locked_margin(raw, devices, vectors, spread)
         locked = locked_only(injected_lowest, spread)
         lowest[label] = both_states(lowest[label], locked)
         print(f"injected_band_{label} = {band}")
@@ -863,6 +1139,46 @@ def main():
     print(f"headroom_min_v = {summary['headroom_min']:.3f}")
     print(f"inj_gate_max_v = {summary['gate_max']:.3f}")
     print(f"inj_gate_margin_v = {vdd - summary['gate_max']:.3f}")
+
+    # injection devices in saturation
+    start = CARRY_LOCK_NS * 1e-9 - 2 * period
+    margins["own"] = min(saturation_margin(carry_raw.time, carry_raw[vector_name(vectors[name, "vds"])],
+                                           carry_raw[vector_name(vectors[name, "vdsat"])], start,
+                                           carry_raw.time[-1]) for name in {device["name"] for device in devices})
+    for label, value in margins.items():
+        print(f"injection_vds_margin_{label}_v = {value:.3f}")
+    print(f"injection_vds_margin_min_v = {worst(margins.values(), min):.3f}")
+
+    # DAC carries
+    ring = differential_edges(carry_raw.time, carry_raw.find("o1p"), carry_raw.find("o1n"))
+    clock = differential_edges(carry_raw.time, carry_raw.find("ckin_p"), carry_raw.find("ckin_n"))
+    _, _, steps, _ = carry_schedule(lower_f0, period)
+    changes = dict(zip(CARRY_CODES, carry_phase_steps(ring, clock, [when for when, _ in steps], period)))
+    for lower, (change, spread) in changes.items():
+        print(f"dac_step_{lower}_{lower + 1}_deg = {change:.2f}")
+        if not spread < CARRY_LOCKED_DEG:
+            print(f"endbands bench: the ring's phase moved {spread:.2f} degrees over the three edges before the "
+                  f"step from {lower} to {lower + 1}, so dac_step_phase_max_deg reads nan", file=sys.stderr)
+    lower, largest = largest_carry_step(changes)
+    print(f"dac_step_spread_max_deg = {max(spread for _, spread in changes.values()):.2f}")
+    print(f"dac_step_max_lower = {lower}")
+    print(f"dac_step_phase_max_deg = {largest:.2f}")
+    print(f"dac_gain_b{CARRY_BAND}_pct = {dac_gain_pct(*(f0['own'][f'b{CARRY_BAND}_d{code}'] for code in (DAC_LOW, DAC, DAC_HIGH))):.3f}")
+
+    # highest f0
+    print(f"f0_max_mhz = {unless_unsettled(max(values[f'b15_d{DAC_HIGH}'] for values in f0.values()), settling) / 1e6:.2f}")
+
+    # start-up at the reset codes
+    for label, (frequency, swing, lag, verdict, expected) in starts.items():
+        print(f"start_f_{label}_mhz = {frequency / 1e6:.2f}")
+        print(f"start_swing_{label}_v = {swing:.3f}")
+        print(f"start_lag_{label}_deg = {lag:.1f}")
+        print(f"start_ok_{label} = {verdict}")
+        if not verdict:
+            print(f"endbands bench: {label}: from rest at band {RESET_BAND}, DAC {RESET_DAC} the ring ends at "
+                  f"{frequency / 1e6:.2f} MHz against {expected / 1e6:.2f}, swing {swing:.3f} V, stage lag "
+                  f"{lag:.1f} degrees", file=sys.stderr)
+    print(f"startup_ok = {min(verdict for *_, verdict, _ in starts.values())}")
 
     print("schematic = 1")
     print(f"cpu_s = {time.process_time() - started + cpu_seconds():.0f}")

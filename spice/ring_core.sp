@@ -75,7 +75,7 @@ xm1pd o1n o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19 l=0.35 ad=5.51 as=5.51 pd
 xm1nd o1n o1p t1 vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.3 ad=3.77 as=3.77 pd=26.58 ps=26.58
 
 * stage 1 tail
-xm1t t1 vtail vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=15 ad=43.5 as=43.5 pd=306.8 ps=306.8 $ fifteen diode fingers, the stage's current and half the injection current
+xm1t t1 vtail vss vss sky130_fd_pr__nfet_01v8 w=170 l=0.5 nf=17 ad=49.3 as=49.3 pd=347.8 ps=347.8 $ fifteen diode fingers, the stage's current and half the injection current
 xm1d0 nd10 vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dac lsb, about 0.5 % of f0, sized for 15 % above code 32 at band 15 hot, where f0 follows the current least
 xm1s0 t1 dsw0 nd10 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ switch in the drain keeps the segment's source on vss, its drop is about 15 mV
 xm1k0 vdd dacb0 nd10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dump, carries the segment from vdd while its switch is open, so the drain waits near the tail's level and a closing switch draws little charge from the tail; a quarter of the switch at L=0.5 sets that level, and the inverted line keeps it off while the switch is closed
@@ -99,14 +99,14 @@ xm1s6 t1 th3 nd16 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd
 xm1k6 vdd thb3 nd16 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * stage 1 injection
-xc1i inj_p ci1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF coupling capacitor, with the divider about the 25 fF load the receiver is built for
+xc1i inj_p ci1 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 40 fF coupling capacitor, with the divider about the 25 fF load the receiver is built for
 xc1d ci1 vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ divider to vss, with the gate the swing is about 0.28 of the supply, so the conducting device keeps its drain below its gate plus a threshold
 xr1i ci1 vci vss sky130_fd_pr__res_high_po w=0.35 l=40 $ bias from vci, so the coupling node's common mode stays off vinj
 xm1gn ci1 inj_en gi1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pass gate, off while held
 xm1gp ci1 inj_enb gi1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pass gate, p/n 2
 xm1hg gi1 inj_enb vinj vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the gate at vinj while injection is off
 xm1hp gi1 inj_en vinj vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ p side, vinj lies above the n side's reach
-xm1i t1 gi1 si vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=4.35 as=4.35 pd=30.9 ps=30.9 $ pmos pair from above steers its source's current between the tails, in saturation because a tail stays below the gate plus a threshold
+xm1i t1 gi1 si vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=8.7 as=8.7 pd=61.8 ps=61.8 $ pmos pair from above steers its source's current between the tails, in saturation because a tail stays below the gate plus a threshold
 
 * stage 1 band capacitors
 xco1p0 o1p nco1p0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.5 $ unit band capacitor, 10 fF; with the current segments it sets a band ratio under 2.9, so no step passes 7.8 %
@@ -145,7 +145,7 @@ xm2pd o2n o2p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19 l=0.35 ad=5.51 as=5.51 pd
 xm2nd o2n o2p t2 vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.3 ad=3.77 as=3.77 pd=26.58 ps=26.58
 
 * stage 2 tail
-xm2t t2 vtail vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=15 ad=43.5 as=43.5 pd=306.8 ps=306.8
+xm2t t2 vtail vss vss sky130_fd_pr__nfet_01v8 w=170 l=0.5 nf=17 ad=49.3 as=49.3 pd=347.8 ps=347.8
 xm2d0 nd20 vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2s0 t2 dsw0 nd20 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xm2k0 vdd dacb0 nd20 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -169,14 +169,14 @@ xm2s6 t2 th3 nd26 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd
 xm2k6 vdd thb3 nd26 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * stage 2 injection
-xc2i inj_n ci2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xc2i inj_n ci2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc2d ci2 vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xr2i ci2 vci vss sky130_fd_pr__res_high_po w=0.35 l=40
 xm2gn ci2 inj_en gi2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xm2gp ci2 inj_enb gi2 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm2hg gi2 inj_enb vinj vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2hp gi2 inj_en vinj vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2i t2 gi2 si vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=4.35 as=4.35 pd=30.9 ps=30.9
+xm2i t2 gi2 si vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=8.7 as=8.7 pd=61.8 ps=61.8
 
 * stage 2 band capacitors
 xco2p0 o2p nco2p0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.5
@@ -209,7 +209,7 @@ xmhs gi1 inj_enb gi2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 xmhsp gi1 inj_en gi2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ p side
 
 * injection current and gate bias
-xmis si vbpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28.8 l=1 nf=8 ad=8.352 as=8.352 pd=62.24 ps=62.24 $ injection current, 0.9 of the band reference, shared by both tails
+xmis si vbpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=57.6 l=1 nf=16 ad=16.7 as=16.7 pd=124.5 ps=124.5 $ injection current, 1.8 of the band reference, shared by both tails
 xrra vdd vra vss sky130_fd_pr__res_high_po w=0.35 l=16.5 $ replica bias: about 0.45 V under vdd at one bias diode's current, where the pair's source sits
 xmra vinj vinj vra vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica of an injection device at about its balanced current density, so vinj follows the pair's threshold
 xmrs vinj vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one copy of the bias diode

@@ -211,15 +211,19 @@ def test_simulate_measures_each_run_after_its_own_settling_edges(monkeypatch, tm
     monkeypatch.setattr(endbands, "ngspice", lambda *args: "")
     monkeypatch.setattr(endbands, "read_raw", lambda path: raw)
     first = endbands.Run("b15_d63", 15, 63, False, 1e-9, 0.95, 1.05)
-    found, failed, drifts, lowest = endbands.simulate("own", 27.0, HEADER, "", "", 1.8, [first], [], ["si"],
+    found, failed, drifts, lowest = endbands.simulate("own", 27.0, HEADER, "", "", 1.8, [first], [], {"si": "lower"},
                                                       tmp_path)
     assert not failed and drifts["b15_d63"] == pytest.approx((1.06 / 1.044 - 1) * 100, abs=0.02)
     assert lowest == {"si": 0.2}
     longer = endbands.replace(first, settle=endbands.LONGER_SETTLE_EDGES)
-    found, failed, drifts, lowest = endbands.simulate("own_longer", 27.0, HEADER, "", "", 1.8, [longer], [], ["si"],
-                                                      tmp_path)
+    found, failed, drifts, lowest = endbands.simulate("own_longer", 27.0, HEADER, "", "", 1.8, [longer], [],
+                                                      {"si": "lower"}, tmp_path)
     assert found["b15_d63"] == pytest.approx(1e9 / 1.06, rel=5e-4) and drifts["b15_d63"] == pytest.approx(0, abs=0.02)
     assert lowest == {"si": 0.3}
+    # the same drain read as a source on vdd
+    _, _, _, lowest = endbands.simulate("own_upper", 27.0, HEADER, "", "", 1.8, [first], [], {"si": "upper"},
+                                        tmp_path)
+    assert lowest == {"si": pytest.approx(1.5)}
 
 
 def test_temperature_runs_the_unsettled_runs_again(monkeypatch):
@@ -511,18 +515,23 @@ def injection_raw(t, f_ring, gate_top):
 
 def test_injection_figures_of_a_locked_ring():
     t = np.arange(0, endbands.INJECTION_NS * 1e-9 + 1e-10, 5e-12)
-    lowest, highest, f0, spread = endbands.injection_figures(injection_raw(t, 700e6, 1.85), ["t1"], ["gi1"])
+    lowest, highest, f0, spread = endbands.injection_figures(injection_raw(t, 700e6, 1.85), {"t1": "lower"}, ["gi1"],
+                                                             1.8)
     assert lowest == {"t1": pytest.approx(0.3, abs=2e-3)}
     assert highest == {"gi1": pytest.approx(1.85, abs=2e-3)}
     assert f0 == pytest.approx(700e6, rel=1e-3)
     assert spread < 0.1
     # 0.7 MHz off, the phase moves 360 deg x 0.7 MHz a ns over the six whole cycles in the window's second half
-    _, _, _, spread = endbands.injection_figures(injection_raw(t, 700.7e6, 1.85), ["t1"], ["gi1"])
+    _, _, _, spread = endbands.injection_figures(injection_raw(t, 700.7e6, 1.85), {"t1": "lower"}, ["gi1"], 1.8)
     assert spread == pytest.approx(360 * 0.7e6 * 6 / 700.7e6, abs=0.02)
-    lowest, highest, f0, spread = endbands.injection_figures(injection_raw(t, 900e6, 1.85), ["t1"], ["gi1"])
+    lowest, highest, f0, spread = endbands.injection_figures(injection_raw(t, 900e6, 1.85), {"t1": "lower"}, ["gi1"],
+                                                             1.8)
     assert f0 == pytest.approx(900e6, rel=1e-3)
     assert spread > endbands.LOCK_SPREAD_DEG
     assert lowest == {"t1": pytest.approx(0.3, abs=2e-3)} and highest == {"gi1": pytest.approx(1.85, abs=2e-3)}
+    # a source on vdd reads vdd less its drain's highest voltage
+    lowest, *_ = endbands.injection_figures(injection_raw(t, 700e6, 1.85), {"t1": "upper"}, ["gi1"], 1.8)
+    assert lowest == {"t1": pytest.approx(1.8 - 0.7, abs=2e-3)}
 
 
 def test_locked_only_keeps_drains_of_a_locked_ring():
@@ -643,7 +652,8 @@ def test_code_lines_set_band_and_dac_bits():
 
 def test_own_runs_follow_each_other():
     runs = {run.name: run for run in endbands.own_runs()}
-    assert len(runs) == 16 + 3 * len(endbands.END_BANDS)
+    assert len(runs) == 16 + 3 * len(endbands.END_BANDS) + 2
+    assert (runs["b8_d0"].reference, runs["b8_d63"].reference) == ("b8_d32", "b8_d32")
     assert runs["b0_d32"].reference == "probe"
     assert runs["b9_d32"].reference == "b8_d32"
     assert (runs["b15_d0"].dac, runs["b15_d63"].dac) == (0, 63)
@@ -656,7 +666,7 @@ def test_other_runs_follow_their_own_period():
     periods = {run.name: 1e-9 * (run.band + 1) for run in endbands.own_runs()}
     runs = endbands.other_runs(periods)
     names = [run.name for run in runs]
-    assert names.count("b8_d32") == 1 and "b9_d32" not in names
+    assert names.count("b8_d32") == 1 and "b9_d32" not in names and "b8_d63" not in names
     assert {"b0_d0", "b15_d63", "b15_d32_doubled"} <= set(names)
     assert all(run.reference == periods[run.name] for run in runs)
 
@@ -718,3 +728,182 @@ def test_injection_deck_runs_the_clock_with_injection_on():
     assert all(f"alter vd{bit} dc=1.71" in text for bit in range(6))
     assert "alter cdbl_cwo1p 0" in text
     assert f"tran {endbands.step_ps(1.4e9)}p {endbands.INJECTION_NS:g}n" in text
+
+
+# pmos injection, DAC carries, saturation and start-up
+
+PMOS_INJECTION = RING.replace("xm1i t1 gi1 si vss sky130_fd_pr__nfet_01v8", "xm1i t1 gi1 sp vdd sky130_fd_pr__pfet_01v8") \
+    .replace("xm2i t2 gi2 si vss sky130_fd_pr__nfet_01v8", "xm2i t2 gi2 sp vdd sky130_fd_pr__pfet_01v8") \
+    .replace("xmis si vtail vss vss sky130_fd_pr__nfet_01v8", "xmis sp vbpr vdd vdd sky130_fd_pr__pfet_01v8") \
+    .replace(".ends ring_core", "xmpr vbpr vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1\n.ends ring_core")
+
+
+def test_upper_sources_are_pmos_on_vbpr_to_vdd():
+    assert endbands.upper_sources(body(PMOS_INJECTION)) == {"xmpc": "vtail", "xmis": "sp"}
+    assert endbands.upper_sources(body()) == {"xmpc": "vtail"}
+
+
+def test_injection_devices_of_either_type():
+    nmos = endbands.injection_devices(body())
+    assert [(device["name"], device["gate"], device["source"]) for device in nmos] == [("xm1i", "gi1", "si"),
+                                                                                       ("xm2i", "gi2", "si")]
+    pmos = endbands.injection_devices(body(PMOS_INJECTION))
+    assert [(device["name"], device["source"], device["bulk"]) for device in pmos] == [("xm1i", "sp", "vdd"),
+                                                                                       ("xm2i", "sp", "vdd")]
+    assert endbands.injection_gates(body(PMOS_INJECTION)) == ["gi1", "gi2"]
+    vectors = endbands.device_vectors(pmos)
+    assert vectors["xm2i", "vdsat"] == "@m.xring.xm2i.msky130_fd_pr__pfet_01v8[vdsat]"
+    assert len(vectors) == 4
+
+
+def test_across_a_source_on_either_rail():
+    t = np.linspace(0, 1e-9, 11)
+    raw = Raw("test", "Transient Analysis", "real", ["time", "v(xring.sp)"], ["time", "voltage"],
+              np.column_stack([t, np.full_like(t, 1.3)]))
+    assert endbands.across(raw, "sp", "upper", 1.71) == pytest.approx(np.full_like(t, 0.41))
+    assert endbands.across(raw, "sp", "lower", 1.71) == pytest.approx(np.full_like(t, 1.3))
+
+
+def test_saturation_margin_is_the_least_vds_over_vdsat():
+    t = np.linspace(0, 10e-9, 1001)
+    vds = 0.5 + 0.2 * np.sin(2 * np.pi * 1e9 * t)
+    vdsat = np.full_like(t, 0.2)
+    assert endbands.saturation_margin(t, vds, vdsat, 2e-9, 8e-9) == pytest.approx(0.1, abs=1e-3)
+    # a device conducting backwards reads below zero by its reverse vds and vdsat together
+    assert endbands.saturation_margin(t, vds - 0.6, vdsat, 2e-9, 8e-9) == pytest.approx(-0.5, abs=1e-3)
+    # only the window counts
+    dip = np.where(t < 1e-9, -1.0, vds)
+    assert endbands.saturation_margin(t, dip, vdsat, 2e-9, 8e-9) == pytest.approx(0.1, abs=1e-3)
+    with pytest.raises(MeasureError):
+        endbands.saturation_margin(t, vds, vdsat, 9.99e-9, 12e-9)
+    broken = vds.copy()
+    broken[500] = np.nan
+    with pytest.raises(MeasureError):
+        endbands.saturation_margin(t, broken, vdsat, 2e-9, 8e-9)
+
+
+def test_dac_f0_through_three_codes():
+    f0 = {"b8_d0": 500e6, "b8_d32": 600e6, "b8_d63": 690e6}
+    found = endbands.dac_f0(f0, (0, 1, 32, 63))
+    assert found[0] == pytest.approx(500e6) and found[32] == pytest.approx(600e6) and found[63] == pytest.approx(690e6)
+    assert 500e6 < found[1] < 500e6 + 100e6 / 32 * 1.2
+    with pytest.raises(MeasureError):
+        endbands.dac_f0({"b8_d0": 500e6, "b8_d32": 600e6}, (1,))
+
+
+def test_carry_schedule_locks_steps_and_moves_on():
+    period = 2e-9
+    codes, clock, steps, stop = endbands.carry_schedule({1: 500e6, 3: 505e6, 5: 510e6}, period)
+    lock = endbands.CARRY_LOCK_NS * 1e-9
+    observe, settle = endbands.CARRY_OBSERVE_CYCLES * period, endbands.CARRY_SETTLE_CYCLES * period
+    assert steps == [(lock, 1), (pytest.approx(lock + observe + settle), 3),
+                     (pytest.approx(lock + 2 * (observe + settle)), 5)]
+    assert [code for _, code in codes] == [1, 2, 3, 4, 5, 6]
+    assert codes[1][0] == lock and codes[2][0] == pytest.approx(lock + observe)
+    assert clock == [(0.0, 1000e6), (pytest.approx(lock + observe), 1010e6),
+                     (pytest.approx(lock + 2 * observe + settle), 1020e6)]
+    assert stop == pytest.approx(steps[-1][0] + observe)
+    with pytest.raises(MeasureError):
+        endbands.carry_schedule({}, period)
+
+
+def test_carry_codes_are_every_step_where_two_segments_switch():
+    assert endbands.CARRY_CODES[0] == 1 and endbands.CARRY_CODES[-1] == 61 and len(endbands.CARRY_CODES) == 31
+    assert 31 in endbands.CARRY_CODES and 15 in endbands.CARRY_CODES and 32 not in endbands.CARRY_CODES
+
+
+def test_input_points_follow_the_schedule():
+    points = endbands.input_points([(0.0, 1e9), (5e-9, 2e9)], 8e-9)
+    rises = [when - endbands.CARRY_INPUT_EDGE for (when, level), (_, before) in zip(points[1:], points)
+             if level == endbands.CLOCK_HIGH and before == 0.0]
+    assert rises[:6] == pytest.approx([0, 1e-9, 2e-9, 3e-9, 4e-9, 5e-9], abs=1e-15)
+    assert np.diff(rises[5:]) == pytest.approx(0.5e-9)
+    assert all(b[0] >= a[0] for a, b in zip(points, points[1:]))
+
+
+def test_buffered_codes_drive_every_dac_line():
+    text = endbands.buffered_codes(endbands.TOP)
+    for bit in range(6):
+        assert f"xbd{bit} cdac{bit} 0 0 vdd vdd dac{bit} sky130_fd_sc_hd__buf_2" in text
+        assert f"vd{bit} dac{bit} 0 0" not in text
+    with pytest.raises(endbands.BenchError):
+        endbands.buffered_codes(endbands.TOP.replace("vd3 dac3 0 0", "vd3 dac3 0 1.8"))
+
+
+def test_carry_deck_and_start_deck(monkeypatch):
+    monkeypatch.setattr(endbands, "kit_cell", lambda name: f"* {name}\n")
+    wire = endbands.wire_capacitors(body())
+    text = endbands.carry_deck(HEADER, "* cells", "* loads", 1.8, {1: 500e6, 3: 505e6}, 2e-9, wire, ["v(o1p)"])
+    assert "vc_cdac0 cdac0 0 pwl(" in text and "xbd5 cdac5 0 0 vdd vdd dac5" in text
+    assert "alter vd" not in text and "alter vb3 dc=1.8" in text and "alter vb0 dc=0" in text
+    assert "alter @ven[pwl] = [ 0 1.8 1 1.8 ]" in text and "write carry.raw v(o1p)" in text
+    start = endbands.start_deck(HEADER, "* cells", "* loads", 1.8, 1.6e-9, wire)
+    assert ".ic" not in start and "ikick 0 o1p pwl(" in start
+    assert "alter vd5 dc=1.8" in start and "alter vd4 dc=0" in start and "alter vb3 dc=1.8" in start
+    assert "write start.raw v(o1p) v(o1n) v(o2p) v(o2n)" in start
+
+
+def stepped_ring(t, f_ring, steps):
+    """A ring at f_ring whose phase against its own clock jumps by degrees at each (time, degrees)."""
+    delay = sum(np.where(t >= when, degrees / 360.0 / f_ring, 0.0) for when, degrees in steps)
+    return pair(t - delay, f_ring)
+
+
+def test_carry_phase_steps_of_known_jumps():
+    f_ring = 500e6
+    t = np.arange(0, 60e-9, 5e-12)
+    clock = np.sin(2 * np.pi * 2 * f_ring * t)
+    clock_edges = endbands.differential_edges(t, clock, -clock)
+    ring = endbands.differential_edges(t, *stepped_ring(t, f_ring, [(20.5e-9, 3.0), (40.5e-9, -1.5)]))
+    found = endbands.carry_phase_steps(ring, clock_edges, [20.1e-9, 40.1e-9], 1 / f_ring)
+    assert found[0] == (pytest.approx(3.0, abs=0.05), pytest.approx(0.0, abs=0.05))
+    assert found[1][0] == pytest.approx(1.5, abs=0.05)
+    # a step measured too late misses the jump
+    late = endbands.carry_phase_steps(ring, clock_edges, [26e-9], 1 / f_ring)
+    assert late[0][0] == pytest.approx(0.0, abs=0.05)
+    # a ring still moving before the step shows its spread
+    drifting = endbands.differential_edges(t, *pair(t, f_ring * 1.002))
+    assert endbands.carry_phase_steps(drifting, clock_edges, [30e-9], 1 / f_ring)[0][1] > 0.5
+    with pytest.raises(MeasureError):
+        endbands.carry_phase_steps(ring, clock_edges, [1e-9], 1 / f_ring)
+
+
+def test_largest_carry_step_in_either_order():
+    assert endbands.largest_carry_step({31: (2.1, 0.1), 15: (1.2, 0.2)}) == (31, 2.1)
+    assert endbands.largest_carry_step({15: (1.2, 0.2), 31: (2.1, 0.1)}) == (31, 2.1)
+    lower, value = endbands.largest_carry_step({15: (1.2, 3.0), 31: (2.1, 0.1)})
+    assert lower == 31 and math.isnan(value)
+    with pytest.raises(MeasureError):
+        endbands.largest_carry_step({})
+
+
+def quadrature_ring(t, f_ring, lag_deg, amplitude=0.8):
+    first = np.sin(2 * np.pi * f_ring * t)
+    second = np.sin(2 * np.pi * f_ring * t - np.radians(lag_deg))
+    return 0.9 + amplitude * first, 0.9 - amplitude * first, 0.9 + amplitude * second, 0.9 - amplitude * second
+
+
+def test_start_figures_and_verdict():
+    t = np.arange(0, 30e-9, 5e-12)
+    frequency, swing, lag = endbands.start_figures(t, *quadrature_ring(t, 600e6, 90.0))
+    assert frequency == pytest.approx(600e6, rel=1e-3)
+    assert swing == pytest.approx(1.6, abs=0.01)
+    assert lag == pytest.approx(90.0, abs=0.5)
+    assert endbands.start_verdict(frequency, swing, lag, 600e6, 1.8) == 1
+    # stage 2 ahead of stage 1, a weak swing, or the wrong frequency each fail
+    _, _, ahead = endbands.start_figures(t, *quadrature_ring(t, 600e6, 270.0))
+    assert ahead == pytest.approx(270.0, abs=0.5)
+    assert endbands.start_verdict(frequency, swing, ahead, 600e6, 1.8) == 0
+    assert endbands.start_verdict(frequency, 0.5, lag, 600e6, 1.8) == 0
+    assert endbands.start_verdict(frequency, swing, lag, 620e6, 1.8) == 0
+    # a ring that never ran
+    still = np.full_like(t, 0.9)
+    figures = endbands.start_figures(t, still, still, still, still)
+    assert all(math.isnan(value) for value in figures)
+    assert endbands.start_verdict(*figures, 600e6, 1.8) == 0
+
+
+def test_dac_gain_over_the_span():
+    assert endbands.dac_gain_pct(500e6, 600e6, 689.0e6) == pytest.approx(0.5, abs=1e-3)
+    with pytest.raises(MeasureError):
+        endbands.dac_gain_pct(0.0, 600e6, 690e6)
