@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""End bands, band steps, DAC reach, headroom and injection gates of the schematic ring core at one corner."""
+"""End bands, band steps, DAC reach, headroom and injection gates of the ring core at one corner."""
 import math
 import re
 import sys
@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spicedeck import (BenchError, analog_top, cpu_seconds, env, header_at, ngspice, phase_loads,  # noqa: E402
-                       run_bench, sampler_clock_load, step_ps, subckt_lines)
+                       netlist_kind, run_bench, sampler_clock_load, step_ps, subckt_lines)
 from waveform import MeasureError, differential_edges, output_phase, read_raw  # noqa: E402
 
 BANDS = tuple(range(16))
@@ -160,24 +160,31 @@ def mosfets(lines):
 
 def current_sources(lines, reference=TAIL_REFERENCE, rail="vss"):
     """Drain of every nmos whose gate is on the tail reference and whose source is on the rail, the
-    reference's own diode left out, as {device: drain}."""
-    sources = {device["name"]: device["drain"] for device in mosfets(lines)
-               if "nfet" in device["model"].lower() and device["gate"] == reference
-               and device["source"] == rail and device["drain"] != reference}
+    reference's own diode left out, as {device: drain}. An extracted netlist may name either end first."""
+    sources = {}
+    for device in mosfets(lines):
+        if "nfet" not in device["model"].lower() or device["gate"] != reference:
+            continue
+        ends = [device["drain"], device["source"]]
+        if rail in ends:
+            ends.remove(rail)
+            if ends[0] not in (reference, rail):
+                sources[device["name"]] = ends[0]
     if not sources:
         raise BenchError(f"no nmos in ring_core has its gate on {reference} and its source on {rail}")
     return sources
 
 
 def passive_neighbours(lines):
-    """Nets joined through a capacitor, a resistor or a MOSFET's channel, as {net: {nets}}."""
+    """Nets joined through a kit capacitor, a resistor or a MOSFET's channel, as {net: {nets}}. Plain
+    capacitors are wiring, which couples an extracted net to its neighbours but carries no injection."""
     joined = {}
     for line in lines:
         words = words_of(line)
         if len(words) < 3:
             continue
         kind = words[0][0].lower()
-        if kind in "cr":
+        if kind == "r":
             pair = words[1:3]
         elif kind == "x" and len(words) >= 6 and "fet" in words[5].lower():
             pair = [words[1], words[3]]
@@ -211,19 +218,16 @@ def injection_gates(lines, inputs=INJECTION_INPUTS, rails=RAILS):
     return gates
 
 
-def wire_capacitors(lines, nodes=RING_NODES, rails=RAILS):
+def wire_capacitors(lines, nodes=RING_NODES):
     """The plain capacitors on the ring nodes, as [(name, end, end, farads)] with a rail as node 0. Every ring
-    node must carry one, and none may join a ring node to a net inside the block."""
+    node must carry one. The extracted ring couples its nodes to nets inside the block, which the top level
+    cannot reach, so such a capacitor is taken to ground."""
     found = []
     for line in lines:
         words = words_of(line)
         if len(words) < 4 or words[0][0].lower() != "c" or not set(words[1:3]) & set(nodes):
             continue
-        ends = []
-        for end in words[1:3]:
-            if end not in nodes and end not in rails:
-                raise BenchError(f"{words[0]} joins a ring node to {end}, which the top level cannot reach")
-            ends.append(end if end in nodes else "0")
+        ends = [end if end in nodes else "0" for end in words[1:3]]
         found.append((words[0], *ends, spice_value(words[3])))
     missing = [node for node in nodes if not any(node in capacitor[1:3] and capacitor[3] > 0 for capacitor in found)]
     if missing:
@@ -741,6 +745,7 @@ def main():
     # the ring's wire loads, current sources and injection gates, from its netlist
     ports, body = subckt_lines(cells, "ring_core")
     check_ring_ports(ports)
+    kind = netlist_kind(cells, "ring_core")
     wire = wire_capacitors(body)
     sources = current_sources(body)
     drains = sorted(set(sources.values()))
@@ -748,7 +753,7 @@ def main():
     probes = ["v(o1p)", "v(o1n)", "v(ckin_p)", "v(ckin_n)"] + [f"v(xring.{node})" for node in drains + gates]
     loads_text = (phase_buffers(subckt_lines(cells, "phase_buf")[0]) + sampler_clock_load() + phase_loads()
                   + top_wire(analog_top()))
-    print("endbands bench: schematic ring_core, wire loads "
+    print(f"endbands bench: {kind} ring_core, wire loads "
           + ", ".join(f"{node} {value * 1e15:.1f} fF" for node, value in node_loads(wire).items())
           + f"; current sources {', '.join(drains)}; injection gates {', '.join(gates)}", file=sys.stderr)
 
@@ -864,7 +869,7 @@ def main():
     print(f"inj_gate_max_v = {summary['gate_max']:.3f}")
     print(f"inj_gate_margin_v = {vdd - summary['gate_max']:.3f}")
 
-    print("schematic = 1")
+    print(f"{kind} = 1")
     print(f"cpu_s = {time.process_time() - started + cpu_seconds():.0f}")
     return 0
 

@@ -98,6 +98,12 @@ def subckt_lines(text, name):
     return lines[start].split()[2:], lines[start + 1:end]
 
 
+def netlist_kind(text, name):
+    """"extracted" when the cells' subcircuit name comes from a layout extraction, else "schematic"."""
+    subckt_lines(text, name)
+    return "extracted" if re.search(rf"(?im)^\*\s*{name}, extracted by ", text) else "schematic"
+
+
 def open_loop_top(text):
     """beiquad_analog cut to the blocks of the open-loop runs, as subcircuit beiquad_open, and its ports."""
     ports, body = subckt_lines(text, "beiquad_analog")

@@ -188,43 +188,4 @@ xrct vdd vci vss sky130_fd_pr__res_high_po w=0.35 l=50 $ vci, the level of vinj 
 xrcb vci vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 xcvc vci vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, quiet coupling bias
 
-* wire loads
-cwo1p o1p vss 13f
-cwo1n o1n vss 13f
-cwo2p o2p vss 13f
-cwo2n o2n vss 13f
-cwt1 t1 vss 9f
-cwt2 t2 vss 9f
-cwvtail vtail vss 16f
-cwsi si vss 4f
-cwgi1 gi1 vss 3f
-cwgi2 gi2 vss 3f
-cwci1 ci1 vss 3f
-cwci2 ci2 vss 3f
-cwvinj vinj vss 8f
-cwvci vci vss 8f
-cwvbpr vbpr vss 3f
-cwinj_en inj_en vss 8f
-cwinj_enb inj_enb vss 8f
-cwband0 band0 vss 14f
-cwband1 band1 vss 14f
-cwband2 band2 vss 14f
-cwband3 band3 vss 14f
-cwbandb0 bandb0 vss 12f
-cwbandb1 bandb1 vss 12f
-cwbandb2 bandb2 vss 12f
-cwbandb3 bandb3 vss 12f
-cwdac0 dac0 vss 6f
-cwdac1 dac1 vss 6f
-cwdac2 dac2 vss 6f
-cwdac3 dac3 vss 6f
-cwdac4 dac4 vss 6f
-cwdac5 dac5 vss 6f
-cwdacb0 dacb0 vss 6f
-cwdacb1 dacb1 vss 6f
-cwdacb2 dacb2 vss 6f
-cwdacb3 dacb3 vss 6f
-cwdacb4 dacb4 vss 6f
-cwdacb5 dacb5 vss 6f
-
 .ends ring_core

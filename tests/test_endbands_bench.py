@@ -549,6 +549,14 @@ def test_current_sources_are_nmos_on_vtail_to_the_rail():
     assert sources == {"xm1t": "t1", "xm1d0": "nd10", "xm2t": "t2", "xmis": "si", "xmbs": "nb0"}
 
 
+def test_current_sources_either_end_first():
+    # magic may name a source before its drain
+    swapped = body(RING.replace("xm1d0 nd10 vtail vss vss", "xm1d0 vss vtail nd10 vss"))
+    assert endbands.current_sources(swapped)["xm1d0"] == "nd10"
+    # a device with neither end on the rail is no current source
+    assert "xmcas" not in endbands.current_sources(body())
+
+
 def test_current_sources_missing_fail():
     with pytest.raises(endbands.BenchError):
         endbands.current_sources(body(RING.replace("vtail vss vss sky130_fd_pr__nfet",
@@ -561,6 +569,9 @@ def test_injection_gates_are_reached_from_the_injection_inputs():
     assert endbands.injection_gates(body(RING.replace("xc2i inj_n gi2", "xc2i inj_x gi2"))) == ["gi1"]
     with pytest.raises(endbands.BenchError):
         endbands.injection_gates(body(RING.replace("xc1i inj_p", "xc1i inj_x").replace("xc2i inj_n", "xc2i inj_y")))
+    # extracted wiring from inj_p to a ring input carries no injection
+    coupled = RING.replace("cwt1 t1 vss 4f", "cwx inj_p o2p 0.3f")
+    assert endbands.injection_gates(body(coupled)) == ["gi1", "gi2"]
 
 
 def test_wire_capacitors_of_the_ring_nodes():
@@ -583,9 +594,10 @@ def test_wire_capacitors_missing_or_garbled_fail():
         endbands.wire_capacitors(body(RING.replace("cwo1n vss o1n 8f", "cwo1n vss o1n {c}")))
     with pytest.raises(endbands.BenchError):
         endbands.wire_capacitors(body(RING.replace("cwo2n o2n vss 8e-15", "cwo2n o2n vss 0")))
-    # a capacitor to a net inside the block cannot be copied at the top level
-    with pytest.raises(endbands.BenchError):
-        endbands.wire_capacitors(body(RING.replace("cwt1 t1 vss 4f", "cwt1 t1 o1p 4f")))
+    # the top level cannot reach a net inside the block, so a capacitor to one is taken to ground
+    inside = endbands.wire_capacitors(body(RING.replace("cwt1 t1 vss 4f", "cwt1 t1 o1p 4f")))
+    assert inside[-1][1:] == ("0", "o1p", pytest.approx(4e-15, rel=1e-9, abs=0))
+    assert endbands.node_loads(inside)["o1p"] == pytest.approx(12e-15, rel=1e-9, abs=0)
 
 
 def test_top_wire_reads_the_top_level():

@@ -1,5 +1,6 @@
 import pytest
 
+import spicedeck
 from spicedeck import run_bench
 from waveform import MeasureError
 
@@ -28,3 +29,13 @@ def test_run_bench_lets_an_unlisted_error_through():
 
     with pytest.raises(KeyError):
         run_bench(broken, "test bench", (MeasureError,))
+
+
+def test_netlist_kind_reads_the_extractor_line():
+    cell = ".subckt ring_core a b\nX0 a b sky130_fd_pr__cap_mim_m3_1 w=2 l=2\n.ends ring_core\n"
+    assert spicedeck.netlist_kind("* ring_core, extracted by Magic\n" + cell, "ring_core") == "extracted"
+    assert spicedeck.netlist_kind("* bias\n" + cell, "ring_core") == "schematic"
+    # another cell's extraction says nothing of this one
+    assert spicedeck.netlist_kind("* rx, extracted by Magic\n" + cell, "ring_core") == "schematic"
+    with pytest.raises(spicedeck.BenchError):
+        spicedeck.netlist_kind("* ring_core, extracted by Magic\n", "ring_core")
