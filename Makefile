@@ -47,21 +47,21 @@ logic:
 	python3 benches/logic.py --check
 
 # the loop at one corner: closed on transistors at tt, the settling run and reference cycles elsewhere
-loop: deps cosim model
+loop: deps cosim model layout
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # band, centre and sampler phase index only, without the closed loop
-loop-open: deps
+loop-open: deps layout
 	BEIQUAD_LOOP_OPEN_ONLY=1 signoff sim $(CONFIG) loop --corner $(CORNER)
 
 loop-behavioural: cosim
 	ngspice -b benches/loop_behavioural.sp
 
-$(ROWS):
+$(ROWS): layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the model bench: block runs at the corner, the fit, then the model's start-up, tracking and ramps
-model-bench: deps cosim model
+model-bench: deps cosim model layout
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # block benches that feed no row
@@ -70,7 +70,7 @@ $(BLOCKS):
 
 blocks: $(BLOCKS)
 
-signoff: deps cosim model
+signoff: deps cosim model layout
 	signoff run $(CONFIG)
 
 plots: deps

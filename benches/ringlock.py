@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Highest forwarded clock held in lock by the extracted ring core at band 15, DAC 63, at one corner."""
+import os
 import math
 import sys
 import time
@@ -10,49 +11,42 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spicedeck import BenchError, analog_top, cpu_seconds, env, ngspice  # noqa: E402
 from endbands import RING_PORTS, check_ring_ports, top_wire  # noqa: E402
-from spicedeck import run_bench, subckt_lines  # noqa: E402
+from spicedeck import netlist_kind, run_bench, subckt_lines  # noqa: E402
 from waveform import MeasureError, crossings, cycle_slips, differential_edges, output_phase, read_raw  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+# codes of the row; SIGNOFF_BAND and SIGNOFF_DAC (signoff sim --at band=0) move them for a case that must fail
 BAND = 15
 DAC = 63
 STEPS_PER_CYCLE = 50
 CLOCK_EDGE = 60e-12
 # the receiver's output buffer ends in an inverter of nfet 1.8 um and pfet 4 um, about this on resistance
 SOURCE_OHMS = 1200
-# the free-running run settles the bias. The first locked run starts from its last point and pulls in over
-# tens of ns (at tt the phase still crept 3 degrees over 16 cycles after 60 ns); every later run starts from the
-# last point of the highest locked run so far, which ends on a rising edge of its clock, so the ring holds its
-# lock through a static step of the clock.
-FREE_NS = 30.0
+# the free-running run settles the bias. The first locked run starts from its last point at zero detuning,
+# where the ring pulls in fastest; every later run starts from the last point of the highest locked run so
+# far, which ends on a rising edge of its clock, so the ring holds its lock through a static step of the clock
+# and needs only a few output cycles to settle at the new clock.
+FREE_NS = 24.0
 FREE_STEP_PS = 15.0
-FIRST_NS = 80.0
-LOCK_NS = 30.0
+FIRST_NS = 50.0
+SETTLE_CYCLES = 6
 # lock is judged on the last output cycles of a run: no slip, and the phase against the input moves less
-# than the limit peak to peak
-JUDGED_CYCLES = 16
+# than the limit peak to peak. Just above the edge the phase drifts about 1 deg/ns in the bottleneck for
+# 3 MHz of output detuning, so 12 cycles see an overshoot of one resolution step.
+JUDGED_CYCLES = 12
 SPREAD_DEG = 4.0
-# the bracket starts from the free-running f0, moves out while an end is on the wrong side, and is closed by
-# bisection
-LOW_DETUNING = 0.01
-HIGH_DETUNING = 0.12
-WIDEN = 1.06
+# the upper lock edge lay 1.9 to 3.1 % above twice f0 on the first drawn ring, so the bracket spans 5 %; an
+# end on the wrong side moves out, and bisection closes the bracket to 0.35 % of the clock
+LOW_DETUNING = 0.0
+HIGH_DETUNING = 0.05
+WIDEN = 1.05
 WIDEN_MAX = 3
+RESOLUTION = 0.0035
 RESOLUTION_HZ = 4e6
 
 TOP = """
 vsup vdd 0 {vdd}
 xbias vdd 0 vbn vbp vdd bias
-vb3 band3 0 {vdd}
-vb2 band2 0 {vdd}
-vb1 band1 0 {vdd}
-vb0 band0 0 {vdd}
-vd5 dac5 0 {vdd}
-vd4 dac4 0 {vdd}
-vd3 dac3 0 {vdd}
-vd2 dac2 0 {vdd}
-vd1 dac1 0 {vdd}
-vd0 dac0 0 {vdd}
 xring inj_p inj_n inj_en band3 band2 band1 band0 dac5 dac4 dac3 dac2 dac1 dac0 vbn o1p o1n o2p o2n vdd 0 ring_core
 
 * next stages of every ring node: the sampler's track-and-hold input, stood in for by a cmos switch held on
@@ -77,6 +71,15 @@ xb2n o2n 0 buffers
 """
 
 
+def code_lines(band, dac, vdd):
+    """Band and DAC code lines held from ideal sources, as the logic's bridge holds lines that do not move."""
+    if not (0 <= band < 16 and 0 <= dac < 64):
+        raise BenchError(f"band {band} or DAC {dac} outside the codes")
+    lines = [f"vb{bit} band{bit} 0 {vdd if band >> bit & 1 else 0}" for bit in range(3, -1, -1)]
+    lines += [f"vd{bit} dac{bit} 0 {vdd if dac >> bit & 1 else 0}" for bit in range(5, -1, -1)]
+    return "\n".join(lines) + "\n"
+
+
 def clock_lines(fin, vdd, running):
     """The forwarded clock as the receiver's buffers give it, rail to rail, behind their on resistance."""
     if not running:
@@ -89,7 +92,7 @@ def clock_lines(fin, vdd, running):
             f"rcp cp inj_p {SOURCE_OHMS}\nrcn cn inj_n {SOURCE_OHMS}\n")
 
 
-def deck(header, cells, bias, wire, vdd, fin, running, stop_ns, step_ps, start=None):
+def deck(header, cells, bias, wire, vdd, fin, running, stop_ns, step_ps, start=None, band=BAND, dac=DAC):
     saved = "all"
     if start:
         items = [f"v({node})={volts:.5f}" for node, volts in sorted(start.items())]
@@ -98,7 +101,8 @@ def deck(header, cells, bias, wire, vdd, fin, running, stop_ns, step_ps, start=N
         low, high, mid = 0.15 * vdd, 0.85 * vdd, 0.5 * vdd
         ic = f".ic v(o1p)={mid:.3f} v(o1n)={mid:.3f} v(o2p)={low:.3f} v(o2n)={high:.3f}\n"
     return "\n".join([
-        "ringlock", header, cells, bias, TOP, wire, clock_lines(fin, vdd, running), ic,
+        "ringlock", header, cells, bias, TOP, code_lines(band, dac, vdd), wire,
+        clock_lines(fin, vdd, running), ic,
         ".control", "set num_threads=1", "set filetype=binary",
         "option method=trap klu reltol=2e-3 vntol=1e-4 abstol=1e-10",
         f"save {saved}",
@@ -156,8 +160,18 @@ def bracket(is_locked, low, high, resolution=RESOLUTION_HZ, widen=WIDEN, tries=W
     return low, high
 
 
+def run_stop_ns(fin, first):
+    """Length of a locked run: the first pulls in from the free-running ring, later ones settle from lock
+    for a few output cycles before the judged ones; whole clock cycles, so every run ends on a rising edge."""
+    if first:
+        return round(FIRST_NS * 1e-9 * fin) / fin * 1e9
+    return 2 * (SETTLE_CYCLES + JUDGED_CYCLES + 2) / fin * 1e9
+
+
 def main():
     started = time.process_time()
+    band = int(os.environ.get("SIGNOFF_BAND", BAND))
+    dac = int(os.environ.get("SIGNOFF_DAC", DAC))
     header = Path(env("SIGNOFF_HEADER")).read_text()
     cells = Path(env("SIGNOFF_NETLIST")).read_text()
     work = Path(env("SIGNOFF_DIR"))
@@ -166,11 +180,12 @@ def main():
     check_ring_ports(ports)
     bias = (ROOT / "spice" / "bias.sp").read_text()
     wire = top_wire(analog_top())
-    print("ringlock bench: extracted ring_core with the schematic bias, band 15, DAC 63", file=sys.stderr)
+    kind = netlist_kind(cells, "ring_core")
+    print(f"ringlock bench: {kind} ring_core with the schematic bias, band {band}, DAC {dac}", file=sys.stderr)
 
     # free-running f0
     folder = work / "free"
-    ngspice(deck(header, cells, bias, wire, vdd, 1e9, False, FREE_NS, FREE_STEP_PS), folder, "deck")
+    ngspice(deck(header, cells, bias, wire, vdd, 1e9, False, FREE_NS, FREE_STEP_PS, None, band, dac), folder, "deck")
     raw = read_raw(folder / "run.raw")
     start = last_point(raw)
     edges = differential_edges(raw.time, raw.find("o1p"), raw.find("o1n"))
@@ -186,11 +201,10 @@ def main():
     def is_locked(fin):
         name = f"fin_{fin / 1e6:.1f}"
         step = math.floor(1e13 / (STEPS_PER_CYCLE * fin)) / 10
-        length = FIRST_NS if not held else LOCK_NS
-        stop_ns = round(length * 1e-9 * fin) / fin * 1e9
+        stop_ns = run_stop_ns(fin, not held)
         folder = work / name
         origin = held.get(max(held)) if held else start
-        ngspice(deck(header, cells, bias, wire, vdd, fin, True, stop_ns, step, origin), folder, "deck")
+        ngspice(deck(header, cells, bias, wire, vdd, fin, True, stop_ns, step, origin, band, dac), folder, "deck")
         raw = read_raw(folder / "run.raw")
         out = differential_edges(raw.time, raw.find("o1p"), raw.find("o1n"))
         clock = crossings(raw.time, raw.find("cp"), vdd / 2)
@@ -202,10 +216,12 @@ def main():
               f"from {'the free-running ring' if origin is start else 'lock'}", file=sys.stderr)
         return runs[fin]
 
-    low, high = bracket(is_locked, 2 * f0 * (1 + LOW_DETUNING), 2 * f0 * (1 + HIGH_DETUNING))
+    low, high = bracket(is_locked, 2 * f0 * (1 + LOW_DETUNING), 2 * f0 * (1 + HIGH_DETUNING),
+                        resolution=RESOLUTION * 2 * f0)
     print(f"fin_high_mhz = {low / 1e6:.1f}")
     print(f"fin_unlocked_mhz = {high / 1e6:.1f}")
     print(f"locked_runs = {len(runs)}")
+    print(f"{kind} = 1")
     print(f"cpu_s = {time.process_time() - started + cpu_seconds():.0f}")
 
 

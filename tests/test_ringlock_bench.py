@@ -72,3 +72,24 @@ def test_bracket_fails_when_nothing_locks_or_everything_does():
         ringlock.bracket(lambda fin: False, 1400e6, 1600e6)
     with pytest.raises(BenchError):
         ringlock.bracket(lambda fin: True, 1400e6, 1600e6)
+
+
+def test_code_lines_follow_the_codes():
+    lines = ringlock.code_lines(9, 33, 1.8).splitlines()
+    assert "vb3 band3 0 1.8" in lines and "vb2 band2 0 0" in lines and "vb0 band0 0 1.8" in lines
+    assert "vd5 dac5 0 1.8" in lines and "vd4 dac4 0 0" in lines and "vd0 dac0 0 1.8" in lines
+    assert len(lines) == 10
+    for band, dac in ((16, 0), (0, 64), (-1, 0)):
+        with pytest.raises(BenchError):
+            ringlock.code_lines(band, dac, 1.8)
+
+
+def test_runs_end_on_whole_clock_cycles():
+    fin = 1.7e9
+    for first in (True, False):
+        cycles = ringlock.run_stop_ns(fin, first) * 1e-9 * fin
+        assert cycles == pytest.approx(round(cycles), abs=1e-6)
+    # a run from lock settles and then judges its output cycles, two clock cycles each
+    later = ringlock.run_stop_ns(fin, False) * 1e-9 * fin / 2
+    assert later == pytest.approx(ringlock.SETTLE_CYCLES + ringlock.JUDGED_CYCLES + 2)
+    assert ringlock.run_stop_ns(fin, True) > 2 * ringlock.run_stop_ns(fin, False)
