@@ -160,6 +160,14 @@ def bracket(is_locked, low, high, resolution=RESOLUTION_HZ, widen=WIDEN, tries=W
     return low, high
 
 
+def code_value(text):
+    """A code given as an at value, which signoff passes as a float."""
+    value = float(text)
+    if value != int(value):
+        raise BenchError(f"code {text} is not a whole number")
+    return int(value)
+
+
 def run_stop_ns(fin, first):
     """Length of a locked run: the first pulls in from the free-running ring, later ones settle from lock
     for a few output cycles before the judged ones; whole clock cycles, so every run ends on a rising edge."""
@@ -170,8 +178,8 @@ def run_stop_ns(fin, first):
 
 def main():
     started = time.process_time()
-    band = int(os.environ.get("SIGNOFF_BAND", BAND))
-    dac = int(os.environ.get("SIGNOFF_DAC", DAC))
+    band = code_value(os.environ.get("SIGNOFF_BAND", BAND))
+    dac = code_value(os.environ.get("SIGNOFF_DAC", DAC))
     header = Path(env("SIGNOFF_HEADER")).read_text()
     cells = Path(env("SIGNOFF_NETLIST")).read_text()
     work = Path(env("SIGNOFF_DIR"))

@@ -93,3 +93,11 @@ def test_runs_end_on_whole_clock_cycles():
     later = ringlock.run_stop_ns(fin, False) * 1e-9 * fin / 2
     assert later == pytest.approx(ringlock.SETTLE_CYCLES + ringlock.JUDGED_CYCLES + 2)
     assert ringlock.run_stop_ns(fin, True) > 2 * ringlock.run_stop_ns(fin, False)
+
+
+def test_code_values_from_the_at_values():
+    assert ringlock.code_value("0.0") == 0 and ringlock.code_value(15) == 15
+    with pytest.raises(BenchError):
+        ringlock.code_value("7.5")
+    with pytest.raises(ValueError):
+        ringlock.code_value("fifteen")

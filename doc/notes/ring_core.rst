@@ -615,11 +615,29 @@ Extracted wiring capacitance (Magic, capacitance only, layout of this section's 
      - 67.2 / 50.3
 
 The ring nodes carry about five times the 13 fF estimated for the schematic, mostly the channel tracks that
-run across the band switch row and the stage rows, and they differ by up to 5 fF. The ringlock bench of the
-analog configuration (extracted ring with the schematic bias, band 15, DAC 63, forwarded clock rail to rail
-through 1.2 kOhm with 60 ps edges, every node loaded with a hold switch into 4.5 fF and a 1.9 x 1.9 um MIM for
-two phase buffer inputs of 4.2 fF each) gave the figures below (``signoff sim signoff/ring_core.toml ringlock``, one corner a run, layout of this
-section's commit, netlist of commit bd998b3).
+run across the band switch row and the stage rows, and they differ by up to 5 fF.
+
+Ringlock bench
+--------------
+
+The ringlock bench of the analog configuration simulates the extracted ring with the schematic bias at band 15
+and DAC 63. The forwarded clock drives inj_p and inj_n rail to rail through 1.2 kOhm with 60 ps edges, and every
+ring node carries a hold switch into 4.5 fF and a 1.9 x 1.9 um MIM for two phase buffer inputs (4.2 fF each). A
+24 ns free-running run gives f0 and the starting state. The first locked run starts there at zero detuning
+(twice f0), where the ring pulls in fastest, and lasts 50 ns. Every later run starts from the last point of the
+highest locked run and lasts 20 output cycles: 6 to settle at the new clock and 12 judged (no slip, and the
+output phase against the input within 4 degrees peak to peak). The bracket spans twice f0 to 5 % above it,
+since the upper edge lay 1.9 to 3.1 % above twice f0 on the first drawing, and bisection closes it to 0.35 %
+of the clock, so six locked runs set the figure. An end found on the wrong side moves the bracket out by 5 %.
+The codes can be moved for a check (``--at band=0``).
+
+Just above the edge the phase drifts through the bottleneck at about 1 degree per ns for 3 MHz of output
+detuning, so 12 judged cycles see an overshoot of one resolution step. A clock just below the edge may still
+be settling after 6 cycles and read unlocked, so the figure errs low: it read 1851.1 MHz at tt against 1856.6
+MHz from the earlier bench, whose runs were 30 ns long with 16 judged cycles and a 4 MHz bracket.
+
+Results on the first drawing (layout of commit 0379972, ``signoff sim signoff/ring_core.toml ringlock``, one
+corner a run, extracted):
 
 .. list-table::
    :header-rows: 1
@@ -630,20 +648,26 @@ section's commit, netlist of commit bd998b3).
      - Lost at (MHz)
      - CPU (s)
    * - tt
-     - 905.3
-     - 1856.6
-     - 1859.7
-     - 233
+     - 905.7
+     - 1851.1
+     - 1856.7
+     - 84
    * - ss_hot
-     - 742.2
-     - 1512.1
-     - 1514.6
-     - 178
+     - 742.6
+     - 1508.4
+     - 1513.1
+     - 78
    * - ff_cold
-     - 1121.8
-     - 2312.3
-     - 2316.1
-     - 252
+     - 1122.3
+     - 2307.7
+     - 2314.7
+     - 88
 
-The three corners cost 663 s of CPU, over the 8 core-minutes planned for the ring core's DRC, LVS, extraction
-and bench together.
+The three corners cost 250 s of CPU, and DRC, LVS and extraction about 10 s more, 4.3 core-minutes of the 8
+planned for the ring core. The earlier bench (eight locked runs of 80 and 30 ns, a bracket of 1 to 12 % above
+twice f0 closed to 4 MHz) cost 233, 178 and 252 s on a loaded machine and 151 s at tt on an idle one.
+
+The verdict can fail: at band 0 (``signoff sim signoff/ring_core.toml ringlock --corner tt --at band=0``, same
+layout) the ring runs at 412.9 MHz, holds lock up to 880.7 MHz and loses it at 883.4 MHz, so the row reads
+missed (880.7 against 1400 MHz). Its upper edge lay 6.6 % above twice f0, so the bracket moved out once and
+seven locked runs cost 81 s.

@@ -82,6 +82,7 @@ plots are of the whole CI run above.
 | endbands | 109 s | 91 s | 89 s | 4.8 | 8 |
 | model | 791 s (507 s of block runs, 284 s of model runs) | 732 s (458 s, 274 s) | 926 s (631 s, 295 s) | 40.8 | 30 |
 | logic, and its rerun under the integrator fault | 31 s + 39 s | | | 1.2 | 2 |
+| ringlock (ring_core configuration, `signoff sim` at each corner on the first drawing, not the whole CI run; DRC, LVS and extraction add about 10 s) | 84 s | 78 s | 88 s | 4.2 | 8 |
 
 The whole run of `.ci/run` on a fresh clone of commit 9d57bc8 (CI=true, an empty HOME) took 32 minutes 52 s on
 this machine's 8 cores and 148 core-minutes of CPU (8737 s user, 152 s system), ending in `SIGNOFF OPEN` with
