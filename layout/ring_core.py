@@ -23,6 +23,7 @@ TRACK_WIDTH = 0.30
 STUB = 0.26
 TRUNK = 0.40
 TRUNK_PITCH = 0.90
+RING_TRUNK_PITCH = 1.6
 ROW_GAP = 0.6
 DEVICE_GAP = 0.8
 
@@ -236,13 +237,13 @@ class Mim:
         cx2, cy2 = cx1 + self.w, cy1 + self.l
         drawing.box("m3", x, y, cx2 + 0.2, cy2 + 0.2, bottom_net)
         drawing.box("capm", cx1, cy1, cx2, cy2)
-        drawing.cut_array("via3", 0.2, 0.2, cx1, cy1, cx2, cy2, 0.25, 0.25)
-        drawing.box("m4", cx1 + 0.15, cy1 + 0.15, cx2 - 0.15, cy2 - 0.15, top_net)
+        drawing.cut_array("via3", 0.2, 0.2, cx1, cy1, cx2, cy2, 0.6, 0.6)
+        drawing.box("m4", cx1 + 0.5, cy1 + 0.5, cx2 - 0.5, cy2 - 0.5, top_net)
 
         # top plate brought beside the bottom plate on an island of metal3
         island = cx2 + 0.2 + 1.4
         edge = y if down else cy2 + 0.2
-        drawing.box("m4", cx2 - 0.15 - 0.4, edge - 0.0 if down else edge - 0.9, island + 0.5,
+        drawing.box("m4", cx2 - 0.9, edge - 0.0 if down else edge - 0.9, island + 0.5,
                     edge + 0.9 if down else edge, top_net)
         via_y = edge + 0.2 if down else edge - 0.7
         drawing.box("m3", island, via_y - 0.09, island + 0.5, via_y + 0.29, top_net)
@@ -347,7 +348,7 @@ def main():
 
     stage1_dac = ["xm1d4", "xm1d3", "xm1d2", "xm1d1", "xm1d0"]
     stage1_switch = []
-    for bit in (5, 4, 3, 2, 1, 0):
+    for bit in (6, 5, 4, 3, 2, 1, 0):
         stage1_switch += ["xm1s%d" % bit, "xm1k%d" % bit]
     band_switch = {}
     band_caps = {}
@@ -361,30 +362,47 @@ def main():
     def mirror(names):
         return [n.replace("xm1", "xm2").replace("xc1", "xc2").replace("xr1", "xr2") for n in reversed(names)]
 
+    # code lines: each bit's first gate, then its second, the decoder beside the upper bits
+    inverters_n = ["xmen", "xmbn0", "xmbn1", "xmbn2", "xmbn3"]
+    inverters_p = ["xmep", "xmbp0", "xmbp1", "xmbp2", "xmbp3"]
+    for bit in range(4):
+        inverters_n += ["xmdn%d" % bit, "xmsn%d" % bit]
+        inverters_p += ["xmdp%d" % bit, "xmsp%d" % bit]
+    inverters_n += ["xmtc1", "xmtd1", "xmsn4", "xmdn5", "xmsn5", "xmtc3", "xmtd3", "xmsn6"]
+    inverters_p += ["xmta1", "xmtb1", "xmsp4", "xmdp5", "xmsp5", "xmta3", "xmtb3", "xmsp6"]
+
+    # latches at the ends and the input pairs common-centroid between them, so each ring node's gates and
+    # drains span the whole row and its track is as long as the others'
+    def stage(kind):
+        return ["xm%s%s%s" % (name[0], kind, name[1]) for name in ("2c", "1c", "1a", "2b", "2a", "1b", "2d", "1d")]
+
+    # each stage's band bank in a row of its own, one node either side of the ring trunks, mirrored
     rows = [
-        Row("dac msb", ["xm1d5"] + mirror(["xm1d5"]), finger_max=2.0),
+        Row("dac segments", ["xm1d6", "xm1d5"] + mirror(["xm1d6", "xm1d5"]), finger_max=2.0),
         Row("dac", stage1_dac + mirror(stage1_dac), finger_max=2.0),
         Row("dac switches", stage1_switch + mirror(stage1_switch), finger_max=3.5),
-        Row("tails", ["xm1t", "xm1i", "xmis", "xm2i", "xm2t"], finger_max=5.0,
-            gaps={"xm1i": 1.2, "xmis": 1.2, "xm2i": 1.2, "xm2t": 1.2}),
-        Row("stage n", ["xm1nc", "xm1na", "xm1nb", "xm1nd", "xm2nd", "xm2nb", "xm2na", "xm2nc"], finger_max=3.5,
-            gaps={"xm2nd": 2.0}),
-        Row("stage p", ["xm1pc", "xm1pa", "xm1pb", "xm1pd", "xm2pd", "xm2pb", "xm2pa", "xm2pc"], finger_max=5.0,
-            body="vdd", gaps={"xm2pd": 2.0}),
-        Row("band switches", band_switch["o1p"] + band_switch["o1n"] + band_switch["o2n"] + band_switch["o2p"],
-            finger_max=3.5),
-        Row("band capacitors", band_caps["o1p"] + band_caps["o1n"] + band_caps["o2n"] + band_caps["o2p"],
-            facing="down", gaps={"xco2n3": 7.0}),
-        Row("injection n", ["xm1gn", "xm1hg", "xmhs", "xm2hg", "xm2gn"], finger_max=3.0),
-        Row("injection p", ["xm1gp", "xm1hp", "xmhsp", "xm2hp", "xm2gp"], finger_max=3.0, body="vdd"),
-        Row("resistors", ["xr1i", "xrvt", "xrvb", "xrcb", "xrct", "xr2i"]),
+        Row("tails", ["xm1t", "xm2t"], finger_max=10.0, gaps={"xm2t": 2.0}),
+        Row("injection pair", ["xm1i", "xmis", "xm2i"], finger_max=6.0, body="vdd",
+            gaps={"xmis": 1.2, "xm2i": 1.2}),
+        Row("stage n", stage("n"), finger_max=6.5),
+        Row("stage p", stage("p"), finger_max=9.5, body="vdd"),
+        Row("band switches 1", band_switch["o1p"] + list(reversed(band_switch["o1n"])), finger_max=3.5,
+            gaps={band_switch["o1n"][-1]: 4.0}),
+        Row("band capacitors 1", band_caps["o1p"] + list(reversed(band_caps["o1n"])), facing="down",
+            gaps={band_caps["o1n"][-1]: 9.0}),
+        Row("band switches 2", band_switch["o2n"] + list(reversed(band_switch["o2p"])), finger_max=3.5,
+            gaps={band_switch["o2p"][-1]: 4.0}),
+        Row("band capacitors 2", band_caps["o2n"] + list(reversed(band_caps["o2p"])), facing="down",
+            gaps={band_caps["o2p"][-1]: 9.0}),
+        Row("injection n", ["xm1gn", "xm1hg", "xmrs", "xmhs", "xmcs", "xm2hg", "xm2gn"], finger_max=3.0),
+        Row("injection p", ["xm1gp", "xm1hp", "xmra", "xmhsp", "xmrc", "xm2hp", "xm2gp"], finger_max=3.0,
+            body="vdd"),
+        Row("resistors", ["xr1i", "xrra", "xrrc", "xr2i"]),
         Row("band reference n", ["xmrb", "xmrn", "xmrb0", "xmrs0", "xmrb1", "xmrs1", "xmrb2", "xmrs2",
                                  "xmrb3", "xmrs3", "xmtd"], finger_max=4.0),
         Row("band reference p", ["xmpr", "xmpc"], finger_max=4.0, body="vdd"),
-        Row("code inverters n", ["xmen", "xmbn0", "xmbn1", "xmbn2", "xmbn3", "xmdn0", "xmdn1", "xmdn2", "xmdn3",
-                                 "xmdn4", "xmdn5"], finger_max=3.0),
-        Row("code inverters p", ["xmep", "xmbp0", "xmbp1", "xmbp2", "xmbp3", "xmdp0", "xmdp1", "xmdp2", "xmdp3",
-                                 "xmdp4", "xmdp5"], finger_max=3.0, body="vdd"),
+        Row("code inverters n", inverters_n, finger_max=3.0),
+        Row("code inverters p", inverters_p, finger_max=3.0, body="vdd"),
         Row("decoupling", ["xc1i", "xc1d", "xcvi", "xcvt", "xcvc", "xc2d", "xc2i"], facing="down"),
     ]
 
@@ -400,7 +418,7 @@ def main():
     hand_trunks = {}
     right_side = {"gi2", "ci2", "t2"}
     for index, net in enumerate(("o1p", "o1n", "o2n", "o2p")):
-        hand_trunks[net] = [(-1.5 * TRUNK_PITCH) + index * TRUNK_PITCH]
+        hand_trunks[net] = [(-1.5 + index) * RING_TRUNK_PITCH]
 
     drawing = Drawing()
 
@@ -438,9 +456,18 @@ def main():
         for net in wanted:
             if net not in nets:
                 nets.append(net)
+    # ring nodes on the tracks nearest their devices, a track apart; the stage p channel takes them in the
+    # opposite order, so no node always climbs the furthest to its track
     ring = ["o1p", "o1n", "o2n", "o2p"]
     for channel in channels:
-        channel["nets"].sort(key=lambda n: (n in ring, ring.index(n) if n in ring else 0))
+        order = ring[::-1] if any(row.name == "stage p" for row in channel["rows"]) else ring
+        channel["nets"].sort(key=lambda n: (n not in ring, order.index(n) if n in ring else 0))
+        channel["offsets"] = {}
+        offset = 0.0
+        for net in channel["nets"]:
+            channel["offsets"][net] = offset
+            offset += 2 * TRACK_PITCH if net in ring else TRACK_PITCH
+        channel["height"] = offset
 
     # vertical plan
     y = 0.0
@@ -454,12 +481,12 @@ def main():
         row_y[row.name] = y + (1.0 if isinstance(shapes[row.names[0]], Mos) else 0.0)
         y = row_y[row.name] + max(shapes[n].height for n in row.names) + 0.5
         channel["y"] = y
-        y += 0.3 + len(channel["nets"]) * TRACK_PITCH + 0.3
+        y += 0.3 + channel["height"] + 0.3
         if isinstance(shapes[row.names[0]], Resistor):
             y += 1.0
 
     def track_y(channel, net):
-        return channel["y"] + 0.3 + channel["nets"].index(net) * TRACK_PITCH + TRACK_PITCH / 2
+        return channel["y"] + 0.3 + channel["offsets"][net] + TRACK_PITCH / 2
 
     # devices
     reach = {}
@@ -528,11 +555,16 @@ def main():
             left -= TRUNK_PITCH
 
     labels = {}
+    # the first stage's bank lies nearer the stages, so its trunks run on past it to the second's and every
+    # ring node carries the same length of metal3
+    ring_top = max(track_y(channel, net) for net in ring for channel in spans[net])
     for net, xs in trunk_x.items():
         ys = [track_y(channel, net) for channel in spans[net]]
         width = 1.0 if net in ("vss", "vdd") else TRUNK
         for tx in xs:
             top = max(ys) + 0.165 if len(ys) > 1 or net not in ports else max(ys) + 1.0
+            if net in ring:
+                top = ring_top + 0.165
             drawing.box("m3", tx - width / 2, min(ys) - 0.165, tx + width / 2, top, net)
             for channel, ty in zip(spans[net], ys):
                 drawing.cut_array("via2", 0.2, 0.2, tx - width / 2, ty - 0.15, tx + width / 2, ty + 0.15, 0.065, 0.05)
