@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""End bands, band steps, DAC reach, headroom and injection gates of the schematic ring core at one corner."""
+"""End bands, band steps, DAC reach, headroom and injection gates of the ring core at one corner."""
 import math
 import re
 import sys
@@ -11,7 +11,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spicedeck import (BenchError, analog_top, clock_edges, cpu_seconds, env, header_at, kit_cell,  # noqa: E402
-                       ngspice, phase_loads, run_bench, sampler_clock_load, step_ps, stepped_sources, subckt_lines)
+                       netlist_kind, ngspice, phase_loads, run_bench, sampler_clock_load, step_ps, stepped_sources,
+                       subckt_lines)
 from waveform import MeasureError, differential_edges, output_phase, read_raw  # noqa: E402
 
 BANDS = tuple(range(16))
@@ -186,10 +187,16 @@ def mosfets(lines):
 
 def current_sources(lines, reference=TAIL_REFERENCE, rail="vss"):
     """Drain of every nmos whose gate is on the tail reference and whose source is on the rail, the
-    reference's own diode left out, as {device: drain}."""
-    sources = {device["name"]: device["drain"] for device in mosfets(lines)
-               if "nfet" in device["model"].lower() and device["gate"] == reference
-               and device["source"] == rail and device["drain"] != reference}
+    reference's own diode left out, as {device: drain}. An extracted netlist may name either end first."""
+    sources = {}
+    for device in mosfets(lines):
+        if "nfet" not in device["model"].lower() or device["gate"] != reference:
+            continue
+        ends = [device["drain"], device["source"]]
+        if rail in ends:
+            ends.remove(rail)
+            if ends[0] not in (reference, rail):
+                sources[device["name"]] = ends[0]
     if not sources:
         raise BenchError(f"no nmos in ring_core has its gate on {reference} and its source on {rail}")
     return sources
@@ -197,21 +204,27 @@ def current_sources(lines, reference=TAIL_REFERENCE, rail="vss"):
 
 def upper_sources(lines, reference=UPPER_REFERENCE, rail="vdd"):
     """Drain of every pmos whose gate is on the band reference's pmos diode and whose source is on vdd, the
-    diode left out, as {device: drain}; there may be none."""
-    return {device["name"]: device["drain"] for device in mosfets(lines)
-            if "pfet" in device["model"].lower() and device["gate"] == reference
-            and device["source"] == rail and device["drain"] != reference}
+    diode left out, as {device: drain}; there may be none. Either end may be named first."""
+    sources = {}
+    for device in mosfets(lines):
+        ends = [device["drain"], device["source"]]
+        if "pfet" in device["model"].lower() and device["gate"] == reference and rail in ends:
+            ends.remove(rail)
+            if ends[0] not in (reference, rail):
+                sources[device["name"]] = ends[0]
+    return sources
 
 
 def passive_neighbours(lines):
-    """Nets joined through a capacitor, a resistor or a MOSFET's channel, as {net: {nets}}."""
+    """Nets joined through a kit capacitor, a resistor or a MOSFET's channel, as {net: {nets}}. Plain
+    capacitors are wiring, which couples an extracted net to its neighbours but carries no injection."""
     joined = {}
     for line in lines:
         words = words_of(line)
         if len(words) < 3:
             continue
         kind = words[0][0].lower()
-        if kind in "cr":
+        if kind == "r":
             pair = words[1:3]
         elif kind == "x" and len(words) >= 6 and "fet" in words[5].lower():
             pair = [words[1], words[3]]
@@ -228,8 +241,10 @@ def passive_neighbours(lines):
 
 def injection_devices(lines, inputs=INJECTION_INPUTS, rails=RAILS):
     """The devices that inject: MOSFETs whose gate is reached from inj_p or inj_n through capacitors,
-    resistors and channels, never through a rail, and whose source is a current source's drain, as
-    [{name, drain, gate, source, bulk, model}]."""
+    resistors and channels, never through a rail, and whose source is the drain of a current source on its
+    own rail (a pmos on one from vdd, an nmos on one to vss), as
+    [{name, drain, gate, source, bulk, model, swapped}]. Where the netlist names the current source's end as
+    the drain, the ends are exchanged and swapped is set, since the device's own vds then reads reversed."""
     joined = passive_neighbours(lines)
     reached, frontier = set(inputs), list(inputs)
     while frontier:
@@ -237,8 +252,16 @@ def injection_devices(lines, inputs=INJECTION_INPUTS, rails=RAILS):
             if other not in reached and other not in rails:
                 reached.add(other)
                 frontier.append(other)
-    drains = set(current_sources(lines).values()) | set(upper_sources(lines).values())
-    found = [device for device in mosfets(lines) if device["gate"] in reached and device["source"] in drains]
+    lower, upper = set(current_sources(lines).values()), set(upper_sources(lines).values())
+    found = []
+    for device in mosfets(lines):
+        if device["gate"] not in reached:
+            continue
+        drains = upper if "pfet" in device["model"].lower() else lower
+        if device["source"] in drains:
+            found.append(device | {"swapped": False})
+        elif device["drain"] in drains:
+            found.append(device | {"drain": device["source"], "source": device["drain"], "swapped": True})
     if not found:
         raise BenchError("no gate is driven from inj_p or inj_n onto a current source")
     return found
@@ -255,19 +278,16 @@ def device_vectors(devices, quantities=("vds", "vdsat")):
             for device in devices for quantity in quantities}
 
 
-def wire_capacitors(lines, nodes=RING_NODES, rails=RAILS):
+def wire_capacitors(lines, nodes=RING_NODES):
     """The plain capacitors on the ring nodes, as [(name, end, end, farads)] with a rail as node 0. Every ring
-    node must carry one, and none may join a ring node to a net inside the block."""
+    node must carry one. The extracted ring couples its nodes to nets inside the block, which the top level
+    cannot reach, so such a capacitor is taken to ground."""
     found = []
     for line in lines:
         words = words_of(line)
         if len(words) < 4 or words[0][0].lower() != "c" or not set(words[1:3]) & set(nodes):
             continue
-        ends = []
-        for end in words[1:3]:
-            if end not in nodes and end not in rails:
-                raise BenchError(f"{words[0]} joins a ring node to {end}, which the top level cannot reach")
-            ends.append(end if end in nodes else "0")
+        ends = [end if end in nodes else "0" for end in words[1:3]]
         found.append((words[0], *ends, spice_value(words[3])))
     missing = [node for node in nodes if not any(node in capacitor[1:3] and capacitor[3] > 0 for capacitor in found)]
     if missing:
@@ -969,9 +989,15 @@ def locked_margin(raw, devices, vectors, spread):
     ring held lock there."""
     if not spread < LOCK_SPREAD_DEG:
         return math.nan
-    return min(saturation_margin(raw.time, raw[vector_name(vectors[device["name"], "vds"])],
+    return min(saturation_margin(raw.time, forward_vds(raw, device, vectors),
                                  raw[vector_name(vectors[device["name"], "vdsat"])], START_NS * 1e-9,
                                  INJECTION_NS * 1e-9) for device in devices)
+
+
+def forward_vds(raw, device, vectors):
+    """A device's vds with its current source's end as the source."""
+    vds = raw[vector_name(vectors[device["name"], "vds"])]
+    return -vds if device["swapped"] else vds
 
 
 def main():
@@ -985,6 +1011,7 @@ def main():
     # the ring's wire loads, current sources and injection gates, from its netlist
     ports, body = subckt_lines(cells, "ring_core")
     check_ring_ports(ports)
+    kind = netlist_kind(cells, "ring_core")
     wire = wire_capacitors(body)
     drains = {node: "lower" for node in sorted(set(current_sources(body).values()))}
     drains |= {node: "upper" for node in sorted(set(upper_sources(body).values()))}
@@ -995,7 +1022,7 @@ def main():
     probes = clock_probes + [f"v(xring.{node})" for node in [*drains, *gates]]
     loads_text = (phase_buffers(subckt_lines(cells, "phase_buf")[0]) + sampler_clock_load() + phase_loads()
                   + top_wire(analog_top()))
-    print("endbands bench: schematic ring_core, wire loads "
+    print(f"endbands bench: {kind} ring_core, wire loads "
           + ", ".join(f"{node} {value * 1e15:.1f} fF" for node, value in node_loads(wire).items())
           + f"; current sources {', '.join(drains)}; injection devices "
           + ", ".join(f"{device['name']} (gate {device['gate']})" for device in devices), file=sys.stderr)
@@ -1142,9 +1169,9 @@ def main():
 
     # injection devices in saturation
     start = CARRY_LOCK_NS * 1e-9 - 2 * period
-    margins["own"] = min(saturation_margin(carry_raw.time, carry_raw[vector_name(vectors[name, "vds"])],
-                                           carry_raw[vector_name(vectors[name, "vdsat"])], start,
-                                           carry_raw.time[-1]) for name in {device["name"] for device in devices})
+    margins["own"] = min(saturation_margin(carry_raw.time, forward_vds(carry_raw, device, vectors),
+                                           carry_raw[vector_name(vectors[device["name"], "vdsat"])], start,
+                                           carry_raw.time[-1]) for device in devices)
     for label, value in margins.items():
         print(f"injection_vds_margin_{label}_v = {value:.3f}")
     print(f"injection_vds_margin_min_v = {worst(margins.values(), min):.3f}")
@@ -1180,7 +1207,7 @@ def main():
                   f"{lag:.1f} degrees", file=sys.stderr)
     print(f"startup_ok = {min(verdict for *_, verdict, _ in starts.values())}")
 
-    print("schematic = 1")
+    print(f"{kind} = 1")
     print(f"cpu_s = {time.process_time() - started + cpu_seconds():.0f}")
     return 0
 
