@@ -42,12 +42,18 @@ SPARE_CYCLES = 1.0
 PROBE_STEP_PS = 100
 PROBE_NS = 20.0
 # f0 expected against the run it follows: the probe's unsettled period, the next band, DAC 0, DAC 63, the
-# doubled load, another temperature
+# doubled wire load, the margin load, another temperature
 FROM_PROBE = (0.85, 1.1)
 NEXT_BAND = (0.95, 1.12)
 LOW_CODE = (0.75, 0.95)
 HIGH_CODE = (1.05, 1.25)
-DOUBLED = (0.88, 1.0)
+DOUBLED = (0.8, 1.0)
+MARGIN_RANGE = (0.8, 0.97)
+# margin for drawing: band 15 at DAC 32 with each ring node's capacitance raised by this fraction. The node's
+# capacitance comes from the run with its extracted wiring doubled, taking f0 as inversely proportional to
+# the node's capacitance: C = C_wire / (f / f_doubled - 1).
+MARGIN = 0.15
+MARGIN_BAND = 15
 OTHER_TEMPERATURE = (0.88, 1.12)
 RETRY = (0.95, 1.05)
 # a run whose period still moves more than this from its first measured cycle to its last has not settled. It
@@ -86,19 +92,21 @@ CARRY_LOCK_NS = 20.0
 CARRY_OBSERVE_CYCLES = 1.5
 CARRY_SETTLE_CYCLES = 2.0
 CARRY_INPUT_EDGE = 60e-12
-# the ring counts as locked before a step when its phase moved less than this over the three edges up to it
-CARRY_LOCKED_DEG = 1.0
+# the ring counts as locked before a step when its phase moved less than the lock runs' spread over the three
+# edges up to it; it may still be settling from the move to the lower code
+CARRY_LOCKED_DEG = LOCK_SPREAD_DEG
 
 # start-up at the reset codes from the operating point, without .ic. A charge of about a ring node's kT/C
 # noise (30 aC) on o1p stands in for the noise that starts a real ring. Over its last cycles the ring must run
-# at full swing, near its free-running f0 and with stage 2 a quarter period behind stage 1.
+# as the free run at the same codes, started by .ic, does over its own: within START_F0_PCT of its f0, at
+# START_SWING of its swing or more, and with stage 2 a quarter period behind stage 1.
 RESET_BAND, RESET_DAC = 8, 32
 START_KICK_A = 1.5e-6
 START_KICK_S = 20e-12
 START_RUN_NS = 30.0
 START_CYCLES = 3
 START_F0_PCT = 2.0
-START_SWING = 0.6
+START_SWING = 0.9
 START_QUADRATURE_DEG = 20.0
 
 TOP = """
@@ -148,11 +156,12 @@ xh2n o2n vdd 0 hold
 class Run:
     """A free-running run. Its step and length follow the period of reference, the name of a run before it in
     the same deck or a period in seconds, with f0 expected between low and high times the reference's, and f0
-    is measured after settle rising edges."""
+    is measured after settle rising edges. load is "" for the ring's own loads, "doubled" for the ring nodes'
+    wiring added once more, "margin" for the margin capacitance."""
     name: str
     band: int
     dac: int
-    doubled: bool
+    load: str
     reference: object
     low: float
     high: float
@@ -295,6 +304,49 @@ def wire_capacitors(lines, nodes=RING_NODES):
     return found
 
 
+def merged_fingers(text, name="ring_core"):
+    """The cell text with the identical parallel fingers of each MOSFET of one subcircuit joined into one
+    instance with m= their count. The extraction writes a device for every finger; fingers with the same
+    nets (either diffusion end first) and the same parameters are exactly one device of m fingers, and
+    joining them cuts the bench's device evaluations by more than half."""
+    lines = text.splitlines()
+    start = next((index for index, line in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{name}\s", line)), None)
+    if start is None:
+        raise BenchError(f"no subcircuit {name}")
+    end = next(index for index in range(start, len(lines)) if lines[index].lower().startswith(".ends"))
+    groups, order = {}, []
+    for index in range(start + 1, end):
+        words = words_of(lines[index])
+        if not (len(words) >= 6 and words[0][0].lower() == "x" and "fet" in words[5].lower()) \
+                or any("=" not in word for word in words[6:]) or lines[index].startswith("+"):
+            order.append(lines[index])
+            continue
+        drain, gate, source, bulk, model = words[1:6]
+        params = dict(word.split("=", 1) for word in words[6:])
+        count = float(params.pop("m", "1"))
+        if drain > source:
+            drain, source = source, drain
+            for first, second in (("ad", "as"), ("pd", "ps")):
+                if first in params or second in params:
+                    params[first], params[second] = params.pop(second, None), params.pop(first, None)
+                    params = {key: value for key, value in params.items() if value is not None}
+        key = (model, drain, gate, source, bulk, tuple(sorted(params.items())))
+        if key not in groups:
+            groups[key] = [words[0], 0.0]
+            order.append(key)
+        groups[key][1] += count
+    body = []
+    for item in order:
+        if isinstance(item, str):
+            body.append(item)
+            continue
+        model, drain, gate, source, bulk, params = item
+        instance, count = groups[item]
+        words = [instance, drain, gate, source, bulk, model] + [f"{key}={value}" for key, value in params]
+        body.append(" ".join(words + ([f"m={count:g}"] if count != 1 else [])))
+    return "\n".join(lines[:start + 1] + body + lines[end:]) + "\n"
+
+
 def node_loads(capacitors, nodes=RING_NODES):
     """Capacitance on each ring node, as {node: farads}."""
     return {node: sum(value for _, *ends, value in capacitors if node in ends) for node in nodes}
@@ -339,18 +391,19 @@ def top_wire(analog_text):
 
 def own_runs():
     """Runs at the corner's own temperature, each following the one it is expected nearest: every band at
-    DAC 32 in turn, the first after a probe, bands 0, 8 and 15 also at DAC 0 and 63, and bands 0 and 15 with
-    doubled load."""
+    DAC 32 in turn, the first after a probe, bands 0, 8 and 15 also at DAC 0 and 63, and band 15 with its
+    wiring doubled and then with the margin load."""
     runs = []
     previous = "probe"
     for band in BANDS:
         name = f"b{band}_d{DAC}"
-        runs.append(Run(name, band, DAC, False, previous, *(NEXT_BAND if band else FROM_PROBE)))
+        runs.append(Run(name, band, DAC, "", previous, *(NEXT_BAND if band else FROM_PROBE)))
         if band in END_BANDS or band == CARRY_BAND:
-            runs += [Run(f"b{band}_d{DAC_LOW}", band, DAC_LOW, False, name, *LOW_CODE),
-                     Run(f"b{band}_d{DAC_HIGH}", band, DAC_HIGH, False, name, *HIGH_CODE)]
-        if band in END_BANDS:
-            runs.append(Run(f"b{band}_d{DAC}_doubled", band, DAC, True, name, *DOUBLED))
+            runs += [Run(f"b{band}_d{DAC_LOW}", band, DAC_LOW, "", name, *LOW_CODE),
+                     Run(f"b{band}_d{DAC_HIGH}", band, DAC_HIGH, "", name, *HIGH_CODE)]
+        if band == MARGIN_BAND:
+            runs += [Run(f"b{band}_d{DAC}_doubled", band, DAC, "doubled", name, *DOUBLED),
+                     Run(f"b{band}_d{DAC}_margin", band, DAC, "margin", name, *MARGIN_RANGE)]
         previous = name
     return runs
 
@@ -367,16 +420,24 @@ def code_lines(band, dac, vdd):
     return lines + [f"alter vd{bit} dc={vdd * ((dac >> bit) & 1):g}" for bit in range(6)]
 
 
-def load_lines(wire, doubled):
-    return [f"alter cdbl_{name} {value if doubled else 0:.4g}" for name, _, _, value in wire]
+def load_lines(wire, load="", band=MARGIN_BAND):
+    """Values of the added ring-node capacitors: none, the wiring once more, or the margin fraction of each
+    node's capacitance from the periods of band's runs with and without the wiring doubled."""
+    if load == "margin":
+        ratio = f"($p_b{band}_d{DAC}_doubled / $p_b{band}_d{DAC} - 1)"
+        lines = []
+        for name, _, _, value in wire:
+            lines += [f"let c_{name} = {value:.4g} * {MARGIN:g} / {ratio}", f"alter cdbl_{name} = $&c_{name}"]
+        return lines
+    return [f"alter cdbl_{name} {value if load == 'doubled' else 0:.4g}" for name, _, _, value in wire]
 
 
-def period_lines(name, rise=SETTLE_EDGES):
-    # the period seeds the runs that follow, and f0 itself comes from the raw file
+def period_lines(name, rise=SETTLE_EDGES, cycles=MEASURED_CYCLES):
+    # the period seeds the runs that follow and scales the margin load, and f0 itself comes from the raw file
     return ["let d = v(o1p) - v(o1n)",
             f"meas tran rise_a when d=0 rise={rise}",
-            f"meas tran rise_b when d=0 rise={rise + 1}",
-            "let p = rise_b - rise_a",
+            f"meas tran rise_b when d=0 rise={rise + cycles}",
+            f"let p = (rise_b - rise_a) / {cycles}",
             f'set p_{name} = "$&p"']
 
 
@@ -386,7 +447,7 @@ def run_lines(run, wire, vdd, drains=()):
     after it."""
     period = f"$p_{run.reference}" if isinstance(run.reference, str) else f"{run.reference:.6e}"
     cycles = run.settle + MEASURED_CYCLES + SPARE_CYCLES
-    lines = code_lines(run.band, run.dac, vdd) + load_lines(wire, run.doubled)
+    lines = code_lines(run.band, run.dac, vdd) + load_lines(wire, run.load)
     lines += [f"let step = {period} / {STEPS_PER_CYCLE * run.high:.4f}",
               f"let stop = {period} * {cycles / run.low:.4f}",
               'set step = "$&step"', 'set stop = "$&stop"',
@@ -432,7 +493,7 @@ def deck(header, cells, loads_text, vdd, runs, wire, drains=()):
               f"save v(o1p) v(o1n){drain_vectors(drains)}"]
     if any(run.reference == "probe" for run in runs):
         lines += code_lines(0, DAC, vdd) + load_lines(wire, False)
-        lines += [f"tran {PROBE_STEP_PS}p {PROBE_NS:g}n 0 {PROBE_STEP_PS}p"] + period_lines("probe", 2)
+        lines += [f"tran {PROBE_STEP_PS}p {PROBE_NS:g}n 0 {PROBE_STEP_PS}p"] + period_lines("probe", 2, 1)
     for run in runs:
         lines += run_lines(run, wire, vdd, drains)
     return "\n".join(lines + [".endc", ".end", ""])
@@ -515,22 +576,33 @@ def buffered_codes(top):
     return "\n".join(lines)
 
 
+def pwl_source(name, plus, points, invert_from=None):
+    """A pwl voltage source from plus to ground over continuation lines. ngspice drops an alter line of
+    more than about 8000 characters without a word, so a long schedule is written into the netlist."""
+    values = [(when, invert_from - level if invert_from is not None else level) for when, level in points]
+    return "\n".join([f"{name} {plus} 0 pwl("] + [f"+ {when:.6e} {level:g}" for when, level in values] + ["+ )"])
+
+
 def carry_deck(header, cells, loads_text, vdd, lower_f0, period, wire, probes):
     """The carry run at the corner's temperature: band 8, inj_en high, the DAC lines through kit buffers."""
     codes, clock, _, stop = carry_schedule(lower_f0, period)
     points = input_points(clock, stop)
     step = step_ps(max(fin for _, fin in clock))
     lines = preamble(header, cells, loads_text, wire)
-    lines[3] = buffered_codes(lines[3])
+    top = [line for line in buffered_codes(lines[3]).splitlines() if not re.match(r"vs[pn] src[pn] 0 ", line)]
+    if len(top) != len(lines[3].splitlines()) - 2:
+        raise BenchError("the bench's top level has no clock sources vsp and vsn to replace")
+    lines[3] = "\n".join(top + [pwl_source("vsp", "srcp", points), pwl_source("vsn", "srcn", points, CLOCK_HIGH)])
+    codes_text = stepped_sources([f"cdac{bit}" for bit in range(5, -1, -1)], codes, 6, vdd)
     lines += [kit_cell("sky130_fd_sc_hd__buf_2"),
-              stepped_sources([f"cdac{bit}" for bit in range(5, -1, -1)], codes, 6, vdd),
+              re.sub(r"pwl\((.*?)\)", lambda match: "pwl(\n+ " + "\n+ ".join(
+                  " ".join(match.group(1).split()[index:index + 2])
+                  for index in range(0, len(match.group(1).split()), 2)) + " )", codes_text),
               "* the injection coupling starts charged to the clock's middle level",
               ".ic v(inj_p)={0.5*vdd} v(inj_n)={0.5*vdd}",
               ".control", "set num_threads=1", "set filetype=binary", "option klu"]
-    lines += code_lines(CARRY_BAND, 0, vdd)[:4] + load_lines(wire, False)
-    lines += [f"alter @vsp[pwl] = {pwl_vector(points)}",
-              f"alter @vsn[pwl] = {pwl_vector(points, CLOCK_HIGH)}",
-              f"alter @ven[pwl] = [ 0 {vdd:g} 1 {vdd:g} ]",
+    lines += code_lines(CARRY_BAND, 0, vdd)[:4] + load_lines(wire)
+    lines += [f"alter @ven[pwl] = [ 0 {vdd:g} 1 {vdd:g} ]",
               f"save {' '.join(probes)}",
               f"tran {step}p {stop * 1e9:.4f}n 0 {step}p",
               f"write carry.raw {' '.join(probes)}"]
@@ -680,11 +752,11 @@ def start_figures(t, o1p, o1n, o2p, o2n, cycles=START_CYCLES):
     return frequency, swing, float(np.mean(lags))
 
 
-def start_verdict(frequency, swing, lag, f0, vdd, tolerance=START_F0_PCT, least=START_SWING,
-            quadrature=START_QUADRATURE_DEG):
-    """1 when the start-up run's last cycles run within tolerance % of f0, with a swing of at least least
-    times vdd and stage 2 within quadrature degrees of a quarter period behind stage 1, else 0."""
-    good = (abs(frequency / f0 - 1.0) * 100.0 <= tolerance and swing >= least * vdd
+def start_verdict(frequency, swing, lag, f0, free_swing, tolerance=START_F0_PCT, least=START_SWING,
+                  quadrature=START_QUADRATURE_DEG):
+    """1 when the start-up run's last cycles run within tolerance % of the free run's f0, with at least least
+    times its swing and stage 2 within quadrature degrees of a quarter period behind stage 1, else 0."""
+    good = (abs(frequency / f0 - 1.0) * 100.0 <= tolerance and swing >= least * free_swing
             and abs(lag - 90.0) <= quadrature)
     return int(bool(good))
 
@@ -792,13 +864,20 @@ def largest_step(steps):
 
 
 def end_band_figures(f0):
-    """The end-band row figures over the temperatures, from {label: {run: f0}}: the slowest band 15 and the
-    fastest band 0 at DAC 32, with the ring's own wire load and with it doubled."""
-    figures = {}
-    for kind in ("", "_doubled"):
-        figures[f"f0_b15_d{DAC}{kind}"] = min(values[f"b15_d{DAC}{kind}"] for values in f0.values())
-        figures[f"f0_b0_d{DAC}{kind}"] = max(values[f"b0_d{DAC}{kind}"] for values in f0.values())
+    """The end-band row figures over the temperatures, from {label: {run: f0}}: the slowest band 15 at DAC 32,
+    also with its wiring doubled and with the margin load, and the fastest band 0 at DAC 32."""
+    figures = {f"f0_b15_d{DAC}{kind}": min(values[f"b15_d{DAC}{kind}"] for values in f0.values())
+               for kind in ("", "_doubled", "_margin")}
+    figures[f"f0_b0_d{DAC}"] = max(values[f"b0_d{DAC}"] for values in f0.values())
     return figures
+
+
+def node_capacitance(wire, f0, doubled):
+    """Each ring node's capacitance from its wiring {node: farads} and f0 without and with the wiring doubled,
+    f0 taken as inversely proportional to the capacitance, as {node: farads}."""
+    if not (f0 > doubled > 0):
+        raise MeasureError(f"doubling the wiring must slow the ring, not {f0!r} to {doubled!r}")
+    return {node: value / (f0 / doubled - 1.0) for node, value in wire.items()}
 
 
 def reach_figures(f0):
@@ -1003,7 +1082,7 @@ def forward_vds(raw, device, vectors):
 def main():
     started = time.process_time()
     header = Path(env("SIGNOFF_HEADER")).read_text()
-    cells = Path(env("SIGNOFF_NETLIST")).read_text()
+    cells = merged_fingers(Path(env("SIGNOFF_NETLIST")).read_text())
     work = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
     own = float(env("SIGNOFF_TEMP"))
@@ -1074,10 +1153,12 @@ def main():
         folder = work / f"{label}_start"
         (folder / "start.raw").unlink(missing_ok=True)
         expected = f0[label][f"b{RESET_BAND}_d{RESET_DAC}"]
+        free = read_raw(work / label / f"b{RESET_BAND}_d{RESET_DAC}.raw")
+        free_swing = float(np.ptp((free.find("o1p") - free.find("o1n"))[free.time >= free.time[-1] / 2])) / 2
         ngspice(start_deck(header_at(header, temp), cells, loads_text, vdd, 1.0 / expected, wire), folder, "deck")
         raw = read_raw(folder / "start.raw")
         figures = start_figures(raw.time, *(raw.find(node) for node in ("o1p", "o1n", "o2p", "o2n")))
-        starts[label] = (*figures, start_verdict(*figures, expected, vdd), expected)
+        starts[label] = (*figures, start_verdict(*figures, expected, free_swing), expected, free_swing)
     print(f"cpu_start_s = {cpu_seconds() - before:.0f}")
 
     # settling of every free-running run
@@ -1094,9 +1175,13 @@ def main():
         for name, value in f0[label].items():
             print(f"f0_{name}_{label}_mhz = {value / 1e6:.2f}")
 
-    # end bands, also with the doubled wire load
+    # end bands, and band 15 with the margin load
     for name, value in end_band_figures(f0).items():
         print(f"{name}_mhz = {unless_unsettled(value, settling) / 1e6:.2f}")
+    for label, values in f0.items():
+        capacitance = node_capacitance(node_loads(wire), values[f"b{MARGIN_BAND}_d{DAC}"],
+                                       values[f"b{MARGIN_BAND}_d{DAC}_doubled"])
+        print(f"node_capacitance_b{MARGIN_BAND}_{label}_ff = {np.mean(list(capacitance.values())) * 1e15:.1f}")
 
     # drift
     drifts = drift_figures(f0)
@@ -1196,16 +1281,17 @@ def main():
     print(f"f0_max_mhz = {unless_unsettled(max(values[f'b15_d{DAC_HIGH}'] for values in f0.values()), settling) / 1e6:.2f}")
 
     # start-up at the reset codes
-    for label, (frequency, swing, lag, verdict, expected) in starts.items():
+    for label, (frequency, swing, lag, verdict, expected, free_swing) in starts.items():
         print(f"start_f_{label}_mhz = {frequency / 1e6:.2f}")
         print(f"start_swing_{label}_v = {swing:.3f}")
+        print(f"free_swing_{label}_v = {free_swing:.3f}")
         print(f"start_lag_{label}_deg = {lag:.1f}")
         print(f"start_ok_{label} = {verdict}")
         if not verdict:
             print(f"endbands bench: {label}: from rest at band {RESET_BAND}, DAC {RESET_DAC} the ring ends at "
-                  f"{frequency / 1e6:.2f} MHz against {expected / 1e6:.2f}, swing {swing:.3f} V, stage lag "
-                  f"{lag:.1f} degrees", file=sys.stderr)
-    print(f"startup_ok = {min(verdict for *_, verdict, _ in starts.values())}")
+                  f"{frequency / 1e6:.2f} MHz against {expected / 1e6:.2f}, swing {swing:.3f} V against "
+                  f"{free_swing:.3f}, stage lag {lag:.1f} degrees", file=sys.stderr)
+    print(f"startup_ok = {min(verdict for _, _, _, verdict, _, _ in starts.values())}")
 
     print(f"{kind} = 1")
     print(f"cpu_s = {time.process_time() - started + cpu_seconds():.0f}")

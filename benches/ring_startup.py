@@ -10,8 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import endbands  # noqa: E402
-from spicedeck import (BenchError, analog_top, cpu_seconds, env, header_at, ngspice, phase_loads,  # noqa: E402
-                       run_bench, sampler_clock_load, subckt_lines)
+from spicedeck import (BenchError, analog_top, cpu_seconds, env, header_at, netlist_kind, ngspice,  # noqa: E402
+                       phase_loads, run_bench, sampler_clock_load, subckt_lines)
 from waveform import MeasureError, differential_edges, read_raw  # noqa: E402
 
 DACS = (0, 32, 63)
@@ -23,8 +23,10 @@ KICK_AT = 1e-9
 GUESS_F0 = 500e6
 GUESS_STEP = 1.07
 GUESS_MARGIN = 1.6
-# over the last cycles the period must hold within this of its mean
+# over the last cycles the period must hold within this of its mean, and the differential swing reach this
+# fraction of vdd (the free runs swing 0.59 to 0.7 of vdd)
 STEADY_PCT = 0.5
+SWING = 0.4
 
 
 def step_for(band):
@@ -59,15 +61,17 @@ def steady(t, positive, negative, cycles=endbands.START_CYCLES):
     return float(np.max(np.abs(periods / periods.mean() - 1.0)) * 100.0)
 
 
-def verdict(frequency, swing, lag, spread, vdd, limit=STEADY_PCT):
-    """1 when the ring runs steadily at full swing with stage 2 a quarter period behind stage 1."""
-    return endbands.start_verdict(frequency, swing, lag, frequency, vdd) if spread <= limit else 0
+def verdict(frequency, swing, lag, spread, vdd, limit=STEADY_PCT, least=SWING):
+    """1 when the ring runs steadily, swings at least least times vdd and has stage 2 a quarter period behind
+    stage 1."""
+    return endbands.start_verdict(frequency, swing, lag, frequency, least * vdd / endbands.START_SWING) \
+        if spread <= limit else 0
 
 
 def main():
     started = time.process_time()
     header = Path(env("SIGNOFF_HEADER")).read_text()
-    cells = Path(env("SIGNOFF_NETLIST")).read_text()
+    cells = endbands.merged_fingers(Path(env("SIGNOFF_NETLIST")).read_text())
     work = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
     own = float(env("SIGNOFF_TEMP"))
@@ -104,7 +108,7 @@ def main():
         print(f"start_temp_{label}_c = {temp:g}")
         print(f"cpu_{label}_s = {cpu_seconds() - before:.0f}")
     print(f"start_failed_runs = {failed}")
-    print("schematic = 1")
+    print(f"{netlist_kind(cells, 'ring_core')} = 1")
     print(f"cpu_s = {time.process_time() - started + cpu_seconds():.0f}")
     return 0
 

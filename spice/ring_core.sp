@@ -12,8 +12,8 @@ xmrs2 vbpr band2 nrb2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 xmrb3 nrb3 vbn vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=1 nf=8 ad=2.784 as=2.784 pd=23.84 ps=23.84
 xmrs3 vbpr band3 nrb3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmpr vbpr vbpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ lvt, keeps vbpr above the reference fingers' saturation at ss and -40 C
-xmpc vtail vbpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.4 l=1 nf=4 ad=4.176 as=4.176 pd=30.88 ps=30.88 $ 0.45 of the reference
-xmtd vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ tail diode, two tail fingers, so vtail settles in a few ns after a start or a code step
+xmpc vtail vbpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=1 nf=6 ad=5.568 as=5.568 pd=41.28 ps=41.28 $ 0.6 of the reference
+xmtd vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=8 ad=5.8 as=5.8 pd=47.16 ps=47.16 $ tail diode in 2.5 um fingers, the width the tails are drawn in too, so the mirror holds its ratio over temperature; twice the current of one tail finger, so vtail settles in a few ns after a start or a code step
 xcvt vtail vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, quiet tail gates
 
 * code inverters
@@ -75,7 +75,7 @@ xm1pd o1n o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19 l=0.35 ad=5.51 as=5.51 pd
 xm1nd o1n o1p t1 vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.3 ad=3.77 as=3.77 pd=26.58 ps=26.58
 
 * stage 1 tail
-xm1t t1 vtail vss vss sky130_fd_pr__nfet_01v8 w=170 l=0.5 nf=17 ad=49.3 as=49.3 pd=347.8 ps=347.8 $ fifteen diode fingers, the stage's current and half the injection current
+xm1t t1 vtail vss vss sky130_fd_pr__nfet_01v8 w=170 l=0.5 nf=68 ad=49.3 as=49.3 pd=476.3 ps=476.3 $ 2.5 um fingers as the tail diode's, the stage's current and half the injection current
 xm1d0 nd10 vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dac lsb, about 0.5 % of f0, sized for 15 % above code 32 at band 15 hot, where f0 follows the current least
 xm1s0 t1 dsw0 nd10 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ switch in the drain keeps the segment's source on vss, its drop is about 15 mV
 xm1k0 vdd dacb0 nd10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dump, carries the segment from vdd while its switch is open, so the drain waits near the tail's level and a closing switch draws little charge from the tail; a quarter of the switch at L=0.5 sets that level, and the inverted line keeps it off while the switch is closed
@@ -106,31 +106,31 @@ xm1gn ci1 inj_en gi1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6
 xm1gp ci1 inj_enb gi1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pass gate, p/n 2
 xm1hg gi1 inj_enb vinj vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the gate at vinj while injection is off
 xm1hp gi1 inj_en vinj vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ p side, vinj lies above the n side's reach
-xm1i t1 gi1 si vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=8.7 as=8.7 pd=61.8 ps=61.8 $ pmos pair from above steers its source's current between the tails, in saturation because a tail stays below the gate plus a threshold
+xm1i t1 gi1 si vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=16 ad=11.6 as=11.6 pd=87.2 ps=87.2 $ pmos pair from above steers its source's current between the tails, in saturation because a tail stays below the gate plus a threshold
 
 * stage 1 band capacitors
-xco1p0 o1p nco1p0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.5 $ unit band capacitor, 10 fF; with the current segments it sets a band ratio under 2.9, so no step passes 7.8 %
+xco1p0 o1p nco1p0 sky130_fd_pr__cap_mim_m3_1 w=2 l=3.5 $ unit band capacitor, 14 fF; with the current segments it sets a band ratio under 2.9, so no step passes 7.8 %
 xmso1p0 nco1p0 bandb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch to vss while the band bit is low
 xmko1p0 o1p band0 nco1p0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ties an off capacitor's bottom plate to its node, so the plate never falls below vss
-xco1p1 o1p nco1p1 sky130_fd_pr__cap_mim_m3_1 w=2 l=5
+xco1p1 o1p nco1p1 sky130_fd_pr__cap_mim_m3_1 w=2 l=7
 xmso1p1 nco1p1 bandb1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmko1p1 o1p band1 nco1p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco1p2 o1p nco1p2 sky130_fd_pr__cap_mim_m3_1 w=2 l=10
+xco1p2 o1p nco1p2 sky130_fd_pr__cap_mim_m3_1 w=2 l=14
 xmso1p2 nco1p2 bandb2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmko1p2 o1p band2 nco1p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco1p3 o1p nco1p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=20
+xco1p3 o1p nco1p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=28
 xmso1p3 nco1p3 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xmko1p3 o1p band3 nco1p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco1n0 o1n nco1n0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.5
+xco1n0 o1n nco1n0 sky130_fd_pr__cap_mim_m3_1 w=2 l=3.5
 xmso1n0 nco1n0 bandb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmko1n0 o1n band0 nco1n0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco1n1 o1n nco1n1 sky130_fd_pr__cap_mim_m3_1 w=2 l=5
+xco1n1 o1n nco1n1 sky130_fd_pr__cap_mim_m3_1 w=2 l=7
 xmso1n1 nco1n1 bandb1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmko1n1 o1n band1 nco1n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco1n2 o1n nco1n2 sky130_fd_pr__cap_mim_m3_1 w=2 l=10
+xco1n2 o1n nco1n2 sky130_fd_pr__cap_mim_m3_1 w=2 l=14
 xmso1n2 nco1n2 bandb2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmko1n2 o1n band2 nco1n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco1n3 o1n nco1n3 sky130_fd_pr__cap_mim_m3_1 w=2 l=20
+xco1n3 o1n nco1n3 sky130_fd_pr__cap_mim_m3_1 w=2 l=28
 xmso1n3 nco1n3 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xmko1n3 o1n band3 nco1n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -145,7 +145,7 @@ xm2pd o2n o2p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19 l=0.35 ad=5.51 as=5.51 pd
 xm2nd o2n o2p t2 vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.3 ad=3.77 as=3.77 pd=26.58 ps=26.58
 
 * stage 2 tail
-xm2t t2 vtail vss vss sky130_fd_pr__nfet_01v8 w=170 l=0.5 nf=17 ad=49.3 as=49.3 pd=347.8 ps=347.8
+xm2t t2 vtail vss vss sky130_fd_pr__nfet_01v8 w=170 l=0.5 nf=68 ad=49.3 as=49.3 pd=476.3 ps=476.3
 xm2d0 nd20 vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2s0 t2 dsw0 nd20 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xm2k0 vdd dacb0 nd20 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -176,31 +176,31 @@ xm2gn ci2 inj_en gi2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6
 xm2gp ci2 inj_enb gi2 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm2hg gi2 inj_enb vinj vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2hp gi2 inj_en vinj vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2i t2 gi2 si vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=8.7 as=8.7 pd=61.8 ps=61.8
+xm2i t2 gi2 si vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=16 ad=11.6 as=11.6 pd=87.2 ps=87.2
 
 * stage 2 band capacitors
-xco2p0 o2p nco2p0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.5
+xco2p0 o2p nco2p0 sky130_fd_pr__cap_mim_m3_1 w=2 l=3.5
 xmso2p0 nco2p0 bandb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmko2p0 o2p band0 nco2p0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco2p1 o2p nco2p1 sky130_fd_pr__cap_mim_m3_1 w=2 l=5
+xco2p1 o2p nco2p1 sky130_fd_pr__cap_mim_m3_1 w=2 l=7
 xmso2p1 nco2p1 bandb1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmko2p1 o2p band1 nco2p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco2p2 o2p nco2p2 sky130_fd_pr__cap_mim_m3_1 w=2 l=10
+xco2p2 o2p nco2p2 sky130_fd_pr__cap_mim_m3_1 w=2 l=14
 xmso2p2 nco2p2 bandb2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmko2p2 o2p band2 nco2p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco2p3 o2p nco2p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=20
+xco2p3 o2p nco2p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=28
 xmso2p3 nco2p3 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xmko2p3 o2p band3 nco2p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco2n0 o2n nco2n0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.5
+xco2n0 o2n nco2n0 sky130_fd_pr__cap_mim_m3_1 w=2 l=3.5
 xmso2n0 nco2n0 bandb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmko2n0 o2n band0 nco2n0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco2n1 o2n nco2n1 sky130_fd_pr__cap_mim_m3_1 w=2 l=5
+xco2n1 o2n nco2n1 sky130_fd_pr__cap_mim_m3_1 w=2 l=7
 xmso2n1 nco2n1 bandb1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmko2n1 o2n band1 nco2n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco2n2 o2n nco2n2 sky130_fd_pr__cap_mim_m3_1 w=2 l=10
+xco2n2 o2n nco2n2 sky130_fd_pr__cap_mim_m3_1 w=2 l=14
 xmso2n2 nco2n2 bandb2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmko2n2 o2n band2 nco2n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco2n3 o2n nco2n3 sky130_fd_pr__cap_mim_m3_1 w=2 l=20
+xco2n3 o2n nco2n3 sky130_fd_pr__cap_mim_m3_1 w=2 l=28
 xmso2n3 nco2n3 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xmko2n3 o2n band3 nco2n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -209,7 +209,7 @@ xmhs gi1 inj_enb gi2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 xmhsp gi1 inj_en gi2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ p side
 
 * injection current and gate bias
-xmis si vbpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=57.6 l=1 nf=16 ad=16.7 as=16.7 pd=124.5 ps=124.5 $ injection current, 1.8 of the band reference, shared by both tails
+xmis si vbpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=76.8 l=1 nf=24 ad=22.27 as=22.27 pd=166.1 ps=166.1 $ injection current, 2.4 of the band reference, shared by both tails
 xrra vdd vra vss sky130_fd_pr__res_high_po w=0.35 l=16.5 $ replica bias: about 0.45 V under vdd at one bias diode's current, where the pair's source sits
 xmra vinj vinj vra vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica of an injection device at about its balanced current density, so vinj follows the pair's threshold
 xmrs vinj vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one copy of the bias diode

@@ -68,7 +68,8 @@ def runs_f0(**changes):
         for band in endbands.END_BANDS:
             values[f"b{band}_d0"] = values[f"b{band}_d32"] * 0.85
             values[f"b{band}_d63"] = values[f"b{band}_d32"] * 1.16
-            values[f"b{band}_d32_doubled"] = values[f"b{band}_d32"] * 0.95
+        values["b15_d32_doubled"] = values["b15_d32"] * 0.8
+        values["b15_d32_margin"] = values["b15_d32"] * 0.85
         f0[label] = values
     for key, value in changes.items():
         label, name = key.split("__")
@@ -142,10 +143,10 @@ def test_unsettled_runs_are_named():
 
 
 def test_longer_runs_repeat_only_the_unsettled_runs():
-    runs = [endbands.Run("b9_d32", 9, 32, False, "b8_d32", 0.95, 1.12),
-            endbands.Run("b10_d32", 10, 32, False, "b9_d32", 0.95, 1.12),
-            endbands.Run("b15_d63", 15, 63, False, "b15_d32", 1.05, 1.25),
-            endbands.Run("b0_d0", 0, 0, False, 3e-9, 0.88, 1.12)]
+    runs = [endbands.Run("b9_d32", 9, 32, "", "b8_d32", 0.95, 1.12),
+            endbands.Run("b10_d32", 10, 32, "", "b9_d32", 0.95, 1.12),
+            endbands.Run("b15_d63", 15, 63, "", "b15_d32", 1.05, 1.25),
+            endbands.Run("b0_d0", 0, 0, "", 3e-9, 0.88, 1.12)]
     found = {"b9_d32": 700e6, "b10_d32": 750e6, "b15_d63": 1250e6, "b0_d0": 300e6}
     drifts = {"b9_d32": 0.19, "b10_d32": 0.21, "b15_d63": -0.4, "b0_d0": 0.05}
     longer = endbands.longer_runs(runs, found, drifts)
@@ -154,7 +155,7 @@ def test_longer_runs_repeat_only_the_unsettled_runs():
     # each follows its own period, not the run it followed the first time
     assert longer[0].reference == pytest.approx(1 / 750e6) and longer[1].reference == pytest.approx(1 / 1250e6)
     assert (longer[1].low, longer[1].high) == endbands.RETRY
-    assert (longer[1].band, longer[1].dac, longer[1].doubled) == (15, 63, False)
+    assert (longer[1].band, longer[1].dac, longer[1].load) == (15, 63, "")
     assert endbands.longer_runs(runs, found, {name: 0.1 for name in found}) == []
 
 
@@ -210,7 +211,7 @@ def test_simulate_measures_each_run_after_its_own_settling_edges(monkeypatch, tm
               np.column_stack([t, *columns.values()]))
     monkeypatch.setattr(endbands, "ngspice", lambda *args: "")
     monkeypatch.setattr(endbands, "read_raw", lambda path: raw)
-    first = endbands.Run("b15_d63", 15, 63, False, 1e-9, 0.95, 1.05)
+    first = endbands.Run("b15_d63", 15, 63, "", 1e-9, 0.95, 1.05)
     found, failed, drifts, lowest = endbands.simulate("own", 27.0, HEADER, "", "", 1.8, [first], [], {"si": "lower"},
                                                       tmp_path)
     assert not failed and drifts["b15_d63"] == pytest.approx((1.06 / 1.044 - 1) * 100, abs=0.02)
@@ -385,8 +386,9 @@ def test_end_band_figures_pick_slowest_band_15_and_fastest_band_0():
     base = 300e6 * 1.07 ** 15
     assert figures["f0_b15_d32"] == pytest.approx(base * 0.97)
     assert figures["f0_b0_d32"] == pytest.approx(300e6 * 1.02)
-    assert figures["f0_b15_d32_doubled"] == pytest.approx(base * 0.97 * 0.95)
-    assert figures["f0_b0_d32_doubled"] == pytest.approx(300e6 * 1.02 * 0.95)
+    assert figures["f0_b15_d32_doubled"] == pytest.approx(base * 0.97 * 0.8)
+    assert figures["f0_b15_d32_margin"] == pytest.approx(base * 0.97 * 0.85)
+    assert "f0_b0_d32_doubled" not in figures
     # the other order of temperatures
     swapped = runs_f0(own__b15_d32=base * 0.9, cold__b0_d32=250e6, hot__b0_d32=400e6)
     figures = endbands.end_band_figures(swapped)
@@ -669,7 +671,7 @@ def test_own_runs_follow_each_other():
     assert runs["b0_d32"].reference == "probe"
     assert runs["b9_d32"].reference == "b8_d32"
     assert (runs["b15_d0"].dac, runs["b15_d63"].dac) == (0, 63)
-    assert runs["b15_d63"].reference == "b15_d32" and runs["b0_d32_doubled"].doubled
+    assert runs["b15_d63"].reference == "b15_d32" and runs["b15_d32_doubled"].load == "doubled"
     names = [run.name for run in endbands.own_runs()]
     assert all(names.index(run.reference) < names.index(run.name) for run in runs.values() if run.reference != "probe")
 
@@ -685,20 +687,20 @@ def test_other_runs_follow_their_own_period():
 
 def test_run_lines_scale_the_step_and_length():
     wire = [("cwo1p", "o1p", "0", 8e-15), ("cwx", "o1n", "o2n", 2e-15)]
-    run = endbands.Run("b3_d32", 3, 32, False, 2e-9, 0.8, 1.25)
+    run = endbands.Run("b3_d32", 3, 32, "", 2e-9, 0.8, 1.25)
     text = "\n".join(endbands.run_lines(run, wire, 1.8))
     assert "let step = 2.000000e-09 / 62.5000" in text
     cycles = endbands.SETTLE_EDGES + endbands.MEASURED_CYCLES + endbands.SPARE_CYCLES
     assert f"let stop = 2.000000e-09 * {cycles / 0.8:.4f}" in text
     assert f"meas tran rise_a when d=0 rise={endbands.SETTLE_EDGES}" in text
     assert "alter cdbl_cwo1p 0" in text and "alter cdbl_cwx 0" in text and "write b3_d32.raw" in text
-    chained = endbands.run_lines(endbands.Run("b4_d32", 4, 32, True, "b3_d32", 1.0, 1.2), wire, 1.8)
+    chained = endbands.run_lines(endbands.Run("b4_d32", 4, 32, "doubled", "b3_d32", 1.0, 1.2), wire, 1.8)
     assert "let step = $p_b3_d32 / 60.0000" in chained
     assert "alter cdbl_cwo1p 8e-15" in chained and "alter cdbl_cwx 2e-15" in chained
     assert 'set p_b4_d32 = "$&p"' in chained
-    longer = "\n".join(endbands.run_lines(endbands.Run("b4_d32", 4, 32, False, 1e-9, 0.95, 1.05, settle=20), wire, 1.8))
+    longer = "\n".join(endbands.run_lines(endbands.Run("b4_d32", 4, 32, "", 1e-9, 0.95, 1.05, settle=20), wire, 1.8))
     assert f"let stop = 1.000000e-09 * {(20 + endbands.MEASURED_CYCLES + endbands.SPARE_CYCLES) / 0.95:.4f}" in longer
-    assert "meas tran rise_a when d=0 rise=20" in longer and "rise=21" in longer
+    assert "meas tran rise_a when d=0 rise=20" in longer and "rise=23" in longer and "/ 3" in longer
 
 
 def test_clock_points_start_in_the_middle_and_keep_the_period():
@@ -849,6 +851,13 @@ def test_carry_deck_and_start_deck(monkeypatch):
     assert "vc_cdac0 cdac0 0 pwl(" in text and "xbd5 cdac5 0 0 vdd vdd dac5" in text
     assert "alter vd" not in text and "alter vb3 dc=1.8" in text and "alter vb0 dc=0" in text
     assert "alter @ven[pwl] = [ 0 1.8 1 1.8 ]" in text and "write carry.raw v(o1p)" in text
+    # the clock is written into the netlist, never by a long alter line, which ngspice drops
+    assert "vsp srcp 0 pwl(\n+ 0.000000e+00 0\n+ 6.000000e-11 0.6" in text and "alter @vsp" not in text
+    assert "vsp srcp 0 pwl(0 0 1 0)" not in text and text.count("vsn srcn 0 pwl(") == 1
+    long = endbands.carry_deck(HEADER, "* cells", "* loads", 1.8, {code: 600e6 for code in endbands.CARRY_CODES},
+                               1.6e-9, wire, ["v(o1p)"])
+    assert max(len(line) for line in long.splitlines()) < 2000
+    assert "vc_cdac0 cdac0 0 pwl(\n+ 0.000000e+00 1.8\n+ " in long
     start = endbands.start_deck(HEADER, "* cells", "* loads", 1.8, 1.6e-9, wire)
     assert ".ic" not in start and "ikick 0 o1p pwl(" in start
     assert "alter vd5 dc=1.8" in start and "alter vd4 dc=0" in start and "alter vb3 dc=1.8" in start
@@ -883,7 +892,7 @@ def test_carry_phase_steps_of_known_jumps():
 def test_largest_carry_step_in_either_order():
     assert endbands.largest_carry_step({31: (2.1, 0.1), 15: (1.2, 0.2)}) == (31, 2.1)
     assert endbands.largest_carry_step({15: (1.2, 0.2), 31: (2.1, 0.1)}) == (31, 2.1)
-    lower, value = endbands.largest_carry_step({15: (1.2, 3.0), 31: (2.1, 0.1)})
+    lower, value = endbands.largest_carry_step({15: (1.2, 6.0), 31: (2.1, 0.1)})
     assert lower == 31 and math.isnan(value)
     with pytest.raises(MeasureError):
         endbands.largest_carry_step({})
@@ -901,18 +910,18 @@ def test_start_figures_and_verdict():
     assert frequency == pytest.approx(600e6, rel=1e-3)
     assert swing == pytest.approx(1.6, abs=0.01)
     assert lag == pytest.approx(90.0, abs=0.5)
-    assert endbands.start_verdict(frequency, swing, lag, 600e6, 1.8) == 1
+    assert endbands.start_verdict(frequency, swing, lag, 600e6, 1.7) == 1
     # stage 2 ahead of stage 1, a weak swing, or the wrong frequency each fail
     _, _, ahead = endbands.start_figures(t, *quadrature_ring(t, 600e6, 270.0))
     assert ahead == pytest.approx(270.0, abs=0.5)
-    assert endbands.start_verdict(frequency, swing, ahead, 600e6, 1.8) == 0
-    assert endbands.start_verdict(frequency, 0.5, lag, 600e6, 1.8) == 0
-    assert endbands.start_verdict(frequency, swing, lag, 620e6, 1.8) == 0
+    assert endbands.start_verdict(frequency, swing, ahead, 600e6, 1.7) == 0
+    assert endbands.start_verdict(frequency, 1.4, lag, 600e6, 1.7) == 0
+    assert endbands.start_verdict(frequency, swing, lag, 620e6, 1.7) == 0
     # a ring that never ran
     still = np.full_like(t, 0.9)
     figures = endbands.start_figures(t, still, still, still, still)
     assert all(math.isnan(value) for value in figures)
-    assert endbands.start_verdict(*figures, 600e6, 1.8) == 0
+    assert endbands.start_verdict(*figures, 600e6, 1.7) == 0
 
 
 def test_dac_gain_over_the_span():
@@ -935,3 +944,55 @@ def test_extracted_devices_named_either_end_first():
     raw = Raw("test", "Transient Analysis", "real", names, ["time"] + ["voltage"] * len(vectors), data)
     assert endbands.forward_vds(raw, devices["xm2i"], vectors) == pytest.approx(np.full_like(t, 0.4))
     assert endbands.forward_vds(raw, devices["xm1i"], vectors) == pytest.approx(np.full_like(t, -0.4))
+
+
+def test_node_capacitance_from_the_doubled_wiring():
+    # a node of 300 fF with 60 fF of wiring: doubled, f0 falls by 300 / 360
+    found = endbands.node_capacitance({"o1p": 60e-15, "o1n": 62e-15}, 900e6, 900e6 * 300 / 360)
+    assert found["o1p"] == pytest.approx(300e-15) and found["o1n"] == pytest.approx(310e-15)
+    with pytest.raises(MeasureError):
+        endbands.node_capacitance({"o1p": 60e-15}, 900e6, 950e6)
+
+
+def test_margin_load_lines_scale_with_the_doubled_run():
+    wire = [("cwo1p", "o1p", "0", 6e-14)]
+    lines = endbands.load_lines(wire, "margin")
+    assert lines == ["let c_cwo1p = 6e-14 * 0.15 / ($p_b15_d32_doubled / $p_b15_d32 - 1)",
+                     "alter cdbl_cwo1p = $&c_cwo1p"]
+    assert endbands.load_lines(wire, "doubled") == ["alter cdbl_cwo1p 6e-14"]
+    assert endbands.load_lines(wire) == ["alter cdbl_cwo1p 0"]
+    runs = [run.name for run in endbands.own_runs()]
+    assert runs.index("b15_d32") < runs.index("b15_d32_doubled") < runs.index("b15_d32_margin")
+    others = [run.name for run in endbands.other_runs({name: 1e-9 for name in runs})]
+    assert others.index("b15_d32_doubled") < others.index("b15_d32_margin")
+
+
+def test_merged_fingers_join_identical_parallel_fingers():
+    text = """* cells
+.subckt other a b
+X9 a b vss vss sky130_fd_pr__nfet_01v8 ad=0.29 as=0.29 pd=2.29 ps=2.29 w=2 l=1
+X8 a b vss vss sky130_fd_pr__nfet_01v8 ad=0.29 as=0.29 pd=2.29 ps=2.29 w=2 l=1
+.ends other
+.subckt ring_core a b
+X0 t2 vtail vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0.58 ps=4.58 w=2 l=0.5
+X1 vss vtail t2 vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.29 ps=2.29 w=2 l=0.5
+X2 t2 vtail vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0.58 ps=4.58 w=2 l=0.5 m=2
+X3 t2 vtail vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0.29 ps=2.29 w=2 l=0.5
+X4 t1 vtail vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0.58 ps=4.58 w=2 l=0.5
+Cw0 t1 t2 1e-15
+.ends ring_core
+"""
+    merged = endbands.merged_fingers(text)
+    _, body = endbands.subckt_lines(merged, "ring_core")
+    devices = [line for line in body if line.startswith("X")]
+    # X0, X1 (named the other way round) and X2 (two fingers already) are four fingers of one device
+    assert len(devices) == 3
+    assert devices[0].startswith("X0 t2 vtail vss vss") and devices[0].endswith("m=4")
+    assert "as=0.58" in devices[0] and "ad=0.29" in devices[0]
+    # other diffusion areas, or another drain, keep their own instance
+    assert "m=" not in devices[1] and devices[1].startswith("X3") and devices[2].startswith("X4")
+    assert "Cw0 t1 t2 1e-15" in body
+    # another subcircuit is left as it was
+    assert "X8 a b vss vss" in merged and "X9 a b vss vss" in merged
+    with pytest.raises(endbands.BenchError):
+        endbands.merged_fingers(text.replace("ring_core", "ring"))
