@@ -12,7 +12,7 @@ xmrs2 vbpr band2 nrb2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 xmrb3 nrb3 vbn vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=1 nf=8 ad=2.784 as=2.784 pd=23.84 ps=23.84
 xmrs3 vbpr band3 nrb3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmpr vbpr vbpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ lvt, keeps vbpr above the reference fingers' saturation at ss and -40 C
-xmpc vtail vbpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.2 l=1 nf=6 ad=5.568 as=5.568 pd=41.28 ps=41.28 $ 0.6 of the reference
+xmpc vtail vbpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=5 ad=4.64 as=4.64 pd=34.4 ps=34.4 $ 0.5 of the reference
 xmtd vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=8 ad=5.8 as=5.8 pd=47.16 ps=47.16 $ tail diode in 2.5 um fingers, the width the tails are drawn in too, so the mirror holds its ratio over temperature; twice the current of one tail finger, so vtail settles in a few ns after a start or a code step
 xcvt vtail vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, quiet tail gates
 
@@ -99,38 +99,38 @@ xm1s6 t1 th3 nd16 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd
 xm1k6 vdd thb3 nd16 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * stage 1 injection
-xc1i inj_p ci1 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 40 fF coupling capacitor, with the divider about the 25 fF load the receiver is built for
-xc1d ci1 vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ divider to vss, with the gate the swing is about 0.28 of the supply, so the conducting device keeps its drain below its gate plus a threshold
+xc1i inj_p ci1 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 60 fF coupling capacitor, against the pair's gates and the coupling node's and gate's wiring
+xc1d ci1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 8 fF, the coupling node's wiring does most of the dividing; the gate swings about 0.4 V peak to peak
 xr1i ci1 vci vss sky130_fd_pr__res_high_po w=0.35 l=40 $ bias from vci, so the coupling node's common mode stays off vinj
 xm1gn ci1 inj_en gi1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pass gate, off while held
 xm1gp ci1 inj_enb gi1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pass gate, p/n 2
 xm1hg gi1 inj_enb vinj vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the gate at vinj while injection is off
 xm1hp gi1 inj_en vinj vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ p side, vinj lies above the n side's reach
-xm1i t1 gi1 si vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=16 ad=11.6 as=11.6 pd=87.2 ps=87.2 $ pmos pair from above steers its source's current between the tails, in saturation because a tail stays below the gate plus a threshold
+xm1i t1 gi1 si vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=5.8 as=5.8 pd=43.6 ps=43.6 $ pmos pair from above steers its source's current between the tails, in saturation because a tail stays below the gate plus a threshold; narrow for a small gate load on the divider
 
 * stage 1 band capacitors
-xco1p0 o1p nco1p0 sky130_fd_pr__cap_mim_m3_1 w=2 l=3.5 $ unit band capacitor, 14 fF; with the current segments it sets a band ratio under 2.9, so no step passes 7.8 %
+xco1p0 o1p nco1p0 sky130_fd_pr__cap_mim_m3_1 w=2 l=3.6 $ unit band capacitor, 12 fF; with the current segments it sets a band ratio under 2.9, so no step passes 7.8 %. Bits 0, 1 and 2 are drawn 20, 10 and 5 % long, since the wiring and switch junctions that stay on a node with its capacitor off weigh most against the smallest capacitors
 xmso1p0 nco1p0 bandb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch to vss while the band bit is low
 xmko1p0 o1p band0 nco1p0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ties an off capacitor's bottom plate to its node, so the plate never falls below vss
-xco1p1 o1p nco1p1 sky130_fd_pr__cap_mim_m3_1 w=2 l=7
+xco1p1 o1p nco1p1 sky130_fd_pr__cap_mim_m3_1 w=2 l=6.6
 xmso1p1 nco1p1 bandb1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmko1p1 o1p band1 nco1p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco1p2 o1p nco1p2 sky130_fd_pr__cap_mim_m3_1 w=2 l=14
+xco1p2 o1p nco1p2 sky130_fd_pr__cap_mim_m3_1 w=2 l=12.6
 xmso1p2 nco1p2 bandb2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmko1p2 o1p band2 nco1p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco1p3 o1p nco1p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=28
+xco1p3 o1p nco1p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=24
 xmso1p3 nco1p3 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xmko1p3 o1p band3 nco1p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco1n0 o1n nco1n0 sky130_fd_pr__cap_mim_m3_1 w=2 l=3.5
+xco1n0 o1n nco1n0 sky130_fd_pr__cap_mim_m3_1 w=2 l=3.6
 xmso1n0 nco1n0 bandb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmko1n0 o1n band0 nco1n0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco1n1 o1n nco1n1 sky130_fd_pr__cap_mim_m3_1 w=2 l=7
+xco1n1 o1n nco1n1 sky130_fd_pr__cap_mim_m3_1 w=2 l=6.6
 xmso1n1 nco1n1 bandb1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmko1n1 o1n band1 nco1n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco1n2 o1n nco1n2 sky130_fd_pr__cap_mim_m3_1 w=2 l=14
+xco1n2 o1n nco1n2 sky130_fd_pr__cap_mim_m3_1 w=2 l=12.6
 xmso1n2 nco1n2 bandb2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmko1n2 o1n band2 nco1n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco1n3 o1n nco1n3 sky130_fd_pr__cap_mim_m3_1 w=2 l=28
+xco1n3 o1n nco1n3 sky130_fd_pr__cap_mim_m3_1 w=2 l=24
 xmso1n3 nco1n3 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xmko1n3 o1n band3 nco1n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -169,38 +169,38 @@ xm2s6 t2 th3 nd26 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd
 xm2k6 vdd thb3 nd26 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * stage 2 injection
-xc2i inj_n ci2 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xc2d ci2 vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc2i inj_n ci2 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xc2d ci2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xr2i ci2 vci vss sky130_fd_pr__res_high_po w=0.35 l=40
 xm2gn ci2 inj_en gi2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xm2gp ci2 inj_enb gi2 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm2hg gi2 inj_enb vinj vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2hp gi2 inj_en vinj vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2i t2 gi2 si vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=16 ad=11.6 as=11.6 pd=87.2 ps=87.2
+xm2i t2 gi2 si vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=5.8 as=5.8 pd=43.6 ps=43.6
 
 * stage 2 band capacitors
-xco2p0 o2p nco2p0 sky130_fd_pr__cap_mim_m3_1 w=2 l=3.5
+xco2p0 o2p nco2p0 sky130_fd_pr__cap_mim_m3_1 w=2 l=3.6
 xmso2p0 nco2p0 bandb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmko2p0 o2p band0 nco2p0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco2p1 o2p nco2p1 sky130_fd_pr__cap_mim_m3_1 w=2 l=7
+xco2p1 o2p nco2p1 sky130_fd_pr__cap_mim_m3_1 w=2 l=6.6
 xmso2p1 nco2p1 bandb1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmko2p1 o2p band1 nco2p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco2p2 o2p nco2p2 sky130_fd_pr__cap_mim_m3_1 w=2 l=14
+xco2p2 o2p nco2p2 sky130_fd_pr__cap_mim_m3_1 w=2 l=12.6
 xmso2p2 nco2p2 bandb2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmko2p2 o2p band2 nco2p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco2p3 o2p nco2p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=28
+xco2p3 o2p nco2p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=24
 xmso2p3 nco2p3 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xmko2p3 o2p band3 nco2p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco2n0 o2n nco2n0 sky130_fd_pr__cap_mim_m3_1 w=2 l=3.5
+xco2n0 o2n nco2n0 sky130_fd_pr__cap_mim_m3_1 w=2 l=3.6
 xmso2n0 nco2n0 bandb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmko2n0 o2n band0 nco2n0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco2n1 o2n nco2n1 sky130_fd_pr__cap_mim_m3_1 w=2 l=7
+xco2n1 o2n nco2n1 sky130_fd_pr__cap_mim_m3_1 w=2 l=6.6
 xmso2n1 nco2n1 bandb1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmko2n1 o2n band1 nco2n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco2n2 o2n nco2n2 sky130_fd_pr__cap_mim_m3_1 w=2 l=14
+xco2n2 o2n nco2n2 sky130_fd_pr__cap_mim_m3_1 w=2 l=12.6
 xmso2n2 nco2n2 bandb2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmko2n2 o2n band2 nco2n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco2n3 o2n nco2n3 sky130_fd_pr__cap_mim_m3_1 w=2 l=28
+xco2n3 o2n nco2n3 sky130_fd_pr__cap_mim_m3_1 w=2 l=24
 xmso2n3 nco2n3 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xmko2n3 o2n band3 nco2n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -209,7 +209,7 @@ xmhs gi1 inj_enb gi2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 xmhsp gi1 inj_en gi2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ p side
 
 * injection current and gate bias
-xmis si vbpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=76.8 l=1 nf=24 ad=22.27 as=22.27 pd=166.1 ps=166.1 $ injection current, 2.4 of the band reference, shared by both tails
+xmis si vbpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=20 ad=18.56 as=18.56 pd=138.3 ps=138.3 $ injection current, 2.0 of the band reference, shared by both tails
 xrra vdd vra vss sky130_fd_pr__res_high_po w=0.35 l=16.5 $ replica bias: about 0.45 V under vdd at one bias diode's current, where the pair's source sits
 xmra vinj vinj vra vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica of an injection device at about its balanced current density, so vinj follows the pair's threshold
 xmrs vinj vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one copy of the bias diode

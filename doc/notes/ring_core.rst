@@ -227,6 +227,45 @@ holds the ring's own settling. A third run repeats the clocked case with the tra
    * - ``cpu_s``
      - CPU time of the simulations
 
+End-band bench
+--------------
+
+``benches/endbands.py`` (``signoff sim signoff/beiquad.toml endbands``) holds the ring's own rows. It simulates
+the ring core as the configuration gives it, which is the extracted netlist once the layout key is set, with
+the real bias and rx, a phase buffer at mid codes on every node, the sampler's clock loads on every phase and
+a held track-and-hold switch on every node. The extraction writes one device for every finger. Fingers with
+the same nets and parameters are exactly one device of that many fingers, so the bench joins them into one
+instance with m= their count before it simulates, which cuts the device count from 451 to 193.
+
+The free runs start by ``.ic`` and measure f0 over three cycles after ten settling edges, each run's step and
+length following a run before it. At the corner's temperature they cover every band at DAC 32 and bands 0, 8
+and 15 at DAC 0 and 63; at -40 and 125 C bands 0, 8 and 15. Band 15 at DAC 32 also runs with each ring node's
+extracted wiring added once more and then with the margin load. Taking f0 as inversely proportional to the
+node's capacitance, the doubled run gives the node capacitance, C = C_wire / (f / f_doubled - 1), and the margin
+run adds 15 % of it to every node.
+
+Two injection runs at -40 and 125 C lock the ring at 1.4 GHz at DAC 63 in the band nearest 700 MHz. They give
+the headroom, the injection gates' highest voltage and, over the settled lock, the injection devices' least
+Vds - Vdsat, read from each device's own vds and vdsat.
+
+The carry run locks band 8 at the corner's temperature with the DAC lines driven through
+sky130_fd_sc_hd__buf_2. It starts at DAC 1 with the forwarded clock at twice f0 there (f0 at each code from the
+parabola through DAC 0, 32 and 63), settles for 20 ns, steps to the next code, and after 1.5 output cycles moves
+to the next odd code with the clock at twice its f0, settles for 2 cycles and steps again, through every carry
+from 1 to 2 up to 61 to 62. The figure is the largest change of the output phase from one rising edge to the
+next within 1.5 cycles after a step, and it reads nan where the phase moved by 5 degrees or more over the three
+edges before a step. The clock and the code sources are written into the netlist over continuation lines:
+ngspice drops an ``alter`` line of more than about 8000 characters without a message, and a 190 ns clock
+schedule altered in that way ran the ring out of lock.
+
+The start-up run has no ``.ic``. It starts from the operating point at band 8, DAC 32, and a charge of 30 aC
+(about a ring node's kT/C noise) is put on o1p after one period. Over the last three of 30 ns the ring must run
+within 2 % of the free run's f0 at the same codes, with at least 0.9 of its differential swing, and with stage
+2 a quarter period (90 +- 20 degrees) behind stage 1. ``make ring-startup`` (``benches/ring_startup.py``)
+does the same at every band and DAC 0, 32 and 63 over 40 ns, at the corner's temperature, -40 and 125 C, and
+asks for a steady period (0.5 %), a differential swing of 0.4 vdd and the same stage lag.
+
+
 Results
 -------
 
