@@ -16,7 +16,7 @@ from waveform import MeasureError, differential_edges, read_raw  # noqa: E402
 
 DACS = (0, 32, 63)
 TEMPS = {"cold": -40.0, "hot": 125.0}
-RUN_NS = 40.0
+RUN_NS = 25.0
 KICK_AT = 1e-9
 # the step is set for a ring 1.6 times faster than band 8 at 500 MHz and 7 % a band, which covers every corner
 # and DAC 63; each run is checked afterwards for 50 steps a cycle

@@ -31,38 +31,38 @@ xmbp3 bandb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 * dac code lines, two gates deep on every line so the switches of a carry move together
 xmdn0 dacb0 dac0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ first gate drives the dump devices and the second gate
 xmdp0 dacb0 dac0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmsn0 dsw0 dacb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second gate drives the switches, sized to their width
-xmsp0 dsw0 dacb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmsn0 dsw0 dacb0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ second gate drives the switches, sized to their width
+xmsp0 dsw0 dacb0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmdn1 dacb1 dac1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdp1 dacb1 dac1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmsn1 dsw1 dacb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsp1 dsw1 dacb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmsn1 dsw1 dacb1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmsp1 dsw1 dacb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmdn2 dacb2 dac2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdp2 dacb2 dac2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmsn2 dsw2 dacb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsp2 dsw2 dacb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmsn2 dsw2 dacb2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmsp2 dsw2 dacb2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmdn3 dacb3 dac3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdp3 dacb3 dac3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmsn3 dsw3 dacb3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmsp3 dsw3 dacb3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmsn3 dsw3 dacb3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmsp3 dsw3 dacb3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 
 * thermometer decoder: segment 1 on from code 16, segment 2 from 32, segment 3 from 48
 xmta1 dacb4 dac4 nta1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ nor of dac4 and dac5, series pmos twice the inverter's
 xmtb1 nta1 dac5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmtc1 dacb4 dac4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmtd1 dacb4 dac5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsn4 th1 dacb4 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ a segment's switches are four times bit 2's
-xmsp4 th1 dacb4 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xmsn4 th1 dacb4 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ a segment's switches are four times bit 2's
+xmsp4 th1 dacb4 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
 xmdn5 dacb5 dac5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdp5 dacb5 dac5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmsn5 th2 dacb5 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmsp5 th2 dacb5 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xmsn5 th2 dacb5 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xmsp5 th2 dacb5 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
 xmta3 thb3 dac4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nand of dac4 and dac5, series nmos twice the inverter's
 xmtb3 thb3 dac5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmtc3 thb3 dac4 nta3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmtd3 nta3 dac5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmsn6 th3 thb3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmsp6 th3 thb3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xmsn6 th3 thb3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xmsp6 th3 thb3 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
 
 * stage 1
 xm1pa o1p o2p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ lvt pull-up, narrower than the latch; strong pull-ups raise the inputs' crossing, the tails' lowest point and the locking range
@@ -77,25 +77,25 @@ xm1nd o1n o1p t1 vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.3 ad=3.77 as=3.77 pd=2
 * stage 1 tail
 xm1t t1 vtail vss vss sky130_fd_pr__nfet_01v8 w=170 l=0.5 nf=68 ad=49.3 as=49.3 pd=476.3 ps=476.3 $ 2.5 um fingers as the tail diode's, the stage's current and half the injection current
 xm1d0 nd10 vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dac lsb, about 0.5 % of f0, sized for 15 % above code 32 at band 15 hot, where f0 follows the current least
-xm1s0 t1 dsw0 nd10 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ switch in the drain keeps the segment's source on vss, its drop is about 15 mV
-xm1k0 vdd dacb0 nd10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dump, carries the segment from vdd while its switch is open, so the drain waits near the tail's level and a closing switch draws little charge from the tail; a quarter of the switch at L=0.5 sets that level, and the inverted line keeps it off while the switch is closed
+xm1s0 t1 dsw0 nd10 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ switch in the drain keeps the segment's source on vss, its drop about 10 mV at band 15, DAC 63, ss
+xm1k0 vdd dacb0 nd10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dump, carries the segment from vdd while its switch is open, so the drain waits near the tail's level and a closing switch draws little charge from the tail; an eighth of the switch at L=0.5 sets that level, and the inverted line keeps it off while the switch is closed
 xm1d1 nd11 vtail vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xm1s1 t1 dsw1 nd11 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xm1s1 t1 dsw1 nd11 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xm1k1 vdd dacb1 nd11 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm1d2 nd12 vtail vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
-xm1s2 t1 dsw2 nd12 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xm1s2 t1 dsw2 nd12 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xm1k2 vdd dacb2 nd12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm1d3 nd13 vtail vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
-xm1s3 t1 dsw3 nd13 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xm1s3 t1 dsw3 nd13 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
 xm1k3 vdd dacb3 nd13 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm1d4 nd14 vtail vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28 $ thermometer segment of 16 units, three of them in place of the binary upper bits so a carry moves at most 31 units
-xm1s4 t1 th1 nd14 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+xm1s4 t1 th1 nd14 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46
 xm1k4 vdd dacb4 nd14 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xm1d5 nd15 vtail vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28
-xm1s5 t1 th2 nd15 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+xm1s5 t1 th2 nd15 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46
 xm1k5 vdd dacb5 nd15 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xm1d6 nd16 vtail vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28
-xm1s6 t1 th3 nd16 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+xm1s6 t1 th3 nd16 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46
 xm1k6 vdd thb3 nd16 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * stage 1 injection
@@ -109,28 +109,28 @@ xm1hp gi1 inj_en vinj vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 xm1i t1 gi1 si vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=5.8 as=5.8 pd=43.6 ps=43.6 $ pmos pair from above steers its source's current between the tails, in saturation because a tail stays below the gate plus a threshold; narrow for a small gate load on the divider
 
 * stage 1 band capacitors
-xco1p0 o1p nco1p0 sky130_fd_pr__cap_mim_m3_1 w=2 l=3.6 $ unit band capacitor, 12 fF; with the current segments it sets a band ratio under 2.9, so no step passes 7.8 %. Bits 0, 1 and 2 are drawn 20, 10 and 5 % long, since the wiring and switch junctions that stay on a node with its capacitor off weigh most against the smallest capacitors
+xco1p0 o1p nco1p0 sky130_fd_pr__cap_mim_m3_1 w=2 l=3.45 $ unit band capacitor, 11.5 fF; with the current segments it sets a band ratio under 2.9, so no step passes 7.8 %. Bits 0, 1 and 2 are drawn 20, 10 and 5 % long, since the wiring and switch junctions that stay on a node with its capacitor off weigh most against the smallest capacitors
 xmso1p0 nco1p0 bandb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch to vss while the band bit is low
 xmko1p0 o1p band0 nco1p0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ties an off capacitor's bottom plate to its node, so the plate never falls below vss
-xco1p1 o1p nco1p1 sky130_fd_pr__cap_mim_m3_1 w=2 l=6.6
+xco1p1 o1p nco1p1 sky130_fd_pr__cap_mim_m3_1 w=2 l=6.35
 xmso1p1 nco1p1 bandb1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmko1p1 o1p band1 nco1p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco1p2 o1p nco1p2 sky130_fd_pr__cap_mim_m3_1 w=2 l=12.6
+xco1p2 o1p nco1p2 sky130_fd_pr__cap_mim_m3_1 w=2 l=12.1
 xmso1p2 nco1p2 bandb2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmko1p2 o1p band2 nco1p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco1p3 o1p nco1p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=24
+xco1p3 o1p nco1p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=23
 xmso1p3 nco1p3 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xmko1p3 o1p band3 nco1p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco1n0 o1n nco1n0 sky130_fd_pr__cap_mim_m3_1 w=2 l=3.6
+xco1n0 o1n nco1n0 sky130_fd_pr__cap_mim_m3_1 w=2 l=3.45
 xmso1n0 nco1n0 bandb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmko1n0 o1n band0 nco1n0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco1n1 o1n nco1n1 sky130_fd_pr__cap_mim_m3_1 w=2 l=6.6
+xco1n1 o1n nco1n1 sky130_fd_pr__cap_mim_m3_1 w=2 l=6.35
 xmso1n1 nco1n1 bandb1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmko1n1 o1n band1 nco1n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco1n2 o1n nco1n2 sky130_fd_pr__cap_mim_m3_1 w=2 l=12.6
+xco1n2 o1n nco1n2 sky130_fd_pr__cap_mim_m3_1 w=2 l=12.1
 xmso1n2 nco1n2 bandb2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmko1n2 o1n band2 nco1n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco1n3 o1n nco1n3 sky130_fd_pr__cap_mim_m3_1 w=2 l=24
+xco1n3 o1n nco1n3 sky130_fd_pr__cap_mim_m3_1 w=2 l=23
 xmso1n3 nco1n3 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xmko1n3 o1n band3 nco1n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -147,25 +147,25 @@ xm2nd o2n o2p t2 vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.3 ad=3.77 as=3.77 pd=2
 * stage 2 tail
 xm2t t2 vtail vss vss sky130_fd_pr__nfet_01v8 w=170 l=0.5 nf=68 ad=49.3 as=49.3 pd=476.3 ps=476.3
 xm2d0 nd20 vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2s0 t2 dsw0 nd20 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xm2s0 t2 dsw0 nd20 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xm2k0 vdd dacb0 nd20 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm2d1 nd21 vtail vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xm2s1 t2 dsw1 nd21 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xm2s1 t2 dsw1 nd21 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xm2k1 vdd dacb1 nd21 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm2d2 nd22 vtail vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
-xm2s2 t2 dsw2 nd22 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xm2s2 t2 dsw2 nd22 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xm2k2 vdd dacb2 nd22 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm2d3 nd23 vtail vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
-xm2s3 t2 dsw3 nd23 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xm2s3 t2 dsw3 nd23 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
 xm2k3 vdd dacb3 nd23 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm2d4 nd24 vtail vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28
-xm2s4 t2 th1 nd24 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+xm2s4 t2 th1 nd24 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46
 xm2k4 vdd dacb4 nd24 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xm2d5 nd25 vtail vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28
-xm2s5 t2 th2 nd25 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+xm2s5 t2 th2 nd25 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46
 xm2k5 vdd dacb5 nd25 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xm2d6 nd26 vtail vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28
-xm2s6 t2 th3 nd26 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.949 as=1.949 pd=14.02 ps=14.02
+xm2s6 t2 th3 nd26 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.898 as=3.898 pd=27.46 ps=27.46
 xm2k6 vdd thb3 nd26 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * stage 2 injection
@@ -179,28 +179,28 @@ xm2hp gi2 inj_en vinj vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 xm2i t2 gi2 si vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=5.8 as=5.8 pd=43.6 ps=43.6
 
 * stage 2 band capacitors
-xco2p0 o2p nco2p0 sky130_fd_pr__cap_mim_m3_1 w=2 l=3.6
+xco2p0 o2p nco2p0 sky130_fd_pr__cap_mim_m3_1 w=2 l=3.45
 xmso2p0 nco2p0 bandb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmko2p0 o2p band0 nco2p0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco2p1 o2p nco2p1 sky130_fd_pr__cap_mim_m3_1 w=2 l=6.6
+xco2p1 o2p nco2p1 sky130_fd_pr__cap_mim_m3_1 w=2 l=6.35
 xmso2p1 nco2p1 bandb1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmko2p1 o2p band1 nco2p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco2p2 o2p nco2p2 sky130_fd_pr__cap_mim_m3_1 w=2 l=12.6
+xco2p2 o2p nco2p2 sky130_fd_pr__cap_mim_m3_1 w=2 l=12.1
 xmso2p2 nco2p2 bandb2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmko2p2 o2p band2 nco2p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco2p3 o2p nco2p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=24
+xco2p3 o2p nco2p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=23
 xmso2p3 nco2p3 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xmko2p3 o2p band3 nco2p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco2n0 o2n nco2n0 sky130_fd_pr__cap_mim_m3_1 w=2 l=3.6
+xco2n0 o2n nco2n0 sky130_fd_pr__cap_mim_m3_1 w=2 l=3.45
 xmso2n0 nco2n0 bandb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmko2n0 o2n band0 nco2n0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco2n1 o2n nco2n1 sky130_fd_pr__cap_mim_m3_1 w=2 l=6.6
+xco2n1 o2n nco2n1 sky130_fd_pr__cap_mim_m3_1 w=2 l=6.35
 xmso2n1 nco2n1 bandb1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmko2n1 o2n band1 nco2n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco2n2 o2n nco2n2 sky130_fd_pr__cap_mim_m3_1 w=2 l=12.6
+xco2n2 o2n nco2n2 sky130_fd_pr__cap_mim_m3_1 w=2 l=12.1
 xmso2n2 nco2n2 bandb2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xmko2n2 o2n band2 nco2n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xco2n3 o2n nco2n3 sky130_fd_pr__cap_mim_m3_1 w=2 l=24
+xco2n3 o2n nco2n3 sky130_fd_pr__cap_mim_m3_1 w=2 l=23
 xmso2n3 nco2n3 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xmko2n3 o2n band3 nco2n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -210,11 +210,11 @@ xmhsp gi1 inj_en gi2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=1
 
 * injection current and gate bias
 xmis si vbpr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=20 ad=18.56 as=18.56 pd=138.3 ps=138.3 $ injection current, 2.0 of the band reference, shared by both tails
-xrra vdd vra vss sky130_fd_pr__res_high_po w=0.35 l=16.5 $ replica bias: about 0.45 V under vdd at one bias diode's current, where the pair's source sits
+xrra vdd vra vss sky130_fd_pr__res_high_po w=0.35 l=15.5 $ replica bias: about 0.42 V under vdd at one bias diode's current, where the pair's source sits
 xmra vinj vinj vra vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica of an injection device at about its balanced current density, so vinj follows the pair's threshold
 xmrs vinj vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one copy of the bias diode
 xcvi vinj vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, quiet gate bias
-xrrc vdd vrc vss sky130_fd_pr__res_high_po w=0.35 l=16.5 $ vci, the level of vinj from a replica of its own
+xrrc vdd vrc vss sky130_fd_pr__res_high_po w=0.35 l=15.5 $ vci, the level of vinj from a replica of its own
 xmrc vci vci vrc vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmcs vci vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcvc vci vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, quiet coupling bias
