@@ -18,16 +18,16 @@ so the inputs cross high and the tail stays above 0.3 V at ss. The same pull-ups
 current more closely, which widens the DAC's reach and the locking range.
 
 The band code does what the specification's band does: it switches load capacitance and tail current
-together. Each ring node carries binary MIM capacitors of 1, 2, 4 and 8 units (unit 2 x 2.5 um, 10 fF), in
-while their bit is low, and the band reference current grows with the code. Capacitance alone gave steps from
-4 % at band 0 to 11 % at band 15; current alone gives its largest steps at band 0. Together the steps lie
-between 6.3 and 6.8 % at tt and reach 7.1 % at ss_hot.
+together. Each ring node carries MIM capacitors of 1, 2, 4 and 8 units (unit about 11.5 fF, 2 um wide, bits
+0, 1 and 2 drawn 20, 10 and 5 % longer than binary), in while their bit is low, and the band reference current
+grows with the code. Capacitance alone gave steps from 4 % at band 0 to 11 % at band 15; current alone gives
+its largest steps at band 0. Together the steps on the extracted ring lie between 5.7 and 7.6 % at ss_hot.
 
 With binary segments, f0 is not exponential in the band code. If current and capacitance each change by a
 factor r from band 0 to band 15, the end steps are about a(1 + 1/r) in logarithm, with a = (r - 1)/15, while
 the middle steps are smaller. No step stays under 7.8 % once the band ratio, r squared, passes about 2.93,
 even with the two balanced, and weights other than binary gain only about 0.1 %. The band ratio is therefore held
-at 2.7 at ss_hot, where it is largest (2.6 at tt and 2.4 at ff_cold).
+under 2.9 at ss_hot, where it is largest (2.57 on the extracted ring, 2.45 at tt and 2.32 at ff_cold).
 
 An off capacitor's bottom plate is tied to its own ring node by a small NMOS gated by the band bit. The plate
 then follows the node from about 0.4 to 1.8 V and no switch junction is forward-biased. Left floating, the
@@ -37,11 +37,11 @@ The reference is built once. Four copies of the bias diode (W=4, L=1) and four n
 carry the band-0 current, and the band code adds 1, 2, 4 and 8 narrow fingers of W=1.2 through drain switches.
 The narrow fingers' current rises about 20 % from -40 to 125 C at tt, against 4 % for the wide copies, so the
 faster bands, whose f0 falls most with temperature at fixed current, gain the most current when hot. An lvt
-PMOS diode (W=32, L=1) takes the sum and a copy of 0.45 of it feeds the tail diode, two tail fingers (W=20,
-L=0.5, nf=2). The plain PMOS diode needed 1.33 V at ss and -40 C and left the reference fingers in triode,
-with 27 % less current than hot. vtail drives about 2 pF of gates, and with a one-finger diode it settled over
-20 to 40 ns after a start or a code step. With two fingers and twice the current the ring settles within 10
-cycles at every band.
+PMOS diode (W=32, L=1) takes the sum and a copy of 0.5 of it feeds the tail diode (W=20, L=0.5 in eight
+fingers of 2.5 um, the width of the tails' fingers). The plain PMOS diode needed 1.33 V at ss and -40 C and left
+the reference fingers in triode, with 27 % less current than hot. vtail drives about 2 pF of gates, and with a
+diode of a quarter of the present width it settled over 20 to 40 ns after a start or a code step; the ring now
+settles within 10 cycles at nearly every band.
 
 Every NMOS current source is a copy of the tail diode with its gate on vtail and its source on vss, and none
 is cascoded. Each tail has 17 fingers, which carry the stage's current and half the injection current, and
@@ -262,16 +262,101 @@ The start-up run has no ``.ic``. It starts from the operating point at band 8, D
 (about a ring node's kT/C noise) is put on o1p after one period. Over the last three of 30 ns the ring must run
 within 2 % of the free run's f0 at the same codes, with at least 0.9 of its differential swing, and with stage
 2 a quarter period (90 +- 20 degrees) behind stage 1. ``make ring-startup`` (``benches/ring_startup.py``)
-does the same at every band and DAC 0, 32 and 63 over 40 ns, at the corner's temperature, -40 and 125 C, and
+does the same at every band and DAC 0, 32 and 63 over 25 ns, at the corner's temperature, -40 and 125 C, and
 asks for a steady period (0.5 %), a differential swing of 0.4 vdd and the same stage lag.
 
 
 Results
 -------
 
-The end-band bench (``signoff sim signoff/beiquad.toml endbands``, schematic) holds the rows of the ring at
-each corner. Attempt 1 is the second whole CI run, on the ring before this one. Attempt 2 is the present ring,
-one ``signoff sim`` run a corner.
+The figures below are from the end-band bench on the extracted ring, netlist and layout script of commit
+16367b9, one ``signoff sim signoff/beiquad.toml endbands`` run a corner (attempt 3, the first on the drawn
+ring). A dash marks a figure that reads nan, with its reason in the row's pending entry.
+
+.. list-table:: End-band rows (extracted), tt / ss_hot / ff_cold
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Attempt 3
+   * - endband_high, band 15 at DAC 32, slowest temperature (MHz)
+     - at least 700
+     - 847.3 / 725.0 / 1001.2
+   * - endband_low, band 0 at DAC 32, fastest temperature (MHz)
+     - at most 500
+     - 357.1 / 281.7 / 460.4
+   * - endband_margin, band 15 with each node's capacitance raised by 15 %, judged at ss_hot (MHz)
+     - at least 700
+     - 737.1 / 630.6 / 871.0
+   * - ring_drift (%)
+     - at most 6
+     - 4.19 / 2.58 / 6.18
+   * - band_step (%)
+     - at most 7.8
+     - 6.86 / 7.62 / 6.42
+   * - dac_reach_up / dac_reach_down (%)
+     - at least 14.5
+     - 15.54 / 16.33 / 14.68 and 18.10 / 18.97 / 17.08
+   * - ring_headroom, judged at ss_hot (V)
+     - at least 0.3
+     - \- / \- / 0.331 (free run at band 15, DAC 63: 0.305 and 0.366 V at tt, 0.284 and 0.306 V at ss_hot, -40 and 125 C)
+   * - injection_gate_swing, judged at ff_cold (V)
+     - at most 1.89
+     - 1.173 / 0.968 / 1.305
+   * - injection_saturation (V)
+     - at least 0
+     - \- / \- / 0.226 (locked runs 0.218 and 0.503 V at tt, 0.190 and 0.397 V at ss_hot)
+   * - dac_step_phase (degrees)
+     - at most 2.5
+     - \- / \- / \- (largest carry 16.7 / 13.6 / 15.8)
+   * - ring_f0_max (MHz)
+     - at most 1400
+     - 1052.0 / 881.6 / 1257.4
+   * - ring_startup
+     - 1
+     - 1 / 1 / 1
+   * - CPU of the bench (s, shared machine)
+     -
+     - 442 / 395 / 407
+
+The node capacitance at band 15 taken from the doubled-wiring run is 232, 242 and 227 fF at tt, ss_hot and
+ff_cold (corner's temperature). Band 8's DAC gain, the mean f0 change a code from DAC 0 to 63 over f0 at DAC
+32, is 0.663 % at tt, 0.644 % at ss_hot and 0.687 % at ff_cold (extracted), the figure the logic's nominal
+DAC gain is taken from. The ring starts from its operating point at every corner and temperature and ends
+within 0.1 % of its free-running f0.
+
+.. list-table:: f0 at DAC 32 and the corner's temperature, schematic (no wiring) against extracted (MHz)
+   :header-rows: 1
+
+   * - Band
+     - tt
+     - ss_hot
+     - ff_cold
+   * - 0
+     - 406.5 / 355.5 (0.87)
+     - 321.3 / 281.7 (0.88)
+     - 527.1 / 460.4 (0.87)
+   * - 8
+     - 687.6 / 574.8 (0.84)
+     - 560.0 / 467.8 (0.84)
+     - 867.7 / 727.2 (0.84)
+   * - 15
+     - 1146.2 / 871.8 (0.76)
+     - 950.5 / 725.0 (0.76)
+     - 1395.3 / 1067.1 (0.76)
+
+The schematic runs are scratch runs of the bench's free-running deck on spice/ring_core.sp of the same commit,
+which carries no wire load since the block is drawn. Band 15, whose own capacitance is smallest, loses most
+to the 59 to 62 fF of extracted wiring on each ring node.
+
+On the schematic, before the drawing (ring core of commit 7a8f9f5, wire loads of 13 fF a node), the same
+bench gave at ss_hot every row met (injection margin 0.242 V, largest carry 0.60 degrees, f0_max 983.9 MHz,
+start-up 1, 173 s of CPU); at ff_cold ring_drift 6.03 %, dac_reach_up 13.81 % and the first start-up verdict
+(see below) missed, with the largest carry 1.03 degrees and f0_max 1344.7 MHz; at tt the largest carry read
+1.33 degrees.
+
+Earlier attempts on the schematic (attempt 1 the second whole CI run, attempt 2 the ring before the present
+injection pair and DAC, one ``signoff sim`` run a corner):
 
 .. list-table:: End-band rows (schematic), tt / ss_hot / ff_cold
    :header-rows: 1
@@ -611,6 +696,56 @@ open drains sit at 0.46 to 0.71 V against the tail's mean of 0.59 V.
 One code moves the settled phase by 1.2 to 2.8 degrees, and every step has settled 15 ns after it. Each run
 cost about 55 s of CPU. The end-band rows hold at all three corners with the dump devices, and the reach above
 code 32 is unchanged.
+
+The first injection pair (NMOS lvt, from each tail to a shared source) worked in triode: at tt its Vds swung
+from -0.099 to 0.442 V against a Vdsat of 0.195 V, so it conducted from tail 2 into tail 1 for 17 % of the
+cycle and the tails' own waveform set the injection (design review case 48). The tails dip to about 0.3 V
+and the shared source needed 0.3 V of headroom below them, so no NMOS pair fits under the tails. The pair is
+now PMOS, from a source at vdd into the tails. With its gates on a fixed divider at 0.44 vdd it was in
+saturation at band 8 (0.13 to 0.15 V of margin) but not at ff, 125 C, 1.4 GHz (-0.059 V), where the threshold
+is lowest and the tails highest, while at ss, -40 C its source kept only 0.233 V. The replica bias removes the
+threshold from both: the margin became 0.13 V at ff, 125 C and the source headroom 0.34 V at ss, -40 C
+(schematic scratch runs).
+
+A pair carrying 0.9 of the band reference held lock at band 8, tt, neither 5 % above nor 5 % below twice f0
+(schematic scratch runs). At 1.8 of the reference the ring held lock from 9 % below to 7 % above.
+
+Binary DAC segments switched all 63 units at the carry from 31 to 32 and moved the output phase by 3.6 degrees
+at tt and 5.2 at ss_hot within a cycle (design review case 49). With three thermometer segments a carry moves
+at most 31 units, and on the schematic the largest carry step read 1.33, 0.60 and 1.03 degrees at tt, ss_hot
+and ff_cold (end-band bench, ring core of commit 7a8f9f5, the ss_hot and ff_cold figures with 2 and 1.5
+cycles of settling and observation).
+
+Once extracted, the ring's f0 at fixed codes fell 9.8 to 12 % from -40 to 125 C at tt, against about 5 % on
+the schematic. The drawing had split the tail diode into fingers of 2.5 um, the height of its row, while the
+tails kept 10 um fingers, and the narrow diode's threshold moves with temperature against the tails'. Tail
+diode and tails now both have 2.5 um fingers in the netlist, and the drift at tt came back to 4.25 %.
+
+The extraction writes one device for every finger, 451 against 191 instances, and the end-band bench cost 2.7
+times its schematic CPU. Identical parallel fingers are joined by m= in the bench, which is exact, and the
+count falls to 193.
+
+The carry run's forwarded clock was first set by ``alter @vsp[pwl]``. ngspice drops a control line of more
+than about 8000 characters without a message, so the 190 ns schedule left a clock of random periods and the
+ring never locked. The clock and the code sources are now written into the netlist over continuation lines.
+
+The start-up verdict first asked for a differential swing of 0.6 vdd. At ff, 125 C the ring swings 1.115 V
+(0.59 vdd) when started by ``.ic`` as well, so the verdict now compares the run from rest with the free run at
+the same codes and temperature.
+
+With band capacitors of 14 fF on the extracted ring the band steps alternated between 5.3 and 9.3 % at
+ss_hot, the steps that carry into bit 2 or 3 the largest. The wiring and switch junctions of an off capacitor
+stay on its node, and they weigh most against the smallest capacitors. Bits 0, 1 and 2 are drawn 20, 10 and
+5 % longer than binary.
+
+Raising the reference into the tails to 0.6 brought band 15 at ss_hot to 789 MHz but the lowest current
+source drain to 0.230 V. At 0.5 of the reference band 15 reads 717 MHz and the lowest drain 0.285 V, the
+DAC segment drains of stage 2 about 22 mV under their tail, so the DAC switches were made twice as wide.
+
+On the extracted ring the injection gates swung only 0.15 to 0.19 V peak to peak at ss_hot, against 0.45 V on
+the schematic: gi1 carries 85 fF of wiring and gi2 59 fF, and the coupling nodes 68 and 42 fF, so the
+divider's own capacitor was nearly redundant. At 1.4 GHz the ring then lost lock at ss, -40 C. The coupling
+capacitor is now 60 fF, the divider capacitor 8 fF and the pair 32 um, for a smaller gate load.
 
 Layout
 ------
