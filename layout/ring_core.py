@@ -150,6 +150,21 @@ class Drawing:
         return problems
 
 
+class Mirror:
+    """a drawing that flips every shape left to right about a vertical line"""
+
+    def __init__(self, drawing, centre):
+        self.drawing = drawing
+        self.centre = centre
+
+    def box(self, layer, x1, y1, x2, y2, net=None):
+        self.drawing.box(layer, 2 * self.centre - x2, y1, 2 * self.centre - x1, y2, net)
+
+    def cut_array(self, layer, size, space, x1, y1, x2, y2, margin_x, margin_y):
+        self.drawing.cut_array(layer, size, space, 2 * self.centre - x2, y1, 2 * self.centre - x1, y2,
+                               margin_x, margin_y)
+
+
 class Terminal:
     """a wire end that rises (or falls) from a device to its net's track in a channel"""
 
@@ -319,6 +334,14 @@ class Resistor:
 KINDS = {"mos": Mos, "mim": Mim, "res": Resistor}
 
 
+def twin_of(net):
+    """The other stage's copy of a stage's own net (t1 and t2, gi1 and gi2, nd14 and nd24), or the net itself."""
+    match = re.fullmatch(r"(t|gi|ci|nd)([12])(\d?)", net)
+    if not match:
+        return net
+    return match.group(1) + ("2" if match.group(2) == "1" else "1") + match.group(3)
+
+
 # floorplan
 
 class Row:
@@ -416,7 +439,6 @@ def main():
 
     # ring nodes and tails on trunks of their own beside the stages, the rest on trunks at the block's sides
     hand_trunks = {}
-    right_side = {"gi2", "ci2", "t2"}
     for index, net in enumerate(("o1p", "o1n", "o2n", "o2p")):
         hand_trunks[net] = [(-1.5 + index) * RING_TRUNK_PITCH]
 
@@ -456,10 +478,15 @@ def main():
         for net in wanted:
             if net not in nets:
                 nets.append(net)
-    # ring nodes on the tracks nearest their devices, a track apart; the stage p channel takes them in the
-    # opposite order, so no node always climbs the furthest to its track
+    # a stage's nets next to their twins; ring nodes on the tracks nearest their devices, a track apart, and
+    # the stage p channel takes them in the opposite order, so no node always climbs the furthest to its track
     ring = ["o1p", "o1n", "o2n", "o2p"]
     for channel in channels:
+        paired = []
+        for net in channel["nets"]:
+            if net not in paired:
+                paired += [net] + [twin for twin in [twin_of(net)] if twin != net and twin in channel["nets"]]
+        channel["nets"] = paired
         order = ring[::-1] if any(row.name == "stage p" for row in channel["rows"]) else ring
         channel["nets"].sort(key=lambda n: (n not in ring, order.index(n) if n in ring else 0))
         channel["offsets"] = {}
@@ -500,10 +527,17 @@ def main():
                 x += row.gaps.get(name, DEVICE_GAP)
             first = False
             shape = shapes[name]
+
+            # devices right of the centre line are drawn flipped, so the two halves of a row mirror each other
+            centre = x + shape.width / 2
+            target = Mirror(drawing, centre) if centre > 0 else drawing
             if row.facing == "down":
-                terminals = shape.draw(drawing, x, row_y[row.name], down=True)
+                terminals = shape.draw(target, x, row_y[row.name], down=True)
             else:
-                terminals = shape.draw(drawing, x, row_y[row.name])
+                terminals = shape.draw(target, x, row_y[row.name])
+            if centre > 0:
+                for terminal in terminals:
+                    terminal.x = 2 * centre - terminal.x
             x += shape.width
             for terminal in terminals:
                 ty = track_y(channel, terminal.net)
@@ -537,22 +571,31 @@ def main():
     for channel in channels:
         for net in channel["nets"]:
             spans.setdefault(net, []).append(channel)
+    # a stage's own nets and their twins in the other stage on trunks mirrored next to the rails, the rest
+    # shared between the sides, so the channels are as crowded on either side
     trunk_x = dict(hand_trunks)
     left = -half - 1.0
     right = half + 1.0
-    for net in sorted(spans, key=lambda n: (n not in ("vss", "vdd"), n)):
-        if net in trunk_x or (len(spans[net]) < 2 and net not in ports):
-            continue
-        if net in ("vss", "vdd"):
+    needed = [net for net in spans if net not in trunk_x and (len(spans[net]) > 1 or net in ports)]
+    twins = sorted((net, twin) for net in needed for twin in [twin_of(net)] if twin in needed and twin != net
+                   and net < twin)
+    for net in ("vss", "vdd"):
+        if net in needed:
             trunk_x[net] = [left, right]
             left -= TRUNK_PITCH + 0.6
             right += TRUNK_PITCH + 0.6
-        elif net in right_side or net.startswith("nd2"):
-            trunk_x[net] = [right]
-            right += TRUNK_PITCH
-        else:
+    for first, second in twins:
+        trunk_x[first] = [left]
+        trunk_x[second] = [right]
+        left -= TRUNK_PITCH
+        right += TRUNK_PITCH
+    for index, net in enumerate(sorted(net for net in needed if net not in trunk_x)):
+        if index % 2 == 0:
             trunk_x[net] = [left]
             left -= TRUNK_PITCH
+        else:
+            trunk_x[net] = [right]
+            right += TRUNK_PITCH
 
     labels = {}
     # the first stage's bank lies nearer the stages, so its trunks run on past it to the second's and every
