@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 
 MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all deps cosim model layout layout-plot model-bench test logic loop loop-open loop-behavioural blocks $(BLOCKS) $(ROWS) signoff plots clean
+.PHONY: all deps cosim model layout extracted layout-plot model-bench test logic loop loop-open loop-behavioural blocks $(BLOCKS) $(ROWS) signoff plots clean
 
 all: cosim test
 
@@ -33,6 +33,14 @@ build/layout/ring_core.gds: layout/ring_core.py spice/ring_core.sp
 
 layout: build/layout/ring_core.gds
 
+# the extracted ring with its fingers merged, the netlist every bench simulates
+build/merged/ring_core.spice: build/layout/ring_core.gds layout/merge_fingers.py
+	signoff extract signoff/ring_core.toml ring_core -D merged=
+	@mkdir -p build/merged
+	python3 layout/merge_fingers.py build/extracted/ring_core.spice $@
+
+extracted: build/merged/ring_core.spice
+
 layout-plot: layout
 	$(PYTHON_EXE) doc/plots/draw_layout.py
 
@@ -47,21 +55,21 @@ logic:
 	python3 benches/logic.py --check
 
 # the loop at one corner: closed on transistors at tt, the settling run and reference cycles elsewhere
-loop: deps cosim model layout
+loop: deps cosim model extracted
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # band, centre and sampler phase index only, without the closed loop
-loop-open: deps layout
+loop-open: deps extracted
 	BEIQUAD_LOOP_OPEN_ONLY=1 signoff sim $(CONFIG) loop --corner $(CORNER)
 
 loop-behavioural: cosim
 	ngspice -b benches/loop_behavioural.sp
 
-$(ROWS): layout
+$(ROWS): extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the model bench: block runs at the corner, the fit, then the model's start-up, tracking and ramps
-model-bench: deps cosim model layout
+model-bench: deps cosim model extracted
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # block benches that feed no row
@@ -70,7 +78,7 @@ $(BLOCKS):
 
 blocks: $(BLOCKS)
 
-signoff: deps cosim model layout
+signoff: deps cosim model extracted
 	signoff run $(CONFIG)
 
 plots: deps
