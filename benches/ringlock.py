@@ -22,10 +22,11 @@ STEPS_PER_CYCLE = 50
 CLOCK_EDGE = 60e-12
 # the receiver's output buffer ends in an inverter of nfet 1.8 um and pfet 4 um, about this on resistance
 SOURCE_OHMS = 1200
-# the free-running run settles the bias. The first locked run starts from its last point at zero detuning,
-# where the ring pulls in fastest; every later run starts from the last point of the highest locked run so
-# far, which ends on a rising edge of its clock, so the ring holds its lock through a static step of the clock
-# and needs only a few output cycles to settle at the new clock.
+# the free-running run settles the bias. The first locked run starts from its last point near zero detuning,
+# where the ring pulls in fastest (at tt the pmos injection pair's ring took 60 ns from 56 degrees), and goes on
+# from its own end once if it has not settled; every later run starts from the last point of the highest locked
+# run so far, which ends on a rising edge of its clock, so the ring holds its lock through a static step of the
+# clock and needs only a few output cycles to settle at the new clock.
 FREE_NS = 24.0
 FREE_STEP_PS = 15.0
 FIRST_NS = 50.0
@@ -35,13 +36,16 @@ SETTLE_CYCLES = 6
 # 3 MHz of output detuning, so 12 cycles see an overshoot of one resolution step.
 JUDGED_CYCLES = 12
 SPREAD_DEG = 4.0
-# the upper lock edge lay 1.9 to 3.1 % above twice f0 on the first drawn ring, so the bracket spans 5 %; an
-# end on the wrong side moves out, and bisection closes the bracket to 0.35 % of the clock
+# the upper lock edge lay 1.9 to 3.1 % above twice f0 with the first ring's nmos injection pair; with the pmos
+# pair it lay 0.3 % above twice f0 at tt and the lower edge 0.85 % below, so the bracket starts at twice f0
+# and 3 % above it. A low end that does not lock steps down by 0.4 %, a high end that locks moves up by 3 %,
+# and bisection closes the bracket to 0.4 % of the clock.
 LOW_DETUNING = 0.0
-HIGH_DETUNING = 0.05
-WIDEN = 1.05
-WIDEN_MAX = 3
-RESOLUTION = 0.0035
+HIGH_DETUNING = 0.03
+STEP_DOWN = 1.004
+STEP_UP = 1.03
+STEPS_MAX = 3
+RESOLUTION = 0.004
 RESOLUTION_HZ = 4e6
 
 TOP = """
@@ -136,21 +140,21 @@ def locked(output_edges, input_edges, cycles=JUDGED_CYCLES, spread=SPREAD_DEG):
     return cycle_slips(last) == 0 and float(np.ptp(last)) < spread
 
 
-def bracket(is_locked, low, high, resolution=RESOLUTION_HZ, widen=WIDEN, tries=WIDEN_MAX):
-    """Highest locked clock above low, by bisection, as (highest locked, lowest unlocked). An end on the
-    wrong side moves out by widen, at most tries times."""
+def bracket(is_locked, low, high, resolution=RESOLUTION_HZ, down=STEP_DOWN, up=STEP_UP, tries=STEPS_MAX):
+    """Highest locked clock above low, by bisection, as (highest locked, lowest unlocked). A low end that does
+    not lock moves down by the factor down, a high end that locks up by the factor up, at most tries times."""
     for _ in range(tries):
         if is_locked(low):
             break
-        low, high = low / widen, low
+        low, high = low / down, low
     else:
-        raise BenchError(f"the ring does not lock down to {low / 1e6:.1f} MHz")
+        raise BenchError(f"the ring does not lock down to {low * down / 1e6:.1f} MHz")
     for _ in range(tries):
         if not is_locked(high):
             break
-        low, high = high, high * widen
+        low, high = high, high * up
     else:
-        raise BenchError(f"the ring still locks at {high / 1e6:.1f} MHz")
+        raise BenchError(f"the ring still locks at {high / up / 1e6:.1f} MHz")
     while high - low > resolution:
         middle = (low + high) / 2
         if is_locked(middle):
@@ -205,30 +209,43 @@ def main():
 
     runs = {}
     held = {}
+    simulated = []
 
-    def is_locked(fin):
-        name = f"fin_{fin / 1e6:.1f}"
+    def simulate(fin, origin, first, name):
+        simulated.append(name)
         step = math.floor(1e13 / (STEPS_PER_CYCLE * fin)) / 10
-        stop_ns = run_stop_ns(fin, not held)
         folder = work / name
-        origin = held.get(max(held)) if held else start
-        ngspice(deck(header, cells, bias, wire, vdd, fin, True, stop_ns, step, origin, band, dac), folder, "deck")
+        ngspice(deck(header, cells, bias, wire, vdd, fin, True, run_stop_ns(fin, first), step, origin, band, dac),
+                folder, "deck")
         raw = read_raw(folder / "run.raw")
         out = differential_edges(raw.time, raw.find("o1p"), raw.find("o1n"))
         clock = crossings(raw.time, raw.find("cp"), vdd / 2)
-        runs[fin] = locked(out, clock)
-        if runs[fin]:
-            held[fin] = last_point(raw)
+        result = locked(out, clock), last_point(raw)
         (folder / "run.raw").unlink()
-        print(f"ringlock bench: {fin / 1e6:.1f} MHz {'locked' if runs[fin] else 'not locked'} "
-              f"from {'the free-running ring' if origin is start else 'lock'}", file=sys.stderr)
+        return result
+
+    def is_locked(fin):
+        name = f"fin_{fin / 1e6:.1f}"
+        if held:
+            runs[fin], end = simulate(fin, held[max(held)], False, name)
+            origin = "lock"
+        else:
+            runs[fin], end = simulate(fin, start, True, name)
+            origin = "the free-running ring"
+            if not runs[fin]:
+                runs[fin], end = simulate(fin, end, True, name + "_on")
+                origin += ", pulled in over two runs"
+        if runs[fin]:
+            held[fin] = end
+        print(f"ringlock bench: {fin / 1e6:.1f} MHz {'locked' if runs[fin] else 'not locked'} from {origin}",
+              file=sys.stderr)
         return runs[fin]
 
     low, high = bracket(is_locked, 2 * f0 * (1 + LOW_DETUNING), 2 * f0 * (1 + HIGH_DETUNING),
                         resolution=RESOLUTION * 2 * f0)
     print(f"fin_high_mhz = {low / 1e6:.1f}")
     print(f"fin_unlocked_mhz = {high / 1e6:.1f}")
-    print(f"locked_runs = {len(runs)}")
+    print(f"locked_runs = {len(simulated)}")
     print(f"{kind} = 1")
     print(f"cpu_s = {time.process_time() - started + cpu_seconds():.0f}")
 

@@ -63,8 +63,15 @@ def test_bracket_finds_a_known_edge():
 
 def test_bracket_widens_either_end():
     for edge, low, high in ((1700e6, 1400e6, 1600e6), (1350e6, 1400e6, 1600e6)):
-        found, above = ringlock.bracket(lambda fin: fin <= edge, low, high)
+        found, above = ringlock.bracket(lambda fin: fin <= edge, low, high, down=1.06, up=1.06)
         assert found <= edge < above
+    # the bench's own steps: 0.4 % down to an edge just below the start, 3 % up past one above the end
+    found, above = ringlock.bracket(lambda fin: fin <= 1395e6, 1400e6, 1450e6)
+    assert found <= 1395e6 < above
+    found, above = ringlock.bracket(lambda fin: fin <= 1480e6, 1400e6, 1450e6)
+    assert found <= 1480e6 < above
+    with pytest.raises(ringlock.BenchError):
+        ringlock.bracket(lambda fin: fin <= 1370e6, 1400e6, 1450e6)
 
 
 def test_bracket_fails_when_nothing_locks_or_everything_does():

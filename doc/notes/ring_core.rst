@@ -570,52 +570,87 @@ channel of metal2 tracks, one a net. Source, drain and gate contacts rise in met
 net that spans channels or is a port runs on a vertical metal3 trunk. A device left unplaced, a body on another
 rail than its row's, or two nets' wires too close stop the script with an error.
 
-From the bottom, the rows are the DAC's current sources, its switches and dump devices, the tails with both
-injection devices and their shared source, the stage NMOS, the stage PMOS, the band switches, the band
-capacitors, the injection gate switches, the bias resistors, the band reference, the code inverters and the
-decoupling and coupling capacitors. Stage 2 mirrors stage 1 about the vertical centre line in every row, and
-the two injection devices flank their common current source. The four ring nodes share one set of trunks on
-the centre line, of equal length, and reach the band capacitors of their own stage through the gap between
-the two banks.
+From the bottom, the rows are the DAC's thermometer segments, its binary sources, its switches and dump
+devices, the tails, the pmos injection pair with its shared source between the two devices, the stage NMOS, the
+stage PMOS, the first stage's band switches and capacitors, the second stage's band switches and capacitors,
+the injection gate switches with the replica bias, the bias resistors, the band reference, the code lines' two
+gates and the thermometer decoder, and the coupling and decoupling capacitors. Every row is mirrored about the
+vertical centre line, and devices right of it are drawn flipped, so the two halves are alike to the contact.
+
+The stage rows hold both stages, ordered 2c 1c 1a 2b 2a 1b 2d 1d (the latch devices at the ends, the input
+pairs common-centroid between them). Each ring node is then the drain of two devices and the gate of two
+others spread over the whole row, so its track spans the row like the other three. The four ring nodes run on
+metal3 trunks on the centre line, 1.6 um apart, and take the tracks nearest their devices, a track apart, in
+opposite orders in the NMOS and PMOS channels. Each stage's band bank sits in a row of its own, one node either
+side of the trunks, so every node reaches its capacitors over half a bank. The first stage's trunks run on to
+the second stage's bank, so all four carry the same length of metal3. The nets of one stage (t1, gi1, ci1,
+nd1x) lie on tracks next to their twins in the other stage and on trunks mirrored next to the rails.
 
 The plot doc/plots/ring_core_layout.png is generated from the script's own GDS by doc/plots/draw_layout.py
 (``make layout-plot``).
 
-The block measures 150.1 x 229.3 um (34411 um2) with 163 devices. Magic and the PDK's KLayout deck report no
-DRC error. LVS with netgen matches once the schematic's estimated wire loads are removed: they are ideal
-capacitors, which LVS refuses, and they go from spice/ring_core.sp now that the block is drawn. Until then the
-lvs check of the analog configuration fails.
+The block measures 160.9 x 309.9 um (49864 um2) with 191 devices. Magic and the PDK's KLayout deck report no
+DRC error, netgen matches the layout to spice/ring_core.sp, and the layout fault (injection gates drawn
+crossed) fails LVS (``signoff run signoff/ring_core.toml``, commit 5d61dec).
+
+Magic extracts every finger as a device of its own, 396 MOSFETs against the schematic's 164, and the benches'
+CPU follows the transistor count: the end-band bench took 294 s at tt on Magic's netlist against 109 s on the
+schematic. ``make extracted`` therefore writes Magic's netlist (``signoff extract`` with ``-D merged=``) with
+the fingers of each device merged back into one device with nf and the summed junctions
+(layout/merge_fingers.py), and both configurations simulate that netlist through their extracted keys.
+signoff's pex check compares it with its own extraction. A 60 ns free run of the ring at tt gave f0 997.2 MHz on
+the merged netlist against 996.8 MHz on Magic's, in 9.3 s of CPU against 26.0.
 
 Failures met while drawing:
 
 * rpm narrower than 1.27 um with one window a resistor segment, so one window covers all segments of a resistor.
 * MIM bottom plates closer than 1.2 um to other metal3 (capm.2b, capm.11), so the top plate's metal3 island
-  sits 1.4 um from its plate, and the ring trunks pass in a 7 um gap between the banks.
+  sits 1.4 um from its plate, and the ring trunks pass in a 9 um gap between the two halves of a bank (7 um
+  left a trunk 1.1 um from a plate once the trunks were spread to 1.6 um).
 * li1 and metal1 enclosing contacts by less than 0.08 and 0.06 um at column ends, so the columns are extended
   past their end contacts.
+* Metal4 narrower than 0.3 um (met4.1) where the top plate's strap met a plate whose metal4 had been moved
+  0.5 um inside, because the two overlapped by 0.05 um, so the strap starts 0.9 um inside the plate's edge.
+* t1 and t2 read 112 and 126 fF and ci1 and ci2 57 and 39 fF, because a stage-2 net's track lay above every
+  stage-1 net's in its channel and all single nets had their trunks on the left, so twins now sit on adjacent
+  tracks and single trunks alternate between the sides.
 
-Extracted wiring capacitance (Magic, capacitance only, layout of this section's commit):
+Extracted wiring capacitance (Magic, capacitance only, every capacitor of the net counted whole; layout of
+commit 5d61dec, netlist of the ring topology with the pmos injection pair):
 
 .. list-table::
    :header-rows: 1
 
    * - Net
-     - fF
+     - First drawing (fF)
+     - Present (fF)
    * - o1p
      - 68.9
+     - 58.8
    * - o1n
      - 72.1
+     - 62.0
    * - o2p
      - 74.1
+     - 60.5
    * - o2n
      - 73.7
+     - 61.7
    * - t1 / t2
      - 90.1 / 95.2
+     - 105.3 / 105.2
    * - gi1 / gi2
      - 67.2 / 50.3
+     - 49.9 / 54.4
+   * - ci1 / ci2
+     -
+     - 47.4 / 46.5
 
-The ring nodes carry about five times the 13 fF estimated for the schematic, mostly the channel tracks that
-run across the band switch row and the stage rows, and they differ by up to 5 fF.
+The ring nodes carry four and a half times the 13 fF estimated for the schematic, 3.2 fF apart. Of o1p's
+58.8 fF, 12.7 fF go to the substrate, 11.6 to vdd, 7.7 to o1n, 7.0 to t1 and 11.5 to the bottom plates of its
+own band capacitors. The drain straps of the stage devices run beside their source straps (vdd and t1) over the
+whole finger, and the rest lies mostly in the channel tracks across the stage rows and the trunks up to the
+band banks, which a compact placement of the stages and banks with direct wiring would shorten further. The tails grew with the topology (15 tail fingers and the pmos pair's row).
 
 Ringlock bench
 --------------
@@ -623,21 +658,23 @@ Ringlock bench
 The ringlock bench of the analog configuration simulates the extracted ring with the schematic bias at band 15
 and DAC 63. The forwarded clock drives inj_p and inj_n rail to rail through 1.2 kOhm with 60 ps edges, and every
 ring node carries a hold switch into 4.5 fF and a 1.9 x 1.9 um MIM for two phase buffer inputs (4.2 fF each). A
-24 ns free-running run gives f0 and the starting state. The first locked run starts there at zero detuning
-(twice f0), where the ring pulls in fastest, and lasts 50 ns. Every later run starts from the last point of the
-highest locked run and lasts 20 output cycles: 6 to settle at the new clock and 12 judged (no slip, and the
-output phase against the input within 4 degrees peak to peak). The bracket spans twice f0 to 5 % above it,
-since the upper edge lay 1.9 to 3.1 % above twice f0 on the first drawing, and bisection closes it to 0.35 %
-of the clock, so six locked runs set the figure. An end found on the wrong side moves the bracket out by 5 %.
-The codes can be moved for a check (``--at band=0``).
+24 ns free-running run gives f0 and the starting state. The first locked run starts there at twice f0, where
+the ring pulls in fastest, lasts 50 ns and goes on from its own end once if it has not settled (at tt the ring
+with the pmos injection pair took about 60 ns to settle from 56 degrees). Every later run starts from the last
+point of the highest locked run and lasts 20 output cycles: 6 to settle at the new clock and 12 judged (no
+slip, and the output phase against the input within 4 degrees peak to peak). The bracket runs from twice f0 to
+3 % above it. A low end that does not lock steps down by 0.4 %, a high end that locks moves up by 3 %, and
+bisection closes the bracket to 0.4 % of the clock, so five or six locked runs set the figure. The codes can
+be moved for a check (``--at band=0``).
 
 Just above the edge the phase drifts through the bottleneck at about 1 degree per ns for 3 MHz of output
 detuning, so 12 judged cycles see an overshoot of one resolution step. A clock just below the edge may still
-be settling after 6 cycles and read unlocked, so the figure errs low: it read 1851.1 MHz at tt against 1856.6
-MHz from the earlier bench, whose runs were 30 ns long with 16 judged cycles and a 4 MHz bracket.
+be settling after 6 cycles and read unlocked, so the figure errs low: on the first drawing it read 1851.1 MHz
+at tt against 1856.6 MHz from the earlier bench, whose runs were 30 ns long with 16 judged cycles and a 4 MHz
+bracket.
 
-Results on the first drawing (layout of commit 0379972, ``signoff sim signoff/ring_core.toml ringlock``, one
-corner a run, extracted):
+Results (``signoff sim signoff/ring_core.toml ringlock``, one corner a run, extracted with merged fingers;
+layout of commit 5d61dec, ring topology with the pmos injection pair):
 
 .. list-table::
    :header-rows: 1
@@ -648,26 +685,35 @@ corner a run, extracted):
      - Lost at (MHz)
      - CPU (s)
    * - tt
-     - 905.7
-     - 1851.1
-     - 1856.7
-     - 84
+     - 994.1
+     - 1988.1
+     - 1995.6
+     - 61
    * - ss_hot
-     - 742.6
-     - 1508.4
-     - 1513.1
-     - 78
+     - 806.0
+     - 1618.0
+     - 1624.0
+     - 56
    * - ff_cold
-     - 1122.3
-     - 2307.7
-     - 2314.7
-     - 88
+     - 1240.2
+     - 2480.4
+     - 2489.7
+     - 52
 
-The three corners cost 250 s of CPU, and DRC, LVS and extraction about 10 s more, 4.3 core-minutes of the 8
-planned for the ring core. The earlier bench (eight locked runs of 80 and 30 ns, a bracket of 1 to 12 % above
-twice f0 closed to 4 MHz) cost 233, 178 and 252 s on a loaded machine and 151 s at tt on an idle one.
+The three corners cost 169 s of CPU, and DRC, LVS and extraction about 15 s more, 3.1 core-minutes of the 8
+planned for the ring core. On Magic's own netlist the same bench took 90 to 112 s a corner, and on the first
+drawing, with the nmos injection pair, 84, 78 and 88 s (fin_high 1851.1, 1508.4 and 2307.7 MHz). The bench
+before these cuts (eight locked runs of 80 and 30 ns, a bracket of 1 to 12 % above twice f0 closed to 4 MHz)
+cost 233, 178 and 252 s on a loaded machine and 151 s at tt on an idle one.
 
-The verdict can fail: at band 0 (``signoff sim signoff/ring_core.toml ringlock --corner tt --at band=0``, same
-layout) the ring runs at 412.9 MHz, holds lock up to 880.7 MHz and loses it at 883.4 MHz, so the row reads
-missed (880.7 against 1400 MHz). Its upper edge lay 6.6 % above twice f0, so the bracket moved out once and
-seven locked runs cost 81 s.
+With the pmos injection pair the locking range at band 15, DAC 63 lies almost wholly below twice the
+free-running f0: at tt the ring held lock at twice f0 and lost it 0.38 % above, and at 1973.9 MHz (1 % below)
+it slipped, its output never falling below 988.5 MHz, so the lower edge lies about 0.85 % below twice f0 (a
+150 ns run from the free-running state, layout of commit 10b6c0d). With the nmos pair of the first drawing the
+upper edge lay 1.9 to 3.1 % above twice f0. The row holds at every corner because f0 at band 15, DAC 63 lies far
+above 700 MHz, but the locking range is a small fraction of the 6.6 % that the DAC's step budget needs.
+
+The verdict can fail: at band 0 (``signoff sim signoff/ring_core.toml ringlock --corner tt --at band=0``,
+layout of commit 5d61dec) the ring runs at 458.2 MHz, holds lock up to 926.7 MHz and loses it at 930.1 MHz, so
+the row reads missed (926.7 against 1400 MHz), in 47 s of CPU. On the first drawing the same case read 880.7
+MHz.
