@@ -591,7 +591,7 @@ The plot doc/plots/ring_core_layout.png is generated from the script's own GDS b
 
 The block measures 160.9 x 309.9 um (49864 um2) with 191 devices. Magic and the PDK's KLayout deck report no
 DRC error, netgen matches the layout to spice/ring_core.sp, and the layout fault (injection gates drawn
-crossed) fails LVS (``signoff run signoff/ring_core.toml``, commit 5d61dec).
+crossed) fails LVS (``signoff run signoff/ring_core.toml``, commit 6e2bfe5).
 
 Magic extracts every finger as a device of its own, 396 MOSFETs against the schematic's 164, and the benches'
 CPU follows the transistor count: the end-band bench took 294 s at tt on Magic's netlist against 109 s on the
@@ -615,8 +615,8 @@ Failures met while drawing:
   stage-1 net's in its channel and all single nets had their trunks on the left, so twins now sit on adjacent
   tracks and single trunks alternate between the sides.
 
-Extracted wiring capacitance (Magic, capacitance only, every capacitor of the net counted whole; layout of
-commit 5d61dec, netlist of the ring topology with the pmos injection pair):
+Extracted wiring capacitance (Magic, capacitance only, every capacitor of the net counted whole; commit
+6e2bfe5):
 
 .. list-table::
    :header-rows: 1
@@ -632,25 +632,27 @@ commit 5d61dec, netlist of the ring topology with the pmos injection pair):
      - 62.0
    * - o2p
      - 74.1
-     - 60.5
+     - 60.6
    * - o2n
      - 73.7
      - 61.7
    * - t1 / t2
      - 90.1 / 95.2
-     - 105.3 / 105.2
+     - 112.0 / 112.5
    * - gi1 / gi2
      - 67.2 / 50.3
-     - 49.9 / 54.4
+     - 51.2 / 55.5
    * - ci1 / ci2
      -
-     - 47.4 / 46.5
+     - 47.9 / 47.0
 
 The ring nodes carry four and a half times the 13 fF estimated for the schematic, 3.2 fF apart. Of o1p's
 58.8 fF, 12.7 fF go to the substrate, 11.6 to vdd, 7.7 to o1n, 7.0 to t1 and 11.5 to the bottom plates of its
 own band capacitors. The drain straps of the stage devices run beside their source straps (vdd and t1) over the
 whole finger, and the rest lies mostly in the channel tracks across the stage rows and the trunks up to the
-band banks, which a compact placement of the stages and banks with direct wiring would shorten further. The tails grew with the topology (15 tail fingers and the pmos pair's row).
+band banks, which a compact placement of the stages and banks with direct wiring would shorten further. The tails grew with the topology (17 tail fingers and the pmos pair's row). gi2 carries 4 fF more than gi1
+because the two devices that short the gates while injection is held sit on the centre line with gi2 on more
+of their source and drain columns than gi1.
 
 Ringlock bench
 --------------
@@ -674,7 +676,7 @@ at tt against 1856.6 MHz from the earlier bench, whose runs were 30 ns long with
 bracket.
 
 Results (``signoff sim signoff/ring_core.toml ringlock``, one corner a run, extracted with merged fingers;
-layout of commit 5d61dec, ring topology with the pmos injection pair):
+commit 6e2bfe5, the ring with the pmos injection pair of 48 um and 17 tail fingers):
 
 .. list-table::
    :header-rows: 1
@@ -685,35 +687,36 @@ layout of commit 5d61dec, ring topology with the pmos injection pair):
      - Lost at (MHz)
      - CPU (s)
    * - tt
-     - 994.1
-     - 1988.1
-     - 1995.6
-     - 61
+     - 1011.1
+     - 2037.4
+     - 2045.0
+     - 49
    * - ss_hot
-     - 806.0
-     - 1618.0
-     - 1624.0
-     - 56
-   * - ff_cold
-     - 1240.2
-     - 2480.4
-     - 2489.7
+     - 817.5
+     - 1634.9
+     - 1641.1
      - 52
+   * - ff_cold
+     - 1264.1
+     - 2547.2
+     - 2556.7
+     - 62
 
-The three corners cost 169 s of CPU, and DRC, LVS and extraction about 15 s more, 3.1 core-minutes of the 8
-planned for the ring core. On Magic's own netlist the same bench took 90 to 112 s a corner, and on the first
-drawing, with the nmos injection pair, 84, 78 and 88 s (fin_high 1851.1, 1508.4 and 2307.7 MHz). The bench
+The three corners cost 163 s of CPU, and DRC, LVS and extraction about 15 s more, 3.0 core-minutes of the 8
+planned for the ring core. With the first pmos pair (24 um, 15 tail fingers, commit 5d61dec) the bench read
+1988.1, 1618.0 and 2480.4 MHz in 61, 56 and 52 s, on Magic's own netlist it took 90 to 112 s a corner, and on
+the first drawing, with the nmos injection pair, 84, 78 and 88 s (fin_high 1851.1, 1508.4 and 2307.7 MHz). The bench
 before these cuts (eight locked runs of 80 and 30 ns, a bracket of 1 to 12 % above twice f0 closed to 4 MHz)
 cost 233, 178 and 252 s on a loaded machine and 151 s at tt on an idle one.
 
-With the pmos injection pair the locking range at band 15, DAC 63 lies almost wholly below twice the
+With the first pmos injection pair the locking range at band 15, DAC 63 lay almost wholly below twice the
 free-running f0: at tt the ring held lock at twice f0 and lost it 0.38 % above, and at 1973.9 MHz (1 % below)
-it slipped, its output never falling below 988.5 MHz, so the lower edge lies about 0.85 % below twice f0 (a
-150 ns run from the free-running state, layout of commit 10b6c0d). With the nmos pair of the first drawing the
-upper edge lay 1.9 to 3.1 % above twice f0. The row holds at every corner because f0 at band 15, DAC 63 lies far
-above 700 MHz, but the locking range is a small fraction of the 6.6 % that the DAC's step budget needs.
+it slipped, its output never falling below 988.5 MHz, so the lower edge lay about 0.85 % below twice f0 (a
+150 ns run from the free-running state, layout of commit 10b6c0d). The resized pair raises the upper edge to
+0.75 to 1.1 % above twice f0 at tt, 0.75 to 1.1 % at ff_cold and 0 to 0.38 % at ss_hot; its lower edge was not
+measured here. With the nmos pair of the first drawing the upper edge lay 1.9 to 3.1 % above twice f0. The row
+holds at every corner because f0 at band 15, DAC 63 lies far above 700 MHz.
 
 The verdict can fail: at band 0 (``signoff sim signoff/ring_core.toml ringlock --corner tt --at band=0``,
-layout of commit 5d61dec) the ring runs at 458.2 MHz, holds lock up to 926.7 MHz and loses it at 930.1 MHz, so
-the row reads missed (926.7 against 1400 MHz), in 47 s of CPU. On the first drawing the same case read 880.7
-MHz.
+commit 6e2bfe5) the ring runs at 468.2 MHz, holds lock up to 960.9 MHz and loses it at 964.4 MHz, so the row
+reads missed (960.9 against 1400 MHz), in 47 s of CPU. On the first drawing the same case read 880.7 MHz.
