@@ -593,13 +593,13 @@ The block measures 160.9 x 309.9 um (49864 um2) with 191 devices. Magic and the 
 DRC error, netgen matches the layout to spice/ring_core.sp, and the layout fault (injection gates drawn
 crossed) fails LVS (``signoff run signoff/ring_core.toml``, commit 6e2bfe5).
 
-Magic extracts every finger as a device of its own, 396 MOSFETs against the schematic's 164, and the benches'
+Magic extracts every finger as a device of its own, 416 MOSFETs against the schematic's 164, and the benches'
 CPU follows the transistor count: the end-band bench took 294 s at tt on Magic's netlist against 109 s on the
 schematic. ``make extracted`` therefore writes Magic's netlist (``signoff extract`` with ``-D merged=``) with
 the fingers of each device merged back into one device with nf and the summed junctions
-(layout/merge_fingers.py), and both configurations simulate that netlist through their extracted keys.
-signoff's pex check compares it with its own extraction. A 60 ns free run of the ring at tt gave f0 997.2 MHz on
-the merged netlist against 996.8 MHz on Magic's, in 9.3 s of CPU against 26.0.
+(layout/merge_fingers.py), and both configurations simulate that netlist through their extracted keys. signoff's
+pex check compares it with its own extraction. A 60 ns free run of the ring at tt gave f0 997.2 MHz on the
+merged netlist against 996.8 MHz on Magic's, in 9.3 s of CPU against 26.0.
 
 Failures met while drawing:
 
@@ -646,13 +646,14 @@ Extracted wiring capacitance (Magic, capacitance only, every capacitor of the ne
      -
      - 47.9 / 47.0
 
-The ring nodes carry four and a half times the 13 fF estimated for the schematic, 3.2 fF apart. Of o1p's
-58.8 fF, 12.7 fF go to the substrate, 11.6 to vdd, 7.7 to o1n, 7.0 to t1 and 11.5 to the bottom plates of its
-own band capacitors. The drain straps of the stage devices run beside their source straps (vdd and t1) over the
-whole finger, and the rest lies mostly in the channel tracks across the stage rows and the trunks up to the
-band banks, which a compact placement of the stages and banks with direct wiring would shorten further. The tails grew with the topology (17 tail fingers and the pmos pair's row). gi2 carries 4 fF more than gi1
-because the two devices that short the gates while injection is held sit on the centre line with gi2 on more
-of their source and drain columns than gi1.
+The ring nodes carry four and a half times the 13 fF estimated for the schematic, 3.2 fF apart. Of o1p's 58.8
+fF, 12.7 fF go to the substrate, 11.6 to vdd, 7.7 to o1n, 7.0 to t1 and 11.5 to the bottom plates of its own
+band capacitors. The drain straps of the stage devices run beside their source straps (vdd and t1) over the
+whole finger, and the rest lies mostly in the channel tracks across the stage rows and the trunks up to the band
+banks, which a compact placement of the stages and banks with direct wiring would shorten further. The tails
+grew with the topology (17 tail fingers and the pmos pair's row). gi2 carries 4 fF more than gi1 because the two
+devices that short the gates while injection is held sit on the centre line with gi2 on more of their source and
+drain columns than gi1.
 
 Ringlock bench
 --------------
@@ -705,9 +706,9 @@ commit 6e2bfe5, the ring with the pmos injection pair of 48 um and 17 tail finge
 The three corners cost 163 s of CPU, and DRC, LVS and extraction about 15 s more, 3.0 core-minutes of the 8
 planned for the ring core. With the first pmos pair (24 um, 15 tail fingers, commit 5d61dec) the bench read
 1988.1, 1618.0 and 2480.4 MHz in 61, 56 and 52 s, on Magic's own netlist it took 90 to 112 s a corner, and on
-the first drawing, with the nmos injection pair, 84, 78 and 88 s (fin_high 1851.1, 1508.4 and 2307.7 MHz). The bench
-before these cuts (eight locked runs of 80 and 30 ns, a bracket of 1 to 12 % above twice f0 closed to 4 MHz)
-cost 233, 178 and 252 s on a loaded machine and 151 s at tt on an idle one.
+the first drawing, with the nmos injection pair, 84, 78 and 88 s (fin_high 1851.1, 1508.4 and 2307.7 MHz). The
+bench before these cuts (eight locked runs of 80 and 30 ns, a bracket of 1 to 12 % above twice f0 closed to 4
+MHz) cost 233, 178 and 252 s on a loaded machine and 151 s at tt on an idle one.
 
 With the first pmos injection pair the locking range at band 15, DAC 63 lay almost wholly below twice the
 free-running f0: at tt the ring held lock at twice f0 and lost it 0.38 % above, and at 1973.9 MHz (1 % below)
