@@ -24,6 +24,8 @@ STUB = 0.26
 TRUNK = 0.40
 TRUNK_PITCH = 0.90
 RING_TRUNK_PITCH = 1.6
+# nets that the code lines must not couple into
+QUIET = {"t1", "t2", "gi1", "gi2", "ci1", "ci2", "si", "vbpr", "vtail", "vinj", "vci", "vbn"}
 ROW_GAP = 0.6
 DEVICE_GAP = 0.8
 
@@ -479,8 +481,15 @@ def main():
             if net not in nets:
                 nets.append(net)
     # a stage's nets next to their twins; ring nodes on the tracks nearest their devices, a track apart, and
-    # the stage p channel takes them in the opposite order, so no node always climbs the furthest to its track
+    # the stage p channel takes them in the opposite order, so no node always climbs the furthest to its track;
+    # the tails, injection gates and bias lines next, then the rails, which shield them from the code lines
     ring = ["o1p", "o1n", "o2n", "o2p"]
+
+    def group(net):
+        if net in QUIET:
+            return 2 if twin_of(net) != net else 0
+        return {"vss": 1, "vdd": 3}.get(net, 4)
+
     for channel in channels:
         paired = []
         for net in channel["nets"]:
@@ -488,7 +497,7 @@ def main():
                 paired += [net] + [twin for twin in [twin_of(net)] if twin != net and twin in channel["nets"]]
         channel["nets"] = paired
         order = ring[::-1] if any(row.name == "stage p" for row in channel["rows"]) else ring
-        channel["nets"].sort(key=lambda n: (n not in ring, order.index(n) if n in ring else 0))
+        channel["nets"].sort(key=lambda n: (n not in ring, order.index(n) if n in ring else group(n)))
         channel["offsets"] = {}
         offset = 0.0
         for net in channel["nets"]:
@@ -571,8 +580,9 @@ def main():
     for channel in channels:
         for net in channel["nets"]:
             spans.setdefault(net, []).append(channel)
-    # a stage's own nets and their twins in the other stage on trunks mirrored next to the rails, the rest
-    # shared between the sides, so the channels are as crowded on either side
+    # a stage's own nets and their twins in the other stage on trunks mirrored next to the rails, then the other
+    # quiet nets between vss trunks that shield them, and the code lines shared between the sides, so the
+    # channels are as crowded on either side
     trunk_x = dict(hand_trunks)
     left = -half - 1.0
     right = half + 1.0
@@ -589,6 +599,21 @@ def main():
         trunk_x[second] = [right]
         left -= TRUNK_PITCH
         right += TRUNK_PITCH
+    if "vss" in trunk_x:
+        trunk_x["vss"] += [left - 0.3, right + 0.3]
+        left -= TRUNK_PITCH + 0.6
+        right += TRUNK_PITCH + 0.6
+    for index, net in enumerate(sorted(net for net in needed if net not in trunk_x and net in QUIET)):
+        if index % 2 == 0:
+            trunk_x[net] = [left]
+            left -= TRUNK_PITCH
+        else:
+            trunk_x[net] = [right]
+            right += TRUNK_PITCH
+    if "vss" in trunk_x:
+        trunk_x["vss"] += [left - 0.3, right + 0.3]
+        left -= TRUNK_PITCH + 0.6
+        right += TRUNK_PITCH + 0.6
     for index, net in enumerate(sorted(net for net in needed if net not in trunk_x)):
         if index % 2 == 0:
             trunk_x[net] = [left]
