@@ -27,7 +27,9 @@ SOURCE_OHMS = 1200
 # from its own end once if it has not settled; every later run starts from the last point of the highest locked
 # run so far, which ends on a rising edge of its clock, so the ring holds its lock through a static step of the
 # clock and needs only a few output cycles to settle at the new clock.
-FREE_NS = 24.0
+FREE_NS = 30.0
+# f0 is read after the first 12 ns, so band 0 at ss_hot (about 300 MHz) still gives five edges
+FREE_SETTLE_NS = 12.0
 FREE_STEP_PS = 15.0
 FIRST_NS = 50.0
 SETTLE_CYCLES = 6
@@ -201,9 +203,9 @@ def main():
     raw = read_raw(folder / "run.raw")
     start = last_point(raw)
     edges = differential_edges(raw.time, raw.find("o1p"), raw.find("o1n"))
-    edges = edges[edges > FREE_NS * 1e-9 * 2 / 3]
+    edges = edges[edges > FREE_SETTLE_NS * 1e-9]
     if len(edges) < 4:
-        raise BenchError(f"the free-running ring gave {len(edges)} rising edges in its last {FREE_NS / 3} ns")
+        raise BenchError(f"the free-running ring gave {len(edges)} rising edges after {FREE_SETTLE_NS} ns")
     f0 = (len(edges) - 1) / (edges[-1] - edges[0])
     print(f"f0_mhz = {f0 / 1e6:.1f}")
 

@@ -639,14 +639,20 @@ side of the trunks, so every node reaches its capacitors over half a bank. The f
 the second stage's bank, so all four carry the same length of metal3. The nets of one stage (t1, gi1, ci1,
 nd1x) lie on tracks next to their twins in the other stage and on trunks mirrored next to the rails.
 
+The tails, the injection gates and coupling nodes and the bias lines (t1, t2, gi1, gi2, ci1, ci2, si, vtail,
+vbpr, vinj, vci, vbn) are kept from the code lines. In each channel they take the tracks after the ring nodes,
+the single ones below the vss track and the pairs between the vss and vdd tracks, and the code lines come last.
+Their trunks lie next to the rails, the pairs first, and a vss trunk on either side fences them from the code
+lines' trunks, which alternate between the two sides.
+
 The plot doc/plots/ring_core_layout.png is generated from the script's own GDS by doc/plots/draw_layout.py
 (``make layout-plot``).
 
-The block measures 160.9 x 309.9 um (49864 um2) with 191 devices. Magic and the PDK's KLayout deck report no
+The block measures 180.8 x 308.4 um (55773 um2) with 191 devices. Magic and the PDK's KLayout deck report no
 DRC error, netgen matches the layout to spice/ring_core.sp, and the layout fault (injection gates drawn
-crossed) fails LVS (``signoff run signoff/ring_core.toml``, commit 6e2bfe5).
+crossed) fails LVS (``signoff run signoff/ring_core.toml``, commit 1e13b44).
 
-Magic extracts every finger as a device of its own, 416 MOSFETs against the schematic's 164, and the benches'
+Magic extracts every finger as a device of its own, 523 MOSFETs against the schematic's 164, and the benches'
 CPU follows the transistor count: the end-band bench took 294 s at tt on Magic's netlist against 109 s on the
 schematic. ``make extracted`` therefore writes Magic's netlist (``signoff extract`` with ``-D merged=``) with
 the fingers of each device merged back into one device with nf and the summed junctions
@@ -666,12 +672,23 @@ Failures met while drawing:
   past their end contacts.
 * Metal4 narrower than 0.3 um (met4.1) where the top plate's strap met a plate whose metal4 had been moved
   0.5 um inside, because the two overlapped by 0.05 um, so the strap starts 0.9 um inside the plate's edge.
+* The tail diode, drawn in the band reference row, was split into 2.5 um fingers where its netlist had two of
+  10 um, while the tails kept 10 um fingers, so the extracted tail current lost its match to the diode and f0
+  drifted by -10 to -12 % from -40 to 125 C at tt. The netlist now gives the diode and the tails 2.5 um fingers
+  alike. The script still draws more fingers than the netlist's nf where a finger would be taller than its row
+  allows (the stage devices, the segment switches and the injection gate switches), so the extracted netlist
+  carries those narrower fingers.
+* vbpr coupled 15.5 fF to thb3, t1 3.2 fF to th3 and gi1 9.5 fF to inj_en on the drawing of commit 365dfe7,
+  because their trunks and tracks ran beside the code lines; on an earlier drawing the ring's commit 009180d
+  found the carries that switch th1, th3 or dsw3 moving the locked phase by 13 to 19 degrees against 1.3 on
+  the schematic. The quiet nets now keep the tracks and trunks described above, and t1 couples 2.6 fF to all
+  code lines together and vbpr 1.5 fF (commit 1e13b44).
 * t1 and t2 read 112 and 126 fF and ci1 and ci2 57 and 39 fF, because a stage-2 net's track lay above every
   stage-1 net's in its channel and all single nets had their trunks on the left, so twins now sit on adjacent
   tracks and single trunks alternate between the sides.
 
 Extracted wiring capacitance (Magic, capacitance only, every capacitor of the net counted whole; commit
-6e2bfe5):
+1e13b44, the ring of commit 009180d):
 
 .. list-table::
    :header-rows: 1
@@ -681,34 +698,36 @@ Extracted wiring capacitance (Magic, capacitance only, every capacitor of the ne
      - Present (fF)
    * - o1p
      - 68.9
-     - 58.8
+     - 61.1
    * - o1n
      - 72.1
-     - 62.0
+     - 64.3
    * - o2p
      - 74.1
-     - 60.6
+     - 62.9
    * - o2n
      - 73.7
-     - 61.7
+     - 64.1
    * - t1 / t2
      - 90.1 / 95.2
-     - 112.0 / 112.5
+     - 124.6 / 128.4
    * - gi1 / gi2
      - 67.2 / 50.3
-     - 51.2 / 55.5
+     - 52.2 / 59.7
    * - ci1 / ci2
      -
-     - 47.9 / 47.0
+     - 58.3 / 52.9
 
-The ring nodes carry four and a half times the 13 fF estimated for the schematic, 3.2 fF apart. Of o1p's 58.8
-fF, 12.7 fF go to the substrate, 11.6 to vdd, 7.7 to o1n, 7.0 to t1 and 11.5 to the bottom plates of its own
-band capacitors. The drain straps of the stage devices run beside their source straps (vdd and t1) over the
-whole finger, and the rest lies mostly in the channel tracks across the stage rows and the trunks up to the band
-banks, which a compact placement of the stages and banks with direct wiring would shorten further. The tails
-grew with the topology (17 tail fingers and the pmos pair's row). gi2 carries 4 fF more than gi1 because the two
-devices that short the gates while injection is held sit on the centre line with gi2 on more of their source and
-drain columns than gi1.
+The ring nodes carry five times the 13 fF estimated for the schematic, 3.2 fF apart (58.8 to 62.0 fF with the 10
+fF band unit of commit 6e2bfe5). Of o1p's 61.1 fF, 13.4 fF go to the substrate, 11.7 to vdd, 7.9 to o1n, 7.0 to
+t1 and 12.8 to the bottom plates of its own band capacitors. The drain straps of the stage devices run beside
+their source straps (vdd and t1) over the whole finger, and the rest lies mostly in the channel tracks across
+the stage rows and the trunks up to the band banks, which a compact placement of the stages and banks with
+direct wiring would shorten further. The tails grew with the topology (tails of 2.5 um fingers and the pmos
+pair's row). gi and ci together carry 110.5 fF on the first stage and 112.6 fF on the second; Apart, gi1 and gi2
+carry 52.2 and 59.7 fF and ci1 and ci2 58.3 and 52.9 fF: the two devices that short the gates while injection is
+held sit on the centre line with gi2 on more of their source and drain columns, and ci1 couples 9.7 fF to vci,
+which ci2 does not.
 
 Ringlock bench
 --------------
@@ -716,14 +735,14 @@ Ringlock bench
 The ringlock bench of the analog configuration simulates the extracted ring with the schematic bias at band 15
 and DAC 63. The forwarded clock drives inj_p and inj_n rail to rail through 1.2 kOhm with 60 ps edges, and every
 ring node carries a hold switch into 4.5 fF and a 1.9 x 1.9 um MIM for two phase buffer inputs (4.2 fF each). A
-24 ns free-running run gives f0 and the starting state. The first locked run starts there at twice f0, where
-the ring pulls in fastest, lasts 50 ns and goes on from its own end once if it has not settled (at tt the ring
-with the pmos injection pair took about 60 ns to settle from 56 degrees). Every later run starts from the last
-point of the highest locked run and lasts 20 output cycles: 6 to settle at the new clock and 12 judged (no
-slip, and the output phase against the input within 4 degrees peak to peak). The bracket runs from twice f0 to
-3 % above it. A low end that does not lock steps down by 0.4 %, a high end that locks moves up by 3 %, and
-bisection closes the bracket to 0.4 % of the clock, so five or six locked runs set the figure. The codes can
-be moved for a check (``--at band=0``).
+30 ns free-running run gives f0 from its edges after 12 ns and the starting state. The first locked run starts
+there at twice f0, where the ring pulls in fastest, lasts 50 ns and goes on from its own end once if it has not
+settled (at tt the ring with the pmos injection pair took about 60 ns to settle from 56 degrees). Every later
+run starts from the last point of the highest locked run and lasts 20 output cycles: 6 to settle at the new
+clock and 12 judged (no slip, and the output phase against the input within 4 degrees peak to peak). The bracket
+runs from twice f0 to 3 % above it. A low end that does not lock steps down by 0.4 %, a high end that locks
+moves up by 3 %, and bisection closes the bracket to 0.4 % of the clock, so five or six locked runs set the
+figure. The codes can be moved for a check (``--at band=0``).
 
 Just above the edge the phase drifts through the bottleneck at about 1 degree per ns for 3 MHz of output
 detuning, so 12 judged cycles see an overshoot of one resolution step. A clock just below the edge may still
@@ -732,7 +751,7 @@ at tt against 1856.6 MHz from the earlier bench, whose runs were 30 ns long with
 bracket.
 
 Results (``signoff sim signoff/ring_core.toml ringlock``, one corner a run, extracted with merged fingers;
-commit 6e2bfe5, the ring with the pmos injection pair of 48 um and 17 tail fingers):
+commit 1e13b44, the ring of commit 009180d):
 
 .. list-table::
    :header-rows: 1
@@ -743,36 +762,41 @@ commit 6e2bfe5, the ring with the pmos injection pair of 48 um and 17 tail finge
      - Lost at (MHz)
      - CPU (s)
    * - tt
-     - 1011.1
-     - 2037.4
-     - 2045.0
-     - 49
+     - 993.5
+     - 2002.0
+     - 2009.4
+     - 55
    * - ss_hot
-     - 817.5
-     - 1634.9
-     - 1641.1
-     - 52
+     - 823.6
+     - 1653.5
+     - 1659.6
+     - 58
    * - ff_cold
-     - 1264.1
-     - 2547.2
-     - 2556.7
-     - 62
+     - 1212.8
+     - 2434.6
+     - 2443.7
+     - 65
 
-The three corners cost 163 s of CPU, and DRC, LVS and extraction about 15 s more, 3.0 core-minutes of the 8
-planned for the ring core. With the first pmos pair (24 um, 15 tail fingers, commit 5d61dec) the bench read
-1988.1, 1618.0 and 2480.4 MHz in 61, 56 and 52 s, on Magic's own netlist it took 90 to 112 s a corner, and on
-the first drawing, with the nmos injection pair, 84, 78 and 88 s (fin_high 1851.1, 1508.4 and 2307.7 MHz). The
-bench before these cuts (eight locked runs of 80 and 30 ns, a bracket of 1 to 12 % above twice f0 closed to 4
-MHz) cost 233, 178 and 252 s on a loaded machine and 151 s at tt on an idle one.
+The three corners cost 178 s of CPU, and DRC, LVS and extraction about 15 s more, 3.2 core-minutes of the 8
+planned for the ring core. On the ring of commit 365dfe7 (pmos pair 64 um) the bench read 2187.9, 1797.3 and
+2674.4 MHz in 64, 71 and 66 s, on that of commit 6e2bfe5 (pmos pair 48 um) the bench read 2037.4, 1634.9 and
+2547.2 MHz in 49, 52 and 62 s, with the first pmos pair (24 um, commit 5d61dec) 1988.1, 1618.0 and 2480.4 MHz,
+on Magic's own netlist it took 90 to 112 s a corner, and on the first drawing, with the nmos injection pair, 84,
+78 and 88 s (fin_high 1851.1, 1508.4 and 2307.7 MHz). The bench before these cuts (eight locked runs of 80 and
+30 ns, a bracket of 1 to 12 % above twice f0 closed to 4 MHz) cost 233, 178 and 252 s on a loaded machine and
+151 s at tt on an idle one.
 
 With the first pmos injection pair the locking range at band 15, DAC 63 lay almost wholly below twice the
-free-running f0: at tt the ring held lock at twice f0 and lost it 0.38 % above, and at 1973.9 MHz (1 % below)
-it slipped, its output never falling below 988.5 MHz, so the lower edge lay about 0.85 % below twice f0 (a
-150 ns run from the free-running state, layout of commit 10b6c0d). The resized pair raises the upper edge to
-0.75 to 1.1 % above twice f0 at tt, 0.75 to 1.1 % at ff_cold and 0 to 0.38 % at ss_hot; its lower edge was not
-measured here. With the nmos pair of the first drawing the upper edge lay 1.9 to 3.1 % above twice f0. The row
-holds at every corner because f0 at band 15, DAC 63 lies far above 700 MHz.
+free-running f0: at tt the ring held lock at twice f0 and lost it 0.38 % above, and at 1973.9 MHz (1 % below) it
+slipped, its output never falling below 988.5 MHz, so the lower edge lay about 0.85 % below twice f0 (a 150 ns
+run from the free-running state, layout of commit 10b6c0d). On the ring of commit 6e2bfe5 at ff_cold the ring
+slipped at 1.5 % below twice f0 with its output never below 1246.8 MHz, a lower edge about 1.4 % below, and the
+upper edge lay 0.75 to 1.1 % above. On the present ring the upper edge lies 0.75 to 1.12 % above twice f0 at tt
+and 0.37 to 0.75 % at ss_hot and ff_cold; its lower edge was not measured. With the nmos pair of the first
+drawing the upper edge lay 1.9 to 3.1 % above twice f0. The row holds at every corner because f0 at band 15, DAC
+63 lies far above 700 MHz, but zero detuning, where the loop settles, lies within about 1 % of the upper edge of
+the lock.
 
-The verdict can fail: at band 0 (``signoff sim signoff/ring_core.toml ringlock --corner tt --at band=0``,
-commit 6e2bfe5) the ring runs at 468.2 MHz, holds lock up to 960.9 MHz and loses it at 964.4 MHz, so the row
-reads missed (960.9 against 1400 MHz), in 47 s of CPU. On the first drawing the same case read 880.7 MHz.
+The verdict can fail: at band 0 (``signoff sim signoff/ring_core.toml ringlock --corner tt --at band=0``, commit
+1e13b44) the ring runs at 416.2 MHz, holds lock up to 863.9 MHz and loses it at 867.1 MHz, so the row reads
+missed (863.9 against 1400 MHz), in 58 s of CPU. On the first drawing the same case read 880.7 MHz.
