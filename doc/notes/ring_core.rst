@@ -658,9 +658,10 @@ schematic. ``make extracted`` therefore writes Magic's netlist (``signoff extrac
 the fingers of each device merged back into one device with nf and the summed junctions
 (layout/merge_fingers.py), and both configurations simulate that netlist through their extracted keys. signoff's
 pex check compares it with its own extraction. A 60 ns free run of the ring at tt gave f0 997.2 MHz on the
-merged netlist against 996.8 MHz on Magic's, in 9.3 s of CPU against 26.0. The end-band bench of commit 6e2bfe5,
-which now also runs the DAC carries and the start-up, took 424 s at tt and 347 s at ss_hot on the merged netlist
-(signoff sim), against the plan's 8 core-minutes for its three corners.
+merged netlist against 996.8 MHz on Magic's, in 9.3 s of CPU against 26.0. The end-band bench, which now also
+runs the DAC carries and the start-up, took 356 s at tt, about 300 s at ss_hot and 329 s at ff_cold on the
+merged netlist of commit 1e13b44 (signoff sim, one corner a run), 16 core-minutes against the plan's 8 for its
+three corners.
 
 Failures met while drawing:
 
