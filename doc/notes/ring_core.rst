@@ -783,11 +783,11 @@ lines' trunks, which alternate between the two sides.
 The plot doc/plots/ring_core_layout.png is generated from the script's own GDS by doc/plots/draw_layout.py
 (``make layout-plot``).
 
-The block measures 180.8 x 308.4 um (55773 um2) with 191 devices. Magic and the PDK's KLayout deck report no
+The block measures 180.8 x 307.0 um (55513 um2) with 191 devices. Magic and the PDK's KLayout deck report no
 DRC error, netgen matches the layout to spice/ring_core.sp, and the layout fault (injection gates drawn
-crossed) fails LVS (``signoff run signoff/ring_core.toml``, commit 1e13b44).
+crossed) fails LVS (``signoff run signoff/ring_core.toml``, commit 38c374d).
 
-Magic extracts every finger as a device of its own, 523 MOSFETs against the schematic's 164, and the benches'
+Magic extracts every finger as a device of its own, 544 MOSFETs against the schematic's 164, and the benches'
 CPU follows the transistor count: the end-band bench took 294 s at tt on Magic's netlist against 109 s on the
 schematic. ``make extracted`` therefore writes Magic's netlist (``signoff extract`` with ``-D merged=``) with
 the fingers of each device merged back into one device with nf and the summed junctions
@@ -824,7 +824,7 @@ Failures met while drawing:
   tracks and single trunks alternate between the sides.
 
 Extracted wiring capacitance (Magic, capacitance only, every capacitor of the net counted whole; commit
-1e13b44, the ring of commit 009180d):
+38c374d):
 
 .. list-table::
    :header-rows: 1
@@ -834,34 +834,34 @@ Extracted wiring capacitance (Magic, capacitance only, every capacitor of the ne
      - Present (fF)
    * - o1p
      - 68.9
-     - 61.1
+     - 60.6
    * - o1n
      - 72.1
-     - 64.3
+     - 63.8
    * - o2p
      - 74.1
-     - 62.9
+     - 62.4
    * - o2n
      - 73.7
-     - 64.1
+     - 63.6
    * - t1 / t2
      - 90.1 / 95.2
-     - 124.6 / 128.4
+     - 131.4 / 135.7
    * - gi1 / gi2
      - 67.2 / 50.3
-     - 52.2 / 59.7
+     - 52.0 / 59.6
    * - ci1 / ci2
      -
-     - 58.3 / 52.9
+     - 58.5 / 53.0
 
 The ring nodes carry five times the 13 fF estimated for the schematic, 3.2 fF apart (58.8 to 62.0 fF with the 10
-fF band unit of commit 6e2bfe5). Of o1p's 61.1 fF, 13.4 fF go to the substrate, 11.7 to vdd, 7.9 to o1n, 7.0 to
-t1 and 12.8 to the bottom plates of its own band capacitors. The drain straps of the stage devices run beside
+fF band unit of commit 6e2bfe5). Of o1p's 60.6 fF, 13.3 fF go to the substrate, 11.7 to vdd, 7.8 to o1n, 7.0 to
+t1 and 12.5 to the bottom plates of its own band capacitors. The drain straps of the stage devices run beside
 their source straps (vdd and t1) over the whole finger, and the rest lies mostly in the channel tracks across
 the stage rows and the trunks up to the band banks, which a compact placement of the stages and banks with
 direct wiring would shorten further. The tails grew with the topology (tails of 2.5 um fingers and the pmos
-pair's row). gi and ci together carry 110.5 fF on the first stage and 112.6 fF on the second; Apart, gi1 and gi2
-carry 52.2 and 59.7 fF and ci1 and ci2 58.3 and 52.9 fF: the two devices that short the gates while injection is
+pair's row). gi and ci together carry 110.5 fF on the first stage and 112.6 fF on the second. Apart, gi1 and gi2
+carry 52.0 and 59.6 fF and ci1 and ci2 58.5 and 53.0 fF: the two devices that short the gates while injection is
 held sit on the centre line with gi2 on more of their source and drain columns, and ci1 couples 9.7 fF to vci,
 which ci2 does not.
 
@@ -887,7 +887,7 @@ at tt against 1856.6 MHz from the earlier bench, whose runs were 30 ns long with
 bracket.
 
 Results (``signoff sim signoff/ring_core.toml ringlock``, one corner a run, extracted with merged fingers;
-commit 1e13b44, the ring of commit 009180d):
+commit 38c374d):
 
 .. list-table::
    :header-rows: 1
@@ -898,23 +898,24 @@ commit 1e13b44, the ring of commit 009180d):
      - Lost at (MHz)
      - CPU (s)
    * - tt
-     - 993.5
-     - 2002.0
-     - 2009.4
-     - 55
+     - 1002.7
+     - 2005.3
+     - 2012.8
+     - 54
    * - ss_hot
-     - 823.6
-     - 1653.5
-     - 1659.6
-     - 58
-   * - ff_cold
-     - 1212.8
-     - 2434.6
-     - 2443.7
+     - 831.8
+     - 1669.8
+     - 1676.0
      - 65
+   * - ff_cold
+     - 1222.8
+     - 2454.9
+     - 2464.0
+     - 63
 
-The three corners cost 178 s of CPU, and DRC, LVS and extraction about 15 s more, 3.2 core-minutes of the 8
-planned for the ring core. On the ring of commit 365dfe7 (pmos pair 64 um) the bench read 2187.9, 1797.3 and
+The three corners cost 182 s of CPU, and DRC, LVS and extraction about 15 s more, 3.3 core-minutes of the 8
+planned for the ring core. On the ring of commit 009180d (drawn by 1e13b44) the bench read 2002.0, 1653.5 and
+2434.6 MHz in 55, 58 and 65 s, on that of commit 365dfe7 (pmos pair 64 um) the bench read 2187.9, 1797.3 and
 2674.4 MHz in 64, 71 and 66 s, on that of commit 6e2bfe5 (pmos pair 48 um) the bench read 2037.4, 1634.9 and
 2547.2 MHz in 49, 52 and 62 s, with the first pmos pair (24 um, commit 5d61dec) 1988.1, 1618.0 and 2480.4 MHz,
 on Magic's own netlist it took 90 to 112 s a corner, and on the first drawing, with the nmos injection pair, 84,
@@ -927,12 +928,12 @@ free-running f0: at tt the ring held lock at twice f0 and lost it 0.38 % above, 
 slipped, its output never falling below 988.5 MHz, so the lower edge lay about 0.85 % below twice f0 (a 150 ns
 run from the free-running state, layout of commit 10b6c0d). On the ring of commit 6e2bfe5 at ff_cold the ring
 slipped at 1.5 % below twice f0 with its output never below 1246.8 MHz, a lower edge about 1.4 % below, and the
-upper edge lay 0.75 to 1.1 % above. On the present ring the upper edge lies 0.75 to 1.12 % above twice f0 at tt
-and 0.37 to 0.75 % at ss_hot and ff_cold; its lower edge was not measured. With the nmos pair of the first
-drawing the upper edge lay 1.9 to 3.1 % above twice f0. The row holds at every corner because f0 at band 15, DAC
-63 lies far above 700 MHz, but zero detuning, where the loop settles, lies within about 1 % of the upper edge of
-the lock.
+upper edge lay 0.75 to 1.1 % above. On the present ring the upper edge lies 0 to 0.37 % above twice f0 at tt and
+0.37 to 0.75 % at ss_hot and ff_cold; its lower edge was not measured. With the nmos pair of the first drawing
+the upper edge lay 1.9 to 3.1 % above twice f0. The row holds at every corner because f0 at band 15, DAC 63 lies
+far above 700 MHz, but zero detuning, where the loop settles, lies within about 1 % of the upper edge of the
+lock.
 
 The verdict can fail: at band 0 (``signoff sim signoff/ring_core.toml ringlock --corner tt --at band=0``, commit
-1e13b44) the ring runs at 416.2 MHz, holds lock up to 863.9 MHz and loses it at 867.1 MHz, so the row reads
-missed (863.9 against 1400 MHz), in 58 s of CPU. On the first drawing the same case read 880.7 MHz.
+38c374d) the ring runs at 428.0 MHz, holds lock up to 881.7 MHz and loses it at 885.0 MHz, so the row reads
+missed (881.7 against 1400 MHz), in 55 s of CPU. On the first drawing the same case read 880.7 MHz.

@@ -55,8 +55,8 @@ at one corner. Every bench prints its CPU time.
 | ring_core | DAC reach from code 32, least over bands 0 and 15 and the three temperatures, up / down (rows dac_reach_up, dac_reach_down, at least 14.5 %) | 16.24 / 18.82 %, 16.71 / 19.49 %, 15.56 / 17.96 % | `make endbands` | schematic |
 | ring_core | lowest current-source voltage at ss, 1.71 V, -40 and 125 °C, free-running and locked (row ring_headroom, at least 0.3 V) | 0.338 V (ss_hot); 0.414 V (tt) and 0.474 V (ff_cold) at their own process | `make endbands CORNER=ss_hot` | schematic |
 | ring_core | highest injection-gate voltage at ff, 1.89 V, both temperatures (row injection_gate_swing, at most vdd) | 1.64 V | `make endbands CORNER=ff_cold` | schematic |
-| ring_core | highest forwarded clock held in lock at band 15 over the DAC span (row lock_high_drawn, at least 1400 MHz), with f0 there | 2002.0 / 1653.5 / 2434.6 MHz, f0 993.5 / 823.6 / 1212.8 MHz (tt / ss_hot / ff_cold) | `signoff sim signoff/ring_core.toml ringlock --corner ...`, commit 1e13b44 | extracted |
-| ring_core | drawn block: area; DRC (Magic and KLayout); LVS; layout fault; wiring on o1p / o1n / o2p / o2n | 180.8 x 308.4 um (55773 um2); clean; match; caught by LVS; 61.1 / 64.3 / 62.9 / 64.1 fF | `signoff run signoff/ring_core.toml`, commit 1e13b44 | extracted |
+| ring_core | highest forwarded clock held in lock at band 15 over the DAC span (row lock_high_drawn, at least 1400 MHz), with f0 there | 2005.3 / 1669.8 / 2454.9 MHz, f0 1002.7 / 831.8 / 1222.8 MHz (tt / ss_hot / ff_cold) | `signoff sim signoff/ring_core.toml ringlock --corner ...`, commit 38c374d | extracted |
+| ring_core | drawn block: area; DRC (Magic and KLayout); LVS; layout fault; wiring on o1p / o1n / o2p / o2n | 180.8 x 307.0 um (55513 um2); clean; match; caught by LVS; 60.6 / 63.8 / 62.4 / 63.6 fF | `signoff run signoff/ring_core.toml`, commit 38c374d | extracted |
 | ring_core | highest f0, band 15, DAC 63, over the corners and temperatures of the end-band runs | 1315.3 MHz (ff_cold, -40 °C) | `make endbands CORNER=ff_cold` | schematic |
 | ring_core | one-sided locking range at band 8, DAC 32, bisected, at 27 / 125 °C | 12.50 / 9.38 % (tt, centre -1.95 % at 27 °C) | `make ring`, before the DAC's dump devices | schematic |
 | ring_core | output phase moved within one cycle by a DAC step through kit buffers, 31 to 32 / other single steps | 3.6 / at most 1.2° (tt), 5.2 / 1.5° (ss_hot), 2.8 / 1.5° (ff_cold) | scratch deck of ring, rx, bias and phase loads (ring notes); no bench yet | schematic |
@@ -87,7 +87,7 @@ plots are of the whole CI run above.
 | endbands | 109 s | 91 s | 89 s | 4.8 | 8 |
 | model | 791 s (507 s of block runs, 284 s of model runs) | 732 s (458 s, 274 s) | 926 s (631 s, 295 s) | 40.8 | 30 |
 | logic, and its rerun under the integrator fault | 31 s + 39 s | | | 1.2 | 2 |
-| ringlock (ring_core configuration, `signoff sim` at each corner on the drawn ring of 1e13b44, not the whole CI run; DRC, LVS and extraction add about 15 s) | 55 s | 58 s | 65 s | 3.2 | 8 |
+| ringlock (ring_core configuration, `signoff sim` at each corner on the drawn ring of 38c374d, not the whole CI run; DRC, LVS and extraction add about 15 s) | 54 s | 65 s | 63 s | 3.3 | 8 |
 
 The whole run of `.ci/run` on a fresh clone of commit 9d57bc8 (CI=true, an empty HOME) took 32 minutes 52 s on
 this machine's 8 cores and 148 core-minutes of CPU (8737 s user, 152 s system), ending in `SIGNOFF OPEN` with
