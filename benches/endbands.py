@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""End bands, band steps, DAC reach, headroom and injection gates of the schematic ring core at one corner."""
+"""End bands, band steps, DAC reach, headroom and injection gates of the ring core at one corner."""
 import math
 import re
 import sys
@@ -10,8 +10,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spicedeck import (BenchError, analog_top, cpu_seconds, env, header_at, ngspice, phase_loads,  # noqa: E402
-                       run_bench, sampler_clock_load, step_ps, subckt_lines)
+from spicedeck import (BenchError, analog_top, clock_edges, cpu_seconds, env, header_at, kit_cell,  # noqa: E402
+                       netlist_kind, ngspice, phase_loads, run_bench, sampler_clock_load, step_ps, stepped_sources,
+                       subckt_lines)
 from waveform import MeasureError, differential_edges, output_phase, read_raw  # noqa: E402
 
 BANDS = tuple(range(16))
@@ -26,6 +27,7 @@ RING_PORTS = ["inj_p", "inj_n", "inj_en", "band3", "band2", "band1", "band0", "d
 PHASES = {"o1p": "ph0", "o2p": "ph90", "o1n": "ph180", "o2n": "ph270"}
 INJECTION_INPUTS = ("inj_p", "inj_n")
 TAIL_REFERENCE = "vtail"
+UPPER_REFERENCE = "vbpr"
 RAILS = ("vdd", "vss")
 
 # free-running runs, forwarded clock at rest and inj_en low. One deck serves a temperature: each run's step
@@ -40,12 +42,18 @@ SPARE_CYCLES = 1.0
 PROBE_STEP_PS = 100
 PROBE_NS = 20.0
 # f0 expected against the run it follows: the probe's unsettled period, the next band, DAC 0, DAC 63, the
-# doubled load, another temperature
+# doubled wire load, the margin load, another temperature
 FROM_PROBE = (0.85, 1.1)
 NEXT_BAND = (0.95, 1.12)
 LOW_CODE = (0.75, 0.95)
 HIGH_CODE = (1.05, 1.25)
-DOUBLED = (0.88, 1.0)
+DOUBLED = (0.8, 1.0)
+MARGIN_RANGE = (0.8, 0.97)
+# margin for drawing: band 15 at DAC 32 with each ring node's capacitance raised by this fraction. The node's
+# capacitance comes from the run with its extracted wiring doubled, taking f0 as inversely proportional to
+# the node's capacitance: C = C_wire / (f / f_doubled - 1).
+MARGIN = 0.15
+MARGIN_BAND = 15
 OTHER_TEMPERATURE = (0.88, 1.12)
 RETRY = (0.95, 1.05)
 # a run whose period still moves more than this from its first measured cycle to its last has not settled. It
@@ -73,6 +81,33 @@ INJECTION_NS = 45.0
 SETTLED_V = 0.01
 # locked: the ring's phase against the clock moves less than this over the window's second half
 LOCK_SPREAD_DEG = 5.0
+
+# DAC carries at band 8: each carry (an odd lower code, so two or more segments switch on the step up) is taken
+# with the forwarded clock at twice f0 at its lower code, f0 there interpolated over DAC 0, 32 and 63. The ring
+# locks at the first lower code, and each carry then follows the last: the code steps up across the carry,
+# and after the observed cycles it moves on to the next lower code with the clock.
+CARRY_BAND = 8
+CARRY_CODES = tuple(range(1, DAC_HIGH, 2))
+CARRY_LOCK_NS = 20.0
+CARRY_OBSERVE_CYCLES = 1.5
+CARRY_SETTLE_CYCLES = 2.0
+CARRY_INPUT_EDGE = 60e-12
+# the ring counts as locked before a step when its phase moved less than the lock runs' spread over the three
+# edges up to it; it may still be settling from the move to the lower code
+CARRY_LOCKED_DEG = LOCK_SPREAD_DEG
+
+# start-up at the reset codes from the operating point, without .ic. A charge of about a ring node's kT/C
+# noise (30 aC) on o1p stands in for the noise that starts a real ring. Over its last cycles the ring must run
+# as the free run at the same codes, started by .ic, does over its own: within START_F0_PCT of its f0, at
+# START_SWING of its swing or more, and with stage 2 a quarter period behind stage 1.
+RESET_BAND, RESET_DAC = 8, 32
+START_KICK_A = 1.5e-6
+START_KICK_S = 20e-12
+START_RUN_NS = 30.0
+START_CYCLES = 3
+START_F0_PCT = 2.0
+START_SWING = 0.9
+START_QUADRATURE_DEG = 20.0
 
 TOP = """
 vsup vdd 0 {vdd}
@@ -121,11 +156,12 @@ xh2n o2n vdd 0 hold
 class Run:
     """A free-running run. Its step and length follow the period of reference, the name of a run before it in
     the same deck or a period in seconds, with f0 expected between low and high times the reference's, and f0
-    is measured after settle rising edges."""
+    is measured after settle rising edges. load is "" for the ring's own loads, "doubled" for the ring nodes'
+    wiring added once more, "margin" for the margin capacitance."""
     name: str
     band: int
     dac: int
-    doubled: bool
+    load: str
     reference: object
     low: float
     high: float
@@ -160,24 +196,44 @@ def mosfets(lines):
 
 def current_sources(lines, reference=TAIL_REFERENCE, rail="vss"):
     """Drain of every nmos whose gate is on the tail reference and whose source is on the rail, the
-    reference's own diode left out, as {device: drain}."""
-    sources = {device["name"]: device["drain"] for device in mosfets(lines)
-               if "nfet" in device["model"].lower() and device["gate"] == reference
-               and device["source"] == rail and device["drain"] != reference}
+    reference's own diode left out, as {device: drain}. An extracted netlist may name either end first."""
+    sources = {}
+    for device in mosfets(lines):
+        if "nfet" not in device["model"].lower() or device["gate"] != reference:
+            continue
+        ends = [device["drain"], device["source"]]
+        if rail in ends:
+            ends.remove(rail)
+            if ends[0] not in (reference, rail):
+                sources[device["name"]] = ends[0]
     if not sources:
         raise BenchError(f"no nmos in ring_core has its gate on {reference} and its source on {rail}")
     return sources
 
 
+def upper_sources(lines, reference=UPPER_REFERENCE, rail="vdd"):
+    """Drain of every pmos whose gate is on the band reference's pmos diode and whose source is on vdd, the
+    diode left out, as {device: drain}; there may be none. Either end may be named first."""
+    sources = {}
+    for device in mosfets(lines):
+        ends = [device["drain"], device["source"]]
+        if "pfet" in device["model"].lower() and device["gate"] == reference and rail in ends:
+            ends.remove(rail)
+            if ends[0] not in (reference, rail):
+                sources[device["name"]] = ends[0]
+    return sources
+
+
 def passive_neighbours(lines):
-    """Nets joined through a capacitor, a resistor or a MOSFET's channel, as {net: {nets}}."""
+    """Nets joined through a kit capacitor, a resistor or a MOSFET's channel, as {net: {nets}}. Plain
+    capacitors are wiring, which couples an extracted net to its neighbours but carries no injection."""
     joined = {}
     for line in lines:
         words = words_of(line)
         if len(words) < 3:
             continue
         kind = words[0][0].lower()
-        if kind in "cr":
+        if kind == "r":
             pair = words[1:3]
         elif kind == "x" and len(words) >= 6 and "fet" in words[5].lower():
             pair = [words[1], words[3]]
@@ -192,9 +248,12 @@ def passive_neighbours(lines):
     return joined
 
 
-def injection_gates(lines, inputs=INJECTION_INPUTS, rails=RAILS):
-    """Gates of the nmos devices that inject: nets reached from inj_p or inj_n through capacitors, resistors
-    and channels, never through a rail, that are the gate of an nmos whose source is a current source's drain."""
+def injection_devices(lines, inputs=INJECTION_INPUTS, rails=RAILS):
+    """The devices that inject: MOSFETs whose gate is reached from inj_p or inj_n through capacitors,
+    resistors and channels, never through a rail, and whose source is the drain of a current source on its
+    own rail (a pmos on one from vdd, an nmos on one to vss), as
+    [{name, drain, gate, source, bulk, model, swapped}]. Where the netlist names the current source's end as
+    the drain, the ends are exchanged and swapped is set, since the device's own vds then reads reversed."""
     joined = passive_neighbours(lines)
     reached, frontier = set(inputs), list(inputs)
     while frontier:
@@ -202,33 +261,90 @@ def injection_gates(lines, inputs=INJECTION_INPUTS, rails=RAILS):
             if other not in reached and other not in rails:
                 reached.add(other)
                 frontier.append(other)
-    drains = set(current_sources(lines).values())
-    gates = sorted({device["gate"] for device in mosfets(lines)
-                    if "nfet" in device["model"].lower() and device["gate"] in reached
-                    and device["source"] in drains})
-    if not gates:
-        raise BenchError("no nmos gate is driven from inj_p or inj_n onto a current source")
-    return gates
+    lower, upper = set(current_sources(lines).values()), set(upper_sources(lines).values())
+    found = []
+    for device in mosfets(lines):
+        if device["gate"] not in reached:
+            continue
+        drains = upper if "pfet" in device["model"].lower() else lower
+        if device["source"] in drains:
+            found.append(device | {"swapped": False})
+        elif device["drain"] in drains:
+            found.append(device | {"drain": device["source"], "source": device["drain"], "swapped": True})
+    if not found:
+        raise BenchError("no gate is driven from inj_p or inj_n onto a current source")
+    return found
 
 
-def wire_capacitors(lines, nodes=RING_NODES, rails=RAILS):
+def injection_gates(lines, inputs=INJECTION_INPUTS, rails=RAILS):
+    """Gates of the devices that inject."""
+    return sorted({device["gate"] for device in injection_devices(lines, inputs, rails)})
+
+
+def device_vectors(devices, quantities=("vds", "vdsat")):
+    """ngspice vectors of each kit device's own model instance inside xring, as {(device, quantity): vector}."""
+    return {(device["name"], quantity): f"@m.xring.{device['name']}.m{device['model']}[{quantity}]".lower()
+            for device in devices for quantity in quantities}
+
+
+def wire_capacitors(lines, nodes=RING_NODES):
     """The plain capacitors on the ring nodes, as [(name, end, end, farads)] with a rail as node 0. Every ring
-    node must carry one, and none may join a ring node to a net inside the block."""
+    node must carry one. The extracted ring couples its nodes to nets inside the block, which the top level
+    cannot reach, so such a capacitor is taken to ground."""
     found = []
     for line in lines:
         words = words_of(line)
         if len(words) < 4 or words[0][0].lower() != "c" or not set(words[1:3]) & set(nodes):
             continue
-        ends = []
-        for end in words[1:3]:
-            if end not in nodes and end not in rails:
-                raise BenchError(f"{words[0]} joins a ring node to {end}, which the top level cannot reach")
-            ends.append(end if end in nodes else "0")
+        ends = [end if end in nodes else "0" for end in words[1:3]]
         found.append((words[0], *ends, spice_value(words[3])))
     missing = [node for node in nodes if not any(node in capacitor[1:3] and capacitor[3] > 0 for capacitor in found)]
     if missing:
         raise BenchError(f"no wire load on {', '.join(missing)}")
     return found
+
+
+def merged_fingers(text, name="ring_core"):
+    """The cell text with the identical parallel fingers of each MOSFET of one subcircuit joined into one
+    instance with m= their count. The extraction writes a device for every finger; fingers with the same
+    nets (either diffusion end first) and the same parameters are exactly one device of m fingers, and
+    joining them cuts the bench's device evaluations by more than half."""
+    lines = text.splitlines()
+    start = next((index for index, line in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{name}\s", line)), None)
+    if start is None:
+        raise BenchError(f"no subcircuit {name}")
+    end = next(index for index in range(start, len(lines)) if lines[index].lower().startswith(".ends"))
+    groups, order = {}, []
+    for index in range(start + 1, end):
+        words = words_of(lines[index])
+        if not (len(words) >= 6 and words[0][0].lower() == "x" and "fet" in words[5].lower()) \
+                or any("=" not in word for word in words[6:]) or lines[index].startswith("+"):
+            order.append(lines[index])
+            continue
+        drain, gate, source, bulk, model = words[1:6]
+        params = dict(word.split("=", 1) for word in words[6:])
+        count = float(params.pop("m", "1"))
+        if drain > source:
+            drain, source = source, drain
+            for first, second in (("ad", "as"), ("pd", "ps")):
+                if first in params or second in params:
+                    params[first], params[second] = params.pop(second, None), params.pop(first, None)
+                    params = {key: value for key, value in params.items() if value is not None}
+        key = (model, drain, gate, source, bulk, tuple(sorted(params.items())))
+        if key not in groups:
+            groups[key] = [words[0], 0.0]
+            order.append(key)
+        groups[key][1] += count
+    body = []
+    for item in order:
+        if isinstance(item, str):
+            body.append(item)
+            continue
+        model, drain, gate, source, bulk, params = item
+        instance, count = groups[item]
+        words = [instance, drain, gate, source, bulk, model] + [f"{key}={value}" for key, value in params]
+        body.append(" ".join(words + ([f"m={count:g}"] if count != 1 else [])))
+    return "\n".join(lines[:start + 1] + body + lines[end:]) + "\n"
 
 
 def node_loads(capacitors, nodes=RING_NODES):
@@ -275,16 +391,19 @@ def top_wire(analog_text):
 
 def own_runs():
     """Runs at the corner's own temperature, each following the one it is expected nearest: every band at
-    DAC 32 in turn, the first after a probe, and bands 0 and 15 also at DAC 0 and 63 and doubled load."""
+    DAC 32 in turn, the first after a probe, bands 0, 8 and 15 also at DAC 0 and 63, and band 15 with its
+    wiring doubled and then with the margin load."""
     runs = []
     previous = "probe"
     for band in BANDS:
         name = f"b{band}_d{DAC}"
-        runs.append(Run(name, band, DAC, False, previous, *(NEXT_BAND if band else FROM_PROBE)))
-        if band in END_BANDS:
-            runs += [Run(f"b{band}_d{DAC_LOW}", band, DAC_LOW, False, name, *LOW_CODE),
-                     Run(f"b{band}_d{DAC_HIGH}", band, DAC_HIGH, False, name, *HIGH_CODE),
-                     Run(f"b{band}_d{DAC}_doubled", band, DAC, True, name, *DOUBLED)]
+        runs.append(Run(name, band, DAC, "", previous, *(NEXT_BAND if band else FROM_PROBE)))
+        if band in END_BANDS or band == CARRY_BAND:
+            runs += [Run(f"b{band}_d{DAC_LOW}", band, DAC_LOW, "", name, *LOW_CODE),
+                     Run(f"b{band}_d{DAC_HIGH}", band, DAC_HIGH, "", name, *HIGH_CODE)]
+        if band == MARGIN_BAND:
+            runs += [Run(f"b{band}_d{DAC}_doubled", band, DAC, "doubled", name, *DOUBLED),
+                     Run(f"b{band}_d{DAC}_margin", band, DAC, "margin", name, *MARGIN_RANGE)]
         previous = name
     return runs
 
@@ -301,16 +420,24 @@ def code_lines(band, dac, vdd):
     return lines + [f"alter vd{bit} dc={vdd * ((dac >> bit) & 1):g}" for bit in range(6)]
 
 
-def load_lines(wire, doubled):
-    return [f"alter cdbl_{name} {value if doubled else 0:.4g}" for name, _, _, value in wire]
+def load_lines(wire, load="", band=MARGIN_BAND):
+    """Values of the added ring-node capacitors: none, the wiring once more, or the margin fraction of each
+    node's capacitance from the periods of band's runs with and without the wiring doubled."""
+    if load == "margin":
+        ratio = f"($p_b{band}_d{DAC}_doubled / $p_b{band}_d{DAC} - 1)"
+        lines = []
+        for name, _, _, value in wire:
+            lines += [f"let c_{name} = {value:.4g} * {MARGIN:g} / {ratio}", f"alter cdbl_{name} = $&c_{name}"]
+        return lines
+    return [f"alter cdbl_{name} {value if load == 'doubled' else 0:.4g}" for name, _, _, value in wire]
 
 
-def period_lines(name, rise=SETTLE_EDGES):
-    # the period seeds the runs that follow, and f0 itself comes from the raw file
+def period_lines(name, rise=SETTLE_EDGES, cycles=MEASURED_CYCLES):
+    # the period seeds the runs that follow and scales the margin load, and f0 itself comes from the raw file
     return ["let d = v(o1p) - v(o1n)",
             f"meas tran rise_a when d=0 rise={rise}",
-            f"meas tran rise_b when d=0 rise={rise + 1}",
-            "let p = rise_b - rise_a",
+            f"meas tran rise_b when d=0 rise={rise + cycles}",
+            f"let p = (rise_b - rise_a) / {cycles}",
             f'set p_{name} = "$&p"']
 
 
@@ -320,7 +447,7 @@ def run_lines(run, wire, vdd, drains=()):
     after it."""
     period = f"$p_{run.reference}" if isinstance(run.reference, str) else f"{run.reference:.6e}"
     cycles = run.settle + MEASURED_CYCLES + SPARE_CYCLES
-    lines = code_lines(run.band, run.dac, vdd) + load_lines(wire, run.doubled)
+    lines = code_lines(run.band, run.dac, vdd) + load_lines(wire, run.load)
     lines += [f"let step = {period} / {STEPS_PER_CYCLE * run.high:.4f}",
               f"let stop = {period} * {cycles / run.low:.4f}",
               'set step = "$&step"', 'set stop = "$&stop"',
@@ -366,7 +493,7 @@ def deck(header, cells, loads_text, vdd, runs, wire, drains=()):
               f"save v(o1p) v(o1n){drain_vectors(drains)}"]
     if any(run.reference == "probe" for run in runs):
         lines += code_lines(0, DAC, vdd) + load_lines(wire, False)
-        lines += [f"tran {PROBE_STEP_PS}p {PROBE_NS:g}n 0 {PROBE_STEP_PS}p"] + period_lines("probe", 2)
+        lines += [f"tran {PROBE_STEP_PS}p {PROBE_NS:g}n 0 {PROBE_STEP_PS}p"] + period_lines("probe", 2, 1)
     for run in runs:
         lines += run_lines(run, wire, vdd, drains)
     return "\n".join(lines + [".endc", ".end", ""])
@@ -387,6 +514,115 @@ def injection_deck(header, cells, loads_text, vdd, band, wire, probes):
               f"save {' '.join(probes)}",
               f"tran {step}p {INJECTION_NS:g}n 0 {step}p",
               f"write injection.raw {' '.join(probes)}"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def dac_f0(f0, codes, band=CARRY_BAND):
+    """f0 at each DAC code of band, from one temperature's {run: f0}, by the parabola through DAC 0, 32 and 63,
+    as {code: Hz}."""
+    points = [DAC_LOW, DAC, DAC_HIGH]
+    names = [f"b{band}_d{code}" for code in points]
+    missing = [name for name in names if name not in f0]
+    if missing:
+        raise MeasureError(f"no free run {', '.join(missing)} to interpolate the DAC from")
+    fit = np.polyfit(points, [f0[name] for name in names], 2)
+    return {code: float(np.polyval(fit, code)) for code in codes}
+
+
+def carry_schedule(lower_f0, period, lock=CARRY_LOCK_NS * 1e-9, observe=CARRY_OBSERVE_CYCLES,
+                   settle=CARRY_SETTLE_CYCLES):
+    """The carry run's timing from {lower code: f0} and the output period: the code schedule [(time, code)],
+    the clock's [(time, fin)], the carry steps [(time, lower code)] and the stop time."""
+    lowers = sorted(lower_f0)
+    if not lowers:
+        raise MeasureError("no carry to run")
+    codes, clock, steps = [(0.0, lowers[0])], [(0.0, 2 * lower_f0[lowers[0]])], []
+    when = lock
+    for number, lower in enumerate(lowers):
+        steps.append((when, lower))
+        codes.append((when, lower + 1))
+        when += observe * period
+        if number + 1 < len(lowers):
+            following = lowers[number + 1]
+            codes.append((when, following))
+            clock.append((when, 2 * lower_f0[following]))
+            when += settle * period
+    return codes, clock, steps, when
+
+
+def input_points(schedule, stop, edge=CARRY_INPUT_EDGE, high=CLOCK_HIGH):
+    """Corners of the positive clock source for a frequency schedule: each cycle rises at its start and falls
+    at its middle, with linear edges."""
+    edges = clock_edges(schedule, stop)
+    points = [(0.0, 0.0)]
+    for start, end in zip(edges, edges[1:]):
+        middle = (start + end) / 2
+        points += [(start + edge, high), (middle, high), (middle + edge, 0.0), (end, 0.0)]
+    return points
+
+
+def buffered_codes(top):
+    """The deck's top level with the DAC lines driven through kit buffers from the sources cdac5 .. cdac0."""
+    lines = []
+    for line in top.splitlines():
+        match = re.fullmatch(r"vd(\d) dac(\d) 0 0", line.strip())
+        if match:
+            bit = match.group(1)
+            lines.append(f"xbd{bit} cdac{bit} 0 0 vdd vdd dac{bit} sky130_fd_sc_hd__buf_2")
+        else:
+            lines.append(line)
+    if sum("sky130_fd_sc_hd__buf_2" in line for line in lines) != 6:
+        raise BenchError("the bench's top level does not drive six DAC lines")
+    return "\n".join(lines)
+
+
+def pwl_source(name, plus, points, invert_from=None):
+    """A pwl voltage source from plus to ground over continuation lines. ngspice drops an alter line of
+    more than about 8000 characters without a word, so a long schedule is written into the netlist."""
+    values = [(when, invert_from - level if invert_from is not None else level) for when, level in points]
+    return "\n".join([f"{name} {plus} 0 pwl("] + [f"+ {when:.6e} {level:g}" for when, level in values] + ["+ )"])
+
+
+def carry_deck(header, cells, loads_text, vdd, lower_f0, period, wire, probes):
+    """The carry run at the corner's temperature: band 8, inj_en high, the DAC lines through kit buffers."""
+    codes, clock, _, stop = carry_schedule(lower_f0, period)
+    points = input_points(clock, stop)
+    step = step_ps(max(fin for _, fin in clock))
+    lines = preamble(header, cells, loads_text, wire)
+    top = [line for line in buffered_codes(lines[3]).splitlines() if not re.match(r"vs[pn] src[pn] 0 ", line)]
+    if len(top) != len(lines[3].splitlines()) - 2:
+        raise BenchError("the bench's top level has no clock sources vsp and vsn to replace")
+    lines[3] = "\n".join(top + [pwl_source("vsp", "srcp", points), pwl_source("vsn", "srcn", points, CLOCK_HIGH)])
+    codes_text = stepped_sources([f"cdac{bit}" for bit in range(5, -1, -1)], codes, 6, vdd)
+    lines += [kit_cell("sky130_fd_sc_hd__buf_2"),
+              re.sub(r"pwl\((.*?)\)", lambda match: "pwl(\n+ " + "\n+ ".join(
+                  " ".join(match.group(1).split()[index:index + 2])
+                  for index in range(0, len(match.group(1).split()), 2)) + " )", codes_text),
+              "* the injection coupling starts charged to the clock's middle level",
+              ".ic v(inj_p)={0.5*vdd} v(inj_n)={0.5*vdd}",
+              ".control", "set num_threads=1", "set filetype=binary", "option klu"]
+    lines += code_lines(CARRY_BAND, 0, vdd)[:4] + load_lines(wire)
+    lines += [f"alter @ven[pwl] = [ 0 {vdd:g} 1 {vdd:g} ]",
+              f"save {' '.join(probes)}",
+              f"tran {step}p {stop * 1e9:.4f}n 0 {step}p",
+              f"write carry.raw {' '.join(probes)}"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def start_deck(header, cells, loads_text, vdd, period, wire):
+    """The start-up run: the reset codes from the operating point, with no .ic, and a charge of about a ring
+    node's kT/C noise put on o1p."""
+    lines = preamble(header, cells, loads_text, wire)
+    lines[3] = "\n".join(line for line in lines[3].splitlines() if not line.startswith(".ic"))
+    if any(re.search(r"(?im)^\s*\.ic\b", part) for part in lines):
+        raise BenchError("the start-up deck still holds an .ic")
+    kick = f"ikick 0 o1p pwl(0 0 {period:.4e} 0 {period + START_KICK_S / 2:.4e} {START_KICK_A:g} " \
+           f"{period + START_KICK_S:.4e} 0)"
+    step = period / STEPS_PER_CYCLE
+    lines += [kick, ".control", "set num_threads=1", "set filetype=binary", "option klu reltol=2e-3"]
+    lines += code_lines(RESET_BAND, RESET_DAC, vdd) + load_lines(wire, False)
+    lines += [f"tran {step:.4e} {START_RUN_NS:g}n 0 {step:.4e}",
+              "write start.raw v(o1p) v(o1n) v(o2p) v(o2n)"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -453,6 +689,83 @@ def free_run(t, positive, negative, least=STEPS_PER_CYCLE, skip=SETTLE_EDGES):
     if not f0 * step * least <= 1.0 + 1e-9:
         raise MeasureError(f"{1 / (f0 * step):.1f} steps a cycle at {f0 / 1e6:.2f} MHz, {least} needed")
     return f0
+
+
+def carry_phase_steps(output_edges, input_edges, steps, period, observe=CARRY_OBSERVE_CYCLES):
+    """For each step time: the largest change of the output phase from one output edge to the next over
+    the edges within observe cycles after it, and the phase's peak-to-peak over the three edges up to it,
+    both in output degrees, as [(change, spread)]."""
+    times, phase = output_phase(output_edges, input_edges)
+    found = []
+    for when in steps:
+        before = phase[times <= when][-3:]
+        after = np.nonzero((times > when) & (times <= when + observe * period))[0]
+        if len(before) < 3 or len(after) == 0:
+            raise MeasureError(f"too few ring edges about the step at {when * 1e9:.3f} ns")
+        change = max(abs(phase[index] - phase[index - 1]) for index in after)
+        found.append((float(change), float(np.ptp(before))))
+    return found
+
+
+def largest_carry_step(changes, locked=CARRY_LOCKED_DEG):
+    """The largest phase change over the carries {lower code: (change, spread)} and its lower code, nan
+    when the ring had not settled in lock before any of them."""
+    if not changes:
+        raise MeasureError("no carry to judge")
+    lower = max(changes, key=lambda code: changes[code][0])
+    if any(not spread < locked for _, spread in changes.values()):
+        return lower, math.nan
+    return lower, changes[lower][0]
+
+
+def saturation_margin(t, vds, vdsat, start, stop):
+    """Least Vds - Vdsat from start to stop, from a device's own vds and vdsat (type-normalised, so a
+    device conducting backwards reads a negative vds)."""
+    t = np.asarray(t, dtype=float)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 8:
+        raise MeasureError(f"the run does not cover {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    margin = np.asarray(vds, dtype=float)[inside] - np.asarray(vdsat, dtype=float)[inside]
+    if not np.all(np.isfinite(margin)):
+        raise MeasureError("vds or vdsat is not a number")
+    return float(margin.min())
+
+
+def start_figures(t, o1p, o1n, o2p, o2n, cycles=START_CYCLES):
+    """Over the last cycles of a start-up run: the ring's frequency, its differential swing (half the
+    peak-to-peak of o1p - o1n) and the lag of stage 2's rising crossing behind stage 1's in degrees."""
+    first = differential_edges(t, o1p, o1n)
+    second = differential_edges(t, o2p, o2n)
+    if len(first) < cycles + 1:
+        return math.nan, math.nan, math.nan
+    edges = first[-(cycles + 1):]
+    frequency = cycles / (edges[-1] - edges[0])
+    t = np.asarray(t, dtype=float)
+    window = t >= edges[0]
+    swing = float(np.ptp((np.asarray(o1p) - np.asarray(o1n))[window])) / 2
+    lags = []
+    for start, end in zip(edges, edges[1:]):
+        inside = second[(second > start) & (second <= end)]
+        if len(inside) != 1:
+            return frequency, swing, math.nan
+        lags.append((inside[0] - start) * frequency * 360.0)
+    return frequency, swing, float(np.mean(lags))
+
+
+def start_verdict(frequency, swing, lag, f0, free_swing, tolerance=START_F0_PCT, least=START_SWING,
+                  quadrature=START_QUADRATURE_DEG):
+    """1 when the start-up run's last cycles run within tolerance % of the free run's f0, with at least least
+    times its swing and stage 2 within quadrature degrees of a quarter period behind stage 1, else 0."""
+    good = (abs(frequency / f0 - 1.0) * 100.0 <= tolerance and swing >= least * free_swing
+            and abs(lag - 90.0) <= quadrature)
+    return int(bool(good))
+
+
+def dac_gain_pct(low, centre, high, span=DAC_HIGH - DAC_LOW):
+    """Mean f0 change a DAC code from DAC 0 to 63, in percent of f0 at DAC 32."""
+    if not (low > 0 and centre > 0 and high > 0):
+        raise MeasureError(f"f0 must be positive, not {low!r}, {centre!r} and {high!r}")
+    return (high - low) / span / centre * 100.0
 
 
 def drift_pct(cold, hot):
@@ -551,13 +864,20 @@ def largest_step(steps):
 
 
 def end_band_figures(f0):
-    """The end-band row figures over the temperatures, from {label: {run: f0}}: the slowest band 15 and the
-    fastest band 0 at DAC 32, with the ring's own wire load and with it doubled."""
-    figures = {}
-    for kind in ("", "_doubled"):
-        figures[f"f0_b15_d{DAC}{kind}"] = min(values[f"b15_d{DAC}{kind}"] for values in f0.values())
-        figures[f"f0_b0_d{DAC}{kind}"] = max(values[f"b0_d{DAC}{kind}"] for values in f0.values())
+    """The end-band row figures over the temperatures, from {label: {run: f0}}: the slowest band 15 at DAC 32,
+    also with its wiring doubled and with the margin load, and the fastest band 0 at DAC 32."""
+    figures = {f"f0_b15_d{DAC}{kind}": min(values[f"b15_d{DAC}{kind}"] for values in f0.values())
+               for kind in ("", "_doubled", "_margin")}
+    figures[f"f0_b0_d{DAC}"] = max(values[f"b0_d{DAC}"] for values in f0.values())
     return figures
+
+
+def node_capacitance(wire, f0, doubled):
+    """Each ring node's capacitance from its wiring {node: farads} and f0 without and with the wiring doubled,
+    f0 taken as inversely proportional to the capacitance, as {node: farads}."""
+    if not (f0 > doubled > 0):
+        raise MeasureError(f"doubling the wiring must slow the ring, not {f0!r} to {doubled!r}")
+    return {node: value / (f0 / doubled - 1.0) for node, value in wire.items()}
 
 
 def reach_figures(f0):
@@ -624,6 +944,13 @@ def injection_summary(lowest, highest):
             "gate_max": worst((value for values in highest.values() for value in values.values()), max)}
 
 
+def across(raw, node, side, vdd):
+    """Voltage across a current source from its drain: the drain itself for a source on vss, vdd less the
+    drain for one on vdd (side "upper")."""
+    voltage = raw.find(f"xring.{node}")
+    return vdd - voltage if side == "upper" else voltage
+
+
 def lock_spread(t, positive, negative, clock_p, clock_n, start):
     """Peak-to-peak of the ring's phase against the forwarded clock from start on, in output degrees."""
     ring = differential_edges(t, positive, negative)
@@ -656,7 +983,8 @@ def simulate(label, temp, header, cells, loads_text, vdd, runs, wire, drains, wo
         drifts[run.name] = period_drift_pct(raw.time, positive, negative, run.settle)
         if run.name == HEADROOM_RUN:
             start = differential_edges(raw.time, positive, negative)[run.settle]
-            lowest = {node: lowest_after(raw.time, raw.find(f"xring.{node}"), start) for node in drains}
+            lowest = {node: lowest_after(raw.time, across(raw, node, side, vdd), start)
+                      for node, side in drains.items()}
     return found, failed, drifts, lowest
 
 
@@ -713,8 +1041,8 @@ def injected(label, temp, header, cells, loads_text, vdd, band, wire, probes, wo
     return read_raw(folder / "injection.raw")
 
 
-def injection_figures(raw, drains, gates):
-    """Lowest voltage on each current source's drain and highest on each injection gate, settled, with the
+def injection_figures(raw, drains, gates, vdd):
+    """Lowest voltage across each current source and highest on each injection gate, settled, with the
     ring's frequency and its phase's spread against the clock under injection."""
     t = raw.time
     start, stop = START_NS * 1e-9, INJECTION_NS * 1e-9
@@ -725,15 +1053,36 @@ def injection_figures(raw, drains, gates):
         raise MeasureError("the ring stops under injection")
     f0 = (len(edges) - 1) / (edges[-1] - edges[0])
     spread = lock_spread(t, positive, negative, raw.find("ckin_p"), raw.find("ckin_n"), (start + stop) / 2)
-    lowest = {node: settled_lowest(t, raw.find(f"xring.{node}"), start, stop) for node in drains}
+    lowest = {node: settled_lowest(t, across(raw, node, side, vdd), start, stop) for node, side in drains.items()}
     highest = {node: settled_highest(t, raw.find(f"xring.{node}"), start, stop) for node in gates}
     return lowest, highest, f0, spread
+
+
+def vector_name(vector):
+    """The name ngspice writes for a saved device quantity."""
+    return f"v({vector})"
+
+
+def locked_margin(raw, devices, vectors, spread):
+    """Least Vds - Vdsat of the injection devices over the injection run's settled window, nan unless the
+    ring held lock there."""
+    if not spread < LOCK_SPREAD_DEG:
+        return math.nan
+    return min(saturation_margin(raw.time, forward_vds(raw, device, vectors),
+                                 raw[vector_name(vectors[device["name"], "vdsat"])], START_NS * 1e-9,
+                                 INJECTION_NS * 1e-9) for device in devices)
+
+
+def forward_vds(raw, device, vectors):
+    """A device's vds with its current source's end as the source."""
+    vds = raw[vector_name(vectors[device["name"], "vds"])]
+    return -vds if device["swapped"] else vds
 
 
 def main():
     started = time.process_time()
     header = Path(env("SIGNOFF_HEADER")).read_text()
-    cells = Path(env("SIGNOFF_NETLIST")).read_text()
+    cells = merged_fingers(Path(env("SIGNOFF_NETLIST")).read_text())
     work = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
     own = float(env("SIGNOFF_TEMP"))
@@ -741,16 +1090,21 @@ def main():
     # the ring's wire loads, current sources and injection gates, from its netlist
     ports, body = subckt_lines(cells, "ring_core")
     check_ring_ports(ports)
+    kind = netlist_kind(cells, "ring_core")
     wire = wire_capacitors(body)
-    sources = current_sources(body)
-    drains = sorted(set(sources.values()))
-    gates = injection_gates(body)
-    probes = ["v(o1p)", "v(o1n)", "v(ckin_p)", "v(ckin_n)"] + [f"v(xring.{node})" for node in drains + gates]
+    drains = {node: "lower" for node in sorted(set(current_sources(body).values()))}
+    drains |= {node: "upper" for node in sorted(set(upper_sources(body).values()))}
+    devices = injection_devices(body)
+    gates = sorted({device["gate"] for device in devices})
+    vectors = device_vectors(devices)
+    clock_probes = ["v(o1p)", "v(o1n)", "v(ckin_p)", "v(ckin_n)", *vectors.values()]
+    probes = clock_probes + [f"v(xring.{node})" for node in [*drains, *gates]]
     loads_text = (phase_buffers(subckt_lines(cells, "phase_buf")[0]) + sampler_clock_load() + phase_loads()
                   + top_wire(analog_top()))
-    print("endbands bench: schematic ring_core, wire loads "
+    print(f"endbands bench: {kind} ring_core, wire loads "
           + ", ".join(f"{node} {value * 1e15:.1f} fF" for node, value in node_loads(wire).items())
-          + f"; current sources {', '.join(drains)}; injection gates {', '.join(gates)}", file=sys.stderr)
+          + f"; current sources {', '.join(drains)}; injection devices "
+          + ", ".join(f"{device['name']} (gate {device['gate']})" for device in devices), file=sys.stderr)
 
     # free-running runs at each temperature
     temps = {"own": own, "cold": COLD, "hot": HOT}
@@ -779,6 +1133,34 @@ def main():
                                            work))
     print(f"cpu_injection_s = {cpu_seconds() - before:.0f}")
 
+    # DAC carries at band 8, locked at the corner's temperature
+    before = cpu_seconds()
+    period = 1.0 / f0["own"][f"b{CARRY_BAND}_d{DAC}"]
+    lower_f0 = dac_f0(f0["own"], CARRY_CODES)
+    folder = work / "carry"
+    (folder / "carry.raw").unlink(missing_ok=True)
+    ngspice(carry_deck(header, cells, loads_text, vdd, lower_f0, period, wire, clock_probes), folder, "deck")
+    carry_raw = read_raw(folder / "carry.raw")
+    print(f"cpu_carry_s = {cpu_seconds() - before:.0f}")
+
+    # start-up from the operating point at the reset codes, at every temperature
+    before = cpu_seconds()
+    starts = {}
+    for label, temp in temps.items():
+        if label != "own" and temp == own:
+            starts[label] = starts["own"]
+            continue
+        folder = work / f"{label}_start"
+        (folder / "start.raw").unlink(missing_ok=True)
+        expected = f0[label][f"b{RESET_BAND}_d{RESET_DAC}"]
+        free = read_raw(work / label / f"b{RESET_BAND}_d{RESET_DAC}.raw")
+        free_swing = float(np.ptp((free.find("o1p") - free.find("o1n"))[free.time >= free.time[-1] / 2])) / 2
+        ngspice(start_deck(header_at(header, temp), cells, loads_text, vdd, 1.0 / expected, wire), folder, "deck")
+        raw = read_raw(folder / "start.raw")
+        figures = start_figures(raw.time, *(raw.find(node) for node in ("o1p", "o1n", "o2p", "o2n")))
+        starts[label] = (*figures, start_verdict(*figures, expected, free_swing), expected, free_swing)
+    print(f"cpu_start_s = {cpu_seconds() - before:.0f}")
+
     # settling of every free-running run
     settling = {f"{name}_{label}": drift for label, (_, values, *_) in found.items()
                 if label == "own" or temps[label] != own for name, drift in values.items()}
@@ -793,9 +1175,13 @@ def main():
         for name, value in f0[label].items():
             print(f"f0_{name}_{label}_mhz = {value / 1e6:.2f}")
 
-    # end bands, also with the doubled wire load
+    # end bands, and band 15 with the margin load
     for name, value in end_band_figures(f0).items():
         print(f"{name}_mhz = {unless_unsettled(value, settling) / 1e6:.2f}")
+    for label, values in f0.items():
+        capacitance = node_capacitance(node_loads(wire), values[f"b{MARGIN_BAND}_d{DAC}"],
+                                       values[f"b{MARGIN_BAND}_d{DAC}_doubled"])
+        print(f"node_capacitance_b{MARGIN_BAND}_{label}_ff = {np.mean(list(capacitance.values())) * 1e15:.1f}")
 
     # drift
     drifts = drift_figures(f0)
@@ -833,8 +1219,10 @@ def main():
         if not abs(moved[HEADROOM_RUN]) <= SETTLED_PCT:
             print(f"endbands bench: {label}: {HEADROOM_RUN} has not settled (period moves "
                   f"{moved[HEADROOM_RUN]:+.2f} %), so its drains and headroom_min_v read nan", file=sys.stderr)
+    margins = {}
     for label, (band, raw) in injection.items():
-        injected_lowest, highest[label], f_injected, spread = injection_figures(raw, drains, gates)
+        injected_lowest, highest[label], f_injected, spread = injection_figures(raw, drains, gates, vdd)
+        margins[label] = locked_margin(raw, devices, vectors, spread)
         locked = locked_only(injected_lowest, spread)
         lowest[label] = both_states(lowest[label], locked)
         print(f"injected_band_{label} = {band}")
@@ -864,7 +1252,48 @@ def main():
     print(f"inj_gate_max_v = {summary['gate_max']:.3f}")
     print(f"inj_gate_margin_v = {vdd - summary['gate_max']:.3f}")
 
-    print("schematic = 1")
+    # injection devices in saturation
+    start = CARRY_LOCK_NS * 1e-9 - 2 * period
+    margins["own"] = min(saturation_margin(carry_raw.time, forward_vds(carry_raw, device, vectors),
+                                           carry_raw[vector_name(vectors[device["name"], "vdsat"])], start,
+                                           carry_raw.time[-1]) for device in devices)
+    for label, value in margins.items():
+        print(f"injection_vds_margin_{label}_v = {value:.3f}")
+    print(f"injection_vds_margin_min_v = {worst(margins.values(), min):.3f}")
+
+    # DAC carries
+    ring = differential_edges(carry_raw.time, carry_raw.find("o1p"), carry_raw.find("o1n"))
+    clock = differential_edges(carry_raw.time, carry_raw.find("ckin_p"), carry_raw.find("ckin_n"))
+    _, _, steps, _ = carry_schedule(lower_f0, period)
+    changes = dict(zip(CARRY_CODES, carry_phase_steps(ring, clock, [when for when, _ in steps], period)))
+    for lower, (change, spread) in changes.items():
+        print(f"dac_step_{lower}_{lower + 1}_deg = {change:.2f}")
+        if not spread < CARRY_LOCKED_DEG:
+            print(f"endbands bench: the ring's phase moved {spread:.2f} degrees over the three edges before the "
+                  f"step from {lower} to {lower + 1}, so dac_step_phase_max_deg reads nan", file=sys.stderr)
+    lower, largest = largest_carry_step(changes)
+    print(f"dac_step_spread_max_deg = {max(spread for _, spread in changes.values()):.2f}")
+    print(f"dac_step_max_lower = {lower}")
+    print(f"dac_step_phase_max_deg = {largest:.2f}")
+    print(f"dac_gain_b{CARRY_BAND}_pct = {dac_gain_pct(*(f0['own'][f'b{CARRY_BAND}_d{code}'] for code in (DAC_LOW, DAC, DAC_HIGH))):.3f}")
+
+    # highest f0
+    print(f"f0_max_mhz = {unless_unsettled(max(values[f'b15_d{DAC_HIGH}'] for values in f0.values()), settling) / 1e6:.2f}")
+
+    # start-up at the reset codes
+    for label, (frequency, swing, lag, verdict, expected, free_swing) in starts.items():
+        print(f"start_f_{label}_mhz = {frequency / 1e6:.2f}")
+        print(f"start_swing_{label}_v = {swing:.3f}")
+        print(f"free_swing_{label}_v = {free_swing:.3f}")
+        print(f"start_lag_{label}_deg = {lag:.1f}")
+        print(f"start_ok_{label} = {verdict}")
+        if not verdict:
+            print(f"endbands bench: {label}: from rest at band {RESET_BAND}, DAC {RESET_DAC} the ring ends at "
+                  f"{frequency / 1e6:.2f} MHz against {expected / 1e6:.2f}, swing {swing:.3f} V against "
+                  f"{free_swing:.3f}, stage lag {lag:.1f} degrees", file=sys.stderr)
+    print(f"startup_ok = {min(verdict for _, _, _, verdict, _, _ in starts.values())}")
+
+    print(f"{kind} = 1")
     print(f"cpu_s = {time.process_time() - started + cpu_seconds():.0f}")
     return 0
 

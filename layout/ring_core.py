@@ -23,6 +23,9 @@ TRACK_WIDTH = 0.30
 STUB = 0.26
 TRUNK = 0.40
 TRUNK_PITCH = 0.90
+RING_TRUNK_PITCH = 1.6
+# nets that the code lines must not couple into
+QUIET = {"t1", "t2", "gi1", "gi2", "ci1", "ci2", "si", "vbpr", "vtail", "vinj", "vci", "vbn"}
 ROW_GAP = 0.6
 DEVICE_GAP = 0.8
 
@@ -149,6 +152,21 @@ class Drawing:
         return problems
 
 
+class Mirror:
+    """a drawing that flips every shape left to right about a vertical line"""
+
+    def __init__(self, drawing, centre):
+        self.drawing = drawing
+        self.centre = centre
+
+    def box(self, layer, x1, y1, x2, y2, net=None):
+        self.drawing.box(layer, 2 * self.centre - x2, y1, 2 * self.centre - x1, y2, net)
+
+    def cut_array(self, layer, size, space, x1, y1, x2, y2, margin_x, margin_y):
+        self.drawing.cut_array(layer, size, space, 2 * self.centre - x2, y1, 2 * self.centre - x1, y2,
+                               margin_x, margin_y)
+
+
 class Terminal:
     """a wire end that rises (or falls) from a device to its net's track in a channel"""
 
@@ -236,13 +254,13 @@ class Mim:
         cx2, cy2 = cx1 + self.w, cy1 + self.l
         drawing.box("m3", x, y, cx2 + 0.2, cy2 + 0.2, bottom_net)
         drawing.box("capm", cx1, cy1, cx2, cy2)
-        drawing.cut_array("via3", 0.2, 0.2, cx1, cy1, cx2, cy2, 0.25, 0.25)
-        drawing.box("m4", cx1 + 0.15, cy1 + 0.15, cx2 - 0.15, cy2 - 0.15, top_net)
+        drawing.cut_array("via3", 0.2, 0.2, cx1, cy1, cx2, cy2, 0.6, 0.6)
+        drawing.box("m4", cx1 + 0.5, cy1 + 0.5, cx2 - 0.5, cy2 - 0.5, top_net)
 
         # top plate brought beside the bottom plate on an island of metal3
         island = cx2 + 0.2 + 1.4
         edge = y if down else cy2 + 0.2
-        drawing.box("m4", cx2 - 0.15 - 0.4, edge - 0.0 if down else edge - 0.9, island + 0.5,
+        drawing.box("m4", cx2 - 0.9, edge - 0.0 if down else edge - 0.9, island + 0.5,
                     edge + 0.9 if down else edge, top_net)
         via_y = edge + 0.2 if down else edge - 0.7
         drawing.box("m3", island, via_y - 0.09, island + 0.5, via_y + 0.29, top_net)
@@ -318,6 +336,14 @@ class Resistor:
 KINDS = {"mos": Mos, "mim": Mim, "res": Resistor}
 
 
+def twin_of(net):
+    """The other stage's copy of a stage's own net (t1 and t2, gi1 and gi2, nd14 and nd24), or the net itself."""
+    match = re.fullmatch(r"(t|gi|ci|nd)([12])(\d?)", net)
+    if not match:
+        return net
+    return match.group(1) + ("2" if match.group(2) == "1" else "1") + match.group(3)
+
+
 # floorplan
 
 class Row:
@@ -347,7 +373,7 @@ def main():
 
     stage1_dac = ["xm1d4", "xm1d3", "xm1d2", "xm1d1", "xm1d0"]
     stage1_switch = []
-    for bit in (5, 4, 3, 2, 1, 0):
+    for bit in (6, 5, 4, 3, 2, 1, 0):
         stage1_switch += ["xm1s%d" % bit, "xm1k%d" % bit]
     band_switch = {}
     band_caps = {}
@@ -361,30 +387,47 @@ def main():
     def mirror(names):
         return [n.replace("xm1", "xm2").replace("xc1", "xc2").replace("xr1", "xr2") for n in reversed(names)]
 
+    # code lines: each bit's first gate, then its second, the decoder beside the upper bits
+    inverters_n = ["xmen", "xmbn0", "xmbn1", "xmbn2", "xmbn3"]
+    inverters_p = ["xmep", "xmbp0", "xmbp1", "xmbp2", "xmbp3"]
+    for bit in range(4):
+        inverters_n += ["xmdn%d" % bit, "xmsn%d" % bit]
+        inverters_p += ["xmdp%d" % bit, "xmsp%d" % bit]
+    inverters_n += ["xmtc1", "xmtd1", "xmsn4", "xmdn5", "xmsn5", "xmtc3", "xmtd3", "xmsn6"]
+    inverters_p += ["xmta1", "xmtb1", "xmsp4", "xmdp5", "xmsp5", "xmta3", "xmtb3", "xmsp6"]
+
+    # latches at the ends and the input pairs common-centroid between them, so each ring node's gates and
+    # drains span the whole row and its track is as long as the others'
+    def stage(kind):
+        return ["xm%s%s%s" % (name[0], kind, name[1]) for name in ("2c", "1c", "1a", "2b", "2a", "1b", "2d", "1d")]
+
+    # each stage's band bank in a row of its own, one node either side of the ring trunks, mirrored
     rows = [
-        Row("dac msb", ["xm1d5"] + mirror(["xm1d5"]), finger_max=2.0),
+        Row("dac segments", ["xm1d6", "xm1d5"] + mirror(["xm1d6", "xm1d5"]), finger_max=2.0),
         Row("dac", stage1_dac + mirror(stage1_dac), finger_max=2.0),
         Row("dac switches", stage1_switch + mirror(stage1_switch), finger_max=3.5),
-        Row("tails", ["xm1t", "xm1i", "xmis", "xm2i", "xm2t"], finger_max=5.0,
-            gaps={"xm1i": 1.2, "xmis": 1.2, "xm2i": 1.2, "xm2t": 1.2}),
-        Row("stage n", ["xm1nc", "xm1na", "xm1nb", "xm1nd", "xm2nd", "xm2nb", "xm2na", "xm2nc"], finger_max=3.5,
-            gaps={"xm2nd": 2.0}),
-        Row("stage p", ["xm1pc", "xm1pa", "xm1pb", "xm1pd", "xm2pd", "xm2pb", "xm2pa", "xm2pc"], finger_max=5.0,
-            body="vdd", gaps={"xm2pd": 2.0}),
-        Row("band switches", band_switch["o1p"] + band_switch["o1n"] + band_switch["o2n"] + band_switch["o2p"],
-            finger_max=3.5),
-        Row("band capacitors", band_caps["o1p"] + band_caps["o1n"] + band_caps["o2n"] + band_caps["o2p"],
-            facing="down", gaps={"xco2n3": 7.0}),
-        Row("injection n", ["xm1gn", "xm1hg", "xmhs", "xm2hg", "xm2gn"], finger_max=3.0),
-        Row("injection p", ["xm1gp", "xm1hp", "xmhsp", "xm2hp", "xm2gp"], finger_max=3.0, body="vdd"),
-        Row("resistors", ["xr1i", "xrvt", "xrvb", "xrcb", "xrct", "xr2i"]),
+        Row("tails", ["xm1t", "xm2t"], finger_max=10.0, gaps={"xm2t": 2.0}),
+        Row("injection pair", ["xm1i", "xmis", "xm2i"], finger_max=6.0, body="vdd",
+            gaps={"xmis": 1.2, "xm2i": 1.2}),
+        Row("stage n", stage("n"), finger_max=6.5),
+        Row("stage p", stage("p"), finger_max=9.5, body="vdd"),
+        Row("band switches 1", band_switch["o1p"] + list(reversed(band_switch["o1n"])), finger_max=3.5,
+            gaps={band_switch["o1n"][-1]: 4.0}),
+        Row("band capacitors 1", band_caps["o1p"] + list(reversed(band_caps["o1n"])), facing="down",
+            gaps={band_caps["o1n"][-1]: 9.0}),
+        Row("band switches 2", band_switch["o2n"] + list(reversed(band_switch["o2p"])), finger_max=3.5,
+            gaps={band_switch["o2p"][-1]: 4.0}),
+        Row("band capacitors 2", band_caps["o2n"] + list(reversed(band_caps["o2p"])), facing="down",
+            gaps={band_caps["o2p"][-1]: 9.0}),
+        Row("injection n", ["xm1gn", "xm1hg", "xmrs", "xmhs", "xmcs", "xm2hg", "xm2gn"], finger_max=3.0),
+        Row("injection p", ["xm1gp", "xm1hp", "xmra", "xmhsp", "xmrc", "xm2hp", "xm2gp"], finger_max=3.0,
+            body="vdd"),
+        Row("resistors", ["xr1i", "xrra", "xrrc", "xr2i"]),
         Row("band reference n", ["xmrb", "xmrn", "xmrb0", "xmrs0", "xmrb1", "xmrs1", "xmrb2", "xmrs2",
                                  "xmrb3", "xmrs3", "xmtd"], finger_max=4.0),
         Row("band reference p", ["xmpr", "xmpc"], finger_max=4.0, body="vdd"),
-        Row("code inverters n", ["xmen", "xmbn0", "xmbn1", "xmbn2", "xmbn3", "xmdn0", "xmdn1", "xmdn2", "xmdn3",
-                                 "xmdn4", "xmdn5"], finger_max=3.0),
-        Row("code inverters p", ["xmep", "xmbp0", "xmbp1", "xmbp2", "xmbp3", "xmdp0", "xmdp1", "xmdp2", "xmdp3",
-                                 "xmdp4", "xmdp5"], finger_max=3.0, body="vdd"),
+        Row("code inverters n", inverters_n, finger_max=3.0),
+        Row("code inverters p", inverters_p, finger_max=3.0, body="vdd"),
         Row("decoupling", ["xc1i", "xc1d", "xcvi", "xcvt", "xcvc", "xc2d", "xc2i"], facing="down"),
     ]
 
@@ -398,9 +441,8 @@ def main():
 
     # ring nodes and tails on trunks of their own beside the stages, the rest on trunks at the block's sides
     hand_trunks = {}
-    right_side = {"gi2", "ci2", "t2"}
     for index, net in enumerate(("o1p", "o1n", "o2n", "o2p")):
-        hand_trunks[net] = [(-1.5 * TRUNK_PITCH) + index * TRUNK_PITCH]
+        hand_trunks[net] = [(-1.5 + index) * RING_TRUNK_PITCH]
 
     drawing = Drawing()
 
@@ -438,9 +480,30 @@ def main():
         for net in wanted:
             if net not in nets:
                 nets.append(net)
+    # a stage's nets next to their twins; ring nodes on the tracks nearest their devices, a track apart, and
+    # the stage p channel takes them in the opposite order, so no node always climbs the furthest to its track;
+    # the tails, injection gates and bias lines next, then the rails, which shield them from the code lines
     ring = ["o1p", "o1n", "o2n", "o2p"]
+
+    def group(net):
+        if net in QUIET:
+            return 2 if twin_of(net) != net else 0
+        return {"vss": 1, "vdd": 3}.get(net, 4)
+
     for channel in channels:
-        channel["nets"].sort(key=lambda n: (n in ring, ring.index(n) if n in ring else 0))
+        paired = []
+        for net in channel["nets"]:
+            if net not in paired:
+                paired += [net] + [twin for twin in [twin_of(net)] if twin != net and twin in channel["nets"]]
+        channel["nets"] = paired
+        order = ring[::-1] if any(row.name == "stage p" for row in channel["rows"]) else ring
+        channel["nets"].sort(key=lambda n: (n not in ring, order.index(n) if n in ring else group(n)))
+        channel["offsets"] = {}
+        offset = 0.0
+        for net in channel["nets"]:
+            channel["offsets"][net] = offset
+            offset += 2 * TRACK_PITCH if net in ring else TRACK_PITCH
+        channel["height"] = offset
 
     # vertical plan
     y = 0.0
@@ -454,12 +517,12 @@ def main():
         row_y[row.name] = y + (1.0 if isinstance(shapes[row.names[0]], Mos) else 0.0)
         y = row_y[row.name] + max(shapes[n].height for n in row.names) + 0.5
         channel["y"] = y
-        y += 0.3 + len(channel["nets"]) * TRACK_PITCH + 0.3
+        y += 0.3 + channel["height"] + 0.3
         if isinstance(shapes[row.names[0]], Resistor):
             y += 1.0
 
     def track_y(channel, net):
-        return channel["y"] + 0.3 + channel["nets"].index(net) * TRACK_PITCH + TRACK_PITCH / 2
+        return channel["y"] + 0.3 + channel["offsets"][net] + TRACK_PITCH / 2
 
     # devices
     reach = {}
@@ -473,10 +536,17 @@ def main():
                 x += row.gaps.get(name, DEVICE_GAP)
             first = False
             shape = shapes[name]
+
+            # devices right of the centre line are drawn flipped, so the two halves of a row mirror each other
+            centre = x + shape.width / 2
+            target = Mirror(drawing, centre) if centre > 0 else drawing
             if row.facing == "down":
-                terminals = shape.draw(drawing, x, row_y[row.name], down=True)
+                terminals = shape.draw(target, x, row_y[row.name], down=True)
             else:
-                terminals = shape.draw(drawing, x, row_y[row.name])
+                terminals = shape.draw(target, x, row_y[row.name])
+            if centre > 0:
+                for terminal in terminals:
+                    terminal.x = 2 * centre - terminal.x
             x += shape.width
             for terminal in terminals:
                 ty = track_y(channel, terminal.net)
@@ -510,29 +580,59 @@ def main():
     for channel in channels:
         for net in channel["nets"]:
             spans.setdefault(net, []).append(channel)
+    # a stage's own nets and their twins in the other stage on trunks mirrored next to the rails, then the other
+    # quiet nets between vss trunks that shield them, and the code lines shared between the sides, so the
+    # channels are as crowded on either side
     trunk_x = dict(hand_trunks)
     left = -half - 1.0
     right = half + 1.0
-    for net in sorted(spans, key=lambda n: (n not in ("vss", "vdd"), n)):
-        if net in trunk_x or (len(spans[net]) < 2 and net not in ports):
-            continue
-        if net in ("vss", "vdd"):
+    needed = [net for net in spans if net not in trunk_x and (len(spans[net]) > 1 or net in ports)]
+    twins = sorted((net, twin) for net in needed for twin in [twin_of(net)] if twin in needed and twin != net
+                   and net < twin)
+    for net in ("vss", "vdd"):
+        if net in needed:
             trunk_x[net] = [left, right]
             left -= TRUNK_PITCH + 0.6
             right += TRUNK_PITCH + 0.6
-        elif net in right_side or net.startswith("nd2"):
-            trunk_x[net] = [right]
-            right += TRUNK_PITCH
-        else:
+    for first, second in twins:
+        trunk_x[first] = [left]
+        trunk_x[second] = [right]
+        left -= TRUNK_PITCH
+        right += TRUNK_PITCH
+    if "vss" in trunk_x:
+        trunk_x["vss"] += [left - 0.3, right + 0.3]
+        left -= TRUNK_PITCH + 0.6
+        right += TRUNK_PITCH + 0.6
+    for index, net in enumerate(sorted(net for net in needed if net not in trunk_x and net in QUIET)):
+        if index % 2 == 0:
             trunk_x[net] = [left]
             left -= TRUNK_PITCH
+        else:
+            trunk_x[net] = [right]
+            right += TRUNK_PITCH
+    if "vss" in trunk_x:
+        trunk_x["vss"] += [left - 0.3, right + 0.3]
+        left -= TRUNK_PITCH + 0.6
+        right += TRUNK_PITCH + 0.6
+    for index, net in enumerate(sorted(net for net in needed if net not in trunk_x)):
+        if index % 2 == 0:
+            trunk_x[net] = [left]
+            left -= TRUNK_PITCH
+        else:
+            trunk_x[net] = [right]
+            right += TRUNK_PITCH
 
     labels = {}
+    # the first stage's bank lies nearer the stages, so its trunks run on past it to the second's and every
+    # ring node carries the same length of metal3
+    ring_top = max(track_y(channel, net) for net in ring for channel in spans[net])
     for net, xs in trunk_x.items():
         ys = [track_y(channel, net) for channel in spans[net]]
         width = 1.0 if net in ("vss", "vdd") else TRUNK
         for tx in xs:
             top = max(ys) + 0.165 if len(ys) > 1 or net not in ports else max(ys) + 1.0
+            if net in ring:
+                top = ring_top + 0.165
             drawing.box("m3", tx - width / 2, min(ys) - 0.165, tx + width / 2, top, net)
             for channel, ty in zip(spans[net], ys):
                 drawing.cut_array("via2", 0.2, 0.2, tx - width / 2, ty - 0.15, tx + width / 2, ty + 0.15, 0.065, 0.05)

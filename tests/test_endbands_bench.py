@@ -68,7 +68,8 @@ def runs_f0(**changes):
         for band in endbands.END_BANDS:
             values[f"b{band}_d0"] = values[f"b{band}_d32"] * 0.85
             values[f"b{band}_d63"] = values[f"b{band}_d32"] * 1.16
-            values[f"b{band}_d32_doubled"] = values[f"b{band}_d32"] * 0.95
+        values["b15_d32_doubled"] = values["b15_d32"] * 0.8
+        values["b15_d32_margin"] = values["b15_d32"] * 0.85
         f0[label] = values
     for key, value in changes.items():
         label, name = key.split("__")
@@ -142,10 +143,10 @@ def test_unsettled_runs_are_named():
 
 
 def test_longer_runs_repeat_only_the_unsettled_runs():
-    runs = [endbands.Run("b9_d32", 9, 32, False, "b8_d32", 0.95, 1.12),
-            endbands.Run("b10_d32", 10, 32, False, "b9_d32", 0.95, 1.12),
-            endbands.Run("b15_d63", 15, 63, False, "b15_d32", 1.05, 1.25),
-            endbands.Run("b0_d0", 0, 0, False, 3e-9, 0.88, 1.12)]
+    runs = [endbands.Run("b9_d32", 9, 32, "", "b8_d32", 0.95, 1.12),
+            endbands.Run("b10_d32", 10, 32, "", "b9_d32", 0.95, 1.12),
+            endbands.Run("b15_d63", 15, 63, "", "b15_d32", 1.05, 1.25),
+            endbands.Run("b0_d0", 0, 0, "", 3e-9, 0.88, 1.12)]
     found = {"b9_d32": 700e6, "b10_d32": 750e6, "b15_d63": 1250e6, "b0_d0": 300e6}
     drifts = {"b9_d32": 0.19, "b10_d32": 0.21, "b15_d63": -0.4, "b0_d0": 0.05}
     longer = endbands.longer_runs(runs, found, drifts)
@@ -154,7 +155,7 @@ def test_longer_runs_repeat_only_the_unsettled_runs():
     # each follows its own period, not the run it followed the first time
     assert longer[0].reference == pytest.approx(1 / 750e6) and longer[1].reference == pytest.approx(1 / 1250e6)
     assert (longer[1].low, longer[1].high) == endbands.RETRY
-    assert (longer[1].band, longer[1].dac, longer[1].doubled) == (15, 63, False)
+    assert (longer[1].band, longer[1].dac, longer[1].load) == (15, 63, "")
     assert endbands.longer_runs(runs, found, {name: 0.1 for name in found}) == []
 
 
@@ -210,16 +211,20 @@ def test_simulate_measures_each_run_after_its_own_settling_edges(monkeypatch, tm
               np.column_stack([t, *columns.values()]))
     monkeypatch.setattr(endbands, "ngspice", lambda *args: "")
     monkeypatch.setattr(endbands, "read_raw", lambda path: raw)
-    first = endbands.Run("b15_d63", 15, 63, False, 1e-9, 0.95, 1.05)
-    found, failed, drifts, lowest = endbands.simulate("own", 27.0, HEADER, "", "", 1.8, [first], [], ["si"],
+    first = endbands.Run("b15_d63", 15, 63, "", 1e-9, 0.95, 1.05)
+    found, failed, drifts, lowest = endbands.simulate("own", 27.0, HEADER, "", "", 1.8, [first], [], {"si": "lower"},
                                                       tmp_path)
     assert not failed and drifts["b15_d63"] == pytest.approx((1.06 / 1.044 - 1) * 100, abs=0.02)
     assert lowest == {"si": 0.2}
     longer = endbands.replace(first, settle=endbands.LONGER_SETTLE_EDGES)
-    found, failed, drifts, lowest = endbands.simulate("own_longer", 27.0, HEADER, "", "", 1.8, [longer], [], ["si"],
-                                                      tmp_path)
+    found, failed, drifts, lowest = endbands.simulate("own_longer", 27.0, HEADER, "", "", 1.8, [longer], [],
+                                                      {"si": "lower"}, tmp_path)
     assert found["b15_d63"] == pytest.approx(1e9 / 1.06, rel=5e-4) and drifts["b15_d63"] == pytest.approx(0, abs=0.02)
     assert lowest == {"si": 0.3}
+    # the same drain read as a source on vdd
+    _, _, _, lowest = endbands.simulate("own_upper", 27.0, HEADER, "", "", 1.8, [first], [], {"si": "upper"},
+                                        tmp_path)
+    assert lowest == {"si": pytest.approx(1.5)}
 
 
 def test_temperature_runs_the_unsettled_runs_again(monkeypatch):
@@ -381,8 +386,9 @@ def test_end_band_figures_pick_slowest_band_15_and_fastest_band_0():
     base = 300e6 * 1.07 ** 15
     assert figures["f0_b15_d32"] == pytest.approx(base * 0.97)
     assert figures["f0_b0_d32"] == pytest.approx(300e6 * 1.02)
-    assert figures["f0_b15_d32_doubled"] == pytest.approx(base * 0.97 * 0.95)
-    assert figures["f0_b0_d32_doubled"] == pytest.approx(300e6 * 1.02 * 0.95)
+    assert figures["f0_b15_d32_doubled"] == pytest.approx(base * 0.97 * 0.8)
+    assert figures["f0_b15_d32_margin"] == pytest.approx(base * 0.97 * 0.85)
+    assert "f0_b0_d32_doubled" not in figures
     # the other order of temperatures
     swapped = runs_f0(own__b15_d32=base * 0.9, cold__b0_d32=250e6, hot__b0_d32=400e6)
     figures = endbands.end_band_figures(swapped)
@@ -511,18 +517,23 @@ def injection_raw(t, f_ring, gate_top):
 
 def test_injection_figures_of_a_locked_ring():
     t = np.arange(0, endbands.INJECTION_NS * 1e-9 + 1e-10, 5e-12)
-    lowest, highest, f0, spread = endbands.injection_figures(injection_raw(t, 700e6, 1.85), ["t1"], ["gi1"])
+    lowest, highest, f0, spread = endbands.injection_figures(injection_raw(t, 700e6, 1.85), {"t1": "lower"}, ["gi1"],
+                                                             1.8)
     assert lowest == {"t1": pytest.approx(0.3, abs=2e-3)}
     assert highest == {"gi1": pytest.approx(1.85, abs=2e-3)}
     assert f0 == pytest.approx(700e6, rel=1e-3)
     assert spread < 0.1
     # 0.7 MHz off, the phase moves 360 deg x 0.7 MHz a ns over the six whole cycles in the window's second half
-    _, _, _, spread = endbands.injection_figures(injection_raw(t, 700.7e6, 1.85), ["t1"], ["gi1"])
+    _, _, _, spread = endbands.injection_figures(injection_raw(t, 700.7e6, 1.85), {"t1": "lower"}, ["gi1"], 1.8)
     assert spread == pytest.approx(360 * 0.7e6 * 6 / 700.7e6, abs=0.02)
-    lowest, highest, f0, spread = endbands.injection_figures(injection_raw(t, 900e6, 1.85), ["t1"], ["gi1"])
+    lowest, highest, f0, spread = endbands.injection_figures(injection_raw(t, 900e6, 1.85), {"t1": "lower"}, ["gi1"],
+                                                             1.8)
     assert f0 == pytest.approx(900e6, rel=1e-3)
     assert spread > endbands.LOCK_SPREAD_DEG
     assert lowest == {"t1": pytest.approx(0.3, abs=2e-3)} and highest == {"gi1": pytest.approx(1.85, abs=2e-3)}
+    # a source on vdd reads vdd less its drain's highest voltage
+    lowest, *_ = endbands.injection_figures(injection_raw(t, 700e6, 1.85), {"t1": "upper"}, ["gi1"], 1.8)
+    assert lowest == {"t1": pytest.approx(1.8 - 0.7, abs=2e-3)}
 
 
 def test_locked_only_keeps_drains_of_a_locked_ring():
@@ -549,6 +560,14 @@ def test_current_sources_are_nmos_on_vtail_to_the_rail():
     assert sources == {"xm1t": "t1", "xm1d0": "nd10", "xm2t": "t2", "xmis": "si", "xmbs": "nb0"}
 
 
+def test_current_sources_either_end_first():
+    # magic may name a source before its drain
+    swapped = body(RING.replace("xm1d0 nd10 vtail vss vss", "xm1d0 vss vtail nd10 vss"))
+    assert endbands.current_sources(swapped)["xm1d0"] == "nd10"
+    # a device with neither end on the rail is no current source
+    assert "xmcas" not in endbands.current_sources(body())
+
+
 def test_current_sources_missing_fail():
     with pytest.raises(endbands.BenchError):
         endbands.current_sources(body(RING.replace("vtail vss vss sky130_fd_pr__nfet",
@@ -561,6 +580,9 @@ def test_injection_gates_are_reached_from_the_injection_inputs():
     assert endbands.injection_gates(body(RING.replace("xc2i inj_n gi2", "xc2i inj_x gi2"))) == ["gi1"]
     with pytest.raises(endbands.BenchError):
         endbands.injection_gates(body(RING.replace("xc1i inj_p", "xc1i inj_x").replace("xc2i inj_n", "xc2i inj_y")))
+    # extracted wiring from inj_p to a ring input carries no injection
+    coupled = RING.replace("cwt1 t1 vss 4f", "cwx inj_p o2p 0.3f")
+    assert endbands.injection_gates(body(coupled)) == ["gi1", "gi2"]
 
 
 def test_wire_capacitors_of_the_ring_nodes():
@@ -583,9 +605,10 @@ def test_wire_capacitors_missing_or_garbled_fail():
         endbands.wire_capacitors(body(RING.replace("cwo1n vss o1n 8f", "cwo1n vss o1n {c}")))
     with pytest.raises(endbands.BenchError):
         endbands.wire_capacitors(body(RING.replace("cwo2n o2n vss 8e-15", "cwo2n o2n vss 0")))
-    # a capacitor to a net inside the block cannot be copied at the top level
-    with pytest.raises(endbands.BenchError):
-        endbands.wire_capacitors(body(RING.replace("cwt1 t1 vss 4f", "cwt1 t1 o1p 4f")))
+    # the top level cannot reach a net inside the block, so a capacitor to one is taken to ground
+    inside = endbands.wire_capacitors(body(RING.replace("cwt1 t1 vss 4f", "cwt1 t1 o1p 4f")))
+    assert inside[-1][1:] == ("0", "o1p", pytest.approx(4e-15, rel=1e-9, abs=0))
+    assert endbands.node_loads(inside)["o1p"] == pytest.approx(12e-15, rel=1e-9, abs=0)
 
 
 def test_top_wire_reads_the_top_level():
@@ -643,11 +666,12 @@ def test_code_lines_set_band_and_dac_bits():
 
 def test_own_runs_follow_each_other():
     runs = {run.name: run for run in endbands.own_runs()}
-    assert len(runs) == 16 + 3 * len(endbands.END_BANDS)
+    assert len(runs) == 16 + 3 * len(endbands.END_BANDS) + 2
+    assert (runs["b8_d0"].reference, runs["b8_d63"].reference) == ("b8_d32", "b8_d32")
     assert runs["b0_d32"].reference == "probe"
     assert runs["b9_d32"].reference == "b8_d32"
     assert (runs["b15_d0"].dac, runs["b15_d63"].dac) == (0, 63)
-    assert runs["b15_d63"].reference == "b15_d32" and runs["b0_d32_doubled"].doubled
+    assert runs["b15_d63"].reference == "b15_d32" and runs["b15_d32_doubled"].load == "doubled"
     names = [run.name for run in endbands.own_runs()]
     assert all(names.index(run.reference) < names.index(run.name) for run in runs.values() if run.reference != "probe")
 
@@ -656,27 +680,27 @@ def test_other_runs_follow_their_own_period():
     periods = {run.name: 1e-9 * (run.band + 1) for run in endbands.own_runs()}
     runs = endbands.other_runs(periods)
     names = [run.name for run in runs]
-    assert names.count("b8_d32") == 1 and "b9_d32" not in names
+    assert names.count("b8_d32") == 1 and "b9_d32" not in names and "b8_d63" not in names
     assert {"b0_d0", "b15_d63", "b15_d32_doubled"} <= set(names)
     assert all(run.reference == periods[run.name] for run in runs)
 
 
 def test_run_lines_scale_the_step_and_length():
     wire = [("cwo1p", "o1p", "0", 8e-15), ("cwx", "o1n", "o2n", 2e-15)]
-    run = endbands.Run("b3_d32", 3, 32, False, 2e-9, 0.8, 1.25)
+    run = endbands.Run("b3_d32", 3, 32, "", 2e-9, 0.8, 1.25)
     text = "\n".join(endbands.run_lines(run, wire, 1.8))
     assert "let step = 2.000000e-09 / 62.5000" in text
     cycles = endbands.SETTLE_EDGES + endbands.MEASURED_CYCLES + endbands.SPARE_CYCLES
     assert f"let stop = 2.000000e-09 * {cycles / 0.8:.4f}" in text
     assert f"meas tran rise_a when d=0 rise={endbands.SETTLE_EDGES}" in text
     assert "alter cdbl_cwo1p 0" in text and "alter cdbl_cwx 0" in text and "write b3_d32.raw" in text
-    chained = endbands.run_lines(endbands.Run("b4_d32", 4, 32, True, "b3_d32", 1.0, 1.2), wire, 1.8)
+    chained = endbands.run_lines(endbands.Run("b4_d32", 4, 32, "doubled", "b3_d32", 1.0, 1.2), wire, 1.8)
     assert "let step = $p_b3_d32 / 60.0000" in chained
     assert "alter cdbl_cwo1p 8e-15" in chained and "alter cdbl_cwx 2e-15" in chained
     assert 'set p_b4_d32 = "$&p"' in chained
-    longer = "\n".join(endbands.run_lines(endbands.Run("b4_d32", 4, 32, False, 1e-9, 0.95, 1.05, settle=20), wire, 1.8))
+    longer = "\n".join(endbands.run_lines(endbands.Run("b4_d32", 4, 32, "", 1e-9, 0.95, 1.05, settle=20), wire, 1.8))
     assert f"let stop = 1.000000e-09 * {(20 + endbands.MEASURED_CYCLES + endbands.SPARE_CYCLES) / 0.95:.4f}" in longer
-    assert "meas tran rise_a when d=0 rise=20" in longer and "rise=21" in longer
+    assert "meas tran rise_a when d=0 rise=20" in longer and "rise=23" in longer and "/ 3" in longer
 
 
 def test_clock_points_start_in_the_middle_and_keep_the_period():
@@ -718,3 +742,257 @@ def test_injection_deck_runs_the_clock_with_injection_on():
     assert all(f"alter vd{bit} dc=1.71" in text for bit in range(6))
     assert "alter cdbl_cwo1p 0" in text
     assert f"tran {endbands.step_ps(1.4e9)}p {endbands.INJECTION_NS:g}n" in text
+
+
+# pmos injection, DAC carries, saturation and start-up
+
+PMOS_INJECTION = RING.replace("xm1i t1 gi1 si vss sky130_fd_pr__nfet_01v8", "xm1i t1 gi1 sp vdd sky130_fd_pr__pfet_01v8") \
+    .replace("xm2i t2 gi2 si vss sky130_fd_pr__nfet_01v8", "xm2i t2 gi2 sp vdd sky130_fd_pr__pfet_01v8") \
+    .replace("xmis si vtail vss vss sky130_fd_pr__nfet_01v8", "xmis sp vbpr vdd vdd sky130_fd_pr__pfet_01v8") \
+    .replace(".ends ring_core", "xmpr vbpr vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1\n.ends ring_core")
+
+
+def test_upper_sources_are_pmos_on_vbpr_to_vdd():
+    assert endbands.upper_sources(body(PMOS_INJECTION)) == {"xmpc": "vtail", "xmis": "sp"}
+    assert endbands.upper_sources(body()) == {"xmpc": "vtail"}
+
+
+def test_injection_devices_of_either_type():
+    nmos = endbands.injection_devices(body())
+    assert [(device["name"], device["gate"], device["source"]) for device in nmos] == [("xm1i", "gi1", "si"),
+                                                                                       ("xm2i", "gi2", "si")]
+    pmos = endbands.injection_devices(body(PMOS_INJECTION))
+    assert [(device["name"], device["source"], device["bulk"]) for device in pmos] == [("xm1i", "sp", "vdd"),
+                                                                                       ("xm2i", "sp", "vdd")]
+    assert endbands.injection_gates(body(PMOS_INJECTION)) == ["gi1", "gi2"]
+    vectors = endbands.device_vectors(pmos)
+    assert vectors["xm2i", "vdsat"] == "@m.xring.xm2i.msky130_fd_pr__pfet_01v8[vdsat]"
+    assert len(vectors) == 4
+
+
+def test_across_a_source_on_either_rail():
+    t = np.linspace(0, 1e-9, 11)
+    raw = Raw("test", "Transient Analysis", "real", ["time", "v(xring.sp)"], ["time", "voltage"],
+              np.column_stack([t, np.full_like(t, 1.3)]))
+    assert endbands.across(raw, "sp", "upper", 1.71) == pytest.approx(np.full_like(t, 0.41))
+    assert endbands.across(raw, "sp", "lower", 1.71) == pytest.approx(np.full_like(t, 1.3))
+
+
+def test_saturation_margin_is_the_least_vds_over_vdsat():
+    t = np.linspace(0, 10e-9, 1001)
+    vds = 0.5 + 0.2 * np.sin(2 * np.pi * 1e9 * t)
+    vdsat = np.full_like(t, 0.2)
+    assert endbands.saturation_margin(t, vds, vdsat, 2e-9, 8e-9) == pytest.approx(0.1, abs=1e-3)
+    # a device conducting backwards reads below zero by its reverse vds and vdsat together
+    assert endbands.saturation_margin(t, vds - 0.6, vdsat, 2e-9, 8e-9) == pytest.approx(-0.5, abs=1e-3)
+    # only the window counts
+    dip = np.where(t < 1e-9, -1.0, vds)
+    assert endbands.saturation_margin(t, dip, vdsat, 2e-9, 8e-9) == pytest.approx(0.1, abs=1e-3)
+    with pytest.raises(MeasureError):
+        endbands.saturation_margin(t, vds, vdsat, 9.99e-9, 12e-9)
+    broken = vds.copy()
+    broken[500] = np.nan
+    with pytest.raises(MeasureError):
+        endbands.saturation_margin(t, broken, vdsat, 2e-9, 8e-9)
+
+
+def test_dac_f0_through_three_codes():
+    f0 = {"b8_d0": 500e6, "b8_d32": 600e6, "b8_d63": 690e6}
+    found = endbands.dac_f0(f0, (0, 1, 32, 63))
+    assert found[0] == pytest.approx(500e6) and found[32] == pytest.approx(600e6) and found[63] == pytest.approx(690e6)
+    assert 500e6 < found[1] < 500e6 + 100e6 / 32 * 1.2
+    with pytest.raises(MeasureError):
+        endbands.dac_f0({"b8_d0": 500e6, "b8_d32": 600e6}, (1,))
+
+
+def test_carry_schedule_locks_steps_and_moves_on():
+    period = 2e-9
+    codes, clock, steps, stop = endbands.carry_schedule({1: 500e6, 3: 505e6, 5: 510e6}, period)
+    lock = endbands.CARRY_LOCK_NS * 1e-9
+    observe, settle = endbands.CARRY_OBSERVE_CYCLES * period, endbands.CARRY_SETTLE_CYCLES * period
+    assert steps == [(lock, 1), (pytest.approx(lock + observe + settle), 3),
+                     (pytest.approx(lock + 2 * (observe + settle)), 5)]
+    assert [code for _, code in codes] == [1, 2, 3, 4, 5, 6]
+    assert codes[1][0] == lock and codes[2][0] == pytest.approx(lock + observe)
+    assert clock == [(0.0, 1000e6), (pytest.approx(lock + observe), 1010e6),
+                     (pytest.approx(lock + 2 * observe + settle), 1020e6)]
+    assert stop == pytest.approx(steps[-1][0] + observe)
+    with pytest.raises(MeasureError):
+        endbands.carry_schedule({}, period)
+
+
+def test_carry_codes_are_every_step_where_two_segments_switch():
+    assert endbands.CARRY_CODES[0] == 1 and endbands.CARRY_CODES[-1] == 61 and len(endbands.CARRY_CODES) == 31
+    assert 31 in endbands.CARRY_CODES and 15 in endbands.CARRY_CODES and 32 not in endbands.CARRY_CODES
+
+
+def test_input_points_follow_the_schedule():
+    points = endbands.input_points([(0.0, 1e9), (5e-9, 2e9)], 8e-9)
+    rises = [when - endbands.CARRY_INPUT_EDGE for (when, level), (_, before) in zip(points[1:], points)
+             if level == endbands.CLOCK_HIGH and before == 0.0]
+    assert rises[:6] == pytest.approx([0, 1e-9, 2e-9, 3e-9, 4e-9, 5e-9], abs=1e-15)
+    assert np.diff(rises[5:]) == pytest.approx(0.5e-9)
+    assert all(b[0] >= a[0] for a, b in zip(points, points[1:]))
+
+
+def test_buffered_codes_drive_every_dac_line():
+    text = endbands.buffered_codes(endbands.TOP)
+    for bit in range(6):
+        assert f"xbd{bit} cdac{bit} 0 0 vdd vdd dac{bit} sky130_fd_sc_hd__buf_2" in text
+        assert f"vd{bit} dac{bit} 0 0" not in text
+    with pytest.raises(endbands.BenchError):
+        endbands.buffered_codes(endbands.TOP.replace("vd3 dac3 0 0", "vd3 dac3 0 1.8"))
+
+
+def test_carry_deck_and_start_deck(monkeypatch):
+    monkeypatch.setattr(endbands, "kit_cell", lambda name: f"* {name}\n")
+    wire = endbands.wire_capacitors(body())
+    text = endbands.carry_deck(HEADER, "* cells", "* loads", 1.8, {1: 500e6, 3: 505e6}, 2e-9, wire, ["v(o1p)"])
+    assert "vc_cdac0 cdac0 0 pwl(" in text and "xbd5 cdac5 0 0 vdd vdd dac5" in text
+    assert "alter vd" not in text and "alter vb3 dc=1.8" in text and "alter vb0 dc=0" in text
+    assert "alter @ven[pwl] = [ 0 1.8 1 1.8 ]" in text and "write carry.raw v(o1p)" in text
+    # the clock is written into the netlist, never by a long alter line, which ngspice drops
+    assert "vsp srcp 0 pwl(\n+ 0.000000e+00 0\n+ 6.000000e-11 0.6" in text and "alter @vsp" not in text
+    assert "vsp srcp 0 pwl(0 0 1 0)" not in text and text.count("vsn srcn 0 pwl(") == 1
+    long = endbands.carry_deck(HEADER, "* cells", "* loads", 1.8, {code: 600e6 for code in endbands.CARRY_CODES},
+                               1.6e-9, wire, ["v(o1p)"])
+    assert max(len(line) for line in long.splitlines()) < 2000
+    assert "vc_cdac0 cdac0 0 pwl(\n+ 0.000000e+00 1.8\n+ " in long
+    start = endbands.start_deck(HEADER, "* cells", "* loads", 1.8, 1.6e-9, wire)
+    assert ".ic" not in start and "ikick 0 o1p pwl(" in start
+    assert "alter vd5 dc=1.8" in start and "alter vd4 dc=0" in start and "alter vb3 dc=1.8" in start
+    assert "write start.raw v(o1p) v(o1n) v(o2p) v(o2n)" in start
+
+
+def stepped_ring(t, f_ring, steps):
+    """A ring at f_ring whose phase against its own clock jumps by degrees at each (time, degrees)."""
+    delay = sum(np.where(t >= when, degrees / 360.0 / f_ring, 0.0) for when, degrees in steps)
+    return pair(t - delay, f_ring)
+
+
+def test_carry_phase_steps_of_known_jumps():
+    f_ring = 500e6
+    t = np.arange(0, 60e-9, 5e-12)
+    clock = np.sin(2 * np.pi * 2 * f_ring * t)
+    clock_edges = endbands.differential_edges(t, clock, -clock)
+    ring = endbands.differential_edges(t, *stepped_ring(t, f_ring, [(20.5e-9, 3.0), (40.5e-9, -1.5)]))
+    found = endbands.carry_phase_steps(ring, clock_edges, [20.1e-9, 40.1e-9], 1 / f_ring)
+    assert found[0] == (pytest.approx(3.0, abs=0.05), pytest.approx(0.0, abs=0.05))
+    assert found[1][0] == pytest.approx(1.5, abs=0.05)
+    # a step measured too late misses the jump
+    late = endbands.carry_phase_steps(ring, clock_edges, [26e-9], 1 / f_ring)
+    assert late[0][0] == pytest.approx(0.0, abs=0.05)
+    # a ring still moving before the step shows its spread
+    drifting = endbands.differential_edges(t, *pair(t, f_ring * 1.002))
+    assert endbands.carry_phase_steps(drifting, clock_edges, [30e-9], 1 / f_ring)[0][1] > 0.5
+    with pytest.raises(MeasureError):
+        endbands.carry_phase_steps(ring, clock_edges, [1e-9], 1 / f_ring)
+
+
+def test_largest_carry_step_in_either_order():
+    assert endbands.largest_carry_step({31: (2.1, 0.1), 15: (1.2, 0.2)}) == (31, 2.1)
+    assert endbands.largest_carry_step({15: (1.2, 0.2), 31: (2.1, 0.1)}) == (31, 2.1)
+    lower, value = endbands.largest_carry_step({15: (1.2, 6.0), 31: (2.1, 0.1)})
+    assert lower == 31 and math.isnan(value)
+    with pytest.raises(MeasureError):
+        endbands.largest_carry_step({})
+
+
+def quadrature_ring(t, f_ring, lag_deg, amplitude=0.8):
+    first = np.sin(2 * np.pi * f_ring * t)
+    second = np.sin(2 * np.pi * f_ring * t - np.radians(lag_deg))
+    return 0.9 + amplitude * first, 0.9 - amplitude * first, 0.9 + amplitude * second, 0.9 - amplitude * second
+
+
+def test_start_figures_and_verdict():
+    t = np.arange(0, 30e-9, 5e-12)
+    frequency, swing, lag = endbands.start_figures(t, *quadrature_ring(t, 600e6, 90.0))
+    assert frequency == pytest.approx(600e6, rel=1e-3)
+    assert swing == pytest.approx(1.6, abs=0.01)
+    assert lag == pytest.approx(90.0, abs=0.5)
+    assert endbands.start_verdict(frequency, swing, lag, 600e6, 1.7) == 1
+    # stage 2 ahead of stage 1, a weak swing, or the wrong frequency each fail
+    _, _, ahead = endbands.start_figures(t, *quadrature_ring(t, 600e6, 270.0))
+    assert ahead == pytest.approx(270.0, abs=0.5)
+    assert endbands.start_verdict(frequency, swing, ahead, 600e6, 1.7) == 0
+    assert endbands.start_verdict(frequency, 1.4, lag, 600e6, 1.7) == 0
+    assert endbands.start_verdict(frequency, swing, lag, 620e6, 1.7) == 0
+    # a ring that never ran
+    still = np.full_like(t, 0.9)
+    figures = endbands.start_figures(t, still, still, still, still)
+    assert all(math.isnan(value) for value in figures)
+    assert endbands.start_verdict(*figures, 600e6, 1.7) == 0
+
+
+def test_dac_gain_over_the_span():
+    assert endbands.dac_gain_pct(500e6, 600e6, 689.0e6) == pytest.approx(0.5, abs=1e-3)
+    with pytest.raises(MeasureError):
+        endbands.dac_gain_pct(0.0, 600e6, 690e6)
+
+
+def test_extracted_devices_named_either_end_first():
+    swapped = PMOS_INJECTION.replace("xm2i t2 gi2 sp vdd", "xm2i sp gi2 t2 vdd").replace("xmis sp vbpr vdd vdd",
+                                                                                         "xmis vdd vbpr sp vdd")
+    assert endbands.upper_sources(body(swapped)) == {"xmpc": "vtail", "xmis": "sp"}
+    devices = {device["name"]: device for device in endbands.injection_devices(body(swapped))}
+    assert (devices["xm1i"]["source"], devices["xm1i"]["swapped"]) == ("sp", False)
+    assert (devices["xm2i"]["source"], devices["xm2i"]["drain"], devices["xm2i"]["swapped"]) == ("sp", "t2", True)
+    t = np.linspace(0, 1e-9, 5)
+    vectors = endbands.device_vectors(devices.values())
+    names = ["time", *(f"v({vector})" for vector in vectors.values())]
+    data = np.column_stack([t] + [np.full_like(t, -0.4 if quantity == "vds" else 0.1) for _, quantity in vectors])
+    raw = Raw("test", "Transient Analysis", "real", names, ["time"] + ["voltage"] * len(vectors), data)
+    assert endbands.forward_vds(raw, devices["xm2i"], vectors) == pytest.approx(np.full_like(t, 0.4))
+    assert endbands.forward_vds(raw, devices["xm1i"], vectors) == pytest.approx(np.full_like(t, -0.4))
+
+
+def test_node_capacitance_from_the_doubled_wiring():
+    # a node of 300 fF with 60 fF of wiring: doubled, f0 falls by 300 / 360
+    found = endbands.node_capacitance({"o1p": 60e-15, "o1n": 62e-15}, 900e6, 900e6 * 300 / 360)
+    assert found["o1p"] == pytest.approx(300e-15) and found["o1n"] == pytest.approx(310e-15)
+    with pytest.raises(MeasureError):
+        endbands.node_capacitance({"o1p": 60e-15}, 900e6, 950e6)
+
+
+def test_margin_load_lines_scale_with_the_doubled_run():
+    wire = [("cwo1p", "o1p", "0", 6e-14)]
+    lines = endbands.load_lines(wire, "margin")
+    assert lines == ["let c_cwo1p = 6e-14 * 0.15 / ($p_b15_d32_doubled / $p_b15_d32 - 1)",
+                     "alter cdbl_cwo1p = $&c_cwo1p"]
+    assert endbands.load_lines(wire, "doubled") == ["alter cdbl_cwo1p 6e-14"]
+    assert endbands.load_lines(wire) == ["alter cdbl_cwo1p 0"]
+    runs = [run.name for run in endbands.own_runs()]
+    assert runs.index("b15_d32") < runs.index("b15_d32_doubled") < runs.index("b15_d32_margin")
+    others = [run.name for run in endbands.other_runs({name: 1e-9 for name in runs})]
+    assert others.index("b15_d32_doubled") < others.index("b15_d32_margin")
+
+
+def test_merged_fingers_join_identical_parallel_fingers():
+    text = """* cells
+.subckt other a b
+X9 a b vss vss sky130_fd_pr__nfet_01v8 ad=0.29 as=0.29 pd=2.29 ps=2.29 w=2 l=1
+X8 a b vss vss sky130_fd_pr__nfet_01v8 ad=0.29 as=0.29 pd=2.29 ps=2.29 w=2 l=1
+.ends other
+.subckt ring_core a b
+X0 t2 vtail vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0.58 ps=4.58 w=2 l=0.5
+X1 vss vtail t2 vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.29 ps=2.29 w=2 l=0.5
+X2 t2 vtail vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0.58 ps=4.58 w=2 l=0.5 m=2
+X3 t2 vtail vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0.29 ps=2.29 w=2 l=0.5
+X4 t1 vtail vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0.58 ps=4.58 w=2 l=0.5
+Cw0 t1 t2 1e-15
+.ends ring_core
+"""
+    merged = endbands.merged_fingers(text)
+    _, body = endbands.subckt_lines(merged, "ring_core")
+    devices = [line for line in body if line.startswith("X")]
+    # X0, X1 (named the other way round) and X2 (two fingers already) are four fingers of one device
+    assert len(devices) == 3
+    assert devices[0].startswith("X0 t2 vtail vss vss") and devices[0].endswith("m=4")
+    assert "as=0.58" in devices[0] and "ad=0.29" in devices[0]
+    # other diffusion areas, or another drain, keep their own instance
+    assert "m=" not in devices[1] and devices[1].startswith("X3") and devices[2].startswith("X4")
+    assert "Cw0 t1 t2 1e-15" in body
+    # another subcircuit is left as it was
+    assert "X8 a b vss vss" in merged and "X9 a b vss vss" in merged
+    with pytest.raises(endbands.BenchError):
+        endbands.merged_fingers(text.replace("ring_core", "ring"))

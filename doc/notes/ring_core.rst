@@ -18,16 +18,16 @@ so the inputs cross high and the tail stays above 0.3 V at ss. The same pull-ups
 current more closely, which widens the DAC's reach and the locking range.
 
 The band code does what the specification's band does: it switches load capacitance and tail current
-together. Each ring node carries binary MIM capacitors of 1, 2, 4 and 8 units (unit 2 x 2.5 um, 10 fF), in
-while their bit is low, and the band reference current grows with the code. Capacitance alone gave steps from
-4 % at band 0 to 11 % at band 15; current alone gives its largest steps at band 0. Together the steps lie
-between 6.3 and 6.8 % at tt and reach 7.1 % at ss_hot.
+together. Each ring node carries MIM capacitors of 1, 2, 4 and 8 units (unit about 11.5 fF, 2 um wide, bits
+0, 1 and 2 drawn 20, 10 and 5 % longer than binary), in while their bit is low, and the band reference current
+grows with the code. Capacitance alone gave steps from 4 % at band 0 to 11 % at band 15; current alone gives
+its largest steps at band 0. Together the steps on the extracted ring lie between 5.7 and 7.6 % at ss_hot.
 
 With binary segments, f0 is not exponential in the band code. If current and capacitance each change by a
 factor r from band 0 to band 15, the end steps are about a(1 + 1/r) in logarithm, with a = (r - 1)/15, while
 the middle steps are smaller. No step stays under 7.8 % once the band ratio, r squared, passes about 2.93,
 even with the two balanced, and weights other than binary gain only about 0.1 %. The band ratio is therefore held
-at 2.7 at ss_hot, where it is largest (2.6 at tt and 2.4 at ff_cold).
+under 2.9 at ss_hot, where it is largest (2.57 on the extracted ring, 2.45 at tt and 2.32 at ff_cold).
 
 An off capacitor's bottom plate is tied to its own ring node by a small NMOS gated by the band bit. The plate
 then follows the node from about 0.4 to 1.8 V and no switch junction is forward-biased. Left floating, the
@@ -37,38 +37,52 @@ The reference is built once. Four copies of the bias diode (W=4, L=1) and four n
 carry the band-0 current, and the band code adds 1, 2, 4 and 8 narrow fingers of W=1.2 through drain switches.
 The narrow fingers' current rises about 20 % from -40 to 125 C at tt, against 4 % for the wide copies, so the
 faster bands, whose f0 falls most with temperature at fixed current, gain the most current when hot. An lvt
-PMOS diode (W=32, L=1) takes the sum and a copy of 0.45 of it feeds the tail diode, two tail fingers (W=20,
-L=0.5, nf=2). The plain PMOS diode needed 1.33 V at ss and -40 C and left the reference fingers in triode,
-with 27 % less current than hot. vtail drives about 2 pF of gates, and with a one-finger diode it settled over
-20 to 40 ns after a start or a code step. With two fingers and twice the current the ring settles within 10
-cycles at every band.
+PMOS diode (W=32, L=1) takes the sum and a copy of 0.5 of it feeds the tail diode (W=20, L=0.5 in eight
+fingers of 2.5 um, the width of the tails' fingers). The plain PMOS diode needed 1.33 V at ss and -40 C and left
+the reference fingers in triode, with 27 % less current than hot. vtail drives about 2 pF of gates, and with a
+diode of a quarter of the present width it settled over 20 to 40 ns after a start or a code step; the ring now
+settles within 10 cycles at nearly every band.
 
-Every current source is a copy of the tail diode with its gate on vtail and its source on vss, and none is
-cascoded. Each tail has 8 fingers, the shared injection source 10, and each tail a 6-bit DAC of binary
-segments of W=2, L=1. The DAC scales with the band current, so one code is nearly the same fraction of f0 in
-every band. f0 follows the current less than in proportion, as about the 0.6th power at band 15 and hot and the
-0.7th at band 0, so the reach above code 32 is smaller than below it and smallest at band 15, hot. The DAC is
-sized for 15.5 % there at ff, and the mean code is then 0.50 % at that band and 0.60 to 0.68 % at band 0. Each
-segment's switch sits in its drain, so the segment's source stays on vss and its current is set by vtail; the
-switches are sized for a drop of about 15 mV. While its switch is open, a segment takes its current from vdd
-through a dump NMOS gated by the inverted bit, a quarter of the switch's width at L=0.5. The segment's drain
-then waits at 0.6 to 0.8 V at tt, near the tail's mean of 0.71 V, so a closing switch draws little charge from
-the tail. Six inverters in the cell make the inverted bits.
+Every NMOS current source is a copy of the tail diode with its gate on vtail and its source on vss, and none
+is cascoded. Each tail has 17 fingers, which carry the stage's current and half the injection current, and
+a 6-bit DAC of units of W=2, L=1. The DAC scales with the band current, so one code is nearly the same fraction
+of f0 in every band. f0 follows the current less than in proportion, as about the 0.6th power at band 15 and
+hot and the 0.7th at band 0, so the reach above code 32 is smaller than below it and smallest at band 15, hot.
+The lower four bits switch binary segments of 1, 2, 4 and 8 units. The upper two bits drive three equal
+segments of 16 units as a thermometer code (segment 1 from code 16, segment 2 from 32, segment 3 from 48), so
+no step switches more than 31 units: the carry from 31 to 32 turns segment 2 on and the lower 15 units off,
+where binary segments swapped all 63. Each segment's switch sits in its drain, so the segment's source stays on
+vss and its current is set by vtail; the switches are sized for a drop of about 15 mV. While its switch is
+open, a segment takes its current from vdd through a dump NMOS, a quarter of the switch's width at L=0.5, so
+its drain waits near the tail's level and a closing switch draws little charge from the tail.
+
+Every DAC line is two gates deep, so the switches of a carry move within a few picoseconds of each other. The
+first gate is an inverter (a NOR of dac4 and dac5 for segment 1, a NAND for segment 3) and drives the dump
+devices; the second inverts it again and drives the switches, sized to their width.
 
 The forwarded clock is injected at the tails. The stages sit 90 degrees apart, so their tail nodes carry second
 harmonics in antiphase, and the device on the first tail is driven from inj_p and the one on the second tail
-from inj_n. Both injection devices (lvt, 20 um, L=0.3) share one current source, so injection steers that
-current between the tails and adds none on average. Each gate is fed through a capacitive divider, a 50 fF MIM
-from the input to the coupling node ci and a 12.5 fF MIM from ci to vss, which with the gate's own 47 fF or so
-makes the gate swing about 0.7 V peak to peak around vinj (2/3 vdd), inside the supply. vinj at 2/3 vdd keeps
-the injection source above 0.3 V at ss. The input then loads the receiver's buffer with about 25 fF, the load
-it is built for. A transmission gate passes ci to the injection gate while inj_en is high.
+from inj_n. The two injection devices are a PMOS pair (lvt, 48 um, L=0.35) whose common source si is fed from
+vdd by a PMOS copy of the band reference (1.8 of it), so injection steers that current between the tails and
+adds none on average, and the tails' NMOS sources carry it on to vss. A PMOS stays in saturation while its drain
+lies below its gate plus a threshold. The tails swing between about 0.35 and 0.98 V over the corners, so the
+gates must sit near 0.6 to 1.05 V, and at a fixed bias the pair lost saturation at ff, 125 C while its source
+left too little headroom at ss, -40 C. The gate bias vinj therefore comes from a replica: a PMOS like the
+pair's devices at about their balanced current density, as a diode from a node about 0.45 V below vdd (a
+res_high_po carrying one copy of the bias diode's current). si then sits near that node at every corner, 0.34
+V or more below vdd, and the margin to saturation no longer depends on the PMOS threshold. The coupling nodes
+are biased at vci from a second replica of the same kind.
+
+Each gate is fed through a capacitive divider, a 40 fF MIM from the input to the coupling node ci and a 40.5 fF
+MIM from ci to vss, which with the pair's gate makes the gate swing about 0.45 V peak to peak around vinj. The
+swing switches the pair fully and keeps the conducting device's gate high enough for saturation. The input
+then loads the receiver's buffer with about 30 fF. A transmission gate passes ci to the injection gate while
+inj_en is high.
 
 While inj_en is low the pass gates are off, each gate is held at vinj by a transmission gate and a third
 transmission gate shorts the two gates together, so no differential voltage reaches the pair. The coupling
-nodes are not clamped: they keep swinging, biased through 40 kohm from vci, a divider of their own at the
-level of vinj. The clock's common mode on ci therefore never reaches vinj, and ci keeps its bias, so raising
-inj_en steps neither node.
+nodes are not clamped: they keep swinging, biased through 40 kohm from vci. The clock's common mode on ci
+therefore never reaches vinj, and ci keeps its bias, so raising inj_en steps neither node.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -213,12 +227,136 @@ holds the ring's own settling. A third run repeats the clocked case with the tra
    * - ``cpu_s``
      - CPU time of the simulations
 
+End-band bench
+--------------
+
+``benches/endbands.py`` (``signoff sim signoff/beiquad.toml endbands``) holds the ring's own rows. It simulates
+the ring core as the configuration gives it, which is the extracted netlist once the layout key is set, with
+the real bias and rx, a phase buffer at mid codes on every node, the sampler's clock loads on every phase and
+a held track-and-hold switch on every node. The extraction writes one device for every finger. Fingers with
+the same nets and parameters are exactly one device of that many fingers, so the bench joins them into one
+instance with m= their count before it simulates, which cuts the device count from 451 to 193.
+
+The free runs start by ``.ic`` and measure f0 over three cycles after ten settling edges, each run's step and
+length following a run before it. At the corner's temperature they cover every band at DAC 32 and bands 0, 8
+and 15 at DAC 0 and 63; at -40 and 125 C bands 0, 8 and 15. Band 15 at DAC 32 also runs with each ring node's
+extracted wiring added once more and then with the margin load. Taking f0 as inversely proportional to the
+node's capacitance, the doubled run gives the node capacitance, C = C_wire / (f / f_doubled - 1), and the margin
+run adds 15 % of it to every node.
+
+Two injection runs at -40 and 125 C lock the ring at 1.4 GHz at DAC 63 in the band nearest 700 MHz. They give
+the headroom, the injection gates' highest voltage and, over the settled lock, the injection devices' least
+Vds - Vdsat, read from each device's own vds and vdsat.
+
+The carry run locks band 8 at the corner's temperature with the DAC lines driven through
+sky130_fd_sc_hd__buf_2. It starts at DAC 1 with the forwarded clock at twice f0 there (f0 at each code from the
+parabola through DAC 0, 32 and 63), settles for 20 ns, steps to the next code, and after 1.5 output cycles moves
+to the next odd code with the clock at twice its f0, settles for 2 cycles and steps again, through every carry
+from 1 to 2 up to 61 to 62. The figure is the largest change of the output phase from one rising edge to the
+next within 1.5 cycles after a step, and it reads nan where the phase moved by 5 degrees or more over the three
+edges before a step. The clock and the code sources are written into the netlist over continuation lines:
+ngspice drops an ``alter`` line of more than about 8000 characters without a message, and a 190 ns clock
+schedule altered in that way ran the ring out of lock.
+
+The start-up run has no ``.ic``. It starts from the operating point at band 8, DAC 32, and a charge of 30 aC
+(about a ring node's kT/C noise) is put on o1p after one period. Over the last three of 30 ns the ring must run
+within 2 % of the free run's f0 at the same codes, with at least 0.9 of its differential swing, and with stage
+2 a quarter period (90 +- 20 degrees) behind stage 1. ``make ring-startup`` (``benches/ring_startup.py``)
+does the same at every band and DAC 0, 32 and 63 over 25 ns, at the corner's temperature, -40 and 125 C, and
+asks for a steady period (0.5 %), a differential swing of 0.4 vdd and the same stage lag.
+
+
 Results
 -------
 
-The end-band bench (``signoff sim signoff/beiquad.toml endbands``, schematic) holds the rows of the ring at
-each corner. Attempt 1 is the second whole CI run, on the ring before this one. Attempt 2 is the present ring,
-one ``signoff sim`` run a corner.
+The figures below are from the end-band bench on the extracted ring, netlist and layout script of commit
+16367b9, one ``signoff sim signoff/beiquad.toml endbands`` run a corner (attempt 3, the first on the drawn
+ring). A dash marks a figure that reads nan, with its reason in the row's pending entry.
+
+.. list-table:: End-band rows (extracted), tt / ss_hot / ff_cold
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Attempt 3
+   * - endband_high, band 15 at DAC 32, slowest temperature (MHz)
+     - at least 700
+     - 847.3 / 725.0 / 1001.2
+   * - endband_low, band 0 at DAC 32, fastest temperature (MHz)
+     - at most 500
+     - 357.1 / 281.7 / 460.4
+   * - endband_margin, band 15 with each node's capacitance raised by 15 %, judged at ss_hot (MHz)
+     - at least 700
+     - 737.1 / 630.6 / 871.0
+   * - ring_drift (%)
+     - at most 6
+     - 4.19 / 2.58 / 6.18
+   * - band_step (%)
+     - at most 7.8
+     - 6.86 / 7.62 / 6.42
+   * - dac_reach_up / dac_reach_down (%)
+     - at least 14.5
+     - 15.54 / 16.33 / 14.68 and 18.10 / 18.97 / 17.08
+   * - ring_headroom, judged at ss_hot (V)
+     - at least 0.3
+     - \- / \- / 0.331 (free run at band 15, DAC 63: 0.305 and 0.366 V at tt, 0.284 and 0.306 V at ss_hot, -40 and 125 C)
+   * - injection_gate_swing, judged at ff_cold (V)
+     - at most 1.89
+     - 1.173 / 0.968 / 1.305
+   * - injection_saturation (V)
+     - at least 0
+     - \- / \- / 0.226 (locked runs 0.218 and 0.503 V at tt, 0.190 and 0.397 V at ss_hot)
+   * - dac_step_phase (degrees)
+     - at most 2.5
+     - \- / \- / \- (largest carry 16.7 / 13.6 / 15.8)
+   * - ring_f0_max (MHz)
+     - at most 1400
+     - 1052.0 / 881.6 / 1257.4
+   * - ring_startup
+     - 1
+     - 1 / 1 / 1
+   * - CPU of the bench (s, shared machine)
+     -
+     - 442 / 395 / 407
+
+The node capacitance at band 15 taken from the doubled-wiring run is 232, 242 and 227 fF at tt, ss_hot and
+ff_cold (corner's temperature). Band 8's DAC gain, the mean f0 change a code from DAC 0 to 63 over f0 at DAC
+32, is 0.663 % at tt, 0.644 % at ss_hot and 0.687 % at ff_cold (extracted), the figure the logic's nominal
+DAC gain is taken from. The ring starts from its operating point at every corner and temperature and ends
+within 0.1 % of its free-running f0.
+
+.. list-table:: f0 at DAC 32 and the corner's temperature, schematic (no wiring) against extracted (MHz)
+   :header-rows: 1
+
+   * - Band
+     - tt
+     - ss_hot
+     - ff_cold
+   * - 0
+     - 406.5 / 355.5 (0.87)
+     - 321.3 / 281.7 (0.88)
+     - 527.1 / 460.4 (0.87)
+   * - 8
+     - 687.6 / 574.8 (0.84)
+     - 560.0 / 467.8 (0.84)
+     - 867.7 / 727.2 (0.84)
+   * - 15
+     - 1146.2 / 871.8 (0.76)
+     - 950.5 / 725.0 (0.76)
+     - 1395.3 / 1067.1 (0.76)
+
+The schematic runs are scratch runs of the bench's free-running deck on spice/ring_core.sp of the same commit,
+which carries no wire load since the block is drawn. Band 15, whose own capacitance is smallest, loses most
+to the 59 to 62 fF of extracted wiring on each ring node.
+
+On the schematic, before the drawing (ring core of commit 7a8f9f5, wire loads of 13 fF a node), the same
+bench gave at ss_hot every row met (injection margin 0.242 V, largest carry 0.60 degrees, f0_max 983.9 MHz,
+start-up 1, 173 s of CPU); at ff_cold ring_drift 6.03 %, dac_reach_up 13.81 % and the first start-up verdict
+(see below) missed, with the largest carry 1.03 degrees and f0_max 1344.7 MHz; at tt the largest carry read
+1.33 degrees.
+
+Earlier attempts on the schematic (attempt 1 the second whole CI run, attempt 2 the ring before the present
+injection pair and DAC, one ``signoff sim`` run a corner):
 
 .. list-table:: End-band rows (schematic), tt / ss_hot / ff_cold
    :header-rows: 1
@@ -559,6 +697,56 @@ One code moves the settled phase by 1.2 to 2.8 degrees, and every step has settl
 cost about 55 s of CPU. The end-band rows hold at all three corners with the dump devices, and the reach above
 code 32 is unchanged.
 
+The first injection pair (NMOS lvt, from each tail to a shared source) worked in triode: at tt its Vds swung
+from -0.099 to 0.442 V against a Vdsat of 0.195 V, so it conducted from tail 2 into tail 1 for 17 % of the
+cycle and the tails' own waveform set the injection (design review case 48). The tails dip to about 0.3 V
+and the shared source needed 0.3 V of headroom below them, so no NMOS pair fits under the tails. The pair is
+now PMOS, from a source at vdd into the tails. With its gates on a fixed divider at 0.44 vdd it was in
+saturation at band 8 (0.13 to 0.15 V of margin) but not at ff, 125 C, 1.4 GHz (-0.059 V), where the threshold
+is lowest and the tails highest, while at ss, -40 C its source kept only 0.233 V. The replica bias removes the
+threshold from both: the margin became 0.13 V at ff, 125 C and the source headroom 0.34 V at ss, -40 C
+(schematic scratch runs).
+
+A pair carrying 0.9 of the band reference held lock at band 8, tt, neither 5 % above nor 5 % below twice f0
+(schematic scratch runs). At 1.8 of the reference the ring held lock from 9 % below to 7 % above.
+
+Binary DAC segments switched all 63 units at the carry from 31 to 32 and moved the output phase by 3.6 degrees
+at tt and 5.2 at ss_hot within a cycle (design review case 49). With three thermometer segments a carry moves
+at most 31 units, and on the schematic the largest carry step read 1.33, 0.60 and 1.03 degrees at tt, ss_hot
+and ff_cold (end-band bench, ring core of commit 7a8f9f5, the ss_hot and ff_cold figures with 2 and 1.5
+cycles of settling and observation).
+
+Once extracted, the ring's f0 at fixed codes fell 9.8 to 12 % from -40 to 125 C at tt, against about 5 % on
+the schematic. The drawing had split the tail diode into fingers of 2.5 um, the height of its row, while the
+tails kept 10 um fingers, and the narrow diode's threshold moves with temperature against the tails'. Tail
+diode and tails now both have 2.5 um fingers in the netlist, and the drift at tt came back to 4.25 %.
+
+The extraction writes one device for every finger, 451 against 191 instances, and the end-band bench cost 2.7
+times its schematic CPU. Identical parallel fingers are joined by m= in the bench, which is exact, and the
+count falls to 193.
+
+The carry run's forwarded clock was first set by ``alter @vsp[pwl]``. ngspice drops a control line of more
+than about 8000 characters without a message, so the 190 ns schedule left a clock of random periods and the
+ring never locked. The clock and the code sources are now written into the netlist over continuation lines.
+
+The start-up verdict first asked for a differential swing of 0.6 vdd. At ff, 125 C the ring swings 1.115 V
+(0.59 vdd) when started by ``.ic`` as well, so the verdict now compares the run from rest with the free run at
+the same codes and temperature.
+
+With band capacitors of 14 fF on the extracted ring the band steps alternated between 5.3 and 9.3 % at
+ss_hot, the steps that carry into bit 2 or 3 the largest. The wiring and switch junctions of an off capacitor
+stay on its node, and they weigh most against the smallest capacitors. Bits 0, 1 and 2 are drawn 20, 10 and
+5 % longer than binary.
+
+Raising the reference into the tails to 0.6 brought band 15 at ss_hot to 789 MHz but the lowest current
+source drain to 0.230 V. At 0.5 of the reference band 15 reads 717 MHz and the lowest drain 0.285 V, the
+DAC segment drains of stage 2 about 22 mV under their tail, so the DAC switches were made twice as wide.
+
+On the extracted ring the injection gates swung only 0.15 to 0.19 V peak to peak at ss_hot, against 0.45 V on
+the schematic: gi1 carries 85 fF of wiring and gi2 59 fF, and the coupling nodes 68 and 42 fF, so the
+divider's own capacitor was nearly redundant. At 1.4 GHz the ring then lost lock at ss, -40 C. The coupling
+capacitor is now 60 fF, the divider capacitor 8 fF and the pair 32 um, for a smaller gate load.
+
 Layout
 ------
 
@@ -570,56 +758,136 @@ channel of metal2 tracks, one a net. Source, drain and gate contacts rise in met
 net that spans channels or is a port runs on a vertical metal3 trunk. A device left unplaced, a body on another
 rail than its row's, or two nets' wires too close stop the script with an error.
 
-From the bottom, the rows are the DAC's current sources, its switches and dump devices, the tails with both
-injection devices and their shared source, the stage NMOS, the stage PMOS, the band switches, the band
-capacitors, the injection gate switches, the bias resistors, the band reference, the code inverters and the
-decoupling and coupling capacitors. Stage 2 mirrors stage 1 about the vertical centre line in every row, and
-the two injection devices flank their common current source. The four ring nodes share one set of trunks on
-the centre line, of equal length, and reach the band capacitors of their own stage through the gap between
-the two banks.
+From the bottom, the rows are the DAC's thermometer segments, its binary sources, its switches and dump
+devices, the tails, the pmos injection pair with its shared source between the two devices, the stage NMOS, the
+stage PMOS, the first stage's band switches and capacitors, the second stage's band switches and capacitors,
+the injection gate switches with the replica bias, the bias resistors, the band reference, the code lines' two
+gates and the thermometer decoder, and the coupling and decoupling capacitors. Every row is mirrored about the
+vertical centre line, and devices right of it are drawn flipped, so the two halves are alike to the contact.
+
+The stage rows hold both stages, ordered 2c 1c 1a 2b 2a 1b 2d 1d (the latch devices at the ends, the input
+pairs common-centroid between them). Each ring node is then the drain of two devices and the gate of two
+others spread over the whole row, so its track spans the row like the other three. The four ring nodes run on
+metal3 trunks on the centre line, 1.6 um apart, and take the tracks nearest their devices, a track apart, in
+opposite orders in the NMOS and PMOS channels. Each stage's band bank sits in a row of its own, one node either
+side of the trunks, so every node reaches its capacitors over half a bank. The first stage's trunks run on to
+the second stage's bank, so all four carry the same length of metal3. The nets of one stage (t1, gi1, ci1,
+nd1x) lie on tracks next to their twins in the other stage and on trunks mirrored next to the rails.
+
+The tails, the injection gates and coupling nodes and the bias lines (t1, t2, gi1, gi2, ci1, ci2, si, vtail,
+vbpr, vinj, vci, vbn) are kept from the code lines. In each channel they take the tracks after the ring nodes,
+the single ones below the vss track and the pairs between the vss and vdd tracks, and the code lines come last.
+Their trunks lie next to the rails, the pairs first, and a vss trunk on either side fences them from the code
+lines' trunks, which alternate between the two sides.
 
 The plot doc/plots/ring_core_layout.png is generated from the script's own GDS by doc/plots/draw_layout.py
 (``make layout-plot``).
 
-The block measures 150.1 x 229.3 um (34411 um2) with 163 devices. Magic and the PDK's KLayout deck report no
-DRC error. LVS with netgen matches once the schematic's estimated wire loads are removed: they are ideal
-capacitors, which LVS refuses, and they go from spice/ring_core.sp now that the block is drawn. Until then the
-lvs check of the analog configuration fails.
+The block measures 180.8 x 307.0 um (55513 um2) with 191 devices. Magic and the PDK's KLayout deck report no
+DRC error, netgen matches the layout to spice/ring_core.sp, and the layout fault (injection gates drawn
+crossed) fails LVS (``signoff run signoff/ring_core.toml``, commit 38c374d).
+
+Magic extracts every finger as a device of its own, 544 MOSFETs against the schematic's 164, and the benches'
+CPU follows the transistor count: the end-band bench took 294 s at tt on Magic's netlist against 109 s on the
+schematic. ``make extracted`` therefore writes Magic's netlist (``signoff extract`` with ``-D merged=``) with
+the fingers of each device merged back into one device with nf and the summed junctions
+(layout/merge_fingers.py), and both configurations simulate that netlist through their extracted keys. signoff's
+pex check compares it with its own extraction. A 60 ns free run of the ring at tt gave f0 997.2 MHz on the
+merged netlist against 996.8 MHz on Magic's, in 9.3 s of CPU against 26.0. The end-band bench, which now also
+runs the DAC carries and the start-up, took 356 s at tt, about 300 s at ss_hot and 329 s at ff_cold on the
+merged netlist of commit 1e13b44 (signoff sim, one corner a run), 16 core-minutes against the plan's 8 for its
+three corners.
 
 Failures met while drawing:
 
 * rpm narrower than 1.27 um with one window a resistor segment, so one window covers all segments of a resistor.
 * MIM bottom plates closer than 1.2 um to other metal3 (capm.2b, capm.11), so the top plate's metal3 island
-  sits 1.4 um from its plate, and the ring trunks pass in a 7 um gap between the banks.
+  sits 1.4 um from its plate, and the ring trunks pass in a 9 um gap between the two halves of a bank (7 um
+  left a trunk 1.1 um from a plate once the trunks were spread to 1.6 um).
 * li1 and metal1 enclosing contacts by less than 0.08 and 0.06 um at column ends, so the columns are extended
   past their end contacts.
+* Metal4 narrower than 0.3 um (met4.1) where the top plate's strap met a plate whose metal4 had been moved
+  0.5 um inside, because the two overlapped by 0.05 um, so the strap starts 0.9 um inside the plate's edge.
+* The tail diode, drawn in the band reference row, was split into 2.5 um fingers where its netlist had two of
+  10 um, while the tails kept 10 um fingers, so the extracted tail current lost its match to the diode and f0
+  drifted by -10 to -12 % from -40 to 125 C at tt. The netlist now gives the diode and the tails 2.5 um fingers
+  alike. The script still draws more fingers than the netlist's nf where a finger would be taller than its row
+  allows (the stage devices, the segment switches and the injection gate switches), so the extracted netlist
+  carries those narrower fingers.
+* vbpr coupled 15.5 fF to thb3, t1 3.2 fF to th3 and gi1 9.5 fF to inj_en on the drawing of commit 365dfe7,
+  because their trunks and tracks ran beside the code lines; on an earlier drawing the ring's commit 009180d
+  found the carries that switch th1, th3 or dsw3 moving the locked phase by 13 to 19 degrees against 1.3 on
+  the schematic. The quiet nets now keep the tracks and trunks described above, and t1 couples 2.6 fF to all
+  code lines together and vbpr 1.5 fF (commit 1e13b44).
+* t1 and t2 read 112 and 126 fF and ci1 and ci2 57 and 39 fF, because a stage-2 net's track lay above every
+  stage-1 net's in its channel and all single nets had their trunks on the left, so twins now sit on adjacent
+  tracks and single trunks alternate between the sides.
 
-Extracted wiring capacitance (Magic, capacitance only, layout of this section's commit):
+Extracted wiring capacitance (Magic, capacitance only, every capacitor of the net counted whole; commit
+38c374d):
 
 .. list-table::
    :header-rows: 1
 
    * - Net
-     - fF
+     - First drawing (fF)
+     - Present (fF)
    * - o1p
      - 68.9
+     - 60.6
    * - o1n
      - 72.1
+     - 63.8
    * - o2p
      - 74.1
+     - 62.4
    * - o2n
      - 73.7
+     - 63.6
    * - t1 / t2
      - 90.1 / 95.2
+     - 131.4 / 135.7
    * - gi1 / gi2
      - 67.2 / 50.3
+     - 52.0 / 59.6
+   * - ci1 / ci2
+     -
+     - 58.5 / 53.0
 
-The ring nodes carry about five times the 13 fF estimated for the schematic, mostly the channel tracks that
-run across the band switch row and the stage rows, and they differ by up to 5 fF. The ringlock bench of the
-analog configuration (extracted ring with the schematic bias, band 15, DAC 63, forwarded clock rail to rail
-through 1.2 kOhm with 60 ps edges, every node loaded with a hold switch into 4.5 fF and a 1.9 x 1.9 um MIM for
-two phase buffer inputs of 4.2 fF each) gave the figures below (``signoff sim signoff/ring_core.toml ringlock``, one corner a run, layout of this
-section's commit, netlist of commit bd998b3).
+The ring nodes carry five times the 13 fF estimated for the schematic, 3.2 fF apart (58.8 to 62.0 fF with the 10
+fF band unit of commit 6e2bfe5). Of o1p's 60.6 fF, 13.3 fF go to the substrate, 11.7 to vdd, 7.8 to o1n, 7.0 to
+t1 and 12.5 to the bottom plates of its own band capacitors. The drain straps of the stage devices run beside
+their source straps (vdd and t1) over the whole finger, and the rest lies mostly in the channel tracks across
+the stage rows and the trunks up to the band banks, which a compact placement of the stages and banks with
+direct wiring would shorten further. The tails grew with the topology (tails of 2.5 um fingers and the pmos
+pair's row). gi and ci together carry 110.5 fF on the first stage and 112.6 fF on the second. Apart, gi1 and gi2
+carry 52.0 and 59.6 fF and ci1 and ci2 58.5 and 53.0 fF: the two devices that short the gates while injection is
+held sit on the centre line with gi2 on more of their source and drain columns, and ci1 couples 9.7 fF to vci,
+which ci2 does not.
+
+Ringlock bench
+--------------
+
+The ringlock bench of the analog configuration simulates the extracted ring with the schematic bias at band 15
+and DAC 63. The forwarded clock drives inj_p and inj_n rail to rail through 1.2 kOhm with 60 ps edges, and every
+ring node carries a hold switch into 4.5 fF and a 1.9 x 1.9 um MIM for two phase buffer inputs (4.2 fF each). A
+30 ns free-running run gives f0 from its edges after 12 ns and the starting state. The first locked run starts
+there at twice f0, where the ring pulls in fastest, lasts 50 ns and goes on from its own end once if it has not
+settled (at tt the ring with the pmos injection pair took about 60 ns to settle from 56 degrees). Every later
+run starts from the last point of the highest locked run and lasts 20 output cycles: 6 to settle at the new
+clock and 12 judged (no slip, and the output phase against the input within 4 degrees peak to peak). The bracket
+runs from twice f0 to 3 % above it. A low end that does not lock steps down by 0.4 %, a high end that locks
+moves up by 3 %, and bisection closes the bracket to 0.4 % of the clock, so five or six locked runs set the
+figure. The codes can be moved for a check (``--at band=0``).
+
+Just above the edge the phase drifts through the bottleneck at about 1 degree per ns for 3 MHz of output
+detuning, so 12 judged cycles see an overshoot of one resolution step. A clock just below the edge may still
+be settling after 6 cycles and read unlocked, so the figure errs low: on the first drawing it read 1851.1 MHz
+at tt against 1856.6 MHz from the earlier bench, whose runs were 30 ns long with 16 judged cycles and a 4 MHz
+bracket.
+
+Results (``signoff sim signoff/ring_core.toml ringlock``, one corner a run, extracted with merged fingers;
+commit 38c374d):
 
 .. list-table::
    :header-rows: 1
@@ -630,20 +898,42 @@ section's commit, netlist of commit bd998b3).
      - Lost at (MHz)
      - CPU (s)
    * - tt
-     - 905.3
-     - 1856.6
-     - 1859.7
-     - 233
+     - 1002.7
+     - 2005.3
+     - 2012.8
+     - 54
    * - ss_hot
-     - 742.2
-     - 1512.1
-     - 1514.6
-     - 178
+     - 831.8
+     - 1669.8
+     - 1676.0
+     - 65
    * - ff_cold
-     - 1121.8
-     - 2312.3
-     - 2316.1
-     - 252
+     - 1222.8
+     - 2454.9
+     - 2464.0
+     - 63
 
-The three corners cost 663 s of CPU, over the 8 core-minutes planned for the ring core's DRC, LVS, extraction
-and bench together.
+The three corners cost 182 s of CPU, and DRC, LVS and extraction about 15 s more, 3.3 core-minutes of the 8
+planned for the ring core. On the ring of commit 009180d (drawn by 1e13b44) the bench read 2002.0, 1653.5 and
+2434.6 MHz in 55, 58 and 65 s, on that of commit 365dfe7 (pmos pair 64 um) the bench read 2187.9, 1797.3 and
+2674.4 MHz in 64, 71 and 66 s, on that of commit 6e2bfe5 (pmos pair 48 um) the bench read 2037.4, 1634.9 and
+2547.2 MHz in 49, 52 and 62 s, with the first pmos pair (24 um, commit 5d61dec) 1988.1, 1618.0 and 2480.4 MHz,
+on Magic's own netlist it took 90 to 112 s a corner, and on the first drawing, with the nmos injection pair, 84,
+78 and 88 s (fin_high 1851.1, 1508.4 and 2307.7 MHz). The bench before these cuts (eight locked runs of 80 and
+30 ns, a bracket of 1 to 12 % above twice f0 closed to 4 MHz) cost 233, 178 and 252 s on a loaded machine and
+151 s at tt on an idle one.
+
+With the first pmos injection pair the locking range at band 15, DAC 63 lay almost wholly below twice the
+free-running f0: at tt the ring held lock at twice f0 and lost it 0.38 % above, and at 1973.9 MHz (1 % below) it
+slipped, its output never falling below 988.5 MHz, so the lower edge lay about 0.85 % below twice f0 (a 150 ns
+run from the free-running state, layout of commit 10b6c0d). On the ring of commit 6e2bfe5 at ff_cold the ring
+slipped at 1.5 % below twice f0 with its output never below 1246.8 MHz, a lower edge about 1.4 % below, and the
+upper edge lay 0.75 to 1.1 % above. On the present ring the upper edge lies 0 to 0.37 % above twice f0 at tt and
+0.37 to 0.75 % at ss_hot and ff_cold; its lower edge was not measured. With the nmos pair of the first drawing
+the upper edge lay 1.9 to 3.1 % above twice f0. The row holds at every corner because f0 at band 15, DAC 63 lies
+far above 700 MHz, but zero detuning, where the loop settles, lies within about 1 % of the upper edge of the
+lock.
+
+The verdict can fail: at band 0 (``signoff sim signoff/ring_core.toml ringlock --corner tt --at band=0``, commit
+38c374d) the ring runs at 428.0 MHz, holds lock up to 881.7 MHz and loses it at 885.0 MHz, so the row reads
+missed (881.7 against 1400 MHz), in 55 s of CPU. On the first drawing the same case read 880.7 MHz.
