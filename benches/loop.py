@@ -15,7 +15,8 @@ from phase_index import (band_guess, clock_for_offset, nearest_band, same_state,
 from waveform import MeasureError, crossings, differential_edges, wrap  # noqa: E402
 from spicedeck import (BAND_BITS, BAND_STEP, DAC_BITS, DETECTOR_BITS, PHASE_BITS, PHASE_COUNT,  # noqa: E402
                        ROOT, BenchError, analog_instance, analog_top, bits, code_levels, control, cpu_seconds, env,
-                       forwarded_clock, kit_cell, parallel, phase_loads, preamble, ring_against_sclk, ring_ic, run,
+                       forwarded_clock, kit_cell, netlist_kind, parallel, phase_loads, preamble, ring_against_sclk,
+                       ring_ic, run,
                        sampler_clock_load, sampler_select, settled_nodes, stepped_sources, window_phases)
 
 COSIM = ROOT / "build/cosim/beiquad_cosim.so"
@@ -619,8 +620,9 @@ def main():
     direction = PRESET_SIDE[corner]
     check_cosim()
     open_only = os.environ.get("BEIQUAD_LOOP_OPEN_ONLY", "") == "1"
-    print(f"loop bench: corner {corner}, schematic netlists, every figure from transistor runs of the whole "
-          "analog top level", file=sys.stderr)
+    kind = netlist_kind(Path(env("SIGNOFF_NETLIST")).read_text(), "ring_core")
+    print(f"loop bench: corner {corner}, {kind} ring core and schematic netlists of the other blocks, every "
+          "figure from transistor runs of the whole analog top level", file=sys.stderr)
     stages = Stages()
 
     # open loop in the closed loop's deck: band and zero detuning
