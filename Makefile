@@ -79,7 +79,7 @@ $(BLOCKS):
 blocks: $(BLOCKS)
 
 # the ring from rest at every band and DAC 0, 32 and 63, at the corner's temperature, -40 and 125 C
-ring-startup: layout
+ring-startup: extracted
 	signoff sim $(DESIGN) ring_startup --corner $(CORNER)
 
 signoff: deps cosim model extracted

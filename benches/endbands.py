@@ -304,49 +304,6 @@ def wire_capacitors(lines, nodes=RING_NODES):
     return found
 
 
-def merged_fingers(text, name="ring_core"):
-    """The cell text with the identical parallel fingers of each MOSFET of one subcircuit joined into one
-    instance with m= their count. The extraction writes a device for every finger; fingers with the same
-    nets (either diffusion end first) and the same parameters are exactly one device of m fingers, and
-    joining them cuts the bench's device evaluations by more than half."""
-    lines = text.splitlines()
-    start = next((index for index, line in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{name}\s", line)), None)
-    if start is None:
-        raise BenchError(f"no subcircuit {name}")
-    end = next(index for index in range(start, len(lines)) if lines[index].lower().startswith(".ends"))
-    groups, order = {}, []
-    for index in range(start + 1, end):
-        words = words_of(lines[index])
-        if not (len(words) >= 6 and words[0][0].lower() == "x" and "fet" in words[5].lower()) \
-                or any("=" not in word for word in words[6:]) or lines[index].startswith("+"):
-            order.append(lines[index])
-            continue
-        drain, gate, source, bulk, model = words[1:6]
-        params = dict(word.split("=", 1) for word in words[6:])
-        count = float(params.pop("m", "1"))
-        if drain > source:
-            drain, source = source, drain
-            for first, second in (("ad", "as"), ("pd", "ps")):
-                if first in params or second in params:
-                    params[first], params[second] = params.pop(second, None), params.pop(first, None)
-                    params = {key: value for key, value in params.items() if value is not None}
-        key = (model, drain, gate, source, bulk, tuple(sorted(params.items())))
-        if key not in groups:
-            groups[key] = [words[0], 0.0]
-            order.append(key)
-        groups[key][1] += count
-    body = []
-    for item in order:
-        if isinstance(item, str):
-            body.append(item)
-            continue
-        model, drain, gate, source, bulk, params = item
-        instance, count = groups[item]
-        words = [instance, drain, gate, source, bulk, model] + [f"{key}={value}" for key, value in params]
-        body.append(" ".join(words + ([f"m={count:g}"] if count != 1 else [])))
-    return "\n".join(lines[:start + 1] + body + lines[end:]) + "\n"
-
-
 def node_loads(capacitors, nodes=RING_NODES):
     """Capacitance on each ring node, as {node: farads}."""
     return {node: sum(value for _, *ends, value in capacitors if node in ends) for node in nodes}
@@ -1082,7 +1039,7 @@ def forward_vds(raw, device, vectors):
 def main():
     started = time.process_time()
     header = Path(env("SIGNOFF_HEADER")).read_text()
-    cells = merged_fingers(Path(env("SIGNOFF_NETLIST")).read_text())
+    cells = Path(env("SIGNOFF_NETLIST")).read_text()
     work = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
     own = float(env("SIGNOFF_TEMP"))

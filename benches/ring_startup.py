@@ -18,11 +18,12 @@ DACS = (0, 32, 63)
 TEMPS = {"cold": -40.0, "hot": 125.0}
 RUN_NS = 25.0
 KICK_AT = 1e-9
-# the step is set for a ring 1.6 times faster than band 8 at 500 MHz and 7 % a band, which covers every corner
-# and DAC 63; each run is checked afterwards for 50 steps a cycle
-GUESS_F0 = 500e6
-GUESS_STEP = 1.07
-GUESS_MARGIN = 1.6
+# the step is set for a ring 1.2 times faster than 900 MHz at band 8 and 5.5 % a band, above the extracted
+# ring at ff_cold, -40 C and DAC 63 (about 560 MHz at band 0 and 1260 MHz at band 15); each run is checked
+# afterwards for 50 steps a cycle
+GUESS_F0 = 900e6
+GUESS_STEP = 1.055
+GUESS_MARGIN = 1.2
 # over the last cycles the period must hold within this of its mean, and the differential swing reach this
 # fraction of vdd (the free runs swing 0.59 to 0.7 of vdd)
 STEADY_PCT = 0.5
@@ -71,7 +72,7 @@ def verdict(frequency, swing, lag, spread, vdd, limit=STEADY_PCT, least=SWING):
 def main():
     started = time.process_time()
     header = Path(env("SIGNOFF_HEADER")).read_text()
-    cells = endbands.merged_fingers(Path(env("SIGNOFF_NETLIST")).read_text())
+    cells = Path(env("SIGNOFF_NETLIST")).read_text()
     work = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
     own = float(env("SIGNOFF_TEMP"))

@@ -965,34 +965,3 @@ def test_margin_load_lines_scale_with_the_doubled_run():
     assert runs.index("b15_d32") < runs.index("b15_d32_doubled") < runs.index("b15_d32_margin")
     others = [run.name for run in endbands.other_runs({name: 1e-9 for name in runs})]
     assert others.index("b15_d32_doubled") < others.index("b15_d32_margin")
-
-
-def test_merged_fingers_join_identical_parallel_fingers():
-    text = """* cells
-.subckt other a b
-X9 a b vss vss sky130_fd_pr__nfet_01v8 ad=0.29 as=0.29 pd=2.29 ps=2.29 w=2 l=1
-X8 a b vss vss sky130_fd_pr__nfet_01v8 ad=0.29 as=0.29 pd=2.29 ps=2.29 w=2 l=1
-.ends other
-.subckt ring_core a b
-X0 t2 vtail vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0.58 ps=4.58 w=2 l=0.5
-X1 vss vtail t2 vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.29 ps=2.29 w=2 l=0.5
-X2 t2 vtail vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0.58 ps=4.58 w=2 l=0.5 m=2
-X3 t2 vtail vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0.29 ps=2.29 w=2 l=0.5
-X4 t1 vtail vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0.58 ps=4.58 w=2 l=0.5
-Cw0 t1 t2 1e-15
-.ends ring_core
-"""
-    merged = endbands.merged_fingers(text)
-    _, body = endbands.subckt_lines(merged, "ring_core")
-    devices = [line for line in body if line.startswith("X")]
-    # X0, X1 (named the other way round) and X2 (two fingers already) are four fingers of one device
-    assert len(devices) == 3
-    assert devices[0].startswith("X0 t2 vtail vss vss") and devices[0].endswith("m=4")
-    assert "as=0.58" in devices[0] and "ad=0.29" in devices[0]
-    # other diffusion areas, or another drain, keep their own instance
-    assert "m=" not in devices[1] and devices[1].startswith("X3") and devices[2].startswith("X4")
-    assert "Cw0 t1 t2 1e-15" in body
-    # another subcircuit is left as it was
-    assert "X8 a b vss vss" in merged and "X9 a b vss vss" in merged
-    with pytest.raises(endbands.BenchError):
-        endbands.merged_fingers(text.replace("ring_core", "ring"))

@@ -41,9 +41,11 @@ def test_verdict_needs_a_steady_ring_in_quadrature():
 
 
 def test_step_holds_fifty_steps_a_cycle_at_every_band():
+    # the fastest extracted ring, ff_cold at -40 C and DAC 63, runs about 560 MHz at band 0 and 1260 at band 15
     for band in range(16):
-        fastest = 1.5 * ring_startup.GUESS_F0 * ring_startup.GUESS_STEP ** (band - 8)
+        fastest = 560e6 * (1260 / 560) ** (band / 15)
         assert ring_startup.step_for(band) * fastest * 50 <= 1.0
+    assert ring_startup.step_for(0) * 1.5 * 560e6 * 50 > 1.0
 
 
 def test_deck_runs_every_band_and_code_without_ic():

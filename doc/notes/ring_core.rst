@@ -233,9 +233,7 @@ End-band bench
 ``benches/endbands.py`` (``signoff sim signoff/beiquad.toml endbands``) holds the ring's own rows. It simulates
 the ring core as the configuration gives it, which is the extracted netlist once the layout key is set, with
 the real bias and rx, a phase buffer at mid codes on every node, the sampler's clock loads on every phase and
-a held track-and-hold switch on every node. The extraction writes one device for every finger. Fingers with
-the same nets and parameters are exactly one device of that many fingers, so the bench joins them into one
-instance with m= their count before it simulates, which cuts the device count from 451 to 193.
+a held track-and-hold switch on every node.
 
 The free runs start by ``.ic`` and measure f0 over three cycles after ten settling edges, each run's step and
 length following a run before it. At the corner's temperature they cover every band at DAC 32 and bands 0, 8
@@ -269,9 +267,10 @@ asks for a steady period (0.5 %), a differential swing of 0.4 vdd and the same s
 Results
 -------
 
-The figures below are from the end-band bench on the extracted ring, netlist and layout script of commit
-16367b9, one ``signoff sim signoff/beiquad.toml endbands`` run a corner (attempt 3, the first on the drawn
-ring). A dash marks a figure that reads nan, with its reason in the row's pending entry.
+The figures below are from the end-band bench on the extracted ring, the netlist of commit 16367b9 drawn by
+the layout script of commit 38c374d (quiet tracks for the tails, injection gates and coupling nodes), one
+``signoff sim signoff/beiquad.toml endbands`` run a corner (attempt 3, the first on the drawn ring). A dash
+marks a figure that reads nan, with its reason in the row's pending entry.
 
 .. list-table:: End-band rows (extracted), tt / ss_hot / ff_cold
    :header-rows: 1
@@ -281,49 +280,53 @@ ring). A dash marks a figure that reads nan, with its reason in the row's pendin
      - Attempt 3
    * - endband_high, band 15 at DAC 32, slowest temperature (MHz)
      - at least 700
-     - 847.3 / 725.0 / 1001.2
+     - 842.9 / 729.9 / 986.0
    * - endband_low, band 0 at DAC 32, fastest temperature (MHz)
      - at most 500
-     - 357.1 / 281.7 / 460.4
+     - 355.3 / 283.5 / 451.0
    * - endband_margin, band 15 with each node's capacitance raised by 15 %, judged at ss_hot (MHz)
      - at least 700
-     - 737.1 / 630.6 / 871.0
+     - 733.2 / 634.9 / 857.7
    * - ring_drift (%)
      - at most 6
-     - 4.19 / 2.58 / 6.18
+     - 4.09 / 2.35 / 5.49
    * - band_step (%)
      - at most 7.8
-     - 6.86 / 7.62 / 6.42
+     - 6.88 / 7.75 / 6.31
    * - dac_reach_up / dac_reach_down (%)
      - at least 14.5
-     - 15.54 / 16.33 / 14.68 and 18.10 / 18.97 / 17.08
+     - 15.82 / 16.48 / 15.04 and 18.12 / 18.88 / 17.18
    * - ring_headroom, judged at ss_hot (V)
      - at least 0.3
-     - \- / \- / 0.331 (free run at band 15, DAC 63: 0.305 and 0.366 V at tt, 0.284 and 0.306 V at ss_hot, -40 and 125 C)
+     - 0.306 / \- / 0.329 (ss_hot free run at band 15, DAC 63: 0.289 V at -40 C, 0.305 V at 125 C)
    * - injection_gate_swing, judged at ff_cold (V)
      - at most 1.89
-     - 1.173 / 0.968 / 1.305
+     - 1.131 / 0.928 / 1.276
    * - injection_saturation (V)
      - at least 0
-     - \- / \- / 0.226 (locked runs 0.218 and 0.503 V at tt, 0.190 and 0.397 V at ss_hot)
+     - 0.223 / \- / 0.239 (ss_hot through the carries 0.192 V)
    * - dac_step_phase (degrees)
      - at most 2.5
-     - \- / \- / \- (largest carry 16.7 / 13.6 / 15.8)
+     - \- / \- / 6.59 (largest carry 11.2 / 12.6 / 6.6)
    * - ring_f0_max (MHz)
      - at most 1400
-     - 1052.0 / 881.6 / 1257.4
+     - 1048.5 / 894.0 / 1235.4
    * - ring_startup
      - 1
      - 1 / 1 / 1
    * - CPU of the bench (s, shared machine)
      -
-     - 442 / 395 / 407
+     - 307 / 329 / 296
+
+At ss_hot neither injection run holds lock at 1.4 GHz (band 11 at -40 C and band 12 at 125 C, 1.4 % and 2.9 %
+from twice f0, the phase moving 31 and 62 degrees over the last 10 ns), so the locking range there is under
+3 % on the drawn ring, and the rows read from those runs have no value. At tt and ff_cold both runs lock.
 
 The node capacitance at band 15 taken from the doubled-wiring run is 232, 242 and 227 fF at tt, ss_hot and
 ff_cold (corner's temperature). Band 8's DAC gain, the mean f0 change a code from DAC 0 to 63 over f0 at DAC
-32, is 0.663 % at tt, 0.644 % at ss_hot and 0.687 % at ff_cold (extracted), the figure the logic's nominal
-DAC gain is taken from. The ring starts from its operating point at every corner and temperature and ends
-within 0.1 % of its free-running f0.
+32, is 0.667 % at tt, 0.644 % at ss_hot and 0.699 % at ff_cold (extracted), the figure the logic's nominal
+DAC gain is taken from. The ring starts from its operating point at the reset codes at every corner and
+temperature and ends within 0.1 % of its free-running f0.
 
 .. list-table:: f0 at DAC 32 and the corner's temperature, schematic (no wiring) against extracted (MHz)
    :header-rows: 1
@@ -333,21 +336,33 @@ within 0.1 % of its free-running f0.
      - ss_hot
      - ff_cold
    * - 0
-     - 406.5 / 355.5 (0.87)
-     - 321.3 / 281.7 (0.88)
-     - 527.1 / 460.4 (0.87)
+     - 406.5 / 353.4 (0.87)
+     - 321.3 / 283.5 (0.88)
+     - 527.1 / 450.9 (0.86)
    * - 8
-     - 687.6 / 574.8 (0.84)
-     - 560.0 / 467.8 (0.84)
-     - 867.7 / 727.2 (0.84)
+     - 687.6 / 571.0 (0.83)
+     - 560.0 / 471.6 (0.84)
+     - 867.7 / 709.6 (0.82)
    * - 15
-     - 1146.2 / 871.8 (0.76)
-     - 950.5 / 725.0 (0.76)
-     - 1395.3 / 1067.1 (0.76)
+     - 1146.2 / 866.6 (0.76)
+     - 950.5 / 729.9 (0.77)
+     - 1395.3 / 1043.3 (0.75)
 
 The schematic runs are scratch runs of the bench's free-running deck on spice/ring_core.sp of the same commit,
 which carries no wire load since the block is drawn. Band 15, whose own capacitance is smallest, loses most
-to the 59 to 62 fF of extracted wiring on each ring node.
+to the 61 to 64 fF of extracted wiring on each ring node.
+
+On the drawing before the quiet tracks (layout script of commit 16367b9) the same netlist gave endband_margin
+630.6 MHz and ring_drift 6.18 % at ff_cold, the injection gates swung 0.15 to 0.19 V at ss_hot and the largest
+carries moved the phase 16.7, 13.6 and 15.8 degrees; the bench cost 442, 395 and 407 s.
+
+``make ring-startup`` (netlist and layout script of commit 16367b9, extracted, 25 ns runs
+from the operating point, every band at DAC 0, 32 and 63) found the ring running at full swing (1.03 to 1.29
+V differential) with stage 2 88.7 to 90.2 degrees behind stage 1 in every run at tt (27, -40 and 125 C) and at
+ss_hot (125 and -40 C). The bench's steadiness test, the last three periods within 0.5 % of their mean, passed
+in 142 of 144 runs at tt and 77 of 96 at ss_hot. The others are the slow bands still settling after 25 ns:
+band 0 at DAC 0 at tt (0.63 % at 27 C, 0.76 % at -40 C), and at ss_hot bands 0 to 4, mostly at DAC 0 (0.52 to
+1.14 % at 125 C, 0.51 to 2.03 % at -40 C). The two corners cost 1024 and 674 s of CPU.
 
 On the schematic, before the drawing (ring core of commit 7a8f9f5, wire loads of 13 fF a node), the same
 bench gave at ss_hot every row met (injection margin 0.242 V, largest carry 0.60 degrees, f0_max 983.9 MHz,
@@ -722,8 +737,8 @@ tails kept 10 um fingers, and the narrow diode's threshold moves with temperatur
 diode and tails now both have 2.5 um fingers in the netlist, and the drift at tt came back to 4.25 %.
 
 The extraction writes one device for every finger, 451 against 191 instances, and the end-band bench cost 2.7
-times its schematic CPU. Identical parallel fingers are joined by m= in the bench, which is exact, and the
-count falls to 193.
+times its schematic CPU. The fingers are now merged back into devices with nf before any bench reads the
+netlist (``make extracted``).
 
 The carry run's forwarded clock was first set by ``alter @vsp[pwl]``. ngspice drops a control line of more
 than about 8000 characters without a message, so the 190 ns schedule left a clock of random periods and the
