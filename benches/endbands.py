@@ -471,6 +471,8 @@ def injection_deck(header, cells, loads_text, vdd, band, wire, probes):
               f"save {' '.join(probes)}",
               f"tran {step}p {INJECTION_NS:g}n 0 {step}p",
               f"write injection.raw {' '.join(probes)}"]
+    if max(len(line) for line in lines[-8:]) > CONTROL_LINE_MAX:
+        raise BenchError("the injection run's clock no longer fits one alter line")
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -531,6 +533,10 @@ def buffered_codes(top):
     if sum("sky130_fd_sc_hd__buf_2" in line for line in lines) != 6:
         raise BenchError("the bench's top level does not drive six DAC lines")
     return "\n".join(lines)
+
+
+# ngspice drops a control line longer than about 8000 characters without a message
+CONTROL_LINE_MAX = 7000
 
 
 def pwl_source(name, plus, points, invert_from=None):

@@ -742,6 +742,14 @@ def test_injection_deck_runs_the_clock_with_injection_on():
     assert all(f"alter vd{bit} dc=1.71" in text for bit in range(6))
     assert "alter cdbl_cwo1p 0" in text
     assert f"tran {endbands.step_ps(1.4e9)}p {endbands.INJECTION_NS:g}n" in text
+    assert max(len(line) for line in text.splitlines()) <= endbands.CONTROL_LINE_MAX
+
+
+def test_injection_deck_refuses_a_clock_too_long_for_one_line(monkeypatch):
+    wire = endbands.wire_capacitors(body())
+    monkeypatch.setattr(endbands, "INJECTION_NS", 120.0)
+    with pytest.raises(endbands.BenchError):
+        endbands.injection_deck(HEADER, "* cells", "* loads", 1.71, 11, wire, ["v(o1p)"])
 
 
 # pmos injection, DAC carries, saturation and start-up
