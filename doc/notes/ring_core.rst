@@ -44,7 +44,7 @@ diode of a quarter of the present width it settled over 20 to 40 ns after a star
 settles within 10 cycles at nearly every band.
 
 Every NMOS current source is a copy of the tail diode with its gate on vtail and its source on vss, and none
-is cascoded. Each tail has 17 fingers, which carry the stage's current and half the injection current, and
+is cascoded. Each tail has 68 fingers of 2.5 um, which carry the stage's current and half the injection current, and
 a 6-bit DAC of units of W=2, L=1. The DAC scales with the band current, so one code is nearly the same fraction
 of f0 in every band. f0 follows the current less than in proportion, as about the 0.6th power at band 15 and
 hot and the 0.7th at band 0, so the reach above code 32 is smaller than below it and smallest at band 15, hot.
@@ -52,8 +52,8 @@ The lower four bits switch binary segments of 1, 2, 4 and 8 units. The upper two
 segments of 16 units as a thermometer code (segment 1 from code 16, segment 2 from 32, segment 3 from 48), so
 no step switches more than 31 units: the carry from 31 to 32 turns segment 2 on and the lower 15 units off,
 where binary segments swapped all 63. Each segment's switch sits in its drain, so the segment's source stays on
-vss and its current is set by vtail; the switches are sized for a drop of about 15 mV. While its switch is
-open, a segment takes its current from vdd through a dump NMOS, a quarter of the switch's width at L=0.5, so
+vss and its current is set by vtail; the switches are sized for a drop of about 10 mV. While its switch is
+open, a segment takes its current from vdd through a dump NMOS, an eighth of the switch's width at L=0.5, so
 its drain waits near the tail's level and a closing switch draws little charge from the tail.
 
 Every DAC line is two gates deep, so the switches of a carry move within a few picoseconds of each other. The
@@ -62,22 +62,22 @@ devices; the second inverts it again and drives the switches, sized to their wid
 
 The forwarded clock is injected at the tails. The stages sit 90 degrees apart, so their tail nodes carry second
 harmonics in antiphase, and the device on the first tail is driven from inj_p and the one on the second tail
-from inj_n. The two injection devices are a PMOS pair (lvt, 48 um, L=0.35) whose common source si is fed from
-vdd by a PMOS copy of the band reference (1.8 of it), so injection steers that current between the tails and
+from inj_n. The two injection devices are a PMOS pair (lvt, 32 um, L=0.35) whose common source si is fed from
+vdd by a PMOS copy of the band reference (2.0 of it), so injection steers that current between the tails and
 adds none on average, and the tails' NMOS sources carry it on to vss. A PMOS stays in saturation while its drain
 lies below its gate plus a threshold. The tails swing between about 0.35 and 0.98 V over the corners, so the
 gates must sit near 0.6 to 1.05 V, and at a fixed bias the pair lost saturation at ff, 125 C while its source
 left too little headroom at ss, -40 C. The gate bias vinj therefore comes from a replica: a PMOS like the
-pair's devices at about their balanced current density, as a diode from a node about 0.45 V below vdd (a
-res_high_po carrying one copy of the bias diode's current). si then sits near that node at every corner, 0.34
-V or more below vdd, and the margin to saturation no longer depends on the PMOS threshold. The coupling nodes
+pair's devices at about their balanced current density, as a diode from a node about 0.42 V below vdd (a
+res_high_po carrying one copy of the bias diode's current). si then sits near that node at every corner, and
+the margin to saturation no longer depends on the PMOS threshold. The coupling nodes
 are biased at vci from a second replica of the same kind.
 
-Each gate is fed through a capacitive divider, a 40 fF MIM from the input to the coupling node ci and a 40.5 fF
-MIM from ci to vss, which with the pair's gate makes the gate swing about 0.45 V peak to peak around vinj. The
-swing switches the pair fully and keeps the conducting device's gate high enough for saturation. The input
-then loads the receiver's buffer with about 30 fF. A transmission gate passes ci to the injection gate while
-inj_en is high.
+Each gate is fed through a capacitive divider, a 60 fF MIM from the input to the coupling node ci and an 8 fF
+MIM from ci to vss, with the coupling node's and the gate's own wiring and the pair's gate doing most of the
+dividing. The gate swings 0.36 to 0.39 V peak to peak around vinj at tt (extracted), which switches the pair and keeps the
+conducting device's gate high enough for saturation. The input then loads the receiver's buffer with about 45
+fF. A transmission gate passes ci to the injection gate while inj_en is high.
 
 While inj_en is low the pass gates are off, each gate is held at vinj by a transmission gate and a third
 transmission gate shorts the two gates together, so no differential voltage reaches the pair. The coupling
