@@ -356,13 +356,14 @@ On the drawing before the quiet tracks (layout script of commit 16367b9) the sam
 630.6 MHz and ring_drift 6.18 % at ff_cold, the injection gates swung 0.15 to 0.19 V at ss_hot and the largest
 carries moved the phase 16.7, 13.6 and 15.8 degrees; the bench cost 442, 395 and 407 s.
 
-``make ring-startup`` (netlist and layout script of commit 16367b9, extracted, 25 ns runs
-from the operating point, every band at DAC 0, 32 and 63) found the ring running at full swing (1.03 to 1.29
-V differential) with stage 2 88.7 to 90.2 degrees behind stage 1 in every run at tt (27, -40 and 125 C) and at
-ss_hot (125 and -40 C). The bench's steadiness test, the last three periods within 0.5 % of their mean, passed
-in 142 of 144 runs at tt and 77 of 96 at ss_hot. The others are the slow bands still settling after 25 ns:
-band 0 at DAC 0 at tt (0.63 % at 27 C, 0.76 % at -40 C), and at ss_hot bands 0 to 4, mostly at DAC 0 (0.52 to
-1.14 % at 125 C, 0.51 to 2.03 % at -40 C). The two corners cost 1024 and 674 s of CPU.
+``make ring-startup`` (25 ns runs from the operating point, every band at DAC 0, 32 and 63, netlist of commit
+16367b9, extracted; tt and ss_hot on the layout script of that commit, ff_cold on that of commit 38c374d)
+found the ring running at full swing (1.00 to 1.29 V differential) with stage 2 88.7 to 90.2 degrees behind
+stage 1 in every run at tt (27, -40 and 125 C), ss_hot (125 and -40 C) and ff_cold (-40 and 125 C). The bench's
+steadiness test, the last three periods within 0.5 % of their mean, passed in 142 of 144 runs at tt, 77 of 96
+at ss_hot and 96 of 96 at ff_cold. The others are the slow bands still settling after 25 ns: band 0 at DAC 0
+at tt (0.63 % at 27 C, 0.76 % at -40 C), and at ss_hot bands 0 to 4, mostly at DAC 0 (0.52 to 1.14 % at 125 C,
+0.51 to 2.03 % at -40 C). The three corners cost 1024, 674 and 587 s of CPU.
 
 On the schematic, before the drawing (ring core of commit 7a8f9f5, wire loads of 13 fF a node), the same
 bench gave at ss_hot every row met (injection margin 0.242 V, largest carry 0.60 degrees, f0_max 983.9 MHz,
