@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spicedeck import (BenchError, analog_top, cpu_seconds, env, header_at, ngspice, phase_loads,  # noqa: E402
                        run_bench, sampler_clock_load, step_ps, subckt_lines)
-from waveform import MeasureError, differential_edges, output_phase, read_raw  # noqa: E402
+from waveform import MeasureError, crossings, differential_edges, output_phase, read_raw  # noqa: E402
 
 BANDS = tuple(range(16))
 END_BANDS = (0, 15)
@@ -24,6 +24,7 @@ RING_NODES = ("o1p", "o1n", "o2p", "o2n")
 RING_PORTS = ["inj_p", "inj_n", "inj_en", "band3", "band2", "band1", "band0", "dac5", "dac4", "dac3", "dac2", "dac1",
               "dac0", "vbn", *RING_NODES, "vdd", "vss"]
 PHASES = {"o1p": "ph0", "o2p": "ph90", "o1n": "ph180", "o2n": "ph270"}
+COMPLEMENT = {"o1p": "o1n", "o1n": "o1p", "o2p": "o2n", "o2n": "o2p"}
 INJECTION_INPUTS = ("inj_p", "inj_n")
 TAIL_REFERENCE = "vtail"
 RAILS = ("vdd", "vss")
@@ -237,7 +238,7 @@ def node_loads(capacitors, nodes=RING_NODES):
 
 
 def phase_buffers(ports):
-    """A phase buffer on every ring node from the cell's ports, each trim code at its middle (top bit high)."""
+    """A phase buffer on every ring pair from the cell's ports, each trim code at its middle (top bit high)."""
     trims = {}
     for port in ports:
         match = re.fullmatch(r"(tu|td)(\d+)", port)
@@ -250,8 +251,8 @@ def phase_buffers(ports):
     for node, phase in PHASES.items():
         nets = []
         for port in ports:
-            if port in ("in", "out"):
-                nets.append(node if port == "in" else phase)
+            if port in ("inp", "inn", "out"):
+                nets.append({"inp": node, "inn": COMPLEMENT[node], "out": phase}[port])
             elif port in fixed or re.fullmatch(r"t[ud]\d+", port):
                 nets.append(fixed.get(port, "0"))
             else:
@@ -634,6 +635,46 @@ def lock_spread(t, positive, negative, clock_p, clock_n, start):
     return float(np.ptp(phase))
 
 
+# buffered duties
+
+def buffered_duty(t, v, level, start):
+    """Duty of a buffered phase in percent, high time over period averaged over the whole cycles from the first
+    rising edge after start."""
+    rising = crossings(t, v, level, rising=True)
+    falling = crossings(t, v, level, rising=False)
+    rising = rising[rising >= start]
+    if len(rising) < 3:
+        raise MeasureError(f"{len(rising)} rising edges after {start * 1e9:.3g} ns, three needed for a duty")
+    periods = np.diff(rising)
+    if np.any(np.abs(periods / np.median(periods) - 1.0) > 0.1):
+        raise MeasureError("the buffered phase's period moves by more than 10 % from cycle to cycle")
+    duties = []
+    for first, second in zip(rising, rising[1:]):
+        inside = falling[(falling > first) & (falling < second)]
+        if len(inside) != 1:
+            raise MeasureError(f"{len(inside)} falling edges in the cycle from {first * 1e9:.3f} ns")
+        duties.append((inside[0] - first) / (second - first))
+    return 100.0 * float(np.mean(duties))
+
+
+def duty_deviations(raw, vdd, start, locked):
+    """Deviation of each phase's duty from 50 % in lock, {phase: %}, nan for a run that did not lock."""
+    found = {}
+    for phase in PHASES.values():
+        found[phase] = buffered_duty(raw.time, raw.find(phase), vdd / 2, start) - 50.0 if locked else math.nan
+    return found
+
+
+def largest_deviation(deviations):
+    """The deviation of largest size over {label: {phase: %}}, sign kept, nan when any is nan."""
+    values = [value for phases in deviations.values() for value in phases.values()]
+    if not values:
+        raise MeasureError("no duty to judge")
+    if any(math.isnan(value) for value in values):
+        return math.nan
+    return max(values, key=abs)
+
+
 # bench
 
 def simulate(label, temp, header, cells, loads_text, vdd, runs, wire, drains, work):
@@ -730,6 +771,30 @@ def injection_figures(raw, drains, gates):
     return lowest, highest, f0, spread
 
 
+def duty_rows(injection, temps, header, cells, loads_text, vdd, f0, wire, probes, work):
+    """Untrimmed duties of the buffered phases at mid codes, locked at 1.4 GHz in the injection runs at -40 and
+    125 C and in one more at the corner's own temperature where that is neither."""
+    runs = dict(injection)
+    if temps["own"] not in (temps[label] for label in INJECTION_LABELS):
+        before = cpu_seconds()
+        band = locking_band(f0["own"], INJECTION_FIN / 2, f0["own"])
+        runs["own"] = (band, injected("own", temps["own"], header, cells, loads_text, vdd, band, wire, probes, work))
+        print(f"cpu_duty_own_s = {cpu_seconds() - before:.0f}")
+    deviations = {}
+    for label, (band, raw) in runs.items():
+        positive, negative = raw.find("o1p"), raw.find("o1n")
+        start = START_NS * 1e-9
+        spread = lock_spread(raw.time, positive, negative, raw.find("ckin_p"), raw.find("ckin_n"),
+                             (start + INJECTION_NS * 1e-9) / 2)
+        deviations[label] = duty_deviations(raw, vdd, start, spread < LOCK_SPREAD_DEG)
+        for phase, value in deviations[label].items():
+            print(f"duty_{phase}_{label}_pct = {value + 50.0:.2f}")
+        if not spread < LOCK_SPREAD_DEG:
+            print(f"endbands bench: {label}: no lock at 1.4 GHz at band {band}, so its duties read nan",
+                  file=sys.stderr)
+    print(f"duty_untrimmed_max_pct = {abs(largest_deviation(deviations)):.2f}")
+
+
 def main():
     started = time.process_time()
     header = Path(env("SIGNOFF_HEADER")).read_text()
@@ -746,6 +811,7 @@ def main():
     drains = sorted(set(sources.values()))
     gates = injection_gates(body)
     probes = ["v(o1p)", "v(o1n)", "v(ckin_p)", "v(ckin_n)"] + [f"v(xring.{node})" for node in drains + gates]
+    probes += [f"v({phase})" for phase in PHASES.values()]
     loads_text = (phase_buffers(subckt_lines(cells, "phase_buf")[0]) + sampler_clock_load() + phase_loads()
                   + top_wire(analog_top()))
     print("endbands bench: schematic ring_core, wire loads "
@@ -778,6 +844,7 @@ def main():
         injection[label] = (band, injected(label, temps[label], header, cells, loads_text, vdd, band, wire, probes,
                                            work))
     print(f"cpu_injection_s = {cpu_seconds() - before:.0f}")
+    duty_rows(injection, temps, header, cells, loads_text, vdd, f0, wire, probes, work)
 
     # settling of every free-running run
     settling = {f"{name}_{label}": drift for label, (_, values, *_) in found.items()

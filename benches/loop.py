@@ -476,6 +476,10 @@ def wrapper_has_entry(text=None):
         widths.append(int(match.group(1)) + 1)
     if widths not in ([24, 28], [22, 27]):
         raise BenchError(f"the co-simulation wrapper's analog_in and code_out are {widths} bits wide")
+    # every bit of the five-bit trims, in two vectors
+    for name in ("tu_out", "td_out"):
+        if not re.search(rf"\[19:0\]\s+{name}\b", text):
+            raise BenchError(f"the co-simulation wrapper has no 20-bit vector {name}")
     return widths == [24, 28]
 
 
@@ -483,8 +487,8 @@ def cosim_lines(band, dac, phase_index, entry=True):
     # d_cosim takes the first node of a bracketed list as the vector's MSB
     moving = BAND_BITS + DAC_BITS + PHASE_BITS
     codes = BAND_BITS + DAC_BITS + DETECTOR_BITS + PHASE_BITS
-    trims = ([f"tu{p}_{b}" for p in range(3, -1, -1) for b in range(3, -1, -1)]
-             + [f"td{p}_{b}" for p in range(3, -1, -1) for b in range(3, -1, -1)])
+    trims = ([f"tu{p}_{b}" for p in range(3, -1, -1) for b in range(4, -1, -1)]
+             + [f"td{p}_{b}" for p in range(3, -1, -1) for b in range(4, -1, -1)])
     port_out = ["d_reg_ack"] + [f"d_reg_rdata{b}" for b in range(7, -1, -1)]
     status = ["d_done", "d_lock", "d_ready", "d_cal_fail", "d_rail", "d_finish"] + (["d_inj_en"] if entry else [])
     code_out = status + [f"d_{name}" for name in codes]
@@ -507,7 +511,7 @@ def cosim_lines(band, dac, phase_index, entry=True):
 
     # d_cosim drives zeros at the operating point, so codes take their start values until done
     held = codes + trims + (["inj_en"] if entry else [])
-    start = (dict(preset) | dict.fromkeys(DETECTOR_BITS, 0) | {name: int(name.endswith("_3")) for name in trims}
+    start = (dict(preset) | dict.fromkeys(DETECTOR_BITS, 0) | {name: int(name.endswith("_4")) for name in trims}
              | {"inj_en": 1})
     for name in held:
         if name in preset:

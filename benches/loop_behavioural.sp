@@ -62,8 +62,8 @@ alogic [clk ck_ref8 samp_q det_q rst_n de1 de0 db3 db2 db1 db0 dd5 dd4 dd3 dd2 d
 + [ack rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0
 +  done lock ready cal_fail rail finish inj_en lb3 lb2 lb1 lb0 ld5 ld4 ld3 ld2 ld1 ld0
 +  ds2 ds1 ds0 swap sq1 sq0 sc4 sc3 sc2 sc1 sc0
-+  tu15 tu14 tu13 tu12 tu11 tu10 tu9 tu8 tu7 tu6 tu5 tu4 tu3 tu2 tu1 tu0
-+  td15 td14 td13 td12 td11 td10 td9 td8 td7 td6 td5 td4 td3 td2 td1 td0] beiquad
++  tu19 tu18 tu17 tu16 tu15 tu14 tu13 tu12 tu11 tu10 tu9 tu8 tu7 tu6 tu5 tu4 tu3 tu2 tu1 tu0
++  td19 td18 td17 td16 td15 td14 td13 td12 td11 td10 td9 td8 td7 td6 td5 td4 td3 td2 td1 td0] beiquad
 .model beiquad d_cosim simulation="build/cosim/beiquad_cosim.so" delay=10p
 
 * hold at the presets until the preload is done

@@ -21,7 +21,7 @@ PHASE_COUNT = 128
 
 OPEN_LOOP_BLOCKS = ("bias", "rx", "ring_core", "phase_buf", "sampler")
 PHASES = ("ph0", "ph90", "ph180", "ph270")
-TRIM_BITS = [f"{name}{phase}_{bit}" for phase in range(4) for name in ("tu", "td") for bit in range(3, -1, -1)]
+TRIM_BITS = [f"{name}{phase}_{bit}" for phase in range(4) for name in ("tu", "td") for bit in range(4, -1, -1)]
 BAND_BITS = [f"band{b}" for b in range(3, -1, -1)]
 DAC_BITS = [f"dac{b}" for b in range(5, -1, -1)]
 DETECTOR_BITS = [f"det_sel{b}" for b in range(2, -1, -1)] + ["det_swap"]
@@ -231,7 +231,7 @@ def open_instance(ports):
 
 def code_levels(band, dac, phase_index):
     levels = {"inj_en": 1} | dict(zip(BAND_BITS, bits(band, 4))) | dict(zip(DAC_BITS, bits(dac, 6)))
-    levels |= dict(zip(TRIM_BITS, bits(8, 4) * 8)) | dict.fromkeys(DETECTOR_BITS, 0)
+    levels |= dict(zip(TRIM_BITS, bits(16, 5) * 8)) | dict.fromkeys(DETECTOR_BITS, 0)
     levels |= dict(zip(PHASE_BITS, bits(phase_index, len(PHASE_BITS))))
     return levels
 

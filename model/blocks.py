@@ -11,6 +11,7 @@ import spicedeck  # noqa: E402
 from waveform import MeasureError, crossings, differential_edges, output_phase, read_raw  # noqa: E402
 
 NODES = ("o1p", "o2p", "o1n", "o2n")
+COMPLEMENT = {"o1p": "o1n", "o1n": "o1p", "o2p": "o2n", "o2n": "o2p"}
 # The ring settles from its kick, 3 % fast at first, with a time constant of 4 to 6 ns, and f0 is taken from a
 # fit to the settling. Runs of 20 ns and 14 cycles gave the same f0 as runs of 30 to 60 ns within 0.035 % at
 # every band and corner.
@@ -52,8 +53,9 @@ MIN_LOCKED_EDGES = 8
 MAX_MISREADS = 2
 
 
-def phase_buf_instance(name, node, out, code, cells):
-    """A phase_buf on a ring node with every trim code at code, its ports read from the cell netlist."""
+def phase_buf_instance(name, node, complement, out, code, cells):
+    """A phase_buf on a ring node and its complement with every trim code at code, its ports read from the cell
+    netlist."""
     match = re.search(r"(?im)^\.subckt\s+phase_buf\s+(.*)$", cells)
     if not match:
         raise MeasureError("the cell list has no phase_buf")
@@ -63,7 +65,7 @@ def phase_buf_instance(name, node, out, code, cells):
     if len(trims) != 2 * width or width < 4:
         raise MeasureError(f"phase_buf ports {ports} hold no tu and td codes")
     levels = {port: "vdd" if (code >> int(port[2])) & 1 else "0" for port in trims}
-    connect = {"in": node, "out": out, "vdd": "vdd", "vss": "0"} | levels
+    connect = {"inp": node, "inn": complement, "out": out, "vdd": "vdd", "vss": "0"} | levels
     missing = [port for port in ports if port not in connect]
     if missing:
         raise MeasureError(f"phase_buf has ports the bench does not know: {missing}")
@@ -87,9 +89,10 @@ def free_ring(label, band, dac, cells):
     nodes = {node: f"{node}_{label}" for node in NODES}
     lines.append(f"xring_{label} 0 0 0 {band_bits} {dac_bits} vbn_{label} {nodes['o1p']} {nodes['o1n']} "
                  f"{nodes['o2p']} {nodes['o2n']} vdd 0 ring_core")
-    _, width = phase_buf_instance("x", "a", "b", 0, cells)
+    _, width = phase_buf_instance("x", "a", "b", "c", 0, cells)
     for node, net in nodes.items():
-        text, _ = phase_buf_instance(f"xb_{net}", net, f"ph_{net}", 1 << (width - 1), cells)
+        text, _ = phase_buf_instance(f"xb_{net}", net, nodes[COMPLEMENT[node]], f"ph_{net}", 1 << (width - 1),
+                                     cells)
         lines += [text.rstrip(), f"xld_{net} ph_{net} vdd 0 sampler_clock_load", f"cwp_{net} ph_{net} 0 20f",
                   f"xh_{net} {net} vdd 0 hold_standin", f"cw_{net} {net} 0 6f"]
     ic = {nodes["o1p"]: 0.5, nodes["o1n"]: 0.5, nodes["o2p"]: 0.15, nodes["o2n"]: 0.85}
@@ -765,14 +768,16 @@ def detector_deck(title, header, cells, frequency):
 
     # phase buffers at the lowest and highest trim codes on a fifth phase like ph0, for the step a code
     lines.append(f"vs_trim s_trim 0 pulse(0 {{vdd}} 0.2e-9 40p 40p {period / 2 - 40e-12:.6e} {period:.6e})")
-    lines += ["rs_trim s_trim d_trim 50", "xdrv_trim d_trim trim_in vdd 0 model_phase_driver"]
+    lines.append(f"vs_trimb s_trimb 0 pulse({{vdd}} 0 0.2e-9 40p 40p {period / 2 - 40e-12:.6e} {period:.6e})")
+    lines += ["rs_trim s_trim d_trim 50", "xdrv_trim d_trim trim_in vdd 0 model_phase_driver",
+              "rs_trimb s_trimb d_trimb 50", "xdrv_trimb d_trimb trim_inb vdd 0 model_phase_driver"]
     top = None
     for label in ("low", "high"):
         if top is None:
-            _, width = phase_buf_instance("x", "trim_in", "x", 0, cells)
+            _, width = phase_buf_instance("x", "trim_in", "trim_inb", "x", 0, cells)
             top = (1 << width) - 1
-        text, _ = phase_buf_instance(f"xtrim_{label}", "trim_in", f"trim_{label}", 0 if label == "low" else top,
-                                     cells)
+        code = 0 if label == "low" else top
+        text, _ = phase_buf_instance(f"xtrim_{label}", "trim_in", "trim_inb", f"trim_{label}", code, cells)
         lines += [text.rstrip(), f"xld_trim_{label} trim_{label} vdd 0 sampler_clock_load",
                   f"cw_trim_{label} trim_{label} 0 20f"]
         saves.append(f"v(trim_{label})")
@@ -806,7 +811,7 @@ def whole_cycle_mean(t, v, start, period):
 def trim_steps(raw, vdd, frequency, cells, settle=DETECTOR_SETTLE_NS * 1e-9):
     """Step a code of tu (rising edge) and td (falling edge) in output degrees, from the phase buffers at the lowest
     and highest codes; negative when a higher code makes the edge earlier."""
-    _, width = phase_buf_instance("x", "a", "b", 0, cells)
+    _, width = phase_buf_instance("x", "a", "b", "c", 0, cells)
     top = (1 << width) - 1
     t = raw.time
     found = {}

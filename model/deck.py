@@ -24,8 +24,8 @@ BAND_BITS = [f"band{b}" for b in range(3, -1, -1)]
 DAC_BITS = [f"dac{b}" for b in range(5, -1, -1)]
 SELECT_BITS = ["det_sel2", "det_sel1", "det_sel0", "det_swap"]
 PHASE_BITS = ["samp_quad1", "samp_quad0"] + [f"samp_code{b}" for b in range(4, -1, -1)]
-TRIM_BITS = ([f"tu{p}_{b}" for p in range(3, -1, -1) for b in range(4, 0, -1)]
-             + [f"td{p}_{b}" for p in range(3, -1, -1) for b in range(4, 0, -1)])
+TRIM_BITS = ([f"tu{p}_{b}" for p in range(3, -1, -1) for b in range(4, -1, -1)]
+             + [f"td{p}_{b}" for p in range(3, -1, -1) for b in range(4, -1, -1)])
 STATUS = ["done", "lock", "ready", "cal_fail", "rail", "finish"]
 
 # d_cosim cuts the analog step back when the logic answers later than its delay within a step, and drops the
@@ -48,7 +48,7 @@ def wrapper_widths(text):
     found = {}
     for name, high, low in re.findall(r"\bVL_(?:IN|OUT)\w*\(&?(\w+),\s*(\d+),\s*(\d+)\)", text):
         found[name] = int(high) - int(low) + 1
-    for name in ("analog_in", "port_out", "code_out", "trim_out"):
+    for name in ("analog_in", "port_out", "code_out", "tu_out", "td_out"):
         if name not in found:
             raise DeckError(f"the wrapper has no vector {name}")
     return found
@@ -58,7 +58,7 @@ def check_wrapper(text):
     """Checks that the built wrapper has the vectors this deck drives: the entry field in analog_in and inj_en
     in code_out."""
     widths = wrapper_widths(text)
-    wanted = {"analog_in": 24, "port_out": 9, "code_out": 28, "trim_out": 32}
+    wanted = {"analog_in": 24, "port_out": 9, "code_out": 28, "tu_out": 20, "td_out": 20}
     if any(widths.get(name) != width for name, width in wanted.items()):
         raise DeckError(f"the built wrapper has vectors {widths}, not {wanted}")
 

@@ -156,6 +156,5 @@ cw_fx fx vss 8f
 cw_fy fy vss 8f
 cw_inp inp vss 3f
 cw_inn inn vss 3f
-cw_clk clk vss 4f
 cw_q q vss 3f
 .ends quad_det

@@ -57,6 +57,6 @@ cwop outp vss 6f
 cwon outn vss 6f
 cwip inj_p vss 10f
 cwin inj_n vss 10f
-cwsc sclk vss 10f
+cwsc sclk vss 14.4f $ the whole net: route, the sampler's resets and the divider's clock
 
 .ends rx

@@ -260,7 +260,6 @@ xqn q qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.
 xqp q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * wire loads
-cw_sclk sclk vss 2f $ 10 um, resets, a tap and a nand
 cw_e1 e1 vss 2f $ 10 um
 cw_e2 e2 vss 2f
 cw_pg pg vss 3f $ 15 um, four precharge gates

@@ -72,7 +72,6 @@ xrn1 qb s2 sqb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 xrn2 sqb q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * wire loads
-cw_clk clk vss 3f $ 15 um, tail and precharge
 cw_inp inp vss 3f $ 15 um, pair and trim units
 cw_inn inn vss 3f $ 15 um, pair and trim units
 cw_x1 x1 vss 2.4f $ 12 um, trim switches

@@ -29,6 +29,5 @@ xp9 qb sc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 xn9 qb sc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads
-cw_ck ck vss 2.4f
 cw_s s vss 2.4f
 .ends tspc_div2

@@ -602,14 +602,17 @@ def test_top_wire_reads_the_top_level():
 # deck
 
 def test_phase_buffers_at_their_middle_codes():
-    ports = "in out tu3 tu2 tu1 tu0 td3 td2 td1 td0 vdd vss".split()
+    ports = "inp inn out tu4 tu3 tu2 tu1 tu0 td4 td3 td2 td1 td0 vdd vss".split()
     lines = endbands.phase_buffers(ports).splitlines()
-    assert lines[0] == "xb_ph0 o1p ph0 vdd 0 0 0 vdd 0 0 0 vdd 0 phase_buf"
-    assert [line.split()[1:3] for line in lines] == [["o1p", "ph0"], ["o2p", "ph90"], ["o1n", "ph180"],
-                                                     ["o2n", "ph270"]]
-    wider = "in out tu4 tu3 tu2 tu1 tu0 td4 td3 td2 td1 td0 vdd vss".split()
-    assert endbands.phase_buffers(wider).splitlines()[2] == "xb_ph180 o1n ph180 vdd 0 0 0 0 vdd 0 0 0 0 vdd 0 phase_buf"
-    for broken in (ports + ["en"], [port for port in ports if port != "td1"], ["in", "out", "vdd", "vss"]):
+    assert lines[0] == "xb_ph0 o1p o1n ph0 vdd 0 0 0 0 vdd 0 0 0 0 vdd 0 phase_buf"
+    assert [line.split()[1:4] for line in lines] == [["o1p", "o1n", "ph0"], ["o2p", "o2n", "ph90"],
+                                                     ["o1n", "o1p", "ph180"], ["o2n", "o2p", "ph270"]]
+    narrower = "inp inn out tu3 tu2 tu1 tu0 td3 td2 td1 td0 vdd vss".split()
+    assert endbands.phase_buffers(narrower).splitlines()[2] == "xb_ph180 o1n o1p ph180 vdd 0 0 0 vdd 0 0 0 vdd 0 phase_buf"
+    # the single-ended buffer of the first ring is refused
+    single = "in out tu4 tu3 tu2 tu1 tu0 td4 td3 td2 td1 td0 vdd vss".split()
+    for broken in (ports + ["en"], [port for port in ports if port != "td1"], ["inp", "inn", "out", "vdd", "vss"],
+                   single):
         with pytest.raises(endbands.BenchError):
             endbands.phase_buffers(broken)
 

@@ -147,7 +147,9 @@ def test_cosim_presets_and_vector_order():
     assert inputs[17:] == ["p_samp_quad1", "p_samp_quad0", "p_samp_code4", "p_samp_code3", "p_samp_code2",
                            "p_samp_code1", "p_samp_code0"]
     assert len(inputs) == 24
-    assert len(outputs) == 9 + 28 + 32
+    assert len(outputs) == 9 + 28 + 40
+    assert outputs[37:42] == ["d_tu3_4", "d_tu3_3", "d_tu3_2", "d_tu3_1", "d_tu3_0"]
+    assert outputs[57] == "d_td3_4" and outputs[-1] == "d_td0_0"
     assert outputs[9:16] == ["d_done", "d_lock", "d_ready", "d_cal_fail", "d_rail", "d_finish", "d_inj_en"]
     assert outputs[16:20] == ["d_band3", "d_band2", "d_band1", "d_band0"]
     assert outputs[16:37][-7:] == ["d_samp_quad1", "d_samp_quad0", "d_samp_code4", "d_samp_code3",
@@ -173,26 +175,32 @@ def test_cosim_earlier_wrapper():
     text = loop.cosim_lines(11, 28, 69, entry=False)
     inputs, outputs = cosim_vectors(text)
     assert len(inputs) == 22 and "p_entry0" not in inputs
-    assert len(outputs) == 9 + 27 + 32 and "d_inj_en" not in outputs
+    assert len(outputs) == 9 + 27 + 40 and "d_inj_en" not in outputs
     assert "inj_en" not in text
 
 
 def test_wrapper_widths():
-    new = "input logic [23:0] analog_in,\noutput logic [27:0] code_out,"
-    old = "input logic [21:0] analog_in,\noutput logic [26:0] code_out,"
+    trims = "\noutput logic [19:0] tu_out,\noutput logic [19:0] td_out"
+    new = "input logic [23:0] analog_in,\noutput logic [27:0] code_out," + trims
+    old = "input logic [21:0] analog_in,\noutput logic [26:0] code_out," + trims
     assert loop.wrapper_has_entry(new) is True
     assert loop.wrapper_has_entry(old) is False
+    # the wrapper that dropped each trim code's lowest bit
+    with pytest.raises(spicedeck.BenchError):
+        loop.wrapper_has_entry("input logic [23:0] analog_in,\noutput logic [27:0] code_out,\n"
+                               "output logic [31:0] trim_out")
     with pytest.raises(spicedeck.BenchError):
         loop.wrapper_has_entry("input logic [23:0] analog_in,\noutput logic [26:0] code_out,")
     with pytest.raises(spicedeck.BenchError):
         loop.wrapper_has_entry("input logic [23:0] analog_in,")
 
 
-def test_cosim_trims_start_at_eight():
+def test_cosim_trims_start_at_sixteen():
     text = loop.cosim_lines(8, 32, 8)
-    # bit 3 of every trim is held high until done, the others low
-    assert re.search(r"^aho_tu2_3 \[d_tu2_3 d_not_done\] h_tu2_3 gate_or$", text, re.M)
-    assert re.search(r"^aho_td0_1 \[d_td0_1 d_done\] h_td0_1 gate_and$", text, re.M)
+    # bit 4 of every trim is held high until done, the others low
+    assert re.search(r"^aho_tu2_4 \[d_tu2_4 d_not_done\] h_tu2_4 gate_or$", text, re.M)
+    assert re.search(r"^aho_tu2_3 \[d_tu2_3 d_done\] h_tu2_3 gate_and$", text, re.M)
+    assert re.search(r"^aho_td0_0 \[d_td0_0 d_done\] h_td0_0 gate_and$", text, re.M)
     assert re.search(r"^aho_det_sel2 \[d_det_sel2 d_done\] h_det_sel2 gate_and$", text, re.M)
 
 

@@ -14,12 +14,14 @@ HEADER_NOW = """class Vlng {
     VL_OUT16(&port_out,8,0);
     VL_IN(&analog_in,23,0);
     VL_OUT(&code_out,27,0);
-    VL_OUT(&trim_out,31,0);
+    VL_OUT(&tu_out,19,0);
+    VL_OUT(&td_out,19,0);
 };"""
 
 
 def test_wrapper_vectors_from_the_header():
-    assert deck.wrapper_widths(HEADER_NOW) == {"port_out": 9, "analog_in": 24, "code_out": 28, "trim_out": 32}
+    assert deck.wrapper_widths(HEADER_NOW) == {"port_out": 9, "analog_in": 24, "code_out": 28, "tu_out": 20,
+                                               "td_out": 20}
     deck.check_wrapper(HEADER_NOW)
 
 
@@ -28,7 +30,11 @@ def test_wrapper_without_the_entry_field_is_refused():
     with pytest.raises(deck.DeckError):
         deck.check_wrapper(first)
     with pytest.raises(deck.DeckError):
-        deck.check_wrapper(HEADER_NOW.replace("VL_OUT(&trim_out,31,0);", ""))
+        deck.check_wrapper(HEADER_NOW.replace("VL_OUT(&td_out,19,0);", ""))
+    # the earlier wrapper, which gave the trims in one vector of four bits a code
+    with pytest.raises(deck.DeckError):
+        deck.check_wrapper(HEADER_NOW.replace("VL_OUT(&tu_out,19,0);\n    VL_OUT(&td_out,19,0);",
+                                              "VL_OUT(&trim_out,31,0);"))
 
 
 def test_model_card_needs_every_parameter():
@@ -58,9 +64,10 @@ def test_deck_wires_the_wrapper_vectors_in_order():
     assert inputs[:7] == ["d_clk", "d_ck_ref8", "d_samp_q", "d_det_q", "d_rst_n", "p_entry1", "p_entry0"]
     assert len(inputs) == 24
     outputs = line.split("[")[2].split("]")[0].split()
-    assert len(outputs) == 9 + 28 + 32
+    assert len(outputs) == 9 + 28 + 40
     assert outputs[9 + 6] == "inj_en" and outputs[9 + 7] == "band3"
-    assert outputs[9 + 28] == "tu3_4" and outputs[-1] == "td0_1"
+    assert outputs[9 + 28] == "tu3_4" and outputs[9 + 28 + 19] == "tu0_0"
+    assert outputs[9 + 28 + 20] == "td3_4" and outputs[-1] == "td0_0"
     # entry 0: both entry bits pulled low; without a trim path det_q is held low and no trim code is bridged
     assert "ap_entry1 p_entry1 low" in text and "ap_entry0 p_entry0 low" in text
     plain = deck.deck("x", parameters, None, [(0, 1.4), (1e-6, 1.4)], [(0, 27), (1e-6, 27)], entry=0)

@@ -119,11 +119,11 @@ def trim_run(library, folder, parameters, tu, td, selection, swap):
     codes = {}
     for phase in range(4):
         for name, values in (("tu", tu), ("td", td)):
-            for bit in range(4, 0, -1):
+            for bit in range(4, -1, -1):
                 codes[f"{name}{phase}_{bit}"] = (values[phase] >> bit) & 1
     codes |= {"sel2": (selection >> 2) & 1, "sel1": (selection >> 1) & 1, "sel0": selection & 1, "swap": swap}
-    order = ([f"tu{p}_{b}" for p in range(3, -1, -1) for b in range(4, 0, -1)]
-             + [f"td{p}_{b}" for p in range(3, -1, -1) for b in range(4, 0, -1)] + ["sel2", "sel1", "sel0", "swap"])
+    order = ([f"tu{p}_{b}" for p in range(3, -1, -1) for b in range(4, -1, -1)]
+             + [f"td{p}_{b}" for p in range(3, -1, -1) for b in range(4, -1, -1)] + ["sel2", "sel1", "sel0", "swap"])
     lines = ["trim path test"] + [level(name, value) for name, value in codes.items()]
     lines.append("ntrim " + " ".join(order) + " level trim")
     lines.append(deck.trim_card(parameters).rstrip())
@@ -164,3 +164,6 @@ def test_trim_codes_move_their_edges(library, tmp_path):
     # tu of ph0 up makes ph0 rise earlier, so its duty grows
     tu = [20, 16, 16, 16]
     assert trim_run(library, tmp_path / "b", TRIM, tu, middle, 0, 0) == pytest.approx(2.0 + 0.1)
+    # the lowest bit counts: one code is one step
+    td = [16, 16, 17, 16]
+    assert trim_run(library, tmp_path / "c", TRIM, middle, td, 2, 0) == pytest.approx(3.0 - 0.6 + 0.1)

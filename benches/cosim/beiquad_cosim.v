@@ -4,7 +4,8 @@ module beiquad_cosim (
   input  logic [23:0] analog_in,
   output logic [8:0]  port_out,
   output logic [27:0] code_out,
-  output logic [31:0] trim_out
+  output logic [19:0] tu_out,
+  output logic [19:0] td_out
 );
 
   logic       clk_in;
@@ -93,17 +94,16 @@ module beiquad_cosim (
 
   assign finish = lock_clocks == 4'd13;
 
-  // the phase buffers take four bits of each trim code
-  logic [31:0] trim_bits;
-
-  assign trim_bits = {tu[19:16], tu[14:11], tu[9:6], tu[4:1], td[19:16], td[14:11], td[9:6], td[4:1]};
-
   // outputs hold the presets until the preload is done
   assign port_out = done ? {reg_ack, reg_rdata} : '0;
   assign code_out = done ? {1'b1, lock, ready, cal_fail, rail, finish, inj_en, band, dac, det_sel, det_swap,
                             samp_quad, samp_code}
                          : {6'b000000, entry != 2'd0, preset_band, preset_dac, 3'd0, 1'b0, preset_phase};
-  assign trim_out = done ? trim_bits : {8{4'd8}};
+
+  // The trims take two vectors, because ngspice's Verilator shim reads an output bit through an int
+  // shift and loses every bit above 31 of one vector.
+  assign tu_out = done ? tu : {4{5'd16}};
+  assign td_out = done ? td : {4{5'd16}};
 
   // preload and host clock, 0.2 ns period, stopped at done
   initial
