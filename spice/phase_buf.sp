@@ -1,21 +1,21 @@
 .subckt phase_buf inp inn out tu4 tu3 tu2 tu1 tu0 td4 td3 td2 td1 td0 vdd vss
 
 * local tail bias
-xbias_p vb vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak, 8 to 16 uA into the diode over the corners
-xbias_n vb vb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same length as the tail
+xbias_p vb vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long and weak, 14 to 26 uA into the diode over the corners
+xbias_n vb vb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same length as the tail
 
 * differential first stage
 * The pair steers a fixed tail current, so a switches at the crossing of inp and inn wherever the ring's
 * common mode and swing lie. A self-biased complementary pair was tried first and followed the common mode.
-xtail tail vb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ long for a stiff current over the ring's common mode, 41 to 64 uA
-xpair_p d inp tail vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold keeps the tail in saturation at ss, -40 C; small, since each ring node drives two buffers
-xpair_n a inn tail vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmir_d d d vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ mirror load, a follows inp
-xmir_o a d vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xtail tail vb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ long for a stiff current over the ring's common mode, 110 to 175 uA
+xpair_p d inp tail vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ low threshold keeps the tail in saturation at ss, -40 C; this stage sets most of the delay mismatch, so it has twice the first area
+xpair_n a inn tail vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmir_d d d vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror load, a follows inp
+xmir_o a d vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * restoring inverter
-xres_n n1 a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ threshold high, between the tail and vdd, so a's slow fall and fast rise give equal delays
-xres_p n1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.15 l=0.15 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+xres_n n1 a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ threshold high, between the tail and vdd, so a's slow fall and fast rise give equal delays
+xres_p n1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * falling-edge stage
 * n2 falls through a weak nfet into a bank of pfet capacitors to td, so each code removes a fixed
