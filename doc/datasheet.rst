@@ -45,10 +45,9 @@ Analog ports
    * - band[3:0], dac[5:0]
      - in
      - ring band (capacitors and tail-current segments together) and DAC codes from the logic
-   * - tu/td[3:0] for each phase
+   * - tu/td[4:0] for each phase
      - in
-     - rising and falling edge trims of each phase buffer, code 8 at the centre (the logic's five-bit codes
-       less their least significant bit until the buffers take five bits)
+     - rising and falling edge trims of each phase buffer, code 16 at the centre
    * - samp_quad[1:0], samp_code[4:0]
      - in
      - sampler phase, the quadrant and the angle within it (32 steps of about 2.8°)
@@ -229,9 +228,15 @@ and benches of this version, and the make target reruns it at the corner given.
      - ``make bias``
      - schematic
    * - phase_buf
-     - delay rising / falling, duty at code 8; trim a code, rising and falling (1.5 um input pfet)
-     - 349 / 372 ps, 51.6 %; 1.03 and 1.12 deg of 700 MHz
-     - ``make phase_buf``, 700 MHz, tt
+     - delay rising / falling, duty at code 16; trim a code, rising and falling; input capacitance
+     - 390 / 400 ps, 50.7 %; 0.64 and 0.63 deg of 700 MHz; 1.76 fF
+     - ``make phase_buf``, 700 MHz, tt, run of f69f32f
+     - schematic
+   * - phase_buf
+     - largest deviation of the four buffered duties from 50 % at mid codes, locked at 1.4 GHz, over the
+       corner's temperature, -40 and 125 °C (row duty_untrimmed, at most 4 %)
+     - 1.17 / 0.84 / 2.05 % (tt / ss_hot / ff_cold)
+     - ``make endbands``, run of f69f32f
      - schematic
    * - strongarm
      - input offset at code 8, offset trim step; clock to q at 10 mV
@@ -251,8 +256,8 @@ and benches of this version, and the make target reruns it at the corner given.
 
 The ring bench's locking range comes from a run on this version's ring before the DAC's dump devices, and the
 DAC-step figures from a scratch deck described in the ring core notes; neither is part of CI. The rx figures
-are of the earlier ring core as its load, and the phase_buf, strongarm, divider and detector figures are of
-blocks unchanged since earlier runs (the phase buffer's input pfet has since grown to 3 um).
+are of the earlier ring core as its load, and the strongarm, divider and detector figures are of earlier
+runs, before the wire loads of their clock inputs moved to the nets' owners.
 
 doc/plots/tuning_tt.png shows the ring's f0 against the DAC code at bands 0 and 15 at tt from the end-band
 bench, and doc/plots/lock_tt.png the closed loop at tt, both from the whole CI run (``make plots``).

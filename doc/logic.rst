@@ -495,9 +495,9 @@ The wrapper benches/cosim/beiquad_cosim.v runs the logic inside ngspice through 
 (``ngspice vlnggen -- --timing``). It is built by benches/cosim/build.sh into
 build/cosim/beiquad_cosim.so. d_cosim maps the first node of a bracketed list to the MSB of the
 Verilog vector and takes the ports in the order of Verilator's generated header, which groups them
-by storage size (up to 8, 16, 32 and 64 bits) before declaration order. Ports wider than 32 bits are
-handled wrongly by the shim, so the outputs are split into three vectors, and port_out comes first in
-the d_cosim output list, then code_out and trim_out.
+by storage size (up to 8, 16, 32 and 64 bits) before declaration order. The shim reads an output bit
+through an int shift, so it loses every bit above 31 of one vector. The outputs are therefore split into
+four vectors, and port_out comes first in the d_cosim output list, then code_out, tu_out and td_out.
 
 .. list-table:: Vectors
    :header-rows: 1
@@ -512,10 +512,12 @@ the d_cosim output list, then code_out and trim_out.
    * - code_out[27:0]
      - done lock ready cal_fail rail finish inj_en, band 3..0, dac 5..0, det_sel 2..0, det_swap,
        samp_quad 1..0, samp_code 4..0
-   * - trim_out[31:0]
-     - tu3 4..1, tu2 4..1, tu1 4..1, tu0 4..1, td3 4..1, td2 4..1, td1 4..1, td0 4..1
+   * - tu_out[19:0]
+     - tu3 4..0, tu2 4..0, tu1 4..0, tu0 4..0
+   * - td_out[19:0]
+     - td3 4..0, td2 4..0, td1 4..0, td0 4..0
 
-The phase buffers take four bits of each trim, so the wrapper drops each code's LSB. off[3:0] is not
+Every bit of the five-bit trims reaches the phase buffers. off[3:0] is not
 brought out, because no analog block uses it. finish rises once lock has been high for 13 logic
 clocks (104 output cycles) after done, so a deck can end its run there.
 
@@ -542,8 +544,8 @@ PHASE, hands the clock back to clk, waits four clk cycles and writes ENTRY on cl
 monitor window starts on that write and a sample still in flight from the fast clock would make it
 count short. done rises with the acknowledge. Until done the wrapper holds code_out at the preset
 band, DAC and phase index, with inj_en high for entries 1 and 2, det_sel and det_swap at 0 and the
-status bits low, trim_out at 8 on every line and port_out at 0. rst_n from the deck is ignored until
-done and must then be high.
+status bits low, tu_out and td_out at 16 on every code and port_out at 0. rst_n from the deck is
+ignored until done and must then be high.
 
 d_cosim drives every output to 0 at the DC operating point and until its first accepted time step
 plus its delay, whatever the wrapper does. A deck must therefore select each code that drives an

@@ -58,8 +58,7 @@ is the duty error of ph0 to ph270 (falling less rising edge, less 180°), and fo
 of the rising and falling spacings from ph0 to ph90, ph90 to ph180, ph180 to ph270 and ph270 to ph0, less
 90°. det_swap turns the level round but not the comparator's own offset. det_q reads 1 when the level is
 positive, which is the logic's convention (the XOR average above the XNOR's with det_swap low). The
-wrapper carries the top four bits of each 5-bit trim code, so the model sees even codes only, as the
-4-bit phase buffers do.
+wrapper carries every bit of each 5-bit trim code.
 
 Parameters and how each is measured
 -----------------------------------

@@ -56,7 +56,8 @@ running at band 12, DAC 32 with injection on and started by a kick, so they see 
 dividers and injection devices as they move. sclk
 drives the sampler's clock input, stood in for by a minimum inverter and two 3 um PFET gates, and a
 tspc_div2, the first stage of the reference divider. The outputs' wire loads sit in rx itself, so the
-bench adds none. The rx power is taken from its own supply.
+bench adds none. sclk's 14.4 fF covers the whole net (the route, the sampler's resets and the divider's clock
+input), which is counted in no other block. The rx power is taken from its own supply.
 
 .. list-table:: benches/rx.sp at 1.4 GHz, tt, schematic, ring core as the injection load (``make rx``)
    :header-rows: 1

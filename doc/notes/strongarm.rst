@@ -113,3 +113,7 @@ decision, and the hysteresis fell to the resolution of the ramp.
 At 1.4 GHz with 0.6 um precharge devices an output took more than 300 ps to recover from ground, so a new
 decision started from a tilted state. The precharge devices are now 1.2 um on the outputs and 0.8 um on the
 pair drains.
+
+The cell carries no wire on clk. The logic clock's net, with its route into quad_det and this cell's tail and
+precharge, is counted once as 13 fF in beiquad_analog, and a phase that clocks a sampler comparator carries its
+wire in the benches' phase loads.

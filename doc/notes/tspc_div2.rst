@@ -40,7 +40,8 @@ nor the logic depends on it.
 
    * - Item
      - Value
-   * - ck input, charge per rising edge over vdd, with 2.4 fF of wire
+   * - ck input, charge per rising edge over vdd, with 2.4 fF of wire (measured before the wire went to the
+       net's owner)
      - 7.4 fF
    * - q drive, next tspc_div2 or a kit buf_2 plus 4 fF
      - 35 ps rise, 29 ps fall (20 to 80 %)
@@ -88,3 +89,10 @@ Design notes
 ------------
 
 No design failure was met in the first cut.
+
+Wire loads
+----------
+
+The cell carries no wire on its clock input, because that net belongs to whoever drives it: sclk's wire is
+counted in rx, ph0's in the benches' phase loads, and the wire between stages (c2, c4, r2, r4) and on clk and
+ck_ref8 in beiquad_analog. Only the internal node s keeps its own.

@@ -60,16 +60,16 @@ at one corner. Every bench prints its CPU time.
 | sampler | crossing drift from -40 to 125 °C against zero detuning / against the sclk edge (rows sampler_drift and sampler_edge_drift, at most 10 ps) | 2.46 / 6.85 ps (tt), not measured at ss_hot (no crossing within the clock steps at -40 °C), 10.20 / 21.97 ps (ff_cold) | `make sampler`, 1.4 GHz | schematic |
 | rx | inj_p duty, rise / fall, delay, sclk ahead of inj_p, loaded by the earlier ring core | 50.3 %, 95 / 61 ps, 269 ps, 7.5 ps | `make rx`, 1.4 GHz, tt | schematic |
 | bias | reference current at tt / ss_hot / ff_cold; change from -40 to 125 °C | 21.63 / 19.40 / 24.48 uA; +5.8 / +4.1 / +7.9 % | `make bias` | schematic |
-| phase_buf | delay rising / falling, duty at code 8; trim a code, rising and falling (1.5 um input pfet) | 349 / 372 ps, 51.6 %; 1.03 and 1.12 deg of 700 MHz | `make phase_buf`, 700 MHz, tt | schematic |
+| phase_buf | delay rising / falling, duty at code 16; trim a code, rising and falling; input capacitance | 390 / 400 ps, 50.7 %; 0.64 and 0.63 deg of 700 MHz; 1.76 fF | `make phase_buf`, 700 MHz, tt, run of f69f32f | schematic |
+| phase_buf | largest deviation of the four buffered duties from 50 % at mid codes, locked at 1.4 GHz, over the corner's temperature, -40 and 125 °C (row duty_untrimmed, at most 4 %) | 1.17 / 0.84 / 2.05 % (tt / ss_hot / ff_cold) | `make endbands`, run of f69f32f | schematic |
 | strongarm | input offset at code 8, offset trim step; clock to q at 10 mV | -0.40 mV, 4.27 mV; 432 ps | `make strongarm`, clocked at 87.5 MHz, tt | schematic |
 | tspc_div2 | three in a chain: ratio, power | 8, 0.20 mW | `make div8`, 1.6 GHz, tt | schematic |
 | quad_det | XOR and XNOR averages at 90° spacing; decisions at 89.1° and 91.0° in both swap states | 0.835 and 0.835 V; correct | `make quad_det`, 700 MHz, tt | schematic |
 
 The ring bench's locking range comes from a run on this version's ring before the DAC's dump devices, and
 the DAC-step row from a scratch deck described in the ring core notes; ``make ring`` and ``make rx`` feed no
-row and are not part of CI. The rx row is of the earlier ring core as its load, and the phase_buf, strongarm,
-divider and detector rows are of blocks unchanged since earlier runs (the phase buffer's input pfet has since
-grown to 3 um). `make plots` draws doc/plots/tuning_tt.png (f0 against the DAC code at bands 0 and 15 from the
+row and are not part of CI. The rx row is of the earlier ring core as its load, and the strongarm, divider and
+detector rows are of earlier runs, before the wire loads of their clock inputs moved to the nets' owners. `make plots` draws doc/plots/tuning_tt.png (f0 against the DAC code at bands 0 and 15 from the
 end-band bench at tt) and lock_tt.png (the closed loop at tt) from the runs under build/signoff; the committed
 plots are of the whole CI run above.
 
