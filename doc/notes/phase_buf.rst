@@ -124,7 +124,9 @@ swing, and the duty with the common mode moved by -0.2 and +0.1 V and with the s
      - 145 s
 
 A code on one edge moves the duty by 0.13 to 0.27 % over the corners against the 0.6 % budget, and the 1°
-step and the 13° range hold at the slowest and the fastest corner. The sine inputs read 0.2 % above the locked
+step and the 13° range hold at the slowest and the fastest corner. Scratch runs of the same bench and
+schematic at the other temperature extremes (tt at -40 and 125 °C, ss at -40 °C, ff at 125 °C) read steps
+of 0.51 to 0.81° and ranges of 15.7 to 25.2°, inside those. The sine inputs read 0.2 % above the locked
 ring at tt. The corners spread wider in lock (49.2 to 52.1 %) than here, where the ring pair does not change
 with the corner.
 
