@@ -130,6 +130,10 @@ of 0.51 to 0.81° and ranges of 15.7 to 25.2°, inside those. The sine inputs re
 ring at tt. The corners spread wider in lock (49.2 to 52.1 %) than here, where the ring pair does not change
 with the corner.
 
+The loop bench at tt (run of f69f32f, its open-loop decks one at a time) ran its open-loop stages with these
+buffers: band 10, zero detuning at DAC 35.41, phase index 25 and a transition gap of 64 indices. Its closed
+loop had not ended when the bench reached its 45 minutes of wall time, so loop.locked was not read in that run.
+
 Failures met
 ------------
 
