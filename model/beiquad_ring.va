@@ -42,11 +42,14 @@ module beiquad_ring(fin, band3, band2, band1, band0, dac5, dac4, dac3, dac2, dac
     parameter real kt_high = 0;
     parameter real tref = 27;
 
-    // one-sided locking range, the detuning at its centre, and their slopes
+    // half the width between the lock edges, the detuning at their centre, the locking range that the slope of
+    // the locked phase in the middle gives, and their slopes
     parameter real lock = 0.08 from (0:inf);
     parameter real lock_slope = 0;
     parameter real centre = 0;
     parameter real centre_slope = 0;
+    parameter real middle = 0.08 from (0:inf);
+    parameter real middle_slope = 0;
 
     // sampler crossing of index cross_index in radians of theta at tref, steps and drift in time
     parameter real crossing = 0;
@@ -55,10 +58,11 @@ module beiquad_ring(fin, band3, band2, band1, band0, dac5, dac4, dac3, dac2, dac
     parameter real phase_step = 0.04908738521234052;
     parameter real cross_drift = 0;
 
-    // theta relaxes to zero while injection is held
+    // theta relaxes to hold_phase while injection is held
     parameter real hold_time = 10e-9 from (0:inf);
+    parameter real hold_phase = 0;
 
-    real b, d, t, f32, g1, g2, kt, f0, x, detune, range, mid, en, p, alpha, phase, rate, share;
+    real b, d, t, f32, g1, g2, kt, f0, x, detune, range, mid, en, p, alpha, phase, rate, share, steep, bend, pull;
 
     analog begin
         b = 8 * (V(band3) > 0.5) + 4 * (V(band2) > 0.5) + 2 * (V(band1) > 0.5) + (V(band0) > 0.5);
@@ -109,14 +113,22 @@ module beiquad_ring(fin, band3, band2, band1, band0, dac5, dac4, dac3, dac2, dac
         range = lock * (1 + lock_slope * t);
         mid = centre + centre_slope * t;
 
+        // Adler's sin 2 theta bent by a third harmonic, so that the slope in the middle is the middle range's and
+        // the peaks, at theta = 45 deg, are the edges
+        steep = middle * (1 + middle_slope * t) / range;
+        if (steep < 0.3) steep = 0.3;
+        if (steep > 1.45) steep = 1.45;
+        bend = (1 - steep) / (3 + steep);
+
         phase = V(theta);
-        rate = 2 * `M_PI * f0 * (detune - mid - range * sin(2 * phase));
+        pull = range * (sin(2 * phase) - bend * sin(6 * phase)) / (1 + bend);
+        rate = 2 * `M_PI * f0 * (detune - mid - pull);
 
         // the phase and its rate in ns, so that the state's terms are of order one
         I(theta) <+ 1e-9 * ddt(V(theta));
-        I(theta) <+ -1e-9 * (en * rate - (1 - en) * phase / hold_time);
+        I(theta) <+ -1e-9 * (en * rate - (1 - en) * (phase - hold_phase) / hold_time);
 
-        V(fring) <+ 1e-9 * f0 * (1 - en * (mid + range * sin(2 * phase)));
+        V(fring) <+ 1e-9 * f0 * (1 - en * (mid + pull));
 
         alpha = crossing + cross_sign * phase_step * (p - cross_index) + `M_PI * 1e9 * V(fin) * cross_drift * t;
         V(samp) <+ sin(phase - alpha);

@@ -26,7 +26,8 @@ module beiquad_trim(tu3_4, tu3_3, tu3_2, tu3_1, tu2_4, tu2_3, tu2_2, tu2_1, tu1_
     parameter real fall_error2 = 0;
     parameter real fall_error3 = 0;
 
-    // detector error at each selection in output degrees, and the comparator's offset
+    // detector error at each selection in output degrees, the comparator's offset in degrees of duty (half as
+    // many degrees of spacing) and the time constant of the detector's filters
     parameter real residual0 = 0;
     parameter real residual1 = 0;
     parameter real residual2 = 0;
@@ -36,6 +37,7 @@ module beiquad_trim(tu3_4, tu3_3, tu3_2, tu3_1, tu2_4, tu2_3, tu2_2, tu2_1, tu1_
     parameter real residual6 = 0;
     parameter real residual7 = 0;
     parameter real comparator_offset = 0;
+    parameter real filter_tau = 0 from [0:inf);
 
     // the wrapper carries bits 4 to 1 of each 5-bit code
     analog function real code;
@@ -43,6 +45,8 @@ module beiquad_trim(tu3_4, tu3_3, tu3_2, tu3_1, tu2_4, tu2_3, tu2_2, tu2_1, tu1_
         real b4, b3, b2, b1;
         code = 16 * (b4 > 0.5) + 8 * (b3 > 0.5) + 4 * (b2 > 0.5) + 2 * (b1 > 0.5);
     endfunction
+
+    electrical filtered;
 
     real r0, r1, r2, r3, f0, f1, f2, f3, s, error;
 
@@ -69,9 +73,12 @@ module beiquad_trim(tu3_4, tu3_3, tu3_2, tu3_1, tu2_4, tu2_3, tu2_2, tu2_1, tu1_
             default: error = (r0 + f0 + 720 - r3 - f3) / 2 - 90 + residual7;
         endcase
 
-        // the swap turns the signal round but not the comparator's own offset
+        // the filters sit before the swap, which turns the signal round but not the comparator's own offset
+        I(filtered) <+ ddt(filter_tau * V(filtered));
+        I(filtered) <+ V(filtered) - error;
         if (V(swap) > 0.5)
-            error = -error;
-        V(level) <+ error + comparator_offset;
+            V(level) <+ -V(filtered) + comparator_offset * (s < 4 ? 1 : 0.5);
+        else
+            V(level) <+ V(filtered) + comparator_offset * (s < 4 ? 1 : 0.5);
     end
 endmodule

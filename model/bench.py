@@ -8,12 +8,14 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import spicedeck  # noqa: E402
 from spicedeck import run_bench  # noqa: E402
-from waveform import MeasureError, read_raw  # noqa: E402
+from waveform import MeasureError, read_raw, wrap  # noqa: E402
 from model import blocks, deck, figures, fit  # noqa: E402
 
 COLD, HOT = -40.0, 125.0
@@ -37,7 +39,8 @@ STEP_STOP = 130e-6
 STEP_CODES = 4
 RAMP_START = 60e-6
 RAMP_RATE = 10e3
-MIDWAY_TARGET = 1.2e9
+MIDWAY_STEPS = 34
+LSB_DEG = 1.2
 
 
 class BenchError(RuntimeError):
@@ -173,6 +176,16 @@ def block_runs(work, vdd, own, spent):
     residuals = blocks.detector_residuals(raw, vdd, OUTPUT_HZ)
     trim["rise_step"], trim["fall_step"] = blocks.trim_steps(raw, vdd, OUTPUT_HZ, cells)
     trim |= {f"residual{k}": value for k, value in enumerate(residuals)}
+    trim["filter_tau"] = blocks.filter_tau(raw, OUTPUT_HZ)
+
+    # the comparator's own offset: a decision of 1 needs inp above inn by the threshold, which reads as a level
+    # that much lower, in degrees of duty at the filters' full swing of vdd for 180 deg
+    text, levels, period = blocks.comparator_deck("beiquad model detector comparator offset",
+                                                  spicedeck.header_at(header, own), cells, vdd)
+    spicedeck.ngspice(text, work / "comparator", "comparator")
+    threshold = blocks.comparator_threshold(read_raw(work / "comparator" / "comparator.raw"), levels, period, vdd)
+    trim["comparator_offset"] = -threshold / vdd * 180
+    trim["comparator_threshold"] = threshold
     spend(spent, "detector", cpu)
 
     # the temperature ends, each run unless the corner already sits there
@@ -252,7 +265,7 @@ def sampler_runs(work, vdd, own, f0, spent):
 def flip_text(temp, pair, result):
     """One line a phase index of a locked sweep: the detuning at its flip going up and going down (or -- where it
     did not flip), whether the decision followed the ring and the misreads, with the held frequency."""
-    f_held, _, detuning, _, flips = result
+    f_held, _, detuning, _, flips, _ = result
     lines = [f"sweep at {temp:g} C: held {f_held / 1e6:.2f} MHz, locked detuning {detuning.min():+.4f} to "
              f"{detuning.max():+.4f}"]
     for index, found in zip(pair, flips):
@@ -288,9 +301,18 @@ def index_flip(found, lag):
 
 
 def adler(result):
-    f_held, lead, detuning, rising, flips = result
+    """The locking curve of one temperature's sweeps: the slope of the locked phase in the middle (an Adler fit
+    over the middle's sweeps), the lock edges whose model ring slips past them as the ring did, and each index's
+    crossing on that curve."""
+    f_held, lead, detuning, rising, flips, rest = result
     points, static = blocks.static_phase(detuning, lead, rising)
-    lock, centre, theta0, residual = blocks.fit_adler(points, static)
+    middle, middle_centre, theta0, residual = blocks.fit_adler(points, static)
+    intervals = fit.slip_intervals(rest["edge_times"], rest["edge_lead"] - theta0)
+    low, high = rest["edge_span"]
+    lower, upper, slip_error = fit.lock_edges(intervals, rest["detuning"], f_held, middle,
+                                              (low, float(detuning.min())), (float(detuning.max()), high))
+    lock, centre = (upper - lower) / 2, (upper + lower) / 2
+    share = fit.bend(middle, lock)
     lag = sweep_lag(flips)
     angles = []
     for found in flips:
@@ -303,9 +325,12 @@ def adler(result):
             raise BenchError(f"an index flips one way going up and the other going down: {found}")
         flip = index_flip(found, lag)
         two = len(follows) == 2
-        angles.append((blocks.crossing_angle(flip, lock, centre), follows.popitem()[1], flip, two))
-    return {"f_held": f_held, "lock": lock, "centre": centre, "theta0": theta0, "residual": residual,
-            "angles": angles, "lag": lag}
+        if not abs(flip - centre) < lock:
+            raise BenchError(f"the flip at detuning {flip:.4f} lies outside the lock edges")
+        angles.append((fit.locked_theta((flip - centre) / lock, share), follows.popitem()[1], flip, two))
+    return {"f_held": f_held, "lock": lock, "centre": centre, "lower": lower, "upper": upper, "middle": middle,
+            "middle_centre": middle_centre, "theta0": theta0, "residual": residual, "slips": len(intervals),
+            "slip_error": slip_error, "angles": angles, "lag": lag, "flips": flips, "rest": rest}
 
 
 def two_sided(angles):
@@ -362,9 +387,9 @@ def ring_parameters(f0, own, band, pair, loaded, cold, hot):
     ring["gain_slope"] = fit.slope(gains[COLD], gains[HOT], gains[own])
     ring["tref"] = own
 
-    lock = fit.at_temperature(cold["lock"], hot["lock"], own)
-    ring["lock"] = lock
-    ring["lock_slope"] = fit.slope(cold["lock"], hot["lock"], lock)
+    for name in ("lock", "middle"):
+        ring[name] = fit.at_temperature(cold[name], hot[name], own)
+        ring[f"{name}_slope"] = fit.slope(cold[name], hot[name], ring[name])
     ring["centre"] = fit.at_temperature(cold["centre"], hot["centre"], own)
     ring["centre_slope"] = (hot["centre"] - cold["centre"]) / (HOT - COLD)
 
@@ -378,6 +403,103 @@ def ring_parameters(f0, own, band, pair, loaded, cold, hot):
     frequency = (cold["f_held"] + hot["f_held"]) / 2
     ring["cross_drift"] = fit.crossing_drift(angle_cold, angle_hot, frequency)
     return ring
+
+
+def sampler_figures(cold, hot, frequency):
+    """The sampler's rows from the sweeps: the step of a phase index, the kept decisions wrong or unresolved one
+    LSB or more from their sweep's flip, and the first index's crossing against zero detuning and against the
+    sclk edge that opens the track-and-hold at -40 and 125 C, with their moves between the two in ps."""
+    step = crossing_step([cold["angles"], hot["angles"]])
+    figures = {"sampler_step_deg": math.degrees(abs(step)), "sampler_wrong_decisions": 0}
+    placed = {}
+    for label, found in (("cold", cold), ("hot", hot)):
+        share = fit.bend(found["middle"], found["lock"])
+
+        def theta(detuning):
+            return fit.locked_theta((np.asarray(detuning) - found["centre"]) / found["lock"], share)
+
+        for flips, reads in zip(found["flips"], found["rest"]["reads"]):
+            for direction, (flip, _, follows) in flips.items():
+                if flip is None:
+                    continue
+                detunings, values = reads[direction]
+                far = np.abs(theta(detunings) - theta(flip)) >= math.radians(LSB_DEG)
+                expected = (detunings > flip) == follows
+                figures["sampler_wrong_decisions"] += sum(1 for judged, value, want in zip(far, values, expected)
+                                                          if judged and value != int(want))
+        angle, _ = first_crossing(found["angles"], step)
+        against_zero = math.degrees(angle - theta(0.0))
+        flip = found["centre"] + found["lock"] * fit.pull(angle, share)
+        points, after_sclk = found["rest"]["sclk"]
+        if not points[0] <= flip <= points[-1]:
+            raise BenchError(f"the crossing at detuning {flip:.4f} lies outside the sweeps' locked middle")
+        placed[label] = (against_zero, float(np.interp(flip, points, after_sclk)))
+        figures[f"sampler_crossing_{label}_deg"] = against_zero
+        figures[f"sampler_after_sclk_{label}_deg"] = placed[label][1]
+    to_ps = 1e12 / (360 * frequency)
+    figures["sampler_drift_ps"] = abs(placed["hot"][0] - placed["cold"][0]) * to_ps
+    # a half turn of the input, 180 output degrees, from one sclk edge to the next
+    figures["sampler_edge_drift_ps"] = abs(wrap(placed["hot"][1] - placed["cold"][1], 180.0)) * to_ps
+    return figures
+
+
+def model_f0(ring, band, code, temp):
+    """f0 of the Verilog-A ring at a band, a DAC code (not rounded) and a die temperature."""
+    t = temp - ring["tref"]
+    x = code - 32
+    return (ring[f"f0_b{band}"] * (1 + band_share(ring, "kt", band) * t)
+            * (1 + band_share(ring, "g1", band) * (1 + ring["gain_slope"] * t) * x + band_share(ring, "g2", band) * x * x))
+
+
+def fitted_ratio(ring, fin, band, start, steps=MIDWAY_STEPS):
+    """Largest residual detuning over L that the fitted model gives through a ramp from start, with the ring held
+    at the crossing of the index nearest zero detuning at start and the DAC half an LSB off; infinite where the
+    DAC would leave its span."""
+    def at(temp):
+        t = temp - ring["tref"]
+        lock = ring["lock"] * (1 + ring["lock_slope"] * t)
+        centre = ring["centre"] + ring["centre_slope"] * t
+        share = fit.bend(ring["middle"] * (1 + ring["middle_slope"] * t), lock)
+        drift = math.pi * fin * ring["cross_drift"] * t
+        return lock, centre, share, drift
+
+    lock, centre, share, drift = at(start)
+    if not abs(centre) < lock:
+        return math.inf
+    step = ring["cross_sign"] * ring["phase_step"]
+    index = round((fit.locked_theta(-centre / lock, share) - ring["crossing"] - drift) / step)
+    worst = 0.0
+    for temp in np.linspace(COLD, HOT, steps):
+        lock, centre, share, drift = at(temp)
+        detuning = centre + lock * fit.pull(ring["crossing"] + step * index + drift, share)
+        # the code that holds the ring there, and the relative step of one code about it
+        low, high = 0.0, 63.0
+        wanted = fin / (2 * (1 - detuning))
+        if not model_f0(ring, band, low, temp) <= wanted <= model_f0(ring, band, high, temp):
+            return math.inf
+        for _ in range(40):
+            code = (low + high) / 2
+            low, high = (code, high) if model_f0(ring, band, code, temp) < wanted else (low, code)
+        lsb = model_f0(ring, band, code + 0.5, temp) / model_f0(ring, band, code - 0.5, temp) - 1
+        worst = max(worst, (abs(detuning) + lsb / 2) / lock)
+    return worst
+
+
+def worst_midway(ring, own):
+    """The forwarded clock midway between two neighbouring band centres at -40 C, within 1.0 to 1.4 GHz, where the
+    fitted residual through a ramp is worst, either band taken, up or down: (clock, fitted ratio)."""
+    cold = [model_f0(ring, band, 32, COLD) for band in range(16)]
+    found = []
+    for band in range(15):
+        fin = cold[band] + cold[band + 1]
+        if CLOCKS[0] <= fin <= CLOCKS[-1]:
+            ratio = max(fitted_ratio(ring, fin, choice, start) for choice in (band, band + 1)
+                        for start in (COLD, HOT))
+            found.append((ratio, fin))
+    if not found:
+        raise BenchError("no two band centres lie midway within 1.0 to 1.4 GHz")
+    ratio, fin = max(found)
+    return fin, ratio
 
 
 # model runs
@@ -494,8 +616,7 @@ def measure(begin):
     band, pair, loaded, rough, cold_run, hot_run = sampler_runs(work, vdd, own, f0, spent)
     cold, hot = adler(cold_run), adler(hot_run)
     ring = ring_parameters(f0, own, band, pair, loaded, cold, hot)
-    # the comparator's own offset cancels in the logic's two swap states, and no run measures it here
-    trim["comparator_offset"] = 0.0
+    sampler = sampler_figures(cold, hot, (cold["f_held"] + hot["f_held"]) / 2)
     cpu_blocks = cpu_now() - begin
 
     for (b, d), value in sorted(f0[own].items()):
@@ -512,14 +633,25 @@ def measure(begin):
         print(f"fit_{name}_ppm = {ring[name] * 1e6:.1f}")
     print(f"fit_band = {band}")
     print(f"fit_lock_range_pct = {min(cold['lock'], hot['lock']) * 100:.3f}")
-    print(f"fit_lock_range_cold_pct = {cold['lock'] * 100:.3f}")
-    print(f"fit_lock_range_hot_pct = {hot['lock'] * 100:.3f}")
+    for label, found in (("cold", cold), ("hot", hot)):
+        print(f"fit_lock_range_{label}_pct = {found['lock'] * 100:.3f}")
+        print(f"fit_lock_edge_low_{label}_pct = {found['lower'] * 100:.3f}")
+        print(f"fit_lock_edge_high_{label}_pct = {found['upper'] * 100:.3f}")
+        print(f"fit_middle_range_{label}_pct = {found['middle'] * 100:.3f}")
+        print(f"fit_slips_{label} = {found['slips']}")
+        print(f"fit_slip_error_{label}_pct = {found['slip_error'] * 100:.2f}")
     print(f"fit_lock_centre_pct = {ring['centre'] * 100:.3f}")
+    print(f"fit_middle_range_pct = {ring['middle'] * 100:.3f}")
     print(f"fit_adler_residual_deg = {max(cold['residual'], hot['residual']):.2f}")
     print(f"fit_cross_index = {ring['cross_index']}")
     print(f"fit_crossing_deg = {math.degrees(ring['crossing']):.2f}")
     print(f"fit_phase_step_deg = {math.degrees(ring['phase_step']) * ring['cross_sign']:.2f}")
     print(f"fit_crossing_drift_ps = {ring['cross_drift'] * (HOT - COLD) * 1e12:.2f}")
+    for name, value in sampler.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.2f}")
+    print(f"fit_filter_tau_ns = {trim['filter_tau'] * 1e9:.2f}")
+    print(f"fit_comparator_threshold_mv = {trim['comparator_threshold'] * 1e3:.3f}")
+    print(f"fit_comparator_offset_deg = {trim['comparator_offset']:.3f}")
     print(f"fit_trim_rise_step_deg = {trim['rise_step']:.3f}")
     print(f"fit_trim_fall_step_deg = {trim['fall_step']:.3f}")
     for k in range(8):
@@ -564,12 +696,10 @@ def measure(begin):
     print(f"track_bw_khz = {figures.bandwidth(time63) / 1e3:.2f}")
     sys.stdout.flush()
 
-    # ramps from -40 to 125 C at 10 C/ms, and back where MODEL_RAMPS_DOWN=1
-    cold_table = [ring[f"f0_b{b}"] * (1 + band_slope(ring, b) * (COLD - own)) for b in range(16)]
-    midway, _ = fit.midway_clock(cold_table, MIDWAY_TARGET)
-    ramps = [(fin, COLD, HOT) for fin in (CLOCKS[0], midway, CLOCKS[2])]
-    if os.environ.get("MODEL_RAMPS_DOWN", "0") == "1":
-        ramps += [(fin, HOT, COLD) for fin in (CLOCKS[0], midway, CLOCKS[2])]
+    # ramps from -40 to 125 C at 10 C/ms at 1.0 and 1.4 GHz and at the worst clock midway between band centres,
+    # and back down at that clock
+    midway, midway_ratio = worst_midway(ring, own)
+    ramps = [(fin, COLD, HOT) for fin in (CLOCKS[0], midway, CLOCKS[2])] + [(midway, HOT, COLD)]
     cpu = cpu_now()
     found = parallel([(ramp_run, work, ring, fin, start, end,
                        f"ramp_{fin / 1e6:.0f}_{'up' if end > start else 'down'}") for fin, start, end in ramps])
@@ -580,6 +710,7 @@ def measure(begin):
         print(f"drift_band_{label} = {band_start}")
     spend(spent, "ramps", cpu)
     print(f"midway_clock_mhz = {midway / 1e6:.2f}")
+    print(f"midway_fitted_ratio = {midway_ratio:.3f}")
     print(f"drift_lost = {sum(lost for lost, _, _ in found)}")
     print(f"drift_detune_ratio = {max(ratio for _, ratio, _ in found):.3f}")
     spend(spent, "model", model_begin)

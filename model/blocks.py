@@ -41,6 +41,11 @@ PROBE_CYCLES = 10
 SWEEP_LEAD_CYCLES = 14
 SWEEP_CYCLES = 32
 SWEEP_REACH = 0.85
+# The last index's sweeps go on past both lock edges, at twice the rate outside the middle, so that the ring slips
+# a few times beyond each edge. The lock edges of the ring at tt lay about 1 and 1.8 middle ranges from zero
+# detuning (scratch runs of this deck at 125 C), so the sweeps reach 3.
+EDGE_REACH = 3.0
+EDGE_RATE = 2.0
 # a locked ring's lead moves a few degrees an output cycle in a sweep; a slip moves it tens
 SLIP_STEP_DEG = 12.0
 # The locked sweep at tt and -40 C stopped with the time step too small 211 to 212 ns in, at a clock edge with no
@@ -264,7 +269,8 @@ def sampler_run(title, folder, fin_points, vdd, band, dac, index_schedule, held_
                                clock_schedule=schedule, stop=stop)
     deck = injection_source(deck, vdd, held_until)
     deck = stepped_phase_lines(deck)
-    vectors = ["v(ph0)", f"v({select})", "v(samp_q)", "v(ckin_p)", "v(ckin_n)", "v(xana.o1p)", "v(xana.o1n)"]
+    vectors = ["v(ph0)", f"v({select})", "v(samp_q)", "v(ckin_p)", "v(ckin_n)", "v(xana.o1p)", "v(xana.o1n)",
+               "v(xana.sclk)"]
     deck += spicedeck.control(stop * 1e9, vectors, max(fin for _, fin in fin_points), options=SAMPLER_RUN_OPTIONS)
     raw = spicedeck.run(deck, folder, "run")
     return raw, select, schedule
@@ -634,39 +640,39 @@ def two_point_range(first, second):
     return (bottom + top) / 2
 
 
-def sweep_points(fin_centre, f_guess, lock, reach=SWEEP_REACH, repeats=1):
+def sweep_points(fin_centre, f_guess, lock, reach=SWEEP_REACH, repeats=1, edge_reach=None, edge_rate=EDGE_RATE):
     """Forwarded-clock pwl points of a sweep run: held and locked at fin_centre, led out to a detuning of
-    -reach L, then up to +reach L and back, repeats times. Returns the points and the start and end of each
-    sweep (up, then down) as [(start, end, rising), ...], with the end of the held part."""
-    high = 2 * f_guess * (1 + reach * lock)
-    low = 2 * f_guess * (1 - reach * lock)
+    -reach L, then up to +reach L and back, repeats times. With edge_reach, the last rising sweep goes on to
+    +edge_reach L and back, and the last falling one on to -edge_reach L, at edge_rate times the rate outside
+    reach. Returns the points, the start and end of each sweep of the middle (up, then down) as
+    [(start, end, rising), ...], the end of the held part, and the start and end of the part past the edges (None
+    without edge_reach)."""
+    def clock(share):
+        return 2 * f_guess * (1 - share * lock)
+
     held = INJECTION_HELD_NS * 1e-9
     when = held + cycles_to_time(fin_centre, LOCK_CYCLES)
     points = held_points(fin_centre, held) + [(when, fin_centre)]
     when += cycles_to_time(fin_centre, SWEEP_LEAD_CYCLES)
-    points.append((when, high))
-    sweeps = []
-    for _ in range(repeats):
-        for target, rising in ((low, True), (high, False)):
+    points.append((when, clock(-reach)))
+    outer = cycles_to_time(fin_centre, SWEEP_CYCLES * ((edge_reach or reach) - reach) / (2 * reach * edge_rate))
+    sweeps, edges = [], None
+    for number in range(repeats):
+        last = edge_reach is not None and number == repeats - 1
+        for share, rising in ((reach, True), (-reach, False)):
             end = when + cycles_to_time(fin_centre, SWEEP_CYCLES)
-            points.append((end, target))
+            points.append((end, clock(share)))
             sweeps.append((when, end, rising))
+            if last and rising:
+                edges = when
+                points += [(end + outer, clock(edge_reach)), (end + 2 * outer, clock(reach))]
+                end += 2 * outer
             when = end
-    return points, sweeps, held
-
-
-def sweep_run(folder, vdd, band, dac, fin_centre, f_guess, lock, indices):
-    """Locked sweeps of the forwarded clock over the locking range's middle, one up-and-down pair for each
-    phase index given, with injection held at first (see sweep_read)."""
-    points, sweeps, held = sweep_points(fin_centre, f_guess, lock, repeats=len(indices))
-    stop = points[-1][0]
-    schedule = [(0.0, indices[0])]
-    for number, index in enumerate(indices[1:], start=1):
-        schedule.append((sweeps[2 * number][0], index))
-    raw, select, clock = sampler_run(
-        f"beiquad model locked sweep, band {band} dac {dac}, indices {indices}", folder, points, vdd, band, dac,
-        schedule, held, stop)
-    return sweep_read(raw, select, clock, sweeps, held, vdd, fin_centre, indices)
+        if last:
+            when += outer
+            points.append((when, clock(-edge_reach)))
+            edges = (edges, when)
+    return points, sweeps, held, edges
 
 
 def locked_span(times, lead, step=SLIP_STEP_DEG):
@@ -688,11 +694,14 @@ def locked_span(times, lead, step=SLIP_STEP_DEG):
     return float(times[best[0]]), float(times[best[1]])
 
 
-def sweep_read(raw, select, clock, sweeps, held, vdd, fin_centre, indices):
+def sweep_read(raw, select, clock, sweeps, held, vdd, fin_centre, indices, edges=None):
     """The held frequency, the ring's lead in degrees, the detuning and whether the detuning rises at each output
-    edge inside the sweeps, and for each index the detuning at its flip in the rising and the falling sweep,
-    with whether its decision followed the ring (1 for a faster ring) or the opposite, and the misreads
-    (sweep_flip)."""
+    edge inside the sweeps, for each index the detuning at its flip in the rising and the falling sweep, with
+    whether its decision followed the ring (1 for a faster ring) or the opposite, and the misreads (sweep_flip),
+    and a dict of the rest: the detuning as a function of time ("detuning"), each index's reads in each sweep
+    with their detunings ("reads"), the ring's phase after the sclk edge that opens the track-and-hold against
+    detuning in the middle, the up and down sweeps averaged ("sclk"), and with edges (start, end), the times and
+    the ring's lead over that part ("edge_times", "edge_lead") and the detunings it spans ("edge_span")."""
     t = raw.time
     f_held = held_frequency(raw, held)
     clock_times = np.array([when for when, _ in clock])
@@ -716,24 +725,46 @@ def sweep_read(raw, select, clock, sweeps, held, vdd, fin_centre, indices):
         inside |= part
         upward |= rising & part
     detuning = np.array([detuning_at(when) for when in times[inside]])
+    rest = {"detuning": detuning_at, "reads": []}
+
+    # the ring (o1p over o1n) after the falling sclk edge, one sclk edge an input cycle
+    ring = differential_edges(t, raw.find("xana.o1p"), raw.find("xana.o1n"))
+    sclk = raw.find("xana.sclk")
+    ring_times, after_sclk = output_phase(ring, crossings(t, sclk, float(np.min(sclk) + np.ptp(sclk) / 2),
+                                                            rising=False))
+    locked = np.zeros(len(ring_times), dtype=bool)
+    rising_sclk = np.zeros(len(ring_times), dtype=bool)
+    for (start, end, rising), (first, last) in zip(sweeps, spans):
+        part = (ring_times >= max(start, first)) & (ring_times <= min(end, last))
+        locked |= part
+        rising_sclk |= rising & part
+    rest["sclk"] = static_phase(detuning_at(ring_times[locked]), after_sclk[locked], rising_sclk[locked])
+
+    if edges is not None:
+        part = (times >= edges[0]) & (times <= edges[1])
+        rest["edge_times"], rest["edge_lead"] = times[part], lead[part]
+        spanned = detuning_at(clock_times[(clock_times >= edges[0]) & (clock_times <= edges[1])])
+        rest["edge_span"] = (float(spanned.min()), float(spanned.max()))
 
     flips = []
     for number in range(len(indices)):
-        found = {}
+        found, kept = {}, {}
         for (start, end, rising), (first, last) in zip(sweeps[2 * number:2 * number + 2],
                                                         spans[2 * number:2 * number + 2]):
             # a new index reaches the kept decision some cycles after it is set, at the first sweep's start
             if rising:
                 start += cycles_to_time(fin_centre, INDEX_CYCLES)
-            edges, reads = kept_reads(t, raw.find(select), raw.find("samp_q"), vdd, max(start, first),
-                                      min(end, last), 2.0 / fin_centre)
+            read_times, reads = kept_reads(t, raw.find(select), raw.find("samp_q"), vdd, max(start, first),
+                                           min(end, last), 2.0 / fin_centre)
             direction = "rising" if rising else "falling"
             follows = best_split(reads, rising)[1] <= best_split(reads, not rising)[1]
-            flip, misread = sweep_flip(edges, reads, detuning_at, rising == follows,
+            flip, misread = sweep_flip(read_times, reads, detuning_at, rising == follows,
                                        f"index {indices[number]} in the {direction} sweep")
             found[direction] = (flip, misread, follows)
+            kept[direction] = (detuning_at(np.asarray(read_times)), reads)
         flips.append(found)
-    return f_held, lead[inside], detuning, upward[inside], flips
+        rest["reads"].append(kept)
+    return f_held, lead[inside], detuning, upward[inside], flips, rest
 
 
 # detector
@@ -782,6 +813,10 @@ def detector_deck(title, header, cells, frequency):
         lines.append(f"xdet{selection} ph0 ph90 ph180 ph270 {select} 0 0 q{selection} vdd 0 quad_det")
         lines.append(f".ic v(xdet{selection}.fx)={{vdd/2}} v(xdet{selection}.fy)={{vdd/2}}")
         saves += [f"v(xdet{selection}.dx)", f"v(xdet{selection}.dy)"]
+    # one more with its filters started empty, whose charging gives their time constant
+    lines.append("xdet_tau ph0 ph90 ph180 ph270 0 0 0 0 0 q_tau vdd 0 quad_det")
+    lines.append(".ic v(xdet_tau.fx)=0 v(xdet_tau.fy)=0")
+    saves += [f"v(xdet_tau.{node})" for node in ("dx", "dy", "fx", "fy")]
     step = math.floor(1e13 / (STEPS_PER_CYCLE * frequency)) / 10
     lines += [".control", "set num_threads=1", "set filetype=binary",
               "option method=trap klu reltol=2e-3 vntol=1e-4 abstol=1e-10",
@@ -846,3 +881,74 @@ def detector_residuals(raw, vdd, frequency, settle=DETECTOR_SETTLE_NS * 1e-9):
                       - edges[("rise", first)] - edges[("fall", first)]) / 2 - 90
         found.append(reading - actual)
     return found
+
+
+def filter_tau(raw, frequency, settle=DETECTOR_SETTLE_NS * 1e-9):
+    """Time constant of the detector's filters, from the detector whose filters start empty: over whole cycles
+    after settle, the charge the resistor passed over the change of the filter's voltage, the mean of both."""
+    t = raw.time
+    period = 1 / frequency
+    found = []
+    for drive, node in (("dx", "fx"), ("dy", "fy")):
+        source, filtered = raw.find(f"xdet_tau.{drive}"), raw.find(f"xdet_tau.{node}")
+        cycles = math.floor((t[-1] - settle) / period)
+        if cycles < 2:
+            raise MeasureError("fewer than two whole cycles to follow the filters")
+        end = settle + cycles * period
+        rise = float(np.interp(end, t, filtered) - np.interp(settle, t, filtered))
+        if not rise > 0:
+            raise MeasureError(f"the detector's filter {node} does not charge")
+        found.append(whole_cycle_mean(t, source - filtered, settle, period) * (end - settle) / rise)
+    return sum(found) / len(found)
+
+
+# comparator
+
+COMPARATOR_CLOCK_HZ = 250e6
+COMPARATOR_REACH_V = 8e-3
+COMPARATOR_STEPS = 32
+
+
+def comparator_deck(title, header, cells, vdd, reach=COMPARATOR_REACH_V, steps=COMPARATOR_STEPS,
+                    clock=COMPARATOR_CLOCK_HZ):
+    """The detector's comparator alone at its offset code (8), clocked at clock, its inputs about vdd/2 apart
+    by a staircase from -reach to +reach and back, one step a clock while the clock is low."""
+    period = 1 / clock
+    levels = list(np.linspace(-reach, reach, steps)) + list(np.linspace(reach, -reach, steps))
+    points = [(0.0, levels[0])]
+    for number in range(1, len(levels)):
+        when = number * period
+        points += [(when + 0.1e-9, levels[number - 1]), (when + 0.2e-9, levels[number])]
+    pwl_text = " ".join(f"{when:.6e} {level:.6e}" for when, level in points)
+    stop = len(levels) * period
+    lines = [title, header, cells, f"vdd vdd 0 {vdd:g}",
+             f"vclk clk 0 pulse(0 {vdd:g} {period / 2:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})",
+             f"vdiff diff 0 pwl({pwl_text})",
+             f"einp inp cm diff 0 0.5", f"einn inn cm diff 0 -0.5", f"vcm cm 0 {vdd / 2:g}",
+             "xcomp clk inp inn vdd 0 0 0 q qb vdd 0 strongarm",
+             "cq q 0 2f", "cqb qb 0 2f",
+             ".control", "set num_threads=1", "set filetype=binary",
+             "option method=trap klu reltol=2e-3 vntol=1e-4 abstol=1e-10",
+             "save v(q) v(clk)", f"tran 10p {stop:.6e} 0 10p", "write comparator.raw v(q) v(clk)", ".endc", ".end", ""]
+    return "\n".join(lines), levels, period
+
+
+def comparator_threshold(raw, levels, period, vdd):
+    """The input difference (inp less inn) at which the comparator's decision turns from 0 to 1, the mean of the
+    staircase's way up and way down; a decision read at the end of each clock's high half."""
+    t = raw.time
+    q = raw.find("q")
+    reads = []
+    for number in range(len(levels)):
+        level = float(np.interp(number * period + period - 0.1e-9, t, q))
+        reads.append(1 if level > 0.8 * vdd else 0 if level < 0.2 * vdd else None)
+    half = len(levels) // 2
+    found = []
+    for part, rising in ((slice(0, half), True), (slice(half, len(levels)), False)):
+        values, steps = reads[part], levels[part]
+        splits, misread = tied_splits(values, rising)
+        if misread or splits[0] == 0 or splits[-1] == len(values):
+            raise MeasureError(f"the comparator reads {read_text(values)} on the staircase "
+                               f"{'up' if rising else 'down'}, which holds no single change inside it")
+        found.append((steps[splits[0] - 1] + steps[splits[0]]) / 2)
+    return sum(found) / len(found)

@@ -12,13 +12,13 @@ COSIM_HEADER = ROOT / "build/cosim/beiquad_cosim_obj_dir/Vlng.h"
 RING_PARAMETERS = ([f"f0_b{band}" for band in range(16)]
                    + ["g1_low", "g1_mid", "g1_high", "g2_low", "g2_mid", "g2_high", "gain_slope",
                       "kt_low", "kt_mid", "kt_high", "tref", "lock", "lock_slope", "centre", "centre_slope",
-                      "crossing", "cross_index", "cross_sign", "phase_step", "cross_drift"])
+                      "middle", "middle_slope", "crossing", "cross_index", "cross_sign", "phase_step", "cross_drift"])
 INTEGER_PARAMETERS = ("cross_index", "cross_sign")
 
 # trim path: degrees of output phase a 5-bit code, untrimmed edge errors and the detector's residual
 TRIM_PARAMETERS = (["rise_step", "fall_step"] + [f"rise_error{phase}" for phase in range(4)]
                    + [f"fall_error{phase}" for phase in range(4)]
-                   + [f"residual{selection}" for selection in range(8)] + ["comparator_offset"])
+                   + [f"residual{selection}" for selection in range(8)] + ["comparator_offset", "filter_tau"])
 
 BAND_BITS = [f"band{b}" for b in range(3, -1, -1)]
 DAC_BITS = [f"dac{b}" for b in range(5, -1, -1)]
@@ -63,7 +63,8 @@ def check_wrapper(text):
         raise DeckError(f"the built wrapper has vectors {widths}, not {wanted}")
 
 
-def model_card(parameters):
+def model_card(parameters, hold_phase=0.0):
+    """The ring's model card; theta rests at hold_phase while injection is held."""
     missing = [name for name in RING_PARAMETERS if name not in parameters]
     if missing:
         raise DeckError(f"ring parameters missing: {missing}")
@@ -71,6 +72,7 @@ def model_card(parameters):
     for name in RING_PARAMETERS:
         value = parameters[name]
         words.append(f"{name}={int(value)}" if name in INTEGER_PARAMETERS else f"{name}={value:.9g}")
+    words.append(f"hold_phase={hold_phase:.9g}")
     lines, line = [], ".model ring beiquad_ring"
     for word in words:
         if len(line) + len(word) > 110:
@@ -110,11 +112,13 @@ def trim_sources(trim):
 
 
 def deck(title, ring, trim, fin_points, temp_points, entry, preset=(8, 32, 0), stop=50e-6, max_step=None,
-         vcd_nodes=None, saves=("v(theta)", "v(ratio)"), measures=(), raw="model.raw"):
+         vcd_nodes=None, saves=("v(theta)", "v(ratio)"), measures=(), raw="model.raw", start_phase=0.0):
     """The model deck: the Adler ring, the trim path, two controlled oscillators for clk and ck_ref8, and the
     co-simulated logic from the entry given (0 from reset, 1 acquisition, 2 phase search).
 
-    fin_points and temp_points are pwl points of the forwarded clock in GHz and the die temperature in C.
+    fin_points and temp_points are pwl points of the forwarded clock in GHz and the die temperature in C. The ring
+    starts at start_phase radians and stays there while injection is held, so that it stands there when the
+    logic's first outputs raise inj_en.
     """
     if entry not in (0, 1, 2):
         raise DeckError(f"entry {entry} is not 0, 1 or 2")
@@ -146,10 +150,10 @@ def deck(title, ring, trim, fin_points, temp_points, entry, preset=(8, 32, 0), s
     codes = " ".join(f"a_{name}" for name in BAND_BITS + DAC_BITS)
     index = " ".join(f"a_{name}" for name in PHASE_BITS)
     lines.append(f"nring fin {codes} temp inj {index} theta fring samp ratio ring")
-    lines.append(model_card(ring).rstrip())
+    lines.append(model_card(ring, start_phase).rstrip())
     # with the codes at zero before the logic's first step the ring has no locked point, so the operating point
-    # holds theta at zero
-    lines.append(".ic v(theta)=0")
+    # holds theta at its start
+    lines.append(f".ic v(theta)={start_phase:.9g}")
     lines += ["", "* clk is f_ring/8 and ck_ref8 f_in/8",
               "aclk fring d_clk osc",
               "aref fin d_ck_ref8 osc",

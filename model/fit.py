@@ -58,14 +58,6 @@ def crossing_drift(angle_cold, angle_hot, frequency, span=165.0):
     return (angle_hot - angle_cold) / (2 * math.pi * frequency * span)
 
 
-def midway_clock(table, target):
-    """Forwarded clock midway between two neighbouring bands' f0, the pair nearest target: (clock, lower band)."""
-    if len(table) < 2:
-        raise FitError("two bands are needed")
-    pairs = [(table[band] + table[band + 1], band) for band in range(len(table) - 1)]
-    return min(pairs, key=lambda pair: abs(pair[0] - target))
-
-
 def nearest_band(table, frequency):
     return min(range(len(table)), key=lambda band: abs(math.log(table[band] / frequency)))
 
@@ -81,3 +73,138 @@ def zero_index(changes, detuning, lock, step=2 * math.pi / 128):
         raise FitError(f"the coarse run's detuning {detuning:.4f} lies outside the locking range {lock:.4f}")
     lead = math.asin(detuning / lock) / 2
     return (falling[0] - round(lead / step)) % 128
+
+
+# the locking curve: Adler's sin 2 theta bent by a third harmonic (the Verilog-A ring's pull)
+STEEP_LOW, STEEP_HIGH = 0.3, 1.45
+
+
+def bend(middle, lock):
+    """The third harmonic's share that gives the slope of the locked phase in the middle of a ring whose lock
+    edges lie lock either side of their centre; middle is the locking range that slope gives an Adler ring."""
+    if not (middle > 0 and lock > 0):
+        raise FitError("both locking ranges must be positive")
+    steep = min(max(middle / lock, STEEP_LOW), STEEP_HIGH)
+    return (1 - steep) / (3 + steep)
+
+
+def pull(theta, share):
+    """The locking curve over L at the ring's phase theta in radians: 1 at the upper edge (theta 45 deg)."""
+    return (np.sin(2 * theta) - share * np.sin(6 * theta)) / (1 + share)
+
+
+def locked_theta(ratio, share, iterations=60):
+    """The locked phase in radians at (detuning - centre) / L, the inverse of pull between -45 and 45 deg."""
+    ratio = np.asarray(ratio, dtype=float)
+    if np.any(np.abs(ratio) >= 1):
+        raise FitError("a detuning beyond the lock edges has no locked phase")
+    low, high = np.full(ratio.shape, -math.pi / 4), np.full(ratio.shape, math.pi / 4)
+    for _ in range(iterations):
+        middle = (low + high) / 2
+        above = pull(middle, share) > ratio
+        high = np.where(above, middle, high)
+        low = np.where(above, low, middle)
+    found = (low + high) / 2
+    return float(found) if found.ndim == 0 else found
+
+
+# lock edges from the slips beyond them
+
+def slip_intervals(times, theta_deg, margin=30.0):
+    """Whole slips of a ring past its lock edges: [(start, end, direction)], each from one pass of the phase through
+    the point of the locking curve where it moves fastest to the next in the same direction.
+
+    theta_deg is the ring's unwrapped phase in degrees against the middle's, sampled at times. Going up (beyond the
+    upper edge) the phase passes -45 deg plus whole half turns, going down 45 deg less them. A ring locked near an
+    edge sits at the other direction's point, so a pass counts only once the phase has moved margin degrees
+    either side of it.
+    """
+    times = np.asarray(times, dtype=float)
+    theta = np.asarray(theta_deg, dtype=float)
+    if len(times) != len(theta) or len(times) < 2:
+        raise FitError("the slips need the phase at two times or more")
+    passes = []
+    share = margin / 180.0
+    for direction, offset in ((1, -45.0), (-1, 45.0)):
+        position = direction * (theta - offset) / 180.0
+        # the lowest pass that the phase lies clearly below
+        armed = math.ceil(position[0] + share)
+        for k in range(1, len(position)):
+            armed = min(armed, math.ceil(position[k] + share))
+            for level in range(armed, math.floor(position[k] - share) + 1):
+                j = k
+                while position[j - 1] >= level:
+                    j -= 1
+                fraction = (level - position[j - 1]) / (position[j] - position[j - 1])
+                passes.append((float(times[j - 1] + fraction * (times[j] - times[j - 1])), direction))
+                armed = level + 1
+    passes.sort()
+    return [(start, end, direction) for (start, direction), (end, following) in zip(passes, passes[1:])
+            if direction == following]
+
+
+def slip_periods(intervals, detuning, f0, lows, highs, middle, step_share=1 / 40, reach=1.6):
+    """Durations of the slips of intervals that a ring with the model's locking curve gives, for every pair of
+    lower and upper edges (lows[k], highs[k]): an array [pair, interval].
+
+    detuning(time array) gives the detuning 1 - fin / 2 f0 of the forwarded clock at those times, and f0 is the
+    ring's frequency with injection held; the phase moves at 2 pi f0 (detuning - centre - L pull). A slip that
+    has not ended after reach times its measured duration reads as that.
+    """
+    lows, highs = np.asarray(lows, dtype=float), np.asarray(highs, dtype=float)
+    centre = ((lows + highs) / 2)[:, None]
+    lock = ((highs - lows) / 2)[:, None]
+    if np.any(lock <= 0):
+        raise FitError("an upper edge lies at or below its lower edge")
+    share = np.array([bend(middle, value) for value in lock[:, 0]])[:, None]
+    starts = np.array([start for start, _, _ in intervals])
+    durations = np.array([end - start for start, end, _ in intervals])
+    directions = np.array([direction for _, _, direction in intervals], dtype=float)
+    step = step_share / f0
+    count = int(math.ceil(reach * durations.max() / step))
+    # the detuning at every half step of each interval
+    offsets = np.arange(2 * count + 1) * step / 2
+    drive = detuning((starts[:, None] + offsets[None, :]).ravel()).reshape(len(starts), -1)
+    theta = np.broadcast_to(-directions * math.pi / 4, (len(lows), len(starts))).copy()
+    target = theta + directions * math.pi
+    found = np.full(theta.shape, np.nan)
+    omega = 2 * math.pi * f0
+
+    def rate(phase, index):
+        return omega * (drive[None, :, index] - centre - lock * pull(phase, share))
+
+    for n in range(count):
+        middle_rate = rate(theta + step / 2 * rate(theta, 2 * n), 2 * n + 1)
+        after = theta + step * middle_rate
+        crossed = np.isnan(found) & ((after - target) * directions >= 0)
+        if np.any(crossed):
+            moved = (target - theta) / (after - theta)
+            found = np.where(crossed, (n + moved) * step, found)
+        theta = after
+        if not np.isnan(found).any():
+            break
+    return np.where(np.isnan(found), reach * durations[None, :], found)
+
+
+def lock_edges(intervals, detuning, f0, middle, low_bracket, high_bracket, points=31, rounds=3):
+    """The lower and upper lock edges in detuning whose model ring slips as the measured ring did, searched
+    within the brackets (low_bracket for the lower edge, high_bracket for the upper one) on a grid refined rounds
+    times; each side needs two whole slips. Returns (lower, upper, rms relative error of the durations)."""
+    sides = {direction: sum(1 for *_, found in intervals if found == direction) for direction in (-1, 1)}
+    if sides[-1] < 2 or sides[1] < 2:
+        raise FitError(f"{sides[-1]} whole slips below the lower edge and {sides[1]} above the upper one, two "
+                       f"needed on each side")
+    durations = np.array([end - start for start, end, _ in intervals])
+    (low_a, low_b), (high_a, high_b) = sorted(low_bracket), sorted(high_bracket)
+    best = None
+    for _ in range(rounds):
+        lows, highs = np.meshgrid(np.linspace(low_a, low_b, points), np.linspace(high_a, high_b, points))
+        lows, highs = lows.ravel(), highs.ravel()
+        periods = slip_periods(intervals, detuning, f0, lows, highs, middle)
+        error = np.sqrt(np.mean(((periods - durations[None, :]) / durations[None, :]) ** 2, axis=1))
+        pick = int(np.argmin(error))
+        best = (float(lows[pick]), float(highs[pick]), float(error[pick]))
+        low_span, high_span = (low_b - low_a) / (points - 1), (high_b - high_a) / (points - 1)
+        low_a, low_b = best[0] - 2 * low_span, best[0] + 2 * low_span
+        high_a, high_b = best[1] - 2 * high_span, best[1] + 2 * high_span
+    return best

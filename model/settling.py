@@ -4,8 +4,6 @@ from model import deck
 
 BAND_STEP = 0.075
 PHASE_STEP = 2 * math.pi / 128
-# the ring's phase relaxes to zero with this time constant while injection is held (hold_time of the ring)
-HOLD_TIME = 10e-9
 
 
 class SettlingError(RuntimeError):
@@ -42,7 +40,7 @@ def ring_parameters(fin, band, zero, gain_mhz, width, crossing, index, temp):
         ring[f"g2_{name}"] = 0.0
         ring[f"kt_{name}"] = 0.0
     ring |= {"gain_slope": 0.0, "tref": temp, "lock": lock, "lock_slope": 0.0, "centre": 0.0, "centre_slope": 0.0,
-             "crossing": math.asin(ratio) / 2, "cross_index": index, "cross_sign": 1, "phase_step": PHASE_STEP,
+             "middle": lock, "middle_slope": 0.0, "crossing": math.asin(ratio) / 2, "cross_index": index, "cross_sign": 1, "phase_step": PHASE_STEP,
              "cross_drift": 0.0}
     return ring
 
@@ -55,15 +53,6 @@ def locked_theta(ring, fin, gain_mhz, zero, code):
     return math.asin(ratio) / 2
 
 
-def start_theta(theta):
-    """Phase to start the model's ring at so that it stands at theta when the logic's first outputs raise inj_en.
-
-    The co-simulated logic answers COSIM_DELAY after the start, and until then injection is held and the phase
-    relaxes towards zero.
-    """
-    return theta * math.exp(deck.COSIM_DELAY / HOLD_TIME)
-
-
 def settling_deck(title, ring, fin, temp, preset, theta_start, stop, coin_seed=None):
     """The model deck entered at acquisition from preset (band, dac, phase index), the ring started at theta_start
     radians. With coin_seed, the sampler reads a seeded random coin in place of the ring's phase."""
@@ -71,11 +60,7 @@ def settling_deck(title, ring, fin, temp, preset, theta_start, stop, coin_seed=N
     saves = ("v(theta)",)
     nodes = ["d_done", "d_lock", "d_finish", "inj_en"] + deck.DAC_BITS
     text = deck.deck(title, ring, None, points, [(0.0, temp), (stop, temp)], entry=1, preset=preset, stop=stop,
-                     max_step=0.1e-9, vcd_nodes=nodes, saves=saves)
-    start = ".ic v(theta)=0\n"
-    if text.count(start) != 1:
-        raise SettlingError("the model deck does not start theta in one .ic line")
-    text = text.replace(start, f".ic v(theta)={theta_start:.9g}\n")
+                     max_step=0.1e-9, vcd_nodes=nodes, saves=saves, start_phase=theta_start)
     if coin_seed is not None:
         sampler = "asign [samp] [samp_raw] sign\n"
         if text.count(sampler) != 1:

@@ -33,29 +33,78 @@ def flips(rising, falling, follows=True):
     return {"rising": (rising, 0, follows), "falling": (falling, 0, follows)}
 
 
-def test_adler_fit_and_crossing_from_a_sweep():
-    lock, centre = 0.06, 0.004
+F0 = 700e6
+LOWER, UPPER, MIDDLE = -0.05, 0.09, 0.05
+
+
+def slipping_ring(lower=LOWER, upper=UPPER, middle=MIDDLE, span=(-0.12, 0.15)):
+    """A model ring swept from its lower edge's side past both edges, stepped once an output cycle: the
+    detuning as a function of time, and the ring's lead in degrees once a cycle."""
+    centre, lock = (lower + upper) / 2, (upper - lower) / 2
+    share = fit.bend(middle, lock)
+    ramp = ([0.0, 40 / F0, 240 / F0], [lower + 0.01, span[0], span[1]])
+
+    def detuning(when):
+        return np.interp(np.floor(np.asarray(when) * F0) / F0, *ramp)
+
+    step = 1 / F0 / 200
+    theta = fit.locked_theta((lower + 0.01 - centre) / lock, share)
+    times, leads = [], []
+    for n in range(int(240 / F0 / step)):
+        when = n * step
+        rate = 2 * math.pi * F0 * (detuning(when) - centre - lock * fit.pull(theta, share))
+        half = theta + step / 2 * rate
+        theta += step * 2 * math.pi * F0 * (detuning(when + step / 2) - centre - lock * fit.pull(half, share))
+        if n % 200 == 0:
+            times.append(when)
+            leads.append(math.degrees(theta))
+    return detuning, np.array(times), np.array(leads), span
+
+
+def swept(flip_rising=0.022, flip_falling=0.006, lower=LOWER, upper=UPPER, middle=MIDDLE):
+    centre, lock = (lower + upper) / 2, (upper - lower) / 2
+    share = fit.bend(middle, lock)
     detuning = np.linspace(-0.04, 0.04, 41)
-    lead = 12.0 + np.degrees(np.arcsin((detuning - centre) / lock)) / 2
+    lead = 12.0 + np.degrees(fit.locked_theta((detuning - centre) / lock, share))
     both = np.r_[detuning, detuning[::-1]]
     leads = np.r_[lead - 2.0, lead[::-1] + 2.0]
     rising = np.r_[np.ones(41, bool), np.zeros(41, bool)]
-    found = bench.adler((700e6, leads, both, rising, [flips(0.022, 0.006)]))
-    assert found["lock"] == pytest.approx(lock, rel=5e-3)
-    assert found["centre"] == pytest.approx(centre, abs=3e-4)
+    ramp, times, edge_lead, span = slipping_ring(lower, upper, middle)
+    reads = {"rising": (detuning, [int(value > flip_rising) for value in detuning]),
+             "falling": (detuning[::-1], [int(value > flip_falling) for value in detuning[::-1]])}
+    rest = {"detuning": ramp, "edge_times": times, "edge_lead": edge_lead + 12.0, "edge_span": span,
+            "reads": [reads], "sclk": (detuning, 100.0 - lead)}
+    return (F0, leads, both, rising, [flips(flip_rising, flip_falling)], rest)
+
+
+def test_adler_takes_the_middle_and_the_edges_from_a_sweep():
+    found = bench.adler(swept())
+    assert found["lower"] == pytest.approx(LOWER, abs=2e-3)
+    assert found["upper"] == pytest.approx(UPPER, abs=2e-3)
+    assert found["lock"] == pytest.approx((UPPER - LOWER) / 2, abs=2e-3)
+    assert found["centre"] == pytest.approx((UPPER + LOWER) / 2, abs=2e-3)
+    # the curve is steeper in the middle than an Adler ring's with those edges
+    assert MIDDLE <= found["middle"] < 0.06
     angle, follows, flip, two = found["angles"][0]
     assert flip == pytest.approx(0.014)
     assert follows and two
-    assert angle == pytest.approx(math.asin((0.014 - centre) / lock) / 2, abs=3e-3)
+    share = fit.bend(found["middle"], found["lock"])
+    assert angle == pytest.approx(fit.locked_theta((0.014 - found["centre"]) / found["lock"], share), abs=1e-6)
+    assert angle == pytest.approx(math.asin((0.014 - 0.02) / 0.07) / 2, abs=0.02)
+
+
+def test_adler_swapped_edges_read_swapped():
+    found = bench.adler(swept(lower=-0.09, upper=0.05))
+    assert found["lower"] == pytest.approx(-0.09, abs=2e-3) and found["upper"] == pytest.approx(0.05, abs=2e-3)
 
 
 def test_adler_refuses_an_index_that_flips_both_ways():
     detuning = np.linspace(-0.04, 0.04, 41)
     lead = np.degrees(np.arcsin(detuning / 0.06)) / 2
     mixed = {"rising": (0.01, 0, True), "falling": (0.0, 0, False)}
+    result = swept()
     with pytest.raises(bench.BenchError):
-        bench.adler((700e6, np.r_[lead, lead[::-1]], np.r_[detuning, detuning[::-1]],
-                     np.r_[np.ones(41, bool), np.zeros(41, bool)], [mixed]))
+        bench.adler(result[:4] + ([mixed], result[5]))
 
 
 def test_sweep_lag_and_one_sided_flips():

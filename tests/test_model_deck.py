@@ -136,7 +136,8 @@ def test_detector_residuals_reject_the_wrong_clock():
 
 
 def test_sweep_points_cover_both_ways():
-    points, sweeps, held = blocks.sweep_points(1.4e9, 700e6, 0.06, repeats=2)
+    points, sweeps, held, edges = blocks.sweep_points(1.4e9, 700e6, 0.06, repeats=2)
+    assert edges is None
     assert held == pytest.approx(blocks.INJECTION_HELD_NS * 1e-9)
     assert [rising for _, _, rising in sweeps] == [True, False, True, False]
     high = 2 * 700e6 * (1 + blocks.SWEEP_REACH * 0.06)
@@ -146,3 +147,18 @@ def test_sweep_points_cover_both_ways():
     assert ends[sweeps[1][1]] == pytest.approx(high)
     # the clock is held away from twice the ring's frequency while injection is held
     assert points[0][1] == pytest.approx(1.4e9 * blocks.HELD_CLOCK_SHARE)
+
+
+def test_sweep_points_go_past_the_edges_on_the_last_index():
+    points, sweeps, held, edges = blocks.sweep_points(1.4e9, 700e6, 0.06, repeats=2, edge_reach=3.0)
+    assert [rising for _, _, rising in sweeps] == [True, False, True, False]
+    fins = [fin for when, fin in points if when > held]
+    # the clock is highest at -3 L and lowest at +3 L
+    assert min(fins) == pytest.approx(2 * 700e6 * (1 - 3.0 * 0.06))
+    assert max(fins) == pytest.approx(2 * 700e6 * (1 + 3.0 * 0.06))
+    assert edges[0] == pytest.approx(sweeps[2][0]) and edges[1] == pytest.approx(points[-1][0])
+    # the middle sweeps last as long as without the edges, and the part outside goes twice as fast
+    lengths = [end - start for start, end, _ in sweeps]
+    assert max(lengths) == pytest.approx(min(lengths))
+    outside = sweeps[3][0] - sweeps[2][1]
+    assert outside == pytest.approx(2 * lengths[0] * (3.0 - blocks.SWEEP_REACH) / (2 * blocks.SWEEP_REACH * 2))

@@ -66,13 +66,6 @@ def test_crossing_drift_in_time():
     assert fit.crossing_drift(math.radians(10), 0.0, 700e6) == pytest.approx(-drift)
 
 
-def test_midway_clock_picks_the_nearest_pair():
-    table = [500e6, 550e6, 600e6, 650e6]
-    assert fit.midway_clock(table, 1.22e9) == (1.25e9, 2)
-    assert fit.midway_clock(table, 1.18e9) == (1.15e9, 1)
-    assert fit.midway_clock(table, 1.0e9) == (1.05e9, 0)
-
-
 def adler_lead(detuning, lock, centre, theta0_deg):
     return theta0_deg + np.degrees(np.arcsin((np.asarray(detuning) - centre) / lock)) / 2
 

@@ -16,7 +16,7 @@ F0 = {band: 400e6 * 1.07 ** band for band in range(16)}
 BASE = ({f"f0_b{band}": value for band, value in F0.items()}
         | {"g1_low": 4e-3, "g1_mid": 4e-3, "g1_high": 4e-3, "g2_low": 0, "g2_mid": 0, "g2_high": 0, "gain_slope": 0,
            "kt_low": 0, "kt_mid": 0, "kt_high": 0, "tref": 27, "lock": 0.08, "lock_slope": 0, "centre": 0,
-           "centre_slope": 0, "crossing": 0.1, "cross_index": 20, "cross_sign": 1, "phase_step": 0.05,
+           "centre_slope": 0, "middle": 0.08, "middle_slope": 0, "crossing": 0.1, "cross_index": 20, "cross_sign": 1, "phase_step": 0.05,
            "cross_drift": 0})
 
 
@@ -77,7 +77,7 @@ def test_centre_and_range_enter_as_fitted(library, tmp_path):
     fin = 2 * F0[8] * 0.98 / 1e9
     shifted = ring_run(library, tmp_path, BASE | {"centre": 0.01}, fin)
     assert shifted["theta"] == pytest.approx(math.asin(0.01 / 0.08) / 2, rel=1e-3)
-    halved = ring_run(library, tmp_path / "half", BASE | {"lock": 0.04}, fin)
+    halved = ring_run(library, tmp_path / "half", BASE | {"lock": 0.04, "middle": 0.04}, fin)
     assert halved["theta"] == pytest.approx(math.asin(0.5) / 2, rel=1e-3)
     assert halved["ratio"] == pytest.approx(0.5, rel=1e-6)
 
@@ -148,12 +148,13 @@ def test_trim_duty_and_spacing_levels(library, tmp_path):
     assert trim_run(library, tmp_path / "a", TRIM, middle, middle, 2, 0) == pytest.approx(3.1)
     # swapped, the signal turns round and the offset does not
     assert trim_run(library, tmp_path / "b", TRIM, middle, middle, 2, 1) == pytest.approx(-2.9)
-    # ph90 rises 2 deg late: the spacing from ph0 grows by half of it, the next one shrinks by half of it
-    assert trim_run(library, tmp_path / "c", TRIM, middle, middle, 4, 0) == pytest.approx(1.1)
+    # ph90 rises 2 deg late: the spacing from ph0 grows by half of it, the next one shrinks by half of it; a
+    # spacing reads the comparator's offset at half its degrees of duty
+    assert trim_run(library, tmp_path / "c", TRIM, middle, middle, 4, 0) == pytest.approx(1.05)
     # and the spacing to ph180, whose falling edge is 3 late, by 0.5 net
-    assert trim_run(library, tmp_path / "d", TRIM, middle, middle, 5, 0) == pytest.approx(0.6)
+    assert trim_run(library, tmp_path / "d", TRIM, middle, middle, 5, 0) == pytest.approx(0.55)
     # ph180 to ph270: the falling edge of ph180 is late by 3, and the residual adds 0.25
-    assert trim_run(library, tmp_path / "e", TRIM, middle, middle, 6, 0) == pytest.approx(-1.5 + 0.25 + 0.1)
+    assert trim_run(library, tmp_path / "e", TRIM, middle, middle, 6, 0) == pytest.approx(-1.5 + 0.25 + 0.05)
 
 
 def test_trim_codes_move_their_edges(library, tmp_path):

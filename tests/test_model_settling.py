@@ -60,15 +60,11 @@ def test_ring_parameters_refuse_bad_input():
         fitted(index=128)
 
 
-def test_start_theta_covers_the_hold_before_injection():
-    start = settling.start_theta(-0.5)
-    assert start * math.exp(-deck.COSIM_DELAY / settling.HOLD_TIME) == pytest.approx(-0.5)
-    assert abs(start) > 0.5
-
-
 def test_settling_deck_starts_theta_and_enters_at_acquisition():
     text = settling.settling_deck("t", fitted(), FIN, 27.0, (9, 24, 23), -0.25, 2e-6)
     assert ".ic v(theta)=-0.25\n" in text and ".ic v(theta)=0\n" not in text
+    # the ring rests at its start phase until injection rises
+    assert "hold_phase=-0.25" in text
     # entry 1 and the presets on the logic's inputs
     assert "ap_entry1 p_entry1 low" in text and "ap_entry0 p_entry0 high" in text
     assert "ap_dac5 p_dac5 low" in text and "ap_dac3 p_dac3 high" in text and "ap_dac2 p_dac2 low" in text
