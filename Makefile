@@ -1,8 +1,8 @@
 CONFIG := signoff/beiquad.toml
 DESIGN := benches/design.toml
 CORNER ?= tt
-BLOCKS := ring rx bias phase_buf strongarm quad_det div8
-ROWS := endbands sampler
+BLOCKS := ring sampler rx bias phase_buf strongarm quad_det div8
+ROWS := endbands
 
 PYTHON_EXE ?= python3
 

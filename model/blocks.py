@@ -675,6 +675,22 @@ def sweep_points(fin_centre, f_guess, lock, reach=SWEEP_REACH, repeats=1, edge_r
     return points, sweeps, held, edges
 
 
+def sweep_run(folder, vdd, band, dac, fin_centre, f_guess, lock, indices, edge_reach=EDGE_REACH):
+    """Locked sweeps of the forwarded clock over the locking range's middle, one up-and-down pair for each
+    phase index given, the last pair going on past the lock edges, with injection held at first (see
+    sweep_read)."""
+    points, sweeps, held, edges = sweep_points(fin_centre, f_guess, lock, repeats=len(indices),
+                                               edge_reach=edge_reach)
+    stop = points[-1][0]
+    schedule = [(0.0, indices[0])]
+    for number, index in enumerate(indices[1:], start=1):
+        schedule.append((sweeps[2 * number][0], index))
+    raw, select, clock = sampler_run(
+        f"beiquad model locked sweep, band {band} dac {dac}, indices {indices}", folder, points, vdd, band, dac,
+        schedule, held, stop)
+    return sweep_read(raw, select, clock, sweeps, held, vdd, fin_centre, indices, edges)
+
+
 def locked_span(times, lead, step=SLIP_STEP_DEG):
     """First and last time of the longest run of output edges over which the ring's lead moves less than step
     degrees an edge; a sweep that reaches past the locking range slips there, and that part reads nothing."""
