@@ -19,7 +19,8 @@ from waveform import MeasureError, read_raw, wrap  # noqa: E402
 from model import blocks, deck, figures, fit  # noqa: E402
 
 COLD, HOT = -40.0, 125.0
-SWEEP_OFFSETS = (-2, 2)
+COLD_OFFSETS = (-4, 0, 4)
+HOT_OFFSETS = (-2, 2)
 LAW_CODES = {0: (0, 63), 8: (0, 63), 15: (0, 63)}
 DRIFT_RUNS = ((0, 32), (8, 32), (15, 32), (8, 0), (8, 63))
 # A free run lasts long enough for the slowest the ring is expected to run: from the band-8 ring with 6.6 % a
@@ -30,7 +31,6 @@ FREE_BAND_STEP = 1.066
 FREE_LOW_CODE = 0.8
 FREE_TEMPERATURE_MARGIN = 0.93
 OUTPUT_HZ = 700e6
-INDEX_APART = SWEEP_OFFSETS[1] - SWEEP_OFFSETS[0]
 
 CLOCKS = (1.0e9, 1.2e9, 1.4e9)
 START_STOP = 60e-6
@@ -203,12 +203,14 @@ def band_of(f0, own):
 
 
 def sampler_runs(work, vdd, own, f0, spent):
-    """The band nearest 700 MHz at DAC 32, the coarse phase indices there, and locked sweeps of two indices at
-    -40 and 125 C; the crossing can drift by several indices between them, so each end keeps both.
+    """The band nearest 700 MHz at DAC 32, the coarse phase indices there, and locked sweeps at -40 and 125 C: of
+    three indices four apart about the coarse change at -40 C, then of two about the index that crosses nearest
+    zero detuning there at 125 C, since the crossing can drift by several indices between them.
 
     The coarse run also gives the ring's frequency with injection held and the clock running, which the runs
     with the ring's own loads alone do not, and a first locking range from two detuning steps, which sizes the
-    sweeps.
+    sweeps. Returns the band, the clocked over loaded ratio, that range, the fits of the two sweeps and their
+    indices.
     """
     table = band_of(f0, own)
     band = fit.nearest_band(table, OUTPUT_HZ)
@@ -222,19 +224,7 @@ def sampler_runs(work, vdd, own, f0, spent):
     print("coarse decisions: " + "".join("x" if d is None else str(d) for d in decisions), file=sys.stderr)
     rough = blocks.two_point_range(*steps)
     detuning = 1 - table[band] / f_held
-
-    # the coarse change lies anywhere in 8 indices, which on the wider locking range left the pair outside the
-    # sweeps, so a fine run at unit steps places it
-    fine = blocks.fine_indices(blocks.coarse_pick(blocks.COARSE_INDICES, decisions))
-    cpu = cpu_now()
-    spicedeck.HEADER_TEMP = own
-    try:
-        fine_decisions = blocks.fine_run(work / "fine", vdd, band, 32, 2 * table[band], fine)
-    finally:
-        spicedeck.HEADER_TEMP = None
-    spend(spent, "fine", cpu)
-    print(f"fine decisions at {fine}: " + blocks.read_text(fine_decisions), file=sys.stderr)
-    index = fit.zero_index(blocks.fine_change(fine, fine_decisions), detuning, rough)
+    index = fit.zero_index(blocks.coarse_pick(blocks.COARSE_INDICES, decisions), detuning, rough)
     loaded = f_held / table[band]
     kt = band_share({f"kt_{name}": fit.slope(f0[COLD][(b, 32)], f0[HOT][(b, 32)], f0[own][(b, 32)])
                      for name, b in (("low", 0), ("mid", 8), ("high", 15))}, "kt", band)
@@ -242,24 +232,32 @@ def sampler_runs(work, vdd, own, f0, spent):
     def sweep(temp, indices):
         guess = f_held * (1 + kt * (temp - own))
         spicedeck.HEADER_TEMP = temp
+        cpu = cpu_now()
         try:
-            return blocks.sweep_run(work / f"sweep_{temp:g}", vdd, band, 32, 2 * guess, guess, rough, indices)
+            result = blocks.sweep_run(work / f"sweep_{temp:g}", vdd, band, 32, 2 * guess, guess, rough, indices)
         except MeasureError as error:
             raise BenchError(f"the locked sweep at {temp:g} C: {error}") from error
         finally:
             spicedeck.HEADER_TEMP = None
+        spend(spent, f"sweep_{'cold' if temp == COLD else 'hot'}", cpu)
+        print(flip_text(temp, indices, result), file=sys.stderr)
+        try:
+            return adler(result)
+        except fit.FitError as error:
+            raise BenchError(f"the locked sweep at {temp:g} C: {error}") from error
 
-    # the sweeps set the header's temperature one at a time, so they run in turn
-    pair = tuple((index + offset) % 128 for offset in SWEEP_OFFSETS)
-    cpu = cpu_now()
-    cold = sweep(COLD, pair)
-    spend(spent, "sweep_cold", cpu)
-    print(flip_text(COLD, pair, cold), file=sys.stderr)
-    cpu = cpu_now()
-    hot = sweep(HOT, pair)
-    spend(spent, "sweep_hot", cpu)
-    print(flip_text(HOT, pair, hot), file=sys.stderr)
-    return band, pair, loaded, rough, cold, hot
+    # the coarse change lies anywhere in 8 indices, so the cold sweeps take three indices across them, and the
+    # sweeps set the header's temperature one at a time, so they run in turn
+    cold_indices = tuple((index + offset) % 128 for offset in COLD_OFFSETS)
+    cold = sweep(COLD, cold_indices)
+    step = crossing_step([(cold_indices, cold["angles"])])
+    share = fit.bend(cold["middle"], cold["lock"])
+    zero = fit.locked_theta(-cold["centre"] / cold["lock"], share)
+    nearest, _ = crossing_at(cold_indices, cold["angles"], step, index)
+    middle = (index + round((zero - nearest) / step)) % 128
+    hot_indices = tuple((middle + offset) % 128 for offset in HOT_OFFSETS)
+    hot = sweep(HOT, hot_indices)
+    return band, loaded, rough, (cold_indices, cold), (hot_indices, hot)
 
 
 def flip_text(temp, pair, result):
@@ -333,41 +331,49 @@ def adler(result):
             "slip_error": slip_error, "angles": angles, "lag": lag, "flips": flips, "rest": rest}
 
 
-def two_sided(angles):
-    """Whether every index of a run flipped in both sweeps, so that its crossing is the mean of its two flips."""
-    return all(angle is not None and angle[3] for angle in angles)
+def index_gap(first, second):
+    """Signed distance from one phase index to another, the shorter way round."""
+    return (second - first + 64) % 128 - 64
+
+
+def usable(indices, angles):
+    """The indices of a run that crossed, as [(index, angle, follows)]: those that flipped in both sweeps where two
+    or more did, since a flip seen in one sweep alone is moved by the other indices' lag, which holds only while
+    the decision follows the ring alike at every index (at ss_hot and -40 C the lower index of a pair read 1
+    through the whole rising sweep and flipped in the falling sweep where the higher one did)."""
+    crossed = [(index, angle) for index, angle in zip(indices, angles) if angle is not None]
+    both = [(index, angle) for index, angle in crossed if angle[3]]
+    chosen = both if len(both) >= 2 else crossed
+    return [(index, angle[0], angle[1]) for index, angle in chosen]
 
 
 def crossing_step(runs):
-    """Signed crossing step a phase index, the mean over the runs in which both indices flipped in both sweeps,
-    or where no run has that, over the runs in which both crossed.
-
-    A flip seen in one sweep alone is moved by the other index's lag, which holds only while the decision follows
-    the ring alike at both indices: at ss_hot and -40 C the lower index of the pair read 1 through the whole
-    rising sweep and flipped in the falling sweep where the higher one did, which gave both one crossing."""
-    usable = [angles for angles in runs if two_sided(angles)]
-    if not usable:
-        usable = [angles for angles in runs if all(angle is not None for angle in angles)]
+    """Signed crossing step a phase index in radians of theta, the mean over runs [(indices, angles)] of the
+    least-squares slope of crossing against index over the indices that crossed (usable)."""
     steps = []
-    for angles in usable:
-        if angles[0][1] != angles[1][1]:
-            raise BenchError("the two indices of a sweep cross on different sides")
-        steps.append(fit.index_step(angles[0][0], angles[1][0], INDEX_APART))
+    for indices, angles in runs:
+        found = usable(indices, angles)
+        if len(found) < 2:
+            continue
+        if len({follows for *_, follows in found}) != 1:
+            raise BenchError("the indices of a sweep cross on different sides")
+        gaps = [index_gap(found[0][0], index) for index, *_ in found]
+        steps.append(float(np.polyfit(gaps, [angle for _, angle, _ in found], 1)[0]))
     if not steps:
-        raise BenchError("no sweep crossed both indices, so the step of an index is not known")
+        raise BenchError("no sweep crossed two indices, so the step of an index is not known")
+    if any(value == 0 for value in steps) or len({value > 0 for value in steps}) != 1:
+        raise BenchError(f"the crossing steps {steps} do not share a sign")
     return sum(steps) / len(steps)
 
 
-def first_crossing(angles, step):
-    """The first index's crossing and side: its own where it flipped in both sweeps or the second did not, else
-    the second index's less the step."""
-    first = angles[0]
-    second = angles[1] if len(angles) > 1 else None
-    if first is not None and (first[3] or second is None or not second[3]):
-        return first[0], first[1]
-    if second is None:
+def crossing_at(indices, angles, step, reference):
+    """The crossing of phase index reference and its side, from the usable index of a run nearest it moved by the
+    step."""
+    found = usable(indices, angles)
+    if not found:
         raise BenchError("no index of a run crossed within its sweeps")
-    return second[0] - INDEX_APART * step, second[1]
+    index, angle, follows = min(found, key=lambda item: abs(index_gap(item[0], reference)))
+    return angle + index_gap(index, reference) * step, follows
 
 
 def dac_gain(table):
@@ -375,9 +381,11 @@ def dac_gain(table):
     return (table[(8, 63)] - table[(8, 0)]) / (63 * table[(8, 32)])
 
 
-def ring_parameters(f0, own, band, pair, loaded, cold, hot):
+def ring_parameters(f0, own, loaded, cold, hot):
     """Parameters of the Verilog-A ring. The free-running table takes the ratio of the ring's frequency with the
-    clock running and injection held to that of its own loads alone, as measured at the sampler runs' band."""
+    clock running and injection held to that of its own loads alone, as measured at the sampler runs' band. The
+    crossing is that of the first index of the hot sweeps."""
+    (cold_indices, cold), (hot_indices, hot) = cold, hot
     ring = {f"f0_b{b}": value * loaded for b, value in enumerate(band_of(f0, own))}
     for name, b in (("low", 0), ("mid", 8), ("high", 15)):
         law = {32: f0[own][(b, 32)]} | {code: f0[own][(b, code)] for code in LAW_CODES[b]}
@@ -393,10 +401,11 @@ def ring_parameters(f0, own, band, pair, loaded, cold, hot):
     ring["centre"] = fit.at_temperature(cold["centre"], hot["centre"], own)
     ring["centre_slope"] = (hot["centre"] - cold["centre"]) / (HOT - COLD)
 
-    step = crossing_step([cold["angles"], hot["angles"]])
-    angle_cold, follows_cold = first_crossing(cold["angles"], step)
-    angle_hot, _ = first_crossing(hot["angles"], step)
-    ring["cross_index"] = fit.good_index(pair[0], follows_cold)
+    step = crossing_step([(cold_indices, cold["angles"]), (hot_indices, hot["angles"])])
+    reference = hot_indices[0]
+    angle_cold, follows_cold = crossing_at(cold_indices, cold["angles"], step, reference)
+    angle_hot, _ = crossing_at(hot_indices, hot["angles"], step, reference)
+    ring["cross_index"] = fit.good_index(reference, follows_cold)
     ring["cross_sign"] = 1 if step > 0 else -1
     ring["phase_step"] = abs(step)
     ring["crossing"] = fit.at_temperature(angle_cold, angle_hot, own)
@@ -407,12 +416,14 @@ def ring_parameters(f0, own, band, pair, loaded, cold, hot):
 
 def sampler_figures(cold, hot, frequency):
     """The sampler's rows from the sweeps: the step of a phase index, the kept decisions wrong or unresolved one
-    LSB or more from their sweep's flip, and the first index's crossing against zero detuning and against the
-    sclk edge that opens the track-and-hold at -40 and 125 C, with their moves between the two in ps."""
-    step = crossing_step([cold["angles"], hot["angles"]])
+    LSB or more from their sweep's flip, and the crossing that the model takes (the first index of the hot
+    sweeps) against zero detuning and against the sclk edge that opens the track-and-hold at -40 and 125 C, with
+    their moves between the two in ps."""
+    step = crossing_step([(cold[0], cold[1]["angles"]), (hot[0], hot[1]["angles"])])
+    reference = hot[0][0]
     figures = {"sampler_step_deg": math.degrees(abs(step)), "sampler_wrong_decisions": 0}
     placed = {}
-    for label, found in (("cold", cold), ("hot", hot)):
+    for label, (indices, found) in (("cold", cold), ("hot", hot)):
         share = fit.bend(found["middle"], found["lock"])
 
         def theta(detuning):
@@ -427,7 +438,7 @@ def sampler_figures(cold, hot, frequency):
                 expected = (detunings > flip) == follows
                 figures["sampler_wrong_decisions"] += sum(1 for judged, value, want in zip(far, values, expected)
                                                           if judged and value != int(want))
-        angle, _ = first_crossing(found["angles"], step)
+        angle, _ = crossing_at(indices, found["angles"], step, reference)
         against_zero = math.degrees(angle - theta(0.0))
         flip = found["centre"] + found["lock"] * fit.pull(angle, share)
         points, after_sclk = found["rest"]["sclk"]
@@ -613,10 +624,10 @@ def measure(begin):
     print("schematic block runs at this corner, fitted into the model:", flush=True)
     spent = {}
     f0, trim, _ = block_runs(work, vdd, own, spent)
-    band, pair, loaded, rough, cold_run, hot_run = sampler_runs(work, vdd, own, f0, spent)
-    cold, hot = adler(cold_run), adler(hot_run)
-    ring = ring_parameters(f0, own, band, pair, loaded, cold, hot)
-    sampler = sampler_figures(cold, hot, (cold["f_held"] + hot["f_held"]) / 2)
+    band, loaded, rough, cold_sweeps, hot_sweeps = sampler_runs(work, vdd, own, f0, spent)
+    ring = ring_parameters(f0, own, loaded, cold_sweeps, hot_sweeps)
+    cold, hot = cold_sweeps[1], hot_sweeps[1]
+    sampler = sampler_figures(cold_sweeps, hot_sweeps, (cold["f_held"] + hot["f_held"]) / 2)
     cpu_blocks = cpu_now() - begin
 
     for (b, d), value in sorted(f0[own].items()):

@@ -32,20 +32,17 @@ INDEX_CYCLES = 4.5
 INDEX_READ_AFTER = 2.5
 COARSE_INDICES = tuple(range(0, 128, 8))
 COARSE_PROBE = 0.025
-FINE_REACH = 6
-FINE_LOCK_CYCLES = 20
-FINE_HELD_NS = 2.0
 PHASE_EDGE = 200e-12
 HELD_CLOCK_SHARE = 0.8
 PROBE_CYCLES = 10
-SWEEP_LEAD_CYCLES = 14
-SWEEP_CYCLES = 32
+SWEEP_LEAD_CYCLES = 8
+SWEEP_CYCLES = 24
 SWEEP_REACH = 0.85
-# The last index's sweeps go on past both lock edges, at twice the rate outside the middle, so that the ring slips
-# a few times beyond each edge. The lock edges of the ring at tt lay about 1 and 1.8 middle ranges from zero
-# detuning (scratch runs of this deck at 125 C), so the sweeps reach 3.
+# The last index's sweeps go on past both lock edges, so that the ring slips a few times beyond each edge. The lock
+# edges of the ring at tt lay about 1 and 1.8 middle ranges from zero detuning (scratch runs of this deck at
+# 125 C), so the sweeps reach 3, each way out or back from the middle in EDGE_CYCLES.
 EDGE_REACH = 3.0
-EDGE_RATE = 2.0
+EDGE_CYCLES = 20
 # a locked ring's lead moves a few degrees an output cycle in a sweep; a slip moves it tens
 SLIP_STEP_DEG = 12.0
 # The locked sweep at tt and -40 C stopped with the time step too small 211 to 212 ns in, at a clock edge with no
@@ -351,45 +348,6 @@ def coarse_pick(indices, decisions):
     return found
 
 
-def fine_indices(changes, reach=FINE_REACH):
-    """Indices at unit steps about the coarse change from 1 to 0 (coarse_pick), reach either side, going up and
-    then back down."""
-    falling = [index for index, old, new in changes if (old, new) == (1, 0)]
-    if len(falling) != 1:
-        raise MeasureError(f"the coarse changes {changes} hold no single change from 1 to 0")
-    offsets = list(range(-reach, reach + 1))
-    return tuple((falling[0] + offset) % 128 for offset in offsets + offsets[-2::-1])
-
-
-def single_change(indices, decisions, rising, label):
-    """Position k of the one change in decisions (between k - 1 and k), the middle of a tie; fails on more than
-    MAX_MISREADS disagreeing decisions or a change at the ends."""
-    splits, misread = tied_splits(decisions, rising)
-    text = read_text(decisions)
-    if misread > MAX_MISREADS:
-        raise MeasureError(f"the fine indices {indices} {label} read {text}: {misread} disagree with one change")
-    if splits[0] == 0 or splits[-1] == len(decisions):
-        raise MeasureError(f"the fine indices {indices} {label} read {text}, which places the change at or past "
-                           f"their ends")
-    return (splits[0] + splits[-1]) / 2
-
-
-def fine_change(indices, decisions):
-    """The index of the change from 1 to 0, as the coarse change [(index, 1, 0)] that fit.zero_index takes: the
-    mean of the change going up and going down, each taken at the first index on the side reading 0.
-
-    The kept decision keeps some memory of the indices before, so a change read in one direction alone lies
-    off by that memory.
-    """
-    half = len(indices) // 2
-    upward, downward = indices[:half + 1], indices[half:]
-    if list(downward) != list(upward[::-1]):
-        raise MeasureError(f"the fine indices {indices} do not go up and come back")
-    up = single_change(upward, decisions[:half + 1], False, "going up")
-    down = half + 1 - single_change(downward, decisions[half:], True, "going down")
-    return [(upward[math.floor((up + down) / 2)], 1, 0)]
-
-
 def read_text(reads):
     return "".join("x" if read is None else str(read) for read in reads)
 
@@ -594,29 +552,6 @@ def coarse_read(raw, select, fin, plan, vdd):
     return f_held, leads, decisions
 
 
-def fine_plan(fin, indices):
-    """Clock points, index windows and schedule of a fine run: injection on after a short start, locked at
-    fin, then each index in turn."""
-    held = FINE_HELD_NS * 1e-9
-    start = held + cycles_to_time(fin, FINE_LOCK_CYCLES)
-    dwell = cycles_to_time(fin, INDEX_CYCLES)
-    windows = [(start + n * dwell, start + (n + 1) * dwell) for n in range(len(indices))]
-    schedule = [(0.0, indices[0])] + [(begin, index) for (begin, _), index in zip(windows[1:], indices[1:])]
-    stop = windows[-1][1] + 0.2e-9
-    return {"points": [(0.0, fin), (stop, fin)], "windows": windows, "schedule": schedule, "held": held,
-            "stop": stop}
-
-
-def fine_run(folder, vdd, band, dac, fin, indices):
-    """Kept decision of each index given at one forwarded clock, the coarse run's, with the ring locked."""
-    plan = fine_plan(fin, indices)
-    raw, select, _ = sampler_run(f"beiquad model fine phase indices, band {band} dac {dac}", folder,
-                                 plan["points"], vdd, band, dac, plan["schedule"], plan["held"], plan["stop"])
-    times, reads = kept_reads(raw.time, raw.find(select), raw.find("samp_q"), vdd, plan["windows"][0][0],
-                              plan["stop"], 2.0 / fin)
-    return index_decisions(times, reads, plan["windows"], cycles_to_time(fin, INDEX_READ_AFTER))
-
-
 def two_point_range(first, second):
     """One-sided locking range from the ring's lead in degrees at two detunings (detuning, lead), the range's
     centre taken at zero detuning: the lead moves by half the difference of the inverse sines."""
@@ -640,11 +575,11 @@ def two_point_range(first, second):
     return (bottom + top) / 2
 
 
-def sweep_points(fin_centre, f_guess, lock, reach=SWEEP_REACH, repeats=1, edge_reach=None, edge_rate=EDGE_RATE):
+def sweep_points(fin_centre, f_guess, lock, reach=SWEEP_REACH, repeats=1, edge_reach=None, edge_cycles=EDGE_CYCLES):
     """Forwarded-clock pwl points of a sweep run: held and locked at fin_centre, led out to a detuning of
     -reach L, then up to +reach L and back, repeats times. With edge_reach, the last rising sweep goes on to
-    +edge_reach L and back, and the last falling one on to -edge_reach L, at edge_rate times the rate outside
-    reach. Returns the points, the start and end of each sweep of the middle (up, then down) as
+    +edge_reach L and back, and the last falling one on to -edge_reach L, each way in edge_cycles output
+    cycles. Returns the points, the start and end of each sweep of the middle (up, then down) as
     [(start, end, rising), ...], the end of the held part, and the start and end of the part past the edges (None
     without edge_reach)."""
     def clock(share):
@@ -655,7 +590,7 @@ def sweep_points(fin_centre, f_guess, lock, reach=SWEEP_REACH, repeats=1, edge_r
     points = held_points(fin_centre, held) + [(when, fin_centre)]
     when += cycles_to_time(fin_centre, SWEEP_LEAD_CYCLES)
     points.append((when, clock(-reach)))
-    outer = cycles_to_time(fin_centre, SWEEP_CYCLES * ((edge_reach or reach) - reach) / (2 * reach * edge_rate))
+    outer = cycles_to_time(fin_centre, edge_cycles)
     sweeps, edges = [], None
     for number in range(repeats):
         last = edge_reach is not None and number == repeats - 1

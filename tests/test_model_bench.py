@@ -119,40 +119,36 @@ def test_sweep_lag_and_one_sided_flips():
         bench.index_flip({"rising": (None, None, True), "falling": (None, None, True)}, 0.008)
 
 
-def test_crossing_step_and_the_first_crossing():
-    both = [(0.10, True, 0.01, True), (0.30, True, 0.02, True)]
-    one = [None, (0.40, True, 0.03, True)]
-    assert bench.crossing_step([both, one]) == pytest.approx(0.05)
-    assert bench.first_crossing(one, 0.05) == (pytest.approx(0.20), True)
-    assert bench.first_crossing(both, 0.05) == (0.10, True)
+def test_crossing_step_and_the_crossing_of_a_reference_index():
+    indices = (20, 24, 28)
+    both = [(0.10, True, 0.01, True), (0.30, True, 0.02, True), (0.50, True, 0.03, True)]
+    one = [None, (0.40, True, 0.03, True), (0.60, True, 0.04, True)]
+    assert bench.crossing_step([(indices, both), (indices, one)]) == pytest.approx(0.05)
+    # the reference moved by the step from the nearest index that crossed
+    assert bench.crossing_at(indices, one, 0.05, 22) == (pytest.approx(0.30), True)
+    assert bench.crossing_at(indices, both, 0.05, 20) == (0.10, True)
+    # round the turn: index 126 lies four below index 2
+    assert bench.crossing_at((2, 6), [(0.3, False, 0.0, True), None], 0.05, 126) == (pytest.approx(0.1), False)
     with pytest.raises(bench.BenchError):
-        bench.crossing_step([one, one])
+        bench.crossing_step([((20, 24), [None, (0.4, True, 0.0, True)])])
     with pytest.raises(bench.BenchError):
-        bench.first_crossing([None, None], 0.05)
+        bench.crossing_at(indices, [None, None, None], 0.05, 20)
     with pytest.raises(bench.BenchError):
-        bench.crossing_step([[(0.1, True, 0.0, True), (0.3, False, 0.0, True)]])
+        bench.crossing_step([((20, 24), [(0.1, True, 0.0, True), (0.3, False, 0.0, True)])])
+    # steps of opposite signs in two runs
+    with pytest.raises(bench.BenchError):
+        bench.crossing_step([((20, 24), [(0.1, True, 0.0, True), (0.3, True, 0.0, True)]),
+                             ((20, 24), [(0.3, True, 0.0, True), (0.1, True, 0.0, True)])])
 
 
 def test_one_sided_flips_give_way_to_two_sided():
     # the case of ss_hot at -40 C: the first index flipped in one sweep, where the second did, so both give one
-    # crossing; the step comes from the other run, and the first crossing from the second index less the step
-    stuck = [(0.157, True, 0.0089, False), (0.157, True, 0.0089, True)]
-    clean = [(-0.07, True, -0.006, True), (0.19, True, 0.018, True)]
-    assert bench.crossing_step([stuck, clean]) == pytest.approx(0.26 / 4)
-    assert bench.crossing_step([clean, stuck]) == pytest.approx(0.26 / 4)
-    assert bench.first_crossing(stuck, 0.065) == (pytest.approx(0.157 - 0.26), True)
-    assert bench.first_crossing(clean, 0.065) == (-0.07, True)
-    # with no run two-sided at both indices, runs where both crossed still give the step
-    assert bench.crossing_step([[(0.1, True, 0.0, False), (0.3, True, 0.0, True)]]) == pytest.approx(0.05)
-    # a run whose indices cross at one phase and no other run still fails
-    with pytest.raises(fit.FitError):
-        bench.crossing_step([stuck])
-
-
-def test_first_crossing_of_a_run_with_one_index():
-    assert bench.first_crossing([(0.12, False, 0.01, True)], 0.05) == (0.12, False)
-    with pytest.raises(bench.BenchError):
-        bench.first_crossing([None], 0.05)
+    # crossing; the indices that flipped both ways give the step and the crossing
+    stuck = [(0.157, True, 0.0089, False), (0.157, True, 0.0089, True), (0.417, True, 0.02, True)]
+    assert bench.crossing_step([((20, 24, 28), stuck)]) == pytest.approx(0.26 / 4)
+    assert bench.crossing_at((20, 24, 28), stuck, 0.065, 20) == (pytest.approx(0.157 - 0.26), True)
+    # with fewer than two indices two-sided, every index that crossed counts
+    assert bench.crossing_step([((20, 24), [(0.1, True, 0.0, False), (0.3, True, 0.0, True)])]) == pytest.approx(0.05)
 
 
 def test_dac_gain_over_the_whole_range():

@@ -157,8 +157,50 @@ def test_sweep_points_go_past_the_edges_on_the_last_index():
     assert min(fins) == pytest.approx(2 * 700e6 * (1 - 3.0 * 0.06))
     assert max(fins) == pytest.approx(2 * 700e6 * (1 + 3.0 * 0.06))
     assert edges[0] == pytest.approx(sweeps[2][0]) and edges[1] == pytest.approx(points[-1][0])
-    # the middle sweeps last as long as without the edges, and the part outside goes twice as fast
+    # the middle sweeps last as long as without the edges, and the way out and back again lasts twice EDGE_CYCLES
     lengths = [end - start for start, end, _ in sweeps]
     assert max(lengths) == pytest.approx(min(lengths))
     outside = sweeps[3][0] - sweeps[2][1]
-    assert outside == pytest.approx(2 * lengths[0] * (3.0 - blocks.SWEEP_REACH) / (2 * blocks.SWEEP_REACH * 2))
+    assert outside == pytest.approx(2 * blocks.EDGE_CYCLES * 2 / 1.4e9)
+
+
+def test_filter_tau_from_an_empty_filter_charging():
+    t = np.linspace(0, 12e-9, 24001)
+    tau = 54e-9
+    # a square drive at 700 MHz into an RC filter started at zero, integrated step by step
+    drive = np.where((t * 700e6) % 1 < 0.5, 1.8, 0.0)
+    filtered = np.zeros_like(t)
+    for k in range(1, len(t)):
+        filtered[k] = filtered[k - 1] + (t[k] - t[k - 1]) * (drive[k - 1] - filtered[k - 1]) / tau
+    columns = {"xdet_tau.dx": drive, "xdet_tau.fx": filtered, "xdet_tau.dy": drive, "xdet_tau.fy": filtered}
+    assert blocks.filter_tau(record(columns, t), 700e6) == pytest.approx(tau, rel=0.01)
+    # a filter that never charges has no time constant
+    columns |= {"xdet_tau.fx": np.zeros_like(t)}
+    with pytest.raises(MeasureError):
+        blocks.filter_tau(record(columns, t), 700e6)
+
+
+def comparator_record(threshold, levels, period, vdd=1.8):
+    t = np.arange(0, len(levels) * period, period / 40)
+    step = np.minimum((t // period).astype(int), len(levels) - 1)
+    q = np.where(np.array(levels)[step] > threshold, vdd, 0.0)
+    return record({"q": q}, t)
+
+
+def test_comparator_threshold_from_both_ways_of_the_staircase():
+    _, levels, period = blocks.comparator_deck("t", "* header", "* cells", 1.8)
+    assert len(levels) == 2 * blocks.COMPARATOR_STEPS and max(levels) == pytest.approx(blocks.COMPARATOR_REACH_V)
+    found = blocks.comparator_threshold(comparator_record(1.3e-3, levels, period), levels, period, 1.8)
+    assert found == pytest.approx(1.3e-3, abs=0.3e-3)
+    negative = blocks.comparator_threshold(comparator_record(-2.1e-3, levels, period), levels, period, 1.8)
+    assert negative == pytest.approx(-2.1e-3, abs=0.3e-3)
+
+
+def test_comparator_threshold_beyond_the_staircase_or_turned_round_fails():
+    _, levels, period = blocks.comparator_deck("t", "* header", "* cells", 1.8)
+    with pytest.raises(MeasureError):
+        blocks.comparator_threshold(comparator_record(20e-3, levels, period), levels, period, 1.8)
+    turned = comparator_record(0.0, levels, period)
+    turned.data[:, 1] = 1.8 - turned.data[:, 1]
+    with pytest.raises(MeasureError):
+        blocks.comparator_threshold(turned, levels, period, 1.8)

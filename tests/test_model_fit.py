@@ -294,49 +294,6 @@ def test_locked_span_leaves_out_the_slips():
         blocks.locked_span(times, np.cumsum(np.full(40, 40.0)))
 
 
-def test_fine_indices_go_up_and_back_round_the_falling_change():
-    assert blocks.fine_indices([(28, 1, 0), (92, 0, 1)], reach=2) == (26, 27, 28, 29, 30, 29, 28, 27, 26)
-    assert blocks.fine_indices([(66, 0, 1), (127, 1, 0)], reach=1) == (126, 127, 0, 127, 126)
-    with pytest.raises(MeasureError):
-        blocks.fine_indices([(28, 0, 1), (92, 0, 1)])
-
-
-FINE = (24, 25, 26, 27, 28, 29, 30, 31, 32, 31, 30, 29, 28, 27, 26, 25, 24)
-
-
-def test_fine_change_is_the_mean_of_both_directions():
-    assert blocks.fine_change(FINE, [1, 1, 1, 0, 0, 0, 0, 0, 0] + [0, 0, 0, 0, 0, 1, 1, 1]) == [(27, 1, 0)]
-    # the decision holds its value two indices longer each way: 29 going up, 25 coming down
-    assert blocks.fine_change(FINE, [1, 1, 1, 1, 1, 0, 0, 0, 0] + [0, 0, 0, 0, 0, 0, 0, 1]) == [(27, 1, 0)]
-    # 30 going up and 29 coming down give the lower
-    assert blocks.fine_change(FINE, [1, 1, 1, 1, 1, 1, 0, 0, 0] + [0, 0, 0, 1, 1, 1, 1, 1]) == [(29, 1, 0)]
-    # one misread is outvoted, an unresolved read at the change is split
-    assert blocks.fine_change(FINE, [1, 1, 0, 1, 1, 0, 0, 0, 0] + [0, 0, 0, 1, 1, 1, 1, 1]) == [(29, 1, 0)]
-    assert blocks.fine_change(FINE, [1, 1, 1, None, 0, 0, 0, 0, 0] + [0, 0, 0, 0, 0, 1, 1, 1]) == [(27, 1, 0)]
-
-
-def test_fine_change_rejects_a_change_at_the_ends_or_garbled_reads():
-    with pytest.raises(MeasureError, match="ends"):
-        blocks.fine_change(FINE, [0] * 17)
-    with pytest.raises(MeasureError, match="ends"):
-        blocks.fine_change(FINE, [1] * 9 + [0] * 8)
-    with pytest.raises(MeasureError, match="going down"):
-        blocks.fine_change(FINE, [1, 1, 1, 0, 0, 0, 0, 0, 0] + [0] * 8)
-    with pytest.raises(MeasureError, match="disagree"):
-        blocks.fine_change(FINE, [1, 0, 1, 0, 1, 0, 1, 0, 1] + [0] * 4 + [1] * 4)
-    with pytest.raises(MeasureError, match="come back"):
-        blocks.fine_change(FINE[:9] + FINE[:8], [1] * 17)
-
-
-def test_fine_plan_steps_each_index_in_its_window():
-    plan = blocks.fine_plan(1.4e9, (24, 25, 26))
-    dwell = blocks.cycles_to_time(1.4e9, blocks.INDEX_CYCLES)
-    assert plan["windows"][1][0] - plan["windows"][0][0] == pytest.approx(dwell)
-    assert plan["schedule"] == [(0.0, 24), (plan["windows"][1][0], 25), (plan["windows"][2][0], 26)]
-    assert plan["windows"][0][0] == pytest.approx(2e-9 + 20 * 2 / 1.4e9)
-    assert plan["stop"] > plan["windows"][-1][1]
-
-
 def test_phase_lines_step_over_their_edge():
     names = blocks.spicedeck.PHASE_BITS
     deck = "".join(f"vc_{name} {name} 0 pwl(0 0 1e-9 0 1.05e-9 1.8)\n" for name in names) + "vc_dac0 dac0 0 pwl(0 0)\n"
@@ -358,3 +315,39 @@ def test_phase_code_steps_are_widened_to_their_edge():
         blocks.widened_edges([(0.0, 0.0), (1e-9, 0.0), (1.05e-9, 1.8), (1.1e-9, 1.8), (1.15e-9, 0.0)])
     with pytest.raises(MeasureError, match="ramps"):
         blocks.widened_edges([(0.0, 0.0), (1e-9, 1.8)])
+
+
+def test_locking_curve_keeps_its_edges_and_takes_the_middle_slope():
+    share = fit.bend(0.06, 0.08)
+    # the edge at 45 deg, the slope in the middle that of an Adler ring of 6 %
+    assert fit.pull(math.pi / 4, share) == pytest.approx(1.0)
+    slope = (fit.pull(1e-6, share) - fit.pull(-1e-6, share)) / 2e-6
+    assert slope * 0.08 == pytest.approx(2 * 0.06, rel=1e-6)
+    assert fit.bend(0.08, 0.08) == 0.0
+    for ratio in (-0.9, -0.3, 0.0, 0.5, 0.99):
+        assert fit.pull(fit.locked_theta(ratio, share), share) == pytest.approx(ratio, abs=1e-9)
+    with pytest.raises(fit.FitError):
+        fit.locked_theta(1.01, share)
+    with pytest.raises(fit.FitError):
+        fit.bend(0.0, 0.08)
+
+
+def test_slip_intervals_read_whole_slips_each_way():
+    times = np.arange(40) * 1e-9
+    # locked near the upper edge at 44 deg with some ripple, then slipping upward 30 deg a sample
+    theta = np.r_[44 + 2 * np.sin(np.arange(10)), 44 + 30 * np.arange(1, 31)]
+    found = fit.slip_intervals(times, theta)
+    assert [direction for *_, direction in found] == [1] * (len(found))
+    assert len(found) == 4
+    for start, end, _ in found:
+        assert end - start == pytest.approx(6e-9)
+    down = fit.slip_intervals(times, -theta)
+    assert [direction for *_, direction in down] == [-1] * 4
+    # a ring that dithers about a pass point never slips
+    assert fit.slip_intervals(times, -45 + 3 * np.sin(np.arange(40))) == []
+
+
+def test_lock_edges_need_slips_on_both_sides():
+    intervals = [(0.0, 1e-8, 1), (1e-8, 2e-8, 1), (3e-8, 4e-8, -1)]
+    with pytest.raises(fit.FitError):
+        fit.lock_edges(intervals, lambda when: np.zeros_like(when), 700e6, 0.06, (-0.1, -0.05), (0.05, 0.1))

@@ -165,3 +165,48 @@ def test_trim_codes_move_their_edges(library, tmp_path):
     # tu of ph0 up makes ph0 rise earlier, so its duty grows
     tu = [20, 16, 16, 16]
     assert trim_run(library, tmp_path / "b", TRIM, tu, middle, 0, 0) == pytest.approx(2.0 + 0.1)
+
+
+def test_bent_curve_keeps_the_middle_slope_and_the_edges(library, tmp_path):
+    from model import fit
+    bent = BASE | {"middle": 0.06}
+    share = fit.bend(0.06, 0.08)
+    fin = 2 * F0[8] * 0.98 / 1e9
+    found = ring_run(library, tmp_path, bent, fin)
+    assert found["theta"] == pytest.approx(fit.locked_theta(0.25, share), rel=1e-3)
+    # lock holds just inside the upper edge and is lost just outside it
+    inside = ring_run(library, tmp_path / "inside", bent, 2 * F0[8] * (1 - 0.078) / 1e9, stop=400e-9)
+    assert inside["fring"] * 1e9 == pytest.approx(F0[8] * (1 - 0.078), rel=1e-6)
+    assert inside["theta"] < math.pi / 4
+    outside = ring_run(library, tmp_path / "outside", bent, 2 * F0[8] * (1 - 0.082) / 1e9, stop=400e-9)
+    assert outside["theta"] > math.pi / 2
+
+
+def test_detector_filter_follows_a_selection_step(library, tmp_path):
+    middle = [16] * 4
+    codes = {}
+    for phase in range(4):
+        for name in ("tu", "td"):
+            for bit in range(4, 0, -1):
+                codes[f"{name}{phase}_{bit}"] = (middle[phase] >> bit) & 1
+    order = ([f"tu{p}_{b}" for p in range(3, -1, -1) for b in range(4, 0, -1)]
+             + [f"td{p}_{b}" for p in range(3, -1, -1) for b in range(4, 0, -1)] + ["sel2", "sel1", "sel0", "swap"])
+    lines = ["trim filter test"] + [level(name, value) for name, value in codes.items()]
+    # selection 0 (ph0's duty, 0) then 2 (ph180's duty, +3) from 10 ns
+    lines += [level("sel2", 0), "vsel1 sel1 0 pwl(0 0 10n 0 10.01n 1)", level("sel0", 0), level("swap", 0)]
+    lines.append("ntrim " + " ".join(order) + " level trim")
+    lines.append(deck.trim_card(TRIM | {"comparator_offset": 0.0, "filter_tau": 50e-9}).rstrip())
+    lines += [".control", f"pre_osdi {library['beiquad_trim']}", "tran 0.5n 200n", "meas tran early find v(level) at=60n",
+              "meas tran late find v(level) at=200n", ".endc", ".end", ""]
+    (tmp_path / "filter.sp").write_text("\n".join(lines))
+    done = subprocess.run(["ngspice", "-b", "filter.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    values = {}
+    for line in done.stdout.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0] in ("early", "late") and words[1] == "=":
+            values[words[0]] = float(words[2])
+    if set(values) != {"early", "late"}:
+        pytest.fail(done.stdout + done.stderr)
+    # one time constant after the step, 63 % of the way
+    assert values["early"] == pytest.approx(3.0 * (1 - math.exp(-1)), rel=0.02)
+    assert values["late"] == pytest.approx(3.0 * (1 - math.exp(-3.8)), rel=0.02)
