@@ -197,3 +197,66 @@ def test_batch_deck_sets_every_code_before_its_run(monkeypatch, tmp_path):
     assert lines[first + 1].startswith("write free_b9d63.raw v(o1p_r)")
     assert lines[second + 1].startswith("write free_b0d32.raw")
     assert "xring_r 0 0 0 band3 band2 band1 band0 dac5 dac4 dac3 dac2 dac1 dac0 vbn_r" in text
+
+
+def crossing_run(centre, angle, after_sclk, reads=None):
+    """Sweep fits of two indices four apart crossing 0.2 rad apart, the first at angle."""
+    lock = 0.08
+    points = np.linspace(-0.06, 0.06, 25)
+    angles, found, kept = [], [], []
+    for number, crossing in enumerate((angle, angle + 0.2)):
+        flip = centre + lock * fit.pull(crossing, 0.0)
+        angles.append((crossing, True, flip, True))
+        found.append(flips(flip, flip))
+        kept.append({"rising": (points, [int(value > flip) for value in points]),
+                     "falling": (points[::-1], [int(value > flip) for value in points[::-1]])})
+    if reads:
+        kept[0] = reads
+    return {"middle": lock, "lock": lock, "centre": centre, "angles": angles, "flips": found,
+            "rest": {"reads": kept, "sclk": (points, after_sclk + 0 * points)}}
+
+
+def test_sampler_figures_against_zero_detuning_and_the_sclk_edge():
+    frequency = 700e6
+    cold = crossing_run(0.0, 0.10, 40.0)
+    # at 125 C the locking range's centre moves up, so zero detuning's phase moves down, and the crossing moves
+    # 0.02 rad beyond that; the sclk edge moves 3 deg
+    zero_hot = fit.locked_theta(-0.01 / 0.08, 0.0)
+    hot = crossing_run(0.01, 0.10 + zero_hot + 0.02, 43.0)
+    found = bench.sampler_figures(((20, 24), cold), ((20, 24), hot), frequency)
+    to_ps = 1e12 / (360 * frequency)
+    assert found["sampler_drift_ps"] == pytest.approx(math.degrees(0.02) * to_ps, rel=1e-6)
+    assert found["sampler_edge_drift_ps"] == pytest.approx(3.0 * to_ps, rel=1e-6)
+    assert found["sampler_wrong_decisions"] == 0
+    # either order of the temperatures gives the same moves
+    swapped = bench.sampler_figures(((20, 24), hot), ((20, 24), cold), frequency)
+    assert swapped["sampler_drift_ps"] == pytest.approx(found["sampler_drift_ps"])
+
+
+def test_sampler_figures_count_misreads_far_from_the_flip_only():
+    points = np.linspace(-0.06, 0.06, 25)
+    flip = 0.08 * fit.pull(0.10, 0.0)
+    values = [int(value > flip) for value in points]
+    # one read next to the flip and one far below it turned round
+    near = int(np.argmin(np.abs(points - flip)))
+    values[near] = 1 - values[near]
+    values[0] = 1
+    reads = {"rising": (points, values), "falling": (points[::-1], [int(value > flip) for value in points[::-1]])}
+    found = bench.sampler_figures(((20, 24), crossing_run(0.0, 0.10, 40.0, reads)),
+                                  ((20, 24), crossing_run(0.0, 0.10, 40.0)), 700e6)
+    assert found["sampler_wrong_decisions"] == 1
+
+
+def test_worst_midway_takes_the_clock_whose_fitted_residual_is_largest():
+    ring = {f"f0_b{band}": 500e6 * 1.075 ** band for band in range(16)}
+    ring |= {"g1_low": 4.6e-3, "g1_mid": 4.6e-3, "g1_high": 4.6e-3, "g2_low": 0.0, "g2_mid": 0.0, "g2_high": 0.0,
+             "gain_slope": 0.0, "kt_low": 0.0, "kt_mid": 0.0, "kt_high": 0.0, "tref": 27.0, "lock": 0.08,
+             "lock_slope": 0.0, "centre": 0.0, "centre_slope": 0.0, "middle": 0.08, "middle_slope": 0.0,
+             "crossing": 0.0, "cross_index": 0, "cross_sign": 1, "phase_step": 2 * math.pi / 128,
+             "cross_drift": 0.0}
+    # a steeper DAC law at the low bands makes their LSB, and so their fitted residual, larger
+    steep = ring | {"g1_low": 9e-3}
+    fin, ratio = bench.worst_midway(steep, 27.0)
+    lows = [fin for fin in (steep[f"f0_b{b}"] + steep[f"f0_b{b + 1}"] for b in range(15)) if 1e9 <= fin <= 1.4e9]
+    assert fin == pytest.approx(min(lows))
+    assert ratio > bench.worst_midway(ring, 27.0)[1]
