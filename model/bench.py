@@ -20,7 +20,7 @@ from model import blocks, deck, figures, fit  # noqa: E402
 
 COLD, HOT = -40.0, 125.0
 COLD_OFFSETS = (-4, 0, 4)
-HOT_OFFSETS = (-2, 2)
+HOT_OFFSETS = (0,)
 LAW_CODES = {0: (0, 63), 8: (0, 63), 15: (0, 63)}
 DRIFT_RUNS = ((0, 32), (8, 32), (15, 32), (8, 0), (8, 63))
 # A free run lasts long enough for the slowest the ring is expected to run: from the band-8 ring with 6.6 % a
@@ -204,8 +204,8 @@ def band_of(f0, own):
 
 def sampler_runs(work, vdd, own, f0, spent):
     """The band nearest 700 MHz at DAC 32, the coarse phase indices there, and locked sweeps at -40 and 125 C: of
-    three indices four apart about the coarse change at -40 C, then of two about the index that crosses nearest
-    zero detuning there at 125 C, since the crossing can drift by several indices between them.
+    three indices four apart about the coarse change at -40 C, then at 125 C of the index that crosses nearest
+    zero detuning at -40 C, whose crossing lies within the sweeps although it can drift by several indices.
 
     The coarse run also gives the ring's frequency with injection held and the clock running, which the runs
     with the ring's own loads alone do not, and a first locking range from two detuning steps, which sizes the
@@ -305,10 +305,11 @@ def adler(result):
     f_held, lead, detuning, rising, flips, rest = result
     points, static = blocks.static_phase(detuning, lead, rising)
     middle, middle_centre, theta0, residual = blocks.fit_adler(points, static)
-    intervals = fit.slip_intervals(rest["edge_times"], rest["edge_lead"] - theta0)
     low, high = rest["edge_span"]
-    lower, upper, slip_error = fit.lock_edges(intervals, rest["detuning"], f_held, middle,
-                                              (low, float(detuning.min())), (float(detuning.max()), high))
+    lower, upper, slip_error = fit.lock_edges(rest["edge_times"], rest["edge_lead"] - theta0, rest["detuning"],
+                                              f_held, middle, (low, float(detuning.min())),
+                                              (float(detuning.max()), high))
+    slips = len(fit.slip_passes(rest["edge_times"], rest["edge_lead"] - theta0))
     lock, centre = (upper - lower) / 2, (upper + lower) / 2
     share = fit.bend(middle, lock)
     lag = sweep_lag(flips)
@@ -327,7 +328,7 @@ def adler(result):
             raise BenchError(f"the flip at detuning {flip:.4f} lies outside the lock edges")
         angles.append((fit.locked_theta((flip - centre) / lock, share), follows.popitem()[1], flip, two))
     return {"f_held": f_held, "lock": lock, "centre": centre, "lower": lower, "upper": upper, "middle": middle,
-            "middle_centre": middle_centre, "theta0": theta0, "residual": residual, "slips": len(intervals),
+            "middle_centre": middle_centre, "theta0": theta0, "residual": residual, "slips": slips,
             "slip_error": slip_error, "angles": angles, "lag": lag, "flips": flips, "rest": rest}
 
 
@@ -650,7 +651,7 @@ def measure(begin):
         print(f"fit_lock_edge_high_{label}_pct = {found['upper'] * 100:.3f}")
         print(f"fit_middle_range_{label}_pct = {found['middle'] * 100:.3f}")
         print(f"fit_slips_{label} = {found['slips']}")
-        print(f"fit_slip_error_{label}_pct = {found['slip_error'] * 100:.2f}")
+        print(f"fit_slip_error_{label}_cycles = {found['slip_error']:.2f}")
     print(f"fit_lock_centre_pct = {ring['centre'] * 100:.3f}")
     print(f"fit_middle_range_pct = {ring['middle'] * 100:.3f}")
     print(f"fit_adler_residual_deg = {max(cold['residual'], hot['residual']):.2f}")

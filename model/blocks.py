@@ -38,11 +38,12 @@ PROBE_CYCLES = 10
 SWEEP_LEAD_CYCLES = 8
 SWEEP_CYCLES = 24
 SWEEP_REACH = 0.85
-# The last index's sweeps go on past both lock edges, so that the ring slips a few times beyond each edge. The lock
-# edges of the ring at tt lay about 1 and 1.8 middle ranges from zero detuning (scratch runs of this deck at
-# 125 C), so the sweeps reach 3, each way out or back from the middle in EDGE_CYCLES.
-EDGE_REACH = 3.0
-EDGE_CYCLES = 20
+# The last index's sweeps go on past both lock edges, so that the ring slips past each. At tt the edges lay 1 and
+# 1.8 middle ranges from zero detuning at 125 C and 1.8 and 2.4 at -40 C, where the ring slipped only once past
+# each with the sweeps reaching 3 in 20 output cycles, so they reach 3.5, each way out or back from the middle in
+# EDGE_CYCLES.
+EDGE_REACH = 3.5
+EDGE_CYCLES = 16
 # a locked ring's lead moves a few degrees an output cycle in a sweep; a slip moves it tens
 SLIP_STEP_DEG = 12.0
 # The locked sweep at tt and -40 C stopped with the time step too small 211 to 212 ns in, at a clock edge with no

@@ -108,11 +108,11 @@ def locked_theta(ratio, share, iterations=60):
     return float(found) if found.ndim == 0 else found
 
 
-# lock edges from the slips beyond them
+# lock edges from the slips past them
 
-def slip_intervals(times, theta_deg, margin=30.0):
-    """Whole slips of a ring past its lock edges: [(start, end, direction)], each from one pass of the phase through
-    the point of the locking curve where it moves fastest to the next in the same direction.
+def slip_passes(times, theta_deg, margin=30.0):
+    """Passes of a ring's phase through the point of the locking curve where it moves fastest as it slips past
+    an edge: [(time, direction)], in time order.
 
     theta_deg is the ring's unwrapped phase in degrees against the middle's, sampled at times. Going up (beyond the
     upper edge) the phase passes -45 deg plus whole half turns, going down 45 deg less them. A ring locked near an
@@ -138,72 +138,79 @@ def slip_intervals(times, theta_deg, margin=30.0):
                 fraction = (level - position[j - 1]) / (position[j] - position[j - 1])
                 passes.append((float(times[j - 1] + fraction * (times[j] - times[j - 1])), direction))
                 armed = level + 1
-    passes.sort()
-    return [(start, end, direction) for (start, direction), (end, following) in zip(passes, passes[1:])
-            if direction == following]
+    return sorted(passes)
 
 
-def slip_periods(intervals, detuning, f0, lows, highs, middle, step_share=1 / 40, reach=1.6):
-    """Durations of the slips of intervals that a ring with the model's locking curve gives, for every pair of
-    lower and upper edges (lows[k], highs[k]): an array [pair, interval].
-
-    detuning(time array) gives the detuning 1 - fin / 2 f0 of the forwarded clock at those times, and f0 is the
-    ring's frequency with injection held; the phase moves at 2 pi f0 (detuning - centre - L pull). A slip that
-    has not ended after reach times its measured duration reads as that.
-    """
+def model_phases(times, detuning, f0, middle, lows, highs, steps_a_cycle=40):
+    """The model ring's phase in degrees at times, for every pair of lower and upper edges (lows[k], highs[k]): an
+    array [pair, time]. The ring starts locked at its static phase at the first time (at the nearer edge where
+    the detuning lies beyond it), and detuning(time array) gives the forwarded clock's detuning 1 - fin / 2 f0;
+    the phase moves at 2 pi f0 (detuning - centre - L pull)."""
+    times = np.asarray(times, dtype=float)
     lows, highs = np.asarray(lows, dtype=float), np.asarray(highs, dtype=float)
-    centre = ((lows + highs) / 2)[:, None]
-    lock = ((highs - lows) / 2)[:, None]
+    centre, lock = (lows + highs) / 2, (highs - lows) / 2
     if np.any(lock <= 0):
         raise FitError("an upper edge lies at or below its lower edge")
-    share = np.array([bend(middle, value) for value in lock[:, 0]])[:, None]
-    starts = np.array([start for start, _, _ in intervals])
-    durations = np.array([end - start for start, end, _ in intervals])
-    directions = np.array([direction for _, _, direction in intervals], dtype=float)
-    step = step_share / f0
-    count = int(math.ceil(reach * durations.max() / step))
-    # the detuning at every half step of each interval
-    offsets = np.arange(2 * count + 1) * step / 2
-    drive = detuning((starts[:, None] + offsets[None, :]).ravel()).reshape(len(starts), -1)
-    theta = np.broadcast_to(-directions * math.pi / 4, (len(lows), len(starts))).copy()
-    target = theta + directions * math.pi
-    found = np.full(theta.shape, np.nan)
+    share = np.array([bend(middle, value) for value in lock])
+    step = 1 / (steps_a_cycle * f0)
+    count = int(math.ceil((times[-1] - times[0]) / step))
+    grid = times[0] + np.arange(count + 1) * step
+    drive = detuning(np.r_[grid, grid[:-1] + step / 2])
+    start = np.clip((drive[0] - centre) / lock, -0.999, 0.999)
+    theta = locked_theta_each(start, share)
     omega = 2 * math.pi * f0
-
-    def rate(phase, index):
-        return omega * (drive[None, :, index] - centre - lock * pull(phase, share))
-
+    found = np.empty((len(lows), count + 1))
+    found[:, 0] = theta
     for n in range(count):
-        middle_rate = rate(theta + step / 2 * rate(theta, 2 * n), 2 * n + 1)
-        after = theta + step * middle_rate
-        crossed = np.isnan(found) & ((after - target) * directions >= 0)
-        if np.any(crossed):
-            moved = (target - theta) / (after - theta)
-            found = np.where(crossed, (n + moved) * step, found)
-        theta = after
-        if not np.isnan(found).any():
-            break
-    return np.where(np.isnan(found), reach * durations[None, :], found)
+        rate = omega * (drive[n] - centre - lock * pull(theta, share))
+        half = theta + step / 2 * rate
+        theta = theta + step * omega * (drive[count + 1 + n] - centre - lock * pull(half, share))
+        found[:, n + 1] = theta
+    return np.degrees(np.array([np.interp(times, grid, row) for row in found]))
 
 
-def lock_edges(intervals, detuning, f0, middle, low_bracket, high_bracket, points=31, rounds=3):
-    """The lower and upper lock edges in detuning whose model ring slips as the measured ring did, searched
-    within the brackets (low_bracket for the lower edge, high_bracket for the upper one) on a grid refined rounds
-    times; each side needs two whole slips. Returns (lower, upper, rms relative error of the durations)."""
-    sides = {direction: sum(1 for *_, found in intervals if found == direction) for direction in (-1, 1)}
-    if sides[-1] < 2 or sides[1] < 2:
-        raise FitError(f"{sides[-1]} whole slips below the lower edge and {sides[1]} above the upper one, two "
-                       f"needed on each side")
-    durations = np.array([end - start for start, end, _ in intervals])
+def locked_theta_each(ratio, share, iterations=60):
+    """locked_theta for arrays of ratios and shares, element by element."""
+    low, high = np.full(ratio.shape, -math.pi / 4), np.full(ratio.shape, math.pi / 4)
+    for _ in range(iterations):
+        middle = (low + high) / 2
+        above = pull(middle, share) > ratio
+        high = np.where(above, middle, high)
+        low = np.where(above, low, middle)
+    return (low + high) / 2
+
+
+def pass_error(measured, predicted, f0, missing=10.0):
+    """Mismatch of two lists of passes [(time, direction)] in output cycles squared: each direction's passes
+    matched in order, and missing squared cycles for each pass that one list has and the other lacks."""
+    total = 0.0
+    for direction in (-1, 1):
+        first = [when for when, found in measured if found == direction]
+        second = [when for when, found in predicted if found == direction]
+        total += missing ** 2 * abs(len(first) - len(second))
+        total += sum(((a - b) * f0) ** 2 for a, b in zip(first, second))
+    return total
+
+
+def lock_edges(times, theta_deg, detuning, f0, middle, low_bracket, high_bracket, points=21, rounds=3):
+    """The lower and upper lock edges in detuning whose model ring (model_phases) slips past them when and as
+    often as the measured ring did over the same forwarded clock, searched within the brackets on a grid refined
+    rounds times; the ring must slip past each edge at least once. Returns (lower, upper, rms pass-time error in
+    output cycles)."""
+    measured = slip_passes(times, theta_deg)
+    sides = {direction: sum(1 for _, found in measured if found == direction) for direction in (-1, 1)}
+    if not sides[-1] or not sides[1]:
+        raise FitError(f"the ring slipped {sides[-1]} times past the lower edge and {sides[1]} past the upper one, "
+                       f"once needed on each side")
     (low_a, low_b), (high_a, high_b) = sorted(low_bracket), sorted(high_bracket)
     best = None
     for _ in range(rounds):
         lows, highs = np.meshgrid(np.linspace(low_a, low_b, points), np.linspace(high_a, high_b, points))
         lows, highs = lows.ravel(), highs.ravel()
-        periods = slip_periods(intervals, detuning, f0, lows, highs, middle)
-        error = np.sqrt(np.mean(((periods - durations[None, :]) / durations[None, :]) ** 2, axis=1))
-        pick = int(np.argmin(error))
-        best = (float(lows[pick]), float(highs[pick]), float(error[pick]))
+        phases = model_phases(times, detuning, f0, middle, lows, highs)
+        errors = [pass_error(measured, slip_passes(times, row), f0) for row in phases]
+        pick = int(np.argmin(errors))
+        best = (float(lows[pick]), float(highs[pick]), math.sqrt(errors[pick] / len(measured)))
         low_span, high_span = (low_b - low_a) / (points - 1), (high_b - high_a) / (points - 1)
         low_a, low_b = best[0] - 2 * low_span, best[0] + 2 * low_span
         high_a, high_b = best[1] - 2 * high_span, best[1] + 2 * high_span

@@ -332,22 +332,33 @@ def test_locking_curve_keeps_its_edges_and_takes_the_middle_slope():
         fit.bend(0.0, 0.08)
 
 
-def test_slip_intervals_read_whole_slips_each_way():
+def test_slip_passes_read_each_pass_once_each_way():
     times = np.arange(40) * 1e-9
     # locked near the upper edge at 44 deg with some ripple, then slipping upward 30 deg a sample
     theta = np.r_[44 + 2 * np.sin(np.arange(10)), 44 + 30 * np.arange(1, 31)]
-    found = fit.slip_intervals(times, theta)
-    assert [direction for *_, direction in found] == [1] * (len(found))
-    assert len(found) == 4
-    for start, end, _ in found:
-        assert end - start == pytest.approx(6e-9)
-    down = fit.slip_intervals(times, -theta)
-    assert [direction for *_, direction in down] == [-1] * 4
+    found = fit.slip_passes(times, theta)
+    assert [direction for _, direction in found] == [1] * 5
+    # the first pass at 135 deg, 3.03 samples after the ripple ends
+    assert found[0][0] == pytest.approx((9 + 91 / 30) * 1e-9)
+    assert np.diff([when for when, _ in found]) == pytest.approx(np.full(4, 6e-9))
+    down = fit.slip_passes(times, -theta)
+    assert [direction for _, direction in down] == [-1] * 5
     # a ring that dithers about a pass point never slips
-    assert fit.slip_intervals(times, -45 + 3 * np.sin(np.arange(40))) == []
-
-
-def test_lock_edges_need_slips_on_both_sides():
-    intervals = [(0.0, 1e-8, 1), (1e-8, 2e-8, 1), (3e-8, 4e-8, -1)]
+    assert fit.slip_passes(times, -45 + 3 * np.sin(np.arange(40))) == []
     with pytest.raises(fit.FitError):
-        fit.lock_edges(intervals, lambda when: np.zeros_like(when), 700e6, 0.06, (-0.1, -0.05), (0.05, 0.1))
+        fit.slip_passes(times[:1], theta[:1])
+
+
+def test_lock_edges_need_a_slip_past_each_edge():
+    times = np.arange(40) * 1e-9
+    theta = np.r_[44 + 2 * np.sin(np.arange(10)), 44 + 30 * np.arange(1, 31)]
+    with pytest.raises(fit.FitError):
+        fit.lock_edges(times, theta, lambda when: np.zeros_like(when), 700e6, 0.06, (-0.1, -0.05), (0.05, 0.1))
+
+
+def test_pass_error_counts_missing_passes_and_time_offsets():
+    measured = [(1e-9, 1), (3e-9, 1), (5e-9, -1)]
+    assert fit.pass_error(measured, measured, 1e9) == 0.0
+    assert fit.pass_error(measured, [(1.5e-9, 1), (3e-9, 1), (5e-9, -1)], 1e9) == pytest.approx(0.25)
+    assert fit.pass_error(measured, [(1e-9, 1), (5e-9, -1)], 1e9) == pytest.approx(100.0)
+    assert fit.pass_error(measured, [(1e-9, 1), (3e-9, 1)], 1e9) == pytest.approx(100.0)

@@ -21,20 +21,25 @@ Ring
 
 .. math::
 
-   \frac{d\theta}{dt} = 2\pi f_0 \left(\Delta - c - L \sin 2\theta\right), \qquad
+   \frac{d\theta}{dt} = 2\pi f_0 \left(\Delta - c - L\,p(\theta)\right), \qquad
+   p(\theta) = \frac{\sin 2\theta - b \sin 6\theta}{1 + b}, \qquad
    \Delta = 1 - \frac{f_{in}}{2 f_0}
 
-where f0 is the free-running frequency at the band and DAC code, L the one-sided locking range and c the
-detuning at the middle of the locking range. The ring runs at f0 (1 - c - L sin 2θ), which locks at fin/2
-for |Δ - c| < L, in one of two states 180° apart. While injection is held the ring runs at f0 and θ relaxes
-to zero in 10 ns, because only the ring's frequency is observed then and an unbounded phase would loosen the
-solver's tolerance on it. Injection therefore always starts in the same lock state; the logic's phase
-search finds the index of whichever state it meets.
+where f0 is the free-running frequency at the band and DAC code, c the detuning at the centre of the lock edges
+and L half the width between them. The pull p is Adler's sin 2θ bent by a third harmonic: it peaks at 1 at
+θ = 45°, so the ring locks for |Δ - c| < L exactly, and its slope in the middle is that of an Adler ring of
+range Lm, the range that the slope of the locked phase in the middle gives (b = (1 - s) / (3 + s) with
+s = Lm / L, held between 0.3 and 1.45). The measured ring's locked phase is steeper in the middle than an Adler
+ring's with the same edges (s below 1), and one figure cannot give both. The ring locks at fin/2 in one of two
+states 180° apart. While injection is held the ring runs at f0 and θ relaxes in 10 ns to the deck's start phase
+(zero unless a deck sets it), because only the ring's frequency is observed then and an unbounded phase would
+loosen the solver's tolerance on it.
 
 f0 is the table of the 16 bands at DAC 32 times the DAC law 1 + g1 (d - 32) + g2 (d - 32)², with g1 and g2
 fitted at bands 0, 8 and 15 and taken linearly between them. f0 moves with die temperature by a relative
-slope fitted at the same three bands, g1 by its own slope, L by a relative slope and c by an absolute one,
-each linear from the corner's temperature.
+slope fitted at the same three bands, g1 by its own slope, L and Lm by relative slopes and c by an absolute one,
+each linear from the corner's temperature. Residual detuning (the ramps' ``ratio``) is Δ / L, measured from
+zero detuning.
 
 Sampler
 ~~~~~~~
@@ -56,8 +61,11 @@ Each buffered edge lies at its ideal phase (90° apart, falling edges 180° afte
 untrimmed error plus a step times the code's distance from 16. The detector's level for selections 0 to 3
 is the duty error of ph0 to ph270 (falling less rising edge, less 180°), and for selections 4 to 7 the mean
 of the rising and falling spacings from ph0 to ph90, ph90 to ph180, ph180 to ph270 and ph270 to ph0, less
-90°. det_swap turns the level round but not the comparator's own offset. det_q reads 1 when the level is
-positive, which is the logic's convention (the XOR average above the XNOR's with det_swap low). The
+90°. That level passes a first-order filter with the detectors' measured time constant, as the XOR and XNOR
+averages pass their RC filters, so the logic's waits after a change of selection or code are exercised. det_swap
+then turns the filtered level round but not the comparator's own offset, which is added in degrees of duty
+(half as many degrees of spacing, since a spacing reads half the filters' swing). det_q reads 1 when the level
+is positive, which is the logic's convention (the XOR average above the XNOR's with det_swap low). The
 wrapper carries the top four bits of each 5-bit trim code, so the model sees even codes only, as the
 4-bit phase buffers do.
 
@@ -90,21 +98,33 @@ $SIGNOFF_NETLIST, with the corner's temperature changed to -40 and 125 °C where
      - DAC 0 and 63 at each band, the quadratic through code 32
    * - f0 slopes, DAC gain slope
      - bands 0, 8 and 15 at DAC 32 and band 8 at DAC 0 and 63, at -40 and 125 °C
-   * - L, c and their slopes
+   * - Lm and its slope
      - reduced deck locked at the band nearest 700 MHz, DAC 32, after 50 ns with injection held, the
-       forwarded clock swept from -0.85 L to +0.85 L and back over 32 output cycles each way, twice, at -40
-       and at 125 °C (L sized by a first estimate from two detuning steps at the corner's temperature); the
-       ring's lead against detuning, the up and down sweeps averaged so the sweep's lag cancels, fitted to
-       sin 2(θ - θ0) = (Δ - c) / L
+       forwarded clock swept from -0.85 to +0.85 of a first range and back over 24 output cycles each way, once
+       for each phase index, at -40 and at 125 °C (the first range from two detuning steps at the corner's
+       temperature); the ring's lead against detuning, the up and down sweeps averaged so the sweep's lag
+       cancels, fitted to sin 2(θ - θ0) = (Δ - c) / Lm
+   * - L, c and their slopes
+     - the same runs: the last index's rising sweep goes on to +3 first ranges and back, its falling sweep on to
+       -3, each way in 20 output cycles, so the ring slips past both edges. Each whole slip, from one pass of
+       the phase through the point where the model's pull is least steep to the next (θ = -45° going up, +45°
+       going down, less θ0), is timed; the model's phase equation, integrated over the clock's own detuning
+       from the slip's start, gives the same slip's duration for a pair of edges, and the edges are the pair
+       whose durations match the measured ones best (least squares of the relative error, on a grid refined
+       three times within the detunings that held lock and those that the sweep reached). Two whole slips are
+       needed past each edge. L is half the width between the edges and c their centre
    * - α0, p0, s, τ
-     - the same sweeps, one pair for each of two indices four apart: the kept decision of an index flips once
-       each way, and the mean of the two flip detunings gives its crossing, since the sweep's lag (the ring's
-       settling and the sampler's two cycles of history) delays both flips alike. Where a flip lies past the
-       end of a sweep, the other flip less the run's lag, taken from an index that flips both ways, stands in.
-       The two indices give the step and its sign, averaged over the temperatures at which both cross, and
-       the crossing of the first at -40 and 125 °C (the second's less four steps where the first does not
-       cross) gives the drift. The indices are picked by a coarse run at the corner's temperature (16 indices
-       8 apart at one clock), moved by the lead that the run's own detuning gives
+     - the same sweeps: at -40 °C three indices four apart about the coarse change, at 125 °C two indices four
+       apart about the index that crossed nearest zero detuning at -40 °C. The kept decision of an index flips
+       once each way, and the mean of the two flip detunings gives its crossing, since the sweep's lag (the
+       ring's settling and the sampler's two cycles of history) delays both flips alike. Where a flip lies past
+       the end of a sweep, the other flip less the run's lag, taken from an index that flips both ways, stands
+       in. A flip's detuning is turned into θ by the curve above. The step and its sign are the least-squares
+       slope of crossing against index over the indices of each run that flipped both ways (or crossed, where
+       fewer than two flipped both ways), averaged over the two runs. The crossing that the model takes is that
+       of the first index at 125 °C, at -40 °C from the nearest index that crossed, moved by the step. The
+       coarse run at the corner's temperature (16 indices 8 apart at one clock), moved by the lead that the
+       run's own detuning gives, picks the middle index at -40 °C
    * - trim steps, untrimmed errors
      - the band-8 free-running ring's buffered phases at the middle code give the edges' errors; three more
        phase_buf on every node, at the lowest and highest codes, give the step a code of tu (rising edge) and
@@ -119,9 +139,17 @@ $SIGNOFF_NETLIST, with the corner's temperature changed to -40 and 125 °C where
        average over three whole cycles after 4 ns, against the same duty or spacing taken from the phases' own
        edges (about 0.15° of reading spread between step limits; five cycles gave the same residuals within
        0.015° at the three corners)
+   * - detector filter time constant
+     - a ninth quad_det in the same run with both filters started at 0 V: over the three whole cycles, the
+       integral of the XOR (XNOR) output less the filter's voltage over the filter's rise, the mean of both
+   * - comparator offset
+     - the detector's StrongARM alone at its middle offset code, clocked at 250 MHz, its inputs about vdd/2
+       stepped from -8 to +8 mV apart and back in 32 steps each way, one step a clock while the clock is low;
+       the threshold is the mean of the steps where the decision turns going up and going down. A threshold
+       Vt reads as a level -180 Vt / vdd degrees of duty. No mismatch sample is drawn, so this is the cell's
+       systematic offset at the corner
 
-The comparator's own offset is not measured; the logic's two swap states cancel it, and the model takes it
-as zero. The locking range is fitted at one band and taken for all.
+The locking range is fitted at one band and taken for all.
 
 The flip of an index in one sweep is the single change of its kept decision that the fewest reads disagree
 with, placed midway between the reads either side, so reads that chatter about the crossing are taken where
@@ -150,12 +178,14 @@ Every figure below the block runs' is a model figure, from model runs of the ben
        less the code at the step; bandwidth 1/(2π t63)
    * - ``drift_lost``
      - from reset at -40 °C, ready checked before 60 µs, then a ramp to 125 °C at 10 °C/ms, at 1.0 and 1.4 GHz
-       and at the clock midway between the two band centres nearest 1.2 GHz at -40 °C; drops of the lock
-       flag plus band changes after ready, summed over the ramps
+       and at the midway clock, and from reset at 125 °C down to -40 °C at the midway clock; drops of the lock
+       flag plus band changes after ready, summed over the four ramps. The midway clock is the sum of two
+       neighbouring bands' f0 at DAC 32 and -40 °C, within 1.0 to 1.4 GHz, whose fitted residual is worst: for
+       either band and either start, the index crossing nearest zero detuning at the start, followed through
+       the ramp by the fitted curve, crossing and drift, plus half the DAC LSB at the code that holds it,
+       over L
    * - ``drift_detune_ratio``
      - the same ramps: the largest |Δ| / L during the ramp, L taken at the die temperature of the moment
-
-The ramps down from 125 °C run as well when MODEL_RAMPS_DOWN=1.
 
 Results
 -------
