@@ -881,7 +881,8 @@ def comparator_deck(title, header, cells, vdd, reach=COMPARATOR_REACH_V, steps=C
              "cq q 0 2f", "cqb qb 0 2f",
              ".control", "set num_threads=1", "set filetype=binary",
              "option method=trap klu reltol=2e-3 vntol=1e-4 abstol=1e-10",
-             "save v(q) v(clk)", f"tran 10p {stop:.6e} 0 10p", "write comparator.raw v(q) v(clk)", ".endc", ".end", ""]
+             # a step limit of 100 ps misread decisions beside the threshold
+             "save v(q) v(clk)", f"tran 10p {stop:.6e} 0 20p", "write comparator.raw v(q) v(clk)", ".endc", ".end", ""]
     return "\n".join(lines), levels, period
 
 
