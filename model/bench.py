@@ -304,7 +304,10 @@ def adler(result):
     crossing on that curve."""
     f_held, lead, detuning, rising, flips, rest = result
     points, static = blocks.static_phase(detuning, lead, rising)
-    middle, middle_centre, theta0, residual = blocks.fit_adler(points, static)
+    # the middle of the sweeps' span, MIDDLE_REACH of SWEEP_REACH
+    span, centre = (points[-1] - points[0]) / 2, (points[-1] + points[0]) / 2
+    inside = np.abs(points - centre) <= span * blocks.MIDDLE_REACH / blocks.SWEEP_REACH
+    middle, middle_centre, theta0, residual = blocks.fit_adler(points[inside], static[inside])
     low, high = rest["edge_span"]
     lower, upper, slip_error = fit.lock_edges(rest["edge_times"], rest["edge_lead"] - theta0, rest["detuning"],
                                               f_held, middle, (low, float(detuning.min())),

@@ -37,7 +37,11 @@ HELD_CLOCK_SHARE = 0.8
 PROBE_CYCLES = 10
 SWEEP_LEAD_CYCLES = 8
 SWEEP_CYCLES = 24
-SWEEP_REACH = 0.85
+# The sweeps reach 1.15 of the first range either side, wider than the 0.85 that the Adler fit of the middle
+# takes, so that indices up to about six from the crossing at zero detuning flip within them: at tt an index four
+# from it crossed only at the sweeps' end with a reach of 0.85, and the coarse change lies anywhere in 8 indices.
+SWEEP_REACH = 1.15
+MIDDLE_REACH = 0.85
 # The last index's sweeps go on past both lock edges, so that the ring slips past each. At tt the edges lay 1 and
 # 1.8 middle ranges from zero detuning at 125 C and 1.8 and 2.4 at -40 C, where the ring slipped only once past
 # each with the sweeps reaching 3 in 20 output cycles, so they reach 3.5, each way out or back from the middle in
