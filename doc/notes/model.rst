@@ -415,8 +415,24 @@ either side of a centre near +2.4 %, while its lead over that span moved 93°, m
 The ring's locked phase is steeper in the middle than an Adler oscillator with those edges, and the sweep's
 fit follows the middle, where the loop works and where the DAC LSB's phase step is set. A DAC code moves the
 locked phase by 1.74° in the loop bench, less than the free-running DAC gain and the sweep's slope predict
-(3.0°), so its fit over codes reads a wider range. Those runs are not part of CI; the row stays on
-signoff/pending at its second attempt.
+(3.0°), so its fit over codes reads a wider range. Those runs are not part of CI. The model now takes the
+middle's slope and the lock edges as two figures, and the row reads the edges (below).
+
+Sweeps reaching three first ranges either side in 20 output cycles held lock at tt, -40 °C up to +17.7 % of
+detuning and slipped once past each edge (run of b1556bf): the edges lie much further out than the middle's
+slope says at -40 °C. A fit of whole slips' durations, which needs two whole slips past each edge, could not run
+there. The fit now integrates the model ring through the whole part past the edges, from its static phase at
+the start, and matches the time and count of its passes to the ring's, so the first slip, any later ones and
+the relock all count. On the runs of b1556bf it gave -12.38 / +16.89 % at -40 °C and -8.38 / +10.09 % at
+125 °C, the passes matched within 0.14 output cycles rms.
+
+Without the fine run, three indices four apart about the coarse change at tt, -40 °C (25, 29 and 33) left two
+of them without a flip in sweeps reaching 0.85 of the first range, since the coarse change sat 3.5 indices above
+the one that the fine run had found and an index moves the crossing by about 4° there. The sweeps now reach 1.15
+of the first range, which the lock edges leave room for, and the Adler fit of the middle keeps to 0.85 of it.
+
+The comparator's run with a step limit of 100 ps read decisions beside its threshold the wrong way; 20 ps reads
+the same threshold as 10 ps for half the CPU.
 
 A trap met while looking into that stop: run outside the sign-off's settings (no ``ngbehavior=hsa``), ngspice
 picks a kit device's model bin by its whole width, so the benches' sampler clock load, one device with four
