@@ -65,6 +65,11 @@ def test_deck_wires_the_wrapper_vectors_in_order():
     assert "ap_entry1 p_entry1 low" in text and "ap_entry0 p_entry0 low" in text
     plain = deck.deck("x", parameters, None, [(0, 1.4), (1e-6, 1.4)], [(0, 27), (1e-6, 27)], entry=0)
     assert "adet d_det_q low" in plain and "ab_tu0_4" not in plain and "ab_tu0_4" in text
+    # the ring starts at zero unless given a start phase, and rests there while injection is held
+    assert ".ic v(theta)=0\n" in text and "hold_phase=0 " in text.replace("\n", " ") + " "
+    started = deck.deck("x", parameters, None, [(0, 1.4), (1e-6, 1.4)], [(0, 27), (1e-6, 27)], entry=1,
+                        start_phase=-0.4)
+    assert ".ic v(theta)=-0.4\n" in started and "hold_phase=-0.4" in started
 
 
 def wave(t, frequency, delay, high=1.8):

@@ -423,8 +423,8 @@ detuning and slipped once past each edge (run of b1556bf): the edges lie much fu
 slope says at -40 °C. A fit of whole slips' durations, which needs two whole slips past each edge, could not run
 there. The fit now integrates the model ring through the whole part past the edges, from its static phase at
 the start, and matches the time and count of its passes to the ring's, so the first slip, any later ones and
-the relock all count. On the runs of b1556bf it gave -12.38 / +16.89 % at -40 °C and -8.38 / +10.09 % at
-125 °C, the passes matched within 0.14 output cycles rms.
+the relock all count. A scratch fit of those runs' waveforms in that way gave edges at -12.4 / +16.9 % at
+-40 °C and -8.4 / +10.1 % at 125 °C, the passes matched within 0.14 output cycles rms.
 
 Without the fine run, three indices four apart about the coarse change at tt, -40 °C (25, 29 and 33) left two
 of them without a flip in sweeps reaching 0.85 of the first range, since the coarse change sat 3.5 indices above
