@@ -19,7 +19,7 @@ from waveform import MeasureError, read_raw, wrap  # noqa: E402
 from model import blocks, deck, figures, fit  # noqa: E402
 
 COLD, HOT = -40.0, 125.0
-COLD_OFFSETS = (-4, 0, 4)
+COLD_OFFSETS = (-3, -1, 1, 3)
 HOT_OFFSETS = (0,)
 LAW_CODES = {0: (0, 63), 8: (0, 63), 15: (0, 63)}
 DRIFT_RUNS = ((0, 32), (8, 32), (15, 32), (8, 0), (8, 63))
@@ -204,7 +204,7 @@ def band_of(f0, own):
 
 def sampler_runs(work, vdd, own, f0, spent):
     """The band nearest 700 MHz at DAC 32, the coarse phase indices there, and locked sweeps at -40 and 125 C: of
-    three indices four apart about the coarse change at -40 C, then at 125 C of the index that crosses nearest
+    four indices two apart about the coarse change at -40 C, then at 125 C of the index that crosses nearest
     zero detuning at -40 C, whose crossing lies within the sweeps although it can drift by several indices.
 
     The coarse run also gives the ring's frequency with injection held and the clock running, which the runs
@@ -246,8 +246,9 @@ def sampler_runs(work, vdd, own, f0, spent):
         except fit.FitError as error:
             raise BenchError(f"the locked sweep at {temp:g} C: {error}") from error
 
-    # the coarse change lies anywhere in 8 indices, so the cold sweeps take three indices across them, and the
-    # sweeps set the header's temperature one at a time, so they run in turn
+    # The coarse change lies anywhere in 8 indices, and at tt, -40 C the sweeps reach only about four indices
+    # either side of the crossing at zero detuning, so the cold sweeps take four indices across the 8. The sweeps
+    # set the header's temperature one at a time, so they run in turn.
     cold_indices = tuple((index + offset) % 128 for offset in COLD_OFFSETS)
     cold = sweep(COLD, cold_indices)
     step = crossing_step([(cold_indices, cold["angles"])])

@@ -114,15 +114,15 @@ $SIGNOFF_NETLIST, with the corner's temperature changed to -40 and 125 °C where
        three times within the detunings that held lock and those that the sweep reached). Two whole slips are
        needed past each edge. L is half the width between the edges and c their centre
    * - α0, p0, s, τ
-     - the same sweeps: at -40 °C three indices four apart about the coarse change, at 125 °C two indices four
-       apart about the index that crossed nearest zero detuning at -40 °C. The kept decision of an index flips
+     - the same sweeps: at -40 °C four indices two apart about the coarse change, at 125 °C the index that
+       crossed nearest zero detuning at -40 °C. The kept decision of an index flips
        once each way, and the mean of the two flip detunings gives its crossing, since the sweep's lag (the
        ring's settling and the sampler's two cycles of history) delays both flips alike. Where a flip lies past
        the end of a sweep, the other flip less the run's lag, taken from an index that flips both ways, stands
        in. A flip's detuning is turned into θ by the curve above. The step and its sign are the least-squares
        slope of crossing against index over the indices of each run that flipped both ways (or crossed, where
        fewer than two flipped both ways), averaged over the two runs. The crossing that the model takes is that
-       of the first index at 125 °C, at -40 °C from the nearest index that crossed, moved by the step. The
+       of the index at 125 °C, at -40 °C from the nearest index that crossed, moved by the step. The
        coarse run at the corner's temperature (16 indices 8 apart at one clock), moved by the lead that the
        run's own detuning gives, picks the middle index at -40 °C
    * - trim steps, untrimmed errors
@@ -427,9 +427,11 @@ the relock all count. A scratch fit of those runs' waveforms in that way gave ed
 -40 °C and -8.4 / +10.1 % at 125 °C, the passes matched within 0.14 output cycles rms.
 
 Without the fine run, three indices four apart about the coarse change at tt, -40 °C (25, 29 and 33) left two
-of them without a flip in sweeps reaching 0.85 of the first range, since the coarse change sat 3.5 indices above
-the one that the fine run had found and an index moves the crossing by about 4° there. The sweeps now reach 1.15
-of the first range, which the lock edges leave room for, and the Adler fit of the middle keeps to 0.85 of it.
+of them without a flip in sweeps reaching 0.85 of the first range, since the coarse change sat 4.5 indices above
+the crossing at zero detuning, and an index there moves the crossing by some 0.018 of detuning. With the sweeps
+reaching 1.15 of the first range (the lock edges leave room for it, and the Adler fit of the middle keeps to
+0.85 of it) index 29 still did not flip. The cold sweeps now take four indices two apart, so that two lie within
+reach wherever the crossing sits between the coarse indices.
 
 The comparator's run with a step limit of 100 ps read decisions beside its threshold the wrong way; 20 ps reads
 the same threshold as 10 ps for half the CPU.
