@@ -154,19 +154,20 @@ def test_sweep_points_cover_both_ways():
     assert points[0][1] == pytest.approx(1.4e9 * blocks.HELD_CLOCK_SHARE)
 
 
-def test_sweep_points_go_past_the_edges_on_the_last_index():
+def test_sweep_points_go_past_the_edges_after_the_last_index():
     points, sweeps, held, edges = blocks.sweep_points(1.4e9, 700e6, 0.06, repeats=2, edge_reach=3.0)
     assert [rising for _, _, rising in sweeps] == [True, False, True, False]
     fins = [fin for when, fin in points if when > held]
-    # the clock is highest at -3 L and lowest at +3 L
+    # the clock is highest at -3 L and lowest at +3 L, both after the last sweep of the middle
     assert min(fins) == pytest.approx(2 * 700e6 * (1 - 3.0 * 0.06))
     assert max(fins) == pytest.approx(2 * 700e6 * (1 + 3.0 * 0.06))
-    assert edges[0] == pytest.approx(sweeps[2][0]) and edges[1] == pytest.approx(points[-1][0])
-    # the middle sweeps last as long as without the edges, and the way out and back again lasts twice EDGE_CYCLES
+    assert edges[0] == pytest.approx(sweeps[-1][1]) and edges[1] == pytest.approx(points[-1][0])
+    assert points[-1][1] == pytest.approx(min(fins))
     lengths = [end - start for start, end, _ in sweeps]
     assert max(lengths) == pytest.approx(min(lengths))
-    outside = sweeps[3][0] - sweeps[2][1]
-    assert outside == pytest.approx(2 * blocks.EDGE_CYCLES * 2 / 1.4e9)
+    # out to -3 L in EDGE_CYCLES, then up to +3 L at the same rate
+    out = blocks.EDGE_CYCLES * 2 / 1.4e9
+    assert edges[1] - edges[0] == pytest.approx(out * (1 + 6.0 / (3.0 - blocks.SWEEP_REACH)))
 
 
 def test_filter_tau_from_an_empty_filter_charging():
