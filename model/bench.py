@@ -451,7 +451,8 @@ def sampler_figures(cold, hot, frequency):
             raise BenchError(f"the crossing at detuning {flip:.4f} lies outside the sweeps' locked middle")
         placed[label] = (against_zero, float(np.interp(flip, points, after_sclk)))
         figures[f"sampler_crossing_{label}_deg"] = against_zero
-        figures[f"sampler_after_sclk_{label}_deg"] = placed[label][1]
+        # an sclk cycle is half a turn of the output
+        figures[f"sampler_after_sclk_{label}_deg"] = wrap(placed[label][1], 180.0)
     to_ps = 1e12 / (360 * frequency)
     figures["sampler_drift_ps"] = abs(placed["hot"][0] - placed["cold"][0]) * to_ps
     # a half turn of the input, 180 output degrees, from one sclk edge to the next
