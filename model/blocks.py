@@ -44,8 +44,8 @@ SWEEP_REACH = 1.15
 MIDDLE_REACH = 0.85
 # After the last index's sweeps the clock goes on past both lock edges, so that the ring slips past each. At tt
 # the edges lay 1 and 1.8 middle ranges from zero detuning at 125 C and 1.8 and 2.4 at -40 C, where the ring
-# slipped only once past each with the sweeps reaching 3 in 20 output cycles, so they reach 3.5, the way out from
-# the middle's end taking EDGE_CYCLES.
+# slipped only once past each with the sweeps reaching 3 in 20 output cycles, so they reach 3.5, at EDGE_CYCLES for
+# the way from the middle's end to the edges' reach.
 EDGE_REACH = 3.5
 EDGE_CYCLES = 16
 # a locked ring's lead moves a few degrees an output cycle in a sweep; a slip moves it tens
@@ -582,10 +582,10 @@ def two_point_range(first, second):
 
 def sweep_points(fin_centre, f_guess, lock, reach=SWEEP_REACH, repeats=1, edge_reach=None, edge_cycles=EDGE_CYCLES):
     """Forwarded-clock pwl points of a sweep run: held and locked at fin_centre, led out to a detuning of
-    -reach L, then up to +reach L and back, repeats times. With edge_reach, the clock then goes on to -edge_reach L
-    in edge_cycles output cycles and up to +edge_reach L at the same rate, so the ring slips past both edges
-    after every index has been read: a slip puts it in the other lock state, where the sampler's decisions turn
-    round. Returns the points, the start and end of each sweep of the middle (up, then down) as
+    -reach L, then up to +reach L and back, repeats times. With edge_reach, the clock then goes up to
+    +edge_reach L and down to -edge_reach L, edge_cycles output cycles for each (edge_reach - reach) L, so the ring
+    slips past both edges after every index has been read: a slip puts it in the other lock state, where the
+    sampler's decisions turn round. The lower edge lies nearer the middle, so the run ends past it. Returns the points, the start and end of each sweep of the middle (up, then down) as
     [(start, end, rising), ...], the end of the held part, and the start and end of the part past the edges (None
     without edge_reach)."""
     def clock(share):
@@ -605,10 +605,11 @@ def sweep_points(fin_centre, f_guess, lock, reach=SWEEP_REACH, repeats=1, edge_r
             when = end
     if edge_reach is not None:
         start = when
-        when += cycles_to_time(fin_centre, edge_cycles)
-        points.append((when, clock(-edge_reach)))
-        when += cycles_to_time(fin_centre, edge_cycles * 2 * edge_reach / (edge_reach - reach))
+        rate = edge_cycles / (edge_reach - reach)
+        when += cycles_to_time(fin_centre, rate * (edge_reach + reach))
         points.append((when, clock(edge_reach)))
+        when += cycles_to_time(fin_centre, rate * 2 * edge_reach)
+        points.append((when, clock(-edge_reach)))
         edges = (start, when)
     return points, sweeps, held, edges
 

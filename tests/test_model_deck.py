@@ -158,16 +158,18 @@ def test_sweep_points_go_past_the_edges_after_the_last_index():
     points, sweeps, held, edges = blocks.sweep_points(1.4e9, 700e6, 0.06, repeats=2, edge_reach=3.0)
     assert [rising for _, _, rising in sweeps] == [True, False, True, False]
     fins = [fin for when, fin in points if when > held]
-    # the clock is highest at -3 L and lowest at +3 L, both after the last sweep of the middle
+    # the clock is highest at -3 L and lowest at +3 L, both after the last sweep of the middle, and the run ends
+    # past the lower edge
     assert min(fins) == pytest.approx(2 * 700e6 * (1 - 3.0 * 0.06))
     assert max(fins) == pytest.approx(2 * 700e6 * (1 + 3.0 * 0.06))
     assert edges[0] == pytest.approx(sweeps[-1][1]) and edges[1] == pytest.approx(points[-1][0])
-    assert points[-1][1] == pytest.approx(min(fins))
+    assert points[-1][1] == pytest.approx(max(fins))
     lengths = [end - start for start, end, _ in sweeps]
     assert max(lengths) == pytest.approx(min(lengths))
-    # out to -3 L in EDGE_CYCLES, then up to +3 L at the same rate
-    out = blocks.EDGE_CYCLES * 2 / 1.4e9
-    assert edges[1] - edges[0] == pytest.approx(out * (1 + 6.0 / (3.0 - blocks.SWEEP_REACH)))
+    # up to +3 L and down to -3 L at EDGE_CYCLES for each (3 - SWEEP_REACH) L
+    cycle = 2 / 1.4e9
+    rate = blocks.EDGE_CYCLES / (3.0 - blocks.SWEEP_REACH)
+    assert edges[1] - edges[0] == pytest.approx(rate * (3.0 + blocks.SWEEP_REACH + 6.0) * cycle)
 
 
 def test_filter_tau_from_an_empty_filter_charging():
