@@ -584,8 +584,9 @@ def sweep_points(fin_centre, f_guess, lock, reach=SWEEP_REACH, repeats=1, edge_r
     """Forwarded-clock pwl points of a sweep run: held and locked at fin_centre, led out to a detuning of
     -reach L, then up to +reach L and back, repeats times. With edge_reach, the clock then goes up to
     +edge_reach L and down to -edge_reach L, edge_cycles output cycles for each (edge_reach - reach) L, so the ring
-    slips past both edges after every index has been read: a slip puts it in the other lock state, where the
-    sampler's decisions turn round. The lower edge lies nearer the middle, so the run ends past it. Returns the points, the start and end of each sweep of the middle (up, then down) as
+    slips past both edges after every index has been read, since a slip puts it in the other lock state, where its
+    lead on the input reads half a turn of the input away. The lower edge lies nearer the middle, so the run ends
+    past it. Returns the points, the start and end of each sweep of the middle (up, then down) as
     [(start, end, rising), ...], the end of the held part, and the start and end of the part past the edges (None
     without edge_reach)."""
     def clock(share):
