@@ -663,7 +663,8 @@ def measure(begin):
     print(f"fit_cross_index = {ring['cross_index']}")
     print(f"fit_crossing_deg = {math.degrees(ring['crossing']):.2f}")
     print(f"fit_phase_step_deg = {math.degrees(ring['phase_step']) * ring['cross_sign']:.2f}")
-    print(f"fit_crossing_drift_ps = {ring['cross_drift'] * (HOT - COLD) * 1e12:.2f}")
+    # the model's crossing from the centre of the lock edges; the sampler's drift is taken from zero detuning
+    print(f"fit_crossing_from_centre_drift_ps = {ring['cross_drift'] * (HOT - COLD) * 1e12:.2f}")
     for name, value in sampler.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.2f}")
     print(f"fit_filter_tau_ns = {trim['filter_tau'] * 1e9:.2f}")
