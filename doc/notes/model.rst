@@ -190,125 +190,69 @@ Every figure below the block runs' is a model figure, from model runs of the ben
 Results
 -------
 
-The figures below come from ``model/bench.py`` run by ``signoff sim`` at each corner with one job, on the
-netlists of the whole CI run's ring core. The block-run figures are schematic, the rest model. With the
-committed sampler the bench stops at ss_hot in its 125 °C sweep: index 18 read
-111111111110000001111111111 in the rising sweep, six reads against the best single change, so the kept
-decision holds no crossing there. The ss_hot column comes from a sampler reworked since (the decision taken
-over as the comparator's evaluation ends, and 50 fF on every code line), in place of the committed one for
-that run.
+The figures below come from ``model/bench.py`` at commit c78eb90, run by ``signoff sim`` at tt with one job, on
+the present netlists (the schematic ring core before the changes of the ring and layout branches). The block-run
+figures are schematic, the rest model.
 
-.. list-table:: Model bench, three up-ramps (1.0 GHz, the midway clock and 1.4 GHz)
+.. list-table:: Model bench at tt
+   :header-rows: 1
+
+   * - Figure
+     - -40 °C
+     - 125 °C
+   * - lock edges, band 10, DAC 32 (lower / upper)
+     - -12.88 / +17.25 %
+     - -8.94 / +10.56 %
+   * - half the width between them (fit_lock_range_pct is the lesser)
+     - 15.06 %
+     - 9.75 %
+   * - range that the middle's slope gives (Lm)
+     - 7.18 %
+     - 5.65 %
+   * - passes past the edges, rms mismatch of the model ring's
+     - 4, 0.19 output cycles
+     - 8, 0.09 output cycles
+   * - crossing against zero detuning's locked phase / after the falling sclk edge
+     - +0.18° / -72.75°
+     - +5.19° / -73.19°
+
+.. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
-     - ss_hot (reworked sampler)
-     - ff_cold
-   * - fitted L at -40 / 125 °C (fit_lock_range_pct is the lesser)
-     - 5.63 / 4.52 %
-     - 6.60 / 3.78 %
-     - 7.00 / 5.51 %
-   * - centre of the locking range at the corner's temperature
-     - -0.23 %
-     - -0.02 %
-     - 0.50 %
-   * - crossing drift over the ramp, index step
-     - 18.2 ps, 4.25°
-     - -45.3 ps, 2.96°
-     - 6.0 ps, 2.97°
-   * - lock_time_us (1.0 GHz, the worst)
-     - 8.66
-     - 8.92
-     - 8.49
-   * - trim_time_us (1.0 GHz, the worst)
-     - 35.35
-     - 35.61
-     - 35.18
+   * - fit_lock_range_pct (row fit_lock_range, at least 6.6 %)
+     - 9.75
+   * - sampler_step_deg (row sampler_step, at most 6°), from the -40 °C sweeps
+     - 6.53
+   * - sampler_wrong_decisions (row sampler_wrong, 0)
+     - 0
+   * - sampler_drift_ps / sampler_edge_drift_ps (rows sampler_drift and sampler_edge_drift, at most 10 ps)
+     - 20.36 / 1.78
+   * - detector filter time constant, comparator threshold (offset)
+     - 54.92 ns, 0.000 mV (0.000°), within the staircase's 0.26 mV
+   * - lock_time_us / trim_time_us (1.0 GHz, the worst)
+     - 8.89 / 37.48
    * - track_bw_khz
-     - 8.75
-     - 8.30
-     - 8.82
+     - 8.78
+   * - midway clock, its fitted ratio
+     - @MIDWAY@
    * - drift_lost
-     - 0
-     - 0
-     - 0
-   * - drift_detune_ratio
-     - 0.355
-     - 0.284
-     - 0.200
+     - @LOST@
+   * - drift_detune_ratio (1.0 GHz up, midway up, 1.4 GHz up, midway down)
+     - @RATIO@
 
-The locking range fitted at 125 °C lies under the 6.6 % floor at every corner, so the project's row
-fit_lock_range fails at tt. The crossing's drift at tt read 18.2 ps here and in the whole CI run, and 13.4 ps
-in a run of this bench whose hot sweep took one index, so its measurement is good to about 5 ps. The clock
-midway between two band centres sits, by its choice, where the band search at -40 °C is a tie: at tt it took
-band 6 here (drift_detune_ratio 0.355 on that ramp) and band 7 in the whole CI run (0.194), on f0 tables 0.05
-% apart. At ss_hot the reworked sampler's crossing drifts by -45 ps over the ramp (-26.5 ps with its first
-version); the locking range fitted at -40 °C there read 5.78 % with the first version and 6.60 % with the
-second, a scatter of the fit, whose sweeps are sized by the range at 125 °C. The untrimmed duty of the
-buffered phases read 60° at tt and 84° at ff_cold in the free-running runs, beyond the trim range, which the
-trim path models but the logic cannot correct.
-
-Run time
-~~~~~~~~
-
-The bench prints the CPU of each part as it ends (cpu_<part>_s) and its total (cpu_s), also when it stops.
-A ramp costs one analog time point at every edge of clk and ck_ref8, about 20 µs each, so the three
-up-ramps take 240 to 300 s at every corner whatever the analog model does, and nearly half of the 600 s a
-corner is gone before the block runs start. The ramps down (MODEL_RAMPS_DOWN=1) would add as much again, so
-they do not run in CI.
-
-.. list-table:: CPU in s, one job, on the machine of these runs
-   :header-rows: 1
-
-   * - Part
-     - tt
-     - ss_hot (reworked sampler)
-     - ff_cold
-   * - free runs at the corner's temperature (24 codes)
-     - 55
-     - 56
-     - 61
-   * - detector and trim steps
-     - 23
-     - 25
-     - 34
-   * - free runs at the other temperature ends (5 codes each)
-     - 24
-     - 15
-     - 11
-   * - coarse run
-     - 86
-     - 74
-     - 69
-   * - sweeps at -40 °C
-     - 110
-     - 96
-     - 95
-   * - sweeps at 125 °C
-     - 85
-     - 96
-     - 91
-   * - block runs
-     - 383
-     - 362
-     - 361
-   * - starts, tracking step, ramps
-     - 263
-     - 247
-     - 257
-   * - total
-     - 645
-     - 608
-     - 617
-
-Against the whole CI run's 1104 to 1189 s a corner, the block runs were cut by running each free ring for 20
-ns and 14 cycles (the settling measured 4 to 6 ns), with a step for its own frequency, one after the other in
-one session a temperature; by the DAC law from codes 0, 32 and 63 at band 8 as at bands 0 and 15 (the
-quadratic through them missed codes 16 and 48 by 0.015 % at tt); and by the detector over three cycles. The
-held part of 50 ns in the coarse run and the sweeps stays: the fitted held frequency moved by up to 0.76 % when
-the same runs were cut to 30 to 40 ns. Repeated runs at one corner scatter by about 10 % in CPU on this
-shared machine.
+The lock edges lie much further out than the middle's slope says, most of all at -40 °C, where the locked phase
+flattens past the middle. At 125 °C the scratch runs that held the forwarded clock at one detuning for 200 ns
+(model notes above) held lock at +10 % and lost it at -8 %, while the fitted lower edge lies at -8.94 %: the
+edges come from the model ring's phase equation fitted to the slips of a sweep, not from held runs, and the
+lower one may read up to a percent wide. Residual detuning is now taken over L from the edges, so
+drift_detune reads lower than with the middle's range. The index step at -40 °C comes from two indices two
+apart, the upper one flipping only in the falling sweep and moved by the other's lag; the 125 °C sweep reads one
+index and gives no step. The sampler bench read 5.06° at tt, 27 °C for the pair that brackets zero detuning. The
+crossing moves 5.0° against zero detuning's locked phase from -40 to 125 °C (20.4 ps at 700 MHz), while against
+the sclk edge it moves 0.44° (1.8 ps): zero detuning's locked phase moves against the sclk edge by about as much
+as the crossing does, the other way.
 
 Failures met
 ------------
