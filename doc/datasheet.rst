@@ -124,24 +124,24 @@ and benches of this version, and the make target reruns it at the corner given.
      - ``make logic``
      - model
    * - whole IP
-     - reset to lock flag / to end of trim, worst of 1.0, 1.2 and 1.4 GHz (rows lock_time, at most 10 us, and trim_time, at most 40 us)
-     - 8.86 / 35.55 us (tt), 8.85 / 35.54 us (ss_hot), 8.54 / 35.23 us (ff_cold)
-     - ``make model-bench``, ``CORNER=...``
+     - reset to lock flag / to end of trim, worst of 1.0, 1.2 and 1.4 GHz, the trim path with the detector's filter and the comparator's measured offset (rows lock_time, at most 10 us, and trim_time, at most 40 us)
+     - 8.89 / 37.48 us (tt)
+     - ``make model-bench`` at c78eb90
      - model
    * - whole IP
      - tracking bandwidth, 1/(2 pi t63) for a 4-LSB step (row track_bandwidth, at most 200 kHz)
-     - 10.19 / 8.83 / 11.40 kHz (tt / ss_hot / ff_cold)
-     - ``make model-bench``, ``CORNER=...``
+     - 8.78 kHz (tt)
+     - ``make model-bench`` at c78eb90
      - model
    * - whole IP
-     - losses of lock and band changes / largest residual detuning over L, through -40 to 125 °C at 10 °C/ms upward at 1.0 GHz, 1.4 GHz and midway between band centres (rows drift_lock, 0, and drift_detune, at most 0.5)
-     - 0 / 0.411 (tt, midway at 1172 MHz), 0 / 0.359 (ss_hot, at 1.4 GHz), 0 / 0.208 (ff_cold, midway at 1210 MHz)
-     - ``make model-bench``, ``CORNER=...``
+     - losses of lock and band changes / largest residual detuning from zero detuning over L (half the width between the lock edges), through -40 to 125 °C at 10 °C/ms upward at 1.0 GHz, 1.4 GHz and the clock midway between band centres where the fitted residual is worst, and downward at that clock (rows drift_lock, 0, and drift_detune, at most 0.5)
+     - 0 / 0.183 (tt, midway at 1334 MHz, on the ramp down)
+     - ``make model-bench`` at c78eb90
      - model
    * - ring_core
-     - one-sided locking range fitted to the locked phase at 125 / -40 °C (row fit_lock_range at tt, at least 6.6 %); crossing drift over the ramp as the model takes it
-     - 5.83 / 7.29 %, 27.19 ps (tt, missed); 4.52 / 4.61 %, 14.62 ps (ss_hot); 6.88 / 8.69 %, 9.29 ps (ff_cold)
-     - ``make model-bench``, ``CORNER=...`` (block runs)
+     - half the width between the lock edges at 125 / -40 °C, fitted to the ring's slips past them (row fit_lock_range at tt, at least 6.6 %); the edges; the range that the locked phase's slope in the middle gives
+     - 9.75 / 15.06 % (tt); -8.94 and +10.56 / -12.88 and +17.25 %; 5.65 / 7.18 %
+     - ``make model-bench`` at c78eb90 (block runs)
      - schematic
    * - ring_core
      - locked phase against detuning with the forwarded clock held at one detuning, band 10, DAC 32: slope at 27 °C; detunings that hold lock at 125 °C
@@ -204,19 +204,19 @@ and benches of this version, and the make target reruns it at the corner given.
      - scratch deck of ring, rx, bias and phase loads (ring notes); no bench yet
      - schematic
    * - sampler
-     - step between the crossings of the pair that brackets zero detuning (row sampler_step, at most 6°)
-     - 4.59° / 2.87° / 3.71° (tt / ss_hot / ff_cold)
-     - ``make sampler``, 1.4 GHz
+     - step between the crossings of neighbouring phase indices near zero detuning, -40 °C sweeps (row sampler_step, at most 6°)
+     - 6.53° (tt)
+     - ``make model-bench`` at c78eb90, band nearest 700 MHz (a 1.4 GHz input)
      - schematic
    * - sampler
-     - wrong or unresolved kept reads one LSB or more from the crossings (row sampler_wrong, 0)
-     - 0 at each corner
-     - ``make sampler``, 1.4 GHz
+     - kept decisions wrong or unresolved one LSB or more from their sweep's flip (row sampler_wrong, 0)
+     - 0 (tt)
+     - ``make model-bench`` at c78eb90
      - schematic
    * - sampler
-     - crossing drift from -40 to 125 °C against zero detuning / against the sclk edge (rows sampler_drift and sampler_edge_drift, at most 10 ps)
-     - 2.46 / 6.85 ps (tt), not measured at ss_hot (no crossing within the clock steps at -40 °C), 10.20 / 21.97 ps (ff_cold)
-     - ``make sampler``, 1.4 GHz
+     - drift from -40 to 125 °C of the crossing that the model takes, against zero detuning's locked phase / against the sclk edge (rows sampler_drift and sampler_edge_drift, at most 10 ps)
+     - 20.36 / 1.78 ps (tt)
+     - ``make model-bench`` at c78eb90
      - schematic
    * - rx
      - inj_p duty, rise / fall, delay, sclk ahead of inj_p, loaded by the earlier ring core

@@ -558,3 +558,54 @@ blocks (met: vbn's wire load is counted once, in the bias block); the behavioura
 time said after the acquisition entry but was measured from time zero (met: the loop bench times the lock from the acquisition entry); with the injection held the hold
 capacitors still switch at the injection rate, so the zero-detuning count is checked at codes round zero
 detuning (pending as sampler_hold_pull: the hold capacitors pull the held ring by about 1.4 % at tt in the ring bench's stand-in).
+
+Review after the model and logic landed
+---------------------------------------
+
+The model's own cases of that review, with the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 50
+     - The fitted locking range was the slope of the locked phase in the middle, not the lock edges, while lock
+       held far wider, so one L misplaced the edges.
+     - high
+     - The model's locking curve takes two figures a band, the range that the middle's slope gives and the lock
+       edges with their centre; fit_lock_range is half the width between the edges, fitted to the ring's slips
+       past them in the model bench's sweeps.
+     - Row fit_lock_range: 9.75 % at tt (125 °C; 15.06 % at -40 °C), met (``make model-bench`` at c78eb90,
+       schematic block runs). The injection fault aimed at it is pending (fault_injection_gate).
+   * - 53
+     - The sampler's crossing drift had two measurements that disagreed, the sampler bench's and the model
+       bench's.
+     - high
+     - The sampler's rows read the model bench's sweeps, the crossing that the model takes against zero
+       detuning's locked phase and against the sclk edge; the sampler bench is a make target.
+     - Rows sampler_step, sampler_wrong, sampler_drift and sampler_edge_drift from the model bench: 6.53°, 0,
+       20.36 ps and 1.78 ps at tt (c78eb90). Pending: sampler_step and sampler_drift at tt, sampler_drift and
+       sampler_edge_drift at their third attempt.
+   * - 58
+     - The trim model had no filter, so the logic's waits were never tested.
+     - medium
+     - The trim path filters the detector's level with the measured time constant and adds the comparator's
+       measured offset before the swap's sign.
+     - Model trim_time 37.48 µs at tt with a 54.9 ns filter and a 0.000 mV threshold (within 0.26 mV), met
+       (``make model-bench`` at c78eb90, model).
+   * - 59
+     - drift_detune was the worst of three fixed clocks, not of the band, and the ramps ran upward only.
+     - low
+     - The midway clock is the one whose fitted residual through a ramp is worst, ramped both ways.
+     - 1334 MHz at tt, drift_lost 0 and drift_detune 0.183 over the four ramps, the largest on the way down
+       (``make model-bench`` at c78eb90, model). Met.
+   * - 62
+     - Residual detuning had two definitions, from zero detuning and from the centre of the lock edges.
+     - high
+     - Measured from zero detuning over L taken as half the width between the edges.
+     - drift_detune as above. Met.

@@ -1,6 +1,10 @@
 Sampler bench
 =============
 
+The sampler's rows are read from the model bench's locked sweeps (model notes), so the crossing's drift has one
+definition and one measurement; this bench is a make target of benches/design.toml and its figures below are
+kept as a record.
+
 The sampler bench (``benches/sampler.py``, ``make sampler``) runs the sampler on the ring's own nodes in the
 reduced deck of the loop bench: bias, rx injecting the ring at the row's forwarded clock, ring_core, the four
 phase_buf with the same phase loads, the sampler, and the first divider stages on sclk and ph0, with sclk from

@@ -39,10 +39,10 @@ at one corner. Every bench prints its CPU time.
 | whole IP | sampler's kept decision over the 128 phase indices at zero detuning: indices between its two changes (row sampler_sweep, 63 to 65) | 64 at each corner | `make loop` | schematic |
 | logic | failed checks / cases / clean calibration failure out of band / unknown output bits after reset (rows logic_bench, logic_cases, calibration_fails_cleanly, logic_reset) | 0 / 18 / 1 / 0 | `make logic` (Verilator and Icarus, nominal model of the ring) | model |
 | logic | reset to lock flag / to ready at 1.0 GHz, logic bench | 8.7 / 35.5 us | `make logic` | model |
-| whole IP | reset to lock flag / to end of trim, worst of 1.0, 1.2 and 1.4 GHz (rows lock_time, at most 10 us, and trim_time, at most 40 us) | 8.86 / 35.55 us (tt), 8.85 / 35.54 us (ss_hot), 8.54 / 35.23 us (ff_cold) | `make model-bench`, `CORNER=...` | model |
-| whole IP | tracking bandwidth, 1/(2 pi t63) for a 4-LSB step (row track_bandwidth, at most 200 kHz) | 10.19 / 8.83 / 11.40 kHz (tt / ss_hot / ff_cold) | `make model-bench`, `CORNER=...` | model |
-| whole IP | losses of lock and band changes / largest residual detuning over L, through -40 to 125 °C at 10 °C/ms upward at 1.0 GHz, 1.4 GHz and midway between band centres (rows drift_lock, 0, and drift_detune, at most 0.5) | 0 / 0.411 (tt, midway at 1172 MHz), 0 / 0.359 (ss_hot, at 1.4 GHz), 0 / 0.208 (ff_cold, midway at 1210 MHz) | `make model-bench`, `CORNER=...` | model |
-| ring_core | one-sided locking range fitted to the locked phase at 125 / -40 °C (row fit_lock_range at tt, at least 6.6 %); crossing drift over the ramp as the model takes it | 5.83 / 7.29 %, 27.19 ps (tt, missed); 4.52 / 4.61 %, 14.62 ps (ss_hot); 6.88 / 8.69 %, 9.29 ps (ff_cold) | `make model-bench`, `CORNER=...` (block runs) | schematic |
+| whole IP | reset to lock flag / to end of trim, worst of 1.0, 1.2 and 1.4 GHz (rows lock_time, at most 10 us, and trim_time, at most 40 us), the trim path with the detector's filter (54.9 ns at tt) and the comparator's measured offset | 8.89 / 37.48 us (tt) | `make model-bench` at c78eb90 | model |
+| whole IP | tracking bandwidth, 1/(2 pi t63) for a 4-LSB step (row track_bandwidth, at most 200 kHz) | 8.78 kHz (tt) | `make model-bench` at c78eb90 | model |
+| whole IP | losses of lock and band changes / largest residual detuning from zero detuning over L (half the width between the lock edges), through -40 to 125 °C at 10 °C/ms upward at 1.0 GHz, 1.4 GHz and the clock midway between band centres where the fitted residual is worst, and downward at that clock (rows drift_lock, 0, and drift_detune, at most 0.5) | 0 / 0.183 (tt, midway at 1334 MHz, on the ramp down) | `make model-bench` at c78eb90 | model |
+| ring_core | half the width between the lock edges at 125 / -40 °C, fitted to the ring's slips past them in the model bench's sweeps (row fit_lock_range at tt, at least 6.6 %); edges; range that the middle's slope gives | 9.75 / 15.06 % (tt, met); -8.94 and +10.56 / -12.88 and +17.25 %; 5.65 / 7.18 % | `make model-bench` at c78eb90 (block runs) | schematic |
 | ring_core | locked phase against detuning with the forwarded clock held at one detuning, band 10, DAC 32: slope at 27 °C; detunings that hold lock at 125 °C | 4.8° a percent (an Adler L of 6.0 %); -6 % to +10 % held, -8 % lost (tt) | scratch runs of the model bench's sampler deck (model notes), not in CI | schematic |
 | ring_core | slowest band 15 at DAC 32 over the corner's temperature, -40 and 125 °C (row endband_high, at least 700) | 911.1 / 795.2 / 1063.1 MHz (tt / ss_hot / ff_cold) | `make endbands` | schematic |
 | ring_core | fastest band 0 at DAC 32, as above (row endband_low, at most 500) | 369.6 / 296.1 / 469.2 MHz | `make endbands` | schematic |
@@ -55,9 +55,9 @@ at one corner. Every bench prints its CPU time.
 | ring_core | highest f0, band 15, DAC 63, over the corners and temperatures of the end-band runs | 1315.3 MHz (ff_cold, -40 °C) | `make endbands CORNER=ff_cold` | schematic |
 | ring_core | one-sided locking range at band 8, DAC 32, bisected, at 27 / 125 °C | 12.50 / 9.38 % (tt, centre -1.95 % at 27 °C) | `make ring`, before the DAC's dump devices | schematic |
 | ring_core | output phase moved within one cycle by a DAC step through kit buffers, 31 to 32 / other single steps | 3.6 / at most 1.2° (tt), 5.2 / 1.5° (ss_hot), 2.8 / 1.5° (ff_cold) | scratch deck of ring, rx, bias and phase loads (ring notes); no bench yet | schematic |
-| sampler | step between the crossings of the pair that brackets zero detuning (row sampler_step, at most 6°) | 4.59° / 2.87° / 3.71° (tt / ss_hot / ff_cold) | `make sampler`, 1.4 GHz | schematic |
-| sampler | wrong or unresolved kept reads one LSB or more from the crossings (row sampler_wrong, 0) | 0 at each corner | `make sampler`, 1.4 GHz | schematic |
-| sampler | crossing drift from -40 to 125 °C against zero detuning / against the sclk edge (rows sampler_drift and sampler_edge_drift, at most 10 ps) | 2.46 / 6.85 ps (tt), not measured at ss_hot (no crossing within the clock steps at -40 °C), 10.20 / 21.97 ps (ff_cold) | `make sampler`, 1.4 GHz | schematic |
+| sampler | step between the crossings of neighbouring phase indices near zero detuning, from the model bench's sweeps at -40 °C (row sampler_step, at most 6°) | 6.53° (tt, missed) | `make model-bench` at c78eb90 (block runs) | schematic |
+| sampler | kept decisions wrong or unresolved one LSB or more from their sweep's flip, every sweep at -40 and 125 °C (row sampler_wrong, 0) | 0 (tt) | `make model-bench` at c78eb90 (block runs) | schematic |
+| sampler | drift from -40 to 125 °C of the crossing that the model takes, against zero detuning's locked phase / against the sclk edge (rows sampler_drift and sampler_edge_drift, at most 10 ps) | 20.36 / 1.78 ps (tt) | `make model-bench` at c78eb90 (block runs) | schematic |
 | rx | inj_p duty, rise / fall, delay, sclk ahead of inj_p, loaded by the earlier ring core | 50.3 %, 95 / 61 ps, 269 ps, 7.5 ps | `make rx`, 1.4 GHz, tt | schematic |
 | bias | reference current at tt / ss_hot / ff_cold; change from -40 to 125 °C | 21.63 / 19.40 / 24.48 uA; +5.8 / +4.1 / +7.9 % | `make bias` | schematic |
 | phase_buf | delay rising / falling, duty at code 8; trim a code, rising and falling (1.5 um input pfet) | 349 / 372 ps, 51.6 %; 1.03 and 1.12 deg of 700 MHz | `make phase_buf`, 700 MHz, tt | schematic |
@@ -78,7 +78,7 @@ plots are of the whole CI run above.
 | Bench | tt | ss_hot | ff_cold | Core-minutes | Plan's budget |
 |---|---|---|---|---|---|
 | loop | 2396 s (open loop, closed loop on transistors beside the crossing runs) | 1149 s (open loop, model settling, 219 s of reference cycles) | 1442 s (311 s of reference cycles) | 83.1 | 50 |
-| sampler | 360 s | 327 s | 333 s | 17.0 | 15 |
+| sampler | not in CI since its rows are read from the model bench (`make sampler`) | | | | |
 | endbands | 109 s | 91 s | 89 s | 4.8 | 8 |
 | model | 791 s (507 s of block runs, 284 s of model runs) | 732 s (458 s, 274 s) | 926 s (631 s, 295 s) | 40.8 | 30 |
 | logic, and its rerun under the integrator fault | 31 s + 39 s | | | 1.2 | 2 |
@@ -112,9 +112,9 @@ On a fresh machine with the tools below, two commands do all the set-up:
 | `make loop` | builds the co-simulated logic and runs the loop bench at tt: open-loop runs in the closed loop's deck, up to three side by side, then the closed loop on transistors once the phase index is known, with the crossing code measured beside it (about 24 minutes of wall time and 32 of CPU); `CORNER=ss_hot` or `ff_cold` runs the same open-loop runs, then the settling run on the model fitted to them and ten logic clocks on transistors started in lock (about 17 minutes) |
 | `make test` | installs the Python packages, runs the tests of the measurement code, then the logic bench around its model of the ring in Verilator and Icarus, with the reset test |
 
-`make endbands` and `make sampler` run the benches behind the project's own rows, `make model-bench` the model
-bench, `make logic` the logic bench, and `make ring`, `make rx` and the other block names a block bench that
-feeds no row, through the design-time configuration benches/design.toml. Each runs at tt (`CORNER=ss_hot` for
+`make endbands` runs the bench behind the project's own end-band rows, `make model-bench` the model bench (which
+also gives the sampler's rows), `make logic` the logic bench, and `make ring`, `make sampler`, `make rx` and the
+other block names a block bench that feeds no row, through the design-time configuration benches/design.toml. Each runs at tt (`CORNER=ss_hot` for
 another corner). `make loop-open` stops the loop bench after its open-loop runs, `make loop-behavioural` closes
 the loop around behavioural stand-ins at 1.0 and 1.4 GHz in about a second, `make model` compiles the model's
 Verilog-A, and `make signoff` runs the whole sign-off. CI runs `.ci/run`, which installs its packages, builds
