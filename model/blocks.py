@@ -36,7 +36,7 @@ PHASE_EDGE = 200e-12
 HELD_CLOCK_SHARE = 0.8
 PROBE_CYCLES = 10
 SWEEP_LEAD_CYCLES = 8
-SWEEP_CYCLES = 20
+SWEEP_CYCLES = 24
 # The sweeps reach 1.15 of the first range either side, wider than the 0.85 that the Adler fit of the middle
 # takes, so that indices up to about six from the crossing at zero detuning flip within them: at tt an index four
 # from it crossed only at the sweeps' end with a reach of 0.85, and the coarse change lies anywhere in 8 indices.
@@ -47,7 +47,7 @@ MIDDLE_REACH = 0.85
 # slipped only once past each with the sweeps reaching 3 in 20 output cycles, so they reach 3.5, at EDGE_CYCLES for
 # the way from the middle's end to the edges' reach.
 EDGE_REACH = 3.5
-EDGE_CYCLES = 12
+EDGE_CYCLES = 16
 # a locked ring's lead moves a few degrees an output cycle in a sweep; a slip moves it tens
 SLIP_STEP_DEG = 12.0
 # The locked sweep at tt and -40 C stopped with the time step too small 211 to 212 ns in, at a clock edge with no
