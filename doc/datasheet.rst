@@ -125,22 +125,22 @@ and benches of this version, and the make target reruns it at the corner given.
      - model
    * - whole IP
      - reset to lock flag / to end of trim, worst of 1.0, 1.2 and 1.4 GHz, the trim path with the detector's filter and the comparator's measured offset (rows lock_time, at most 10 us, and trim_time, at most 40 us)
-     - 8.89 / 37.48 us (tt)
+     - 8.89 / 37.48 us (tt), 8.42 / 37.01 us (ff_cold)
      - ``make model-bench`` at c78eb90
      - model
    * - whole IP
      - tracking bandwidth, 1/(2 pi t63) for a 4-LSB step (row track_bandwidth, at most 200 kHz)
-     - 8.78 kHz (tt)
+     - 8.78 kHz (tt), 10.17 kHz (ff_cold)
      - ``make model-bench`` at c78eb90
      - model
    * - whole IP
      - losses of lock and band changes / largest residual detuning from zero detuning over L (half the width between the lock edges), through -40 to 125 °C at 10 °C/ms upward at 1.0 GHz, 1.4 GHz and the clock midway between band centres where the fitted residual is worst, and downward at that clock (rows drift_lock, 0, and drift_detune, at most 0.5)
-     - 0 / 0.183 (tt, midway at 1334 MHz, on the ramp down)
+     - 0 / 0.183 (tt, midway at 1334 MHz, on the ramp down), 0 / 0.166 (ff_cold, at 1.4 GHz; midway at 1013 MHz)
      - ``make model-bench`` at c78eb90
      - model
    * - ring_core
      - half the width between the lock edges at 125 / -40 °C, fitted to the ring's slips past them (row fit_lock_range at tt, at least 6.6 %); the edges; the range that the locked phase's slope in the middle gives
-     - 9.75 / 15.06 % (tt); -8.94 and +10.56 / -12.88 and +17.25 %; 5.65 / 7.18 %
+     - 9.75 / 15.06 % (tt, met); -8.94 and +10.56 / -12.88 and +17.25 %; 5.65 / 7.18 %; ff_cold 9.97 / 15.96 %
      - ``make model-bench`` at c78eb90 (block runs)
      - schematic
    * - ring_core
@@ -205,17 +205,17 @@ and benches of this version, and the make target reruns it at the corner given.
      - schematic
    * - sampler
      - step between the crossings of neighbouring phase indices near zero detuning, -40 °C sweeps (row sampler_step, at most 6°)
-     - 6.53° (tt)
+     - 6.53° (tt), 2.72° (ff_cold)
      - ``make model-bench`` at c78eb90, band nearest 700 MHz (a 1.4 GHz input)
      - schematic
    * - sampler
      - kept decisions wrong or unresolved one LSB or more from their sweep's flip (row sampler_wrong, 0)
-     - 0 (tt)
+     - 0 (tt, ff_cold)
      - ``make model-bench`` at c78eb90
      - schematic
    * - sampler
      - drift from -40 to 125 °C of the crossing that the model takes, against zero detuning's locked phase / against the sclk edge (rows sampler_drift and sampler_edge_drift, at most 10 ps)
-     - 20.36 / 1.78 ps (tt)
+     - 20.36 / 1.78 ps (tt), 10.47 / 26.08 ps (ff_cold)
      - ``make model-bench`` at c78eb90
      - schematic
    * - rx

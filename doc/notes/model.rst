@@ -190,57 +190,82 @@ Every figure below the block runs' is a model figure, from model runs of the ben
 Results
 -------
 
-The figures below come from ``model/bench.py`` at commit c78eb90, run by ``signoff sim`` at tt with one job, on
-the present netlists (the schematic ring core before the changes of the ring and layout branches). The block-run
-figures are schematic, the rest model.
+The figures below come from ``model/bench.py`` at commit c78eb90, run by ``signoff sim`` at tt and ff_cold with
+one job, on the present netlists (the schematic ring core before the changes of the ring and layout branches).
+The block-run figures are schematic, the rest model. ss_hot was not run on this version.
 
-.. list-table:: Model bench at tt
+.. list-table:: Locking curve and crossing, band nearest 700 MHz at DAC 32 (band 10 at tt, 7 at ff_cold)
    :header-rows: 1
 
    * - Figure
-     - -40 °C
-     - 125 °C
-   * - lock edges, band 10, DAC 32 (lower / upper)
+     - tt, -40 °C
+     - tt, 125 °C
+     - ff_cold, -40 °C
+     - ff_cold, 125 °C
+   * - lock edges (lower / upper)
      - -12.88 / +17.25 %
      - -8.94 / +10.56 %
-   * - half the width between them (fit_lock_range_pct is the lesser)
+     - -14.52 / +17.40 %
+     - -9.26 / +10.67 %
+   * - half the width between them
      - 15.06 %
      - 9.75 %
+     - 15.96 %
+     - 9.97 %
    * - range that the middle's slope gives (Lm)
      - 7.18 %
      - 5.65 %
+     - 8.54 %
+     - 6.37 %
    * - passes past the edges, rms mismatch of the model ring's
-     - 4, 0.19 output cycles
-     - 8, 0.09 output cycles
+     - 4, 0.19 cycles
+     - 8, 0.09 cycles
+     - 9, 0.22 cycles
+     - 14, 0.28 cycles
    * - crossing against zero detuning's locked phase / after the falling sclk edge
      - +0.18° / -72.75°
      - +5.19° / -73.19°
+     - -2.08° / -75.72°
+     - -4.71° / -69.16°
 
-.. list-table::
+.. list-table:: Rows and other figures
    :header-rows: 1
 
    * - Figure
      - tt
-   * - fit_lock_range_pct (row fit_lock_range, at least 6.6 %)
+     - ff_cold
+   * - fit_lock_range_pct (row fit_lock_range at tt, at least 6.6 %)
      - 9.75
-   * - sampler_step_deg (row sampler_step, at most 6°), from the -40 °C sweeps
-     - 6.53
+     - 9.97
+   * - sampler_step_deg (row sampler_step, at most 6°)
+     - 6.53 (indices 26 and 28)
+     - 2.72 (26 to 32)
    * - sampler_wrong_decisions (row sampler_wrong, 0)
+     - 0
      - 0
    * - sampler_drift_ps / sampler_edge_drift_ps (rows sampler_drift and sampler_edge_drift, at most 10 ps)
      - 20.36 / 1.78
-   * - detector filter time constant, comparator threshold (offset)
-     - 54.92 ns, 0.000 mV (0.000°), within the staircase's 0.26 mV
+     - 10.47 / 26.08
+   * - detector filter time constant; comparator threshold (offset)
+     - 54.92 ns; 0.000 mV (0.000°)
+     - 40.97 ns; -0.516 mV (+0.049°)
    * - lock_time_us / trim_time_us (1.0 GHz, the worst)
      - 8.89 / 37.48
+     - 8.42 / 37.01
    * - track_bw_khz
      - 8.78
-   * - midway clock, its fitted ratio
-     - @MIDWAY@
+     - 10.17
+   * - midway clock
+     - 1334 MHz (bands 9 and 10)
+     - 1013 MHz (bands 1 and 2)
    * - drift_lost
-     - @LOST@
-   * - drift_detune_ratio (1.0 GHz up, midway up, 1.4 GHz up, midway down)
-     - @RATIO@
+     - 0
+     - 0
+   * - drift_detune_ratio, 1.0 GHz up / midway up / 1.4 GHz up / midway down
+     - 0.114 / 0.137 / 0.139 / 0.183
+     - 0.094 / 0.072 / 0.166 / 0.072
+
+The comparator's threshold is read on a staircase of 0.52 mV steps, so 0.000 mV at tt means within 0.26 mV.
 
 The lock edges lie much further out than the middle's slope says, most of all at -40 °C, where the locked phase
 flattens past the middle. At 125 °C the scratch runs that held the forwarded clock at one detuning for 200 ns
@@ -253,6 +278,66 @@ index and gives no step. The sampler bench read 5.06° at tt, 27 °C for the pai
 crossing moves 5.0° against zero detuning's locked phase from -40 to 125 °C (20.4 ps at 700 MHz), while against
 the sclk edge it moves 0.44° (1.8 ps): zero detuning's locked phase moves against the sclk edge by about as much
 as the crossing does, the other way.
+
+Run time
+~~~~~~~~
+
+The bench prints the CPU of each part as it ends (cpu_<part>_s) and its total (cpu_s), also when it stops. A
+ramp costs one analog time point at every edge of clk and ck_ref8, so a ramp costs about 80 s at tt at low load
+whatever the analog model does. The runs below shared the machine with other benches (load 4 to 8 on its 8
+cores), which raised the CPU of the same deck by up to 1.9 times: the bench of 4714750 read 786 s at tt at low load and 1367 s in a run beside those below, and its coarse run 90 s and 159 s.
+
+.. list-table:: CPU in s, one job
+   :header-rows: 1
+
+   * - Part
+     - 4714750 at tt, same load
+     - c78eb90 at tt
+     - c78eb90 at ff_cold
+   * - free runs at the corner's temperature (24 codes)
+     - 119
+     - 108
+     - 127
+   * - detector, its filter and the comparator
+     - 52
+     - 62
+     - 108
+   * - free runs at the other temperature ends
+     - 44
+     - 49
+     - 25
+   * - coarse run
+     - 159
+     - 161
+     - 230
+   * - fine run (4714750) and sweeps at -40 °C
+     - 154 + 211
+     - 438
+     - 363
+   * - sweeps at 125 °C
+     - 209
+     - 264
+     - 157
+   * - block runs
+     - 949
+     - 1085
+     - 1013
+   * - starts, tracking step, ramps (three before, four now)
+     - 418
+     - 515
+     - 362
+   * - total
+     - 1367
+     - 1600
+     - 1375
+
+Beside the older bench at the same load, the bench at c78eb90 took 1.17 times its CPU at tt. Taken against the
+older bench's 791 s at tt in the whole CI run of 9d57bc8, that is about 925 s at tt, and with ff_cold's 926 s
+then, about 1080 s there: some 48 core-minutes over the three corners against the plan's 45, with the fine run
+gone, the cold sweeps at four indices, the hot sweep at one, the edges' sweep and the fourth ramp. Sweeps of 20
+output cycles with 12 to the edges' reach cut the block runs at tt to 697 s at a lower load (run of adda1c9),
+but read one wrong decision in a sweep at tt and only one slip past each edge at -40 °C, so the bench keeps 24
+and 16. The pending item model_budget holds the figures.
 
 Failures met
 ------------

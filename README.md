@@ -39,10 +39,10 @@ at one corner. Every bench prints its CPU time.
 | whole IP | sampler's kept decision over the 128 phase indices at zero detuning: indices between its two changes (row sampler_sweep, 63 to 65) | 64 at each corner | `make loop` | schematic |
 | logic | failed checks / cases / clean calibration failure out of band / unknown output bits after reset (rows logic_bench, logic_cases, calibration_fails_cleanly, logic_reset) | 0 / 18 / 1 / 0 | `make logic` (Verilator and Icarus, nominal model of the ring) | model |
 | logic | reset to lock flag / to ready at 1.0 GHz, logic bench | 8.7 / 35.5 us | `make logic` | model |
-| whole IP | reset to lock flag / to end of trim, worst of 1.0, 1.2 and 1.4 GHz (rows lock_time, at most 10 us, and trim_time, at most 40 us), the trim path with the detector's filter (54.9 ns at tt) and the comparator's measured offset | 8.89 / 37.48 us (tt) | `make model-bench` at c78eb90 | model |
-| whole IP | tracking bandwidth, 1/(2 pi t63) for a 4-LSB step (row track_bandwidth, at most 200 kHz) | 8.78 kHz (tt) | `make model-bench` at c78eb90 | model |
-| whole IP | losses of lock and band changes / largest residual detuning from zero detuning over L (half the width between the lock edges), through -40 to 125 °C at 10 °C/ms upward at 1.0 GHz, 1.4 GHz and the clock midway between band centres where the fitted residual is worst, and downward at that clock (rows drift_lock, 0, and drift_detune, at most 0.5) | 0 / 0.183 (tt, midway at 1334 MHz, on the ramp down) | `make model-bench` at c78eb90 | model |
-| ring_core | half the width between the lock edges at 125 / -40 °C, fitted to the ring's slips past them in the model bench's sweeps (row fit_lock_range at tt, at least 6.6 %); edges; range that the middle's slope gives | 9.75 / 15.06 % (tt, met); -8.94 and +10.56 / -12.88 and +17.25 %; 5.65 / 7.18 % | `make model-bench` at c78eb90 (block runs) | schematic |
+| whole IP | reset to lock flag / to end of trim, worst of 1.0, 1.2 and 1.4 GHz (rows lock_time, at most 10 us, and trim_time, at most 40 us), the trim path with the detector's filter (54.9 ns at tt) and the comparator's measured offset | 8.89 / 37.48 us (tt), 8.42 / 37.01 us (ff_cold) | `make model-bench` at c78eb90 | model |
+| whole IP | tracking bandwidth, 1/(2 pi t63) for a 4-LSB step (row track_bandwidth, at most 200 kHz) | 8.78 kHz (tt), 10.17 kHz (ff_cold) | `make model-bench` at c78eb90 | model |
+| whole IP | losses of lock and band changes / largest residual detuning from zero detuning over L (half the width between the lock edges), through -40 to 125 °C at 10 °C/ms upward at 1.0 GHz, 1.4 GHz and the clock midway between band centres where the fitted residual is worst, and downward at that clock (rows drift_lock, 0, and drift_detune, at most 0.5) | 0 / 0.183 (tt, midway at 1334 MHz, on the ramp down), 0 / 0.166 (ff_cold, at 1.4 GHz; midway at 1013 MHz) | `make model-bench` at c78eb90 | model |
+| ring_core | half the width between the lock edges at 125 / -40 °C, fitted to the ring's slips past them in the model bench's sweeps (row fit_lock_range at tt, at least 6.6 %); edges; range that the middle's slope gives | 9.75 / 15.06 % (tt, met); -8.94 and +10.56 / -12.88 and +17.25 %; 5.65 / 7.18 %; ff_cold 9.97 / 15.96 % | `make model-bench` at c78eb90 (block runs) | schematic |
 | ring_core | locked phase against detuning with the forwarded clock held at one detuning, band 10, DAC 32: slope at 27 °C; detunings that hold lock at 125 °C | 4.8° a percent (an Adler L of 6.0 %); -6 % to +10 % held, -8 % lost (tt) | scratch runs of the model bench's sampler deck (model notes), not in CI | schematic |
 | ring_core | slowest band 15 at DAC 32 over the corner's temperature, -40 and 125 °C (row endband_high, at least 700) | 911.1 / 795.2 / 1063.1 MHz (tt / ss_hot / ff_cold) | `make endbands` | schematic |
 | ring_core | fastest band 0 at DAC 32, as above (row endband_low, at most 500) | 369.6 / 296.1 / 469.2 MHz | `make endbands` | schematic |
@@ -55,9 +55,9 @@ at one corner. Every bench prints its CPU time.
 | ring_core | highest f0, band 15, DAC 63, over the corners and temperatures of the end-band runs | 1315.3 MHz (ff_cold, -40 °C) | `make endbands CORNER=ff_cold` | schematic |
 | ring_core | one-sided locking range at band 8, DAC 32, bisected, at 27 / 125 °C | 12.50 / 9.38 % (tt, centre -1.95 % at 27 °C) | `make ring`, before the DAC's dump devices | schematic |
 | ring_core | output phase moved within one cycle by a DAC step through kit buffers, 31 to 32 / other single steps | 3.6 / at most 1.2° (tt), 5.2 / 1.5° (ss_hot), 2.8 / 1.5° (ff_cold) | scratch deck of ring, rx, bias and phase loads (ring notes); no bench yet | schematic |
-| sampler | step between the crossings of neighbouring phase indices near zero detuning, from the model bench's sweeps at -40 °C (row sampler_step, at most 6°) | 6.53° (tt, missed) | `make model-bench` at c78eb90 (block runs) | schematic |
-| sampler | kept decisions wrong or unresolved one LSB or more from their sweep's flip, every sweep at -40 and 125 °C (row sampler_wrong, 0) | 0 (tt) | `make model-bench` at c78eb90 (block runs) | schematic |
-| sampler | drift from -40 to 125 °C of the crossing that the model takes, against zero detuning's locked phase / against the sclk edge (rows sampler_drift and sampler_edge_drift, at most 10 ps) | 20.36 / 1.78 ps (tt) | `make model-bench` at c78eb90 (block runs) | schematic |
+| sampler | step between the crossings of neighbouring phase indices near zero detuning, from the model bench's sweeps at -40 °C (row sampler_step, at most 6°) | 6.53° (tt, missed), 2.72° (ff_cold) | `make model-bench` at c78eb90 (block runs) | schematic |
+| sampler | kept decisions wrong or unresolved one LSB or more from their sweep's flip, every sweep at -40 and 125 °C (row sampler_wrong, 0) | 0 (tt, ff_cold) | `make model-bench` at c78eb90 (block runs) | schematic |
+| sampler | drift from -40 to 125 °C of the crossing that the model takes, against zero detuning's locked phase / against the sclk edge (rows sampler_drift and sampler_edge_drift, at most 10 ps) | 20.36 / 1.78 ps (tt), 10.47 / 26.08 ps (ff_cold) | `make model-bench` at c78eb90 (block runs) | schematic |
 | rx | inj_p duty, rise / fall, delay, sclk ahead of inj_p, loaded by the earlier ring core | 50.3 %, 95 / 61 ps, 269 ps, 7.5 ps | `make rx`, 1.4 GHz, tt | schematic |
 | bias | reference current at tt / ss_hot / ff_cold; change from -40 to 125 °C | 21.63 / 19.40 / 24.48 uA; +5.8 / +4.1 / +7.9 % | `make bias` | schematic |
 | phase_buf | delay rising / falling, duty at code 8; trim a code, rising and falling (1.5 um input pfet) | 349 / 372 ps, 51.6 %; 1.03 and 1.12 deg of 700 MHz | `make phase_buf`, 700 MHz, tt | schematic |
@@ -80,7 +80,7 @@ plots are of the whole CI run above.
 | loop | 2396 s (open loop, closed loop on transistors beside the crossing runs) | 1149 s (open loop, model settling, 219 s of reference cycles) | 1442 s (311 s of reference cycles) | 83.1 | 50 |
 | sampler | not in CI since its rows are read from the model bench (`make sampler`) | | | | |
 | endbands | 109 s | 91 s | 89 s | 4.8 | 8 |
-| model | 791 s (507 s of block runs, 284 s of model runs) | 732 s (458 s, 274 s) | 926 s (631 s, 295 s) | 40.8 | 30 |
+| model | 791 s (507 s of block runs, 284 s of model runs); at c78eb90, on a shared machine beside the older bench's 1367 s, 1600 s (1085 s, 515 s), about 925 s at this run's load | 732 s (458 s, 274 s) | 926 s (631 s, 295 s); at c78eb90, shared machine, 1375 s (1013 s, 362 s) | 40.8; about 48 at c78eb90 | 45 |
 | logic, and its rerun under the integrator fault | 31 s + 39 s | | | 1.2 | 2 |
 
 The whole run of `.ci/run` on a fresh clone of commit 9d57bc8 (CI=true, an empty HOME) took 32 minutes 52 s on
