@@ -580,8 +580,8 @@ The model's own cases of that review, with the run that covers each.
      - The model's locking curve takes two figures a band, the range that the middle's slope gives and the lock
        edges with their centre; fit_lock_range is half the width between the edges, fitted to the ring's slips
        past them in the model bench's sweeps.
-     - Row fit_lock_range: 9.75 % at tt (125 °C; 15.06 % at -40 °C), met (``make model-bench`` at c78eb90,
-       schematic block runs). The injection fault aimed at it is pending (fault_injection_gate).
+     - Row fit_lock_range: 9.75 % at tt (125 °C; 15.06 % at -40 °C), met; 9.97 % at ff_cold (``make
+       model-bench`` at c78eb90, schematic block runs). The injection fault aimed at it is pending (fault_injection_gate).
    * - 53
      - The sampler's crossing drift had two measurements that disagreed, the sampler bench's and the model
        bench's.
@@ -589,21 +589,22 @@ The model's own cases of that review, with the run that covers each.
      - The sampler's rows read the model bench's sweeps, the crossing that the model takes against zero
        detuning's locked phase and against the sclk edge; the sampler bench is a make target.
      - Rows sampler_step, sampler_wrong, sampler_drift and sampler_edge_drift from the model bench: 6.53°, 0,
-       20.36 ps and 1.78 ps at tt (c78eb90). Pending: sampler_step and sampler_drift at tt, sampler_drift and
-       sampler_edge_drift at their third attempt.
+       20.36 ps and 1.78 ps at tt, 2.72°, 0, 10.47 ps and 26.08 ps at ff_cold (c78eb90, schematic block runs).
+       Pending: sampler_step (tt), sampler_drift (tt, ff_cold) and sampler_edge_drift (ff_cold), the drift rows
+       at their second attempt.
    * - 58
      - The trim model had no filter, so the logic's waits were never tested.
      - medium
      - The trim path filters the detector's level with the measured time constant and adds the comparator's
        measured offset before the swap's sign.
-     - Model trim_time 37.48 µs at tt with a 54.9 ns filter and a 0.000 mV threshold (within 0.26 mV), met
-       (``make model-bench`` at c78eb90, model).
+     - Model trim_time 37.48 µs at tt with a 54.9 ns filter and a threshold within 0.26 mV of zero, 37.01 µs at
+       ff_cold with 41.0 ns and -0.52 mV, met (``make model-bench`` at c78eb90, model).
    * - 59
      - drift_detune was the worst of three fixed clocks, not of the band, and the ramps ran upward only.
      - low
      - The midway clock is the one whose fitted residual through a ramp is worst, ramped both ways.
-     - 1334 MHz at tt, drift_lost 0 and drift_detune 0.183 over the four ramps, the largest on the way down
-       (``make model-bench`` at c78eb90, model). Met.
+     - 1334 MHz at tt and 1013 MHz at ff_cold; drift_lost 0 and drift_detune 0.183 (tt, on the way down) and
+       0.166 (ff_cold) over the four ramps (``make model-bench`` at c78eb90, model). Met.
    * - 62
      - Residual detuning had two definitions, from zero detuning and from the centre of the lock edges.
      - high

@@ -100,19 +100,20 @@ $SIGNOFF_NETLIST, with the corner's temperature changed to -40 and 125 °C where
      - bands 0, 8 and 15 at DAC 32 and band 8 at DAC 0 and 63, at -40 and 125 °C
    * - Lm and its slope
      - reduced deck locked at the band nearest 700 MHz, DAC 32, after 50 ns with injection held, the
-       forwarded clock swept from -0.85 to +0.85 of a first range and back over 24 output cycles each way, once
+       forwarded clock swept from -1.15 to +1.15 of a first range and back over 24 output cycles each way, once
        for each phase index, at -40 and at 125 °C (the first range from two detuning steps at the corner's
        temperature); the ring's lead against detuning, the up and down sweeps averaged so the sweep's lag
-       cancels, fitted to sin 2(θ - θ0) = (Δ - c) / Lm
+       cancels, fitted to sin 2(θ - θ0) = (Δ - c) / Lm over the middle 0.85 of a first range either side
    * - L, c and their slopes
-     - the same runs: the last index's rising sweep goes on to +3 first ranges and back, its falling sweep on to
-       -3, each way in 20 output cycles, so the ring slips past both edges. Each whole slip, from one pass of
-       the phase through the point where the model's pull is least steep to the next (θ = -45° going up, +45°
-       going down, less θ0), is timed; the model's phase equation, integrated over the clock's own detuning
-       from the slip's start, gives the same slip's duration for a pair of edges, and the edges are the pair
-       whose durations match the measured ones best (least squares of the relative error, on a grid refined
-       three times within the detunings that held lock and those that the sweep reached). Two whole slips are
-       needed past each edge. L is half the width between the edges and c their centre
+     - the same runs: after the last index's sweeps the clock goes up to +3.5 first ranges and down to -3.5,
+       16 output cycles for each 2.35 first ranges, so the ring slips past both edges and relocks. Each pass of
+       the phase through the point where the model's pull changes fastest (θ = -45° plus whole half turns going
+       up, +45° less them going down, θ taken as the lead less θ0, with 30° of hysteresis) is timed. The model's
+       phase equation, integrated over the clock's own detuning from its static phase at the start of that part,
+       gives the same passes for a pair of edges, and the edges are the pair whose passes match the measured
+       ones best in count and time (each missing or extra pass counts as ten output cycles), on a grid refined
+       three times between the detunings that held lock in the middle and those that the clock reached. At
+       least one pass is needed past each edge. L is half the width between the edges and c their centre
    * - α0, p0, s, τ
      - the same sweeps: at -40 °C four indices two apart about the coarse change, at 125 °C the index that
        crossed nearest zero detuning at -40 °C. The kept decision of an index flips
@@ -396,16 +397,17 @@ reads, naming the index, the sweep and its reads.
 With the sampler reworked for ss_hot, the crossing moved by several indices between 125 and -40 °C there:
 at -40 °C index 18, picked at 125 °C, read 1 through both of its sweeps, and only index 22 crossed. A bench
 that swept two indices at -40 °C and one at 125 °C, to save 35 s of CPU, lost the step of an index at that
-corner, so both temperature ends take two indices again and the step comes from whichever end crosses both.
+corner, so both temperature ends took two indices again and the step came from whichever end crossed both.
 
 On the redesigned ring core the sweeps at tt and ss_hot saw no index flip in both of their sweeps. The coarse
 run places the change of the kept decision only within eight indices, and the pair was picked from the
 middle of them. At tt, -40 °C index 27 flipped only at the end of the rising sweep and index 31 never, since
-the crossing lay some five indices below the pick. A fine run now steps the indices one at a time over six
+the crossing lay some five indices below the pick. A fine run then stepped the indices one at a time over six
 either side of the coarse change, up and back, at the coarse run's clock. Stepped up alone from 24 at tt,
 every index read 0, although the coarse run had read 1 at 24 coming from 16 at the same lead of the ring: the
-kept decision keeps some memory of the indices before. The change is therefore read going up and coming
-down, and the pair is centred midway between the two.
+kept decision keeps some memory of the indices before. The change was therefore read going up and coming
+down, and the pair centred midway between the two, until four indices in the cold sweeps took the fine run's
+place (below).
 
 At ff_cold the coarse run stopped with a timestep too small on a phase code line at the clock edge after a
 code step. Each code line carries a 50 fF MIM capacitor inside the sampler, and the ideal sources stepped it
@@ -423,7 +425,7 @@ makes the step. A tighter reltol, a 1 GΩ shunt on every node and ten times the 
 too (ten times the gmin ran a shortened copy of the deck through, but the bench's own run stopped at 212.3 ns).
 Gear's method and a trtol of 1 both run the whole sweep; Gear reads the free ring's frequency 0.04 % low
 against the trapezoidal runs that give the free-running table, a trtol of 1 agrees with them within 1e-5 for a
-fifth more CPU. Every sampler run of the model bench (coarse, fine and the sweeps) now uses a trtol of 1.
+fifth more CPU. Every sampler run of the model bench (the coarse run and the sweeps) now uses a trtol of 1.
 
 At ss_hot, -40 °C the crossing moved some three indices from the pair picked at 125 °C: index 25 flipped in
 both sweeps at a lead 9° above the lock's centre, while index 21 read 1 through the whole rising sweep and
