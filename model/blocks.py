@@ -481,15 +481,6 @@ def static_phase(detuning, lead, sweeps_up, grid=25):
     return points, (curves[0] + curves[1]) / 2
 
 
-def crossing_angle(flip, lock, centre):
-    """The sampler's crossing in radians of theta (the ring's lead from zero detuning) from the detuning at
-    which its decision flips."""
-    ratio = (flip - centre) / lock
-    if abs(ratio) >= 1:
-        raise MeasureError(f"the flip at detuning {flip:.4f} lies outside the locking range")
-    return math.asin(ratio) / 2
-
-
 def cycles_to_time(fin, cycles):
     return cycles * 2.0 / fin
 

@@ -35,16 +35,6 @@ def at_temperature(cold, hot, temp, low=-40.0, high=125.0):
     return cold + (hot - cold) * (temp - low) / (high - low)
 
 
-def index_step(flip_low, flip_high, indices_apart):
-    """Crossing step a phase index in radians of theta, signed: positive when a higher index crosses later."""
-    if indices_apart == 0:
-        raise FitError("two different indices are needed")
-    step = (flip_high - flip_low) / indices_apart
-    if step == 0:
-        raise FitError("the two indices cross at the same phase")
-    return step
-
-
 def good_index(index, follows):
     """The index whose decision reads 1 for a faster ring at the crossing measured: the index itself when its
     decision followed the ring, else the index half a turn away."""

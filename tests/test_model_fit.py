@@ -51,9 +51,7 @@ def test_at_temperature_interpolates():
     assert fit.at_temperature(1.0, 2.0, 27.0) == pytest.approx(1.0 + 67 / 165)
 
 
-def test_index_step_and_good_index():
-    assert fit.index_step(0.1, 0.3, 4) == pytest.approx(0.05)
-    assert fit.index_step(0.3, 0.1, 4) == pytest.approx(-0.05)
+def test_good_index():
     assert fit.good_index(30, True) == 30
     assert fit.good_index(30, False) == 94
     assert fit.good_index(100, False) == 36
@@ -111,15 +109,6 @@ def test_static_phase_cancels_the_lag():
 def test_static_phase_needs_both_directions():
     with pytest.raises(MeasureError):
         blocks.static_phase([0.0, 0.01, 0.02], [0.0, 1.0, 2.0], [True, True, True])
-
-
-def test_crossing_angle():
-    assert blocks.crossing_angle(0.0, 0.06, 0.0) == 0.0
-    assert blocks.crossing_angle(0.03, 0.06, 0.0) == pytest.approx(math.asin(0.5) / 2)
-    assert blocks.crossing_angle(0.03, 0.06, 0.03) == 0.0
-    assert blocks.crossing_angle(-0.03, 0.06, 0.0) == pytest.approx(-math.asin(0.5) / 2)
-    with pytest.raises(MeasureError):
-        blocks.crossing_angle(0.07, 0.06, 0.0)
 
 
 def test_best_split_finds_a_noisy_change():
