@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import spicedeck  # noqa: E402
-from waveform import MeasureError, crossings, differential_edges, output_phase, read_raw  # noqa: E402
+from waveform import MeasureError, crossings, differential_edges, output_phase  # noqa: E402
 
 NODES = ("o1p", "o2p", "o1n", "o2n")
 # The ring settles from its kick, 3 % fast at first, with a time constant of 4 to 6 ns, and f0 is taken from a
