@@ -465,7 +465,8 @@ def model_f0(ring, band, code, temp):
     t = temp - ring["tref"]
     x = code - 32
     return (ring[f"f0_b{band}"] * (1 + band_share(ring, "kt", band) * t)
-            * (1 + band_share(ring, "g1", band) * (1 + ring["gain_slope"] * t) * x + band_share(ring, "g2", band) * x * x))
+            * (1 + band_share(ring, "g1", band) * (1 + ring["gain_slope"] * t) * x
+               + band_share(ring, "g2", band) * x * x))
 
 
 def fitted_ratio(ring, fin, band, start, steps=MIDWAY_STEPS):

@@ -40,8 +40,8 @@ def ring_parameters(fin, band, zero, gain_mhz, width, crossing, index, temp):
         ring[f"g2_{name}"] = 0.0
         ring[f"kt_{name}"] = 0.0
     ring |= {"gain_slope": 0.0, "tref": temp, "lock": lock, "lock_slope": 0.0, "centre": 0.0, "centre_slope": 0.0,
-             "middle": lock, "middle_slope": 0.0, "crossing": math.asin(ratio) / 2, "cross_index": index, "cross_sign": 1, "phase_step": PHASE_STEP,
-             "cross_drift": 0.0}
+             "middle": lock, "middle_slope": 0.0, "crossing": math.asin(ratio) / 2, "cross_index": index,
+             "cross_sign": 1, "phase_step": PHASE_STEP, "cross_drift": 0.0}
     return ring
 
 

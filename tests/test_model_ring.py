@@ -16,8 +16,8 @@ F0 = {band: 400e6 * 1.07 ** band for band in range(16)}
 BASE = ({f"f0_b{band}": value for band, value in F0.items()}
         | {"g1_low": 4e-3, "g1_mid": 4e-3, "g1_high": 4e-3, "g2_low": 0, "g2_mid": 0, "g2_high": 0, "gain_slope": 0,
            "kt_low": 0, "kt_mid": 0, "kt_high": 0, "tref": 27, "lock": 0.08, "lock_slope": 0, "centre": 0,
-           "centre_slope": 0, "middle": 0.08, "middle_slope": 0, "crossing": 0.1, "cross_index": 20, "cross_sign": 1, "phase_step": 0.05,
-           "cross_drift": 0})
+           "centre_slope": 0, "middle": 0.08, "middle_slope": 0, "crossing": 0.1, "cross_index": 20, "cross_sign": 1,
+           "phase_step": 0.05, "cross_drift": 0})
 
 
 @pytest.fixture(scope="module")
@@ -196,8 +196,8 @@ def test_detector_filter_follows_a_selection_step(library, tmp_path):
     lines += [level("sel2", 0), "vsel1 sel1 0 pwl(0 0 10n 0 10.01n 1)", level("sel0", 0), level("swap", 0)]
     lines.append("ntrim " + " ".join(order) + " level trim")
     lines.append(deck.trim_card(TRIM | {"comparator_offset": 0.0, "filter_tau": 50e-9}).rstrip())
-    lines += [".control", f"pre_osdi {library['beiquad_trim']}", "tran 0.5n 200n", "meas tran early find v(level) at=60n",
-              "meas tran late find v(level) at=200n", ".endc", ".end", ""]
+    lines += [".control", f"pre_osdi {library['beiquad_trim']}", "tran 0.5n 200n",
+              "meas tran early find v(level) at=60n", "meas tran late find v(level) at=200n", ".endc", ".end", ""]
     (tmp_path / "filter.sp").write_text("\n".join(lines))
     done = subprocess.run(["ngspice", "-b", "filter.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     values = {}
