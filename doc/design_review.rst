@@ -591,7 +591,8 @@ The model's own cases of that review, with the run that covers each.
      - Rows sampler_step, sampler_wrong, sampler_drift and sampler_edge_drift from the model bench: 6.53°, 0,
        20.36 ps and 1.78 ps at tt, 2.72°, 0, 10.47 ps and 26.08 ps at ff_cold (c78eb90, schematic block runs).
        Pending: sampler_step (tt), sampler_drift (tt, ff_cold) and sampler_edge_drift (ff_cold), the drift rows
-       at their second attempt.
+       at their second attempt. At ss_hot the bench stops in its -40 °C sweep (model notes), and every model
+       row there is pending.
    * - 58
      - The trim model had no filter, so the logic's waits were never tested.
      - medium

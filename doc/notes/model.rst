@@ -193,7 +193,7 @@ Results
 
 The figures below come from ``model/bench.py`` at commit c78eb90, run by ``signoff sim`` at tt and ff_cold with
 one job, on the present netlists (the schematic ring core before the changes of the ring and layout branches).
-The block-run figures are schematic, the rest model. ss_hot was not run on this version.
+The block-run figures are schematic, the rest model. At ss_hot the bench stops in its -40 °C sweep (Failures met).
 
 .. list-table:: Locking curve and crossing, band nearest 700 MHz at DAC 32 (band 10 at tt, 7 at ff_cold)
    :header-rows: 1
@@ -466,6 +466,13 @@ reach wherever the crossing sits between the coarse indices.
 
 The comparator's run with a step limit of 100 ps read decisions beside its threshold the wrong way; 20 ps reads
 the same threshold as 10 ps for half the CPU.
+
+At ss_hot (run of dc4d5f2, the same bench as c78eb90) the bench stops after 701 s of CPU in its -40 °C sweep:
+the ring slipped twice past the lower edge and never past the upper one within +3.5 first ranges, and of the
+indices 17 to 23, picked by the coarse run at the corner's 125 °C, only 23 flipped, in the falling sweep alone.
+The crossing moves several indices between 125 and -40 °C there (above), and the upper edge at -40 °C lies
+beyond the reach sized by the middle's range at 125 °C. The sweeps past the edges and the cold indices must
+reach further at ss_hot; until then every model row at ss_hot fails and is on signoff/pending.
 
 A trap met while looking into that stop: run outside the sign-off's settings (no ``ngbehavior=hsa``), ngspice
 picks a kit device's model bin by its whole width, so the benches' sampler clock load, one device with four

@@ -80,7 +80,7 @@ plots are of the whole CI run above.
 | loop | 2396 s (open loop, closed loop on transistors beside the crossing runs) | 1149 s (open loop, model settling, 219 s of reference cycles) | 1442 s (311 s of reference cycles) | 83.1 | 50 |
 | sampler | not in CI since its rows are read from the model bench (`make sampler`) | | | | |
 | endbands | 109 s | 91 s | 89 s | 4.8 | 8 |
-| model | 791 s (507 s of block runs, 284 s of model runs); at c78eb90, on a shared machine beside the older bench's 1367 s, 1600 s (1085 s, 515 s), about 925 s at the CI run's load | 732 s (458 s, 274 s) | 926 s (631 s, 295 s); at c78eb90, shared machine, 1375 s (1013 s, 362 s) | 40.8; about 48 at c78eb90 | 45 |
+| model | 791 s (507 s of block runs, 284 s of model runs); at c78eb90, on a shared machine beside the older bench's 1367 s, 1600 s (1085 s, 515 s), about 925 s at the CI run's load | 732 s (458 s, 274 s); at dc4d5f2 the bench stops after 701 s in its -40 °C sweep | 926 s (631 s, 295 s); at c78eb90, shared machine, 1375 s (1013 s, 362 s) | 40.8; about 48 at c78eb90 | 45 |
 | logic, and its rerun under the integrator fault | 31 s + 39 s | | | 1.2 | 2 |
 
 The whole run of `.ci/run` on a fresh clone of commit 9d57bc8 (CI=true, an empty HOME) took 32 minutes 52 s on
