@@ -559,11 +559,11 @@ time said after the acquisition entry but was measured from time zero (met: the 
 capacitors still switch at the injection rate, so the zero-detuning count is checked at codes round zero
 detuning (pending as sampler_hold_pull: the hold capacitors pull the held ring by about 1.4 % at tt in the ring bench's stand-in).
 
-Logic rows of the later reviews
--------------------------------
+Later reviews
+-------------
 
-The review after the model and logic landed and the review of the plan revised after case 59 gave
-these cases on the logic. The rows of the other parts are kept with those parts.
+After the model and logic landed, their netlists, benches and runs were reviewed again (cases 46 to 59), and
+the plan revised after case 59 was reviewed once more (cases 60 to 64).
 
 .. list-table::
    :header-rows: 1
@@ -574,6 +574,66 @@ these cases on the logic. The rows of the other parts are kept with those parts.
      - Severity
      - Fix
      - Test or run, status
+   * - 46
+     - The duty trim could not reach 50 ± 1.5 %. The ring pair swung 0.50 to 1.78 V into phase_buf's first
+       inverter, whose threshold is fixed, so the untrimmed duty in lock was 57 to 77 % over corners, while the
+       crossing of o1p and o1n sat at 50.0 %.
+     - high
+     - phase_buf takes its phase from the crossing of its ring pair through a differential first stage (ports
+       inp and inn), with five-bit trims sized for mismatch and skew.
+     - @46@
+   * - 47
+     - Band 15's margin for drawing was not real: the doubled-wire-load row added 13 fF to a node of about
+       225 fF, and an extracted ring runs at 0.45 to 0.8 of its schematic.
+     - high
+     - The ring core is drawn and extracted first, every bench simulates the extracted ring, and the bands
+       are tuned on it against a margin row with each node's extracted capacitance raised by 15 %.
+     - @47@
+   * - 48
+     - The injection pair worked in triode and conducted from tail 2 into tail 1 for 17 % of the cycle, so the
+       tails' own waveform set the injection.
+     - high
+     - A pmos injection pair from its own source, with gate and coupling bias from replica branches, held in
+       saturation over the cycle; an own row on the least Vds - Vdsat.
+     - @48@
+   * - 49
+     - The DAC's major carry at 31 to 32, where the loop works, moved the output phase 3.6° at tt and 5.2° at
+       ss_hot within one cycle.
+     - medium
+     - The upper two bits drive three equal thermometer segments; an own row holds every carry's step.
+     - @49@
+   * - 50
+     - The fitted locking range was the slope of the locked phase in the middle, not the lock edges, while lock
+       held far wider, so one L misplaced the edges.
+     - high
+     - The model's locking curve takes two figures a band, the range that the middle's slope gives and the lock
+       edges with their centre; fit_lock_range is half the width between the edges, fitted to the ring's slips
+       past them in the model bench's sweeps.
+     - Row fit_lock_range: 9.75 % at tt (125 °C; 15.06 % at -40 °C), met; 9.97 % at ff_cold (``make
+       model-bench`` at c78eb90, schematic block runs). The injection fault aimed at it is pending (fault_injection_gate).
+   * - 51
+     - The loop at ss_hot and ff_cold was judged by the two-run split, which the project's own closed-loop
+       times did not allow, and the short run's verdict passed a DAC that never moved.
+     - high
+     - The closed loop on transistors at every corner, with the acquisition gear and leaner open-loop runs;
+       measurement tests in which a stuck DAC and a step away from the crossing read 0.
+     - @51@
+   * - 52
+     - The CPU table of 200 core-minutes could not hold the benches still to be built.
+     - high
+     - A table of 230 core-minutes (case 60).
+     - @52@
+   * - 53
+     - The sampler's crossing drift had two measurements that disagreed, the sampler bench's and the model
+       bench's.
+     - high
+     - The sampler's rows read the model bench's sweeps, the crossing that the model takes against zero
+       detuning's locked phase and against the sclk edge; the sampler bench is a make target.
+     - Rows sampler_step, sampler_wrong, sampler_drift and sampler_edge_drift from the model bench: 6.53°, 0,
+       20.36 ps and 1.78 ps at tt, 2.72°, 0, 10.47 ps and 26.08 ps at ff_cold (c78eb90, schematic block runs).
+       Pending: sampler_step (tt), sampler_drift (tt, ff_cold) and sampler_edge_drift (ff_cold), the drift rows
+       at their second attempt. At ss_hot the bench stops in its -40 °C sweep (model notes), and every model
+       row there is pending.
    * - 54
      - Two corrections at the nominal DAC gain of 0.46 % a code leave up to 2.55 LSB of zero-detuning error
        when the ring's gain is 0.50 to 0.68 %.
@@ -605,6 +665,26 @@ these cases on the logic. The rows of the other parts are kept with those parts.
        (rail_in_acquisition), logic_missing_swap_state (every start case), logic_injection_at_rail_fail
        (rail_in_acquisition) and logic_dac_not_parked (above_every_band, below_every_band, no_clock,
        clock_lost), each on a copy (model). Met.
+   * - 58
+     - The trim model had no filter, so the logic's waits were never tested.
+     - medium
+     - The trim path filters the detector's level with the measured time constant and adds the comparator's
+       measured offset before the swap's sign.
+     - Model trim_time 37.48 µs at tt with a 54.9 ns filter and a threshold within 0.26 mV of zero, 37.01 µs at
+       ff_cold with 41.0 ns and -0.52 mV, met (``make model-bench`` at c78eb90, model).
+   * - 59
+     - drift_detune was the worst of three fixed clocks, not of the band, and the ramps ran upward only.
+     - low
+     - The midway clock is the one whose fitted residual through a ramp is worst, ramped both ways.
+     - 1334 MHz at tt and 1013 MHz at ff_cold; drift_lost 0 and drift_detune 0.183 (tt, on the way down) and
+       0.166 (ff_cold) over the four ramps (``make model-bench`` at c78eb90, model). Met.
+   * - 60
+     - The CPU table of 199 core-minutes could not close once the closed loop ran on transistors at every
+       corner.
+     - high
+     - A table of 230 core-minutes, count windows that run from before the acquisition entry, open-loop runs
+       of about 300 s a corner, and the second of two side-by-side issues judged on the merged run.
+     - @60@
    * - 61
      - With every trim wait sized for the slowest filter plus 20 % ready came at 39.4 µs at 1.0 GHz, and
        pipelining would add about 1.8 µs.
@@ -613,3 +693,21 @@ these cases on the logic. The rows of the other parts are kept with those parts.
        duties and once for the spacings, so the other searches run once.
      - Logic bench: ready at 33.60 µs at 1.0 GHz with the 3 degree offset and the pipelined RTL (``make
        logic``, model, commit d09fde7). Met in the logic bench; the model's trim_time is to come.
+   * - 62
+     - Residual detuning had two definitions, from zero detuning and from the centre of the lock edges.
+     - high
+     - Measured from zero detuning over L taken as half the width between the edges.
+     - drift_detune as above. Met.
+   * - 63
+     - The DAC-step row could not be measured at one clock, since a band's lock spans only 11 to 17 codes.
+     - medium
+     - Each carry locked with the forwarded clock at twice f0 at the carry's lower code.
+     - @63@
+   * - 64
+     - Pending parts that no issue had built: start-up at every code, wire loads counted twice, the
+       comparator offset in the model, the model deck's fixed start phase, the sampler's index memory and the
+       sampler and receiver items over temperature.
+     - high
+     - Each item given to a part: the buffers, start-up and wire loads with the ring core, the model's items
+       and the index memory with the logic and model, the sampler and receiver over temperature later.
+     - @64@

@@ -8,16 +8,19 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import spicedeck  # noqa: E402
 from spicedeck import run_bench  # noqa: E402
-from waveform import MeasureError, read_raw  # noqa: E402
+from waveform import MeasureError, read_raw, wrap  # noqa: E402
 from model import blocks, deck, figures, fit  # noqa: E402
 
 COLD, HOT = -40.0, 125.0
-SWEEP_OFFSETS = (-2, 2)
+COLD_OFFSETS = (-3, -1, 1, 3)
+HOT_OFFSETS = (0,)
 LAW_CODES = {0: (0, 63), 8: (0, 63), 15: (0, 63)}
 DRIFT_RUNS = ((0, 32), (8, 32), (15, 32), (8, 0), (8, 63))
 # A free run lasts long enough for the slowest the ring is expected to run: from the band-8 ring with 6.6 % a
@@ -28,7 +31,6 @@ FREE_BAND_STEP = 1.066
 FREE_LOW_CODE = 0.8
 FREE_TEMPERATURE_MARGIN = 0.93
 OUTPUT_HZ = 700e6
-INDEX_APART = SWEEP_OFFSETS[1] - SWEEP_OFFSETS[0]
 
 CLOCKS = (1.0e9, 1.2e9, 1.4e9)
 START_STOP = 60e-6
@@ -37,7 +39,8 @@ STEP_STOP = 130e-6
 STEP_CODES = 4
 RAMP_START = 60e-6
 RAMP_RATE = 10e3
-MIDWAY_TARGET = 1.2e9
+MIDWAY_STEPS = 34
+LSB_DEG = 1.2
 
 
 class BenchError(RuntimeError):
@@ -173,6 +176,16 @@ def block_runs(work, vdd, own, spent):
     residuals = blocks.detector_residuals(raw, vdd, OUTPUT_HZ)
     trim["rise_step"], trim["fall_step"] = blocks.trim_steps(raw, vdd, OUTPUT_HZ, cells)
     trim |= {f"residual{k}": value for k, value in enumerate(residuals)}
+    trim["filter_tau"] = blocks.filter_tau(raw, OUTPUT_HZ)
+
+    # the comparator's own offset: a decision of 1 needs inp above inn by the threshold, which reads as a level
+    # that much lower, in degrees of duty at the filters' full swing of vdd for 180 deg
+    text, levels, period = blocks.comparator_deck("beiquad model detector comparator offset",
+                                                  spicedeck.header_at(header, own), cells, vdd)
+    spicedeck.ngspice(text, work / "comparator", "comparator")
+    threshold = blocks.comparator_threshold(read_raw(work / "comparator" / "comparator.raw"), levels, period, vdd)
+    trim["comparator_offset"] = -threshold / vdd * 180
+    trim["comparator_threshold"] = threshold
     spend(spent, "detector", cpu)
 
     # the temperature ends, each run unless the corner already sits there
@@ -190,12 +203,14 @@ def band_of(f0, own):
 
 
 def sampler_runs(work, vdd, own, f0, spent):
-    """The band nearest 700 MHz at DAC 32, the coarse phase indices there, and locked sweeps of two indices at
-    -40 and 125 C; the crossing can drift by several indices between them, so each end keeps both.
+    """The band nearest 700 MHz at DAC 32, the coarse phase indices there, and locked sweeps at -40 and 125 C: of
+    four indices two apart about the coarse change at -40 C, then at 125 C of the index that crosses nearest
+    zero detuning at -40 C, whose crossing lies within the sweeps although it can drift by several indices.
 
     The coarse run also gives the ring's frequency with injection held and the clock running, which the runs
     with the ring's own loads alone do not, and a first locking range from two detuning steps, which sizes the
-    sweeps.
+    sweeps. Returns the band, the clocked over loaded ratio, that range, the fits of the two sweeps and their
+    indices.
     """
     table = band_of(f0, own)
     band = fit.nearest_band(table, OUTPUT_HZ)
@@ -209,19 +224,7 @@ def sampler_runs(work, vdd, own, f0, spent):
     print("coarse decisions: " + "".join("x" if d is None else str(d) for d in decisions), file=sys.stderr)
     rough = blocks.two_point_range(*steps)
     detuning = 1 - table[band] / f_held
-
-    # the coarse change lies anywhere in 8 indices, which on the wider locking range left the pair outside the
-    # sweeps, so a fine run at unit steps places it
-    fine = blocks.fine_indices(blocks.coarse_pick(blocks.COARSE_INDICES, decisions))
-    cpu = cpu_now()
-    spicedeck.HEADER_TEMP = own
-    try:
-        fine_decisions = blocks.fine_run(work / "fine", vdd, band, 32, 2 * table[band], fine)
-    finally:
-        spicedeck.HEADER_TEMP = None
-    spend(spent, "fine", cpu)
-    print(f"fine decisions at {fine}: " + blocks.read_text(fine_decisions), file=sys.stderr)
-    index = fit.zero_index(blocks.fine_change(fine, fine_decisions), detuning, rough)
+    index = fit.zero_index(blocks.coarse_pick(blocks.COARSE_INDICES, decisions), detuning, rough)
     loaded = f_held / table[band]
     kt = band_share({f"kt_{name}": fit.slope(f0[COLD][(b, 32)], f0[HOT][(b, 32)], f0[own][(b, 32)])
                      for name, b in (("low", 0), ("mid", 8), ("high", 15))}, "kt", band)
@@ -229,30 +232,39 @@ def sampler_runs(work, vdd, own, f0, spent):
     def sweep(temp, indices):
         guess = f_held * (1 + kt * (temp - own))
         spicedeck.HEADER_TEMP = temp
+        cpu = cpu_now()
         try:
-            return blocks.sweep_run(work / f"sweep_{temp:g}", vdd, band, 32, 2 * guess, guess, rough, indices)
+            result = blocks.sweep_run(work / f"sweep_{temp:g}", vdd, band, 32, 2 * guess, guess, rough, indices)
         except MeasureError as error:
             raise BenchError(f"the locked sweep at {temp:g} C: {error}") from error
         finally:
             spicedeck.HEADER_TEMP = None
+        spend(spent, f"sweep_{'cold' if temp == COLD else 'hot'}", cpu)
+        print(flip_text(temp, indices, result), file=sys.stderr)
+        try:
+            return adler(result)
+        except fit.FitError as error:
+            raise BenchError(f"the locked sweep at {temp:g} C: {error}") from error
 
-    # the sweeps set the header's temperature one at a time, so they run in turn
-    pair = tuple((index + offset) % 128 for offset in SWEEP_OFFSETS)
-    cpu = cpu_now()
-    cold = sweep(COLD, pair)
-    spend(spent, "sweep_cold", cpu)
-    print(flip_text(COLD, pair, cold), file=sys.stderr)
-    cpu = cpu_now()
-    hot = sweep(HOT, pair)
-    spend(spent, "sweep_hot", cpu)
-    print(flip_text(HOT, pair, hot), file=sys.stderr)
-    return band, pair, loaded, rough, cold, hot
+    # The coarse change lies anywhere in 8 indices, and at tt, -40 C the sweeps reach only about four indices
+    # either side of the crossing at zero detuning, so the cold sweeps take four indices across the 8. The sweeps
+    # set the header's temperature one at a time, so they run in turn.
+    cold_indices = tuple((index + offset) % 128 for offset in COLD_OFFSETS)
+    cold = sweep(COLD, cold_indices)
+    step = crossing_step([(cold_indices, cold["angles"])])
+    share = fit.bend(cold["middle"], cold["lock"])
+    zero = fit.locked_theta(-cold["centre"] / cold["lock"], share)
+    nearest, _ = crossing_at(cold_indices, cold["angles"], step, index)
+    middle = (index + round((zero - nearest) / step)) % 128
+    hot_indices = tuple((middle + offset) % 128 for offset in HOT_OFFSETS)
+    hot = sweep(HOT, hot_indices)
+    return band, loaded, rough, (cold_indices, cold), (hot_indices, hot)
 
 
 def flip_text(temp, pair, result):
     """One line a phase index of a locked sweep: the detuning at its flip going up and going down (or -- where it
     did not flip), whether the decision followed the ring and the misreads, with the held frequency."""
-    f_held, _, detuning, _, flips = result
+    f_held, _, detuning, _, flips, _ = result
     lines = [f"sweep at {temp:g} C: held {f_held / 1e6:.2f} MHz, locked detuning {detuning.min():+.4f} to "
              f"{detuning.max():+.4f}"]
     for index, found in zip(pair, flips):
@@ -288,9 +300,22 @@ def index_flip(found, lag):
 
 
 def adler(result):
-    f_held, lead, detuning, rising, flips = result
+    """The locking curve of one temperature's sweeps: the slope of the locked phase in the middle (an Adler fit
+    over the middle's sweeps), the lock edges whose model ring slips past them as the ring did, and each index's
+    crossing on that curve."""
+    f_held, lead, detuning, rising, flips, rest = result
     points, static = blocks.static_phase(detuning, lead, rising)
-    lock, centre, theta0, residual = blocks.fit_adler(points, static)
+    # the middle of the sweeps' span, MIDDLE_REACH of SWEEP_REACH
+    span, centre = (points[-1] - points[0]) / 2, (points[-1] + points[0]) / 2
+    inside = np.abs(points - centre) <= span * blocks.MIDDLE_REACH / blocks.SWEEP_REACH
+    middle, middle_centre, theta0, residual = blocks.fit_adler(points[inside], static[inside])
+    low, high = rest["edge_span"]
+    lower, upper, slip_error = fit.lock_edges(rest["edge_times"], rest["edge_lead"] - theta0, rest["detuning"],
+                                              f_held, middle, (low, float(detuning.min())),
+                                              (float(detuning.max()), high))
+    slips = len(fit.slip_passes(rest["edge_times"], rest["edge_lead"] - theta0))
+    lock, centre = (upper - lower) / 2, (upper + lower) / 2
+    share = fit.bend(middle, lock)
     lag = sweep_lag(flips)
     angles = []
     for found in flips:
@@ -303,46 +328,57 @@ def adler(result):
             raise BenchError(f"an index flips one way going up and the other going down: {found}")
         flip = index_flip(found, lag)
         two = len(follows) == 2
-        angles.append((blocks.crossing_angle(flip, lock, centre), follows.popitem()[1], flip, two))
-    return {"f_held": f_held, "lock": lock, "centre": centre, "theta0": theta0, "residual": residual,
-            "angles": angles, "lag": lag}
+        if not abs(flip - centre) < lock:
+            raise BenchError(f"the flip at detuning {flip:.4f} lies outside the lock edges")
+        angles.append((fit.locked_theta((flip - centre) / lock, share), follows.popitem()[1], flip, two))
+    return {"f_held": f_held, "lock": lock, "centre": centre, "lower": lower, "upper": upper, "middle": middle,
+            "middle_centre": middle_centre, "theta0": theta0, "residual": residual, "slips": slips,
+            "slip_error": slip_error, "angles": angles, "lag": lag, "flips": flips, "rest": rest}
 
 
-def two_sided(angles):
-    """Whether every index of a run flipped in both sweeps, so that its crossing is the mean of its two flips."""
-    return all(angle is not None and angle[3] for angle in angles)
+def index_gap(first, second):
+    """Signed distance from one phase index to another, the shorter way round."""
+    return (second - first + 64) % 128 - 64
+
+
+def usable(indices, angles):
+    """The indices of a run that crossed, as [(index, angle, follows)]: those that flipped in both sweeps where two
+    or more did, since a flip seen in one sweep alone is moved by the other indices' lag, which holds only while
+    the decision follows the ring alike at every index (at ss_hot and -40 C the lower index of a pair read 1
+    through the whole rising sweep and flipped in the falling sweep where the higher one did)."""
+    crossed = [(index, angle) for index, angle in zip(indices, angles) if angle is not None]
+    both = [(index, angle) for index, angle in crossed if angle[3]]
+    chosen = both if len(both) >= 2 else crossed
+    return [(index, angle[0], angle[1]) for index, angle in chosen]
 
 
 def crossing_step(runs):
-    """Signed crossing step a phase index, the mean over the runs in which both indices flipped in both sweeps,
-    or where no run has that, over the runs in which both crossed.
-
-    A flip seen in one sweep alone is moved by the other index's lag, which holds only while the decision follows
-    the ring alike at both indices: at ss_hot and -40 C the lower index of the pair read 1 through the whole
-    rising sweep and flipped in the falling sweep where the higher one did, which gave both one crossing."""
-    usable = [angles for angles in runs if two_sided(angles)]
-    if not usable:
-        usable = [angles for angles in runs if all(angle is not None for angle in angles)]
+    """Signed crossing step a phase index in radians of theta, the mean over runs [(indices, angles)] of the
+    least-squares slope of crossing against index over the indices that crossed (usable)."""
     steps = []
-    for angles in usable:
-        if angles[0][1] != angles[1][1]:
-            raise BenchError("the two indices of a sweep cross on different sides")
-        steps.append(fit.index_step(angles[0][0], angles[1][0], INDEX_APART))
+    for indices, angles in runs:
+        found = usable(indices, angles)
+        if len(found) < 2:
+            continue
+        if len({follows for *_, follows in found}) != 1:
+            raise BenchError("the indices of a sweep cross on different sides")
+        gaps = [index_gap(found[0][0], index) for index, *_ in found]
+        steps.append(float(np.polyfit(gaps, [angle for _, angle, _ in found], 1)[0]))
     if not steps:
-        raise BenchError("no sweep crossed both indices, so the step of an index is not known")
+        raise BenchError("no sweep crossed two indices, so the step of an index is not known")
+    if any(value == 0 for value in steps) or len({value > 0 for value in steps}) != 1:
+        raise BenchError(f"the crossing steps {steps} do not share a sign")
     return sum(steps) / len(steps)
 
 
-def first_crossing(angles, step):
-    """The first index's crossing and side: its own where it flipped in both sweeps or the second did not, else
-    the second index's less the step."""
-    first = angles[0]
-    second = angles[1] if len(angles) > 1 else None
-    if first is not None and (first[3] or second is None or not second[3]):
-        return first[0], first[1]
-    if second is None:
+def crossing_at(indices, angles, step, reference):
+    """The crossing of phase index reference and its side, from the usable index of a run nearest it moved by the
+    step."""
+    found = usable(indices, angles)
+    if not found:
         raise BenchError("no index of a run crossed within its sweeps")
-    return second[0] - INDEX_APART * step, second[1]
+    index, angle, follows = min(found, key=lambda item: abs(index_gap(item[0], reference)))
+    return angle + index_gap(index, reference) * step, follows
 
 
 def dac_gain(table):
@@ -350,9 +386,11 @@ def dac_gain(table):
     return (table[(8, 63)] - table[(8, 0)]) / (63 * table[(8, 32)])
 
 
-def ring_parameters(f0, own, band, pair, loaded, cold, hot):
+def ring_parameters(f0, own, loaded, cold, hot):
     """Parameters of the Verilog-A ring. The free-running table takes the ratio of the ring's frequency with the
-    clock running and injection held to that of its own loads alone, as measured at the sampler runs' band."""
+    clock running and injection held to that of its own loads alone, as measured at the sampler runs' band. The
+    crossing is that of the first index of the hot sweeps."""
+    (cold_indices, cold), (hot_indices, hot) = cold, hot
     ring = {f"f0_b{b}": value * loaded for b, value in enumerate(band_of(f0, own))}
     for name, b in (("low", 0), ("mid", 8), ("high", 15)):
         law = {32: f0[own][(b, 32)]} | {code: f0[own][(b, code)] for code in LAW_CODES[b]}
@@ -362,22 +400,124 @@ def ring_parameters(f0, own, band, pair, loaded, cold, hot):
     ring["gain_slope"] = fit.slope(gains[COLD], gains[HOT], gains[own])
     ring["tref"] = own
 
-    lock = fit.at_temperature(cold["lock"], hot["lock"], own)
-    ring["lock"] = lock
-    ring["lock_slope"] = fit.slope(cold["lock"], hot["lock"], lock)
+    for name in ("lock", "middle"):
+        ring[name] = fit.at_temperature(cold[name], hot[name], own)
+        ring[f"{name}_slope"] = fit.slope(cold[name], hot[name], ring[name])
     ring["centre"] = fit.at_temperature(cold["centre"], hot["centre"], own)
     ring["centre_slope"] = (hot["centre"] - cold["centre"]) / (HOT - COLD)
 
-    step = crossing_step([cold["angles"], hot["angles"]])
-    angle_cold, follows_cold = first_crossing(cold["angles"], step)
-    angle_hot, _ = first_crossing(hot["angles"], step)
-    ring["cross_index"] = fit.good_index(pair[0], follows_cold)
+    step = crossing_step([(cold_indices, cold["angles"]), (hot_indices, hot["angles"])])
+    reference = hot_indices[0]
+    angle_cold, follows_cold = crossing_at(cold_indices, cold["angles"], step, reference)
+    angle_hot, _ = crossing_at(hot_indices, hot["angles"], step, reference)
+    ring["cross_index"] = fit.good_index(reference, follows_cold)
     ring["cross_sign"] = 1 if step > 0 else -1
     ring["phase_step"] = abs(step)
     ring["crossing"] = fit.at_temperature(angle_cold, angle_hot, own)
     frequency = (cold["f_held"] + hot["f_held"]) / 2
     ring["cross_drift"] = fit.crossing_drift(angle_cold, angle_hot, frequency)
     return ring
+
+
+def sampler_figures(cold, hot, frequency):
+    """The sampler's rows from the sweeps: the step of a phase index, the kept decisions wrong or unresolved one
+    LSB or more from their sweep's flip, and the crossing that the model takes (the first index of the hot
+    sweeps) against zero detuning and against the sclk edge that opens the track-and-hold at -40 and 125 C, with
+    their moves between the two in ps."""
+    step = crossing_step([(cold[0], cold[1]["angles"]), (hot[0], hot[1]["angles"])])
+    reference = hot[0][0]
+    figures = {"sampler_step_deg": math.degrees(abs(step)), "sampler_wrong_decisions": 0}
+    placed = {}
+    for label, (indices, found) in (("cold", cold), ("hot", hot)):
+        share = fit.bend(found["middle"], found["lock"])
+
+        def theta(detuning):
+            return fit.locked_theta((np.asarray(detuning) - found["centre"]) / found["lock"], share)
+
+        for flips, reads in zip(found["flips"], found["rest"]["reads"]):
+            for direction, (flip, _, follows) in flips.items():
+                if flip is None:
+                    continue
+                detunings, values = reads[direction]
+                far = np.abs(theta(detunings) - theta(flip)) >= math.radians(LSB_DEG)
+                expected = (detunings > flip) == follows
+                figures["sampler_wrong_decisions"] += sum(1 for judged, value, want in zip(far, values, expected)
+                                                          if judged and value != int(want))
+        angle, _ = crossing_at(indices, found["angles"], step, reference)
+        against_zero = math.degrees(angle - theta(0.0))
+        flip = found["centre"] + found["lock"] * fit.pull(angle, share)
+        points, after_sclk = found["rest"]["sclk"]
+        if not points[0] <= flip <= points[-1]:
+            raise BenchError(f"the crossing at detuning {flip:.4f} lies outside the sweeps' locked middle")
+        placed[label] = (against_zero, float(np.interp(flip, points, after_sclk)))
+        figures[f"sampler_crossing_{label}_deg"] = against_zero
+        # an sclk cycle is half a turn of the output
+        figures[f"sampler_after_sclk_{label}_deg"] = wrap(placed[label][1], 180.0)
+    to_ps = 1e12 / (360 * frequency)
+    figures["sampler_drift_ps"] = abs(placed["hot"][0] - placed["cold"][0]) * to_ps
+    # a half turn of the input, 180 output degrees, from one sclk edge to the next
+    figures["sampler_edge_drift_ps"] = abs(wrap(placed["hot"][1] - placed["cold"][1], 180.0)) * to_ps
+    return figures
+
+
+def model_f0(ring, band, code, temp):
+    """f0 of the Verilog-A ring at a band, a DAC code (not rounded) and a die temperature."""
+    t = temp - ring["tref"]
+    x = code - 32
+    return (ring[f"f0_b{band}"] * (1 + band_share(ring, "kt", band) * t)
+            * (1 + band_share(ring, "g1", band) * (1 + ring["gain_slope"] * t) * x
+               + band_share(ring, "g2", band) * x * x))
+
+
+def fitted_ratio(ring, fin, band, start, steps=MIDWAY_STEPS):
+    """Largest residual detuning over L that the fitted model gives through a ramp from start, with the ring held
+    at the crossing of the index nearest zero detuning at start and the DAC half an LSB off; infinite where the
+    DAC would leave its span."""
+    def at(temp):
+        t = temp - ring["tref"]
+        lock = ring["lock"] * (1 + ring["lock_slope"] * t)
+        centre = ring["centre"] + ring["centre_slope"] * t
+        share = fit.bend(ring["middle"] * (1 + ring["middle_slope"] * t), lock)
+        drift = math.pi * fin * ring["cross_drift"] * t
+        return lock, centre, share, drift
+
+    lock, centre, share, drift = at(start)
+    if not abs(centre) < lock:
+        return math.inf
+    step = ring["cross_sign"] * ring["phase_step"]
+    index = round((fit.locked_theta(-centre / lock, share) - ring["crossing"] - drift) / step)
+    worst = 0.0
+    for temp in np.linspace(COLD, HOT, steps):
+        lock, centre, share, drift = at(temp)
+        detuning = centre + lock * fit.pull(ring["crossing"] + step * index + drift, share)
+        # the code that holds the ring there, and the relative step of one code about it
+        low, high = 0.0, 63.0
+        wanted = fin / (2 * (1 - detuning))
+        if not model_f0(ring, band, low, temp) <= wanted <= model_f0(ring, band, high, temp):
+            return math.inf
+        for _ in range(40):
+            code = (low + high) / 2
+            low, high = (code, high) if model_f0(ring, band, code, temp) < wanted else (low, code)
+        lsb = model_f0(ring, band, code + 0.5, temp) / model_f0(ring, band, code - 0.5, temp) - 1
+        worst = max(worst, (abs(detuning) + lsb / 2) / lock)
+    return worst
+
+
+def worst_midway(ring, own):
+    """The forwarded clock midway between two neighbouring band centres at -40 C, within 1.0 to 1.4 GHz, where the
+    fitted residual through a ramp is worst, either band taken, up or down: (clock, fitted ratio)."""
+    cold = [model_f0(ring, band, 32, COLD) for band in range(16)]
+    found = []
+    for band in range(15):
+        fin = cold[band] + cold[band + 1]
+        if CLOCKS[0] <= fin <= CLOCKS[-1]:
+            ratio = max(fitted_ratio(ring, fin, choice, start) for choice in (band, band + 1)
+                        for start in (COLD, HOT))
+            found.append((ratio, fin))
+    if not found:
+        raise BenchError("no two band centres lie midway within 1.0 to 1.4 GHz")
+    ratio, fin = max(found)
+    return fin, ratio
 
 
 # model runs
@@ -491,11 +631,10 @@ def measure(begin):
     print("schematic block runs at this corner, fitted into the model:", flush=True)
     spent = {}
     f0, trim, _ = block_runs(work, vdd, own, spent)
-    band, pair, loaded, rough, cold_run, hot_run = sampler_runs(work, vdd, own, f0, spent)
-    cold, hot = adler(cold_run), adler(hot_run)
-    ring = ring_parameters(f0, own, band, pair, loaded, cold, hot)
-    # the comparator's own offset cancels in the logic's two swap states, and no run measures it here
-    trim["comparator_offset"] = 0.0
+    band, loaded, rough, cold_sweeps, hot_sweeps = sampler_runs(work, vdd, own, f0, spent)
+    ring = ring_parameters(f0, own, loaded, cold_sweeps, hot_sweeps)
+    cold, hot = cold_sweeps[1], hot_sweeps[1]
+    sampler = sampler_figures(cold_sweeps, hot_sweeps, (cold["f_held"] + hot["f_held"]) / 2)
     cpu_blocks = cpu_now() - begin
 
     for (b, d), value in sorted(f0[own].items()):
@@ -512,14 +651,26 @@ def measure(begin):
         print(f"fit_{name}_ppm = {ring[name] * 1e6:.1f}")
     print(f"fit_band = {band}")
     print(f"fit_lock_range_pct = {min(cold['lock'], hot['lock']) * 100:.3f}")
-    print(f"fit_lock_range_cold_pct = {cold['lock'] * 100:.3f}")
-    print(f"fit_lock_range_hot_pct = {hot['lock'] * 100:.3f}")
+    for label, found in (("cold", cold), ("hot", hot)):
+        print(f"fit_lock_range_{label}_pct = {found['lock'] * 100:.3f}")
+        print(f"fit_lock_edge_low_{label}_pct = {found['lower'] * 100:.3f}")
+        print(f"fit_lock_edge_high_{label}_pct = {found['upper'] * 100:.3f}")
+        print(f"fit_middle_range_{label}_pct = {found['middle'] * 100:.3f}")
+        print(f"fit_slips_{label} = {found['slips']}")
+        print(f"fit_slip_error_{label}_cycles = {found['slip_error']:.2f}")
     print(f"fit_lock_centre_pct = {ring['centre'] * 100:.3f}")
+    print(f"fit_middle_range_pct = {ring['middle'] * 100:.3f}")
     print(f"fit_adler_residual_deg = {max(cold['residual'], hot['residual']):.2f}")
     print(f"fit_cross_index = {ring['cross_index']}")
     print(f"fit_crossing_deg = {math.degrees(ring['crossing']):.2f}")
     print(f"fit_phase_step_deg = {math.degrees(ring['phase_step']) * ring['cross_sign']:.2f}")
-    print(f"fit_crossing_drift_ps = {ring['cross_drift'] * (HOT - COLD) * 1e12:.2f}")
+    # the model's crossing from the centre of the lock edges; the sampler's drift is taken from zero detuning
+    print(f"fit_crossing_from_centre_drift_ps = {ring['cross_drift'] * (HOT - COLD) * 1e12:.2f}")
+    for name, value in sampler.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.2f}")
+    print(f"fit_filter_tau_ns = {trim['filter_tau'] * 1e9:.2f}")
+    print(f"fit_comparator_threshold_mv = {trim['comparator_threshold'] * 1e3:.3f}")
+    print(f"fit_comparator_offset_deg = {trim['comparator_offset']:.3f}")
     print(f"fit_trim_rise_step_deg = {trim['rise_step']:.3f}")
     print(f"fit_trim_fall_step_deg = {trim['fall_step']:.3f}")
     for k in range(8):
@@ -564,12 +715,10 @@ def measure(begin):
     print(f"track_bw_khz = {figures.bandwidth(time63) / 1e3:.2f}")
     sys.stdout.flush()
 
-    # ramps from -40 to 125 C at 10 C/ms, and back where MODEL_RAMPS_DOWN=1
-    cold_table = [ring[f"f0_b{b}"] * (1 + band_slope(ring, b) * (COLD - own)) for b in range(16)]
-    midway, _ = fit.midway_clock(cold_table, MIDWAY_TARGET)
-    ramps = [(fin, COLD, HOT) for fin in (CLOCKS[0], midway, CLOCKS[2])]
-    if os.environ.get("MODEL_RAMPS_DOWN", "0") == "1":
-        ramps += [(fin, HOT, COLD) for fin in (CLOCKS[0], midway, CLOCKS[2])]
+    # ramps from -40 to 125 C at 10 C/ms at 1.0 and 1.4 GHz and at the worst clock midway between band centres,
+    # and back down at that clock
+    midway, midway_ratio = worst_midway(ring, own)
+    ramps = [(fin, COLD, HOT) for fin in (CLOCKS[0], midway, CLOCKS[2])] + [(midway, HOT, COLD)]
     cpu = cpu_now()
     found = parallel([(ramp_run, work, ring, fin, start, end,
                        f"ramp_{fin / 1e6:.0f}_{'up' if end > start else 'down'}") for fin, start, end in ramps])
@@ -580,6 +729,7 @@ def measure(begin):
         print(f"drift_band_{label} = {band_start}")
     spend(spent, "ramps", cpu)
     print(f"midway_clock_mhz = {midway / 1e6:.2f}")
+    print(f"midway_fitted_ratio = {midway_ratio:.3f}")
     print(f"drift_lost = {sum(lost for lost, _, _ in found)}")
     print(f"drift_detune_ratio = {max(ratio for _, ratio, _ in found):.3f}")
     spend(spent, "model", model_begin)

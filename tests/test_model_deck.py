@@ -72,6 +72,11 @@ def test_deck_wires_the_wrapper_vectors_in_order():
     assert "ap_entry1 p_entry1 low" in text and "ap_entry0 p_entry0 low" in text
     plain = deck.deck("x", parameters, None, [(0, 1.4), (1e-6, 1.4)], [(0, 27), (1e-6, 27)], entry=0)
     assert "adet d_det_q low" in plain and "ab_tu0_4" not in plain and "ab_tu0_4" in text
+    # the ring starts at zero unless given a start phase, and rests there while injection is held
+    assert ".ic v(theta)=0\n" in text and "hold_phase=0 " in text.replace("\n", " ") + " "
+    started = deck.deck("x", parameters, None, [(0, 1.4), (1e-6, 1.4)], [(0, 27), (1e-6, 27)], entry=1,
+                        start_phase=-0.4)
+    assert ".ic v(theta)=-0.4\n" in started and "hold_phase=-0.4" in started
 
 
 def wave(t, frequency, delay, high=1.8):
@@ -143,7 +148,8 @@ def test_detector_residuals_reject_the_wrong_clock():
 
 
 def test_sweep_points_cover_both_ways():
-    points, sweeps, held = blocks.sweep_points(1.4e9, 700e6, 0.06, repeats=2)
+    points, sweeps, held, edges = blocks.sweep_points(1.4e9, 700e6, 0.06, repeats=2)
+    assert edges is None
     assert held == pytest.approx(blocks.INJECTION_HELD_NS * 1e-9)
     assert [rising for _, _, rising in sweeps] == [True, False, True, False]
     high = 2 * 700e6 * (1 + blocks.SWEEP_REACH * 0.06)
@@ -153,3 +159,63 @@ def test_sweep_points_cover_both_ways():
     assert ends[sweeps[1][1]] == pytest.approx(high)
     # the clock is held away from twice the ring's frequency while injection is held
     assert points[0][1] == pytest.approx(1.4e9 * blocks.HELD_CLOCK_SHARE)
+
+
+def test_sweep_points_go_past_the_edges_after_the_last_index():
+    points, sweeps, held, edges = blocks.sweep_points(1.4e9, 700e6, 0.06, repeats=2, edge_reach=3.0)
+    assert [rising for _, _, rising in sweeps] == [True, False, True, False]
+    fins = [fin for when, fin in points if when > held]
+    # the clock is highest at -3 L and lowest at +3 L, both after the last sweep of the middle, and the run ends
+    # past the lower edge
+    assert min(fins) == pytest.approx(2 * 700e6 * (1 - 3.0 * 0.06))
+    assert max(fins) == pytest.approx(2 * 700e6 * (1 + 3.0 * 0.06))
+    assert edges[0] == pytest.approx(sweeps[-1][1]) and edges[1] == pytest.approx(points[-1][0])
+    assert points[-1][1] == pytest.approx(max(fins))
+    lengths = [end - start for start, end, _ in sweeps]
+    assert max(lengths) == pytest.approx(min(lengths))
+    # up to +3 L and down to -3 L at EDGE_CYCLES for each (3 - SWEEP_REACH) L
+    cycle = 2 / 1.4e9
+    rate = blocks.EDGE_CYCLES / (3.0 - blocks.SWEEP_REACH)
+    assert edges[1] - edges[0] == pytest.approx(rate * (3.0 + blocks.SWEEP_REACH + 6.0) * cycle)
+
+
+def test_filter_tau_from_an_empty_filter_charging():
+    t = np.linspace(0, 12e-9, 24001)
+    tau = 54e-9
+    # a square drive at 700 MHz into an RC filter started at zero, integrated step by step
+    drive = np.where((t * 700e6) % 1 < 0.5, 1.8, 0.0)
+    filtered = np.zeros_like(t)
+    for k in range(1, len(t)):
+        filtered[k] = filtered[k - 1] + (t[k] - t[k - 1]) * (drive[k - 1] - filtered[k - 1]) / tau
+    columns = {"xdet_tau.dx": drive, "xdet_tau.fx": filtered, "xdet_tau.dy": drive, "xdet_tau.fy": filtered}
+    assert blocks.filter_tau(record(columns, t), 700e6) == pytest.approx(tau, rel=0.01)
+    # a filter that never charges has no time constant
+    columns |= {"xdet_tau.fx": np.zeros_like(t)}
+    with pytest.raises(MeasureError):
+        blocks.filter_tau(record(columns, t), 700e6)
+
+
+def comparator_record(threshold, levels, period, vdd=1.8):
+    t = np.arange(0, len(levels) * period, period / 40)
+    step = np.minimum((t // period).astype(int), len(levels) - 1)
+    q = np.where(np.array(levels)[step] > threshold, vdd, 0.0)
+    return record({"q": q}, t)
+
+
+def test_comparator_threshold_from_both_ways_of_the_staircase():
+    _, levels, period = blocks.comparator_deck("t", "* header", "* cells", 1.8)
+    assert len(levels) == 2 * blocks.COMPARATOR_STEPS and max(levels) == pytest.approx(blocks.COMPARATOR_REACH_V)
+    found = blocks.comparator_threshold(comparator_record(1.3e-3, levels, period), levels, period, 1.8)
+    assert found == pytest.approx(1.3e-3, abs=0.3e-3)
+    negative = blocks.comparator_threshold(comparator_record(-2.1e-3, levels, period), levels, period, 1.8)
+    assert negative == pytest.approx(-2.1e-3, abs=0.3e-3)
+
+
+def test_comparator_threshold_beyond_the_staircase_or_turned_round_fails():
+    _, levels, period = blocks.comparator_deck("t", "* header", "* cells", 1.8)
+    with pytest.raises(MeasureError):
+        blocks.comparator_threshold(comparator_record(20e-3, levels, period), levels, period, 1.8)
+    turned = comparator_record(0.0, levels, period)
+    turned.data[:, 1] = 1.8 - turned.data[:, 1]
+    with pytest.raises(MeasureError):
+        blocks.comparator_threshold(turned, levels, period, 1.8)

@@ -51,9 +51,7 @@ def test_at_temperature_interpolates():
     assert fit.at_temperature(1.0, 2.0, 27.0) == pytest.approx(1.0 + 67 / 165)
 
 
-def test_index_step_and_good_index():
-    assert fit.index_step(0.1, 0.3, 4) == pytest.approx(0.05)
-    assert fit.index_step(0.3, 0.1, 4) == pytest.approx(-0.05)
+def test_good_index():
     assert fit.good_index(30, True) == 30
     assert fit.good_index(30, False) == 94
     assert fit.good_index(100, False) == 36
@@ -64,13 +62,6 @@ def test_crossing_drift_in_time():
     drift = fit.crossing_drift(0.0, math.radians(10), 700e6)
     assert drift * 165 == pytest.approx(10 / 360 / 700e6)
     assert fit.crossing_drift(math.radians(10), 0.0, 700e6) == pytest.approx(-drift)
-
-
-def test_midway_clock_picks_the_nearest_pair():
-    table = [500e6, 550e6, 600e6, 650e6]
-    assert fit.midway_clock(table, 1.22e9) == (1.25e9, 2)
-    assert fit.midway_clock(table, 1.18e9) == (1.15e9, 1)
-    assert fit.midway_clock(table, 1.0e9) == (1.05e9, 0)
 
 
 def adler_lead(detuning, lock, centre, theta0_deg):
@@ -118,15 +109,6 @@ def test_static_phase_cancels_the_lag():
 def test_static_phase_needs_both_directions():
     with pytest.raises(MeasureError):
         blocks.static_phase([0.0, 0.01, 0.02], [0.0, 1.0, 2.0], [True, True, True])
-
-
-def test_crossing_angle():
-    assert blocks.crossing_angle(0.0, 0.06, 0.0) == 0.0
-    assert blocks.crossing_angle(0.03, 0.06, 0.0) == pytest.approx(math.asin(0.5) / 2)
-    assert blocks.crossing_angle(0.03, 0.06, 0.03) == 0.0
-    assert blocks.crossing_angle(-0.03, 0.06, 0.0) == pytest.approx(-math.asin(0.5) / 2)
-    with pytest.raises(MeasureError):
-        blocks.crossing_angle(0.07, 0.06, 0.0)
 
 
 def test_best_split_finds_a_noisy_change():
@@ -301,49 +283,6 @@ def test_locked_span_leaves_out_the_slips():
         blocks.locked_span(times, np.cumsum(np.full(40, 40.0)))
 
 
-def test_fine_indices_go_up_and_back_round_the_falling_change():
-    assert blocks.fine_indices([(28, 1, 0), (92, 0, 1)], reach=2) == (26, 27, 28, 29, 30, 29, 28, 27, 26)
-    assert blocks.fine_indices([(66, 0, 1), (127, 1, 0)], reach=1) == (126, 127, 0, 127, 126)
-    with pytest.raises(MeasureError):
-        blocks.fine_indices([(28, 0, 1), (92, 0, 1)])
-
-
-FINE = (24, 25, 26, 27, 28, 29, 30, 31, 32, 31, 30, 29, 28, 27, 26, 25, 24)
-
-
-def test_fine_change_is_the_mean_of_both_directions():
-    assert blocks.fine_change(FINE, [1, 1, 1, 0, 0, 0, 0, 0, 0] + [0, 0, 0, 0, 0, 1, 1, 1]) == [(27, 1, 0)]
-    # the decision holds its value two indices longer each way: 29 going up, 25 coming down
-    assert blocks.fine_change(FINE, [1, 1, 1, 1, 1, 0, 0, 0, 0] + [0, 0, 0, 0, 0, 0, 0, 1]) == [(27, 1, 0)]
-    # 30 going up and 29 coming down give the lower
-    assert blocks.fine_change(FINE, [1, 1, 1, 1, 1, 1, 0, 0, 0] + [0, 0, 0, 1, 1, 1, 1, 1]) == [(29, 1, 0)]
-    # one misread is outvoted, an unresolved read at the change is split
-    assert blocks.fine_change(FINE, [1, 1, 0, 1, 1, 0, 0, 0, 0] + [0, 0, 0, 1, 1, 1, 1, 1]) == [(29, 1, 0)]
-    assert blocks.fine_change(FINE, [1, 1, 1, None, 0, 0, 0, 0, 0] + [0, 0, 0, 0, 0, 1, 1, 1]) == [(27, 1, 0)]
-
-
-def test_fine_change_rejects_a_change_at_the_ends_or_garbled_reads():
-    with pytest.raises(MeasureError, match="ends"):
-        blocks.fine_change(FINE, [0] * 17)
-    with pytest.raises(MeasureError, match="ends"):
-        blocks.fine_change(FINE, [1] * 9 + [0] * 8)
-    with pytest.raises(MeasureError, match="going down"):
-        blocks.fine_change(FINE, [1, 1, 1, 0, 0, 0, 0, 0, 0] + [0] * 8)
-    with pytest.raises(MeasureError, match="disagree"):
-        blocks.fine_change(FINE, [1, 0, 1, 0, 1, 0, 1, 0, 1] + [0] * 4 + [1] * 4)
-    with pytest.raises(MeasureError, match="come back"):
-        blocks.fine_change(FINE[:9] + FINE[:8], [1] * 17)
-
-
-def test_fine_plan_steps_each_index_in_its_window():
-    plan = blocks.fine_plan(1.4e9, (24, 25, 26))
-    dwell = blocks.cycles_to_time(1.4e9, blocks.INDEX_CYCLES)
-    assert plan["windows"][1][0] - plan["windows"][0][0] == pytest.approx(dwell)
-    assert plan["schedule"] == [(0.0, 24), (plan["windows"][1][0], 25), (plan["windows"][2][0], 26)]
-    assert plan["windows"][0][0] == pytest.approx(2e-9 + 20 * 2 / 1.4e9)
-    assert plan["stop"] > plan["windows"][-1][1]
-
-
 def test_phase_lines_step_over_their_edge():
     names = blocks.spicedeck.PHASE_BITS
     deck = "".join(f"vc_{name} {name} 0 pwl(0 0 1e-9 0 1.05e-9 1.8)\n" for name in names) + "vc_dac0 dac0 0 pwl(0 0)\n"
@@ -365,3 +304,50 @@ def test_phase_code_steps_are_widened_to_their_edge():
         blocks.widened_edges([(0.0, 0.0), (1e-9, 0.0), (1.05e-9, 1.8), (1.1e-9, 1.8), (1.15e-9, 0.0)])
     with pytest.raises(MeasureError, match="ramps"):
         blocks.widened_edges([(0.0, 0.0), (1e-9, 1.8)])
+
+
+def test_locking_curve_keeps_its_edges_and_takes_the_middle_slope():
+    share = fit.bend(0.06, 0.08)
+    # the edge at 45 deg, the slope in the middle that of an Adler ring of 6 %
+    assert fit.pull(math.pi / 4, share) == pytest.approx(1.0)
+    slope = (fit.pull(1e-6, share) - fit.pull(-1e-6, share)) / 2e-6
+    assert slope * 0.08 == pytest.approx(2 * 0.06, rel=1e-6)
+    assert fit.bend(0.08, 0.08) == 0.0
+    for ratio in (-0.9, -0.3, 0.0, 0.5, 0.99):
+        assert fit.pull(fit.locked_theta(ratio, share), share) == pytest.approx(ratio, abs=1e-9)
+    with pytest.raises(fit.FitError):
+        fit.locked_theta(1.01, share)
+    with pytest.raises(fit.FitError):
+        fit.bend(0.0, 0.08)
+
+
+def test_slip_passes_read_each_pass_once_each_way():
+    times = np.arange(40) * 1e-9
+    # locked near the upper edge at 44 deg with some ripple, then slipping upward 30 deg a sample
+    theta = np.r_[44 + 2 * np.sin(np.arange(10)), 44 + 30 * np.arange(1, 31)]
+    found = fit.slip_passes(times, theta)
+    assert [direction for _, direction in found] == [1] * 5
+    # the first pass at 135 deg, 3.03 samples after the ripple ends
+    assert found[0][0] == pytest.approx((9 + 91 / 30) * 1e-9)
+    assert np.diff([when for when, _ in found]) == pytest.approx(np.full(4, 6e-9))
+    down = fit.slip_passes(times, -theta)
+    assert [direction for _, direction in down] == [-1] * 5
+    # a ring that dithers about a pass point never slips
+    assert fit.slip_passes(times, -45 + 3 * np.sin(np.arange(40))) == []
+    with pytest.raises(fit.FitError):
+        fit.slip_passes(times[:1], theta[:1])
+
+
+def test_lock_edges_need_a_slip_past_each_edge():
+    times = np.arange(40) * 1e-9
+    theta = np.r_[44 + 2 * np.sin(np.arange(10)), 44 + 30 * np.arange(1, 31)]
+    with pytest.raises(fit.FitError):
+        fit.lock_edges(times, theta, lambda when: np.zeros_like(when), 700e6, 0.06, (-0.1, -0.05), (0.05, 0.1))
+
+
+def test_pass_error_counts_missing_passes_and_time_offsets():
+    measured = [(1e-9, 1), (3e-9, 1), (5e-9, -1)]
+    assert fit.pass_error(measured, measured, 1e9) == 0.0
+    assert fit.pass_error(measured, [(1.5e-9, 1), (3e-9, 1), (5e-9, -1)], 1e9) == pytest.approx(0.25)
+    assert fit.pass_error(measured, [(1e-9, 1), (5e-9, -1)], 1e9) == pytest.approx(100.0)
+    assert fit.pass_error(measured, [(1e-9, 1), (3e-9, 1)], 1e9) == pytest.approx(100.0)

@@ -16,8 +16,8 @@ F0 = {band: 400e6 * 1.07 ** band for band in range(16)}
 BASE = ({f"f0_b{band}": value for band, value in F0.items()}
         | {"g1_low": 4e-3, "g1_mid": 4e-3, "g1_high": 4e-3, "g2_low": 0, "g2_mid": 0, "g2_high": 0, "gain_slope": 0,
            "kt_low": 0, "kt_mid": 0, "kt_high": 0, "tref": 27, "lock": 0.08, "lock_slope": 0, "centre": 0,
-           "centre_slope": 0, "crossing": 0.1, "cross_index": 20, "cross_sign": 1, "phase_step": 0.05,
-           "cross_drift": 0})
+           "centre_slope": 0, "middle": 0.08, "middle_slope": 0, "crossing": 0.1, "cross_index": 20, "cross_sign": 1,
+           "phase_step": 0.05, "cross_drift": 0})
 
 
 @pytest.fixture(scope="module")
@@ -77,7 +77,7 @@ def test_centre_and_range_enter_as_fitted(library, tmp_path):
     fin = 2 * F0[8] * 0.98 / 1e9
     shifted = ring_run(library, tmp_path, BASE | {"centre": 0.01}, fin)
     assert shifted["theta"] == pytest.approx(math.asin(0.01 / 0.08) / 2, rel=1e-3)
-    halved = ring_run(library, tmp_path / "half", BASE | {"lock": 0.04}, fin)
+    halved = ring_run(library, tmp_path / "half", BASE | {"lock": 0.04, "middle": 0.04}, fin)
     assert halved["theta"] == pytest.approx(math.asin(0.5) / 2, rel=1e-3)
     assert halved["ratio"] == pytest.approx(0.5, rel=1e-6)
 
@@ -148,12 +148,13 @@ def test_trim_duty_and_spacing_levels(library, tmp_path):
     assert trim_run(library, tmp_path / "a", TRIM, middle, middle, 2, 0) == pytest.approx(3.1)
     # swapped, the signal turns round and the offset does not
     assert trim_run(library, tmp_path / "b", TRIM, middle, middle, 2, 1) == pytest.approx(-2.9)
-    # ph90 rises 2 deg late: the spacing from ph0 grows by half of it, the next one shrinks by half of it
-    assert trim_run(library, tmp_path / "c", TRIM, middle, middle, 4, 0) == pytest.approx(1.1)
+    # ph90 rises 2 deg late: the spacing from ph0 grows by half of it, the next one shrinks by half of it; a
+    # spacing reads the comparator's offset at half its degrees of duty
+    assert trim_run(library, tmp_path / "c", TRIM, middle, middle, 4, 0) == pytest.approx(1.05)
     # and the spacing to ph180, whose falling edge is 3 late, by 0.5 net
-    assert trim_run(library, tmp_path / "d", TRIM, middle, middle, 5, 0) == pytest.approx(0.6)
+    assert trim_run(library, tmp_path / "d", TRIM, middle, middle, 5, 0) == pytest.approx(0.55)
     # ph180 to ph270: the falling edge of ph180 is late by 3, and the residual adds 0.25
-    assert trim_run(library, tmp_path / "e", TRIM, middle, middle, 6, 0) == pytest.approx(-1.5 + 0.25 + 0.1)
+    assert trim_run(library, tmp_path / "e", TRIM, middle, middle, 6, 0) == pytest.approx(-1.5 + 0.25 + 0.05)
 
 
 def test_trim_codes_move_their_edges(library, tmp_path):
@@ -167,3 +168,48 @@ def test_trim_codes_move_their_edges(library, tmp_path):
     # the lowest bit counts: one code is one step
     td = [16, 16, 17, 16]
     assert trim_run(library, tmp_path / "c", TRIM, middle, td, 2, 0) == pytest.approx(3.0 - 0.6 + 0.1)
+
+
+def test_bent_curve_keeps_the_middle_slope_and_the_edges(library, tmp_path):
+    from model import fit
+    bent = BASE | {"middle": 0.06}
+    share = fit.bend(0.06, 0.08)
+    fin = 2 * F0[8] * 0.98 / 1e9
+    found = ring_run(library, tmp_path, bent, fin)
+    assert found["theta"] == pytest.approx(fit.locked_theta(0.25, share), rel=1e-3)
+    # lock holds just inside the upper edge and is lost just outside it
+    inside = ring_run(library, tmp_path / "inside", bent, 2 * F0[8] * (1 - 0.078) / 1e9, stop=400e-9)
+    assert inside["fring"] * 1e9 == pytest.approx(F0[8] * (1 - 0.078), rel=1e-6)
+    assert inside["theta"] < math.pi / 4
+    outside = ring_run(library, tmp_path / "outside", bent, 2 * F0[8] * (1 - 0.082) / 1e9, stop=400e-9)
+    assert outside["theta"] > math.pi / 2
+
+
+def test_detector_filter_follows_a_selection_step(library, tmp_path):
+    middle = [16] * 4
+    codes = {}
+    for phase in range(4):
+        for name in ("tu", "td"):
+            for bit in range(4, -1, -1):
+                codes[f"{name}{phase}_{bit}"] = (middle[phase] >> bit) & 1
+    order = ([f"tu{p}_{b}" for p in range(3, -1, -1) for b in range(4, -1, -1)]
+             + [f"td{p}_{b}" for p in range(3, -1, -1) for b in range(4, -1, -1)] + ["sel2", "sel1", "sel0", "swap"])
+    lines = ["trim filter test"] + [level(name, value) for name, value in codes.items()]
+    # selection 0 (ph0's duty, 0) then 2 (ph180's duty, +3) from 10 ns
+    lines += [level("sel2", 0), "vsel1 sel1 0 pwl(0 0 10n 0 10.01n 1)", level("sel0", 0), level("swap", 0)]
+    lines.append("ntrim " + " ".join(order) + " level trim")
+    lines.append(deck.trim_card(TRIM | {"comparator_offset": 0.0, "filter_tau": 50e-9}).rstrip())
+    lines += [".control", f"pre_osdi {library['beiquad_trim']}", "tran 0.5n 200n",
+              "meas tran early find v(level) at=60n", "meas tran late find v(level) at=200n", ".endc", ".end", ""]
+    (tmp_path / "filter.sp").write_text("\n".join(lines))
+    done = subprocess.run(["ngspice", "-b", "filter.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    values = {}
+    for line in done.stdout.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0] in ("early", "late") and words[1] == "=":
+            values[words[0]] = float(words[2])
+    if set(values) != {"early", "late"}:
+        pytest.fail(done.stdout + done.stderr)
+    # one time constant after the step, 63 % of the way
+    assert values["early"] == pytest.approx(3.0 * (1 - math.exp(-1)), rel=0.02)
+    assert values["late"] == pytest.approx(3.0 * (1 - math.exp(-3.8)), rel=0.02)

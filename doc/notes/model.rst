@@ -21,20 +21,25 @@ Ring
 
 .. math::
 
-   \frac{d\theta}{dt} = 2\pi f_0 \left(\Delta - c - L \sin 2\theta\right), \qquad
+   \frac{d\theta}{dt} = 2\pi f_0 \left(\Delta - c - L\,p(\theta)\right), \qquad
+   p(\theta) = \frac{\sin 2\theta - b \sin 6\theta}{1 + b}, \qquad
    \Delta = 1 - \frac{f_{in}}{2 f_0}
 
-where f0 is the free-running frequency at the band and DAC code, L the one-sided locking range and c the
-detuning at the middle of the locking range. The ring runs at f0 (1 - c - L sin 2θ), which locks at fin/2
-for |Δ - c| < L, in one of two states 180° apart. While injection is held the ring runs at f0 and θ relaxes
-to zero in 10 ns, because only the ring's frequency is observed then and an unbounded phase would loosen the
-solver's tolerance on it. Injection therefore always starts in the same lock state; the logic's phase
-search finds the index of whichever state it meets.
+where f0 is the free-running frequency at the band and DAC code, c the detuning at the centre of the lock edges
+and L half the width between them. The pull p is Adler's sin 2θ bent by a third harmonic: it peaks at 1 at
+θ = 45°, so the ring locks for |Δ - c| < L exactly, and its slope in the middle is that of an Adler ring of
+range Lm, the range that the slope of the locked phase in the middle gives (b = (1 - s) / (3 + s) with
+s = Lm / L, held between 0.3 and 1.45). The measured ring's locked phase is steeper in the middle than an Adler
+ring's with the same edges (s below 1), and one figure cannot give both. The ring locks at fin/2 in one of two
+states 180° apart. While injection is held the ring runs at f0 and θ relaxes in 10 ns to the deck's start phase
+(zero unless a deck sets it), because only the ring's frequency is observed then and an unbounded phase would
+loosen the solver's tolerance on it.
 
 f0 is the table of the 16 bands at DAC 32 times the DAC law 1 + g1 (d - 32) + g2 (d - 32)², with g1 and g2
 fitted at bands 0, 8 and 15 and taken linearly between them. f0 moves with die temperature by a relative
-slope fitted at the same three bands, g1 by its own slope, L by a relative slope and c by an absolute one,
-each linear from the corner's temperature.
+slope fitted at the same three bands, g1 by its own slope, L and Lm by relative slopes and c by an absolute one,
+each linear from the corner's temperature. Residual detuning (the ramps' ``ratio``) is Δ / L, measured from
+zero detuning.
 
 Sampler
 ~~~~~~~
@@ -56,8 +61,11 @@ Each buffered edge lies at its ideal phase (90° apart, falling edges 180° afte
 untrimmed error plus a step times the code's distance from 16. The detector's level for selections 0 to 3
 is the duty error of ph0 to ph270 (falling less rising edge, less 180°), and for selections 4 to 7 the mean
 of the rising and falling spacings from ph0 to ph90, ph90 to ph180, ph180 to ph270 and ph270 to ph0, less
-90°. det_swap turns the level round but not the comparator's own offset. det_q reads 1 when the level is
-positive, which is the logic's convention (the XOR average above the XNOR's with det_swap low). The
+90°. That level passes a first-order filter with the detectors' measured time constant, as the XOR and XNOR
+averages pass their RC filters, so the logic's waits after a change of selection or code are exercised. det_swap
+then turns the filtered level round but not the comparator's own offset, which is added in degrees of duty
+(half as many degrees of spacing, since a spacing reads half the filters' swing). det_q reads 1 when the level
+is positive, which is the logic's convention (the XOR average above the XNOR's with det_swap low). The
 wrapper carries every bit of each 5-bit trim code.
 
 Parameters and how each is measured
@@ -89,21 +97,34 @@ $SIGNOFF_NETLIST, with the corner's temperature changed to -40 and 125 °C where
      - DAC 0 and 63 at each band, the quadratic through code 32
    * - f0 slopes, DAC gain slope
      - bands 0, 8 and 15 at DAC 32 and band 8 at DAC 0 and 63, at -40 and 125 °C
-   * - L, c and their slopes
+   * - Lm and its slope
      - reduced deck locked at the band nearest 700 MHz, DAC 32, after 50 ns with injection held, the
-       forwarded clock swept from -0.85 L to +0.85 L and back over 32 output cycles each way, twice, at -40
-       and at 125 °C (L sized by a first estimate from two detuning steps at the corner's temperature); the
-       ring's lead against detuning, the up and down sweeps averaged so the sweep's lag cancels, fitted to
-       sin 2(θ - θ0) = (Δ - c) / L
+       forwarded clock swept from -1.15 to +1.15 of a first range and back over 24 output cycles each way, once
+       for each phase index, at -40 and at 125 °C (the first range from two detuning steps at the corner's
+       temperature); the ring's lead against detuning, the up and down sweeps averaged so the sweep's lag
+       cancels, fitted to sin 2(θ - θ0) = (Δ - c) / Lm over the middle 0.85 of a first range either side
+   * - L, c and their slopes
+     - the same runs: after the last index's sweeps the clock goes up to +3.5 first ranges and down to -3.5,
+       16 output cycles for each 2.35 first ranges, so the ring slips past both edges and relocks. Each pass of
+       the phase through the point where the model's pull changes fastest (θ = -45° plus whole half turns going
+       up, +45° less them going down, θ taken as the lead less θ0, with 30° of hysteresis) is timed. The model's
+       phase equation, integrated over the clock's own detuning from its static phase at the start of that part,
+       gives the same passes for a pair of edges, and the edges are the pair whose passes match the measured
+       ones best in count and time (each missing or extra pass counts as ten output cycles), on a grid refined
+       three times between the detunings that held lock in the middle and those that the clock reached. At
+       least one pass is needed past each edge. L is half the width between the edges and c their centre
    * - α0, p0, s, τ
-     - the same sweeps, one pair for each of two indices four apart: the kept decision of an index flips once
-       each way, and the mean of the two flip detunings gives its crossing, since the sweep's lag (the ring's
-       settling and the sampler's two cycles of history) delays both flips alike. Where a flip lies past the
-       end of a sweep, the other flip less the run's lag, taken from an index that flips both ways, stands in.
-       The two indices give the step and its sign, averaged over the temperatures at which both cross, and
-       the crossing of the first at -40 and 125 °C (the second's less four steps where the first does not
-       cross) gives the drift. The indices are picked by a coarse run at the corner's temperature (16 indices
-       8 apart at one clock), moved by the lead that the run's own detuning gives
+     - the same sweeps: at -40 °C four indices two apart about the coarse change, at 125 °C the index that
+       crossed nearest zero detuning at -40 °C. The kept decision of an index flips
+       once each way, and the mean of the two flip detunings gives its crossing, since the sweep's lag (the
+       ring's settling and the sampler's two cycles of history) delays both flips alike. Where a flip lies past
+       the end of a sweep, the other flip less the run's lag, taken from an index that flips both ways, stands
+       in. A flip's detuning is turned into θ by the curve above. The step and its sign are the least-squares
+       slope of crossing against index over the indices of each run that flipped both ways (or crossed, where
+       fewer than two flipped both ways), averaged over the two runs. The crossing that the model takes is that
+       of the index at 125 °C, at -40 °C from the nearest index that crossed, moved by the step. The
+       coarse run at the corner's temperature (16 indices 8 apart at one clock), moved by the lead that the
+       run's own detuning gives, picks the middle index at -40 °C
    * - trim steps, untrimmed errors
      - the band-8 free-running ring's buffered phases at the middle code give the edges' errors; three more
        phase_buf on every node, at the lowest and highest codes, give the step a code of tu (rising edge) and
@@ -118,9 +139,17 @@ $SIGNOFF_NETLIST, with the corner's temperature changed to -40 and 125 °C where
        average over three whole cycles after 4 ns, against the same duty or spacing taken from the phases' own
        edges (about 0.15° of reading spread between step limits; five cycles gave the same residuals within
        0.015° at the three corners)
+   * - detector filter time constant
+     - a ninth quad_det in the same run with both filters started at 0 V: over the three whole cycles, the
+       integral of the XOR (XNOR) output less the filter's voltage over the filter's rise, the mean of both
+   * - comparator offset
+     - the detector's StrongARM alone at its middle offset code, clocked at 250 MHz, its inputs about vdd/2
+       stepped from -8 to +8 mV apart and back in 32 steps each way, one step a clock while the clock is low;
+       the threshold is the mean of the steps where the decision turns going up and going down. A threshold
+       Vt reads as a level -180 Vt / vdd degrees of duty. No mismatch sample is drawn, so this is the cell's
+       systematic offset at the corner
 
-The comparator's own offset is not measured; the logic's two swap states cancel it, and the model takes it
-as zero. The locking range is fitted at one band and taken for all.
+The locking range is fitted at one band and taken for all.
 
 The flip of an index in one sweep is the single change of its kept decision that the fewest reads disagree
 with, placed midway between the reads either side, so reads that chatter about the crossing are taken where
@@ -149,135 +178,166 @@ Every figure below the block runs' is a model figure, from model runs of the ben
        less the code at the step; bandwidth 1/(2π t63)
    * - ``drift_lost``
      - from reset at -40 °C, ready checked before 60 µs, then a ramp to 125 °C at 10 °C/ms, at 1.0 and 1.4 GHz
-       and at the clock midway between the two band centres nearest 1.2 GHz at -40 °C; drops of the lock
-       flag plus band changes after ready, summed over the ramps
+       and at the midway clock, and from reset at 125 °C down to -40 °C at the midway clock; drops of the lock
+       flag plus band changes after ready, summed over the four ramps. The midway clock is the sum of two
+       neighbouring bands' f0 at DAC 32 and -40 °C, within 1.0 to 1.4 GHz, whose fitted residual is worst: for
+       either band and either start, the index crossing nearest zero detuning at the start, followed through
+       the ramp by the fitted curve, crossing and drift, plus half the DAC LSB at the code that holds it,
+       over L
    * - ``drift_detune_ratio``
      - the same ramps: the largest |Δ| / L during the ramp, L taken at the die temperature of the moment
-
-The ramps down from 125 °C run as well when MODEL_RAMPS_DOWN=1.
 
 Results
 -------
 
-The figures below come from ``model/bench.py`` run by ``signoff sim`` at each corner with one job, on the
-netlists of the whole CI run's ring core. The block-run figures are schematic, the rest model. With the
-committed sampler the bench stops at ss_hot in its 125 °C sweep: index 18 read
-111111111110000001111111111 in the rising sweep, six reads against the best single change, so the kept
-decision holds no crossing there. The ss_hot column comes from a sampler reworked since (the decision taken
-over as the comparator's evaluation ends, and 50 fF on every code line), in place of the committed one for
-that run.
+The figures below come from ``model/bench.py`` at commit c78eb90, run by ``signoff sim`` at tt and ff_cold with
+one job, on the present netlists (the schematic ring core before the changes of the ring and layout branches).
+The block-run figures are schematic, the rest model. At ss_hot the bench stops in its -40 °C sweep (Failures met).
 
-.. list-table:: Model bench, three up-ramps (1.0 GHz, the midway clock and 1.4 GHz)
+.. list-table:: Locking curve and crossing, band nearest 700 MHz at DAC 32 (band 10 at tt, 7 at ff_cold)
+   :header-rows: 1
+
+   * - Figure
+     - tt, -40 °C
+     - tt, 125 °C
+     - ff_cold, -40 °C
+     - ff_cold, 125 °C
+   * - lock edges (lower / upper)
+     - -12.88 / +17.25 %
+     - -8.94 / +10.56 %
+     - -14.52 / +17.40 %
+     - -9.26 / +10.67 %
+   * - half the width between them
+     - 15.06 %
+     - 9.75 %
+     - 15.96 %
+     - 9.97 %
+   * - range that the middle's slope gives (Lm)
+     - 7.18 %
+     - 5.65 %
+     - 8.54 %
+     - 6.37 %
+   * - passes past the edges, rms mismatch of the model ring's
+     - 4, 0.19 cycles
+     - 8, 0.09 cycles
+     - 9, 0.22 cycles
+     - 14, 0.28 cycles
+   * - crossing against zero detuning's locked phase / after the falling sclk edge
+     - +0.18° / -72.75°
+     - +5.19° / -73.19°
+     - -2.08° / -75.72°
+     - -4.71° / -69.16°
+
+.. list-table:: Rows and other figures
    :header-rows: 1
 
    * - Figure
      - tt
-     - ss_hot (reworked sampler)
      - ff_cold
-   * - fitted L at -40 / 125 °C (fit_lock_range_pct is the lesser)
-     - 5.63 / 4.52 %
-     - 6.60 / 3.78 %
-     - 7.00 / 5.51 %
-   * - centre of the locking range at the corner's temperature
-     - -0.23 %
-     - -0.02 %
-     - 0.50 %
-   * - crossing drift over the ramp, index step
-     - 18.2 ps, 4.25°
-     - -45.3 ps, 2.96°
-     - 6.0 ps, 2.97°
-   * - lock_time_us (1.0 GHz, the worst)
-     - 8.66
-     - 8.92
-     - 8.49
-   * - trim_time_us (1.0 GHz, the worst)
-     - 35.35
-     - 35.61
-     - 35.18
+   * - fit_lock_range_pct (row fit_lock_range at tt, at least 6.6 %)
+     - 9.75
+     - 9.97
+   * - sampler_step_deg (row sampler_step, at most 6°)
+     - 6.53 (indices 26 and 28)
+     - 2.72 (26 to 32)
+   * - sampler_wrong_decisions (row sampler_wrong, 0)
+     - 0
+     - 0
+   * - sampler_drift_ps / sampler_edge_drift_ps (rows sampler_drift and sampler_edge_drift, at most 10 ps)
+     - 20.36 / 1.78
+     - 10.47 / 26.08
+   * - detector filter time constant; comparator threshold (offset)
+     - 54.92 ns; 0.000 mV (0.000°)
+     - 40.97 ns; -0.516 mV (+0.049°)
+   * - lock_time_us / trim_time_us (1.0 GHz, the worst)
+     - 8.89 / 37.48
+     - 8.42 / 37.01
    * - track_bw_khz
-     - 8.75
-     - 8.30
-     - 8.82
+     - 8.78
+     - 10.17
+   * - midway clock
+     - 1334 MHz (bands 9 and 10)
+     - 1013 MHz (bands 1 and 2)
    * - drift_lost
      - 0
      - 0
-     - 0
-   * - drift_detune_ratio
-     - 0.355
-     - 0.284
-     - 0.200
+   * - drift_detune_ratio, 1.0 GHz up / midway up / 1.4 GHz up / midway down
+     - 0.114 / 0.137 / 0.139 / 0.183
+     - 0.094 / 0.072 / 0.166 / 0.072
 
-The locking range fitted at 125 °C lies under the 6.6 % floor at every corner, so the project's row
-fit_lock_range fails at tt. The crossing's drift at tt read 18.2 ps here and in the whole CI run, and 13.4 ps
-in a run of this bench whose hot sweep took one index, so its measurement is good to about 5 ps. The clock
-midway between two band centres sits, by its choice, where the band search at -40 °C is a tie: at tt it took
-band 6 here (drift_detune_ratio 0.355 on that ramp) and band 7 in the whole CI run (0.194), on f0 tables 0.05
-% apart. At ss_hot the reworked sampler's crossing drifts by -45 ps over the ramp (-26.5 ps with its first
-version); the locking range fitted at -40 °C there read 5.78 % with the first version and 6.60 % with the
-second, a scatter of the fit, whose sweeps are sized by the range at 125 °C. The untrimmed duty of the
-buffered phases read 60° at tt and 84° at ff_cold in the free-running runs, beyond the trim range, which the
-trim path models but the logic cannot correct.
+The comparator's threshold is read on a staircase of 0.52 mV steps, so 0.000 mV at tt means within 0.26 mV.
+
+The lock edges lie much further out than the middle's slope says, most of all at -40 °C, where the locked phase
+flattens past the middle. At 125 °C the scratch runs that held the forwarded clock at one detuning for 200 ns
+(model notes above) held lock at +10 % and lost it at -8 %, while the fitted lower edge lies at -8.94 %: the
+edges come from the model ring's phase equation fitted to the slips of a sweep, not from held runs, and the
+lower one may read up to a percent wide. Residual detuning is now taken over L from the edges, so
+drift_detune reads lower than with the middle's range. The index step at -40 °C comes from two indices two
+apart, the upper one flipping only in the falling sweep and moved by the other's lag; the 125 °C sweep reads one
+index and gives no step. The sampler bench read 5.06° at tt, 27 °C for the pair that brackets zero detuning. The
+crossing moves 5.0° against zero detuning's locked phase from -40 to 125 °C (20.4 ps at 700 MHz), while against
+the sclk edge it moves 0.44° (1.8 ps): zero detuning's locked phase moves against the sclk edge by about as much
+as the crossing does, the other way.
 
 Run time
 ~~~~~~~~
 
-The bench prints the CPU of each part as it ends (cpu_<part>_s) and its total (cpu_s), also when it stops.
-A ramp costs one analog time point at every edge of clk and ck_ref8, about 20 µs each, so the three
-up-ramps take 240 to 300 s at every corner whatever the analog model does, and nearly half of the 600 s a
-corner is gone before the block runs start. The ramps down (MODEL_RAMPS_DOWN=1) would add as much again, so
-they do not run in CI.
+The bench prints the CPU of each part as it ends (cpu_<part>_s) and its total (cpu_s), also when it stops. A
+ramp costs one analog time point at every edge of clk and ck_ref8, so a ramp costs about 80 s at tt at low load
+whatever the analog model does. The runs below shared the machine with other benches (load 4 to 8 on its 8
+cores), which raised the CPU of the same deck by up to 1.9 times: the bench of 4714750 read 786 s at tt at low load and 1367 s in a run beside those below, and its coarse run 90 s and 159 s.
 
-.. list-table:: CPU in s, one job, on the machine of these runs
+.. list-table:: CPU in s, one job
    :header-rows: 1
 
    * - Part
-     - tt
-     - ss_hot (reworked sampler)
-     - ff_cold
+     - 4714750 at tt, same load
+     - c78eb90 at tt
+     - c78eb90 at ff_cold
    * - free runs at the corner's temperature (24 codes)
-     - 55
-     - 56
-     - 61
-   * - detector and trim steps
-     - 23
+     - 119
+     - 108
+     - 127
+   * - detector, its filter and the comparator
+     - 52
+     - 62
+     - 108
+   * - free runs at the other temperature ends
+     - 44
+     - 49
      - 25
-     - 34
-   * - free runs at the other temperature ends (5 codes each)
-     - 24
-     - 15
-     - 11
    * - coarse run
-     - 86
-     - 74
-     - 69
-   * - sweeps at -40 °C
-     - 110
-     - 96
-     - 95
+     - 159
+     - 161
+     - 230
+   * - fine run (4714750) and sweeps at -40 °C
+     - 154 + 211
+     - 438
+     - 363
    * - sweeps at 125 °C
-     - 85
-     - 96
-     - 91
+     - 209
+     - 264
+     - 157
    * - block runs
-     - 383
+     - 949
+     - 1085
+     - 1013
+   * - starts, tracking step, ramps (three before, four now)
+     - 418
+     - 515
      - 362
-     - 361
-   * - starts, tracking step, ramps
-     - 263
-     - 247
-     - 257
    * - total
-     - 645
-     - 608
-     - 617
+     - 1367
+     - 1600
+     - 1375
 
-Against the whole CI run's 1104 to 1189 s a corner, the block runs were cut by running each free ring for 20
-ns and 14 cycles (the settling measured 4 to 6 ns), with a step for its own frequency, one after the other in
-one session a temperature; by the DAC law from codes 0, 32 and 63 at band 8 as at bands 0 and 15 (the
-quadratic through them missed codes 16 and 48 by 0.015 % at tt); and by the detector over three cycles. The
-held part of 50 ns in the coarse run and the sweeps stays: the fitted held frequency moved by up to 0.76 % when
-the same runs were cut to 30 to 40 ns. Repeated runs at one corner scatter by about 10 % in CPU on this
-shared machine.
+Beside the older bench at the same load, the bench at c78eb90 took 1.17 times its CPU at tt. Taken against the
+older bench's 791 s at tt in the whole CI run of 9d57bc8, that is about 925 s at tt, and with ff_cold's 926 s
+then, about 1080 s there: some 48 core-minutes over the three corners against the plan's 45, with the fine run
+gone, the cold sweeps at four indices, the hot sweep at one, the edges' sweep and the fourth ramp. Sweeps of 20
+output cycles with 12 to the edges' reach cut the block runs at tt to 697 s at a lower load (run of adda1c9),
+but read one wrong decision in a sweep at tt and only one slip past each edge at -40 °C, so the bench keeps 24
+and 16. The pending item model_budget holds the figures.
 
 Failures met
 ------------
@@ -336,16 +396,17 @@ reads, naming the index, the sweep and its reads.
 With the sampler reworked for ss_hot, the crossing moved by several indices between 125 and -40 °C there:
 at -40 °C index 18, picked at 125 °C, read 1 through both of its sweeps, and only index 22 crossed. A bench
 that swept two indices at -40 °C and one at 125 °C, to save 35 s of CPU, lost the step of an index at that
-corner, so both temperature ends take two indices again and the step comes from whichever end crosses both.
+corner, so both temperature ends took two indices again and the step came from whichever end crossed both.
 
 On the redesigned ring core the sweeps at tt and ss_hot saw no index flip in both of their sweeps. The coarse
 run places the change of the kept decision only within eight indices, and the pair was picked from the
 middle of them. At tt, -40 °C index 27 flipped only at the end of the rising sweep and index 31 never, since
-the crossing lay some five indices below the pick. A fine run now steps the indices one at a time over six
+the crossing lay some five indices below the pick. A fine run then stepped the indices one at a time over six
 either side of the coarse change, up and back, at the coarse run's clock. Stepped up alone from 24 at tt,
 every index read 0, although the coarse run had read 1 at 24 coming from 16 at the same lead of the ring: the
-kept decision keeps some memory of the indices before. The change is therefore read going up and coming
-down, and the pair is centred midway between the two.
+kept decision keeps some memory of the indices before. The change was therefore read going up and coming
+down, and the pair centred midway between the two, until four indices in the cold sweeps took the fine run's
+place (below).
 
 At ff_cold the coarse run stopped with a timestep too small on a phase code line at the clock edge after a
 code step. Each code line carries a 50 fF MIM capacitor inside the sampler, and the ideal sources stepped it
@@ -363,7 +424,7 @@ makes the step. A tighter reltol, a 1 GΩ shunt on every node and ten times the 
 too (ten times the gmin ran a shortened copy of the deck through, but the bench's own run stopped at 212.3 ns).
 Gear's method and a trtol of 1 both run the whole sweep; Gear reads the free ring's frequency 0.04 % low
 against the trapezoidal runs that give the free-running table, a trtol of 1 agrees with them within 1e-5 for a
-fifth more CPU. Every sampler run of the model bench (coarse, fine and the sweeps) now uses a trtol of 1.
+fifth more CPU. Every sampler run of the model bench (the coarse run and the sweeps) now uses a trtol of 1.
 
 At ss_hot, -40 °C the crossing moved some three indices from the pair picked at 125 °C: index 25 flipped in
 both sweeps at a lead 9° above the lock's centre, while index 21 read 1 through the whole rising sweep and
@@ -384,8 +445,33 @@ either side of a centre near +2.4 %, while its lead over that span moved 93°, m
 The ring's locked phase is steeper in the middle than an Adler oscillator with those edges, and the sweep's
 fit follows the middle, where the loop works and where the DAC LSB's phase step is set. A DAC code moves the
 locked phase by 1.74° in the loop bench, less than the free-running DAC gain and the sweep's slope predict
-(3.0°), so its fit over codes reads a wider range. Those runs are not part of CI; the row stays on
-signoff/pending at its second attempt.
+(3.0°), so its fit over codes reads a wider range. Those runs are not part of CI. The model now takes the
+middle's slope and the lock edges as two figures, and the row reads the edges (below).
+
+Sweeps reaching three first ranges either side in 20 output cycles held lock at tt, -40 °C up to +17.7 % of
+detuning and slipped once past each edge (run of b1556bf): the edges lie much further out than the middle's
+slope says at -40 °C. A fit of whole slips' durations, which needs two whole slips past each edge, could not run
+there. The fit now integrates the model ring through the whole part past the edges, from its static phase at
+the start, and matches the time and count of its passes to the ring's, so the first slip, any later ones and
+the relock all count. A scratch fit of those runs' waveforms in that way gave edges at -12.4 / +16.9 % at
+-40 °C and -8.4 / +10.1 % at 125 °C, the passes matched within 0.14 output cycles rms.
+
+Without the fine run, three indices four apart about the coarse change at tt, -40 °C (25, 29 and 33) left two
+of them without a flip in sweeps reaching 0.85 of the first range, since the coarse change sat 4.5 indices above
+the crossing at zero detuning, and an index there moves the crossing by some 0.018 of detuning. With the sweeps
+reaching 1.15 of the first range (the lock edges leave room for it, and the Adler fit of the middle keeps to
+0.85 of it) index 29 still did not flip. The cold sweeps now take four indices two apart, so that two lie within
+reach wherever the crossing sits between the coarse indices.
+
+The comparator's run with a step limit of 100 ps read decisions beside its threshold the wrong way; 20 ps reads
+the same threshold as 10 ps for half the CPU.
+
+At ss_hot (run of dc4d5f2, the same bench as c78eb90) the bench stops after 701 s of CPU in its -40 °C sweep:
+the ring slipped twice past the lower edge and never past the upper one within +3.5 first ranges, and of the
+indices 17 to 23, picked by the coarse run at the corner's 125 °C, only 23 flipped, in the falling sweep alone.
+The crossing moves several indices between 125 and -40 °C there (above), and the upper edge at -40 °C lies
+beyond the reach sized by the middle's range at 125 °C. The sweeps past the edges and the cold indices must
+reach further at ss_hot; until then every model row at ss_hot fails and is on signoff/pending.
 
 A trap met while looking into that stop: run outside the sign-off's settings (no ``ngbehavior=hsa``), ngspice
 picks a kit device's model bin by its whole width, so the benches' sampler clock load, one device with four
