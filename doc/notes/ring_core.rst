@@ -763,6 +763,15 @@ the schematic: gi1 carries 85 fF of wiring and gi2 59 fF, and the coupling nodes
 divider's own capacitor was nearly redundant. At 1.4 GHz the ring then lost lock at ss, -40 C. The coupling
 capacitor is now 60 fF, the divider capacitor 8 fF and the pair 32 um, for a smaller gate load.
 
+On the extracted ring the loop bench stops before its closed loop at tt: with zero detuning at DAC 34.29 in
+band 11 the ring does not hold lock at the preset of DAC 26, 8 codes below the crossing (``signoff sim`` of the
+loop bench on the merged ring and layout). The preset puts the forwarded clock about 5 % above twice f0, and
+the drawn ring's upper lock edge lies only 0 to 0.75 % above twice f0 (ringlock at band 15, DAC 63), while the
+lower edge lies several percent below. A coupling capacitor of 145 fF in place of 60 fF, drawn and extracted
+in a scratch copy, moved ringlock's upper edge at tt from 2005.3 to 2012.8 MHz only, so the gate swing is not
+what holds the edge. The pair's pull on f0 once injection is on, which centres the lock below zero detuning,
+is still open, and the loop rows stand on signoff/pending.
+
 Layout
 ------
 
