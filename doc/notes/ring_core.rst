@@ -766,11 +766,13 @@ capacitor is now 60 fF, the divider capacitor 8 fF and the pair 32 um, for a sma
 On the extracted ring the loop bench stops before its closed loop at tt: with zero detuning at DAC 34.29 in
 band 11 the ring does not hold lock at the preset of DAC 26, 8 codes below the crossing (``signoff sim`` of the
 loop bench on the merged ring and layout). The preset puts the forwarded clock about 5 % above twice f0, and
-the drawn ring's upper lock edge lies only 0 to 0.75 % above twice f0 (ringlock at band 15, DAC 63), while the
-lower edge lies several percent below. A coupling capacitor of 145 fF in place of 60 fF, drawn and extracted
+the drawn ring's upper lock edge lies only 0 to 0.75 % above twice f0 (ringlock at band 15, DAC 63). The lower
+edge lay 0.85 % below at tt and 1.4 % below at ff_cold on earlier sizes of the pmos pair and is not measured on
+the present one, so the drawn ring's locking range is a few percent wide against the 6.6 % that the DAC's LSB
+budget needs, and against 9.75 % fitted on the schematic ring. A coupling capacitor of 145 fF in place of 60 fF, drawn and extracted
 in a scratch copy, moved ringlock's upper edge at tt from 2005.3 to 2012.8 MHz only, so the gate swing is not
-what holds the edge. The pair's pull on f0 once injection is on, which centres the lock below zero detuning,
-is still open, and the loop rows stand on signoff/pending.
+what holds the edge. Why the drawn ring's locking range is so much narrower than the schematic's is still
+open, and the loop rows stand on signoff/pending.
 
 Layout
 ------
