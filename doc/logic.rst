@@ -136,7 +136,8 @@ that offset exceeds half a band step, the next band up or down is taken and the 
 one band step. The DAC is set to 32 plus the offset, and two counts of 128 clocks each correct it
 once more. The first correction uses the nominal gain. The second uses the gain measured between the
 two 128-clock counts, the codes moved over the count changed (a secant), because the ring's gain
-spreads from 0.50 to 0.68 % a code against the nominal 0.46 %. The secant is divided one bit a clock
+changes with band and corner (the logic bench runs 0.50 and 0.68 % a code). The nominal 0.67 % is the
+extracted ring's gain at band 8 (0.668, 0.645 and 0.699 % at tt, ss_hot and ff_cold, end-band bench). The secant is divided one bit a clock
 and clamped to half and twice the nominal. A move under two codes, or a count that did not change the
 other way, keeps the nominal gain. The target is rounded to the nearest code. The last code is kept
 as the zero-detuning code (register ZCODE) and the last count as ZCOUNT. The arithmetic takes ten
@@ -228,7 +229,7 @@ difference of two samples N logic clocks apart. In lock clk is f_in/16 and ck_re
 window of N clocks counts 2N, and one count is 0.5/N of frequency. A count above 2N means that the
 ring is slow. Each count is good to one.
 
-.. list-table:: Counter constants (nominal DAC gain 0.46 % of f0 a code, band step 7.8 %)
+.. list-table:: Counter constants (nominal DAC gain 0.67 % of f0 a code, band step 7.8 %)
    :header-rows: 1
 
    * - Window
@@ -249,16 +250,16 @@ ring is slow. Each count is good to one.
    * - 32 clocks
      - 64
      - 1.6 %
-     - 3.40
+     - 2.33
      - zero detuning, first count, and the monitor windows (agree at 63 to 65)
    * - 128 clocks
      - 256
      - 0.39 %
-     - 0.85
+     - 0.58
      - zero detuning, both corrections
 
-The codes per count are 10^6 / (2N DAC_GAIN_PPM), kept in 1/64 code (217/64 and 54/64). Half a
-band step is 8.5 codes and a band step 17.0 codes (BAND_STEP_PPM / DAC_GAIN_PPM). Both are
+The codes per count are 10^6 / (2N DAC_GAIN_PPM), kept in 1/64 code (149/64 and 37/64). Half a
+band step is 5.8 codes and a band step 11.6 codes (BAND_STEP_PPM / DAC_GAIN_PPM). Both are
 parameters of beiquad_logic, and DAC_GAIN_PPM may be set as low as 2500 to follow the ring's
 measured gain.
 
@@ -614,7 +615,7 @@ The parameters are nominal typical values, not fitted to any corner.
    * - f0 at band 8, DAC 32
      - 600 MHz, 7 % more a band
    * - DAC gain
-     - 0.46 % of f0 a code
+     - 0.67 % of f0 a code
    * - one-sided locking range L
      - 8 % of f0
    * - sampler phase index step

@@ -1,5 +1,5 @@
 module beiquad_logic #(
-  parameter int DAC_GAIN_PPM = 4600,
+  parameter int DAC_GAIN_PPM = 6700,
   parameter int BAND_STEP_PPM = 78000,
   parameter int FILTER_TAU_PS = 86400,
   parameter bit INDEX_LATER = 1'b1

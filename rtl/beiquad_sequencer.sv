@@ -1,6 +1,6 @@
 module beiquad_sequencer #(
   parameter int BIAS_CLOCKS = 64,
-  parameter int DAC_GAIN_PPM = 4600,
+  parameter int DAC_GAIN_PPM = 6700,
   parameter int BAND_STEP_PPM = 78000,
   parameter int RAIL_UPDATES = 64,
   parameter int ACQUIRE_UPDATES = 255,

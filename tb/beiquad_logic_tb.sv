@@ -8,7 +8,7 @@ module beiquad_logic_tb;
   // Trim steps are in ps, as the buffers give them, and f0 of the other bands follows from band_ratio.
   localparam real f0_b8 = 600.0e6;              // f0 at band 8, DAC 32
   localparam real band_ratio = 1.07;            // f0 from one band to the next
-  localparam real g1 = 0.0046;                  // fraction of f0 a DAC code, the logic's nominal
+  localparam real g1 = 0.0067;                  // fraction of f0 a DAC code, the logic's nominal
   localparam real lock_range = 0.08;            // one-sided, fraction of f0 (the model's lock)
   localparam real phase_step = 2.0 * PI / 128;  // sampler crossing a phase index, rad of theta
   localparam real rise_step = 4.1;              // ps earlier a tu code
@@ -1262,7 +1262,7 @@ module beiquad_logic_tb;
     period_ps = 1.0e12 / 700.0e6;
     expect_near(f0_at(8, 32.0), 600.0e6, 1.0, "f0 at band 8, DAC 32");
     expect_near(f0_at(9, 32.0) / f0_at(8, 32.0), 1.07, 1.0e-9, "band step");
-    expect_near(f0_at(8, 42.0) / f0_at(8, 32.0), 1.046, 1.0e-9, "ten DAC codes");
+    expect_near(f0_at(8, 42.0) / f0_at(8, 32.0), 1.067, 1.0e-9, "ten DAC codes");
 
     // untrimmed: worst spacing 20 ps (ph90 to ph180), worst duty 43 ps (ph90)
     for (int phase = 0; phase < 4; phase++) begin
