@@ -581,27 +581,35 @@ the plan revised after case 59 was reviewed once more (cases 60 to 64).
      - high
      - phase_buf takes its phase from the crossing of its ring pair through a differential first stage (ports
        inp and inn), with five-bit trims sized for mismatch and skew.
-     - @46@
+     - Row duty_untrimmed (end-band bench). Schematic ring: 1.17 / 0.84 / 2.05 % at tt / ss_hot / ff_cold
+       (phase buffer notes). Extracted ring: 1.78 % at ff_cold, met; nan at tt and ss_hot, whose 1.4 GHz runs
+       do not hold lock (whole CI run of 12d2eab, extracted). Pending.
    * - 47
      - Band 15's margin for drawing was not real: the doubled-wire-load row added 13 fF to a node of about
        225 fF, and an extracted ring runs at 0.45 to 0.8 of its schematic.
      - high
      - The ring core is drawn and extracted first, every bench simulates the extracted ring, and the bands
        are tuned on it against a margin row with each node's extracted capacitance raised by 15 %.
-     - @47@
+     - ``signoff run signoff/ring_core.toml``: DRC clean in Magic and KLayout, LVS match, ringlock met at tt,
+       ss_hot and ff_cold, the layout fault caught (SIGNOFF PASS, whole CI run of 12d2eab, extracted). Every bench
+       of beiquad.toml simulates the extracted ring. Row endband_margin reads 633.6 MHz at ss_hot, attempt 1,
+       pending.
    * - 48
      - The injection pair worked in triode and conducted from tail 2 into tail 1 for 17 % of the cycle, so the
        tails' own waveform set the injection.
      - high
      - A pmos injection pair from its own source, with gate and coupling bias from replica branches, held in
        saturation over the cycle; an own row on the least Vds - Vdsat.
-     - @48@
+     - Row injection_saturation: 0.223 V at tt and 0.239 V at ff_cold, met; nan at ss_hot, whose 1.4 GHz runs
+       do not hold lock (whole CI run of 12d2eab, extracted). Pending.
    * - 49
      - The DAC's major carry at 31 to 32, where the loop works, moved the output phase 3.6° at tt and 5.2° at
        ss_hot within one cycle.
      - medium
      - The upper two bits drive three equal thermometer segments; an own row holds every carry's step.
-     - @49@
+     - Row dac_step_phase: 6.62° at ff_cold, nan at tt and ss_hot, where the ring has not settled from one carry
+       before the next (whole CI run of 12d2eab, extracted); 1.33 / 0.60 / 1.03° on the schematic ring (ring core
+       notes). Pending.
    * - 50
      - The fitted locking range was the slope of the locked phase in the middle, not the lock edges, while lock
        held far wider, so one L misplaced the edges.
@@ -610,19 +618,24 @@ the plan revised after case 59 was reviewed once more (cases 60 to 64).
        edges with their centre; fit_lock_range is half the width between the edges, fitted to the ring's slips
        past them in the model bench's sweeps.
      - Row fit_lock_range: 9.75 % at tt (125 °C; 15.06 % at -40 °C), met; 9.97 % at ff_cold (``make
-       model-bench`` at c78eb90, schematic block runs). The injection fault aimed at it is pending (fault_injection_gate).
+       model-bench`` at c78eb90, schematic block runs). On the extracted ring 3.94 % at tt, lock edges -3.74 /
+       +4.14 % at 125 °C (whole CI run of 12d2eab, extracted block runs), attempt 3, pending. The injection fault
+       aimed at it is pending (fault_injection_gate).
    * - 51
      - The loop at ss_hot and ff_cold was judged by the two-run split, which the project's own closed-loop
        times did not allow, and the short run's verdict passed a DAC that never moved.
      - high
      - The closed loop on transistors at every corner, with the acquisition gear and leaner open-loop runs;
        measurement tests in which a stuck DAC and a step away from the crossing read 0.
-     - @51@
+     - Rows loop_lock_typical and loop_lock; pytest cases test_loop_dac_that_never_turns and
+       test_loop_preset_distance_and_side read 0. On the schematic ring locked = 1 at tt, ss_hot and
+       ff_cold (loop notes). On the extracted ring the bench stops at every corner, because the ring does not
+       hold lock at the preset 8 codes from the crossing (whole CI run of 12d2eab, extracted). Pending.
    * - 52
      - The CPU table of 200 core-minutes could not hold the benches still to be built.
      - high
      - A table of 230 core-minutes (case 60).
-     - @52@
+     - The CPU table of 230 core-minutes (case 60), each bench's share and CI's total in the README.
    * - 53
      - The sampler's crossing drift had two measurements that disagreed, the sampler bench's and the model
        bench's.
@@ -632,8 +645,9 @@ the plan revised after case 59 was reviewed once more (cases 60 to 64).
      - Rows sampler_step, sampler_wrong, sampler_drift and sampler_edge_drift from the model bench: 6.53°, 0,
        20.36 ps and 1.78 ps at tt, 2.72°, 0, 10.47 ps and 26.08 ps at ff_cold (c78eb90, schematic block runs).
        Pending: sampler_step (tt), sampler_drift (tt, ff_cold) and sampler_edge_drift (ff_cold), the drift rows
-       at their second attempt. At ss_hot the bench stops in its -40 °C sweep (model notes), and every model
-       row there is pending.
+       at their second attempt. On the extracted ring at tt: 3.73°, 1, 57.11 ps and 2.40 ps (whole CI run of 12d2eab);
+       the bench stops at ss_hot, where the ring holds no lock at its first sweep's 2.5 %, and at ff_cold,
+       where no index flips in both sweeps of a run, so every model row there is pending.
    * - 54
      - Two corrections at the nominal DAC gain of 0.46 % a code leave up to 2.55 LSB of zero-detuning error
        when the ring's gain is 0.50 to 0.68 %.
@@ -647,7 +661,7 @@ the plan revised after case 59 was reviewed once more (cases 60 to 64).
      - high
      - The arithmetic that acts once a decision split into registered stages that finish inside a filter
        wait or a count's pipeline; ``make sta`` with Yosys and OpenSTA on the kit's slow Liberty.
-     - ``make sta``: +0.069 ns worst pre-layout setup slack (commit d09fde7), from -5.03 ns at commit 43f4dd4. Met before
+     - ``make sta``: +0.161 ns worst pre-layout setup slack (commit 12d2eab; +0.069 ns at d09fde7), from -5.03 ns at commit 43f4dd4. Met before
        layout; the flow rows stay pending until the OpenROAD flow runs.
    * - 56
      - trim_owed, set by a loss during trim, was not cleared when a trim from acquisition ended, so a later
@@ -671,20 +685,25 @@ the plan revised after case 59 was reviewed once more (cases 60 to 64).
      - The trim path filters the detector's level with the measured time constant and adds the comparator's
        measured offset before the swap's sign.
      - Model trim_time 37.48 µs at tt with a 54.9 ns filter and a threshold within 0.26 mV of zero, 37.01 µs at
-       ff_cold with 41.0 ns and -0.52 mV, met (``make model-bench`` at c78eb90, model).
+       ff_cold with 41.0 ns and -0.52 mV, met (``make model-bench`` at c78eb90, model); 33.62 µs at tt on the
+       extracted ring's block runs (whole CI run of 12d2eab); ss_hot and ff_cold pending with the model bench's stops.
    * - 59
      - drift_detune was the worst of three fixed clocks, not of the band, and the ramps ran upward only.
      - low
      - The midway clock is the one whose fitted residual through a ramp is worst, ramped both ways.
      - 1334 MHz at tt and 1013 MHz at ff_cold; drift_lost 0 and drift_detune 0.183 (tt, on the way down) and
-       0.166 (ff_cold) over the four ramps (``make model-bench`` at c78eb90, model). Met.
+       0.166 (ff_cold) over the four ramps (``make model-bench`` at c78eb90, model). On the extracted ring
+       drift_detune reads 0.626 at tt (1336 MHz on the way down, L 3.94 %; whole CI run of 12d2eab), pending.
    * - 60
      - The CPU table of 199 core-minutes could not close once the closed loop ran on transistors at every
        corner.
      - high
      - A table of 230 core-minutes, count windows that run from before the acquisition entry, open-loop runs
        of about 300 s a corner, and the second of two side-by-side issues judged on the merged run.
-     - @60@
+     - The whole CI run of 12d2eab: time and core-minutes in the README. The end-band bench (21 core-minutes
+       against 8) and the model bench at tt alone (29 against 45 for three corners) are over their shares,
+       and the loop bench's closed loop is not reached on the extracted ring; pending endbands_budget,
+       model_budget and loop_budget.
    * - 61
      - With every trim wait sized for the slowest filter plus 20 % ready came at 39.4 µs at 1.0 GHz, and
        pipelining would add about 1.8 µs.
@@ -697,12 +716,13 @@ the plan revised after case 59 was reviewed once more (cases 60 to 64).
      - Residual detuning had two definitions, from zero detuning and from the centre of the lock edges.
      - high
      - Measured from zero detuning over L taken as half the width between the edges.
-     - drift_detune as above. Met.
+     - drift_detune as in case 59, which measures it from zero detuning. Built; the row is pending on the
+       extracted ring.
    * - 63
      - The DAC-step row could not be measured at one clock, since a band's lock spans only 11 to 17 codes.
      - medium
      - Each carry locked with the forwarded clock at twice f0 at the carry's lower code.
-     - @63@
+     - Row dac_step_phase as in case 49.
    * - 64
      - Pending parts that no issue had built: start-up at every code, wire loads counted twice, the
        comparator offset in the model, the model deck's fixed start phase, the sampler's index memory and the
@@ -710,4 +730,8 @@ the plan revised after case 59 was reviewed once more (cases 60 to 64).
      - high
      - Each item given to a part: the buffers, start-up and wire loads with the ring core, the model's items
        and the index memory with the logic and model, the sampler and receiver over temperature later.
-     - @64@
+     - Row ring_startup met at tt, ss_hot and ff_cold and both temperature extremes (whole CI run of 12d2eab, extracted),
+       and ``make ring-startup`` recorded in the ring core notes (pending ring_startup for the slow bands'
+       settling); wire loads of sclk and clk counted once; the model's comparator offset and start phase
+       built; the index memory met in the logic's phase search and pending on transistors; the sampler and
+       receiver items stay pending for their own work.

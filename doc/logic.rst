@@ -399,17 +399,17 @@ maj3, or3 and or4 cells, whose delays at this corner (0.7 to 1.6 ns) its mapping
 synchronised resets reach every flop unbuffered until the flow builds their trees, so their recovery
 is printed apart and left out of the setup figure.
 
-.. list-table:: Pre-layout timing at ss_100C_1v60, 175 MHz, 5 % derate (``make sta``, commit d09fde7)
+.. list-table:: Pre-layout timing at ss_100C_1v60, 175 MHz, 5 % derate (``make sta``, commit 12d2eab)
    :header-rows: 1
 
    * - Figure
      - Value
    * - worst setup slack
-     - 0.069 ns
+     - 0.161 ns
    * - worst hold slack
      - 0.656 ns
    * - cells, of which flops
-     - 7099, 1359
+     - 7063, 1359
 
 Every operation that acts once a decision or a count is a single step between registers, formed
 during a filter wait or a count's pipeline: trim's candidates, its offset estimate and the mean's

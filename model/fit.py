@@ -88,13 +88,7 @@ def locked_theta(ratio, share, iterations=60):
     ratio = np.asarray(ratio, dtype=float)
     if np.any(np.abs(ratio) >= 1):
         raise FitError("a detuning beyond the lock edges has no locked phase")
-    low, high = np.full(ratio.shape, -math.pi / 4), np.full(ratio.shape, math.pi / 4)
-    for _ in range(iterations):
-        middle = (low + high) / 2
-        above = pull(middle, share) > ratio
-        high = np.where(above, middle, high)
-        low = np.where(above, low, middle)
-    found = (low + high) / 2
+    found = locked_theta_each(ratio, np.full(ratio.shape, share, dtype=float), iterations)
     return float(found) if found.ndim == 0 else found
 
 
