@@ -5,10 +5,10 @@ beiquad divides a forwarded differential clock of 1.0 to 1.4 GHz by two in an in
 differential ring and delivers four phases at 500 to 700 MHz. It runs from one 1.8 V supply (±5 %) from
 -40 to 125 °C on SKY130.
 
-Every figure below names the run that made it and whether it is schematic, extracted or model. This
-version has schematic figures of the transistor benches and model figures of the behavioural loop and the
-logic bench, nothing extracted. Locking range per band and corner, trim results on transistors, total power
-and the jitter estimate are not measured yet, and signoff/pending lists each of them with its reason.
+Every figure below names the run that made it and whether it is schematic, extracted or model. The ring
+core is drawn and every transistor bench simulates its extracted netlist; the other blocks are schematic.
+Locking range per band and corner, trim results on transistors, total power and the jitter estimate are not
+measured yet, and signoff/pending lists each of them with its reason.
 
 Operating conditions
 --------------------
@@ -69,10 +69,15 @@ The logic's ports and registers are in the logic reference.
 Results
 -------
 
-Schematic figures come from hand-written netlists with junction areas and wire loads estimated from a
-floorplan, and no layout. Model figures come from the behavioural loop (model/) or from the logic bench's
-nominal model of the ring. Unless the run names another, a figure comes from the whole CI run (commit fab3a5e) of the netlists
-and benches of this version, and the make target reruns it at the corner given.
+Extracted figures come from the ring core as drawn by its layout script and extracted with capacitance only,
+the other blocks from their hand-written netlists. Schematic figures are of every block's netlist, the ring
+core before it was drawn. Model figures come from the behavioural loop (model/) or from the logic bench's
+nominal model of the ring. Unless the run names another, a figure comes from the whole CI run of commit
+12d2eab, and the make target reruns it at the corner given.
+
+The drawn ring meets its band rows, but its injection locking range is about half the schematic's (3.94 %
+against 9.75 % at tt), so the closed loop cannot yet be entered 8 codes from the crossing, and the rows that
+need a 1.4 GHz lock at ss_hot read nothing there. Each such row stands on signoff/pending with its figures.
 
 .. list-table::
    :header-rows: 1
@@ -83,188 +88,155 @@ and benches of this version, and the make target reruns it at the corner given.
      - Run
      - Kind
    * - whole IP
-     - closed loop at 1.4 GHz, tt: closed on transistors, entered at acquisition at least 8 codes below the crossing code with a 30° output phase error (row loop_lock_typical, at least 1): loop.locked
-     - 1
-     - ``make loop`` (band 10, phase index 25, preset 27)
-     - schematic
+     - closed loop at 1.4 GHz entered 8 codes from the crossing (rows loop_lock_typical and loop_lock, at least 1): loop.locked
+     - not measured: the ring does not hold lock at the preset, so the bench stops before the closed loop at every corner
+     - whole CI run
+     - extracted
    * - whole IP
-     - loop at ss_hot and ff_cold: the model settling run fitted to that corner's open-loop runs, entered 8 codes from the crossing (from above at ss_hot, below at ff_cold), and ten logic clocks on transistors started at its end code (row loop_lock, at least 1): loop.locked
-     - 1 (tt), 1 (ss_hot), 1 (ff_cold)
-     - ``make loop CORNER=ss_hot``, ``CORNER=ff_cold``
-     - model and schematic
+     - band / zero-detuning code / preset at which lock was lost
+     - 11 / 34.22 / 26 (tt); 14 / 30.80 / 39 (ss_hot); 8 / 29.12 / 21 (ff_cold)
+     - whole CI run
+     - extracted
    * - whole IP
-     - band / zero-detuning code (free-running, injection held, clock running) / crossing code of the kept decision with injection on / L in codes / residual detuning over L
-     - 10 / 34.88 / 36.18 / 17.2 / 0.076 (tt); 13 / 30.16 / 29.02 / 11.25 / -0.101 (ss_hot); 7 / 31.52 / 33.26 / 26.1 / 0.067 (ff_cold)
-     - ``make loop``, open-loop runs in the closed loop's deck
-     - schematic
-   * - whole IP
-     - tt, closed loop on transistors: DAC trace from the entry; mean of its last two turning points; lock flag after the entry; output phase over the last 100 cycles; slips there
-     - 27 up to 37, then 36; 36.5; 1017 ns; 0.37° peak to peak; 0
-     - ``make loop``
-     - schematic
-   * - whole IP
-     - ss_hot / ff_cold: settling run's DAC trace and mean of its last two turning points; reference cycles' DAC codes, output phase peak to peak, slips, largest distance from the crossing code
-     - 38 down to 29, then 30, mean 29.5; 30 and 29, 2.87°, 0, 0.98 codes / 25 up to 34, then 33, mean 33.5; 33 and 34, 1.28°, 0, 0.74 codes
-     - ``make loop CORNER=...``
-     - model (settling), schematic (reference cycles)
-   * - whole IP
-     - sampler's kept decision over the 128 phase indices at zero detuning: indices between its two changes (row sampler_sweep, 63 to 65)
-     - 64 at each corner
-     - ``make loop``
+     - closed loop on the schematic ring, before the drawn ring and the differential buffers: loop.locked; crossing code; mean end code; residual detuning over L
+     - 1 / 36.08 / 35.5 / 0.071 (tt); 1 / 28.85 / 28.5 / -0.113 (ss_hot); 1 / 34.06 / 34.5 / 0.098 (ff_cold)
+     - loop bench, ``make loop CORNER=...`` at 184bf78
      - schematic
    * - logic
      - failed checks / cases / clean calibration failure out of band / unknown output bits after reset (rows logic_bench, logic_cases, calibration_fails_cleanly, logic_reset)
-     - 0 / 18 / 1 / 0
-     - ``make logic`` (Verilator and Icarus, nominal model of the ring)
+     - 0 / 23 / 1 / 0
+     - whole CI run (Verilator and Icarus, nominal model of the ring, DAC gain 0.67 %)
      - model
    * - logic
-     - reset to lock flag / to ready at 1.0 GHz, logic bench
-     - 8.7 / 35.5 us
-     - ``make logic``
+     - reset to lock flag / to ready at 1.0 GHz, with a 3° comparator offset
+     - 9.17 / 33.47 us
+     - whole CI run, logic bench
      - model
+   * - logic
+     - slips of design review case 57 caught on copies (``make logic-faults``) / the integrator-sign fault caught by the logic bench in sign-off
+     - 6 of 6 / caught
+     - ``make logic-faults`` at 12d2eab / whole CI run
+     - model
+   * - logic
+     - worst setup / hold slack before layout at ss_100C_1v60, 175 MHz, 5 % derate; cells, flops
+     - +0.161 / +0.656 ns; 7063, 1359
+     - ``make sta`` at 12d2eab
+     - synthesised netlist
    * - whole IP
-     - reset to lock flag / to end of trim, worst of 1.0, 1.2 and 1.4 GHz, the trim path with the detector's filter and the comparator's measured offset (rows lock_time, at most 10 us, and trim_time, at most 40 us)
-     - 8.89 / 37.48 us (tt), 8.42 / 37.01 us (ff_cold)
-     - ``make model-bench`` at c78eb90
-     - model
+     - reset to lock flag / to end of trim, worst of 1.0, 1.2 and 1.4 GHz (rows lock_time, at most 10 us, and trim_time, at most 40 us)
+     - 9.17 / 33.48 us (tt); the model bench stops at ss_hot and ff_cold
+     - whole CI run
+     - model fitted to extracted block runs
    * - whole IP
-     - tracking bandwidth, 1/(2 pi t63) for a 4-LSB step (row track_bandwidth, at most 200 kHz)
-     - 8.78 kHz (tt), 10.17 kHz (ff_cold)
-     - ``make model-bench`` at c78eb90
-     - model
-   * - whole IP
-     - losses of lock and band changes / largest residual detuning from zero detuning over L (half the width between the lock edges), through -40 to 125 °C at 10 °C/ms upward at 1.0 GHz, 1.4 GHz and the clock midway between band centres where the fitted residual is worst, and downward at that clock (rows drift_lock, 0, and drift_detune, at most 0.5)
-     - 0 / 0.183 (tt, midway at 1334 MHz, on the ramp down), 0 / 0.166 (ff_cold, at 1.4 GHz; midway at 1013 MHz)
-     - ``make model-bench`` at c78eb90
-     - model
+     - tracking bandwidth (row track_bandwidth, at most 200 kHz) / losses of lock over four ramps / largest residual detuning over L (rows drift_lock, drift_detune, at most 0.5)
+     - 8.86 kHz / 0 / 0.502, missed (1336 MHz, on the ramp down) (tt)
+     - whole CI run
+     - model fitted to extracted block runs
    * - ring_core
-     - half the width between the lock edges at 125 / -40 °C, fitted to the ring's slips past them (row fit_lock_range at tt, at least 6.6 %); the edges; the range that the locked phase's slope in the middle gives
-     - 9.75 / 15.06 % (tt, met); -8.94 and +10.56 / -12.88 and +17.25 %; 5.65 / 7.18 %; ff_cold 9.97 / 15.96 %
-     - ``make model-bench`` at c78eb90 (block runs)
-     - schematic
+     - half the width between the lock edges at 125 °C (row fit_lock_range at tt, at least 6.6 %); the edges at 125 and -40 °C
+     - 3.94 %, missed (tt); -3.74 and +4.14 % at 125 °C, -4.44 and +6.97 % at -40 °C
+     - whole CI run, model bench block runs
+     - extracted
    * - ring_core
-     - locked phase against detuning with the forwarded clock held at one detuning, band 10, DAC 32: slope at 27 °C; detunings that hold lock at 125 °C
-     - 4.8° a percent (an Adler L of 6.0 %); -6 % to +10 % held, -8 % lost (tt)
-     - scratch runs of the model bench's sampler deck (model notes), not in CI
-     - schematic
-   * - ring_core
-     - slowest band 15 at DAC 32 over the corner's temperature, -40 and 125 °C (row endband_high, at least 700)
-     - 911.1 / 795.2 / 1063.1 MHz (tt / ss_hot / ff_cold)
-     - ``make endbands``
-     - schematic
-   * - ring_core
-     - fastest band 0 at DAC 32, as above (row endband_low, at most 500)
-     - 369.6 / 296.1 / 469.2 MHz
-     - ``make endbands``
-     - schematic
-   * - ring_core
-     - the same with the ring nodes' wire load doubled (rows endband_high_doubled, endband_low_doubled)
-     - 862.6 / 751.8 / 1008.2 MHz and 357.2 / 286.7 / 452.8 MHz
-     - ``make endbands``
-     - schematic
-   * - ring_core
-     - largest change of f0 at DAC 32 from -40 to 125 °C, bands 0, 4, 8, 12 and 15 (row ring_drift, at most 6 %)
-     - 4.54 / 3.97 / 4.96 %
-     - ``make endbands``
-     - schematic
-   * - ring_core
-     - largest band step at DAC 32 (row band_step, at most 7.8 %)
-     - 6.74 / 7.06 / 6.33 %
-     - ``make endbands``
-     - schematic
-   * - ring_core
-     - DAC reach from code 32, least over bands 0 and 15 and the three temperatures, up / down (rows dac_reach_up, dac_reach_down, at least 14.5 %)
-     - 16.24 / 18.82 %, 16.71 / 19.49 %, 15.56 / 17.96 %
-     - ``make endbands``
-     - schematic
-   * - ring_core
-     - lowest current-source voltage at ss, 1.71 V, -40 and 125 °C, free-running and locked (row ring_headroom, at least 0.3 V)
-     - 0.338 V (ss_hot); 0.414 V (tt) and 0.474 V (ff_cold) at their own process
-     - ``make endbands CORNER=ss_hot``
-     - schematic
-   * - ring_core
-     - highest injection-gate voltage at ff, 1.89 V, both temperatures (row injection_gate_swing, at most vdd)
-     - 1.64 V
-     - ``make endbands CORNER=ff_cold``
-     - schematic
-   * - ring_core
-     - highest f0, band 15, DAC 63, over the corners and temperatures of the end-band runs
-     - 1315.3 MHz (ff_cold, -40 °C)
-     - ``make endbands CORNER=ff_cold``
-     - schematic
-   * - ring_core
-     - one-sided locking range at band 8, DAC 32, bisected, at 27 / 125 °C
-     - 12.50 / 9.38 % (tt, centre -1.95 % at 27 °C)
-     - ``make ring``, before the DAC's dump devices
-     - schematic
-   * - ring_core
-     - output phase moved within one cycle by a DAC step through kit buffers, 31 to 32 / other single steps
-     - 3.6 / at most 1.2° (tt), 5.2 / 1.5° (ss_hot), 2.8 / 1.5° (ff_cold)
-     - scratch deck of ring, rx, bias and phase loads (ring notes); no bench yet
-     - schematic
-   * - sampler
-     - step between the crossings of neighbouring phase indices near zero detuning, -40 °C sweeps (row sampler_step, at most 6°)
-     - 6.53° (tt), 2.72° (ff_cold)
-     - ``make model-bench`` at c78eb90, band nearest 700 MHz (a 1.4 GHz input)
-     - schematic
-   * - sampler
-     - kept decisions wrong or unresolved one LSB or more from their sweep's flip (row sampler_wrong, 0)
-     - 0 (tt, ff_cold)
+     - the same on the schematic ring
+     - 9.75 % (tt), 9.97 % (ff_cold)
      - ``make model-bench`` at c78eb90
      - schematic
    * - sampler
-     - drift from -40 to 125 °C of the crossing that the model takes, against zero detuning's locked phase / against the sclk edge (rows sampler_drift and sampler_edge_drift, at most 10 ps)
-     - 20.36 / 1.78 ps (tt), 10.47 / 26.08 ps (ff_cold)
-     - ``make model-bench`` at c78eb90
+     - step between neighbouring indices near zero detuning (row sampler_step, at most 6°) / wrong kept decisions (sampler_wrong, 0) / crossing drift against zero detuning and against the sclk edge (sampler_drift, sampler_edge_drift, at most 10 ps)
+     - 3.73° / 1, missed / 57.11 ps, missed, and 2.40 ps (tt)
+     - whole CI run, model bench block runs
+     - extracted
+   * - ring_core
+     - slowest band 15 at DAC 32 over the corner's temperature, -40 and 125 °C (row endband_high, at least 700 MHz) / with each ring node's capacitance raised by 15 % (row endband_margin at ss_hot)
+     - 841.4 / 728.5 / 984.6 MHz (tt / ss_hot / ff_cold); margin 732.0 / 633.6, missed / 856.5 MHz
+     - whole CI run
+     - extracted
+   * - ring_core
+     - fastest band 0 at DAC 32 (row endband_low, at most 500 MHz)
+     - 354.8 / 283.1 / 450.2 MHz
+     - whole CI run
+     - extracted
+   * - ring_core
+     - largest change of f0 from -40 to 125 °C (row ring_drift, at most 6 %) / largest band step (band_step, at most 7.8 %)
+     - 3.85 / 2.13 / 5.30 %; 6.87 / 7.73 / 6.30 %
+     - whole CI run
+     - extracted
+   * - ring_core
+     - DAC reach from code 32, up / down (rows dac_reach_up, dac_reach_down, at least 14.5 %); DAC gain at band 8
+     - 15.85 / 18.15 %, 16.53 / 18.92 %, 15.07 / 17.23 %; 0.668 / 0.645 / 0.699 % a code
+     - whole CI run
+     - extracted
+   * - ring_core
+     - lowest current-source voltage (row ring_headroom at ss_hot, at least 0.3 V) / highest injection-gate voltage (injection_gate_swing at ff_cold, at most 1.89 V) / least Vds - Vdsat of the injection pair (injection_saturation, at least 0)
+     - 0.306 V (tt), none at ss_hot, where no 1.4 GHz run holds lock (missed), 0.329 V (ff_cold) / 1.131, 0.928, 1.276 V / 0.223 V, none at ss_hot (missed), 0.239 V
+     - whole CI run
+     - extracted
+   * - ring_core
+     - largest phase step of a DAC carry at band 8 (row dac_step_phase, at most 2.5°) / highest f0 (ring_f0_max, at most 1400 MHz) / start from rest at the reset codes (ring_startup)
+     - none at tt and ss_hot, where the ring has not settled between carries, 6.62° at ff_cold (missed) / 1044.5 / 890.9 / 1231.5 MHz / started at every corner and temperature
+     - whole CI run
+     - extracted
+   * - ring_core
+     - extracted f0 over schematic f0 at DAC 32, bands 0 / 8 / 15
+     - 0.86 to 0.88 / 0.82 to 0.84 / 0.75 to 0.77 at every corner
+     - end-band bench at 16367b9 (ring core notes)
+     - extracted and schematic
+   * - ring_core
+     - highest forwarded clock held in lock at band 15 over the DAC span (row lock_high_drawn, at least 1400 MHz)
+     - 2005.3 / 1669.8 / 2454.9 MHz
+     - whole CI run, signoff/ring_core.toml
+     - extracted
+   * - ring_core
+     - drawn block: area; DRC (Magic and KLayout); LVS; layout fault; wiring on o1p / o1n / o2p / o2n
+     - 180.8 x 307.0 um (55513 um2); clean; match; caught by LVS; 60.6 / 63.8 / 62.4 / 63.6 fF
+     - whole CI run, signoff/ring_core.toml
+     - extracted
+   * - phase_buf
+     - largest deviation of the four buffered duties from 50 % at mid codes, locked at 1.4 GHz, over the corner's temperature, -40 and 125 °C (row duty_untrimmed, at most 4 %)
+     - none at tt and ss_hot, where the 1.4 GHz runs do not hold lock (missed), 1.78 % at ff_cold; on the schematic ring 1.17 / 0.84 / 2.05 % (phase buffer notes)
+     - whole CI run
+     - extracted
+   * - phase_buf
+     - delay rising / falling, duty at code 16; trim a code, rising and falling; input capacitance
+     - 390 / 400 ps, 50.7 %; 0.64 and 0.63° of 700 MHz; 1.76 fF
+     - ``make phase_buf``, 700 MHz, tt, run of f69f32f
      - schematic
    * - rx
-     - inj_p duty, rise / fall, delay, sclk ahead of inj_p, loaded by the earlier ring core
+     - inj_p duty, rise / fall, delay, sclk ahead of inj_p, loaded by an earlier ring core
      - 50.3 %, 95 / 61 ps, 269 ps, 7.5 ps
-     - ``make rx``, 1.4 GHz, tt
+     - ``make rx``, 1.4 GHz, tt, earlier run
      - schematic
    * - bias
      - reference current at tt / ss_hot / ff_cold; change from -40 to 125 °C
      - 21.63 / 19.40 / 24.48 uA; +5.8 / +4.1 / +7.9 %
-     - ``make bias``
-     - schematic
-   * - phase_buf
-     - delay rising / falling, duty at code 16; trim a code, rising and falling; input capacitance
-     - 390 / 400 ps, 50.7 %; 0.64 and 0.63 deg of 700 MHz; 1.76 fF
-     - ``make phase_buf``, 700 MHz, tt, run of f69f32f
-     - schematic
-   * - phase_buf
-     - largest deviation of the four buffered duties from 50 % at mid codes, locked at 1.4 GHz, over the
-       corner's temperature, -40 and 125 °C (row duty_untrimmed, at most 4 %)
-     - 1.17 / 0.84 / 2.05 % (tt / ss_hot / ff_cold)
-     - ``make endbands``, run of f69f32f
+     - ``make bias``, earlier run
      - schematic
    * - strongarm
      - input offset at code 8, offset trim step; clock to q at 10 mV
      - -0.40 mV, 4.27 mV; 432 ps
-     - ``make strongarm``, clocked at 87.5 MHz, tt
+     - ``make strongarm``, 87.5 MHz, tt, earlier run
      - schematic
    * - tspc_div2
      - three in a chain: ratio, power
      - 8, 0.20 mW
-     - ``make div8``, 1.6 GHz, tt
+     - ``make div8``, 1.6 GHz, tt, earlier run
      - schematic
    * - quad_det
      - XOR and XNOR averages at 90° spacing; decisions at 89.1° and 91.0° in both swap states
      - 0.835 and 0.835 V; correct
-     - ``make quad_det``, 700 MHz, tt
+     - ``make quad_det``, 700 MHz, tt, earlier run
      - schematic
 
-The ring bench's locking range comes from a run on this version's ring before the DAC's dump devices, and the
-DAC-step figures from a scratch deck described in the ring core notes; neither is part of CI. The rx figures
-are of the earlier ring core as its load, and the strongarm, divider and detector figures are of earlier
-runs, before the wire loads of their clock inputs moved to the nets' owners.
+The rx, bias, strongarm, divider and detector figures come from block benches that feed no row, run before
+the ring was drawn and before the clock wire loads moved to the nets' owners.
 
 doc/plots/tuning_tt.png shows the ring's f0 against the DAC code at bands 0 and 15 at tt from the end-band
-bench, and doc/plots/lock_tt.png the closed loop at tt, both from the whole CI run (``make plots``).
+bench, and doc/plots/lock_tt.png the closed loop at tt, both from earlier whole CI runs on the schematic ring
+(``make plots``); doc/plots/ring_core_layout.png shows the drawn ring core.
 
 Not measured yet: locking range per band and corner (lockmap), trim before and after on transistors with the
 mismatch spread, total power by block, the jitter estimate, the sampler's crossings of every phase index and
-at 1.0 GHz, and the sampler's drift at ss_hot. The model's fitted locking range misses its 6.6 % floor at tt
-(5.83 % at 125 °C) and is on signoff/pending with the runs that explain it, as is every other figure not met. The
-locked-phase figures with the clock held come from scratch runs of the model bench's sampler deck, described in
-the model notes, and are not part of CI.
+at 1.0 GHz, and the closed loop on the extracted ring, which stops at its preset. The fitted locking range of
+the drawn ring misses its 6.6 % floor at tt (3.94 % at 125 °C) and is on signoff/pending with the runs that
+explain it, as is every other figure not met.

@@ -685,7 +685,7 @@ the plan revised after case 59 was reviewed once more (cases 60 to 64).
      - The trim path filters the detector's level with the measured time constant and adds the comparator's
        measured offset before the swap's sign.
      - Model trim_time 37.48 µs at tt with a 54.9 ns filter and a threshold within 0.26 mV of zero, 37.01 µs at
-       ff_cold with 41.0 ns and -0.52 mV, met (``make model-bench`` at c78eb90, model); 33.62 µs at tt on the
+       ff_cold with 41.0 ns and -0.52 mV, met (``make model-bench`` at c78eb90, model); 33.48 µs at tt on the
        extracted ring's block runs (whole CI run of 12d2eab); ss_hot and ff_cold pending with the model bench's stops.
    * - 59
      - drift_detune was the worst of three fixed clocks, not of the band, and the ramps ran upward only.
@@ -693,15 +693,15 @@ the plan revised after case 59 was reviewed once more (cases 60 to 64).
      - The midway clock is the one whose fitted residual through a ramp is worst, ramped both ways.
      - 1334 MHz at tt and 1013 MHz at ff_cold; drift_lost 0 and drift_detune 0.183 (tt, on the way down) and
        0.166 (ff_cold) over the four ramps (``make model-bench`` at c78eb90, model). On the extracted ring
-       drift_detune reads 0.626 at tt (1336 MHz on the way down, L 3.94 %; whole CI run of 12d2eab), pending.
+       drift_detune reads 0.502 at tt (1336 MHz on the way down, L 3.94 %; whole CI run of 12d2eab), pending.
    * - 60
      - The CPU table of 199 core-minutes could not close once the closed loop ran on transistors at every
        corner.
      - high
      - A table of 230 core-minutes, count windows that run from before the acquisition entry, open-loop runs
        of about 300 s a corner, and the second of two side-by-side issues judged on the merged run.
-     - The whole CI run of 12d2eab: time and core-minutes in the README. The end-band bench (21 core-minutes
-       against 8) and the model bench at tt alone (29 against 45 for three corners) are over their shares,
+     - The whole CI run of 12d2eab: time and core-minutes in the README. The end-band bench (14.2 core-minutes
+       against 8) and the model bench at tt alone (21.5, about 64 for three corners against 45) are over their shares,
        and the loop bench's closed loop is not reached on the extracted ring; pending endbands_budget,
        model_budget and loop_budget.
    * - 61
