@@ -87,7 +87,10 @@ core-minutes. The run is short because the loop bench stops at the preset on the
 loop on transistors at every corner, as on the schematic ring, the loop bench cost about 80 core-minutes
 (loop_budget). The run before it, of f07b091 on the same netlists with the logic's nominal DAC gain at 0.46 %,
 took 28 minutes 50 s and 144 core-minutes on a machine that other work shared (endbands 481 / 402 / 388 s,
-model 1719 / 506 / 1448 s).
+model 1719 / 506 / 1448 s). A last run on a fresh clone of 34b3351, which changed only documents, pending reasons and one
+refactored function of the model's fit, gave the same figures in 16 minutes 43 s and 73 core-minutes (4303 s
+user, 56 s system; endbands 210 / 194 / 250 s, model 944 / 261 / 722 s, logic 51 s) on an otherwise idle
+machine, so the CPU of one run against another moves by about a third with the machine's load.
 
 ## Sign-off
 
