@@ -40,6 +40,29 @@ def clock_for_offset(fin, gain_mhz, offset):
     return fin - 2 * gain_mhz * 1e6 * offset
 
 
+def window_frequencies(edges, windows, cycles, tolerance):
+    """Mean frequency in MHz of the rising edges within each window (start, end), over its last cycles periods.
+
+    cycles is even, so a period that alternates from one cycle to the next averages out. A window whose first and
+    second halves differ in period by more than tolerance has not settled.
+    """
+    if cycles < 2 or cycles % 2:
+        raise MeasureError("a window is read over an even number of periods")
+    edges = np.asarray(edges, dtype=float)
+    found = []
+    for start, end in windows:
+        inside = edges[(edges >= start) & (edges < end)][-(cycles + 1):]
+        if len(inside) < cycles + 1:
+            raise MeasureError(f"{len(inside)} edges in the window from {start * 1e9:.3f} ns, {cycles + 1} needed")
+        half = cycles // 2
+        first, second = inside[half] - inside[0], inside[-1] - inside[-1 - half]
+        if abs(second / first - 1) > tolerance:
+            raise MeasureError(f"the period changes by {abs(second / first - 1) * 100:.2f} % within the window "
+                               f"from {start * 1e9:.3f} ns")
+        found.append(1e-6 * cycles / (inside[-1] - inside[0]))
+    return found
+
+
 # locked phase
 
 def same_state(phases, reference=None):

@@ -11,18 +11,15 @@ that opens the track-and-hold.
 """
 import math
 import os
-import re
 import sys
 import time
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicedeck  # noqa: E402
 from crossing import drift_ps, wrong_decisions  # noqa: E402
-from phase_index import (band_guess, clock_for_offset, nearest_band, window_decisions, window_reads,  # noqa: E402
-                         zero_detuning)
+from phase_index import (band_guess, clock_for_offset, nearest_band, window_decisions,  # noqa: E402
+                         window_frequencies, window_reads, zero_detuning)
 from waveform import MeasureError, crossings, wrap  # noqa: E402
 
 # free-running runs with the forwarded clock stopped
@@ -74,53 +71,6 @@ WIDEST_GAP_DEG = 2.5
 COLD, HOT = -40.0, 125.0
 
 
-# deck pieces
-
-def replace_sources(deck, names, text):
-    """deck with the static source of each named line replaced by text, which takes the first one's place."""
-    for number, name in enumerate(names):
-        deck, count = re.subn(rf"(?m)^vc_{name} {name} 0 \S+\n", lambda _: text if number == 0 else "", deck)
-        if count != 1:
-            raise spicedeck.BenchError(f"the open-loop deck holds {count} static sources on {name}, not one")
-    return deck
-
-
-def injection_start(vdd):
-    # rx drives inj_p and inj_n near vdd at the operating point, so the injection coupling capacitors would start
-    # 0.8 V from their running mean and pull vinj down for about 100 ns; starting both at mid-supply avoids that
-    return f".ic v(xana.inj_p)={vdd / 2:.3f} v(xana.inj_n)={vdd / 2:.3f}\n"
-
-
-def balanced_start(deck):
-    """deck with both sources of a stepped forwarded clock starting at their mean.
-
-    The operating point then finds rx's input pair balanced, so its coupling capacitors and the self-biased
-    buffers start at their running mean, and sclk's edges do not creep for the first tens of ns.
-    """
-    def middle(match):
-        mean = (float(match.group(2)) + float(match.group(4))) / 2
-        return f"{match.group(1)}{mean:g}\n{match.group(3)}"
-    deck, count = re.subn(r"(?m)^(vs[pn] src[pn] 0 pwl\(\n\+ 0\.000000e\+00 )(\S+)\n(\+ \S+ (\S+)\n)", middle,
-                          deck)
-    if count != 2:
-        raise spicedeck.BenchError(f"the open-loop deck holds {count} stepped clock sources, not two")
-    return deck
-
-
-def reduced_deck(title, fin, vdd, bands, dacs, indices, running=True, clocks=None, stop=None):
-    """The loop bench's open-loop deck with band, DAC and phase index following their schedules
-    [(time, code), ...], and the forwarded clock stopped, or running at fin or following clocks
-    [(time, fin), ...]."""
-    _, ports = spicedeck.open_loop_top(spicedeck.analog_top())
-    deck = spicedeck.open_loop_deck(title, ports, fin, vdd, bands[0][1], dacs, indices, running=running,
-                               clock_schedule=clocks, stop=stop)
-    if len(bands) > 1:
-        deck = replace_sources(deck, spicedeck.BAND_BITS, spicedeck.stepped_sources(spicedeck.BAND_BITS, bands, 4, vdd))
-    if clocks:
-        deck = balanced_start(deck)
-    return deck + (injection_start(vdd) if running else "")
-
-
 # zero detuning
 
 def free_windows(fin, count, span, start_ns, settle_ns):
@@ -140,35 +90,12 @@ def free_running(fin, vdd, steps, folder, span=CANDIDATE_SPAN, tolerance=2e-3, s
     period changes by more than tolerance between the halves of its window has not settled."""
     windows, stop = free_windows(fin, len(steps), span, start_ns, settle_ns)
     times = [0.0] + [start - settle_ns * 1e-9 for start, _ in windows[1:]]
-    deck = (reduced_deck(f"beiquad sampler free-running ring, steps {steps}", fin, vdd,
+    deck = (spicedeck.reduced_deck(f"beiquad sampler free-running ring, steps {steps}", fin, vdd,
                          [(when, band) for when, (band, _) in zip(times, steps)],
                          [(when, dac) for when, (_, dac) in zip(times, steps)], [(0.0, 0)], running=False)
             + spicedeck.control(stop * 1e9, ["v(ph0)"], fin))
     raw = spicedeck.run(deck, folder, "free")
     return window_frequencies(crossings(raw.time, raw.find("ph0"), vdd / 2), windows, FREE_CYCLES, tolerance)
-
-
-def window_frequencies(edges, windows, cycles, tolerance):
-    """Mean frequency in MHz of the rising edges within each window (start, end), over its last cycles periods.
-
-    cycles is even, so a period that alternates from one cycle to the next averages out. A window whose first and
-    second halves differ in period by more than tolerance has not settled.
-    """
-    if cycles < 2 or cycles % 2:
-        raise MeasureError("a window is read over an even number of periods")
-    edges = np.asarray(edges, dtype=float)
-    found = []
-    for start, end in windows:
-        inside = edges[(edges >= start) & (edges < end)][-(cycles + 1):]
-        if len(inside) < cycles + 1:
-            raise MeasureError(f"{len(inside)} edges in the window from {start * 1e9:.3f} ns, {cycles + 1} needed")
-        half = cycles // 2
-        first, second = inside[half] - inside[0], inside[-1] - inside[-1 - half]
-        if abs(second / first - 1) > tolerance:
-            raise MeasureError(f"the period changes by {abs(second / first - 1) * 100:.2f} % within the window "
-                               f"from {start * 1e9:.3f} ns")
-        found.append(1e-6 * cycles / (inside[-1] - inside[0]))
-    return found
 
 
 def zero_search(fin, vdd, work, band=None, start=None):
@@ -261,7 +188,7 @@ def locked_steps(fin, vdd, band, dac, zero, gain, segments, folder):
     period = 2 / fin
     select = spicedeck.sampler_select(spicedeck.analog_top())
     vectors = [f"v({select})", "v(samp_q)", "v(xana.o1p)", "v(xana.o1n)", "v(xana.sclk)"]
-    deck = (reduced_deck(f"beiquad sampler clock steps, band {band} dac {dac}", fin, vdd, [(0.0, band)],
+    deck = (spicedeck.reduced_deck(f"beiquad sampler clock steps, band {band} dac {dac}", fin, vdd, [(0.0, band)],
                          [(0.0, dac)], indices, clocks=clocks, stop=stop + 2 * period)
             + spicedeck.control((stop + period) * 1e9, vectors, fin))
     raw = spicedeck.run(deck, folder, "steps")
@@ -407,7 +334,7 @@ def search_run(fin, vdd, band, dac, zero, gain, indices, work, name):
         when += STEP_CYCLES * period
     select = spicedeck.sampler_select(spicedeck.analog_top())
     vectors = [f"v({select})", "v(samp_q)", "v(xana.o1p)", "v(xana.o1n)", "v(xana.sclk)"]
-    deck = (reduced_deck(f"beiquad sampler phase search, band {band} dac {dac}", fin, vdd, [(0.0, band)],
+    deck = (spicedeck.reduced_deck(f"beiquad sampler phase search, band {band} dac {dac}", fin, vdd, [(0.0, band)],
                          [(0.0, dac)], schedule, clocks=clocks, stop=when + 2 * period)
             + spicedeck.control((when + period) * 1e9, vectors, fin))
     raw = spicedeck.run(deck, work / name, "search")

@@ -274,6 +274,51 @@ def open_loop_deck(title, ports, fin, vdd, band, dac_schedule, phase_schedule, d
             + forwarded_clock(fin, delay, running, clock_schedule, stop) + ring_ic(vdd))
 
 
+def replace_sources(deck, names, text):
+    """deck with the static source of each named line replaced by text, which takes the first one's place."""
+    for number, name in enumerate(names):
+        deck, count = re.subn(rf"(?m)^vc_{name} {name} 0 \S+\n", lambda _: text if number == 0 else "", deck)
+        if count != 1:
+            raise BenchError(f"the open-loop deck holds {count} static sources on {name}, not one")
+    return deck
+
+
+def injection_start(vdd):
+    # rx drives inj_p and inj_n near vdd at the operating point, so the injection coupling capacitors would start
+    # 0.8 V from their running mean and pull vinj down for about 100 ns; starting both at mid-supply avoids that
+    return f".ic v(xana.inj_p)={vdd / 2:.3f} v(xana.inj_n)={vdd / 2:.3f}\n"
+
+
+def balanced_start(deck):
+    """deck with both sources of a stepped forwarded clock starting at their mean.
+
+    The operating point then finds rx's input pair balanced, so its coupling capacitors and the self-biased
+    buffers start at their running mean, and sclk's edges do not creep for the first tens of ns.
+    """
+    def middle(match):
+        mean = (float(match.group(2)) + float(match.group(4))) / 2
+        return f"{match.group(1)}{mean:g}\n{match.group(3)}"
+    deck, count = re.subn(r"(?m)^(vs[pn] src[pn] 0 pwl\(\n\+ 0\.000000e\+00 )(\S+)\n(\+ \S+ (\S+)\n)", middle,
+                          deck)
+    if count != 2:
+        raise BenchError(f"the open-loop deck holds {count} stepped clock sources, not two")
+    return deck
+
+
+def reduced_deck(title, fin, vdd, bands, dacs, indices, running=True, clocks=None, stop=None):
+    """The loop bench's open-loop deck with band, DAC and phase index following their schedules
+    [(time, code), ...], and the forwarded clock stopped, or running at fin or following clocks
+    [(time, fin), ...]."""
+    _, ports = open_loop_top(analog_top())
+    deck = open_loop_deck(title, ports, fin, vdd, bands[0][1], dacs, indices, running=running,
+                          clock_schedule=clocks, stop=stop)
+    if len(bands) > 1:
+        deck = replace_sources(deck, BAND_BITS, stepped_sources(BAND_BITS, bands, 4, vdd))
+    if clocks:
+        deck = balanced_start(deck)
+    return deck + (injection_start(vdd) if running else "")
+
+
 # the ring's injection gate bias and the receiver's coupling settle over about 100 ns from the operating point
 SETTLE_RUN_NS = 150.0
 TOP_NETS = ("ph0", "ph90", "ph180", "ph270", "clk", "ck_ref8", "samp_q", "det_q")

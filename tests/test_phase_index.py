@@ -6,8 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from phase_index import (band_guess, clock_for_offset, irregular_indices, nearest_band,  # noqa: E402
-                         phase_transitions, pick_phase_index, same_state, window_decisions, window_reads,
-                         zero_detuning)
+                         phase_transitions, pick_phase_index, same_state, window_decisions, window_frequencies,
+                         window_reads, zero_detuning)
 from waveform import MeasureError  # noqa: E402
 
 VDD = 1.8
@@ -262,3 +262,24 @@ def test_same_state_folds_whole_input_cycles():
     assert same_state([20.0, 200.0, -160.0, 110.5]) == pytest.approx([20.0, 20.0, 20.0, -69.5])
     assert same_state([2717.7, 2711.5], 0.0) == pytest.approx([17.7, 11.5])
     assert same_state([]) == []
+
+
+def test_window_frequencies_known_answer():
+    # 700 MHz with a period alternating 2 ps either way, then 600 MHz
+    periods = [1 / 700e6 + (2e-12 if n % 2 else -2e-12) for n in range(20)] + [1 / 600e6] * 20
+    edges = np.cumsum([0.0] + periods)
+    windows = [(0.0, edges[20] + 1e-12), (edges[21], edges[40] + 1e-12)]
+    found = window_frequencies(edges, windows, 6, 2e-3)
+    assert found == pytest.approx([700.0, 600.0], rel=1e-9)
+
+
+def test_window_frequencies_fail_unsettled_short_or_odd():
+    periods = [1 / 700e6 * (1 + 0.002 * n) for n in range(12)]
+    edges = np.cumsum([0.0] + periods)
+    with pytest.raises(MeasureError, match="changes"):
+        window_frequencies(edges, [(0.0, edges[-1] + 1e-12)], 6, 2e-3)
+    assert window_frequencies(edges, [(0.0, edges[-1] + 1e-12)], 6, 0.02)
+    with pytest.raises(MeasureError, match="edges"):
+        window_frequencies(edges[:4], [(0.0, 1e-8)], 6, 2e-3)
+    with pytest.raises(MeasureError, match="even"):
+        window_frequencies(edges, [(0.0, edges[-1] + 1e-12)], 5, 2e-3)

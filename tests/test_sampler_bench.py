@@ -382,14 +382,6 @@ def test_drift_figures_need_both_temperatures():
 
 # deck pieces
 
-def test_replace_sources_takes_every_named_line_once():
-    deck = "x\nvc_band1 band1 0 1.8\nvc_band0 band0 0 0\ny\n"
-    changed = sampler.replace_sources(deck, ["band1", "band0"], "pwl lines\n")
-    assert changed == "x\npwl lines\ny\n"
-    with pytest.raises(spicedeck.BenchError):
-        sampler.replace_sources(deck, ["band2"], "pwl lines\n")
-
-
 def test_free_windows_fit_the_slowest_ring():
     windows, stop = sampler.free_windows(FIN, 3, 0.15, 30.0, 25.0)
     slowest = 1 / (0.85 * FIN / 2)
@@ -398,43 +390,6 @@ def test_free_windows_fit_the_slowest_ring():
     assert windows[0][0] == pytest.approx(30e-9)
     assert windows[1][0] - windows[0][1] == pytest.approx(25e-9)
     assert stop == pytest.approx(windows[-1][1])
-
-
-def test_balanced_start_puts_both_clock_sources_at_their_mean():
-    deck = "title\n" + spicedeck.stepped_clock([(0.0, FIN)], 3e-9) + "tail\n"
-    changed = sampler.balanced_start(deck)
-    starts = [line for line in changed.splitlines() if line.startswith("+ 0.000000e+00")]
-    assert starts == ["+ 0.000000e+00 0.3", "+ 0.000000e+00 0.3"]
-    # only the first point of each source moves
-    assert len(changed.splitlines()) == len(deck.splitlines())
-    assert sum(a != b for a, b in zip(changed.splitlines(), deck.splitlines())) == 2
-    with pytest.raises(spicedeck.BenchError):
-        sampler.balanced_start("title\nvsp srcp 0 0\n")
-
-
-def test_injection_start_at_mid_supply():
-    assert sampler.injection_start(1.8) == ".ic v(xana.inj_p)=0.900 v(xana.inj_n)=0.900\n"
-
-
-def test_window_frequencies_known_answer():
-    # 700 MHz with a period alternating 2 ps either way, then 600 MHz
-    periods = [1 / 700e6 + (2e-12 if n % 2 else -2e-12) for n in range(20)] + [1 / 600e6] * 20
-    edges = np.cumsum([0.0] + periods)
-    windows = [(0.0, edges[20] + 1e-12), (edges[21], edges[40] + 1e-12)]
-    found = sampler.window_frequencies(edges, windows, 6, 2e-3)
-    assert found == pytest.approx([700.0, 600.0], rel=1e-9)
-
-
-def test_window_frequencies_fail_unsettled_short_or_odd():
-    periods = [1 / 700e6 * (1 + 0.002 * n) for n in range(12)]
-    edges = np.cumsum([0.0] + periods)
-    with pytest.raises(MeasureError, match="changes"):
-        sampler.window_frequencies(edges, [(0.0, edges[-1] + 1e-12)], 6, 2e-3)
-    assert sampler.window_frequencies(edges, [(0.0, edges[-1] + 1e-12)], 6, 0.02)
-    with pytest.raises(MeasureError, match="edges"):
-        sampler.window_frequencies(edges[:4], [(0.0, 1e-8)], 6, 2e-3)
-    with pytest.raises(MeasureError, match="even"):
-        sampler.window_frequencies(edges, [(0.0, edges[-1] + 1e-12)], 5, 2e-3)
 
 
 def test_band_pair_takes_the_guess_and_its_neighbour_towards_the_target():

@@ -39,3 +39,29 @@ def test_netlist_kind_reads_the_extractor_line():
     assert spicedeck.netlist_kind("* rx, extracted by Magic\n" + cell, "ring_core") == "schematic"
     with pytest.raises(spicedeck.BenchError):
         spicedeck.netlist_kind("* ring_core, extracted by Magic\n", "ring_core")
+
+
+# deck pieces
+
+def test_replace_sources_takes_every_named_line_once():
+    deck = "x\nvc_band1 band1 0 1.8\nvc_band0 band0 0 0\ny\n"
+    changed = spicedeck.replace_sources(deck, ["band1", "band0"], "pwl lines\n")
+    assert changed == "x\npwl lines\ny\n"
+    with pytest.raises(spicedeck.BenchError):
+        spicedeck.replace_sources(deck, ["band2"], "pwl lines\n")
+
+
+def test_balanced_start_puts_both_clock_sources_at_their_mean():
+    deck = "title\n" + spicedeck.stepped_clock([(0.0, 1.4e9)], 3e-9) + "tail\n"
+    changed = spicedeck.balanced_start(deck)
+    starts = [line for line in changed.splitlines() if line.startswith("+ 0.000000e+00")]
+    assert starts == ["+ 0.000000e+00 0.3", "+ 0.000000e+00 0.3"]
+    # only the first point of each source moves
+    assert len(changed.splitlines()) == len(deck.splitlines())
+    assert sum(a != b for a, b in zip(changed.splitlines(), deck.splitlines())) == 2
+    with pytest.raises(spicedeck.BenchError):
+        spicedeck.balanced_start("title\nvsp srcp 0 0\n")
+
+
+def test_injection_start_at_mid_supply():
+    assert spicedeck.injection_start(1.8) == ".ic v(xana.inj_p)=0.900 v(xana.inj_n)=0.900\n"
