@@ -36,7 +36,7 @@ BAND_MOVES = 2
 
 # locked runs, read over their last READ_NS
 # At ss_hot the locked phase still creeps by 6 deg over 18 to 30 ns after the operating point and by under 4 deg
-# from 24 ns, so the first run settles 24 ns and a run that still moves is repeated with a longer settle.
+# over 24 to 36 ns, so the first run settles 24 ns and a run that still moves is repeated with a longer settle.
 LOCK_SETTLE_NS = 24.0
 RETRY_SETTLE_NS = 36.0
 READ_NS = 12.0
@@ -155,32 +155,39 @@ def held_run(fin, vdd, temp, band, dac, expected_mhz, folder, settle_ns=HELD_SET
     return window_frequencies(edges, [(settle_ns * 1e-9, stop)], cycles, tolerance)[0]
 
 
-def band_and_zero(fin, vdd, temp, work, label):
+def band_and_zero(fin, vdd, temp, work, label, start=None, together=True):
     """Band whose f0 at DAC 32 lies nearest fin/2, the DAC code of zero detuning there and the DAC's gain in MHz a
-    code, from held counts at band 8 and at two codes ZERO_SPAN either side of the predicted zero."""
+    code, from held counts at two codes ZERO_SPAN either side of the predicted zero, side by side when together.
+
+    Without start the prediction comes from a count at band 8; start (band, zero) is that of another
+    temperature, which the ring's drift moves by a few codes only.
+    """
     target = fin / 2e6
-    f8 = held_run(fin, vdd, temp, 8, 32, 0.65 * target, work / "held_b8", GUIDE_SETTLE_NS, GUIDE_CYCLES,
-                  GUIDE_TOLERANCE)
-    band = band_guess(f8, 8, target, spicedeck.BAND_STEP)
-    f_band = f8 * (1 + spicedeck.BAND_STEP) ** (band - 8)
-    predicted = 32 + (target / f_band - 1) / DAC_GAIN_GUESS
+    if start:
+        band, predicted = start
+    else:
+        f8 = held_run(fin, vdd, temp, 8, 32, 0.65 * target, work / "held_b8", GUIDE_SETTLE_NS, GUIDE_CYCLES,
+                      GUIDE_TOLERANCE)
+        print(f"sampler stress bench: {label} {temp:g} C, band 8 dac 32 {f8:.2f} MHz", file=sys.stderr)
+        band = band_guess(f8, 8, target, spicedeck.BAND_STEP)
+        predicted = 32 + (target / (f8 * (1 + spicedeck.BAND_STEP) ** (band - 8)) - 1) / DAC_GAIN_GUESS
     found = {}
     for _ in range(BAND_MOVES + 1):
         middle = min(max(int(round(predicted)), ZERO_SPAN), 63 - ZERO_SPAN)
         codes = (middle - ZERO_SPAN, middle + ZERO_SPAN)
-        frequencies = [held_run(fin, vdd, temp, band, code, target, work / f"held_b{band}_d{code}") for code in codes]
+        runs = [(held_run, fin, vdd, temp, band, code, target, work / f"held_b{band}_d{code}") for code in codes]
+        frequencies = spicedeck.parallel(runs) if together else [run[0](*run[1:]) for run in runs]
         zero, gain = zero_detuning(codes, frequencies, target)
-        print(f"sampler stress bench: {label} {temp:g} C, band 8 dac 32 {f8:.2f} MHz, band {band} "
-              f"{frequencies[0]:.2f} and {frequencies[1]:.2f} MHz at DAC {codes[0]} and {codes[1]}, zero detuning "
-              f"at {zero:.2f}", file=sys.stderr)
+        print(f"sampler stress bench: {label} {temp:g} C, band {band} {frequencies[0]:.2f} and {frequencies[1]:.2f} "
+              f"MHz at DAC {codes[0]} and {codes[1]}, zero detuning at {zero:.2f}", file=sys.stderr)
         at_32 = target + gain * (32 - zero)
         found[band] = zero, gain, at_32
-        move = nearest_band({-1: at_32 / (1 + spicedeck.BAND_STEP), 0: at_32, 1: at_32 * (1 + spicedeck.BAND_STEP)},
-                            target)
+        step = spicedeck.BAND_STEP
+        move = nearest_band({-1: at_32 / (1 + step), 0: at_32, 1: at_32 * (1 + step)}, target)
         if not move or not 0 <= band + move <= 15 or band + move in found:
             break
         band += move
-        predicted = 32 + (target / (at_32 * (1 + spicedeck.BAND_STEP) ** move) - 1) / (gain / at_32)
+        predicted = 32 + (target / (at_32 * (1 + step) ** move) - 1) / (gain / at_32)
     band = nearest_band({searched: at_32 for searched, (_, _, at_32) in found.items()}, target)
     zero, gain, _ = found[band]
     if not 0 <= zero <= 63:
@@ -224,10 +231,14 @@ def corrected_code(dac, ring_mhz, target_mhz, gain):
     return min(max(dac + int(math.copysign(math.floor(abs(shift) + 0.5), shift)), 0), 63)
 
 
-def temperature(label, temp, fin, vdd, devices, nets, work):
-    """Worst terminal voltages of the sampler's devices locked at fin at temp, the code used and its lock."""
+def temperature(label, temp, fin, vdd, devices, nets, work, start, measured):
+    """Worst terminal voltages of the sampler's devices locked at fin at temp, the code used and its lock; start is
+    the band, zero detuning and gain of the corner's own temperature, measured there when measured is set."""
     folder = work / label
-    band, zero, gain = band_and_zero(fin, vdd, temp, folder, label)
+    if measured:
+        band, zero, gain = start
+    else:
+        band, zero, gain = band_and_zero(fin, vdd, temp, folder, label, start[:2], together=False)
     dac = min(max(int(round(zero)), 0), 63)
     vectors = [f"v({vector})" for vector in sorted(set(nets.values()) - {"0"})]
     tries = []
@@ -284,11 +295,12 @@ def main():
     print(f"sampler stress bench: corner {spicedeck.env('SIGNOFF_CORNER')}, {kind} ring core, {len(devices)} "
           f"devices of the sampler on {len(nets)} nets, locked at {fin / 1e9:g} GHz", file=sys.stderr)
 
-    # every temperature in its own thread, each running its decks one after another
+    # zero detuning at the corner's temperature, then every temperature in its own thread
+    start = band_and_zero(fin, vdd, own, work / "own", "own")
     temps = {"own": own} | {label: temp for label, temp in (("cold", COLD), ("hot", HOT)) if temp != own}
     workers = min(len(temps), int(os.environ.get("BEIQUAD_LOOP_JOBS", "3")), 3)
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {label: pool.submit(temperature, label, temp, fin, vdd, devices, nets, work)
+        futures = {label: pool.submit(temperature, label, temp, fin, vdd, devices, nets, work, start, label == "own")
                    for label, temp in temps.items()}
         results = {label: future.result() for label, future in futures.items()}
 

@@ -145,3 +145,40 @@ def test_corrected_code_moves_to_the_nearest_code():
     assert sampler_stress.corrected_code(63, 650.0, 700.0, 2.0) == 63
     with pytest.raises(MeasureError):
         sampler_stress.corrected_code(30, 696.0, 700.0, 0.0)
+
+
+# band and zero detuning
+
+def ring_mhz(band, dac):
+    # 480 MHz at band 8, 6.6 % a band and 0.65 % a code, linear in the code
+    return 480.0 * 1.066 ** (band - 8) * (1 + 0.0065 * (dac - 32))
+
+
+@pytest.fixture
+def counted(monkeypatch):
+    runs = []
+
+    def held_run(fin, vdd, temp, band, dac, expected_mhz, folder, *rest):
+        runs.append((band, dac))
+        return ring_mhz(band, dac)
+
+    monkeypatch.setattr(sampler_stress, "held_run", held_run)
+    return runs
+
+
+def test_band_and_zero_known_answer(counted, tmp_path):
+    band, zero, gain = sampler_stress.band_and_zero(1.4e9, 1.8, 27.0, tmp_path, "own")
+    at_32 = ring_mhz(14, 32)
+    assert band == 14
+    assert zero == pytest.approx(32 + (700.0 / at_32 - 1) / 0.0065, abs=1e-6)
+    assert gain == pytest.approx(at_32 * 0.0065, rel=1e-6)
+    assert counted[0] == (8, 32)
+
+
+def test_band_and_zero_from_another_temperature_moves_band(counted, tmp_path):
+    # a start one band low finds the same zero at band 14, with no count at band 8
+    found = sampler_stress.band_and_zero(1.4e9, 1.8, 125.0, tmp_path, "hot", (13, 42.0), together=False)
+    assert found[0] == 14
+    assert found[1] == pytest.approx(32 + (700.0 / ring_mhz(14, 32) - 1) / 0.0065, abs=1e-6)
+    assert all(band != 8 for band, _ in counted)
+    assert {band for band, _ in counted} == {13, 14}
