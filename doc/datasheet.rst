@@ -23,7 +23,9 @@ Operating conditions
    * - Temperature
      - -40 to 125 °C
    * - Forwarded clock
-     - 1.0 to 1.4 GHz, differential, from 50 Ω per side, AC coupled on chip
+     - 1.0 to 1.4 GHz, differential, from 50 Ω per side, AC coupled on chip, at least 0.3 V at each pad (0 to
+       0.6 V behind 50 Ω per side). A clock of 0.15 V at each pad is not received at slow process, 1.71 V and
+       -40 °C, and the ring then runs free.
    * - Output phases
      - 500 to 700 MHz, CMOS, each loaded by four sampler clock inputs and 20 fF of wire
 
@@ -148,12 +150,12 @@ need a 1.4 GHz lock at ss_hot read nothing there. Each such row stands on signof
      - whole CI run, model bench block runs
      - extracted
    * - ring_core
-     - slowest band 15 at DAC 32 over the corner's temperature, -40 and 125 °C (row endband_high, at least 700 MHz) / with each ring node's capacitance raised by 15 % (row endband_margin at ss_hot)
+     - band 15 at DAC 32, its lowest f0 over the corner's temperature, -40 and 125 °C (row endband_high, at least 700 MHz) / with each ring node's capacitance raised by 15 % (row endband_margin at ss_hot)
      - 841.4 / 728.5 / 984.6 MHz (tt / ss_hot / ff_cold); margin 732.0 / 633.6, missed / 856.5 MHz
      - whole CI run
      - extracted
    * - ring_core
-     - fastest band 0 at DAC 32 (row endband_low, at most 500 MHz)
+     - band 0 at DAC 32, its highest f0 over the same temperatures (row endband_low, at most 500 MHz)
      - 354.8 / 283.1 / 450.2 MHz
      - whole CI run
      - extracted

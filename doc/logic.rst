@@ -56,7 +56,8 @@ Ports
        below it with det_swap high
    * - band[3:0], dac[5:0]
      - out
-     - ring codes, higher is faster, reset 8 and 32
+     - ring codes, higher is faster, except that f0 falls slightly at the DAC carries from 15 to 16 and from
+       31 to 32, reset 8 and 32
    * - tu[19:0], td[19:0]
      - out
      - rising- and falling-edge trims of phase p in bits 5p+4..5p, a higher code an earlier edge, reset 16 each

@@ -101,7 +101,8 @@ therefore never reaches vinj, and ci keeps its bias, so raising inj_en steps nei
      - band code, higher is faster
    * - dac5 .. dac0
      - in
-     - tracking DAC, higher is faster, code 32 at reset
+     - tracking DAC, higher is faster, except at the carries from 15 to 16 and from 31 to 32, where f0 falls
+       slightly, code 32 at reset
    * - vbn
      - in
      - bias reference (NMOS diode W=4 L=1 at 21.5 uA, tt)

@@ -48,8 +48,8 @@ need a 1.4 GHz lock at ss_hot read nothing there. These rows stand on signoff/pe
 | ring_core | half the width between the lock edges at 125 °C (row fit_lock_range at tt, at least 6.6 %); the edges at 125 and -40 °C | 3.94 %, missed (tt); -3.74 and +4.14 % at 125 °C, -4.44 and +6.97 % at -40 °C | whole CI run, model bench block runs | extracted |
 | ring_core | the same on the schematic ring | 9.75 % (tt), 9.97 % (ff_cold) | `make model-bench` at c78eb90 | schematic |
 | sampler | step between neighbouring indices near zero detuning (row sampler_step, at most 6°) / wrong kept decisions (sampler_wrong, 0) / crossing drift against zero detuning and against the sclk edge (sampler_drift, sampler_edge_drift, at most 10 ps) | 3.73° / 1, missed / 57.11 ps, missed, and 2.40 ps (tt) | whole CI run, model bench block runs | extracted |
-| ring_core | slowest band 15 at DAC 32 over the corner's temperature, -40 and 125 °C (row endband_high, at least 700 MHz) / with each ring node's capacitance raised by 15 % (row endband_margin at ss_hot) | 841.4 / 728.5 / 984.6 MHz (tt / ss_hot / ff_cold); margin 732.0 / 633.6, missed / 856.5 MHz | whole CI run | extracted |
-| ring_core | fastest band 0 at DAC 32 (row endband_low, at most 500 MHz) | 354.8 / 283.1 / 450.2 MHz | whole CI run | extracted |
+| ring_core | band 15 at DAC 32, its lowest f0 over the corner's temperature, -40 and 125 °C (row endband_high, at least 700 MHz) / with each ring node's capacitance raised by 15 % (row endband_margin at ss_hot) | 841.4 / 728.5 / 984.6 MHz (tt / ss_hot / ff_cold); margin 732.0 / 633.6, missed / 856.5 MHz | whole CI run | extracted |
+| ring_core | band 0 at DAC 32, its highest f0 over the same temperatures (row endband_low, at most 500 MHz) | 354.8 / 283.1 / 450.2 MHz | whole CI run | extracted |
 | ring_core | largest change of f0 from -40 to 125 °C (row ring_drift, at most 6 %) / largest band step (band_step, at most 7.8 %) | 3.85 / 2.13 / 5.30 %; 6.87 / 7.73 / 6.30 % | whole CI run | extracted |
 | ring_core | DAC reach from code 32, up / down (rows dac_reach_up, dac_reach_down, at least 14.5 %); DAC gain at band 8 | 15.85 / 18.15 %, 16.53 / 18.92 %, 15.07 / 17.23 %; 0.668 / 0.645 / 0.699 % a code | whole CI run | extracted |
 | ring_core | lowest current-source voltage (row ring_headroom at ss_hot, at least 0.3 V) / highest injection-gate voltage (injection_gate_swing at ff_cold, at most 1.89 V) / least Vds - Vdsat of the injection pair (injection_saturation, at least 0) | 0.306 V (tt), none at ss_hot, where no 1.4 GHz run holds lock (missed), 0.329 V (ff_cold) / 1.131, 0.928, 1.276 V / 0.223 V, none at ss_hot (missed), 0.239 V | whole CI run | extracted |
