@@ -2,7 +2,7 @@ CONFIG := signoff/beiquad.toml
 DESIGN := benches/design.toml
 CORNER ?= tt
 BLOCKS := ring sampler rx bias phase_buf strongarm quad_det div8
-ROWS := endbands
+ROWS := endbands sampler_stress
 
 PYTHON_EXE ?= python3
 

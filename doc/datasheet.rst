@@ -79,7 +79,9 @@ nominal model of the ring. Unless the run names another, a figure comes from the
 
 The drawn ring meets its band rows, but its injection locking range is about half the schematic's (3.94 %
 against 9.75 % at tt), so the closed loop cannot yet be entered 8 codes from the crossing, and the rows that
-need a 1.4 GHz lock at ss_hot read nothing there. Each such row stands on signoff/pending with its figures.
+need a 1.4 GHz lock at ss_hot read nothing there. Each such row stands on signoff/pending with its figures. The
+sampler's track-and-hold also takes several of its devices to 2.3 to 2.4 V every cycle, past the 1.95 V to
+which the kit's 1.8 V models hold.
 
 .. list-table::
    :header-rows: 1
@@ -149,6 +151,12 @@ need a 1.4 GHz lock at ss_hot read nothing there. Each such row stands on signof
      - 3.73° / 1, missed / 57.11 ps, missed, and 2.40 ps (tt)
      - whole CI run, model bench block runs
      - extracted
+   * - sampler
+     - largest terminal voltage of any sampler device, locked at 1.4 GHz at zero detuning, at the corner's
+       temperature, -40 and 125 °C (row sampler_device_voltage, at most 1.95 V)
+     - 2.37 / 2.26 / 2.39 V (tt / ss_hot / ff_cold), missed
+     - signoff sim of c5382fd, ``make sampler_stress``
+     - extracted ring
    * - ring_core
      - band 15 at DAC 32, its lowest f0 over the corner's temperature, -40 and 125 °C (row endband_high, at least 700 MHz) / with each ring node's capacitance raised by 15 % (row endband_margin at ss_hot)
      - 841.4 / 728.5 / 984.6 MHz (tt / ss_hot / ff_cold); margin 732.0 / 633.6, missed / 856.5 MHz

@@ -563,7 +563,8 @@ Later reviews
 -------------
 
 After the model and logic landed, their netlists, benches and runs were reviewed again (cases 46 to 59), and
-the plan revised after case 59 was reviewed once more (cases 60 to 64).
+the plan revised after case 59 was reviewed once more (cases 60 to 64). Case 65 came from a review of the sampler's
+device voltages.
 
 .. list-table::
    :header-rows: 1
@@ -735,3 +736,8 @@ the plan revised after case 59 was reviewed once more (cases 60 to 64).
        settling); wire loads of sclk and clk counted once; the model's comparator offset and start phase
        built; the index memory met in the logic's phase search and pending on transistors; the sampler and
        receiver items stay pending for their own work.
+   * - 65
+     - The sampler's track-and-hold drives its 1.8 V devices to 2.3 to 2.4 V every cycle.
+     - high
+     - Three mends measured and left out (sampler notes).
+     - Row sampler_device_voltage, sampler stress bench: 2.37 / 2.26 / 2.39 V. Pending.

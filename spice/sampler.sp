@@ -44,8 +44,8 @@ xpg4 pg e2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 
 * hold window from e1 rising to e8 falling
 * tgn turns off the nmos side of the bottom switches and joins the top plates to the held nodes at once. The
-* pmos side, one inverter later, holds the high bottom plates while the top plates rise, so none is pushed
-* far above vdd.
+* pmos side lets go one inverter later, while the top plates still rise, and the high bottom plates are carried
+* up to 2.3 to 2.4 V, past the 1.95 V the kit's models hold to.
 xtgn1 tgn e1 tgm vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ nand, four nmos switch and four connect gates
 xtgn2 tgm e8 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xtgn3 tgn e1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -65,7 +65,8 @@ xshnp share shareb vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.40
 * While sclk is high the top plates sit at vss through nfets and the bottom plates follow the ring. After the
 * falling edge the top plates join the held nodes, which were precharged to vdd, and each pair's bottom plates
 * are then shared. Each held node ends near vdd C_p/C, less C_h/C of its ring node's excursion from the pair's
-* mean at the instant.
+* mean at the instant. The lifted plates, the comparator's reset that lifts the held nodes just after the
+* instant, and the sharing take the held nodes and pair gates to about 2.1 V and the top plates to -0.3 V.
 * The bottom switches are lvt because the ring crosses at 1.1 to 1.3 V, where a standard pair reaches tens of
 * kohm at -40 C and its lag through the hold capacitor moves the instant by tens of ps.
 * Switches and hold capacitors are kept small because the ring sees the capacitors grounded only while sclk is

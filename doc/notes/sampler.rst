@@ -21,6 +21,15 @@ ring node's excursion from the pair's mean at the instant, where C is the held n
 value. The four ring nodes see the same switch and capacitor at every code, because the code acts only behind
 the held nodes.
 
+This sequence takes several devices past the 1.95 V to which the kit's 1.8 V models hold (row
+sampler_device_voltage, pending). The top plates are still rising when the pmos side of the bottom switches lets
+go, so the bottom plates of the high ring nodes are carried to 2.3 to 2.4 V. The comparator's reset, which at
+1.4 GHz falls just after the next instant at tt and ss_hot, lifts the held nodes through the units' channels to
+about 2.05 V before the top plates join them, and the pair gates follow to about 2.1 V. The top plates, light
+until they join, dip to -0.3 V under the reset's charge and the falling ring nodes. The sampler stress
+bench reads 2.37 / 2.26 / 2.39 V at tt / ss_hot / ff_cold (connect pfets' Vds at tt and ss_hot, the
+sharing nfet's Vgd at ff_cold).
+
 The bottom switches are lvt devices because the ring crosses at 1.1 to 1.3 V. A standard transmission gate
 there has tens of kilohms at -40 °C, and its lag through the hold capacitor moved the instant by tens of
 picoseconds.
@@ -119,6 +128,22 @@ real values, because the ring's own o1 to o2 spacing of 89.2° to 91.0° already
 bits measured 7.2° on transistors at tt (scratch deck, recorded ring waveforms). A fifth code bit with linear
 weights halves every step instead, for one more segment in each pair and 58 % more gate width on each held
 node.
+
+The sampler's devices see up to 2.4 V, as above. Three attempts to mend it were measured and left out.
+Pull-ups to vdd in place of the pair sharing, released with tgp, left every figure within 0.01 V, because the
+lift comes from the join and from the comparator's reset, not from the sharing (scratch runs of the reduced
+deck at tt, ss_hot and ff_cold). Static master-slave flip-flops with clocked feedback in place of the two TSPC
+flip-flops, with 5 fF on the decision latch, took every device of those sections under 1.95 V at tt and
+ss_hot (2.01 to 2.03 V at ff_cold, where o1 and o2 overshoot the 1.89 V supply by 0.12 V), but the row read
+2.3737 / 2.2586 / 2.3945 V as before, and the model bench at tt read sampler_drift 64.18 ps against 57.11 ps,
+worse by more than a tenth (signoff sim of both, extracted ring). A half-rate track-and-hold, whose held nodes
+are the top plates reset to vdd in the skipped cycle, whose bottom plates are pulled to vss once they let go,
+and whose comparator evaluates only in the cycle that sel keeps and resets in the one it skips, so that its
+reset falls on held nodes below vdd, read 2.00 V at tt, under 1.93 V at ss_hot and 2.10 V at ff_cold, with
+the coarse decisions at tt identical to the present sampler's. At ss_hot its coarse decisions moved by 16
+indices against the present sampler's, so its timing there is not closed (scratch runs as above). The
+remaining overshoot at tt and ff_cold sits in the stacked nodes of its control gates and in ordinary switching
+overshoot of 60 to 120 mV above the 1.89 V supply, which every fast node shows at ff_cold.
 
 Open problems
 -------------

@@ -48,6 +48,7 @@ need a 1.4 GHz lock at ss_hot read nothing there. These rows stand on signoff/pe
 | ring_core | half the width between the lock edges at 125 °C (row fit_lock_range at tt, at least 6.6 %); the edges at 125 and -40 °C | 3.94 %, missed (tt); -3.74 and +4.14 % at 125 °C, -4.44 and +6.97 % at -40 °C | whole CI run, model bench block runs | extracted |
 | ring_core | the same on the schematic ring | 9.75 % (tt), 9.97 % (ff_cold) | `make model-bench` at c78eb90 | schematic |
 | sampler | step between neighbouring indices near zero detuning (row sampler_step, at most 6°) / wrong kept decisions (sampler_wrong, 0) / crossing drift against zero detuning and against the sclk edge (sampler_drift, sampler_edge_drift, at most 10 ps) | 3.73° / 1, missed / 57.11 ps, missed, and 2.40 ps (tt) | whole CI run, model bench block runs | extracted |
+| sampler | largest terminal voltage of any sampler device, locked at 1.4 GHz at zero detuning, at the corner's temperature, -40 and 125 °C (row sampler_device_voltage, at most 1.95 V) | 2.37 / 2.26 / 2.39 V, missed | signoff sim of c5382fd, sampler stress bench | extracted ring |
 | ring_core | band 15 at DAC 32, its lowest f0 over the corner's temperature, -40 and 125 °C (row endband_high, at least 700 MHz) / with each ring node's capacitance raised by 15 % (row endband_margin at ss_hot) | 841.4 / 728.5 / 984.6 MHz (tt / ss_hot / ff_cold); margin 732.0 / 633.6, missed / 856.5 MHz | whole CI run | extracted |
 | ring_core | band 0 at DAC 32, its highest f0 over the same temperatures (row endband_low, at most 500 MHz) | 354.8 / 283.1 / 450.2 MHz | whole CI run | extracted |
 | ring_core | largest change of f0 from -40 to 125 °C (row ring_drift, at most 6 %) / largest band step (band_step, at most 7.8 %) | 3.85 / 2.13 / 5.30 %; 6.87 / 7.73 / 6.30 % | whole CI run | extracted |
@@ -78,6 +79,7 @@ runs on the schematic ring, and doc/plots/ring_core_layout.png is drawn from the
 | model | 1288 s (910 s of block runs, 378 s of model runs) | 327 s, stops in its first sweep | 1054 s, stops after its sweeps | 44.5 | 45 |
 | endbands | 318 s | 248 s | 288 s | 14.2 | 8 |
 | logic, and its rerun under the integrator fault | 55 s + 63 s | | | 2.0 | 2 + faults |
+| sampler_stress (not in the plan; signoff sim at c5382fd, machine shared) | 327 s | 302 s | 263 s | 14.9 | none |
 | ringlock (signoff/ring_core.toml, with DRC, LVS and extraction) | 37 s | 44 s | 38 s | 2.0 and about 0.5 | 8 |
 
 The whole run of `.ci/run` on a fresh clone of commit 12d2eab (CI=true, an empty HOME) took 21 minutes 45 s on
@@ -110,7 +112,8 @@ On a fresh machine with the tools below, two commands do all the set-up:
 | `make loop` | builds the co-simulated logic, the model and the extracted ring, and runs the loop bench at tt: open-loop runs in the closed loop's deck for the band, zero detuning, the phase index and the crossing code, then the closed loop on transistors entered 8 codes from the crossing; `CORNER=ss_hot` or `ff_cold` runs the same at that corner (on the schematic ring about 25 minutes of CPU a corner) |
 | `make test` | installs the Python packages, runs the tests of the measurement code, then the logic bench around its model of the ring in Verilator and Icarus, with the reset test |
 
-`make endbands` runs the bench behind the project's own end-band rows, `make model-bench` the model bench (which
+`make endbands` runs the bench behind the project's own end-band rows, `make sampler_stress` the one behind
+the sampler's device voltages, `make model-bench` the model bench (which
 also gives the sampler's rows), `make logic` the logic bench, and `make ring`, `make sampler`, `make rx` and the
 other block names a block bench that feeds no row, through the design-time configuration benches/design.toml. Each runs at tt (`CORNER=ss_hot` for
 another corner). `make loop-open` stops the loop bench after its open-loop runs, `make loop-behavioural` closes
