@@ -79,10 +79,14 @@ runs on the schematic ring, and doc/plots/ring_core_layout.png is drawn from the
 | model | 1288 s (910 s of block runs, 378 s of model runs) | 327 s, stops in its first sweep | 1054 s, stops after its sweeps | 44.5 | 45 |
 | endbands | 318 s | 248 s | 288 s | 14.2 | 8 |
 | logic, and its rerun under the integrator fault | 55 s + 63 s | | | 2.0 | 2 + faults |
-| sampler_stress (not in the plan; signoff sim at c5382fd, machine shared) | 327 s | 302 s | 263 s | 14.9 | none |
+| sampler_stress (not in the plan) | 260 s | 193 s | 215 s | 11.1 | none |
 | ringlock (signoff/ring_core.toml, with DRC, LVS and extraction) | 37 s | 44 s | 38 s | 2.0 and about 0.5 | 8 |
 
-The whole run of `.ci/run` on a fresh clone of commit 12d2eab (CI=true, an empty HOME) took 21 minutes 45 s on
+The sampler_stress row above comes from the whole run of `.ci/run` on a fresh clone of commit 2d2b13e (CI=true, an
+empty HOME), which took 29 minutes 31 s and 157 core-minutes (9309 s user, 93 s system), exit 0, `SIGNOFF OPEN`
+for beiquad with every failure pending and `SIGNOFF PASS` for ring_core; the other benches of that run read the
+same figures as before on a machine more loaded than in the runs below (loop 614 / 826 / 753 s, model 1678 / 426 /
+1464 s, endbands 486 / 409 / 505 s, logic 67 s). The whole run of `.ci/run` on a fresh clone of commit 12d2eab (CI=true, an empty HOME) took 21 minutes 45 s on
 this machine's 8 cores and 103 core-minutes of CPU (6122 s user, 65 s system), ending in `SIGNOFF OPEN` for
 beiquad, every failure on the pending list, and `SIGNOFF PASS` for ring_core, inside the 45 minutes and the 230
 core-minutes. The run is short because the loop bench stops at the preset on the extracted ring; with the closed
