@@ -77,11 +77,11 @@ core before it was drawn. Model figures come from the behavioural loop (model/) 
 nominal model of the ring. Unless the run names another, a figure comes from the whole CI run of commit
 12d2eab, and the make target reruns it at the corner given.
 
-The drawn ring meets its band rows, but its injection locking range is about half the schematic's (3.94 %
+The drawn ring meets its band rows, but its injection locking range is about half the schematic's (3.92 %
 against 9.75 % at tt), so the closed loop cannot yet be entered 8 codes from the crossing, and the rows that
 need a 1.4 GHz lock at ss_hot read nothing there. Each such row stands on signoff/pending with its figures. The
-sampler's track-and-hold also takes several of its devices to 2.3 to 2.4 V every cycle, past the 1.95 V to
-which the kit's 1.8 V models hold.
+sampler's devices stay within the 1.95 V to which the kit's 1.8 V models hold at tt and ss_hot, but reach
+2.08 V at ff_cold, where the 1.89 V supply leaves 60 mV for the overshoot of its switching nets.
 
 .. list-table::
    :header-rows: 1
@@ -93,13 +93,13 @@ which the kit's 1.8 V models hold.
      - Kind
    * - whole IP
      - closed loop at 1.4 GHz entered 8 codes from the crossing (rows loop_lock_typical and loop_lock, at least 1): loop.locked
-     - not measured: the ring does not hold lock at the preset, so the bench stops before the closed loop at every corner
-     - whole CI run
+     - not measured: at tt and ss_hot the ring does not hold lock at the preset, and at ff_cold band 8's f0 moves +0.231 % in the settling run, pulled by the sampler (0.2 % allowed), so the bench stops before the closed loop at every corner
+     - signoff sim of the loop bench at bbdeb90
      - extracted
    * - whole IP
      - band / zero-detuning code / preset at which lock was lost
-     - 11 / 34.22 / 26 (tt); 14 / 30.80 / 39 (ss_hot); 8 / 29.12 / 21 (ff_cold)
-     - whole CI run
+     - 11 / 35.88 / 28 (tt); 14 / 32.21 / 40 (ss_hot); none at ff_cold
+     - signoff sim of the loop bench at bbdeb90
      - extracted
    * - whole IP
      - closed loop on the schematic ring, before the drawn ring and the differential buffers: loop.locked; crossing code; mean end code; residual detuning over L
@@ -128,18 +128,18 @@ which the kit's 1.8 V models hold.
      - synthesised netlist
    * - whole IP
      - reset to lock flag / to end of trim, worst of 1.0, 1.2 and 1.4 GHz (rows lock_time, at most 10 us, and trim_time, at most 40 us)
-     - 9.17 / 33.48 us (tt); the model bench stops at ss_hot and ff_cold
-     - whole CI run
+     - 9.08 / 33.38 us (tt), 9.22 / 33.53 us (ff_cold); the model bench stops at ss_hot
+     - signoff sim of the model bench at bbdeb90
      - model fitted to extracted block runs
    * - whole IP
      - tracking bandwidth (row track_bandwidth, at most 200 kHz) / losses of lock over four ramps / largest residual detuning over L (rows drift_lock, drift_detune, at most 0.5)
-     - 8.86 kHz / 0 / 0.502, missed (1336 MHz, on the ramp down) (tt)
-     - whole CI run
+     - 10.25 kHz / 0 / 0.484 (tt); 10.22 kHz / 0 / 0.401 (ff_cold)
+     - signoff sim of the model bench at bbdeb90
      - model fitted to extracted block runs
    * - ring_core
      - half the width between the lock edges at 125 °C (row fit_lock_range at tt, at least 6.6 %); the edges at 125 and -40 °C
-     - 3.94 %, missed (tt); -3.74 and +4.14 % at 125 °C, -4.44 and +6.97 % at -40 °C
-     - whole CI run, model bench block runs
+     - 3.92 %, missed (tt); -3.58 and +4.25 % at 125 °C, -4.57 and +7.08 % at -40 °C; 4.16 % (ff_cold)
+     - signoff sim of the model bench at bbdeb90, block runs
      - extracted
    * - ring_core
      - the same on the schematic ring
@@ -148,14 +148,14 @@ which the kit's 1.8 V models hold.
      - schematic
    * - sampler
      - step between neighbouring indices near zero detuning (row sampler_step, at most 6°) / wrong kept decisions (sampler_wrong, 0) / crossing drift against zero detuning and against the sclk edge (sampler_drift, sampler_edge_drift, at most 10 ps)
-     - 3.73° / 1, missed / 57.11 ps, missed, and 2.40 ps (tt)
-     - whole CI run, model bench block runs
+     - 2.84° / 0 / 55.67 ps, missed, and 0.70 ps (tt); 4.18° / 1, missed / 34.99 and 28.88 ps, missed (ff_cold)
+     - signoff sim of the model bench at bbdeb90, block runs
      - extracted
    * - sampler
      - largest terminal voltage of any sampler device, locked at 1.4 GHz at zero detuning, at the corner's
        temperature, -40 and 125 °C (row sampler_device_voltage, at most 1.95 V)
-     - 2.37 / 2.26 / 2.39 V (tt / ss_hot / ff_cold), missed
-     - signoff sim of c5382fd, ``make sampler_stress``
+     - 1.94 / 1.88 / 2.08 V (tt / ss_hot / ff_cold), missed at ff_cold
+     - signoff sim of 3d38b41, ``make sampler_stress``
      - extracted ring
    * - ring_core
      - band 15 at DAC 32, its lowest f0 over the corner's temperature, -40 and 125 °C (row endband_high, at least 700 MHz) / with each ring node's capacitance raised by 15 % (row endband_margin at ss_hot)
@@ -248,5 +248,5 @@ bench, and doc/plots/lock_tt.png the closed loop at tt, both from earlier whole 
 Not measured yet: locking range per band and corner (lockmap), trim before and after on transistors with the
 mismatch spread, total power by block, the jitter estimate, the sampler's crossings of every phase index and
 at 1.0 GHz, and the closed loop on the extracted ring, which stops at its preset. The fitted locking range of
-the drawn ring misses its 6.6 % floor at tt (3.94 % at 125 °C) and is on signoff/pending with the runs that
+the drawn ring misses its 6.6 % floor at tt (3.92 % at 125 °C) and is on signoff/pending with the runs that
 explain it, as is every other figure not met.

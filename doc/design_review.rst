@@ -739,5 +739,5 @@ device voltages.
    * - 65
      - The sampler's track-and-hold drives its 1.8 V devices to 2.3 to 2.4 V every cycle.
      - high
-     - Three mends measured and left out (sampler notes).
-     - Row sampler_device_voltage, sampler stress bench: 2.37 / 2.26 / 2.39 V. Pending.
+     - A half-rate track-and-hold whose held nodes are the top plates, with dummy plates, the fourth mend after three left out (sampler notes).
+     - Row sampler_device_voltage, sampler stress bench: 1.94 / 1.88 / 2.08 V; met at tt and ss_hot, pending at ff_cold.

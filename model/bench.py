@@ -41,6 +41,8 @@ RAMP_START = 60e-6
 RAMP_RATE = 10e3
 MIDWAY_STEPS = 34
 LSB_DEG = 1.2
+# a read past the fitted lock edges is judged at this share of L from the centre
+EDGE_RATIO = 1 - 1e-9
 
 
 class BenchError(RuntimeError):
@@ -434,12 +436,18 @@ def sampler_figures(cold, hot, frequency):
         def theta(detuning):
             return fit.locked_theta((np.asarray(detuning) - found["centre"]) / found["lock"], share)
 
+        def theta_read(detuning):
+            # A sweep's reads reach to its slips, which can lie past the lock edges fitted from them; such a read
+            # is judged as if it sat on the nearer edge, which lies farther from every flip than any read inside.
+            ratio = (np.asarray(detuning) - found["centre"]) / found["lock"]
+            return fit.locked_theta(np.clip(ratio, -EDGE_RATIO, EDGE_RATIO), share)
+
         for flips, reads in zip(found["flips"], found["rest"]["reads"]):
             for direction, (flip, _, follows) in flips.items():
                 if flip is None:
                     continue
                 detunings, values = reads[direction]
-                far = np.abs(theta(detunings) - theta(flip)) >= math.radians(LSB_DEG)
+                far = np.abs(theta_read(detunings) - theta(flip)) >= math.radians(LSB_DEG)
                 expected = (detunings > flip) == follows
                 figures["sampler_wrong_decisions"] += sum(1 for judged, value, want in zip(far, values, expected)
                                                           if judged and value != int(want))

@@ -260,3 +260,23 @@ def test_worst_midway_takes_the_clock_whose_fitted_residual_is_largest():
     lows = [fin for fin in (steep[f"f0_b{b}"] + steep[f"f0_b{b + 1}"] for b in range(15)) if 1e9 <= fin <= 1.4e9]
     assert fin == pytest.approx(min(lows))
     assert ratio > bench.worst_midway(ring, 27.0)[1]
+
+
+def test_sampler_figures_judge_reads_past_the_lock_edges_at_the_edge():
+    # reads beyond the fitted edges (L 0.08 about 0) have no locked phase; they are judged as far from the flip
+    points = np.array([-0.09, -0.06, -0.03, 0.0, 0.03, 0.06, 0.09])
+    flip = 0.08 * fit.pull(0.10, 0.0)
+    right = [int(value > flip) for value in points]
+    reads = {"rising": (points, right), "falling": (points[::-1], right[::-1])}
+    cold = crossing_run(0.0, 0.10, 40.0, reads)
+    found = bench.sampler_figures(((20, 24), cold), ((20, 24), crossing_run(0.0, 0.10, 40.0)), 700e6)
+    assert found["sampler_wrong_decisions"] == 0
+    # the read at -0.09 turned round counts as wrong, in either sweep direction
+    wrong = list(right)
+    wrong[0] = 1
+    for direction in ("rising", "falling"):
+        turned = dict(reads)
+        turned[direction] = (points, wrong) if direction == "rising" else (points[::-1], wrong[::-1])
+        found = bench.sampler_figures(((20, 24), crossing_run(0.0, 0.10, 40.0, turned)),
+                                      ((20, 24), crossing_run(0.0, 0.10, 40.0)), 700e6)
+        assert found["sampler_wrong_decisions"] == 1

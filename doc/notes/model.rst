@@ -156,7 +156,11 @@ with, placed midway between the reads either side, so reads that chatter about t
 the majority changes; where several changes tie, the flip lies midway between the first and the last. A
 decision with more than two reads against its best single change holds no crossing, and the bench stops with
 the index, the sweep and its reads. A sweep whose best change falls at its start or end holds its flip past
-the end, and the other flip less the run's lag stands in as above.
+the end, and the other flip less the run's lag stands in as above. A kept decision counts as wrong
+(sampler_wrong_decisions) where it reads the other way at one LSB (1.2°) or more of locked phase from its
+sweep's flip. A sweep reads up to its slips, which can lie past the lock edges fitted from it, where the fit
+gives no locked phase; such a read is judged as if it sat on the nearer edge, farther from every flip than any
+read inside.
 
 Figures
 -------

@@ -30,25 +30,25 @@ extracted ring. Unless a row names another run, a figure comes from the whole ru
 of commit 12d2eab, which runs each bench through `signoff run` at tt, ss_hot and ff_cold; `make NAME
 CORNER=...` reruns one bench at one corner, and every bench prints its CPU time.
 
-The drawn ring meets its band rows, but its injection locking range is about half the schematic's (3.94 %
+The drawn ring meets its band rows, but its injection locking range is about half the schematic's (3.92 %
 against 9.75 % at tt), so the closed loop cannot yet be entered 8 codes from the crossing, and the rows that
 need a 1.4 GHz lock at ss_hot read nothing there. These rows stand on signoff/pending with their figures.
 
 | Block | Figure | Value | Run | Kind |
 |---|---|---|---|---|
-| whole IP | closed loop at 1.4 GHz entered 8 codes from the crossing (rows loop_lock_typical and loop_lock, at least 1): loop.locked | not measured: the ring does not hold lock at the preset, so the bench stops before the closed loop at every corner | whole CI run | extracted |
-| whole IP | band / zero-detuning code / preset at which lock was lost | 11 / 34.22 / 26 (tt); 14 / 30.80 / 39 (ss_hot); 8 / 29.12 / 21 (ff_cold) | whole CI run | extracted |
+| whole IP | closed loop at 1.4 GHz entered 8 codes from the crossing (rows loop_lock_typical and loop_lock, at least 1): loop.locked | not measured: at tt and ss_hot the ring does not hold lock at the preset, and at ff_cold band 8's f0 moves +0.231 % in the settling run, pulled by the sampler (0.2 % allowed), so the bench stops before the closed loop at every corner | signoff sim of the loop bench at bbdeb90 | extracted |
+| whole IP | band / zero-detuning code / preset at which lock was lost | 11 / 35.88 / 28 (tt); 14 / 32.21 / 40 (ss_hot); none at ff_cold | signoff sim of the loop bench at bbdeb90 | extracted |
 | whole IP | closed loop on the schematic ring, before the drawn ring and the differential buffers: loop.locked; crossing code; mean end code; residual detuning over L | 1 / 36.08 / 35.5 / 0.071 (tt); 1 / 28.85 / 28.5 / -0.113 (ss_hot); 1 / 34.06 / 34.5 / 0.098 (ff_cold) | loop bench, `make loop CORNER=...` at 184bf78 | schematic |
 | logic | failed checks / cases / clean calibration failure out of band / unknown output bits after reset (rows logic_bench, logic_cases, calibration_fails_cleanly, logic_reset) | 0 / 23 / 1 / 0 | whole CI run (Verilator and Icarus, nominal model of the ring, DAC gain 0.67 %) | model |
 | logic | reset to lock flag / to ready at 1.0 GHz, with a 3° comparator offset | 9.17 / 33.47 us | whole CI run, logic bench | model |
 | logic | slips of design review case 57 caught on copies (`make logic-faults`) / the integrator-sign fault caught by the logic bench in sign-off | 6 of 6 / caught | `make logic-faults` at 12d2eab / whole CI run | model |
 | logic | worst setup / hold slack before layout at ss_100C_1v60, 175 MHz, 5 % derate; cells, flops | +0.161 / +0.656 ns; 7063, 1359 | `make sta` at 12d2eab | synthesised netlist |
-| whole IP | reset to lock flag / to end of trim, worst of 1.0, 1.2 and 1.4 GHz (rows lock_time, at most 10 us, and trim_time, at most 40 us) | 9.17 / 33.48 us (tt); the model bench stops at ss_hot and ff_cold | whole CI run | model fitted to extracted block runs |
-| whole IP | tracking bandwidth (row track_bandwidth, at most 200 kHz) / losses of lock over four ramps / largest residual detuning over L (rows drift_lock, drift_detune, at most 0.5) | 8.86 kHz / 0 / 0.502, missed (1336 MHz, on the ramp down) (tt) | whole CI run | model fitted to extracted block runs |
-| ring_core | half the width between the lock edges at 125 °C (row fit_lock_range at tt, at least 6.6 %); the edges at 125 and -40 °C | 3.94 %, missed (tt); -3.74 and +4.14 % at 125 °C, -4.44 and +6.97 % at -40 °C | whole CI run, model bench block runs | extracted |
+| whole IP | reset to lock flag / to end of trim, worst of 1.0, 1.2 and 1.4 GHz (rows lock_time, at most 10 us, and trim_time, at most 40 us) | 9.08 / 33.38 us (tt), 9.22 / 33.53 us (ff_cold); the model bench stops at ss_hot | signoff sim of the model bench at bbdeb90 | model fitted to extracted block runs |
+| whole IP | tracking bandwidth (row track_bandwidth, at most 200 kHz) / losses of lock over four ramps / largest residual detuning over L (rows drift_lock, drift_detune, at most 0.5) | 10.25 kHz / 0 / 0.484 (tt); 10.22 kHz / 0 / 0.401 (ff_cold) | signoff sim of the model bench at bbdeb90 | model fitted to extracted block runs |
+| ring_core | half the width between the lock edges at 125 °C (row fit_lock_range at tt, at least 6.6 %); the edges at 125 and -40 °C | 3.92 %, missed (tt); -3.58 and +4.25 % at 125 °C, -4.57 and +7.08 % at -40 °C; 4.16 % (ff_cold) | signoff sim of the model bench at bbdeb90, block runs | extracted |
 | ring_core | the same on the schematic ring | 9.75 % (tt), 9.97 % (ff_cold) | `make model-bench` at c78eb90 | schematic |
-| sampler | step between neighbouring indices near zero detuning (row sampler_step, at most 6°) / wrong kept decisions (sampler_wrong, 0) / crossing drift against zero detuning and against the sclk edge (sampler_drift, sampler_edge_drift, at most 10 ps) | 3.73° / 1, missed / 57.11 ps, missed, and 2.40 ps (tt) | whole CI run, model bench block runs | extracted |
-| sampler | largest terminal voltage of any sampler device, locked at 1.4 GHz at zero detuning, at the corner's temperature, -40 and 125 °C (row sampler_device_voltage, at most 1.95 V) | 2.37 / 2.26 / 2.39 V, missed | signoff sim of c5382fd, sampler stress bench | extracted ring |
+| sampler | step between neighbouring indices near zero detuning (row sampler_step, at most 6°) / wrong kept decisions (sampler_wrong, 0) / crossing drift against zero detuning and against the sclk edge (sampler_drift, sampler_edge_drift, at most 10 ps) | 2.84° / 0 / 55.67 ps, missed, and 0.70 ps (tt); 4.18° / 1, missed / 34.99 and 28.88 ps, missed (ff_cold) | signoff sim of the model bench at bbdeb90, block runs | extracted |
+| sampler | largest terminal voltage of any sampler device, locked at 1.4 GHz at zero detuning, at the corner's temperature, -40 and 125 °C (row sampler_device_voltage, at most 1.95 V) | 1.94 / 1.88 / 2.08 V, missed at ff_cold | signoff sim of 3d38b41, sampler stress bench | extracted ring |
 | ring_core | band 15 at DAC 32, its lowest f0 over the corner's temperature, -40 and 125 °C (row endband_high, at least 700 MHz) / with each ring node's capacitance raised by 15 % (row endband_margin at ss_hot) | 841.4 / 728.5 / 984.6 MHz (tt / ss_hot / ff_cold); margin 732.0 / 633.6, missed / 856.5 MHz | whole CI run | extracted |
 | ring_core | band 0 at DAC 32, its highest f0 over the same temperatures (row endband_low, at most 500 MHz) | 354.8 / 283.1 / 450.2 MHz | whole CI run | extracted |
 | ring_core | largest change of f0 from -40 to 125 °C (row ring_drift, at most 6 %) / largest band step (band_step, at most 7.8 %) | 3.85 / 2.13 / 5.30 %; 6.87 / 7.73 / 6.30 % | whole CI run | extracted |
