@@ -94,12 +94,12 @@ sampler's devices stay within the 1.95 V to which the kit's 1.8 V models hold at
    * - whole IP
      - closed loop at 1.4 GHz entered 8 codes from the crossing (rows loop_lock_typical and loop_lock, at least 1): loop.locked
      - not measured: at tt and ss_hot the ring does not hold lock at the preset, and at ff_cold band 8's f0 moves +0.231 % in the settling run, pulled by the sampler (0.2 % allowed), so the bench stops before the closed loop at every corner
-     - signoff sim of the loop bench at bbdeb90
+     - whole CI run of 8c12188
      - extracted
    * - whole IP
      - band / zero-detuning code / preset at which lock was lost
      - 11 / 35.88 / 28 (tt); 14 / 32.21 / 40 (ss_hot); none at ff_cold
-     - signoff sim of the loop bench at bbdeb90
+     - whole CI run of 8c12188
      - extracted
    * - whole IP
      - closed loop on the schematic ring, before the drawn ring and the differential buffers: loop.locked; crossing code; mean end code; residual detuning over L
@@ -129,17 +129,17 @@ sampler's devices stay within the 1.95 V to which the kit's 1.8 V models hold at
    * - whole IP
      - reset to lock flag / to end of trim, worst of 1.0, 1.2 and 1.4 GHz (rows lock_time, at most 10 us, and trim_time, at most 40 us)
      - 9.08 / 33.38 us (tt), 9.22 / 33.53 us (ff_cold); the model bench stops at ss_hot
-     - signoff sim of the model bench at bbdeb90
+     - whole CI run of 8c12188
      - model fitted to extracted block runs
    * - whole IP
      - tracking bandwidth (row track_bandwidth, at most 200 kHz) / losses of lock over four ramps / largest residual detuning over L (rows drift_lock, drift_detune, at most 0.5)
      - 10.25 kHz / 0 / 0.484 (tt); 10.22 kHz / 0 / 0.401 (ff_cold)
-     - signoff sim of the model bench at bbdeb90
+     - whole CI run of 8c12188
      - model fitted to extracted block runs
    * - ring_core
      - half the width between the lock edges at 125 °C (row fit_lock_range at tt, at least 6.6 %); the edges at 125 and -40 °C
      - 3.92 %, missed (tt); -3.58 and +4.25 % at 125 °C, -4.57 and +7.08 % at -40 °C; 4.16 % (ff_cold)
-     - signoff sim of the model bench at bbdeb90, block runs
+     - whole CI run of 8c12188, model bench block runs
      - extracted
    * - ring_core
      - the same on the schematic ring
@@ -149,13 +149,13 @@ sampler's devices stay within the 1.95 V to which the kit's 1.8 V models hold at
    * - sampler
      - step between neighbouring indices near zero detuning (row sampler_step, at most 6°) / wrong kept decisions (sampler_wrong, 0) / crossing drift against zero detuning and against the sclk edge (sampler_drift, sampler_edge_drift, at most 10 ps)
      - 2.84° / 0 / 55.67 ps, missed, and 0.70 ps (tt); 4.18° / 1, missed / 34.99 and 28.88 ps, missed (ff_cold)
-     - signoff sim of the model bench at bbdeb90, block runs
+     - whole CI run of 8c12188, model bench block runs
      - extracted
    * - sampler
      - largest terminal voltage of any sampler device, locked at 1.4 GHz at zero detuning, at the corner's
        temperature, -40 and 125 °C (row sampler_device_voltage, at most 1.95 V)
      - 1.94 / 1.88 / 2.08 V (tt / ss_hot / ff_cold), missed at ff_cold
-     - signoff sim of 3d38b41, ``make sampler_stress``
+     - whole CI run of 8c12188, ``make sampler_stress``
      - extracted ring
    * - ring_core
      - band 15 at DAC 32, its lowest f0 over the corner's temperature, -40 and 125 °C (row endband_high, at least 700 MHz) / with each ring node's capacitance raised by 15 % (row endband_margin at ss_hot)

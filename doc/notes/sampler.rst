@@ -176,12 +176,11 @@ The fourth attempt, the half-rate track-and-hold above, met these failures on th
   the far side switched. 5 to 20 fF on each, or the input that switches while the other is off placed at vss,
   keep them within the rails' 1.95 V at tt.
 
-With these the stress bench reads 1.9435 / 1.8816 / 2.0800 V at tt / ss_hot / ff_cold (signoff sim of 3d38b41,
+With these the stress bench reads 1.9435 / 1.8816 / 2.0800 V at tt / ss_hot / ff_cold (whole CI run of 8c12188,
 extracted ring), met at tt and ss_hot. At ff_cold the rest is the switching overshoot of a dozen nets, which
 the track and hold section sets against the kit inverter's own (row sampler_device_voltage, pending). The model
 bench at tt read sampler_drift 55.67 ps, sampler_edge_drift 0.70 ps, sampler_step 2.84°, no wrong kept decision
-and drift_detune 0.484 (signoff sim of 3d38b41, extracted ring, with the reads past the fitted lock edges left
-out of the wrong decisions rather than judged at the edge), against 57.11 / 2.40 ps, 3.73°, one and 0.502 for
+and drift_detune 0.484 (whole CI run of 8c12188, extracted ring), against 57.11 / 2.40 ps, 3.73°, one and 0.502 for
 the full-rate sampler in the whole CI run of 12d2eab.
 
 Open problems
@@ -198,9 +197,9 @@ does. Smaller hold capacitors halve the pull and the held swing together.
 The bottom plates start every track from vss, so each instant draws a common-mode charge from the ring at
 sclk's rate, where the full-rate track-and-hold's plates started from the pair's shared level. That pulls the
 free-running ring towards half the clock: at ff_cold, band 8, DAC 32, 0.95 % above it, f0 moved from 706.61 to
-708.24 MHz between the loop bench's two settling windows (+0.231 % against the 0.2 % the bench allows, signoff
-sim of the loop bench at bbdeb90), where the full-rate sampler read -0.06 % at 710.7 MHz (whole CI run of
-12d2eab). Bottom plates lifted to about 0.93 V by nmos followers before they track made it worse in a 240 ns
-scratch run at ff_cold: the free-running ring locked to half the clock. Sharing each pair's plates in place of the pull-down
-starts the track from the pair's level, but it leaves the held nodes about vdd, where the comparator's reset
-kick lifts them past it.
+708.24 MHz between the loop bench's two settling windows (+0.231 % against the 0.2 % the bench allows, whole
+CI run of 8c12188), where the full-rate sampler read -0.06 % at 710.7 MHz (whole CI run of 12d2eab), and the
+loop bench stops there. Bottom plates lifted to about 0.93 V by nmos followers before they track made it worse
+in a 240 ns scratch run at ff_cold: the free-running ring locked to half the clock. Sharing each pair's plates
+in place of the pull-down starts the track from the pair's level, but it leaves the held nodes about vdd, where
+the comparator's reset kick lifts them past it.

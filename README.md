@@ -36,19 +36,19 @@ need a 1.4 GHz lock at ss_hot read nothing there. These rows stand on signoff/pe
 
 | Block | Figure | Value | Run | Kind |
 |---|---|---|---|---|
-| whole IP | closed loop at 1.4 GHz entered 8 codes from the crossing (rows loop_lock_typical and loop_lock, at least 1): loop.locked | not measured: at tt and ss_hot the ring does not hold lock at the preset, and at ff_cold band 8's f0 moves +0.231 % in the settling run, pulled by the sampler (0.2 % allowed), so the bench stops before the closed loop at every corner | signoff sim of the loop bench at bbdeb90 | extracted |
-| whole IP | band / zero-detuning code / preset at which lock was lost | 11 / 35.88 / 28 (tt); 14 / 32.21 / 40 (ss_hot); none at ff_cold | signoff sim of the loop bench at bbdeb90 | extracted |
+| whole IP | closed loop at 1.4 GHz entered 8 codes from the crossing (rows loop_lock_typical and loop_lock, at least 1): loop.locked | not measured: at tt and ss_hot the ring does not hold lock at the preset, and at ff_cold band 8's f0 moves +0.231 % in the settling run, pulled by the sampler (0.2 % allowed), so the bench stops before the closed loop at every corner | whole CI run of 8c12188 | extracted |
+| whole IP | band / zero-detuning code / preset at which lock was lost | 11 / 35.88 / 28 (tt); 14 / 32.21 / 40 (ss_hot); none at ff_cold | whole CI run of 8c12188 | extracted |
 | whole IP | closed loop on the schematic ring, before the drawn ring and the differential buffers: loop.locked; crossing code; mean end code; residual detuning over L | 1 / 36.08 / 35.5 / 0.071 (tt); 1 / 28.85 / 28.5 / -0.113 (ss_hot); 1 / 34.06 / 34.5 / 0.098 (ff_cold) | loop bench, `make loop CORNER=...` at 184bf78 | schematic |
 | logic | failed checks / cases / clean calibration failure out of band / unknown output bits after reset (rows logic_bench, logic_cases, calibration_fails_cleanly, logic_reset) | 0 / 23 / 1 / 0 | whole CI run (Verilator and Icarus, nominal model of the ring, DAC gain 0.67 %) | model |
 | logic | reset to lock flag / to ready at 1.0 GHz, with a 3° comparator offset | 9.17 / 33.47 us | whole CI run, logic bench | model |
 | logic | slips of design review case 57 caught on copies (`make logic-faults`) / the integrator-sign fault caught by the logic bench in sign-off | 6 of 6 / caught | `make logic-faults` at 12d2eab / whole CI run | model |
 | logic | worst setup / hold slack before layout at ss_100C_1v60, 175 MHz, 5 % derate; cells, flops | +0.161 / +0.656 ns; 7063, 1359 | `make sta` at 12d2eab | synthesised netlist |
-| whole IP | reset to lock flag / to end of trim, worst of 1.0, 1.2 and 1.4 GHz (rows lock_time, at most 10 us, and trim_time, at most 40 us) | 9.08 / 33.38 us (tt), 9.22 / 33.53 us (ff_cold); the model bench stops at ss_hot | signoff sim of the model bench at bbdeb90 | model fitted to extracted block runs |
-| whole IP | tracking bandwidth (row track_bandwidth, at most 200 kHz) / losses of lock over four ramps / largest residual detuning over L (rows drift_lock, drift_detune, at most 0.5) | 10.25 kHz / 0 / 0.484 (tt); 10.22 kHz / 0 / 0.401 (ff_cold) | signoff sim of the model bench at bbdeb90 | model fitted to extracted block runs |
-| ring_core | half the width between the lock edges at 125 °C (row fit_lock_range at tt, at least 6.6 %); the edges at 125 and -40 °C | 3.92 %, missed (tt); -3.58 and +4.25 % at 125 °C, -4.57 and +7.08 % at -40 °C; 4.16 % (ff_cold) | signoff sim of the model bench at bbdeb90, block runs | extracted |
+| whole IP | reset to lock flag / to end of trim, worst of 1.0, 1.2 and 1.4 GHz (rows lock_time, at most 10 us, and trim_time, at most 40 us) | 9.08 / 33.38 us (tt), 9.22 / 33.53 us (ff_cold); the model bench stops at ss_hot | whole CI run of 8c12188 | model fitted to extracted block runs |
+| whole IP | tracking bandwidth (row track_bandwidth, at most 200 kHz) / losses of lock over four ramps / largest residual detuning over L (rows drift_lock, drift_detune, at most 0.5) | 10.25 kHz / 0 / 0.484 (tt); 10.22 kHz / 0 / 0.401 (ff_cold) | whole CI run of 8c12188 | model fitted to extracted block runs |
+| ring_core | half the width between the lock edges at 125 °C (row fit_lock_range at tt, at least 6.6 %); the edges at 125 and -40 °C | 3.92 %, missed (tt); -3.58 and +4.25 % at 125 °C, -4.57 and +7.08 % at -40 °C; 4.16 % (ff_cold) | whole CI run of 8c12188, model bench block runs | extracted |
 | ring_core | the same on the schematic ring | 9.75 % (tt), 9.97 % (ff_cold) | `make model-bench` at c78eb90 | schematic |
-| sampler | step between neighbouring indices near zero detuning (row sampler_step, at most 6°) / wrong kept decisions (sampler_wrong, 0) / crossing drift against zero detuning and against the sclk edge (sampler_drift, sampler_edge_drift, at most 10 ps) | 2.84° / 0 / 55.67 ps, missed, and 0.70 ps (tt); 4.18° / 1, missed / 34.99 and 28.88 ps, missed (ff_cold) | signoff sim of the model bench at bbdeb90, block runs | extracted |
-| sampler | largest terminal voltage of any sampler device, locked at 1.4 GHz at zero detuning, at the corner's temperature, -40 and 125 °C (row sampler_device_voltage, at most 1.95 V) | 1.94 / 1.88 / 2.08 V, missed at ff_cold | signoff sim of 3d38b41, sampler stress bench | extracted ring |
+| sampler | step between neighbouring indices near zero detuning (row sampler_step, at most 6°) / wrong kept decisions (sampler_wrong, 0) / crossing drift against zero detuning and against the sclk edge (sampler_drift, sampler_edge_drift, at most 10 ps) | 2.84° / 0 / 55.67 ps, missed, and 0.70 ps (tt); 4.18° / 1, missed / 34.99 and 28.88 ps, missed (ff_cold) | whole CI run of 8c12188, model bench block runs | extracted |
+| sampler | largest terminal voltage of any sampler device, locked at 1.4 GHz at zero detuning, at the corner's temperature, -40 and 125 °C (row sampler_device_voltage, at most 1.95 V) | 1.94 / 1.88 / 2.08 V, missed at ff_cold | whole CI run of 8c12188, sampler stress bench | extracted ring |
 | ring_core | band 15 at DAC 32, its lowest f0 over the corner's temperature, -40 and 125 °C (row endband_high, at least 700 MHz) / with each ring node's capacitance raised by 15 % (row endband_margin at ss_hot) | 841.4 / 728.5 / 984.6 MHz (tt / ss_hot / ff_cold); margin 732.0 / 633.6, missed / 856.5 MHz | whole CI run | extracted |
 | ring_core | band 0 at DAC 32, its highest f0 over the same temperatures (row endband_low, at most 500 MHz) | 354.8 / 283.1 / 450.2 MHz | whole CI run | extracted |
 | ring_core | largest change of f0 from -40 to 125 °C (row ring_drift, at most 6 %) / largest band step (band_step, at most 7.8 %) | 3.85 / 2.13 / 5.30 %; 6.87 / 7.73 / 6.30 % | whole CI run | extracted |
@@ -75,28 +75,22 @@ runs on the schematic ring, and doc/plots/ring_core_layout.png is drawn from the
 
 | Bench | tt | ss_hot | ff_cold | Core-minutes | Plan's budget |
 |---|---|---|---|---|---|
-| loop | 452 s, open-loop runs up to the preset, where the bench stops | 580 s | 530 s | 26.0 | 70 |
-| model | 1288 s (910 s of block runs, 378 s of model runs) | 327 s, stops in its first sweep | 1054 s, stops after its sweeps | 44.5 | 45 |
-| endbands | 318 s | 248 s | 288 s | 14.2 | 8 |
-| logic, and its rerun under the integrator fault | 55 s + 63 s | | | 2.0 | 2 + faults |
-| sampler_stress (not in the plan) | 260 s | 193 s | 215 s | 11.1 | none |
-| ringlock (signoff/ring_core.toml, with DRC, LVS and extraction) | 37 s | 44 s | 38 s | 2.0 and about 0.5 | 8 |
+| loop | 477 s, open-loop runs up to the preset, where the bench stops | 614 s, as tt | settling run only, where the bench stops (about 180 s in a signoff sim of the same netlists) | 21.2 | 70 |
+| model | 1271 s | 319 s, stops in its first sweep | 1454 s | 50.7 | 45 |
+| endbands | 308 s | 248 s | 287 s | 14.1 | 8 |
+| logic, and its rerun under the integrator fault | 48 s + 70 s | | | 2.0 | 2 + faults |
+| sampler_stress (not in the plan) | 218 s | 223 s | 195 s | 10.6 | none |
+| ringlock (signoff/ring_core.toml, with DRC, LVS and extraction) | 41 s | 44 s | 37 s | 2.0 and about 0.5 | 8 |
 
-The sampler_stress row above comes from the whole run of `.ci/run` on a fresh clone of commit 2d2b13e (CI=true, an
-empty HOME), which took 29 minutes 31 s and 157 core-minutes (9309 s user, 93 s system), exit 0, `SIGNOFF OPEN`
-for beiquad with every failure pending and `SIGNOFF PASS` for ring_core; the other benches of that run read the
-same figures as before on a machine more loaded than in the runs below (loop 614 / 826 / 753 s, model 1678 / 426 /
-1464 s, endbands 486 / 409 / 505 s, logic 67 s). The whole run of `.ci/run` on a fresh clone of commit 12d2eab (CI=true, an empty HOME) took 21 minutes 45 s on
-this machine's 8 cores and 103 core-minutes of CPU (6122 s user, 65 s system), ending in `SIGNOFF OPEN` for
-beiquad, every failure on the pending list, and `SIGNOFF PASS` for ring_core, inside the 45 minutes and the 230
-core-minutes. The run is short because the loop bench stops at the preset on the extracted ring; with the closed
-loop on transistors at every corner, as on the schematic ring, the loop bench cost about 80 core-minutes
-(loop_budget). The run before it, of f07b091 on the same netlists with the logic's nominal DAC gain at 0.46 %,
-took 28 minutes 50 s and 144 core-minutes on a machine that other work shared (endbands 481 / 402 / 388 s,
-model 1719 / 506 / 1448 s). A last run on a fresh clone of 34b3351, which changed only documents, pending reasons and one
-refactored function of the model's fit, gave the same figures in 16 minutes 43 s and 73 core-minutes (4303 s
-user, 56 s system; endbands 210 / 194 / 250 s, model 944 / 261 / 722 s, logic 51 s) on an otherwise idle
-machine, so the CPU of one run against another moves by about a third with the machine's load.
+The table comes from the whole run of `.ci/run` on a fresh clone of commit 8c12188 (CI=true, an empty HOME),
+which took 24 minutes 49 s on this machine's 8 cores and 110 core-minutes of CPU (6499 s user, 82 s system),
+exit 0, ending in `SIGNOFF OPEN` for beiquad with every failure on the pending list and `SIGNOFF PASS` for
+ring_core, inside the 45 minutes and the 230 core-minutes. The model bench now runs whole at ff_cold, and the
+loop bench stops at its settling check there (loop_lock_typical). The run is short because the loop bench stops
+before the closed loop on the extracted ring; with the closed loop on transistors at every corner, as on the
+schematic ring, the loop bench cost about 80 core-minutes (loop_budget). Runs before it, with the full-rate
+sampler, took 29 minutes 31 s and 157 core-minutes (2d2b13e, a loaded machine) and 21 minutes 45 s and 103
+core-minutes (12d2eab); the CPU of one run against another moves by about a third with the machine's load.
 
 ## Sign-off
 
