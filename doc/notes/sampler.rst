@@ -25,16 +25,16 @@ held nodes still sit below vdd, so the kick of its precharge devices through the
 them past vdd. A dummy set of bottom plates, with their capacitors to vdd, tracks in the cycles that the held
 nodes keep, so the ring sees the same load at every instant.
 
-The sampler stress bench reads 1.94 / 1.88 / 2.08 V at tt / ss_hot / ff_cold (signoff sim, extracted ring).
-At tt the largest is the held node g2n at 1.94 V, which follows its ring node for the 100 ps between the
+The sampler stress bench reads 1.94 / 1.88 / 2.08 V at tt / ss_hot / ff_cold (whole CI run of 8c12188, extracted
+ring). At tt the largest is the held node g2n at 1.94 V, which follows its ring node for the 150 ps between the
 instant and the bottom plates' release. At ff_cold the 1.89 V supply leaves 60 mV to 1.95 V, and a dozen nets
 overshoot by 0.1 to 0.19 V on their edges: the codeb4 line under the kick of the drain switches (2.08 V), the
-master of the skip flip-flop, the taps e4 and evx, the middle nodes of the oai gates. A chain of kit
-inverters at ff_cold, 1.89 V, -40 °C, each stage driving n copies of itself, peaks at 2.09, 2.01, 1.97, 1.95
-and 1.93 V in its second stage at n of 1, 2, 3, 4 and 6 (scratch deck, signoff sim at ff_cold), so every node
-would need a load of about six gates of its own size, some twice the delay of the present gates. At ss_hot
-that would put the comparator's reset, now about 200 ps ahead of the held nodes' reset, on top of it (row
-sampler_device_voltage, pending).
+master of the skip flip-flop, the taps e4 and evx, the middle nodes of the oai gates. A chain of kit inverters at
+ff_cold, 1.89 V, -40 °C, each stage driving n copies of itself, peaks at 2.09, 2.01, 1.97, 1.95 and 1.93 V in its
+second stage at n of 1, 2, 3, 4 and 6 (scratch deck, signoff sim at ff_cold), so every node would need a load of
+about six gates of its own size, some twice the delay of the present gates. At ss_hot that would put the
+comparator's reset, now about 200 ps ahead of the held nodes' reset, on top of it (row sampler_device_voltage,
+pending).
 
 The bottom switches are lvt devices because the ring crosses at 1.1 to 1.3 V. A standard transmission gate
 there has tens of kilohms at -40 °C, and its lag through the hold capacitor moved the instant by tens of
@@ -54,20 +54,20 @@ the whole output cycle in 128 steps of about 2.8°.
 Timing
 ------
 
-A chain of inverters on sclk, about 45 ps a tap at tt, times the steps after the falling edge; times below
-run from ff_cold to ss_hot. A flip-flop on
-that edge takes sel, which locked at 1.4 GHz changes 50 to 500 ps after an instant (ff_cold to ss_hot) and never
-at the edge itself, and gives skip, high through every second cycle: the one after the cycle in which sel rose.
-In a skipped cycle the slave's node ends the comparator's evaluation a few gates after the instant, the bottom
-plates track from e7x rising, and the held nodes are reset while sclk is high. In the next, sampled cycle the
-held nodes let go one gate after the falling edge (at 56 to 91 ps), the bottom plates let go as skip falls
-(117 to 164 ps), and the comparator evaluates from two gates after tgp's slow rise (340 to 500 ps) until the
-next skipped cycle resets it (126 to 235 ps after the next instant), about 450 ps at ss_hot. The held nodes'
-reset then starts with sclk's rise, 190 to 290 ps after the comparator's. A falling comparator output turns on the set or reset pfet of the decision latch directly. A
-flip-flop clocked as e8 falls, 240 to 400 ps after each instant, takes the decision over in the skipped cycle,
-and the output flip-flop, clocked by ph180 at the top level 50 to 500 ps after an instant, takes the kept
-decision some 500 ps after it changes (signoff sim of the stress bench's locked deck at each corner's
-temperature and at tt, -40 and 125 °C, scratch runs, extracted ring).
+A chain of inverters on sclk, about 45 ps a tap at tt, times the steps after the falling edge; times below run
+from ff_cold to ss_hot. A flip-flop on that edge takes sel, which locked at 1.4 GHz changes 50 to 500 ps after an
+instant (ff_cold to ss_hot) and never at the edge itself, and gives skip, high through every second cycle: the one
+after the cycle in which sel rose. In a skipped cycle the slave's node ends the comparator's evaluation a few
+gates after the instant, the bottom plates track from e7x rising, and the held nodes are reset while sclk is high.
+In the next, sampled cycle the held nodes let go one gate after the falling edge (at 56 to 91 ps), the bottom
+plates let go as skip falls (117 to 164 ps), and the comparator evaluates from two gates after tgp's slow rise
+(340 to 500 ps) until the next skipped cycle resets it (126 to 235 ps after the next instant), about 450 ps at
+ss_hot. The held nodes' reset then starts with sclk's rise, 190 to 290 ps after the comparator's. A falling
+comparator output turns on the set or reset pfet of the decision latch directly. A flip-flop clocked as e8 falls,
+240 to 400 ps after each instant, takes the decision over in the skipped cycle, and the output flip-flop, clocked
+by ph180 at the top level 50 to 500 ps after an instant, takes the kept decision some 500 ps after it changes
+(signoff sim of the stress bench's locked deck at each corner's temperature and at tt, -40 and 125 °C, scratch
+runs, extracted ring).
 
 Failures met
 ------------
@@ -140,22 +140,23 @@ bits measured 7.2° on transistors at tt (scratch deck, recorded ring waveforms)
 weights halves every step instead, for one more segment in each pair and 58 % more gate width on each held
 node.
 
-The full-rate track-and-hold before this one took several devices to 2.37 / 2.26 / 2.39 V at tt / ss_hot /
-ff_cold (sampler stress bench, signoff sim of c5382fd, extracted ring): its top plates, reset to vss, were
-still rising when the pmos side of the bottom switches let go, which carried the high bottom plates to 2.3 to
-2.4 V, and the comparator's reset, falling just after the next instant at 1.4 GHz, lifted the held nodes to
-about 2.05 V before the top plates joined them. Three mends of it were measured and left out. Pull-ups to vdd in place of the pair sharing, released with tgp, left every figure within 0.01 V, because the
-lift comes from the join and from the comparator's reset, not from the sharing (scratch runs of the reduced
-deck at tt, ss_hot and ff_cold). Static master-slave flip-flops with clocked feedback in place of the two TSPC
-flip-flops, with 5 fF on the decision latch, took every device of those sections under 1.95 V at tt and
-ss_hot (2.01 to 2.03 V at ff_cold, where o1 and o2 overshoot the 1.89 V supply by 0.12 V), but the row read
-2.3737 / 2.2586 / 2.3945 V as before, and the model bench at tt read sampler_drift 64.18 ps against 57.11 ps,
-worse by more than a tenth (signoff sim of both, extracted ring). A half-rate track-and-hold, whose held nodes
-are the top plates reset to vdd in the skipped cycle, whose bottom plates are pulled to vss once they let go,
-and whose comparator evaluates only in the cycle that sel keeps and resets in the one it skips, so that its
-reset falls on held nodes below vdd, read 2.00 V at tt, under 1.93 V at ss_hot and 2.10 V at ff_cold, with
-the coarse decisions at tt identical to the present sampler's. At ss_hot its coarse decisions moved by 16
-indices against the present sampler's, so its timing there is not closed (scratch runs as above).
+The full-rate track-and-hold before this one took several devices to 2.37 / 2.26 / 2.39 V at tt / ss_hot / ff_cold
+(sampler stress bench, signoff sim of c5382fd, extracted ring): its top plates, reset to vss, were still rising
+when the pmos side of the bottom switches let go, which carried the high bottom plates to 2.3 to 2.4 V, and the
+comparator's reset, falling just after the next instant at 1.4 GHz, lifted the held nodes to about 2.05 V before
+the top plates joined them. Three mends of it were measured and left out. Pull-ups to vdd in place of the pair
+sharing, released with tgp, left every figure within 0.01 V, because the lift comes from the join and from the
+comparator's reset, not from the sharing (scratch runs of the reduced deck at tt, ss_hot and ff_cold). Static
+master-slave flip-flops with clocked feedback in place of the two TSPC flip-flops, with 5 fF on the decision
+latch, took every device of those sections under 1.95 V at tt and ss_hot (2.01 to 2.03 V at ff_cold, where o1 and
+o2 overshoot the 1.89 V supply by 0.12 V), but the row read 2.3737 / 2.2586 / 2.3945 V as before, and the model
+bench at tt read sampler_drift 64.18 ps against 57.11 ps, worse by more than a tenth (signoff sim of both,
+extracted ring). A half-rate track-and-hold, whose held nodes are the top plates reset to vdd in the skipped
+cycle, whose bottom plates are pulled to vss once they let go, and whose comparator evaluates only in the cycle
+that sel keeps and resets in the one it skips, so that its reset falls on held nodes below vdd, read 2.00 V at tt,
+under 1.93 V at ss_hot and 2.10 V at ff_cold, with the coarse decisions at tt identical to the full-rate
+sampler's. At ss_hot its coarse decisions moved by 16 indices against the full-rate sampler's, so its timing there
+is not closed (scratch runs as above).
 
 The fourth attempt, the half-rate track-and-hold above, met these failures on the way:
 
@@ -174,7 +175,7 @@ The fourth attempt, the half-rate track-and-hold above, met these failures on th
   cycles give the ring the same load at every instant.
 - The floating middle nodes of the nand, nor and oai gates went 0.1 to 0.2 V past the rails when the input on
   the far side switched. 5 to 20 fF on each, or the input that switches while the other is off placed at vss,
-  keep them within the rails' 1.95 V at tt.
+  keep them under 1.95 V at tt.
 
 With these the stress bench reads 1.9435 / 1.8816 / 2.0800 V at tt / ss_hot / ff_cold (whole CI run of 8c12188,
 extracted ring), met at tt and ss_hot. At ff_cold the rest is the switching overshoot of a dozen nets, which
