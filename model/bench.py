@@ -439,8 +439,8 @@ def sampler_figures(cold, hot, frequency):
         def theta_read(detuning):
             # A sweep's reads reach to its slips, which can lie past the lock edges fitted from them; such a read
             # is judged as if it sat on the nearer edge, which lies farther from every flip than any read inside.
-            ratio = (np.asarray(detuning) - found["centre"]) / found["lock"]
-            return fit.locked_theta(np.clip(ratio, -EDGE_RATIO, EDGE_RATIO), share)
+            edge = found["lock"] * EDGE_RATIO
+            return theta(np.clip(detuning, found["centre"] - edge, found["centre"] + edge))
 
         for flips, reads in zip(found["flips"], found["rest"]["reads"]):
             for direction, (flip, _, follows) in flips.items():
